@@ -1,0 +1,26 @@
+# piecegrid: `make study` runs the default job, `make test` the checks CI runs.
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+STAMP  := $(VENV)/.installed
+JOBS   ?= $(shell nproc)
+
+.PHONY: study test bench clean
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $(STAMP)
+
+study: $(STAMP)
+	$(PY) -m piecegrid study -j $(JOBS)
+
+test: $(STAMP)
+	$(PY) -m pytest -ra
+
+bench: $(STAMP)
+	$(PY) -m piecegrid.bench -j $(JOBS)
+
+clean:
+	rm -rf build

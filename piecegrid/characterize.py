@@ -1,0 +1,302 @@
+"""Characterisation procedures for a set of cells at one corner, phase by phase.
+
+Each phase runs the points of every cell together so the pool stays full:
+  1. truth tables (DC runs)            -> functions, arcs, side vectors
+  2. max_capacitance search            -> per output, where the transition reaches max_transition
+  3. input pin capacitance             -> charge drawn by each input (all side vectors, worst kept)
+  4. table points of the grids asked   -> cell_rise, cell_fall, rise_transition, fall_transition
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+from .errors import MeasurementError, PiecegridError
+from .grid import Grid, round_sig, LOAD_MIN, SLEW_MIN
+from .header import Header, read_header
+from .logic import Arc, TruthTable, arcs as find_arcs, function
+from .measure import Measurer, Point, PointResult, read_levels, run_points, truth_table_tasks
+from .runner import Runner
+from .spice.deck import Circuit
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PIN_CAP_SLEW_NS = 0.1          # input_net_transition for pin capacitance runs
+PIN_CAP_LOAD_PF = 0.005        # load on the output meanwhile (about a fanout of 2)
+SEARCH_LOADS_PF = (0.05, 0.2)  # first two loads of the max_capacitance secant search
+SEARCH_TOL = 0.002             # relative: stop when the transition is this close to max_transition
+
+
+@dataclass
+class CellData:
+    name: str                              # full cell name
+    circ: Circuit
+    measurer: Measurer
+    area: float
+    table: TruthTable | None = None
+    functions: dict = field(default_factory=dict)
+    arcs: list = field(default_factory=list)
+    max_capacitance: dict = field(default_factory=dict)       # output -> library cap units
+    est: dict = field(default_factory=dict)                   # output -> (a, k, c): transition ~ max(a + k*load, c*slew)
+    pin_caps: dict = field(default_factory=dict)              # input -> {capacitance, rise_, fall_}
+    pin_cap_vectors: dict = field(default_factory=dict)       # input -> worst vectors (rise, fall)
+
+    def arcs_of(self, out: str) -> list[Arc]:
+        return [a for a in self.arcs if a.out == out]
+
+
+@dataclass
+class ArcTables:
+    """The four tables of one arc (one side vector) on one grid."""
+    arc: Arc
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values: dict                            # table name -> array (len(index_1), len(index_2))
+
+    @property
+    def mean_delay(self) -> float:
+        return float(np.mean(self.values["cell_rise"]) + np.mean(self.values["cell_fall"])) / 2
+
+
+@dataclass
+class Study:
+    """Everything measured for a corner; the runner's counters say what it cost."""
+    corner: str
+    header: Header
+    cells: dict                              # full name -> CellData
+    runner: Runner
+
+
+class Characterizer:
+    def __init__(self, cells: list[str], corner: str, runner: Runner,
+                 netlist: Path | None = None, header_liberty: Path | None = None):
+        self.corner = kit.corner(corner)
+        self.header = read_header(header_liberty or kit.shipped_liberty(corner))
+        self.runner = runner
+        self.ts, self.cf = self.header.time_s, self.header.cap_f
+        kit.require_tool("ngspice")
+        models = kit.models_file()
+        self.cells: dict[str, CellData] = {}
+        for c in cells:
+            sub = kit.subckt(c, netlist)
+            lef = kit.lef_macro(c)
+            for p in lef.inputs + lef.outputs:
+                if p not in sub.ports:
+                    raise PiecegridError(f"netlist {sub.source}: {sub.name} lacks pin {p} that the LEF declares")
+            circ = Circuit(cell=sub.name, ports=sub.ports, inputs=lef.inputs, outputs=lef.outputs,
+                           netlist=self._netlist_copy(sub), corner=self.corner.name, models=models,
+                           models_section=self.corner.models, vdd=self.header.nom_voltage,
+                           temperature=self.header.nom_temperature)
+            self.cells[sub.name] = CellData(sub.name, circ, Measurer(circ, self.header, sub.text), lef.area)
+
+    @staticmethod
+    def _netlist_copy(sub) -> Path:
+        # ngspice includes one small file per cell rather than the kit's 1 MB netlist.
+        import hashlib
+        import tempfile
+        digest = hashlib.sha256(sub.text.encode()).hexdigest()[:16]
+        folder = Path(tempfile.gettempdir()) / "piecegrid-netlists"
+        folder.mkdir(exist_ok=True)
+        path = folder / f"{sub.name}.{digest}.sp"
+        if not path.exists():
+            tmp = path.with_suffix(".tmp%d" % id(sub))
+            tmp.write_text(sub.text)
+            tmp.replace(path)
+        return path
+
+    # -------------------------------------------------------------- units
+    def ns(self, x: float) -> float:
+        return x * 1e-9 / self.ts
+
+    def pf(self, x: float) -> float:
+        return x * 1e-12 / self.cf
+
+    def measurers(self) -> dict:
+        return {name: cd.measurer for name, cd in self.cells.items()}
+
+    # -------------------------------------------------------------- phase 1
+    def derive_logic(self) -> None:
+        jobs, owners = [], []
+        for cd in self.cells.values():
+            vecs, tasks = truth_table_tasks(cd.measurer)
+            jobs += tasks
+            owners += [(cd, v) for v in vecs]
+        raws = self.runner.run(jobs, "truth tables")
+        cols: dict[str, dict[str, list]] = {}
+        for (cd, vec), raw in zip(owners, raws):
+            levels = read_levels(cd.measurer, vec, raw)
+            for o, lv in levels.items():
+                cols.setdefault(cd.name, {}).setdefault(o, []).append(lv)
+        for cd in self.cells.values():
+            outs = {o: tuple(bits) for o, bits in cols[cd.name].items()}
+            cd.table = TruthTable(cd.circ.inputs, outs)
+            cd.functions = {o: function(cd.circ.inputs, bits) for o, bits in outs.items()}
+            cd.arcs = find_arcs(cd.name, cd.table)
+            for o in cd.circ.outputs:
+                if not cd.arcs_of(o):
+                    raise MeasurementError(f"{cd.name}: output {o} does not depend on any input (DC runs)")
+
+    # -------------------------------------------------------------- phase 2
+    def _first_est(self, load: float) -> float:
+        # a guess (5 kohm drive) that measure.py corrects per point where it was off
+        return self.ns(0.01) + 5e3 * load * self.cf / self.ts
+
+    def find_max_capacitance(self) -> None:
+        """Per output: the load at which the worst output transition reaches max_transition."""
+        target = self.header.max_transition
+        slews = (self.ns(SLEW_MIN), target)
+        state = {}   # (cell, out) -> list of (load, worst transition)
+        for cd in self.cells.values():
+            for o in cd.circ.outputs:
+                state[(cd.name, o)] = []
+        # probe: how much a slow input alone slows each output (sets time steps later)
+        probe = [Point(a, target, self.pf(LOAD_MIN), self.pf(LOAD_MIN), self.ns(0.02))
+                 for cd in self.cells.values() for a in cd.arcs]
+        slow: dict[tuple, float] = {}
+        for r in run_points(self.runner, self.measurers(), probe, "slow-input probe"):
+            key = (r.point.arc.cell, r.point.arc.out)
+            tr = min(r.rise_in.transition, r.fall_in.transition)
+            slow[key] = min(slow.get(key, tr), tr)
+        loads = {k: self.pf(SEARCH_LOADS_PF[0]) for k in state}
+        samples: dict[tuple, list] = {k: [] for k in state}
+
+        def guess(cname, o, load):
+            # after the first load, extrapolate the fastest edge's transition from what was measured
+            pts = samples[(cname, o)]
+            if not pts:
+                return self._first_est(load)
+            l0, t0 = pts[0]
+            return max(self.ns(0.003), 0.8 * t0 * load / l0)
+        for _ in range(12):
+            if not loads:
+                break
+            points, owner = [], []
+            for (cname, o), load in loads.items():
+                for arc in self.cells[cname].arcs_of(o):
+                    for s in slews:
+                        points.append(Point(arc, s, load, self.pf(LOAD_MIN), guess(cname, o, load)))
+                        owner.append((cname, o))
+            results = run_points(self.runner, self.measurers(), points, "max_capacitance search")
+            worst: dict[tuple, float] = {}
+            for key, r in zip(owner, results):
+                tr = max(r.rise_in.transition, r.fall_in.transition)
+                worst[key] = max(worst.get(key, 0.0), tr)
+                if r.point.slew == slews[0]:
+                    samples[key].append((r.point.load, min(r.rise_in.transition, r.fall_in.transition)))
+            nxt = {}
+            for key, load in loads.items():
+                hist = state[key]
+                hist.append((load, worst[key]))
+                if abs(worst[key] - target) <= SEARCH_TOL * target:
+                    self.cells[key[0]].max_capacitance[key[1]] = float(round_sig(load))
+                    continue
+                if len(hist) == 1:
+                    nxt[key] = self.pf(SEARCH_LOADS_PF[1])
+                    continue
+                (l0, t0), (l1, t1) = hist[-2], hist[-1]
+                slope = (t1 - t0) / (l1 - l0)
+                if slope <= 0:
+                    raise MeasurementError(f"{key[0]} output {key[1]}: transition does not grow with load "
+                                           f"({t0:g} at {l0:g}, {t1:g} at {l1:g})")
+                nxt[key] = max(self.pf(LOAD_MIN) * 2, l1 + (target - t1) / slope)
+            loads = nxt
+        if loads:
+            raise MeasurementError(f"max_capacitance search did not converge for {sorted(loads)}")
+        for (cname, o), pts in samples.items():
+            x = np.array([p[0] for p in pts])
+            y = np.array([p[1] for p in pts])
+            k, a = np.polyfit(x, y, 1)
+            self.cells[cname].est[o] = (max(float(a), self.ns(0.003)), max(float(k), 1e-9),
+                                        slow[(cname, o)] / target)
+
+    def estimate(self, cd: CellData, out: str, load: float, slew: float) -> float:
+        """Expected output transition: sets the time step; a slow input slows the output too."""
+        a, k, c = cd.est[out]
+        return max(self.ns(0.003), 0.9 * (a + k * load), 0.9 * c * slew)
+
+    # -------------------------------------------------------------- phase 3
+    def measure_pin_caps(self) -> None:
+        points = []
+        for cd in self.cells.values():
+            for arc in cd.arcs:
+                load = self.pf(PIN_CAP_LOAD_PF)
+                slew = self.ns(PIN_CAP_SLEW_NS)
+                points.append(Point(arc, slew, load, self.pf(LOAD_MIN), self.estimate(cd, arc.out, load, slew)))
+        results = run_points(self.runner, self.measurers(), points, "pin capacitance")
+        for r in results:
+            cd = self.cells[r.point.arc.cell]
+            pin = r.point.arc.pin
+            caps = cd.pin_caps.setdefault(pin, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
+            vec = cd.pin_cap_vectors.setdefault(pin, {})
+            for name, edge in (("rise_capacitance", r.rise_in), ("fall_capacitance", r.fall_in)):
+                if edge.charge_cap > caps[name]:
+                    caps[name] = edge.charge_cap
+                    vec[name] = r.point.arc.when or "-"
+        for cd in self.cells.values():
+            for pin in cd.circ.inputs:
+                if pin not in cd.pin_caps:
+                    raise MeasurementError(f"{cd.name}: input {pin} has no arc, so no capacitance was measured")
+                caps = cd.pin_caps[pin]
+                caps["capacitance"] = max(caps["rise_capacitance"], caps["fall_capacitance"])
+
+    def characterize(self) -> Study:
+        self.derive_logic()
+        self.find_max_capacitance()
+        self.measure_pin_caps()
+        return Study(self.corner.name, self.header, self.cells, self.runner)
+
+    # -------------------------------------------------------------- phase 4
+    def grid_indices(self, cd: CellData, out: str, grid: Grid) -> tuple[np.ndarray, np.ndarray]:
+        return (grid.index_1(self.ns(SLEW_MIN), self.header.max_transition),
+                grid.index_2(self.pf(LOAD_MIN), cd.max_capacitance[out]))
+
+    def points_at(self, arcs: list[Arc], slews, loads) -> list[Point]:
+        pts = []
+        for arc in arcs:
+            cd = self.cells[arc.cell]
+            for s in slews:
+                for ld in loads:
+                    pts.append(Point(arc, float(s), float(ld), self.pf(LOAD_MIN), self.estimate(cd, arc.out, float(ld), float(s))))
+        return pts
+
+    def measure_points(self, points: list[Point], title: str) -> list[PointResult]:
+        return run_points(self.runner, self.measurers(), points, title)
+
+    def tables(self, grids: list[Grid]) -> dict[Grid, list[ArcTables]]:
+        """Tables of every arc (every side vector) of every cell on each grid."""
+        plan = []
+        for g in grids:
+            for cd in self.cells.values():
+                for arc in cd.arcs:
+                    i1, i2 = self.grid_indices(cd, arc.out, g)
+                    plan.append((g, arc, i1, i2))
+        points = []
+        for g, arc, i1, i2 in plan:
+            points += self.points_at([arc], i1, i2)
+        results = iter(self.measure_points(points, "table points"))
+        out: dict[Grid, list[ArcTables]] = {g: [] for g in grids}
+        for g, arc, i1, i2 in plan:
+            vals = {t: np.empty((len(i1), len(i2))) for t in TABLES}
+            for a in range(len(i1)):
+                for b in range(len(i2)):
+                    r = next(results)
+                    rise, fall = r.edge_out(True), r.edge_out(False)
+                    vals["cell_rise"][a, b] = rise.delay
+                    vals["cell_fall"][a, b] = fall.delay
+                    vals["rise_transition"][a, b] = rise.transition
+                    vals["fall_transition"][a, b] = fall.transition
+            out[g].append(ArcTables(arc, i1, i2, vals))
+        return out
+
+
+def group_arcs(tables: list[ArcTables]) -> dict[tuple, list[ArcTables]]:
+    """(cell, out, related_pin, sense) -> its side-vector tables, worst (largest mean delay) first."""
+    groups: dict[tuple, list[ArcTables]] = {}
+    for t in tables:
+        groups.setdefault((t.arc.cell, t.arc.out, t.arc.pin, t.arc.sense), []).append(t)
+    for k in groups:
+        groups[k].sort(key=lambda t: -t.mean_delay)
+    return groups

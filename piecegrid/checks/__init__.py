@@ -1,0 +1,1 @@
+"""Tool acceptance: OpenSTA and Yosys must take every file piecegrid writes."""

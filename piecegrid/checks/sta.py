@@ -1,0 +1,31 @@
+"""OpenSTA (`sta`) must read every Liberty piecegrid writes with no error and no warning."""
+
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+from .. import templates
+from ..errors import PiecegridError
+from .tools import run_script
+
+HERE = Path(__file__).parent
+
+
+def complaints(output: str) -> list[str]:
+    return [ln.strip() for ln in output.splitlines()
+            if ln.lstrip().startswith(("Warning", "Error")) or " Warning:" in ln or " Error:" in ln]
+
+
+def read_liberties(paths: list[Path]) -> str:
+    """Raises naming the file and the first complaint; returns sta's output when clean."""
+    paths = [Path(p).resolve() for p in paths]
+    libs = " ".join("{" + str(p) + "}" for p in paths)
+    script = templates.fill(HERE / "read_liberty.tcl", libraries=libs)
+    code, out, folder = run_script("sta", ["-no_init", "-no_splash", "-exit"], "read_liberty.tcl", script)
+    shutil.rmtree(folder, ignore_errors=True)
+    bad = complaints(out)
+    if code != 0 or bad or "PIECEGRID_STA_DONE" not in out:
+        first = bad[0] if bad else (out.strip().splitlines() or ["no output"])[-1]
+        raise PiecegridError(f"OpenSTA on {', '.join(p.name for p in paths)}: {first}")
+    return out

@@ -1,0 +1,205 @@
+"""Where the process kit and the tools are, and what the kit says about a cell.
+
+Everything is found under $PDK_ROOT/sky130A; no machine path is written here.
+From the kit we take: the cell netlist (plain, no parasitics), the device models,
+pin directions and area from the LEF, and the shipped Liberty's header (units,
+thresholds) plus its tables, which serve only as the comparison reference.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from .errors import PiecegridError
+
+LIB = "sky130_fd_sc_hd"
+PREFIX = LIB + "__"
+POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str          # piecegrid's name: tt, ss, ff
+    models: str        # section of libs.tech/combined/sky130.lib.spice
+    liberty: str       # shipped Liberty for the same PVT (header + reference tables)
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    "ss": Corner("ss", "ss", "sky130_fd_sc_hd__ss_100C_1v60.lib"),
+    "ff": Corner("ff", "ff", "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
+}
+
+
+def corner(name: str) -> Corner:
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise PiecegridError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})") from None
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PiecegridError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    kit = Path(root) / "sky130A"
+    if not kit.is_dir():
+        raise PiecegridError(f"sky130A not found under PDK_ROOT ({root})")
+    return kit
+
+
+def _kit_file(*parts: str) -> Path:
+    path = pdk_root().joinpath(*parts)
+    if not path.is_file():
+        raise PiecegridError(f"kit file missing: {path}")
+    return path
+
+
+def models_file() -> Path:
+    # The combined library loads several times faster in ngspice than libs.tech/ngspice's.
+    return _kit_file("libs.tech", "combined", "sky130.lib.spice")
+
+
+def netlist_file() -> Path:
+    return _kit_file("libs.ref", LIB, "spice", LIB + ".spice")
+
+
+def lef_file() -> Path:
+    return _kit_file("libs.ref", LIB, "lef", LIB + ".lef")
+
+
+def shipped_liberty(corner_name: str) -> Path:
+    return _kit_file("libs.ref", LIB, "lib", corner(corner_name).liberty)
+
+
+def verilog_file() -> Path:
+    return _kit_file("libs.ref", LIB, "verilog", LIB + ".v")
+
+
+def require_tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise PiecegridError(f"'{name}' not found on PATH (needed by piecegrid)")
+    return path
+
+
+def full_name(cell: str) -> str:
+    return cell if cell.startswith(PREFIX) else PREFIX + cell
+
+
+def short_name(cell: str) -> str:
+    return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
+
+
+# ---------------------------------------------------------------- netlists
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple[str, ...]
+    text: str          # the .subckt ... .ends block, verbatim
+    source: Path
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s*(.*)$", re.IGNORECASE)
+
+
+@lru_cache(maxsize=8)
+def _read_subckts(path: Path) -> dict[str, Subckt]:
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as exc:
+        raise PiecegridError(f"cannot read netlist {path}: {exc.strerror}") from None
+    found: dict[str, Subckt] = {}
+    i = 0
+    while i < len(lines):
+        m = _SUBCKT.match(lines[i].strip())
+        if not m:
+            i += 1
+            continue
+        name, ports = m.group(1), tuple(p for p in m.group(2).split() if "=" not in p)
+        body = [lines[i]]
+        i += 1
+        while i < len(lines) and not lines[i].strip().lower().startswith(".ends"):
+            body.append(lines[i])
+            i += 1
+        if i == len(lines):
+            raise PiecegridError(f"netlist {path}: .subckt {name} has no .ends")
+        body.append(lines[i])
+        found[name] = Subckt(name, ports, "\n".join(body) + "\n", path)
+        i += 1
+    return found
+
+
+def subckt(cell: str, netlist: Path | None = None) -> Subckt:
+    """The cell's subckt, checked: every instance must resolve to a device model or a subckt."""
+    path = Path(netlist) if netlist else netlist_file()
+    if not path.is_file():
+        raise PiecegridError(f"netlist not found: {path}")
+    table = _read_subckts(path.resolve())
+    name = full_name(cell)
+    if name not in table:
+        raise PiecegridError(f"unknown cell {name}: no .subckt of that name in {path}")
+    sub = table[name]
+    for line in sub.text.splitlines()[1:-1]:
+        words = line.split()
+        if not words or not words[0][0].lower() == "x":
+            continue
+        target = next((w for w in reversed(words) if "=" not in w), None)
+        if target and not target.startswith("sky130_fd_pr__") and target not in table:
+            raise PiecegridError(
+                f"netlist {path}: {name} instance {words[0]} calls subckt '{target}', which is not defined")
+    missing = [p for p in POWER_PINS if p not in sub.ports]
+    if missing:
+        raise PiecegridError(f"netlist {path}: {name} lacks supply ports {missing}")
+    return sub
+
+
+# ---------------------------------------------------------------- LEF
+
+@dataclass(frozen=True)
+class LefMacro:
+    name: str
+    area: float                      # um^2
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+
+
+@lru_cache(maxsize=2)
+def _read_lef(path: Path) -> dict[str, LefMacro]:
+    macros: dict[str, LefMacro] = {}
+    name = None
+    pin = None
+    size = None
+    dirs: dict[str, str] = {}
+    for raw in path.read_text().splitlines():
+        w = raw.split()
+        if not w:
+            continue
+        if w[0] == "MACRO":
+            name, size, dirs, pin = w[1], None, {}, None
+        elif name and w[0] == "SIZE":
+            size = float(w[1]) * float(w[3])
+        elif name and w[0] == "PIN":
+            pin = w[1]
+        elif name and pin and w[0] == "DIRECTION":
+            dirs[pin] = w[1]
+        elif name and w[0] == "END" and len(w) > 1 and w[1] == name:
+            ins = tuple(p for p, d in dirs.items() if d == "INPUT" and p not in POWER_PINS)
+            outs = tuple(p for p, d in dirs.items() if d == "OUTPUT")
+            macros[name] = LefMacro(name, size or 0.0, ins, outs)
+            name = None
+    return macros
+
+
+def lef_macro(cell: str) -> LefMacro:
+    name = full_name(cell)
+    macros = _read_lef(lef_file())
+    if name not in macros:
+        raise PiecegridError(f"unknown cell {name}: not in {lef_file()}")
+    return macros[name]

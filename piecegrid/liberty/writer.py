@@ -1,0 +1,196 @@
+"""Write an NLDM Liberty library (delay_model : table_lookup) from piecegrid's measurements.
+
+The header values (units, thresholds, slew derate, nominal PVT, max_transition)
+are those read from the shipped Liberty; every number in a cell group comes from
+piecegrid's own ngspice runs. Files are written atomically (temp file + rename).
+"""
+
+from __future__ import annotations
+
+import os
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from ..header import Header
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SUPPLIES = (("VPWR", "primary_power", "vdd"), ("VGND", "primary_ground", "gnd"),
+            ("VPB", "nwell", "vdd"), ("VNB", "pwell", "gnd"))
+
+
+def fmt(x: float) -> str:
+    return f"{float(x):.6g}"
+
+
+def quoted_list(values) -> str:
+    return '"' + ", ".join(fmt(v) for v in values) + '"'
+
+
+class Text:
+    """Indented Liberty text, group by group."""
+
+    def __init__(self):
+        self.lines: list[str] = []
+        self.depth = 0
+
+    def line(self, text: str) -> None:
+        self.lines.append("  " * self.depth + text)
+
+    def attr(self, name: str, value) -> None:
+        self.line(f"{name} : {value};")
+
+    def open(self, head: str) -> None:
+        self.line(head + " {")
+        self.depth += 1
+
+    def close(self) -> None:
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, name: str, template: str, index_1, index_2, values: np.ndarray) -> None:
+        self.open(f'{name} ("{template}")')
+        self.line(f"index_1 ({quoted_list(index_1)});")
+        self.line(f"index_2 ({quoted_list(index_2)});")
+        rows = [quoted_list(r) for r in np.atleast_2d(values)]
+        pad = "  " * (self.depth + 1)
+        self.line("values ( \\")
+        for i, r in enumerate(rows):
+            self.lines.append(pad + r + (", \\" if i < len(rows) - 1 else " \\"))
+        self.line(");")
+        self.close()
+
+    def text(self) -> str:
+        return "\n".join(self.lines) + "\n"
+
+
+def write_atomic(path: Path, text: str) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix="." + path.name + ".", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as fh:
+            fh.write(text)
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(tmp, 0o666 & ~umask)      # mkstemp makes 0600; a library is for others to read
+        os.replace(tmp, path)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+    return path
+
+
+def library_header(t: Text, name: str, h: Header, comment: str, templates: dict[str, tuple]) -> None:
+    t.open(f'library ("{name}")')
+    for c in comment.splitlines():
+        t.line(f"/* {c} */")
+    t.line('technology ("cmos");')
+    t.attr("delay_model", "table_lookup")
+    for unit in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
+        t.attr(unit, f'"{getattr(h, unit)}"')
+    t.line(f'capacitive_load_unit ({fmt(h.cap_unit_value)}, "{h.cap_unit_name}");')
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+                "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+                "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage"):
+        t.attr(key, fmt(getattr(h, key)))
+    t.attr("default_max_transition", fmt(h.default_max_transition))
+    t.attr("default_input_pin_cap", "0")
+    t.attr("default_output_pin_cap", "0")
+    t.attr("default_inout_pin_cap", "0")
+    t.attr("default_cell_leakage_power", "0")
+    t.attr("default_leakage_power_density", "0")
+    t.attr("default_fanout_load", "1")
+    opc = h.operating_conditions or "nominal"
+    t.open(f'operating_conditions ("{opc}")')
+    t.attr("process", fmt(h.nom_process))
+    t.attr("voltage", fmt(h.nom_voltage))
+    t.attr("temperature", fmt(h.nom_temperature))
+    t.close()
+    t.attr("default_operating_conditions", f'"{opc}"')
+    for pin, _, rail in SUPPLIES:
+        t.line(f'voltage_map ("{pin}", {fmt(h.nom_voltage if rail == "vdd" else 0.0)});')
+    for tname, (n1, n2) in templates.items():
+        t.open(f'lu_table_template ("{tname}")')
+        t.attr("variable_1", "input_net_transition")
+        t.attr("variable_2", "total_output_net_capacitance")
+        t.line(f"index_1 ({quoted_list(range(1, n1 + 1))});")
+        t.line(f"index_2 ({quoted_list(range(1, n2 + 1))});")
+        t.close()
+
+
+def template_name(n1: int, n2: int) -> str:
+    return f"piecegrid_{n1}x{n2}"
+
+
+def timing_group(t: Text, arc, tables, template: str, when: bool, note: str = "") -> None:
+    """tables: ArcTables-like (index_1, index_2, values)."""
+    t.open("timing ()")
+    if note:
+        t.line(f"/* {note} */")
+    t.attr("related_pin", f'"{arc.pin}"')
+    t.attr("timing_sense", arc.sense)
+    t.attr("timing_type", "combinational")
+    if when and arc.side:
+        t.attr("when", f'"{arc.when}"')
+        t.attr("sdf_cond", f'"{arc.sdf_cond}"')
+    for name in TABLES:
+        t.table(name, template, tables.index_1, tables.index_2, tables.values[name])
+    t.close()
+
+
+def cell_group(t: Text, cd, groups: dict) -> None:
+    """groups: (cell, out, pin, sense) -> [ArcTables], worst first (see characterize.group_arcs)."""
+    t.open(f'cell ("{cd.name}")')
+    t.attr("area", fmt(cd.area))
+    for pin, kind, rail in SUPPLIES:
+        t.open(f'pg_pin ("{pin}")')
+        t.attr("pg_type", kind)
+        t.attr("voltage_name", f'"{pin}"')
+        t.close()
+    for pin in cd.circ.inputs:
+        caps = cd.pin_caps[pin]
+        t.open(f'pin ("{pin}")')
+        t.attr("direction", "input")
+        t.attr("related_power_pin", '"VPWR"')
+        t.attr("related_ground_pin", '"VGND"')
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            t.attr(key, fmt(caps[key]))
+        t.close()
+    for out in cd.circ.outputs:
+        t.open(f'pin ("{out}")')
+        t.attr("direction", "output")
+        t.attr("related_power_pin", '"VPWR"')
+        t.attr("related_ground_pin", '"VGND"')
+        t.attr("function", f'"{cd.functions[out]}"')
+        t.attr("max_capacitance", fmt(cd.max_capacitance[out]))
+        t.attr("max_transition", fmt(cd.measurer.h.max_transition))
+        for (cell, o, pin, sense), members in groups.items():
+            if cell != cd.name or o != out:
+                continue
+            tmpl = template_name(len(members[0].index_1), len(members[0].index_2))
+            worst = members[0]
+            note = ""
+            if len(members) > 1:
+                note = f"worst of {len(members)} side vectors: {worst.arc.when}"
+            timing_group(t, worst.arc, worst, tmpl, when=False, note=note)
+            if len(members) > 1:
+                for m in members:
+                    timing_group(t, m.arc, m, tmpl, when=True)
+        t.close()
+    t.close()
+
+
+def write_library(path: Path, name: str, header: Header, cells: list, groups: dict, comment: str) -> Path:
+    sizes = sorted({(len(m[0].index_1), len(m[0].index_2)) for m in groups.values()})
+    templates = {template_name(a, b): (a, b) for a, b in sizes}
+    t = Text()
+    library_header(t, name, header, comment, templates)
+    for cd in cells:
+        cell_group(t, cd, groups)
+    t.close()
+    return write_atomic(path, t.text())

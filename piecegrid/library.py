@@ -1,0 +1,58 @@
+"""From measured tables to Liberty files: one library per grid, plus a record of what was measured."""
+
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from .characterize import ArcTables, Characterizer, group_arcs
+from .grid import Grid
+from .liberty.writer import write_atomic, write_library
+
+
+def library_name(corner: str, grid: Grid) -> str:
+    return f"piecegrid_{corner}_{grid.name}"
+
+
+def comment(ch: Characterizer, grid: Grid) -> str:
+    h = ch.header
+    return (f"Written by piecegrid. Every value in a cell group comes from piecegrid's own ngspice runs\n"
+            f"of the kit's plain netlists ({ch.corner.name}, {h.nom_voltage:g} V, {h.nom_temperature:g} C).\n"
+            f"Units, thresholds and slew derate are read from {h.source} and matched.\n"
+            f"Grid {grid.size}x{grid.size}: index_1 {grid.spacing_1}, index_2 {grid.spacing_2}.")
+
+
+def write_grid(ch: Characterizer, grid: Grid, tables: list[ArcTables], out_dir: Path,
+               name: str | None = None) -> Path:
+    name = name or library_name(ch.corner.name, grid)
+    groups = group_arcs(tables)
+    return write_library(Path(out_dir) / f"{name}.lib", name, ch.header, list(ch.cells.values()),
+                         groups, comment(ch, grid))
+
+
+def measured_record(ch: Characterizer, tables_by_grid: dict) -> dict:
+    """What was measured, per cell: function, arcs, max_capacitance, pin caps, worst side vectors."""
+    cells = {}
+    for cd in ch.cells.values():
+        worst = {}
+        for grid, tables in tables_by_grid.items():
+            for (cell, out, pin, sense), members in group_arcs(tables).items():
+                if cell == cd.name:
+                    worst.setdefault(f"{pin}->{out} {sense}", {})[grid.name] = {
+                        "worst": members[0].arc.when or "-",
+                        "vectors": [m.arc.when or "-" for m in members]}
+        cells[cd.name] = {
+            "area": cd.area,
+            "functions": cd.functions,
+            "arcs": [a.name for a in cd.arcs],
+            "max_capacitance": cd.max_capacitance,
+            "pin_capacitance": cd.pin_caps,
+            "pin_capacitance_worst_vector": cd.pin_cap_vectors,
+            "worst_side_vector": worst,
+        }
+    return {"corner": ch.corner.name, "header": ch.header.as_dict(), "cells": cells,
+            "ngspice_points": ch.runner.simulated, "ngspice_processes": ch.runner.processes}
+
+
+def write_record(path: Path, record: dict) -> Path:
+    return write_atomic(Path(path), json.dumps(record, indent=1, sort_keys=True) + "\n")

@@ -1,0 +1,216 @@
+"""Measurements: what one point simulates and how its numbers are read and checked.
+
+A transient point drives the arc's related_pin up (edge 1) then down (edge 2)
+with the side inputs held, at one (input_net_transition, total_output_net_capacitance),
+and yields per edge: the 50 % delay, the 20-80 % transition (both as the header
+defines them), the output direction and the charge drawn from the input source.
+
+The time step is set per point from an estimate of the output transition
+(max step = estimate/50, reltol 1e-5). After the run the estimate is checked
+against what was measured: a too coarse step or an output that had not settled
+is rerun with a corrected estimate; anything else that cannot be measured raises.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field, replace
+
+from . import cache as cachemod
+from .errors import MeasurementError
+from .header import Header
+from .logic import Arc, POSITIVE, vectors
+from .runner import Runner, Task
+from .spice import deck as decks
+
+STEPS_PER_TRANSITION = 50       # max step = transition estimate / 50
+MIN_STEPS_PER_TRANSITION = 25   # after the run: fewer steps than this in the measured transition -> rerun
+SETTLE_FRACTION = 0.02          # output within 2 % of its rail before the next edge
+MAX_TRIES = 4
+
+
+@dataclass(frozen=True)
+class Point:
+    """One transient run of one arc (library units: header's time and capacitance units)."""
+    arc: Arc
+    slew: float                  # input_net_transition
+    load: float                  # total_output_net_capacitance on arc.out
+    other_load: float            # on every other output
+    est: float                   # estimated output transition: sets the time step
+    hold: float = 0.0            # extra time after each ramp for the output to settle (0: from est)
+
+    @property
+    def label(self) -> str:
+        return f"{self.arc.name} at input_net_transition={self.slew:g}, total_output_net_capacitance={self.load:g}"
+
+
+@dataclass
+class Edge:
+    """One measured edge, in library units."""
+    out_rise: bool
+    delay: float
+    transition: float
+    charge_cap: float            # |charge from the input source| / vdd, in capacitance units
+
+
+@dataclass
+class PointResult:
+    point: Point
+    rise_in: Edge                # input rising (edge 1)
+    fall_in: Edge                # input falling (edge 2)
+    raw: dict = field(repr=False, default_factory=dict)
+
+    def edge_out(self, rising: bool) -> Edge:
+        """The edge whose output rises (cell_rise/rise_transition) or falls."""
+        return next(e for e in (self.rise_in, self.fall_in) if e.out_rise == rising)
+
+
+class Measurer:
+    """Builds point bodies for one cell at one corner and reads their results."""
+
+    def __init__(self, circ: decks.Circuit, header: Header, netlist_text: str):
+        self.circ = circ
+        self.h = header
+        self.ts = header.time_s
+        self.cf = header.cap_f
+        self.vdd = circ.vdd
+        # everything a result depends on, except the point itself
+        self.base_key = cachemod.key("v1", netlist_text, decks.templates_digest_text(), circ.cell,
+                                     circ.corner, str(circ.models), circ.models_section,
+                                     circ.vdd, circ.temperature, circ.reltol, circ.t1, header.as_dict())
+
+    # ------------------------------------------------------------ deck values
+    def _levels(self, side: dict[str, int], pin: str | None) -> dict[str, float]:
+        vals = {}
+        for p in self.circ.inputs:
+            if p == pin:
+                vals[f"v0_{p}"], vals[f"v1_{p}"] = 0.0, self.vdd
+            else:
+                v = self.vdd * side[p]
+                vals[f"v0_{p}"], vals[f"v1_{p}"] = v, v
+        return vals
+
+    def _timing(self, p: Point) -> dict[str, float]:
+        trr = self.h.ramp_time(p.slew, True) * self.ts
+        trf = self.h.ramp_time(p.slew, False) * self.ts
+        est = p.est * self.ts
+        settle = (p.hold * self.ts) if p.hold else (10 * est + 100e-12)
+        t2 = self.circ.t1 + trr + settle
+        tend = t2 + trf + settle
+        # the run goes a little past the last measurement, which ngspice refuses at tstop itself
+        return dict(trr=trr, trf=trf, tw=t2 - self.circ.t1 - trr, t2=t2, tend=tend, tstop=tend * 1.01,
+                    tmax=est / STEPS_PER_TRANSITION)
+
+    def _thresholds(self, out_rise: bool) -> tuple[float, float, float]:
+        h = self.h
+        if out_rise:
+            pct = (h.output_threshold_pct_rise, h.slew_lower_threshold_pct_rise, h.slew_upper_threshold_pct_rise)
+        else:
+            pct = (h.output_threshold_pct_fall, h.slew_lower_threshold_pct_fall, h.slew_upper_threshold_pct_fall)
+        return tuple(self.vdd * x / 100.0 for x in pct)
+
+    def tran_task(self, p: Point) -> Task:
+        arc = p.arc
+        tm = self._timing(p)
+        out_rise_1 = arc.sense == POSITIVE
+        mid1, lo1, hi1 = self._thresholds(out_rise_1)
+        mid2, lo2, hi2 = self._thresholds(not out_rise_1)
+        values = {"trr": tm["trr"], "trf": tm["trf"], "tw": tm["tw"]}
+        values.update(self._levels(dict(arc.side), arc.pin))
+        for o in self.circ.outputs:
+            values[f"cl_{o}"] = (p.load if o == arc.out else p.other_load) * self.cf
+        alters = decks.alters(values)
+        n = decks.num
+        fixed = dict(
+            what=p.label, alters=alters, t1=n(self.circ.t1), t2=n(tm["t2"]), tend=n(tm["tend"]), tstop=n(tm["tstop"]),
+            tmax=n(tm["tmax"]), **{"in": arc.pin}, out=arc.out,
+            in_mid_1=n(self.vdd * self.h.input_threshold_pct_rise / 100),
+            in_mid_2=n(self.vdd * self.h.input_threshold_pct_fall / 100),
+            out_mid_1=n(mid1), out_lo_1=n(lo1), out_hi_1=n(hi1),
+            out_mid_2=n(mid2), out_lo_2=n(lo2), out_hi_2=n(hi2))
+        key = cachemod.key(self.base_key, "tran", fixed)
+        return Task(self.circ, key, lambda i: decks.fill("point_tran.sp", id=i, **fixed), p.label)
+
+    def op_task(self, assign: dict[str, int]) -> Task:
+        values = self._levels(assign, None)
+        lets = "\n".join(f"let o_{o} = v({o})" for o in self.circ.outputs)
+        echoes = " ".join(f"{o}=$&o_{o}" for o in self.circ.outputs)
+        fixed = dict(alters=decks.alters(values), lets=lets, echoes=echoes)
+        label = f"{self.circ.cell} DC vector " + " ".join(f"{k}={v}" for k, v in assign.items())
+        key = cachemod.key(self.base_key, "op", fixed)
+        return Task(self.circ, key, lambda i: decks.fill("point_op.sp", id=i, **fixed), label)
+
+    # ------------------------------------------------------------ reading results
+    def read_tran(self, p: Point, raw: dict) -> PointResult | Point:
+        """A checked result, or a Point with a corrected estimate to rerun; raises if unmeasurable."""
+        tm = self._timing(p)
+        out_rise_1 = p.arc.sense == POSITIVE
+        # 1) settled before the next edge and at the end? otherwise hold longer
+        for s, rail in (("s1", out_rise_1), ("s2", not out_rise_1)):
+            v = raw.get(s)
+            target = self.vdd if rail else 0.0
+            if v is None or abs(v - target) > SETTLE_FRACTION * self.vdd:
+                hold = p.hold or (10 * p.est + 100e-12 / self.ts)
+                return replace(p, hold=3 * hold)
+        missing = [k for k in ("d1", "r1", "q1", "d2", "r2", "q2") if raw.get(k) is None]
+        if missing:
+            raise MeasurementError(f"unmeasurable point: {p.label}: ngspice could not measure {', '.join(missing)}")
+        edges = []
+        for e, out_rise in (("1", out_rise_1), ("2", not out_rise_1)):
+            r = raw["r" + e]        # upper-threshold time minus lower-threshold time
+            if (r > 0) != out_rise:
+                raise MeasurementError(
+                    f"wrong output direction: {p.label}: edge {e} expected output {'rise' if out_rise else 'fall'}")
+            trans = abs(r) / self.h.slew_derate_from_library
+            edges.append(Edge(out_rise, raw["d" + e] / self.ts, trans / self.ts,
+                              abs(raw["q" + e]) / self.vdd / self.cf))
+        # 2) enough steps inside the measured transition? otherwise a finer step
+        shortest = min(e.transition for e in edges)
+        if shortest * self.ts / tm["tmax"] < MIN_STEPS_PER_TRANSITION:
+            return replace(p, est=shortest * 0.8, hold=p.hold or (10 * p.est + 100e-12 / self.ts))
+        return PointResult(p, edges[0], edges[1], raw)
+
+
+def run_points(runner: Runner, measurers: dict[str, Measurer], points: list[Point],
+               title: str = "ngspice") -> list[PointResult]:
+    """Run points (of any cells), rerunning those whose step or hold time was off. Order kept."""
+    pending = list(enumerate(points))
+    done: dict[int, PointResult] = {}
+    for attempt in range(MAX_TRIES):
+        if not pending:
+            break
+        tasks = [measurers[p.arc.cell].tran_task(p) for _, p in pending]
+        raws = runner.run(tasks, title if attempt == 0 else f"{title} (rerun {attempt})")
+        again = []
+        for (i, p), raw in zip(pending, raws):
+            got = measurers[p.arc.cell].read_tran(p, raw)
+            if isinstance(got, PointResult):
+                done[i] = PointResult(points[i], got.rise_in, got.fall_in, got.raw)
+            else:
+                again.append((i, got))
+        pending = again
+    if pending:
+        p = pending[0][1]
+        raise MeasurementError(f"no converged measurement after {MAX_TRIES} step/hold corrections: {p.label}")
+    return [done[i] for i in range(len(points))]
+
+
+def truth_table_tasks(m: Measurer) -> tuple[list[dict[str, int]], list[Task]]:
+    vecs = vectors(m.circ.inputs)
+    return vecs, [m.op_task(v) for v in vecs]
+
+
+def read_levels(m: Measurer, assign: dict[str, int], raw: dict) -> dict[str, int]:
+    """Output logic levels of one DC vector; a level between the rails is an error."""
+    out = {}
+    for o in m.circ.outputs:
+        v = raw.get(o)
+        vec = " ".join(f"{k}={x}" for k, x in assign.items())
+        if v is None:
+            raise MeasurementError(f"{m.circ.cell}: no DC value for output {o} at {vec}")
+        if v > 0.9 * m.vdd:
+            out[o] = 1
+        elif v < 0.1 * m.vdd:
+            out[o] = 0
+        else:
+            raise MeasurementError(f"{m.circ.cell}: output {o} at {v:.3f} V (not a logic level) at {vec}")
+    return out

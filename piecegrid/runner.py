@@ -1,0 +1,124 @@
+"""Thin job control: batches of points, one ngspice process a batch, a pool across cores, a cache.
+
+Threads suffice for the pool: each worker only waits on its ngspice child process.
+Results are cached by the main thread as each batch finishes, so an interrupted
+run resumes where it stopped and a repeated run starts no simulator at all.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from typing import Callable
+
+from .cache import Cache
+from .errors import PiecegridError
+from .spice import deck as decks
+from .spice import ngspice
+
+
+@dataclass(frozen=True)
+class Task:
+    circ: decks.Circuit
+    key: str                           # cache key: netlist, templates, point
+    body: Callable[[str], str]         # point id -> .control body text
+    label: str                         # names cell, arc, vector and point in errors
+
+
+class Progress:
+    """One status line on stderr: rewritten in place on a terminal, every 10 % otherwise."""
+
+    def __init__(self, title: str, total: int, enabled: bool = True):
+        self.title, self.total, self.done = title, total, 0
+        self.enabled = enabled and total > 0
+        self.tty = sys.stderr.isatty()
+        self.start = time.monotonic()
+        self._last_decile = -1
+
+    def advance(self, n: int) -> None:
+        self.done += n
+        if not self.enabled:
+            return
+        frac = self.done / self.total
+        elapsed = time.monotonic() - self.start
+        eta = elapsed / frac * (1 - frac) if frac > 0 else 0
+        bar = "#" * int(frac * 30)
+        line = f"{self.title}: [{bar:<30}] {self.done}/{self.total} points, {elapsed:.0f} s, ~{eta:.0f} s left"
+        if self.tty:
+            sys.stderr.write("\r" + line + ("\n" if self.done >= self.total else ""))
+            sys.stderr.flush()
+        elif int(frac * 10) != self._last_decile:
+            self._last_decile = int(frac * 10)
+            print(line, file=sys.stderr, flush=True)
+
+
+class Runner:
+    def __init__(self, cache: Cache, jobs: int | None = None, progress: bool = True,
+                 max_batch: int = 60):
+        self.cache = cache
+        self.jobs = jobs or os.cpu_count() or 1
+        self.progress = progress
+        self.max_batch = max_batch
+        self.simulated = 0           # points run by ngspice (not from the cache)
+        self.processes = 0           # ngspice processes started
+
+    def _batches(self, tasks: list[Task]) -> list[list[Task]]:
+        by_circ: dict[decks.Circuit, list[Task]] = {}
+        for t in tasks:
+            by_circ.setdefault(t.circ, []).append(t)
+        # Fill every core, but load the models (~5 s) as seldom as possible.
+        size = max(4, min(self.max_batch, math.ceil(len(tasks) / self.jobs)))
+        batches = []
+        for group in by_circ.values():
+            n = math.ceil(len(group) / size)
+            step = math.ceil(len(group) / n)
+            batches += [group[i:i + step] for i in range(0, len(group), step)]
+        return sorted(batches, key=len, reverse=True)
+
+    @staticmethod
+    def _run_batch(batch: list[Task]) -> dict:
+        circ = batch[0].circ
+        text = decks.deck(circ, [t.body(str(i)) for i, t in enumerate(batch)])
+        label = f"{circ.cell} ({len(batch)} points, first: {batch[0].label})"
+        return ngspice.run(text, label, timeout=120 + 30 * len(batch))
+
+    def run(self, tasks: list[Task], title: str = "ngspice") -> list[dict]:
+        """Results in task order; each a dict of the PT line's fields (None = not measurable)."""
+        results: dict[str, dict] = {}
+        todo: list[Task] = []
+        seen = set()
+        for t in tasks:
+            hit = self.cache.get(t.key)
+            if hit is not None:
+                results[t.key] = hit
+            elif t.key not in seen:
+                seen.add(t.key)
+                todo.append(t)
+        if todo:
+            prog = Progress(title, len(todo), self.progress)
+            batches = self._batches(todo)
+            with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+                futures = {pool.submit(self._run_batch, b): b for b in batches}
+                self.processes += len(batches)
+                try:
+                    for fut in as_completed(futures):
+                        batch = futures[fut]
+                        parsed = fut.result()
+                        fresh = {}
+                        for i, t in enumerate(batch):
+                            if str(i) not in parsed:
+                                raise PiecegridError(f"ngspice printed no result for {t.label}")
+                            fresh[t.key] = parsed[str(i)]
+                        self.cache.put_many(fresh)
+                        results.update(fresh)
+                        self.simulated += len(batch)
+                        prog.advance(len(batch))
+                except BaseException:
+                    for f in futures:
+                        f.cancel()
+                    raise
+        return [results[t.key] for t in tasks]

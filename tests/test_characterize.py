@@ -1,0 +1,121 @@
+"""Fresh ngspice runs on the CI sample: functions, tables, Liberty round trip, tool acceptance."""
+
+import numpy as np
+import pytest
+
+from piecegrid import kit
+from piecegrid.cache import Cache
+from piecegrid.characterize import Characterizer, TABLES
+from piecegrid.header import read_header
+from piecegrid.liberty.reader import read_library, shipped_cell
+from piecegrid.logic import evaluate, vectors
+from piecegrid.runner import Runner
+
+from conftest import SAMPLE_GRID
+
+ALL_CELLS = ["a21oi_1", "o2bb2a_2", "mux2i_1", "fa_1", "xnor2_4", "nand3b_1", "maj3_1", "clkinv_8",
+             "buf_1", "nand2_1"]
+
+
+def test_functions_from_dc_runs_match_the_kits_liberty(sample_cache):
+    """DC runs of every truth-table row give the function the kit declares, for all ten cells."""
+    ch = Characterizer(ALL_CELLS, "tt", Runner(sample_cache, progress=False))
+    ch.derive_logic()
+    shipped = kit.shipped_liberty("tt")
+    for name, cd in ch.cells.items():
+        ref = shipped_cell(shipped, name)
+        for out, ours in cd.functions.items():
+            theirs = ref.pins[out]["function"]
+            for v in vectors(cd.circ.inputs):
+                assert evaluate(ours, v) == evaluate(theirs, v), (name, out, v, ours, theirs)
+
+
+def test_liberty_round_trip(sample):
+    ch, tables, path = sample
+    lib, cells = read_library(path)
+    h = read_header(kit.shipped_liberty("tt"))
+    for key in ("slew_derate_from_library", "input_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall", "nom_voltage"):
+        assert float(lib[key]) == getattr(h, key), key
+    assert str(lib["time_unit"]).strip('"') == h.time_unit
+    assert str(lib["delay_model"]).strip('"') == "table_lookup"
+    n = 0
+    for t in tables:
+        cell = cells[t.arc.cell]
+        found = [g for g in cell.arcs(t.arc.out, t.arc.pin, t.arc.sense) if g.when == (t.arc.when if len(
+            [x for x in tables if (x.arc.cell, x.arc.out, x.arc.pin, x.arc.sense) ==
+             (t.arc.cell, t.arc.out, t.arc.pin, t.arc.sense)]) > 1 else "")]
+        assert len(found) == 1, t.arc.name
+        for name in TABLES:
+            got = found[0].tables[name]
+            np.testing.assert_allclose(got.index_1, t.index_1, rtol=1e-12)
+            np.testing.assert_allclose(got.index_2, t.index_2, rtol=1e-12)
+            np.testing.assert_allclose(got.values, t.values[name], rtol=1e-5, atol=1e-9)
+            n += 1
+    assert n == 4 * len(tables)
+    for name, cd in ch.cells.items():
+        for pin, caps in cd.pin_caps.items():
+            assert cells[name].pins[pin]["capacitance"] == pytest.approx(caps["capacitance"], rel=1e-5)
+        for out in cd.circ.outputs:
+            assert cells[name].pins[out]["max_capacitance"] == pytest.approx(cd.max_capacitance[out], rel=1e-6)
+
+
+def test_non_unate_and_when_groups(sample):
+    _, _, path = sample
+    _, cells = read_library(path)
+    fa = cells["sky130_fd_sc_hd__fa_1"]
+    for pin in ("A", "B", "CIN"):
+        for sense in ("positive_unate", "negative_unate"):
+            groups = fa.arcs("SUM", pin, sense)
+            assert len([g for g in groups if not g.when]) == 1
+            assert len([g for g in groups if g.when]) == 2
+    # the default group holds the worst side vector's tables
+    a = fa.default("COUT", "A", "positive_unate")
+    conds = [g for g in fa.arcs("COUT", "A", "positive_unate") if g.when]
+    worst = max(conds, key=lambda g: g.tables["cell_rise"].values.mean() + g.tables["cell_fall"].values.mean())
+    np.testing.assert_array_equal(a.tables["cell_rise"].values, worst.tables["cell_rise"].values)
+
+
+def test_tables_are_physical(sample):
+    """Delay and transition grow with load at every slew; transitions are positive."""
+    _, tables, _ = sample
+    for t in tables:
+        for name in TABLES:
+            v = t.values[name]
+            assert np.all(np.diff(v, axis=1) > 0), (t.arc.name, name)
+            if "transition" in name:
+                assert np.all(v > 0)
+
+
+def test_max_capacitance_is_where_the_transition_reaches_max_transition(sample):
+    ch, tables, _ = sample
+    for t in tables:
+        cd = ch.cells[t.arc.cell]
+        assert t.index_2[-1] == cd.max_capacitance[t.arc.out]
+    for cd in ch.cells.values():
+        for out in cd.circ.outputs:
+            last = [max(t.values["rise_transition"][:, -1].max(), t.values["fall_transition"][:, -1].max())
+                    for t in tables if t.arc.cell == cd.name and t.arc.out == out]
+            assert max(last) == pytest.approx(ch.header.max_transition, rel=0.005), (cd.name, out)
+
+
+def test_a_rerun_is_served_from_the_cache(sample, sample_cache):
+    runner = Runner(sample_cache, progress=False)
+    ch = Characterizer(["clkinv_8", "nand2_1", "fa_1", "buf_1"], "tt", runner)
+    ch.characterize()
+    ch.tables([SAMPLE_GRID])
+    assert runner.simulated == 0 and runner.processes == 0
+
+
+def test_opensta_reads_with_no_warning(sample):
+    from piecegrid.checks import sta
+    out = sta.read_liberties([sample[2]])
+    assert "PIECEGRID_READ" in out
+
+
+@pytest.mark.parametrize("top", ["adder4", "muxtree"])
+def test_yosys_maps_with_the_library(sample, top):
+    from piecegrid.checks import yosys
+    cells = yosys.map_design(sample[2], top)
+    assert sum(cells.values()) > 3
+    assert all(c.startswith("sky130_fd_sc_hd__") for c in cells)

@@ -1,0 +1,85 @@
+"""The command line: one-line errors on bad input, non-zero exit, nothing half-written."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+REPO = Path(__file__).resolve().parent.parent
+
+
+def piecegrid(*args, env=None, cwd=None):
+    return subprocess.run([sys.executable, "-m", "piecegrid", *args], capture_output=True, text=True,
+                          env={**os.environ, **(env or {})}, cwd=cwd or REPO, timeout=600)
+
+
+def assert_refused(proc, *words, out: Path | None = None):
+    assert proc.returncode != 0
+    lines = proc.stderr.strip().splitlines()
+    assert len(lines) == 1, proc.stderr
+    assert lines[0].startswith("piecegrid: error:")
+    for w in words:
+        assert w in lines[0], lines[0]
+    if out is not None:
+        assert not out.exists() or not any(out.iterdir()), list(out.iterdir())
+
+
+def test_help_explains_every_option():
+    proc = piecegrid("characterize", "--help")
+    assert proc.returncode == 0
+    for opt in ("--cells", "--size", "--spacing", "--corner", "--out", "-j", "--cache", "--netlist",
+                "--header-liberty", "--check"):
+        assert opt in proc.stdout
+    assert "uniform" in proc.stdout and "log" in proc.stdout
+
+
+@pytest.fixture
+def out(tmp_path):
+    return tmp_path / "out"
+
+
+def test_unknown_cell(out, tmp_path):
+    proc = piecegrid("characterize", "--cells", "nand9_7", "--size", "5", "--out", str(out),
+                     "--cache", str(tmp_path / "c"))
+    assert_refused(proc, "unknown cell", "sky130_fd_sc_hd__nand9_7", out=out)
+
+
+def test_missing_kit(out, tmp_path):
+    proc = piecegrid("characterize", "--cells", "nand2_1", "--out", str(out), "--cache", str(tmp_path / "c"),
+                     env={"PDK_ROOT": str(tmp_path / "nowhere")})
+    assert_refused(proc, "sky130A not found under PDK_ROOT", out=out)
+
+
+def test_broken_netlist(out, tmp_path):
+    proc = piecegrid("characterize", "--cells", "nand2_1", "--out", str(out), "--cache", str(tmp_path / "c"),
+                     "--netlist", str(CASES / "broken_netlist.sp"))
+    assert_refused(proc, "piecegrid_missing_nfet_stack", "not defined", out=out)
+
+
+def test_malformed_header_liberty(out, tmp_path):
+    proc = piecegrid("characterize", "--cells", "nand2_1", "--out", str(out), "--cache", str(tmp_path / "c"),
+                     "--header-liberty", str(CASES / "malformed_header.lib"))
+    assert_refused(proc, "malformed Liberty header", "malformed_header.lib", out=out)
+
+
+def test_ngspice_crash(out, tmp_path):
+    path = f"{CASES / 'crashing_ngspice'}{os.pathsep}{os.environ['PATH']}"
+    proc = piecegrid("characterize", "--cells", "nand2_1", "--out", str(out), "--no-cache",
+                     env={"PATH": path})
+    assert_refused(proc, "ngspice failed", "sky130_fd_sc_hd__nand2_1", out=out)
+
+
+def test_characterize_writes_the_named_library(sample, sample_cache, tmp_path):
+    """The command line on the CI sample's cache: writes DIR/<library name>.lib, simulating nothing new."""
+    out = tmp_path / "lib"
+    proc = piecegrid("characterize", "--cells", "clkinv_8,nand2_1,fa_1,buf_1", "--size", "5",
+                     "--spacing", "log,log", "--out", str(out), "--cache", str(sample_cache.path.parent),
+                     "--quiet")
+    assert proc.returncode == 0, proc.stderr
+    lib = out / "piecegrid_tt_5x5_log_log.lib"
+    assert lib.is_file()
+    assert " 0 ngspice points" in proc.stdout
+    assert lib.read_text() == sample[2].read_text()
