@@ -265,12 +265,14 @@ class Characterizer:
     def measure_points(self, points: list[Point], title: str) -> list[PointResult]:
         return run_points(self.runner, self.measurers(), points, title)
 
-    def tables(self, grids: list[Grid]) -> dict[Grid, list[ArcTables]]:
-        """Tables of every arc (every side vector) of every cell on each grid."""
+    def tables(self, grids: list[Grid], keep=None) -> dict[Grid, list[ArcTables]]:
+        """Tables of every arc (every side vector) of every cell on each grid; `keep(arc)` may narrow them."""
         plan = []
         for g in grids:
             for cd in self.cells.values():
                 for arc in cd.arcs:
+                    if keep is not None and not keep(arc):
+                        continue
                     i1, i2 = self.grid_indices(cd, arc.out, g)
                     plan.append((g, arc, i1, i2))
         points = []

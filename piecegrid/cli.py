@@ -18,7 +18,7 @@ from .errors import PiecegridError
 from .grid import SIZES, Grid, all_grids, parse_spacing
 
 CELLS = ("a21oi_1", "o2bb2a_2", "mux2i_1", "fa_1", "xnor2_4", "nand3b_1", "maj3_1", "clkinv_8",
-         "buf_1", "nand2_1")   # buf_1 and nand2_1: Yosys/ABC maps only with a buffer and a 2-input gate
+         "buf_1", "nand2_1")   # ABC maps only with a buffer, an inverter and a 2-input gate: buf_1, clkinv_8, nand2_1
 
 
 def _cells(text: str) -> list[str]:
@@ -71,6 +71,9 @@ def parser() -> argparse.ArgumentParser:
     s.add_argument("--sizes", default=",".join(map(str, SIZES)),
                    help="table sizes to run (default: %(default)s)")
     s.add_argument("--out", type=Path, default=Path("build/study"), help="output folder (default: %(default)s)")
+    s.add_argument("--summary", type=Path, default=None,
+                   help="where to write the short summary (default: reports/study-<corner>.md for the full "
+                        "default job, none otherwise)")
     _common(s)
 
     k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files")
@@ -90,6 +93,11 @@ def check_libraries(paths: list[Path], log=print) -> None:
     sta.read_liberties(paths)
     log(f"OpenSTA read {len(paths)} Liberty file(s): no error, no warning")
     for p in paths:
+        missing = yosys.why_unmappable(p)
+        if missing:
+            n = yosys.read_only(p)
+            log(f"Yosys read {p.name} ({n} cells); ABC not run: the library lacks {missing}")
+            continue
         for top in yosys.DESIGNS:
             cells = yosys.map_design(p, top)
             log(f"Yosys mapped {top} with {p.name}: {sum(cells.values())} cells of {len(cells)} kinds")
@@ -119,7 +127,15 @@ def cmd_study(args) -> int:
     if bad:
         raise PiecegridError(f"--sizes: {bad} not among {SIZES}")
     grids = [g for g in all_grids() if g.size in sizes]
-    run_study(args.cells, args.corner, grids, _runner(args), args.out, args.netlist, args.header_liberty)
+    *_, summary = run_study(args.cells, args.corner, grids, _runner(args), args.out, args.netlist,
+                            args.header_liberty)
+    target = args.summary
+    if target is None and list(args.cells) == list(CELLS) and sorted(sizes) == list(SIZES):
+        target = Path("reports") / f"study-{args.corner}.md"
+    if target is not None:
+        from .liberty.writer import write_atomic
+        write_atomic(target, summary)
+        print(f"wrote {target}")
     return 0
 
 

@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import numpy as np
+
 from . import kit
 from .liberty.reader import shipped_cell
 
@@ -66,3 +68,134 @@ def characterization_report(record: dict, ch) -> str:
     out.append("Largest mean delay over the table; where grids disagree all winners are listed.\n")
     out.append(md_table(["cell", "arc", "side vectors", "worst"], wrows))
     return "\n".join(out)
+
+
+# ------------------------------------------------------------------ the interpolation-loss study
+
+def _f(x: float) -> str:
+    return f"{100 * x:.2f}"
+
+
+def _stats_rows(st: dict, keys: list) -> list[list]:
+    return [[*k, st[k]["n"], _f(st[k]["median"]), _f(st[k]["p95"]), _f(st[k]["worst"])] for k in keys]
+
+
+MODEL_ORDER = ("linear", "piecewise", "bilinear", "spline_linear", "spline_log", "surrogate", "shipped")
+
+
+def _model_key(m: str) -> int:
+    return MODEL_ORDER.index(m) if m in MODEL_ORDER else len(MODEL_ORDER)
+
+
+def _grid_key(b):
+    return (b.size if isinstance(b.size, int) else 0, b.spacing_1, b.spacing_2)
+
+
+def _facts(ch, grids, record) -> list[str]:
+    import os
+    return [f"Corner {ch.corner.name}; cells: {', '.join(kit.short_name(c) for c in ch.cells)}; "
+            f"grids: {', '.join(g.name for g in grids)}.",
+            f"ngspice points simulated by this run: {record['ngspice_points']} in {record['ngspice_processes']} "
+            f"processes ({os.cpu_count()} cores); wall time {record.get('wall_time_s', '-')} s. Points served "
+            f"from the cache are not counted.",
+            "Error = (model - ngspice) / max(|ngspice|, 0.01 ns), in %. The floor 0.01 ns is the first "
+            "index_1 value: delays near zero (they can be negative) would make relative error unbounded, and "
+            "5 % of 10 ps is finer than the table resolves.",
+            "Models: linear K1 + K2 x load and piecewise_cmos (3 load pieces), least squares on the grid, slew "
+            "ignored; bilinear as OpenSTA's Table2::findValue (edge segments extended past the range); cubic "
+            "spline (scipy RectBivariateSpline, kx = ky = 3, s = 0) on linear or log axes, continued linearly "
+            "with its edge slope past the range; surrogate: Gaussian process on (ln slew, ln load) fitted to "
+            "12, 25 or 49 ngspice runs (4 corners + scrambled Sobol), never to the table.",
+            "Point kinds: offgrid (64 per arc, in range, every coordinate > 1 % from every index of every grid), "
+            "beyond (past either axis: 0.5x the first index, 1.5x and 2x the last), shipped (the index points of "
+            "the kit's shipped table, for the default arc of each group)."]
+
+
+def study_report(ch, grids, blocks, release, record, plots) -> str:
+    from .compare import group_stats, worst_point
+    out = ["# Interpolation-loss study\n", *[s + "\n" for s in _facts(ch, grids, record)]]
+    for kind in ("offgrid", "beyond", "shipped"):
+        bl = [b for b in blocks if b.kind == kind and b.model != "shipped"]
+        if not bl:
+            continue
+        st = group_stats(bl, lambda b: (b.model, b.grid, b.table))
+        keys = sorted(st, key=lambda k: (_model_key(k[0]), k[1], k[2]))
+        out.append(f"\n## {kind}: model x grid x table (|error| %)\n")
+        out.append(md_table(["model", "grid", "table", "n", "median", "p95", "worst"], _stats_rows(st, keys)))
+    out.append("\n## Per cell, bilinear, off-grid (|error| %, all arcs and tables)\n")
+    bl = [b for b in blocks if b.model == "bilinear" and b.kind == "offgrid"]
+    st = group_stats(bl, lambda b: (kit.short_name(b.arc.cell), b.grid))
+    out.append(md_table(["cell", "grid", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
+    out.append("\n## Shipped tables against this project's ngspice\n")
+    sh = [b for b in blocks if b.model == "shipped"]
+    if sh:
+        st = group_stats(sh, lambda b: (b.table,))
+        out.append(md_table(["table", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
+        st = group_stats(sh, lambda b: (kit.short_name(b.arc.cell), b.table))
+        out.append("\n" + md_table(["cell", "table", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
+    out.append("\n## Worst arcs (bilinear, off-grid)\n")
+    per_arc = {}
+    for b in bl:
+        per_arc.setdefault((b.arc, b.table, b.grid), []).append(b)
+    ranked = sorted(per_arc.items(), key=lambda kv: -max(np.abs(x.err).max() for x in kv[1]))[:15]
+    rows = []
+    for (arc, table, grid), bs in ranked:
+        wb, k = worst_point(bs)
+        rows.append([arc.name, table, grid, _f(abs(wb.err[k])), f"{wb.slew[k]:g}", f"{wb.load[k]:g}",
+                     f"{wb.ref[k]:.5g}", f"{wb.pred[k]:.5g}"])
+    out.append(md_table(["arc", "table", "grid", "worst %", "slew ns", "load pF", "ngspice", "bilinear"], rows))
+    out.append("\n" + release_section(release))
+    out.append("\n## Plots\n")
+    out += [f"- plots/{p.name}" for p in plots]
+    return "\n".join(out) + "\n"
+
+
+def release_section(release) -> str:
+    from .compare import RELEASE_TOLERANCE
+    tol = RELEASE_TOLERANCE
+    rows = []
+    for cell, r in release.items():
+        if r.grid is not None and r.missed is None:
+            rows.append([kit.short_name(cell), r.grid.name, _f(r.worst), r.where])
+        elif r.grid is not None:
+            rows.append([kit.short_name(cell), f"{r.grid.name} (no regular grid passes: best "
+                         f"{r.best_grid.name} at {_f(r.missed)} %, missing by {_f(r.missed - tol)} at "
+                         f"{r.missed_where})", _f(r.worst), r.where])
+        else:
+            ad = "" if r.adaptive_worst is None else f"; adaptive {_f(r.adaptive_worst)} %"
+            rows.append([kit.short_name(cell), f"none: best {r.best_grid.name} misses by {_f(r.worst - tol)}{ad}",
+                         _f(r.worst), r.where])
+    return ("## Release grid per cell\n\nSmallest size, then spacing, whose bilinear tables keep the worst error "
+            f"at the off-grid in-range points within {100 * tol:g} %; where none of 9 or fewer points does, "
+            "adaptive index placement (indices picked from the dense union of the largest size's uniform and log "
+            "indices to minimise the bilinear error of that dense run) is offered. Written as "
+            "liberty/piecegrid_<corner>.lib.\n\n" + md_table(["cell", "release grid", "worst %", "where"], rows))
+
+
+def summary_report(ch, grids, blocks, release, record) -> str:
+    """The short committed summary: a few tables, regenerated by `make study`."""
+    from .compare import group_stats
+    out = [f"# piecegrid study summary: {ch.corner.name}\n",
+           "Regenerated by `make study` (full tables in build/study/report.md, every value in "
+           "build/study/errors.csv).\n", *[s + "\n" for s in _facts(ch, grids, record)]]
+    for kind in ("offgrid", "beyond"):
+        bl = [b for b in blocks if b.kind == kind and b.model not in ("shipped", "surrogate")]
+        st = group_stats(bl, lambda b: (b.model, b.size))
+        keys = sorted(st, key=lambda k: (_model_key(k[0]), k[1]))
+        out.append(f"\n## {kind}: |error| % by model and table size (all spacings, arcs, tables)\n")
+        out.append(md_table(["model", "size", "n", "median", "p95", "worst"], _stats_rows(st, keys)))
+    bl = [b for b in blocks if b.kind == "offgrid" and b.model == "bilinear"]
+    st = group_stats(bl, lambda b: (b.size, b.spacing_1, b.spacing_2))
+    out.append("\n## Bilinear, off-grid: spacing of index_1 / index_2\n")
+    out.append(md_table(["size", "index_1", "index_2", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
+    bl = [b for b in blocks if b.model == "surrogate"]
+    st = group_stats(bl, lambda b: (b.size, b.kind))
+    out.append("\n## Surrogate: |error| % against ngspice runs used\n")
+    out.append(md_table(["runs", "points", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
+    sh = [b for b in blocks if b.model == "shipped"]
+    if sh:
+        st = group_stats(sh, lambda b: (b.table,))
+        out.append("\n## Kit's shipped tt tables against this project's ngspice (shipped index points)\n")
+        out.append(md_table(["table", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
+    out.append("\n" + release_section(release))
+    return "\n".join(out) + "\n"

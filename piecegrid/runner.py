@@ -58,11 +58,12 @@ class Progress:
 
 class Runner:
     def __init__(self, cache: Cache, jobs: int | None = None, progress: bool = True,
-                 max_batch: int = 60):
+                 max_batch: int = 60, min_batch: int = 4):
         self.cache = cache
         self.jobs = jobs or os.cpu_count() or 1
         self.progress = progress
         self.max_batch = max_batch
+        self.min_batch = min_batch
         self.simulated = 0           # points run by ngspice (not from the cache)
         self.processes = 0           # ngspice processes started
 
@@ -71,7 +72,7 @@ class Runner:
         for t in tasks:
             by_circ.setdefault(t.circ, []).append(t)
         # Fill every core, but load the models (~5 s) as seldom as possible.
-        size = max(4, min(self.max_batch, math.ceil(len(tasks) / self.jobs)))
+        size = max(self.min_batch, min(self.max_batch, math.ceil(len(tasks) / self.jobs)))
         batches = []
         for group in by_circ.values():
             n = math.ceil(len(group) / size)

@@ -1,31 +1,265 @@
-"""The default job (`make study`): the cell set at one corner on every grid, checked and reported."""
+"""The default job (`make study`): the interpolation-loss study of the cell set at one corner.
+
+1. characterise every cell on every grid and write a Liberty per grid;
+2. simulate evaluation points no fit sees: off-grid, beyond-range, the shipped table's
+   index points, and sparse space-filling samples for the surrogate;
+3. fit the five models per arc and table, compare with ngspice, pick the release grid;
+4. write errors.csv, plots, report.md, the committed summary, and the model libraries,
+   each checked by OpenSTA and Yosys.
+"""
 
 from __future__ import annotations
 
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterize import Characterizer
-from .library import measured_record, write_grid, write_record
+import numpy as np
+
+from . import kit
+from .characterize import TABLES, ArcTables, Characterizer, group_arcs
+from .compare import FLOOR, Block, Evals, blocks_for_table, release_grids, write_csv
+from .grid import Grid, LOAD_MIN, SLEW_MIN, round_sig
+from .library import comment, measured_record, write_grid, write_record
+from .liberty.reader import shipped_cell
+from .liberty.writer import write_atomic, write_library
+from .models.surrogate import RUNS, Surrogate, sample_points
+from .points import beyond, offgrid
 from .report import characterization_report
 
+RESAMPLE = 17          # points a side of the spline and surrogate tables written for OpenSTA
 
-def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_liberty=None, log=print):
+
+@dataclass
+class ArcEvals:
+    arc: object
+    slew_range: tuple
+    load_range: tuple
+    evals: dict = field(default_factory=dict)      # kind -> Evals
+    samples: object = None                         # Evals of the surrogate's runs
+    shipped: dict = field(default_factory=dict)    # table -> shipped Table (default arcs only)
+
+
+def reference_grid(grids: list[Grid]) -> Grid:
+    """The densest log/log grid run (or the densest grid): decides which side vector is worst."""
+    best = max(grids, key=lambda g: (g.size, g.spacing_1 == "log", g.spacing_2 == "log"))
+    return best
+
+
+def default_arcs(tables: dict, grids: list[Grid]) -> dict:
+    """(cell, out, pin, sense) -> the arc written as the default group on the reference grid."""
+    ref = reference_grid(grids)
+    return {k: members[0].arc for k, members in group_arcs(tables[ref]).items()}
+
+
+def plan_evaluation(ch: Characterizer, tables: dict, grids: list[Grid], keep=None, shipped=True, log=print):
+    """Every evaluation point of every arc, as Points, and where each belongs."""
+    defaults = default_arcs(tables, grids)
+    default_set = set(defaults.values())
+    shipped_path = kit.shipped_liberty(ch.corner.name)
+    plan: dict = {}
+    points, owners = [], []
+    for cd in ch.cells.values():
+        ref_cell = shipped_cell(shipped_path, cd.name) if shipped else None
+        for arc in cd.arcs:
+            if keep is not None and not keep(arc):
+                continue
+            slew_range = (ch.ns(SLEW_MIN), ch.header.max_transition)
+            load_range = (ch.pf(LOAD_MIN), cd.max_capacitance[arc.out])
+            s_idx = np.unique(np.concatenate([ch.grid_indices(cd, arc.out, g)[0] for g in grids]))
+            l_idx = np.unique(np.concatenate([ch.grid_indices(cd, arc.out, g)[1] for g in grids]))
+            ae = ArcEvals(arc, slew_range, load_range)
+            sets = {"offgrid": offgrid(slew_range, load_range, s_idx, l_idx)}
+            sets["beyond"] = beyond(slew_range, load_range, sets["offgrid"])
+            sets["samples"] = sample_points(slew_range, load_range, max(RUNS))
+            if shipped and arc in default_set:
+                try:
+                    t = ref_cell.default(arc.out, arc.pin, arc.sense)
+                except Exception as exc:          # say so; never compare against nothing
+                    log(f"note: no shipped table for {arc.name}: {exc}")
+                else:
+                    ae.shipped = t.tables
+                    first = t.tables["cell_rise"]
+                    sets["shipped"] = [(float(s), float(ld)) for s in first.index_1 for ld in first.index_2]
+            for kind, pts in sets.items():
+                for s, ld in pts:
+                    points += ch.points_at([arc], [s], [ld])
+                    owners.append((arc, kind))
+            plan[arc] = ae
+    return plan, points, owners
+
+
+def simulate_evaluation(ch: Characterizer, plan: dict, points, owners) -> None:
+    results = ch.measure_points(points, "evaluation points")
+    grouped: dict = {}
+    for (arc, kind), r in zip(owners, results):
+        grouped.setdefault((arc, kind), []).append(r)
+    for (arc, kind), rs in grouped.items():
+        ev = Evals.from_results(kind, rs)
+        if kind == "samples":
+            plan[arc].samples = ev
+        else:
+            plan[arc].evals[kind] = ev
+
+
+def compare_models(tables: dict, grids: list[Grid], plan: dict) -> list[Block]:
+    blocks: list[Block] = []
+    for g in grids:
+        for at in tables[g]:
+            ae = plan.get(at.arc)
+            if ae is None:
+                continue
+            blocks += blocks_for_table(at, g, list(ae.evals.values()))
+    for arc, ae in plan.items():
+        kinds = list(ae.evals.values())
+        for n in RUNS:
+            s = ae.samples
+            for t in TABLES:
+                model = Surrogate(s.slew[:n], s.load[:n], s.values[t][:n], ae.slew_range, ae.load_range)
+                for ev in kinds:
+                    blocks.append(Block(arc, t, "surrogate", n, "sobol", "sobol", ev.kind,
+                                        ev.slew, ev.load, ev.values[t], model(ev.slew, ev.load)))
+        if "shipped" in ae.evals:
+            ev = ae.evals["shipped"]
+            for t in TABLES:
+                st = ae.shipped[t]
+                blocks.append(Block(arc, t, "shipped", len(st.index_1), "shipped", "shipped", "shipped",
+                                    ev.slew, ev.load, ev.values[t], st.values.ravel()))
+    return blocks
+
+
+def adaptive_tables(tables: dict, grids: list[Grid], floor: float) -> tuple[Grid | None, list[ArcTables]]:
+    """Per arc, a table of the largest size with adaptively placed indices (see models/adaptive.py)."""
+    from .models.adaptive import dense_table, place
+    size = max(g.size for g in grids)
+    dense = [g for g in grids if g.size == size]
+    if len(dense) < 4:
+        return None, []
+    out = []
+    by_arc: dict = {}
+    for g in dense:
+        for at in tables[g]:
+            by_arc.setdefault(at.arc, []).append(at)
+    for arc, members in by_arc.items():
+        i1, i2, vals = dense_table(members)
+        starts = [(np.searchsorted(i1, m.index_1), np.searchsorted(i2, m.index_2)) for m in members]
+        p1, p2, _ = place(i1, i2, vals, size, floor, starts)
+        out.append(ArcTables(arc, i1[p1], i2[p2], {t: v[np.ix_(p1, p2)] for t, v in vals.items()}))
+    return Grid(size, "adaptive", "adaptive"), out
+
+
+# ------------------------------------------------------------------ libraries of the models
+
+@dataclass
+class LinearFit:
+    arc: object
+    k1: dict
+    k2: dict
+
+
+def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: dict, out: Path,
+                    release: dict) -> list[Path]:
+    """The release library, the linear (generic_cmos) model, and spline/surrogate tables resampled."""
+    from .models.linear import Linear
+    from .models.spline import Spline
+    corner = ch.corner.name
+    cells = list(ch.cells.values())
+    paths = []
+    # release grid: each cell on its own grid
+    rel_tables = []
+    for cd in cells:
+        r = release[cd.name]
+        g = r.grid or r.best_grid
+        rel_tables += [t for t in tables[g] if t.arc.cell == cd.name]
+    note = "Release grid per cell (smallest size, then spacing, whose bilinear worst off-grid error " \
+           "is within 5 %; adaptive indices where no regular grid passes):\n" + "\n".join(
+               f"{kit.short_name(c)}: {(r.grid or r.best_grid).name}"
+               f"{'' if r.grid else ' (no grid passes; the best of the largest size)'}"
+               for c, r in release.items())
+    paths.append(write_library(out / f"piecegrid_{corner}.lib", f"piecegrid_{corner}", ch.header, cells,
+                               group_arcs(rel_tables), comment(ch, reference_grid(grids)) + "\n" + note))
+    ref = reference_grid(grids)
+    groups = group_arcs(tables[ref])
+    lin, lin_tables = {}, []
+    for k, members in groups.items():
+        m = members[0]
+        fits = {t: Linear(m.index_1, m.index_2, m.values[t]) for t in TABLES}
+        lin[k] = [LinearFit(m.arc, {t: f.k1 for t, f in fits.items()}, {t: f.k2 for t, f in fits.items()})]
+        # the same model as 2x2 tables: rows equal (slew ignored), bilinear reproduces K1 + K2 x load
+        # exactly, also past the range; ABC can map with this form, not with generic_cmos
+        i1 = np.array([m.index_1[0], m.index_1[-1]])
+        i2 = np.array([m.index_2[0], m.index_2[-1]])
+        lin_tables.append(ArcTables(m.arc, i1, i2, {t: np.tile(f(i1[:1], i2), (2, 1)) for t, f in fits.items()}))
+    paths.append(write_library(out / f"piecegrid_{corner}_linear.lib", f"piecegrid_{corner}_linear", ch.header,
+                               cells, lin, f"Linear model K1 + K2 x load fitted on the {ref.name} tables "
+                                           f"(default groups); generic_cmos.", delay_model="generic_cmos"))
+    paths.append(write_library(out / f"piecegrid_{corner}_linear_table.lib", f"piecegrid_{corner}_linear_table",
+                               ch.header, cells, group_arcs(lin_tables),
+                               f"The linear model of piecegrid_{corner}_linear.lib as 2x2 tables (slew "
+                               f"ignored), which bilinear lookup reproduces exactly."))
+    spl, sur = [], []
+    for k, members in groups.items():
+        m = members[0]
+        i1 = round_sig(np.geomspace(m.index_1[0], m.index_1[-1], RESAMPLE))
+        i2 = round_sig(np.geomspace(m.index_2[0], m.index_2[-1], RESAMPLE))
+        S, L = np.meshgrid(i1, i2, indexing="ij")
+        spl.append(ArcTables(m.arc, i1, i2, {t: Spline(m.index_1, m.index_2, m.values[t], "log")(S, L)
+                                             for t in TABLES}))
+        ae = plan.get(m.arc)
+        if ae is not None and ae.samples is not None:
+            s = ae.samples
+            sur.append(ArcTables(m.arc, i1, i2, {
+                t: Surrogate(s.slew, s.load, s.values[t], ae.slew_range, ae.load_range)(S, L) for t in TABLES}))
+    paths.append(write_library(out / f"piecegrid_{corner}_spline{RESAMPLE}.lib", f"piecegrid_{corner}_spline{RESAMPLE}",
+                               ch.header, cells, group_arcs(spl),
+                               f"Cubic spline (log axes) of the {ref.name} tables resampled on "
+                               f"{RESAMPLE}x{RESAMPLE} log indices."))
+    if sur:
+        sur_cells = [cd for cd in cells if any(t.arc.cell == cd.name for t in sur)]
+        paths.append(write_library(out / f"piecegrid_{corner}_surrogate{max(RUNS)}.lib",
+                                   f"piecegrid_{corner}_surrogate{max(RUNS)}", ch.header, sur_cells, group_arcs(sur),
+                                   f"Gaussian-process surrogate fitted to {max(RUNS)} ngspice runs per arc, "
+                                   f"resampled on {RESAMPLE}x{RESAMPLE} log indices."))
+    return paths
+
+
+# ------------------------------------------------------------------ the job
+
+def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_liberty=None, log=print,
+              keep=None, checks=True):
+    """keep(arc) -> bool narrows the arcs tabulated and evaluated (the CI sample); default: all."""
+    from .cli import check_libraries
+    from .plots import plot_all
+    from .report import study_report, summary_report
     t0 = time.monotonic()
     out = Path(out)
     ch = Characterizer(cells, corner, runner, netlist, header_liberty)
     ch.characterize()
-    tables = ch.tables(grids)
+    tables = ch.tables(grids, keep)
     paths = [write_grid(ch, g, tables[g], out / "liberty") for g in grids]
+    plan, points, owners = plan_evaluation(ch, tables, grids, keep, log=log)
+    simulate_evaluation(ch, plan, points, owners)
+    blocks = compare_models(tables, grids, plan)
+    adaptive, ad_tables = adaptive_tables(tables, grids, FLOOR)
+    if adaptive is not None:
+        tables[adaptive] = ad_tables
+        for at in ad_tables:
+            if at.arc in plan:
+                blocks += blocks_for_table(at, adaptive, list(plan[at.arc].evals.values()), models=("bilinear",))
+    release = release_grids([cd.name for cd in ch.cells.values()], grids, blocks, adaptive)
+    paths += model_libraries(ch, tables, grids, plan, out / "liberty", release)
     for p in paths:
         log(f"wrote {p}")
-    from .cli import check_libraries
-    check_libraries(paths, log)
+    if checks:
+        check_libraries(paths, log)
+    write_csv(out / "errors.csv", blocks)
+    plots = plot_all(blocks, tables, grids, plan, out / "plots")
     record = measured_record(ch, tables)
     record["wall_time_s"] = round(time.monotonic() - t0, 1)
     write_record(out / "measured.json", record)
-    report = characterization_report(record, ch)
-    from .liberty.writer import write_atomic
-    write_atomic(out / "characterization.md", report)
-    log(f"wrote {out / 'characterization.md'}")
-    return ch, tables, paths
+    write_atomic(out / "characterization.md", characterization_report(record, ch))
+    report = study_report(ch, grids, blocks, release, record, plots)
+    write_atomic(out / "report.md", report)
+    summary = summary_report(ch, grids, blocks, release, record)
+    log(f"wrote {out / 'errors.csv'}, {out / 'report.md'}, {len(plots)} plots")
+    return ch, tables, blocks, release, paths, summary

@@ -26,7 +26,10 @@ SHARED = REPO.parent / "shared"
 
 @pytest.fixture(scope="session")
 def sample_cache(tmp_path_factory) -> Cache:
-    return Cache(tmp_path_factory.mktemp("cache") / "results.sqlite")
+    # PIECEGRID_TEST_CACHE (a folder) keeps results between local runs; CI leaves it unset: fresh runs
+    keep = os.environ.get("PIECEGRID_TEST_CACHE")
+    folder = Path(keep) if keep else tmp_path_factory.mktemp("cache")
+    return Cache(folder / "results.sqlite")
 
 
 @pytest.fixture(scope="session")
@@ -39,3 +42,27 @@ def sample(sample_cache, tmp_path_factory):
     out = tmp_path_factory.mktemp("liberty")
     path = write_grid(ch, SAMPLE_GRID, tables, out)
     return ch, tables, path
+
+
+# three arcs; buf_1 and clkinv_8 are there also because ABC maps only with a buffer, an inverter and a 2-input gate
+STUDY_CELLS = ["nand2_1", "buf_1", "clkinv_8"]
+STUDY_ARCS = {("sky130_fd_sc_hd__nand2_1", "A"), ("sky130_fd_sc_hd__buf_1", "A"), ("sky130_fd_sc_hd__clkinv_8", "A")}
+
+
+def study_grids():
+    # one grid per size, plus the four spacings of the largest size: together the dense reference run
+    # that adaptive index placement picks from
+    return [Grid(5, "log", "log"), Grid(7, "log", "log")] + [
+        Grid(9, a, b) for a in ("log", "uniform") for b in ("log", "uniform")]
+
+
+@pytest.fixture(scope="session")
+def study_sample(sample_cache, tmp_path_factory):
+    """The interpolation-loss study on the CI sample (two arcs), from fresh ngspice runs."""
+    from piecegrid.study import run_study
+    out = tmp_path_factory.mktemp("study")
+    runner = Runner(sample_cache, jobs=os.cpu_count(), progress=True)
+    ch, tables, blocks, release, paths, summary = run_study(
+        STUDY_CELLS, "tt", study_grids(), runner, out, keep=lambda a: (a.cell, a.pin) in STUDY_ARCS)
+    return {"out": out, "ch": ch, "tables": tables, "blocks": blocks, "release": release, "paths": paths,
+            "summary": summary}

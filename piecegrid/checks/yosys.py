@@ -14,6 +14,42 @@ HERE = Path(__file__).parent
 DESIGNS = {"adder4": HERE / "designs" / "adder4.v", "muxtree": HERE / "designs" / "muxtree.v"}
 
 
+def why_unmappable(liberty: Path) -> str | None:
+    """ABC maps only with a buffer, an inverter and a 2-input gate (seen here); say what is missing, or None."""
+    from ..liberty.reader import read_library
+    lib, cells = read_library(liberty)
+    model = str(lib.get("delay_model", "table_lookup")).strip('"')
+    if model != "table_lookup":
+        return f"a table_lookup delay model (it is {model}; ABC reads delays only from tables)"
+    from ..logic import evaluate
+    found = {"a buffer": False, "an inverter": False, "a 2-input gate": False}
+    for c in cells.values():
+        ins = [p for p, a in c.pins.items() if a["direction"] == "input"]
+        outs = [a for a in c.pins.values() if a["direction"] == "output"]
+        if len(outs) != 1 or not outs[0]["function"]:
+            continue
+        if len(ins) == 1:
+            col = [evaluate(outs[0]["function"], {ins[0]: v}) for v in (0, 1)]
+            found["a buffer"] |= col == [0, 1]
+            found["an inverter"] |= col == [1, 0]
+        found["a 2-input gate"] |= len(ins) == 2
+    missing = [w for w, ok in found.items() if not ok]
+    return " and ".join(missing) if missing else None
+
+
+def read_only(liberty: Path) -> int:
+    """Yosys reads the library: the number of cells it lists; raises on an error."""
+    liberty = Path(liberty).resolve()
+    script = templates.fill(HERE / "read.ys", liberty=liberty, stat="ls.txt")
+    code, out, folder = run_script("yosys", ["-q", "-s"], "read.ys", script)
+    listing = (folder / "ls.txt").read_text() if (folder / "ls.txt").exists() else ""
+    shutil.rmtree(folder, ignore_errors=True)
+    err = [ln for ln in out.splitlines() if "ERROR" in ln]
+    if code != 0 or err:
+        raise PiecegridError(f"Yosys reading {liberty.name}: {(err or out.strip().splitlines() or ['failed'])[0]}")
+    return len(re.findall(r"^\s+\S+__\S+\s*$", listing, re.M))
+
+
 def map_design(liberty: Path, top: str) -> dict[str, int]:
     """Cells used by the mapped design; raises on a Yosys error or an unmapped generic gate."""
     liberty = Path(liberty).resolve()

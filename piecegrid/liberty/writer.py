@@ -83,12 +83,13 @@ def write_atomic(path: Path, text: str) -> Path:
     return path
 
 
-def library_header(t: Text, name: str, h: Header, comment: str, templates: dict[str, tuple]) -> None:
+def library_header(t: Text, name: str, h: Header, comment: str, templates: dict[str, tuple],
+                   delay_model: str = "table_lookup") -> None:
     t.open(f'library ("{name}")')
     for c in comment.splitlines():
         t.line(f"/* {c} */")
     t.line('technology ("cmos");')
-    t.attr("delay_model", "table_lookup")
+    t.attr("delay_model", delay_model)
     for unit in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
         t.attr(unit, f'"{getattr(h, unit)}"')
     t.line(f'capacitive_load_unit ({fmt(h.cap_unit_value)}, "{h.cap_unit_name}");')
@@ -143,7 +144,18 @@ def timing_group(t: Text, arc, tables, template: str, when: bool, note: str = ""
     t.close()
 
 
-def cell_group(t: Text, cd, groups: dict) -> None:
+def nldm_timing(t: Text, members: list) -> None:
+    """The worst side vector as the default group, then every vector as a `when` group."""
+    tmpl = template_name(len(members[0].index_1), len(members[0].index_2))
+    worst = members[0]
+    note = f"worst of {len(members)} side vectors: {worst.arc.when}" if len(members) > 1 else ""
+    timing_group(t, worst.arc, worst, tmpl, when=False, note=note)
+    if len(members) > 1:
+        for m in members:
+            timing_group(t, m.arc, m, tmpl, when=True)
+
+
+def cell_group(t: Text, cd, groups: dict, timing=nldm_timing) -> None:
     """groups: (cell, out, pin, sense) -> [ArcTables], worst first (see characterize.group_arcs)."""
     t.open(f'cell ("{cd.name}")')
     t.attr("area", fmt(cd.area))
@@ -170,27 +182,37 @@ def cell_group(t: Text, cd, groups: dict) -> None:
         t.attr("max_capacitance", fmt(cd.max_capacitance[out]))
         t.attr("max_transition", fmt(cd.measurer.h.max_transition))
         for (cell, o, pin, sense), members in groups.items():
-            if cell != cd.name or o != out:
-                continue
-            tmpl = template_name(len(members[0].index_1), len(members[0].index_2))
-            worst = members[0]
-            note = ""
-            if len(members) > 1:
-                note = f"worst of {len(members)} side vectors: {worst.arc.when}"
-            timing_group(t, worst.arc, worst, tmpl, when=False, note=note)
-            if len(members) > 1:
-                for m in members:
-                    timing_group(t, m.arc, m, tmpl, when=True)
+            if cell == cd.name and o == out:
+                timing(t, members)
         t.close()
     t.close()
 
 
-def write_library(path: Path, name: str, header: Header, cells: list, groups: dict, comment: str) -> Path:
-    sizes = sorted({(len(m[0].index_1), len(m[0].index_2)) for m in groups.values()})
-    templates = {template_name(a, b): (a, b) for a, b in sizes}
+def linear_timing(t: Text, members: list) -> None:
+    """generic_cmos: delay = intrinsic + resistance x load (members carry .k1/.k2 per table)."""
+    fit = members[0]
+    t.open("timing ()")
+    t.attr("related_pin", f'"{fit.arc.pin}"')
+    t.attr("timing_sense", fit.arc.sense)
+    t.attr("timing_type", "combinational")
+    t.attr("intrinsic_rise", fmt(fit.k1["cell_rise"]))
+    t.attr("rise_resistance", fmt(fit.k2["cell_rise"]))
+    t.attr("intrinsic_fall", fmt(fit.k1["cell_fall"]))
+    t.attr("fall_resistance", fmt(fit.k2["cell_fall"]))
+    t.close()
+
+
+def write_library(path: Path, name: str, header: Header, cells: list, groups: dict, comment: str,
+                  delay_model: str = "table_lookup") -> Path:
     t = Text()
-    library_header(t, name, header, comment, templates)
+    if delay_model == "table_lookup":
+        sizes = sorted({(len(m[0].index_1), len(m[0].index_2)) for m in groups.values()})
+        templates = {template_name(a, b): (a, b) for a, b in sizes}
+        timing = nldm_timing
+    else:
+        templates, timing = {}, linear_timing
+    library_header(t, name, header, comment, templates, delay_model)
     for cd in cells:
-        cell_group(t, cd, groups)
+        cell_group(t, cd, groups, timing)
     t.close()
     return write_atomic(path, t.text())

@@ -1,0 +1,87 @@
+"""Plots people would rather look at than read: error histograms and delay surfaces (matplotlib PNG)."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import kit  # noqa: E402
+from .characterize import group_arcs  # noqa: E402
+
+CLIP = 25.0          # % shown; larger errors pile into the edge bins
+
+
+def _save(fig, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name("." + path.stem + ".tmp.png")
+    fig.savefig(tmp, dpi=90)
+    plt.close(fig)
+    tmp.replace(path)
+    return path
+
+
+def histograms(blocks, out: Path) -> list[Path]:
+    """One figure per model and point kind; a panel per grid (or per surrogate run count)."""
+    by: dict = {}
+    for b in blocks:
+        by.setdefault((b.model, b.kind), {}).setdefault(b.grid, []).append(100 * b.err)
+    paths = []
+    for (model, kind), panels in sorted(by.items()):
+        names = sorted(panels)
+        cols = min(4, len(names))
+        rows = (len(names) + cols - 1) // cols
+        fig, axes = plt.subplots(rows, cols, figsize=(3.2 * cols, 2.4 * rows), squeeze=False, sharex=True)
+        for ax in axes.ravel()[len(names):]:
+            ax.axis("off")
+        for ax, name in zip(axes.ravel(), names):
+            e = np.concatenate(panels[name])
+            ax.hist(np.clip(e, -CLIP, CLIP), bins=np.linspace(-CLIP, CLIP, 51), color="tab:blue")
+            a = np.abs(e)
+            ax.set_title(f"{name}\nmedian {np.median(a):.2f} %, worst {a.max():.1f} %", fontsize=8)
+            ax.axvline(-5, color="tab:red", lw=0.6, ls="--")
+            ax.axvline(5, color="tab:red", lw=0.6, ls="--")
+            ax.tick_params(labelsize=7)
+        fig.suptitle(f"{model}: relative error vs ngspice at {kind} points (%, clipped at ±{CLIP:g})", fontsize=10)
+        fig.tight_layout()
+        paths.append(_save(fig, out / f"hist_{model}_{kind}.png"))
+    return paths
+
+
+def surfaces(tables, grids, plan, out: Path) -> list[Path]:
+    """Per cell: the cell_rise surface of its first default arc on the densest log grid, and ngspice off-grid."""
+    ref = max(grids, key=lambda g: (g.size, g.spacing_1 == "log", g.spacing_2 == "log"))
+    groups = group_arcs(tables[ref])
+    paths, done = [], set()
+    for (cell, out_pin, pin, sense), members in groups.items():
+        if cell in done:
+            continue
+        done.add(cell)
+        at = members[0]
+        # log axes: the grids are log-like where the surface bends most
+        S, L = np.meshgrid(np.log10(at.index_1), np.log10(at.index_2), indexing="ij")
+        fig = plt.figure(figsize=(6, 4.5))
+        ax = fig.add_subplot(projection="3d")
+        ax.plot_surface(S, L, at.values["cell_rise"], cmap="viridis", alpha=0.7, linewidth=0.3, edgecolor="k")
+        ae = plan.get(at.arc)
+        if ae is not None and "offgrid" in ae.evals:
+            ev = ae.evals["offgrid"]
+            ax.scatter(np.log10(ev.slew), np.log10(ev.load), ev.values["cell_rise"], color="tab:red", s=6,
+                       label="ngspice off-grid")
+            ax.legend(fontsize=7)
+        ax.set_xlabel("log10 input_net_transition (ns)", fontsize=7)
+        ax.set_ylabel("log10 total_output_net_capacitance (pF)", fontsize=7)
+        ax.set_zlabel("cell_rise (ns)", fontsize=7)
+        ax.tick_params(labelsize=6)
+        ax.set_title(f"{kit.short_name(cell)} {pin}->{out_pin} {sense} [{at.arc.when or '-'}], {ref.name}",
+                     fontsize=8)
+        paths.append(_save(fig, out / f"surface_{kit.short_name(cell)}.png"))
+    return paths
+
+
+def plot_all(blocks, tables, grids, plan, out: Path) -> list[Path]:
+    return histograms(blocks, Path(out)) + surfaces(tables, grids, plan, Path(out))

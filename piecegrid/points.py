@@ -1,0 +1,56 @@
+"""Evaluation points: where models are checked against fresh ngspice runs that no fit saw.
+
+offgrid  inside the table range, space-filling, avoiding every index of every grid
+beyond   input_net_transition or total_output_net_capacitance (or both) outside the range,
+         from half the first index to twice the last, reported apart from in-range points
+shipped  the index points of the kit's shipped table for the same arc
+"""
+
+from __future__ import annotations
+
+import numpy as np
+from scipy.stats import qmc
+
+OFFGRID_PER_ARC = 64          # at least 50 asked; half log-, half linearly-distributed
+OFFGRID_SEED = 11
+MIN_GAP = 0.01                # relative distance an off-grid coordinate keeps from any index value
+BEYOND_LOW = 0.5              # x the first index
+BEYOND_HIGH = (1.5, 2.0)      # x the last index
+
+
+def _far(x: float, indices: np.ndarray) -> bool:
+    return bool(np.all(np.abs(x - indices) > MIN_GAP * np.maximum(np.abs(indices), 1e-30)))
+
+
+def offgrid(slew_range, load_range, slew_indices, load_indices, n: int = OFFGRID_PER_ARC):
+    """n in-range points whose slew and load each differ by > 1 % from every grid index value."""
+    (s0, s1), (l0, l1) = slew_range, load_range
+    sob = qmc.Sobol(d=2, scramble=True, seed=OFFGRID_SEED).random(4 * n)
+    out = []
+    for k, (u, v) in enumerate(sob):
+        if k % 2 == 0:   # log-distributed: where log grids are dense
+            s, ld = s0 * (s1 / s0) ** u, l0 * (l1 / l0) ** v
+        else:            # linearly distributed: where uniform grids are dense
+            s, ld = s0 + (s1 - s0) * u, l0 + (l1 - l0) * v
+        s, ld = float(f"{s:.6g}"), float(f"{ld:.6g}")
+        if _far(s, slew_indices) and _far(ld, load_indices):
+            out.append((s, ld))
+        if len(out) == n:
+            return out
+    raise ValueError("could not place enough off-grid points")
+
+
+def beyond(slew_range, load_range, inside: list[tuple[float, float]]):
+    """Points past the range: each axis alone (the other in range), and both at once."""
+    (s0, s1), (l0, l1) = slew_range, load_range
+    slews_out = [s0 * BEYOND_LOW] + [s1 * f for f in BEYOND_HIGH]
+    loads_out = [l0 * BEYOND_LOW] + [l1 * f for f in BEYOND_HIGH]
+    mids = inside[:3]
+    pts = [(s, ld) for s in slews_out for _, ld in mids]
+    pts += [(s, ld) for s, _ in mids for ld in loads_out]
+    pts += [(s, ld) for s in (slews_out[0], slews_out[-1]) for ld in (loads_out[0], loads_out[-1])]
+    return [(float(f"{s:.6g}"), float(f"{ld:.6g}")) for s, ld in pts]
+
+
+def is_beyond(slew, load, slew_range, load_range) -> bool:
+    return not (slew_range[0] <= slew <= slew_range[1] and load_range[0] <= load <= load_range[1])

@@ -16,7 +16,7 @@ are only a reference to compare against.
 ## What `make study` does
 
 The cell set: a21oi_1, o2bb2a_2, mux2i_1, fa_1, xnor2_4, nand3b_1, maj3_1, clkinv_8, plus buf_1 and
-nand2_1 (Yosys/ABC maps only with a buffer and a 2-input gate). For each cell, at tt:
+nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clkinv_8 is the inverter). For each cell, at tt:
 
 1. **Logic from the circuit.** A DC run of every truth-table row gives each output's function; from
    it come every arc (related_pin, output, timing_sense) and every side-input vector that sensitises
