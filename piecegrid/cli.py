@@ -71,6 +71,8 @@ def parser() -> argparse.ArgumentParser:
     s.add_argument("--sizes", default=",".join(map(str, SIZES)),
                    help="table sizes to run (default: %(default)s)")
     s.add_argument("--out", type=Path, default=Path("build/study"), help="output folder (default: %(default)s)")
+    s.add_argument("--reference", type=Path, default=Path("../shared/reference"),
+                   help="folder of the reference text whose worked numbers are recomputed (default: %(default)s)")
     s.add_argument("--summary", type=Path, default=None,
                    help="where to write the short summary (default: reports/study-<corner>.md for the full "
                         "default job, none otherwise)")
@@ -128,7 +130,7 @@ def cmd_study(args) -> int:
         raise PiecegridError(f"--sizes: {bad} not among {SIZES}")
     grids = [g for g in all_grids() if g.size in sizes]
     *_, summary = run_study(args.cells, args.corner, grids, _runner(args), args.out, args.netlist,
-                            args.header_liberty)
+                            args.header_liberty, reference_dir=args.reference)
     target = args.summary
     if target is None and list(args.cells) == list(CELLS) and sorted(sizes) == list(SIZES):
         target = Path("reports") / f"study-{args.corner}.md"

@@ -225,8 +225,24 @@ def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: di
 
 # ------------------------------------------------------------------ the job
 
+def run_proofs(ch, tables, grids, release_lib: Path, reference_dir: Path | None, out: Path, path_specs):
+    from .proofs import run as proofs
+    p = proofs.Proofs()
+    p.dcalc = proofs.dcalc_proof(release_lib)
+    if reference_dir is not None and Path(reference_dir).is_dir():
+        fixture = out / "liberty" / "reference_inv_x2.lib"
+        from .proofs.reference import find_text, fixture_liberty
+        write_atomic(fixture, fixture_liberty(find_text(reference_dir)))
+        p.reference_ours, p.reference_sta = proofs.reference_proof(reference_dir, fixture)
+    else:
+        p.reference_note = f"reference folder {reference_dir} not found: not recomputed in this run."
+    sides = {(a.cell, a.pin): a.side for a in default_arcs(tables, grids).values()}
+    p.paths = proofs.path_proof(path_specs, ch.cells, release_lib, ch.header, sides)
+    return p
+
+
 def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_liberty=None, log=print,
-              keep=None, checks=True):
+              keep=None, checks=True, reference_dir: Path | None = None, path_specs=None):
     """keep(arc) -> bool narrows the arcs tabulated and evaluated (the CI sample); default: all."""
     from .cli import check_libraries
     from .plots import plot_all
@@ -252,14 +268,18 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
         log(f"wrote {p}")
     if checks:
         check_libraries(paths, log)
+    from .proofs.paths import STUDY_PATHS
+    proofs = run_proofs(ch, tables, grids, out / "liberty" / f"piecegrid_{corner}.lib", reference_dir, out,
+                        STUDY_PATHS if path_specs is None else path_specs)
     write_csv(out / "errors.csv", blocks)
     plots = plot_all(blocks, tables, grids, plan, out / "plots")
     record = measured_record(ch, tables)
     record["wall_time_s"] = round(time.monotonic() - t0, 1)
     write_record(out / "measured.json", record)
     write_atomic(out / "characterization.md", characterization_report(record, ch))
-    report = study_report(ch, grids, blocks, release, record, plots)
+    from .proofs.run import report_section
+    report = study_report(ch, grids, blocks, release, record, plots) + "\n" + report_section(proofs)
     write_atomic(out / "report.md", report)
     summary = summary_report(ch, grids, blocks, release, record)
     log(f"wrote {out / 'errors.csv'}, {out / 'report.md'}, {len(plots)} plots")
-    return ch, tables, blocks, release, paths, summary
+    return ch, tables, blocks, release, paths, proofs, summary

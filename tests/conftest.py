@@ -62,7 +62,24 @@ def study_sample(sample_cache, tmp_path_factory):
     from piecegrid.study import run_study
     out = tmp_path_factory.mktemp("study")
     runner = Runner(sample_cache, jobs=os.cpu_count(), progress=True)
-    ch, tables, blocks, release, paths, summary = run_study(
-        STUDY_CELLS, "tt", study_grids(), runner, out, keep=lambda a: (a.cell, a.pin) in STUDY_ARCS)
+    ch, tables, blocks, release, paths, proofs, summary = run_study(
+        STUDY_CELLS, "tt", study_grids(), runner, out, keep=lambda a: (a.cell, a.pin) in STUDY_ARCS,
+        reference_dir=SHARED / "reference")
     return {"out": out, "ch": ch, "tables": tables, "blocks": blocks, "release": release, "paths": paths,
-            "summary": summary}
+            "proofs": proofs, "summary": summary}
+
+
+FIGURES: list[str] = []
+
+
+@pytest.fixture(scope="session")
+def figures() -> list[str]:
+    """Lines a test wants printed at the end of the run (the figures a proof measured)."""
+    return FIGURES
+
+
+def pytest_terminal_summary(terminalreporter):
+    if FIGURES:
+        terminalreporter.section("piecegrid figures")
+        for line in FIGURES:
+            terminalreporter.write_line(line)

@@ -1,0 +1,90 @@
+"""The three proofs as one step of the study, and their section of the report."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+from ..liberty.reader import read_library
+from . import dcalc, paths, reference
+
+
+@dataclass
+class Proofs:
+    dcalc: list = field(default_factory=list)         # (cell, pin, out, sense, Agreement)
+    reference_ours: list = field(default_factory=list)
+    reference_sta: list = field(default_factory=list)
+    reference_note: str = ""
+    paths: list = field(default_factory=list)         # PathResult
+
+    @property
+    def ok(self) -> bool:
+        return (all(a.agrees for *_, a in self.dcalc)
+                and all(c.ok for c in self.reference_ours + self.reference_sta)
+                and all(abs(p.error) <= paths.TOLERANCE for p in self.paths))
+
+
+def dcalc_proof(liberty: Path) -> list:
+    """Every arc with a single timing group per edge: OpenSTA's lookups against ours."""
+    _, cells = read_library(liberty)
+    out = []
+    for name, cell in cells.items():
+        ins = [p for p, a in cell.pins.items() if a["direction"] == "input"]
+        outs = [p for p, a in cell.pins.items() if a["direction"] == "output"]
+        for t in cell.timing:
+            same = cell.arcs(t.out, t.related_pin)
+            if t.when or len(same) != 1:
+                continue       # report_dcalc prints every group of the pin pair; keep it unambiguous
+            q = dcalc.query_points(t.tables["cell_rise"].index_1, t.tables["cell_rise"].index_2)
+            dc = dcalc.opensta_lookups(liberty, name, ins, outs, t.related_pin, t.out, q)
+            for a in dcalc.compare(dc, t):
+                out.append((name, t.related_pin, t.out, t.sense, a))
+    return out
+
+
+def reference_proof(folder: Path, fixture: Path) -> tuple[list, list]:
+    src = reference.find_text(folder)
+    return reference.recompute(src, fixture)
+
+
+def path_proof(specs, cells: dict, liberty: Path, header, sides=None) -> list:
+    results = []
+    for spec in specs:
+        if all(kit.full_name(s.cell) in cells for s in spec.stages) and all(
+                kit.full_name(f[0]) in cells for s in spec.stages for f in s.fanout):
+            results += paths.time_path(spec, cells, liberty, header, sides)
+    return results
+
+
+def _pct(x: float) -> str:
+    return f"{100 * x:+.2f}"
+
+
+def report_section(p: Proofs) -> str:
+    from ..report import md_table
+    out = ["## Proofs against OpenSTA\n",
+           "### Bilinear lookup equals report_dcalc\n",
+           "OpenSTA (`set_delay_calculator lumped_cap`, `report_dcalc -digits 6`) against piecegrid's lookup of "
+           "the same release Liberty, at grid points, on grid lines, inside cells and past both edges. 'agree' "
+           "means within one unit of the 6th printed decimal; 'equal' counts values whose 6 printed decimals are "
+           "identical. Past the edges OpenSTA extrapolates silently; piecegrid does the same and warns.\n"]
+    rows = [[kit.short_name(c), f"{pin}->{o}", s, a.table, a.n, a.equal, a.beyond, f"{a.worst_diff:.2g}",
+             "yes" if a.agrees else "NO"] for c, pin, o, s, a in p.dcalc]
+    out.append(md_table(["cell", "arc", "sense", "table", "queries", "equal", "beyond", "worst |diff| ns",
+                         "agree"], rows))
+    out.append("\n### The reference text recomputed\n")
+    if p.reference_note:
+        out.append(p.reference_note + "\n")
+    rows = [[c.name, c.printed, c.recomputed, s.recomputed, "yes" if c.ok and s.ok else "NO"]
+            for c, s in zip(p.reference_ours, p.reference_sta)]
+    out.append(md_table(["worked number", "text", "piecegrid", "OpenSTA", "equal"], rows))
+    out.append("\n### Whole paths against ngspice\n")
+    out.append(f"Arrival at the path end (ns, from the input's 50 % point); tolerance {100 * paths.TOLERANCE:g} %. "
+               "Per-stage arrivals follow.\n")
+    rows = [[r.name, r.edge, f"{r.sta_arrival:.4f}", f"{r.spice_arrival:.4f}", _pct(r.error)] for r in p.paths]
+    out.append(md_table(["path", "input edge", "OpenSTA", "ngspice", "error %"], rows))
+    for r in p.paths:
+        rows = [[pin, f"{a:.4f}", f"{b:.4f}"] for pin, a, b in r.stages]
+        out.append(f"\n{r.name}, input {r.edge}:\n\n" + md_table(["pin", "OpenSTA", "ngspice"], rows))
+    return "\n".join(out) + "\n"
