@@ -100,6 +100,7 @@ def test_whole_paths_against_ngspice(study_sample, figures):
                        f"{r.spice_arrival:.4f} ns, error {100 * r.error:+.2f} %")
     for r in proofs.paths:
         assert abs(r.error) <= TOLERANCE, (r.name, r.edge, r.error)
+        assert not r.edge_mismatches, r.edge_mismatches
         assert len(r.stages) >= 12                      # every stage's pins reported
     report = (study_sample["out"] / "report.md").read_text()
     assert "## Proofs against OpenSTA" in report and "chain8_rc" in report

@@ -269,9 +269,11 @@ def spice_deck(c: Circuit, cells: dict, sta: dict, header) -> tuple[str, list]:
             inst, p = pin.split("/")
             net = next(v for i in c.insts if i.name == inst for q, v in i.conns.items() if q == p)
             nd = node(c, inst, p, net)
-        for e, td in (("1", t1), ("2", t2)):
+        for e, td, settled in (("1", t1, t2), ("2", t2, tstop * 0.999)):
             measures.append(f"meas tran x{k}_{e} WHEN v({nd})={mid:g} CROSS=1 TD={td * ns:.6g}")
-            echoes.append(f"x{k}_{e}=$&x{k}_{e}")
+            # the level the node settles at tells which edge ngspice saw there
+            measures.append(f"meas tran l{k}_{e} FIND v({nd}) AT={settled * ns:.6g}")
+            echoes += [f"x{k}_{e}=$&x{k}_{e}", f"l{k}_{e}=$&l{k}_{e}"]
         names.append(pin)
     deck = templates.fill(HERE / "path.sp", top=c.spec.name, models=circ.models, models_section=circ.models_section,
                           includes=includes, temperature=f"{circ.temperature:g}", vdd=f"{vdd:g}",
@@ -288,11 +290,20 @@ class PathResult:
     edge: str
     sta_arrival: float
     spice_arrival: float
-    stages: list              # (pin, sta arrival, spice arrival)
+    stages: list              # (pin, sta arrival, spice arrival, sta edge, ngspice edge)
 
     @property
     def error(self) -> float:
         return (self.sta_arrival - self.spice_arrival) / self.spice_arrival
+
+    @property
+    def edge_mismatches(self) -> list:
+        """Pins where OpenSTA times the opposite edge to the one ngspice sees: a wrong timing_sense."""
+        return [s for s in self.stages if s[3] and s[3] != s[4]]
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.error) <= TOLERANCE and not self.edge_mismatches
 
 
 def time_path(spec: PathSpec, cells: dict, liberty: Path, header, sides=None) -> list[PathResult]:
@@ -306,12 +317,14 @@ def time_path(spec: PathSpec, cells: dict, liberty: Path, header, sides=None) ->
         t_in = raw.get(f"x0_{e}")
         st = sta[edge]
         sta_at = {p: a for p, _, a, _ in st.pins}
+        sta_edge = {p: ed for p, ed, _, _ in st.pins}
         stages = []
         for k, pin in enumerate(names):
             t = raw.get(f"x{k}_{e}")
-            if t is None or t_in is None:
+            level = raw.get(f"l{k}_{e}")
+            if t is None or t_in is None or level is None:
                 raise MeasurementError(f"path {spec.name}, input {edge}: ngspice saw no 50 % crossing at {pin}")
-            key = pin if pin in sta_at else None
-            stages.append((pin, sta_at.get(key, float("nan")), (t - t_in) / 1e-9))
+            seen = "^" if level > header.nom_voltage / 2 else "v"
+            stages.append((pin, sta_at.get(pin, float("nan")), (t - t_in) / 1e-9, sta_edge.get(pin, ""), seen))
         out.append(PathResult(spec.name, edge, st.arrival, stages[-1][2], stages))
     return out

@@ -22,7 +22,7 @@ class Proofs:
     def ok(self) -> bool:
         return (all(a.agrees for *_, a in self.dcalc)
                 and all(c.ok for c in self.reference_ours + self.reference_sta)
-                and all(abs(p.error) <= paths.TOLERANCE for p in self.paths))
+                and all(p.passed for p in self.paths))
 
 
 def dcalc_proof(liberty: Path) -> list:
@@ -82,9 +82,11 @@ def report_section(p: Proofs) -> str:
     out.append("\n### Whole paths against ngspice\n")
     out.append(f"Arrival at the path end (ns, from the input's 50 % point); tolerance {100 * paths.TOLERANCE:g} %. "
                "Per-stage arrivals follow.\n")
-    rows = [[r.name, r.edge, f"{r.sta_arrival:.4f}", f"{r.spice_arrival:.4f}", _pct(r.error)] for r in p.paths]
-    out.append(md_table(["path", "input edge", "OpenSTA", "ngspice", "error %"], rows))
+    rows = [[r.name, r.edge, f"{r.sta_arrival:.4f}", f"{r.spice_arrival:.4f}", _pct(r.error),
+             "yes" if not r.edge_mismatches else "NO"] for r in p.paths]
+    out.append(md_table(["path", "input edge", "OpenSTA", "ngspice", "error %", "edges agree"], rows))
     for r in p.paths:
-        rows = [[pin, f"{a:.4f}", f"{b:.4f}"] for pin, a, b in r.stages]
-        out.append(f"\n{r.name}, input {r.edge}:\n\n" + md_table(["pin", "OpenSTA", "ngspice"], rows))
+        rows = [[pin, f"{a:.4f}", f"{b:.4f}", se or "-", ne] for pin, a, b, se, ne in r.stages]
+        out.append(f"\n{r.name}, input {r.edge}:\n\n" + md_table(["pin", "OpenSTA", "ngspice", "STA edge",
+                                                                    "ngspice edge"], rows))
     return "\n".join(out) + "\n"
