@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 JOBS   ?= $(shell nproc)
 
-.PHONY: study test bench clean
+.PHONY: study test bench clean fixtures
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,3 +24,7 @@ bench: $(STAMP)
 
 clean:
 	rm -rf build
+
+# tests/fixtures/ holds files taken from elsewhere, written by command (a test checks they match)
+fixtures: $(STAMP)
+	$(PY) -m piecegrid.proofs.reference ../shared/reference tests/fixtures/reference_inv_x2.lib

@@ -83,6 +83,9 @@ class Characterizer:
         for c in cells:
             sub = kit.subckt(c, netlist)
             lef = kit.lef_macro(c)
+            if lef.clocks:
+                raise PiecegridError(f"{sub.name} is sequential (clock pin {', '.join(lef.clocks)}): "
+                                     f"piecegrid characterises combinational cells")
             for p in lef.inputs + lef.outputs:
                 if p not in sub.ports:
                     raise PiecegridError(f"netlist {sub.source}: {sub.name} lacks pin {p} that the LEF declares")

@@ -168,6 +168,7 @@ class LefMacro:
     area: float                      # um^2
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
+    clocks: tuple[str, ...] = ()     # USE CLOCK pins: a flip-flop or latch
 
 
 @lru_cache(maxsize=2)
@@ -177,22 +178,25 @@ def _read_lef(path: Path) -> dict[str, LefMacro]:
     pin = None
     size = None
     dirs: dict[str, str] = {}
+    clocks: list[str] = []
     for raw in path.read_text().splitlines():
         w = raw.split()
         if not w:
             continue
         if w[0] == "MACRO":
-            name, size, dirs, pin = w[1], None, {}, None
+            name, size, dirs, pin, clocks = w[1], None, {}, None, []
         elif name and w[0] == "SIZE":
             size = float(w[1]) * float(w[3])
         elif name and w[0] == "PIN":
             pin = w[1]
         elif name and pin and w[0] == "DIRECTION":
             dirs[pin] = w[1]
+        elif name and pin and w[:2] == ["USE", "CLOCK"]:
+            clocks.append(pin)
         elif name and w[0] == "END" and len(w) > 1 and w[1] == name:
             ins = tuple(p for p, d in dirs.items() if d == "INPUT" and p not in POWER_PINS)
             outs = tuple(p for p, d in dirs.items() if d == "OUTPUT")
-            macros[name] = LefMacro(name, size or 0.0, ins, outs)
+            macros[name] = LefMacro(name, size or 0.0, ins, outs, tuple(clocks))
             name = None
     return macros
 

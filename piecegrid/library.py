@@ -51,7 +51,8 @@ def measured_record(ch: Characterizer, tables_by_grid: dict) -> dict:
             "worst_side_vector": worst,
         }
     return {"corner": ch.corner.name, "header": ch.header.as_dict(), "cells": cells,
-            "ngspice_points": ch.runner.simulated, "ngspice_processes": ch.runner.processes}
+            "ngspice_points": ch.runner.simulated, "ngspice_processes": ch.runner.processes,
+            "ngspice_points_used": len(ch.runner.used), "jobs": ch.runner.jobs}
 
 
 def write_record(path: Path, record: dict) -> Path:

@@ -24,9 +24,9 @@ def characterization_report(record: dict, ch) -> str:
     h = record["header"]
     shipped_path = kit.shipped_liberty(record["corner"])
     out = [f"# What piecegrid measured at {record['corner']}\n",
-           f"ngspice points simulated in this run: {record['ngspice_points']} in "
-           f"{record['ngspice_processes']} processes; wall time {record.get('wall_time_s', '-')} s "
-           f"(points already in the cache cost nothing and are not counted).\n",
+           f"ngspice points behind these results: {record['ngspice_points_used']}; simulated in this run: "
+           f"{record['ngspice_points']} in {record['ngspice_processes']} processes, the rest from the cache; "
+           f"wall time {record.get('wall_time_s', '-')} s.\n",
            f"Header from {h['source']}: time {h['time_unit']}, capacitance {h['cap_unit_value']:g} "
            f"{h['cap_unit_name']}, delay at {h['input_threshold_pct_rise']:g}/{h['output_threshold_pct_rise']:g} %, "
            f"transition {h['slew_lower_threshold_pct_rise']:g}-{h['slew_upper_threshold_pct_rise']:g} %, "
@@ -95,9 +95,10 @@ def _facts(ch, grids, record) -> list[str]:
     import os
     return [f"Corner {ch.corner.name}; cells: {', '.join(kit.short_name(c) for c in ch.cells)}; "
             f"grids: {', '.join(g.name for g in grids)}.",
-            f"ngspice points simulated by this run: {record['ngspice_points']} in {record['ngspice_processes']} "
-            f"processes ({os.cpu_count()} cores); wall time {record.get('wall_time_s', '-')} s. Points served "
-            f"from the cache are not counted.",
+            f"ngspice points behind these results: {record['ngspice_points_used']} (one transient each, both "
+            f"edges); simulated by this run: {record['ngspice_points']} in {record['ngspice_processes']} ngspice "
+            f"processes, {record.get('jobs', '-')} at a time on {len(os.sched_getaffinity(0))} cores, the rest "
+            f"from the cache; wall time {record.get('wall_time_s', '-')} s.",
             "Error = (model - ngspice) / max(|ngspice|, 0.01 ns), in %. The floor 0.01 ns is the first "
             "index_1 value: delays near zero (they can be negative) would make relative error unbounded, and "
             "5 % of 10 ps is finer than the table resolves.",
@@ -109,6 +110,34 @@ def _facts(ch, grids, record) -> list[str]:
             "Point kinds: offgrid (64 per arc, in range, every coordinate > 1 % from every index of every grid), "
             "beyond (past either axis: 0.5x the first index, 1.5x and 2x the last), shipped (the index points of "
             "the kit's shipped table, for the default arc of each group)."]
+
+
+def shipped_section(blocks, by_cell: bool) -> str:
+    """Shipped tables against our ngspice: |error| statistics, plus the sign, which carries the reason."""
+    sh = [b for b in blocks if b.model == "shipped"]
+    if not sh:
+        return ""
+    groups: dict = {}
+    for b in sh:
+        key = (kit.short_name(b.arc.cell), b.table) if by_cell else (b.table,)
+        groups.setdefault(key, []).append(b.err)
+    rows = []
+    for k in sorted(groups):
+        e = np.concatenate(groups[k])
+        a = np.abs(e)
+        rows.append([*k, len(e), _f(np.median(a)), _f(np.percentile(a, 95)), _f(a.max()),
+                     f"{100 * np.median(e):+.2f}", f"{100 * np.mean(e > 0):.0f} %"])
+    head = (["cell"] if by_cell else []) + ["table", "n", "median", "p95", "worst", "signed median",
+                                            "shipped slower"]
+    return md_table(head, rows)
+
+
+SHIPPED_REASON = (
+    "The shipped tables come from the kit's own characterisation, which (judging by the kit's larger input pin "
+    "capacitances, see characterization.md) included wiring parasitics; piecegrid simulates the plain netlists. "
+    "Where a median exceeds 25 %, the sign says why: a positive signed median and 'shipped slower' well above "
+    "50 % mean the shipped cell is slower than the plain netlist at most points, the direction missing "
+    "parasitics take. The Magic-extracted netlists (next work) test this directly.")
 
 
 def study_report(ch, grids, blocks, release, record, plots) -> str:
@@ -127,12 +156,10 @@ def study_report(ch, grids, blocks, release, record, plots) -> str:
     st = group_stats(bl, lambda b: (kit.short_name(b.arc.cell), b.grid))
     out.append(md_table(["cell", "grid", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
     out.append("\n## Shipped tables against this project's ngspice\n")
-    sh = [b for b in blocks if b.model == "shipped"]
-    if sh:
-        st = group_stats(sh, lambda b: (b.table,))
-        out.append(md_table(["table", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
-        st = group_stats(sh, lambda b: (kit.short_name(b.arc.cell), b.table))
-        out.append("\n" + md_table(["cell", "table", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
+    out.append("Error = (shipped - ngspice) / max(|ngspice|, 0.01 ns) at the shipped index points; " + SHIPPED_REASON
+               + "\n")
+    out.append(shipped_section(blocks, False))
+    out.append("\n" + shipped_section(blocks, True))
     out.append("\n## Worst arcs (bilinear, off-grid)\n")
     per_arc = {}
     for b in bl:
@@ -192,10 +219,9 @@ def summary_report(ch, grids, blocks, release, record) -> str:
     st = group_stats(bl, lambda b: (b.size, b.kind))
     out.append("\n## Surrogate: |error| % against ngspice runs used\n")
     out.append(md_table(["runs", "points", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
-    sh = [b for b in blocks if b.model == "shipped"]
-    if sh:
-        st = group_stats(sh, lambda b: (b.table,))
+    if any(b.model == "shipped" for b in blocks):
         out.append("\n## Kit's shipped tt tables against this project's ngspice (shipped index points)\n")
-        out.append(md_table(["table", "n", "median", "p95", "worst"], _stats_rows(st, sorted(st))))
+        out.append(SHIPPED_REASON + "\n")
+        out.append(shipped_section(blocks, False))
     out.append("\n" + release_section(release))
     return "\n".join(out) + "\n"

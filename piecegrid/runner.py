@@ -66,6 +66,7 @@ class Runner:
         self.min_batch = min_batch
         self.simulated = 0           # points run by ngspice (not from the cache)
         self.processes = 0           # ngspice processes started
+        self.used: set[str] = set()  # every point this run's results rest on, cached or not
 
     def _batches(self, tasks: list[Task]) -> list[list[Task]]:
         by_circ: dict[decks.Circuit, list[Task]] = {}
@@ -93,6 +94,7 @@ class Runner:
         todo: list[Task] = []
         seen = set()
         for t in tasks:
+            self.used.add(t.key)
             hit = self.cache.get(t.key)
             if hit is not None:
                 results[t.key] = hit

@@ -280,6 +280,7 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     from .proofs.run import report_section
     report = study_report(ch, grids, blocks, release, record, plots) + "\n" + report_section(proofs)
     write_atomic(out / "report.md", report)
-    summary = summary_report(ch, grids, blocks, release, record)
+    from .proofs.run import summary_section
+    summary = summary_report(ch, grids, blocks, release, record) + "\n" + summary_section(proofs)
     log(f"wrote {out / 'errors.csv'}, {out / 'report.md'}, {len(plots)} plots")
     return ch, tables, blocks, release, paths, proofs, summary

@@ -119,3 +119,23 @@ def test_yosys_maps_with_the_library(sample, top):
     cells = yosys.map_design(sample[2], top)
     assert sum(cells.values()) > 3
     assert all(c.startswith("sky130_fd_sc_hd__") for c in cells)
+
+
+def test_the_time_step_rule_is_accurate(sample, monkeypatch):
+    """Max step = transition/50 (reltol 1e-5) against a /400 reference run, at the four table corners."""
+    import piecegrid.measure as measure
+    ch, tables, _ = sample
+    at = next(t for t in tables if t.arc.cell == "sky130_fd_sc_hd__nand2_1")
+    cd = ch.cells[at.arc.cell]
+    pts = [measure.Point(at.arc, s, ld, ch.pf(0.0005), ch.estimate(cd, at.arc.out, ld, s))
+           for s in (at.index_1[0], at.index_1[-1]) for ld in (at.index_2[0], at.index_2[-1])]
+    rule = measure.run_points(ch.runner, ch.measurers(), pts)
+    monkeypatch.setattr(measure, "STEPS_PER_TRANSITION", 400)
+    monkeypatch.setattr(measure, "MIN_STEPS_PER_TRANSITION", 200)
+    fine = measure.run_points(ch.runner, ch.measurers(), pts)
+    worst = 0.0
+    for a, b in zip(rule, fine):
+        for ea, eb in ((a.rise_in, b.rise_in), (a.fall_in, b.fall_in)):
+            worst = max(worst, abs(ea.delay - eb.delay) / max(abs(eb.delay), 0.01),
+                        abs(ea.transition - eb.transition) / eb.transition)
+    assert worst < 0.002, worst

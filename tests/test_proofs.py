@@ -8,6 +8,7 @@ import pytest
 
 from piecegrid.liberty.reader import read_library
 from piecegrid.proofs import dcalc, reference
+from piecegrid.models.bilinear import outside
 from piecegrid.proofs.paths import TOLERANCE
 from piecegrid.proofs.run import dcalc_proof
 
@@ -29,11 +30,11 @@ def test_bilinear_equals_report_dcalc(sample, figures):
     eq = sum(a.equal for *_, a in found)
     worst = max(a.worst_diff for *_, a in found)
     figures.append(f"report_dcalc vs piecegrid lookup: {n} table values, {eq} equal in all 6 printed decimals, "
-                   f"worst |diff| {worst:.2g} ns (printed resolution 1e-06)")
+                   f"all within the printed digit plus OpenSTA's float rounding, worst |diff| {worst:.2g} ns")
 
 
-def test_a_clamping_lookup_would_be_caught(sample):
-    """The comparison can fail: a lookup that clamps at the table edge disagrees with OpenSTA past the edges."""
+def test_a_wrong_lookup_would_be_caught(sample):
+    """The comparison can fail: clamping at the edges, or log axes inside, disagree with OpenSTA beyond the bound."""
     _, _, lib = sample
     _, cells = read_library(lib)
     t = cells["sky130_fd_sc_hd__clkinv_8"].timing[0]
@@ -47,7 +48,12 @@ def test_a_clamping_lookup_would_be_caught(sample):
     clamped = lookup(tab.index_1, tab.index_2, tab.values, np.clip(s, tab.index_1[0], tab.index_1[-1]),
                      np.clip(ld, tab.index_2[0], tab.index_2[-1]))
     theirs = np.array([d.delay for d in dc])
-    assert np.max(np.abs(clamped - theirs)) > 1e-3
+    bound = dcalc.float_bound(tab.index_1, tab.index_2, tab.values, s, ld)
+    assert np.count_nonzero(np.abs(clamped - theirs) > bound) > 0
+    # and so would a lookup interpolating on log axes, inside the table too
+    logaxes = lookup(np.log(tab.index_1), np.log(tab.index_2), tab.values, np.log(s), np.log(ld))
+    inside = ~outside(tab.index_1, tab.index_2, s, ld)
+    assert np.count_nonzero((np.abs(logaxes - theirs) > bound) & inside) > 10
 
 
 def test_lookup_past_the_table_warns():

@@ -18,14 +18,20 @@ def complaints(output: str) -> list[str]:
 
 
 def read_liberties(paths: list[Path]) -> str:
-    """Raises naming the file and the first complaint; returns sta's output when clean."""
-    paths = [Path(p).resolve() for p in paths]
-    libs = " ".join("{" + str(p) + "}" for p in paths)
-    script = templates.fill(HERE / "read_liberty.tcl", libraries=libs)
-    code, out, folder = run_script("sta", ["-no_init", "-no_splash", "-exit"], "read_liberty.tcl", script)
-    shutil.rmtree(folder, ignore_errors=True)
-    bad = complaints(out)
-    if code != 0 or bad or "PIECEGRID_STA_DONE" not in out:
-        first = bad[0] if bad else (out.strip().splitlines() or ["no output"])[-1]
-        raise PiecegridError(f"OpenSTA on {', '.join(p.name for p in paths)}: {first}")
-    return out
+    """Raises naming the file and the first complaint; returns sta's output when clean.
+
+    One OpenSTA process a file: read together, OpenSTA compares the cells of different
+    libraries as corners of one another (Warning 1111 where their timing groups differ),
+    which says nothing about each file on its own.
+    """
+    outs = []
+    for p in [Path(p).resolve() for p in paths]:
+        script = templates.fill(HERE / "read_liberty.tcl", libraries="{" + str(p) + "}")
+        code, out, folder = run_script("sta", ["-no_init", "-no_splash", "-exit"], "read_liberty.tcl", script)
+        shutil.rmtree(folder, ignore_errors=True)
+        bad = complaints(out)
+        if code != 0 or bad or "PIECEGRID_STA_DONE" not in out:
+            first = bad[0] if bad else (out.strip().splitlines() or ["no output"])[-1]
+            raise PiecegridError(f"OpenSTA on {p.name}: {first}")
+        outs.append(out)
+    return "".join(outs)

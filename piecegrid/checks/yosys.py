@@ -37,29 +37,29 @@ def why_unmappable(liberty: Path) -> str | None:
     return " and ".join(missing) if missing else None
 
 
-def read_only(liberty: Path) -> int:
-    """Yosys reads the library: the number of cells it lists; raises on an error."""
-    liberty = Path(liberty).resolve()
-    script = templates.fill(HERE / "read.ys", liberty=liberty, stat="ls.txt")
-    code, out, folder = run_script("yosys", ["-q", "-s"], "read.ys", script)
-    listing = (folder / "ls.txt").read_text() if (folder / "ls.txt").exists() else ""
+def _yosys(template: str, what: str, **values) -> str:
+    """Run a Yosys script template whose `stat` placeholder names its report; the report's text."""
+    script = templates.fill(HERE / template, stat="report.txt", **values)
+    code, out, folder = run_script("yosys", ["-q", "-s"], template, script)
+    report = (folder / "report.txt").read_text() if (folder / "report.txt").exists() else ""
     shutil.rmtree(folder, ignore_errors=True)
     err = [ln for ln in out.splitlines() if "ERROR" in ln]
     if code != 0 or err:
-        raise PiecegridError(f"Yosys reading {liberty.name}: {(err or out.strip().splitlines() or ['failed'])[0]}")
+        raise PiecegridError(f"Yosys {what}: {(err or out.strip().splitlines() or ['failed'])[0]}")
+    return report
+
+
+def read_only(liberty: Path) -> int:
+    """Yosys reads the library: the number of cells it lists; raises on an error."""
+    liberty = Path(liberty).resolve()
+    listing = _yosys("read.ys", f"reading {liberty.name}", liberty=liberty)
     return len(re.findall(r"^\s+\S+__\S+\s*$", listing, re.M))
 
 
 def map_design(liberty: Path, top: str) -> dict[str, int]:
     """Cells used by the mapped design; raises on a Yosys error or an unmapped generic gate."""
     liberty = Path(liberty).resolve()
-    script = templates.fill(HERE / "map.ys", design=DESIGNS[top], liberty=liberty, top=top, stat="stat.txt")
-    code, out, folder = run_script("yosys", ["-q", "-s"], "map.ys", script)
-    stat = (folder / "stat.txt").read_text() if (folder / "stat.txt").exists() else ""
-    shutil.rmtree(folder, ignore_errors=True)
-    err = [ln for ln in out.splitlines() if "ERROR" in ln]
-    if code != 0 or err:
-        raise PiecegridError(f"Yosys mapping {top} with {liberty.name}: {(err or out.strip().splitlines() or ['failed'])[0]}")
+    stat = _yosys("map.ys", f"mapping {top} with {liberty.name}", design=DESIGNS[top], liberty=liberty, top=top)
     cells = {m.group(2): int(m.group(1)) for m in re.finditer(r"^\s+(\d+)\s+[\d.]*\s*(\S+)\s*$", stat, re.M)}
     cells.pop("cells", None)     # the total line
     generic = [c for c in cells if c.startswith("$_")]

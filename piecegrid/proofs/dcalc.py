@@ -19,6 +19,7 @@ import numpy as np
 from scipy.stats import qmc
 
 from .. import templates
+from ..checks.sta import complaints
 from ..checks.tools import run_script
 from ..errors import PiecegridError
 from ..models.bilinear import lookup, outside
@@ -123,10 +124,34 @@ def opensta_lookups(liberty: Path, cell: str, inputs: list[str], outputs: list[s
         shutil.rmtree(folder, ignore_errors=True)
     if code != 0 or "PIECEGRID_DCALC_DONE" not in text:
         raise PiecegridError(f"OpenSTA report_dcalc on {cell} {pin}->{out} failed: {text.strip()[-300:]}")
-    bad = [ln for ln in text.splitlines() if ln.lstrip().startswith(("Warning", "Error"))]
+    bad = complaints(text)
     if bad:
         raise PiecegridError(f"OpenSTA report_dcalc on {cell}: {bad[0]}")
     return parse(text)
+
+
+ULPS = 4    # float rounding per lookup term, in units of the last place
+
+
+def float_bound(index_1, index_2, values, slew, load) -> np.ndarray:
+    """What single-precision arithmetic can put between two correct lookups, plus the print rounding.
+
+    OpenSTA keeps times and capacitances as float seconds and farads. A lookup sums four
+    corner values weighted by (1-dx1)(1-dx2), dx1(1-dx2), ...; past an edge the weights grow
+    (dx > 1 or < 0) and so does the rounding: the bound is ULPS float ulps of the largest
+    corner value times the sum of the weights' magnitudes (1 inside the table), plus one unit
+    of the last printed decimal.
+    """
+    from ..models.bilinear import axis_index
+    i1, i2 = np.asarray(index_1, float), np.asarray(index_2, float)
+    v = np.asarray(values, float)
+    i = axis_index(i1, slew)
+    j = axis_index(i2, load)
+    d1 = (np.asarray(slew) - i1[i]) / (i1[i + 1] - i1[i])
+    d2 = (np.asarray(load) - i2[j]) / (i2[j + 1] - i2[j])
+    weight = (np.abs(1 - d1) + np.abs(d1)) * (np.abs(1 - d2) + np.abs(d2))
+    corner = np.max(np.abs([v[i, j], v[i + 1, j], v[i, j + 1], v[i + 1, j + 1]]), axis=0)
+    return 10.0 ** -DIGITS + ULPS * weight * np.spacing(corner.astype(np.float32)).astype(float)
 
 
 @dataclass
@@ -136,15 +161,12 @@ class Agreement:
     equal: int             # our value printed with 6 decimals is OpenSTA's text, character for character
     worst_diff: float      # largest |ours - OpenSTA's printed value| in library units
     beyond: int            # queries past the table (OpenSTA silent, piecegrid warned)
+    within: int = 0        # queries within the printed digit and the float bound (see float_bound)
 
     @property
     def agrees(self) -> bool:
-        """Equal to the printed precision: within one unit of the last printed digit.
-
-        OpenSTA keeps times and capacitances in seconds and farads as float; its result carries
-        a few float ulps (about 2e-7 relative) that can flip the last of 6 printed decimals.
-        """
-        return self.worst_diff <= 10.0 ** -DIGITS
+        """Every query equal to the printed digits, up to OpenSTA's own single-precision rounding."""
+        return self.within == self.n
 
 
 def compare(dc: list[Dcalc], timing) -> list[Agreement]:
@@ -167,6 +189,8 @@ def compare(dc: list[Dcalc], timing) -> list[Agreement]:
         beyond = int(np.count_nonzero(outside(tab.index_1, tab.index_2, s, ld)))
         if beyond and not any(issubclass(w.category, ExtrapolationWarning) for w in caught):
             raise PiecegridError(f"{table}: {beyond} queries past the table but no warning was given")
+        diff = np.abs(ours.astype(float) - theirs)
+        bound = float_bound(tab.index_1, tab.index_2, tab.values, s, ld)
         out.append(Agreement(table, len(rows), sum(a == b for a, b in zip(text, printed)),
-                             float(np.max(np.abs(ours.astype(float) - theirs))), beyond))
+                             float(np.max(diff)), beyond, int(np.count_nonzero(diff <= bound))))
     return out

@@ -17,6 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import __version__, kit, templates
+from ..checks.sta import complaints
 from ..checks.tools import run_script
 from ..errors import MeasurementError, PiecegridError
 from ..spice import ngspice
@@ -205,7 +206,7 @@ def run_sta(c: Circuit, liberty: Path, folder: Path) -> tuple[dict, str]:
                             parasitics=para, slew=f"{c.spec.slew:g}", load=f"{c.spec.load:g}", sdf=sdf)
     code, text, tmp = run_script("sta", ["-no_init", "-no_splash", "-exit"], "path_sta.tcl", script)
     shutil.rmtree(tmp, ignore_errors=True)
-    bad = [ln for ln in text.splitlines() if ln.lstrip().startswith(("Warning", "Error"))]
+    bad = complaints(text)
     if code != 0 or bad or "PIECEGRID_PATH_DONE" not in text:
         raise PiecegridError(f"OpenSTA on path {c.spec.name}: {(bad or text.strip().splitlines()[-1:])[0]}")
     # the SDF it wrote must read back without a word
@@ -213,7 +214,7 @@ def run_sta(c: Circuit, liberty: Path, folder: Path) -> tuple[dict, str]:
                             sdf=sdf)
     code, back, tmp = run_script("sta", ["-no_init", "-no_splash", "-exit"], "read_sdf.tcl", script)
     shutil.rmtree(tmp, ignore_errors=True)
-    bad = [ln for ln in back.splitlines() if ln.lstrip().startswith(("Warning", "Error"))]
+    bad = complaints(back)
     if code != 0 or bad or "PIECEGRID_SDF_DONE" not in back:
         raise PiecegridError(f"OpenSTA reading back {sdf.name}: {(bad or back.strip().splitlines()[-1:])[0]}")
     return parse_report(text), back

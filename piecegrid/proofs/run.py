@@ -66,13 +66,18 @@ def report_section(p: Proofs) -> str:
     out = ["## Proofs against OpenSTA\n",
            "### Bilinear lookup equals report_dcalc\n",
            "OpenSTA (`set_delay_calculator lumped_cap`, `report_dcalc -digits 6`) against piecegrid's lookup of "
-           "the same release Liberty, at grid points, on grid lines, inside cells and past both edges. 'agree' "
-           "means within one unit of the 6th printed decimal; 'equal' counts values whose 6 printed decimals are "
-           "identical. Past the edges OpenSTA extrapolates silently; piecegrid does the same and warns.\n"]
-    rows = [[kit.short_name(c), f"{pin}->{o}", s, a.table, a.n, a.equal, a.beyond, f"{a.worst_diff:.2g}",
-             "yes" if a.agrees else "NO"] for c, pin, o, s, a in p.dcalc]
-    out.append(md_table(["cell", "arc", "sense", "table", "queries", "equal", "beyond", "worst |diff| ns",
-                         "agree"], rows))
+           "the same release Liberty, at grid points, on grid lines, inside cells and past both edges. 'equal' "
+           "counts values whose 6 printed decimals are identical; 'agree' means every value is within one unit of "
+           "the 6th decimal plus the rounding of OpenSTA's single-precision arithmetic (4 float ulps of the "
+           "largest corner value, times the sum of the interpolation weights' magnitudes: 1 inside the table, "
+           "more past an edge). Measured reason for that bound: OpenSTA stores times in float seconds; at "
+           "input_net_transition 3 ns (2x the last index) values near 3 ns came out 1.2e-6 to 1.7e-6 ns from "
+           "ours, 5 to 7 float ulps (2.4e-7 ns each), where a 6-decimal print resolves 1e-6. Past the edges "
+           "OpenSTA extrapolates silently; piecegrid does the same and warns.\n"]
+    rows = [[kit.short_name(c), f"{pin}->{o}", s, a.table, a.n, a.equal, a.within, a.beyond,
+             f"{a.worst_diff:.2g}", "yes" if a.agrees else "NO"] for c, pin, o, s, a in p.dcalc]
+    out.append(md_table(["cell", "arc", "sense", "table", "queries", "equal", "within bound", "beyond",
+                         "worst |diff| ns", "agree"], rows))
     out.append("\n### The reference text recomputed\n")
     if p.reference_note:
         out.append(p.reference_note + "\n")
@@ -89,4 +94,23 @@ def report_section(p: Proofs) -> str:
         rows = [[pin, f"{a:.4f}", f"{b:.4f}", se or "-", ne] for pin, a, b, se, ne in r.stages]
         out.append(f"\n{r.name}, input {r.edge}:\n\n" + md_table(["pin", "OpenSTA", "ngspice", "STA edge",
                                                                     "ngspice edge"], rows))
+    return "\n".join(out) + "\n"
+
+
+def summary_section(p: Proofs) -> str:
+    """A few lines for the committed summary."""
+    from ..report import md_table
+    n = sum(a.n for *_, a in p.dcalc)
+    out = ["## Proofs against OpenSTA\n",
+           f"- report_dcalc against piecegrid's lookup of the release library: {len(p.dcalc)} tables, {n} queries, "
+           f"{sum(a.equal for *_, a in p.dcalc)} equal in all 6 printed decimals, "
+           f"{sum(a.within for *_, a in p.dcalc)} within the printed digit plus OpenSTA's float rounding, worst "
+           f"|diff| {max((a.worst_diff for *_, a in p.dcalc), default=0):.2g} ns.",
+           f"- The reference text's worked numbers: {sum(c.ok for c in p.reference_ours)} of "
+           f"{len(p.reference_ours)} recomputed by piecegrid, {sum(c.ok for c in p.reference_sta)} of "
+           f"{len(p.reference_sta)} by OpenSTA, at the text's precision." if p.reference_ours else
+           f"- The reference text: {p.reference_note}",
+           "", md_table(["path", "input edge", "OpenSTA ns", "ngspice ns", "error %", "edges agree"],
+                        [[r.name, r.edge, f"{r.sta_arrival:.4f}", f"{r.spice_arrival:.4f}", _pct(r.error),
+                          "yes" if not r.edge_mismatches else "NO"] for r in p.paths])]
     return "\n".join(out) + "\n"

@@ -35,11 +35,32 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    used by Yosys/ABC to map a 4-bit adder and a mux tree. `build/study/characterization.md` reports
    what was measured (functions, max_capacitance and pin capacitance beside the shipped values, worst
    side vectors); `build/study/measured.json` holds the same as data.
-
-Units, thresholds (delay at 50 %, transition 20-80 %), `slew_derate_from_library` and nominal PVT
-are read from the shipped `sky130_fd_sc_hd__tt_025C_1v80.lib` header with liberty-parser and written
-into every library; an index_1 value is the 20-80 % time of the input ramp, whose full length is
-scaled to it.
+6. **The interpolation-loss study.** Five models per arc and table: linear K1 + K2 x load (also
+   written as `delay_model : generic_cmos`, and as 2x2 tables that ABC can map with), piecewise
+   linear (`piecewise_cmos`, 3 load pieces, played back: OpenSTA does not read it), the NLDM table
+   read bilinearly exactly as OpenSTA's `Table2::findValue` (edge segments extended past the range),
+   cubic spline (scipy `RectBivariateSpline`, kx = ky = 3, s = 0, on linear and on log axes, continued
+   linearly past the range), and a Gaussian-process surrogate fitted to 12, 25 or 49 sparse ngspice
+   runs (4 corners + scrambled Sobol), never to the table. They are compared with fresh ngspice runs
+   no fit saw: 64 off-grid points per arc (every coordinate > 1 % from every index of every grid),
+   beyond-range points (0.5x the first index, 1.5x and 2x the last, on each axis and both), and the
+   index points of the kit's shipped tt table. Error = (model - ngspice) / max(|ngspice|, 0.01 ns):
+   the floor is the first index_1 value, because delays near zero (they can be negative) make
+   relative error unbounded. Outputs: `build/study/errors.csv` (one row per evaluated value),
+   `build/study/plots/` (error histograms per model and point kind, a panel per grid; a delay
+   surface per cell), `build/study/report.md`, and the short committed summary `reports/study-tt.md`.
+7. **Release grid.** Per cell, the smallest size, then spacing, whose bilinear tables keep the worst
+   off-grid error within 5 %, written as `build/study/liberty/piecegrid_tt.lib`. Where no grid of 9
+   or fewer points does, the report says by how much, and adaptive index placement (indices picked
+   from the dense union of the 9-point uniform and log axes, whose tensor grid the four 9x9 runs
+   already fill, to minimise the bilinear error of that dense run) is evaluated as a further model.
+8. **Proofs against OpenSTA.** `report_dcalc -digits 6` (lumped_cap) against piecegrid's lookup at
+   more than 100 points per table, inside, on grid lines and past both edges (OpenSTA extrapolates
+   silently; piecegrid does the same and warns); the reference text's INV_X2 cut out of
+   `../shared/reference` and its worked numbers recomputed by piecegrid and by OpenSTA; and whole
+   paths (5 to 10 stages, side fanout, one with RC wires written as SPEF) timed by OpenSTA with the
+   release library and simulated at transistor level in ngspice with the same ramp and load
+   (arrival at the end within 10 %); OpenSTA writes SDF for each and reads it back silently.
 
 ## Characterising another cell
 
@@ -53,6 +74,22 @@ Any combinational sky130_fd_sc_hd cell works the same way; pins and area come fr
 `--help` on each command explains every option; `-j` sets how many ngspice processes run at once
 (default: the core count); `--netlist` takes another SPICE file holding the subckts (for example a
 Magic extraction); `--header-liberty` another header.
+
+## What CI checks (`make test`)
+
+Fresh ngspice runs (an empty cache) on a fixed sample: clkinv_8, nand2_1, fa_1 and buf_1 on a 5x5
+log/log grid (functions against the kit's, Liberty round trip through liberty-parser, OpenSTA reads
+with no warning, Yosys maps, max_capacitance, the time-step rule against a /400 run, the cache), and
+the study on three arcs (nand2_1 A, buf_1 A, clkinv_8 A; 5x5 and 7x7 log/log and the four 9x9 grids):
+shipped tables within a 25 % median, the release grid within 5 % at unseen points read back from the
+written file, a transposed table flagged, the proofs above, and planted faults (rise/fall swapped,
+a unit off by 1000, a transposed table, a wrong timing_sense, a transistor's length doubled), each
+caught by value on the arc that carries it while the unplanted library passes the same check. The
+figures are printed at the end of the run. Bad input (unknown cell, missing kit, broken netlist,
+malformed Liberty header, an ngspice crash) gives a one-line error and writes nothing.
+
+For local runs `PIECEGRID_TEST_CACHE=DIR make test` keeps the test results between runs; CI leaves it
+unset. `make bench` prints points per second per core, batched against one process per point.
 
 ## How it runs ngspice
 
@@ -86,9 +123,15 @@ piecegrid/
   grid.py           index_1/index_2 sizes and spacing
   liberty/          writer.py, reader.py (liberty-parser)
   library.py        one Liberty per grid, the record of what was measured
-  checks/           OpenSTA (read_liberty.tcl) and Yosys (map.ys, designs/) acceptance
-  study.py          the default job; report.py writes its markdown
+  checks/           OpenSTA (read_liberty.tcl) and Yosys (map.ys, read.ys, designs/) acceptance
+  models/           linear, piecewise, bilinear, spline, surrogate, adaptive: one model a file
+  points.py         off-grid and beyond-range evaluation points
+  compare.py        errors against ngspice, their statistics, the release grid
+  proofs/           report_dcalc equality, the reference text, whole paths (path.v/.sp/.spef, *.tcl)
+  faults.py         planted faults and the library check that must catch them
+  study.py          the default job; report.py and plots.py write its report
 ```
 
 Tests: `tests/` (inputs written for the project in `tests/cases/`, files taken from elsewhere in
-`tests/fixtures/`). Generated output goes to `build/`, which git ignores.
+`tests/fixtures/`, written by `make fixtures` from `../shared/reference`). Generated output goes to
+`build/`, which git ignores.
