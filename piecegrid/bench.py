@@ -19,7 +19,7 @@ from .cache import Cache
 from .characterize import Characterizer
 from .grid import Grid
 from .measure import run_points
-from .runner import Runner
+from .runner import Runner, cores
 
 BENCH_CELLS = ["clkinv_8", "nand2_1"]
 BENCH_GRID = Grid(5, "log", "log")
@@ -33,7 +33,7 @@ def timed(runner: Runner, ch: Characterizer, points) -> float:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="piecegrid.bench", description=__doc__.splitlines()[0])
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("--cache", type=Path, default=Path("build/cache"))
     args = ap.parse_args(argv)
     setup = Runner(Cache(args.cache / "results.sqlite"), jobs=args.jobs, progress=False)
@@ -50,7 +50,7 @@ def main(argv=None) -> int:
     t_single = timed(single, ch, points)
     peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     n, j = len(points), args.jobs
-    print(f"machine: {os.cpu_count()} cores; pool: {j} ngspice processes at once")
+    print(f"machine: {os.cpu_count()} cores, {cores()} available to this run; pool: {j} ngspice processes at once")
     print(f"points: {n} ({', '.join(BENCH_CELLS)}, {BENCH_GRID.name}, both edges per point)")
     print(f"batched runner:        {batched.processes:4d} processes, {t_batch:7.1f} s, "
           f"{n / t_batch / j:.3f} points/s/core")

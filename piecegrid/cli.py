@@ -8,7 +8,6 @@ thing, with a non-zero exit; nothing is left half-written.
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -16,6 +15,7 @@ from pathlib import Path
 from . import __version__
 from .errors import PiecegridError
 from .grid import SIZES, Grid, all_grids, parse_spacing
+from .runner import cores
 
 CELLS = ("a21oi_1", "o2bb2a_2", "mux2i_1", "fa_1", "xnor2_4", "nand3b_1", "maj3_1", "clkinv_8",
          "buf_1", "nand2_1")   # ABC maps only with a buffer, an inverter and a 2-input gate: buf_1, clkinv_8, nand2_1
@@ -30,7 +30,7 @@ def _cells(text: str) -> list[str]:
 
 def _common(p: argparse.ArgumentParser) -> None:
     p.add_argument("--corner", default="tt", help="process corner (tt; ss and ff read their own shipped header)")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(),
+    p.add_argument("-j", "--jobs", type=int, default=cores(),
                    help="ngspice processes at once (default: the core count, %(default)s here)")
     p.add_argument("--cache", type=Path, default=Path("build/cache"),
                    help="result cache folder; an interrupted run resumes from it (default: %(default)s)")

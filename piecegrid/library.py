@@ -14,12 +14,14 @@ def library_name(corner: str, grid: Grid) -> str:
     return f"piecegrid_{corner}_{grid.name}"
 
 
-def comment(ch: Characterizer, grid: Grid) -> str:
+def comment(ch: Characterizer, grid: Grid | None) -> str:
     h = ch.header
-    return (f"Written by piecegrid. Every value in a cell group comes from piecegrid's own ngspice runs\n"
+    text = (f"Written by piecegrid. Every value in a cell group comes from piecegrid's own ngspice runs\n"
             f"of the kit's plain netlists ({ch.corner.name}, {h.nom_voltage:g} V, {h.nom_temperature:g} C).\n"
-            f"Units, thresholds and slew derate are read from {h.source} and matched.\n"
-            f"Grid {grid.size}x{grid.size}: index_1 {grid.spacing_1}, index_2 {grid.spacing_2}.")
+            f"Units, thresholds and slew derate are read from {h.source} and matched.")
+    if grid is not None:
+        text += f"\nGrid {grid.size}x{grid.size}: index_1 {grid.spacing_1}, index_2 {grid.spacing_2}."
+    return text
 
 
 def write_grid(ch: Characterizer, grid: Grid, tables: list[ArcTables], out_dir: Path,

@@ -21,6 +21,14 @@ from .spice import deck as decks
 from .spice import ngspice
 
 
+def cores() -> int:
+    """The cores this process may run on (a CI runner pinned to 2 of 8 has 2)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:        # not on Linux
+        return os.cpu_count() or 1
+
+
 @dataclass(frozen=True)
 class Task:
     circ: decks.Circuit
@@ -60,7 +68,7 @@ class Runner:
     def __init__(self, cache: Cache, jobs: int | None = None, progress: bool = True,
                  max_batch: int = 60, min_batch: int = 4):
         self.cache = cache
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or cores()
         self.progress = progress
         self.max_batch = max_batch
         self.min_batch = min_batch

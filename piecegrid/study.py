@@ -177,7 +177,7 @@ def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: di
                f"{'' if r.grid else ' (no grid passes; the best of the largest size)'}"
                for c, r in release.items())
     paths.append(write_library(out / f"piecegrid_{corner}.lib", f"piecegrid_{corner}", ch.header, cells,
-                               group_arcs(rel_tables), comment(ch, reference_grid(grids)) + "\n" + note))
+                               group_arcs(rel_tables), comment(ch, None) + "\n" + note))
     ref = reference_grid(grids)
     groups = group_arcs(tables[ref])
     lin, lin_tables = {}, []

@@ -16,7 +16,7 @@ from piecegrid.cache import Cache
 from piecegrid.characterize import Characterizer
 from piecegrid.grid import Grid
 from piecegrid.library import write_grid
-from piecegrid.runner import Runner
+from piecegrid.runner import Runner, cores
 
 SAMPLE_CELLS = ["clkinv_8", "nand2_1", "fa_1", "buf_1"]
 SAMPLE_GRID = Grid(5, "log", "log")
@@ -35,7 +35,7 @@ def sample_cache(tmp_path_factory) -> Cache:
 @pytest.fixture(scope="session")
 def sample(sample_cache, tmp_path_factory):
     """(characterizer, tables of SAMPLE_GRID, written Liberty path), from fresh ngspice runs."""
-    runner = Runner(sample_cache, jobs=os.cpu_count(), progress=True)
+    runner = Runner(sample_cache, jobs=cores(), progress=True)
     ch = Characterizer(SAMPLE_CELLS, "tt", runner)
     ch.characterize()
     tables = ch.tables([SAMPLE_GRID])[SAMPLE_GRID]
@@ -61,7 +61,7 @@ def study_sample(sample_cache, tmp_path_factory):
     """The interpolation-loss study on the CI sample (two arcs), from fresh ngspice runs."""
     from piecegrid.study import run_study
     out = tmp_path_factory.mktemp("study")
-    runner = Runner(sample_cache, jobs=os.cpu_count(), progress=True)
+    runner = Runner(sample_cache, jobs=cores(), progress=True)
     ch, tables, blocks, release, paths, proofs, summary = run_study(
         STUDY_CELLS, "tt", study_grids(), runner, out, keep=lambda a: (a.cell, a.pin) in STUDY_ARCS,
         reference_dir=SHARED / "reference")

@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from piecegrid import kit
-from piecegrid.cache import Cache
 from piecegrid.characterize import Characterizer, TABLES
 from piecegrid.header import read_header
 from piecegrid.liberty.reader import read_library, shipped_cell

@@ -1,19 +1,17 @@
 """Planted faults: each must be caught by a value outside its tolerance on the arc that carries it,
 while the unplanted library passes the same check in the same run."""
 
-import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from piecegrid import faults, kit
-from piecegrid.cache import Cache  # noqa: F401
 from piecegrid.characterize import TABLES, Characterizer
 from piecegrid.compare import RELEASE_TOLERANCE, Evals
 from piecegrid.library import write_grid
 from piecegrid.proofs import paths
-from piecegrid.runner import Runner
+from piecegrid.runner import Runner, cores
 
 from conftest import SAMPLE_GRID
 
@@ -119,7 +117,7 @@ def test_a_doubled_transistor_length_fails_on_the_arcs_through_it(sample, sample
     drain, gate, source, model = faults.device(text, cell, name)
     netlist = tmp_path / "nand2_1_long.spice"
     netlist.write_text(faults.double_length(text, cell, name))
-    runner = Runner(sample_cache, jobs=os.cpu_count(), progress=False)
+    runner = Runner(sample_cache, jobs=cores(), progress=False)
     ch = Characterizer([cell], "tt", runner, netlist=netlist)
     ch.characterize()
     cd = ch.cells[cell]

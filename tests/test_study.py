@@ -3,7 +3,6 @@
 import csv
 
 import numpy as np
-import pytest
 
 from piecegrid.characterize import TABLES
 from piecegrid.compare import (CSV_HEAD, RELEASE_TOLERANCE, rel_error, transposed, worst_bilinear)
@@ -30,7 +29,7 @@ def test_release_grid_within_5_percent_at_unseen_points(study_sample):
     for cell, r in release.items():
         if r.grid is None:
             # none passes: the report must say so and by how much
-            assert f"misses by" in (study_sample["out"] / "report.md").read_text()
+            assert "misses by" in (study_sample["out"] / "report.md").read_text()
             continue
         for b in offgrid:
             arc, table = b.arc, b.table
@@ -51,7 +50,6 @@ def test_a_transposed_table_is_flagged(study_sample):
     passing = [r for r in release.values() if r.grid is not None]
     assert passing
     r = passing[0]
-    from piecegrid.study import ArcEvals  # noqa: F401  (plan objects live in the study module)
     at = next(t for t in study_sample["tables"][r.grid] if t.arc.cell == r.cell)
     ev = next(b for b in study_sample["blocks"] if b.kind == "offgrid" and b.arc == at.arc)
     from piecegrid.compare import Evals

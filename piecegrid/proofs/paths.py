@@ -10,7 +10,6 @@ see the same circuit. OpenSTA also writes SDF, which it must read back silently.
 
 from __future__ import annotations
 
-import re
 import shutil
 import tempfile
 from dataclasses import dataclass, field
