@@ -74,8 +74,8 @@ def parser() -> argparse.ArgumentParser:
     s.add_argument("--reference", type=Path, default=Path("../shared/reference"),
                    help="folder of the reference text whose worked numbers are recomputed (default: %(default)s)")
     s.add_argument("--summary", type=Path, default=None,
-                   help="where to write the short summary (default: reports/study-<corner>.md for the full "
-                        "default job, none otherwise)")
+                   help="where to write the short summary (default: reports/study-<corner>.md, with "
+                        "reports/characterization-<corner>.md beside it, for the full default job; none otherwise)")
     _common(s)
 
     k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files")
@@ -129,15 +129,19 @@ def cmd_study(args) -> int:
     if bad:
         raise PiecegridError(f"--sizes: {bad} not among {SIZES}")
     grids = [g for g in all_grids() if g.size in sizes]
-    *_, summary = run_study(args.cells, args.corner, grids, _runner(args), args.out, args.netlist,
+    *_, summary, characterization = run_study(args.cells, args.corner, grids, _runner(args), args.out, args.netlist,
                             args.header_liberty, reference_dir=args.reference)
     target = args.summary
-    if target is None and list(args.cells) == list(CELLS) and sorted(sizes) == list(SIZES):
+    default_job = list(args.cells) == list(CELLS) and sorted(sizes) == list(SIZES)
+    if target is None and default_job:
         target = Path("reports") / f"study-{args.corner}.md"
     if target is not None:
         from .liberty.writer import write_atomic
         write_atomic(target, summary)
         print(f"wrote {target}")
+        if default_job:       # what was measured, beside the summary (both short, both committed)
+            write_atomic(target.with_name(f"characterization-{args.corner}.md"), characterization)
+            print(f"wrote {target.with_name(f'characterization-{args.corner}.md')}")
     return 0
 
 

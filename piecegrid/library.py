@@ -54,7 +54,9 @@ def measured_record(ch: Characterizer, tables_by_grid: dict) -> dict:
         }
     return {"corner": ch.corner.name, "header": ch.header.as_dict(), "cells": cells,
             "ngspice_points": ch.runner.simulated, "ngspice_processes": ch.runner.processes,
-            "ngspice_points_used": len(ch.runner.used), "jobs": ch.runner.jobs}
+            "ngspice_points_used": len(ch.runner.used), "jobs": ch.runner.jobs,
+            "ngspice_seconds_used": round(sum(ch.runner.cost.values()), 1),
+            "ngspice_points_timed": len(ch.runner.cost)}
 
 
 def write_record(path: Path, record: dict) -> Path:

@@ -24,9 +24,9 @@ def characterization_report(record: dict, ch) -> str:
     h = record["header"]
     shipped_path = kit.shipped_liberty(record["corner"])
     out = [f"# What piecegrid measured at {record['corner']}\n",
-           f"ngspice points behind these results: {record['ngspice_points_used']}; simulated in this run: "
-           f"{record['ngspice_points']} in {record['ngspice_processes']} processes, the rest from the cache; "
-           f"wall time {record.get('wall_time_s', '-')} s.\n",
+           f"ngspice points behind these results: {record['ngspice_points_used']}, {_hours(record)} of ngspice "
+           f"process time; simulated in this run: {record['ngspice_points']} in {record['ngspice_processes']} "
+           f"processes, the rest from the cache; wall time {record.get('wall_time_s', '-')} s.\n",
            f"Header from {h['source']}: time {h['time_unit']}, capacitance {h['cap_unit_value']:g} "
            f"{h['cap_unit_name']}, delay at {h['input_threshold_pct_rise']:g}/{h['output_threshold_pct_rise']:g} %, "
            f"transition {h['slew_lower_threshold_pct_rise']:g}-{h['slew_upper_threshold_pct_rise']:g} %, "
@@ -91,14 +91,21 @@ def _grid_key(b):
     return (b.size if isinstance(b.size, int) else 0, b.spacing_1, b.spacing_2)
 
 
+def _hours(record) -> str:
+    h = record.get("ngspice_seconds_used", 0) / 3600
+    timed, used = record.get("ngspice_points_timed", 0), record["ngspice_points_used"]
+    return f"{h:.2f} h" + ("" if timed == used else f" (for the {timed} points whose time was recorded)")
+
+
 def _facts(ch, grids, record) -> list[str]:
     import os
     return [f"Corner {ch.corner.name}; cells: {', '.join(kit.short_name(c) for c in ch.cells)}; "
             f"grids: {', '.join(g.name for g in grids)}.",
             f"ngspice points behind these results: {record['ngspice_points_used']} (one transient each, both "
-            f"edges); simulated by this run: {record['ngspice_points']} in {record['ngspice_processes']} ngspice "
-            f"processes, {record.get('jobs', '-')} at a time on {len(os.sched_getaffinity(0))} cores, the rest "
-            f"from the cache; wall time {record.get('wall_time_s', '-')} s.",
+            f"edges), {_hours(record)} of ngspice process time; simulated by this run: {record['ngspice_points']} "
+            f"in {record['ngspice_processes']} ngspice processes, {record.get('jobs', '-')} at a time on "
+            f"{len(os.sched_getaffinity(0))} cores, the rest from the cache; wall time of this run "
+            f"{record.get('wall_time_s', '-')} s.",
             "Error = (model - ngspice) / max(|ngspice|, 0.01 ns), in %. The floor 0.01 ns is the first "
             "index_1 value: delays near zero (they can be negative) would make relative error unbounded, and "
             "5 % of 10 ps is finer than the table resolves.",
@@ -151,6 +158,11 @@ def study_report(ch, grids, blocks, release, record, plots) -> str:
         keys = sorted(st, key=lambda k: (_model_key(k[0]), k[1], k[2]))
         out.append(f"\n## {kind}: model x grid x table (|error| %)\n")
         out.append(md_table(["model", "grid", "table", "n", "median", "p95", "worst"], _stats_rows(st, keys)))
+    out.append("\n## Per cell and model, off-grid (|error| %, all arcs, tables and grids or run counts)\n")
+    st = group_stats([b for b in blocks if b.kind == "offgrid" and b.model != "shipped"],
+                     lambda b: (kit.short_name(b.arc.cell), b.model))
+    keys = sorted(st, key=lambda k: (k[0], _model_key(k[1])))
+    out.append(md_table(["cell", "model", "n", "median", "p95", "worst"], _stats_rows(st, keys)))
     out.append("\n## Per cell, bilinear, off-grid (|error| %, all arcs and tables)\n")
     bl = [b for b in blocks if b.model == "bilinear" and b.kind == "offgrid"]
     st = group_stats(bl, lambda b: (kit.short_name(b.arc.cell), b.grid))

@@ -29,6 +29,9 @@ def cores() -> int:
         return os.cpu_count() or 1
 
 
+COST = "_seconds"
+
+
 @dataclass(frozen=True)
 class Task:
     circ: decks.Circuit
@@ -75,6 +78,7 @@ class Runner:
         self.simulated = 0           # points run by ngspice (not from the cache)
         self.processes = 0           # ngspice processes started
         self.used: set[str] = set()  # every point this run's results rest on, cached or not
+        self.cost: dict[str, float] = {}   # ngspice seconds behind each used point, when it was simulated
 
     def _batches(self, tasks: list[Task]) -> list[list[Task]]:
         by_circ: dict[decks.Circuit, list[Task]] = {}
@@ -94,7 +98,12 @@ class Runner:
         circ = batch[0].circ
         text = decks.deck(circ, [t.body(str(i)) for i, t in enumerate(batch)])
         label = f"{circ.cell} ({len(batch)} points, first: {batch[0].label})"
-        return ngspice.run(text, label, timeout=120 + 30 * len(batch))
+        t0 = time.monotonic()
+        out = ngspice.run(text, label, timeout=120 + 30 * len(batch))
+        share = (time.monotonic() - t0) / len(batch)
+        for fields in out.values():
+            fields[COST] = share       # ngspice process seconds, model loading included, kept with the result
+        return out
 
     def run(self, tasks: list[Task], title: str = "ngspice") -> list[dict]:
         """Results in task order; each a dict of the PT line's fields (None = not measurable)."""
@@ -106,6 +115,8 @@ class Runner:
             hit = self.cache.get(t.key)
             if hit is not None:
                 results[t.key] = hit
+                if COST in hit:
+                    self.cost[t.key] = hit[COST]
             elif t.key not in seen:
                 seen.add(t.key)
                 todo.append(t)
@@ -124,6 +135,8 @@ class Runner:
                             if str(i) not in parsed:
                                 raise PiecegridError(f"ngspice printed no result for {t.label}")
                             fresh[t.key] = parsed[str(i)]
+                            if COST in fresh[t.key]:
+                                self.cost[t.key] = fresh[t.key][COST]
                         self.cache.put_many(fresh)
                         results.update(fresh)
                         self.simulated += len(batch)

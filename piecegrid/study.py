@@ -276,11 +276,12 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     record = measured_record(ch, tables)
     record["wall_time_s"] = round(time.monotonic() - t0, 1)
     write_record(out / "measured.json", record)
-    write_atomic(out / "characterization.md", characterization_report(record, ch))
+    characterization = characterization_report(record, ch)
+    write_atomic(out / "characterization.md", characterization)
     from .proofs.run import report_section
     report = study_report(ch, grids, blocks, release, record, plots) + "\n" + report_section(proofs)
     write_atomic(out / "report.md", report)
     from .proofs.run import summary_section
     summary = summary_report(ch, grids, blocks, release, record) + "\n" + summary_section(proofs)
     log(f"wrote {out / 'errors.csv'}, {out / 'report.md'}, {len(plots)} plots")
-    return ch, tables, blocks, release, paths, proofs, summary
+    return ch, tables, blocks, release, paths, proofs, summary, characterization
