@@ -21,6 +21,7 @@ from .compare import RELEASE_TOLERANCE, rel_error
 from .errors import PiecegridError
 from .header import _unit_scale
 from .liberty.reader import read_library
+from .liberty.text import find_group, group_end
 from .models.bilinear import lookup
 
 
@@ -84,37 +85,16 @@ def check_library(path: Path, reference: dict, tolerance: float = RELEASE_TOLERA
 
 # ------------------------------------------------------------------ finding a group in Liberty text
 
-def _group_end(text: str, open_brace: int) -> int:
-    depth = 0
-    for i in range(open_brace, len(text)):
-        if text[i] == "{":
-            depth += 1
-        elif text[i] == "}":
-            depth -= 1
-            if depth == 0:
-                return i + 1
-    raise PiecegridError("unbalanced braces")
-
-
-def _group(text: str, head: str, start: int = 0, end: int | None = None) -> tuple[int, int]:
-    end = len(text) if end is None else end
-    m = re.compile(head).search(text, start, end)
-    if not m:
-        raise PiecegridError(f"no group matching {head}")
-    brace = text.index("{", m.start())
-    return m.start(), _group_end(text, brace)
-
-
 def timing_span(text: str, cell: str, out: str, pin: str, sense: str | None = None) -> tuple[int, int]:
     """Where the default (no `when`) timing group of pin->out sits in a Liberty text."""
-    c0, c1 = _group(text, r'cell \("' + re.escape(cell) + r'"\)')
-    p0, p1 = _group(text, r'pin \("' + re.escape(out) + r'"\)', c0, c1)
+    c0, c1 = find_group(text, r'cell \("' + re.escape(cell) + r'"\)')
+    p0, p1 = find_group(text, r'pin \("' + re.escape(out) + r'"\)', c0, c1)
     pos = p0
     while True:
         m = re.compile(r"timing \(\)").search(text, pos, p1)
         if not m:
             raise PiecegridError(f"{cell}: no default timing group {pin}->{out}")
-        g1 = _group_end(text, text.index("{", m.start()))
+        g1 = group_end(text, text.index("{", m.start()))
         body = text[m.start():g1]
         if (f'related_pin : "{pin}";' in body and "when :" not in body
                 and (sense is None or f"timing_sense : {sense};" in body)):
@@ -160,7 +140,7 @@ def wrong_sense(text: str, cell: str, out: str, pin: str, sense: str) -> str:
 def transpose_table(text: str, cell: str, out: str, pin: str, sense: str, table: str) -> str:
     """The fault of a writer that swaps index_1 and index_2: the values of one table transposed."""
     def tr(body):
-        t0, t1 = _group(body, re.escape(table) + r" \(")
+        t0, t1 = find_group(body, re.escape(table) + r" \(")
         group = body[t0:t1]
         rows = re.findall(r'"([^"]*)"', group[group.index("values"):])
         matrix = np.array([[float(x) for x in r.split(",")] for r in rows])

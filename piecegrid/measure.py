@@ -100,6 +100,10 @@ class Measurer:
         return dict(trr=trr, trf=trf, tw=t2 - self.circ.t1 - trr, t2=t2, tend=tend, tstop=tend * 1.01,
                     tmax=est / STEPS_PER_TRANSITION)
 
+    def hold(self, p: Point) -> float:
+        """Time (library units) the output gets to settle after each ramp: from the estimate unless set."""
+        return p.hold or (10 * p.est + 100e-12 / self.ts)
+
     def _thresholds(self, out_rise: bool) -> tuple[float, float, float]:
         h = self.h
         if out_rise:
@@ -149,8 +153,7 @@ class Measurer:
             v = raw.get(s)
             target = self.vdd if rail else 0.0
             if v is None or abs(v - target) > SETTLE_FRACTION * self.vdd:
-                hold = p.hold or (10 * p.est + 100e-12 / self.ts)
-                return replace(p, hold=3 * hold)
+                return replace(p, hold=3 * self.hold(p))
         missing = [k for k in ("d1", "r1", "q1", "d2", "r2", "q2") if raw.get(k) is None]
         if missing:
             raise MeasurementError(f"unmeasurable point: {p.label}: ngspice could not measure {', '.join(missing)}")
@@ -166,7 +169,7 @@ class Measurer:
         # 2) enough steps inside the measured transition? otherwise a finer step
         shortest = min(e.transition for e in edges)
         if shortest * self.ts / tm["tmax"] < MIN_STEPS_PER_TRANSITION:
-            return replace(p, est=shortest * 0.8, hold=p.hold or (10 * p.est + 100e-12 / self.ts))
+            return replace(p, est=shortest * 0.8, hold=self.hold(p))
         return PointResult(p, edges[0], edges[1], raw)
 
 

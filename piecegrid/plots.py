@@ -54,7 +54,8 @@ def histograms(blocks, out: Path) -> list[Path]:
 
 def surfaces(tables, grids, plan, out: Path) -> list[Path]:
     """Per cell: the cell_rise surface of its first default arc on the densest log grid, and ngspice off-grid."""
-    ref = max(grids, key=lambda g: (g.size, g.spacing_1 == "log", g.spacing_2 == "log"))
+    from .study import reference_grid
+    ref = reference_grid(grids)
     groups = group_arcs(tables[ref])
     paths, done = [], set()
     for (cell, out_pin, pin, sense), members in groups.items():

@@ -17,6 +17,7 @@ from liberty.parser import parse_liberty
 
 from ..errors import PiecegridError
 from ..header import header_text
+from .text import find_group
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -122,20 +123,11 @@ def read_library(path: Path) -> tuple[object, dict[str, Cell]]:
 
 
 def cut_cell(text: str, cell: str) -> str:
-    m = re.search(r'\n\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
-    if not m:
-        raise PiecegridError(f"cell {cell} is not in the shipped Liberty")
-    depth, i = 0, m.end() - 1
-    while i < len(text):
-        c = text[i]
-        if c == "{":
-            depth += 1
-        elif c == "}":
-            depth -= 1
-            if depth == 0:
-                return text[m.start():i + 1]
-        i += 1
-    raise PiecegridError(f"cell {cell}: unbalanced braces in the shipped Liberty")
+    try:
+        a, b = find_group(text, r'\n\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{')
+    except PiecegridError:
+        raise PiecegridError(f"cell {cell} is not in the shipped Liberty") from None
+    return text[a:b]
 
 
 @lru_cache(maxsize=4)

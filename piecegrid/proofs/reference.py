@@ -18,6 +18,7 @@ from pathlib import Path
 
 from .. import templates
 from ..errors import PiecegridError
+from ..liberty.text import find_group
 
 HERE = Path(__file__).parent
 NUM = r"(-?\d+(?:\.\d+)?)"
@@ -33,18 +34,10 @@ def find_text(folder: Path) -> Path:
 
 
 def cut_group(text: str, head: str) -> str:
-    start = text.find(head)
-    if start < 0:
+    if head not in text:
         raise PiecegridError(f"'{head}' not found in the reference text")
-    depth = 0
-    for i in range(text.index("{", start), len(text)):
-        if text[i] == "{":
-            depth += 1
-        elif text[i] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start:i + 1]
-    raise PiecegridError(f"'{head}': unbalanced braces in the reference text")
+    a, b = find_group(text, re.escape(head))
+    return text[a:b]
 
 
 def fixture_liberty(path: Path) -> str:

@@ -1,0 +1,28 @@
+"""Groups in Liberty text found by brace matching (for cutting cells out and planting faults)."""
+
+from __future__ import annotations
+
+import re
+
+from ..errors import PiecegridError
+
+
+def group_end(text: str, open_brace: int) -> int:
+    """Index just past the brace that closes the one at open_brace."""
+    depth = 0
+    for i in range(open_brace, len(text)):
+        if text[i] == "{":
+            depth += 1
+        elif text[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return i + 1
+    raise PiecegridError("unbalanced braces")
+
+
+def find_group(text: str, head: str, start: int = 0, end: int | None = None) -> tuple[int, int]:
+    """(start, end) of the first group whose head matches the regular expression `head`."""
+    m = re.compile(head).search(text, start, len(text) if end is None else end)
+    if not m:
+        raise PiecegridError(f"no group matching {head}")
+    return m.start(), group_end(text, text.index("{", m.start()))
