@@ -3,35 +3,201 @@
 Any failure the user can act on (unknown cell, missing kit or tool, malformed
 Liberty, a failed or unmeasurable ngspice run) is printed as one line naming the
 thing, with a non-zero exit; nothing is left half-written.
+
+Everything that can be checked without a simulator is checked before the first
+ngspice process starts: the options (argparse `type=` functions raise
+ArgumentTypeError, which the parser prints as one line), where results will go
+(--out, --cache, an existing library of another cell set), the header's units and
+every cell (known, combinational, with timing, no tri-state output).
 """
 
 from __future__ import annotations
 
 import argparse
+import re
+import signal
 import sys
+import tempfile
 import time
 from pathlib import Path
 
-from . import __version__
+from . import __version__, interrupt
 from .errors import PiecegridError
-from .grid import SIZES, Grid, all_grids, parse_spacing
+from .grid import SIZE_WARN, SIZES, Grid, all_grids, check_size, parse_spacing
 from .runner import cores
 
 CELLS = ("a21oi_1", "o2bb2a_2", "mux2i_1", "fa_1", "xnor2_4", "nand3b_1", "maj3_1", "clkinv_8",
          "buf_1", "nand2_1")   # ABC maps only with a buffer, an inverter and a 2-input gate: buf_1, clkinv_8, nand2_1
 
 
+class Parser(argparse.ArgumentParser):
+    """argparse, but a usage error is one line, `piecegrid: error: ...`, exit 2."""
+
+    def error(self, message):
+        m = re.match(r"argument ([^:]+): (.*)", message, re.S)
+        if m and m.group(2).startswith(tuple(m.group(1).split("/"))):
+            message = m.group(2)         # our own checks already name the option
+        self.exit(2, f"piecegrid: error: {one_line(message)}\n")
+
+
+def one_line(text: str) -> str:
+    return " ".join(str(text).split())
+
+
+def _typed(check):
+    """An argparse `type=` from a checker that raises PiecegridError (argparse catches only its own kind)."""
+    def convert(text):
+        try:
+            return check(text)
+        except PiecegridError as exc:
+            raise argparse.ArgumentTypeError(str(exc)) from None
+    convert.__name__ = check.__name__.strip("_")
+    return convert
+
+
+def _int(text: str, what: str) -> int:
+    try:
+        return int(text)
+    except ValueError:
+        raise PiecegridError(f"{what} '{text}' is not a whole number") from None
+
+
+@_typed
 def _cells(text: str) -> list[str]:
-    cells = [c.strip() for c in text.split(",") if c.strip()]
-    if not cells:
-        raise PiecegridError("--cells needs at least one cell name")
+    from .kit import full_name
+    cells = [c.strip() for c in text.split(",")]
+    if not any(cells):
+        raise PiecegridError(f"--cells '{text}': needs at least one cell name")
+    if not all(cells):
+        raise PiecegridError(f"--cells '{text}': an empty name between commas")
+    seen: dict[str, str] = {}
+    for c in cells:
+        if full_name(c) in seen:
+            raise PiecegridError(f"--cells '{text}': {full_name(c)} is given twice")
+        seen[full_name(c)] = c
     return cells
+
+
+@_typed
+def _spacing(text: str) -> tuple[str, str]:
+    return parse_spacing(text)
+
+
+@_typed
+def _size(text: str) -> int:
+    n = _int(text, "--size")
+    check_size(n)
+    return n
+
+
+@_typed
+def _sizes(text: str) -> list[int]:
+    sizes = [_int(x.strip(), "--sizes item") for x in text.split(",")]
+    bad = [n for n in sizes if n not in SIZES]
+    if bad:
+        raise PiecegridError(f"--sizes '{text}': {', '.join(map(str, bad))} not among {', '.join(map(str, SIZES))}")
+    return sizes
+
+
+@_typed
+def _jobs(text: str) -> int:
+    n = _int(text, "-j")
+    if n < 1:
+        raise PiecegridError(f"-j {n}: at least 1 ngspice process")
+    return n
+
+
+_NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.+-]*")
+
+
+@_typed
+def _name(text: str) -> str:
+    # the library name is also the file name: no quotes, blanks or path separators
+    if not _NAME.fullmatch(text) or len(text) > 200:
+        raise PiecegridError(f"--name '{text}': a library name is letters, digits and _ . + - "
+                             f"(not first: . + -), at most 200 characters")
+    return text
+
+
+def _writable_dir(path: Path, what: str) -> None:
+    """Refuse now, not after the simulation, a folder that cannot hold the results."""
+    path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise PiecegridError(f"{what} {path}: exists and is not a folder")
+    probe = path
+    while not probe.exists():          # the nearest folder that exists must let us create the rest
+        if probe.parent == probe:
+            break
+        probe = probe.parent
+    if not probe.is_dir():
+        raise PiecegridError(f"{what} {path}: {probe} is a file, not a folder")
+    try:
+        with tempfile.TemporaryFile(dir=probe):   # O_TMPFILE on Linux: no name appears in the folder
+            pass
+    except OSError as exc:
+        raise PiecegridError(f"{what} {path}: cannot write in {probe} ({exc.strerror})") from None
+
+
+def _cells_in(liberty: Path) -> set[str]:
+    try:
+        text = liberty.read_text(errors="replace")
+    except OSError as exc:
+        raise PiecegridError(f"cannot read {liberty}: {exc.strerror}") from None
+    return set(re.findall(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', text, re.M))
+
+
+def _no_other_cell_set(target: Path, cells: list[str], force: bool, what: str) -> None:
+    """Two cell sets written to one place must not silently overwrite each other."""
+    from .kit import full_name
+    if force or not target.exists():
+        return
+    if target.is_dir():
+        raise PiecegridError(f"{what} {target} is a folder")
+    want = {full_name(c) for c in cells}
+    have = _cells_in(target) if target.suffix == ".lib" else _recorded_cells(target)
+    if have != want:
+        from .kit import short_name
+        raise PiecegridError(
+            f"{target} already holds another cell set ({', '.join(sorted(map(short_name, have))) or 'no cells'}); "
+            f"use another --out{' or --name' if what == 'library' else ''}, or --force to overwrite it")
+
+
+def _recorded_cells(record: Path) -> set[str]:
+    import json
+    try:
+        return set(json.loads(record.read_text()).get("cells", {}))
+    except (OSError, ValueError, AttributeError):
+        return set()
+
+
+def _preflight(args):
+    """Everything checkable before a simulator runs: cells, header, kit, tools, where results go.
+
+    Returns the Characterizer, still without a runner (so no cache is opened before this passes).
+    """
+    from .characterize import Characterizer
+    if args.netlist is not None and not args.netlist.is_file():
+        raise PiecegridError(f"--netlist {args.netlist}: no such file")
+    if args.header_liberty is not None and not args.header_liberty.is_file():
+        raise PiecegridError(f"--header-liberty {args.header_liberty}: no such file")
+    # corner, cells (known, with timing, combinational, no tri-state output), netlist, header, kit, ngspice;
+    # the Characterizer does all of it before its first simulation, and nothing here runs one
+    ch = Characterizer(args.cells, args.corner, None, args.netlist, args.header_liberty)
+    _writable_dir(args.out, "--out")
+    if not args.no_cache:
+        if args.cache.exists() and not args.cache.is_dir():
+            raise PiecegridError(f"--cache {args.cache}: exists and is not a folder")
+        _writable_dir(args.cache, "--cache")
+        db = args.cache / "results.sqlite"
+        if db.exists() and not db.is_file():
+            raise PiecegridError(f"--cache {args.cache}: {db.name} there is not a file")
+    return ch
 
 
 def _common(p: argparse.ArgumentParser) -> None:
     p.add_argument("--corner", default="tt", help="process corner (tt; ss and ff read their own shipped header)")
-    p.add_argument("-j", "--jobs", type=int, default=cores(),
-                   help="ngspice processes at once (default: the core count, %(default)s here)")
+    p.add_argument("-j", "--jobs", type=_jobs, default=cores(),
+                   help="ngspice processes at once, 1 or more (default: the core count, %(default)s here)")
     p.add_argument("--cache", type=Path, default=Path("build/cache"),
                    help="result cache folder; an interrupted run resumes from it (default: %(default)s)")
     p.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
@@ -40,10 +206,12 @@ def _common(p: argparse.ArgumentParser) -> None:
     p.add_argument("--header-liberty", type=Path, default=None,
                    help="Liberty whose header gives units and thresholds (default: the kit's for --corner)")
     p.add_argument("--quiet", action="store_true", help="no progress bars")
+    p.add_argument("--force", action="store_true",
+                   help="overwrite results of another cell set already in --out (refused otherwise)")
 
 
 def parser() -> argparse.ArgumentParser:
-    p = argparse.ArgumentParser(prog="piecegrid", description=(
+    p = Parser(prog="piecegrid", description=(
         "Characterise sky130_fd_sc_hd cells with ngspice into NLDM Liberty tables, and measure what a "
         "timer loses between and beyond the points of those tables."))
     p.add_argument("--version", action="version", version=__version__)
@@ -53,12 +221,15 @@ def parser() -> argparse.ArgumentParser:
                        description="Characterise CELLS on one grid and write DIR/<library name>.lib.")
     c.add_argument("--cells", required=True, type=_cells,
                    help="comma-separated cells, e.g. nand2_1,fa_1 (the sky130_fd_sc_hd__ prefix is optional)")
-    c.add_argument("--size", type=int, default=7, help="points a side of every table (default: %(default)s)")
-    c.add_argument("--spacing", default="log", type=parse_spacing,
+    c.add_argument("--size", type=_size, default=7,
+                   help=f"points a side of every table, 2 or more; above {SIZE_WARN} it warns (default: %(default)s)")
+    c.add_argument("--spacing", default="log", type=_spacing,
                    help="SPACING_1[,SPACING_2]: index_1 (input_net_transition) and index_2 "
                         "(total_output_net_capacitance) spacing, each 'uniform' or 'log' (default: log)")
     c.add_argument("--out", type=Path, required=True, help="folder to write the Liberty into")
-    c.add_argument("--name", default=None, help="library name (default: piecegrid_<corner>_<size>x<size>_<s1>_<s2>)")
+    c.add_argument("--name", default=None, type=_name,
+                   help="library name, also the file name (default: piecegrid_<corner>_<size>x<size>_<s1>_<s2>); "
+                        "a file of that name holding another cell set is not overwritten without --force")
     c.add_argument("--check", action="store_true",
                    help="also have OpenSTA read the result and Yosys map small designs with it")
     _common(c)
@@ -68,8 +239,8 @@ def parser() -> argparse.ArgumentParser:
                                    "spacing of index_1 and index_2), write a Liberty per grid under OUT/liberty, "
                                    "check each with OpenSTA and Yosys, and write the report.")
     s.add_argument("--cells", type=_cells, default=list(CELLS), help="default: " + ",".join(CELLS))
-    s.add_argument("--sizes", default=",".join(map(str, SIZES)),
-                   help="table sizes to run (default: %(default)s)")
+    s.add_argument("--sizes", type=_sizes, default=list(SIZES),
+                   help="table sizes to run, from " + ",".join(map(str, SIZES)) + " (default: all)")
     s.add_argument("--out", type=Path, default=Path("build/study"), help="output folder (default: %(default)s)")
     s.add_argument("--reference", type=Path, default=Path("../shared/reference"),
                    help="folder of the reference text whose worked numbers are recomputed (default: %(default)s)")
@@ -87,18 +258,30 @@ def _runner(args):
     from .cache import Cache
     from .runner import Runner
     cache = Cache(None if args.no_cache else args.cache / "results.sqlite")
-    return Runner(cache, jobs=max(1, args.jobs), progress=not args.quiet)
+    return Runner(cache, jobs=args.jobs, progress=not args.quiet)
 
 
 def check_libraries(paths: list[Path], log=print) -> None:
+    """OpenSTA reads each file (no error, no warning) and Yosys imports it; both must hold every cell
+    of the file. Yosys/ABC then maps small designs with it where ABC can."""
     from .checks import sta, yosys
-    sta.read_liberties(paths)
-    log(f"OpenSTA read {len(paths)} Liberty file(s): no error, no warning")
-    for p in paths:
-        missing = yosys.why_unmappable(p)
+    from .liberty.reader import read_library
+    for p in map(Path, paths):
+        parsed = read_library(p)
+        n = len(parsed[0].get_groups("cell"))       # cell groups in the file, a name given twice counted twice
+        if n == 0:
+            raise PiecegridError(f"{p}: the library holds no cell")
+        counts = sta.cell_counts(sta.read_liberties([p]))
+        read = sum(counts.values())
+        if read != n:
+            raise PiecegridError(f"OpenSTA on {p.name}: read {read} cells, the file holds {n}")
+        imported = yosys.read_only(p)
+        if imported != n:
+            raise PiecegridError(f"Yosys on {p.name}: imported {imported} cell types, the file holds {n}")
+        log(f"OpenSTA read {p.name}: {read} of {n} cells, no error, no warning; Yosys imported {imported}")
+        missing = yosys.why_unmappable(p, parsed)
         if missing:
-            n = yosys.read_only(p)
-            log(f"Yosys read {p.name} ({n} cells); ABC not run: the library lacks {missing}")
+            log(f"Yosys/ABC not run on {p.name}: the library lacks {missing}")
             continue
         for top in yosys.DESIGNS:
             cells = yosys.map_design(p, top)
@@ -106,13 +289,18 @@ def check_libraries(paths: list[Path], log=print) -> None:
 
 
 def cmd_characterize(args) -> int:
-    from .characterize import Characterizer
-    from .library import write_grid
+    from .library import library_name, write_grid
     t0 = time.monotonic()
-    runner = _runner(args)
-    ch = Characterizer(args.cells, args.corner, runner, args.netlist, args.header_liberty)
-    ch.characterize()
     grid = Grid(args.size, *args.spacing)
+    ch = _preflight(args)
+    target = args.out / f"{args.name or library_name(args.corner, grid)}.lib"
+    _no_other_cell_set(target, args.cells, args.force, "library")
+    if args.size > SIZE_WARN:
+        print(f"piecegrid: warning: --size {args.size}: {args.size ** 2} ngspice points per arc and side vector "
+              f"(more than {SIZE_WARN} a side is rarely worth it)",
+              file=sys.stderr)
+    ch.runner = runner = _runner(args)
+    ch.characterize()
     tables = ch.tables([grid])[grid]
     path = write_grid(ch, grid, tables, args.out, args.name)
     print(f"wrote {path} ({len(ch.cells)} cells, {len(tables)} arcs; {runner.simulated} ngspice points in "
@@ -124,10 +312,11 @@ def cmd_characterize(args) -> int:
 
 def cmd_study(args) -> int:
     from .study import run_study
-    sizes = [int(x) for x in args.sizes.split(",") if x.strip()]
-    bad = [n for n in sizes if n not in SIZES]
-    if bad:
-        raise PiecegridError(f"--sizes: {bad} not among {SIZES}")
+    sizes = args.sizes
+    _preflight(args)
+    _no_other_cell_set(args.out / "measured.json", args.cells, args.force, "study")
+    if args.summary is not None:
+        _writable_dir(args.summary.parent, "--summary")
     grids = [g for g in all_grids() if g.size in sizes]
     *_, summary, characterization = run_study(args.cells, args.corner, grids, _runner(args), args.out, args.netlist,
                             args.header_liberty, reference_dir=args.reference)
@@ -153,13 +342,15 @@ def cmd_check(args) -> int:
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
-        return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check}[args.command](args)
+        with interrupt.handling():
+            return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check}[args.command](args)
     except PiecegridError as exc:
-        print(f"piecegrid: error: {exc}", file=sys.stderr)
+        print(f"piecegrid: error: {one_line(exc)}", file=sys.stderr)
         return 1
-    except KeyboardInterrupt:
-        print("piecegrid: interrupted; finished batches are cached, rerun to resume", file=sys.stderr)
-        return 130
+    except (KeyboardInterrupt, interrupt.Interrupted) as exc:
+        name = "SIGTERM" if getattr(exc, "signum", None) == signal.SIGTERM else "SIGINT"
+        print(f"piecegrid: interrupted ({name}); finished batches are cached, rerun to resume", file=sys.stderr)
+        return 128 + (signal.SIGTERM if name == "SIGTERM" else signal.SIGINT)
 
 
 if __name__ == "__main__":

@@ -61,10 +61,20 @@ def all_grids() -> list[Grid]:
     return [Grid(n, s1, s2) for n in SIZES for s1 in SPACINGS for s2 in SPACINGS]
 
 
+SIZE_WARN = 15          # above this a table side is allowed, with a word on the number of points
+
+
 def parse_spacing(text: str) -> tuple[str, str]:
-    parts = [p.strip() for p in text.split(",") if p.strip()]
+    """'log' -> (log, log); 'uniform,log' -> (uniform, log). Anything else, even 'log,' or 'LOG', is refused."""
+    parts = [p.strip() for p in str(text).split(",")]
     if len(parts) == 1:
         parts = parts * 2
     if len(parts) != 2 or any(p not in SPACINGS for p in parts):
-        raise PiecegridError(f"--spacing wants SPACING_1[,SPACING_2] from {SPACINGS}, not '{text}'")
+        raise PiecegridError(f"--spacing '{text}': want SPACING_1[,SPACING_2], each one of {', '.join(SPACINGS)}")
     return parts[0], parts[1]
+
+
+def check_size(n: int) -> None:
+    """Refuse a table side below 2 points (nothing to interpolate between)."""
+    if n < 2:
+        raise PiecegridError(f"--size {n}: a table needs at least 2 points a side")

@@ -137,4 +137,39 @@ def read_header(path: Path) -> Header:
                  cap_unit_value=float(cap[0]), cap_unit_name=str(cap[1]).strip('"'),
                  operating_conditions=opc, **values)
     hdr.time_s, hdr.cap_f  # fail now, not mid-run, on a unit we cannot read
+    _check_supported(hdr, path)
     return hdr
+
+
+# What piecegrid measures and writes in: the kit's own units. Every fixed value in piecegrid
+# (first index 0.01 ns and 0.0005 pF, search loads, floors) is stated in these.
+SUPPORTED = 'time_unit "1ns", capacitive_load_unit (1, pf) and voltage_unit "1V", the kit\'s units'
+
+
+def _same(a: float, b: float) -> bool:
+    return abs(a - b) <= 1e-9 * abs(b)
+
+
+def _check_supported(h: Header, path: Path) -> None:
+    """Refuse, before anything is simulated, a header piecegrid would not measure right in."""
+    where = f"Liberty header {path.name}"
+    if not _same(h.time_s, 1e-9):
+        raise PiecegridError(f'{where}: time_unit "{h.time_unit}" is not supported (piecegrid supports {SUPPORTED})')
+    if not _same(h.cap_f, 1e-12):
+        raise PiecegridError(f"{where}: capacitive_load_unit ({h.cap_unit_value:g}, {h.cap_unit_name}) is not "
+                             f"supported (piecegrid supports {SUPPORTED})")
+    if not _same(_unit_scale(h.voltage_unit, "V"), 1.0):
+        raise PiecegridError(f'{where}: voltage_unit "{h.voltage_unit}" is not supported '
+                             f"(piecegrid supports {SUPPORTED})")
+    for kind in ("rise", "fall"):
+        lo, hi = getattr(h, f"slew_lower_threshold_pct_{kind}"), getattr(h, f"slew_upper_threshold_pct_{kind}")
+        if not 0 <= lo < hi <= 100:
+            raise PiecegridError(f"{where}: slew thresholds ({kind}) {lo:g} % to {hi:g} % are not "
+                                 f"0 <= lower < upper <= 100")
+        for which in ("input", "output"):
+            v = getattr(h, f"{which}_threshold_pct_{kind}")
+            if not 0 < v < 100:
+                raise PiecegridError(f"{where}: {which}_threshold_pct_{kind} {v:g} is not between 0 and 100")
+    for key in ("slew_derate_from_library", "nom_voltage", "default_max_transition"):
+        if not getattr(h, key) > 0:
+            raise PiecegridError(f"{where}: {key} {getattr(h, key):g} is not positive")

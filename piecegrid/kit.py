@@ -169,6 +169,7 @@ class LefMacro:
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
     clocks: tuple[str, ...] = ()     # USE CLOCK pins: a flip-flop or latch
+    kind: str = "CORE"               # LEF CLASS: CORE, or CORE SPACER (fill, decap), WELLTAP, ANTENNACELL
 
 
 @lru_cache(maxsize=2)
@@ -179,12 +180,15 @@ def _read_lef(path: Path) -> dict[str, LefMacro]:
     size = None
     dirs: dict[str, str] = {}
     clocks: list[str] = []
+    kind = "CORE"
     for raw in path.read_text().splitlines():
         w = raw.split()
         if not w:
             continue
         if w[0] == "MACRO":
-            name, size, dirs, pin, clocks = w[1], None, {}, None, []
+            name, size, dirs, pin, clocks, kind = w[1], None, {}, None, [], "CORE"
+        elif name and not pin and w[0] == "CLASS":
+            kind = " ".join(x for x in w[1:] if x != ";")
         elif name and w[0] == "SIZE":
             size = float(w[1]) * float(w[3])
         elif name and w[0] == "PIN":
@@ -196,7 +200,7 @@ def _read_lef(path: Path) -> dict[str, LefMacro]:
         elif name and w[0] == "END" and len(w) > 1 and w[1] == name:
             ins = tuple(p for p, d in dirs.items() if d == "INPUT" and p not in POWER_PINS)
             outs = tuple(p for p, d in dirs.items() if d == "OUTPUT")
-            macros[name] = LefMacro(name, size or 0.0, ins, outs, tuple(clocks))
+            macros[name] = LefMacro(name, size or 0.0, ins, outs, tuple(clocks), kind)
             name = None
     return macros
 
@@ -207,3 +211,48 @@ def lef_macro(cell: str) -> LefMacro:
     if name not in macros:
         raise PiecegridError(f"unknown cell {name}: not in {lef_file()}")
     return macros[name]
+
+
+# ---------------------------------------------------------------- what piecegrid cannot time
+
+UNTIMED_CLASSES = ("SPACER", "WELLTAP", "ANTENNACELL")     # fill and decap, tap, antenna diode
+
+
+@lru_cache(maxsize=4)
+def _three_state_pins(path: Path) -> dict[str, tuple[str, ...]]:
+    """Cell -> its output pins with a `three_state` attribute in a shipped Liberty.
+
+    The attribute sits in a pin group, and pins do not nest: the cell and pin heads last
+    opened before it are its own.
+    """
+    text = path.read_text()
+    cells = [(m.start(), m.group(1)) for m in re.finditer(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', text, re.M)]
+    pins = [(m.start(), m.group(1)) for m in re.finditer(r'^\s*pin\s*\(\s*"?([^"\s)]+)"?\s*\)', text, re.M)]
+    found: dict[str, list[str]] = {}
+    for m in re.finditer(r"^\s*three_state\s*:", text, re.M):
+        cell = next((n for at, n in reversed(cells) if at < m.start()), None)
+        pin = next((n for at, n in reversed(pins) if at < m.start()), None)
+        if cell and pin and pin not in found.setdefault(cell, []):
+            found[cell].append(pin)
+    return {c: tuple(p) for c, p in found.items()}
+
+
+def refuse_untimed(cell: str, corner_name: str) -> LefMacro:
+    """Refuse, before anything runs, a cell piecegrid cannot time; its LEF macro otherwise.
+
+    Fill, decap, tap and antenna-diode cells (LEF CLASS SPACER, WELLTAP, ANTENNACELL, or no
+    output pin) have no timing; a tie cell has no input; tri-state outputs (the kit's Liberty
+    gives them `three_state`) are not supported yet.
+    """
+    lef = lef_macro(cell)
+    if any(k in lef.kind.split() for k in UNTIMED_CLASSES) or not lef.outputs:
+        raise PiecegridError(f"{lef.name}: fill/decap/tap cell: no timing (LEF CLASS {lef.kind}, "
+                             f"{len(lef.outputs)} output pins)")
+    if not lef.inputs:
+        raise PiecegridError(f"{lef.name}: tie cell (outputs {', '.join(lef.outputs)}, no input pin): no timing")
+    shipped = pdk_root() / "libs.ref" / LIB / "lib" / corner(corner_name).liberty
+    if shipped.is_file():
+        tri = _three_state_pins(shipped).get(lef.name)
+        if tri:
+            raise PiecegridError(f"{lef.name}: tri-state output {', '.join(tri)}: not supported yet")
+    return lef

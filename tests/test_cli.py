@@ -89,3 +89,39 @@ def test_characterize_writes_the_named_library(sample, sample_cache, tmp_path):
     assert lib.is_file()
     assert " 0 ngspice points" in proc.stdout
     assert lib.read_text() == sample[2].read_text()
+
+
+def _stub_env(tmp_path):
+    calls = tmp_path / "ngspice_calls"
+    return calls, {"PATH": f"{CASES / 'counting_ngspice'}{os.pathsep}{os.environ['PATH']}",
+                   "PIECEGRID_NGSPICE_CALLS": str(calls), "TMPDIR": str(tmp_path)}
+
+
+@pytest.mark.parametrize("force", [False, True])
+def test_another_cell_set_is_not_overwritten_without_force(force, out, tmp_path):
+    """A library of another cell set in --out is refused up front; --force lets the run go on (to the stand-in)."""
+    out.mkdir()
+    target = out / "piecegrid_tt_5x5_log_log.lib"
+    target.write_text((CASES / "two_cells.lib").read_text())
+    calls, env = _stub_env(tmp_path)
+    proc = piecegrid("characterize", "--cells", "clkinv_1", "--size", "5", "--spacing", "log", "--out", str(out),
+                     "--no-cache", "-j", "1", *(["--force"] if force else []), env=env, cwd=tmp_path)
+    if force:
+        assert_refused(proc, "ngspice failed")
+        assert calls.is_file()
+    else:
+        assert_refused(proc, str(target), "another cell set", "inv, nand2", "--force")
+        assert not calls.exists()
+    assert target.read_text() == (CASES / "two_cells.lib").read_text()
+
+
+def test_the_same_cell_set_may_be_rewritten(out, tmp_path):
+    """A rerun of the same cells into the same --out is not refused (it reaches the simulator)."""
+    out.mkdir()
+    (out / "piecegrid_tt_5x5_log_log.lib").write_text(
+        'library ("x") {\n  cell ("sky130_fd_sc_hd__nand2_1") {\n  }\n}\n')
+    calls, env = _stub_env(tmp_path)
+    proc = piecegrid("characterize", "--cells", "nand2_1", "--size", "5", "--out", str(out), "--no-cache",
+                     "-j", "1", env=env, cwd=tmp_path)
+    assert_refused(proc, "ngspice failed")
+    assert calls.is_file()

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 import shutil
 from pathlib import Path
 
@@ -15,6 +16,11 @@ HERE = Path(__file__).parent
 def complaints(output: str) -> list[str]:
     return [ln.strip() for ln in output.splitlines()
             if ln.lstrip().startswith(("Warning", "Error")) or " Warning:" in ln or " Error:" in ln]
+
+
+def cell_counts(output: str) -> dict[str, int]:
+    """Library name -> cells OpenSTA holds in it, from read_liberty.tcl's PIECEGRID_CELLS lines."""
+    return {m.group(2): int(m.group(1)) for m in re.finditer(r"^PIECEGRID_CELLS (\d+) (.*)$", output, re.M)}
 
 
 def read_liberties(paths: list[Path]) -> str:

@@ -3,10 +3,12 @@
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import tempfile
 from pathlib import Path
 
+from .. import interrupt
 from ..errors import PiecegridError
 from ..kit import require_tool
 
@@ -15,13 +17,16 @@ def run_script(tool: str, args: list[str], script_name: str, script: str, timeou
     """Write `script` into a fresh folder, run `tool args script` there; (exit code, output, folder)."""
     exe = require_tool(tool)
     folder = Path(tempfile.mkdtemp(prefix=f"piecegrid-{tool}-"))
-    path = folder / script_name
-    path.write_text(script)
-    # ABC hangs where TERM is unset/dumb and TMPDIR is long; give it a short one.
-    env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
     try:
-        proc = subprocess.run([exe, *args, str(path)], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, stdin=subprocess.DEVNULL, env=env)
-    except subprocess.TimeoutExpired:
-        raise PiecegridError(f"{tool} timed out after {timeout:.0f} s on {script_name}") from None
+        path = folder / script_name
+        path.write_text(script)
+        # ABC hangs where TERM is unset/dumb and TMPDIR is long; give it a short one.
+        env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
+        try:
+            proc = interrupt.run([exe, *args, str(path)], timeout=timeout, cwd=folder, env=env)
+        except subprocess.TimeoutExpired:
+            raise PiecegridError(f"{tool} timed out after {timeout:.0f} s on {script_name}") from None
+    except BaseException:          # a timeout, SIGINT or SIGTERM: leave no folder behind
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
     return proc.returncode, proc.stdout + proc.stderr, folder

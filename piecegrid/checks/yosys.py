@@ -14,10 +14,13 @@ HERE = Path(__file__).parent
 DESIGNS = {"adder4": HERE / "designs" / "adder4.v", "muxtree": HERE / "designs" / "muxtree.v"}
 
 
-def why_unmappable(liberty: Path) -> str | None:
-    """ABC maps only with a buffer, an inverter and a 2-input gate (seen here); say what is missing, or None."""
+def why_unmappable(liberty: Path, parsed=None) -> str | None:
+    """ABC maps only with a buffer, an inverter and a 2-input gate (seen here); say what is missing, or None.
+
+    parsed: (library group, cells) of `liberty` if already read.
+    """
     from ..liberty.reader import read_library
-    lib, cells = read_library(liberty)
+    lib, cells = parsed or read_library(liberty)
     model = str(lib.get("delay_model", "table_lookup")).strip('"')
     if model != "table_lookup":
         return f"a table_lookup delay model (it is {model}; ABC reads delays only from tables)"
@@ -41,8 +44,10 @@ def _yosys(template: str, what: str, **values) -> str:
     """Run a Yosys script template whose `stat` placeholder names its report; the report's text."""
     script = templates.fill(HERE / template, stat="report.txt", **values)
     code, out, folder = run_script("yosys", ["-q", "-s"], template, script)
-    report = (folder / "report.txt").read_text() if (folder / "report.txt").exists() else ""
-    shutil.rmtree(folder, ignore_errors=True)
+    try:
+        report = (folder / "report.txt").read_text() if (folder / "report.txt").exists() else ""
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
     err = [ln for ln in out.splitlines() if "ERROR" in ln]
     if code != 0 or err:
         raise PiecegridError(f"Yosys {what}: {(err or out.strip().splitlines() or ['failed'])[0]}")
@@ -50,10 +55,14 @@ def _yosys(template: str, what: str, **values) -> str:
 
 
 def read_only(liberty: Path) -> int:
-    """Yosys reads the library: the number of cells it lists; raises on an error."""
+    """Yosys reads the library (read_liberty -lib): the number of cell types it says it imported."""
     liberty = Path(liberty).resolve()
-    listing = _yosys("read.ys", f"reading {liberty.name}", liberty=liberty)
-    return len(re.findall(r"^\s+\S+__\S+\s*$", listing, re.M))
+    log = _yosys("read.ys", f"reading {liberty.name}", liberty=liberty)
+    m = re.search(r"Imported (\d+) cell types", log)
+    if not m:
+        first = (log.strip().splitlines() or ["nothing"])[-1]
+        raise PiecegridError(f"Yosys reading {liberty.name}: no 'Imported N cell types' in its log ({first})")
+    return int(m.group(1))
 
 
 def map_design(liberty: Path, top: str) -> dict[str, int]:

@@ -24,9 +24,10 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 @dataclass
 class Table:
+    """index_1 x index_2 values; an axis without an index (a scalar or a 1-D table) has an empty index."""
     index_1: np.ndarray
     index_2: np.ndarray
-    values: np.ndarray
+    values: np.ndarray          # shape (max(1, len(index_1)), max(1, len(index_2)))
 
 
 @dataclass
@@ -60,15 +61,38 @@ def _s(v) -> str:
     return str(v).strip('"') if v is not None else ""
 
 
-def _array(group, key) -> np.ndarray:
-    return np.atleast_2d(group.get_array(key)).astype(float)
+def _axis(group, key: str, template: dict | None):
+    """The table's own index, else its template's, else None (the axis is absent)."""
+    if key in group:
+        return np.asarray(group.get_array(key), float).ravel()
+    if template and template.get(key) is not None:
+        return template[key]
+    return None
 
 
-def _table(group, template_index: dict) -> Table:
-    i1 = group.get_array("index_1").ravel() if "index_1" in group else template_index[_s(group.args[0])][0]
-    i2 = group.get_array("index_2").ravel() if "index_2" in group else template_index[_s(group.args[0])][1]
-    vals = _array(group, "values")
-    if vals.shape != (len(i1), len(i2)):
+def _table(group, templates: dict) -> Table:
+    """Any table OpenSTA reads: `scalar`, a template with or without index values, indices in the table."""
+    name = _s(group.args[0]) if group.args else "scalar"
+    if name != "scalar" and name not in templates:
+        raise PiecegridError(f"table {group.group_name}: template '{name}' is not defined")
+    tmpl = templates.get(name)
+    if "values" not in group:
+        raise PiecegridError(f"table {group.group_name} ('{name}'): no values")
+    vals = np.asarray(group.get_array("values"), float)
+    i1, i2 = _axis(group, "index_1", tmpl), _axis(group, "index_2", tmpl)
+    if name == "scalar" or (i1 is None and i2 is None):
+        if vals.size != 1:
+            raise PiecegridError(f"table {group.group_name} ('{name}'): {vals.size} values and no index")
+        return Table(np.empty(0), np.empty(0), vals.reshape(1, 1))
+    if i2 is None:                       # one variable: values is one row
+        vals = vals.reshape(-1, 1) if vals.ndim <= 1 or 1 in vals.shape else vals
+        i2 = np.empty(0)
+    elif i1 is None:
+        vals = vals.reshape(1, -1) if vals.ndim <= 1 or 1 in vals.shape else vals
+        i1 = np.empty(0)
+    vals = np.atleast_2d(vals)
+    want = (max(1, len(i1)), max(1, len(i2)))
+    if vals.shape != want:
         raise PiecegridError(f"table {group.group_name}: values {vals.shape} do not match indices "
                              f"({len(i1)}, {len(i2)})")
     return Table(np.asarray(i1, float), np.asarray(i2, float), vals)
@@ -77,8 +101,9 @@ def _table(group, template_index: dict) -> Table:
 def _cells(lib, source: str) -> dict[str, Cell]:
     templates = {}
     for g in lib.get_groups("lu_table_template"):
-        if "index_1" in g and "index_2" in g:
-            templates[_s(g.args[0])] = (g.get_array("index_1").ravel(), g.get_array("index_2").ravel())
+        # index values in a template are optional: a table may carry its own
+        templates[_s(g.args[0])] = {k: (np.asarray(g.get_array(k), float).ravel() if k in g else None)
+                                    for k in ("index_1", "index_2")}
     out = {}
     for cg in lib.get_groups("cell"):
         name = _s(cg.args[0])

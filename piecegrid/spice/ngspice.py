@@ -6,6 +6,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from .. import interrupt
 from ..errors import PiecegridError
 from ..kit import require_tool
 
@@ -48,8 +49,7 @@ def run(deck_text: str, label: str, timeout: float) -> dict[str, dict[str, float
         path = Path(tmp) / "deck.sp"
         path.write_text(deck_text)
         try:
-            proc = subprocess.run([exe, "-b", str(path)], cwd=tmp, capture_output=True, text=True,
-                                  timeout=timeout, stdin=subprocess.DEVNULL)
+            proc = interrupt.run([exe, "-b", str(path)], timeout=timeout, cwd=tmp)
         except subprocess.TimeoutExpired:
             raise PiecegridError(f"ngspice timed out after {timeout:.0f} s on {label}") from None
     text = proc.stdout + "\n" + proc.stderr

@@ -1,0 +1,24 @@
+/* A valid Liberty header in millivolts (voltage_unit "1mV").
+   piecegrid measures and writes in ns and pF: it must refuse this header before any simulation. */
+library ("volts_in_mv") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1mV";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0, "pf");
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1.0;
+    nom_voltage : 1800;
+    nom_temperature : 25;
+    nom_process : 1;
+    default_max_transition : 1.5;
+}
