@@ -55,6 +55,14 @@ class ArcTables:
     index_1: np.ndarray
     index_2: np.ndarray
     values: dict                            # table name -> array (len(index_1), len(index_2))
+    per_table: dict | None = None           # table name -> (index_1, index_2) where a table has its own
+    note: str = ""                          # a comment written in the timing group (e.g. its certificate)
+
+    def indices(self, table: str) -> tuple[np.ndarray, np.ndarray]:
+        """The index_1/index_2 of one table (Liberty allows them per table, overriding the template)."""
+        if self.per_table and table in self.per_table:
+            return self.per_table[table]
+        return self.index_1, self.index_2
 
     @property
     def mean_delay(self) -> float:
@@ -74,7 +82,13 @@ class Characterizer:
     def __init__(self, cells: list[str], corner: str, runner: Runner,
                  netlist: Path | None = None, header_liberty: Path | None = None):
         self.corner = kit.corner(corner)
+        for c in cells:      # fill/decap/tap/diode, tie and tri-state cells: refused before anything runs
+            kit.refuse_untimed(c, corner)
         self.header = read_header(header_liberty or kit.shipped_liberty(corner))
+        if not self.header.max_transition > SLEW_MIN * 1e-9 / self.header.time_s:
+            raise PiecegridError(f"Liberty header {self.header.source}: default_max_transition "
+                                 f"{self.header.max_transition:g} is not above the first index_1 value "
+                                 f"({SLEW_MIN:g} ns)")
         self.runner = runner
         self.ts, self.cf = self.header.time_s, self.header.cap_f
         kit.require_tool("ngspice")
@@ -173,7 +187,7 @@ class Characterizer:
                 return self._first_est(load)
             l0, t0 = pts[0]
             return max(self.ns(0.003), 0.8 * t0 * load / l0)
-        for _ in range(12):
+        for rnd in range(12):
             if not loads:
                 break
             points, owner = [], []
@@ -182,7 +196,9 @@ class Characterizer:
                     for s in slews:
                         points.append(Point(arc, s, load, self.pf(LOAD_MIN), guess(cname, o, load)))
                         owner.append((cname, o))
-            results = run_points(self.runner, self.measurers(), points, "max_capacitance search")
+            which = ", ".join(f"{kit.short_name(c)}.{o}" for c, o in loads)
+            results = run_points(self.runner, self.measurers(), points,
+                                 f"max_capacitance search, round {rnd + 1} ({len(loads)} outputs: {which})")
             worst: dict[tuple, float] = {}
             for key, r in zip(owner, results):
                 tr = max(r.rise_in.transition, r.fall_in.transition)

@@ -1,4 +1,4 @@
-"""Model errors against direct ngspice runs: blocks of errors, their statistics, the release grid.
+"""Model errors against direct ngspice runs: blocks of errors and their statistics.
 
 Error is relative to the ngspice value: (model - ngspice) / max(|ngspice|, FLOOR).
 FLOOR is the first index_1 value, 0.01 ns: delays near zero (fast input, light
@@ -144,55 +144,6 @@ def worst_point(blocks: list[Block]) -> tuple[Block, int]:
         if e.size and (best is None or e.max() > np.abs(best.err).max()):
             best, where = b, int(e.argmax())
     return best, where
-
-
-@dataclass
-class Release:
-    cell: str
-    grid: object | None          # Grid that passes, or None
-    worst: float                 # its worst error (or the best grid's, when none passes)
-    best_grid: object            # the grid with the least worst error at the largest size
-    where: str                   # arc/table/point of the worst error
-    missed: float | None = None  # adaptive released: the best regular grid's worst error
-    missed_where: str = ""
-    adaptive_worst: float | None = None   # none released: the adaptive grid's worst error, if tried
-
-
-def release_grids(cells: list[str], grids: list, blocks: list[Block], adaptive=None) -> dict[str, Release]:
-    """Per cell: the smallest size, then spacing, whose bilinear worst off-grid error is within tolerance.
-
-    When no grid passes and an adaptive grid was evaluated, it is offered in its place if it passes.
-    """
-    by = {}
-    for b in blocks:
-        if b.model == "bilinear" and b.kind == "offgrid":
-            by.setdefault((b.arc.cell, b.grid), []).append(b)
-
-    def score(cell, g):
-        bl = by.get((cell, g.name), [])
-        if not bl:
-            return None
-        wb, k = worst_point(bl)
-        where = f"{wb.arc.pin}->{wb.arc.out} {wb.arc.sense} [{wb.arc.when or '-'}] {wb.table} at " \
-                f"({wb.slew[k]:g} ns, {wb.load[k]:g} pF)"
-        return (g.size, float(np.abs(wb.err[k])), g, where)
-
-    out = {}
-    for cell in cells:
-        scored = [s for s in (score(cell, g) for g in grids) if s]
-        passing = sorted([s for s in scored if s[1] <= RELEASE_TOLERANCE], key=lambda s: (s[0], s[1]))
-        largest = max(s[0] for s in scored)
-        best = min([s for s in scored if s[0] == largest], key=lambda s: s[1])
-        if passing:
-            _, w, g, where = passing[0]
-            out[cell] = Release(cell, g, w, best[2], where)
-            continue
-        ad = score(cell, adaptive) if adaptive is not None else None
-        if ad and ad[1] <= RELEASE_TOLERANCE:
-            out[cell] = Release(cell, adaptive, ad[1], best[2], ad[3], missed=best[1], missed_where=best[3])
-        else:
-            out[cell] = Release(cell, None, best[1], best[2], best[3], adaptive_worst=ad[1] if ad else None)
-    return out
 
 
 def transposed(at: ArcTables) -> ArcTables:

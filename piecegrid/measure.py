@@ -178,19 +178,26 @@ def run_points(runner: Runner, measurers: dict[str, Measurer], points: list[Poin
     """Run points (of any cells), rerunning those whose step or hold time was off. Order kept."""
     pending = list(enumerate(points))
     done: dict[int, PointResult] = {}
+    why = ""
     for attempt in range(MAX_TRIES):
         if not pending:
             break
         tasks = [measurers[p.arc.cell].tran_task(p) for _, p in pending]
-        raws = runner.run(tasks, title if attempt == 0 else f"{title} (rerun {attempt})")
-        again = []
+        raws = runner.run(tasks, title if attempt == 0 else f"{title} (rerun {attempt}: {why})")
+        again, step, settle = [], 0, 0
         for (i, p), raw in zip(pending, raws):
             got = measurers[p.arc.cell].read_tran(p, raw)
             if isinstance(got, PointResult):
                 done[i] = PointResult(points[i], got.rise_in, got.fall_in, got.raw)
             else:
                 again.append((i, got))
+                if got.est != p.est:
+                    step += 1
+                else:
+                    settle += 1
         pending = again
+        why = ", ".join(x for x in (f"{step} with too coarse a time step" if step else "",
+                                    f"{settle} whose output had not settled" if settle else "") if x)
     if pending:
         p = pending[0][1]
         raise MeasurementError(f"no converged measurement after {MAX_TRIES} step/hold corrections: {p.label}")

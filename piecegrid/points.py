@@ -54,3 +54,31 @@ def beyond(slew_range, load_range, inside: list[tuple[float, float]]):
 
 def is_beyond(slew, load, slew_range, load_range) -> bool:
     return not (slew_range[0] <= slew <= slew_range[1] and load_range[0] <= load <= load_range[1])
+
+
+VALIDATION_PER_ARC = 128      # both edges each: 128 per arc and edge
+VALIDATION_SEED = 29          # not the off-grid seed: a different, independent sample
+
+
+def validation(slew_range, load_range, index_1, index_2, n: int = VALIDATION_PER_ARC):
+    """Fresh points that certify a grid: drawn after its indices are fixed, never used to choose them.
+
+    Space-filling (scrambled Sobol), half log-distributed (dense at fast input and light load,
+    where the delay surface bends and relative errors grow), half linearly distributed (slow
+    input, heavy load); none within 1 % of any index value of the grid, so none is a table point.
+    """
+    (s0, s1), (l0, l1) = slew_range, load_range
+    sob = qmc.Sobol(d=2, scramble=True, seed=VALIDATION_SEED).random(8 * n)
+    out, seen = [], set()
+    for k, (u, v) in enumerate(sob):
+        if k % 2 == 0:
+            s, ld = s0 * (s1 / s0) ** u, l0 * (l1 / l0) ** v
+        else:
+            s, ld = s0 + (s1 - s0) * u, l0 + (l1 - l0) * v
+        s, ld = float(f"{s:.6g}"), float(f"{ld:.6g}")
+        if (s, ld) not in seen and _far(s, np.asarray(index_1)) and _far(ld, np.asarray(index_2)):
+            seen.add((s, ld))
+            out.append((s, ld))
+        if len(out) == n:
+            return out
+    raise ValueError("could not place enough validation points")

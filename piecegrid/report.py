@@ -189,26 +189,59 @@ def study_report(ch, grids, blocks, release, record, plots) -> str:
     return "\n".join(out) + "\n"
 
 
+def _indices_text(c) -> str:
+    """How a candidate's indices were set: a regular spacing, or optimised (shared how)."""
+    if c.mode == "regular":
+        return c.label.split("_", 1)[1].replace("_", " / ")
+    return f"optimised {c.mode}"
+
+
 def release_section(release) -> str:
+    """The certified release grid per cell: size, indices, points, certificate, reach, cost."""
     from .compare import RELEASE_TOLERANCE
-    tol = RELEASE_TOLERANCE
-    rows = []
+    tol = 100 * RELEASE_TOLERANCE
+    rows, reasons = [], []
     for cell, r in release.items():
-        if r.grid is not None and r.missed is None:
-            rows.append([kit.short_name(cell), r.grid.name, _f(r.worst), r.where])
-        elif r.grid is not None:
-            rows.append([kit.short_name(cell), f"{r.grid.name} (no regular grid passes: best "
-                         f"{r.best_grid.name} at {_f(r.missed)} %, missing by {_f(r.missed - tol)} at "
-                         f"{r.missed_where})", _f(r.worst), r.where])
-        else:
-            ad = "" if r.adaptive_worst is None else f"; adaptive {_f(r.adaptive_worst)} %"
-            rows.append([kit.short_name(cell), f"none: best {r.best_grid.name} misses by {_f(r.worst - tol)}{ad}",
-                         _f(r.worst), r.where])
-    return ("## Release grid per cell\n\nSmallest size, then spacing, whose bilinear tables keep the worst error "
-            f"at the off-grid in-range points within {100 * tol:g} %; where none of 9 or fewer points does, "
-            "adaptive index placement (indices picked from the dense union of the largest size's uniform and log "
-            "indices to minimise the bilinear error of that dense run) is offered. Written as "
-            "liberty/piecegrid_<corner>.lib.\n\n" + md_table(["cell", "release grid", "worst %", "where"], rows))
+        b = r.best
+        reach = min(r.reach.values()) if r.reach else float("nan")
+        cost = sum(r.runs.values())
+        status = "yes" if r.chosen else "**NO**"
+        rows.append([kit.short_name(cell), status, f"{b.size}x{b.size}", _indices_text(b), b.size * b.size,
+                     f"{100 * b.size * b.size / 81:.0f} %", _f(r.worst), r.where, r.validation_points,
+                     _f(b.selection_worst), f"{reach:g}x", cost])
+        if b.size > 9 or not r.chosen:
+            nine = [x for x in r.tried if x.size == 9]
+            best9 = min(nine, key=lambda x: (x.selection_worst if np.isfinite(x.selection_worst) else np.inf,
+                                             x.predicted), default=None)
+            if best9 is not None:
+                got = (f"selection runs {_f(best9.selection_worst)} % at {best9.selection_where}"
+                       if np.isfinite(best9.selection_worst) else
+                       f"the dense run predicts {_f(best9.predicted)} % (not simulated)")
+                reasons.append(f"- {kit.short_name(cell)}: no table of 9 or fewer points a side keeps "
+                               f"{tol:g} %; the best 9x9 ({best9.label}): {got}.")
+    certified = [r for r in release.values() if r.chosen]
+    small = [r for r in certified if r.size <= 7]
+    out = ["## Certified release grid per cell\n",
+           f"Per cell, the smallest table size N (5, 7, 9; then 11, 13, ... with the reason below) whose bilinear "
+           f"tables, read as OpenSTA reads them, stay within {tol:g} % of ngspice at fresh validation points "
+           f"(128 per timing group, both edges each, every `when` group included, none used to choose the "
+           f"indices, none within 1 % of an index). At each N the candidates are the regular grids, then indices "
+           f"optimised per output (one template per cell), per timing group, and per table; the first "
+           f"that certifies is released. Before validation a candidate must also hold the tolerance at its "
+           f"selection runs: one ngspice run in every cell of every table, where the dense run says the error "
+           f"is largest. 'reach': how far past the last index_1 and index_2 (both at once) every table stays "
+           f"within {tol:g} % (the release library's max_transition on inputs and max_capacitance on outputs "
+           f"stop there). 'runs': ngspice points this cell's release named (dense, table, selection, "
+           f"validation, reach; shared with the study's grids where they coincide).\n",
+           f"Certified: {len(certified)} of {len(release)} cells; at 7x7 or fewer: {len(small)} "
+           f"({', '.join(kit.short_name(r.cell) for r in small) or 'none'}).\n",
+           md_table(["cell", "certified", "N", "indices", "points per table", "of 9x9", "worst %", "where",
+                     "validation points", "selection worst %", "reach", "runs"], rows)]
+    if reasons:
+        out.append("\nWhy more than 9 points a side (measured):\n\n" + "\n".join(reasons) + "\n\n"
+                   "Wherever |ngspice| is below the 0.01 ns floor (a delay crossing zero at slow input and light "
+                   "load), 5 % is 0.5 ps: the table must follow the surface there to half a picosecond.\n")
+    return "\n".join(out)
 
 
 def summary_report(ch, grids, blocks, release, record) -> str:

@@ -18,7 +18,8 @@ import numpy as np
 
 from . import kit
 from .characterize import TABLES, ArcTables, Characterizer, group_arcs
-from .compare import FLOOR, Block, Evals, blocks_for_table, release_grids, write_csv
+from .certify import Certifier
+from .compare import Block, Evals, blocks_for_table, write_csv
 from .grid import Grid, LOAD_MIN, SLEW_MIN, round_sig
 from .library import comment, measured_record, write_grid, write_record
 from .liberty.reader import shipped_cell
@@ -128,24 +129,21 @@ def compare_models(tables: dict, grids: list[Grid], plan: dict) -> list[Block]:
     return blocks
 
 
-def adaptive_tables(tables: dict, grids: list[Grid], floor: float) -> tuple[Grid | None, list[ArcTables]]:
-    """Per arc, a table of the largest size with adaptively placed indices (see models/adaptive.py)."""
-    from .models.adaptive import dense_table, place
-    size = max(g.size for g in grids)
-    dense = [g for g in grids if g.size == size]
-    if len(dense) < 4:
-        return None, []
+def release_blocks(release: dict) -> list[Block]:
+    """The release tables' bilinear lookups at their validation points (point kind 'validation')."""
+    from .models.bilinear import lookup
     out = []
-    by_arc: dict = {}
-    for g in dense:
-        for at in tables[g]:
-            by_arc.setdefault(at.arc, []).append(at)
-    for arc, members in by_arc.items():
-        i1, i2, vals = dense_table(members)
-        starts = [(np.searchsorted(i1, m.index_1), np.searchsorted(i2, m.index_2)) for m in members]
-        p1, p2, _ = place(i1, i2, vals, size, floor, starts)
-        out.append(ArcTables(arc, i1[p1], i2[p2], {t: v[np.ix_(p1, p2)] for t, v in vals.items()}))
-    return Grid(size, "adaptive", "adaptive"), out
+    for r in release.values():
+        c = r.best
+        for at in r.tables:
+            cert = c.certificates.get(at.arc)
+            if cert is None:
+                continue
+            for t in TABLES:
+                pred = lookup(*at.indices(t), at.values[t], cert.slew, cert.load).astype(float)
+                out.append(Block(at.arc, t, "bilinear", c.size, "certified", c.mode.replace(" ", "_"), "validation",
+                                 cert.slew, cert.load, cert.ref[t], pred))
+    return out
 
 
 # ------------------------------------------------------------------ libraries of the models
@@ -157,6 +155,32 @@ class LinearFit:
     k2: dict
 
 
+def release_note(r, at) -> str:
+    """The comment of one timing group of the release library: its certificate and reach."""
+    from .compare import RELEASE_TOLERANCE
+    c = r.best
+    cert = c.certificates.get(at.arc)
+    head = (f"{c.label}" + ("" if r.chosen else f" (NOT CERTIFIED: no size up to {c.size} keeps "
+                                                  f"{100 * RELEASE_TOLERANCE:g} %)"))
+    text = head + ("\n" + cert.comment() if cert else "\nnot validated: its selection runs already missed")
+    reach = r.reach.get(at.arc)
+    if reach is not None:
+        text += (f"\nwithin {100 * RELEASE_TOLERANCE:g} % up to {reach:g}x the last index_1 and index_2 "
+                 f"(extrapolation reach; max_transition/max_capacitance stop there)")
+    return text
+
+
+def release_comment(release: dict) -> str:
+    from .compare import RELEASE_TOLERANCE
+    lines = [f"Release grid per cell: the smallest table size whose bilinear tables stay within "
+             f"{100 * RELEASE_TOLERANCE:g} % of ngspice at fresh validation points (see each timing group):"]
+    for c, r in release.items():
+        b = r.best
+        lines.append(f"{kit.short_name(c)}: {b.label}, worst {100 * r.worst:.2f} %"
+                     + ("" if r.chosen else " NOT CERTIFIED"))
+    return "\n".join(lines)
+
+
 def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: dict, out: Path,
                     release: dict) -> list[Path]:
     """The release library, the linear (generic_cmos) model, and spline/surrogate tables resampled."""
@@ -165,19 +189,16 @@ def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: di
     corner = ch.corner.name
     cells = list(ch.cells.values())
     paths = []
-    # release grid: each cell on its own grid
+    # the certified release: each cell on its own certified tables, each group carrying its certificate
     rel_tables = []
-    for cd in cells:
-        r = release[cd.name]
-        g = r.grid or r.best_grid
-        rel_tables += [t for t in tables[g] if t.arc.cell == cd.name]
-    note = "Release grid per cell (smallest size, then spacing, whose bilinear worst off-grid error " \
-           "is within 5 %; adaptive indices where no regular grid passes):\n" + "\n".join(
-               f"{kit.short_name(c)}: {(r.grid or r.best_grid).name}"
-               f"{'' if r.grid else ' (no grid passes; the best of the largest size)'}"
-               for c, r in release.items())
+    for c, r in release.items():
+        for at in r.tables:
+            at.note = release_note(r, at)
+            rel_tables.append(at)
+    note = release_comment(release)
     paths.append(write_library(out / f"piecegrid_{corner}.lib", f"piecegrid_{corner}", ch.header, cells,
-                               group_arcs(rel_tables), comment(ch, None) + "\n" + note))
+                               group_arcs(rel_tables), comment(ch, None) + "\n" + note,
+                               limits={c: r.limits() for c, r in release.items()}))
     ref = reference_grid(grids)
     groups = group_arcs(tables[ref])
     lin, lin_tables = {}, []
@@ -245,7 +266,7 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
               keep=None, checks=True, reference_dir: Path | None = None, path_specs=None):
     """keep(arc) -> bool narrows the arcs tabulated and evaluated (the CI sample); default: all."""
     from .cli import check_libraries
-    from .plots import plot_all
+    from .plots import error_maps, plot_all
     from .report import study_report, summary_report
     t0 = time.monotonic()
     out = Path(out)
@@ -256,13 +277,12 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     plan, points, owners = plan_evaluation(ch, tables, grids, keep, log=log)
     simulate_evaluation(ch, plan, points, owners)
     blocks = compare_models(tables, grids, plan)
-    adaptive, ad_tables = adaptive_tables(tables, grids, FLOOR)
-    if adaptive is not None:
-        tables[adaptive] = ad_tables
-        for at in ad_tables:
-            if at.arc in plan:
-                blocks += blocks_for_table(at, adaptive, list(plan[at.arc].evals.values()), models=("bilinear",))
-    release = release_grids([cd.name for cd in ch.cells.values()], grids, blocks, adaptive)
+    t_cert = time.monotonic()
+    certifier = Certifier(ch, [a for cd in ch.cells.values() for a in cd.arcs if keep is None or keep(a)], grids,
+                          log)
+    release = certifier.run()
+    blocks += release_blocks(release)
+    log(f"certified release grids in {time.monotonic() - t_cert:.0f} s")
     paths += model_libraries(ch, tables, grids, plan, out / "liberty", release)
     for p in paths:
         log(f"wrote {p}")
@@ -272,7 +292,7 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     proofs = run_proofs(ch, tables, grids, out / "liberty" / f"piecegrid_{corner}.lib", reference_dir, out,
                         STUDY_PATHS if path_specs is None else path_specs)
     write_csv(out / "errors.csv", blocks)
-    plots = plot_all(blocks, tables, grids, plan, out / "plots")
+    plots = plot_all(blocks, tables, grids, plan, out / "plots") + error_maps(certifier, release, out / "plots")
     record = measured_record(ch, tables)
     record["wall_time_s"] = round(time.monotonic() - t0, 1)
     write_record(out / "measured.json", record)
@@ -284,4 +304,4 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     from .proofs.run import summary_section
     summary = summary_report(ch, grids, blocks, release, record) + "\n" + summary_section(proofs)
     log(f"wrote {out / 'errors.csv'}, {out / 'report.md'}, {len(plots)} plots")
-    return ch, tables, blocks, release, paths, proofs, summary, characterization
+    return ch, tables, blocks, release, paths, proofs, certifier, summary, characterization

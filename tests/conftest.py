@@ -44,29 +44,30 @@ def sample(sample_cache, tmp_path_factory):
     return ch, tables, path
 
 
-# three arcs; buf_1 and clkinv_8 are there also because ABC maps only with a buffer, an inverter and a 2-input gate
+# four arcs (nand2_1 both, so a planted fault can be shown to stay on its own arc); buf_1 and clkinv_8 are there also because ABC maps only with a buffer, an inverter and a 2-input gate
 STUDY_CELLS = ["nand2_1", "buf_1", "clkinv_8"]
-STUDY_ARCS = {("sky130_fd_sc_hd__nand2_1", "A"), ("sky130_fd_sc_hd__buf_1", "A"), ("sky130_fd_sc_hd__clkinv_8", "A")}
+STUDY_ARCS = {("sky130_fd_sc_hd__nand2_1", "A"), ("sky130_fd_sc_hd__nand2_1", "B"), ("sky130_fd_sc_hd__buf_1", "A"),
+              ("sky130_fd_sc_hd__clkinv_8", "A")}
 
 
 def study_grids():
-    # one grid per size, plus the four spacings of the largest size: together the dense reference run
-    # that adaptive index placement picks from
+    # one grid per size, plus the four spacings of the largest size: together the dense run that
+    # index placement starts from (the release certification runs it anyway; here the study shares it)
     return [Grid(5, "log", "log"), Grid(7, "log", "log")] + [
         Grid(9, a, b) for a in ("log", "uniform") for b in ("log", "uniform")]
 
 
 @pytest.fixture(scope="session")
 def study_sample(sample_cache, tmp_path_factory):
-    """The interpolation-loss study on the CI sample (two arcs), from fresh ngspice runs."""
+    """The interpolation-loss study and the certified release on the CI sample (four arcs), from fresh ngspice runs."""
     from piecegrid.study import run_study
     out = tmp_path_factory.mktemp("study")
     runner = Runner(sample_cache, jobs=cores(), progress=True)
-    ch, tables, blocks, release, paths, proofs, summary, _ = run_study(
+    ch, tables, blocks, release, paths, proofs, certifier, summary, _ = run_study(
         STUDY_CELLS, "tt", study_grids(), runner, out, keep=lambda a: (a.cell, a.pin) in STUDY_ARCS,
         reference_dir=SHARED / "reference")
     return {"out": out, "ch": ch, "tables": tables, "blocks": blocks, "release": release, "paths": paths,
-            "proofs": proofs, "summary": summary}
+            "proofs": proofs, "certifier": certifier, "summary": summary}
 
 
 FIGURES: list[str] = []

@@ -9,32 +9,27 @@ import pytest
 from piecegrid import faults, kit
 from piecegrid.characterize import TABLES, Characterizer
 from piecegrid.compare import RELEASE_TOLERANCE, Evals
-from piecegrid.library import write_grid
 from piecegrid.proofs import paths
 from piecegrid.runner import Runner, cores
 
-from conftest import SAMPLE_GRID
 
-
-def at_index_points(tables) -> dict:
-    """Direct ngspice runs at each default arc's own index points: (cell, out, pin, sense) -> Evals."""
+def at_validation_points(release) -> dict:
+    """Each default timing group's validation runs (fresh ngspice, none used to choose the indices):
+    (cell, out, pin, sense) -> Evals."""
+    from piecegrid.characterize import group_arcs
     ref = {}
-    for at in tables:
-        key = (at.arc.cell, at.arc.out, at.arc.pin, at.arc.sense)
-        S, L = np.meshgrid(at.index_1, at.index_2, indexing="ij")
-        ref[key] = Evals("index", S.ravel(), L.ravel(), {t: at.values[t].ravel() for t in TABLES})
+    for r in release.values():
+        for key, members in group_arcs(r.tables).items():
+            cert = r.chosen.certificates[members[0].arc]
+            ref[key] = Evals("validation", cert.slew, cert.load, cert.ref)
     return ref
 
 
 @pytest.fixture(scope="module")
 def release(study_sample):
-    """The written release library of the study sample and direct runs at its index points."""
+    """The written release library of the study sample and the validation runs that certified it."""
     lib = study_sample["out"] / "liberty" / "piecegrid_tt.lib"
-    tables = []
-    for cell, r in study_sample["release"].items():
-        g = r.grid or r.best_grid
-        tables += [t for t in study_sample["tables"][g] if t.arc.cell == cell]
-    return lib, at_index_points(tables)
+    return lib, at_validation_points(study_sample["release"])
 
 
 def failing(findings):
@@ -51,8 +46,9 @@ def test_the_unplanted_library_passes(release, figures):
     lib, ref = release
     found = faults.check_library(lib, ref)
     assert found and not failing(found), [f.line() for f in failing(found)]
-    figures.append(f"planted faults: unplanted library passes, worst {100 * max(f.worst for f in found):.4f} % "
-                   f"over {len(found)} arc tables (tolerance {100 * RELEASE_TOLERANCE:g} %)")
+    figures.append(f"planted faults: unplanted release library passes at its validation runs, worst "
+                   f"{100 * max(f.worst for f in found):.2f} % over {len(found)} arc tables "
+                   f"(tolerance {100 * RELEASE_TOLERANCE:g} %)")
 
 
 def test_rise_and_fall_swapped(release, tmp_path, figures):
@@ -109,9 +105,15 @@ def test_a_wrong_timing_sense_is_caught_by_the_path_check(study_sample, tmp_path
                    f"{first_stage[3]}, ngspice sees {first_stage[4]} (edges must agree)")
 
 
-def test_a_doubled_transistor_length_fails_on_the_arcs_through_it(sample, sample_cache, tmp_path, figures):
-    ch0, tables0, lib0 = sample
+def test_a_doubled_transistor_length_fails_on_the_arcs_through_it(study_sample, release, sample_cache, tmp_path,
+                                                                  figures):
+    """The planted netlist characterised on the release's own indices; checked, as the release is, against
+    the unmodified cell's validation runs."""
+    from piecegrid.characterize import ArcTables, group_arcs
+    from piecegrid.liberty.writer import write_library
+    lib0, ref_all = release
     cell = kit.full_name("nand2_1")
+    rel = study_sample["release"][cell]
     name = "X1"
     text = kit.subckt(cell).text
     drain, gate, source, model = faults.device(text, cell, name)
@@ -121,10 +123,22 @@ def test_a_doubled_transistor_length_fails_on_the_arcs_through_it(sample, sample
     ch = Characterizer([cell], "tt", runner, netlist=netlist)
     ch.characterize()
     cd = ch.cells[cell]
-    cd.max_capacitance = dict(ch0.cells[cell].max_capacitance)      # the same grid as the unmodified library
-    tabs = ch.tables([SAMPLE_GRID])[SAMPLE_GRID]
-    bad = write_grid(ch, SAMPLE_GRID, tabs, tmp_path, "planted_long_" + name)
-    ref = at_index_points([t for t in tables0 if t.arc.cell == cell])
+    tabs = []
+    for at in rel.tables:
+        arc = next(a for a in cd.arcs if (a.pin, a.out, a.sense, a.side) == (at.arc.pin, at.arc.out, at.arc.sense,
+                                                                             at.arc.side))
+        vals, per = {}, {}
+        for t in TABLES:
+            i1, i2 = at.indices(t)
+            res = ch.measure_points(ch.points_at([arc], i1, i2), "planted netlist")
+            ev = Evals.from_results("table", res)
+            vals[t] = ev.values[t].reshape(len(i1), len(i2))
+            per[t] = (i1, i2)
+        tabs.append(ArcTables(arc, at.index_1, at.index_2, vals, per))
+    bad = write_library(tmp_path / "planted_long.lib", "planted_long", ch.header, [cd], group_arcs(tabs),
+                        "planted fault: one transistor's length doubled")
+    ref = {k: v for k, v in ref_all.items() if k[0] == cell}
+    assert {k[2] for k in ref} == {"A", "B"}
     caught = failing(faults.check_library(bad, ref))
     # the arcs through that transistor: those its gate relates to the output it touches
     # (it pulls Y up when its gate falls, and fights the pull-down when its gate rises)

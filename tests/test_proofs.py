@@ -18,19 +18,76 @@ FIXTURE = Path(__file__).parent / "fixtures" / "reference_inv_x2.lib"
 
 
 def test_bilinear_equals_report_dcalc(sample, figures):
+    """Every timing group of the file, `when` groups included (fa_1 has many), proven against report_dcalc."""
     _, _, lib = sample
     found = dcalc_proof(lib)
-    assert {(c, p) for c, p, *_ in found} >= {("sky130_fd_sc_hd__clkinv_8", "A"), ("sky130_fd_sc_hd__nand2_1", "A"),
-                                              ("sky130_fd_sc_hd__nand2_1", "B"), ("sky130_fd_sc_hd__buf_1", "A")}
-    for cell, pin, out, sense, a in found:
+    _, cells = read_library(lib)
+    groups = {(c, t.related_pin, t.out, t.sense, t.when) for c, cell in cells.items() for t in cell.timing}
+    proven = {(c, p, o, s, w) for c, p, o, s, w, _ in found}
+    assert proven == groups
+    assert any(w for *_, w, _ in found), "no `when` group was proven"
+    for cell, pin, out, sense, when, a in found:
         assert a.n >= 100, (cell, a)
         assert a.beyond > 0
-        assert a.agrees, (cell, pin, a)
+        assert a.agrees, (cell, pin, when, a)
     n = sum(a.n for *_, a in found)
     eq = sum(a.equal for *_, a in found)
     worst = max(a.worst_diff for *_, a in found)
-    figures.append(f"report_dcalc vs piecegrid lookup: {n} table values, {eq} equal in all 6 printed decimals, "
+    whens = len({k for k in groups if k[4]})
+    figures.append(f"report_dcalc vs piecegrid lookup: {len(groups)} timing groups ({whens} `when` groups, each "
+                   f"by itself), {n} table values, {eq} equal in all 6 printed decimals, "
                    f"all within the printed digit plus OpenSTA's float rounding, worst |diff| {worst:.2g} ns")
+
+
+def test_the_proof_tells_when_groups_apart(sample, tmp_path):
+    """The proof can tell `when` groups apart: one group's cell_rise doubled in the file disagrees with
+    OpenSTA on that group alone."""
+    import re
+    _, _, lib = sample
+    text = lib.read_text()
+    cell = "sky130_fd_sc_hd__fa_1"
+    _, cells = read_library(lib)
+    # a `when` group other than the worst one (whose tables the default group repeats)
+    seen: dict = {}
+    target = None
+    for t in cells[cell].timing:
+        if t.when:
+            k = (t.related_pin, t.out, t.sense)
+            seen[k] = seen.get(k, 0) + 1
+            if seen[k] == 2:
+                target = t
+                break
+    assert target is not None
+    from piecegrid.liberty.text import find_group
+    c0, c1 = find_group(text, r'cell \("' + cell + r'"\)')
+    p0, p1 = find_group(text, r'pin \("' + target.out + r'"\)', c0, c1)
+    pos = p0
+    while True:
+        g0, g1 = find_group(text, r"timing \(\)", pos, p1)
+        body = text[g0:g1]
+        if (f'related_pin : "{target.related_pin}";' in body and f'when : "{target.when}";' in body
+                and f"timing_sense : {target.sense};" in body):
+            break
+        pos = g1
+    t0, t1 = find_group(text, r"cell_rise \(", g0, g1)
+    body = re.sub(r"-?\d+\.?\d*(?:e[-+]?\d+)?", lambda x: f"{2 * float(x.group()):.6g}",
+                  text[t0:t1].split("values", 1)[1])
+    planted = tmp_path / "planted.lib"
+    planted.write_text(text[:t0] + text[t0:t1].split("values", 1)[0] + "values" + body + text[t1:])
+    # OpenSTA reads the planted file; each printed block is compared with the group it is labelled
+    # with in the original file: only the planted group's cell_rise may disagree
+    ins = [p for p, a in cells[cell].pins.items() if a["direction"] == "input"]
+    outs = [p for p, a in cells[cell].pins.items() if a["direction"] == "output"]
+    tab = target.tables["cell_rise"]
+    dc = dcalc.opensta_lookups(planted, cell, ins, outs, target.related_pin, target.out,
+                               dcalc.query_points(tab.index_1, tab.index_2))
+    bad = set()
+    for t in cells[cell].arcs(target.out, target.related_pin):
+        for a in dcalc.compare(dc, t):
+            assert a.n >= 100
+            if not a.agrees:
+                bad.add((t.related_pin, t.out, t.sense, t.when, a.table))
+    assert bad == {(target.related_pin, target.out, target.sense, target.when, "cell_rise")}, bad
 
 
 def test_a_wrong_lookup_would_be_caught(sample):

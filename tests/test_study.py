@@ -3,9 +3,13 @@
 import csv
 
 import numpy as np
+import pytest
+
+from piecegrid import kit
 
 from piecegrid.characterize import TABLES
-from piecegrid.compare import (CSV_HEAD, RELEASE_TOLERANCE, rel_error, transposed, worst_bilinear)
+from piecegrid.compare import (CSV_HEAD, RELEASE_TOLERANCE, Evals, rel_error, transposed, worst_bilinear)
+from piecegrid.grid import round_sig
 from piecegrid.liberty.reader import read_library
 from piecegrid.models.bilinear import lookup
 from piecegrid.models.linear import Linear
@@ -19,48 +23,138 @@ def test_shipped_tables_within_25_percent_median(study_sample):
         assert np.median(err) <= 0.25, (table, np.median(err))
 
 
-def test_release_grid_within_5_percent_at_unseen_points(study_sample):
-    """Read the written release Liberty back and check it against the off-grid ngspice runs."""
+def _release_group(cells, at):
+    """The written timing group of an arc of the release: its `when` group, or the only group."""
+    arc = at.arc
+    groups = cells[arc.cell].arcs(arc.out, arc.pin, arc.sense)
+    named = [g for g in groups if g.when == arc.when and arc.when]
+    return named[0] if named else next(g for g in groups if not g.when)
+
+
+def test_release_grid_within_5_percent_at_unseen_points(study_sample, figures):
+    """Every cell of the sample has a certified grid; read the written release Liberty back and check
+    every timing group's tables against the validation ngspice runs. No cell is skipped."""
     release = study_sample["release"]
     lib = study_sample["out"] / "liberty" / "piecegrid_tt.lib"
     _, cells = read_library(lib)
-    offgrid = [b for b in study_sample["blocks"] if b.kind == "offgrid" and b.model == "bilinear"]
-    checked = 0
+    assert set(release) == {a.cell for g in study_sample["tables"] for a in (t.arc for t in study_sample["tables"][g])}
+    worst_seen = {}
     for cell, r in release.items():
-        if r.grid is None:
-            # none passes: the report must say so and by how much
-            assert "misses by" in (study_sample["out"] / "report.md").read_text()
-            continue
-        for b in offgrid:
-            arc, table = b.arc, b.table
-            if arc.cell != cell or b.grid != r.grid.name:
-                continue
-            groups = cells[cell].arcs(arc.out, arc.pin, arc.sense)
-            t = groups[0] if len(groups) == 1 else next(g for g in groups if g.when == arc.when)
-            tab = t.tables[table]
-            pred = lookup(tab.index_1, tab.index_2, tab.values, b.slew, b.load)
-            worst = np.abs(rel_error(pred, b.ref)).max()
-            assert worst <= RELEASE_TOLERANCE, (cell, arc.name, table, worst)
-            checked += 1
-    assert checked > 0, "no cell of the sample has a release grid to check"
+        assert r.chosen is not None, f"{cell}: no certified grid ({r.best.label}, worst {100 * r.worst:.2f} %)"
+        for at in r.tables:
+            cert = r.chosen.certificates[at.arc]
+            assert cert.n >= 64
+            g = _release_group(cells, at)
+            for t in TABLES:
+                tab = g.tables[t]
+                pred = lookup(tab.index_1, tab.index_2, tab.values, cert.slew, cert.load)
+                e = np.abs(rel_error(pred, cert.ref[t])).max()
+                assert e <= RELEASE_TOLERANCE, (at.arc.name, t, e)
+                assert abs(e - cert.worst[t]) < 1e-4        # the certificate states what the file gives
+                worst_seen[cell] = max(worst_seen.get(cell, 0), e)
+    figures.append("certified release (CI sample): " + ", ".join(
+        f"{kit.short_name(c)} {release[c].chosen.label} worst {100 * w:.2f} % at {release[c].validation_points} "
+        f"validation points" for c, w in worst_seen.items()))
+
+
+def test_certified_grids_hold_at_an_independent_random_sample(study_sample, figures):
+    """Fresh ngspice runs at random points that neither the selection nor the validation drew."""
+    ch = study_sample["ch"]
+    rng = np.random.default_rng(20261216)
+    lib = study_sample["out"] / "liberty" / "piecegrid_tt.lib"
+    _, cells = read_library(lib)
+    worst = (0.0, "")
+    for cell, r in study_sample["release"].items():
+        for at in r.tables:
+            i1, i2 = at.indices("cell_rise")
+            s = round_sig(np.exp(rng.uniform(np.log(i1[0]), np.log(i1[-1]), 24)))
+            ld = round_sig(np.exp(rng.uniform(np.log(i2[0]), np.log(i2[-1]), 24)))
+            results = ch.measure_points([p for k in range(24) for p in ch.points_at([at.arc], [s[k]], [ld[k]])],
+                                        "independent sample")
+            ev = Evals.from_results("random", results)
+            g = _release_group(cells, at)
+            for t in TABLES:
+                tab = g.tables[t]
+                e = np.abs(rel_error(lookup(tab.index_1, tab.index_2, tab.values, ev.slew, ev.load), ev.values[t]))
+                k = int(e.argmax())
+                if e[k] > worst[0]:
+                    worst = (float(e[k]), f"{at.arc.name} {t} at ({ev.slew[k]:g} ns, {ev.load[k]:g} pF)")
+    assert worst[0] <= RELEASE_TOLERANCE, worst
+    figures.append(f"independent random sample (24 per timing group): worst {100 * worst[0]:.2f} % at {worst[1]}")
+
+
+def test_validation_is_disjoint_from_selection(study_sample):
+    """The points that certify a grid are not the points that chose it, nor its table points."""
+    for r in study_sample["release"].values():
+        c = r.chosen
+        assert c.mode != "regular" or c.selection_points, c.label
+        for at in r.tables:
+            cert = c.certificates[at.arc]
+            val = set(zip(cert.slew.tolist(), cert.load.tolist()))
+            sel = set(c.selection_points[at.arc])
+            idx = [at.indices(t) for t in TABLES]
+            table_pts = {(float(s), float(ld)) for i1, i2 in idx for s in i1 for ld in i2}
+            assert not (val & sel) and not (val & table_pts)
+            assert sel, "no selection runs"
+            all_1 = np.unique(np.concatenate([i[0] for i in idx]))
+            all_2 = np.unique(np.concatenate([i[1] for i in idx]))
+            assert np.all(np.min(np.abs(cert.slew[:, None] - all_1[None, :]), axis=1) > 0.0099 * cert.slew)
+            assert np.all(np.min(np.abs(cert.load[:, None] - all_2[None, :]), axis=1) > 0.0099 * cert.load)
+
+
+def test_optimised_indices_beat_the_log_grid_on_the_dense_run(study_sample):
+    """Placement by optimisation is never worse on the dense ngspice run than the log grid it starts from."""
+    from piecegrid.compare import FLOOR
+    from piecegrid.grid import index
+    from piecegrid.models.placement import Placer, place
+    cert = study_sample["certifier"]
+    arc = next(a for a in cert.arcs if a.cell.endswith("clkinv_8"))
+    r1, r2 = cert.ranges(arc.cell, arc.out)
+    dense = [cert.dense(arc)]
+    for n in (5, 7):
+        p = place(dense, r1, r2, n, FLOOR)
+        log = Placer(dense, r1, r2, FLOOR).error(index(*r1, n, "log"), index(*r2, n, "log"))[0]
+        assert p.worst < log, (n, p.worst, log)
+        assert p.index_1[0] == r1[0] and p.index_1[-1] == r1[1] and np.all(np.diff(p.index_1) > 0)
 
 
 def test_a_transposed_table_is_flagged(study_sample):
-    release = study_sample["release"]
-    passing = [r for r in release.values() if r.grid is not None]
-    assert passing
-    r = passing[0]
-    at = next(t for t in study_sample["tables"][r.grid] if t.arc.cell == r.cell)
-    ev = next(b for b in study_sample["blocks"] if b.kind == "offgrid" and b.arc == at.arc)
+    r = next(iter(study_sample["release"].values()))
+    at = r.tables[0]
+    cert = r.chosen.certificates[at.arc]
     from piecegrid.compare import Evals
-    evals = Evals("offgrid", ev.slew, ev.load, {t: next(
-        b.ref for b in study_sample["blocks"] if b.kind == "offgrid" and b.arc == at.arc and b.table == t)
-        for t in TABLES})
+    evals = Evals("validation", cert.slew, cert.load, cert.ref)
     good = worst_bilinear(at, evals)
     bad = worst_bilinear(transposed(at), evals)
     assert max(good.values()) <= RELEASE_TOLERANCE
     flagged = [t for t, w in bad.items() if w > RELEASE_TOLERANCE]
     assert flagged, bad
+
+
+def test_opensta_flags_loads_and_slews_past_the_certified_reach(study_sample):
+    """max_capacitance / max_transition of the release library stop at the reach: a load or input slew
+    just past it is flagged by report_check_types, one just inside is not."""
+    from piecegrid.proofs.limits import violations
+    lib = study_sample["out"] / "liberty" / "piecegrid_tt.lib"
+    _, cells = read_library(lib)
+    for cell, r in study_sample["release"].items():
+        lim = r.limits()
+        at = r.tables[0]
+        pin, out = at.arc.pin, at.arc.out
+        cap, slew = lim[out]["max_capacitance"], lim[pin]["max_transition"]
+        assert cells[cell].pins[out]["max_capacitance"] == pytest.approx(cap)
+        assert cells[cell].pins[pin]["max_transition"] == pytest.approx(slew)
+        inst_in, inst_out = f"u1/{pin}", f"u1/{out}"
+        inside = violations(lib, cells[cell], pin, out, slew * 0.99, cap * 0.99)
+        past_load = violations(lib, cells[cell], pin, out, slew * 0.5, cap * 1.01)
+        past_slew = violations(lib, cells[cell], pin, out, slew * 1.01, cap * 0.5)
+        # (the output's own max_slew may fire: its max_transition is the header's, not a table limit)
+        assert "max_slew" not in inside.get(inst_in, set()), (cell, inside)
+        assert "max_capacitance" not in inside.get(inst_out, set()), (cell, inside)
+        assert "max_capacitance" in past_load.get(inst_out, set()), (cell, past_load)
+        assert "max_slew" not in past_load.get(inst_in, set()), (cell, past_load)
+        assert "max_slew" in past_slew.get(inst_in, set()), (cell, past_slew)
+        assert "max_capacitance" not in past_slew.get(inst_out, set()), (cell, past_slew)
 
 
 def test_errors_csv_one_row_per_value(study_sample):
@@ -80,7 +174,7 @@ def test_errors_csv_one_row_per_value(study_sample):
 def test_offgrid_points_avoid_every_index_and_beyond_points_are_outside(study_sample):
     tables = study_sample["tables"]
     for b in study_sample["blocks"]:
-        if b.model != "bilinear" or b.spacing_1 == "adaptive":
+        if b.model != "bilinear" or b.spacing_1 == "certified":
             continue
         idx = [t for g, ts in tables.items() for t in ts if t.arc == b.arc]
         s_idx = np.unique(np.concatenate([t.index_1 for t in idx]))
@@ -120,32 +214,16 @@ def test_linear_table_library_is_the_linear_model(study_sample):
                                    fit(0.2, loads), rtol=1e-4, atol=1e-6)
 
 
-def test_adaptive_placement_is_never_worse_on_the_dense_run(study_sample):
-    from piecegrid.compare import FLOOR
-    from piecegrid.models.adaptive import dense_table, worst_error
-    tables = study_sample["tables"]
-    nines = [g for g in tables if g.size == 9 and g.spacing_1 != "adaptive"]
-    adaptive = next(g for g in tables if g.spacing_1 == "adaptive")
-    for at in tables[adaptive]:
-        members = [t for g in nines for t in tables[g] if t.arc == at.arc]
-        i1, i2, vals = dense_table(members)
-        p1 = np.searchsorted(i1, at.index_1)
-        p2 = np.searchsorted(i2, at.index_2)
-        assert np.all(i1[p1] == at.index_1) and np.all(i2[p2] == at.index_2)
-        ours = worst_error(i1, i2, vals, p1, p2, FLOOR)
-        for m in members:
-            theirs = worst_error(i1, i2, vals, np.searchsorted(i1, m.index_1), np.searchsorted(i2, m.index_2), FLOOR)
-            assert ours <= theirs + 1e-12
-
-
 def test_report_plots_and_summary(study_sample):
     out = study_sample["out"]
     report = (out / "report.md").read_text()
-    for section in ("## offgrid", "## beyond", "## Release grid per cell", "## Shipped tables", "## Worst arcs"):
+    for section in ("## offgrid", "## beyond", "## Certified release grid per cell", "## Shipped tables",
+                    "## Worst arcs"):
         assert section in report
     pngs = list((out / "plots").glob("*.png"))
     assert any(p.name.startswith("hist_bilinear_offgrid") for p in pngs)
     assert any(p.name.startswith("surface_") for p in pngs)
+    assert {p.name for p in pngs} >= {f"errormap_{kit.short_name(c)}.png" for c in study_sample["release"]}
     for p in pngs:
         assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert len(study_sample["summary"].splitlines()) < 200

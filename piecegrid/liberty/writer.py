@@ -131,8 +131,8 @@ def template_name(n1: int, n2: int) -> str:
 def timing_group(t: Text, arc, tables, template: str, when: bool, note: str = "") -> None:
     """tables: ArcTables-like (index_1, index_2, values)."""
     t.open("timing ()")
-    if note:
-        t.line(f"/* {note} */")
+    for line in note.splitlines():
+        t.line(f"/* {line} */")
     t.attr("related_pin", f'"{arc.pin}"')
     t.attr("timing_sense", arc.sense)
     t.attr("timing_type", "combinational")
@@ -140,23 +140,38 @@ def timing_group(t: Text, arc, tables, template: str, when: bool, note: str = ""
         t.attr("when", f'"{arc.when}"')
         t.attr("sdf_cond", f'"{arc.sdf_cond}"')
     for name in TABLES:
-        t.table(name, template, tables.index_1, tables.index_2, tables.values[name])
+        i1, i2 = tables.indices(name) if hasattr(tables, "indices") else (tables.index_1, tables.index_2)
+        t.table(name, template, i1, i2, tables.values[name])
     t.close()
 
 
-def nldm_timing(t: Text, members: list) -> None:
-    """The worst side vector as the default group, then every vector as a `when` group."""
+def _note(m) -> str:
+    return getattr(m, "note", "") or ""
+
+
+def nldm_timing(t: Text, members: list, conditional: bool = False) -> None:
+    """The worst side vector as the default group, then every vector as a `when` group.
+
+    conditional: write the `when` groups even for a single vector (a non-unate pin pair, whose
+    senses each hold under their own side inputs), so every group can be selected by its condition.
+    """
     tmpl = template_name(len(members[0].index_1), len(members[0].index_2))
     worst = members[0]
     note = f"worst of {len(members)} side vectors: {worst.arc.when}" if len(members) > 1 else ""
+    note = "\n".join(x for x in (note, _note(worst)) if x)
     timing_group(t, worst.arc, worst, tmpl, when=False, note=note)
-    if len(members) > 1:
+    if len(members) > 1 or (conditional and worst.arc.side):
         for m in members:
-            timing_group(t, m.arc, m, tmpl, when=True)
+            timing_group(t, m.arc, m, tmpl, when=True, note=_note(m))
 
 
-def cell_group(t: Text, cd, groups: dict, timing=nldm_timing) -> None:
-    """groups: (cell, out, pin, sense) -> [ArcTables], worst first (see characterize.group_arcs)."""
+def cell_group(t: Text, cd, groups: dict, timing=nldm_timing, limits: dict | None = None) -> None:
+    """groups: (cell, out, pin, sense) -> [ArcTables], worst first (see characterize.group_arcs).
+
+    limits: pin -> {max_transition | max_capacitance: value}, where they differ from the
+    characterisation's (the release library stops them at the tables' certified reach).
+    """
+    limits = limits or {}
     t.open(f'cell ("{cd.name}")')
     t.attr("area", fmt(cd.area))
     for pin, kind, rail in SUPPLIES:
@@ -172,6 +187,8 @@ def cell_group(t: Text, cd, groups: dict, timing=nldm_timing) -> None:
         t.attr("related_ground_pin", '"VGND"')
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             t.attr(key, fmt(caps[key]))
+        if "max_transition" in limits.get(pin, {}):
+            t.attr("max_transition", fmt(limits[pin]["max_transition"]))
         t.close()
     for out in cd.circ.outputs:
         t.open(f'pin ("{out}")')
@@ -179,11 +196,18 @@ def cell_group(t: Text, cd, groups: dict, timing=nldm_timing) -> None:
         t.attr("related_power_pin", '"VPWR"')
         t.attr("related_ground_pin", '"VGND"')
         t.attr("function", f'"{cd.functions[out]}"')
-        t.attr("max_capacitance", fmt(cd.max_capacitance[out]))
+        t.attr("max_capacitance", fmt(limits.get(out, {}).get("max_capacitance", cd.max_capacitance[out])))
         t.attr("max_transition", fmt(cd.measurer.h.max_transition))
+        senses: dict = {}
+        for (cell, o, pin, sense) in groups:
+            if cell == cd.name and o == out:
+                senses.setdefault(pin, set()).add(sense)
         for (cell, o, pin, sense), members in groups.items():
             if cell == cd.name and o == out:
-                timing(t, members)
+                if timing is nldm_timing:
+                    timing(t, members, conditional=len(senses[pin]) > 1)
+                else:
+                    timing(t, members)
         t.close()
     t.close()
 
@@ -203,7 +227,8 @@ def linear_timing(t: Text, members: list) -> None:
 
 
 def write_library(path: Path, name: str, header: Header, cells: list, groups: dict, comment: str,
-                  delay_model: str = "table_lookup") -> Path:
+                  delay_model: str = "table_lookup", limits: dict | None = None) -> Path:
+    """limits: cell name -> pin -> {max_transition | max_capacitance} (see cell_group)."""
     t = Text()
     if delay_model == "table_lookup":
         sizes = sorted({(len(m[0].index_1), len(m[0].index_2)) for m in groups.values()})
@@ -213,6 +238,6 @@ def write_library(path: Path, name: str, header: Header, cells: list, groups: di
         templates, timing = {}, linear_timing
     library_header(t, name, header, comment, templates, delay_model)
     for cd in cells:
-        cell_group(t, cd, groups, timing)
+        cell_group(t, cd, groups, timing, (limits or {}).get(cd.name))
     t.close()
     return write_atomic(path, t.text())

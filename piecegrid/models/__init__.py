@@ -8,4 +8,7 @@ total_output_net_capacitance) points:
     bilinear    the NLDM table read as OpenSTA reads it (TableModel.cc), edge extrapolation
     spline      scipy cubic spline on the same table, on linear or log axes
     surrogate   Gaussian process fitted to sparse ngspice samples, not to the table
+
+and the index placement that the release grids use (placement.py): index values chosen to
+minimise the bilinear table's worst error against a dense ngspice run.
 """

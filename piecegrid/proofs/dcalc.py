@@ -76,21 +76,39 @@ class Dcalc:
     out_slew: float
     delay_text: str
     slew_text: str
+    sense: str = ""    # of the timing edge (group) that printed it
+    cond: str = ""     # that group's `when`, as OpenSTA holds it ('' for the default group)
 
 
 _ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
 
 
+def same_when(cond: str, when: str) -> bool:
+    """OpenSTA's cond text (B*!CIN) names the same conjunction as piecegrid's when (B&!CIN)."""
+    def terms(x):
+        return frozenset(t.strip() for t in re.split(r"[*&]", x.replace(" ", "")) if t.strip())
+    return terms(cond) == terms(when)
+
+
 def parse(output: str) -> list[Dcalc]:
+    """Every printed lookup, labelled with the timing edge (sense, cond) whose block printed it."""
+    edges = [(m.group(1), m.group(2)) for m in re.finditer(r"^PIECEGRID_EDGE (\S+) cond=(.*)$", output, re.M)]
     found = []
     slew = load = None
     arc = None
+    block = -1
     pending: dict = {}
     for line in output.splitlines():
         line = line.strip()
         if line.startswith("PIECEGRID_QUERY"):
             _, s, ld = line.split()
             slew, load = float(s), float(ld)
+            block = -1
+            continue
+        if line.startswith("Library: "):
+            block += 1
+            if block >= len(edges):
+                raise PiecegridError(f"report_dcalc printed more blocks than the {len(edges)} timing edges listed")
             continue
         m = _ARC.match(line)
         if m:
@@ -101,8 +119,9 @@ def parse(output: str) -> list[Dcalc]:
             if line.startswith(key + " = ") and arc is not None:
                 pending[key] = line.split("=", 1)[1].strip()
         if arc and "Delay" in pending and "Slew" in pending:
+            sense, cond = edges[block] if 0 <= block < len(edges) else ("", "")
             found.append(Dcalc(slew, load, arc[0], arc[1], float(pending["Delay"]), float(pending["Slew"]),
-                               pending["Delay"], pending["Slew"]))
+                               pending["Delay"], pending["Slew"], sense, cond.strip()))
             arc, pending = None, {}
     return found
 
@@ -170,8 +189,10 @@ class Agreement:
 
 
 def compare(dc: list[Dcalc], timing) -> list[Agreement]:
-    """OpenSTA's printed values against piecegrid's lookup of the same Liberty tables."""
+    """OpenSTA's printed values of one timing group (picked out by its edge's sense and cond) against
+    piecegrid's lookup of the same Liberty tables."""
     out = []
+    dc = [d for d in dc if d.sense == timing.sense and same_when(d.cond, timing.when)]
     for table, edge, attr in (("cell_rise", "^", "delay"), ("cell_fall", "v", "delay"),
                               ("rise_transition", "^", "out_slew"), ("fall_transition", "v", "out_slew")):
         rows = [d for d in dc if d.out_edge == edge]

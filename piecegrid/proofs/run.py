@@ -12,7 +12,7 @@ from . import dcalc, paths, reference
 
 @dataclass
 class Proofs:
-    dcalc: list = field(default_factory=list)         # (cell, pin, out, sense, Agreement)
+    dcalc: list = field(default_factory=list)         # (cell, pin, out, sense, when, Agreement)
     reference_ours: list = field(default_factory=list)
     reference_sta: list = field(default_factory=list)
     reference_note: str = ""
@@ -26,20 +26,35 @@ class Proofs:
 
 
 def dcalc_proof(liberty: Path) -> list:
-    """Every arc with a single timing group per edge: OpenSTA's lookups against ours."""
+    """Every timing group, default and `when`: OpenSTA's lookups against ours.
+
+    report_dcalc prints one block per timing group of a pin pair without naming it; the Tcl lists
+    the pair's timing edges (sense and cond, OpenSTA's copy of `when`) in the order it prints them,
+    so each block is compared with its own group. Returns (cell, pin, out, sense, when, Agreement).
+    """
     _, cells = read_library(liberty)
     out = []
     for name, cell in cells.items():
         ins = [p for p, a in cell.pins.items() if a["direction"] == "input"]
         outs = [p for p, a in cell.pins.items() if a["direction"] == "output"]
+        pairs: dict = {}
         for t in cell.timing:
-            same = cell.arcs(t.out, t.related_pin)
-            if t.when or len(same) != 1:
-                continue       # report_dcalc prints every group of the pin pair; keep it unambiguous
-            q = dcalc.query_points(t.tables["cell_rise"].index_1, t.tables["cell_rise"].index_2)
-            dc = dcalc.opensta_lookups(liberty, name, ins, outs, t.related_pin, t.out, q)
-            for a in dcalc.compare(dc, t):
-                out.append((name, t.related_pin, t.out, t.sense, a))
+            pairs.setdefault((t.related_pin, t.out), []).append(t)
+        for (pin, o), groups in pairs.items():
+            q = []
+            for t in groups:
+                for idx in {(tuple(tab.index_1), tuple(tab.index_2)) for tab in t.tables.values()}:
+                    q += dcalc.query_points(*idx)
+            q = list(dict.fromkeys(q))
+            dc = dcalc.opensta_lookups(liberty, name, ins, outs, pin, o, q)
+            for t in groups:
+                agreements = dcalc.compare(dc, t)
+                if len(agreements) != 4 or any(a.n != len(q) for a in agreements):
+                    from ..errors import PiecegridError
+                    raise PiecegridError(f"{name} {pin}->{o} {t.sense} when '{t.when}': OpenSTA printed "
+                                         f"{[a.n for a in agreements]} lookups for {len(q)} queries")
+                for a in agreements:
+                    out.append((name, pin, o, t.sense, t.when, a))
     return out
 
 
@@ -74,9 +89,12 @@ def report_section(p: Proofs) -> str:
            "input_net_transition 3 ns (2x the last index) values near 3 ns came out 1.2e-6 to 1.7e-6 ns from "
            "ours, 5 to 7 float ulps (2.4e-7 ns each), where a 6-decimal print resolves 1e-6. Past the edges "
            "OpenSTA extrapolates silently; piecegrid does the same and warns.\n"]
-    rows = [[kit.short_name(c), f"{pin}->{o}", s, a.table, a.n, a.equal, a.within, a.beyond,
-             f"{a.worst_diff:.2g}", "yes" if a.agrees else "NO"] for c, pin, o, s, a in p.dcalc]
-    out.append(md_table(["cell", "arc", "sense", "table", "queries", "equal", "within bound", "beyond",
+    rows = [[kit.short_name(c), f"{pin}->{o}", s, w or "-", a.table, a.n, a.equal, a.within, a.beyond,
+             f"{a.worst_diff:.2g}", "yes" if a.agrees else "NO"] for c, pin, o, s, w, a in p.dcalc]
+    out.append("Every timing group is proven by itself, `when` groups included: report_dcalc prints one block "
+               "per group of a pin pair without naming it, so the pair's timing edges are listed first with "
+               "their `cond` (OpenSTA's copy of `when`), in the order report_dcalc prints them.\n")
+    out.append(md_table(["cell", "arc", "sense", "when", "table", "queries", "equal", "within bound", "beyond",
                          "worst |diff| ns", "agree"], rows))
     out.append("\n### The reference text recomputed\n")
     if p.reference_note:

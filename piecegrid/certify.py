@@ -1,0 +1,528 @@
+"""Certified release grids: per cell, the fewest table points whose bilinear tables stay within
+RELEASE_TOLERANCE of ngspice at points no fit saw, and how far past the last index they stay so.
+
+Per cell, table sizes N = 5, 7, 9 (then 11, 13, ... where none of 9 or fewer points certifies,
+with the reason in the report) are tried in turn; at each N the candidates are, in order of
+preference:
+  regular     the regular grids of that size (uniform/log spacing of index_1 and index_2)
+  per output  optimised indices shared by every timing group of an output (one template per cell)
+  per arc     optimised indices for each timing group, shared by its four tables
+  per table   optimised indices for each table of each timing group
+Three sets of ngspice runs, kept apart:
+  dense       a tensor of runs per arc (the union of the 9-point uniform and log axes, refined
+              where the selection runs disagree with it): steers the placement (models/placement.py)
+  selection   the table points themselves, plus one run in each cell of each table where the dense
+              surface says its error is largest: a candidate goes on only if these are within the
+              tolerance; where they are not although the dense surface promised it, the dense tensor
+              gets a row and a column through the worst points and the placement is redone
+  validation  fresh, space-filling runs (VALIDATION_PER_ARC per arc, both edges each), drawn after
+              the indices are fixed, never used to choose them, none within 1 % of an index:
+              the certificate is the worst error over them
+Every value written in a table is an ngspice run at that exact (input_net_transition,
+total_output_net_capacitance).
+"""
+
+from __future__ import annotations
+
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import kit
+from .characterize import TABLES, ArcTables, Characterizer
+from .compare import FLOOR, RELEASE_TOLERANCE, rel_error
+from .grid import LOAD_MIN, SLEW_MIN, Grid, index, round_sig
+from .models.bilinear import lookup
+from .models.placement import Dense, Placer, place
+from .points import validation
+
+LADDER = (5, 7, 9, 11, 13, 15, 17)
+ROUNDS = 3                     # placement -> selection -> dense refinement, per size
+REFINE_PER_ROUND = 1           # worst selection misses per arc that get a dense row and column
+REACH_FACTORS = (1.1, 1.25, 1.5, 2.0)   # x the last index, both axes: the extrapolation reach tried
+REACH_POINTS = 5               # in-range values of the other axis per factor
+PROMISE = 0.9                  # x the tolerance: a prediction the selection runs are likely to hold
+FINER_REACH = 1.3              # per output predicted past this x the tolerance: per arc/table not tried
+PREFERENCE = ("regular", "per output", "per arc", "per table")
+
+
+@dataclass
+class Certificate:
+    """The worst bilinear error of one arc's tables at its validation points."""
+    worst: dict                # table -> |relative error|
+    where: dict                # table -> (slew, load)
+    n: int                     # validation points (both edges each)
+    slew: np.ndarray = field(repr=False, default=None)
+    load: np.ndarray = field(repr=False, default=None)
+    ref: dict = field(repr=False, default=None)          # table -> ngspice values at them
+
+    @property
+    def overall(self) -> float:
+        return max(self.worst.values())
+
+    def comment(self) -> str:
+        parts = "; ".join(f"{t} {100 * self.worst[t]:.2f} % at ({self.where[t][0]:g}, {self.where[t][1]:g})"
+                          for t in TABLES)
+        return (f"certified: worst bilinear error against ngspice at {self.n} validation points "
+                f"(input_net_transition, total_output_net_capacitance), none used to choose the indices: {parts}")
+
+
+@dataclass
+class Candidate:
+    cell: str
+    size: int
+    mode: str                  # one of PREFERENCE
+    label: str                 # e.g. "7x7_log_log", "7x7 optimised per arc"
+    indices: dict              # arc -> {table: (index_1, index_2)}
+    predicted: float = np.nan  # worst error on the dense surfaces
+    selection_worst: float = np.nan
+    selection_where: str = ""
+    certificates: dict = field(default_factory=dict)      # arc -> Certificate
+    selection_points: dict = field(default_factory=dict)  # arc -> list of (slew, load)
+
+    @property
+    def validation_worst(self) -> float:
+        return max((c.overall for c in self.certificates.values()), default=np.nan)
+
+    @property
+    def validated(self) -> bool:
+        return bool(self.certificates)
+
+    @property
+    def certified(self) -> bool:
+        return self.validated and self.validation_worst <= RELEASE_TOLERANCE
+
+    def key(self):
+        return (self.size, PREFERENCE.index(self.mode))
+
+    def points(self) -> list:
+        """(arc, slew, load) of every table point."""
+        out = set()
+        for a, per in self.indices.items():
+            for i1, i2 in per.values():
+                out |= {(a, float(s), float(ld)) for s in i1 for ld in i2}
+        return sorted(out, key=lambda p: (p[0].name, p[1], p[2]))
+
+
+@dataclass
+class CellRelease:
+    cell: str
+    chosen: Candidate | None               # None: no size of the ladder certified
+    tables: list                           # ArcTables written in the release library (chosen, or best tried)
+    tried: list                            # every Candidate, in the order tried
+    reach: dict = field(default_factory=dict)     # arc -> factor x the last index (1.0: none past it)
+    reach_where: dict = field(default_factory=dict)
+    runs: dict = field(default_factory=dict)      # purpose -> points named
+
+    @property
+    def best(self) -> Candidate:
+        measured = [x for x in self.tried if np.isfinite(x.selection_worst)]
+        return self.chosen or min(measured, key=lambda x: (x.validation_worst if x.validated else np.inf,
+                                                           x.selection_worst))
+
+    @property
+    def size(self) -> int | None:
+        return self.chosen.size if self.chosen else None
+
+    @property
+    def worst(self) -> float:
+        return self.best.validation_worst if self.best.validated else self.best.selection_worst
+
+    @property
+    def where(self) -> str:
+        c = self.best
+        if not c.validated:
+            return c.selection_where + " (selection runs)"
+        arc, cert = max(c.certificates.items(), key=lambda kv: kv[1].overall)
+        t = max(cert.worst, key=cert.worst.get)
+        s, ld = cert.where[t]
+        return f"{arc.pin}->{arc.out} {arc.sense} [{arc.when or '-'}] {t} at ({s:g} ns, {ld:g} pF)"
+
+    @property
+    def validation_points(self) -> int:
+        return sum(c.n for c in self.best.certificates.values())
+
+    @property
+    def table_points(self) -> int:
+        """Points of one table (N x N)."""
+        c = self.best
+        return c.size * c.size
+
+    def limits(self) -> dict:
+        """pin -> Liberty limits that stop at the certified reach: max_transition on inputs,
+        max_capacitance on outputs (the smallest reach over the pin's arcs and tables)."""
+        out: dict = {}
+        for at in self.tables:
+            f = self.reach.get(at.arc, 1.0)
+            for t in TABLES:
+                i1, i2 = at.indices(t)
+                s, c = float(round_sig(i1[-1] * f)), float(round_sig(i2[-1] * f))
+                pin, o = out.setdefault(at.arc.pin, {}), out.setdefault(at.arc.out, {})
+                pin["max_transition"] = min(pin.get("max_transition", s), s)
+                o["max_capacitance"] = min(o.get("max_capacitance", c), c)
+        return out
+
+
+def _rel(pred, ref) -> np.ndarray:
+    return np.abs(rel_error(pred, ref))
+
+
+def _place_job(job):
+    """One placement, in a worker process: (dense data, ranges, size, floor, tables, starts) -> Placement."""
+    dense, r1, r2, n, floor, tables, starts = job
+    surfaces = [Dense(a1, a2, {t: v[t] for t in tables}) for a1, a2, v in dense]
+    return place(surfaces, r1, r2, n, floor, [(np.array(a), np.array(b)) for a, b in starts])
+
+
+class Certifier:
+    """Runs the release rule for a set of cells; every point measured through the project's runner."""
+
+    def __init__(self, ch: Characterizer, arcs: list, grids: list[Grid], log=print, jobs: int | None = None):
+        self.ch = ch
+        self.arcs = list(arcs)
+        self.grids = grids
+        self.log = log
+        self.jobs = jobs or ch.runner.jobs
+        self.outputs: dict = {}                  # (cell, out) -> [arcs]
+        for a in self.arcs:
+            self.outputs.setdefault((a.cell, a.out), []).append(a)
+        self.store: dict = {a: {} for a in self.arcs}     # arc -> {(slew, load): 4 values}
+        self.axes: dict = {}                      # arc -> [dense index_1 values, dense index_2 values]
+        self.runs: dict = {}                      # (cell, purpose) -> points named
+        for (cell, out) in self.outputs:
+            r1, r2 = self.ranges(cell, out)
+            for a in self.outputs[(cell, out)]:
+                self.axes[a] = [np.union1d(index(*r1, 9, "log"), index(*r1, 9, "uniform")),
+                                np.union1d(index(*r2, 9, "log"), index(*r2, 9, "uniform"))]
+
+    # ------------------------------------------------------------------ ranges and runs
+    def ranges(self, cell: str, out: str):
+        ch = self.ch
+        return ((ch.ns(SLEW_MIN), ch.header.max_transition),
+                (ch.pf(LOAD_MIN), ch.cells[cell].max_capacitance[out]))
+
+    def measure(self, wanted: list, purpose: str, title: str) -> None:
+        """wanted: (arc, slew, load[, purpose]); runs those not yet measured, in one batch of the pool."""
+        todo, seen = [], set()
+        for w in wanted:
+            arc, s, ld = w[:3]
+            why = w[3] if len(w) > 3 else purpose
+            key = (float(s), float(ld))
+            self.runs[(arc.cell, why)] = self.runs.get((arc.cell, why), 0) + 1
+            if key not in self.store[arc] and (arc, key) not in seen:
+                seen.add((arc, key))
+                todo.append((arc, key))
+        if not todo:
+            return
+        points = [p for arc, (s, ld) in todo for p in self.ch.points_at([arc], [s], [ld])]
+        for (arc, key), r in zip(todo, self.ch.measure_points(points, title)):
+            rise, fall = r.edge_out(True), r.edge_out(False)
+            self.store[arc][key] = np.array([rise.delay, fall.delay, rise.transition, fall.transition])
+
+    def values(self, arc, slews, loads) -> dict:
+        """table -> array over the tensor slews x loads (all measured)."""
+        st = self.store[arc]
+        v = np.array([[st[(float(s), float(ld))] for ld in loads] for s in slews])
+        return {t: v[:, :, k] for k, t in enumerate(TABLES)}
+
+    def at_points(self, arc, pts) -> dict:
+        st = self.store[arc]
+        v = np.array([st[(float(s), float(ld))] for s, ld in pts])
+        return {t: v[:, k] for k, t in enumerate(TABLES)}
+
+    def arc_tables(self, arc, per: dict) -> ArcTables:
+        """The measured tables of one arc at its (per-table) indices."""
+        vals = {t: self.values(arc, *per[t])[t] for t in TABLES}
+        i1, i2 = per[TABLES[0]]
+        shared = all(np.array_equal(per[t][0], i1) and np.array_equal(per[t][1], i2) for t in TABLES)
+        return ArcTables(arc, i1, i2, vals, None if shared else dict(per))
+
+    # ------------------------------------------------------------------ the dense surfaces
+    def _dense_wanted(self, arcs) -> list:
+        return [(a, s, ld) for a in arcs for s in self.axes[a][0] for ld in self.axes[a][1]]
+
+    def dense(self, arc) -> Dense:
+        a1, a2 = self.axes[arc]
+        return Dense(a1, a2, self.values(arc, a1, a2))
+
+    def refine(self, arc, points) -> None:
+        """Add a dense row and column through each point (slew, load) of the arc."""
+        a1, a2 = self.axes[arc]
+        self.axes[arc] = [np.union1d(a1, [p[0] for p in points]), np.union1d(a2, [p[1] for p in points])]
+
+    # ------------------------------------------------------------------ candidates
+    def _arcs_of(self, cell: str) -> list:
+        return [a for a in self.arcs if a.cell == cell]
+
+    def _regular(self, cell: str, n: int) -> list[Candidate]:
+        spacings = [(g.spacing_1, g.spacing_2) for g in self.grids if g.size == n]
+        if n <= 9 and ("log", "log") not in spacings:
+            spacings.append(("log", "log"))
+        spacings.sort(key=lambda sp: sp != ("log", "log"))
+        out = []
+        for s1, s2 in spacings:
+            idx = {}
+            for a in self._arcs_of(cell):
+                r1, r2 = self.ranges(a.cell, a.out)
+                ij = (index(*r1, n, s1), index(*r2, n, s2))
+                idx[a] = {t: ij for t in TABLES}
+            out.append(Candidate(cell, n, "regular", Grid(n, s1, s2).name, idx))
+        return out
+
+    def _placement_groups(self, cell: str, mode: str) -> list:
+        """(arcs, tables) that share one placement in this mode."""
+        keys = [k for k in self.outputs if k[0] == cell]
+        if mode == "per output":
+            return [(self.outputs[k], TABLES) for k in keys]
+        if mode == "per arc":
+            return [([a], TABLES) for k in keys for a in self.outputs[k]]
+        return [([a], (t,)) for k in keys for a in self.outputs[k] for t in TABLES]
+
+    def _modes(self, cell: str) -> list[str]:
+        several = any(len(v) > 1 for k, v in self.outputs.items() if k[0] == cell)
+        return ["per output"] + (["per arc"] if several else []) + ["per table"]
+
+    def optimised(self, cells: list, n: int) -> list[Candidate]:
+        """Every optimised candidate of size n for the cells, mode by mode (a finer sharing starts from the
+        coarser one's indices, so it is never worse on the dense run); the placements of a mode run in a
+        process pool, one job per shared index set."""
+        out, previous, hopeless = [], {}, set()
+        for mode in PREFERENCE[1:]:
+            jobs, owners = [], []
+            for cell in cells:
+                if mode not in self._modes(cell) or cell in hopeless:
+                    continue
+                for arcs, tables in self._placement_groups(cell, mode):
+                    r1, r2 = self.ranges(cell, arcs[0].out)
+                    dense = [(d.axis_1, d.axis_2, {t: d.values[t] for t in tables}) for d in map(self.dense, arcs)]
+                    starts = list({(tuple(previous[(a, t)][0]), tuple(previous[(a, t)][1]))
+                                   for a in arcs for t in tables if (a, t) in previous})
+                    jobs.append((dense, r1, r2, n, FLOOR, tables, starts))
+                    owners.append((cell, arcs, tables))
+            if not jobs:
+                continue
+            if self.jobs > 1 and len(jobs) > 1:
+                with ProcessPoolExecutor(max_workers=min(self.jobs, len(jobs))) as pool:
+                    placements = list(pool.map(_place_job, jobs))
+            else:
+                placements = [_place_job(j) for j in jobs]
+            cands: dict = {}
+            for (cell, arcs, tables), p in zip(owners, placements):
+                x = cands.setdefault(cell, Candidate(cell, n, mode, f"{n}x{n} optimised {mode}", {}, predicted=0.0))
+                x.predicted = max(x.predicted, p.worst)
+                for a in arcs:
+                    for t in tables:
+                        x.indices.setdefault(a, {})[t] = (p.index_1, p.index_2)
+                        previous[(a, t)] = (p.index_1, p.index_2)
+            out += cands.values()
+            # finer sharing has bought at most a few tenths of the error: far past it, no use trying
+            hopeless |= {c for c, x in cands.items() if x.predicted > FINER_REACH * RELEASE_TOLERANCE}
+        return out
+
+    # ------------------------------------------------------------------ selection and validation
+    def _selection_points(self, cand: Candidate) -> None:
+        """Per arc and distinct index set: in each cell of the table, where the dense surface says the
+        error of its tables is largest (the cell's centre where that falls on an index line)."""
+        worst = 0.0
+        for a, per in cand.indices.items():
+            d = self.dense(a)
+            r1, r2 = self.ranges(a.cell, a.out)
+            sets: dict = {}
+            for t, (i1, i2) in per.items():
+                sets.setdefault((tuple(i1), tuple(i2)), []).append(t)
+            pts = []
+            for (i1, i2), tables in sets.items():
+                i1, i2 = np.array(i1), np.array(i2)
+                placer = Placer([Dense(d.axis_1, d.axis_2, {t: d.values[t] for t in tables})], r1, r2, FLOOR)
+                err = placer.error_map(i1, i2)
+                worst = max(worst, float(err.max()))
+                ia = np.searchsorted(i1, placer.s, side="right") - 1
+                ib = np.searchsorted(i2, placer.ld, side="right") - 1
+                for p in range(len(i1) - 1):
+                    rows = np.flatnonzero(ia == p)
+                    for q in range(len(i2) - 1):
+                        cols = np.flatnonzero(ib == q)
+                        centre = (float(round_sig(np.sqrt(i1[p] * i1[p + 1]))), float(round_sig(np.sqrt(i2[q] * i2[q + 1]))))
+                        if len(rows) and len(cols):
+                            sub = err[np.ix_(rows, cols)]
+                            u, v = np.unravel_index(int(np.argmax(sub)), sub.shape)
+                            pt = (float(round_sig(placer.s[rows[u]])), float(round_sig(placer.ld[cols[v]])))
+                            if pt[0] in i1 or pt[1] in i2:
+                                pt = centre
+                        else:
+                            pt = centre
+                        pts.append(pt)
+            cand.selection_points[a] = sorted(set(pts))
+        cand.predicted = worst if not np.isfinite(cand.predicted) else max(cand.predicted, worst)
+
+    def _score(self, cand: Candidate, points: dict) -> tuple[dict, dict]:
+        """Per arc and table: |error| at the given points (arc -> list of (slew, load))."""
+        out, refs = {}, {}
+        for a, per in cand.indices.items():
+            pts = points[a]
+            s = np.array([p[0] for p in pts])
+            ld = np.array([p[1] for p in pts])
+            ref = self.at_points(a, pts)
+            out[a] = {}
+            for t in TABLES:
+                i1, i2 = per[t]
+                out[a][t] = _rel(lookup(i1, i2, self.values(a, i1, i2)[t], s, ld), ref[t])
+            refs[a] = (s, ld, ref)
+        return out, refs
+
+    def _score_selection(self, cand: Candidate) -> list:
+        """Worst error at the selection points; per arc, the points that missed the tolerance, worst first."""
+        errs, refs = self._score(cand, cand.selection_points)
+        worst, where, misses = -1.0, "", []
+        for a, per in errs.items():
+            e = np.max(list(per.values()), axis=0)
+            s, ld, _ = refs[a]
+            k = int(np.argmax(e))
+            if e[k] > worst:
+                t = max(per, key=lambda t: per[t][k])
+                worst, where = float(e[k]), f"{a.pin}->{a.out} [{a.when or '-'}] {t} at ({s[k]:g} ns, {ld[k]:g} pF)"
+            order = np.argsort(-e)
+            misses.append((a, [cand.selection_points[a][j] for j in order if e[j] > RELEASE_TOLERANCE][:REFINE_PER_ROUND]))
+        cand.selection_worst, cand.selection_where = worst, where
+        return misses
+
+    def _validation_points(self, cand: Candidate) -> dict:
+        out = {}
+        for a, per in cand.indices.items():
+            r1, r2 = self.ranges(a.cell, a.out)
+            i1 = np.unique(np.concatenate([ij[0] for ij in per.values()]))
+            i2 = np.unique(np.concatenate([ij[1] for ij in per.values()]))
+            pts = validation(r1, r2, i1, i2)
+            used = set(cand.selection_points.get(a, [])) | {(float(s), float(ld)) for s in i1 for ld in i2}
+            if used & set(pts):        # cannot happen (1 % gap from every index); a bug if it does
+                raise AssertionError(f"{a.name}: a validation point is also a selection or table point")
+            out[a] = pts
+        return out
+
+    def _certify(self, cand: Candidate, vpoints: dict) -> None:
+        errs, refs = self._score(cand, vpoints)
+        for a, per in errs.items():
+            s, ld, ref = refs[a]
+            worst = {t: float(per[t].max()) for t in TABLES}
+            where = {t: (float(s[int(per[t].argmax())]), float(ld[int(per[t].argmax())])) for t in TABLES}
+            cand.certificates[a] = Certificate(worst, where, len(s), s, ld, ref)
+
+    @staticmethod
+    def _worth_running(cands: list, last: bool) -> list:
+        """Which candidates get ngspice runs this round.
+
+        The selection runs have come out worse than the dense run predicts, never better, so a
+        candidate predicted past the tolerance costs no runs (at the last size of the ladder the best
+        one is run regardless). Of the optimised ones, one per cell: the most preferred (coarsest
+        sharing) predicted within PROMISE x the tolerance, else the best predicted.
+        """
+        out = []
+        for cell in dict.fromkeys(x.cell for x in cands):
+            mine = [x for x in cands if x.cell == cell]
+            out += [x for x in mine if x.mode == "regular" and x.predicted <= RELEASE_TOLERANCE]
+            opt = [x for x in mine if x.mode != "regular"]
+            if not opt:
+                continue
+            sure = [x for x in opt if x.predicted <= PROMISE * RELEASE_TOLERANCE]
+            pick = sure[0] if sure else min(opt, key=lambda x: x.predicted)
+            if pick.predicted <= RELEASE_TOLERANCE or last:
+                out.append(pick)
+        return out
+
+    # ------------------------------------------------------------------ the rule
+    def run(self) -> dict:
+        cells = list(dict.fromkeys(a.cell for a in self.arcs))
+        self.measure(self._dense_wanted(self.arcs), "dense", "dense runs (index placement)")
+        tried: dict = {c: [] for c in cells}
+        chosen: dict = {}
+        for n in LADDER:
+            pending = [c for c in cells if c not in chosen]
+            if not pending:
+                break
+            redo = set(pending)              # cells whose placement is (re)done this round
+            for rnd in range(ROUNDS):
+                cands = [x for c in pending if c in redo and rnd == 0 and n <= 9 for x in self._regular(c, n)]
+                cands += self.optimised([c for c in pending if c in redo], n)
+                for x in cands:
+                    self._selection_points(x)
+                    tried[x.cell].append(x)
+                cands = self._worth_running(cands, last=n == LADDER[-1])
+                self.measure([(a, s, ld, "table") for x in cands for a, s, ld in x.points()]
+                             + [(a, s, ld, "selection") for x in cands for a, pts in x.selection_points.items()
+                                for s, ld in pts], None, f"table and selection runs ({n}x{n}, round {rnd + 1})")
+                refine: dict = {}
+                for x in cands:
+                    misses = self._score_selection(x)
+                    # the dense surface promised the tolerance but the runs disagree: it was wrong there
+                    if x.mode != "regular" and x.selection_worst > RELEASE_TOLERANCE >= x.predicted:
+                        for a, pts in misses:
+                            if pts:
+                                refine.setdefault(a, set()).update(pts)
+                ok = [x for x in cands if x.selection_worst <= RELEASE_TOLERANCE]
+                vpoints = {id(x): self._validation_points(x) for x in ok}
+                self.measure([(a, s, ld) for x in ok for a, pts in vpoints[id(x)].items() for s, ld in pts],
+                             "validation", f"validation runs ({n}x{n}, round {rnd + 1})")
+                for x in ok:
+                    self._certify(x, vpoints[id(x)])
+                for c in pending:
+                    good = sorted([x for x in ok if x.cell == c and x.certified], key=Candidate.key)
+                    if c not in chosen and good:
+                        chosen[c] = good[0]
+                        self.log(f"certified {kit.short_name(c)}: {good[0].label}, worst "
+                                 f"{100 * good[0].validation_worst:.2f} % at "
+                                 f"{sum(v.n for v in good[0].certificates.values())} validation points")
+                refine = {k: v for k, v in refine.items() if k.cell not in chosen}
+                if not refine:
+                    break
+                for key, pts in refine.items():
+                    self.refine(key, pts)
+                self.measure(self._dense_wanted(list(refine)), "dense", f"dense refinement ({n}x{n})")
+                redo = {k.cell for k in refine}
+        releases = {}
+        for c in cells:
+            r = CellRelease(c, chosen.get(c), [], tried[c])
+            r.tables = [self.arc_tables(a, per) for a, per in r.best.indices.items()]
+            releases[c] = r
+        self._reach(releases)
+        for c, r in releases.items():
+            r.runs = {p: n for (cell, p), n in self.runs.items() if cell == c}
+        return releases
+
+    # ------------------------------------------------------------------ beyond the range
+    @staticmethod
+    def _reach_points(at: ArcTables) -> dict:
+        i1 = np.unique(np.concatenate([at.indices(t)[0] for t in TABLES]))
+        i2 = np.unique(np.concatenate([at.indices(t)[1] for t in TABLES]))
+        s_in = round_sig(np.geomspace(i1[0], i1[-1], REACH_POINTS))
+        l_in = round_sig(np.geomspace(i2[0], i2[-1], REACH_POINTS))
+        out = {}
+        for f in REACH_FACTORS:
+            S, L = float(round_sig(i1[-1] * f)), float(round_sig(i2[-1] * f))
+            out[f] = [(S, float(ld)) for ld in l_in] + [(float(s), L) for s in s_in] + [(S, L)]
+        return out
+
+    def _reach(self, releases: dict) -> None:
+        """Per arc: the largest factor past the last index (both axes) up to which every point stays within
+        the tolerance; 1.0 when the first step past it already misses."""
+        wanted, plan = [], []
+        for r in releases.values():
+            for at in r.tables:
+                pts = self._reach_points(at)
+                plan.append((r, at, pts))
+                wanted += [(at.arc, s, ld) for f in REACH_FACTORS for s, ld in pts[f]]
+        self.measure(wanted, "reach", "beyond-range runs (extrapolation reach)")
+        for r, at, pts in plan:
+            reach, where = 1.0, ""
+            for f in REACH_FACTORS:
+                ref = self.at_points(at.arc, pts[f])
+                s = np.array([p[0] for p in pts[f]])
+                ld = np.array([p[1] for p in pts[f]])
+                e = np.max([_rel(lookup(*at.indices(t), at.values[t], s, ld), ref[t]) for t in TABLES], axis=0)
+                if e.max() > RELEASE_TOLERANCE:
+                    k = int(np.argmax(e))
+                    where = f"{100 * e[k]:.1f} % at {f:g}x ({s[k]:g} ns, {ld[k]:g} pF)"
+                    break
+                reach = f
+            r.reach[at.arc] = reach
+            r.reach_where[at.arc] = where

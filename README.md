@@ -49,14 +49,32 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    relative error unbounded. Outputs: `build/study/errors.csv` (one row per evaluated value),
    `build/study/plots/` (error histograms per model and point kind, a panel per grid; a delay
    surface per cell), `build/study/report.md`, and the short committed summary `reports/study-tt.md`.
-7. **Release grid.** Per cell, the smallest size, then spacing, whose bilinear tables keep the worst
-   off-grid error within 5 %, written as `build/study/liberty/piecegrid_tt.lib`. Where no grid of 9
-   or fewer points does, the report says by how much, and adaptive index placement (indices picked
-   from the dense union of the 9-point uniform and log axes, whose tensor grid the four 9x9 runs
-   already fill, to minimise the bilinear error of that dense run) is evaluated as a further model.
+7. **Certified release grid** (`piecegrid/certify.py`). Per cell, the smallest table size N (5, 7,
+   9; then 11, 13, ... with the measured reason in the report) whose bilinear tables stay within 5 %
+   of ngspice at fresh points no fit saw, in every table of every timing group (`when` groups
+   included). At each N the candidates are the regular grids, then index values **optimised**
+   continuously (`models/placement.py`: each interior index moved, in turn, to where the worst
+   bilinear error of the band it touches is least) and shared per output (one template per cell),
+   per timing group, or per table (Liberty's index_1/index_2 on each table, which OpenSTA reads).
+   Three sets of runs are kept apart: a **dense** tensor of ngspice runs per arc (the 9-point uniform
+   and log axes together, refined with a row and a column wherever the next set disagrees with it)
+   steers the placement; **selection** runs, one in every cell of every table where the dense run puts
+   its error highest, must hold 5 % before a candidate goes on; **validation** runs (128 per timing
+   group, both edges each, space-filling, drawn after the indices are fixed, none within 1 % of an
+   index) give the certificate. Every table value is an ngspice run at that exact point. Each timing
+   group in `build/study/liberty/piecegrid_tt.lib` carries its certificate as a comment (worst error per
+   table, where, how many validation points) and its **extrapolation reach**: how far past the last
+   index_1 and index_2 (1.1x, 1.25x, 1.5x, 2x, both at once) every table stays within 5 %; the input
+   pins' `max_transition` and the outputs' `max_capacitance` stop there, so OpenSTA's
+   `report_check_types -max_slew -max_capacitance` flags a point past it. `plots/errormap_<cell>.png`
+   shows where the loss lives: the error over (slew, load) with the index lines, the log/log grid of
+   the same size beside the release tables, the validation runs as dots.
 8. **Proofs against OpenSTA.** `report_dcalc -digits 6` (lumped_cap) against piecegrid's lookup at
    more than 100 points per table, inside, on grid lines and past both edges (OpenSTA extrapolates
-   silently; piecegrid does the same and warns); the reference text's INV_X2 cut out of
+   silently; piecegrid does the same and warns), for every timing group, `when` groups included: report_dcalc prints one block per group of a pin
+   pair without naming it, so the Tcl first lists the pair's timing edges with their `cond` (OpenSTA's
+   copy of `when`) in the order report_dcalc prints them, and each block is compared with its own
+   group (`set_case_analysis` does not do it: report_dcalc still prints every group); the reference text's INV_X2 cut out of
    `../shared/reference` and its worked numbers recomputed by piecegrid and by OpenSTA; and whole
    paths (5 to 10 stages, side fanout, one with RC wires written as SPEF) timed by OpenSTA with the
    release library and simulated at transistor level in ngspice with the same ramp and load
@@ -80,13 +98,49 @@ Magic extraction); `--header-liberty` another header.
 Fresh ngspice runs (an empty cache) on a fixed sample: clkinv_8, nand2_1, fa_1 and buf_1 on a 5x5
 log/log grid (functions against the kit's, Liberty round trip through liberty-parser, OpenSTA reads
 with no warning, Yosys maps, max_capacitance, the time-step rule against a /400 run, the cache), and
-the study on three arcs (nand2_1 A, buf_1 A, clkinv_8 A; 5x5 and 7x7 log/log and the four 9x9 grids):
-shipped tables within a 25 % median, the release grid within 5 % at unseen points read back from the
-written file, a transposed table flagged, the proofs above, and planted faults (rise/fall swapped,
-a unit off by 1000, a transposed table, a wrong timing_sense, a transistor's length doubled), each
-caught by value on the arc that carries it while the unplanted library passes the same check. The
-figures are printed at the end of the run. Bad input (unknown cell, missing kit, broken netlist,
-malformed Liberty header, an ngspice crash) gives a one-line error and writes nothing.
+the study on four arcs (nand2_1 A and B, buf_1 A, clkinv_8 A; 5x5 and 7x7 log/log and the four 9x9
+grids): shipped tables within a 25 % median; every cell of the sample certified (none skipped: a cell
+without a certified grid fails), its release Liberty read back and within 5 % at the validation runs,
+and within 5 % at an independent random sample of fresh runs; validation disjoint from selection and
+table points; optimised indices better than the log grid on the dense run; OpenSTA flagging a load or
+an input slew just past the certified reach and nothing just inside; a transposed table flagged; the
+proofs above (every `when` group of fa_1 by itself, and a planted change to one `when` group caught on
+that group alone); and planted faults (rise/fall swapped, a unit off by 1000, a transposed table, a
+wrong timing_sense, a transistor's length doubled), each caught by value against the validation runs on
+the arc that carries it while the unplanted release library passes the same 5 % check. The
+figures are printed at the end of the run.
+
+Bad input gives one line, `piecegrid: error: ...` naming the
+thing, a non-zero exit (2 for a bad option, 1 otherwise), no traceback and nothing written in `--out`;
+everything below except an ngspice failure is refused before the first ngspice process starts.
+`tests/cases/bad_input.json` is that corpus: `tests/test_bad_input.py` runs each case with a counting
+ngspice stand-in first on `PATH` and asserts it was never started.
+
+### What is refused, and when
+
+* **Options, as they are parsed:** `--spacing` other than `uniform` or `log` (or two of them, comma
+  separated; `LOG`, `log,` and `log,log,log` too), `--cells` empty or with an empty or repeated name,
+  `--size` below 2 (above 15 it warns and goes on), `--sizes` outside 5, 7, 9, `-j` below 1, `--name`
+  that is not a plain file name (letters, digits, `_ . + -`).
+* **Where results go, before any simulation:** `--out` or `--cache` that is a file, lies under a file or
+  in a folder that cannot be written. `--out` already holding the library of **another cell set** under
+  the same name (for `study`, a `measured.json` of other cells) is refused; `--force` overwrites it. A
+  rerun of the same cells rewrites the file.
+* **Cells and kit, before any simulation:** unknown cell, missing kit (`PDK_ROOT`), netlist with an
+  undefined subckt, sequential cells (a clock pin), fill/decap/tap/diode cells (`fill/decap/tap cell:
+  no timing`), tie cells (no input), tri-state outputs (`tri-state output Z: not supported yet`, from the
+  kit's Liberty `three_state`).
+* **The header (`--header-liberty`), before any simulation:** malformed, a value missing, thresholds
+  out of order, `default_max_transition` not above 0.01 ns, and units other than the kit's:
+  `time_unit "1ns"`, `capacitive_load_unit (1, pf)`, `voltage_unit "1V"` (the same scale in other words,
+  such as `(1000, ff)`, is taken). Every fixed value in piecegrid is stated in those units, so a `1ps` or
+  `ff` header is refused rather than written in a unit nothing here was checked in.
+* **While running:** an ngspice crash, time-out or unmeasurable point names cell, arc, side vector and
+  point. SIGTERM is handled like SIGINT: the ngspice children are stopped, their temporary folders
+  removed, finished batches stay cached, exit 143 (130 for SIGINT).
+* **`piecegrid check`** fails unless OpenSTA reads the file with no error or warning and holds as many
+  cells as the file has cell groups, and Yosys (`read_liberty -lib`, its "Imported N cell types") imports
+  as many; it prints both counts. A file with no cell fails. The kit's own Liberty passes.
 
 For local runs `PIECEGRID_TEST_CACHE=DIR make test` keeps the test results between runs; CI leaves it
 unset. `make bench` prints points per second per core, batched against one process per point.
@@ -117,6 +171,7 @@ piecegrid/
   logic.py          truth tables -> functions, arcs, side vectors
   spice/            deck templates (*.sp), deck.py fills them, ngspice.py runs one process
   runner.py         batches, thread pool, cache, progress
+  interrupt.py      child processes stopped on SIGINT/SIGTERM
   cache.py          the resumable result cache
   measure.py        what a point measures and how its numbers are checked
   characterize.py   the procedures: logic, max_capacitance, pin caps, tables
@@ -124,10 +179,13 @@ piecegrid/
   liberty/          writer.py, reader.py (liberty-parser)
   library.py        one Liberty per grid, the record of what was measured
   checks/           OpenSTA (read_liberty.tcl) and Yosys (map.ys, read.ys, designs/) acceptance
-  models/           linear, piecewise, bilinear, spline, surrogate, adaptive: one model a file
-  points.py         off-grid and beyond-range evaluation points
-  compare.py        errors against ngspice, their statistics, the release grid
-  proofs/           report_dcalc equality, the reference text, whole paths (path.v/.sp/.spef, *.tcl)
+  models/           linear, piecewise, bilinear, spline, surrogate: one model a file; placement.py
+                    chooses index values that minimise the bilinear error
+  points.py         off-grid, beyond-range and validation points
+  compare.py        errors against ngspice and their statistics
+  certify.py        the release rule: dense, selection and validation runs, certificates, reach
+  proofs/           report_dcalc equality (every group, by its edge's cond), limits past the reach
+                    (limits.tcl), the reference text, whole paths (path.v/.sp/.spef, *.tcl)
   faults.py         planted faults and the library check that must catch them
   study.py          the default job; report.py and plots.py write its report
 ```
