@@ -82,14 +82,20 @@ def test_bad_input_is_refused_in_one_line(case, places, tmp_path):
     assert not (tmp_path / "build").exists()
 
 
-def test_the_counting_stand_in_would_have_seen_a_simulation(tmp_path):
-    """The stub proves something only if it is found and called when a simulation does start."""
+def _with_stand_in(tmp_path, size: str):
+    """characterize nand2_1 at --size with the counting ngspice stand-in first on PATH."""
     calls = tmp_path / "ngspice_calls"
     env = {**os.environ, "PATH": f"{CASES / 'counting_ngspice'}{os.pathsep}{os.environ['PATH']}",
            "PIECEGRID_NGSPICE_CALLS": str(calls), "TMPDIR": str(tmp_path)}
-    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", "nand2_1", "--size", "5",
+    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", "nand2_1", "--size", size,
                            "--out", str(tmp_path / "out"), "--no-cache", "--quiet", "-j", "1"],
                           capture_output=True, text=True, env=env, cwd=tmp_path, timeout=300)
+    return calls, proc
+
+
+def test_the_counting_stand_in_would_have_seen_a_simulation(tmp_path):
+    """The stub proves something only if it is found and called when a simulation does start."""
+    calls, proc = _with_stand_in(tmp_path, "5")
     assert proc.returncode == 1
     assert proc.stderr.strip().splitlines() == [proc.stderr.strip()]
     assert "ngspice failed" in proc.stderr and "counting ngspice stand-in" in proc.stderr
@@ -99,12 +105,7 @@ def test_the_counting_stand_in_would_have_seen_a_simulation(tmp_path):
 
 def test_a_big_size_is_taken_with_a_warning(tmp_path):
     """--size above 15 is allowed but says what it costs, before any simulation."""
-    calls = tmp_path / "ngspice_calls"
-    env = {**os.environ, "PATH": f"{CASES / 'counting_ngspice'}{os.pathsep}{os.environ['PATH']}",
-           "PIECEGRID_NGSPICE_CALLS": str(calls), "TMPDIR": str(tmp_path)}
-    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", "nand2_1", "--size", "101",
-                           "--out", str(tmp_path / "out"), "--no-cache", "--quiet", "-j", "1"],
-                          capture_output=True, text=True, env=env, cwd=tmp_path, timeout=300)
+    calls, proc = _with_stand_in(tmp_path, "101")
     lines = proc.stderr.strip().splitlines()
     assert lines[0].startswith("piecegrid: warning: --size 101: 10201 ngspice points"), proc.stderr
     assert lines[1].startswith("piecegrid: error: ngspice failed")   # the stand-in: no real simulation

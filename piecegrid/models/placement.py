@@ -135,7 +135,9 @@ class Placer:
 
     def _band(self, axis: int, idx, k):
         grid = self.s if axis == 0 else self.ld
-        lo, hi = np.searchsorted(grid, idx[k - 1]), np.searchsorted(grid, idx[k + 1], side="right")
+        # one lattice point beyond each neighbour: never empty, however close the indices sit
+        lo = max(0, int(np.searchsorted(grid, idx[k - 1])) - 1)
+        hi = min(len(grid), int(np.searchsorted(grid, idx[k + 1], side="right")) + 1)
         band = slice(lo, hi)
         return (band, slice(None)) if axis == 0 else (slice(None), band)
 

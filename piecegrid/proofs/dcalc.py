@@ -9,8 +9,6 @@ OpenSTA extrapolates without a word and piecegrid warns.
 from __future__ import annotations
 
 import re
-import shutil
-import tempfile
 import warnings
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,13 +16,10 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import qmc
 
-from .. import templates
-from ..checks.sta import complaints
-from ..checks.tools import run_script
 from ..errors import PiecegridError
 from ..models.bilinear import lookup, outside
+from .one_cell import run_sta
 
-HERE = Path(__file__).parent
 DIGITS = 6
 
 
@@ -128,24 +123,9 @@ def parse(output: str) -> list[Dcalc]:
 
 def opensta_lookups(liberty: Path, cell: str, inputs: list[str], outputs: list[str], pin: str, out: str,
                     queries: list[tuple[float, float]]) -> list[Dcalc]:
-    top = "piecegrid_one_cell"
-    ports = inputs + outputs
-    decl = "\n".join([f"  input {p};" for p in inputs] + [f"  output {p};" for p in outputs])
-    verilog = templates.fill(HERE / "one_cell.v", top=top, ports=", ".join(ports), declarations=decl,
-                             cell=cell, connections=", ".join(f".{p}({p})" for p in ports))
-    with tempfile.TemporaryDirectory(prefix="piecegrid-dcalc-") as tmp:
-        vpath = Path(tmp) / "one_cell.v"
-        vpath.write_text(verilog)
-        q = " ".join(f"{s:.6g} {ld:.6g}" for s, ld in queries)
-        script = templates.fill(HERE / "dcalc.tcl", liberty=Path(liberty).resolve(), verilog=vpath, top=top,
-                                queries=q, **{"in": pin}, out=out)
-        code, text, folder = run_script("sta", ["-no_init", "-no_splash", "-exit"], "dcalc.tcl", script)
-        shutil.rmtree(folder, ignore_errors=True)
-    if code != 0 or "PIECEGRID_DCALC_DONE" not in text:
-        raise PiecegridError(f"OpenSTA report_dcalc on {cell} {pin}->{out} failed: {text.strip()[-300:]}")
-    bad = complaints(text)
-    if bad:
-        raise PiecegridError(f"OpenSTA report_dcalc on {cell}: {bad[0]}")
+    q = " ".join(f"{s:.6g} {ld:.6g}" for s, ld in queries)
+    text = run_sta("dcalc.tcl", liberty, cell, inputs, outputs, f"report_dcalc {pin}->{out}", queries=q,
+                   **{"in": pin}, out=out)
     return parse(text)
 
 
