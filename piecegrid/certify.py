@@ -114,6 +114,7 @@ class CellRelease:
     reach: dict = field(default_factory=dict)     # arc -> factor x the last index (1.0: none past it)
     reach_where: dict = field(default_factory=dict)
     runs: dict = field(default_factory=dict)      # purpose -> points named
+    held_out: tuple | None = None                 # (worst, where, points) at random runs after release
 
     @property
     def best(self) -> Candidate:
@@ -526,3 +527,39 @@ class Certifier:
                 reach = f
             r.reach[at.arc] = reach
             r.reach_where[at.arc] = where
+
+
+HELD_OUT_PER_ARC = 24
+HELD_OUT_SEED = 20261216
+
+
+def held_out(ch: Characterizer, releases: dict, n: int = HELD_OUT_PER_ARC, seed: int = HELD_OUT_SEED) -> dict:
+    """An independent look at the released tables: fresh ngspice runs at random (log-uniform) points
+    that neither the selection nor the validation drew. cell -> (worst |error|, where, points)."""
+    rng = np.random.default_rng(seed)
+    plan, points = [], []
+    for r in releases.values():
+        for at in r.tables:
+            i1 = np.unique(np.concatenate([at.indices(t)[0] for t in TABLES]))
+            i2 = np.unique(np.concatenate([at.indices(t)[1] for t in TABLES]))
+            s = round_sig(np.exp(rng.uniform(np.log(i1[0]), np.log(i1[-1]), n)))
+            ld = round_sig(np.exp(rng.uniform(np.log(i2[0]), np.log(i2[-1]), n)))
+            plan.append((r.cell, at, s, ld))
+            points += [p for k in range(n) for p in ch.points_at([at.arc], [s[k]], [ld[k]])]
+    results = iter(ch.measure_points(points, "held-out random runs"))
+    out: dict = {}
+    for cell, at, s, ld in plan:
+        got = [next(results) for _ in range(n)]
+        ref = {"cell_rise": [g.edge_out(True).delay for g in got], "cell_fall": [g.edge_out(False).delay for g in got],
+               "rise_transition": [g.edge_out(True).transition for g in got],
+               "fall_transition": [g.edge_out(False).transition for g in got]}
+        for t in TABLES:
+            e = _rel(lookup(*at.indices(t), at.values[t], s, ld), np.array(ref[t]))
+            k = int(np.argmax(e))
+            w, _, cnt = out.get(cell, (-1.0, "", 0))
+            if e[k] > w:
+                out[cell] = (float(e[k]), f"{at.arc.pin}->{at.arc.out} [{at.arc.when or '-'}] {t} at "
+                                          f"({s[k]:g} ns, {ld[k]:g} pF)", cnt)
+        w, where, cnt = out[cell]
+        out[cell] = (w, where, cnt + n)
+    return out

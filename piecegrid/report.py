@@ -208,7 +208,8 @@ def release_section(release) -> str:
         status = "yes" if r.chosen else "**NO**"
         rows.append([kit.short_name(cell), status, f"{b.size}x{b.size}", _indices_text(b), b.size * b.size,
                      f"{100 * b.size * b.size / 81:.0f} %", _f(r.worst), r.where, r.validation_points,
-                     _f(b.selection_worst), f"{reach:g}x", cost])
+                     _f(b.selection_worst), f"{reach:g}x", cost,
+                     f"{_f(r.held_out[0])} ({r.held_out[2]})" if r.held_out else "-"])
         if b.size > 9 or not r.chosen:
             nine = [x for x in r.tried if x.size == 9]
             best9 = min(nine, key=lambda x: (x.selection_worst if np.isfinite(x.selection_worst) else np.inf,
@@ -232,11 +233,13 @@ def release_section(release) -> str:
            f"is largest. 'reach': how far past the last index_1 and index_2 (both at once) every table stays "
            f"within {tol:g} % (the release library's max_transition on inputs and max_capacitance on outputs "
            f"stop there). 'runs': ngspice points this cell's release named (dense, table, selection, "
-           f"validation, reach; shared with the study's grids where they coincide).\n",
+           f"validation, reach; shared with the study's grids where they coincide). 'held-out': after the "
+           f"release, fresh runs at random log-uniform points per timing group that neither selection nor "
+           f"validation drew, read with the released tables.\n",
            f"Certified: {len(certified)} of {len(release)} cells; at 7x7 or fewer: {len(small)} "
            f"({', '.join(kit.short_name(r.cell) for r in small) or 'none'}).\n",
            md_table(["cell", "certified", "N", "indices", "points per table", "of 9x9", "worst %", "where",
-                     "validation points", "selection worst %", "reach", "runs"], rows)]
+                     "validation points", "selection worst %", "reach", "runs", "held-out worst % (runs)"], rows)]
     if reasons:
         out.append("\nWhy more than 9 points a side (measured):\n\n" + "\n".join(reasons) + "\n\n"
                    "Wherever |ngspice| is below the 0.01 ns floor (a delay crossing zero at slow input and light "

@@ -18,7 +18,7 @@ import numpy as np
 
 from . import kit
 from .characterize import TABLES, ArcTables, Characterizer, group_arcs
-from .certify import Certifier
+from .certify import Certifier, held_out
 from .compare import Block, Evals, blocks_for_table, write_csv
 from .grid import Grid, LOAD_MIN, SLEW_MIN, round_sig
 from .library import comment, measured_record, write_grid, write_record
@@ -39,6 +39,7 @@ class ArcEvals:
     evals: dict = field(default_factory=dict)      # kind -> Evals
     samples: object = None                         # Evals of the surrogate's runs
     shipped: dict = field(default_factory=dict)    # table -> shipped Table (default arcs only)
+    surrogate_resampled: dict = field(default_factory=dict)   # table -> the largest surrogate on the RESAMPLE grid
 
 
 def reference_grid(grids: list[Grid]) -> Grid:
@@ -103,7 +104,33 @@ def simulate_evaluation(ch: Characterizer, plan: dict, points, owners) -> None:
             plan[arc].evals[kind] = ev
 
 
-def compare_models(tables: dict, grids: list[Grid], plan: dict) -> list[Block]:
+def _resample_axes(slew_range, load_range):
+    return (round_sig(np.geomspace(slew_range[0], slew_range[1], RESAMPLE)),
+            round_sig(np.geomspace(load_range[0], load_range[1], RESAMPLE)))
+
+
+def _surrogate_job(job):
+    """One arc's surrogates (each run count, each table), in a worker process: their predictions at the
+    evaluation points, and the largest one resampled on the RESAMPLE x RESAMPLE log grid."""
+    from threadpoolctl import threadpool_limits
+    samples, slew_range, load_range, kinds = job
+    out, resampled = {}, {}
+    i1, i2 = _resample_axes(slew_range, load_range)
+    S, L = np.meshgrid(i1, i2, indexing="ij")
+    with threadpool_limits(1):          # 49-point fits: BLAS threads only fight the other workers
+        for n in RUNS:
+            for t in TABLES:
+                model = Surrogate(samples.slew[:n], samples.load[:n], samples.values[t][:n], slew_range, load_range)
+                for kind, slew, load in kinds:
+                    out[(n, t, kind)] = model(slew, load)
+                if n == max(RUNS):
+                    resampled[t] = model(S, L)
+    return out, resampled
+
+
+def compare_models(tables: dict, grids: list[Grid], plan: dict, jobs: int = 1) -> list[Block]:
+    """Every model against ngspice; the surrogates (Gaussian-process fits) in a process pool."""
+    from concurrent.futures import ProcessPoolExecutor
     blocks: list[Block] = []
     for g in grids:
         for at in tables[g]:
@@ -111,15 +138,22 @@ def compare_models(tables: dict, grids: list[Grid], plan: dict) -> list[Block]:
             if ae is None:
                 continue
             blocks += blocks_for_table(at, g, list(ae.evals.values()))
-    for arc, ae in plan.items():
-        kinds = list(ae.evals.values())
+    arcs = list(plan)
+    work = [(plan[a].samples, plan[a].slew_range, plan[a].load_range,
+             [(ev.kind, ev.slew, ev.load) for ev in plan[a].evals.values()]) for a in arcs]
+    if jobs > 1 and len(work) > 1:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
+            fits = list(pool.map(_surrogate_job, work))
+    else:
+        fits = [_surrogate_job(w) for w in work]
+    for arc, (preds, resampled) in zip(arcs, fits):
+        ae = plan[arc]
+        ae.surrogate_resampled = resampled
         for n in RUNS:
-            s = ae.samples
             for t in TABLES:
-                model = Surrogate(s.slew[:n], s.load[:n], s.values[t][:n], ae.slew_range, ae.load_range)
-                for ev in kinds:
+                for ev in ae.evals.values():
                     blocks.append(Block(arc, t, "surrogate", n, "sobol", "sobol", ev.kind,
-                                        ev.slew, ev.load, ev.values[t], model(ev.slew, ev.load)))
+                                        ev.slew, ev.load, ev.values[t], preds[(n, t, ev.kind)]))
         if "shipped" in ae.evals:
             ev = ae.evals["shipped"]
             for t in TABLES:
@@ -221,16 +255,13 @@ def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: di
     spl, sur = [], []
     for k, members in groups.items():
         m = members[0]
-        i1 = round_sig(np.geomspace(m.index_1[0], m.index_1[-1], RESAMPLE))
-        i2 = round_sig(np.geomspace(m.index_2[0], m.index_2[-1], RESAMPLE))
+        i1, i2 = _resample_axes((m.index_1[0], m.index_1[-1]), (m.index_2[0], m.index_2[-1]))
         S, L = np.meshgrid(i1, i2, indexing="ij")
         spl.append(ArcTables(m.arc, i1, i2, {t: Spline(m.index_1, m.index_2, m.values[t], "log")(S, L)
                                              for t in TABLES}))
         ae = plan.get(m.arc)
-        if ae is not None and ae.samples is not None:
-            s = ae.samples
-            sur.append(ArcTables(m.arc, i1, i2, {
-                t: Surrogate(s.slew, s.load, s.values[t], ae.slew_range, ae.load_range)(S, L) for t in TABLES}))
+        if ae is not None and ae.surrogate_resampled:
+            sur.append(ArcTables(m.arc, i1, i2, dict(ae.surrogate_resampled)))
     paths.append(write_library(out / f"piecegrid_{corner}_spline{RESAMPLE}.lib", f"piecegrid_{corner}_spline{RESAMPLE}",
                                ch.header, cells, group_arcs(spl),
                                f"Cubic spline (log axes) of the {ref.name} tables resampled on "
@@ -276,11 +307,15 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     paths = [write_grid(ch, g, tables[g], out / "liberty") for g in grids]
     plan, points, owners = plan_evaluation(ch, tables, grids, keep, log=log)
     simulate_evaluation(ch, plan, points, owners)
-    blocks = compare_models(tables, grids, plan)
+    t_fit = time.monotonic()
+    blocks = compare_models(tables, grids, plan, runner.jobs)
+    log(f"fitted and compared the models in {time.monotonic() - t_fit:.0f} s")
     t_cert = time.monotonic()
     certifier = Certifier(ch, [a for cd in ch.cells.values() for a in cd.arcs if keep is None or keep(a)], grids,
                           log)
     release = certifier.run()
+    for cell, got in held_out(ch, release).items():
+        release[cell].held_out = got
     blocks += release_blocks(release)
     log(f"certified release grids in {time.monotonic() - t_cert:.0f} s")
     paths += model_libraries(ch, tables, grids, plan, out / "liberty", release)

@@ -177,3 +177,12 @@ def test_spef_is_read_by_opensta_without_warning(study_sample, tmp_path):
     assert "Warning" not in sdf_readback
     spef = (tmp_path / f"{c.spec.name}.spef").read_text()
     assert spef.count("*D_NET") == len(paths.wired(c))
+
+
+def test_opensta_cond_text_matches_when():
+    """OpenSTA prints a `when` back as its own expression: B*!CIN, or (A2_N*B1)*!B2 for three pins."""
+    assert dcalc.same_when("(A2_N*B1)*!B2", "A2_N&B1&!B2")
+    assert dcalc.same_when("B*!CIN", "!CIN&B")
+    assert dcalc.same_when("", "")
+    assert not dcalc.same_when("(A2_N*B1)*B2", "A2_N&B1&!B2")
+    assert not dcalc.same_when("B", "")

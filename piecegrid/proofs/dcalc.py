@@ -79,9 +79,12 @@ _ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
 
 
 def same_when(cond: str, when: str) -> bool:
-    """OpenSTA's cond text (B*!CIN) names the same conjunction as piecegrid's when (B&!CIN)."""
+    """OpenSTA's cond text (B*!CIN, (A*B)*!C) names the same conjunction as piecegrid's when (B&!CIN)."""
     def terms(x):
-        return frozenset(t.strip() for t in re.split(r"[*&]", x.replace(" ", "")) if t.strip())
+        if "+" in x or "|" in x or "^" in x:
+            raise PiecegridError(f"cond '{x}' is not a conjunction")
+        x = x.replace(" ", "").replace("(", "").replace(")", "")
+        return frozenset(t for t in re.split(r"[*&]", x) if t)
     return terms(cond) == terms(when)
 
 

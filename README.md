@@ -61,7 +61,9 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    steers the placement; **selection** runs, one in every cell of every table where the dense run puts
    its error highest, must hold 5 % before a candidate goes on; **validation** runs (128 per timing
    group, both edges each, space-filling, drawn after the indices are fixed, none within 1 % of an
-   index) give the certificate. Every table value is an ngspice run at that exact point. Each timing
+   index) give the certificate; after the release, 24 more fresh runs per timing group at random
+   points (held out from both) are read with the released tables and reported beside it. Every table
+   value is an ngspice run at that exact point. Each timing
    group in `build/study/liberty/piecegrid_tt.lib` carries its certificate as a comment (worst error per
    table, where, how many validation points) and its **extrapolation reach**: how far past the last
    index_1 and index_2 (1.1x, 1.25x, 1.5x, 2x, both at once) every table stays within 5 %; the input

@@ -1,6 +1,6 @@
 # What piecegrid measured at tt
 
-ngspice points behind these results: 31911, 3.13 h of ngspice process time; simulated in this run: 31911 in 627 processes, the rest from the cache; wall time 1689.5 s.
+ngspice points behind these results: 52817, 11.09 h of ngspice process time; simulated in this run: 1392 in 28 processes, the rest from the cache; wall time 637.5 s.
 
 Header from sky130_fd_sc_hd__tt_025C_1v80.lib: time 1ns, capacitance 1 pf, delay at 50/50 %, transition 20-80 %, slew_derate_from_library 1, max_transition 1.5.
 
@@ -69,17 +69,17 @@ Largest mean delay over the table; where grids disagree all winners are listed.
 | o2bb2a_2 | A2_N->X negative_unate | 3 | A1_N&B1&!B2 |
 | o2bb2a_2 | B1->X positive_unate | 3 | !A1_N&A2_N&!B2 |
 | o2bb2a_2 | B2->X positive_unate | 3 | !A1_N&A2_N&!B1 |
-| mux2i_1 | A0->Y negative_unate | 2 | !A1&!S, A1&!S |
-| mux2i_1 | A1->Y negative_unate | 2 | !A0&S, A0&S |
+| mux2i_1 | A0->Y negative_unate | 2 | A1&!S |
+| mux2i_1 | A1->Y negative_unate | 2 | A0&S |
 | fa_1 | A->COUT positive_unate | 2 | !B&CIN |
 | fa_1 | B->COUT positive_unate | 2 | !A&CIN |
 | fa_1 | CIN->COUT positive_unate | 2 | !A&B |
 | fa_1 | A->SUM positive_unate | 2 | !B&!CIN |
-| fa_1 | A->SUM negative_unate | 2 | !B&CIN, B&!CIN |
+| fa_1 | A->SUM negative_unate | 2 | !B&CIN |
 | fa_1 | B->SUM positive_unate | 2 | !A&!CIN |
 | fa_1 | B->SUM negative_unate | 2 | !A&CIN |
 | fa_1 | CIN->SUM positive_unate | 2 | !A&!B |
-| fa_1 | CIN->SUM negative_unate | 2 | !A&B, A&!B |
+| fa_1 | CIN->SUM negative_unate | 2 | !A&B |
 | maj3_1 | A->X positive_unate | 2 | B&!C |
 | maj3_1 | B->X positive_unate | 2 | !A&C |
 | maj3_1 | C->X positive_unate | 2 | !A&B |
