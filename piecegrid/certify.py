@@ -416,7 +416,8 @@ class Certifier:
         The selection runs have come out worse than the dense run predicts, never better, so a
         candidate predicted past the tolerance costs no runs (at the last size of the ladder the best
         one is run regardless). Of the optimised ones, one per cell: the most preferred (coarsest
-        sharing) predicted within PROMISE x the tolerance, else the best predicted.
+        sharing) predicted within PROMISE x the tolerance, else the best predicted. `last`: run the best
+        one even when it is predicted past the tolerance.
         """
         out = []
         for cell in dict.fromkeys(x.cell for x in cands):
@@ -448,7 +449,8 @@ class Certifier:
                 for x in cands:
                     self._selection_points(x)
                     tried[x.cell].append(x)
-                cands = self._worth_running(cands, last=n == LADDER[-1])
+                # past 9 points a side the report owes a measured reason: the best 9x9 is run regardless
+                cands = self._worth_running(cands, last=n == LADDER[-1] or (n == 9 and rnd == 0))
                 self.measure([(a, s, ld, "table") for x in cands for a, s, ld in x.points()]
                              + [(a, s, ld, "selection") for x in cands for a, pts in x.selection_points.items()
                                 for s, ld in pts], None, f"table and selection runs ({n}x{n}, round {rnd + 1})")

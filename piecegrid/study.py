@@ -300,36 +300,51 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     from .plots import error_maps, plot_all
     from .report import study_report, summary_report
     t0 = time.monotonic()
+    phases: dict = {}
+    clock = [t0]
+
+    def phase(name: str) -> None:
+        """Close a phase: its wall time goes into the record and the report."""
+        now = time.monotonic()
+        phases[name] = round(now - clock[0], 1)
+        clock[0] = now
+        log(f"{name}: {phases[name]:.0f} s")
+
     out = Path(out)
     ch = Characterizer(cells, corner, runner, netlist, header_liberty)
     ch.characterize()
+    phase("logic, max_capacitance, pin capacitance")
     tables = ch.tables(grids, keep)
     paths = [write_grid(ch, g, tables[g], out / "liberty") for g in grids]
+    phase("tables of the grids")
     plan, points, owners = plan_evaluation(ch, tables, grids, keep, log=log)
     simulate_evaluation(ch, plan, points, owners)
-    t_fit = time.monotonic()
+    phase("evaluation runs")
     blocks = compare_models(tables, grids, plan, runner.jobs)
-    log(f"fitted and compared the models in {time.monotonic() - t_fit:.0f} s")
-    t_cert = time.monotonic()
+    phase("model fits and errors")
     certifier = Certifier(ch, [a for cd in ch.cells.values() for a in cd.arcs if keep is None or keep(a)], grids,
                           log)
     release = certifier.run()
     for cell, got in held_out(ch, release).items():
         release[cell].held_out = got
     blocks += release_blocks(release)
-    log(f"certified release grids in {time.monotonic() - t_cert:.0f} s")
+    phase("certified release grids")
     paths += model_libraries(ch, tables, grids, plan, out / "liberty", release)
     for p in paths:
         log(f"wrote {p}")
     if checks:
         check_libraries(paths, log)
+    phase("model libraries, OpenSTA and Yosys checks")
     from .proofs.paths import STUDY_PATHS
     proofs = run_proofs(ch, tables, grids, out / "liberty" / f"piecegrid_{corner}.lib", reference_dir, out,
                         STUDY_PATHS if path_specs is None else path_specs)
+    phase("proofs against OpenSTA")
     write_csv(out / "errors.csv", blocks)
     plots = plot_all(blocks, tables, grids, plan, out / "plots") + error_maps(certifier, release, out / "plots")
+    phase("errors.csv and plots")
     record = measured_record(ch, tables)
     record["wall_time_s"] = round(time.monotonic() - t0, 1)
+    record["phases_s"] = phases
     write_record(out / "measured.json", record)
     characterization = characterization_report(record, ch)
     write_atomic(out / "characterization.md", characterization)
