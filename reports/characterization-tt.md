@@ -1,6 +1,6 @@
 # What piecegrid measured at tt
 
-ngspice points behind these results: 52817, 11.09 h of ngspice process time; simulated in this run: 1392 in 28 processes, the rest from the cache; wall time 637.5 s.
+ngspice points behind these results: 55561, 11.28 h of ngspice process time; simulated in this run: 2742 in 46 processes, the rest from the cache; wall time 546.6 s.
 
 Header from sky130_fd_sc_hd__tt_025C_1v80.lib: time 1ns, capacitance 1 pf, delay at 50/50 %, transition 20-80 %, slew_derate_from_library 1, max_transition 1.5.
 
