@@ -31,7 +31,7 @@ import numpy as np
 
 from . import kit
 from .characterize import TABLES, ArcTables, Characterizer
-from .compare import FLOOR, RELEASE_TOLERANCE, rel_error
+from .compare import FLOOR, RELEASE_TOLERANCE, Evals, rel_error
 from .grid import LOAD_MIN, SLEW_MIN, Grid, index, round_sig
 from .models.bilinear import lookup
 from .models.placement import Dense, Placer, place
@@ -551,12 +551,9 @@ def held_out(ch: Characterizer, releases: dict, n: int = HELD_OUT_PER_ARC, seed:
     results = iter(ch.measure_points(points, "held-out random runs"))
     out: dict = {}
     for cell, at, s, ld in plan:
-        got = [next(results) for _ in range(n)]
-        ref = {"cell_rise": [g.edge_out(True).delay for g in got], "cell_fall": [g.edge_out(False).delay for g in got],
-               "rise_transition": [g.edge_out(True).transition for g in got],
-               "fall_transition": [g.edge_out(False).transition for g in got]}
+        ref = Evals.from_results("held-out", [next(results) for _ in range(n)]).values
         for t in TABLES:
-            e = _rel(lookup(*at.indices(t), at.values[t], s, ld), np.array(ref[t]))
+            e = _rel(lookup(*at.indices(t), at.values[t], s, ld), ref[t])
             k = int(np.argmax(e))
             w, _, cnt = out.get(cell, (-1.0, "", 0))
             if e[k] > w:

@@ -208,8 +208,8 @@ def release_section(release) -> str:
         reach = min(r.reach.values()) if r.reach else float("nan")
         cost = sum(r.runs.values())
         status = "yes" if r.chosen else "**NO**"
-        rows.append([kit.short_name(cell), status, f"{b.size}x{b.size}", _indices_text(b), b.size * b.size,
-                     f"{100 * b.size * b.size / 81:.0f} %", _f(r.worst), r.where, r.validation_points,
+        rows.append([kit.short_name(cell), status, f"{b.size}x{b.size}", _indices_text(b), r.table_points,
+                     f"{100 * r.table_points / 81:.0f} %", _f(r.worst), r.where, r.validation_points,
                      _f(b.selection_worst), f"{reach:g}x", cost,
                      f"{_f(r.held_out[0])} ({r.held_out[2]})" if r.held_out else "-"])
         if b.size > 9 or not r.chosen:
