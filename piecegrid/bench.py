@@ -1,40 +1,147 @@
-"""`make bench`: points per second per core, batched runner against one ngspice process per point.
+"""`make bench`: what an ngspice point costs here, against the floor, and what the full study would take.
 
-One process per point is what other open characterisers do; it pays the model
-load (about 5 s for sky130) every time. Both runs simulate the same points afresh
-(no cache) with the same pool size; the set-up (logic, max_capacitance) comes from
-the normal cache. Not a test: figures depend on the machine and are printed with
-its core count.
+Printed with the machine's core count (figures depend on the machine; nothing here is a test):
+
+1. **Batched against one process per point**, on the same points simulated afresh (no cache), with
+   the same pool size. One process per point is what other open characterisers do; they load the
+   kit's whole model section every time (about 6.5 s for sky130). piecegrid loads only the kit
+   files its netlist's devices need (`kit.models_for`, about 0.2 s) and runs a batch of points per
+   process. Both baselines are timed: per point with the whole section, and per point with the
+   trimmed one (which isolates what batching alone buys).
+2. **The floor**: one arc's points in one process, the model load (a process with no point)
+   subtracted: ngspice's own time per point. Achieved points/s/core is printed beside it as a ratio.
+3. **A projection of the full release study** (10 cells x tt/ss/ff x plain/extracted): per cell and
+   corner a small timed sample (9 points of the cell's first arc, 3x3 across its 9x9 log grid) gives
+   seconds per point; the points each cell needs come from the last tt study's cost record
+   (`reports/cost-tt.json`, committed by `make study`), assumed the same at every corner and netlist
+   kind; the Python phases come from the same record. The sample at tt is printed beside the
+   study's measured seconds per point, to show how far the sample stands for the study.
+
+The set-up (logic, max_capacitance) comes from the normal cache.
 """
 
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import resource
 import time
+from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
+
+from . import kit
 from .cache import Cache
 from .characterize import Characterizer
 from .grid import Grid
-from .measure import run_points
+from .measure import Measurer, run_points
 from .runner import Runner, cores
+from .spice import deck as decks
+from .spice import ngspice
+from .cli import CELLS
 
 BENCH_CELLS = ["clkinv_8", "nand2_1"]
-BENCH_GRID = Grid(5, "log", "log")
+BENCH_GRID = Grid(7, "log", "log")
+SAMPLE_GRID = Grid(9, "log", "log")
+COST_RECORD = Path("reports") / "cost-tt.json"
 
 
-def timed(runner: Runner, ch: Characterizer, points) -> float:
+def timed(runner: Runner, measurers, points) -> float:
     t0 = time.monotonic()
-    run_points(runner, ch.measurers(), points, "bench")
+    run_points(runner, measurers, points, "bench")
     return time.monotonic() - t0
+
+
+def whole_section(ch: Characterizer) -> dict[str, Measurer]:
+    """The same cells with the kit's whole model section, as a one-point-per-process tool loads it."""
+    out = {}
+    for name, cd in ch.cells.items():
+        circ = replace(cd.circ, models=kit.models_file())
+        out[name] = Measurer(circ, ch.header, kit.subckt(name).text)
+    return out
+
+
+def load_seconds(circ) -> float:
+    """One ngspice process that loads the models and the cell and simulates nothing."""
+    t0 = time.monotonic()
+    ngspice.run(decks.deck(circ, []), f"{circ.cell} (model load only)", timeout=120)
+    return time.monotonic() - t0
+
+
+def floor(ch: Characterizer, points) -> tuple[float, float]:
+    """(seconds per point with the model load taken out, load seconds): one process per arc, run alone."""
+    by_arc: dict = {}
+    for p in points:
+        by_arc.setdefault(p.arc, []).append(p)
+    one = Runner(Cache(None), jobs=1, progress=False, max_batch=10 ** 6, min_batch=10 ** 6)
+    total, loads, n = 0.0, 0.0, 0
+    for arc, pts in by_arc.items():
+        load = load_seconds(ch.cells[arc.cell].circ)
+        total += timed(one, ch.measurers(), pts)
+        loads += load
+        n += len(pts)
+    return (total - loads) / n, loads / len(by_arc)
+
+
+def sample_points(ch: Characterizer) -> dict[str, list]:
+    out = {}
+    for name, cd in ch.cells.items():
+        arc = cd.arcs[0]
+        i1, i2 = ch.grid_indices(cd, arc.out, SAMPLE_GRID)
+        pick = [0, len(i1) // 2, len(i1) - 1]
+        out[name] = ch.points_at([arc], i1[pick], i2[pick])
+    return out
+
+
+def seconds_per_point(measurers, points, jobs: int) -> float:
+    r = Runner(Cache(None), jobs=jobs, progress=False)
+    run_points(r, measurers, points, "bench sample")
+    return r.simulated_seconds / len(points)
+
+
+def projection(args, setup: Runner) -> None:
+    if not COST_RECORD.is_file():
+        print(f"projection: {COST_RECORD} missing (written by `make study`); no projection")
+        return
+    cost = json.loads(COST_RECORD.read_text())
+    per_cell = cost["ngspice_points_per_cell"]
+    ch = Characterizer(CELLS, "tt", setup)
+    ch.characterize()
+    sample = sample_points(ch)
+    kinds = {"tt plain": ch.measurers()}
+    for corner in ("ss", "ff"):
+        other = Characterizer(CELLS, corner, setup)
+        kinds[f"{corner} plain"] = other.measurers()
+    spp: dict[str, dict[str, float]] = {}
+    for kind, measurers in kinds.items():
+        spp[kind] = {name: seconds_per_point(measurers, pts, args.jobs) for name, pts in sample.items()}
+    print(f"\nprojection sample: {sum(map(len, sample.values()))} points per corner "
+          f"(9 per cell, first arc, 3x3 of its {SAMPLE_GRID.name} grid)")
+    print(f"{'cell':12s} {'study points':>12s} {'study s/pt':>10s} " + " ".join(f"{k + ' s/pt':>14s}" for k in kinds))
+    for name in ch.cells:
+        pts = per_cell.get(name, 0)
+        study = cost.get("ngspice_seconds_per_cell", {}).get(name, 0) / pts if pts else float("nan")
+        print(f"{kit.short_name(name):12s} {pts:12d} {study:10.3f} " + " ".join(f"{spp[k][name]:14.3f}" for k in kinds))
+    python_s = cost["wall_time_s"] - cost.get("ngspice_seconds_simulated", 0) / max(cost.get("jobs", 1), 1)
+    total = 0.0
+    print(f"Python phases of the recorded study: {python_s:.0f} s (its wall time less its ngspice seconds / "
+          f"{cost.get('jobs')} jobs); assumed the same per corner and netlist kind")
+    for kind in kinds:
+        ng = sum(per_cell.get(n, 0) * spp[kind][n] for n in ch.cells) / args.jobs
+        total += ng + python_s
+        print(f"  {kind:10s}: ngspice {ng / 60:6.1f} min on {args.jobs} cores + Python {python_s / 60:.1f} min "
+              f"= {(ng + python_s) / 60:.1f} min")
+    print(f"projected study, {', '.join(kinds)}: {total / 60:.1f} min wall on {args.jobs} cores "
+          f"(extracted netlists not yet projected: no extraction in this build)")
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="piecegrid.bench", description=__doc__.splitlines()[0])
     ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("--cache", type=Path, default=Path("build/cache"))
+    ap.add_argument("--no-projection", action="store_true", help="skip the full-study projection")
     args = ap.parse_args(argv)
     setup = Runner(Cache(args.cache / "results.sqlite"), jobs=args.jobs, progress=False)
     ch = Characterizer(BENCH_CELLS, "tt", setup)
@@ -44,20 +151,32 @@ def main(argv=None) -> int:
         for arc in cd.arcs:
             i1, i2 = ch.grid_indices(cd, arc.out, BENCH_GRID)
             points += ch.points_at([arc], i1, i2)
-    batched = Runner(Cache(None), jobs=args.jobs, progress=False)
-    t_batch = timed(batched, ch, points)
-    single = Runner(Cache(None), jobs=args.jobs, progress=False, max_batch=1, min_batch=1)
-    t_single = timed(single, ch, points)
-    peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     n, j = len(points), args.jobs
     print(f"machine: {os.cpu_count()} cores, {cores()} available to this run; pool: {j} ngspice processes at once")
     print(f"points: {n} ({', '.join(BENCH_CELLS)}, {BENCH_GRID.name}, both edges per point)")
-    print(f"batched runner:        {batched.processes:4d} processes, {t_batch:7.1f} s, "
-          f"{n / t_batch / j:.3f} points/s/core")
-    print(f"one process per point: {single.processes:4d} processes, {t_single:7.1f} s, "
-          f"{n / t_single / j:.3f} points/s/core")
-    print(f"ratio (batched / one per point): {t_single / t_batch:.2f}x")
+
+    batched = Runner(Cache(None), jobs=j, progress=False)
+    t_batch = timed(batched, ch.measurers(), points)
+    rows = [("batched, trimmed models", batched.processes, t_batch)]
+    for label, measurers in (("one per point, trimmed models", ch.measurers()),
+                             ("one per point, kit's whole section", whole_section(ch))):
+        single = Runner(Cache(None), jobs=j, progress=False, max_batch=1, min_batch=1)
+        t = timed(single, measurers, points)
+        rows.append((label, single.processes, t))
+    for label, procs, t in rows:
+        print(f"{label:36s} {procs:4d} processes, {t:7.1f} s, {n / t / j:.3f} points/s/core")
+    print(f"ratio, batched / one per point with the kit's whole section: {rows[2][2] / t_batch:.2f}x")
+    print(f"ratio, batched / one per point with trimmed models:          {rows[1][2] / t_batch:.2f}x")
+
+    per_point, load = floor(ch, points)
+    achieved = n / t_batch / j
+    print(f"floor: {per_point:.3f} s per point with the model load ({load:.2f} s a process) taken out, one arc's "
+          f"points in one process = {1 / per_point:.3f} points/s/core; achieved {achieved:.3f}, "
+          f"{achieved * per_point:.2f} of the floor")
+    peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     print(f"peak ngspice resident memory: {peak_mb:.0f} MB per process")
+    if not args.no_projection:
+        projection(args, setup)
     return 0
 
 

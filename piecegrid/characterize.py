@@ -92,7 +92,6 @@ class Characterizer:
         self.runner = runner
         self.ts, self.cf = self.header.time_s, self.header.cap_f
         kit.require_tool("ngspice")
-        models = kit.models_file()
         self.cells: dict[str, CellData] = {}
         for c in cells:
             sub = kit.subckt(c, netlist)
@@ -104,7 +103,8 @@ class Characterizer:
                 if p not in sub.ports:
                     raise PiecegridError(f"netlist {sub.source}: {sub.name} lacks pin {p} that the LEF declares")
             circ = Circuit(cell=sub.name, ports=sub.ports, inputs=lef.inputs, outputs=lef.outputs,
-                           netlist=self._netlist_copy(sub), corner=self.corner.name, models=models,
+                           netlist=self._netlist_copy(sub), corner=self.corner.name,
+                           models=kit.models_for(self.corner.models, kit.devices(sub.text)),
                            models_section=self.corner.models, vdd=self.header.nom_voltage,
                            temperature=self.header.nom_temperature)
             self.cells[sub.name] = CellData(sub.name, circ, Measurer(circ, self.header, sub.text), lef.area)

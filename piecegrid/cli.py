@@ -14,6 +14,7 @@ every cell (known, combinational, with timing, no tri-state output).
 from __future__ import annotations
 
 import argparse
+import json
 import re
 import signal
 import sys
@@ -251,6 +252,7 @@ def parser() -> argparse.ArgumentParser:
 
     k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files")
     k.add_argument("liberty", nargs="+", type=Path)
+
     return p
 
 
@@ -318,7 +320,7 @@ def cmd_study(args) -> int:
     if args.summary is not None:
         _writable_dir(args.summary.parent, "--summary")
     grids = [g for g in all_grids() if g.size in sizes]
-    *_, summary, characterization = run_study(args.cells, args.corner, grids, _runner(args), args.out, args.netlist,
+    *_, summary, characterization, record = run_study(args.cells, args.corner, grids, _runner(args), args.out, args.netlist,
                             args.header_liberty, reference_dir=args.reference)
     target = args.summary
     default_job = list(args.cells) == list(CELLS) and sorted(sizes) == list(SIZES)
@@ -330,6 +332,10 @@ def cmd_study(args) -> int:
         print(f"wrote {target}")
         if default_job:       # what was measured, beside the summary (both short, both committed)
             write_atomic(target.with_name(f"characterization-{args.corner}.md"), characterization)
+            from .library import cost_record
+            cost = target.with_name(f"cost-{args.corner}.json")
+            write_atomic(cost, json.dumps(cost_record(record), indent=1, sort_keys=True) + "\n")
+            print(f"wrote {cost}")
             print(f"wrote {target.with_name(f'characterization-{args.corner}.md')}")
     return 0
 

@@ -65,6 +65,87 @@ def models_file() -> Path:
     return _kit_file("libs.tech", "combined", "sky130.lib.spice")
 
 
+# ---------------------------------------------------------------- models a netlist needs
+
+_INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE)
+_DEFINE = re.compile(r"^\s*\.(?:subckt|model)\s+(\S+)", re.IGNORECASE)
+_DEVICE = re.compile(r"\b(sky130_fd_pr__\w+)")
+
+
+def devices(text: str) -> frozenset[str]:
+    """The kit device names (sky130_fd_pr__*) a netlist text instantiates."""
+    return frozenset(_DEVICE.findall(text))
+
+
+@lru_cache(maxsize=64)
+def _defines(path: Path) -> frozenset[str]:
+    """Device names a model file defines, following its own .include lines (bins' .N suffix dropped)."""
+    names = set()
+    for line in path.read_text(errors="replace").splitlines():
+        m = _DEFINE.match(line)
+        if m:
+            names.add(re.sub(r"\.\d+$", "", m.group(1)))
+        m = _INCLUDE.match(line)
+        if m and (path.parent / m.group(1)).is_file():
+            names |= _defines((path.parent / m.group(1)).resolve())
+    return frozenset(names)
+
+
+def _section(lib: Path, name: str) -> list[str]:
+    lines, inside = [], False
+    for line in lib.read_text().splitlines():
+        w = line.split()
+        if w[:1] == [".lib"] and len(w) == 2 and w[1] == name:
+            inside = True
+        elif w[:1] == [".endl"] and inside:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise PiecegridError(f"{lib}: no section '.lib {name}'")
+
+
+def models_for(section: str, used: frozenset[str]) -> Path:
+    """A model library for `section` that loads only the kit files the devices `used` need.
+
+    The kit's section includes every device family of sky130 (2 MB of FET bins, BJTs, diodes,
+    resistors, capacitors, the legacy discrete and RF models); ngspice spends about 6.5 s parsing
+    them per process, 0.2 s for the FET files a standard cell uses. We keep the section's own
+    .param lines, every parameters_* and models_global file (they define what the models read),
+    and each other include that defines a device in `used`; the rest is left out. Nothing is
+    copied: the file only names the kit's files by absolute path. Written once per content, in
+    the system's temporary folder, and checked: a device that no kept file defines raises.
+    """
+    import hashlib
+    import tempfile
+    lib = models_file()
+    kept, covered = [], set()
+    for line in _section(lib, section):
+        m = _INCLUDE.match(line)
+        if not m:
+            kept.append(line)
+            continue
+        target = (lib.parent / m.group(1)).resolve()
+        defined = _defines(target) if target.is_file() else frozenset()
+        base = target.name
+        if base.startswith("parameters_") or base == "models_global.spice" or defined & used:
+            kept.append(f'.include "{target}"')
+            covered |= defined & used
+    missing = sorted(used - covered)
+    if missing:
+        raise PiecegridError(f"{lib} section {section}: no model file defines {', '.join(missing)}")
+    text = f"* piecegrid: the kit's section {section} of {lib}, only the files for {' '.join(sorted(used))}\n" \
+           f".lib {section}\n" + "\n".join(kept) + f"\n.endl {section}\n"
+    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
+    folder = Path(tempfile.gettempdir()) / "piecegrid-models"
+    folder.mkdir(exist_ok=True)
+    path = folder / f"sky130_{section}.{digest}.lib"
+    if not path.exists():
+        tmp = path.with_suffix(f".tmp{os.getpid()}")
+        tmp.write_text(text)
+        tmp.replace(path)
+    return path
+
+
 def netlist_file() -> Path:
     return _kit_file("libs.ref", LIB, "spice", LIB + ".spice")
 

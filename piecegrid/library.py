@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+from collections import Counter
 from pathlib import Path
 
 from .characterize import ArcTables, Characterizer, group_arcs
@@ -56,7 +57,25 @@ def measured_record(ch: Characterizer, tables_by_grid: dict) -> dict:
             "ngspice_points": ch.runner.simulated, "ngspice_processes": ch.runner.processes,
             "ngspice_points_used": len(ch.runner.used), "jobs": ch.runner.jobs,
             "ngspice_seconds_used": round(sum(ch.runner.cost.values()), 1),
-            "ngspice_points_timed": len(ch.runner.cost)}
+            "ngspice_points_timed": len(ch.runner.cost),
+            "ngspice_seconds_simulated": round(ch.runner.simulated_seconds, 1),
+            "ngspice_points_per_cell": dict(sorted(Counter(ch.runner.owner[k] for k in ch.runner.used).items())),
+            "ngspice_seconds_per_cell": _seconds_per_cell(ch.runner)}
+
+
+def _seconds_per_cell(runner) -> dict[str, float]:
+    out: Counter = Counter()
+    for k, sec in runner.cost.items():
+        if k in runner.used:
+            out[runner.owner[k]] += sec
+    return {c: round(v, 1) for c, v in sorted(out.items())}
+
+
+def cost_record(record: dict) -> dict:
+    """What the study cost, per cell and phase: committed beside the summary, read by `make bench`."""
+    keys = ("corner", "jobs", "wall_time_s", "phases_s", "phase_points", "ngspice_points_used", "ngspice_seconds_used",
+            "ngspice_points_timed", "ngspice_points", "ngspice_seconds_simulated", "ngspice_points_per_cell", "ngspice_seconds_per_cell")
+    return {k: record[k] for k in keys if k in record}
 
 
 def write_record(path: Path, record: dict) -> Path:

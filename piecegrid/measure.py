@@ -75,7 +75,7 @@ class Measurer:
         self.vdd = circ.vdd
         # everything a result depends on, except the point itself
         self.base_key = cachemod.key("v1", netlist_text, decks.templates_digest_text(), circ.cell,
-                                     circ.corner, str(circ.models), circ.models_section,
+                                     circ.corner, circ.models.read_text(), circ.models_section,
                                      circ.vdd, circ.temperature, circ.reltol, circ.t1, header.as_dict())
 
     # ------------------------------------------------------------ deck values

@@ -106,8 +106,12 @@ def _facts(ch, grids, record) -> list[str]:
             f"in {record['ngspice_processes']} ngspice processes, {record.get('jobs', '-')} at a time on "
             f"{len(os.sched_getaffinity(0))} cores, the rest from the cache; wall time of this run "
             f"{record.get('wall_time_s', '-')} s.",
-            "Wall time per phase: " + ("; ".join(f"{k} {v:g} s" for k, v in record.get("phases_s", {}).items())
-                                       or "-") + ".",
+            (f"The {len(grids)} grids name {record['grid_points_named']} table points; "
+             f"{record['grid_points_distinct']} of them are distinct runs (the 5-point axes are every other "
+             f"value of the 9-point ones)." if "grid_points_named" in record else ""),
+            "Wall time per phase (and the ngspice points each phase added to what the results rest on): " +
+            ("; ".join(f"{k} {v:g} s" + (f" ({record['phase_points'][k]} points)" if k in record.get("phase_points", {})
+                                         else "") for k, v in record.get("phases_s", {}).items()) or "-") + ".",
             "Error = (model - ngspice) / max(|ngspice|, 0.01 ns), in %. The floor 0.01 ns is the first "
             "index_1 value: delays near zero (they can be negative) would make relative error unbounded, and "
             "5 % of 10 ps is finer than the table resolves.",

@@ -69,23 +69,27 @@ class Progress:
 
 class Runner:
     def __init__(self, cache: Cache, jobs: int | None = None, progress: bool = True,
-                 max_batch: int = 60, min_batch: int = 4):
+                 max_batch: int = 24, min_batch: int = 4):
         self.cache = cache
         self.jobs = jobs or cores()
         self.progress = progress
         self.max_batch = max_batch
         self.min_batch = min_batch
         self.simulated = 0           # points run by ngspice (not from the cache)
+        self.simulated_seconds = 0.0  # ngspice process seconds of those
         self.processes = 0           # ngspice processes started
         self.used: set[str] = set()  # every point this run's results rest on, cached or not
+        self.owner: dict[str, str] = {}    # used point -> the cell (subckt) it simulates
         self.cost: dict[str, float] = {}   # ngspice seconds behind each used point, when it was simulated
 
     def _batches(self, tasks: list[Task]) -> list[list[Task]]:
         by_circ: dict[decks.Circuit, list[Task]] = {}
         for t in tasks:
             by_circ.setdefault(t.circ, []).append(t)
-        # Fill every core, but load the models (~5 s) as seldom as possible.
-        size = max(self.min_batch, min(self.max_batch, math.ceil(len(tasks) / self.jobs)))
+        # About four batches a core, so the slowest batches do not leave cores idle at the end:
+        # with only the device files a cell needs, ngspice loads the models in about 0.2 s, a
+        # small share of a batch (kit.models_for).
+        size = max(self.min_batch, min(self.max_batch, math.ceil(len(tasks) / (4 * self.jobs))))
         batches = []
         for group in by_circ.values():
             n = math.ceil(len(group) / size)
@@ -112,6 +116,7 @@ class Runner:
         seen = set()
         for t in tasks:
             self.used.add(t.key)
+            self.owner[t.key] = t.circ.cell
             hit = self.cache.get(t.key)
             if hit is not None:
                 results[t.key] = hit
@@ -140,6 +145,7 @@ class Runner:
                         self.cache.put_many(fresh)
                         results.update(fresh)
                         self.simulated += len(batch)
+                        self.simulated_seconds += sum(f.get(COST, 0.0) for f in fresh.values())
                         prog.advance(len(batch))
                 except BaseException:
                     for f in futures:

@@ -303,12 +303,17 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     phases: dict = {}
     clock = [t0]
 
+    phase_points: dict = {}
+    counted = [0]
+
     def phase(name: str) -> None:
-        """Close a phase: its wall time goes into the record and the report."""
+        """Close a phase: its wall time and the ngspice points it added go into the record and the report."""
         now = time.monotonic()
         phases[name] = round(now - clock[0], 1)
+        phase_points[name] = len(runner.used) - counted[0]
+        counted[0] = len(runner.used)
         clock[0] = now
-        log(f"{name}: {phases[name]:.0f} s")
+        log(f"{name}: {phases[name]:.0f} s, {phase_points[name]} ngspice points")
 
     out = Path(out)
     ch = Characterizer(cells, corner, runner, netlist, header_liberty)
@@ -345,6 +350,11 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     record = measured_record(ch, tables)
     record["wall_time_s"] = round(time.monotonic() - t0, 1)
     record["phases_s"] = phases
+    record["phase_points"] = phase_points
+    # the 5-point axes are every other value of the 9-point ones (same ends, same rounding): shared runs
+    named = [(at.arc, float(s), float(ld)) for g in grids for at in tables[g]
+             for s in at.index_1 for ld in at.index_2]
+    record["grid_points_named"], record["grid_points_distinct"] = len(named), len(set(named))
     write_record(out / "measured.json", record)
     characterization = characterization_report(record, ch)
     write_atomic(out / "characterization.md", characterization)
@@ -354,4 +364,4 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     from .proofs.run import summary_section
     summary = summary_report(ch, grids, blocks, release, record) + "\n" + summary_section(proofs)
     log(f"wrote {out / 'errors.csv'}, {out / 'report.md'}, {len(plots)} plots")
-    return ch, tables, blocks, release, paths, proofs, certifier, summary, characterization
+    return ch, tables, blocks, release, paths, proofs, certifier, summary, characterization, record

@@ -63,7 +63,7 @@ def study_sample(sample_cache, tmp_path_factory):
     from piecegrid.study import run_study
     out = tmp_path_factory.mktemp("study")
     runner = Runner(sample_cache, jobs=cores(), progress=True)
-    ch, tables, blocks, release, paths, proofs, certifier, summary, _ = run_study(
+    ch, tables, blocks, release, paths, proofs, certifier, summary, _, _ = run_study(
         STUDY_CELLS, "tt", study_grids(), runner, out, keep=lambda a: (a.cell, a.pin) in STUDY_ARCS,
         reference_dir=SHARED / "reference")
     return {"out": out, "ch": ch, "tables": tables, "blocks": blocks, "release": release, "paths": paths,

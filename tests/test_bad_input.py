@@ -176,6 +176,7 @@ def test_a_signal_leaves_no_folder_and_no_ngspice(signum, tmp_path):
                                         f"finished batches are cached, rerun to resume"], err
     time.sleep(0.2)
     assert _ngspice_of(tmp) == []
-    left = sorted(p.name for p in tmp.iterdir() if p.name != "piecegrid-netlists")   # the netlist copies are kept
+    kept = ("piecegrid-netlists", "piecegrid-models")     # the netlist copies and trimmed model lists are kept
+    left = sorted(p.name for p in tmp.iterdir() if p.name not in kept)
     assert left == []
     assert not out.exists()

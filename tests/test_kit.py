@@ -46,3 +46,45 @@ def test_tool_missing(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(PiecegridError, match="'ngspice' not found"):
         kit.require_tool("ngspice")
+
+
+def test_trimmed_models_keep_only_what_the_cell_uses():
+    used = kit.devices(kit.subckt("nand2_1").text)
+    assert used == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
+    text = kit.models_for("tt", used).read_text()
+    assert "models_fet.spice" in text and "parameters_fet_tt.spice" in text
+    for left_out in ("models_bjt", "models_diodes", "corners/tt.spice"):
+        assert left_out not in text
+    # a device of the legacy files (special_nfet_01v8, in corners/ss.spice) brings that file back
+    assert "corners/ss.spice" in kit.models_for("ss", frozenset({"sky130_fd_pr__special_nfet_01v8"})).read_text()
+
+
+def test_trimmed_models_refuse_an_undefined_device():
+    with pytest.raises(PiecegridError, match="no model file defines sky130_fd_pr__nfet_99v9"):
+        kit.models_for("tt", frozenset({"sky130_fd_pr__nfet_99v9"}))
+
+
+def test_trimmed_models_give_the_whole_section_s_numbers():
+    """Fresh ngspice runs: the same points with the kit's whole tt section and with the trimmed one."""
+    from dataclasses import replace
+
+    from piecegrid.cache import Cache
+    from piecegrid.characterize import Characterizer
+    from piecegrid.grid import Grid
+    from piecegrid.measure import Measurer, run_points
+    from piecegrid.runner import Runner
+    runner = Runner(Cache(None), progress=False)
+    ch = Characterizer(["nand2_1"], "tt", runner)
+    ch.characterize()
+    cd = next(iter(ch.cells.values()))
+    arc = cd.arcs[0]
+    i1, i2 = ch.grid_indices(cd, arc.out, Grid(5, "log", "log"))
+    points = ch.points_at([arc], i1[[0, 4]], i2[[0, 2, 4]])
+    whole = {cd.name: Measurer(replace(cd.circ, models=kit.models_file()), ch.header, kit.subckt("nand2_1").text)}
+    assert "models_bjt" not in cd.circ.models.read_text()
+    a = run_points(Runner(Cache(None), progress=False), ch.measurers(), points)
+    b = run_points(Runner(Cache(None), progress=False), whole, points)
+    def measured(r):          # ngspice's printed values; the process time kept beside them differs
+        return {k: v for k, v in r.raw.items() if not k.startswith("_")}
+    for x, y in zip(a, b):
+        assert measured(x) == measured(y), x.point.label

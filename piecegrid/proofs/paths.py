@@ -275,7 +275,9 @@ def spice_deck(c: Circuit, cells: dict, sta: dict, header) -> tuple[str, list]:
             measures.append(f"meas tran l{k}_{e} FIND v({nd}) AT={settled * ns:.6g}")
             echoes += [f"x{k}_{e}=$&x{k}_{e}", f"l{k}_{e}=$&l{k}_{e}"]
         names.append(pin)
-    deck = templates.fill(HERE / "path.sp", top=c.spec.name, models=circ.models, models_section=circ.models_section,
+    used = frozenset().union(*(kit.devices(cells[i.cell].circ.netlist.read_text()) for i in c.insts))
+    models = kit.models_for(circ.models_section, used)
+    deck = templates.fill(HERE / "path.sp", top=c.spec.name, models=models, models_section=circ.models_section,
                           includes=includes, temperature=f"{circ.temperature:g}", vdd=f"{vdd:g}",
                           t1=f"{t1 * ns:.6g}", t1r=f"{(t1 + ramp_r) * ns:.6g}", t2=f"{t2 * ns:.6g}",
                           t2f=f"{(t2 + ramp_f) * ns:.6g}", instances="\n".join(inst_lines),
