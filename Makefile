@@ -1,9 +1,12 @@
-# piecegrid: `make study` runs the default job, `make test` the checks CI runs.
+# piecegrid: `make study` runs the default job (every corner, plain and extracted netlists;
+# `make study CORNERS=tt NETLISTS=plain` a subset), `make test` the checks CI runs.
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 JOBS   ?= $(shell nproc)
+CORNERS  ?= tt,ss,ff
+NETLISTS ?= plain,extracted
 
 .PHONY: study test bench clean fixtures
 
@@ -14,7 +17,7 @@ $(STAMP): pyproject.toml
 	touch $(STAMP)
 
 study: $(STAMP)
-	$(PY) -m piecegrid study -j $(JOBS)
+	$(PY) -m piecegrid study -j $(JOBS) --corners $(CORNERS) --netlists $(NETLISTS)
 
 test: $(STAMP)
 	$(PY) -m pytest -ra

@@ -80,8 +80,9 @@ class Study:
 
 class Characterizer:
     def __init__(self, cells: list[str], corner: str, runner: Runner,
-                 netlist: Path | None = None, header_liberty: Path | None = None):
+                 netlist: Path | None = None, header_liberty: Path | None = None, kind: str = "plain"):
         self.corner = kit.corner(corner)
+        self.kind = kind          # netlist kind: "plain" (the kit's netlists) or "extracted" (Magic)
         for c in cells:      # fill/decap/tap/diode, tie and tri-state cells: refused before anything runs
             kit.refuse_untimed(c, corner)
         self.header = read_header(header_liberty or kit.shipped_liberty(corner))
@@ -123,6 +124,11 @@ class Characterizer:
             tmp.write_text(sub.text)
             tmp.replace(path)
         return path
+
+    @property
+    def tag(self) -> str:
+        """Corner and netlist kind, as in file names: tt, ss_extracted, ..."""
+        return self.corner.name + ("" if self.kind == "plain" else f"_{self.kind}")
 
     # -------------------------------------------------------------- units
     def ns(self, x: float) -> float:

@@ -1,4 +1,4 @@
-"""Command line: `piecegrid characterize`, `piecegrid study`, `piecegrid check`.
+"""Command line: `piecegrid characterize`, `piecegrid study`, `piecegrid check`, `piecegrid extract`.
 
 Any failure the user can act on (unknown cell, missing kit or tool, malformed
 Liberty, a failed or unmeasurable ngspice run) is printed as one line naming the
@@ -22,11 +22,13 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import __version__, interrupt
+from . import __version__, interrupt, kit
 from .errors import PiecegridError
 from .grid import SIZE_WARN, SIZES, Grid, all_grids, check_size, parse_spacing
 from .runner import cores
 
+CORNERS = ("tt", "ss", "ff")
+NETLISTS = ("plain", "extracted")
 CELLS = ("a21oi_1", "o2bb2a_2", "mux2i_1", "fa_1", "xnor2_4", "nand3b_1", "maj3_1", "clkinv_8",
          "buf_1", "nand2_1")   # ABC maps only with a buffer, an inverter and a 2-input gate: buf_1, clkinv_8, nand2_1
 
@@ -98,6 +100,17 @@ def _sizes(text: str) -> list[int]:
     if bad:
         raise PiecegridError(f"--sizes '{text}': {', '.join(map(str, bad))} not among {', '.join(map(str, SIZES))}")
     return sizes
+
+
+def _choices(option: str, known: tuple[str, ...]):
+    @_typed
+    def parse(text: str) -> list[str]:
+        items = [x.strip() for x in text.split(",")]
+        bad = [x for x in items if x not in known]
+        if bad or not items:
+            raise PiecegridError(f"{option} '{text}': want a comma-separated list of {', '.join(known)}")
+        return list(dict.fromkeys(items))
+    return parse
 
 
 @_typed
@@ -196,7 +209,9 @@ def _preflight(args):
 
 
 def _common(p: argparse.ArgumentParser) -> None:
-    p.add_argument("--corner", default="tt", help="process corner (tt; ss and ff read their own shipped header)")
+    p.add_argument("--corner", default=None,
+                   help="process corner: tt (default), ss or ff, each with its own shipped header "
+                        "(supply, temperature, thresholds)")
     p.add_argument("-j", "--jobs", type=_jobs, default=cores(),
                    help="ngspice processes at once, 1 or more (default: the core count, %(default)s here)")
     p.add_argument("--cache", type=Path, default=Path("build/cache"),
@@ -242,7 +257,14 @@ def parser() -> argparse.ArgumentParser:
     s.add_argument("--cells", type=_cells, default=list(CELLS), help="default: " + ",".join(CELLS))
     s.add_argument("--sizes", type=_sizes, default=list(SIZES),
                    help="table sizes to run, from " + ",".join(map(str, SIZES)) + " (default: all)")
-    s.add_argument("--out", type=Path, default=Path("build/study"), help="output folder (default: %(default)s)")
+    s.add_argument("--corners", type=_choices("--corners", CORNERS), default=list(CORNERS),
+                   help="corners to run, from " + ",".join(CORNERS) + " (default: all; --corner X runs X only)")
+    s.add_argument("--netlists", type=_choices("--netlists", NETLISTS), default=list(NETLISTS),
+                   help="netlist kinds: plain (the kit's netlists) and extracted (Magic, LVS-checked) "
+                        "(default: both)")
+    s.add_argument("--out", type=Path, default=Path("build/study"),
+                   help="output folder: OUT/liberty holds every Liberty, OUT/<corner>[_extracted] each set's "
+                        "report, errors.csv and plots (default: %(default)s)")
     s.add_argument("--reference", type=Path, default=Path("../shared/reference"),
                    help="folder of the reference text whose worked numbers are recomputed (default: %(default)s)")
     s.add_argument("--summary", type=Path, default=None,
@@ -253,6 +275,13 @@ def parser() -> argparse.ArgumentParser:
     k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files")
     k.add_argument("liberty", nargs="+", type=Path)
 
+    x = sub.add_parser("extract", help="Magic-extract cells into one SPICE file for --netlist, LVS-checked",
+                       description="Extract CELLS from the kit's layouts with Magic (C only, or R and C), check each "
+                                   "against the kit's plain netlist with Netgen LVS, and write OUT/extracted_<method>.spice.")
+    x.add_argument("--cells", type=_cells, default=list(CELLS), help="default: " + ",".join(CELLS))
+    x.add_argument("--method", choices=("c", "rc"), default="c",
+                   help="c: capacitance only; rc: resistance and capacitance (default: %(default)s)")
+    x.add_argument("--out", type=Path, default=Path("build/extracted"), help="output folder (default: %(default)s)")
     return p
 
 
@@ -291,6 +320,7 @@ def check_libraries(paths: list[Path], log=print) -> None:
 
 
 def cmd_characterize(args) -> int:
+    args.corner = args.corner or "tt"
     from .library import library_name, write_grid
     t0 = time.monotonic()
     grid = Grid(args.size, *args.spacing)
@@ -312,31 +342,83 @@ def cmd_characterize(args) -> int:
     return 0
 
 
+def study_sets(args) -> list[tuple[str, str]]:
+    """(corner, netlist kind) pairs the study runs, in order: every corner plain, then extracted."""
+    corners = [args.corner] if args.corner else args.corners
+    if args.netlist is not None and "extracted" in args.netlists:
+        raise PiecegridError("--netlist replaces the kit's plain netlists: use it with --netlists plain")
+    return [(c, k) for k in args.netlists for c in corners]
+
+
+def _scenes(plain: dict, liberty_dir: Path) -> str:
+    """The plain release libraries of the corners run, read together as OpenSTA scenes."""
+    from .proofs.paths import CI_PATHS
+    from .proofs.scenes import scenes_proof, scenes_section
+    spec = next(p for p in CI_PATHS if p.wire is not None)
+    ch = next(iter(plain.values()))
+    missing = {kit.full_name(s.cell) for s in spec.stages} - set(ch.cells)
+    if missing:
+        return f"## Corners as OpenSTA scenes\n\nNot run: path {spec.name} needs {', '.join(sorted(missing))}.\n"
+    rows = scenes_proof({c: liberty_dir / f"piecegrid_{c}.lib" for c in plain}, spec, ch.cells)
+    bad = [r for r in rows if not r.agrees]
+    if bad:
+        raise PiecegridError(f"OpenSTA scenes: scene {bad[0].scene} {bad[0].edge} arrival {bad[0].together:g} ns, "
+                             f"alone {bad[0].alone:g} ns")
+    return scenes_section(rows, spec.name)
+
+
 def cmd_study(args) -> int:
-    from .study import run_study
+    from argparse import Namespace
+    from .liberty.writer import write_atomic
+    from .library import cost_record
+    from .study import run_study, release_overview
     sizes = args.sizes
-    _preflight(args)
-    _no_other_cell_set(args.out / "measured.json", args.cells, args.force, "study")
+    sets = study_sets(args)
+    for corner, _ in sets:           # every corner's header, cells and kit checked before anything runs
+        _preflight(Namespace(**{**vars(args), "corner": corner}))
     if args.summary is not None:
+        if len(sets) > 1:
+            raise PiecegridError("--summary names one file: use it with one corner and one netlist kind")
         _writable_dir(args.summary.parent, "--summary")
-    grids = [g for g in all_grids() if g.size in sizes]
-    *_, summary, characterization, record = run_study(args.cells, args.corner, grids, _runner(args), args.out, args.netlist,
-                            args.header_liberty, reference_dir=args.reference)
-    target = args.summary
     default_job = list(args.cells) == list(CELLS) and sorted(sizes) == list(SIZES)
-    if target is None and default_job:
-        target = Path("reports") / f"study-{args.corner}.md"
-    if target is not None:
-        from .liberty.writer import write_atomic
+    for corner, kind in sets:
+        tag = corner + ("" if kind == "plain" else f"_{kind}")
+        _no_other_cell_set(args.out / tag / "measured.json", args.cells, args.force, "study")
+    grids = [g for g in all_grids() if g.size in sizes]
+    netlists = {"plain": args.netlist}
+    if any(k == "extracted" for _, k in sets):
+        from .extract import LIBRARY_METHOD, extract_library
+        netlists["extracted"] = extract_library(args.cells, LIBRARY_METHOD, args.out / "extracted")
+    done, plain = [], {}
+    for corner, kind in sets:
+        tag = corner + ("" if kind == "plain" else f"_{kind}")
+        print(f"== study: {tag} ({sets.index((corner, kind)) + 1} of {len(sets)})")
+        # a runner a set (one cache): each set's record counts the points its own results rest on
+        ch, _, blocks, release, _, _, _, summary, characterization, record = run_study(
+            args.cells, corner, grids, _runner(args), args.out / tag, netlists[kind], args.header_liberty,
+            reference_dir=args.reference, kind=kind, liberty_dir=args.out / "liberty")
+        done.append((tag, blocks, release, record))
+        if kind == "plain":
+            plain[corner] = ch
+        target = args.summary if args.summary is not None else (
+            Path("reports") / f"study-{tag}.md" if default_job else None)
+        if target is None:
+            continue
         write_atomic(target, summary)
         print(f"wrote {target}")
-        if default_job:       # what was measured, beside the summary (both short, both committed)
-            write_atomic(target.with_name(f"characterization-{args.corner}.md"), characterization)
-            from .library import cost_record
-            cost = target.with_name(f"cost-{args.corner}.json")
+        if default_job:       # what was measured and what it cost, beside the summary (short, committed)
+            write_atomic(target.with_name(f"characterization-{tag}.md"), characterization)
+            cost = target.with_name(f"cost-{tag}.json")
             write_atomic(cost, json.dumps(cost_record(record), indent=1, sort_keys=True) + "\n")
-            print(f"wrote {cost}")
-            print(f"wrote {target.with_name(f'characterization-{args.corner}.md')}")
+            print(f"wrote {target.with_name(f'characterization-{tag}.md')}, {cost}")
+    overview = release_overview(done)
+    if len(plain) > 1:
+        overview += "\n" + _scenes(plain, args.out / "liberty")
+    write_atomic(args.out / "release.md", overview)
+    print(f"wrote {args.out / 'release.md'}")
+    if default_job and len(sets) > 1:
+        write_atomic(Path("reports") / "release.md", overview)
+        print("wrote reports/release.md")
     return 0
 
 
@@ -345,11 +427,19 @@ def cmd_check(args) -> int:
     return 0
 
 
+def cmd_extract(args) -> int:
+    from .extract import extract_library
+    _writable_dir(args.out, "--out")
+    extract_library(args.cells, args.method, args.out)
+    return 0
+
+
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         with interrupt.handling():
-            return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check}[args.command](args)
+            return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check,
+                    "extract": cmd_extract}[args.command](args)
     except PiecegridError as exc:
         print(f"piecegrid: error: {one_line(exc)}", file=sys.stderr)
         return 1

@@ -11,14 +11,15 @@ from .grid import Grid
 from .liberty.writer import write_atomic, write_library
 
 
-def library_name(corner: str, grid: Grid) -> str:
-    return f"piecegrid_{corner}_{grid.name}"
+def library_name(tag: str, grid: Grid) -> str:
+    """tag: the corner, with _extracted for Magic-extracted netlists (Characterizer.tag)."""
+    return f"piecegrid_{tag}_{grid.name}"
 
 
 def comment(ch: Characterizer, grid: Grid | None) -> str:
     h = ch.header
     text = (f"Written by piecegrid. Every value in a cell group comes from piecegrid's own ngspice runs\n"
-            f"of the kit's plain netlists ({ch.corner.name}, {h.nom_voltage:g} V, {h.nom_temperature:g} C).\n"
+            f"of the kit's {ch.kind} netlists ({ch.corner.name}, {h.nom_voltage:g} V, {h.nom_temperature:g} C).\n"
             f"Units, thresholds and slew derate are read from {h.source} and matched.")
     if grid is not None:
         text += f"\nGrid {grid.size}x{grid.size}: index_1 {grid.spacing_1}, index_2 {grid.spacing_2}."
@@ -27,7 +28,7 @@ def comment(ch: Characterizer, grid: Grid | None) -> str:
 
 def write_grid(ch: Characterizer, grid: Grid, tables: list[ArcTables], out_dir: Path,
                name: str | None = None) -> Path:
-    name = name or library_name(ch.corner.name, grid)
+    name = name or library_name(ch.tag, grid)
     groups = group_arcs(tables)
     return write_library(Path(out_dir) / f"{name}.lib", name, ch.header, list(ch.cells.values()),
                          groups, comment(ch, grid))
@@ -53,7 +54,7 @@ def measured_record(ch: Characterizer, tables_by_grid: dict) -> dict:
             "pin_capacitance_worst_vector": cd.pin_cap_vectors,
             "worst_side_vector": worst,
         }
-    return {"corner": ch.corner.name, "header": ch.header.as_dict(), "cells": cells,
+    return {"corner": ch.corner.name, "netlist_kind": ch.kind, "tag": ch.tag, "header": ch.header.as_dict(), "cells": cells,
             "ngspice_points": ch.runner.simulated, "ngspice_processes": ch.runner.processes,
             "ngspice_points_used": len(ch.runner.used), "jobs": ch.runner.jobs,
             "ngspice_seconds_used": round(sum(ch.runner.cost.values()), 1),

@@ -220,7 +220,7 @@ def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: di
     """The release library, the linear (generic_cmos) model, and spline/surrogate tables resampled."""
     from .models.linear import Linear
     from .models.spline import Spline
-    corner = ch.corner.name
+    corner = ch.tag
     cells = list(ch.cells.values())
     paths = []
     # the certified release: each cell on its own certified tables, each group carrying its certificate
@@ -282,7 +282,7 @@ def run_proofs(ch, tables, grids, release_lib: Path, reference_dir: Path | None,
     p = proofs.Proofs()
     p.dcalc = proofs.dcalc_proof(release_lib)
     if reference_dir is not None and Path(reference_dir).is_dir():
-        fixture = out / "liberty" / "reference_inv_x2.lib"
+        fixture = out / "reference_inv_x2.lib"
         from .proofs.reference import find_text, fixture_liberty
         write_atomic(fixture, fixture_liberty(find_text(reference_dir)))
         p.reference_ours, p.reference_sta = proofs.reference_proof(reference_dir, fixture)
@@ -294,8 +294,13 @@ def run_proofs(ch, tables, grids, release_lib: Path, reference_dir: Path | None,
 
 
 def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_liberty=None, log=print,
-              keep=None, checks=True, reference_dir: Path | None = None, path_specs=None):
-    """keep(arc) -> bool narrows the arcs tabulated and evaluated (the CI sample); default: all."""
+              keep=None, checks=True, reference_dir: Path | None = None, path_specs=None, kind: str = "plain",
+              liberty_dir: Path | None = None):
+    """keep(arc) -> bool narrows the arcs tabulated and evaluated (the CI sample); default: all.
+
+    out holds the report, errors.csv, plots and measured.json of this corner and netlist kind;
+    the Liberty files go to liberty_dir (default out/liberty), named by Characterizer.tag, so that
+    the sets of several corners and netlist kinds sit side by side there."""
     from .cli import check_libraries
     from .plots import error_maps, plot_all
     from .report import study_report, summary_report
@@ -316,11 +321,12 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
         log(f"{name}: {phases[name]:.0f} s, {phase_points[name]} ngspice points")
 
     out = Path(out)
-    ch = Characterizer(cells, corner, runner, netlist, header_liberty)
+    ch = Characterizer(cells, corner, runner, netlist, header_liberty, kind)
+    lib_dir = Path(liberty_dir) if liberty_dir is not None else out / "liberty"
     ch.characterize()
     phase("logic, max_capacitance, pin capacitance")
     tables = ch.tables(grids, keep)
-    paths = [write_grid(ch, g, tables[g], out / "liberty") for g in grids]
+    paths = [write_grid(ch, g, tables[g], lib_dir) for g in grids]
     phase("tables of the grids")
     plan, points, owners = plan_evaluation(ch, tables, grids, keep, log=log)
     simulate_evaluation(ch, plan, points, owners)
@@ -334,14 +340,14 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
         release[cell].held_out = got
     blocks += release_blocks(release)
     phase("certified release grids")
-    paths += model_libraries(ch, tables, grids, plan, out / "liberty", release)
+    paths += model_libraries(ch, tables, grids, plan, lib_dir, release)
     for p in paths:
         log(f"wrote {p}")
     if checks:
         check_libraries(paths, log)
     phase("model libraries, OpenSTA and Yosys checks")
     from .proofs.paths import STUDY_PATHS
-    proofs = run_proofs(ch, tables, grids, out / "liberty" / f"piecegrid_{corner}.lib", reference_dir, out,
+    proofs = run_proofs(ch, tables, grids, lib_dir / f"piecegrid_{ch.tag}.lib", reference_dir, lib_dir,
                         STUDY_PATHS if path_specs is None else path_specs)
     phase("proofs against OpenSTA")
     write_csv(out / "errors.csv", blocks)
@@ -365,3 +371,42 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     summary = summary_report(ch, grids, blocks, release, record) + "\n" + summary_section(proofs)
     log(f"wrote {out / 'errors.csv'}, {out / 'report.md'}, {len(plots)} plots")
     return ch, tables, blocks, release, paths, proofs, certifier, summary, characterization, record
+
+
+# ------------------------------------------------------------------ across corners and netlist kinds
+
+SHIPPED_MEDIAN_BOUND = {"plain": 0.25, "extracted": 0.10}    # the mission's bounds against the shipped tables
+RELEASE_BOUND = 0.05
+
+
+def release_overview(done: list) -> str:
+    """One table over the sets run: corner x netlist kind x table, the shipped tables' median and worst
+    |error| against our ngspice, the release grid's certified worst, and the ngspice cost of each set.
+
+    done: (tag, blocks, release, record) per set, in run order."""
+    from .report import md_table
+    rows = []
+    for tag, blocks, release, record in done:
+        kind = record.get("netlist_kind", "plain")
+        bound = SHIPPED_MEDIAN_BOUND[kind]
+        certified = [r for r in release.values() if r.chosen]
+        worst = max((r.worst for r in release.values()), default=float("nan"))
+        rel = (f"{100 * worst:.2f} % ({len(certified)}/{len(release)} cells certified)" if release else "-")
+        cost = (f"{record['ngspice_points_used']} points, "
+                f"{record.get('ngspice_seconds_used', 0) / 3600:.2f} h ngspice, {record.get('wall_time_s', 0) / 60:.0f} min wall")
+        for t in TABLES:
+            e = [b.err for b in blocks if b.model == "shipped" and b.table == t]
+            if not e:
+                rows.append([record["corner"], kind, t, "-", "-", "-", rel, cost])
+                continue
+            a = np.abs(np.concatenate(e))
+            med = float(np.median(a))
+            rows.append([record["corner"], kind, t, f"{100 * med:.1f} %", f"{100 * a.max():.1f} %",
+                         f"{'holds' if med <= bound else 'MISSED'} (≤ {100 * bound:.0f} %)", rel, cost])
+    head = ["corner", "netlists", "table", "shipped median", "shipped worst", "median bound", "release worst",
+            "ngspice cost"]
+    return ("# piecegrid release: every corner and netlist kind run\n\n"
+            "Shipped: the kit's shipped tables at their own index points against this project's ngspice, "
+            "(shipped - ngspice) / max(|ngspice|, 0.01 ns), default timing groups. Release worst: the largest "
+            "certified worst error of the release grid over the cells (validation runs no fit saw; 5 % rule).\n\n"
+            + md_table(head, rows) + "\n")

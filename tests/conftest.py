@@ -84,3 +84,21 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.section("piecegrid figures")
         for line in FIGURES:
             terminalreporter.write_line(line)
+
+
+# ss and ff: one cell (buf_1, one arc), the study and its certified release at each corner
+CORNER_CELLS = ["buf_1"]
+_CORNERS: dict = {}
+
+
+def corner_study(corner: str, cache: Cache, tmp_path_factory, path_specs) -> dict:
+    """The study of CORNER_CELLS at `corner` from fresh ngspice runs, run once a session per corner."""
+    if corner not in _CORNERS:
+        from piecegrid.study import run_study
+        out = tmp_path_factory.mktemp(f"study_{corner}")
+        runner = Runner(cache, jobs=cores(), progress=True)
+        ch, tables, blocks, release, paths, proofs, certifier, summary, _, record = run_study(
+            CORNER_CELLS, corner, study_grids(), runner, out, reference_dir=None, path_specs=path_specs)
+        _CORNERS[corner] = {"corner": corner, "out": out, "ch": ch, "blocks": blocks, "release": release,
+                            "proofs": proofs, "record": record}
+    return _CORNERS[corner]

@@ -1,0 +1,93 @@
+"""The ss and ff corners on the CI sample (buf_1), from fresh ngspice runs: each corner's own supply,
+temperature and thresholds, the shipped comparison, the certified release, a whole path against
+ngspice at that corner, and the three corners' release libraries read together as OpenSTA scenes."""
+
+import numpy as np
+import pytest
+
+from piecegrid.characterize import TABLES
+from piecegrid.header import read_header
+from piecegrid import kit
+from piecegrid.liberty.reader import read_library
+from piecegrid.proofs.paths import TOLERANCE, PathSpec, Stage, Wire
+
+from conftest import corner_study
+
+# three buffers with RC wires and side fanout: every stage a cell the corner sample characterises
+BUF_PATH = PathSpec("buf3_rc", (Stage("buf_1", "A", (("buf_1", "A"),)), Stage("buf_1", "A"), Stage("buf_1", "A")),
+                    slew=0.2, load=0.02, wire=Wire())
+
+
+@pytest.fixture(scope="module", params=["ss", "ff"])
+def corner(request, sample_cache, tmp_path_factory):
+    return corner_study(request.param, sample_cache, tmp_path_factory, (BUF_PATH,))
+
+
+def test_the_corner_s_own_supply_temperature_and_thresholds(corner):
+    lib = corner["out"] / "liberty" / f"piecegrid_{corner['corner']}.lib"
+    header = read_header(kit.shipped_liberty(corner["corner"]))
+    text = lib.read_text()
+    assert f"nom_voltage : {header.nom_voltage:g};" in text
+    assert f"nom_temperature : {header.nom_temperature:g};" in text
+    assert f'voltage_map ("VPWR", {header.nom_voltage:g});' in text
+    ch = corner["ch"]
+    circ = next(iter(ch.cells.values())).circ
+    assert (circ.vdd, circ.temperature, circ.models_section) == (header.nom_voltage, header.nom_temperature,
+                                                                corner["corner"])
+    # not tt's numbers: the supply and temperature of the corner differ from tt's
+    tt = read_header(kit.shipped_liberty("tt"))
+    assert (header.nom_voltage, header.nom_temperature) != (tt.nom_voltage, tt.nom_temperature)
+
+
+def test_shipped_tables_of_the_corner_within_25_percent_median(corner, figures):
+    sh = [b for b in corner["blocks"] if b.model == "shipped"]
+    assert sh, "no shipped comparison ran"
+    for table in TABLES:
+        err = np.abs(np.concatenate([b.err for b in sh if b.table == table]))
+        figures.append(f"{corner['corner']} buf_1 {table}: shipped median {100 * np.median(err):.1f} %")
+        assert np.median(err) <= 0.25, (corner["corner"], table, np.median(err))
+
+
+def test_release_of_the_corner_within_5_percent_at_unseen_points(corner, figures):
+    from piecegrid.compare import RELEASE_TOLERANCE, rel_error
+    from piecegrid.models.bilinear import lookup
+    release = corner["release"]
+    assert release, "no release"
+    _, cells = read_library(corner["out"] / "liberty" / f"piecegrid_{corner['corner']}.lib")
+    for cell, r in release.items():
+        assert r.chosen is not None, f"{corner['corner']} {cell}: no certified grid (worst {100 * r.worst:.2f} %)"
+        for at in r.tables:
+            cert = r.chosen.certificates[at.arc]
+            groups = cells[at.arc.cell].arcs(at.arc.out, at.arc.pin, at.arc.sense)
+            g = next(g for g in groups if g.when == at.arc.when) if at.arc.when else groups[0]
+            for t in TABLES:
+                tab = g.tables[t]
+                e = np.abs(rel_error(lookup(tab.index_1, tab.index_2, tab.values, cert.slew, cert.load),
+                                     cert.ref[t])).max()
+                assert e <= RELEASE_TOLERANCE, (corner["corner"], at.arc.name, t, e)
+        figures.append(f"certified release at {corner['corner']}: {kit.short_name(cell)} {r.chosen.label} "
+                       f"worst {100 * r.worst:.2f} % at {r.validation_points} validation points")
+
+
+def test_whole_path_against_ngspice_at_the_corner(corner, figures):
+    paths = corner["proofs"].paths
+    assert {(r.name, r.edge) for r in paths} == {("buf3_rc", "rise"), ("buf3_rc", "fall")}
+    for r in paths:
+        figures.append(f"{corner['corner']} path {r.name} input {r.edge}: OpenSTA {r.sta_arrival:.4f} ns, "
+                       f"ngspice {r.spice_arrival:.4f} ns, error {100 * r.error:+.2f} %")
+        assert abs(r.error) <= TOLERANCE, (corner["corner"], r.edge, r.error)
+        assert not r.edge_mismatches
+
+
+def test_three_corners_read_together_as_scenes(study_sample, sample_cache, tmp_path_factory, figures):
+    from piecegrid.proofs.scenes import scenes_proof
+    libs = {"tt": study_sample["out"] / "liberty" / "piecegrid_tt.lib"}
+    for c in ("ss", "ff"):
+        libs[c] = corner_study(c, sample_cache, tmp_path_factory, (BUF_PATH,))["out"] / "liberty" / f"piecegrid_{c}.lib"
+    rows = scenes_proof(libs, BUF_PATH, study_sample["ch"].cells)
+    for r in rows:
+        figures.append(f"scene {r.scene} {BUF_PATH.name} {r.edge}: {r.together:.6f} ns together, {r.alone:.6f} alone")
+        assert r.agrees, (r.scene, r.edge, r.together, r.alone)
+    arrival = {(r.scene, r.edge): r.together for r in rows}
+    for edge in ("rise", "fall"):        # the corners keep their order: ss slowest, ff fastest
+        assert arrival[("ss", edge)] > arrival[("tt", edge)] > arrival[("ff", edge)]

@@ -1,7 +1,8 @@
 # piecegrid
 
 ```sh
-make study   # creates .venv from the registry, then runs the default job: the cell set at tt
+make study   # creates .venv from the registry, then runs the default job: the cell set at tt, ss and ff,
+             # on the kit's plain netlists and on Magic-extracted ones (make study CORNERS=tt NETLISTS=plain: a subset)
 make test    # the checks CI runs (fresh ngspice runs on a fixed sample, OpenSTA, Yosys, unit tests)
 ```
 
@@ -82,6 +83,24 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    release library and simulated at transistor level in ngspice with the same ramp and load
    (arrival at the end within 10 %); OpenSTA writes SDF for each and reads it back silently.
 
+## Corners and netlist kinds
+
+`make study` runs the study above once per corner and netlist kind: tt, ss
+(sky130_fd_sc_hd__ss_100C_1v60: models section ss, 1.60 V, 100 °C) and ff (ff_n40C_1v95: ff, 1.95 V,
+−40 °C), each on the kit's plain netlists and on Magic-extracted netlists. Supply, temperature and
+thresholds are read from that corner's shipped header and written in its Liberty (nom_voltage,
+nom_temperature, voltage_map, operating_conditions). Every Liberty goes to `build/study/liberty/`
+(`piecegrid_<corner>[_extracted]_<N>x<N>_<s1>_<s2>.lib` for the 12 grids and
+`piecegrid_<corner>[_extracted].lib` for the release), each set's report, errors.csv and plots to
+`build/study/<corner>[_extracted]/`, the committed summaries to `reports/study-<corner>[_extracted].md`
+(with `characterization-*.md` and `cost-*.json`, what the set cost per cell and phase), and one table
+over all sets (shipped median and worst per table, release worst, ngspice cost) to `reports/release.md`.
+With more than one corner, the plain release libraries are read together by OpenSTA as scenes
+(`define_scene`, SPEF read once per scene) and a path is timed in each: the arrival in each scene
+must equal the arrival with that library alone (`piecegrid/proofs/scenes.py`, `scenes.tcl`). A SPEF
+shared by two scenes does not do that: OpenSTA reduces a parasitic network once, with the first
+scene's drivers (measured: the second scene's arrival moved 1.6 %).
+
 ## Characterising another cell
 
 Any combinational sky130_fd_sc_hd cell works the same way; pins and area come from the kit's LEF:
@@ -152,11 +171,26 @@ unset. `make bench` prints points per second per core, batched against one proce
 * Deck templates are `.sp` files in `piecegrid/spice/` (`cell.sp`, `source.sp`, `load.sp`,
   `point_tran.sp`, `point_op.sp`), filled by `piecegrid/spice/deck.py`. Placeholders are `{{name}}`.
 * Many points run in one ngspice process: each point body changes `.param` values with
-  `alterparam` and `reset`s, so the models load once (about 5 s) per process; `num_threads=1` per
-  process and a thread pool keeps one process per core busy.
+  `alterparam` and `reset`s, so the models load once per process; `num_threads=1` per process and a
+  thread pool keeps one process per core busy, about four batches a core so the slowest batch does
+  not leave cores idle at the end.
+* ngspice loads only the kit's model files that the netlist's devices need (`kit.models_for`): the
+  kit's section (e.g. `.lib tt` of `libs.tech/combined/sky130.lib.spice`) with its `.param` lines,
+  its `parameters_*` and `models_global` files, and each other file that defines a device the cell
+  uses (for the hd cells: `models_fet.spice`); BJTs, diodes, resistors, capacitors and the legacy
+  discrete and RF models are left out. Loading drops from about 6.5 s to 0.2 s a process. The file
+  only names the kit's files by path, and a device no kept file defines is refused. Results are
+  identical to the digit ngspice prints: `tests/test_kit.py` simulates the same points with the
+  whole section and the trimmed one and compares them (also checked by hand at ss and ff).
 * Each transient drives the related pin up, holds, and drives it down: one run gives both edges.
-* The time step is set per point: max step = expected output transition / 50, reltol 1e-5 (a
-  /400 reference run agreed within 0.14 % on 36 points; /10 was off by 1 %). After each run the
+* The time step is set per point: max step = expected output transition / 50, reltol 1e-5. Measured
+  against a /400 reference on 240 points (6 cells, first arc each, the 4 table corners and 36
+  interior points of the 9x9 log range, measured 2026-12-16): /50 is within 0.142 % on delay
+  and 0.138 % on transition. Cheaper settings tried and **not** kept because they miss the 0.2 % rule:
+  /25 (0.25 % delay, 0.53 % transition, 38 % less ngspice time), /10 (3.3 %), reltol 1e-4 (0.28 %,
+  9 % less time), reltol 1e-3 (0.29 %), a shorter hold after each edge (5x the estimate + 50 ps:
+  5.2 % on delay, because internal nodes of multi-stage cells had not settled though the output
+  had; 3x: 0.70 % and more reruns). `trtol=1` was more accurate (0.056 %) at the same cost. After each run the
   result is checked: fewer than 25 steps in the measured transition, or an output that had not
   settled within 2 % of its rail before the next edge, reruns the point with a corrected step or hold.
   Anything else that cannot be measured, and any ngspice failure, raises an error naming cell, arc,

@@ -1,6 +1,6 @@
 # What piecegrid measured at tt
 
-ngspice points behind these results: 55561, 11.28 h of ngspice process time; simulated in this run: 2742 in 46 processes, the rest from the cache; wall time 546.6 s.
+ngspice points behind these results: 55561, 9.53 h of ngspice process time; simulated in this run: 55561 in 2580 processes, the rest from the cache; wall time 4914.4 s.
 
 Header from sky130_fd_sc_hd__tt_025C_1v80.lib: time 1ns, capacitance 1 pf, delay at 50/50 %, transition 20-80 %, slew_derate_from_library 1, max_transition 1.5.
 
