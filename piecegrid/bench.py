@@ -10,8 +10,8 @@ Printed with the machine's core count (figures depend on the machine; nothing he
    trimmed one (which isolates what batching alone buys).
 2. **The floor**: one arc's points in one process, the model load (a process with no point)
    subtracted: ngspice's own time per point. Achieved points/s/core is printed beside it as a ratio.
-3. **A projection of the full release study** (10 cells x tt/ss/ff x plain/extracted): per cell and
-   corner a small timed sample (9 points of the cell's first arc, 3x3 across its 9x9 log grid) gives
+3. **A projection of the full release study** (10 cells x tt/ss/ff x plain/extracted): per cell,
+   corner and netlist kind a small timed sample (9 points of the cell's first arc, 3x3 across its 9x9 log grid) gives
    seconds per point; the points each cell needs come from the last tt study's cost record
    (`reports/cost-tt.json`, committed by `make study`), assumed the same at every corner and netlist
    kind; the Python phases come from the same record. The sample at tt is printed beside the
@@ -110,10 +110,13 @@ def projection(args, setup: Runner) -> None:
     ch = Characterizer(CELLS, "tt", setup)
     ch.characterize()
     sample = sample_points(ch)
-    kinds = {"tt plain": ch.measurers()}
-    for corner in ("ss", "ff"):
-        other = Characterizer(CELLS, corner, setup)
-        kinds[f"{corner} plain"] = other.measurers()
+    from .extract import LIBRARY_METHOD, extract_library
+    extracted = extract_library(CELLS, LIBRARY_METHOD, Path("build/study/extracted"), log=lambda *a: None)
+    kinds = {}
+    for kind, netlist in (("plain", None), ("extracted", extracted)):
+        for corner in ("tt", "ss", "ff"):
+            other = Characterizer(CELLS, corner, setup, netlist, kind=kind)
+            kinds[f"{corner} {kind}"] = other.measurers()
     spp: dict[str, dict[str, float]] = {}
     for kind, measurers in kinds.items():
         spp[kind] = {name: seconds_per_point(measurers, pts, args.jobs) for name, pts in sample.items()}
@@ -133,8 +136,7 @@ def projection(args, setup: Runner) -> None:
         total += ng + python_s
         print(f"  {kind:10s}: ngspice {ng / 60:6.1f} min on {args.jobs} cores + Python {python_s / 60:.1f} min "
               f"= {(ng + python_s) / 60:.1f} min")
-    print(f"projected study, {', '.join(kinds)}: {total / 60:.1f} min wall on {args.jobs} cores "
-          f"(extracted netlists not yet projected: no extraction in this build)")
+    print(f"projected study, {', '.join(kinds)}: {total / 60:.1f} min wall on {args.jobs} cores")
 
 
 def main(argv=None) -> int:

@@ -128,8 +128,24 @@ an input slew just past the certified reach and nothing just inside; a transpose
 proofs above (every `when` group of fa_1 by itself, and a planted change to one `when` group caught on
 that group alone); and planted faults (rise/fall swapped, a unit off by 1000, a transposed table, a
 wrong timing_sense, a transistor's length doubled), each caught by value against the validation runs on
-the arc that carries it while the unplanted release library passes the same 5 % check. The
-figures are printed at the end of the run.
+the arc that carries it while the unplanted release library passes the same 5 % check.
+At ss and ff (`tests/test_corners.py`): buf_1's study at each corner, with that corner's supply,
+temperature and thresholds in its Liberty, the shipped tables within a 25 % median per table, the
+release certified within 5 % at validation runs, a 3-stage RC path within 10 % of ngspice at the
+corner, and the tt, ss and ff release libraries read together as OpenSTA scenes (each scene's arrival
+equal to the library's alone; ss slowest, ff fastest). Extraction (`tests/test_extract.py`): nand2_1
+extracted by Magic both ways, Netgen LVS clean, a planted W/L or wiring change caught by LVS, the
+R flow's capacitance corrected, the same DC drive as the plain netlist, and the extracted nand2_1
+characterised against the shipped tt tables (median within 10 % per table). The kit's whole model
+section and the trimmed one give the same ngspice numbers (`tests/test_kit.py`). The figures are
+printed at the end of the run.
+
+Two of these bounds are missed by the data today and their tests fail (they are not skipped):
+buf_1 at ss, plain netlist, cell_rise median 34.5 % against the shipped ss table (the shipped ss
+buf_1 is 1.75x slower at the lightest load than the kit's plain netlist with the kit's ss models;
+the kit's other model set, `libs.tech/ngspice`, is 14 % slower there, not 75 %); and extracted
+nand2_1 at tt, cell_rise 15.2 % and rise_transition 16.5 % against the 10 % bound (pooled over the
+ten cells the extracted medians are 6.7 / 5.5 / 8.5 / 5.4 %, reports/extraction-tt.md).
 
 Bad input gives one line, `piecegrid: error: ...` naming the
 thing, a non-zero exit (2 for a bad option, 1 otherwise), no traceback and nothing written in `--out`;
@@ -164,7 +180,30 @@ ngspice stand-in first on `PATH` and asserts it was never started.
   as many; it prints both counts. A file with no cell fails. The kit's own Liberty passes.
 
 For local runs `PIECEGRID_TEST_CACHE=DIR make test` keeps the test results between runs; CI leaves it
-unset. `make bench` prints points per second per core, batched against one process per point.
+unset.
+
+## What it costs (`make bench`, and each study's report)
+
+`make bench` prints, with the machine's core count: points/s/core of the batched runner against one
+ngspice process per point on the same 147 fresh points (clkinv_8 and nand2_1 on 7x7 log/log), the
+floor (one arc's points in one process, model load taken out), and a projection of the full release
+study from a 9-point sample per cell, corner and netlist kind times the points each cell needed in
+the last tt study (`reports/cost-tt.json`). Seen on 2026-12-16, 8 idle cores, `make bench`:
+
+* batched 3.123 points/s/core; one process per point loading the kit's whole model section 0.171
+  (**18.25x**); one process per point with the trimmed model files 2.438 (1.28x: with a 0.2 s model
+  load, batching buys little more).
+* floor 0.218 s a point (4.582 points/s/core); achieved 0.68 of it.
+* projection: tt plain 73.4 min, ss plain 80.1, ff plain 84.7, tt extracted 80.9, ss extracted
+  130.1, ff extracted 85.1; **all six sets 534 min** on 8 cores (the goal of 60 min is missed by 9x;
+  ngspice per point, not job control, is what it costs: fa_1 and xnor2_4 alone are half of it).
+
+Each study report states the wall time and the ngspice points of every phase. The fresh tt plain
+study (`make study CORNERS=tt NETLISTS=plain`, empty cache, 8 cores shared with 3 other ngspice jobs):
+55561 points, 9.53 h of ngspice process time (the same points cost 11.28 h with the kit's whole
+model section), 82 min wall: tables 1599 s (22272 points), evaluation 872 s (9042), certification
+2206 s (23650), Python phases 624 s in all. The tt extracted study (6 jobs, cache holding 595 set-up
+points): 56 min wall.
 
 ## How it runs ngspice
 
@@ -202,7 +241,9 @@ unset. `make bench` prints points per second per core, batched against one proce
 
 ```
 piecegrid/
-  kit.py            PDK_ROOT, corners, the cell's subckt, LEF pins and area
+  kit.py            PDK_ROOT, corners, the cell's subckt, LEF pins and area, the model files a cell needs
+  extract/          Magic extraction (extract.tcl), Netgen LVS (lvs_setup.tcl), the R flow's capacitance
+                    correction, the shipped comparison of an extracted netlist
   header.py         the shipped Liberty header: units, thresholds, derate
   logic.py          truth tables -> functions, arcs, side vectors
   spice/            deck templates (*.sp), deck.py fills them, ngspice.py runs one process
@@ -221,7 +262,8 @@ piecegrid/
   compare.py        errors against ngspice and their statistics
   certify.py        the release rule: dense, selection and validation runs, certificates, reach
   proofs/           report_dcalc equality (every group, by its edge's cond), limits past the reach
-                    (limits.tcl), the reference text, whole paths (path.v/.sp/.spef, *.tcl)
+                    (limits.tcl), the reference text, whole paths (path.v/.sp/.spef, *.tcl),
+                    corners as OpenSTA scenes (scenes.tcl)
   faults.py         planted faults and the library check that must catch them
   study.py          the default job; report.py and plots.py write its report
 ```
