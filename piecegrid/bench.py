@@ -30,8 +30,6 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
-
 from . import kit
 from .cache import Cache
 from .characterize import Characterizer

@@ -78,6 +78,11 @@ class Study:
     runner: Runner
 
 
+def set_tag(corner: str, kind: str) -> str:
+    """A study set's name in files: the corner, with _<kind> for a netlist kind other than plain."""
+    return corner + ("" if kind == "plain" else f"_{kind}")
+
+
 class Characterizer:
     def __init__(self, cells: list[str], corner: str, runner: Runner,
                  netlist: Path | None = None, header_liberty: Path | None = None, kind: str = "plain"):
@@ -113,22 +118,12 @@ class Characterizer:
     @staticmethod
     def _netlist_copy(sub) -> Path:
         # ngspice includes one small file per cell rather than the kit's 1 MB netlist.
-        import hashlib
-        import tempfile
-        digest = hashlib.sha256(sub.text.encode()).hexdigest()[:16]
-        folder = Path(tempfile.gettempdir()) / "piecegrid-netlists"
-        folder.mkdir(exist_ok=True)
-        path = folder / f"{sub.name}.{digest}.sp"
-        if not path.exists():
-            tmp = path.with_suffix(".tmp%d" % id(sub))
-            tmp.write_text(sub.text)
-            tmp.replace(path)
-        return path
+        return kit.content_file("piecegrid-netlists", sub.name, ".sp", sub.text)
 
     @property
     def tag(self) -> str:
         """Corner and netlist kind, as in file names: tt, ss_extracted, ..."""
-        return self.corner.name + ("" if self.kind == "plain" else f"_{self.kind}")
+        return set_tag(self.corner.name, self.kind)
 
     # -------------------------------------------------------------- units
     def ns(self, x: float) -> float:

@@ -370,6 +370,7 @@ def _scenes(plain: dict, liberty_dir: Path) -> str:
 def cmd_study(args) -> int:
     from argparse import Namespace
     from .liberty.writer import write_atomic
+    from .characterize import set_tag
     from .library import cost_record
     from .study import run_study, release_overview
     sizes = args.sizes
@@ -382,7 +383,7 @@ def cmd_study(args) -> int:
         _writable_dir(args.summary.parent, "--summary")
     default_job = list(args.cells) == list(CELLS) and sorted(sizes) == list(SIZES)
     for corner, kind in sets:
-        tag = corner + ("" if kind == "plain" else f"_{kind}")
+        tag = set_tag(corner, kind)
         _no_other_cell_set(args.out / tag / "measured.json", args.cells, args.force, "study")
     grids = [g for g in all_grids() if g.size in sizes]
     netlists = {"plain": args.netlist}
@@ -391,7 +392,7 @@ def cmd_study(args) -> int:
         netlists["extracted"] = extract_library(args.cells, LIBRARY_METHOD, args.out / "extracted")
     done, plain = [], {}
     for corner, kind in sets:
-        tag = corner + ("" if kind == "plain" else f"_{kind}")
+        tag = set_tag(corner, kind)
         print(f"== study: {tag} ({sets.index((corner, kind)) + 1} of {len(sets)})")
         # a runner a set (one cache): each set's record counts the points its own results rest on
         ch, _, blocks, release, _, _, _, summary, characterization, record = run_study(

@@ -115,8 +115,6 @@ def models_for(section: str, used: frozenset[str]) -> Path:
     copied: the file only names the kit's files by absolute path. Written once per content, in
     the system's temporary folder, and checked: a device that no kept file defines raises.
     """
-    import hashlib
-    import tempfile
     lib = models_file()
     kept, covered = [], set()
     for line in _section(lib, section):
@@ -135,12 +133,20 @@ def models_for(section: str, used: frozenset[str]) -> Path:
         raise PiecegridError(f"{lib} section {section}: no model file defines {', '.join(missing)}")
     text = f"* piecegrid: the kit's section {section} of {lib}, only the files for {' '.join(sorted(used))}\n" \
            f".lib {section}\n" + "\n".join(kept) + f"\n.endl {section}\n"
+    return content_file("piecegrid-models", f"sky130_{section}", ".lib", text)
+
+
+def content_file(folder_name: str, stem: str, suffix: str, text: str) -> Path:
+    """`text` in the system's temporary folder, named by its digest: written once (atomically), shared
+    by every run and process that needs the same text."""
+    import hashlib
+    import tempfile
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
-    folder = Path(tempfile.gettempdir()) / "piecegrid-models"
+    folder = Path(tempfile.gettempdir()) / folder_name
     folder.mkdir(exist_ok=True)
-    path = folder / f"sky130_{section}.{digest}.lib"
+    path = folder / f"{stem}.{digest}{suffix}"
     if not path.exists():
-        tmp = path.with_suffix(f".tmp{os.getpid()}")
+        tmp = path.with_name(f"{path.name}.tmp{os.getpid()}")
         tmp.write_text(text)
         tmp.replace(path)
     return path

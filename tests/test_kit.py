@@ -66,12 +66,11 @@ def test_trimmed_models_refuse_an_undefined_device():
 
 def test_trimmed_models_give_the_whole_section_s_numbers():
     """Fresh ngspice runs: the same points with the kit's whole tt section and with the trimmed one."""
-    from dataclasses import replace
-
+    from piecegrid.bench import whole_section
     from piecegrid.cache import Cache
     from piecegrid.characterize import Characterizer
     from piecegrid.grid import Grid
-    from piecegrid.measure import Measurer, run_points
+    from piecegrid.measure import run_points
     from piecegrid.runner import Runner
     runner = Runner(Cache(None), progress=False)
     ch = Characterizer(["nand2_1"], "tt", runner)
@@ -80,7 +79,7 @@ def test_trimmed_models_give_the_whole_section_s_numbers():
     arc = cd.arcs[0]
     i1, i2 = ch.grid_indices(cd, arc.out, Grid(5, "log", "log"))
     points = ch.points_at([arc], i1[[0, 4]], i2[[0, 2, 4]])
-    whole = {cd.name: Measurer(replace(cd.circ, models=kit.models_file()), ch.header, kit.subckt("nand2_1").text)}
+    whole = whole_section(ch)
     assert "models_bjt" not in cd.circ.models.read_text()
     a = run_points(Runner(Cache(None), progress=False), ch.measurers(), points)
     b = run_points(Runner(Cache(None), progress=False), whole, points)
