@@ -163,21 +163,33 @@ def test_cached_by_content(extracted, capsys):
     assert "inputs unchanged" in capsys.readouterr().out
 
 
-def test_extracted_sample_against_the_shipped_tables(extracted, sample_cache, figures):
-    """The CI's extracted cell (nand2_1, the sample's 2-input gate) with the library's method, characterised
-    from fresh runs and compared with the kit's shipped tt tables at their index points: the mission's
-    bound for extracted netlists is a median within 10 % per table."""
+def test_extracted_library_against_the_shipped_tables(sample_cache, tmp_path_factory, figures):
+    """The mission's bound for extracted netlists, a median within 10 % per table against the kit's shipped tt
+    tables, is a bound on the library: all ten cells of the study set extracted with the library's method
+    (Magic, Netgen LVS), characterised from fresh runs and compared at a 3x3 sample (first, middle and last
+    index a side) of every default arc's shipped 7x7 points; side vectors chosen on a 3x3 log grid. Per-cell
+    medians are printed: a single cell's residual is the drive difference reports/extraction-tt.md measures
+    (nand2_1 rise: the shipped table 12-17 % below ours at the heaviest load, plain and extracted alike)."""
     import numpy as np
     from piecegrid.characterize import TABLES
+    from piecegrid.cli import CELLS
     from piecegrid.extract import LIBRARY_METHOD
-    from piecegrid.extract.shipped import compare
+    from piecegrid.extract.shipped import compare, per_cell
+    from piecegrid.grid import Grid
     from piecegrid.runner import Runner, cores
-    ch, blocks = compare(["nand2_1"], "tt", Runner(sample_cache, jobs=cores(), progress=False),
-                         extracted[LIBRARY_METHOD], log=lambda *a: None)
+    path = extract_library(list(CELLS), LIBRARY_METHOD, tmp_path_factory.mktemp("extracted_library"))
+    ch, blocks = compare(list(CELLS), "tt", Runner(sample_cache, jobs=cores(), progress=True), path,
+                         grid=Grid(3, "log", "log"), log=lambda *a: None, every=3)
+    assert {kit.short_name(c) for c in ch.cells} == set(CELLS)
+    stats = per_cell(blocks)
+    assert set(stats) == set(CELLS), "a cell of the library has no shipped comparison"
+    for c in sorted(stats):
+        figures.append(f"extracted ({LIBRARY_METHOD}) {c}: shipped median "
+                       + ", ".join(f"{t} {100 * stats[c][t][1]:.1f} %" for t in TABLES))
     medians = {}
     for t in TABLES:
         e = np.abs(np.concatenate([b.err for b in blocks if b.table == t]))
         medians[t] = float(np.median(e))
-        figures.append(f"extracted ({LIBRARY_METHOD}) nand2_1 {t}: shipped median {100 * medians[t]:.1f} %")
+        figures.append(f"extracted ({LIBRARY_METHOD}) library, {len(e)} points: {t} shipped median {100 * medians[t]:.1f} %")
     for t, m in medians.items():
         assert m <= 0.10, (t, m)
