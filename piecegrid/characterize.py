@@ -238,13 +238,14 @@ class Characterizer:
         return max(self.ns(0.003), 0.9 * (a + k * load), 0.9 * c * slew)
 
     # -------------------------------------------------------------- phase 3
+    def pin_cap_points(self, arcs: list[Arc]) -> list[Point]:
+        """One charge point per arc: the input source's charge over each whole edge (no early stop)."""
+        load, slew = self.pf(PIN_CAP_LOAD_PF), self.ns(PIN_CAP_SLEW_NS)
+        return [Point(arc, slew, load, self.pf(LOAD_MIN), self.estimate(self.cells[arc.cell], arc.out, load, slew),
+                      charge=True) for arc in arcs]
+
     def measure_pin_caps(self) -> None:
-        points = []
-        for cd in self.cells.values():
-            for arc in cd.arcs:
-                load = self.pf(PIN_CAP_LOAD_PF)
-                slew = self.ns(PIN_CAP_SLEW_NS)
-                points.append(Point(arc, slew, load, self.pf(LOAD_MIN), self.estimate(cd, arc.out, load, slew)))
+        points = self.pin_cap_points([arc for cd in self.cells.values() for arc in cd.arcs])
         results = run_points(self.runner, self.measurers(), points, "pin capacitance")
         for r in results:
             cd = self.cells[r.point.arc.cell]

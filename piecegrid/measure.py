@@ -9,6 +9,12 @@ The time step is set per point from an estimate of the output transition
 (max step = estimate/50, reltol 1e-5). After the run the estimate is checked
 against what was measured: a too coarse step or an output that had not settled
 is rerun with a corrected estimate; anything else that cannot be measured raises.
+
+The run stops early: once the second ramp has ended and the output is within
+STOP_FRACTION of its rail, every delay and transition is measured, so the rest of
+the second hold is not simulated (the first hold is kept whole: the second edge
+starts from where it leaves the cell). A charge point (input pin capacitance)
+integrates over both whole holds and never stops early.
 """
 
 from __future__ import annotations
@@ -21,10 +27,15 @@ from .header import Header
 from .logic import Arc, POSITIVE, vectors
 from .runner import Runner, Task
 from .spice import deck as decks
+from .spice.ngspice import ABORTED
 
 STEPS_PER_TRANSITION = 50       # max step = transition estimate / 50
 MIN_STEPS_PER_TRANSITION = 25   # after the run: fewer steps than this in the measured transition -> rerun
 SETTLE_FRACTION = 0.02          # output within 2 % of its rail before the next edge
+EARLY_STOP = True               # stop a run once its last edge has settled (not a charge point's)
+STOP_FRACTION = 0.01            # ... to within 1 % of its rail
+STOP_AFTER = 2                  # ... and no sooner than this many estimated transitions after its ramp
+PRINTED = 1e-4                  # relative slack for values ngspice echoes with 6 digits
 MAX_TRIES = 4
 
 
@@ -37,6 +48,7 @@ class Point:
     other_load: float            # on every other output
     est: float                   # estimated output transition: sets the time step
     hold: float = 0.0            # extra time after each ramp for the output to settle (0: from est)
+    charge: bool = False         # integrates the input's charge over each whole hold: no early stop
 
     @property
     def label(self) -> str:
@@ -49,7 +61,7 @@ class Edge:
     out_rise: bool
     delay: float
     transition: float
-    charge_cap: float            # |charge from the input source| / vdd, in capacitance units
+    charge_cap: float | None     # |charge from the input source| / vdd, in capacitance units (charge points)
 
 
 @dataclass
@@ -97,8 +109,12 @@ class Measurer:
         t2 = self.circ.t1 + trr + settle
         tend = t2 + trf + settle
         # the run goes a little past the last measurement, which ngspice refuses at tstop itself
+        tmax = est / STEPS_PER_TRANSITION
         return dict(trr=trr, trf=trf, tw=t2 - self.circ.t1 - trr, t2=t2, tend=tend, tstop=tend * 1.01,
-                    tmax=est / STEPS_PER_TRANSITION)
+                    tmax=tmax, t_after=t2 + trf + STOP_AFTER * est)
+
+    def stops_early(self, p: Point) -> bool:
+        return EARLY_STOP and not p.charge
 
     def hold(self, p: Point) -> float:
         """Time (library units) the output gets to settle after each ramp: from the estimate unless set."""
@@ -125,14 +141,25 @@ class Measurer:
         alters = decks.alters(values)
         n = decks.num
         fixed = dict(
-            what=p.label, alters=alters, t1=n(self.circ.t1), t2=n(tm["t2"]), tend=n(tm["tend"]), tstop=n(tm["tstop"]),
+            what=p.label, alters=alters, t1=n(self.circ.t1), t2=n(tm["t2"]), tstop=n(tm["tstop"]),
             tmax=n(tm["tmax"]), **{"in": arc.pin}, out=arc.out,
             in_mid_1=n(self.vdd * self.h.input_threshold_pct_rise / 100),
             in_mid_2=n(self.vdd * self.h.input_threshold_pct_fall / 100),
             out_mid_1=n(mid1), out_lo_1=n(lo1), out_hi_1=n(hi1),
             out_mid_2=n(mid2), out_lo_2=n(lo2), out_hi_2=n(hi2))
-        key = cachemod.key(self.base_key, "tran", fixed)
-        return Task(self.circ, key, lambda i: decks.fill("point_tran.sp", id=i, **fixed), p.label)
+        stop = ""
+        if self.stops_early(p):
+            rises = not out_rise_1          # the output's last edge
+            stop = decks.fill("early_stop.sp", pct=n(100 * STOP_FRACTION), t_after=n(tm["t_after"]),
+                              tend=n(tm["tend"]), out=arc.out,
+                              cmp=">" if rises else "<", level=n(self.vdd * (1 - STOP_FRACTION if rises else STOP_FRACTION)))
+        charge = dict(t1=fixed["t1"], t2=fixed["t2"], tend=n(tm["tend"]), **{"in": arc.pin}) if p.charge else None
+        key = cachemod.key(self.base_key, "tran", fixed, stop, charge)
+
+        def body(i: str) -> str:
+            return decks.fill("point_tran.sp", id=i, stop=stop,
+                              charge=decks.fill("charge.sp", id=i, **charge) if charge else "", **fixed)
+        return Task(self.circ, key, body, p.label)
 
     def op_task(self, assign: dict[str, int]) -> Task:
         values = self._levels(assign, None)
@@ -148,13 +175,15 @@ class Measurer:
         """A checked result, or a Point with a corrected estimate to rerun; raises if unmeasurable."""
         tm = self._timing(p)
         out_rise_1 = p.arc.sense == POSITIVE
+        refuse_aborted(raw, p.label)
+        self._check_end(p, raw, tm, out_rise_1)
         # 1) settled before the next edge and at the end? otherwise hold longer
         for s, rail in (("s1", out_rise_1), ("s2", not out_rise_1)):
             v = raw.get(s)
             target = self.vdd if rail else 0.0
             if v is None or abs(v - target) > SETTLE_FRACTION * self.vdd:
                 return replace(p, hold=3 * self.hold(p))
-        missing = [k for k in ("d1", "r1", "q1", "d2", "r2", "q2") if raw.get(k) is None]
+        missing = [k for k in ("d1", "r1", "d2", "r2") + (("q1", "q2") if p.charge else ()) if raw.get(k) is None]
         if missing:
             raise MeasurementError(f"unmeasurable point: {p.label}: ngspice could not measure {', '.join(missing)}")
         edges = []
@@ -164,13 +193,28 @@ class Measurer:
                 raise MeasurementError(
                     f"wrong output direction: {p.label}: edge {e} expected output {'rise' if out_rise else 'fall'}")
             trans = abs(r) / self.h.slew_derate_from_library
-            edges.append(Edge(out_rise, raw["d" + e] / self.ts, trans / self.ts,
-                              abs(raw["q" + e]) / self.vdd / self.cf))
+            charge = abs(raw["q" + e]) / self.vdd / self.cf if p.charge else None
+            edges.append(Edge(out_rise, raw["d" + e] / self.ts, trans / self.ts, charge))
         # 2) enough steps inside the measured transition? otherwise a finer step
         shortest = min(e.transition for e in edges)
         if shortest * self.ts / tm["tmax"] < MIN_STEPS_PER_TRANSITION:
             return replace(p, est=shortest * 0.8, hold=self.hold(p))
         return PointResult(p, edges[0], edges[1], raw)
+
+    def _check_end(self, p: Point, raw: dict, tm: dict, out_rise_1: bool) -> None:
+        """The run reached tstop, or its early stop (past the last ramp, output within STOP_FRACTION of
+        its rail); anything else is a transient ngspice gave up on, whatever it printed."""
+        tl, sl = raw.get("tl"), raw.get("s2")
+        if tl is None:
+            raise MeasurementError(f"unmeasurable point: {p.label}: ngspice gave no end time for the transient")
+        if tl >= tm["tstop"] * (1 - PRINTED):
+            return
+        rail = 0.0 if out_rise_1 else self.vdd
+        if (self.stops_early(p) and tl >= tm["t_after"] * (1 - PRINTED) and sl is not None
+                and abs(sl - rail) <= (STOP_FRACTION + PRINTED) * self.vdd):
+            return
+        raise MeasurementError(f"transient ended early: {p.label}: at {tl:.4g} s of {tm['tstop']:.4g} s, "
+                               f"output {sl} V (ngspice gave up on it)")
 
 
 def run_points(runner: Runner, measurers: dict[str, Measurer], points: list[Point],
@@ -204,6 +248,12 @@ def run_points(runner: Runner, measurers: dict[str, Measurer], points: list[Poin
     return [done[i] for i in range(len(points))]
 
 
+def refuse_aborted(raw: dict, label: str) -> None:
+    """ngspice aborted this point's analysis (its message came before the point's PT line)."""
+    if raw.get(ABORTED):
+        raise MeasurementError(f"ngspice aborted the analysis: {label}: {raw[ABORTED]}")
+
+
 def truth_table_tasks(m: Measurer) -> tuple[list[dict[str, int]], list[Task]]:
     vecs = vectors(m.circ.inputs)
     return vecs, [m.op_task(v) for v in vecs]
@@ -212,9 +262,10 @@ def truth_table_tasks(m: Measurer) -> tuple[list[dict[str, int]], list[Task]]:
 def read_levels(m: Measurer, assign: dict[str, int], raw: dict) -> dict[str, int]:
     """Output logic levels of one DC vector; a level between the rails is an error."""
     out = {}
+    vec = " ".join(f"{k}={x}" for k, x in assign.items())
+    refuse_aborted(raw, f"{m.circ.cell} DC vector {vec}")
     for o in m.circ.outputs:
         v = raw.get(o)
-        vec = " ".join(f"{k}={x}" for k, x in assign.items())
         if v is None:
             raise MeasurementError(f"{m.circ.cell}: no DC value for output {o} at {vec}")
         if v > 0.9 * m.vdd:

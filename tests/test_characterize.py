@@ -138,3 +138,37 @@ def test_the_time_step_rule_is_accurate(sample, monkeypatch):
             worst = max(worst, abs(ea.delay - eb.delay) / max(abs(eb.delay), 0.01),
                         abs(ea.transition - eb.transition) / eb.transition)
     assert worst < 0.002, worst
+
+
+def test_the_early_stop_changes_no_measured_value(sample, figures):
+    """Fresh runs with and without the early stop (measure.EARLY_STOP): nand2_1 and fa_1 (several stages),
+    first arc, the four table corners and two interior points, and their pin capacitance (charge) points."""
+    import piecegrid.measure as measure
+    from piecegrid.cache import Cache
+    ch, tables, _ = sample
+    points = []
+    for cell in ("sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__fa_1"):
+        at = next(t for t in tables if t.arc.cell == cell)
+        picks = [(0, 0), (0, -1), (-1, 0), (-1, -1), (1, 2), (3, 1)]
+        points += [p for i, j in picks for p in ch.points_at([at.arc], [at.index_1[i]], [at.index_2[j]])]
+        points += ch.pin_cap_points([at.arc])
+    got, seconds = {}, {}
+    for early in (False, True):
+        measure.EARLY_STOP = early
+        try:
+            runner = Runner(Cache(None), progress=False)
+            got[early] = measure.run_points(runner, ch.measurers(), points)
+        finally:
+            measure.EARLY_STOP = True
+        seconds[early] = runner.simulated_seconds
+    delay = trans = cap = 0.0
+    for a, b in zip(got[False], got[True]):
+        for ea, eb in ((a.rise_in, b.rise_in), (a.fall_in, b.fall_in)):
+            delay = max(delay, abs(eb.delay - ea.delay) / max(abs(ea.delay), 0.01))
+            trans = max(trans, abs(eb.transition - ea.transition) / ea.transition)
+            if a.point.charge:
+                cap = max(cap, abs(eb.charge_cap - ea.charge_cap) / ea.charge_cap)
+    figures.append(f"early stop on {len(points)} points (nand2_1, fa_1): delay {delay:.2e}, transition {trans:.2e}, "
+                   f"pin capacitance {cap:.2e} relative; ngspice {seconds[True]:.1f} s against "
+                   f"{seconds[False]:.1f} s without")
+    assert delay < 1e-4 and trans < 1e-4 and cap < 1e-3, (delay, trans, cap)

@@ -1,5 +1,8 @@
 """How a point's numbers are read: a missing or wrong measurement raises by name, a coarse step reruns."""
 
+from dataclasses import replace
+from pathlib import Path
+
 import pytest
 
 from piecegrid import kit
@@ -7,7 +10,10 @@ from piecegrid.errors import MeasurementError
 from piecegrid.header import read_header
 from piecegrid.logic import NEGATIVE, Arc
 from piecegrid.measure import Measurer, Point, PointResult
+from piecegrid.spice import ngspice
 from piecegrid.spice.deck import Circuit
+
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -22,10 +28,15 @@ ARC = Arc("sky130_fd_sc_hd__nand2_1", "A", "Y", NEGATIVE, (("B", 1),))
 POINT = Point(ARC, 0.1, 0.01, 0.0005, est=0.1)
 
 
+CHARGE_POINT = replace(POINT, charge=True)
+TSTOP = 2.58333333e-9 * 1.01       # POINT's run: t1 + (ramp + hold) x 2, and 1 % past it
+
+
 def good_raw():
-    # input rises -> Y falls (r < 0), input falls -> Y rises (r > 0); times in seconds, charge in coulombs
+    # input rises -> Y falls (r < 0), input falls -> Y rises (r > 0); times in seconds, charge in coulombs;
+    # tl: where the run ended, here stopped early with Y (s2) within 1 % of VDD
     return {"d1": 60e-12, "r1": -80e-12, "s1": 1e-6, "q1": -3.6e-15,
-            "d2": 70e-12, "r2": 110e-12, "s2": 1.8, "q2": 3.6e-15}
+            "d2": 70e-12, "r2": 110e-12, "s2": 1.785, "q2": 3.6e-15, "tl": 1.9e-9}
 
 
 def test_a_good_point_reads_as_library_values(measurer):
@@ -34,7 +45,53 @@ def test_a_good_point_reads_as_library_values(measurer):
     fall, rise = got.edge_out(False), got.edge_out(True)
     assert fall.delay == pytest.approx(0.060) and fall.transition == pytest.approx(0.080)
     assert rise.delay == pytest.approx(0.070) and rise.transition == pytest.approx(0.110)
+    assert got.rise_in.charge_cap is None                       # an early-stopped run measures no charge
+
+
+def test_a_charge_point_reads_its_charge_and_runs_to_tstop(measurer):
+    raw = dict(good_raw(), tl=TSTOP, s2=1.8)
+    got = measurer.read_tran(CHARGE_POINT, raw)
     assert got.rise_in.charge_cap == pytest.approx(0.002)      # 3.6 fC / 1.8 V = 2 fF = 0.002 pF
+    with pytest.raises(MeasurementError, match="transient ended early"):
+        measurer.read_tran(CHARGE_POINT, good_raw())           # stopped before the hold's end: not a charge run
+    del raw["q2"]
+    with pytest.raises(MeasurementError, match="q2"):
+        measurer.read_tran(CHARGE_POINT, raw)
+
+
+def test_the_early_stop_is_in_every_deck_but_a_charge_point_s(measurer):
+    deck = measurer.tran_task(POINT).body("0")
+    assert "stop when time >" in deck and "v(Y) > 1.782" in deck and "INTEG" not in deck
+    deck = measurer.tran_task(CHARGE_POINT).body("0")
+    assert "stop when" not in deck and "INTEG i(VA)" in deck
+    assert measurer.tran_task(POINT).key != measurer.tran_task(CHARGE_POINT).key
+
+
+def test_a_run_that_ended_before_its_stop_raises(measurer):
+    raw = good_raw()
+    raw["s2"] = 1.2          # output far from its rail: not the early stop, and tl is short of tstop
+    with pytest.raises(MeasurementError, match="transient ended early.*nand2_1 A->Y.*input_net_transition=0.1"):
+        measurer.read_tran(POINT, raw)
+
+
+def test_an_aborted_transient_names_cell_arc_and_point(measurer):
+    """A recorded ngspice log (tests/cases/aborted_tran.log, ngspice-45 -b -o): POINT's deck, run twice in one
+    process, the first with tolerances no time step meets, so ngspice aborts that transient ("Timestep too
+    small", "tran simulation(s) aborted") and goes on to the second, the charge point, which runs normally."""
+    raws = ngspice.parse((CASES / "aborted_tran.log").read_text())
+    assert "Timestep too small" in raws["0"][ngspice.ABORTED]
+    with pytest.raises(MeasurementError) as err:
+        measurer.read_tran(POINT, raws["0"])
+    msg = str(err.value)
+    for part in ("aborted", "Timestep too small", "nand2_1", "A->Y", "negative_unate", "[B]",
+                 "input_net_transition=0.1", "total_output_net_capacitance=0.01"):
+        assert part in msg
+    assert ngspice.ABORTED not in raws["1"]                    # the message belongs to the point before it
+    got = measurer.read_tran(CHARGE_POINT, raws["1"])
+    assert got.rise_in.charge_cap == pytest.approx(3.70202e-15 / 1.8 / 1e-12)
+    # an abort message refuses a point even where its values look whole
+    with pytest.raises(MeasurementError, match="aborted"):
+        measurer.read_tran(CHARGE_POINT, dict(raws["1"], **{ngspice.ABORTED: raws["0"][ngspice.ABORTED]}))
 
 
 def test_an_unmeasurable_point_names_cell_arc_vector_and_point(measurer):
