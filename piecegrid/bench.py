@@ -8,6 +8,8 @@ Printed with the machine's core count (figures depend on the machine; nothing he
    files its netlist's devices need (`kit.models_for`, about 0.2 s) and runs a batch of points per
    process. Both baselines are timed: per point with the whole section, and per point with the
    trimmed one (which isolates what batching alone buys).
+   The batched run is timed again without the early stop (`measure.EARLY_STOP`): what stopping each
+   transient once its last edge has settled saves, on the same points.
 2. **The floor**: one arc's points in one process, the model load (a process with no point)
    subtracted: ngspice's own time per point. Achieved points/s/core is printed beside it as a ratio.
 3. **A projection of the full release study** (10 cells x tt/ss/ff x plain/extracted): per cell,
@@ -34,6 +36,7 @@ from . import kit
 from .cache import Cache
 from .characterize import Characterizer
 from .grid import Grid
+from . import measure
 from .measure import Measurer, run_points
 from .runner import Runner, cores
 from .spice import deck as decks
@@ -157,6 +160,16 @@ def main(argv=None) -> int:
 
     batched = Runner(Cache(None), jobs=j, progress=False)
     t_batch = timed(batched, ch.measurers(), points)
+    measure.EARLY_STOP = False
+    try:
+        whole_holds = Runner(Cache(None), jobs=j, progress=False)
+        t_whole = timed(whole_holds, ch.measurers(), points)
+    finally:
+        measure.EARLY_STOP = True
+    print(f"{'batched, no early stop':36s} {whole_holds.processes:4d} processes, {t_whole:7.1f} s, "
+          f"{n / t_whole / j:.3f} points/s/core ({whole_holds.simulated_seconds:.1f} ngspice process s)")
+    print(f"early stop: {t_whole / t_batch:.2f}x wall, {whole_holds.simulated_seconds / batched.simulated_seconds:.2f}x "
+          f"ngspice process seconds ({batched.simulated_seconds:.1f} s with it)")
     rows = [("batched, trimmed models", batched.processes, t_batch)]
     for label, measurers in (("one per point, trimmed models", ch.measurers()),
                              ("one per point, kit's whole section", whole_section(ch))):

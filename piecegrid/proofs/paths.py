@@ -19,6 +19,7 @@ from .. import __version__, kit, templates
 from ..checks.sta import complaints
 from ..checks.tools import run_script
 from ..errors import MeasurementError, PiecegridError
+from ..measure import refuse_aborted
 from ..spice import ngspice
 
 HERE = Path(__file__).parent
@@ -314,6 +315,7 @@ def time_path(spec: PathSpec, cells: dict, liberty: Path, header, sides=None) ->
         sta, _ = run_sta(c, liberty, Path(tmp))
     deck, names = spice_deck(c, cells, sta, header)
     raw = ngspice.run(deck, f"path {spec.name}", timeout=1800)["path"]
+    refuse_aborted(raw, f"path {spec.name}")
     out = []
     for e, edge in (("1", "rise"), ("2", "fall")):
         t_in = raw.get(f"x0_{e}")

@@ -186,17 +186,21 @@ unset.
 
 `make bench` prints, with the machine's core count: points/s/core of the batched runner against one
 ngspice process per point on the same 147 fresh points (clkinv_8 and nand2_1 on 7x7 log/log), the
-floor (one arc's points in one process, model load taken out), and a projection of the full release
-study from a 9-point sample per cell, corner and netlist kind times the points each cell needed in
-the last tt study (`reports/cost-tt.json`). Seen on 2026-12-16, 8 idle cores, `make bench`:
+same batched run without the early stop, the floor (one arc's points in one process, model load
+taken out), and a projection of the full release study from a 9-point sample per cell, corner and
+netlist kind times the points each cell needed in the last tt study (`reports/cost-tt.json`). Seen on
+2026-12-16, `taskset -c 0,1 make bench JOBS=2` (8-core machine, 2 cores available to the run,
+shared with other ngspice jobs):
 
-* batched 3.123 points/s/core; one process per point loading the kit's whole model section 0.171
-  (**18.25x**); one process per point with the trimmed model files 2.438 (1.28x: with a 0.2 s model
-  load, batching buys little more).
-* floor 0.218 s a point (4.582 points/s/core); achieved 0.68 of it.
-* projection: tt plain 73.4 min, ss plain 80.1, ff plain 84.7, tt extracted 80.9, ss extracted
-  130.1, ff extracted 85.1; **all six sets 534 min** on 8 cores (the goal of 60 min is missed by 9x;
-  ngspice per point, not job control, is what it costs: fa_1 and xnor2_4 alone are half of it).
+* batched 4.389 points/s/core; one process per point loading the kit's whole model section 0.135
+  (**32.47x**); one process per point with the trimmed model files 2.626 (1.67x).
+* early stop: the batched run without it 3.796 points/s/core, **1.16x** wall and 1.20x ngspice
+  process seconds (34.6 s against 28.8 s).
+* floor 0.153 s a point (6.551 points/s/core, model load 0.18 s a process); achieved 0.67 of it.
+* projection on 2 cores: tt plain 224.9 min, ss plain 256.6, ff plain 294.9, tt extracted 283.1,
+  ss extracted 405.4, ff extracted 265.3; **all six sets 1730.2 min** on 2 cores, of which Python
+  10.4 min a set (the goal of 60 min on 8 cores is still missed by far: ngspice per point is what it
+  costs; fa_1 and xnor2_4 alone are about half of it).
 
 Each study report states the wall time and the ngspice points of every phase. The fresh tt plain
 study (`make study CORNERS=tt NETLISTS=plain`, empty cache, 8 cores shared with 3 other ngspice jobs):
@@ -208,7 +212,8 @@ points): 56 min wall.
 ## How it runs ngspice
 
 * Deck templates are `.sp` files in `piecegrid/spice/` (`cell.sp`, `source.sp`, `load.sp`,
-  `point_tran.sp`, `point_op.sp`), filled by `piecegrid/spice/deck.py`. Placeholders are `{{name}}`.
+  `point_tran.sp`, `early_stop.sp`, `charge.sp`, `point_op.sp`), filled by `piecegrid/spice/deck.py`.
+  Placeholders are `{{name}}`.
 * Many points run in one ngspice process: each point body changes `.param` values with
   `alterparam` and `reset`s, so the models load once per process; `num_threads=1` per process and a
   thread pool keeps one process per core busy, about four batches a core so the slowest batch does
@@ -222,6 +227,24 @@ points): 56 min wall.
   identical to the digit ngspice prints: `tests/test_kit.py` simulates the same points with the
   whole section and the trimmed one and compares them (also checked by hand at ss and ff).
 * Each transient drives the related pin up, holds, and drives it down: one run gives both edges.
+* **Early stop** (`spice/early_stop.sp`, `measure.EARLY_STOP`): the run stops once the output is within
+  1 % of its rail after the second edge (an ngspice `stop when` with three conditions: past the second
+  ramp plus two estimated transitions, before the hold's end, the output level), so the hold after
+  the second edge is not simulated to its end; every delay and transition has been measured by then.
+  The hold after the first edge is kept whole: the second edge starts from the state the first leaves,
+  and cutting that hold at 1 % moved a heavy-load nand2_1 delay by 1.8 % (the output starts 18 mV from
+  its rail). Pin-capacitance points integrate the input's charge over both whole holds and never stop
+  early (`Point.charge`). Two ngspice details: a time condition is also a breakpoint, and one right
+  after the ramp (inside the output's edge) changed buf_1 delays by 1.9e-4, so the stop waits two
+  estimated transitions; and a stop met on a run's very last step is not taken but pauses the next
+  point's run at its start, so the stop must come before the hold's end. Measured with and without it
+  (2026-12-16) on 250 points, 10 cells (first arc, 5x5 of the 9x9 log/log range): delays within
+  9.3e-6 and transitions within 4.7e-5 relative, ngspice CPU time 1.25x and 1.29x less (two runs each);
+  `tests/test_characterize.py::test_the_early_stop_changes_no_measured_value` checks it on nand2_1
+  and fa_1 (tables within 1e-4, pin capacitance within 0.1 %). Each run echoes where it ended (`tl`):
+  a run that is neither at tstop nor at its early stop is refused, and ngspice writes its log with
+  `-o`, stdout and stderr in order, so an aborted analysis ("Timestep too small") is refused by name
+  for the point it belongs to (`tests/cases/aborted_tran.log`).
 * The time step is set per point: max step = expected output transition / 50, reltol 1e-5. Measured
   against a /400 reference on 240 points (6 cells, first arc each, the 4 table corners and 36
   interior points of the 9x9 log range, measured 2026-12-16): /50 is within 0.142 % on delay
