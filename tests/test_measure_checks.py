@@ -124,3 +124,14 @@ def test_too_coarse_a_step_is_rerun_finer(measurer):
     raw["r1"] = -20e-12      # 0.02 ns measured, but the step was set for 0.1 ns
     again = measurer.read_tran(POINT, raw)
     assert isinstance(again, Point) and again.est < 0.02
+
+
+def test_the_cache_key_covers_every_deck_template(measurer, monkeypatch):
+    """A changed template (the early stop's, say) must not reuse results simulated with the old one."""
+    from piecegrid.spice import deck as decks
+    assert sorted(decks.DECKS) == sorted(p.name for p in decks.HERE.glob("*.sp"))
+    key = measurer.tran_task(POINT).key
+    text = decks.templates_digest_text()
+    monkeypatch.setattr(decks, "templates_digest_text", lambda: text.replace("stop when", "stop  when"))
+    m = Measurer(measurer.circ, measurer.h, kit.subckt("nand2_1").text)
+    assert m.tran_task(POINT).key != key
