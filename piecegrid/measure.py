@@ -6,7 +6,7 @@ and yields per edge: the 50 % delay, the 20-80 % transition (both as the header
 defines them), the output direction and the charge drawn from the input source.
 
 The time step is set per point from an estimate of the output transition
-(max step = estimate/50, reltol 1e-5). After the run the estimate is checked
+(max step = estimate/35, reltol 1e-5, trapezoidal integration). After the run the estimate is checked
 against what was measured: a too coarse step or an output that had not settled
 is rerun with a corrected estimate; anything else that cannot be measured raises.
 
@@ -29,8 +29,8 @@ from .runner import Runner, Task
 from .spice import deck as decks
 from .spice.ngspice import ABORTED
 
-STEPS_PER_TRANSITION = 50       # max step = transition estimate / 50
-MIN_STEPS_PER_TRANSITION = 25   # after the run: fewer steps than this in the measured transition -> rerun
+STEPS_PER_TRANSITION = 35       # max step = transition estimate / 35 (cell.sp: method=trap)
+MIN_STEPS_PER_TRANSITION = 17   # after the run: fewer steps than this in the measured transition -> rerun
 SETTLE_FRACTION = 0.02          # output within 2 % of its rail before the next edge
 EARLY_STOP = True               # stop a run once its last edge has settled (not a charge point's)
 STOP_FRACTION = 0.01            # ... to within 1 % of its rail

@@ -5,7 +5,9 @@
 .lib "{{models}}" {{models_section}}
 .include "{{netlist}}"
 .temp {{temperature}}
-.option reltol={{reltol}} method=gear
+* trapezoidal integration: at max step = transition/35 it holds a /400 reference as closely as Gear at
+* /50 (measured on 400 points of the ten cells), with 30 % fewer time points (piecegrid/measure.py)
+.option reltol={{reltol}} method=trap
 
 * ramp timing, altered per point: t1 first edge start, trr/trf full 0-100 % ramps, tw hold
 .param vdd={{vdd}} t1={{t1}} trr=1e-10 trf=1e-10 tw=1e-9

@@ -245,15 +245,24 @@ points): 56 min wall.
   a run that is neither at tstop nor at its early stop is refused, and ngspice writes its log with
   `-o`, stdout and stderr in order, so an aborted analysis ("Timestep too small") is refused by name
   for the point it belongs to (`tests/cases/aborted_tran.log`).
-* The time step is set per point: max step = expected output transition / 50, reltol 1e-5. Measured
-  against a /400 reference on 240 points (6 cells, first arc each, the 4 table corners and 36
-  interior points of the 9x9 log range, measured 2026-12-16): /50 is within 0.142 % on delay
-  and 0.138 % on transition. Cheaper settings tried and **not** kept because they miss the 0.2 % rule:
-  /25 (0.25 % delay, 0.53 % transition, 38 % less ngspice time), /10 (3.3 %), reltol 1e-4 (0.28 %,
-  9 % less time), reltol 1e-3 (0.29 %), a shorter hold after each edge (5x the estimate + 50 ps:
-  5.2 % on delay, because internal nodes of multi-stage cells had not settled though the output
-  had; 3x: 0.70 % and more reruns). `trtol=1` was more accurate (0.056 %) at the same cost. After each run the
-  result is checked: fewer than 25 steps in the measured transition, or an output that had not
+* The time step is set per point: max step = expected output transition / 35, reltol 1e-5,
+  trapezoidal integration (`method=trap` in `cell.sp`). Measured against a Gear /400 reference on
+  400 points (the ten cells, first arc each, the 4 table corners and 36 interior points of the 9x9
+  log range, with the early stop, 2026-12-16): trap /35 is within 0.074 % on delay and 0.124 % on
+  transition, with 0.70x the time points of the former rule, Gear /50 (534865 against 759983;
+  Gear /50 itself: 0.124 % and 0.138 %); ngspice CPU time 63.1 -> 50.1 s and 34.4 -> 25.0 s on the
+  two halves of the set (a shared machine: time points are the steadier measure). Pin capacitance
+  (58 charge points, every arc of the ten cells): trap /35 within 0.058 % of Gear /400 (Gear /50:
+  0.043 %). Tried on the first 240 of those points and **not** kept: trap /30 (0.218 % on
+  transition, 0.60x the time points), trap /25 (0.240 %), Gear /35 with `trtol=1` (0.240 %), Gear /40
+  with `trtol=1` (0.170 %, a smaller saving than trap /35), Gear /45 with `trtol=1` (0.150 %, 0.91x
+  the time points), `chgtol=1e-13` and `trtol=20` (0.178 % and 0.177 % on delay, and no fewer time
+  points: the max step, not the truncation error, sets the step); trap /50 was the most accurate
+  (0.043 %, 0.055 %) at Gear /50's cost. Measured earlier, also not kept: /25 with Gear (0.25 % delay, 0.53 %
+  transition), /10 (3.3 %), reltol 1e-4 (0.28 %, 9 % less time), reltol 1e-3 (0.29 %), a shorter
+  hold after each edge (5x the estimate + 50 ps: 5.2 % on delay, because internal nodes of
+  multi-stage cells had not settled though the output had; 3x: 0.70 % and more reruns). After each run the
+  result is checked: fewer than 17 steps in the measured transition, or an output that had not
   settled within 2 % of its rail before the next edge, reruns the point with a corrected step or hold.
   Anything else that cannot be measured, and any ngspice failure, raises an error naming cell, arc,
   side vector and point. Nothing is defaulted or dropped.
