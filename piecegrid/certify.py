@@ -30,12 +30,13 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import kit
-from .characterize import TABLES, ArcTables, Characterizer
+from .characterize import POWER_TABLES, TABLES, ArcTables, Characterizer
 from .compare import FLOOR, RELEASE_TOLERANCE, Evals, rel_error
 from .grid import LOAD_MIN, SLEW_MIN, Grid, index, round_sig
 from .models.bilinear import lookup
 from .models.placement import Dense, Placer, place
 from .points import validation
+from .power import internal
 
 LADDER = (5, 7, 9, 11, 13, 15, 17)
 ROUNDS = 3                     # placement -> selection -> dense refinement, per size
@@ -219,7 +220,10 @@ class Certifier:
         points = [p for arc, (s, ld) in todo for p in self.ch.points_at([arc], [s], [ld])]
         for (arc, key), r in zip(todo, self.ch.measure_points(points, title)):
             rise, fall = r.edge_out(True), r.edge_out(False)
-            self.store[arc][key] = np.array([rise.delay, fall.delay, rise.transition, fall.transition])
+            cd = self.ch.cells[arc.cell]
+            # after the four TABLES, the same run's internal energy (rise_power, fall_power)
+            self.store[arc][key] = np.array([rise.delay, fall.delay, rise.transition, fall.transition,
+                                             internal.arc_energy(cd, r, True), internal.arc_energy(cd, r, False)])
 
     def values(self, arc, slews, loads) -> dict:
         """table -> array over the tensor slews x loads (all measured)."""
@@ -487,10 +491,33 @@ class Certifier:
             r = CellRelease(c, chosen.get(c), [], tried[c])
             r.tables = [self.arc_tables(a, per) for a, per in r.best.indices.items()]
             releases[c] = r
+        self._power_tables(releases)
         self._reach(releases)
         for c, r in releases.items():
             r.runs = {p: n for (cell, p), n in self.runs.items() if cell == c}
         return releases
+
+    def _power_tables(self, releases: dict) -> None:
+        """rise_power / fall_power of every arc of a (related_pin, output) pair on one pair of indices
+        (the first arc's cell_rise indices), so the Liberty's one internal_power group of the pair can
+        hold their mean: arcs placed on other indices are run there too."""
+        common: dict = {}
+        for r in releases.values():
+            for at in r.tables:
+                common.setdefault((at.arc.cell, at.arc.out, at.arc.pin), at.indices("cell_rise"))
+        self.measure([(at.arc, s, ld) for r in releases.values() for at in r.tables
+                      for s in common[(at.arc.cell, at.arc.out, at.arc.pin)][0]
+                      for ld in common[(at.arc.cell, at.arc.out, at.arc.pin)][1]], "power",
+                     "internal power on shared indices")
+        for r in releases.values():
+            for at in r.tables:
+                i1, i2 = common[(at.arc.cell, at.arc.out, at.arc.pin)]
+                st = self.store[at.arc]
+                v = np.array([[st[(float(s), float(ld))][4:6] for ld in i2] for s in i1])
+                at.values["rise_power"], at.values["fall_power"] = v[:, :, 0], v[:, :, 1]
+                if at.per_table is not None or not (np.array_equal(i1, at.index_1) and np.array_equal(i2, at.index_2)):
+                    at.per_table = dict(at.per_table or {t: (at.index_1, at.index_2) for t in TABLES})
+                    at.per_table.update({t: (i1, i2) for t in POWER_TABLES})
 
     # ------------------------------------------------------------------ beyond the range
     @staticmethod

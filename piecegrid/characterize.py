@@ -4,7 +4,9 @@ Each phase runs the points of every cell together so the pool stays full:
   1. truth tables (DC runs)            -> functions, arcs, side vectors
   2. max_capacitance search            -> per output, where the transition reaches max_transition
   3. input pin capacitance             -> charge drawn by each input (all side vectors, worst kept)
-  4. table points of the grids asked   -> cell_rise, cell_fall, rise_transition, fall_transition
+  4. input pin energy and leakage      -> input pins' internal_power, leakage_power per state
+  5. table points of the grids asked   -> cell_rise, cell_fall, rise_transition, fall_transition,
+                                          and from the same runs rise_power / fall_power
 """
 
 from __future__ import annotations
@@ -20,10 +22,12 @@ from .grid import Grid, round_sig, LOAD_MIN, SLEW_MIN
 from .header import Header, read_header
 from .logic import Arc, TruthTable, arcs as find_arcs, function
 from .measure import Measurer, Point, PointResult, read_levels, run_points, truth_table_tasks
+from .power import internal, leakage
 from .runner import Runner
 from .spice.deck import Circuit
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")     # internal_power, from the same points as TABLES
 PIN_CAP_SLEW_NS = 0.1          # input_net_transition for pin capacitance runs
 PIN_CAP_LOAD_PF = 0.005        # load on the output meanwhile (about a fanout of 2)
 SEARCH_LOADS_PF = (0.05, 0.2)  # first two loads of the max_capacitance secant search
@@ -43,6 +47,8 @@ class CellData:
     est: dict = field(default_factory=dict)                   # output -> (a, k, c): transition ~ max(a + k*load, c*slew)
     pin_caps: dict = field(default_factory=dict)              # input -> {capacitance, rise_, fall_}
     pin_cap_vectors: dict = field(default_factory=dict)       # input -> worst vectors (rise, fall)
+    pin_power: dict = field(default_factory=dict)             # input -> internal.PinPower (pins with a quiet vector)
+    leakage: list = field(default_factory=list)               # leakage.Leakage per input vector
 
     def arcs_of(self, out: str) -> list[Arc]:
         return [a for a in self.arcs if a.out == out]
@@ -262,10 +268,18 @@ class Characterizer:
                 caps = cd.pin_caps[pin]
                 caps["capacitance"] = max(caps["rise_capacitance"], caps["fall_capacitance"])
 
+    def measure_power(self) -> None:
+        """Input pins' own energy (where a toggle can leave every output still) and leakage per state."""
+        cells = list(self.cells.values())
+        internal.measure_pins(self.runner, cells, internal.pin_slews(self.ns, self.header.max_transition),
+                              self.pf(LOAD_MIN))
+        leakage.measure(self.runner, cells)
+
     def characterize(self) -> Study:
         self.derive_logic()
         self.find_max_capacitance()
         self.measure_pin_caps()
+        self.measure_power()
         return Study(self.corner.name, self.header, self.cells, self.runner)
 
     # -------------------------------------------------------------- phase 4
@@ -301,7 +315,7 @@ class Characterizer:
         results = iter(self.measure_points(points, "table points"))
         out: dict[Grid, list[ArcTables]] = {g: [] for g in grids}
         for g, arc, i1, i2 in plan:
-            vals = {t: np.empty((len(i1), len(i2))) for t in TABLES}
+            vals = {t: np.empty((len(i1), len(i2))) for t in TABLES + POWER_TABLES}
             for a in range(len(i1)):
                 for b in range(len(i2)):
                     r = next(results)
@@ -310,6 +324,8 @@ class Characterizer:
                     vals["cell_fall"][a, b] = fall.delay
                     vals["rise_transition"][a, b] = rise.transition
                     vals["fall_transition"][a, b] = fall.transition
+                    vals["rise_power"][a, b] = internal.arc_energy(self.cells[arc.cell], r, True)
+                    vals["fall_power"][a, b] = internal.arc_energy(self.cells[arc.cell], r, False)
             out[g].append(ArcTables(arc, i1, i2, vals))
         return out
 

@@ -65,6 +65,17 @@ class Header:
         return self.cap_unit_value * _unit_scale("1" + self.cap_unit_name, "f")
 
     @property
+    def power_w(self) -> float:
+        """One leakage_power_unit in watts."""
+        return _unit_scale(self.leakage_power_unit, "W")
+
+    @property
+    def energy_j(self) -> float:
+        """The unit of internal_power tables: capacitive_load_unit x voltage_unit^2 (pJ in the kit),
+        which is how OpenSTA reads them (report_power: the table value x 1e-12 J x toggles per second)."""
+        return self.cap_f * _unit_scale(self.voltage_unit, "V") ** 2
+
+    @property
     def max_transition(self) -> float:
         return self.default_max_transition
 
@@ -136,7 +147,7 @@ def read_header(path: Path) -> Header:
     hdr = Header(source=path.name, library=str(lib.args[0]).strip('"'),
                  cap_unit_value=float(cap[0]), cap_unit_name=str(cap[1]).strip('"'),
                  operating_conditions=opc, **values)
-    hdr.time_s, hdr.cap_f  # fail now, not mid-run, on a unit we cannot read
+    hdr.time_s, hdr.cap_f, hdr.power_w  # fail now, not mid-run, on a unit we cannot read
     _check_supported(hdr, path)
     return hdr
 

@@ -3,7 +3,8 @@
 A transient point drives the arc's related_pin up (edge 1) then down (edge 2)
 with the side inputs held, at one (input_net_transition, total_output_net_capacitance),
 and yields per edge: the 50 % delay, the 20-80 % transition (both as the header
-defines them), the output direction and the charge drawn from the input source.
+defines them), the output direction, the charge drawn from the input source and
+the energy drawn from VPWR (piecegrid/power/internal.py turns it into internal power).
 
 The time step is set per point from an estimate of the output transition
 (max step = estimate/50, reltol 1e-5). After the run the estimate is checked
@@ -50,6 +51,7 @@ class Edge:
     delay: float
     transition: float
     charge_cap: float            # |charge from the input source| / vdd, in capacitance units
+    energy: float = 0.0          # drawn from VPWR over the edge's window, in capacitance x voltage^2 units (pJ)
 
 
 @dataclass
@@ -154,7 +156,7 @@ class Measurer:
             target = self.vdd if rail else 0.0
             if v is None or abs(v - target) > SETTLE_FRACTION * self.vdd:
                 return replace(p, hold=3 * self.hold(p))
-        missing = [k for k in ("d1", "r1", "q1", "d2", "r2", "q2") if raw.get(k) is None]
+        missing = [k for k in ("d1", "r1", "q1", "e1", "d2", "r2", "q2", "e2") if raw.get(k) is None]
         if missing:
             raise MeasurementError(f"unmeasurable point: {p.label}: ngspice could not measure {', '.join(missing)}")
         edges = []
@@ -164,8 +166,9 @@ class Measurer:
                 raise MeasurementError(
                     f"wrong output direction: {p.label}: edge {e} expected output {'rise' if out_rise else 'fall'}")
             trans = abs(r) / self.h.slew_derate_from_library
+            # i(VPWR) is the current into the source's + node: the energy it delivers is -vdd x its integral
             edges.append(Edge(out_rise, raw["d" + e] / self.ts, trans / self.ts,
-                              abs(raw["q" + e]) / self.vdd / self.cf))
+                              abs(raw["q" + e]) / self.vdd / self.cf, -raw["e" + e] * self.vdd / self.cf))
         # 2) enough steps inside the measured transition? otherwise a finer step
         shortest = min(e.transition for e in edges)
         if shortest * self.ts / tm["tmax"] < MIN_STEPS_PER_TRANSITION:

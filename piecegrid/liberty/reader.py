@@ -20,6 +20,7 @@ from ..header import header_text
 from .text import find_group
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
 
 
 @dataclass
@@ -40,11 +41,23 @@ class Timing:
 
 
 @dataclass
+class Power:
+    """One internal_power group: of an output pin (related_pin set) or of an input pin (related_pin "")."""
+    pin: str
+    related_pin: str
+    when: str
+    tables: dict                   # rise_power / fall_power -> Table
+
+
+@dataclass
 class Cell:
     name: str
     area: float
     pins: dict = field(default_factory=dict)       # pin -> dict of attributes
     timing: list = field(default_factory=list)
+    power: list = field(default_factory=list)      # internal_power groups (Power)
+    leakage: dict = field(default_factory=dict)    # leakage_power `when` ("" if none) -> value
+    cell_leakage: float | None = None              # cell_leakage_power
 
     def arcs(self, out: str, related_pin: str, sense: str | None = None) -> list[Timing]:
         return [t for t in self.timing if t.out == out and t.related_pin == related_pin
@@ -100,7 +113,7 @@ def _table(group, templates: dict) -> Table:
 
 def _cells(lib, source: str) -> dict[str, Cell]:
     templates = {}
-    for g in lib.get_groups("lu_table_template"):
+    for g in lib.get_groups("lu_table_template") + lib.get_groups("power_lut_template"):
         # index values in a template are optional: a table may carry its own
         templates[_s(g.args[0])] = {k: (np.asarray(g.get_array(k), float).ravel() if k in g else None)
                                     for k in ("index_1", "index_2")}
@@ -108,6 +121,10 @@ def _cells(lib, source: str) -> dict[str, Cell]:
     for cg in lib.get_groups("cell"):
         name = _s(cg.args[0])
         cell = Cell(name, float(cg.get("area", 0.0)))
+        for lg in cg.get_groups("leakage_power"):
+            cell.leakage[_s(lg.get("when"))] = float(lg.get("value"))
+        if cg.get("cell_leakage_power") is not None:
+            cell.cell_leakage = float(cg.get("cell_leakage_power"))
         for pg in cg.get_groups("pin"):
             pin = _s(pg.args[0])
             attrs = {k: pg.get(k) for k in ("direction", "capacitance", "rise_capacitance", "fall_capacitance",
@@ -126,6 +143,12 @@ def _cells(lib, source: str) -> dict[str, Cell]:
                             raise PiecegridError(f"{source}: {name} {pin}: {exc}") from None
                 cell.timing.append(Timing(pin, _s(tg.get("related_pin")), _s(tg.get("timing_sense")),
                                           _s(tg.get("when")), tables))
+            for ig in pg.get_groups("internal_power"):
+                try:
+                    tables = {n: _table(ig.get_groups(n)[0], templates) for n in POWER_TABLES if ig.get_groups(n)}
+                except PiecegridError as exc:
+                    raise PiecegridError(f"{source}: {name} {pin}: {exc}") from None
+                cell.power.append(Power(pin, _s(ig.get("related_pin")), _s(ig.get("when")), tables))
         out[name] = cell
     return out
 

@@ -116,12 +116,92 @@ def library_header(t: Text, name: str, h: Header, comment: str, templates: dict[
     for pin, _, rail in SUPPLIES:
         t.line(f'voltage_map ("{pin}", {fmt(h.nom_voltage if rail == "vdd" else 0.0)});')
     for tname, (n1, n2) in templates.items():
-        t.open(f'lu_table_template ("{tname}")')
-        t.attr("variable_1", "input_net_transition")
-        t.attr("variable_2", "total_output_net_capacitance")
+        power = tname.startswith(POWER_TEMPLATE)
+        t.open(f'{"power_lut_template" if power else "lu_table_template"} ("{tname}")')
+        t.attr("variable_1", "input_transition_time" if power else "input_net_transition")
+        if n2:
+            t.attr("variable_2", "total_output_net_capacitance")
         t.line(f"index_1 ({quoted_list(range(1, n1 + 1))});")
-        t.line(f"index_2 ({quoted_list(range(1, n2 + 1))});")
+        if n2:
+            t.line(f"index_2 ({quoted_list(range(1, n2 + 1))});")
         t.close()
+
+
+POWER_TEMPLATE = "piecegrid_power_"
+
+
+def power_template_name(n1: int, n2: int = 0) -> str:
+    """A power_lut_template: input_transition_time x total_output_net_capacitance, or the first alone."""
+    return f"{POWER_TEMPLATE}{n1}x{n2}" if n2 else f"{POWER_TEMPLATE}inputs_{n1}"
+
+
+def power_templates(cells: list, groups: dict) -> dict[str, tuple]:
+    """The power_lut_templates the cells' internal_power tables need (none for a cell without power)."""
+    out = {}
+    for members in groups.values():
+        if "rise_power" in getattr(members[0], "values", {}):
+            i1, i2 = _power_indices(members[0])
+            out[power_template_name(len(i1), len(i2))] = (len(i1), len(i2))
+    for cd in cells:
+        for pp in getattr(cd, "pin_power", {}).values():
+            out[power_template_name(len(pp.slews))] = (len(pp.slews), 0)
+    return out
+
+
+def _power_indices(tables) -> tuple:
+    return tables.indices("rise_power") if hasattr(tables, "indices") else (tables.index_1, tables.index_2)
+
+
+def power_groups(t: Text, groups: dict, cell: str, out: str) -> None:
+    """One internal_power group per related_pin of `out`: the mean of its side vectors' tables.
+
+    No `when`: OpenSTA (power/Power.cc, findInputDuty) ignores `when` on an output's internal_power
+    whose function depends on related_pin and weighs each group by that pin's share of all groups,
+    so k `when` groups of one pin would count that pin k times. The mean is the expected energy of a
+    toggle of the pin with the side inputs equally likely; the kit writes one group a pin too.
+    """
+    pins: dict = {}
+    for (c, o, pin, _), members in groups.items():
+        if c == cell and o == out and "rise_power" in members[0].values:
+            pins.setdefault(pin, []).extend(members)
+    for pin, members in pins.items():
+        i1, i2 = _power_indices(members[0])
+        for m in members[1:]:
+            a, b = _power_indices(m)
+            if not (np.array_equal(a, i1) and np.array_equal(b, i2)):
+                raise ValueError(f"{cell} {pin}->{out}: internal power of its side vectors on different indices")
+        t.open("internal_power ()")
+        if len(members) > 1:
+            t.line(f"/* mean over {len(members)} side vectors: {', '.join(m.arc.when or '-' for m in members)} */")
+        t.attr("related_pin", f'"{pin}"')
+        for name in ("rise_power", "fall_power"):
+            t.table(name, power_template_name(len(i1), len(i2)), i1, i2,
+                    np.mean([m.values[name] for m in members], axis=0))
+        t.close()
+
+
+def pin_power_group(t: Text, pp) -> None:
+    """An input pin's own energy per toggle (no output switching), over input_transition_time."""
+    t.open("internal_power ()")
+    t.line(f"/* no output switching: mean over side vectors {', '.join(pp.vectors)} */")
+    name = power_template_name(len(pp.slews))
+    for table, vals in (("rise_power", pp.rise), ("fall_power", pp.fall)):
+        t.open(f'{table} ("{name}")')
+        t.line(f"index_1 ({quoted_list(pp.slews)});")
+        t.line(f"values ({quoted_list(vals)});")
+        t.close()
+    t.close()
+
+
+def leakage_groups(t: Text, states: list) -> None:
+    """leakage_power per input vector (when) and cell_leakage_power, their mean."""
+    for st in states:
+        t.open("leakage_power ()")
+        t.attr("value", fmt(st.value))
+        if st.when:
+            t.attr("when", f'"{st.when}"')
+        t.close()
+    t.attr("cell_leakage_power", fmt(sum(st.value for st in states) / len(states)))
 
 
 def template_name(n1: int, n2: int) -> str:
@@ -174,6 +254,8 @@ def cell_group(t: Text, cd, groups: dict, timing=nldm_timing, limits: dict | Non
     limits = limits or {}
     t.open(f'cell ("{cd.name}")')
     t.attr("area", fmt(cd.area))
+    if getattr(cd, "leakage", None):
+        leakage_groups(t, cd.leakage)
     for pin, kind, rail in SUPPLIES:
         t.open(f'pg_pin ("{pin}")')
         t.attr("pg_type", kind)
@@ -189,6 +271,8 @@ def cell_group(t: Text, cd, groups: dict, timing=nldm_timing, limits: dict | Non
             t.attr(key, fmt(caps[key]))
         if "max_transition" in limits.get(pin, {}):
             t.attr("max_transition", fmt(limits[pin]["max_transition"]))
+        if timing is nldm_timing and pin in getattr(cd, "pin_power", {}):
+            pin_power_group(t, cd.pin_power[pin])
         t.close()
     for out in cd.circ.outputs:
         t.open(f'pin ("{out}")')
@@ -208,6 +292,8 @@ def cell_group(t: Text, cd, groups: dict, timing=nldm_timing, limits: dict | Non
                     timing(t, members, conditional=len(senses[pin]) > 1)
                 else:
                     timing(t, members)
+        if timing is nldm_timing:
+            power_groups(t, groups, cd.name, out)
         t.close()
     t.close()
 
@@ -233,6 +319,7 @@ def write_library(path: Path, name: str, header: Header, cells: list, groups: di
     if delay_model == "table_lookup":
         sizes = sorted({(len(m[0].index_1), len(m[0].index_2)) for m in groups.values()})
         templates = {template_name(a, b): (a, b) for a, b in sizes}
+        templates.update(power_templates(cells, groups))
         timing = nldm_timing
     else:
         templates, timing = {}, linear_timing

@@ -12,4 +12,7 @@ meas tran d2 TRIG v({{in}}) VAL={{in_mid_2}} FALL=1 TARG v({{out}}) VAL={{out_mi
 meas tran r2 TRIG v({{out}}) VAL={{out_lo_2}} CROSS=1 TD={{t2}} TARG v({{out}}) VAL={{out_hi_2}} CROSS=1 TD={{t2}}
 meas tran s2 FIND v({{out}}) AT={{tend}}
 meas tran q2 INTEG i(V{{in}}) FROM={{t2}} TO={{tend}}
-echo "PT {{id}} d1=$&d1 r1=$&r1 s1=$&s1 q1=$&q1 d2=$&d2 r2=$&r2 s2=$&s2 q2=$&q2"
+* power (piecegrid/power/internal.py): charge from VPWR over the same two windows as q1/q2, [t1, t2] and [t2, tend]
+meas tran e1 INTEG i(VPWR) FROM={{t1}} TO={{t2}}
+meas tran e2 INTEG i(VPWR) FROM={{t2}} TO={{tend}}
+echo "PT {{id}} d1=$&d1 r1=$&r1 s1=$&s1 q1=$&q1 d2=$&d2 r2=$&r2 s2=$&s2 q2=$&q2 e1=$&e1 e2=$&e2"

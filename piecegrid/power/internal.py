@@ -1,0 +1,152 @@
+"""Internal power: the energy drawn from VPWR per transition less what the load stores.
+
+Arc tables come from the transient points that give the delay tables (point_tran.sp integrates
+i(VPWR) over each edge's window, [t1, t2] and [t2, tend], the windows whose end measure.py checks
+for a settled output), so they cost no ngspice run of their own. Per edge,
+
+  rise_power / fall_power = (E(VPWR) - sum over switching outputs of 1/2 C VDD^2 - E_pin) / n
+
+with C the load on each output that switches on that edge, n how many switch (a full adder's A
+can switch SUM and COUT at once: the energy is shared between the two outputs' groups, which
+OpenSTA adds) and E_pin the input pin's own energy at that input slew and edge (below), which
+OpenSTA adds on every toggle of the pin. Over a rise and a fall the 1/2 C VDD^2 terms add up to the
+C VDD^2 the supply gives the load; OpenSTA reports it as switching power.
+
+Input pin tables: E(VPWR) when the pin rises and falls under a side vector where no output
+switches (mean over those vectors), at PIN_SLEWS; written for every pin that has such a vector.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import cache as cachemod
+from .. import templates
+from ..errors import MeasurementError
+from ..grid import SLEW_MIN, index
+from ..logic import vectors
+from ..measure import Measurer, PointResult
+from ..models.bilinear import axis_index
+from ..runner import Runner, Task
+from ..spice import deck as decks
+
+HERE = Path(__file__).parent
+PIN_SLEWS = 7                 # input_transition_time points of an input pin's table, log-spaced
+PIN_HOLD_NS = 2.0             # after each ramp, before the window ends
+PIN_STEPS_PER_RAMP = 50
+SETTLE_FRACTION = 0.02        # outputs within 2 % of their rail at each window's end
+
+
+@dataclass
+class PinPower:
+    """An input pin's own energy: rise_power / fall_power over input_transition_time."""
+    slews: np.ndarray
+    rise: np.ndarray
+    fall: np.ndarray
+    vectors: list = field(default_factory=list)       # the side vectors (when strings) averaged
+    spread: float = 0.0                               # largest |vector - mean| over slews and edges
+
+    def at(self, slew: float, rising: bool) -> float:
+        """OpenSTA's 1-D lookup: linear between indices, the edge segment extended past them."""
+        y = self.rise if rising else self.fall
+        if len(self.slews) == 1:
+            return float(y[0])
+        i = int(axis_index(self.slews, np.asarray(slew)))
+        x0, x1 = self.slews[i], self.slews[i + 1]
+        return float(y[i] + (y[i + 1] - y[i]) * (slew - x0) / (x1 - x0))
+
+
+def switching(table, arc) -> list[str]:
+    """Outputs that change when arc.pin toggles under arc.side (arc.out among them)."""
+    lo = {**dict(arc.side), arc.pin: 0}
+    hi = {**dict(arc.side), arc.pin: 1}
+    return [o for o in table.outputs if table.value(o, lo) != table.value(o, hi)]
+
+
+def quiet_vectors(table, pin: str) -> list[dict[str, int]]:
+    """Side vectors under which a toggle of `pin` switches no output."""
+    others = [p for p in table.inputs if p != pin]
+    return [side for side in vectors(others)
+            if not any(table.value(o, {**side, pin: 0}) != table.value(o, {**side, pin: 1}) for o in table.outputs)]
+
+
+def arc_energy(cd, r: PointResult, out_rise: bool) -> float:
+    """rise_power (out_rise) or fall_power of one point, in capacitive_load_unit x voltage_unit^2."""
+    p, arc = r.point, r.point.arc
+    vdd = cd.measurer.vdd
+    edge = r.edge_out(out_rise)
+    outs = switching(cd.table, arc)
+    stored = sum(0.5 * (p.load if o == arc.out else p.other_load) * vdd * vdd for o in outs)
+    pin = cd.pin_power.get(arc.pin)
+    own = pin.at(p.slew, edge is r.rise_in) if pin is not None else 0.0
+    return (edge.energy - stored - own) / len(outs)
+
+
+def _pin_task(m: Measurer, pin: str, side: dict[str, int], slew: float, other_load: float) -> Task:
+    h, n = m.h, decks.num
+    trr, trf = h.ramp_time(slew, True) * m.ts, h.ramp_time(slew, False) * m.ts
+    hold = PIN_HOLD_NS * 1e-9
+    t1 = m.circ.t1
+    t2 = t1 + trr + hold
+    tend = t2 + trf + hold
+    values = {"trr": trr, "trf": trf, "tw": t2 - t1 - trr}
+    values.update(m._levels(side, pin))
+    values.update({f"cl_{o}": other_load * m.cf for o in m.circ.outputs})
+    vec = "&".join(p if v else "!" + p for p, v in side.items()) or "-"
+    what = f"{m.circ.cell} input pin {pin} energy [{vec}] at input_transition_time={slew:g}"
+    finds = "\n".join(f"meas tran {o}_1 FIND v({o}) AT={n(t2)}\nmeas tran {o}_2 FIND v({o}) AT={n(tend)}"
+                      for o in m.circ.outputs)
+    echoes = " ".join(f"{o}_{k}=$&{o}_{k}" for o in m.circ.outputs for k in (1, 2))
+    fixed = dict(what=what, alters=decks.alters(values), t1=n(t1), t2=n(t2), tend=n(tend), tstop=n(tend * 1.01),
+                 tmax=n(min(trr, trf) / PIN_STEPS_PER_RAMP), finds=finds, echoes=echoes, **{"in": pin})
+    key = cachemod.key(m.base_key, "input_pin_energy", templates.read(HERE / "input_pin.sp"), fixed)
+    return Task(m.circ, key, lambda i: templates.fill(HERE / "input_pin.sp", id=i, **fixed), what)
+
+
+def _read_pin(cd, pin, side, raw, label) -> tuple[float, float]:
+    m = cd.measurer
+    for k in ("e1", "e2"):
+        if raw.get(k) is None:
+            raise MeasurementError(f"unmeasurable point: {label}: ngspice could not measure {k}")
+    for o in m.circ.outputs:
+        rail = m.vdd * cd.table.value(o, {**side, pin: 0})
+        for k in (1, 2):
+            v = raw.get(f"{o}_{k}")
+            if v is None or abs(v - rail) > SETTLE_FRACTION * m.vdd:
+                raise MeasurementError(f"{label}: output {o} at {v} V, not at its level {rail:g} V, "
+                                       f"at the end of window {k}")
+    return -raw["e1"] * m.vdd / m.cf, -raw["e2"] * m.vdd / m.cf
+
+
+def pin_slews(ch_ns, max_transition: float) -> np.ndarray:
+    return index(ch_ns(SLEW_MIN), max_transition, PIN_SLEWS, "log")
+
+
+def measure_pins(runner: Runner, cells: list, slews: np.ndarray, other_load: float) -> None:
+    """cd.pin_power[pin] = PinPower for every input pin with a quiet side vector."""
+    jobs, owners = [], []
+    for cd in cells:
+        cd.pin_power = {}
+        for pin in cd.circ.inputs:
+            for side in quiet_vectors(cd.table, pin):
+                for s in slews:
+                    jobs.append(_pin_task(cd.measurer, pin, side, float(s), other_load))
+                    owners.append((cd, pin, side))
+    raws = runner.run(jobs, "input pin energy")
+    got: dict = {}
+    for (cd, pin, side), raw, job in zip(owners, raws, jobs):
+        got.setdefault((cd.name, pin), {}).setdefault(tuple(side.items()), []).append(
+            _read_pin(cd, pin, side, raw, job.label))
+    for cd in cells:
+        for pin in cd.circ.inputs:
+            per = got.get((cd.name, pin))
+            if not per:
+                continue
+            arr = np.array(list(per.values()))          # vectors x slews x (rise, fall)
+            mean = arr.mean(axis=0)
+            whens = ["&".join(p if v else "!" + p for p, v in side) or "-" for side in per]
+            cd.pin_power[pin] = PinPower(np.asarray(slews, float), mean[:, 0], mean[:, 1], whens,
+                                         float(np.max(np.abs(arr - mean))))
