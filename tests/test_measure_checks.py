@@ -23,9 +23,10 @@ POINT = Point(ARC, 0.1, 0.01, 0.0005, est=0.1)
 
 
 def good_raw():
-    # input rises -> Y falls (r < 0), input falls -> Y rises (r > 0); times in seconds, charge in coulombs
-    return {"d1": 60e-12, "r1": -80e-12, "s1": 1e-6, "q1": -3.6e-15,
-            "d2": 70e-12, "r2": 110e-12, "s2": 1.8, "q2": 3.6e-15}
+    # input rises -> Y falls (r < 0), input falls -> Y rises (r > 0); times in seconds, charge in coulombs;
+    # e: the integral of i(VPWR), the current into the source's + node (negative while VPWR delivers)
+    return {"d1": 60e-12, "r1": -80e-12, "s1": 1e-6, "q1": -3.6e-15, "e1": 1e-15,
+            "d2": 70e-12, "r2": 110e-12, "s2": 1.8, "q2": 3.6e-15, "e2": -20e-15}
 
 
 def test_a_good_point_reads_as_library_values(measurer):
@@ -35,6 +36,16 @@ def test_a_good_point_reads_as_library_values(measurer):
     assert fall.delay == pytest.approx(0.060) and fall.transition == pytest.approx(0.080)
     assert rise.delay == pytest.approx(0.070) and rise.transition == pytest.approx(0.110)
     assert got.rise_in.charge_cap == pytest.approx(0.002)      # 3.6 fC / 1.8 V = 2 fF = 0.002 pF
+    assert got.rise_in.energy == pytest.approx(-0.0018)        # 1 fC back into VPWR at 1.8 V: -1.8 fJ, in pJ
+    assert got.fall_in.energy == pytest.approx(0.036)          # 20 fC from VPWR at 1.8 V = 36 fJ = 0.036 pJ
+
+
+@pytest.mark.parametrize("name", ["e1", "e2"])
+def test_a_missing_supply_energy_raises(measurer, name):
+    raw = good_raw()
+    raw[name] = None
+    with pytest.raises(MeasurementError, match=f"could not measure {name}"):
+        measurer.read_tran(POINT, raw)
 
 
 def test_an_unmeasurable_point_names_cell_arc_vector_and_point(measurer):

@@ -4,13 +4,14 @@ Arc tables come from the transient points that give the delay tables (point_tran
 i(VPWR) over each edge's window, [t1, t2] and [t2, tend], the windows whose end measure.py checks
 for a settled output), so they cost no ngspice run of their own. Per edge,
 
-  rise_power / fall_power = (E(VPWR) - sum over switching outputs of 1/2 C VDD^2 - E_pin) / n
+  rise_power / fall_power = +-1/2 C VDD^2 + (E(VPWR) - sum over rising outputs of C VDD^2 - E_pin) / n
 
-with C the load on each output that switches on that edge, n how many switch (a full adder's A
-can switch SUM and COUT at once: the energy is shared between the two outputs' groups, which
-OpenSTA adds) and E_pin the input pin's own energy at that input slew and edge (below), which
-OpenSTA adds on every toggle of the pin. Over a rise and a fall the 1/2 C VDD^2 terms add up to the
-C VDD^2 the supply gives the load; OpenSTA reports it as switching power.
+with C the load of the output the table belongs to (+ for rise_power, - for fall_power), n how many
+outputs switch on that edge (a full adder's A can switch SUM and COUT at once: the cell's own energy
+is shared between the two outputs' groups, which OpenSTA adds, while each keeps its own load's part)
+and E_pin the input pin's own energy at that input slew and edge (below), which OpenSTA adds on every
+toggle of the pin. With one output this is E(VPWR) - 1/2 C VDD^2 - E_pin on both edges: over a rise
+and a fall the +-1/2 C VDD^2 cancel, and OpenSTA reports 1/2 C VDD^2 a toggle as switching power.
 
 Input pin tables: E(VPWR) when the pin rises and falls under a side vector where no output
 switches (mean over those vectors), at PIN_SLEWS; written for every pin that has such a vector.
@@ -79,10 +80,14 @@ def arc_energy(cd, r: PointResult, out_rise: bool) -> float:
     vdd = cd.measurer.vdd
     edge = r.edge_out(out_rise)
     outs = switching(cd.table, arc)
-    stored = sum(0.5 * (p.load if o == arc.out else p.other_load) * vdd * vdd for o in outs)
+    in_rise = edge is r.rise_in
+    after = {**dict(arc.side), arc.pin: int(in_rise)}
+    # what the supply gives the switching loads: C VDD^2 to each one that rises, nothing to one that falls
+    loads = sum((p.load if o == arc.out else p.other_load) * vdd * vdd for o in outs if cd.table.value(o, after))
     pin = cd.pin_power.get(arc.pin)
-    own = pin.at(p.slew, edge is r.rise_in) if pin is not None else 0.0
-    return (edge.energy - stored - own) / len(outs)
+    own = pin.at(p.slew, in_rise) if pin is not None else 0.0
+    inside = (edge.energy - loads - own) / len(outs)       # the cell's own energy, shared by the switching outputs
+    return inside + (0.5 if out_rise else -0.5) * p.load * vdd * vdd
 
 
 def _pin_task(m: Measurer, pin: str, side: dict[str, int], slew: float, other_load: float) -> Task:

@@ -17,7 +17,7 @@ TOP = "piecegrid_one_cell"
 
 def run_sta(tcl: str, liberty: Path, cell: str, inputs: list[str], outputs: list[str], what: str,
             **values) -> str:
-    """Fill HERE/tcl (with liberty, verilog, top and `values`) around one instance u1 of `cell`, run
+    """Fill HERE/tcl (or tcl, a path elsewhere; with liberty, verilog, top and `values`) around one instance u1 of `cell`, run
     OpenSTA on it; its output, which must end with PIECEGRID_<TCL STEM>_DONE and hold no warning."""
     ports = inputs + outputs
     decl = "\n".join([f"  input {p};" for p in inputs] + [f"  output {p};" for p in outputs])
@@ -28,7 +28,7 @@ def run_sta(tcl: str, liberty: Path, cell: str, inputs: list[str], outputs: list
         vpath = Path(tmp) / "one_cell.v"
         vpath.write_text(verilog)
         script = templates.fill(HERE / tcl, liberty=Path(liberty).resolve(), verilog=vpath, top=TOP, **values)
-        code, text, folder = run_script("sta", ["-no_init", "-no_splash", "-exit"], tcl, script)
+        code, text, folder = run_script("sta", ["-no_init", "-no_splash", "-exit"], Path(tcl).name, script)
         shutil.rmtree(folder, ignore_errors=True)
     if code != 0 or done not in text:
         raise PiecegridError(f"OpenSTA {what} on {cell} failed: {text.strip()[-300:]}")

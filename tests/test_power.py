@@ -1,0 +1,127 @@
+"""Power (issue 11, combinational cells) on the CI sample: internal_power, input pin power and leakage
+from the sample's own fresh ngspice runs, read by OpenSTA, used by report_power, against the kit's
+shipped tt tables and against fresh runs at off-grid points, with planted faults caught by value."""
+
+import numpy as np
+import pytest
+
+from piecegrid import kit
+from piecegrid.checks.sta import read_liberties
+from piecegrid.characterize import group_arcs
+from piecegrid.liberty.reader import read_library
+from piecegrid.points import offgrid
+from piecegrid.power import check, internal, sta
+from piecegrid.power.leakage import cell_leakage
+
+OFFGRID_PER_PAIR = 6          # fresh runs per (related_pin, output), every side vector of the pair
+TOLERANCE = 0.10              # |error| vs max(|ngspice|, 1/2 x 0.0005 pF x VDD^2) at off-grid points, 5x5 log/log
+HEAVY_LOAD_MATCH = 0.05       # shipped vs ours at the heaviest shipped load, where 1/2 C VDD^2 rules both
+
+
+def test_library_holds_power_from_the_runs(sample):
+    """One internal_power group per (related_pin, output) holding the mean of the side vectors' tables,
+    input pin tables where a toggle can leave every output still, leakage per state and their mean."""
+    ch, tables, path = sample
+    _, cells = read_library(path)
+    read_liberties([path])                               # OpenSTA: no error, no warning
+    for (cell, out, pin, _), members in group_arcs(tables).items():
+        g = [p for p in cells[cell].power if p.pin == out and p.related_pin == pin]
+        assert len(g) == 1 and not g[0].when, (cell, out, pin)
+        same = [m for (c, o, p, _), ms in group_arcs(tables).items() if (c, o, p) == (cell, out, pin) for m in ms]
+        for t in ("rise_power", "fall_power"):
+            np.testing.assert_allclose(g[0].tables[t].values, np.mean([m.values[t] for m in same], axis=0),
+                                       rtol=1e-5, atol=1e-9)
+    for name, cd in ch.cells.items():
+        quiet = {p for p in cd.circ.inputs if internal.quiet_vectors(cd.table, p)}
+        assert set(cd.pin_power) == quiet
+        assert {p.pin for p in cells[name].power if not p.related_pin} == quiet
+        assert len(cells[name].leakage) == 2 ** len(cd.circ.inputs)
+        assert all(v > 0 for v in cells[name].leakage.values())
+        assert cells[name].cell_leakage == pytest.approx(cell_leakage(cd.leakage), rel=1e-5)
+    # a toggle of nand2_1's A with B low switches nothing; every toggle of buf_1, clkinv_8, fa_1 switches an output
+    assert set(ch.cells[kit.full_name("nand2_1")].pin_power) == {"A", "B"}
+    assert not ch.cells[kit.full_name("fa_1")].pin_power
+
+
+@pytest.mark.parametrize("cell", ["buf_1", "nand2_1"])
+def test_report_power_uses_the_tables(sample, figures, cell):
+    """OpenSTA's report_power on one instance equals the figure computed from the written tables."""
+    ch, _, path = sample
+    cd = ch.cells[kit.full_name(cell)]
+    got = sta.report_power(path, cd.name, list(cd.circ.inputs), list(cd.circ.outputs), 0.2, 0.01, 0.1)
+    want = sta.expected(path, cd.name, 0.2, 0.01, 0.1)
+    assert got["internal"] > 0 and got["leakage"] > 0
+    assert got["internal"] == pytest.approx(want["internal"], rel=1e-4)
+    assert got["leakage"] == pytest.approx(want["leakage"], rel=1e-4)
+    figures.append(f"report_power {cell} (0.2 ns, 0.01 pF, 0.1 toggles/ns): internal {got['internal']:.4g} W "
+                   f"(tables {want['internal']:.4g}), leakage {got['leakage']:.4g} W (tables {want['leakage']:.4g})")
+
+
+def test_against_the_shipped_tables(sample, figures):
+    """Fresh runs at the shipped internal_power index points (fa_1: rows and columns 0, 3, 6, every
+    side vector): median and worst per cell; at the heaviest load, where 1/2 C VDD^2 dominates, each
+    edge within 5 % of the kit's (the convention and the units, not the plain netlist's parasitics)."""
+    ch, _, _ = sample
+    fa = kit.full_name("fa_1")
+    rows = check.shipped_power(ch, [c for c in ch.cells if c != fa]) + check.shipped_power(ch, [fa], [0, 3, 6], [0, 3, 6])
+    for name in ch.cells:
+        parts = []
+        for t in ("rise_power", "fall_power", "cycle"):
+            e = np.concatenate([np.abs(r.errors) for r in rows if r.cell == name and r.table == t])
+            parts.append(f"{t} median {100 * np.median(e):.1f} % worst {100 * e.max():.1f} %")
+        figures.append(f"internal power vs shipped tt, {kit.short_name(name)}: " + "; ".join(parts))
+    for r in rows:
+        if r.table != "cycle":
+            heavy = r.errors.reshape(-1, 7 if r.cell != fa else 3)[:, -1]
+            assert np.all(np.abs(heavy) <= HEAVY_LOAD_MATCH), (r.cell, r.pin, r.out, r.table, heavy)
+    for name, pin, t, ours, theirs in check.shipped_pin_power(ch):
+        figures.append(f"input pin power vs shipped tt, {kit.short_name(name)} {pin} {t}: ours "
+                       f"{np.median(ours):.5f} pJ, shipped {np.median(theirs):.5f} pJ")
+        assert np.sign(np.median(ours)) == np.sign(np.median(theirs))
+    for name, when, ours, vpwr, vpb, theirs in check.shipped_leakage(ch):
+        figures.append(f"leakage vs shipped tt, {kit.short_name(name)} {when}: ours {ours:.4g} nW "
+                       f"(VPWR {vpwr:.3g}, VPB {vpb:.3g}), shipped {theirs:.4g} nW, ratio {ours / theirs:.2f}")
+
+
+@pytest.fixture(scope="module")
+def offgrid_runs(sample):
+    ch, tables, path = sample
+    pts_of = {}
+    for t in tables:
+        key = (t.arc.cell, t.arc.out, t.arc.pin)
+        if key not in pts_of:
+            pts_of[key] = offgrid((t.index_1[0], t.index_1[-1]), (t.index_2[0], t.index_2[-1]),
+                                  t.index_1, t.index_2, OFFGRID_PER_PAIR)
+    return check.reference_runs(ch, pts_of)
+
+
+def failing(found):
+    return [f for f in found if f.failed]
+
+
+def test_tables_against_fresh_offgrid_runs(sample, offgrid_runs, figures):
+    ch, _, path = sample
+    found = check.check_library(path, offgrid_runs, ch.header.nom_voltage, TOLERANCE)
+    for name in ch.cells:
+        worst = max((f for f in found if f.cell == name), key=lambda f: f.worst)
+        figures.append(f"internal power 5x5 log/log vs fresh off-grid runs, {kit.short_name(name)}: worst {worst.line()}")
+    assert not failing(found), [f.line() for f in failing(found)]
+
+
+def plant(tmp_path, path, text):
+    out = tmp_path / ("planted_" + path.name)
+    out.write_text(text)
+    read_liberties([out])          # OpenSTA reads the planted library silently: only its values tell
+    return out
+
+
+def test_planted_rise_fall_swap_and_energy_unit(sample, offgrid_runs, tmp_path, figures):
+    ch, _, path = sample
+    vdd = ch.header.nom_voltage
+    cell, out, pin = kit.full_name("nand2_1"), "Y", "A"
+    assert not failing(check.check_library(path, offgrid_runs, vdd, TOLERANCE))
+    for what, text in (("rise_power/fall_power swapped", check.swap_power(path.read_text(), cell, out, pin)),
+                       ("energies x1000 (fJ written as pJ)", check.energy_off(path.read_text(), cell, out, pin))):
+        caught = failing(check.check_library(plant(tmp_path, path, text), offgrid_runs, vdd, TOLERANCE))
+        assert caught and {(f.cell, f.pair) for f in caught} == {(cell, f"{pin}->{out}")}, [f.line() for f in caught]
+        figures.append(f"planted {what} on nand2_1 A->Y: caught: {max(caught, key=lambda f: f.worst).line()}")
