@@ -36,13 +36,15 @@ class Finding:
     value: float          # the library's value there (ns)
     reference: float      # ngspice's (ns)
     tolerance: float
+    unit: str = "ns"      # of value and reference (power/check.py: pJ)
 
     @property
     def failed(self) -> bool:
         return self.worst > self.tolerance
 
     def line(self) -> str:
-        return (f"{self.cell} {self.arc} {self.table}: library {self.value:.5g} ns vs ngspice {self.reference:.5g} ns "
+        return (f"{self.cell} {self.arc} {self.table}: library {self.value:.5g} {self.unit} vs ngspice "
+                f"{self.reference:.5g} {self.unit} "
                 f"at ({self.slew:g} ns, {self.load:g} pF): {100 * self.worst:.1f} % "
                 f"{'>' if self.failed else '<='} {100 * self.tolerance:g} %")
 
@@ -85,21 +87,27 @@ def check_library(path: Path, reference: dict, tolerance: float = RELEASE_TOLERA
 
 # ------------------------------------------------------------------ finding a group in Liberty text
 
-def timing_span(text: str, cell: str, out: str, pin: str, sense: str | None = None) -> tuple[int, int]:
-    """Where the default (no `when`) timing group of pin->out sits in a Liberty text."""
+def group_span(text: str, cell: str, out: str, head: str, accept, what: str) -> tuple[int, int]:
+    """Where the first `head` group (e.g. "timing") of output pin `out` whose body `accept`s sits."""
     c0, c1 = find_group(text, r'cell \("' + re.escape(cell) + r'"\)')
     p0, p1 = find_group(text, r'pin \("' + re.escape(out) + r'"\)', c0, c1)
     pos = p0
     while True:
-        m = re.compile(r"timing \(\)").search(text, pos, p1)
+        m = re.compile(re.escape(head) + r" \(\)").search(text, pos, p1)
         if not m:
-            raise PiecegridError(f"{cell}: no default timing group {pin}->{out}")
+            raise PiecegridError(f"{cell}: no {what}")
         g1 = group_end(text, text.index("{", m.start()))
-        body = text[m.start():g1]
-        if (f'related_pin : "{pin}";' in body and "when :" not in body
-                and (sense is None or f"timing_sense : {sense};" in body)):
+        if accept(text[m.start():g1]):
             return m.start(), g1
         pos = g1
+
+
+def timing_span(text: str, cell: str, out: str, pin: str, sense: str | None = None) -> tuple[int, int]:
+    """Where the default (no `when`) timing group of pin->out sits in a Liberty text."""
+    return group_span(text, cell, out, "timing",
+                      lambda body: (f'related_pin : "{pin}";' in body and "when :" not in body
+                                    and (sense is None or f"timing_sense : {sense};" in body)),
+                      f"default timing group {pin}->{out}")
 
 
 def _in_group(text: str, span, fn) -> str:

@@ -9,7 +9,6 @@ from piecegrid import kit
 from piecegrid.checks.sta import read_liberties
 from piecegrid.characterize import group_arcs
 from piecegrid.liberty.reader import read_library
-from piecegrid.points import offgrid
 from piecegrid.power import check, internal, sta
 from piecegrid.power.leakage import cell_leakage
 
@@ -85,14 +84,8 @@ def test_against_the_shipped_tables(sample, figures):
 
 @pytest.fixture(scope="module")
 def offgrid_runs(sample):
-    ch, tables, path = sample
-    pts_of = {}
-    for t in tables:
-        key = (t.arc.cell, t.arc.out, t.arc.pin)
-        if key not in pts_of:
-            pts_of[key] = offgrid((t.index_1[0], t.index_1[-1]), (t.index_2[0], t.index_2[-1]),
-                                  t.index_1, t.index_2, OFFGRID_PER_PAIR)
-    return check.reference_runs(ch, pts_of)
+    ch, tables, _ = sample
+    return check.reference_runs(ch, check.offgrid_points(tables, OFFGRID_PER_PAIR))
 
 
 def failing(found):
@@ -119,11 +112,11 @@ def test_planted_rise_fall_swap_and_energy_unit(sample, offgrid_runs, tmp_path, 
     ch, _, path = sample
     vdd = ch.header.nom_voltage
     cell, out, pin = kit.full_name("nand2_1"), "Y", "A"
-    before = {(f.cell, f.pair) for f in failing(check.check_library(path, offgrid_runs, vdd, TOLERANCE))}
+    before = {(f.cell, f.arc) for f in failing(check.check_library(path, offgrid_runs, vdd, TOLERANCE))}
     assert (cell, f"{pin}->{out}") not in before          # the group the fault goes into passes unplanted
     for what, text in (("rise_power/fall_power swapped", check.swap_power(path.read_text(), cell, out, pin)),
                        ("energies x1000 (fJ written as pJ)", check.energy_off(path.read_text(), cell, out, pin))):
         caught = failing(check.check_library(plant(tmp_path, path, text), offgrid_runs, vdd, TOLERANCE))
-        assert {(f.cell, f.pair) for f in caught} == before | {(cell, f"{pin}->{out}")}, [f.line() for f in caught]
-        on = max((f for f in caught if f.pair == f"{pin}->{out}" and f.cell == cell), key=lambda f: f.worst)
+        assert {(f.cell, f.arc) for f in caught} == before | {(cell, f"{pin}->{out}")}, [f.line() for f in caught]
+        on = max((f for f in caught if f.arc == f"{pin}->{out}" and f.cell == cell), key=lambda f: f.worst)
         figures.append(f"planted {what} on nand2_1 A->Y: caught: {on.line()}")

@@ -18,11 +18,11 @@ import numpy as np
 
 from .. import kit
 from ..errors import PiecegridError
-from ..faults import _scales
+from ..faults import Finding, _scales, group_span
 from ..grid import LOAD_MIN
 from ..liberty.reader import read_library, shipped_cell
-from ..liberty.text import find_group, group_end
 from ..models.bilinear import lookup
+from ..points import offgrid
 from . import internal
 
 POWER = ("rise_power", "fall_power")
@@ -142,26 +142,15 @@ def _same_when(when: str, shipped: dict) -> str:
 
 # ------------------------------------------------------------------ a library against fresh runs
 
-@dataclass
-class PowerFinding:
-    cell: str
-    pair: str                 # "A->Y"
-    table: str
-    worst: float
-    slew: float
-    load: float
-    value: float              # library, pJ
-    reference: float          # ngspice, pJ
-    tolerance: float
-
-    @property
-    def failed(self) -> bool:
-        return self.worst > self.tolerance
-
-    def line(self) -> str:
-        return (f"{self.cell} {self.pair} {self.table}: library {self.value:.5g} pJ vs ngspice {self.reference:.5g} pJ "
-                f"at ({self.slew:g} ns, {self.load:g} pF): {100 * self.worst:.1f} % "
-                f"{'>' if self.failed else '<='} {100 * self.tolerance:g} %")
+def offgrid_points(tables, n: int) -> dict:
+    """(cell, out, pin) -> n off-grid (slew, load) points inside its tables' range (points.offgrid)."""
+    pts_of = {}
+    for t in tables:
+        key = (t.arc.cell, t.arc.out, t.arc.pin)
+        if key not in pts_of:
+            pts_of[key] = offgrid((t.index_1[0], t.index_1[-1]), (t.index_2[0], t.index_2[-1]),
+                                  t.index_1, t.index_2, n)
+    return pts_of
 
 
 def reference_runs(ch, pts_of: dict) -> dict:
@@ -172,7 +161,7 @@ def reference_runs(ch, pts_of: dict) -> dict:
             for k, g in zip(keys, got)}
 
 
-def check_library(path: Path, reference: dict, vdd: float, tolerance: float) -> list[PowerFinding]:
+def check_library(path: Path, reference: dict, vdd: float, tolerance: float) -> list[Finding]:
     """The library's internal_power lookups (units honoured) against the reference runs, per group and table."""
     lib, cells = read_library(path)
     ts, cs = _scales(lib)
@@ -191,25 +180,16 @@ def check_library(path: Path, reference: dict, vdd: float, tolerance: float) -> 
             pred = lookup(tab.index_1, tab.index_2, tab.values, s_lib, l_lib).astype(float) * e_lib
             e = np.abs(rel(pred, vals[t], fl))
             k = int(np.argmax(e))
-            found.append(PowerFinding(cell, f"{pin}->{out}", t, float(e[k]), float(slews[k]), float(loads[k]),
-                                      float(pred[k]), float(vals[t][k]), tolerance))
+            found.append(Finding(cell, f"{pin}->{out}", t, float(e[k]), float(slews[k]), float(loads[k]),
+                                 float(pred[k]), float(vals[t][k]), tolerance, "pJ"))
     return found
 
 
 # ------------------------------------------------------------------ planted faults
 
 def _power_span(text: str, cell: str, out: str, pin: str) -> tuple[int, int]:
-    c0, c1 = find_group(text, r'cell \("' + re.escape(cell) + r'"\)')
-    p0, p1 = find_group(text, r'pin \("' + re.escape(out) + r'"\)', c0, c1)
-    pos = p0
-    while True:
-        m = re.compile(r"internal_power \(\)").search(text, pos, p1)
-        if not m:
-            raise PiecegridError(f"{cell}: no internal_power group {pin}->{out}")
-        g1 = group_end(text, text.index("{", m.start()))
-        if f'related_pin : "{pin}";' in text[m.start():g1]:
-            return m.start(), g1
-        pos = g1
+    return group_span(text, cell, out, "internal_power", lambda body: f'related_pin : "{pin}";' in body,
+                      f"internal_power group {pin}->{out}")
 
 
 def swap_power(text: str, cell: str, out: str, pin: str) -> str:

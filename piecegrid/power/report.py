@@ -26,7 +26,6 @@ from ..checks.sta import read_liberties
 from ..errors import PiecegridError
 from ..grid import Grid
 from ..library import write_grid
-from ..points import offgrid
 from ..runner import Runner
 from . import check
 from .leakage import cell_leakage
@@ -96,12 +95,7 @@ def offgrid_section(ch, out_dir: Path) -> list[str]:
     tables = ch.tables([GRID])[GRID]
     path = write_grid(ch, GRID, tables, out_dir)
     read_liberties([path])
-    pts_of = {}
-    for t in tables:
-        key = (t.arc.cell, t.arc.out, t.arc.pin)
-        if key not in pts_of:
-            pts_of[key] = offgrid((t.index_1[0], t.index_1[-1]), (t.index_2[0], t.index_2[-1]),
-                                  t.index_1, t.index_2, OFFGRID_PER_PAIR)
+    pts_of = check.offgrid_points(tables, OFFGRID_PER_PAIR)
     found = check.check_library(path, check.reference_runs(ch, pts_of), ch.header.nom_voltage, TOLERANCE)
     out = [f"{path.name}: read by OpenSTA with no error or warning.", "",
            f"| cell | groups over {100 * TOLERANCE:g} % | worst |", "|---|---|---|"]
