@@ -120,3 +120,23 @@ def test_planted_rise_fall_swap_and_energy_unit(sample, offgrid_runs, tmp_path, 
         assert {(f.cell, f.arc) for f in caught} == before | {(cell, f"{pin}->{out}")}, [f.line() for f in caught]
         on = max((f for f in caught if f.arc == f"{pin}->{out}" and f.cell == cell), key=lambda f: f.worst)
         figures.append(f"planted {what} on nand2_1 A->Y: caught: {on.line()}")
+
+
+def test_why_one_group_per_related_pin(sample, tmp_path, figures):
+    """OpenSTA ignores `when` on an output's internal_power (the function's Boolean difference sets the
+    weight) and weighs every group by its share: a second group of one pin moves report_power."""
+    ch, _, path = sample
+    cell = kit.full_name("nand2_1")
+    text = path.read_text()
+    a, b = check._power_span(text, cell, "Y", "A")
+    when = text[a:b].replace('related_pin : "A";', 'related_pin : "A";\n        when : "B";')
+    got = {}
+    for name, t in (("plain", text), ("when", text[:a] + when + text[b:]),
+                    ("twice", text[:a] + when + "\n" + when + text[b:])):
+        p = tmp_path / f"{name}.lib"
+        p.write_text(t)
+        got[name] = sta.report_power(p, cell, ["A", "B"], ["Y"], 0.2, 0.01, 0.1)["internal"]
+    assert got["when"] == pytest.approx(got["plain"], rel=1e-6)
+    assert abs(got["twice"] / got["plain"] - 1) > 0.01
+    figures.append(f"report_power nand2_1 internal: one group a pin {got['plain']:.5g} W, with when \"B\" "
+                   f"{got['when']:.5g} W, A's group written twice {got['twice']:.5g} W")
