@@ -58,8 +58,12 @@ def test_report_power_uses_the_tables(sample, figures, cell):
 
 def test_against_the_shipped_tables(sample, figures):
     """Fresh runs at the shipped internal_power index points (fa_1: rows and columns 0, 3, 6, every
-    side vector): median and worst per cell; at the heaviest load, where 1/2 C VDD^2 dominates, each
-    edge within 5 % of the kit's (the convention and the units, not the plain netlist's parasitics)."""
+    side vector): median and worst per cell. The convention and the units: at the heaviest load, where
+    1/2 C VDD^2 dominates, each edge within 5 % of the kit's, on every pair with one side vector and one
+    switching output (nand2_1, buf_1, clkinv_8). fa_1 is compared and reported but is no test of the
+    convention: each of its edges switches SUM and COUT, and the kit's A->COUT rise_power at its heaviest
+    load (0.239 pJ at 0.157 pF) is below 1/2 C VDD^2 (0.254 pJ), which E(VPWR) - 1/2 C VDD^2 cannot give
+    for a supply that charges that load: the kit shares or subtracts otherwise, and does not say how."""
     ch, _, _ = sample
     fa = kit.full_name("fa_1")
     rows = check.shipped_power(ch, [c for c in ch.cells if c != fa]) + check.shipped_power(ch, [fa], [0, 3, 6], [0, 3, 6])
@@ -69,10 +73,15 @@ def test_against_the_shipped_tables(sample, figures):
             e = np.concatenate([np.abs(r.errors) for r in rows if r.cell == name and r.table == t])
             parts.append(f"{t} median {100 * np.median(e):.1f} % worst {100 * e.max():.1f} %")
         figures.append(f"internal power vs shipped tt, {kit.short_name(name)}: " + "; ".join(parts))
+    checked = 0
     for r in rows:
-        if r.table != "cycle":
-            heavy = r.errors.reshape(-1, 7 if r.cell != fa else 3)[:, -1]
+        cd = ch.cells[r.cell]
+        arcs = [a for a in cd.arcs if (a.out, a.pin) == (r.out, r.pin)]
+        if r.table != "cycle" and len(arcs) == 1 and internal.switching(cd.table, arcs[0]) == [r.out]:
+            heavy = r.errors.reshape(7, 7)[:, -1]
             assert np.all(np.abs(heavy) <= HEAVY_LOAD_MATCH), (r.cell, r.pin, r.out, r.table, heavy)
+            checked += 1
+    assert checked == 8          # nand2_1 A and B, buf_1 A, clkinv_8 A: rise_power and fall_power
     for name, pin, t, ours, theirs in check.shipped_pin_power(ch):
         figures.append(f"input pin power vs shipped tt, {kit.short_name(name)} {pin} {t}: ours "
                        f"{np.median(ours):.5f} pJ, shipped {np.median(theirs):.5f} pJ")
