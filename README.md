@@ -114,6 +114,100 @@ Any combinational sky130_fd_sc_hd cell works the same way; pins and area come fr
 (default: the core count); `--netlist` takes another SPICE file holding the subckts (for example a
 Magic extraction); `--header-liberty` another header.
 
+## Power
+
+Every Liberty piecegrid writes (the grid libraries and the certified release) carries, from its own
+ngspice runs (`piecegrid/power/`):
+
+* **internal_power per related_pin** on each output: `rise_power` / `fall_power` over
+  input_transition_time x total_output_net_capacitance (a `power_lut_template`, on the same index
+  values as the delay tables). Measured inside the transients that give the delay tables, at no
+  extra ngspice point: `point_tran.sp` integrates i(VPWR) over each edge's window, [t1, t2] and
+  [t2, tend], the same windows as the input charge, whose ends measure.py already checks for a
+  settled output (so a shorter run ends in a measurement error, never a truncated integral).
+  Convention, per edge: **E(VPWR) - 1/2 C_load VDD^2 - the input pin's own energy** (below). It is
+  the kit's: at the heaviest shipped load, where 1/2 C VDD^2 dominates, each edge of every
+  single-output cell but xnor2_4 lies within 5.8 % of the shipped table (below; a convention of
+  C VDD^2 or 0 would be 100 % off), and subtracting the input pin's energy brings nand2_1 closer
+  (A->Y at 0.01 ns, lightest and heaviest shipped load, first runs: |ours - shipped| 0.0003 to
+  0.0021 pJ with it, 0.0029 to 0.0048 pJ without). Over a rise and a fall the
+  +-1/2 C VDD^2 cancel, leaving the cell's own energy; OpenSTA adds 1/2 C VDD^2 a toggle as switching
+  power. Where one edge switches two outputs (fa_1: SUM and COUT), each output keeps its own load's
+  part and the cell's own energy is shared between them. Units: capacitive_load_unit x
+  voltage_unit^2, **pJ** in the kit (the header declares no energy unit; leakage_power_unit 1nW x
+  time_unit 1ns would be 1e-18 J). OpenSTA reads it so: `report_power` on one clkinv_8 with the
+  shipped tables gave 1.79095662e-06 W internal, mean(rise_power, fall_power) at the point x 1e-12 J
+  x 1e8 toggles/s = 1.7909564e-06 W.
+  One group per related_pin, **without `when`**, holding the mean of the pin's side vectors (the
+  side inputs equally likely; the kit writes one group a pin too). Measured with OpenSTA (a test):
+  `when` on an output's internal_power changes nothing in report_power (Power.cc weighs a group by
+  the function's Boolean difference), and a second group of the same pin moves it (each group is
+  weighed by its share of all groups), so `when` groups per side vector would count a pin once per
+  vector.
+* **internal_power on input pins** that can toggle with no output switching (a side vector that
+  masks them: nand2_1 A with B low; none for buf_1, clkinv_8, fa_1): E(VPWR) over the rise and the
+  fall of the pin, mean over those vectors, 7 log-spaced input_transition_time points from 0.01 ns to
+  max_transition (`power/input_pin.sp`, 2 ns after each ramp: 6 ns changes no value by more than
+  5.7e-5 pJ, 0.4 % of the largest). Not negligible: nand2_1 A -0.0027 / +0.0033 pJ on a rise / fall,
+  the size of the arc tables at the lightest load. OpenSTA adds it on every toggle of the pin, which
+  is why the arc tables subtract it. The mean hides a spread between quiet vectors (largest seen:
+  o2bb2a_2 A1_N, 0.0045 pJ); the group's comment names the vectors averaged.
+* **leakage_power per input vector** (`when`, every state) and **cell_leakage_power**, their mean (the
+  kit's rule: its value is the state mean, and OpenSTA with inputs at duty 0.5 reports it): a DC
+  run per state (`power/leakage.sp`), VDD x (I(VPWR) + I(VPB)) in leakage_power_unit (nW): VGND and
+  VNB sit at 0 V, so that is all the power the cell draws. **ngspice's default gmin (1e-12 S across
+  every junction) is what made the plain netlist's leakage 2x to 72x (median 4.5x) too high**: the
+  states' values at gmin 1e-18 S are within 0.035 % of those at 1e-20 S over all 68 states of the ten
+  cells, at 1e-12 S a median 4.5x and up to 71.6x. Junction areas are not the cause: plain and
+  extracted netlists give nearly the same leakage (below).
+
+`python -m piecegrid.power.report --netlists plain,extracted -j 2 > reports/power-tt.md` (ten cells,
+run 2026-12-16, 5539 ngspice points on the plain netlists, 3884 on the extracted ones) compares every
+table with the kit's shipped tt one at every shipped 7x7 index point (fresh runs, every side vector of
+the pair, their mean as written). Error = (ours - shipped) / max(|shipped|, 1/2 x 0.0005 pF x VDD^2):
+energies cross zero (a falling output's fall_power is about -1/2 C VDD^2 plus the short-circuit
+energy), so the floor is the energy the lightest load stores; `cycle` is rise + fall, the cell's own
+energy a cycle, where the +-1/2 C VDD^2 no longer dominate. Pooled medians:
+
+| netlists | rise_power | fall_power | cycle | leakage per state, ours / shipped (median, range) |
+|---|---|---|---|---|
+| plain | 8.7 % | 39.9 % | 35.1 % | 1.24 (0.10 to 26.1) |
+| extracted (C) | 12.5 % | 36.6 % | 10.1 % | 1.17 (0.08 to 25.9) |
+
+* The cell's own energy needs the layout's capacitance as the delays do: per cycle 35.1 % plain,
+  10.1 % extracted (clkinv_8 34.2 -> 10.8 %, buf_1 35.1 -> 8.7 %, maj3_1 36.5 -> 3.5 %). Input pin
+  energies are below the kit's: ours / shipped median 0.57 plain (0.0 to 1.94; a21oi_1 B1 under A1&A2
+  draws next to nothing where the kit has 0.0017 pJ), 0.68 extracted (0.04 to 1.66).
+* At the heaviest shipped load every single-output cell's tables are within 5.8 % of the kit's on
+  both edges, except xnor2_4 (26.6 %): the kit's A->Y there is +0.009 pJ over 1/2 C VDD^2 on the rise
+  and +0.092 pJ over -1/2 C VDD^2 on the fall, like one side vector alone (B high: ours +0.010 and
+  +0.064 pJ at 0.1 pF), where piecegrid writes the mean of both (B low: -0.009 pJ on the fall). fa_1
+  (22 to 27 %) switches SUM and COUT on every edge; the kit's A->COUT rise_power at its heaviest load
+  is 0.015 pJ below 1/2 C VDD^2, which no split of E(VPWR) - 1/2 C VDD^2 gives: the kit treats
+  two-output edges in a way it does not document.
+* Leakage: 90 to 98 % of piecegrid's comes from VPB (the PMOS drains to the n-well); VPWR alone would
+  be far under the kit's. Per state the ratio spreads 0.1x to 26x (maj3_1, a21oi_1, fa_1 A&B&CIN at
+  8x), plain and extracted alike (extracted / plain per state: median 0.98, 0.30 to 0.99: the junction
+  areas lower it a little); cell_leakage_power is within 3x of the kit's for every cell (maj3_1 2.98x,
+  mux2i_1 0.63x).
+* Against fresh ngspice runs at off-grid points (6 per related_pin/output pair, every side vector), a
+  5x5 log/log library: 59 of 62 groups within 10 %; a21oi_1 A2->Y 11.0 %, xnor2_4 B->Y 10.7 %,
+  nand2_1 B->Y 14.2 % (fall_power at a slow input and the lightest load, -0.00011 pJ in the table
+  against -0.00022 pJ, below the floor): missed, and the CI test that holds the sample to 10 % fails
+  on nand2_1 B->Y.
+
+CI (`tests/test_power.py`, on the sample's own runs): one internal_power group per pair equal to the
+mean of its side vectors' tables, input pin tables exactly on the pins with a quiet vector, a
+leakage_power per state and their mean, OpenSTA reading it silently; OpenSTA's report_power on one
+buf_1 and one nand2_1 equal to the figure the written tables give by Power.cc's rules (internal and
+leakage, to 1e-4); `when` ignored and a doubled group counted by report_power (the reason above);
+the shipped comparison (full 7x7 for nand2_1, buf_1, clkinv_8; fa_1 at rows and columns 0, 3, 6) with
+the heaviest-load convention check on the single-vector, single-output pairs; the 5x5 tables against
+fresh off-grid runs (10 %, missed on nand2_1 B->Y as above); and two planted faults caught by value
+on the group that carries them (rise_power/fall_power swapped: 496 %; every value x1000: 101384 %)
+while the unplanted group passes. 446 transient points beyond the sample's tables (314 at shipped
+index points, 132 off-grid), and 14 input pin and 16 leakage points in the sample itself.
+
 ## What CI checks (`make test`)
 
 Fresh ngspice runs (an empty cache) on a fixed sample: clkinv_8, nand2_1, fa_1 and buf_1 on a 5x5
@@ -265,6 +359,9 @@ piecegrid/
                     (limits.tcl), the reference text, whole paths (path.v/.sp/.spef, *.tcl),
                     corners as OpenSTA scenes (scenes.tcl)
   faults.py         planted faults and the library check that must catch them
+  power/            internal.py (arc and input pin energy, input_pin.sp), leakage.py (leakage.sp),
+                    check.py (shipped comparison, off-grid check, planted faults), sta.py
+                    (report_power.tcl), report.py (reports/power-tt.md)
   study.py          the default job; report.py and plots.py write its report
 ```
 
