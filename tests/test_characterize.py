@@ -161,14 +161,18 @@ def test_the_early_stop_changes_no_measured_value(sample, figures):
         finally:
             measure.EARLY_STOP = True
         seconds[early] = runner.simulated_seconds
-    delay = trans = cap = 0.0
+    delay = trans = cap = energy = 0.0
     for a, b in zip(got[False], got[True]):
         for ea, eb in ((a.rise_in, b.rise_in), (a.fall_in, b.fall_in)):
             delay = max(delay, abs(eb.delay - ea.delay) / max(abs(ea.delay), 0.01))
             trans = max(trans, abs(eb.transition - ea.transition) / ea.transition)
             if a.point.charge:
                 cap = max(cap, abs(eb.charge_cap - ea.charge_cap) / ea.charge_cap)
+        # the energy from VPWR: edge 2's window ends at the stop; judged against the larger edge's energy
+        scale = max(abs(a.rise_in.energy), abs(a.fall_in.energy))
+        energy = max(energy, abs(b.fall_in.energy - a.fall_in.energy) / scale,
+                     abs(b.rise_in.energy - a.rise_in.energy) / scale)
     figures.append(f"early stop on {len(points)} points (nand2_1, fa_1): delay {delay:.2e}, transition {trans:.2e}, "
-                   f"pin capacitance {cap:.2e} relative; ngspice {seconds[True]:.1f} s against "
+                   f"pin capacitance {cap:.2e}, energy from VPWR {energy:.2e} relative; ngspice {seconds[True]:.1f} s against "
                    f"{seconds[False]:.1f} s without")
     assert delay < 1e-4 and trans < 1e-4 and cap < 1e-3, (delay, trans, cap)

@@ -57,14 +57,17 @@ def test_shipped_tables_of_the_corner_within_25_percent_median_after_tracking(co
 
 def test_committed_tracking_factor_reproduced_by_fresh_runs(corner, study_sample, figures):
     """buf_1's own k (its shipped/ngspice ratio at the corner over the same at tt) from this session's fresh
-    runs equals the committed per-cell figure the pooled factor was built from: same points, same decks."""
+    runs equals the committed per-cell figure the pooled factor was built from, at the same points. The committed
+    runs used the earlier time-step rule (Gear, transition/50); today's (trapezoidal, /35) and that one are each
+    within 0.14 % of a /400 reference (README, "How it runs ngspice"), so a median ratio may move by up to
+    about twice that: 0.5 % is allowed, far below the factors' own spread over cells (ss 1.02-1.32)."""
     from piecegrid import tracking
     fresh = tracking.factors({"tt": study_sample["blocks"], corner["corner"]: corner["blocks"]})
     committed = tracking.load()["plain"][corner["corner"]]["cells"]["buf_1"]
     for table in TABLES:
         got = fresh[corner["corner"]]["cells"]["buf_1"][table]
         figures.append(f"{corner['corner']} buf_1 {table}: own tracking k {got:.4f} fresh, {committed[table]:.4f} committed")
-        assert got == pytest.approx(committed[table], rel=2e-3), (corner["corner"], table)
+        assert got == pytest.approx(committed[table], rel=5e-3), (corner["corner"], table)
 
 
 def test_release_of_the_corner_within_5_percent_at_unseen_points(corner, figures):

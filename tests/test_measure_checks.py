@@ -34,9 +34,10 @@ TSTOP = 2.58333333e-9 * 1.01       # POINT's run: t1 + (ramp + hold) x 2, and 1 
 
 def good_raw():
     # input rises -> Y falls (r < 0), input falls -> Y rises (r > 0); times in seconds, charge in coulombs;
-    # tl: where the run ended, here stopped early with Y (s2) within 1 % of VDD
-    return {"d1": 60e-12, "r1": -80e-12, "s1": 1e-6, "q1": -3.6e-15,
-            "d2": 70e-12, "r2": 110e-12, "s2": 1.785, "q2": 3.6e-15, "tl": 1.9e-9}
+    # tl: where the run ended, here stopped early with Y (s2) within 1 % of VDD;
+    # e: the integral of i(VPWR), the current into the source's + node (negative while VPWR delivers)
+    return {"d1": 60e-12, "r1": -80e-12, "s1": 1e-6, "q1": -3.6e-15, "e1": 1e-15,
+            "d2": 70e-12, "r2": 110e-12, "s2": 1.785, "q2": 3.6e-15, "tl": 1.9e-9, "e2": -20e-15}
 
 
 def test_a_good_point_reads_as_library_values(measurer):
@@ -46,6 +47,8 @@ def test_a_good_point_reads_as_library_values(measurer):
     assert fall.delay == pytest.approx(0.060) and fall.transition == pytest.approx(0.080)
     assert rise.delay == pytest.approx(0.070) and rise.transition == pytest.approx(0.110)
     assert got.rise_in.charge_cap is None                       # an early-stopped run measures no charge
+    assert got.rise_in.energy == pytest.approx(-0.0018)        # 1 fC back into VPWR at 1.8 V: -1.8 fJ, in pJ
+    assert got.fall_in.energy == pytest.approx(0.036)          # 20 fC from VPWR at 1.8 V = 36 fJ = 0.036 pJ
 
 
 def test_a_charge_point_reads_its_charge_and_runs_to_tstop(measurer):
@@ -61,7 +64,7 @@ def test_a_charge_point_reads_its_charge_and_runs_to_tstop(measurer):
 
 def test_the_early_stop_is_in_every_deck_but_a_charge_point_s(measurer):
     deck = measurer.tran_task(POINT).body("0")
-    assert "stop when time >" in deck and "v(Y) > 1.782" in deck and "INTEG" not in deck
+    assert "stop when time >" in deck and "v(Y) > 1.782" in deck and "INTEG i(VA)" not in deck
     deck = measurer.tran_task(CHARGE_POINT).body("0")
     assert "stop when" not in deck and "INTEG i(VA)" in deck
     assert measurer.tran_task(POINT).key != measurer.tran_task(CHARGE_POINT).key
@@ -88,10 +91,18 @@ def test_an_aborted_transient_names_cell_arc_and_point(measurer):
         assert part in msg
     assert ngspice.ABORTED not in raws["1"]                    # the message belongs to the point before it
     got = measurer.read_tran(CHARGE_POINT, raws["1"])
-    assert got.rise_in.charge_cap == pytest.approx(3.70202e-15 / 1.8 / 1e-12)
+    assert got.rise_in.charge_cap == pytest.approx(3.70035e-15 / 1.8 / 1e-12)
     # an abort message refuses a point even where its values look whole
     with pytest.raises(MeasurementError, match="aborted"):
         measurer.read_tran(CHARGE_POINT, dict(raws["1"], **{ngspice.ABORTED: raws["0"][ngspice.ABORTED]}))
+
+
+@pytest.mark.parametrize("name", ["e1", "e2"])
+def test_a_missing_supply_energy_raises(measurer, name):
+    raw = good_raw()
+    raw[name] = None
+    with pytest.raises(MeasurementError, match=f"could not measure {name}"):
+        measurer.read_tran(POINT, raw)
 
 
 def test_an_unmeasurable_point_names_cell_arc_vector_and_point(measurer):

@@ -14,5 +14,9 @@ meas tran r1 TRIG v({{out}}) VAL={{out_lo_1}} CROSS=1 TD={{t1}} TARG v({{out}}) 
 meas tran s1 FIND v({{out}}) AT={{t2}}
 meas tran d2 TRIG v({{in}}) VAL={{in_mid_2}} FALL=1 TARG v({{out}}) VAL={{out_mid_2}} CROSS=1 TD={{t2}}
 meas tran r2 TRIG v({{out}}) VAL={{out_lo_2}} CROSS=1 TD={{t2}} TARG v({{out}}) VAL={{out_hi_2}} CROSS=1 TD={{t2}}
-echo "PT {{id}} d1=$&d1 r1=$&r1 s1=$&s1 d2=$&d2 r2=$&r2 s2=$&sl tl=$&tl"
+* power (piecegrid/power/internal.py): charge from VPWR over edge 1's whole hold [t1, t2] and over edge 2's
+* [t2, tl], tl where the run ended (the early stop, or tend)
+meas tran e1 INTEG i(VPWR) FROM={{t1}} TO={{t2}}
+meas tran e2 INTEG i(VPWR) FROM={{t2}} TO=$&tl
+echo "PT {{id}} d1=$&d1 r1=$&r1 s1=$&s1 d2=$&d2 r2=$&r2 s2=$&sl tl=$&tl e1=$&e1 e2=$&e2"
 {{charge}}
