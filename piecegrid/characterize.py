@@ -22,6 +22,7 @@ from .logic import Arc, TruthTable, arcs as find_arcs, function
 from .measure import Measurer, Point, PointResult, read_levels, run_points, truth_table_tasks
 from .runner import Runner
 from .spice.deck import Circuit
+from .sequential.bench import FlopCircuit
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PIN_CAP_SLEW_NS = 0.1          # input_net_transition for pin capacitance runs
@@ -99,21 +100,27 @@ class Characterizer:
         self.ts, self.cf = self.header.time_s, self.header.cap_f
         kit.require_tool("ngspice")
         self.cells: dict[str, CellData] = {}
+        self.flops: dict = {}          # sequential cells (piecegrid.sequential measures them)
         for c in cells:
             sub = kit.subckt(c, netlist)
             lef = kit.lef_macro(c)
             if lef.clocks:
-                raise PiecegridError(f"{sub.name} is sequential (clock pin {', '.join(lef.clocks)}): "
-                                     f"piecegrid characterises combinational cells")
+                from .sequential import supported
+                supported(sub.name, lef, corner)       # refuses, naming the cell, what is not done yet
             for p in lef.inputs + lef.outputs:
                 if p not in sub.ports:
                     raise PiecegridError(f"netlist {sub.source}: {sub.name} lacks pin {p} that the LEF declares")
-            circ = Circuit(cell=sub.name, ports=sub.ports, inputs=lef.inputs, outputs=lef.outputs,
-                           netlist=self._netlist_copy(sub), corner=self.corner.name,
-                           models=kit.models_for(self.corner.models, kit.devices(sub.text)),
-                           models_section=self.corner.models, vdd=self.header.nom_voltage,
-                           temperature=self.header.nom_temperature)
-            self.cells[sub.name] = CellData(sub.name, circ, Measurer(circ, self.header, sub.text), lef.area)
+            kind = FlopCircuit if lef.clocks else Circuit
+            circ = kind(cell=sub.name, ports=sub.ports, inputs=lef.inputs, outputs=lef.outputs,
+                        netlist=self._netlist_copy(sub), corner=self.corner.name,
+                        models=kit.models_for(self.corner.models, kit.devices(sub.text)),
+                        models_section=self.corner.models, vdd=self.header.nom_voltage,
+                        temperature=self.header.nom_temperature)
+            if lef.clocks:
+                from .sequential.flop import FlopData
+                self.flops[sub.name] = FlopData.of(sub, lef, circ, self.header)
+            else:
+                self.cells[sub.name] = CellData(sub.name, circ, Measurer(circ, self.header, sub.text), lef.area)
 
     @staticmethod
     def _netlist_copy(sub) -> Path:

@@ -100,7 +100,7 @@ class Runner:
     @staticmethod
     def _run_batch(batch: list[Task]) -> dict:
         circ = batch[0].circ
-        text = decks.deck(circ, [t.body(str(i)) for i, t in enumerate(batch)])
+        text = circ.deck_text([t.body(str(i)) for i, t in enumerate(batch)])
         label = f"{circ.cell} ({len(batch)} points, first: {batch[0].label})"
         t0 = time.monotonic()
         out = ngspice.run(text, label, timeout=120 + 30 * len(batch))

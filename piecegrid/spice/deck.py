@@ -51,6 +51,10 @@ class Circuit:
     reltol: float = 1e-5
     t1: float = 50e-12        # start of the first edge, s
 
+    def deck_text(self, bodies: list[str]) -> str:
+        """The whole deck: this circuit and the point bodies (a sequential cell's circuit has its own)."""
+        return deck(self, bodies)
+
 
 def alters(values: dict[str, float]) -> str:
     return "\n".join(f"alterparam {k}={num(v)}" for k, v in values.items())

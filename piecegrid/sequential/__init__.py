@@ -1,0 +1,49 @@
+"""Sequential cells: flip-flops characterised from the project's own ngspice runs.
+
+One module per kind of measurement, each with its point body (.sp) beside it, apart from the
+characteriser that calls them (flop.py), as CharLib keeps procedures/ apart from its characteriser:
+  state.py        the state element (ff / latch, clock and data polarity) from the netlist
+  clock_to_q.py   CLK->Q rising_edge tables; Q's max_capacitance
+  constraints.py  setup_rising / hold_rising by bisection of the data-to-clock offset
+  pulse_width.py  min_pulse_width of the clock, high and low, by bisection
+  pin_caps.py     input pin capacitance of the clock and data pins
+  evidence.py     the kit's shipped tables at their index points, against the project's runs
+bench.py holds the deck (cell.sp: every input a parameterised PWL) and the waveform helper;
+liberty.py writes a flop's cell group.
+"""
+
+from __future__ import annotations
+
+import re
+
+from .. import kit
+from ..errors import PiecegridError
+
+
+def supported(name: str, lef, corner_name: str) -> None:
+    """Refuse, before anything runs, a sequential cell piecegrid does not characterise yet (one line).
+
+    Done: flip-flops with one clock, one data input and one output (dfxtp_*). A latch (its clock pin
+    is an enable: the kit's Liberty has a `latch` group), asynchronous set/reset and a second output
+    are refused. The state element itself is then found by simulation (state.py), not read here.
+    """
+    others = [p for p in lef.inputs if p not in lef.clocks]
+    why = None
+    if len(lef.clocks) != 1 or len(others) != 1:
+        why = f"inputs {', '.join(others)} besides the clock (asynchronous set/reset or scan)"
+    elif len(lef.outputs) != 1:
+        why = f"outputs {', '.join(lef.outputs)}"
+    else:
+        shipped = kit.pdk_root() / "libs.ref" / kit.LIB / "lib" / kit.corner(corner_name).liberty
+        if shipped.is_file():
+            from ..liberty.reader import _shipped_text, cut_cell
+            try:
+                text = cut_cell(_shipped_text(shipped), name)
+            except PiecegridError:
+                text = ""
+            if re.search(r"^\s*latch\s*\(", text, re.M):
+                why = f"a latch (enable {lef.clocks[0]}, in the kit's Liberty)"
+    if why:
+        raise PiecegridError(f"{name} is sequential (clock pin {', '.join(lef.clocks)}) with {why}: not supported "
+                             f"yet (piecegrid characterises combinational cells and flip-flops with one clock, "
+                             f"one data input and one output, such as dfxtp_1)")

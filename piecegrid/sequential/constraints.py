@@ -1,0 +1,284 @@
+"""setup_rising / hold_rising: rise_constraint and fall_constraint over clock slew x data slew.
+
+The criterion (also written in the Liberty header comment and the report): a capture passes when
+Q reaches the value it should hold with a CLK->Q delay no more than 10 % above the delay with the
+data far from the edge (the same clock and data slews, the same load), and is still there after
+it had time to settle; otherwise (pushed out by more than 10 %, or the wrong value captured) it
+fails. The constraint is the smallest data-to-clock offset that passes, found by bisection to
+RESOLUTION_PS; the value written is the passing end of the last interval (at most that much above
+the boundary, never below it).
+
+Offsets are between the 50 % (input threshold) crossings of D and CLK:
+  setup: CLK crossing minus D crossing (D before the clock edge is positive); the value moves
+         from the old value to the new one, which the edge must capture;
+  hold:  D crossing minus CLK crossing (D after the edge is positive); the edge must capture the
+         old value, and D then moves to the new one.
+rise_constraint is D rising, fall_constraint D falling (Liberty's constrained pin transition).
+Every run starts by capturing the opposite of what the measured edge must capture (a fast clock
+pulse), so a pass is always an output transition. The same capture test and bisection serve the
+clock's min_pulse_width (pulse_width.py), where the offset is the pulse width.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from ..errors import MeasurementError
+from ..grid import SLEW_MIN
+from ..runner import Runner
+from ..spice.deck import num
+from .bench import Bench, Wave
+from .clock_to_q import PRE_HIGH_S, SETUP_FAR_S, settle
+
+PUSHOUT = 0.10                 # CLK->Q may grow by this fraction over its far-from-the-edge value
+RESOLUTION_PS = 1.0            # bisection stops when the interval is this narrow
+SETTLED = 0.10                 # the output at the end within this fraction of VDD of its rail
+FAR_MARGIN_S = 0.5e-9          # the far end: D moves this long before the clock ramp starts (after, for hold)
+NEAR_MARGIN_S = 0.3e-9         # the near end: D moves this long on the wrong side of the clock ramp
+MAX_EXPANSIONS = 3
+# max step = Q transition estimate / 10 (the tables use /50): a capture is judged on its CLK->Q delay
+# against a 10 % pushout, and near the boundary that delay grows steeply as the offset shrinks, so the
+# step moves the offset found far less than the delay. Measured on dfxtp_1 (plain, tt), 8 searches at
+# clock slews 0.01 and 1.5 ns, data slew 0.5 ns: /5 and /20 found offsets at most 0.8 ps apart.
+STEPS_PER_CAPTURE = 10
+CRITERION = (f"a capture passes when Q reaches the captured value with CLK->Q at most {100 * PUSHOUT:g} % above "
+             f"its value with D far from the edge, and stays; the constraint is the smallest D-to-CLK offset "
+             f"(50 % crossings) that passes, by bisection to {RESOLUTION_PS:g} ps (the passing end written)")
+
+
+@dataclass(frozen=True)
+class Probe:
+    """One capture run (library units)."""
+    cell: str
+    kind: str                   # setup, hold (constraints) or high, low (clock pulse width)
+    data_rise: bool             # D's measured transition rises (rise_constraint); pulses capture 1
+    clk_slew: float
+    data_slew: float
+    offset: float               # setup/hold offset or pulse width
+    load: float
+    est: float                  # expected Q transition: sets the time step
+
+    @property
+    def label(self) -> str:
+        what = {"setup": "setup_rising", "hold": "hold_rising", "high": "min_pulse_width high",
+                "low": "min_pulse_width low"}[self.kind]
+        edge = ("rise" if self.data_rise else "fall") + "_constraint" if self.kind in ("setup", "hold") else ""
+        return (f"{self.cell} D {what} {edge} at related_pin_transition={self.clk_slew:g}, "
+                f"constrained_pin_transition={self.data_slew:g}, offset={self.offset:g}").replace("  ", " ")
+
+
+@dataclass
+class Capture:
+    probe: Probe
+    delay: float | None          # CLK->Q (library units), None when Q did not cross
+    settled: bool                # Q at the end within SETTLED of the rail it should hold
+
+
+def _timeline(b: Bench, p: Probe) -> dict:
+    """Waveforms of one capture and the times the body measures at (seconds)."""
+    fr, ff = b.ramp(SLEW_MIN, True), b.ramp(SLEW_MIN, False)
+    wait = settle(b, p.est)
+    new = 1 if p.data_rise else 0
+    # the value Q must end at, and the value the first (fast) pulse stores so that a pass is a transition
+    if p.kind == "setup":
+        target, first = new, 1 - new
+    elif p.kind == "hold":
+        target, first = 1 - new, new
+    else:
+        target, first = 1, 0
+    clk, d = Wave(0.0), Wave(b.vdd * first)
+    clk.ramp(50e-12, fr, b.vdd)
+    t_fall = clk.end + max(PRE_HIGH_S, wait)
+    pc, pcf = b.in_pct(True), b.in_pct(False)
+    rc, rcf = b.ramp(p.clk_slew, True), b.ramp(p.clk_slew, False)
+    off = b.seconds(p.offset)
+    if p.kind in ("setup", "hold"):
+        clk.ramp(t_fall, ff, 0.0)
+        ready = clk.end + 50e-12
+        rising = bool(new)                # D's measured move is always to the new value
+        rd, pd = b.ramp(p.data_slew, rising), b.in_pct(rising)
+        if p.kind == "setup":
+            tc = max(ready + off + rd * pd, ready + rc * pc) + 1e-12
+            d_cross = tc - off
+        else:
+            d.ramp(ready, fr if not first else ff, b.vdd * (1 - first))     # to the old value, fast
+            tc = max(d.end + SETUP_FAR_S + rc * pc, d.end + 50e-12 - off + rd * pd) + 1e-12
+            d_cross = tc + off
+        t_clk = tc - rc * pc
+        b.edge(d, d_cross, p.data_slew, rising)
+        clk.ramp(t_clk, rc, b.vdd)
+        tend = max(clk.end, d.end) + wait
+    elif p.kind == "high":
+        clk.ramp(t_fall, ff, 0.0)
+        d.ramp(clk.end + 50e-12, fr, b.vdd)
+        tc = d.end + SETUP_FAR_S + rc * pc
+        t_clk = tc - rc * pc
+        clk.ramp(t_clk, rc, b.vdd)
+        b.edge(clk, tc + off, p.clk_slew, False)          # the high pulse ends: off = its width
+        tend = clk.end + wait
+    else:                                                  # low pulse: the clock stays high after the first
+        d.ramp(t_fall, fr, b.vdd)
+        tf = d.end + SETUP_FAR_S + rcf * pcf
+        b.edge(clk, tf, p.clk_slew, False)
+        t_clk = tf + off - rc * pc
+        clk.ramp(t_clk, rc, b.vdd)                         # the low pulse ends: off = its width
+        tend = clk.end + wait
+    return dict(waves={b.clock: clk, b.data: d}, t_clk=t_clk, tend=tend, target=target)
+
+
+def floor(b: Bench, clk_slew: float, kind: str) -> float:
+    """The narrowest full-swing pulse of this slew (library units): its two ramps meet at the rail."""
+    rise, fall = b.ramp(clk_slew, True), b.ramp(clk_slew, False)
+    if kind == "high":
+        w = rise * (1 - b.in_pct(True)) + fall * b.in_pct(False)
+    else:
+        w = fall * (1 - b.in_pct(False)) + rise * b.in_pct(True)
+    return b.lib_time(w + 1e-15)          # 1 fs: PWL breakpoints must increase
+
+
+def task(b: Bench, p: Probe):
+    tl = _timeline(b, p)
+    rising = tl["target"] == 1
+    mid, _, _ = b.out_levels(rising)
+    return b.task("constraints.sp", "capture", tl["waves"], p.load, tl["tend"] + 10e-12,
+                  b.seconds(p.est) / STEPS_PER_CAPTURE, p.label, clk=b.clock, out=b.out,
+                  in_mid=num(b.in_mid(True)), out_mid=num(mid), out_dir="RISE" if rising else "FALL",
+                  tclk=num(tl["t_clk"]), tend=num(tl["tend"]))
+
+
+def read(b: Bench, p: Probe, raw: dict) -> Capture:
+    tl = _timeline(b, p)
+    start = 0.0 if tl["target"] == 1 else b.vdd
+    s0, s = raw.get("qstart"), raw.get("qend")
+    if s0 is None or s is None:
+        raise MeasurementError(f"unmeasurable point: {p.label}: ngspice could not sample Q")
+    if abs(s0 - start) > SETTLED * b.vdd:
+        raise MeasurementError(f"{p.label}: Q at {s0:.3f} V before the measured clock edge, not at the value "
+                               f"the first pulse stored")
+    d = raw.get("cq")
+    return Capture(p, None if d is None else b.lib_time(d), abs(s - b.vdd * tl["target"]) <= SETTLED * b.vdd)
+
+
+def run_probes(runner: Runner, benches: dict[str, Bench], probes: list[Probe], title: str) -> list[Capture]:
+    raws = runner.run([task(benches[p.cell], p) for p in probes], title)
+    return [read(benches[p.cell], p, raw) for p, raw in zip(probes, raws)]
+
+
+def passes(c: Capture, reference: float) -> bool:
+    return c.delay is not None and c.settled and c.delay <= (1 + PUSHOUT) * reference
+
+
+@dataclass
+class Search:
+    """One bisection: `lo` fails, `hi` passes (library units); `reference` is CLK->Q with D far."""
+    probe: Probe                 # offset unused
+    lo: float
+    hi: float
+    floor: float | None = None   # pulses: the narrowest width that is a pulse of this slew
+    reference: float | None = None
+    expansions: int = 0
+    runs: int = 0
+    at_floor: bool = False
+    history: list = field(default_factory=list)     # (offset, passed, delay)
+
+    def at(self, offset: float) -> Probe:
+        return replace(self.probe, offset=float(offset))
+
+    @property
+    def value(self) -> float:
+        return self.hi
+
+
+def bisect(runner: Runner, benches: dict[str, Bench], searches: list[Search], title: str) -> list[Search]:
+    """All searches in lockstep: each round runs every open search's next probe in one pool."""
+    res = RESOLUTION_PS * 1e-12 / next(iter(benches.values())).ts
+    far = run_probes(runner, benches, [s.at(s.hi) for s in searches], f"{title}: far from the edge")
+    for s, c in zip(searches, far):
+        s.runs += 1
+        if c.delay is None or not c.settled:
+            raise MeasurementError(f"{c.probe.label}: Q did not capture with D far from the edge")
+        s.reference = c.delay
+        s.history.append((s.hi, True, c.delay))
+    # the near end must fail (else it moves out; a pulse passing at its floor is done there)
+    open_ = list(searches)
+    while open_:
+        near = run_probes(runner, benches, [s.at(s.lo) for s in open_], f"{title}: near end")
+        nxt = []
+        for s, c in zip(open_, near):
+            s.runs += 1
+            ok = passes(c, s.reference)
+            s.history.append((s.lo, ok, c.delay))
+            if not ok:
+                continue
+            if s.floor is not None:
+                s.hi, s.at_floor = s.lo, True
+                continue
+            if s.expansions == MAX_EXPANSIONS:
+                raise MeasurementError(f"{c.probe.label}: still passes {MAX_EXPANSIONS} bracket widenings out")
+            s.hi, s.lo = s.lo, s.lo - (s.hi - s.lo)
+            s.expansions += 1
+            nxt.append(s)
+        open_ = nxt
+    rnd = 0
+    while True:
+        open_ = [s for s in searches if s.hi - s.lo > res and not s.at_floor]
+        if not open_:
+            return searches
+        rnd += 1
+        mids = [(s.lo + s.hi) / 2 for s in open_]
+        caps = run_probes(runner, benches, [s.at(m) for s, m in zip(open_, mids)], f"{title}: bisection {rnd}")
+        for s, m, c in zip(open_, mids, caps):
+            s.runs += 1
+            ok = passes(c, s.reference)
+            s.history.append((m, ok, c.delay))
+            if ok:
+                s.hi = m
+            else:
+                s.lo = m
+
+
+def bracket(b: Bench, kind: str, clk_slew: float, data_slew: float, data_rise: bool) -> tuple[float, float]:
+    """(near end that should fail, far end that should pass), library units."""
+    rc, rd = b.ramp(clk_slew, True), b.ramp(data_slew, data_rise)
+    pc, pd = b.in_pct(True), b.in_pct(data_rise)
+    if kind == "setup":      # far: D done before the clock ramp starts; near: D starts after it ends
+        hi = rd * (1 - pd) + rc * pc + FAR_MARGIN_S
+        lo = -(rc * (1 - pc) + rd * pd + NEAR_MARGIN_S)
+    else:                    # hold: far: D starts after the clock ramp ends; near: D done before it starts
+        hi = rc * (1 - pc) + rd * pd + FAR_MARGIN_S
+        lo = -(rd * (1 - pd) + rc * pc + NEAR_MARGIN_S)
+    return b.lib_time(lo), b.lib_time(hi)
+
+
+KINDS = ("setup", "hold")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+def constraint_searches(b: Bench, clk_slews, data_slews, load: float, est: float, kinds=KINDS) -> list[Search]:
+    out = []
+    for kind in kinds:
+        for rise in (True, False):
+            for cs in clk_slews:
+                for ds in data_slews:
+                    lo, hi = bracket(b, kind, float(cs), float(ds), rise)
+                    out.append(Search(Probe(b.cell, kind, rise, float(cs), float(ds), 0.0, load, est), lo, hi))
+    return out
+
+
+def tables(runner: Runner, benches: dict[str, Bench], axes: dict[str, tuple], load: dict[str, float],
+           est: dict[str, float]) -> tuple[dict, list[Search]]:
+    """Per cell: {setup|hold: {rise_constraint|fall_constraint: array (clock slews, data slews)}}."""
+    searches = []
+    for c, (i1, i2) in axes.items():
+        searches += constraint_searches(benches[c], i1, i2, load[c], est[c])
+    bisect(runner, benches, searches, "setup/hold")
+    out: dict = {}
+    for c, (i1, i2) in axes.items():
+        for kind in KINDS:
+            for rise, table in ((True, "rise_constraint"), (False, "fall_constraint")):
+                vals = [s.value for s in searches if s.probe.cell == c and s.probe.kind == kind
+                        and s.probe.data_rise == rise]
+                out.setdefault(c, {}).setdefault(kind, {})[table] = np.array(vals).reshape(len(i1), len(i2))
+    return out, searches

@@ -1,0 +1,107 @@
+"""The characteriser of flip-flops: calls the measurement modules in order and keeps what they found.
+
+  1. state element (state.py)                  -> ff group: clocked_on, next_state
+  2. Q's max_capacitance (clock_to_q.py)        -> the load axis, and Q's transition model (time steps)
+  3. pin capacitance of CLK and D (pin_caps.py)
+  4. CLK->Q tables on the grid (clock_to_q.py)  -> cell_rise, cell_fall, rise_transition, fall_transition
+  5. setup_rising / hold_rising (constraints.py) and min_pulse_width (pulse_width.py), by bisection
+
+Each phase runs the points of every flop together, so the pool stays full.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ..characterize import PIN_CAP_LOAD_PF
+from ..errors import MeasurementError
+from ..grid import LOAD_MIN, SLEW_MIN, Grid
+from ..header import Header
+from ..runner import Runner
+from . import clock_to_q, constraints, pin_caps, pulse_width
+from .bench import Bench
+from .state import State, find_states
+
+
+@dataclass
+class FlopData:
+    name: str
+    bench: Bench
+    area: float
+    state: State | None = None
+    max_capacitance: float = 0.0
+    model: clock_to_q.OutputModel | None = None
+    pin_caps: dict = field(default_factory=dict)           # pin -> capacitance, rise_, fall_
+    cq_index: tuple = ()                                   # (clock slews, loads)
+    cq: dict = field(default_factory=dict)                 # table -> array
+    constraint_index: tuple = ()                           # (clock slews, data slews)
+    constraint: dict = field(default_factory=dict)         # setup|hold -> table -> array
+    mpw_index: np.ndarray | None = None                    # clock slews
+    mpw: dict = field(default_factory=dict)                # rise_constraint (high) | fall_constraint (low)
+    searches: list = field(default_factory=list)           # every bisection, for the report
+    note: str = ""
+
+    @classmethod
+    def of(cls, sub, lef, circ, header: Header) -> "FlopData":
+        data = [p for p in lef.inputs if p not in lef.clocks]
+        bench = Bench(circ, header, clock=lef.clocks[0], data=data[0], out=lef.outputs[0], netlist_text=sub.text)
+        return cls(sub.name, bench, lef.area)
+
+    @property
+    def circ(self):
+        return self.bench.circ
+
+    @property
+    def constraint_load(self) -> float:
+        return PIN_CAP_LOAD_PF * 1e-12 / self.bench.cf
+
+    def est(self, load: float) -> float:
+        return self.model.est(load, 0.003e-9 / self.bench.ts)
+
+
+def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constraint_grid: Grid | None = None,
+                 constraint_index: np.ndarray | None = None) -> None:
+    """Everything about each flop, on `grid` (clock slew x load) for CLK->Q and, for the constraints and
+    pulse widths, on `constraint_grid` (clock slew x data slew; default: `grid`'s size and index_1 spacing)
+    or explicit index values `constraint_index` (both axes)."""
+    if not flops:
+        return
+    benches = {c: f.bench for c, f in flops.items()}
+    for c, st in find_states(runner, list(benches.values())).items():
+        if st.kind != "ff":
+            raise MeasurementError(f"{c}: the runs show a {st.kind} ({st.clock}, {st.data}): "
+                                   f"piecegrid characterises flip-flops")
+        flops[c].state = st
+    caps, models = clock_to_q.max_capacitance(runner, benches)
+    for c, f in flops.items():
+        f.max_capacitance, f.model = caps[c], models[c]
+    for c, pins in pin_caps.measure(runner, benches).items():
+        flops[c].pin_caps = pins
+    axes = {}
+    for c, f in flops.items():
+        h, ns = f.bench.header, 1e-9 / f.bench.ts
+        f.cq_index = (grid.index_1(SLEW_MIN * ns, h.max_transition),
+                      grid.index_2(LOAD_MIN * 1e-12 / f.bench.cf, f.max_capacitance))
+        axes[c] = f.cq_index
+    for c, tabs in clock_to_q.tables(runner, benches, {c: f.model for c, f in flops.items()}, axes).items():
+        flops[c].cq = tabs
+    for c, f in flops.items():
+        if constraint_index is not None:
+            idx = np.asarray(constraint_index, float)
+        else:
+            cg = constraint_grid or Grid(grid.size, grid.spacing_1, grid.spacing_1)
+            idx = cg.index_1(SLEW_MIN * 1e-9 / f.bench.ts, f.bench.header.max_transition)
+        f.constraint_index = (idx, idx)
+        f.mpw_index = idx
+    load = {c: f.constraint_load for c, f in flops.items()}
+    est = {c: f.est(f.constraint_load) for c, f in flops.items()}
+    tabs, found = constraints.tables(runner, benches, {c: f.constraint_index for c, f in flops.items()}, load, est)
+    for c, t in tabs.items():
+        flops[c].constraint = t
+    mpw, found_mpw = pulse_width.tables(runner, benches, {c: f.mpw_index for c, f in flops.items()}, load, est)
+    for c, t in mpw.items():
+        flops[c].mpw = t
+    for s in found + found_mpw:
+        flops[s.probe.cell].searches.append(s)

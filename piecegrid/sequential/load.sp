@@ -1,0 +1,1 @@
+CL{{pin}} {{pin}} 0 {cl_{{pin}}}

@@ -1,0 +1,63 @@
+"""Input pin capacitance of a flip-flop's clock and data pins: the charge the input's source delivers
+over an edge divided by VDD, at the same input slew and output load as combinational pins
+(characterize.PIN_CAP_SLEW_NS, PIN_CAP_LOAD_PF); rise_capacitance and fall_capacitance the worst over
+the other pin's two levels, capacitance the larger of the two.
+
+Clock pin: a fast first clock pulse stores the data value, then the clock rises and falls at the
+measured slew (the output does not change). Data pin: with the clock low (the master latch open,
+its input switching) and with it high (closed), D rises and falls.
+"""
+
+from __future__ import annotations
+
+from ..characterize import PIN_CAP_LOAD_PF, PIN_CAP_SLEW_NS
+from ..errors import MeasurementError
+from ..grid import SLEW_MIN
+from ..runner import Runner
+from ..spice.deck import num
+from .bench import Bench, Wave
+from .clock_to_q import PRE_HIGH_S
+
+WINDOW_S = 0.5e-9        # after the ramp ends, internal nodes settle; their pull on the input is counted
+
+
+def _task(b: Bench, pin: str, other_level: int):
+    fr = b.ramp(SLEW_MIN, True)
+    r, f = b.ramp(PIN_CAP_SLEW_NS * 1e-9 / b.ts, True), b.ramp(PIN_CAP_SLEW_NS * 1e-9 / b.ts, False)
+    other = b.data if pin == b.clock else b.clock
+    waves = {b.clock: Wave(0.0), b.data: Wave(0.0)}
+    if pin == b.clock:
+        waves[b.data] = Wave(b.vdd * other_level)
+        waves[b.clock].ramp(50e-12, fr, b.vdd).ramp(50e-12 + fr + PRE_HIGH_S, b.ramp(SLEW_MIN, False), 0.0)
+        a1 = waves[b.clock].end + PRE_HIGH_S
+    else:
+        if other_level:
+            waves[b.clock].ramp(50e-12, fr, b.vdd)
+        a1 = 50e-12 + fr + PRE_HIGH_S
+    w = waves[pin]
+    w.ramp(a1, r, b.vdd)
+    b1 = w.end + WINDOW_S
+    a2 = b1 + 1e-12
+    w.ramp(a2, f, 0.0)
+    b2 = w.end + WINDOW_S
+    label = f"{b.cell} pin capacitance of {pin} ({other}={other_level})"
+    return b.task("pin_caps.sp", "pin_caps", waves, PIN_CAP_LOAD_PF * 1e-12 / b.cf, b2 + 10e-12,
+                  min(r, f) / 50, label, pin=pin, a1=num(a1), b1=num(b1), a2=num(a2), b2=num(b2))
+
+
+def measure(runner: Runner, benches: dict[str, Bench]) -> dict[str, dict]:
+    """Cell -> pin -> {capacitance, rise_capacitance, fall_capacitance} (library units)."""
+    plan = [(c, pin, lv) for c, b in benches.items() for pin in (b.clock, b.data) for lv in (0, 1)]
+    raws = runner.run([_task(benches[c], pin, lv) for c, pin, lv in plan], "pin capacitance (sequential)")
+    out: dict = {}
+    for (c, pin, lv), raw in zip(plan, raws):
+        b = benches[c]
+        if raw.get("q1") is None or raw.get("q2") is None:
+            raise MeasurementError(f"unmeasurable point: {c} pin capacitance of {pin}: no charge measured")
+        caps = out.setdefault(c, {}).setdefault(pin, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
+        caps["rise_capacitance"] = max(caps["rise_capacitance"], abs(raw["q1"]) / b.vdd / b.cf)
+        caps["fall_capacitance"] = max(caps["fall_capacitance"], abs(raw["q2"]) / b.vdd / b.cf)
+    for pins in out.values():
+        for caps in pins.values():
+            caps["capacitance"] = max(caps["rise_capacitance"], caps["fall_capacitance"])
+    return out
