@@ -121,6 +121,17 @@ def _jobs(text: str) -> int:
     return n
 
 
+@_typed
+def _index(text: str) -> list[float]:
+    try:
+        values = [float(x) for x in text.split(",")]
+    except ValueError:
+        raise PiecegridError(f"--constraint-index '{text}': comma-separated numbers (ns)") from None
+    if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
+        raise PiecegridError(f"--constraint-index '{text}': at least two positive values, increasing")
+    return values
+
+
 _NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.+-]*")
 
 
@@ -246,6 +257,9 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--name", default=None, type=_name,
                    help="library name, also the file name (default: piecegrid_<corner>_<size>x<size>_<s1>_<s2>); "
                         "a file of that name holding another cell set is not overwritten without --force")
+    c.add_argument("--constraint-index", type=_index, default=None,
+                   help="flip-flops: index values (ns) of both axes of the setup, hold and pulse-width tables, "
+                        "comma separated, increasing (default: --size points, spaced as index_1)")
     c.add_argument("--check", action="store_true",
                    help="also have OpenSTA read the result and Yosys map small designs with it")
     _common(c)
@@ -334,8 +348,12 @@ def cmd_characterize(args) -> int:
     ch.runner = runner = _runner(args)
     ch.characterize()
     tables = ch.tables([grid])[grid]
+    if ch.flops:
+        from .sequential.flop import characterize as characterize_flops
+        characterize_flops(ch.flops, runner, grid, constraint_index=args.constraint_index)
     path = write_grid(ch, grid, tables, args.out, args.name)
-    print(f"wrote {path} ({len(ch.cells)} cells, {len(tables)} arcs; {runner.simulated} ngspice points in "
+    print(f"wrote {path} ({len(ch.cells) + len(ch.flops)} cells, {len(tables)} combinational arcs"
+          f"{f', {len(ch.flops)} flip-flops' if ch.flops else ''}; {runner.simulated} ngspice points in "
           f"{runner.processes} processes, {time.monotonic() - t0:.0f} s)")
     if args.check:
         check_libraries([path])
@@ -376,7 +394,11 @@ def cmd_study(args) -> int:
     sizes = args.sizes
     sets = study_sets(args)
     for corner, _ in sets:           # every corner's header, cells and kit checked before anything runs
-        _preflight(Namespace(**{**vars(args), "corner": corner}))
+        ch = _preflight(Namespace(**{**vars(args), "corner": corner}))
+        if ch.flops:
+            raise PiecegridError(f"study: {', '.join(map(kit.short_name, ch.flops))} sequential: the study measures "
+                                 f"combinational interpolation loss; characterise flip-flops with "
+                                 f"`piecegrid characterize`")
     if args.summary is not None:
         if len(sets) > 1:
             raise PiecegridError("--summary names one file: use it with one corner and one netlist kind")

@@ -23,6 +23,9 @@ def comment(ch: Characterizer, grid: Grid | None) -> str:
             f"Units, thresholds and slew derate are read from {h.source} and matched.")
     if grid is not None:
         text += f"\nGrid {grid.size}x{grid.size}: index_1 {grid.spacing_1}, index_2 {grid.spacing_2}."
+    if getattr(ch, "flops", None):
+        from .sequential.constraints import CRITERION
+        text += f"\nSetup, hold and min_pulse_width: {CRITERION}."
     return text
 
 
@@ -31,7 +34,7 @@ def write_grid(ch: Characterizer, grid: Grid, tables: list[ArcTables], out_dir: 
     name = name or library_name(ch.tag, grid)
     groups = group_arcs(tables)
     return write_library(Path(out_dir) / f"{name}.lib", name, ch.header, list(ch.cells.values()),
-                         groups, comment(ch, grid))
+                         groups, comment(ch, grid), flops=list(getattr(ch, "flops", {}).values()))
 
 
 def measured_record(ch: Characterizer, tables_by_grid: dict) -> dict:

@@ -20,6 +20,7 @@ from ..header import header_text
 from .text import find_group
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINTS = ("rise_constraint", "fall_constraint")      # setup, hold, pulse width (sequential cells)
 
 
 @dataclass
@@ -37,6 +38,7 @@ class Timing:
     sense: str
     when: str                      # "" for the default group
     tables: dict                   # name -> Table
+    timing_type: str = ""          # combinational unless said: rising_edge, setup_rising, min_pulse_width, ...
 
 
 @dataclass
@@ -117,7 +119,7 @@ def _cells(lib, source: str) -> dict[str, Cell]:
             cell.pins[pin] = attrs
             for tg in pg.get_groups("timing"):
                 tables = {}
-                for name_ in TABLES:
+                for name_ in TABLES + CONSTRAINTS:
                     groups = tg.get_groups(name_)
                     if groups:
                         try:
@@ -125,7 +127,7 @@ def _cells(lib, source: str) -> dict[str, Cell]:
                         except PiecegridError as exc:
                             raise PiecegridError(f"{source}: {name} {pin}: {exc}") from None
                 cell.timing.append(Timing(pin, _s(tg.get("related_pin")), _s(tg.get("timing_sense")),
-                                          _s(tg.get("when")), tables))
+                                          _s(tg.get("when")), tables, _s(tg.get("timing_type"))))
         out[name] = cell
     return out
 

@@ -50,9 +50,11 @@ class Text:
         self.line("}")
 
     def table(self, name: str, template: str, index_1, index_2, values: np.ndarray) -> None:
+        """index_2 None: a table of one variable (values one row)."""
         self.open(f'{name} ("{template}")')
         self.line(f"index_1 ({quoted_list(index_1)});")
-        self.line(f"index_2 ({quoted_list(index_2)});")
+        if index_2 is not None:
+            self.line(f"index_2 ({quoted_list(index_2)});")
         rows = [quoted_list(r) for r in np.atleast_2d(values)]
         pad = "  " * (self.depth + 1)
         self.line("values ( \\")
@@ -115,12 +117,17 @@ def library_header(t: Text, name: str, h: Header, comment: str, templates: dict[
     t.attr("default_operating_conditions", f'"{opc}"')
     for pin, _, rail in SUPPLIES:
         t.line(f'voltage_map ("{pin}", {fmt(h.nom_voltage if rail == "vdd" else 0.0)});')
-    for tname, (n1, n2) in templates.items():
+    for tname, spec in templates.items():
+        # (n1, n2) of a delay table, or (n1, n2, variable_1, variable_2) with n2 = 0 for one variable
+        n1, n2, *variables = spec
+        v1, v2 = variables or ("input_net_transition", "total_output_net_capacitance")
         t.open(f'lu_table_template ("{tname}")')
-        t.attr("variable_1", "input_net_transition")
-        t.attr("variable_2", "total_output_net_capacitance")
+        t.attr("variable_1", v1)
+        if n2:
+            t.attr("variable_2", v2)
         t.line(f"index_1 ({quoted_list(range(1, n1 + 1))});")
-        t.line(f"index_2 ({quoted_list(range(1, n2 + 1))});")
+        if n2:
+            t.line(f"index_2 ({quoted_list(range(1, n2 + 1))});")
         t.close()
 
 
@@ -227,8 +234,9 @@ def linear_timing(t: Text, members: list) -> None:
 
 
 def write_library(path: Path, name: str, header: Header, cells: list, groups: dict, comment: str,
-                  delay_model: str = "table_lookup", limits: dict | None = None) -> Path:
-    """limits: cell name -> pin -> {max_transition | max_capacitance} (see cell_group)."""
+                  delay_model: str = "table_lookup", limits: dict | None = None, flops: list = ()) -> Path:
+    """limits: cell name -> pin -> {max_transition | max_capacitance} (see cell_group);
+    flops: sequential cells (piecegrid.sequential.flop.FlopData), written after the combinational ones."""
     t = Text()
     if delay_model == "table_lookup":
         sizes = sorted({(len(m[0].index_1), len(m[0].index_2)) for m in groups.values()})
@@ -236,8 +244,14 @@ def write_library(path: Path, name: str, header: Header, cells: list, groups: di
         timing = nldm_timing
     else:
         templates, timing = {}, linear_timing
+    if flops:
+        from ..sequential.liberty import flop_group, flop_templates
+        for f in flops:
+            templates.update(flop_templates(f))
     library_header(t, name, header, comment, templates, delay_model)
     for cd in cells:
         cell_group(t, cd, groups, timing, (limits or {}).get(cd.name))
+    for f in flops:
+        flop_group(t, f)
     t.close()
     return write_atomic(path, t.text())

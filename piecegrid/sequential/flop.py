@@ -70,9 +70,9 @@ def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constra
         return
     benches = {c: f.bench for c, f in flops.items()}
     for c, st in find_states(runner, list(benches.values())).items():
-        if st.kind != "ff":
-            raise MeasurementError(f"{c}: the runs show a {st.kind} ({st.clock}, {st.data}): "
-                                   f"piecegrid characterises flip-flops")
+        if st.kind != "ff" or st.clock.startswith("!"):
+            raise MeasurementError(f"{c}: the runs show a {st.kind} ({st.clock}, {st.data}): piecegrid "
+                                   f"characterises flip-flops that capture on the rising clock edge")
         flops[c].state = st
     caps, models = clock_to_q.max_capacitance(runner, benches)
     for c, f in flops.items():

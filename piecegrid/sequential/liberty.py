@@ -1,0 +1,95 @@
+"""A flip-flop's cell group in Liberty's own names.
+
+  ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }      (from state.py's runs)
+  pin CLK: clock : true, capacitances, min_pulse_width (rise_constraint: high, fall_constraint: low)
+  pin D:   capacitances, setup_rising and hold_rising (rise_constraint / fall_constraint, D's edge)
+  pin Q:   function "IQ", CLK -> Q rising_edge (non_unate): cell_rise, cell_fall, *_transition
+
+Constraint tables use their own template: index_1 related_pin_transition (the clock's slew),
+index_2 constrained_pin_transition (D's), the variable names OpenSTA's LibertyReader knows.
+"""
+
+from __future__ import annotations
+
+from ..liberty.writer import SUPPLIES, TABLES, Text, fmt, template_name
+
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
+
+
+def constraint_template(n1: int, n2: int) -> str:
+    return f"piecegrid_constraint_{n1}x{n2}"
+
+
+def pulse_template(n: int) -> str:
+    return f"piecegrid_pulse_{n}"
+
+
+def flop_templates(f) -> dict:
+    (c1, c2), (k1, k2) = f.cq_index, f.constraint_index
+    return {template_name(len(c1), len(c2)): (len(c1), len(c2)),
+            constraint_template(len(k1), len(k2)): (len(k1), len(k2), *CONSTRAINT_VARIABLES),
+            pulse_template(len(f.mpw_index)): (len(f.mpw_index), 0, CONSTRAINT_VARIABLES[0], "")}
+
+
+def _pin_head(t: Text, pin: str, direction: str) -> None:
+    t.open(f'pin ("{pin}")')
+    t.attr("direction", direction)
+    t.attr("related_power_pin", '"VPWR"')
+    t.attr("related_ground_pin", '"VGND"')
+
+
+def _caps(t: Text, caps: dict) -> None:
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        t.attr(key, fmt(caps[key]))
+
+
+def flop_group(t: Text, f) -> None:
+    b = f.bench
+    t.open(f'cell ("{f.name}")')
+    t.attr("area", fmt(f.area))
+    for pin, kind, _ in SUPPLIES:
+        t.open(f'pg_pin ("{pin}")')
+        t.attr("pg_type", kind)
+        t.attr("voltage_name", f'"{pin}"')
+        t.close()
+    head, attrs = f.state.group()
+    t.open(head)
+    for k, v in attrs.items():
+        t.attr(k, f'"{v}"')
+    t.close()
+    _pin_head(t, b.clock, "input")
+    t.attr("clock", "true")
+    _caps(t, f.pin_caps[b.clock])
+    t.open("timing ()")
+    t.attr("related_pin", f'"{b.clock}"')
+    t.attr("timing_type", "min_pulse_width")
+    for table in ("rise_constraint", "fall_constraint"):
+        t.table(table, pulse_template(len(f.mpw_index)), f.mpw_index, None, f.mpw[table])
+    t.close()
+    t.close()
+    _pin_head(t, b.data, "input")
+    _caps(t, f.pin_caps[b.data])
+    i1, i2 = f.constraint_index
+    for kind, ttype in TIMING_TYPES.items():
+        t.open("timing ()")
+        t.attr("related_pin", f'"{b.clock}"')
+        t.attr("timing_type", ttype)
+        for table in ("rise_constraint", "fall_constraint"):
+            t.table(table, constraint_template(len(i1), len(i2)), i1, i2, f.constraint[kind][table])
+        t.close()
+    t.close()
+    _pin_head(t, b.out, "output")
+    t.attr("function", '"IQ"')           # Q is the stored state; next_state carries any inversion
+    t.attr("max_capacitance", fmt(f.max_capacitance))
+    t.attr("max_transition", fmt(b.header.max_transition))
+    c1, c2 = f.cq_index
+    t.open("timing ()")
+    t.attr("related_pin", f'"{b.clock}"')
+    t.attr("timing_sense", "non_unate")
+    t.attr("timing_type", "rising_edge")
+    for table in TABLES:
+        t.table(table, template_name(len(c1), len(c2)), c1, c2, f.cq[table])
+    t.close()
+    t.close()
+    t.close()
