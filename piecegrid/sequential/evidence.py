@@ -1,0 +1,172 @@
+"""Flip-flops against the kit's shipped tables, at the shipped index points, from fresh runs.
+
+    python -m piecegrid.sequential.evidence [--netlist build/extracted/extracted_c.spice] -j 2
+
+Per arc type: CLK->Q delay (cell_rise, cell_fall) and transition (rise_, fall_transition) at the
+shipped 7x7 (clock slew x load) points, error (shipped - ours) / max(|ours|, 0.01 ns) as the study's;
+setup and hold (rise_ and fall_constraint) at the shipped 3x3 (clock slew x data slew) points and
+min_pulse_width at the shipped clock slews, as differences in ps (constraints cross zero, so a
+relative error means nothing there), beside the bisection resolution; pin capacitance and
+max_capacitance beside the shipped values. Every value of ours is an ngspice run at that point
+(the runner's cache serves points already run).
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit
+from ..cache import Cache
+from ..errors import PiecegridError
+from ..liberty.reader import shipped_cell
+from ..runner import Runner
+from . import clock_to_q, constraints, pulse_width
+from .constraints import RESOLUTION_PS
+
+FLOOR_NS = 0.01
+ARC_TYPES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
+             "setup": ("setup",), "hold": ("hold",), "min_pulse_width": ("min_pulse_width",)}
+
+
+@dataclass
+class Compared:
+    cell: str
+    arc_type: str                 # delay, transition (relative), setup, hold, min_pulse_width (ps)
+    table: str
+    points: int
+    ours: np.ndarray
+    shipped: np.ndarray
+
+    @property
+    def relative(self) -> bool:
+        return self.arc_type in ("delay", "transition")
+
+    @property
+    def err(self) -> np.ndarray:
+        """Relative error (delay, transition) or shipped minus ours in ps (constraints)."""
+        if self.relative:
+            return (self.shipped - self.ours) / np.maximum(np.abs(self.ours), FLOOR_NS)
+        return (self.shipped - self.ours) * 1e3
+
+
+def _shipped_timing(cell, pin: str, ttype: str):
+    found = [t for t in cell.timing if t.out == pin and t.timing_type == ttype]
+    if not found:
+        raise PiecegridError(f"{cell.name}: the shipped Liberty has no {ttype} timing on {pin}")
+    return found[0]
+
+
+def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
+    out = []
+    benches = {c: f.bench for c, f in flops.items()}
+    ref = {c: shipped_cell(kit.shipped_liberty(corner), c) for c in flops}
+    axes, cst, mpw = {}, {}, {}
+    for c, f in flops.items():
+        b = f.bench
+        cq = _shipped_timing(ref[c], b.out, "rising_edge").tables["cell_rise"]
+        axes[c] = (cq.index_1, cq.index_2)
+        st = _shipped_timing(ref[c], b.data, "setup_rising").tables["rise_constraint"]
+        cst[c] = (st.index_1, st.index_2)
+        mpw[c] = _shipped_timing(ref[c], b.clock, "min_pulse_width").tables["rise_constraint"].index_1
+    ours_cq = clock_to_q.tables(runner, benches, {c: f.model for c, f in flops.items()}, axes)
+    load = {c: f.constraint_load for c, f in flops.items()}
+    est = {c: f.est(f.constraint_load) for c, f in flops.items()}
+    ours_cst, _ = constraints.tables(runner, benches, cst, load, est)
+    ours_mpw, _ = pulse_width.tables(runner, benches, mpw, load, est)
+    for c, f in flops.items():
+        b = f.bench
+        cq = _shipped_timing(ref[c], b.out, "rising_edge")
+        for arc_type in ("delay", "transition"):
+            for t in ARC_TYPES[arc_type]:
+                out.append(Compared(c, arc_type, t, ours_cq[c][t].size, ours_cq[c][t].ravel(),
+                                    cq.tables[t].values.ravel()))
+        for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            tg = _shipped_timing(ref[c], b.data, ttype)
+            for t in constraints.CONSTRAINT_TABLES:
+                out.append(Compared(c, kind, t, ours_cst[c][kind][t].size, ours_cst[c][kind][t].ravel(),
+                                    tg.tables[t].values.ravel()))
+        tg = _shipped_timing(ref[c], b.clock, "min_pulse_width")
+        for t in constraints.CONSTRAINT_TABLES:
+            out.append(Compared(c, "min_pulse_width", t, ours_mpw[c][t].size, ours_mpw[c][t].ravel(),
+                                tg.tables[t].values.ravel()))
+    return out
+
+
+def summary(rows: list[Compared]) -> list[tuple]:
+    """(cell, arc type, n, median |err|, worst |err|, unit) per cell and arc type."""
+    out = []
+    for cell in dict.fromkeys(r.cell for r in rows):
+        for arc_type in ARC_TYPES:
+            mine = [r for r in rows if r.cell == cell and r.arc_type == arc_type]
+            if not mine:
+                continue
+            e = np.abs(np.concatenate([r.err for r in mine]))
+            unit = "%" if mine[0].relative else "ps"
+            scale = 100 if unit == "%" else 1
+            out.append((cell, arc_type, len(e), scale * float(np.median(e)), scale * float(np.max(e)), unit))
+    return out
+
+
+def pin_rows(flops: dict, corner: str = "tt") -> list[tuple]:
+    """(cell, pin or 'Q max_capacitance', ours, shipped) in library units."""
+    rows = []
+    for c, f in flops.items():
+        ref = shipped_cell(kit.shipped_liberty(corner), c)
+        for pin in (f.bench.clock, f.bench.data):
+            rows.append((c, pin, f.pin_caps[pin]["capacitance"], ref.pins[pin]["capacitance"]))
+        rows.append((c, f"{f.bench.out} max_capacitance", f.max_capacitance, ref.pins[f.bench.out]["max_capacitance"]))
+    return rows
+
+
+def report(rows: list[Compared], flops: dict, label: str) -> str:
+    lines = [f"# {label}: flip-flops against the kit's shipped tt tables at the shipped index points", "",
+             f"delay/transition: |shipped - ours| / max(|ours|, {FLOOR_NS} ns); setup, hold, min_pulse_width: "
+             f"|shipped - ours| in ps, ours found by bisection to {RESOLUTION_PS:g} ps.", "",
+             "| cell | arc type | points | median | worst |", "|---|---|---|---|---|"]
+    for cell, arc_type, n, med, worst, unit in summary(rows):
+        lines.append(f"| {kit.short_name(cell)} | {arc_type} | {n} | {med:.1f} {unit} | {worst:.1f} {unit} |")
+    lines += ["", "| cell | table | median | worst |", "|---|---|---|---|"]
+    for r in rows:
+        e = np.abs(r.err) * (100 if r.relative else 1)
+        unit = "%" if r.relative else "ps"
+        lines.append(f"| {kit.short_name(r.cell)} | {r.arc_type} {r.table} | {np.median(e):.1f} {unit} | "
+                     f"{np.max(e):.1f} {unit} |")
+    lines += ["", "| cell | pin | ours (pF) | shipped (pF) | diff |", "|---|---|---|---|---|"]
+    for c, pin, ours, ref in pin_rows(flops):
+        lines.append(f"| {kit.short_name(c)} | {pin} | {ours:.5f} | {ref:.5f} | {100 * (ours / ref - 1):+.1f} % |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    from ..characterize import Characterizer
+    from ..grid import Grid
+    from .flop import characterize
+    ap = argparse.ArgumentParser(prog="piecegrid.sequential.evidence", description=__doc__.splitlines()[0])
+    ap.add_argument("--netlist", type=Path, default=None, help="SPICE file of subckts (default: the kit's plain)")
+    ap.add_argument("--cells", default="dfxtp_1")
+    ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--cache", type=Path, default=Path("build/cache"))
+    args = ap.parse_args(argv)
+    t0 = time.monotonic()
+    try:
+        runner = Runner(Cache(args.cache / "results.sqlite"), jobs=args.jobs, progress=False)
+        ch = Characterizer(args.cells.split(","), "tt", runner, args.netlist)
+        # the shipped index points themselves are compared; the grid here only sets what else is measured
+        characterize(ch.flops, runner, Grid(3, "log", "log"), constraint_index=[0.01, 0.5, 1.5])
+        rows = compare(ch.flops, runner)
+    except PiecegridError as exc:
+        print(f"piecegrid: error: {exc}", file=sys.stderr)
+        return 1
+    print(report(rows, ch.flops, str(args.netlist) if args.netlist else "kit plain netlist"))
+    print(f"ngspice points simulated in this run: {runner.simulated}, {time.monotonic() - t0:.0f} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,216 @@
+"""Sequential cells: dfxtp_1 from fresh ngspice runs (issue 11).
+
+The flop is the Magic-extracted dfxtp_1 (the library's extraction method), characterised with
+CLK->Q on a 3x3 log/log grid and setup, hold and min_pulse_width at the kit's shipped constraint
+index points (so the same bisections serve the tables and the shipped comparison). The state
+element is checked on the kit's plain netlist against the kit's Liberty and Verilog.
+"""
+
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from piecegrid import kit
+from piecegrid.characterize import Characterizer, group_arcs
+from piecegrid.grid import Grid
+from piecegrid.liberty.reader import read_library, shipped_cell
+from piecegrid.liberty.writer import write_library
+from piecegrid.runner import Runner, cores
+
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+GRID = Grid(3, "log", "log")
+REPO = Path(__file__).resolve().parent.parent
+
+
+def shipped_constraint_index() -> list[float]:
+    cell = shipped_cell(kit.shipped_liberty("tt"), FLOP)
+    tg = next(t for t in cell.timing if t.out == "D" and t.timing_type == "setup_rising")
+    tab = tg.tables["rise_constraint"]
+    assert np.allclose(tab.index_1, tab.index_2)
+    return [float(x) for x in tab.index_1]
+
+
+@pytest.fixture(scope="module")
+def flop(sample_cache, tmp_path_factory):
+    """(characterizer, FlopData, extracted netlist, the flop's Liberty), from fresh runs."""
+    from piecegrid.extract import LIBRARY_METHOD, extract_library
+    from piecegrid.library import write_grid
+    from piecegrid.sequential.flop import characterize
+    out = tmp_path_factory.mktemp("sequential")
+    netlist = extract_library(["dfxtp_1"], LIBRARY_METHOD, out / "extracted")
+    runner = Runner(sample_cache, jobs=cores(), progress=True)
+    ch = Characterizer(["dfxtp_1"], "tt", runner, netlist, kind="extracted")
+    ch.characterize()
+    characterize(ch.flops, runner, GRID, constraint_index=shipped_constraint_index())
+    path = write_grid(ch, GRID, [], out)
+    return ch, ch.flops[FLOP], netlist, path, runner
+
+
+def test_state_element_from_the_runs_matches_the_kit(sample_cache):
+    """The kit's plain netlist, one ngspice run: Q follows D on the rising CLK edge, as the kit's
+    Liberty (ff group) and Verilog (udp_dff$P: positive edge, D) say."""
+    from piecegrid.sequential.state import find_states
+    ch = Characterizer(["dfxtp_1"], "tt", Runner(sample_cache, jobs=1, progress=False))
+    st = find_states(ch.runner, [ch.flops[FLOP].bench])[FLOP]
+    text = kit.shipped_liberty("tt").read_text()
+    from piecegrid.liberty.reader import cut_cell
+    group = re.search(r'ff\s*\("IQ","IQ_N"\)\s*\{([^}]*)\}', cut_cell(text, FLOP)).group(1)
+    attrs = dict(re.findall(r'(\w+)\s*:\s*"([^"]*)"', group))
+    assert (st.kind, st.clock, st.data) == ("ff", attrs["clocked_on"], attrs["next_state"])
+    verilog = kit.verilog_file().read_text()
+    body = verilog[verilog.index(f"module {FLOP} ("):]
+    body = body[:body.index("endmodule")]
+    m = re.search(r"udp_dff\$(\w)\S*\s+(?:`UNIT_DELAY\s+)?\w+\s*\(\s*\w+\s*,\s*(\w+)\s*,\s*(\w+)", body)
+    edge, data, clock = m.groups()
+    assert edge == "P" and not st.clock.startswith("!")           # P: positive edge
+    assert (data, clock) == (st.data, st.clock)
+
+
+def test_flop_tables(flop, figures):
+    ch, f, _, _, runner = flop
+    assert f.state.kind == "ff"
+    for t, v in f.cq.items():
+        assert v.shape == (3, 3) and np.all(np.isfinite(v)) and np.all(v > 0), t
+        assert np.all(np.diff(v, axis=1) > 0), t          # CLK->Q grows with load
+    for kind in ("setup", "hold"):
+        for t, v in f.constraint[kind].items():
+            assert v.shape == (3, 3) and np.all(np.isfinite(v)), (kind, t)
+    # setup + hold is the window D must stay stable: positive where both are measured on the same edge
+    for t in ("rise_constraint", "fall_constraint"):
+        assert np.all(f.constraint["setup"][t] + f.constraint["hold"][t] > 0), t
+    res = 1e-12 / f.bench.ts
+    for s in f.searches:
+        assert s.hi - s.lo <= res * 1.0000001 or s.at_floor, s.probe.label
+        assert s.reference is not None
+    assert np.all(f.mpw["rise_constraint"] > 0) and np.all(f.mpw["fall_constraint"] > 0)
+    runs = sum(s.runs for s in f.searches)
+    figures.append(f"dfxtp_1 (extracted): {len(f.searches)} bisections, {runs} ngspice runs, resolution 1 ps; "
+                   f"setup rise_constraint {np.array2string(f.constraint['setup']['rise_constraint'], precision=4)} ns")
+    figures.append(f"dfxtp_1 (extracted): max_capacitance {f.max_capacitance:.4f} pF, CLK {f.pin_caps['CLK']['capacitance']:.5f} pF, "
+                   f"D {f.pin_caps['D']['capacitance']:.5f} pF; min_pulse_width high {f.mpw['rise_constraint']} ns, "
+                   f"low {f.mpw['fall_constraint']} ns")
+
+
+def test_liberty_read_by_opensta_and_yosys(flop):
+    from piecegrid.cli import check_libraries
+    _, f, _, path, _ = flop
+    text = path.read_text()
+    assert 'ff ("IQ","IQ_N") {' in text and 'clocked_on : "CLK";' in text and 'next_state : "D";' in text
+    assert "clock : true;" in text and 'function : "IQ";' in text
+    assert "variable_1 : related_pin_transition;" in text and "variable_2 : constrained_pin_transition;" in text
+    assert "10 % above" in text                    # the criterion in the header comment
+    lines = []
+    check_libraries([path], log=lines.append)       # OpenSTA: no error, no warning; Yosys imports it
+    assert any("no warning" in ln for ln in lines)
+    cell = read_library(path)[1][FLOP]
+    types = sorted(t.timing_type for t in cell.timing)
+    assert types == ["hold_rising", "min_pulse_width", "rising_edge", "setup_rising"]
+
+
+@pytest.fixture(scope="module")
+def counter_library(flop, sample, tmp_path_factory):
+    """The sample's combinational cells (plain) and the extracted dfxtp_1 in one library."""
+    ch, f, _, _, _ = flop
+    sch, tables, _ = sample
+    out = tmp_path_factory.mktemp("counter")
+    return write_library(out / "counter_lib.lib", "piecegrid_counter", sch.header, list(sch.cells.values()),
+                         group_arcs(tables), "CI: the sample's combinational cells and dfxtp_1", flops=[f])
+
+
+def test_counter_report_checks_use_the_project_tables(flop, counter_library, tmp_path, figures):
+    from piecegrid.sequential import sta
+    _, f, _, _, _ = flop
+    netlist, cells = sta.map_counter(counter_library, tmp_path)
+    assert cells.get(FLOP) == 4, cells                          # dfflibmap put the four bits on dfxtp_1
+    checks, _ = sta.time_counter(counter_library, netlist)
+    worst = 0.0
+    for c in checks:
+        assert c.cell == FLOP
+        want = sta.expected(c, f)
+        worst = max(worst, abs(c.value - want))
+        assert abs(c.value - want) <= 2e-6, (c, want)
+    setup = [c for c in checks if c.kind == "setup"]
+    hold = [c for c in checks if c.kind == "hold"]
+    assert setup and hold and {c.data_rise for c in checks} == {True, False}
+    figures.append(f"counter4 (Yosys dfflibmap + abc, {sum(cells.values())} cells): OpenSTA report_checks {len(setup)} "
+                   f"setup and {len(hold)} hold checks, library setup/hold time = piecegrid's table lookup "
+                   f"within {worst:.1e} ns; worst setup slack {min(c.slack for c in setup):.4f} ns, hold "
+                   f"{min(c.slack for c in hold):.4f} ns")
+
+
+def test_extracted_flop_against_the_shipped_tables(flop, figures):
+    """The mission's bound for extracted netlists: median within 10 % of the shipped tt tables, per arc type
+    (CLK->Q delay, transition); setup, hold and min_pulse_width reported in ps beside the 1 ps resolution."""
+    from piecegrid.sequential.evidence import compare, summary
+    ch, f, _, _, runner = flop
+    rows = compare(ch.flops, runner)
+    stats = {arc: (n, med, worst, unit) for _, arc, n, med, worst, unit in summary(rows)}
+    for arc, (n, med, worst, unit) in stats.items():
+        figures.append(f"dfxtp_1 extracted vs shipped tt, {arc}: median {med:.1f} {unit}, worst {worst:.1f} {unit} "
+                       f"over {n} points" + (" (bisection resolution 1 ps)" if unit == "ps" else ""))
+    assert stats["delay"][0] == 98 and stats["transition"][0] == 98
+    for arc in ("delay", "transition"):
+        assert stats[arc][1] <= 10.0, (arc, stats[arc])
+    assert stats["setup"][0] == 18 and stats["hold"][0] == 18
+
+
+def test_constraint_semantics_at_transistor_level(flop, figures):
+    """D moved at the library's setup (hold) value + 5 ps is captured within the criterion; at the value
+    - 5 ps it is not (wrong value, or CLK->Q pushed out by more than 10 %): rise and fall data."""
+    from piecegrid.sequential.semantics import MARGIN_PS, check
+    ch, f, _, path, runner = flop
+    i1, i2 = f.constraint_index
+    rows = check(runner, f, path, [(float(i1[1]), float(i2[1]))])
+    assert len(rows) == 4
+    for r in rows:
+        figures.append(f"semantics {r.kind} {r.table} at ({r.clk_slew:g}, {r.data_slew:g}) ns: library {r.library:.4f} ns; "
+                       f"+{MARGIN_PS:g} ps: CLK->Q {r.early[1]} ns (passes: {r.early[0]}), -{MARGIN_PS:g} ps: "
+                       f"{r.late[1]} ns (passes: {r.late[0]}), far {r.reference:.4f} ns")
+        assert r.holds, r
+
+
+def test_swapped_setup_and_hold_caught_by_value(flop, tmp_path, figures):
+    from piecegrid.checks.sta import read_liberties
+    from piecegrid.sequential.faults import check, swap_setup_hold
+    _, f, _, path, _ = flop
+    assert check(path, f) == []                             # the unplanted library passes
+    planted = tmp_path / "swapped.lib"
+    planted.write_text(swap_setup_hold(path.read_text(), FLOP))
+    read_liberties([planted])                               # OpenSTA reads it without complaint
+    caught = check(planted, f)
+    assert caught
+    assert {c.split()[2] for c in caught} == {"setup_rising", "hold_rising"}, caught
+    figures.append(f"setup/hold swapped on dfxtp_1: caught on {len(caught)} tables, e.g. {caught[0]}")
+
+
+def test_characterize_command_writes_the_flop(flop, sample_cache, tmp_path):
+    """`piecegrid characterize --cells dfxtp_1`: the same points as the fixture, served by its cache."""
+    _, f, netlist, _, _ = flop
+    out = tmp_path / "out"
+    idx = ",".join(f"{x:g}" for x in f.constraint_index[0])
+    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", "dfxtp_1", "--size", "3",
+                           "--netlist", str(netlist), "--constraint-index", idx, "--out", str(out),
+                           "--cache", str(Path(sample_cache.path).parent), "--quiet", "--check"],
+                          capture_output=True, text=True, cwd=REPO, timeout=900)
+    assert proc.returncode == 0, proc.stderr
+    assert "no warning" in proc.stdout
+    lib = read_library(out / "piecegrid_tt_3x3_log_log.lib")[1][FLOP]
+    setup = next(t for t in lib.timing if t.timing_type == "setup_rising")
+    assert np.allclose(setup.tables["rise_constraint"].values, f.constraint["setup"]["rise_constraint"], atol=1e-5)
+
+
+@pytest.mark.parametrize("cell,words", [("dfrtp_1", "RESET_B"), ("dlxtp_1", "latch"), ("dfstp_2", "SET_B")])
+def test_sequential_cells_not_done_are_refused(cell, words, tmp_path):
+    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", cell, "--out",
+                           str(tmp_path / "o"), "--cache", str(tmp_path / "c")],
+                          capture_output=True, text=True, cwd=REPO, timeout=300)
+    assert proc.returncode == 1
+    lines = proc.stderr.strip().splitlines()
+    assert len(lines) == 1 and kit.full_name(cell) in lines[0] and "is sequential" in lines[0], proc.stderr
+    assert words in lines[0] and "not supported yet" in lines[0]
