@@ -47,10 +47,10 @@ def test_unknown_cell(out, tmp_path):
     assert_refused(proc, "unknown cell", "sky130_fd_sc_hd__nand9_7", out=out)
 
 
-def test_sequential_cell_is_refused(out, tmp_path):
-    proc = piecegrid("characterize", "--cells", "dfxtp_1", "--size", "5", "--out", str(out),
+def test_sequential_cell_not_done_is_refused(out, tmp_path):
+    proc = piecegrid("characterize", "--cells", "dfrtp_1", "--size", "5", "--out", str(out),
                      "--cache", str(tmp_path / "c"))
-    assert_refused(proc, "sky130_fd_sc_hd__dfxtp_1 is sequential", "CLK", out=out)
+    assert_refused(proc, "sky130_fd_sc_hd__dfrtp_1 is sequential", "CLK", "RESET_B", "not supported yet", out=out)
 
 
 def test_missing_kit(out, tmp_path):

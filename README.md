@@ -164,7 +164,8 @@ ngspice stand-in first on `PATH` and asserts it was never started.
   the same name (for `study`, a `measured.json` of other cells) is refused; `--force` overwrites it. A
   rerun of the same cells rewrites the file.
 * **Cells and kit, before any simulation:** unknown cell, missing kit (`PDK_ROOT`), netlist with an
-  undefined subckt, sequential cells (a clock pin), fill/decap/tap/diode cells (`fill/decap/tap cell:
+  undefined subckt, sequential cells other than flip-flops with one clock, one data input and one output
+  (asynchronous set/reset, latches: `is sequential ... not supported yet`), fill/decap/tap/diode cells (`fill/decap/tap cell:
   no timing`), tie cells (no input), tri-state outputs (`tri-state output Z: not supported yet`, from the
   kit's Liberty `three_state`).
 * **The header (`--header-liberty`), before any simulation:** malformed, a value missing, thresholds
