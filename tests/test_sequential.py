@@ -169,9 +169,12 @@ def test_constraint_semantics_at_transistor_level(flop, figures):
     rows = check(runner, f, path, [(float(i1[1]), float(i2[1]))])
     assert len(rows) == 4
     for r in rows:
+        def cq(d):
+            return "no capture" if d is None else f"CLK->Q {d:.4f} ns"
         figures.append(f"semantics {r.kind} {r.table} at ({r.clk_slew:g}, {r.data_slew:g}) ns: library {r.library:.4f} ns; "
-                       f"+{MARGIN_PS:g} ps: CLK->Q {r.early[1]} ns (passes: {r.early[0]}), -{MARGIN_PS:g} ps: "
-                       f"{r.late[1]} ns (passes: {r.late[0]}), far {r.reference:.4f} ns")
+                       f"+{MARGIN_PS:g} ps: {cq(r.early[1])} (passes: {r.early[0]}), -{MARGIN_PS:g} ps: "
+                       f"{cq(r.late[1])} (passes: {r.late[0]}); D far: {r.reference:.4f} ns, limit "
+                       f"{1.1 * r.reference:.4f} ns")
         assert r.holds, r
 
 

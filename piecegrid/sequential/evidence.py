@@ -27,7 +27,7 @@ from ..errors import PiecegridError
 from ..liberty.reader import shipped_cell
 from ..runner import Runner
 from . import clock_to_q, constraints, pulse_width
-from .constraints import RESOLUTION_PS
+from .constraints import CRITERION, RESOLUTION_PS
 
 FLOOR_NS = 0.01
 ARC_TYPES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
@@ -128,6 +128,7 @@ def report(rows: list[Compared], flops: dict, label: str) -> str:
     lines = [f"# {label}: flip-flops against the kit's shipped tt tables at the shipped index points", "",
              f"delay/transition: |shipped - ours| / max(|ours|, {FLOOR_NS} ns); setup, hold, min_pulse_width: "
              f"|shipped - ours| in ps, ours found by bisection to {RESOLUTION_PS:g} ps.", "",
+             f"Constraint criterion: {CRITERION}.", "",
              "| cell | arc type | points | median | worst |", "|---|---|---|---|---|"]
     for cell, arc_type, n, med, worst, unit in summary(rows):
         lines.append(f"| {kit.short_name(cell)} | {arc_type} | {n} | {med:.1f} {unit} | {worst:.1f} {unit} |")

@@ -114,6 +114,76 @@ Any combinational sky130_fd_sc_hd cell works the same way; pins and area come fr
 (default: the core count); `--netlist` takes another SPICE file holding the subckts (for example a
 Magic extraction); `--header-liberty` another header.
 
+## Sequential cells
+
+```sh
+.venv/bin/piecegrid characterize --cells dfxtp_1,nand2_1 --size 7 --out build/mine          # plain netlist
+.venv/bin/piecegrid extract --cells dfxtp_1 --method c --out build/extracted                  # Magic, LVS-checked
+.venv/bin/piecegrid characterize --cells dfxtp_1 --size 7 --netlist build/extracted/extracted_c.spice \
+    --constraint-index 0.01,0.5,1.5 --out build/mine_extracted --check
+.venv/bin/python -m piecegrid.sequential.evidence --netlist build/extracted/extracted_c.spice  # against shipped
+```
+
+Flip-flops with one clock, one data input and one output (dfxtp_1, and its sizes) are characterised
+with `characterize`; dfrtp_1, dfstp_2 (asynchronous reset/set) and dlxtp_1 (a latch) are refused
+before any run, in one line naming the cell (not done yet). `study` refuses flip-flops (it measures
+combinational interpolation loss). What is measured, each by its own module in
+`piecegrid/sequential/` with its point body (`.sp`) beside it, every number from ngspice runs:
+
+* **State element** (`state.py`): one run changes CLK and D one at a time and samples Q; of Liberty's
+  eight one-bit candidates (`ff` or `latch`, clock and data of either polarity) exactly one must
+  match. dfxtp_1 gives `ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }` (checked in CI
+  against the kit's Liberty and its Verilog's `udp_dff$P`); Q's function is `"IQ"`, CLK has `clock : true`.
+* **CLK->Q** (`clock_to_q.py`): `rising_edge`, `timing_sense : non_unate`, cell_rise, cell_fall,
+  rise_transition, fall_transition over clock slew x load (the grid of `--size`/`--spacing`). A fast
+  clock pulse first stores the opposite value (the state at t = 0 is unknown); D settles 1 ns before
+  the measured edge. Q's `max_capacitance` by the secant search the combinational outputs use.
+* **Setup and hold** (`constraints.py`): `setup_rising` and `hold_rising` groups on D, related_pin CLK,
+  rise_constraint (D rising) and fall_constraint over related_pin_transition (CLK) x
+  constrained_pin_transition (D), their own `lu_table_template`. **Criterion** (also in each Liberty's
+  header comment and in the report): a capture passes when Q reaches the value it must hold with a
+  CLK->Q delay at most 10 % above its value with D far from the edge (same slews, 0.005 pF), and stays
+  there; the constraint is the smallest D-to-CLK offset (50 % crossings) that passes, found by bisection
+  to 1 ps, the passing end written. Every search first runs its far end (it must capture: the reference
+  delay) and its near end (it must fail, else the bracket widens, at most 3 times, then an error names
+  the point). All searches step in lockstep, one pool per round. Max step: Q's expected transition / 10
+  (on dfxtp_1, /5 and /20 found offsets at most 0.8 ps apart).
+* **min_pulse_width** (`pulse_width.py`): CLK high (rise_constraint) and low (fall_constraint) over
+  clock slew, by the same capture test and bisection; a pulse narrower than its own two ramps does not
+  reach the rail, so the search starts at that full-swing floor (slew / 0.6 here), and where even that
+  pulse captures, the floor is the value (as in the shipped tables at 0.5 and 1.5 ns).
+* **Pin capacitance** (`pin_caps.py`): CLK and D, charge over an edge / VDD at 0.1 ns and 0.005 pF,
+  worst over the other pin's two levels.
+
+Checks (`tests/test_sequential.py`, CI, fresh runs of the Magic-extracted dfxtp_1: CLK->Q on a 3x3
+log/log grid, constraints and pulse widths at the shipped index points 0.01, 0.5, 1.5 ns, 532 ngspice
+runs in 42 bisections plus 49 CLK->Q runs at the shipped 7x7 points): OpenSTA reads the Liberty
+with no warning and Yosys imports it; a 4-bit counter (`counter.v`) mapped by Yosys `dfflibmap -liberty`
+and `abc -liberty` (`counter.ys`) with the sample's combinational cells and dfxtp_1 is timed by
+OpenSTA `report_checks` (`counter.tcl`): every "library setup time" and "library hold time" it
+prints equals the bilinear lookup of piecegrid's table at the printed clock and data slews (seen:
+8 setup and 8 hold checks, within 5.0e-07 ns); at transistor level, D moved at the library's value
++ 5 ps is captured within the criterion and at - 5 ps it is not, for setup and hold, rise and fall
+(`semantics.py`); the setup and hold tables swapped (`faults.py`) are caught by value against this
+run's bisections on both arcs (e.g. setup rise_constraint -0.1648 ns in the library against 0.2514 ns
+from ngspice at (0.01, 1.5)) while the unplanted library passes the same check; `characterize --cells
+dfxtp_1` writes the same tables. The file took 8 min alone on 2 cores of a loaded machine, of which
+4 min were the shared combinational sample that `tests/test_characterize.py` also builds.
+
+Against the kit's shipped tt tables at the shipped index points (`reports/sequential-tt.md`, the
+command above, 2026-12-16; median and worst of |shipped - ours| / max(|ours|, 0.01 ns), constraints
+in ps against the 1 ps resolution):
+
+| dfxtp_1 | delay | transition | setup | hold | min_pulse_width |
+|---|---|---|---|---|---|
+| Magic-extracted (C) | 3.2 % / 10.7 % | 7.5 % / 13.4 % | 28.7 / 107.0 ps | 11.9 / 48.4 ps | 0.0 / 12.5 ps |
+| plain netlist | 50.6 % / 98.2 % | 12.1 % / 60.1 % | 39.9 / 101.4 ps | 41.3 / 108.2 ps | 0.0 / 115.4 ps |
+
+Plain per table: cell_rise 39.7 %, cell_fall 61.0 %, rise_transition 11.9 %, fall_transition 18.1 %
+(the plain flop lacks the wiring capacitance of its internal nodes: CLK and D pin capacitance 26 % and
+35 % below the shipped values, 13.5 % and 9.0 % above them extracted). The extracted flop is held to the
+mission's 10 % median per arc type in CI; rise_transition alone has a 12.7 % median (fall 4.3 %).
+
 ## What CI checks (`make test`)
 
 Fresh ngspice runs (an empty cache) on a fixed sample: clkinv_8, nand2_1, fa_1 and buf_1 on a 5x5
@@ -266,6 +336,11 @@ piecegrid/
                     (limits.tcl), the reference text, whole paths (path.v/.sp/.spef, *.tcl),
                     corners as OpenSTA scenes (scenes.tcl)
   faults.py         planted faults and the library check that must catch them
+  sequential/       flip-flops: bench.py (deck cell.sp, waveforms), one module per measurement with its
+                    .sp body: state, clock_to_q, constraints (setup/hold by bisection; pulse_width uses
+                    it), pin_caps; flop.py calls them; liberty.py writes the cell; evidence.py compares
+                    with the shipped tables; semantics.py, faults.py (setup/hold swap), sta.py with
+                    counter.v/.ys/.tcl (dfflibmap, abc, report_checks)
   study.py          the default job; report.py and plots.py write its report
 ```
 
