@@ -2,8 +2,9 @@
 
 The flop is the Magic-extracted dfxtp_1 (the library's extraction method), characterised with
 CLK->Q on a 3x3 log/log grid and setup, hold and min_pulse_width at the kit's shipped constraint
-index points (so the same bisections serve the tables and the shipped comparison). The state
-element is checked on the kit's plain netlist against the kit's Liberty and Verilog.
+index points (so the same bisections serve the tables and the shipped comparison), in one library
+with nand2_1, clkinv_8 and buf_1 (extracted, 3x3) for the counter's logic. The state element is
+checked on the kit's plain netlist against the kit's Liberty and Verilog.
 """
 
 from __future__ import annotations
@@ -17,10 +18,9 @@ import numpy as np
 import pytest
 
 from piecegrid import kit
-from piecegrid.characterize import Characterizer, group_arcs
+from piecegrid.characterize import Characterizer
 from piecegrid.grid import Grid
 from piecegrid.liberty.reader import read_library, shipped_cell
-from piecegrid.liberty.writer import write_library
 from piecegrid.runner import Runner, cores
 
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
@@ -36,19 +36,24 @@ def shipped_constraint_index() -> list[float]:
     return [float(x) for x in tab.index_1]
 
 
+# the flop, and the cells ABC needs to map the counter's logic (a buffer, an inverter, a 2-input gate)
+CELLS = ["dfxtp_1", "nand2_1", "clkinv_8", "buf_1"]
+
+
 @pytest.fixture(scope="module")
 def flop(sample_cache, tmp_path_factory):
-    """(characterizer, FlopData, extracted netlist, the flop's Liberty), from fresh runs."""
+    """(characterizer, FlopData, extracted netlist, the library's Liberty, runner), from fresh runs."""
     from piecegrid.extract import LIBRARY_METHOD, extract_library
     from piecegrid.library import write_grid
     from piecegrid.sequential.flop import characterize
     out = tmp_path_factory.mktemp("sequential")
-    netlist = extract_library(["dfxtp_1"], LIBRARY_METHOD, out / "extracted")
+    netlist = extract_library(CELLS, LIBRARY_METHOD, out / "extracted")
     runner = Runner(sample_cache, jobs=cores(), progress=True)
-    ch = Characterizer(["dfxtp_1"], "tt", runner, netlist, kind="extracted")
+    ch = Characterizer(CELLS, "tt", runner, netlist, kind="extracted")
     ch.characterize()
+    tables = ch.tables([GRID])[GRID]
     characterize(ch.flops, runner, GRID, constraint_index=shipped_constraint_index())
-    path = write_grid(ch, GRID, [], out)
+    path = write_grid(ch, GRID, tables, out)
     return ch, ch.flops[FLOP], netlist, path, runner
 
 
@@ -111,21 +116,13 @@ def test_liberty_read_by_opensta_and_yosys(flop):
     cell = read_library(path)[1][FLOP]
     types = sorted(t.timing_type for t in cell.timing)
     assert types == ["hold_rising", "min_pulse_width", "rising_edge", "setup_rising"]
+    assert any("Yosys mapped" in ln for ln in lines)         # and ABC maps with the combinational cells
 
 
-@pytest.fixture(scope="module")
-def counter_library(flop, sample, tmp_path_factory):
-    """The sample's combinational cells (plain) and the extracted dfxtp_1 in one library."""
-    ch, f, _, _, _ = flop
-    sch, tables, _ = sample
-    out = tmp_path_factory.mktemp("counter")
-    return write_library(out / "counter_lib.lib", "piecegrid_counter", sch.header, list(sch.cells.values()),
-                         group_arcs(tables), "CI: the sample's combinational cells and dfxtp_1", flops=[f])
-
-
-def test_counter_report_checks_use_the_project_tables(flop, counter_library, tmp_path, figures):
+def test_counter_report_checks_use_the_project_tables(flop, tmp_path, figures):
+    """The counter mapped and timed with the library of the flop and the three combinational cells."""
     from piecegrid.sequential import sta
-    _, f, _, _, _ = flop
+    _, f, _, counter_library, _ = flop
     netlist, cells = sta.map_counter(counter_library, tmp_path)
     assert cells.get(FLOP) == 4, cells                          # dfflibmap put the four bits on dfxtp_1
     checks, _ = sta.time_counter(counter_library, netlist)
@@ -162,12 +159,13 @@ def test_extracted_flop_against_the_shipped_tables(flop, figures):
 
 def test_constraint_semantics_at_transistor_level(flop, figures):
     """D moved at the library's setup (hold) value + 5 ps is captured within the criterion; at the value
-    - 5 ps it is not (wrong value, or CLK->Q pushed out by more than 10 %): rise and fall data."""
+    - 5 ps it is not (wrong value, or CLK->Q pushed out by more than 10 %): rise and fall data, at the
+    three diagonal index points (clock slew = data slew)."""
     from piecegrid.sequential.semantics import MARGIN_PS, check
     ch, f, _, path, runner = flop
     i1, i2 = f.constraint_index
-    rows = check(runner, f, path, [(float(i1[1]), float(i2[1]))])
-    assert len(rows) == 4
+    rows = check(runner, f, path, [(float(a), float(b)) for a, b in zip(i1, i2)])
+    assert len(rows) == 4 * len(i1)
     for r in rows:
         def cq(d):
             return "no capture" if d is None else f"CLK->Q {d:.4f} ns"
@@ -193,11 +191,11 @@ def test_swapped_setup_and_hold_caught_by_value(flop, tmp_path, figures):
 
 
 def test_characterize_command_writes_the_flop(flop, sample_cache, tmp_path):
-    """`piecegrid characterize --cells dfxtp_1`: the same points as the fixture, served by its cache."""
+    """`piecegrid characterize --cells dfxtp_1,...`: the same points as the fixture, served by its cache."""
     _, f, netlist, _, _ = flop
     out = tmp_path / "out"
     idx = ",".join(f"{x:g}" for x in f.constraint_index[0])
-    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", "dfxtp_1", "--size", "3",
+    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", ",".join(CELLS), "--size", "3",
                            "--netlist", str(netlist), "--constraint-index", idx, "--out", str(out),
                            "--cache", str(Path(sample_cache.path).parent), "--quiet", "--check"],
                           capture_output=True, text=True, cwd=REPO, timeout=900)

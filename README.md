@@ -159,16 +159,16 @@ Checks (`tests/test_sequential.py`, CI, fresh runs of the Magic-extracted dfxtp_
 log/log grid, constraints and pulse widths at the shipped index points 0.01, 0.5, 1.5 ns, 532 ngspice
 runs in 42 bisections plus 49 CLK->Q runs at the shipped 7x7 points): OpenSTA reads the Liberty
 with no warning and Yosys imports it; a 4-bit counter (`counter.v`) mapped by Yosys `dfflibmap -liberty`
-and `abc -liberty` (`counter.ys`) with the sample's combinational cells and dfxtp_1 is timed by
+and `abc -liberty` (`counter.ys`) with dfxtp_1 and nand2_1, clkinv_8, buf_1 (extracted, 3x3) is timed by
 OpenSTA `report_checks` (`counter.tcl`): every "library setup time" and "library hold time" it
 prints equals the bilinear lookup of piecegrid's table at the printed clock and data slews (seen:
-8 setup and 8 hold checks, within 5.0e-07 ns); at transistor level, D moved at the library's value
-+ 5 ps is captured within the criterion and at - 5 ps it is not, for setup and hold, rise and fall
-(`semantics.py`); the setup and hold tables swapped (`faults.py`) are caught by value against this
+8 setup and 8 hold checks, within 7.0e-07 ns); at transistor level, D moved at the library's value
++ 5 ps is captured within the criterion and at - 5 ps it is not, for setup and hold, rise and fall,
+at the three diagonal index points (`semantics.py`; all 12 held); the setup and hold tables swapped (`faults.py`) are caught by value against this
 run's bisections on both arcs (e.g. setup rise_constraint -0.1648 ns in the library against 0.2514 ns
 from ngspice at (0.01, 1.5)) while the unplanted library passes the same check; `characterize --cells
-dfxtp_1` writes the same tables. The file took 8 min alone on 2 cores of a loaded machine, of which
-4 min were the shared combinational sample that `tests/test_characterize.py` also builds.
+dfxtp_1,...` writes the same tables. The whole file took 4 min 20 s from an empty cache on 2 cores of
+a loaded 8-core machine (load average 13-15), 3 min of it the fixture's characterisation.
 
 Against the kit's shipped tt tables at the shipped index points (`reports/sequential-tt.md`, the
 command above, 2026-12-16; median and worst of |shipped - ours| / max(|ours|, 0.01 ns), constraints
