@@ -259,7 +259,7 @@ def parser() -> argparse.ArgumentParser:
                         "a file of that name holding another cell set is not overwritten without --force")
     c.add_argument("--constraint-index", type=_index, default=None,
                    help="flip-flops: index values (ns) of both axes of the setup, hold and pulse-width tables, "
-                        "comma separated, increasing (default: --size points, spaced as index_1)")
+                        "comma separated, increasing (default: --size points, at most 5, spaced as index_1)")
     c.add_argument("--check", action="store_true",
                    help="also have OpenSTA read the result and Yosys map small designs with it")
     _common(c)

@@ -41,7 +41,7 @@ class Compared:
     table: str
     points: int
     ours: np.ndarray
-    shipped: np.ndarray
+    other: np.ndarray            # the shipped table (compare) or the library's lookup (offgrid)
 
     @property
     def relative(self) -> bool:
@@ -49,10 +49,10 @@ class Compared:
 
     @property
     def err(self) -> np.ndarray:
-        """Relative error (delay, transition) or shipped minus ours in ps (constraints)."""
+        """Relative error (delay, transition) or the other value minus ours in ps (constraints)."""
         if self.relative:
-            return (self.shipped - self.ours) / np.maximum(np.abs(self.ours), FLOOR_NS)
-        return (self.shipped - self.ours) * 1e3
+            return (self.other - self.ours) / np.maximum(np.abs(self.ours), FLOOR_NS)
+        return (self.other - self.ours) * 1e3
 
 
 def _shipped_timing(cell, pin: str, ttype: str):
@@ -98,6 +98,49 @@ def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
     return out
 
 
+OFFGRID_CQ = 16           # CLK->Q points per flop, in range, > 1 % from every index value (points.offgrid)
+OFFGRID_CONSTRAINT = 4    # (clock slew, data slew) points per flop, each bisected for setup and hold, rise and fall
+
+
+def offgrid(flops: dict, runner: Runner) -> list[Compared]:
+    """The flop's own tables (bilinear, as OpenSTA reads them) at off-grid points against fresh runs there:
+    CLK->Q as relative errors, setup and hold in ps (the table's interpolation error plus the
+    bisection's resolution)."""
+    from ..models.bilinear import lookup
+    from ..points import offgrid as place
+    out = []
+    benches = {c: f.bench for c, f in flops.items()}
+    cq_pts, cst_pts = {}, {}
+    for c, f in flops.items():
+        (i1, i2), (k1, k2) = f.cq_index, f.constraint_index
+        cq_pts[c] = place((i1[0], i1[-1]), (i2[0], i2[-1]), i1, i2, OFFGRID_CQ)
+        cst_pts[c] = place((k1[0], k1[-1]), (k2[0], k2[-1]), k1, k2, OFFGRID_CONSTRAINT)
+    points = [clock_to_q.CqPoint(c, s, ld, f.est(ld)) for c, f in flops.items() for s, ld in cq_pts[c]]
+    ran = clock_to_q.run(runner, benches, points, "CLK->Q off-grid")
+    searches = []
+    for c, f in flops.items():
+        b = f.bench
+        for s, d in cst_pts[c]:
+            searches += constraints.constraint_searches(b, [s], [d], f.constraint_load, f.est(f.constraint_load))
+    constraints.bisect(runner, benches, searches, "setup/hold off-grid")
+    for c, f in flops.items():
+        (i1, i2), (k1, k2) = f.cq_index, f.constraint_index
+        mine = [r for r in ran if r.point.cell == c]
+        x1, x2 = np.array([r.point.slew for r in mine]), np.array([r.point.load for r in mine])
+        for arc_type in ("delay", "transition"):
+            for t in ARC_TYPES[arc_type]:
+                model = lookup(i1, i2, f.cq[t], x1, x2).astype(float)
+                out.append(Compared(c, arc_type, t, len(mine), np.array([r.values[t] for r in mine]), model))
+        for kind in ("setup", "hold"):
+            for rise, t in ((True, "rise_constraint"), (False, "fall_constraint")):
+                got = [s for s in searches if s.probe.cell == c and s.probe.kind == kind and s.probe.data_rise == rise]
+                x1 = np.array([s.probe.clk_slew for s in got])
+                x2 = np.array([s.probe.data_slew for s in got])
+                model = lookup(k1, k2, f.constraint[kind][t], x1, x2).astype(float)
+                out.append(Compared(c, kind, t, len(got), np.array([s.value for s in got]), model))
+    return out
+
+
 def summary(rows: list[Compared]) -> list[tuple]:
     """(cell, arc type, n, median |err|, worst |err|, unit) per cell and arc type."""
     out = []
@@ -122,6 +165,18 @@ def pin_rows(flops: dict, corner: str = "tt") -> list[tuple]:
             rows.append((c, pin, f.pin_caps[pin]["capacitance"], ref.pins[pin]["capacitance"]))
         rows.append((c, f"{f.bench.out} max_capacitance", f.max_capacitance, ref.pins[f.bench.out]["max_capacitance"]))
     return rows
+
+
+def offgrid_report(rows: list[Compared], flops: dict) -> str:
+    f = next(iter(flops.values()))
+    (i1, i2), (k1, k2) = f.cq_index, f.constraint_index
+    lines = ["", f"## Off-grid: the written tables (CLK->Q {len(i1)}x{len(i2)}, constraints {len(k1)}x{len(k2)}) "
+                 f"against fresh runs at points > 1 % from every index", "",
+             "(library - ngspice; the same measures as above)", "",
+             "| cell | arc type | points | median | worst |", "|---|---|---|---|---|"]
+    for cell, arc_type, n, med, worst, unit in summary(rows):
+        lines.append(f"| {kit.short_name(cell)} | {arc_type} | {n} | {med:.1f} {unit} | {worst:.1f} {unit} |")
+    return "\n".join(lines) + "\n"
 
 
 def report(rows: list[Compared], flops: dict, label: str) -> str:
@@ -153,18 +208,21 @@ def main(argv=None) -> int:
     ap.add_argument("--cells", default="dfxtp_1")
     ap.add_argument("-j", "--jobs", type=int, default=2)
     ap.add_argument("--cache", type=Path, default=Path("build/cache"))
+    ap.add_argument("--size", type=int, default=7, help="CLK->Q grid (log/log) whose off-grid error is reported")
     args = ap.parse_args(argv)
     t0 = time.monotonic()
     try:
         runner = Runner(Cache(args.cache / "results.sqlite"), jobs=args.jobs, progress=False)
         ch = Characterizer(args.cells.split(","), "tt", runner, args.netlist)
-        # the shipped index points themselves are compared; the grid here only sets what else is measured
-        characterize(ch.flops, runner, Grid(3, "log", "log"), constraint_index=[0.01, 0.5, 1.5])
+        # the shipped index points are compared (their own runs); the grid's tables are checked off-grid
+        characterize(ch.flops, runner, Grid(args.size, "log", "log"), constraint_index=[0.01, 0.5, 1.5])
         rows = compare(ch.flops, runner)
+        off = offgrid(ch.flops, runner)
     except PiecegridError as exc:
         print(f"piecegrid: error: {exc}", file=sys.stderr)
         return 1
     print(report(rows, ch.flops, str(args.netlist) if args.netlist else "kit plain netlist"))
+    print(offgrid_report(off, ch.flops))
     print(f"ngspice points simulated in this run: {runner.simulated}, {time.monotonic() - t0:.0f} s wall")
     return 0
 

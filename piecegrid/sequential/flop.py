@@ -25,6 +25,11 @@ from .bench import Bench
 from .state import State, find_states
 
 
+# Constraint tables default to at most 5 points a side: every point is 4 bisections of about 13 runs
+# (the kit ships 3x3)
+CONSTRAINT_SIZE_MAX = 5
+
+
 @dataclass
 class FlopData:
     name: str
@@ -64,7 +69,8 @@ class FlopData:
 def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constraint_grid: Grid | None = None,
                  constraint_index: np.ndarray | None = None) -> None:
     """Everything about each flop, on `grid` (clock slew x load) for CLK->Q and, for the constraints and
-    pulse widths, on `constraint_grid` (clock slew x data slew; default: `grid`'s size and index_1 spacing)
+    pulse widths, on `constraint_grid` (clock slew x data slew; default: `grid`'s size, at most
+    CONSTRAINT_SIZE_MAX, and its index_1 spacing)
     or explicit index values `constraint_index` (both axes)."""
     if not flops:
         return
@@ -91,7 +97,7 @@ def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constra
         if constraint_index is not None:
             idx = np.asarray(constraint_index, float)
         else:
-            cg = constraint_grid or Grid(grid.size, grid.spacing_1, grid.spacing_1)
+            cg = constraint_grid or Grid(min(grid.size, CONSTRAINT_SIZE_MAX), grid.spacing_1, grid.spacing_1)
             idx = cg.index_1(SLEW_MIN * 1e-9 / f.bench.ts, f.bench.header.max_transition)
         f.constraint_index = (idx, idx)
         f.mpw_index = idx
