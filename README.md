@@ -125,7 +125,9 @@ Magic extraction); `--header-liberty` another header.
 ```
 
 Flip-flops with one clock, one data input and one output (dfxtp_1, and its sizes) are characterised
-with `characterize`; dfrtp_1, dfstp_2 (asynchronous reset/set) and dlxtp_1 (a latch) are refused
+with `characterize` (the first command above: 1251 ngspice points, 266 s on 2 cores, CLK->Q 7x7,
+constraints 5x5: they default to `--size` points a side, at most 5, spaced as index_1, or take
+`--constraint-index`); dfrtp_1, dfstp_2 (asynchronous reset/set) and dlxtp_1 (a latch) are refused
 before any run, in one line naming the cell (not done yet). `study` refuses flip-flops (it measures
 combinational interpolation loss). What is measured, each by its own module in
 `piecegrid/sequential/` with its point body (`.sp`) beside it, every number from ngspice runs:
