@@ -186,6 +186,13 @@ Plain per table: cell_rise 39.7 %, cell_fall 61.0 %, rise_transition 11.9 %, fal
 35 % below the shipped values, 13.5 % and 9.0 % above them extracted). The extracted flop is held to the
 mission's 10 % median per arc type in CI; rise_transition alone has a 12.7 % median (fall 4.3 %).
 
+The same command reads the written tables (CLK->Q on 7x7 log/log, constraints on the 3x3 shipped
+index points) at off-grid points, > 1 % from every index, against fresh runs there (16 CLK->Q points,
+4 bisected (clock slew, data slew) points): extracted, delay worst 0.8 %, transition 0.3 % (the
+release rule's 5 % holds), setup median 7.7 ps / worst 51.2 ps, hold 5.3 / 17.7 ps (a 3x3 constraint
+table's interpolation, plus the 1 ps resolution); plain, delay 1.0 %, transition 0.5 %, setup
+11.9 ps, hold 7.6 ps worst. This part is not in CI.
+
 ## What CI checks (`make test`)
 
 Fresh ngspice runs (an empty cache) on a fixed sample: clkinv_8, nand2_1, fa_1 and buf_1 on a 5x5

@@ -1,5 +1,6 @@
 <!-- written by: .venv/bin/python -m piecegrid.sequential.evidence [--netlist build/extracted_seq/extracted_c.spice] -j 2
-     (the extracted netlist from: piecegrid extract --cells dfxtp_1 --method c --out build/extracted_seq); 2026-12-16 -->
+     (the extracted netlist from: piecegrid extract --cells dfxtp_1 --method c --out build/extracted_seq); 2026-12-16.
+     'ngspice points simulated in this run' counts only points the cache did not already hold. -->
 # Magic-extracted (C only, the library method): flip-flops against the kit's shipped tt tables at the shipped index points
 
 delay/transition: |shipped - ours| / max(|ours|, 0.01 ns); setup, hold, min_pulse_width: |shipped - ours| in ps, ours found by bisection to 1 ps.
@@ -33,7 +34,19 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dfxtp_1 | D | 0.00183 | 0.00168 | +9.0 % |
 | dfxtp_1 | Q max_capacitance | 0.14153 | 0.16206 | -12.7 % |
 
-ngspice points simulated in this run: 610, 208 s wall
+
+## Off-grid: the written tables (CLK->Q 7x7, constraints 3x3) against fresh runs at points > 1 % from every index
+
+(library - ngspice; the same measures as above)
+
+| cell | arc type | points | median | worst |
+|---|---|---|---|---|
+| dfxtp_1 | delay | 32 | 0.3 % | 0.8 % |
+| dfxtp_1 | transition | 32 | 0.0 % | 0.3 % |
+| dfxtp_1 | setup | 8 | 7.7 ps | 51.2 ps |
+| dfxtp_1 | hold | 8 | 5.3 ps | 17.7 ps |
+
+ngspice points simulated in this run: 279, 111 s wall
 
 # kit plain netlist: flip-flops against the kit's shipped tt tables at the shipped index points
 
@@ -68,4 +81,16 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dfxtp_1 | D | 0.00109 | 0.00168 | -35.0 % |
 | dfxtp_1 | Q max_capacitance | 0.14238 | 0.16206 | -12.1 % |
 
-ngspice points simulated in this run: 51, 54 s wall
+
+## Off-grid: the written tables (CLK->Q 7x7, constraints 3x3) against fresh runs at points > 1 % from every index
+
+(library - ngspice; the same measures as above)
+
+| cell | arc type | points | median | worst |
+|---|---|---|---|---|
+| dfxtp_1 | delay | 32 | 0.4 % | 1.0 % |
+| dfxtp_1 | transition | 32 | 0.0 % | 0.5 % |
+| dfxtp_1 | setup | 8 | 5.1 ps | 11.9 ps |
+| dfxtp_1 | hold | 8 | 3.8 ps | 7.6 ps |
+
+ngspice points simulated in this run: 233, 70 s wall
