@@ -23,27 +23,34 @@ from ..errors import PiecegridError
 def supported(name: str, lef, corner_name: str) -> None:
     """Refuse, before anything runs, a sequential cell piecegrid does not characterise yet (one line).
 
-    Done: flip-flops with one clock, one data input and one output (dfxtp_*). A latch (its clock pin
-    is an enable: the kit's Liberty has a `latch` group), asynchronous set/reset and a second output
-    are refused. The state element itself is then found by simulation (state.py), not read here.
+    Done: flip-flops with one clock, one data input, at most one asynchronous clear or preset and one
+    output (dfxtp_*, dfrtp_*, dfstp_*). A latch (its clock pin is an enable: the kit's Liberty has a
+    `latch` group), both clear and preset, scan or enable inputs and a second output are refused. The
+    kit's Liberty only decides the refusal; the state element itself, and which pin is which, are
+    found by simulation (state.py).
     """
     others = [p for p in lef.inputs if p not in lef.clocks]
     why = None
-    if len(lef.clocks) != 1 or len(others) != 1:
-        why = f"inputs {', '.join(others)} besides the clock (asynchronous set/reset or scan)"
+    text = ""
+    shipped = kit.pdk_root() / "libs.ref" / kit.LIB / "lib" / kit.corner(corner_name).liberty
+    if shipped.is_file():
+        from ..liberty.reader import _shipped_text, cut_cell
+        try:
+            text = cut_cell(_shipped_text(shipped), name)
+        except PiecegridError:
+            text = ""
+    asynchronous = [k for k in ("clear", "preset") if re.search(rf"^\s*{k}\s*:", text, re.M)]
+    if len(lef.clocks) != 1 or len(others) not in (1, 2) or (len(others) == 2 and len(asynchronous) != 1):
+        why = f"inputs {', '.join(others)} besides the clock"
+        if len(others) == 2 and len(asynchronous) == 2:
+            why += " (both clear and preset)"
+        elif len(others) >= 2 and not asynchronous:
+            why += " (no clear or preset: scan or enable)"
     elif len(lef.outputs) != 1:
         why = f"outputs {', '.join(lef.outputs)}"
-    else:
-        shipped = kit.pdk_root() / "libs.ref" / kit.LIB / "lib" / kit.corner(corner_name).liberty
-        if shipped.is_file():
-            from ..liberty.reader import _shipped_text, cut_cell
-            try:
-                text = cut_cell(_shipped_text(shipped), name)
-            except PiecegridError:
-                text = ""
-            if re.search(r"^\s*latch\s*\(", text, re.M):
-                why = f"a latch (enable {lef.clocks[0]}, in the kit's Liberty)"
+    elif re.search(r"^\s*latch\s*\(", text, re.M):
+        why = f"a latch (enable {lef.clocks[0]}, in the kit's Liberty)"
     if why:
         raise PiecegridError(f"{name} is sequential (clock pin {', '.join(lef.clocks)}) with {why}: not supported "
-                             f"yet (piecegrid characterises combinational cells and flip-flops with one clock, "
-                             f"one data input and one output, such as dfxtp_1)")
+                             f"yet (piecegrid characterises combinational cells and flip-flops with one clock, one data "
+                             f"input, at most one asynchronous clear or preset and one output: dfxtp, dfrtp, dfstp)")

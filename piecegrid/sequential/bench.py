@@ -8,7 +8,7 @@ what a module returns is in the header's (library) units.
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
@@ -21,7 +21,8 @@ from ..spice.deck import Circuit, alters, num
 
 HERE = Path(__file__).parent
 BREAKPOINTS = 12                 # PWL breakpoints per input: enough for three clock pulses after the start
-TEMPLATES = ("cell.sp", "source.sp", "load.sp", "state.sp", "clock_to_q.sp", "constraints.sp", "pin_caps.sp")
+TEMPLATES = ("cell.sp", "source.sp", "load.sp", "state.sp", "clock_to_q.sp", "constraints.sp", "pin_caps.sp",
+             "asynchronous.sp")
 STEPS_PER_TRANSITION = 50       # max step = output transition estimate / 50 (as the combinational runs)
 MAX_TRIES = 4
 
@@ -98,6 +99,9 @@ class Bench:
     data: str
     out: str
     netlist_text: str
+    static: dict = field(default_factory=dict)     # input -> level (V) held where a measurement does not drive it
+    asynchronous: str = ""                         # the clear or preset pin, active low (state.py finds it)
+    forced: int = 0                                # the value it forces: 0 (clear) or 1 (preset)
 
     def __post_init__(self):
         self.vdd = self.circ.vdd
@@ -150,7 +154,8 @@ class Bench:
         """A point: `template` (a body beside this file) run with these waveforms and `load` (library units)."""
         values = {}
         for pin in self.circ.inputs:
-            values.update(waves[pin].params(pin, tstop))
+            wave = waves[pin] if pin in waves else Wave(self.static[pin])
+            values.update(wave.params(pin, tstop))
         for o in self.circ.outputs:
             values[f"cl_{o}"] = load * self.cf
         fixed = dict(fixed, alters=alters(values), tstop=num(tstop), tmax=num(tmax), what=label)

@@ -62,10 +62,11 @@ class Probe:
 
     @property
     def label(self) -> str:
-        what = {"setup": "setup_rising", "hold": "hold_rising", "high": "min_pulse_width high",
-                "low": "min_pulse_width low"}[self.kind]
+        what = {"setup": "D setup_rising", "hold": "D hold_rising", "high": "CLK min_pulse_width high",
+                "low": "CLK min_pulse_width low", "recovery": "async recovery_rising",
+                "removal": "async removal_rising", "apulse": "async min_pulse_width"}[self.kind]
         edge = ("rise" if self.data_rise else "fall") + "_constraint" if self.kind in ("setup", "hold") else ""
-        return (f"{self.cell} D {what} {edge} at related_pin_transition={self.clk_slew:g}, "
+        return (f"{self.cell} {what} {edge} at related_pin_transition={self.clk_slew:g}, "
                 f"constrained_pin_transition={self.data_slew:g}, offset={self.offset:g}").replace("  ", " ")
 
 
@@ -76,8 +77,47 @@ class Capture:
     settled: bool                # Q at the end within SETTLED of the rail it should hold
 
 
+def _async_timeline(b: Bench, p: Probe) -> dict:
+    """recovery / removal: the asynchronous pin (active low) releases at `offset` before / after the
+    clock edge, D holding the other value; apulse: an active pulse of width `offset` on it.
+    The forced value is b.forced (0 for clear, 1 for preset)."""
+    fr = b.ramp(SLEW_MIN, True)
+    wait = settle(b, p.est)
+    forced, other = b.forced, 1 - b.forced
+    off = b.seconds(p.offset)
+    rc, pc = b.ramp(p.clk_slew, True), b.in_pct(True)
+    ra, pa = b.ramp(p.data_slew, True), b.in_pct(True)       # the release rises (active low)
+    d, clk = Wave(b.vdd * other), Wave(0.0)
+    ready = 100e-12
+    if p.kind in ("recovery", "removal"):
+        a = Wave(0.0)                                        # asserted from the start: Q = forced
+        if p.kind == "recovery":
+            tc = max(ready + off + ra * pa, ready + rc * pc) + 1e-12
+            a_cross = tc - off
+        else:
+            tc = max(ready + rc * pc, ready - off + ra * pa) + 1e-12
+            a_cross = tc + off
+        b.edge(a, a_cross, p.data_slew, True)
+        t_clk = tc - rc * pc
+        clk.ramp(t_clk, rc, b.vdd)
+        tend = max(clk.end, a.end) + wait
+        target = other if p.kind == "recovery" else forced
+        return dict(waves={b.clock: clk, b.data: d, b.asynchronous: a}, t_clk=t_clk, tend=tend, target=target,
+                    start=forced, cross_to=other, trig=b.clock, trig_rise=True)
+    a = Wave(b.vdd)                                          # apulse: released, the clock stores `other`
+    clk.ramp(50e-12, fr, b.vdd)
+    tf = clk.end + max(PRE_HIGH_S, wait) + b.ramp(p.clk_slew, False) * b.in_pct(False)
+    b.edge(a, tf, p.clk_slew, False)                         # the pulse's own slew is the related pin's
+    b.edge(a, tf + off, p.clk_slew, True)
+    t_trig = tf - b.ramp(p.clk_slew, False) * b.in_pct(False)
+    return dict(waves={b.clock: clk, b.data: d, b.asynchronous: a}, t_clk=t_trig, tend=a.end + wait,
+                target=forced, start=other, cross_to=forced, trig=b.asynchronous, trig_rise=False)
+
+
 def _timeline(b: Bench, p: Probe) -> dict:
     """Waveforms of one capture and the times the body measures at (seconds)."""
+    if p.kind in ("recovery", "removal", "apulse"):
+        return _async_timeline(b, p)
     fr, ff = b.ramp(SLEW_MIN, True), b.ramp(SLEW_MIN, False)
     wait = settle(b, p.est)
     new = 1 if p.data_rise else 0
@@ -125,7 +165,8 @@ def _timeline(b: Bench, p: Probe) -> dict:
         t_clk = tf + off - rc * pc
         clk.ramp(t_clk, rc, b.vdd)                         # the low pulse ends: off = its width
         tend = clk.end + wait
-    return dict(waves={b.clock: clk, b.data: d}, t_clk=t_clk, tend=tend, target=target)
+    return dict(waves={b.clock: clk, b.data: d}, t_clk=t_clk, tend=tend, target=target, start=1 - target,
+                cross_to=target, trig=b.clock, trig_rise=True)
 
 
 def floor(b: Bench, clk_slew: float, kind: str) -> float:
@@ -140,17 +181,18 @@ def floor(b: Bench, clk_slew: float, kind: str) -> float:
 
 def task(b: Bench, p: Probe):
     tl = _timeline(b, p)
-    rising = tl["target"] == 1
+    rising = tl["cross_to"] == 1
     mid, _, _ = b.out_levels(rising)
     return b.task("constraints.sp", "capture", tl["waves"], p.load, tl["tend"] + 10e-12,
-                  b.seconds(p.est) / STEPS_PER_CAPTURE, p.label, clk=b.clock, out=b.out,
-                  in_mid=num(b.in_mid(True)), out_mid=num(mid), out_dir="RISE" if rising else "FALL",
+                  b.seconds(p.est) / STEPS_PER_CAPTURE, p.label, trig=tl["trig"], out=b.out,
+                  trig_dir="RISE" if tl["trig_rise"] else "FALL", in_mid=num(b.in_mid(tl["trig_rise"])),
+                  out_mid=num(mid), out_dir="RISE" if rising else "FALL",
                   tclk=num(tl["t_clk"]), tend=num(tl["tend"]))
 
 
 def read(b: Bench, p: Probe, raw: dict) -> Capture:
     tl = _timeline(b, p)
-    start = 0.0 if tl["target"] == 1 else b.vdd
+    start = b.vdd * tl["start"]
     s0, s = raw.get("qstart"), raw.get("qend")
     if s0 is None or s is None:
         raise MeasurementError(f"unmeasurable point: {p.label}: ngspice could not sample Q")
@@ -166,7 +208,9 @@ def run_probes(runner: Runner, benches: dict[str, Bench], probes: list[Probe], t
     return [read(benches[p.cell], p, raw) for p, raw in zip(probes, raws)]
 
 
-def passes(c: Capture, reference: float) -> bool:
+def passes(c: Capture, reference: float | None) -> bool:
+    if c.probe.kind == "removal":          # the clock edge must be ignored: Q never crosses, stays forced
+        return c.delay is None and c.settled
     return c.delay is not None and c.settled and c.delay <= (1 + PUSHOUT) * reference
 
 
@@ -197,8 +241,9 @@ def bisect(runner: Runner, benches: dict[str, Bench], searches: list[Search], ti
     far = run_probes(runner, benches, [s.at(s.hi) for s in searches], f"{title}: far from the edge")
     for s, c in zip(searches, far):
         s.runs += 1
-        if c.delay is None or not c.settled:
-            raise MeasurementError(f"{c.probe.label}: Q did not capture with D far from the edge")
+        if not passes(c, c.delay):
+            raise MeasurementError(f"{c.probe.label}: Q did not do what it must far from the edge "
+                                   f"(CLK->Q {c.delay}, settled {c.settled})")
         s.reference = c.delay
         s.history.append((s.hi, True, c.delay))
     # the near end must fail (else it moves out; a pulse passing at its floor is done there)

@@ -5,6 +5,8 @@
   3. pin capacitance of CLK and D (pin_caps.py)
   4. CLK->Q tables on the grid (clock_to_q.py)  -> cell_rise, cell_fall, rise_transition, fall_transition
   5. setup_rising / hold_rising (constraints.py) and min_pulse_width (pulse_width.py), by bisection
+  6. with a clear or preset (asynchronous.py): its arc to Q, recovery_rising, removal_rising and its
+     min_pulse_width
 
 Each phase runs the points of every flop together, so the pool stays full.
 """
@@ -20,7 +22,7 @@ from ..errors import MeasurementError
 from ..grid import LOAD_MIN, SLEW_MIN, Grid
 from ..header import Header
 from ..runner import Runner
-from . import clock_to_q, constraints, pin_caps, pulse_width
+from . import asynchronous, clock_to_q, constraints, pin_caps, pulse_width
 from .bench import Bench
 from .state import State, find_states
 
@@ -45,6 +47,8 @@ class FlopData:
     constraint: dict = field(default_factory=dict)         # setup|hold -> table -> array
     mpw_index: np.ndarray | None = None                    # clock slews
     mpw: dict = field(default_factory=dict)                # rise_constraint (high) | fall_constraint (low)
+    async_arc: dict = field(default_factory=dict)          # clear/preset: its delay and transition tables
+    async_constraint: dict = field(default_factory=dict)   # recovery|removal|min_pulse_width -> table -> array
     searches: list = field(default_factory=list)           # every bisection, for the report
     note: str = ""
 
@@ -76,9 +80,19 @@ def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constra
         return
     benches = {c: f.bench for c, f in flops.items()}
     for c, st in find_states(runner, list(benches.values())).items():
-        if st.kind != "ff" or st.clock.startswith("!"):
-            raise MeasurementError(f"{c}: the runs show a {st.kind} ({st.clock}, {st.data}): piecegrid "
-                                   f"characterises flip-flops that capture on the rising clock edge")
+        data, data_positive = State.pin(st.data)
+        if st.kind != "ff" or st.clock.startswith("!") or not data_positive:
+            raise MeasurementError(f"{c}: the runs show {st}: piecegrid characterises flip-flops that capture "
+                                   f"D (not !D) on the rising clock edge")
+        b = benches[c]
+        b.data = data
+        if st.asynchronous:
+            pin, active_high = State.pin(st.async_pin)
+            if active_high:
+                raise MeasurementError(f"{c}: the runs show an active-high {st.asynchronous} ({pin}): "
+                                       f"piecegrid characterises active-low ones")
+            b.asynchronous, b.forced = pin, 0 if st.asynchronous == "clear" else 1
+            b.static = {pin: b.vdd}              # released wherever a measurement does not drive it
         flops[c].state = st
     caps, models = clock_to_q.max_capacitance(runner, benches)
     for c, f in flops.items():
@@ -111,3 +125,15 @@ def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constra
         flops[c].mpw = t
     for s in found + found_mpw:
         flops[s.probe.cell].searches.append(s)
+    asyn = {c: f for c, f in flops.items() if f.bench.asynchronous}
+    if asyn:
+        ab = {c: f.bench for c, f in asyn.items()}
+        for c, tabs in asynchronous.arc_tables(runner, ab, {c: f.est for c, f in asyn.items()},
+                                               {c: f.cq_index for c, f in asyn.items()}).items():
+            flops[c].async_arc = tabs
+        tabs, found_async = asynchronous.constraint_tables(
+            runner, ab, {c: f.constraint_index for c, f in asyn.items()}, load, est)
+        for c, t in tabs.items():
+            flops[c].async_constraint = t
+        for s in found_async:
+            flops[s.probe.cell].searches.append(s)

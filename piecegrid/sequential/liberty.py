@@ -3,7 +3,9 @@
   ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }      (from state.py's runs)
   pin CLK: clock : true, capacitances, min_pulse_width (rise_constraint: high, fall_constraint: low)
   pin D:   capacitances, setup_rising and hold_rising (rise_constraint / fall_constraint, D's edge)
-  pin Q:   function "IQ", CLK -> Q rising_edge (non_unate): cell_rise, cell_fall, *_transition
+  pin Q:   function "IQ", CLK -> Q rising_edge (non_unate): cell_rise, cell_fall, *_transition;
+           with a clear (preset): RESET_B -> Q `clear` (SET_B -> Q `preset`), and on that pin
+           recovery_rising, removal_rising, min_pulse_width (its active-low pulse)
 
 Constraint tables use their own template: index_1 related_pin_transition (the clock's slew),
 index_2 constrained_pin_transition (D's), the variable names OpenSTA's LibertyReader knows.
@@ -79,6 +81,8 @@ def flop_group(t: Text, f) -> None:
             t.table(table, constraint_template(len(i1), len(i2)), i1, i2, f.constraint[kind][table])
         t.close()
     t.close()
+    if b.asynchronous:
+        _async_pin(t, f)
     _pin_head(t, b.out, "output")
     t.attr("function", '"IQ"')           # Q is the stored state; next_state carries any inversion
     t.attr("max_capacitance", fmt(f.max_capacitance))
@@ -91,5 +95,36 @@ def flop_group(t: Text, f) -> None:
     for table in TABLES:
         t.table(table, template_name(len(c1), len(c2)), c1, c2, f.cq[table])
     t.close()
+    if b.asynchronous:          # RESET_B falling pulls Q down (positive_unate); SET_B falling pushes it up
+        t.open("timing ()")
+        t.attr("related_pin", f'"{b.asynchronous}"')
+        t.attr("timing_sense", "positive_unate" if b.forced == 0 else "negative_unate")
+        t.attr("timing_type", f.state.asynchronous)
+        for table in sorted(f.async_arc, key=TABLES.index):
+            t.table(table, template_name(len(c1), len(c2)), c1, c2, f.async_arc[table])
+        t.close()
+    t.close()
+    t.close()
+
+
+def _async_pin(t: Text, f) -> None:
+    """The clear/preset pin: recovery_rising and removal_rising against CLK (its release rises), and the
+    narrowest active (low) pulse."""
+    b = f.bench
+    i1, i2 = f.constraint_index
+    _pin_head(t, b.asynchronous, "input")
+    _caps(t, f.pin_caps[b.asynchronous])
+    for kind in ("recovery", "removal"):
+        t.open("timing ()")
+        t.attr("related_pin", f'"{b.clock}"')
+        t.attr("timing_type", f"{kind}_rising")
+        t.table("rise_constraint", constraint_template(len(i1), len(i2)), i1, i2,
+                f.async_constraint[kind]["rise_constraint"])
+        t.close()
+    t.open("timing ()")
+    t.attr("related_pin", f'"{b.asynchronous}"')
+    t.attr("timing_type", "min_pulse_width")
+    t.table("fall_constraint", pulse_template(len(f.mpw_index)), f.mpw_index, None,
+            f.async_constraint["min_pulse_width"]["fall_constraint"])
     t.close()
     t.close()

@@ -4,8 +4,8 @@ over an edge divided by VDD, at the same input slew and output load as combinati
 the other pin's two levels, capacitance the larger of the two.
 
 Clock pin: a fast first clock pulse stores the data value, then the clock rises and falls at the
-measured slew (the output does not change). Data pin: with the clock low (the master latch open,
-its input switching) and with it high (closed), D rises and falls.
+measured slew (the output does not change). Data pin (and a clear or preset pin): with the clock low
+(the master latch open, its input switching) and with it high (closed), the pin rises and falls.
 """
 
 from __future__ import annotations
@@ -34,7 +34,7 @@ def _task(b: Bench, pin: str, other_level: int):
         if other_level:
             waves[b.clock].ramp(50e-12, fr, b.vdd)
         a1 = 50e-12 + fr + PRE_HIGH_S
-    w = waves[pin]
+    w = waves.setdefault(pin, Wave(0.0))           # a clear/preset pin: asserted, released, asserted
     w.ramp(a1, r, b.vdd)
     b1 = w.end + WINDOW_S
     a2 = b1 + 1e-12
@@ -47,7 +47,8 @@ def _task(b: Bench, pin: str, other_level: int):
 
 def measure(runner: Runner, benches: dict[str, Bench]) -> dict[str, dict]:
     """Cell -> pin -> {capacitance, rise_capacitance, fall_capacitance} (library units)."""
-    plan = [(c, pin, lv) for c, b in benches.items() for pin in (b.clock, b.data) for lv in (0, 1)]
+    plan = [(c, pin, lv) for c, b in benches.items() for pin in (b.clock, b.data, b.asynchronous) if pin
+            for lv in (0, 1)]
     raws = runner.run([_task(benches[c], pin, lv) for c, pin, lv in plan], "pin capacitance (sequential)")
     out: dict = {}
     for (c, pin, lv), raw in zip(plan, raws):

@@ -1,11 +1,14 @@
 """The state element from the netlist, by the project's own runs: which storage group Q comes from.
 
-One transient changes the clock and the data input one at a time (fast edges, a small load)
-and samples the output after each change. Every candidate of Liberty's one-bit storage
-groups, an `ff` (clocked_on CLK or !CLK, next_state D or !D) or a `latch` (enable CLK or !CLK,
-data_in D or !D), is played on the same event sequence from an unknown state; the measured
-samples must match exactly one of them. A sample between the rails, or no or several
-matching candidates, is an error naming the cell.
+Transient runs change the clock and the other inputs one at a time (fast edges, a small load)
+and sample the output after each change. Every candidate is played on the same event sequences
+from an unknown state, and the measured samples must match exactly one of them:
+  one other input:  Liberty's one-bit groups, an `ff` (clocked_on CLK or !CLK, next_state D or !D)
+                    or a `latch` (enable CLK or !CLK, data_in D or !D);
+  two other inputs: an `ff` whose next_state is one of them (either polarity) and whose `clear` or
+                    `preset` is the other, active low or high (32 candidates; the two sequences
+                    below, found by search, tell every pair apart).
+A sample between the rails, or no or several matching candidates, is an error naming the cell.
 """
 
 from __future__ import annotations
@@ -19,9 +22,12 @@ from ..runner import Runner
 from ..spice.deck import num
 from .bench import Bench, Wave
 
-# (pin, new level): clock C and data D, from C=0, D=0. Edges of both polarities on the clock,
-# data changes while the clock is high and while it is low, captures of 1 and of 0.
-EVENTS = (("C", 1), ("D", 1), ("C", 0), ("D", 0), ("D", 1), ("C", 1), ("C", 0), ("D", 0), ("C", 1))
+# (start levels, events): "C" the clock, 0 and 1 the other inputs in LEF order; an event is (pin, new level)
+SEQUENCES = {
+    1: [({"C": 0, 0: 0}, (("C", 1), (0, 1), ("C", 0), (0, 0), (0, 1), ("C", 1), ("C", 0), (0, 0), ("C", 1)))],
+    2: [({"C": 0, 0: 0, 1: 0}, ((1, 1), ("C", 1), ("C", 0), (1, 0), ("C", 1), ("C", 0), ("C", 1), (0, 1))),
+        ({"C": 1, 0: 1, 1: 0}, ((1, 1), ("C", 0), ("C", 1), (1, 0), ("C", 0), ("C", 1), (1, 1), ("C", 0)))],
+}
 SPACING_S = 1.0e-9        # between changes: the output settles well within it at the small load
 SAMPLE_S = 0.9e-9         # when, after a change, the output is sampled
 LOAD_PF = 0.005
@@ -29,79 +35,119 @@ LOAD_PF = 0.005
 
 @dataclass(frozen=True)
 class State:
-    kind: str             # "ff" or "latch"
-    clock: str            # clocked_on (ff) or enable (latch), e.g. "CLK" or "!CLK"
-    data: str             # next_state (ff) or data_in (latch), e.g. "D"
+    kind: str                  # "ff" or "latch"
+    clock: str                 # clocked_on (ff) or enable (latch), e.g. "CLK" or "!CLK"
+    data: str                  # next_state (ff) or data_in (latch), e.g. "D"
+    asynchronous: str = ""     # "clear" or "preset", or "" for none
+    async_pin: str = ""        # e.g. "!RESET_B" (active low) or "RESET_B"
 
     def group(self, pin_q: str = "IQ", pin_qn: str = "IQ_N") -> tuple[str, dict[str, str]]:
         """The Liberty group head and its attributes."""
         if self.kind == "ff":
-            return f'ff ("{pin_q}","{pin_qn}")', {"clocked_on": self.clock, "next_state": self.data}
+            attrs = {"clocked_on": self.clock, "next_state": self.data}
+            if self.asynchronous:
+                attrs[self.asynchronous] = self.async_pin
+            return f'ff ("{pin_q}","{pin_qn}")', attrs
         return f'latch ("{pin_q}","{pin_qn}")', {"enable": self.clock, "data_in": self.data}
 
+    @staticmethod
+    def pin(expr: str) -> tuple[str, bool]:
+        """("RESET_B", False) for "!RESET_B": the pin and whether it is active (or taken) high."""
+        return (expr[1:], False) if expr.startswith("!") else (expr, True)
 
-def _predict(kind: str, clock_pos: bool, data_pos: bool) -> list:
-    """Output samples a candidate gives on EVENTS (None: unknown, the state before any capture)."""
-    c, d, q, out = 0, 0, None, []
-    for pin, level in EVENTS:
-        before = c
-        if pin == "C":
-            c = level
-        else:
-            d = level
-        active = c if clock_pos else 1 - c
-        value = d if data_pos else 1 - d
-        if kind == "ff":
-            edge = (before != c) and active == 1
-            if edge:
+
+def _predict(seq, kind: str, cpos: bool, data: int, dpos: bool, asy: int | None = None,
+             atype: str = "", alevel: int = 0) -> list:
+    """Output samples a candidate gives (None: unknown, the state before anything set it)."""
+    start, events = seq
+    lv, q, out = dict(start), None, []
+
+    def forced():
+        nonlocal q
+        if asy is not None and lv[asy] == alevel:
+            q = 0 if atype == "clear" else 1
+            return True
+        return False
+    forced()
+    for pin, level in events:
+        before = lv["C"]
+        lv[pin] = level
+        if not forced():
+            active = lv["C"] if cpos else 1 - lv["C"]
+            value = lv[data] if dpos else 1 - lv[data]
+            if kind == "ff" and pin == "C" and before != lv["C"] and active == 1:
                 q = value
-        elif active == 1:                # latch: transparent while enabled
-            q = value
+            elif kind == "latch" and active == 1:
+                q = value
         out.append(q)
     return out
 
 
-def candidates(clock: str, data: str) -> dict[State, list]:
+def candidates(clock: str, others: tuple[str, ...]) -> dict[State, list]:
+    """Every candidate and the samples it predicts over SEQUENCES[len(others)], all sequences joined."""
+    seqs = SEQUENCES[len(others)]
+
+    def name(pin, positive):
+        return pin if positive else "!" + pin
     found = {}
-    for kind, cpos, dpos in product(("ff", "latch"), (True, False), (True, False)):
-        st = State(kind, clock if cpos else "!" + clock, data if dpos else "!" + data)
-        found[st] = _predict(kind, cpos, dpos)
+    if len(others) == 1:
+        for kind, cpos, dpos in product(("ff", "latch"), (True, False), (True, False)):
+            st = State(kind, name(clock, cpos), name(others[0], dpos))
+            found[st] = sum((_predict(s, kind, cpos, 0, dpos) for s in seqs), [])
+    else:
+        for cpos, d, dpos, atype, alevel in product((True, False), (0, 1), (True, False), ("clear", "preset"), (0, 1)):
+            a = 1 - d
+            st = State("ff", name(clock, cpos), name(others[d], dpos), atype, name(others[a], alevel == 1))
+            found[st] = sum((_predict(s, "ff", cpos, d, dpos, a, atype, alevel) for s in seqs), [])
     return found
 
 
-def _task(bench: Bench):
+def _others(bench: Bench) -> tuple[str, ...]:
+    return tuple(p for p in bench.circ.inputs if p != bench.clock)
+
+
+def _tasks(bench: Bench) -> list:
     fast = bench.ramp(SLEW_MIN, True)
-    waves = {bench.clock: Wave(0.0), bench.data: Wave(0.0)}
-    samples = []
-    for k, (pin, level) in enumerate(EVENTS):
-        t = (k + 1) * SPACING_S
-        name = bench.clock if pin == "C" else bench.data
-        waves[name].ramp(t, fast, bench.vdd * level)
-        samples.append(t + SAMPLE_S)
-    tstop = samples[-1] + 0.05e-9
-    lines = "\n".join(f"meas tran q{k} FIND v({bench.out}) AT={num(t)}" for k, t in enumerate(samples))
-    echoes = " ".join(f"q{k}=$&q{k}" for k in range(len(samples)))
-    label = f"{bench.cell} state: {bench.clock}/{bench.data} changed one at a time, {bench.out} sampled"
-    return bench.task("state.sp", "state", waves, LOAD_PF * 1e-12 / bench.cf, tstop, 2e-12, label,
-                      samples=lines, echoes=echoes)
+    others = _others(bench)
+    if len(others) not in SEQUENCES:
+        raise MeasurementError(f"{bench.cell}: {len(others)} inputs besides the clock: no state experiment for that")
+    pins = {"C": bench.clock, **{k: p for k, p in enumerate(others)}}
+    tasks = []
+    for n, (start, events) in enumerate(SEQUENCES[len(others)]):
+        waves = {pins[k]: Wave(bench.vdd * v) for k, v in start.items()}
+        samples = []
+        for k, (pin, level) in enumerate(events):
+            t = (k + 1) * SPACING_S
+            waves[pins[pin]].ramp(t, fast, bench.vdd * level)
+            samples.append(t + SAMPLE_S)
+        tstop = samples[-1] + 0.05e-9
+        lines = "\n".join(f"meas tran q{k} FIND v({bench.out}) AT={num(t)}" for k, t in enumerate(samples))
+        echoes = " ".join(f"q{k}=$&q{k}" for k in range(len(samples)))
+        label = (f"{bench.cell} state run {n + 1}: {', '.join(pins.values())} changed one at a time, "
+                 f"{bench.out} sampled")
+        tasks.append(bench.task("state.sp", "state", waves, LOAD_PF * 1e-12 / bench.cf, tstop, 2e-12, label,
+                                samples=lines, echoes=echoes))
+    return tasks
 
 
 def find_states(runner: Runner, benches: list[Bench]) -> dict[str, State]:
-    """Cell -> its state element, from one ngspice run each."""
-    raws = runner.run([_task(b) for b in benches], "state element")
-    found = {}
-    for b, raw in zip(benches, raws):
-        levels = []
-        for k in range(len(EVENTS)):
+    """Cell -> its state element, from one or two ngspice runs each."""
+    plan = [(b, t) for b in benches for t in _tasks(b)]
+    raws = runner.run([t for _, t in plan], "state element")
+    levels: dict[str, list] = {}
+    for (b, t), raw in zip(plan, raws):
+        for k in range(len([x for x in raw if x.startswith("q")])):
             v = raw.get(f"q{k}")
             if v is None or 0.1 * b.vdd < v < 0.9 * b.vdd:
-                raise MeasurementError(f"{b.cell}: output {b.out} at {v} V after change {k + 1} of the state "
-                                       f"run (not a logic level)")
-            levels.append(int(v > 0.5 * b.vdd))
-        match = [st for st, pred in candidates(b.clock, b.data).items()
-                 if all(p is None or p == m for p, m in zip(pred, levels))]
+                raise MeasurementError(f"{t.label}: output at {v} V after change {k + 1} (not a logic level)")
+            levels.setdefault(b.cell, []).append(int(v > 0.5 * b.vdd))
+    found = {}
+    for b in benches:
+        got = levels[b.cell]
+        match = [st for st, pred in candidates(b.clock, _others(b)).items()
+                 if len(pred) == len(got) and all(p is None or p == m for p, m in zip(pred, got))]
         if len(match) != 1:
-            raise MeasurementError(f"{b.cell}: output samples {levels} match {len(match)} storage candidates "
-                                   f"({', '.join(f'{s.kind} {s.clock}/{s.data}' for s in match) or 'none'})")
+            raise MeasurementError(f"{b.cell}: output samples {got} match {len(match)} storage candidates "
+                                   f"({'; '.join(str(s) for s in match) or 'none'})")
         found[b.cell] = match[0]
     return found
