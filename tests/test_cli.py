@@ -48,9 +48,9 @@ def test_unknown_cell(out, tmp_path):
 
 
 def test_sequential_cell_not_done_is_refused(out, tmp_path):
-    proc = piecegrid("characterize", "--cells", "dfrtp_1", "--size", "5", "--out", str(out),
+    proc = piecegrid("characterize", "--cells", "sdfxtp_1", "--size", "5", "--out", str(out),
                      "--cache", str(tmp_path / "c"))
-    assert_refused(proc, "sky130_fd_sc_hd__dfrtp_1 is sequential", "CLK", "RESET_B", "not supported yet", out=out)
+    assert_refused(proc, "sky130_fd_sc_hd__sdfxtp_1 is sequential", "CLK", "SCD", "not supported yet", out=out)
 
 
 def test_missing_kit(out, tmp_path):

@@ -31,7 +31,10 @@ from .constraints import CRITERION, RESOLUTION_PS
 
 FLOOR_NS = 0.01
 ARC_TYPES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
-             "setup": ("setup",), "hold": ("hold",), "min_pulse_width": ("min_pulse_width",)}
+             "setup": ("setup",), "hold": ("hold",), "min_pulse_width": ("min_pulse_width",),
+             "async delay": ("cell_rise", "cell_fall"), "async transition": ("rise_transition", "fall_transition"),
+             "recovery": ("recovery",), "removal": ("removal",), "async min_pulse_width": ("min_pulse_width",)}
+RELATIVE = ("delay", "transition", "async delay", "async transition")
 
 
 @dataclass
@@ -45,7 +48,7 @@ class Compared:
 
     @property
     def relative(self) -> bool:
-        return self.arc_type in ("delay", "transition")
+        return self.arc_type in RELATIVE
 
     @property
     def err(self) -> np.ndarray:
@@ -95,6 +98,49 @@ def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
         for t in constraints.CONSTRAINT_TABLES:
             out.append(Compared(c, "min_pulse_width", t, ours_mpw[c][t].size, ours_mpw[c][t].ravel(),
                                 tg.tables[t].values.ravel()))
+    asyn = {c: f for c, f in flops.items() if f.bench.asynchronous}
+    if asyn:
+        out += compare_async(asyn, ref, runner, load, est)
+    return out
+
+
+def compare_async(flops: dict, ref: dict, runner: Runner, load: dict, est: dict) -> list[Compared]:
+    """The clear/preset arc, recovery, removal and the pin's pulse width at the shipped index points."""
+    from . import asynchronous
+    benches = {c: f.bench for c, f in flops.items()}
+    arcs, cst = {}, {}
+    for c, f in flops.items():
+        b = f.bench
+        arcs[c] = _shipped_timing(ref[c], b.out, f.state.asynchronous)
+        st = _shipped_timing(ref[c], b.asynchronous, "recovery_rising").tables["rise_constraint"]
+        mpw = _shipped_timing(ref[c], b.asynchronous, "min_pulse_width").tables["fall_constraint"]
+        # one axes for both: the recovery index, and the pulse over the recovery table's pin slews
+        if not np.allclose(st.index_2, mpw.index_1):
+            raise PiecegridError(f"{c}: shipped recovery and pulse-width indices differ")
+        cst[c] = (st.index_1, st.index_2)
+    axes = {}
+    for c, f in flops.items():
+        tab = arcs[c].tables[asynchronous.tables_of(f.bench)[0]]
+        axes[c] = (tab.index_1, tab.index_2)
+    ours_arc = asynchronous.arc_tables(runner, benches, {c: f.est for c, f in flops.items()}, axes)
+    ours_cst, _ = asynchronous.constraint_tables(runner, benches, cst, load, est)
+    out = []
+    for c, f in flops.items():
+        b = f.bench
+        delay, slew = asynchronous.tables_of(b)
+        out.append(Compared(c, "async delay", delay, ours_arc[c][delay].size, ours_arc[c][delay].ravel(),
+                            arcs[c].tables[delay].values.ravel()))
+        out.append(Compared(c, "async transition", slew, ours_arc[c][slew].size, ours_arc[c][slew].ravel(),
+                            arcs[c].tables[slew].values.ravel()))
+        for kind in ("recovery", "removal"):
+            tg = _shipped_timing(ref[c], b.asynchronous, f"{kind}_rising")
+            ours = ours_cst[c][kind]["rise_constraint"]
+            out.append(Compared(c, kind, "rise_constraint", ours.size, ours.ravel(),
+                                tg.tables["rise_constraint"].values.ravel()))
+        tg = _shipped_timing(ref[c], b.asynchronous, "min_pulse_width")
+        ours = ours_cst[c]["min_pulse_width"]["fall_constraint"]
+        out.append(Compared(c, "async min_pulse_width", "fall_constraint", ours.size, ours.ravel(),
+                            tg.tables["fall_constraint"].values.ravel()))
     return out
 
 
@@ -161,7 +207,7 @@ def pin_rows(flops: dict, corner: str = "tt") -> list[tuple]:
     rows = []
     for c, f in flops.items():
         ref = shipped_cell(kit.shipped_liberty(corner), c)
-        for pin in (f.bench.clock, f.bench.data):
+        for pin in (p for p in (f.bench.clock, f.bench.data, f.bench.asynchronous) if p):
             rows.append((c, pin, f.pin_caps[pin]["capacitance"], ref.pins[pin]["capacitance"]))
         rows.append((c, f"{f.bench.out} max_capacitance", f.max_capacitance, ref.pins[f.bench.out]["max_capacitance"]))
     return rows

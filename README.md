@@ -124,12 +124,13 @@ Magic extraction); `--header-liberty` another header.
 .venv/bin/python -m piecegrid.sequential.evidence --netlist build/extracted/extracted_c.spice  # against shipped
 ```
 
-Flip-flops with one clock, one data input and one output (dfxtp_1, and its sizes) are characterised
-with `characterize` (the first command above: 1251 ngspice points, 266 s on 2 cores, CLK->Q 7x7,
-constraints 5x5: they default to `--size` points a side, at most 5, spaced as index_1, or take
-`--constraint-index`); dfrtp_1, dfstp_2 (asynchronous reset/set) and dlxtp_1 (a latch) are refused
-before any run, in one line naming the cell (not done yet). `study` refuses flip-flops (it measures
-combinational interpolation loss). What is measured, each by its own module in
+Flip-flops with one clock, one data input, at most one active-low asynchronous clear or preset and
+one output (dfxtp_1, dfrtp_1, dfstp_2 and their sizes) are characterised with `characterize` (the
+first command above: 1251 ngspice points, 266 s on 2 cores, CLK->Q 7x7, constraints 5x5: they default
+to `--size` points a side, at most 5, spaced as index_1, or take `--constraint-index`); latches
+(dlxtp_1), scan and enable flops, both set and reset, and a second output are refused before any run,
+in one line naming the cell (not done yet). `study` refuses flip-flops (it measures combinational
+interpolation loss). What is measured, each by its own module in
 `piecegrid/sequential/` with its point body (`.sp`) beside it, every number from ngspice runs:
 
 * **State element** (`state.py`): one run changes CLK and D one at a time and samples Q; of Liberty's
@@ -154,8 +155,18 @@ combinational interpolation loss). What is measured, each by its own module in
   clock slew, by the same capture test and bisection; a pulse narrower than its own two ramps does not
   reach the rail, so the search starts at that full-swing floor (slew / 0.6 here), and where even that
   pulse captures, the floor is the value (as in the shipped tables at 0.5 and 1.5 ns).
-* **Pin capacitance** (`pin_caps.py`): CLK and D, charge over an edge / VDD at 0.1 ns and 0.005 pF,
-  worst over the other pin's two levels.
+* **Pin capacitance** (`pin_caps.py`): CLK, D (and RESET_B or SET_B), charge over an edge / VDD at
+  0.1 ns and 0.005 pF, worst over the other pin's two levels.
+* **Clear or preset** (`asynchronous.py`; the state runs find which pin it is and its polarity: two
+  sequences tell apart all 32 candidates of next_state and clear/preset over the two non-clock pins):
+  `ff` gets `clear : "!RESET_B"` (dfrtp_1) or `preset : "!SET_B"` (dfstp_2); Q gets the `clear`
+  (positive_unate, cell_fall, fall_transition) or `preset` (negative_unate, cell_rise,
+  rise_transition) arc over the pin's slew x load; the pin gets `recovery_rising` (its release before
+  the clock edge: the smallest offset at which the edge still captures D within the criterion, as
+  setup) and `removal_rising` (the release after the edge: the smallest offset at which the edge is
+  still ignored, Q never crossing 50 % and staying forced), both rise_constraint over CLK slew x the
+  pin's slew, and `min_pulse_width` fall_constraint (the narrowest low pulse that forces Q within the
+  criterion). The pin is held released in every other measurement.
 
 Checks (`tests/test_sequential.py`, CI, fresh runs of the Magic-extracted dfxtp_1: CLK->Q on a 3x3
 log/log grid, constraints and pulse widths at the shipped index points 0.01, 0.5, 1.5 ns, 532 ngspice
@@ -243,8 +254,9 @@ ngspice stand-in first on `PATH` and asserts it was never started.
   the same name (for `study`, a `measured.json` of other cells) is refused; `--force` overwrites it. A
   rerun of the same cells rewrites the file.
 * **Cells and kit, before any simulation:** unknown cell, missing kit (`PDK_ROOT`), netlist with an
-  undefined subckt, sequential cells other than flip-flops with one clock, one data input and one output
-  (asynchronous set/reset, latches: `is sequential ... not supported yet`), fill/decap/tap/diode cells (`fill/decap/tap cell:
+  undefined subckt, sequential cells other than flip-flops with one clock, one data input, at most one
+  active-low clear or preset and one output (latches, scan, both set and reset, two outputs: `is
+  sequential ... not supported yet`), fill/decap/tap/diode cells (`fill/decap/tap cell:
   no timing`), tie cells (no input), tri-state outputs (`tri-state output Z: not supported yet`, from the
   kit's Liberty `three_state`).
 * **The header (`--header-liberty`), before any simulation:** malformed, a value missing, thresholds
@@ -347,7 +359,7 @@ piecegrid/
   faults.py         planted faults and the library check that must catch them
   sequential/       flip-flops: bench.py (deck cell.sp, waveforms), one module per measurement with its
                     .sp body: state, clock_to_q, constraints (setup/hold by bisection; pulse_width uses
-                    it), pin_caps; flop.py calls them; liberty.py writes the cell; evidence.py compares
+                    it), pin_caps, asynchronous (clear/preset, recovery, removal); flop.py calls them; liberty.py writes the cell; evidence.py compares
                     with the shipped tables; semantics.py, faults.py (setup/hold swap), sta.py with
                     counter.v/.ys/.tcl (dfflibmap, abc, report_checks)
   study.py          the default job; report.py and plots.py write its report
