@@ -38,6 +38,7 @@ SETTLED = 0.10                 # the output at the end within this fraction of V
 FAR_MARGIN_S = 0.5e-9          # the far end: D moves this long before the clock ramp starts (after, for hold)
 NEAR_MARGIN_S = 0.3e-9         # the near end: D moves this long on the wrong side of the clock ramp
 MAX_EXPANSIONS = 3
+CAPTURE_S = 1.0e-9             # after the last edge, the capture's own CLK->Q (up to 0.6 ns seen), then settling
 # max step = Q transition estimate / 10 (the tables use /50): a capture is judged on its CLK->Q delay
 # against a 10 % pushout, and near the boundary that delay grows steeply as the offset shrinks, so the
 # step moves the offset found far less than the delay. Measured on dfxtp_1 (plain, tt), 8 searches at
@@ -100,7 +101,7 @@ def _async_timeline(b: Bench, p: Probe) -> dict:
         b.edge(a, a_cross, p.data_slew, True)
         t_clk = tc - rc * pc
         clk.ramp(t_clk, rc, b.vdd)
-        tend = max(clk.end, a.end) + wait
+        tend = max(clk.end, a.end) + CAPTURE_S + wait
         target = other if p.kind == "recovery" else forced
         return dict(waves={b.clock: clk, b.data: d, b.asynchronous: a}, t_clk=t_clk, tend=tend, target=target,
                     start=forced, cross_to=other, trig=b.clock, trig_rise=True)
@@ -110,7 +111,7 @@ def _async_timeline(b: Bench, p: Probe) -> dict:
     b.edge(a, tf, p.clk_slew, False)                         # the pulse's own slew is the related pin's
     b.edge(a, tf + off, p.clk_slew, True)
     t_trig = tf - b.ramp(p.clk_slew, False) * b.in_pct(False)
-    return dict(waves={b.clock: clk, b.data: d, b.asynchronous: a}, t_clk=t_trig, tend=a.end + wait,
+    return dict(waves={b.clock: clk, b.data: d, b.asynchronous: a}, t_clk=t_trig, tend=a.end + CAPTURE_S + wait,
                 target=forced, start=other, cross_to=forced, trig=b.asynchronous, trig_rise=False)
 
 
@@ -149,7 +150,7 @@ def _timeline(b: Bench, p: Probe) -> dict:
         t_clk = tc - rc * pc
         b.edge(d, d_cross, p.data_slew, rising)
         clk.ramp(t_clk, rc, b.vdd)
-        tend = max(clk.end, d.end) + wait
+        tend = max(clk.end, d.end) + CAPTURE_S + wait
     elif p.kind == "high":
         clk.ramp(t_fall, ff, 0.0)
         d.ramp(clk.end + 50e-12, fr, b.vdd)
@@ -157,14 +158,14 @@ def _timeline(b: Bench, p: Probe) -> dict:
         t_clk = tc - rc * pc
         clk.ramp(t_clk, rc, b.vdd)
         b.edge(clk, tc + off, p.clk_slew, False)          # the high pulse ends: off = its width
-        tend = clk.end + wait
+        tend = clk.end + CAPTURE_S + wait
     else:                                                  # low pulse: the clock stays high after the first
         d.ramp(t_fall, fr, b.vdd)
         tf = d.end + SETUP_FAR_S + rcf * pcf
         b.edge(clk, tf, p.clk_slew, False)
         t_clk = tf + off - rc * pc
         clk.ramp(t_clk, rc, b.vdd)                         # the low pulse ends: off = its width
-        tend = clk.end + wait
+        tend = clk.end + CAPTURE_S + wait
     return dict(waves={b.clock: clk, b.data: d}, t_clk=t_clk, tend=tend, target=target, start=1 - target,
                 cross_to=target, trig=b.clock, trig_rise=True)
 
