@@ -21,6 +21,7 @@ from .text import find_group
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+CONSTRAINTS = ("rise_constraint", "fall_constraint")      # setup, hold, pulse width (sequential cells)
 
 
 @dataclass
@@ -38,6 +39,7 @@ class Timing:
     sense: str
     when: str                      # "" for the default group
     tables: dict                   # name -> Table
+    timing_type: str = ""          # combinational unless said: rising_edge, setup_rising, min_pulse_width, ...
 
 
 @dataclass
@@ -134,7 +136,7 @@ def _cells(lib, source: str) -> dict[str, Cell]:
             cell.pins[pin] = attrs
             for tg in pg.get_groups("timing"):
                 tables = {}
-                for name_ in TABLES:
+                for name_ in TABLES + CONSTRAINTS:
                     groups = tg.get_groups(name_)
                     if groups:
                         try:
@@ -142,7 +144,7 @@ def _cells(lib, source: str) -> dict[str, Cell]:
                         except PiecegridError as exc:
                             raise PiecegridError(f"{source}: {name} {pin}: {exc}") from None
                 cell.timing.append(Timing(pin, _s(tg.get("related_pin")), _s(tg.get("timing_sense")),
-                                          _s(tg.get("when")), tables))
+                                          _s(tg.get("when")), tables, _s(tg.get("timing_type"))))
             for ig in pg.get_groups("internal_power"):
                 try:
                     tables = {n: _table(ig.get_groups(n)[0], templates) for n in POWER_TABLES if ig.get_groups(n)}

@@ -1,0 +1,277 @@
+"""Flip-flops against the kit's shipped tables, at the shipped index points, from fresh runs.
+
+    python -m piecegrid.sequential.evidence [--netlist build/extracted/extracted_c.spice] -j 2
+
+Per arc type: CLK->Q delay (cell_rise, cell_fall) and transition (rise_, fall_transition) at the
+shipped 7x7 (clock slew x load) points, error (shipped - ours) / max(|ours|, 0.01 ns) as the study's;
+setup and hold (rise_ and fall_constraint) at the shipped 3x3 (clock slew x data slew) points and
+min_pulse_width at the shipped clock slews, as differences in ps (constraints cross zero, so a
+relative error means nothing there), beside the bisection resolution; pin capacitance and
+max_capacitance beside the shipped values. Every value of ours is an ngspice run at that point
+(the runner's cache serves points already run).
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit
+from ..cache import Cache
+from ..errors import PiecegridError
+from ..liberty.reader import shipped_cell
+from ..runner import Runner
+from . import clock_to_q, constraints, pulse_width
+from .constraints import CRITERION, RESOLUTION_PS
+
+FLOOR_NS = 0.01
+ARC_TYPES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
+             "setup": ("setup",), "hold": ("hold",), "min_pulse_width": ("min_pulse_width",),
+             "async delay": ("cell_rise", "cell_fall"), "async transition": ("rise_transition", "fall_transition"),
+             "recovery": ("recovery",), "removal": ("removal",), "async min_pulse_width": ("min_pulse_width",)}
+RELATIVE = ("delay", "transition", "async delay", "async transition")
+
+
+@dataclass
+class Compared:
+    cell: str
+    arc_type: str                 # delay, transition (relative), setup, hold, min_pulse_width (ps)
+    table: str
+    points: int
+    ours: np.ndarray
+    other: np.ndarray            # the shipped table (compare) or the library's lookup (offgrid)
+
+    @property
+    def relative(self) -> bool:
+        return self.arc_type in RELATIVE
+
+    @property
+    def err(self) -> np.ndarray:
+        """Relative error (delay, transition) or the other value minus ours in ps (constraints)."""
+        if self.relative:
+            return (self.other - self.ours) / np.maximum(np.abs(self.ours), FLOOR_NS)
+        return (self.other - self.ours) * 1e3
+
+
+def _shipped_timing(cell, pin: str, ttype: str):
+    found = [t for t in cell.timing if t.out == pin and t.timing_type == ttype]
+    if not found:
+        raise PiecegridError(f"{cell.name}: the shipped Liberty has no {ttype} timing on {pin}")
+    return found[0]
+
+
+def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
+    out = []
+    benches = {c: f.bench for c, f in flops.items()}
+    ref = {c: shipped_cell(kit.shipped_liberty(corner), c) for c in flops}
+    axes, cst, mpw = {}, {}, {}
+    for c, f in flops.items():
+        b = f.bench
+        cq = _shipped_timing(ref[c], b.out, "rising_edge").tables["cell_rise"]
+        axes[c] = (cq.index_1, cq.index_2)
+        st = _shipped_timing(ref[c], b.data, "setup_rising").tables["rise_constraint"]
+        cst[c] = (st.index_1, st.index_2)
+        mpw[c] = _shipped_timing(ref[c], b.clock, "min_pulse_width").tables["rise_constraint"].index_1
+    ours_cq = clock_to_q.tables(runner, benches, {c: f.model for c, f in flops.items()}, axes)
+    load = {c: f.constraint_load for c, f in flops.items()}
+    est = {c: f.est(f.constraint_load) for c, f in flops.items()}
+    ours_cst, _ = constraints.tables(runner, benches, cst, load, est)
+    ours_mpw, _ = pulse_width.tables(runner, benches, mpw, load, est)
+    for c, f in flops.items():
+        b = f.bench
+        cq = _shipped_timing(ref[c], b.out, "rising_edge")
+        for arc_type in ("delay", "transition"):
+            for t in ARC_TYPES[arc_type]:
+                out.append(Compared(c, arc_type, t, ours_cq[c][t].size, ours_cq[c][t].ravel(),
+                                    cq.tables[t].values.ravel()))
+        for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            tg = _shipped_timing(ref[c], b.data, ttype)
+            for t in constraints.CONSTRAINT_TABLES:
+                out.append(Compared(c, kind, t, ours_cst[c][kind][t].size, ours_cst[c][kind][t].ravel(),
+                                    tg.tables[t].values.ravel()))
+        tg = _shipped_timing(ref[c], b.clock, "min_pulse_width")
+        for t in constraints.CONSTRAINT_TABLES:
+            out.append(Compared(c, "min_pulse_width", t, ours_mpw[c][t].size, ours_mpw[c][t].ravel(),
+                                tg.tables[t].values.ravel()))
+    asyn = {c: f for c, f in flops.items() if f.bench.asynchronous}
+    if asyn:
+        out += compare_async(asyn, ref, runner, load, est)
+    return out
+
+
+def compare_async(flops: dict, ref: dict, runner: Runner, load: dict, est: dict) -> list[Compared]:
+    """The clear/preset arc, recovery, removal and the pin's pulse width at the shipped index points."""
+    from . import asynchronous
+    benches = {c: f.bench for c, f in flops.items()}
+    arcs, cst = {}, {}
+    for c, f in flops.items():
+        b = f.bench
+        arcs[c] = _shipped_timing(ref[c], b.out, f.state.asynchronous)
+        st = _shipped_timing(ref[c], b.asynchronous, "recovery_rising").tables["rise_constraint"]
+        mpw = _shipped_timing(ref[c], b.asynchronous, "min_pulse_width").tables["fall_constraint"]
+        # one axes for both: the recovery index, and the pulse over the recovery table's pin slews
+        if not np.allclose(st.index_2, mpw.index_1):
+            raise PiecegridError(f"{c}: shipped recovery and pulse-width indices differ")
+        cst[c] = (st.index_1, st.index_2)
+    axes = {}
+    for c, f in flops.items():
+        tab = arcs[c].tables[asynchronous.tables_of(f.bench)[0]]
+        axes[c] = (tab.index_1, tab.index_2)
+    ours_arc = asynchronous.arc_tables(runner, benches, {c: f.est for c, f in flops.items()}, axes)
+    ours_cst, _ = asynchronous.constraint_tables(runner, benches, cst, load, est)
+    out = []
+    for c, f in flops.items():
+        b = f.bench
+        delay, slew = asynchronous.tables_of(b)
+        out.append(Compared(c, "async delay", delay, ours_arc[c][delay].size, ours_arc[c][delay].ravel(),
+                            arcs[c].tables[delay].values.ravel()))
+        out.append(Compared(c, "async transition", slew, ours_arc[c][slew].size, ours_arc[c][slew].ravel(),
+                            arcs[c].tables[slew].values.ravel()))
+        for kind in ("recovery", "removal"):
+            tg = _shipped_timing(ref[c], b.asynchronous, f"{kind}_rising")
+            ours = ours_cst[c][kind]["rise_constraint"]
+            out.append(Compared(c, kind, "rise_constraint", ours.size, ours.ravel(),
+                                tg.tables["rise_constraint"].values.ravel()))
+        tg = _shipped_timing(ref[c], b.asynchronous, "min_pulse_width")
+        ours = ours_cst[c]["min_pulse_width"]["fall_constraint"]
+        out.append(Compared(c, "async min_pulse_width", "fall_constraint", ours.size, ours.ravel(),
+                            tg.tables["fall_constraint"].values.ravel()))
+    return out
+
+
+OFFGRID_CQ = 16           # CLK->Q points per flop, in range, > 1 % from every index value (points.offgrid)
+OFFGRID_CONSTRAINT = 4    # (clock slew, data slew) points per flop, each bisected for setup and hold, rise and fall
+
+
+def offgrid(flops: dict, runner: Runner) -> list[Compared]:
+    """The flop's own tables (bilinear, as OpenSTA reads them) at off-grid points against fresh runs there:
+    CLK->Q as relative errors, setup and hold in ps (the table's interpolation error plus the
+    bisection's resolution)."""
+    from ..models.bilinear import lookup
+    from ..points import offgrid as place
+    out = []
+    benches = {c: f.bench for c, f in flops.items()}
+    cq_pts, cst_pts = {}, {}
+    for c, f in flops.items():
+        (i1, i2), (k1, k2) = f.cq_index, f.constraint_index
+        cq_pts[c] = place((i1[0], i1[-1]), (i2[0], i2[-1]), i1, i2, OFFGRID_CQ)
+        cst_pts[c] = place((k1[0], k1[-1]), (k2[0], k2[-1]), k1, k2, OFFGRID_CONSTRAINT)
+    points = [clock_to_q.CqPoint(c, s, ld, f.est(ld)) for c, f in flops.items() for s, ld in cq_pts[c]]
+    ran = clock_to_q.run(runner, benches, points, "CLK->Q off-grid")
+    searches = []
+    for c, f in flops.items():
+        b = f.bench
+        for s, d in cst_pts[c]:
+            searches += constraints.constraint_searches(b, [s], [d], f.constraint_load, f.est(f.constraint_load))
+    constraints.bisect(runner, benches, searches, "setup/hold off-grid")
+    for c, f in flops.items():
+        (i1, i2), (k1, k2) = f.cq_index, f.constraint_index
+        mine = [r for r in ran if r.point.cell == c]
+        x1, x2 = np.array([r.point.slew for r in mine]), np.array([r.point.load for r in mine])
+        for arc_type in ("delay", "transition"):
+            for t in ARC_TYPES[arc_type]:
+                model = lookup(i1, i2, f.cq[t], x1, x2).astype(float)
+                out.append(Compared(c, arc_type, t, len(mine), np.array([r.values[t] for r in mine]), model))
+        for kind in ("setup", "hold"):
+            for rise, t in ((True, "rise_constraint"), (False, "fall_constraint")):
+                got = [s for s in searches if s.probe.cell == c and s.probe.kind == kind and s.probe.data_rise == rise]
+                x1 = np.array([s.probe.clk_slew for s in got])
+                x2 = np.array([s.probe.data_slew for s in got])
+                model = lookup(k1, k2, f.constraint[kind][t], x1, x2).astype(float)
+                out.append(Compared(c, kind, t, len(got), np.array([s.value for s in got]), model))
+    return out
+
+
+def summary(rows: list[Compared]) -> list[tuple]:
+    """(cell, arc type, n, median |err|, worst |err|, unit) per cell and arc type."""
+    out = []
+    for cell in dict.fromkeys(r.cell for r in rows):
+        for arc_type in ARC_TYPES:
+            mine = [r for r in rows if r.cell == cell and r.arc_type == arc_type]
+            if not mine:
+                continue
+            e = np.abs(np.concatenate([r.err for r in mine]))
+            unit = "%" if mine[0].relative else "ps"
+            scale = 100 if unit == "%" else 1
+            out.append((cell, arc_type, len(e), scale * float(np.median(e)), scale * float(np.max(e)), unit))
+    return out
+
+
+def pin_rows(flops: dict, corner: str = "tt") -> list[tuple]:
+    """(cell, pin or 'Q max_capacitance', ours, shipped) in library units."""
+    rows = []
+    for c, f in flops.items():
+        ref = shipped_cell(kit.shipped_liberty(corner), c)
+        for pin in (p for p in (f.bench.clock, f.bench.data, f.bench.asynchronous) if p):
+            rows.append((c, pin, f.pin_caps[pin]["capacitance"], ref.pins[pin]["capacitance"]))
+        rows.append((c, f"{f.bench.out} max_capacitance", f.max_capacitance, ref.pins[f.bench.out]["max_capacitance"]))
+    return rows
+
+
+def offgrid_report(rows: list[Compared], flops: dict) -> str:
+    f = next(iter(flops.values()))
+    (i1, i2), (k1, k2) = f.cq_index, f.constraint_index
+    lines = ["", f"## Off-grid: the written tables (CLK->Q {len(i1)}x{len(i2)}, constraints {len(k1)}x{len(k2)}) "
+                 f"against fresh runs at points > 1 % from every index", "",
+             "(library - ngspice; the same measures as above)", "",
+             "| cell | arc type | points | median | worst |", "|---|---|---|---|---|"]
+    for cell, arc_type, n, med, worst, unit in summary(rows):
+        lines.append(f"| {kit.short_name(cell)} | {arc_type} | {n} | {med:.1f} {unit} | {worst:.1f} {unit} |")
+    return "\n".join(lines) + "\n"
+
+
+def report(rows: list[Compared], flops: dict, label: str) -> str:
+    lines = [f"# {label}: flip-flops against the kit's shipped tt tables at the shipped index points", "",
+             f"delay/transition: |shipped - ours| / max(|ours|, {FLOOR_NS} ns); setup, hold, min_pulse_width: "
+             f"|shipped - ours| in ps, ours found by bisection to {RESOLUTION_PS:g} ps.", "",
+             f"Constraint criterion: {CRITERION}.", "",
+             "| cell | arc type | points | median | worst |", "|---|---|---|---|---|"]
+    for cell, arc_type, n, med, worst, unit in summary(rows):
+        lines.append(f"| {kit.short_name(cell)} | {arc_type} | {n} | {med:.1f} {unit} | {worst:.1f} {unit} |")
+    lines += ["", "| cell | table | median | worst |", "|---|---|---|---|"]
+    for r in rows:
+        e = np.abs(r.err) * (100 if r.relative else 1)
+        unit = "%" if r.relative else "ps"
+        lines.append(f"| {kit.short_name(r.cell)} | {r.arc_type} {r.table} | {np.median(e):.1f} {unit} | "
+                     f"{np.max(e):.1f} {unit} |")
+    lines += ["", "| cell | pin | ours (pF) | shipped (pF) | diff |", "|---|---|---|---|---|"]
+    for c, pin, ours, ref in pin_rows(flops):
+        lines.append(f"| {kit.short_name(c)} | {pin} | {ours:.5f} | {ref:.5f} | {100 * (ours / ref - 1):+.1f} % |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    from ..characterize import Characterizer
+    from ..grid import Grid
+    from .flop import characterize
+    ap = argparse.ArgumentParser(prog="piecegrid.sequential.evidence", description=__doc__.splitlines()[0])
+    ap.add_argument("--netlist", type=Path, default=None, help="SPICE file of subckts (default: the kit's plain)")
+    ap.add_argument("--cells", default="dfxtp_1")
+    ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--cache", type=Path, default=Path("build/cache"))
+    ap.add_argument("--size", type=int, default=7, help="CLK->Q grid (log/log) whose off-grid error is reported")
+    args = ap.parse_args(argv)
+    t0 = time.monotonic()
+    try:
+        runner = Runner(Cache(args.cache / "results.sqlite"), jobs=args.jobs, progress=False)
+        ch = Characterizer(args.cells.split(","), "tt", runner, args.netlist)
+        # the shipped index points are compared (their own runs); the grid's tables are checked off-grid
+        characterize(ch.flops, runner, Grid(args.size, "log", "log"), constraint_index=[0.01, 0.5, 1.5])
+        rows = compare(ch.flops, runner)
+        off = offgrid(ch.flops, runner)
+    except PiecegridError as exc:
+        print(f"piecegrid: error: {exc}", file=sys.stderr)
+        return 1
+    print(report(rows, ch.flops, str(args.netlist) if args.netlist else "kit plain netlist"))
+    print(offgrid_report(off, ch.flops))
+    print(f"ngspice points simulated in this run: {runner.simulated}, {time.monotonic() - t0:.0f} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -208,6 +208,96 @@ on the group that carries them (rise_power/fall_power swapped: 496 %; every valu
 while the unplanted group passes. 446 transient points beyond the sample's tables (314 at shipped
 index points, 132 off-grid), and 14 input pin and 16 leakage points in the sample itself.
 
+## Sequential cells
+
+```sh
+.venv/bin/piecegrid characterize --cells dfxtp_1,nand2_1 --size 7 --out build/mine          # plain netlist
+.venv/bin/piecegrid extract --cells dfxtp_1 --method c --out build/extracted                  # Magic, LVS-checked
+.venv/bin/piecegrid characterize --cells dfxtp_1 --size 7 --netlist build/extracted/extracted_c.spice \
+    --constraint-index 0.01,0.5,1.5 --out build/mine_extracted --check
+.venv/bin/python -m piecegrid.sequential.evidence --netlist build/extracted/extracted_c.spice  # against shipped
+```
+
+Flip-flops with one clock, one data input, at most one active-low asynchronous clear or preset and
+one output (dfxtp_1, dfrtp_1, dfstp_2 and their sizes) are characterised with `characterize` (the
+first command above: 1251 ngspice points, 266 s on 2 cores, CLK->Q 7x7, constraints 5x5: they default
+to `--size` points a side, at most 5, spaced as index_1, or take `--constraint-index`); latches
+(dlxtp_1), scan and enable flops, both set and reset, and a second output are refused before any run,
+in one line naming the cell (not done yet). `study` refuses flip-flops (it measures combinational
+interpolation loss). What is measured, each by its own module in
+`piecegrid/sequential/` with its point body (`.sp`) beside it, every number from ngspice runs:
+
+* **State element** (`state.py`): one run changes CLK and D one at a time and samples Q; of Liberty's
+  eight one-bit candidates (`ff` or `latch`, clock and data of either polarity) exactly one must
+  match. dfxtp_1 gives `ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }` (checked in CI
+  against the kit's Liberty and its Verilog's `udp_dff$P`); Q's function is `"IQ"`, CLK has `clock : true`.
+* **CLK->Q** (`clock_to_q.py`): `rising_edge`, `timing_sense : non_unate`, cell_rise, cell_fall,
+  rise_transition, fall_transition over clock slew x load (the grid of `--size`/`--spacing`). A fast
+  clock pulse first stores the opposite value (the state at t = 0 is unknown); D settles 1 ns before
+  the measured edge. Q's `max_capacitance` by the secant search the combinational outputs use.
+* **Setup and hold** (`constraints.py`): `setup_rising` and `hold_rising` groups on D, related_pin CLK,
+  rise_constraint (D rising) and fall_constraint over related_pin_transition (CLK) x
+  constrained_pin_transition (D), their own `lu_table_template`. **Criterion** (also in each Liberty's
+  header comment and in the report): a capture passes when Q reaches the value it must hold with a
+  CLK->Q delay at most 10 % above its value with D far from the edge (same slews, 0.005 pF), and stays
+  there; the constraint is the smallest D-to-CLK offset (50 % crossings) that passes, found by bisection
+  to 1 ps, the passing end written. Every search first runs its far end (it must capture: the reference
+  delay) and its near end (it must fail, else the bracket widens, at most 3 times, then an error names
+  the point). All searches step in lockstep, one pool per round. Max step: Q's expected transition / 10
+  (on dfxtp_1, /5 and /20 found offsets at most 0.8 ps apart).
+* **min_pulse_width** (`pulse_width.py`): CLK high (rise_constraint) and low (fall_constraint) over
+  clock slew, by the same capture test and bisection; a pulse narrower than its own two ramps does not
+  reach the rail, so the search starts at that full-swing floor (slew / 0.6 here), and where even that
+  pulse captures, the floor is the value (as in the shipped tables at 0.5 and 1.5 ns).
+* **Pin capacitance** (`pin_caps.py`): CLK, D (and RESET_B or SET_B), charge over an edge / VDD at
+  0.1 ns and 0.005 pF, worst over the other pin's two levels.
+* **Clear or preset** (`asynchronous.py`; the state runs find which pin it is and its polarity: two
+  sequences tell apart all 32 candidates of next_state and clear/preset over the two non-clock pins):
+  `ff` gets `clear : "!RESET_B"` (dfrtp_1) or `preset : "!SET_B"` (dfstp_2); Q gets the `clear`
+  (positive_unate, cell_fall, fall_transition) or `preset` (negative_unate, cell_rise,
+  rise_transition) arc over the pin's slew x load; the pin gets `recovery_rising` (its release before
+  the clock edge: the smallest offset at which the edge still captures D within the criterion, as
+  setup) and `removal_rising` (the release after the edge: the smallest offset at which the edge is
+  still ignored, Q never crossing 50 % and staying forced), both rise_constraint over CLK slew x the
+  pin's slew, and `min_pulse_width` fall_constraint (the narrowest low pulse that forces Q within the
+  criterion). The pin is held released in every other measurement.
+
+Checks (`tests/test_sequential.py`, CI, fresh runs of the Magic-extracted dfxtp_1: CLK->Q on a 3x3
+log/log grid, constraints and pulse widths at the shipped index points 0.01, 0.5, 1.5 ns, 532 ngspice
+runs in 42 bisections plus 49 CLK->Q runs at the shipped 7x7 points): OpenSTA reads the Liberty
+with no warning and Yosys imports it; a 4-bit counter (`counter.v`) mapped by Yosys `dfflibmap -liberty`
+and `abc -liberty` (`counter.ys`) with dfxtp_1 and nand2_1, clkinv_8, buf_1 (extracted, 3x3) is timed by
+OpenSTA `report_checks` (`counter.tcl`): every "library setup time" and "library hold time" it
+prints equals the bilinear lookup of piecegrid's table at the printed clock and data slews (seen:
+8 setup and 8 hold checks, within 7.0e-07 ns); at transistor level, D moved at the library's value
++ 5 ps is captured within the criterion and at - 5 ps it is not, for setup and hold, rise and fall,
+at the three diagonal index points (`semantics.py`; all 12 held); the setup and hold tables swapped (`faults.py`) are caught by value against this
+run's bisections on both arcs (e.g. setup rise_constraint -0.1648 ns in the library against 0.2514 ns
+from ngspice at (0.01, 1.5)) while the unplanted library passes the same check; `characterize --cells
+dfxtp_1,...` writes the same tables. The whole file took 4 min 20 s from an empty cache on 2 cores of
+a loaded 8-core machine (load average 13-15), 3 min of it the fixture's characterisation.
+
+Against the kit's shipped tt tables at the shipped index points (`reports/sequential-tt.md`, the
+command above, 2026-12-16; median and worst of |shipped - ours| / max(|ours|, 0.01 ns), constraints
+in ps against the 1 ps resolution):
+
+| dfxtp_1 | delay | transition | setup | hold | min_pulse_width |
+|---|---|---|---|---|---|
+| Magic-extracted (C) | 3.2 % / 10.7 % | 7.5 % / 13.4 % | 28.7 / 107.0 ps | 11.9 / 48.4 ps | 0.0 / 12.5 ps |
+| plain netlist | 50.6 % / 98.2 % | 12.1 % / 60.1 % | 39.9 / 101.4 ps | 41.3 / 108.2 ps | 0.0 / 115.4 ps |
+
+Plain per table: cell_rise 39.7 %, cell_fall 61.0 %, rise_transition 11.9 %, fall_transition 18.1 %
+(the plain flop lacks the wiring capacitance of its internal nodes: CLK and D pin capacitance 26 % and
+35 % below the shipped values, 13.5 % and 9.0 % above them extracted). The extracted flop is held to the
+mission's 10 % median per arc type in CI; rise_transition alone has a 12.7 % median (fall 4.3 %).
+
+The same command reads the written tables (CLK->Q on 7x7 log/log, constraints on the 3x3 shipped
+index points) at off-grid points, > 1 % from every index, against fresh runs there (16 CLK->Q points,
+4 bisected (clock slew, data slew) points): extracted, delay worst 0.8 %, transition 0.3 % (the
+release rule's 5 % holds), setup median 7.7 ps / worst 51.2 ps, hold 5.3 / 17.7 ps (a 3x3 constraint
+table's interpolation, plus the 1 ps resolution); plain, delay 1.0 %, transition 0.5 %, setup
+11.9 ps, hold 7.6 ps worst. This part is not in CI.
+
 ## What CI checks (`make test`)
 
 Fresh ngspice runs (an empty cache) on a fixed sample: clkinv_8, nand2_1, fa_1 and buf_1 on a 5x5
@@ -273,7 +363,9 @@ ngspice stand-in first on `PATH` and asserts it was never started.
   the same name (for `study`, a `measured.json` of other cells) is refused; `--force` overwrites it. A
   rerun of the same cells rewrites the file.
 * **Cells and kit, before any simulation:** unknown cell, missing kit (`PDK_ROOT`), netlist with an
-  undefined subckt, sequential cells (a clock pin), fill/decap/tap/diode cells (`fill/decap/tap cell:
+  undefined subckt, sequential cells other than flip-flops with one clock, one data input, at most one
+  active-low clear or preset and one output (latches, scan, both set and reset, two outputs: `is
+  sequential ... not supported yet`), fill/decap/tap/diode cells (`fill/decap/tap cell:
   no timing`), tie cells (no input), tri-state outputs (`tri-state output Z: not supported yet`, from the
   kit's Liberty `three_state`).
 * **The header (`--header-liberty`), before any simulation:** malformed, a value missing, thresholds
@@ -409,6 +501,11 @@ piecegrid/
   power/            internal.py (arc and input pin energy, input_pin.sp), leakage.py (leakage.sp),
                     check.py (shipped comparison, off-grid check, planted faults), sta.py
                     (report_power.tcl), report.py (reports/power-tt.md)
+  sequential/       flip-flops: bench.py (deck cell.sp, waveforms), one module per measurement with its
+                    .sp body: state, clock_to_q, constraints (setup/hold by bisection; pulse_width uses
+                    it), pin_caps, asynchronous (clear/preset, recovery, removal); flop.py calls them; liberty.py writes the cell; evidence.py compares
+                    with the shipped tables; semantics.py, faults.py (setup/hold swap), sta.py with
+                    counter.v/.ys/.tcl (dfflibmap, abc, report_checks)
   study.py          the default job; report.py and plots.py write its report
 ```
 
