@@ -83,13 +83,29 @@ def set_tag(corner: str, kind: str) -> str:
     return corner + ("" if kind == "plain" else f"_{kind}")
 
 
+def refuse(cell: str, corner: str) -> kit.LefMacro:
+    """Refuse, before anything runs, a cell the Characterizer cannot time (kit.refuse_untimed, and
+    sequential cells); its LEF macro otherwise. A tie cell (no input) is taken: function, no arcs."""
+    lef = kit.refuse_untimed(cell, corner)
+    state = kit.state_group(cell, corner)
+    if lef.clocks or state:
+        why = f"clock pin {', '.join(lef.clocks)}" if lef.clocks else f"a {state} group in the kit's Liberty"
+        raise PiecegridError(f"{lef.name} is sequential ({why}): piecegrid characterises combinational cells")
+    return lef
+
+
+def is_tie(cd: "CellData") -> bool:
+    """A tie cell: outputs held by the cell itself (no input), so no arc, no table, no max_capacitance."""
+    return not cd.circ.inputs
+
+
 class Characterizer:
     def __init__(self, cells: list[str], corner: str, runner: Runner,
                  netlist: Path | None = None, header_liberty: Path | None = None, kind: str = "plain"):
         self.corner = kit.corner(corner)
         self.kind = kind          # netlist kind: "plain" (the kit's netlists) or "extracted" (Magic)
-        for c in cells:      # fill/decap/tap/diode, tie and tri-state cells: refused before anything runs
-            kit.refuse_untimed(c, corner)
+        for c in cells:      # fill/decap/tap/diode, tri-state and sequential cells: refused before anything runs
+            refuse(c, corner)
         self.header = read_header(header_liberty or kit.shipped_liberty(corner))
         if not self.header.max_transition > SLEW_MIN * 1e-9 / self.header.time_s:
             raise PiecegridError(f"Liberty header {self.header.source}: default_max_transition "
@@ -102,12 +118,13 @@ class Characterizer:
         for c in cells:
             sub = kit.subckt(c, netlist)
             lef = kit.lef_macro(c)
-            if lef.clocks:
-                raise PiecegridError(f"{sub.name} is sequential (clock pin {', '.join(lef.clocks)}): "
-                                     f"piecegrid characterises combinational cells")
             for p in lef.inputs + lef.outputs:
                 if p not in sub.ports:
                     raise PiecegridError(f"netlist {sub.source}: {sub.name} lacks pin {p} that the LEF declares")
+            extra = [p for p in sub.ports if p not in kit.POWER_PINS and p not in lef.inputs + lef.outputs]
+            if extra:        # e.g. KAPWR, LOWLVPWR: a second supply the decks do not drive
+                raise PiecegridError(f"{sub.name}: supply pin {', '.join(extra)} besides VPWR/VGND/VPB/VNB: "
+                                     f"not supported yet")
             circ = Circuit(cell=sub.name, ports=sub.ports, inputs=lef.inputs, outputs=lef.outputs,
                            netlist=self._netlist_copy(sub), corner=self.corner.name,
                            models=kit.models_for(self.corner.models, kit.devices(sub.text)),
@@ -154,7 +171,7 @@ class Characterizer:
             cd.functions = {o: function(cd.circ.inputs, bits) for o, bits in outs.items()}
             cd.arcs = find_arcs(cd.name, cd.table)
             for o in cd.circ.outputs:
-                if not cd.arcs_of(o):
+                if not cd.arcs_of(o) and not is_tie(cd):
                     raise MeasurementError(f"{cd.name}: output {o} does not depend on any input (DC runs)")
 
     # -------------------------------------------------------------- phase 2
@@ -166,10 +183,11 @@ class Characterizer:
         """Per output: the load at which the worst output transition reaches max_transition."""
         target = self.header.max_transition
         slews = (self.ns(SLEW_MIN), target)
-        state = {}   # (cell, out) -> list of (load, worst transition)
+        state = {}   # (cell, out) -> list of (load, worst transition); a tie cell's outputs have none
         for cd in self.cells.values():
             for o in cd.circ.outputs:
-                state[(cd.name, o)] = []
+                if cd.arcs_of(o):
+                    state[(cd.name, o)] = []
         # probe: how much a slow input alone slows each output (sets time steps later)
         probe = [Point(a, target, self.pf(LOAD_MIN), self.pf(LOAD_MIN), self.ns(0.02))
                  for cd in self.cells.values() for a in cd.arcs]

@@ -1,4 +1,4 @@
-"""Command line: `piecegrid characterize`, `piecegrid study`, `piecegrid check`, `piecegrid extract`.
+"""Command line: `piecegrid characterize`, `study`, `check`, `extract`, `coverage`.
 
 Any failure the user can act on (unknown cell, missing kit or tool, malformed
 Liberty, a failed or unmeasurable ngspice run) is printed as one line naming the
@@ -235,8 +235,15 @@ def parser() -> argparse.ArgumentParser:
 
     c = sub.add_parser("characterize", help="write one Liberty file for one grid",
                        description="Characterise CELLS on one grid and write DIR/<library name>.lib.")
-    c.add_argument("--cells", required=True, type=_cells,
-                   help="comma-separated cells, e.g. nand2_1,fa_1 (the sky130_fd_sc_hd__ prefix is optional)")
+    which = c.add_mutually_exclusive_group(required=True)
+    which.add_argument("--cells", type=_cells,
+                       help="comma-separated cells, e.g. nand2_1,fa_1 (the sky130_fd_sc_hd__ prefix is optional)")
+    which.add_argument("--cells-from-netlist", type=Path, metavar="VERILOG",
+                       help="every cell kind a gate-level Verilog netlist instantiates; cells without timing "
+                            "(fill, decap, tap, diode) are skipped and named")
+    c.add_argument("--skip-unsupported", action="store_true",
+                   help="with --cells-from-netlist: characterise the cells piecegrid supports and name the others "
+                        "(sequential, tri-state) instead of refusing the netlist")
     c.add_argument("--size", type=_size, default=7,
                    help=f"points a side of every table, 2 or more; above {SIZE_WARN} it warns (default: %(default)s)")
     c.add_argument("--spacing", default="log", type=_spacing,
@@ -271,6 +278,12 @@ def parser() -> argparse.ArgumentParser:
                    help="where to write the short summary (default: reports/study-<corner>.md, with "
                         "reports/characterization-<corner>.md beside it, for the full default job; none otherwise)")
     _common(s)
+
+    v = sub.add_parser("coverage", help="how many of the kit's cells piecegrid characterises, and why not the others",
+                       description="Put every cell of the kit's shipped Liberty through the checks `characterize` "
+                                   "makes before simulating; print the counts and the reasons for refusal.")
+    v.add_argument("--corner", default="tt", help="whose shipped Liberty lists the cells (default: %(default)s)")
+    v.add_argument("--out", type=Path, default=None, help="also write the report (markdown) to this file")
 
     k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files")
     k.add_argument("liberty", nargs="+", type=Path)
@@ -319,8 +332,38 @@ def check_libraries(paths: list[Path], log=print) -> None:
             log(f"Yosys mapped {top} with {p.name}: {sum(cells.values())} cells of {len(cells)} kinds")
 
 
+def netlist_cells(path: Path, corner: str, skip_unsupported: bool, log=print) -> list[str]:
+    """The cell kinds of a gate-level netlist that piecegrid characterises; the others named.
+
+    Cells without timing are skipped; a cell piecegrid refuses (sequential, tri-state, ...) fails
+    the netlist unless skip_unsupported; a cell that is not in the kit always does."""
+    from . import coverage, verilog
+    if not path.is_file():
+        raise PiecegridError(f"--cells-from-netlist {path}: no such file")
+    kinds = verilog.read(path).cell_kinds()
+    if not kinds:
+        raise PiecegridError(f"{path}: no cell instance")
+    for c in kinds:
+        kit.lef_macro(c)                      # unknown cell: an error naming it
+    verdicts = [coverage.verdict(c, corner) for c in sorted(kinds)]
+    skipped = [v for v in verdicts if not v.timed]
+    refused = [v for v in verdicts if v.timed and not v.supported]
+    log(f"{path.name}: {len(kinds)} cell kinds, {sum(kinds.values())} instances; "
+        f"skipped, no timing: {', '.join(kit.short_name(v.cell) for v in skipped) or 'none'}")
+    if refused and not skip_unsupported:
+        raise PiecegridError(f"{path.name} uses {len(refused)} cells piecegrid does not characterise yet: "
+                             + "; ".join(v.message for v in refused) + " (--skip-unsupported characterises the rest)")
+    for v in refused:
+        log(f"not characterised: {v.message}")
+    return [kit.short_name(v.cell) for v in verdicts if v.supported]
+
+
 def cmd_characterize(args) -> int:
     args.corner = args.corner or "tt"
+    if args.cells_from_netlist is not None:
+        args.cells = netlist_cells(args.cells_from_netlist, args.corner, args.skip_unsupported)
+    elif args.skip_unsupported:
+        raise PiecegridError("--skip-unsupported goes with --cells-from-netlist")
     from .library import library_name, write_grid
     t0 = time.monotonic()
     grid = Grid(args.size, *args.spacing)
@@ -423,6 +466,17 @@ def cmd_study(args) -> int:
     return 0
 
 
+def cmd_coverage(args) -> int:
+    from . import coverage
+    verdicts = coverage.survey(kit.corner(args.corner).name)
+    for line in coverage.lines(verdicts, args.corner):
+        print(line)
+    if args.out is not None:
+        _writable_dir(args.out.parent, "--out")
+        print(f"wrote {coverage.write(args.out, verdicts, args.corner)}")
+    return 0
+
+
 def cmd_check(args) -> int:
     check_libraries(args.liberty)
     return 0
@@ -440,7 +494,7 @@ def main(argv=None) -> int:
     try:
         with interrupt.handling():
             return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check,
-                    "extract": cmd_extract}[args.command](args)
+                    "extract": cmd_extract, "coverage": cmd_coverage}[args.command](args)
     except PiecegridError as exc:
         print(f"piecegrid: error: {one_line(exc)}", file=sys.stderr)
         return 1

@@ -324,19 +324,41 @@ def _three_state_pins(path: Path) -> dict[str, tuple[str, ...]]:
     return {c: tuple(p) for c, p in found.items()}
 
 
+@lru_cache(maxsize=4)
+def _state_cells(path: Path) -> dict[str, str]:
+    """Cell -> the first state group (ff, latch, statetable) a shipped Liberty gives it."""
+    text = path.read_text()
+    cells = [(m.start(), m.group(1)) for m in re.finditer(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', text, re.M)]
+    found: dict[str, str] = {}
+    for m in re.finditer(r"^\s*(ff|latch|statetable|ff_bank|latch_bank)\s*\(", text, re.M):
+        cell = next((n for at, n in reversed(cells) if at < m.start()), None)
+        if cell:
+            found.setdefault(cell, m.group(1))
+    return found
+
+
+def state_group(cell: str, corner_name: str) -> str | None:
+    """The state element (ff, latch, statetable) the kit's shipped Liberty declares for a cell, if any."""
+    shipped = pdk_root() / "libs.ref" / LIB / "lib" / corner(corner_name).liberty
+    return _state_cells(shipped).get(full_name(cell)) if shipped.is_file() else None
+
+
+def is_untimed(lef: LefMacro) -> bool:
+    """Fill, decap, tap and antenna-diode cells: nothing to time."""
+    return any(k in lef.kind.split() for k in UNTIMED_CLASSES) or not lef.outputs
+
+
 def refuse_untimed(cell: str, corner_name: str) -> LefMacro:
     """Refuse, before anything runs, a cell piecegrid cannot time; its LEF macro otherwise.
 
     Fill, decap, tap and antenna-diode cells (LEF CLASS SPACER, WELLTAP, ANTENNACELL, or no
-    output pin) have no timing; a tie cell has no input; tri-state outputs (the kit's Liberty
-    gives them `three_state`) are not supported yet.
+    output pin) have no timing; tri-state outputs (the kit's Liberty gives them `three_state`)
+    are not supported yet. A tie cell (no input) passes: it gets its function and no arcs.
     """
     lef = lef_macro(cell)
-    if any(k in lef.kind.split() for k in UNTIMED_CLASSES) or not lef.outputs:
+    if is_untimed(lef):
         raise PiecegridError(f"{lef.name}: fill/decap/tap cell: no timing (LEF CLASS {lef.kind}, "
                              f"{len(lef.outputs)} output pins)")
-    if not lef.inputs:
-        raise PiecegridError(f"{lef.name}: tie cell (outputs {', '.join(lef.outputs)}, no input pin): no timing")
     shipped = pdk_root() / "libs.ref" / LIB / "lib" / corner(corner_name).liberty
     if shipped.is_file():
         tri = _three_state_pins(shipped).get(lef.name)

@@ -196,8 +196,9 @@ def cell_group(t: Text, cd, groups: dict, timing=nldm_timing, limits: dict | Non
         t.attr("related_power_pin", '"VPWR"')
         t.attr("related_ground_pin", '"VGND"')
         t.attr("function", f'"{cd.functions[out]}"')
-        t.attr("max_capacitance", fmt(limits.get(out, {}).get("max_capacitance", cd.max_capacitance[out])))
-        t.attr("max_transition", fmt(cd.measurer.h.max_transition))
+        if out in cd.max_capacitance:      # a tie cell's output has no arc, so no measured limit
+            t.attr("max_capacitance", fmt(limits.get(out, {}).get("max_capacitance", cd.max_capacitance[out])))
+            t.attr("max_transition", fmt(cd.measurer.h.max_transition))
         senses: dict = {}
         for (cell, o, pin, sense) in groups:
             if cell == cd.name and o == out:
