@@ -1,0 +1,278 @@
+"""SPICE as referee: one timed path of a routed design, rebuilt at transistor level and run in ngspice.
+
+The deck (referee.sp) holds, for the path OpenSTA reports:
+  * every cell of the path as the kit's subckt, its side inputs tied to the vector that sensitises the
+    path's edge (from piecegrid's DC runs; where several do, the one of piecegrid's default timing
+    group, the worst);
+  * every net of the path as SPEF gives it: resistors, capacitors to ground, coupling capacitors
+    grounded at this net's end (no aggressor switches);
+  * every other pin on those nets (side fanout, the endpoint) as the kit's subckt of its cell, its
+    other inputs tied low, its outputs open;
+  * the launch pin driven by a ramp with the slew OpenSTA reports there. A path that starts at a
+    flip-flop starts at its Q pin: the flop itself is not simulated (piecegrid does not characterise
+    flip-flops yet, and both libraries time its clock-to-Q with the kit's own numbers).
+The 50 % crossing at every pin of the path is measured after the launch pin's; the arrival at the
+endpoint is compared with OpenSTA's (arrival at the endpoint minus arrival at the launch pin).
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit, templates
+from ..errors import MeasurementError, PiecegridError
+from ..logic import NEGATIVE, POSITIVE
+from ..spice import ngspice
+from .spef import Spef
+from .sta import Path_
+
+HERE = Path(__file__).parent
+SETTLE_NS = 0.5            # after the last expected crossing, before the run stops
+STEPS_PER_SLEW = 50        # max time step = the fastest slew on the path / 50
+
+
+@dataclass
+class Tie:
+    inst: str
+    pin: str
+    value: int
+
+
+@dataclass
+class Deck:
+    text: str
+    pins: list                 # path pins, launch first
+    nodes: dict                # path pin -> SPICE node
+    ties: list                 # Tie: the side inputs of the path's cells
+    loads: list                # (instance, cell) simulated as loads only (side fanout, endpoint)
+    notes: list = field(default_factory=list)
+    launch_slew: float = 0.0   # ns, as OpenSTA reported it
+
+
+@dataclass
+class Verdict:
+    """The endpoint arrival (after the launch pin) from ngspice and from OpenSTA under each library."""
+    path: Path_
+    spice: dict                # pin -> ns after the launch crossing
+    sta: dict                  # library label -> {pin: ns after the launch pin}
+    seen_edges: dict           # pin -> 'rise'/'fall' that ngspice saw
+    deck: Deck
+
+    @property
+    def endpoint(self) -> str:
+        return self.deck.pins[-1]
+
+    def error(self, label: str, pin: str | None = None) -> float:
+        pin = pin or self.endpoint
+        return (self.sta[label][pin] - self.spice[pin]) / self.spice[pin]
+
+    @property
+    def edge_mismatches(self) -> list[str]:
+        return [s.pin for s in self.path.stages if self.seen_edges.get(s.pin) not in (None, s.edge)]
+
+
+class Nodes:
+    """SPICE-safe node names for SPEF/OpenSTA names, one each, readable where possible."""
+
+    def __init__(self):
+        self.by_name: dict[str, str] = {}
+        self.used: set[str] = {"0", "VPWR", "VGND", "VPB", "VNB"}
+
+    def __call__(self, name: str) -> str:
+        if name not in self.by_name:
+            base = "n_" + re.sub(r"[^A-Za-z0-9_]", "_", name)
+            cand, k = base, 1
+            while cand in self.used:
+                k += 1
+                cand = f"{base}_{k}"
+            self.used.add(cand)
+            self.by_name[name] = cand
+        return self.by_name[name]
+
+
+def _split(pin: str) -> tuple[str, str]:
+    inst, _, p = pin.rpartition("/")
+    return inst, p
+
+
+def _stages(path: Path_) -> list[tuple]:
+    """(instance, cell, input pin, output pin, input edge, output edge) of each cell on the path."""
+    out, st = [], path.stages
+    for a, b in zip(st[1:], st[2:]):
+        ia, pa = _split(a.pin)
+        ib, pb = _split(b.pin)
+        if ia == ib and ia and a.cell and a.load is None and b.load is not None:
+            out.append((ia, b.cell, pa, pb, a.edge, b.edge))
+    return out
+
+
+def side_vector(cd, liberty_cell, pin: str, out: str, sense: str) -> dict:
+    """Side inputs that sensitise pin->out with this sense: piecegrid's default (worst) group's vector."""
+    arcs = [a for a in cd.arcs if a.pin == pin and a.out == out and a.sense == sense]
+    if not arcs:
+        raise PiecegridError(f"{cd.name}: no {sense} arc {pin}->{out} in the DC runs, but OpenSTA timed one")
+    if len(arcs) == 1 or liberty_cell is None:
+        return dict(arcs[0].side)
+    groups = liberty_cell.arcs(out, pin, sense)
+    default = next((g for g in groups if not g.when), None)
+    for g in groups:
+        if default is not None and g.when and all(np.array_equal(g.tables[t].values, default.tables[t].values)
+                                                  for t in default.tables):
+            match = [a for a in arcs if a.when == g.when.replace(" ", "")]
+            if match:
+                return dict(match[0].side)
+    raise PiecegridError(f"{cd.name}: the default group {pin}->{out} {sense} matches none of its `when` groups")
+
+
+def _subckt(cell: str, netlist: Path | None):
+    sub = kit.subckt(cell, netlist)
+    return sub, kit.lef_macro(cell), kit.content_file("piecegrid-netlists", sub.name, ".sp", sub.text)
+
+
+def build(path: Path_, spef: Spef, cells: dict, header, liberty_cells: dict | None = None,
+          netlist: Path | None = None, title: str = "", corner: str = "tt") -> Deck:
+    """cells: full name -> CellData (arcs from DC runs) of every cell on the path."""
+    nodes = Nodes()
+    stages = _stages(path)
+    launch = path.stages[0]
+    pins = [s.pin for s in path.stages]
+    stage_of = {inst: s for s in stages for inst in [s[0]]}
+    notes = []
+    # nets of the path: driven by the launch pin and by each stage's output
+    drivers = [launch.pin] + [f"{s[0]}/{s[3]}" for s in stages]
+    nets = [spef.driven_by(d) for d in drivers]
+    on_path_net: dict[str, str] = {}            # instance pin -> node, for every pin of a path net
+    par = []
+    k = 0
+    for net in nets:
+        in_res = {n for a, b, _ in net.res for n in (a, b)}
+        driver = net.driver
+        own = {n for n, *_ in net.conns} | in_res | {a for a, _, _ in net.caps}
+        alias = {}
+        for n, *_ in net.conns:
+            if n not in in_res and n != driver:
+                alias[n] = driver            # a pin no resistor reaches sits on the driver's node
+        name = lambda n: nodes(alias.get(n, n))            # noqa: E731
+        for a, b, r in net.res:
+            k += 1
+            par.append(f"R{k} {name(a)} {name(b)} {r:.6g}")
+        for a, b, c in net.caps:
+            if c <= 0:
+                continue
+            k += 1
+            other = name(b) if b is not None and b in own else "0"     # coupling: grounded, aggressor quiet
+            par.append(f"C{k} {name(a)} {other} {c:.6g}p")
+        for n, d, cell, port in net.conns:
+            on_path_net[n] = name(n)
+    # instances: the path's cells, then every other pin of a path net as a load
+    ties, loads, lines, used = [], [], [], set()
+    includes = {}
+    loaded: dict[str, dict] = {}
+    for net in nets:
+        for n, d, cell, port in net.conns:
+            if port or n == net.driver:
+                continue
+            inst, p = _split(n)
+            if inst in stage_of and stage_of[inst][2] == p:
+                continue
+            if inst in stage_of:
+                notes.append(f"{n} is on a path net and a side input of its own stage: tied, not driven")
+                continue
+            loaded.setdefault(inst, {"cell": cell, "pins": {}})["pins"][p] = on_path_net[n]
+    for inst, cellname, pin, out, e_in, e_out in stages:
+        sub, lef, f = _subckt(cellname, netlist)
+        includes[sub.name] = f
+        cd = cells[sub.name]
+        sense = POSITIVE if e_in == e_out else NEGATIVE
+        side = side_vector(cd, (liberty_cells or {}).get(sub.name), pin, out, sense)
+        conn = {}
+        for p in sub.ports:
+            if p in kit.POWER_PINS:
+                conn[p] = p
+            elif p == pin:
+                conn[p] = on_path_net[f"{inst}/{pin}"]
+            elif p == out:
+                conn[p] = on_path_net[f"{inst}/{out}"]
+            elif p in side:
+                conn[p] = "VPWR" if side[p] else "VGND"
+                ties.append(Tie(inst, p, side[p]))
+            else:
+                conn[p] = nodes(f"{inst}/{p}")            # another output, left open
+        lines.append(f"X{nodes(inst)[2:]} {' '.join(conn[p] for p in sub.ports)} {sub.name}")
+        used.add(inst)
+    for inst, info in loaded.items():
+        cellname = info["cell"]
+        if not cellname:
+            raise PiecegridError(f"SPEF gives no cell (*D) for {inst}, a load on the path")
+        sub, lef, f = _subckt(cellname, netlist)
+        includes[sub.name] = f
+        conn = []
+        for p in sub.ports:
+            if p in kit.POWER_PINS:
+                conn.append(p)
+            elif p in info["pins"]:
+                conn.append(info["pins"][p])
+            elif p in lef.inputs:
+                conn.append("VGND")
+            else:
+                conn.append(nodes(f"{inst}/{p}"))
+        lines.append(f"X{nodes(inst)[2:]} {' '.join(conn)} {sub.name}")
+        loads.append((inst, sub.name))
+    # stimulus and measurements
+    vdd = header.nom_voltage
+    rising = launch.edge == "rise"
+    ramp = header.ramp_time(launch.slew, rising)
+    span = path.stages[-1].arrival - launch.arrival
+    t1 = 0.05
+    tstop = t1 + ramp + 3 * span + SETTLE_NS
+    fastest = min(s.slew for s in path.stages if s.slew > 0)
+    tmax = fastest / STEPS_PER_SLEW
+    measures, echoes = [], []
+    pin_nodes = {p: on_path_net[p] if p in on_path_net else nodes(p) for p in pins}
+    for i, p in enumerate(pins):
+        nd = pin_nodes[p]
+        edge = path.stages[i].edge
+        pct = header.output_threshold_pct_rise if edge == "rise" else header.output_threshold_pct_fall
+        measures.append(f"meas tran x{i} WHEN v({nd})={vdd * pct / 100:.6g} CROSS=1")
+        measures.append(f"meas tran l{i} FIND v({nd}) AT={0.999 * tstop * 1e-9:.6g}")
+        echoes += [f"x{i}=$&x{i}", f"l{i}=$&l{i}"]
+    devices = frozenset().union(*(kit.devices(Path(f).read_text()) for f in includes.values()))
+    models_section = kit.corner(corner).models
+    text = templates.fill(
+        HERE / "referee.sp", title=title or f"{path.startpoint} -> {path.endpoint}",
+        models=kit.models_for(models_section, devices), models_section=models_section,
+        includes="\n".join(f'.include "{f}"' for f in includes.values()),
+        temperature=f"{header.nom_temperature:g}", vdd=f"{vdd:g}", launch=pin_nodes[launch.pin],
+        v0="0" if rising else f"{vdd:g}", v1=f"{vdd:g}" if rising else "0",
+        t1=f"{t1 * 1e-9:.6g}", t1r=f"{(t1 + ramp) * 1e-9:.6g}", instances="\n".join(lines),
+        parasitics="\n".join(par), tmax=f"{tmax * 1e-9:.6g}", tstop=f"{tstop * 1e-9:.6g}",
+        measures="\n".join(measures), echoes=" ".join(echoes))
+    if launch.cell:
+        notes.append(f"starts at {launch.pin} ({kit.short_name(launch.cell)}): a ramp of OpenSTA's slew "
+                     f"{launch.slew:g} ns there; the flip-flop itself and its clock are not simulated")
+    return Deck(text, pins, pin_nodes, ties, loads, notes, launch.slew)
+
+
+def simulate(deck: Deck, path: Path_, sta_paths: dict, header) -> Verdict:
+    """sta_paths: library label -> the same path (same pins, same edges) as OpenSTA timed it."""
+    raw = ngspice.run(deck.text, f"referee path to {path.endpoint}", timeout=3600)["path"]
+    t0 = raw.get("x0")
+    spice, seen = {}, {}
+    for i, p in enumerate(deck.pins):
+        t, level = raw.get(f"x{i}"), raw.get(f"l{i}")
+        if t is None or t0 is None or level is None:
+            raise MeasurementError(f"referee path to {path.endpoint}: ngspice saw no 50 % crossing at {p}")
+        spice[p] = (t - t0) / 1e-9
+        seen[p] = "rise" if level > header.nom_voltage / 2 else "fall"
+    sta = {}
+    for label, sp in sta_paths.items():
+        at = {s.pin: s.arrival for s in sp.stages}
+        missing = [p for p in deck.pins if p not in at]
+        if missing:
+            raise PiecegridError(f"OpenSTA ({label}) path lacks {missing[0]}")
+        sta[label] = {p: at[p] - at[deck.pins[0]] for p in deck.pins}
+    return Verdict(path, spice, sta, seen, deck)

@@ -1,0 +1,27 @@
+* piecegrid referee deck: {{title}}
+* Filled by piecegrid/design/referee.py: the kit's cell netlists, the path's nets from SPEF as R and C
+* (coupling capacitors to ground), side inputs tied to the sensitising vector, the launch pin driven
+* by a ramp of the slew OpenSTA reports there, one 50 % crossing measured at every pin of the path.
+.option scale=1e-6
+.lib "{{models}}" {{models_section}}
+{{includes}}
+.temp {{temperature}}
+.option reltol=1e-5 method=gear
+.param vdd={{vdd}}
+VPWR VPWR 0 {vdd}
+VPB VPB 0 {vdd}
+VGND VGND 0 0
+VNB VNB 0 0
+Vlaunch {{launch}} 0 PWL(0 {{v0}} {{t1}} {{v0}} {{t1r}} {{v1}})
+{{instances}}
+{{parasitics}}
+
+.control
+set num_threads=1
+tran {{tmax}} {{tstop}} 0 {{tmax}}
+{{measures}}
+echo "PT path {{echoes}}"
+echo PIECEGRID_DONE
+quit
+.endc
+.end
