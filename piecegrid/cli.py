@@ -1,4 +1,4 @@
-"""Command line: `piecegrid characterize`, `study`, `check`, `extract`, `coverage`.
+"""Command line: `piecegrid characterize`, `study`, `check`, `extract`, `coverage`, `design`.
 
 Any failure the user can act on (unknown cell, missing kit or tool, malformed
 Liberty, a failed or unmeasurable ngspice run) is printed as one line naming the
@@ -285,6 +285,26 @@ def parser() -> argparse.ArgumentParser:
     v.add_argument("--corner", default="tt", help="whose shipped Liberty lists the cells (default: %(default)s)")
     v.add_argument("--out", type=Path, default=None, help="also write the report (markdown) to this file")
 
+    g = sub.add_parser("design", help="time a routed design with the kit's Liberty and with piecegrid's; SPICE referee",
+                       description="OpenSTA on VERILOG + SPEF + SDC twice (the kit's shipped Liberty; piecegrid's "
+                                   "--liberty, with the kit's tables standing in only for cells piecegrid does not "
+                                   "characterise yet), the differences per endpoint and along the worst paths, and the "
+                                   "worst setup and hold paths simulated at transistor level in ngspice.")
+    g.add_argument("--verilog", type=Path, required=True, help="gate-level netlist (e.g. ORFS 6_final.v)")
+    g.add_argument("--spef", type=Path, required=True, help="its parasitics (6_final.spef)")
+    g.add_argument("--sdc", type=Path, required=True, help="its constraints (6_final.sdc)")
+    g.add_argument("--liberty", type=Path, required=True,
+                   help="piecegrid's library of the netlist's cells (characterize --cells-from-netlist)")
+    g.add_argument("--out", type=Path, default=Path("build/design"),
+                   help="folder for the stand-in library, decks, plots and report.md (default: %(default)s)")
+    g.add_argument("--report", type=Path, default=None, help="also write the report here (e.g. reports/gcd-tt.md)")
+    g.add_argument("--paths", type=int, default=5, help="worst setup paths compared stage by stage (default: 5)")
+    g.add_argument("--corner", default=None, help="corner of both libraries and of the referee (default: tt)")
+    g.add_argument("-j", "--jobs", type=_jobs, default=cores(), help="ngspice processes at once (default: %(default)s)")
+    g.add_argument("--cache", type=Path, default=Path("build/cache"), help="result cache folder (default: %(default)s)")
+    g.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
+    g.add_argument("--quiet", action="store_true", help="no progress bars")
+
     k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files")
     k.add_argument("liberty", nargs="+", type=Path)
 
@@ -377,7 +397,8 @@ def cmd_characterize(args) -> int:
     ch.runner = runner = _runner(args)
     ch.characterize()
     tables = ch.tables([grid])[grid]
-    path = write_grid(ch, grid, tables, args.out, args.name)
+    from .library import cost_note
+    path = write_grid(ch, grid, tables, args.out, args.name, cost_note(runner))
     print(f"wrote {path} ({len(ch.cells)} cells, {len(tables)} arcs; {runner.simulated} ngspice points in "
           f"{runner.processes} processes, {time.monotonic() - t0:.0f} s)")
     if args.check:
@@ -477,6 +498,25 @@ def cmd_coverage(args) -> int:
     return 0
 
 
+def cmd_design(args) -> int:
+    from .design import job
+    from .liberty.writer import write_atomic
+    args.corner = args.corner or "tt"
+    for what in ("verilog", "spef", "sdc", "liberty"):
+        if not getattr(args, what).is_file():
+            raise PiecegridError(f"--{what} {getattr(args, what)}: no such file")
+    _writable_dir(args.out, "--out")
+    if args.report is not None:
+        _writable_dir(args.report.parent, "--report")
+    d = job.prepare(job.Design(args.verilog, args.spef, args.sdc, args.liberty, kit.corner(args.corner).name),
+                    args.out)
+    text, _ = job.run(d, args.out, _runner(args), args.paths)
+    for target in [args.out / "report.md"] + ([args.report] if args.report is not None else []):
+        write_atomic(target, text)
+        print(f"wrote {target}")
+    return 0
+
+
 def cmd_check(args) -> int:
     check_libraries(args.liberty)
     return 0
@@ -494,7 +534,7 @@ def main(argv=None) -> int:
     try:
         with interrupt.handling():
             return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check,
-                    "extract": cmd_extract, "coverage": cmd_coverage}[args.command](args)
+                    "extract": cmd_extract, "coverage": cmd_coverage, "design": cmd_design}[args.command](args)
     except PiecegridError as exc:
         print(f"piecegrid: error: {one_line(exc)}", file=sys.stderr)
         return 1

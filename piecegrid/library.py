@@ -27,11 +27,18 @@ def comment(ch: Characterizer, grid: Grid | None) -> str:
 
 
 def write_grid(ch: Characterizer, grid: Grid, tables: list[ArcTables], out_dir: Path,
-               name: str | None = None) -> Path:
+               name: str | None = None, note: str = "") -> Path:
+    """note: more lines for the library's comment (e.g. what the characterisation cost)."""
     name = name or library_name(ch.tag, grid)
     groups = group_arcs(tables)
     return write_library(Path(out_dir) / f"{name}.lib", name, ch.header, list(ch.cells.values()),
-                         groups, comment(ch, grid))
+                         groups, comment(ch, grid) + (f"\n{note}" if note else ""))
+
+
+def cost_note(runner) -> str:
+    """What the results a library rests on cost in ngspice (cached points counted at their own cost)."""
+    return (f"ngspice: {len(runner.used)} points, {sum(runner.cost.values()):.0f} s of ngspice process time "
+            f"({runner.simulated} simulated in this run, {runner.jobs} jobs).")
 
 
 def measured_record(ch: Characterizer, tables_by_grid: dict) -> dict:

@@ -105,5 +105,6 @@ def paths_section(pairs: list) -> str:
         out.append(f"\n**Path {k}**: `{b.startpoint}` -> `{b.endpoint}`; arrival shipped {a.arrival:.4f} ns, "
                    f"piecegrid {b.arrival:.4f} ns ({_pct(b.arrival, a.arrival)}); slack shipped "
                    f"{a.slack:.4f}, piecegrid {b.slack:.4f} ns\n")
-        out.append(md_table(PATH_HEAD, path_rows(a, b)))
+        rows = path_rows(a, b)
+        out.append(md_table(PATH_HEAD, rows) if rows else "(no cell on this path)\n")
     return "\n".join(out)

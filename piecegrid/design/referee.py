@@ -94,6 +94,24 @@ class Nodes:
         return self.by_name[name]
 
 
+_SET_LOAD = re.compile(r"^\s*set_load\s+(?:-pin_load\s+)?(\S+)\s+\[get_ports\s+(\{[^}]*\}|\S+?)\]\s*$")
+
+
+def port_loads(sdc: Path) -> dict[str, float]:
+    """Output port -> the load (pF) the SDC's `set_load V [get_ports NAMES]` puts on it; the deck
+    needs it where OpenSTA has it. Another form of set_load is refused rather than misread."""
+    out = {}
+    for no, line in enumerate(Path(sdc).read_text().splitlines(), 1):
+        if not re.match(r"\s*set_load\b", line):
+            continue
+        m = _SET_LOAD.match(line)
+        if not m:
+            raise PiecegridError(f"{sdc}:{no}: set_load in a form the referee does not read: {line.strip()}")
+        for name in m.group(2).strip("{}").split():
+            out[name] = float(m.group(1))
+    return out
+
+
 def _split(pin: str) -> tuple[str, str]:
     inst, _, p = pin.rpartition("/")
     return inst, p
@@ -134,8 +152,9 @@ def _subckt(cell: str, netlist: Path | None):
 
 
 def build(path: Path_, spef: Spef, cells: dict, header, liberty_cells: dict | None = None,
-          netlist: Path | None = None, title: str = "", corner: str = "tt") -> Deck:
-    """cells: full name -> CellData (arcs from DC runs) of every cell on the path."""
+          netlist: Path | None = None, title: str = "", corner: str = "tt", ports: dict | None = None) -> Deck:
+    """cells: full name -> CellData (arcs from DC runs) of every cell on the path; ports: output port ->
+    external load (pF, from the SDC: port_loads)."""
     nodes = Nodes()
     stages = _stages(path)
     launch = path.stages[0]
@@ -168,6 +187,9 @@ def build(path: Path_, spef: Spef, cells: dict, header, liberty_cells: dict | No
             par.append(f"C{k} {name(a)} {other} {c:.6g}p")
         for n, d, cell, port in net.conns:
             on_path_net[n] = name(n)
+            if port and d == "O" and (ports or {}).get(n):
+                k += 1
+                par.append(f"C{k} {name(n)} 0 {ports[n]:.6g}p")
     # instances: the path's cells, then every other pin of a path net as a load
     ties, loads, lines, used = [], [], [], set()
     includes = {}

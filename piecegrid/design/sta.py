@@ -17,6 +17,7 @@ from ..checks.tools import run_script
 from ..errors import PiecegridError
 
 HERE = Path(__file__).parent
+HOLD_PATHS = 20            # worst hold paths read back: the referee takes the first through a cell
 _FLOAT = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 
 
@@ -121,13 +122,14 @@ def parse_paths(text: str) -> list[Path_]:
 
 
 def run(liberties: list[Path], verilog: Path, spef: Path, sdc: Path, top: str, paths: int = 5,
-        through: list | None = None) -> Timing:
-    """through: [(pin, 'rise'|'fall'), ...] to time one given path as well (Timing.paths['given'])."""
+        through: list | None = None, through_delay: str = "max") -> Timing:
+    """through: [(pin, 'rise'|'fall'), ...] to time one given path as well (Timing.paths['given']),
+    as a setup (max) or hold (min) path."""
     reads = "\n".join(f"read_liberty {{{Path(p).resolve()}}}" for p in liberties)
     thru = " ".join(f"{{{p}}} {e}" for p, e in (through or []))
     script = templates.fill(HERE / "timing.tcl", read_liberties=reads, verilog=f"{{{Path(verilog).resolve()}}}",
                             top=top, spef=f"{{{Path(spef).resolve()}}}", sdc=f"{{{Path(sdc).resolve()}}}",
-                            paths=paths, through=thru)
+                            paths=paths, hold_paths=HOLD_PATHS, through=thru, through_delay=through_delay)
     code, text, folder = run_script("sta", ["-no_init", "-no_splash", "-exit"], "timing.tcl", script)
     shutil.rmtree(folder, ignore_errors=True)
     bad = complaints(text)

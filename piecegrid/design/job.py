@@ -1,0 +1,156 @@
+"""`piecegrid design`: a routed design timed with the kit's shipped Liberty and with piecegrid's, and the
+worst setup and hold paths refereed by ngspice; the report (reports/gcd-tt.md for `make gcd`).
+"""
+
+from __future__ import annotations
+
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit, verilog
+from ..errors import PiecegridError
+from ..report import md_table
+from . import compare, referee, spef as spefmod, sta, standin
+
+SHIPPED, OURS = "shipped", "piecegrid"
+
+
+@dataclass
+class Design:
+    verilog: Path
+    spef: Path
+    sdc: Path
+    liberty: Path                      # piecegrid's library for this design
+    corner: str = "tt"
+    top: str = ""
+    used: dict = field(default_factory=dict)        # cell -> instances
+    standins: list = field(default_factory=list)
+
+
+def library_comment(liberty: Path) -> list[str]:
+    """The /* ... */ lines at the head of a library piecegrid wrote (what it is, what it cost)."""
+    lines = []
+    for line in Path(liberty).read_text().splitlines()[:40]:
+        m = re.match(r"\s*/\*\s*(.*?)\s*\*/\s*$", line)
+        if m:
+            lines.append(m.group(1))
+    return lines
+
+
+def prepare(d: Design, out: Path, log=print) -> Design:
+    nl = verilog.read(d.verilog)
+    d.top = nl.top.name
+    d.used = dict(nl.cell_kinds())
+    from .. import coverage
+    missing = standin.missing_cells(set(d.used), d.liberty)
+    wrong = [c for c in missing if coverage.verdict(c, d.corner).supported]
+    if wrong:
+        raise PiecegridError(f"{d.liberty.name} lacks {', '.join(kit.short_name(c) for c in wrong)}, which "
+                             f"{d.verilog.name} uses and piecegrid characterises: characterise the netlist's cells into it")
+    d.standins = missing
+    log(f"{d.verilog.name}: top {d.top}, {len(d.used)} cell kinds, {sum(d.used.values())} instances; "
+        f"stand-ins from the kit's Liberty: {', '.join(kit.short_name(c) for c in missing) or 'none'}")
+    return d
+
+
+def _same_path(d: Design, libs: list, p: sta.Path_, delay: str) -> sta.Path_:
+    thru = [(s.pin, s.edge) for s in p.stages]
+    t = sta.run(libs, d.verilog, d.spef, d.sdc, d.top, paths=1, through=thru, through_delay=delay)
+    got = t.paths["given"][0]
+    if got.pins != p.pins:
+        raise PiecegridError(f"OpenSTA did not time the path to {p.endpoint} through the same pins")
+    return got
+
+
+def run(d: Design, out: Path, runner, paths: int = 5, log=print) -> tuple[str, dict]:
+    """Everything `make gcd` reports; returns (markdown, figures)."""
+    from ..characterize import Characterizer
+    from ..liberty.reader import read_library
+    t0 = time.monotonic()
+    out = Path(out)
+    lib_shipped = [kit.shipped_liberty(d.corner)]
+    lib_ours = [d.liberty]
+    if d.standins:
+        lib_ours.append(standin.write(d.standins, d.corner, out / "kit_standin.lib"))
+    timing = {SHIPPED: sta.run(lib_shipped, d.verilog, d.spef, d.sdc, d.top, paths),
+              OURS: sta.run(lib_ours, d.verilog, d.spef, d.sdc, d.top, paths)}
+    libs = {SHIPPED: lib_shipped, OURS: lib_ours}
+    for label, t in timing.items():
+        log(f"OpenSTA ({label}): {t.instances} instances, no warning; worst setup slack {t.wns:g} ns, "
+            f"TNS {t.tns:g} ns, worst hold slack {t.hold_wns:g} ns")
+    diffs = {k: compare.endpoint_diff(timing[SHIPPED], timing[OURS], k) for k in ("max", "min")}
+    png = compare.histogram(diffs["max"], out / "plots" / "endpoints_setup.png",
+                            f"{d.top}: per endpoint, piecegrid - shipped (setup)")
+    worst = timing[OURS].paths["max"]
+    pairs = [(_same_path(d, lib_shipped, p, "max"), p) for p in worst]
+    # referee: the worst setup path and the worst hold path under piecegrid's library
+    spef = spefmod.read(d.spef)
+    hold = next((p for p in timing[OURS].paths["min"] if referee._stages(p)), None)
+    if hold is None:
+        raise PiecegridError(f"none of the {sta.HOLD_PATHS} worst hold paths goes through a cell")
+    hold_shipped = _same_path(d, lib_shipped, hold, "min")
+    verdicts = []
+    cellsets = {c for p in (worst[0], hold) for (_, c, *_) in referee._stages(p)}
+    ch = Characterizer([kit.short_name(c) for c in sorted(cellsets)], d.corner, runner)
+    ch.derive_logic()
+    lib_cells = read_library(d.liberty)[1]
+    for kind, p, p_shipped in (("setup", worst[0], pairs[0][0]), ("hold", hold, hold_shipped)):
+        deck = referee.build(p, spef, ch.cells, ch.header, lib_cells, corner=d.corner, ports=referee.port_loads(d.sdc),
+                             title=f"{d.top} worst {kind} path: {p.startpoint} -> {p.endpoint}")
+        (out / f"referee_{kind}.sp").write_text(deck.text)
+        log(f"referee ({kind}): {len(deck.pins)} pins, {len(deck.loads)} load instances, ngspice ...")
+        verdicts.append((kind, referee.simulate(deck, p, {OURS: p, SHIPPED: p_shipped}, ch.header)))
+    figures = {"wns": {k: t.wns for k, t in timing.items()}, "tns": {k: t.tns for k, t in timing.items()},
+               "referee": {k: {lab: v.error(lab) for lab in (OURS, SHIPPED)} for k, v in verdicts}}
+    text = report(d, timing, diffs, pairs, verdicts, png, time.monotonic() - t0)
+    return text, figures
+
+
+def referee_section(verdicts) -> str:
+    rows, notes = [], []
+    for kind, v in verdicts:
+        end = v.endpoint
+        sp = v.spice[end]
+        e_ours, e_ship = v.error(OURS), v.error(SHIPPED)
+        closer = OURS if abs(e_ours) < abs(e_ship) else SHIPPED
+        rows.append([kind, f"`{v.path.startpoint}` -> `{v.path.endpoint}`", len(referee._stages(v.path)),
+                     f"{sp:.4f}", f"{v.sta[OURS][end]:.4f} ({100 * e_ours:+.1f} %)",
+                     f"{v.sta[SHIPPED][end]:.4f} ({100 * e_ship:+.1f} %)", closer,
+                     "none" if not v.edge_mismatches else ", ".join(v.edge_mismatches)])
+        notes += [f"- {kind}: {n}" for n in v.deck.notes]
+        notes.append(f"- {kind}: {len(v.deck.ties)} side inputs tied, {len(v.deck.loads)} other pins on the path's "
+                     f"nets simulated as their cells (inputs low, outputs open), input slew {v.deck.launch_slew:g} ns")
+    head = ["path", "from -> to", "cells", "ngspice (ns)", "OpenSTA piecegrid (ns)", "OpenSTA shipped (ns)",
+            "closer", "edge mismatches"]
+    return ("## SPICE as referee\n\nArrival at the endpoint after the launch pin's 50 % crossing: ngspice on the "
+            "transistor-level path (the kit's plain cell netlists, the path's SPEF R and C), and OpenSTA under each "
+            "library on the same pins and edges. Error = (OpenSTA - ngspice) / ngspice.\n\n"
+            + md_table(head, rows) + "\n" + "\n".join(notes) + "\n")
+
+
+def report(d: Design, timing: dict, diffs: dict, pairs: list, verdicts: list, png: Path, seconds: float) -> str:
+    lines = [f"# {d.top} at {d.corner}: the shipped library against piecegrid's\n",
+             f"Design: `{d.verilog.name}` + `{d.spef.name}` + `{d.sdc.name}`; "
+             f"{sum(d.used.values())} instances of {len(d.used)} cell kinds. OpenSTA read both library sets with no "
+             f"warning and linked every instance ({timing[OURS].instances} with the hierarchy).\n",
+             f"piecegrid's library `{d.liberty.name}`: " + " ".join(library_comment(d.liberty)[1:]) + "\n"]
+    if d.standins:
+        lines.append(f"Not characterised by piecegrid yet, timed in both runs with the kit's own shipped tables "
+                     f"(a stand-in library cut from the kit's Liberty): {', '.join(kit.short_name(c) for c in d.standins)} "
+                     f"({sum(d.used[c] for c in d.standins)} instances). Clock-to-Q, setup and hold of every "
+                     f"flip-flop are therefore the kit's in both columns; the differences come from the "
+                     f"combinational and clock-tree cells.\n")
+    lines.append(md_table(["", "shipped", "piecegrid", "piecegrid - shipped"],
+                          compare.summary_rows(timing[SHIPPED], timing[OURS])))
+    lines.append("Per endpoint (piecegrid - shipped):\n")
+    lines += compare.endpoint_lines(diffs["max"], "setup") + compare.endpoint_lines(diffs["min"], "hold")
+    lines.append(f"\nHistogram: `{png}` (setup arrival and slack).\n")
+    lines.append(f"## The {len(pairs)} worst setup paths under piecegrid's library, stage by stage\n")
+    lines.append("Cell stages only (each row: the cell's delay to that output pin and the output slew); "
+                 "the same pins and edges under the shipped library.\n")
+    lines.append(compare.paths_section(pairs))
+    lines.append("\n" + referee_section(verdicts))
+    lines.append(f"OpenSTA runs, comparison and referee: {seconds:.0f} s wall.\n")
+    return "\n".join(lines)
