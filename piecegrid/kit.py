@@ -302,7 +302,9 @@ def lef_macro(cell: str) -> LefMacro:
 
 # ---------------------------------------------------------------- what piecegrid cannot time
 
-UNTIMED_CLASSES = ("SPACER", "WELLTAP", "ANTENNACELL")     # fill and decap, tap, antenna diode
+# fill and decap, antenna diode; a tap cell (WELLTAP) has no output, but the level shifters with a well
+# tap (lpflow_lsbuf_*_isowell_tap_*) are WELLTAP too and have timing
+UNTIMED_CLASSES = ("SPACER", "ANTENNACELL")
 
 
 @lru_cache(maxsize=4)
@@ -344,7 +346,7 @@ def state_group(cell: str, corner_name: str) -> str | None:
 
 
 def is_untimed(lef: LefMacro) -> bool:
-    """Fill, decap, tap and antenna-diode cells: nothing to time."""
+    """Fill, decap, tap and antenna-diode cells (no output, or LEF CLASS SPACER/ANTENNACELL): nothing to time."""
     return any(k in lef.kind.split() for k in UNTIMED_CLASSES) or not lef.outputs
 
 

@@ -31,6 +31,7 @@ _TOKEN = re.compile(r"""
   | (?P<number>\d+)
   | (?P<ident>[A-Za-z_][A-Za-z0-9_$]*)
   | (?P<punct>[()\[\]{};:,.=\#])
+  | (?P<other>.)
 """, re.S | re.X)
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "tri", "supply0", "supply1"}
 REFUSED = {"reg", "always", "initial", "parameter", "localparam", "generate", "function", "task", "defparam",
@@ -99,12 +100,10 @@ def tokens(text: str, source: str) -> list[Token]:
     out, line, pos = [], 1, 0
     while pos < len(text):
         m = _TOKEN.match(text, pos)
-        if not m:
-            if text.startswith("/*", pos):
-                raise VerilogError(f"{source}:{line}: unterminated /* comment")
-            if text.startswith("(*", pos):
-                raise VerilogError(f"{source}:{line}: unterminated (* attribute")
-            raise VerilogError(f"{source}:{line}: unexpected character {text[pos]!r}")
+        if text.startswith("/*", pos) and m.lastgroup != "block_comment":
+            raise VerilogError(f"{source}:{line}: unterminated /* comment")
+        if text.startswith("(*", pos) and m.lastgroup != "attribute":
+            raise VerilogError(f"{source}:{line}: unterminated (* attribute")
         kind = m.lastgroup
         if kind not in ("space", "line_comment", "block_comment", "attribute"):
             value = m.group(kind)
@@ -133,6 +132,8 @@ class _Parser:
         if tok is None:
             line = self.t[-1].line if self.t else 1
             raise VerilogError(f"{self.source}:{line}: {what}, found the end of the file")
+        if tok.kind == "other":
+            raise VerilogError(f"{self.source}:{tok.line}: unexpected character {tok.text!r}")
         raise VerilogError(f"{self.source}:{tok.line}: {what}, found '{tok.text}'")
 
     def next(self) -> Token:
@@ -211,6 +212,7 @@ class _Parser:
         m.nets.update(self.bits(name, rng))
 
     def module(self) -> Module:
+        head = self.peek().line
         self.expect("module")
         m = Module(self.name("a module name"))
         if self.peek() is not None and self.peek().text == "#":
@@ -238,7 +240,8 @@ class _Parser:
                 self.fail(f"module {m.name}: expected a declaration, assign or instance")
         undeclared = [p for p in m.ports if p not in m.directions]
         if undeclared:
-            raise VerilogError(f"{self.source}: module {m.name}: port {undeclared[0]} has no input/output declaration")
+            raise VerilogError(f"{self.source}:{head}: module {m.name}: port {undeclared[0]} has no "
+                               f"input/output declaration")
         return m
 
     def port_list(self, m: Module) -> None:
@@ -256,7 +259,8 @@ class _Parser:
                 self.declare(m, ansi_kind, name, ansi_rng, name_tok)
             if self.accept(")"):
                 return
-            self.expect(",")
+            if not self.accept(","):
+                self.fail("expected ',' or ')'")
 
     def declaration(self, m: Module) -> None:
         kind = self.next().text
@@ -271,7 +275,8 @@ class _Parser:
             self.declare(m, kind, name, rng, tok)
             if self.accept(";"):
                 return
-            self.expect(",")
+            if not self.accept(","):
+                self.fail("expected ',' or ';'")
 
     def expr(self) -> str:
         """A connection: net, bit select, constant or {concatenation}, as text."""
@@ -308,7 +313,8 @@ class _Parser:
             m.assigns.append((lhs, rhs))
             if self.accept(";"):
                 return
-            self.expect(",")
+            if not self.accept(","):
+                self.fail("expected ',' or ';'")
 
     def instance(self, m: Module) -> None:
         cell_tok = self.next()

@@ -2,12 +2,12 @@
 
 `piecegrid coverage` puts every cell of the kit's shipped Liberty through the checks `piecegrid characterize` makes before its first ngspice run (nothing is simulated).
 
-- 428 cells in the kit's sky130_fd_sc_hd__tt_025C_1v80.lib: 18 without timing (fill, decap, tap, diode), 410 with timing arcs or a function
-- piecegrid characterises 315 of 410 (76.8 %), 1 of them tie cells (function, no arcs)
+- 428 cells in the kit's sky130_fd_sc_hd__tt_025C_1v80.lib: 12 without timing (fill, decap, tap, diode), 416 with timing arcs or a function
+- piecegrid characterises 315 of 416 (75.7 %), 1 of them tie cells (function, no arcs)
 - refused, sequential (flip-flop, latch, clock gate): 69 (dfbbn_1, dfbbn_2, dfbbp_1, dfrbp_1, dfrbp_2, dfrtn_1, ...)
 - refused, tri-state output: 13 (ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_0, einvn_1, ...)
 - refused, a second supply pin (KAPWR, LOWLVPWR): 11 (lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkinvkapwr_1, ...)
-- refused, other: 2 (lpflow_isobufsrckapwr_16, macro_sparecell)
+- refused, other: 8 (lpflow_isobufsrckapwr_16, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_isowell_tap_2, ...)
 
 ## Refused: sequential (flip-flop, latch, clock gate) (69)
 
@@ -21,7 +21,13 @@ ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_0, einvn_1, einvn_2, einvn_4, einvn_8,
 
 lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_16, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_lsbuf_lh_isowell_4
 
-## Refused: other (2)
+## Refused: other (8)
 
 - lpflow_isobufsrckapwr_16: netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice: sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 lacks pin X that the LEF declares
+- lpflow_lsbuf_lh_hl_isowell_tap_1: netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice: sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 lacks supply ports ['VNB']
+- lpflow_lsbuf_lh_hl_isowell_tap_2: netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice: sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 lacks supply ports ['VNB']
+- lpflow_lsbuf_lh_hl_isowell_tap_4: netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice: sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 lacks supply ports ['VNB']
+- lpflow_lsbuf_lh_isowell_tap_1: netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 lacks supply ports ['VNB']
+- lpflow_lsbuf_lh_isowell_tap_2: netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 lacks supply ports ['VNB']
+- lpflow_lsbuf_lh_isowell_tap_4: netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 lacks supply ports ['VNB']
 - macro_sparecell: netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice: sky130_fd_sc_hd__macro_sparecell instance Xsky130_fd_sc_hd__inv_2_0 calls subckt 'VPB', which is not defined
