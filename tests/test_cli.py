@@ -88,7 +88,11 @@ def test_characterize_writes_the_named_library(sample, sample_cache, tmp_path):
     lib = out / "piecegrid_tt_5x5_log_log.lib"
     assert lib.is_file()
     assert " 0 ngspice points" in proc.stdout
-    assert lib.read_text() == sample[2].read_text()
+    # the command line adds what the results cost to the library's comment; the rest is the same file
+    text = lib.read_text().splitlines(keepends=True)
+    cost = [ln for ln in text if ln.startswith("  /* ngspice: ")]
+    assert len(cost) == 1 and "0 simulated in this run" in cost[0], cost
+    assert "".join(ln for ln in text if ln not in cost) == sample[2].read_text()
 
 
 def _stub_env(tmp_path):
