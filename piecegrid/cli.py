@@ -1,4 +1,4 @@
-"""Command line: `piecegrid characterize`, `piecegrid study`, `piecegrid check`, `piecegrid extract`.
+"""Command line: `piecegrid characterize`, `study`, `check`, `extract`, `coverage`, `design`.
 
 Any failure the user can act on (unknown cell, missing kit or tool, malformed
 Liberty, a failed or unmeasurable ngspice run) is printed as one line naming the
@@ -246,8 +246,15 @@ def parser() -> argparse.ArgumentParser:
 
     c = sub.add_parser("characterize", help="write one Liberty file for one grid",
                        description="Characterise CELLS on one grid and write DIR/<library name>.lib.")
-    c.add_argument("--cells", required=True, type=_cells,
-                   help="comma-separated cells, e.g. nand2_1,fa_1 (the sky130_fd_sc_hd__ prefix is optional)")
+    which = c.add_mutually_exclusive_group(required=True)
+    which.add_argument("--cells", type=_cells,
+                       help="comma-separated cells, e.g. nand2_1,fa_1 (the sky130_fd_sc_hd__ prefix is optional)")
+    which.add_argument("--cells-from-netlist", type=Path, metavar="VERILOG",
+                       help="every cell kind a gate-level Verilog netlist instantiates; cells without timing "
+                            "(fill, decap, tap, diode) are skipped and named")
+    c.add_argument("--skip-unsupported", action="store_true",
+                   help="with --cells-from-netlist: characterise the cells piecegrid supports and name the others "
+                        "(sequential, tri-state) instead of refusing the netlist")
     c.add_argument("--size", type=_size, default=7,
                    help=f"points a side of every table, 2 or more; above {SIZE_WARN} it warns (default: %(default)s)")
     c.add_argument("--spacing", default="log", type=_spacing,
@@ -285,6 +292,32 @@ def parser() -> argparse.ArgumentParser:
                    help="where to write the short summary (default: reports/study-<corner>.md, with "
                         "reports/characterization-<corner>.md beside it, for the full default job; none otherwise)")
     _common(s)
+
+    v = sub.add_parser("coverage", help="how many of the kit's cells piecegrid characterises, and why not the others",
+                       description="Put every cell of the kit's shipped Liberty through the checks `characterize` "
+                                   "makes before simulating; print the counts and the reasons for refusal.")
+    v.add_argument("--corner", default="tt", help="whose shipped Liberty lists the cells (default: %(default)s)")
+    v.add_argument("--out", type=Path, default=None, help="also write the report (markdown) to this file")
+
+    g = sub.add_parser("design", help="time a routed design with the kit's Liberty and with piecegrid's; SPICE referee",
+                       description="OpenSTA on VERILOG + SPEF + SDC twice (the kit's shipped Liberty; piecegrid's "
+                                   "--liberty, with the kit's tables standing in only for cells piecegrid does not "
+                                   "characterise yet), the differences per endpoint and along the worst paths, and the "
+                                   "worst setup and hold paths simulated at transistor level in ngspice.")
+    g.add_argument("--verilog", type=Path, required=True, help="gate-level netlist (e.g. ORFS 6_final.v)")
+    g.add_argument("--spef", type=Path, required=True, help="its parasitics (6_final.spef)")
+    g.add_argument("--sdc", type=Path, required=True, help="its constraints (6_final.sdc)")
+    g.add_argument("--liberty", type=Path, required=True,
+                   help="piecegrid's library of the netlist's cells (characterize --cells-from-netlist)")
+    g.add_argument("--out", type=Path, default=Path("build/design"),
+                   help="folder for the stand-in library, decks, plots and report.md (default: %(default)s)")
+    g.add_argument("--report", type=Path, default=None, help="also write the report here (e.g. reports/gcd-tt.md)")
+    g.add_argument("--paths", type=int, default=5, help="worst setup paths compared stage by stage (default: 5)")
+    g.add_argument("--corner", default=None, help="corner of both libraries and of the referee (default: tt)")
+    g.add_argument("-j", "--jobs", type=_jobs, default=cores(), help="ngspice processes at once (default: %(default)s)")
+    g.add_argument("--cache", type=Path, default=Path("build/cache"), help="result cache folder (default: %(default)s)")
+    g.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
+    g.add_argument("--quiet", action="store_true", help="no progress bars")
 
     k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files")
     k.add_argument("liberty", nargs="+", type=Path)
@@ -333,8 +366,38 @@ def check_libraries(paths: list[Path], log=print) -> None:
             log(f"Yosys mapped {top} with {p.name}: {sum(cells.values())} cells of {len(cells)} kinds")
 
 
+def netlist_cells(path: Path, corner: str, skip_unsupported: bool, log=print) -> list[str]:
+    """The cell kinds of a gate-level netlist that piecegrid characterises; the others named.
+
+    Cells without timing are skipped; a cell piecegrid refuses (sequential, tri-state, ...) fails
+    the netlist unless skip_unsupported; a cell that is not in the kit always does."""
+    from . import coverage, verilog
+    if not path.is_file():
+        raise PiecegridError(f"--cells-from-netlist {path}: no such file")
+    kinds = verilog.read(path).cell_kinds()
+    if not kinds:
+        raise PiecegridError(f"{path}: no cell instance")
+    for c in kinds:
+        kit.lef_macro(c)                      # unknown cell: an error naming it
+    verdicts = [coverage.verdict(c, corner) for c in sorted(kinds)]
+    skipped = [v for v in verdicts if not v.timed]
+    refused = [v for v in verdicts if v.timed and not v.supported]
+    log(f"{path.name}: {len(kinds)} cell kinds, {sum(kinds.values())} instances; "
+        f"skipped, no timing: {', '.join(kit.short_name(v.cell) for v in skipped) or 'none'}")
+    if refused and not skip_unsupported:
+        raise PiecegridError(f"{path.name} uses {len(refused)} cells piecegrid does not characterise yet: "
+                             + "; ".join(v.message for v in refused) + " (--skip-unsupported characterises the rest)")
+    for v in refused:
+        log(f"not characterised: {v.message}")
+    return [kit.short_name(v.cell) for v in verdicts if v.supported]
+
+
 def cmd_characterize(args) -> int:
     args.corner = args.corner or "tt"
+    if args.cells_from_netlist is not None:
+        args.cells = netlist_cells(args.cells_from_netlist, args.corner, args.skip_unsupported)
+    elif args.skip_unsupported:
+        raise PiecegridError("--skip-unsupported goes with --cells-from-netlist")
     from .library import library_name, write_grid
     t0 = time.monotonic()
     grid = Grid(args.size, *args.spacing)
@@ -351,7 +414,8 @@ def cmd_characterize(args) -> int:
     if ch.flops:
         from .sequential.flop import characterize as characterize_flops
         characterize_flops(ch.flops, runner, grid, constraint_index=args.constraint_index)
-    path = write_grid(ch, grid, tables, args.out, args.name)
+    from .library import cost_note
+    path = write_grid(ch, grid, tables, args.out, args.name, cost_note(runner))
     print(f"wrote {path} ({len(ch.cells) + len(ch.flops)} cells, {len(tables)} combinational arcs"
           f"{f', {len(ch.flops)} flip-flops' if ch.flops else ''}; {runner.simulated} ngspice points in "
           f"{runner.processes} processes, {time.monotonic() - t0:.0f} s)")
@@ -445,6 +509,36 @@ def cmd_study(args) -> int:
     return 0
 
 
+def cmd_coverage(args) -> int:
+    from . import coverage
+    verdicts = coverage.survey(kit.corner(args.corner).name)
+    for line in coverage.lines(verdicts, args.corner):
+        print(line)
+    if args.out is not None:
+        _writable_dir(args.out.parent, "--out")
+        print(f"wrote {coverage.write(args.out, verdicts, args.corner)}")
+    return 0
+
+
+def cmd_design(args) -> int:
+    from .design import job
+    from .liberty.writer import write_atomic
+    args.corner = args.corner or "tt"
+    for what in ("verilog", "spef", "sdc", "liberty"):
+        if not getattr(args, what).is_file():
+            raise PiecegridError(f"--{what} {getattr(args, what)}: no such file")
+    _writable_dir(args.out, "--out")
+    if args.report is not None:
+        _writable_dir(args.report.parent, "--report")
+    d = job.prepare(job.Design(args.verilog, args.spef, args.sdc, args.liberty, kit.corner(args.corner).name),
+                    args.out)
+    text, _ = job.run(d, args.out, _runner(args), args.paths)
+    for target in [args.out / "report.md"] + ([args.report] if args.report is not None else []):
+        write_atomic(target, text)
+        print(f"wrote {target}")
+    return 0
+
+
 def cmd_check(args) -> int:
     check_libraries(args.liberty)
     return 0
@@ -462,7 +556,7 @@ def main(argv=None) -> int:
     try:
         with interrupt.handling():
             return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check,
-                    "extract": cmd_extract}[args.command](args)
+                    "extract": cmd_extract, "coverage": cmd_coverage, "design": cmd_design}[args.command](args)
     except PiecegridError as exc:
         print(f"piecegrid: error: {one_line(exc)}", file=sys.stderr)
         return 1
