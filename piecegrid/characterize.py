@@ -92,12 +92,14 @@ def set_tag(corner: str, kind: str) -> str:
 
 def refuse(cell: str, corner: str) -> kit.LefMacro:
     """Refuse, before anything runs, a cell the Characterizer cannot time (kit.refuse_untimed, and
-    sequential cells); its LEF macro otherwise. A tie cell (no input) is taken: function, no arcs."""
+    the sequential cells piecegrid.sequential does not do yet); its LEF macro otherwise. A tie cell (no input) is taken: function, no arcs."""
     lef = kit.refuse_untimed(cell, corner)
-    state = kit.state_group(cell, corner)
-    if lef.clocks or state:
-        why = f"clock pin {', '.join(lef.clocks)}" if lef.clocks else f"a {state} group in the kit's Liberty"
-        raise PiecegridError(f"{lef.name} is sequential ({why}): piecegrid characterises combinational cells")
+    if lef.clocks:
+        from .sequential import supported
+        supported(kit.full_name(cell), lef, corner)      # refuses, naming the cell, the kinds not done yet
+    elif kit.state_group(cell, corner):
+        raise PiecegridError(f"{lef.name} is sequential (a {kit.state_group(cell, corner)} group in the kit's "
+                             f"Liberty, no clock pin in its LEF): not supported yet")
     return lef
 
 
@@ -126,9 +128,6 @@ class Characterizer:
         for c in cells:
             sub = kit.subckt(c, netlist)
             lef = kit.lef_macro(c)
-            if lef.clocks:
-                from .sequential import supported
-                supported(sub.name, lef, corner)       # refuses, naming the cell, what is not done yet
             for p in lef.inputs + lef.outputs:
                 if p not in sub.ports:
                     raise PiecegridError(f"netlist {sub.source}: {sub.name} lacks pin {p} that the LEF declares")

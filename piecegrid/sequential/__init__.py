@@ -50,6 +50,10 @@ def supported(name: str, lef, corner_name: str) -> None:
         why = f"outputs {', '.join(lef.outputs)}"
     elif re.search(r"^\s*latch\s*\(", text, re.M):
         why = f"a latch (enable {lef.clocks[0]}, in the kit's Liberty)"
+    elif not re.search(r"^\s*ff\s*\(", text, re.M):
+        why = "no ff group in the kit's Liberty (a clock gate or other state element)"
+    elif re.search(r'clocked_on\s*:\s*"\s*!', text):
+        why = f"a falling-edge clock ({lef.clocks[0]})"
     if why:
         raise PiecegridError(f"{name} is sequential (clock pin {', '.join(lef.clocks)}) with {why}: not supported "
                              f"yet (piecegrid characterises combinational cells and flip-flops with one clock, one data "
