@@ -34,7 +34,7 @@ STEPS_PER_TRANSITION = 35       # max step = transition estimate / 35 (cell.sp: 
 MIN_STEPS_PER_TRANSITION = 17   # after the run: fewer steps than this in the measured transition -> rerun
 SETTLE_FRACTION = 0.02          # output within 2 % of its rail before the next edge
 EARLY_STOP = True               # stop a run once its last edge has settled (not a charge point's)
-STOP_FRACTION = 0.01            # ... to within 1 % of its rail
+STOP_FRACTION = 0.001           # ... to within 0.1 % of its rail (the energy from VPWR, not the delays, needs it so close)
 STOP_AFTER = 2                  # ... and no sooner than this many estimated transitions after its ramp
 PRINTED = 1e-4                  # relative slack for values ngspice echoes with 6 digits
 MAX_TRIES = 4
@@ -198,8 +198,13 @@ class Measurer:
             trans = abs(r) / self.h.slew_derate_from_library
             charge = abs(raw["q" + e]) / self.vdd / self.cf if p.charge else None
             # i(VPWR) is the current into the source's + node: the energy it delivers is -vdd x its integral
-            edges.append(Edge(out_rise, raw["d" + e] / self.ts, trans / self.ts, charge,
-                              -raw["e" + e] * self.vdd / self.cf))
+            energy = -raw["e" + e] * self.vdd / self.cf
+            if e == "2" and out_rise and raw["tl"] < tm["tstop"] * (1 - PRINTED):
+                # stopped early with the rising output short of VDD by (vdd - s2): the load's remaining
+                # charge, load x (vdd - s2), still comes from VPWR (measured: without this term the early
+                # stop loses up to 1 % of C x VDD^2, half the internal energy of a heavily loaded edge)
+                energy += p.load * self.vdd * (self.vdd - raw["s2"])
+            edges.append(Edge(out_rise, raw["d" + e] / self.ts, trans / self.ts, charge, energy))
         # 2) enough steps inside the measured transition? otherwise a finer step
         shortest = min(e.transition for e in edges)
         if shortest * self.ts / tm["tmax"] < MIN_STEPS_PER_TRANSITION:

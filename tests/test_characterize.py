@@ -175,4 +175,4 @@ def test_the_early_stop_changes_no_measured_value(sample, figures):
     figures.append(f"early stop on {len(points)} points (nand2_1, fa_1): delay {delay:.2e}, transition {trans:.2e}, "
                    f"pin capacitance {cap:.2e}, energy from VPWR {energy:.2e} relative; ngspice {seconds[True]:.1f} s against "
                    f"{seconds[False]:.1f} s without")
-    assert delay < 1e-4 and trans < 1e-4 and cap < 1e-3, (delay, trans, cap)
+    assert delay < 1e-4 and trans < 1e-4 and cap < 1e-3 and energy < 2e-3, (delay, trans, cap, energy)

@@ -34,10 +34,10 @@ TSTOP = 2.58333333e-9 * 1.01       # POINT's run: t1 + (ramp + hold) x 2, and 1 
 
 def good_raw():
     # input rises -> Y falls (r < 0), input falls -> Y rises (r > 0); times in seconds, charge in coulombs;
-    # tl: where the run ended, here stopped early with Y (s2) within 1 % of VDD;
+    # tl: where the run ended, here stopped early with Y (s2) within 0.1 % of VDD;
     # e: the integral of i(VPWR), the current into the source's + node (negative while VPWR delivers)
     return {"d1": 60e-12, "r1": -80e-12, "s1": 1e-6, "q1": -3.6e-15, "e1": 1e-15,
-            "d2": 70e-12, "r2": 110e-12, "s2": 1.785, "q2": 3.6e-15, "tl": 1.9e-9, "e2": -20e-15}
+            "d2": 70e-12, "r2": 110e-12, "s2": 1.7985, "q2": 3.6e-15, "tl": 1.9e-9, "e2": -20e-15}
 
 
 def test_a_good_point_reads_as_library_values(measurer):
@@ -48,7 +48,9 @@ def test_a_good_point_reads_as_library_values(measurer):
     assert rise.delay == pytest.approx(0.070) and rise.transition == pytest.approx(0.110)
     assert got.rise_in.charge_cap is None                       # an early-stopped run measures no charge
     assert got.rise_in.energy == pytest.approx(-0.0018)        # 1 fC back into VPWR at 1.8 V: -1.8 fJ, in pJ
-    assert got.fall_in.energy == pytest.approx(0.036)          # 20 fC from VPWR at 1.8 V = 36 fJ = 0.036 pJ
+    # 20 fC from VPWR at 1.8 V = 36 fJ = 0.036 pJ, and the stopped run's rising Y still lacks 1.5 mV on its
+    # 0.01 pF load: 0.01 pF x 1.8 V x 1.5 mV more from VPWR
+    assert got.fall_in.energy == pytest.approx(0.036 + 0.01 * 1.8 * 0.0015)
 
 
 def test_a_charge_point_reads_its_charge_and_runs_to_tstop(measurer):
@@ -64,7 +66,7 @@ def test_a_charge_point_reads_its_charge_and_runs_to_tstop(measurer):
 
 def test_the_early_stop_is_in_every_deck_but_a_charge_point_s(measurer):
     deck = measurer.tran_task(POINT).body("0")
-    assert "stop when time >" in deck and "v(Y) > 1.782" in deck and "INTEG i(VA)" not in deck
+    assert "stop when time >" in deck and "v(Y) > 1.7982" in deck and "INTEG i(VA)" not in deck
     deck = measurer.tran_task(CHARGE_POINT).body("0")
     assert "stop when" not in deck and "INTEG i(VA)" in deck
     assert measurer.tran_task(POINT).key != measurer.tran_task(CHARGE_POINT).key

@@ -429,7 +429,7 @@ points): 56 min wall.
   whole section and the trimmed one and compares them (also checked by hand at ss and ff).
 * Each transient drives the related pin up, holds, and drives it down: one run gives both edges.
 * **Early stop** (`spice/early_stop.sp`, `measure.EARLY_STOP`): the run stops once the output is within
-  1 % of its rail after the second edge (an ngspice `stop when` with three conditions: past the second
+  0.1 % of its rail after the second edge (an ngspice `stop when` with three conditions: past the second
   ramp plus two estimated transitions, before the hold's end, the output level), so the hold after
   the second edge is not simulated to its end; every delay and transition has been measured by then.
   The hold after the first edge is kept whole: the second edge starts from the state the first leaves,
@@ -445,7 +445,13 @@ points): 56 min wall.
   and fa_1 (tables within 1e-4, pin capacitance within 0.1 %). Each run echoes where it ended (`tl`):
   a run that is neither at tstop nor at its early stop is refused, and ngspice writes its log with
   `-o`, stdout and stderr in order, so an aborted analysis ("Timestep too small") is refused by name
-  for the point it belongs to (`tests/cases/aborted_tran.log`).
+  for the point it belongs to (`tests/cases/aborted_tran.log`). The energy from VPWR (power) needs the
+  stop closer than the delays do: stopped at 1 % of the rail, a rising output still lacks 1 % of its
+  load's charge, measured as up to 1 % of C x VDD^2, half the internal energy of a heavily loaded
+  nand2_1 edge. So the stop is at 0.1 %, and the load's remaining charge, load x (VDD - v(out)), is
+  added to the energy of an early-stopped rising edge: nand2_1 at the four table corners then agrees
+  with whole-hold runs within 0.09 % (0.0005 pF, where the cell's own output capacitance is the
+  rest) and 0.002 % (0.1 pF); the CI test above also holds the energy within 0.2 %.
 * The time step is set per point: max step = expected output transition / 35, reltol 1e-5,
   trapezoidal integration (`method=trap` in `cell.sp`). Measured against a Gear /400 reference on
   400 points (the ten cells, first arc each, the 4 table corners and 36 interior points of the 9x9
