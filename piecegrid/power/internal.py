@@ -86,8 +86,20 @@ def arc_energy(cd, r: PointResult, out_rise: bool) -> float:
     loads = sum((p.load if o == arc.out else p.other_load) * vdd * vdd for o in outs if cd.table.value(o, after))
     pin = cd.pin_power.get(arc.pin)
     own = pin.at(p.slew, in_rise) if pin is not None else 0.0
-    inside = (edge.energy - loads - own) / len(outs)       # the cell's own energy, shared by the switching outputs
+    inside = (edge.energy + _short_swing(r, edge, vdd) - loads - own) / len(outs)   # the cell's own, shared
     return inside + (0.5 if out_rise else -0.5) * p.load * vdd * vdd
+
+
+def _short_swing(r: PointResult, edge, vdd: float) -> float:
+    """What VPWR would still give the load for a full swing: a rising output that ends its window short of
+    VDD (measure.py accepts 2 %) or starts it above 0 V (the previous edge's end) took C VDD x that much
+    less charge. Zero for a falling output: its load discharges to VGND."""
+    if not edge.out_rise:
+        return 0.0
+    first = edge is r.rise_in
+    end = r.raw["s1" if first else "s2"]
+    start = 0.0 if first else r.raw["s1"]          # edge 1 starts from the DC operating point, on the rail
+    return r.point.load * vdd * ((vdd - end) + start)
 
 
 def _pin_task(m: Measurer, pin: str, side: dict[str, int], slew: float, other_load: float) -> Task:
