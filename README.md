@@ -171,11 +171,11 @@ energy a cycle, where the +-1/2 C VDD^2 no longer dominate. Pooled medians:
 
 | netlists | rise_power | fall_power | cycle | leakage per state, ours / shipped (median, range) |
 |---|---|---|---|---|
-| plain | 8.7 % | 39.9 % | 35.1 % | 1.24 (0.10 to 26.1) |
-| extracted (C) | 12.5 % | 36.6 % | 10.1 % | 1.17 (0.08 to 25.9) |
+| plain | 8.8 % | 39.9 % | 34.5 % | 1.24 (0.10 to 26.1) |
+| extracted (C) | 12.7 % | 36.6 % | 10.0 % | 1.17 (0.08 to 25.9) |
 
-* The cell's own energy needs the layout's capacitance as the delays do: per cycle 35.1 % plain,
-  10.1 % extracted (clkinv_8 34.2 -> 10.8 %, buf_1 35.1 -> 8.7 %, maj3_1 36.5 -> 3.5 %). Input pin
+* The cell's own energy needs the layout's capacitance as the delays do: per cycle 34.5 % plain,
+  10.0 % extracted (clkinv_8 34.2 -> 10.8 %, buf_1 35.1 -> 8.8 %, maj3_1 36.5 -> 3.6 %). Input pin
   energies are below the kit's: ours / shipped median 0.57 plain (0.0 to 1.94; a21oi_1 B1 under A1&A2
   draws next to nothing where the kit has 0.0017 pJ), 0.68 extracted (0.04 to 1.66).
 * At the heaviest shipped load every single-output cell's tables are within 5.8 % of the kit's on

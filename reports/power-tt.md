@@ -8,17 +8,17 @@
 
 | cell | points | rise_power median / worst | fall_power median / worst | cycle median / worst | heaviest load, worst edge |
 |---|---|---|---|---|---|
-| a21oi_1 | 147 | 3.5 / 26.1 | 78.3 / 562.4 | 36.5 / 63.7 | 4.8 |
-| o2bb2a_2 | 196 | 17.3 / 35.5 | 16.0 / 450.7 | 26.8 / 37.2 | 2.1 |
-| mux2i_1 | 147 | 5.2 / 24.2 | 97.6 / 667.9 | 28.0 / 40.0 | 5.8 |
-| fa_1 | 294 | 55.1 / 951.4 | 109.5 / 971.8 | 62.7 / 537.1 | 26.6 |
-| xnor2_4 | 98 | 31.9 / 169.1 | 77.2 / 192.2 | 45.9 / 51.3 | 26.6 |
-| nand3b_1 | 147 | 1.7 / 11.6 | 63.9 / 298.6 | 32.4 / 40.3 | 2.1 |
+| a21oi_1 | 147 | 3.8 / 26.1 | 78.3 / 562.4 | 33.7 / 53.5 | 4.8 |
+| o2bb2a_2 | 196 | 17.3 / 35.5 | 16.0 / 450.7 | 26.5 / 37.2 | 2.1 |
+| mux2i_1 | 147 | 5.4 / 24.2 | 97.6 / 667.9 | 27.4 / 40.0 | 5.8 |
+| fa_1 | 294 | 55.1 / 951.4 | 109.5 / 971.8 | 62.6 / 537.1 | 26.6 |
+| xnor2_4 | 98 | 31.9 / 169.1 | 77.2 / 192.2 | 45.8 / 51.3 | 26.6 |
+| nand3b_1 | 147 | 1.7 / 11.6 | 63.9 / 298.6 | 32.4 / 40.2 | 2.1 |
 | maj3_1 | 147 | 24.3 / 57.4 | 20.3 / 477.8 | 36.5 / 41.5 | 2.4 |
 | clkinv_8 | 49 | 9.4 / 23.7 | 0.6 / 11.1 | 34.2 / 94.8 | 0.8 |
 | buf_1 | 49 | 10.1 / 43.8 | 36.1 / 556.1 | 35.1 / 38.7 | 2.4 |
-| nand2_1 | 98 | 1.6 / 17.2 | 18.4 / 360.8 | 30.9 / 58.3 | 1.8 |
-| pooled | | 8.7 / 951.4 | 39.9 / 971.8 | 35.1 / 537.1 | 26.6 |
+| nand2_1 | 98 | 1.6 / 17.2 | 18.4 / 360.8 | 30.9 / 58.4 | 1.8 |
+| pooled | | 8.8 / 951.4 | 39.9 / 971.8 | 34.5 / 537.1 | 26.6 |
 
 ### Input pin internal power (pins with a side vector under which no output switches)
 
@@ -76,7 +76,7 @@ piecegrid_tt_5x5_log_log.lib: read by OpenSTA with no error or warning.
 | buf_1 | 0 of 2 | sky130_fd_sc_hd__buf_1 A->X rise_power: library 0.0034746 pJ vs ngspice 0.0034063 pJ at (0.677172 ns, 0.000598175 pF): 2.0 % <= 10 % |
 | nand2_1 | 1 of 4 | sky130_fd_sc_hd__nand2_1 B->Y fall_power: library -0.00010582 pJ vs ngspice -0.00022055 pJ at (0.677172 ns, 0.000602438 pF): 14.2 % > 10 % |
 
-ngspice points simulated for this set: 5539, 1840 s wall
+ngspice points simulated for this set: 0, 3 s wall
 
 ## extracted netlists, tt
 
@@ -84,17 +84,17 @@ ngspice points simulated for this set: 5539, 1840 s wall
 
 | cell | points | rise_power median / worst | fall_power median / worst | cycle median / worst | heaviest load, worst edge |
 |---|---|---|---|---|---|
-| a21oi_1 | 147 | 8.2 / 78.7 | 65.1 / 510.3 | 4.7 / 26.9 | 4.2 |
-| o2bb2a_2 | 196 | 1.0 / 13.8 | 7.2 / 106.3 | 5.7 / 27.9 | 1.3 |
-| mux2i_1 | 147 | 28.4 / 69.1 | 92.8 / 644.6 | 4.2 / 22.8 | 5.6 |
-| fa_1 | 294 | 95.3 / 1435.1 | 92.4 / 943.7 | 41.5 / 954.6 | 22.4 |
-| xnor2_4 | 98 | 72.0 / 302.9 | 61.0 / 155.6 | 19.5 / 23.4 | 21.8 |
+| a21oi_1 | 147 | 9.4 / 78.7 | 65.1 / 510.3 | 5.1 / 26.9 | 5.3 |
+| o2bb2a_2 | 196 | 1.0 / 13.8 | 7.2 / 106.3 | 5.7 / 29.6 | 1.3 |
+| mux2i_1 | 147 | 28.7 / 69.2 | 92.8 / 644.6 | 4.9 / 25.2 | 5.8 |
+| fa_1 | 294 | 95.4 / 1435.1 | 92.4 / 943.7 | 41.0 / 954.6 | 22.4 |
+| xnor2_4 | 98 | 72.0 / 302.9 | 61.0 / 155.6 | 19.4 / 23.3 | 21.8 |
 | nand3b_1 | 147 | 22.9 / 112.1 | 32.6 / 154.6 | 16.0 / 94.7 | 3.7 |
-| maj3_1 | 147 | 10.0 / 28.5 | 28.8 / 444.5 | 3.5 / 15.8 | 0.9 |
+| maj3_1 | 147 | 10.0 / 28.5 | 28.8 / 444.5 | 3.6 / 15.8 | 0.9 |
 | clkinv_8 | 49 | 2.3 / 7.5 | 1.5 / 20.9 | 10.8 / 199.4 | 1.6 |
-| buf_1 | 49 | 3.7 / 13.2 | 5.7 / 69.5 | 8.7 / 36.8 | 2.0 |
-| nand2_1 | 98 | 11.6 / 69.8 | 12.7 / 321.4 | 14.3 / 141.4 | 2.8 |
-| pooled | | 12.5 / 1435.1 | 36.6 / 943.7 | 10.1 / 954.6 | 22.4 |
+| buf_1 | 49 | 3.8 / 13.2 | 5.7 / 69.5 | 8.8 / 38.1 | 2.1 |
+| nand2_1 | 98 | 11.6 / 69.8 | 12.7 / 321.4 | 14.4 / 141.5 | 2.8 |
+| pooled | | 12.7 / 1435.1 | 36.6 / 943.7 | 10.0 / 954.6 | 22.4 |
 
 ### Input pin internal power (pins with a side vector under which no output switches)
 
@@ -135,5 +135,8 @@ ngspice points simulated for this set: 5539, 1840 s wall
 | nand2_1 | 4 | 0.70, 0.58, 0.73 | 0.00145 / 0.00212 | 93 % |
 | pooled | 68 | 1.17, 0.08, 25.90 | | |
 
-ngspice points simulated for this set: 3884, 786 s wall
+ngspice points simulated for this set: 0, 2 s wall
 
+(Regenerated from the cache after the short-swing correction of internal.py, hence 0 points above. The
+first run simulated 5539 points for the plain set in 1840 s wall and 3884 for the extracted set in
+786 s wall, `-j 2` on two cores shared with another job.)
