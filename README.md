@@ -124,7 +124,15 @@ ngspice runs (`piecegrid/power/`):
   values as the delay tables). Measured inside the transients that give the delay tables, at no
   extra ngspice point: `point_tran.sp` integrates i(VPWR) over each edge's window, [t1, t2] and
   [t2, tend], the same windows as the input charge, whose ends measure.py already checks for a
-  settled output (so a shorter run ends in a measurement error, never a truncated integral).
+  settled output (so a shorter run ends in a measurement error, never a truncated integral). That
+  window is 10x the expected output transition + 100 ps after each ramp, longer where the output had
+  not come within 2 % of its rail; a rising output's remaining swing is added back (C VDD x the
+  shortfall). What it still cuts off is the tail of slow internal nodes: on 252 points (every
+  related_pin/output pair of the ten cells at 0.01, 0.2, 1.5 ns x 0.0005, 0.01 pF, max_capacitance) a
+  3x longer hold moves the tables by a median under 0.2 % of the floor below; worst fa_1 0.0026 pJ
+  (37.5 % of the floor, at a light load), o2bb2a_2 0.0015 pJ (11.7 %), maj3_1 0.00075 pJ (7.2 %), the
+  other cells 2.5 % at most. The time step (expected transition / 50) against / 400 with the same
+  hold, 135 points of six cells: median 0.005 %, worst 2.9 % of the floor (fa_1).
   Convention, per edge: **E(VPWR) - 1/2 C_load VDD^2 - the input pin's own energy** (below). It is
   the kit's: at the heaviest shipped load, where 1/2 C VDD^2 dominates, each edge of every
   single-output cell but xnor2_4 lies within 5.8 % of the shipped table (below; a convention of
