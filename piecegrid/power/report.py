@@ -25,6 +25,7 @@ from ..characterize import Characterizer
 from ..checks.sta import read_liberties
 from ..errors import PiecegridError
 from ..grid import Grid
+from ..liberty.reader import shipped_cell
 from ..library import write_grid
 from ..runner import Runner
 from . import check
@@ -83,7 +84,7 @@ def leakage_section(ch) -> list[str]:
         ratio = np.array([r[2] / r[5] for r in mine])
         allr.append(ratio)
         vpb = sum(r[4] for r in mine) / sum(r[2] for r in mine)
-        ref = check.shipped_cell(kit.shipped_liberty(ch.corner.name), name).cell_leakage
+        ref = shipped_cell(kit.shipped_liberty(ch.corner.name), name).cell_leakage
         out.append(f"| {kit.short_name(name)} | {len(mine)} | {np.median(ratio):.2f}, {ratio.min():.2f}, "
                    f"{ratio.max():.2f} | {cell_leakage(cd.leakage):.5f} / {ref:.5f} | {100 * vpb:.0f} % |")
     a = np.concatenate(allr)
