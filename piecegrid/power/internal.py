@@ -12,6 +12,8 @@ is shared between the two outputs' groups, which OpenSTA adds, while each keeps 
 and E_pin the input pin's own energy at that input slew and edge (below), which OpenSTA adds on every
 toggle of the pin. With one output this is E(VPWR) - 1/2 C VDD^2 - E_pin on both edges: over a rise
 and a fall the +-1/2 C VDD^2 cancel, and OpenSTA reports 1/2 C VDD^2 a toggle as switching power.
+E(VPWR) of a rising output is taken to a full swing (_short_swing): the settle check lets a window
+end 2 % short of the rail, which at a heavy load is C VDD x 36 mV, a few % of 1/2 C VDD^2.
 
 Input pin tables: E(VPWR) when the pin rises and falls under a side vector where no output
 switches (mean over those vectors), at PIN_SLEWS; written for every pin that has such a vector.
