@@ -66,14 +66,9 @@ class Header:
 
     @property
     def power_w(self) -> float:
-        """One leakage_power_unit in watts."""
+        """One leakage_power_unit in watts. (internal_power tables have no unit of their own: they are in
+        capacitive_load_unit x voltage_unit^2, pJ here, which is how OpenSTA's report_power reads them.)"""
         return _unit_scale(self.leakage_power_unit, "W")
-
-    @property
-    def energy_j(self) -> float:
-        """The unit of internal_power tables: capacitive_load_unit x voltage_unit^2 (pJ in the kit),
-        which is how OpenSTA reads them (report_power: the table value x 1e-12 J x toggles per second)."""
-        return self.cap_f * _unit_scale(self.voltage_unit, "V") ** 2
 
     @property
     def max_transition(self) -> float:
