@@ -214,7 +214,9 @@ the heaviest-load convention check on the single-vector, single-output pairs; th
 fresh off-grid runs (10 %, missed on nand2_1 B->Y as above); and two planted faults caught by value
 on the group that carries them (rise_power/fall_power swapped: 496 %; every value x1000: 101384 %)
 while the unplanted group passes. 446 transient points beyond the sample's tables (314 at shipped
-index points, 132 off-grid), and 14 input pin and 16 leakage points in the sample itself.
+index points, 132 off-grid), and 14 input pin and 16 leakage points in the sample itself: from an
+empty cache on two cores, 44 s and 25 s beyond the sample's 193 s (`pytest --durations=0
+tests/test_power.py`, 263.8 s in all).
 
 ## What CI checks (`make test`)
 
