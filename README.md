@@ -203,7 +203,7 @@ energy a cycle, where the +-1/2 C VDD^2 no longer dominate. Pooled medians:
   nand2_1 B->Y 14.2 % (fall_power at a slow input and the lightest load, -0.00011 pJ in the table
   against -0.00022 pJ, below the floor): missed, and the CI test that holds the sample to 10 % fails
   on nand2_1 B->Y. It is interpolation, not noise: fresh runs at nine slews at that load trace a smooth
-  convex curve (-0.00026 pJ at 0.43 ns, -0.00005 at 0.68, +0.00114 at 1.5) that the 5x5 grid spans with
+  convex curve (at 0.0006 pF: -0.00043 pJ at 0.43 ns, -0.00022 at 0.68, +0.00094 at 1.5) that the 5x5 grid spans with
   one segment from 0.43 to 1.5 ns.
 
 CI (`tests/test_power.py`, on the sample's own runs): one internal_power group per pair equal to the
