@@ -202,9 +202,9 @@ energy a cycle, where the +-1/2 C VDD^2 no longer dominate. Pooled medians:
   5x5 log/log library: 59 of 62 groups within 10 %; a21oi_1 A2->Y 11.0 %, xnor2_4 B->Y 10.7 %,
   nand2_1 B->Y 14.2 % (fall_power at a slow input and the lightest load, -0.00011 pJ in the table
   against -0.00022 pJ, below the floor): missed, and the CI test that holds the sample to 10 % fails
-  on nand2_1 B->Y. It is interpolation, not noise: fresh runs at nine slews at that load trace a smooth
-  convex curve (at 0.0006 pF: -0.00043 pJ at 0.43 ns, -0.00022 at 0.68, +0.00094 at 1.5) that the 5x5 grid spans with
-  one segment from 0.43 to 1.5 ns.
+  on nand2_1 B->Y. It is interpolation, not noise: fresh runs at nine slews trace a smooth convex
+  curve (at 0.0006 pF: -0.00043 pJ at 0.43 ns, -0.00022 at 0.68, +0.00094 at 1.5) that the 5x5 grid
+  spans with one segment from 0.43 to 1.5 ns.
 
 CI (`tests/test_power.py`, on the sample's own runs): one internal_power group per pair equal to the
 mean of its side vectors' tables, input pin tables exactly on the pins with a quiet vector, a
