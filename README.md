@@ -124,7 +124,15 @@ ngspice runs (`piecegrid/power/`):
   values as the delay tables). Measured inside the transients that give the delay tables, at no
   extra ngspice point: `point_tran.sp` integrates i(VPWR) over each edge's window, [t1, t2] and
   [t2, tend], the same windows as the input charge, whose ends measure.py already checks for a
-  settled output (so a shorter run ends in a measurement error, never a truncated integral).
+  settled output (so a shorter run ends in a measurement error, never a truncated integral). That
+  window is 10x the expected output transition + 100 ps after each ramp, longer where the output had
+  not come within 2 % of its rail; a rising output's remaining swing is added back (C VDD x the
+  shortfall). What it still cuts off is the tail of slow internal nodes: on 252 points (every
+  related_pin/output pair of the ten cells at 0.01, 0.2, 1.5 ns x 0.0005, 0.01 pF, max_capacitance) a
+  3x longer hold moves the tables by a median under 0.2 % of the floor below; worst fa_1 0.0026 pJ
+  (37.5 % of the floor, at a light load), o2bb2a_2 0.0015 pJ (11.7 %), maj3_1 0.00075 pJ (7.2 %), the
+  other cells 2.5 % at most. The time step (expected transition / 50) against / 400 with the same
+  hold, 135 points of six cells: median 0.005 %, worst 2.9 % of the floor (fa_1).
   Convention, per edge: **E(VPWR) - 1/2 C_load VDD^2 - the input pin's own energy** (below). It is
   the kit's: at the heaviest shipped load, where 1/2 C VDD^2 dominates, each edge of every
   single-output cell but xnor2_4 lies within 5.8 % of the shipped table (below; a convention of
@@ -171,11 +179,11 @@ energy a cycle, where the +-1/2 C VDD^2 no longer dominate. Pooled medians:
 
 | netlists | rise_power | fall_power | cycle | leakage per state, ours / shipped (median, range) |
 |---|---|---|---|---|
-| plain | 8.7 % | 39.9 % | 35.1 % | 1.24 (0.10 to 26.1) |
-| extracted (C) | 12.5 % | 36.6 % | 10.1 % | 1.17 (0.08 to 25.9) |
+| plain | 8.8 % | 39.9 % | 34.5 % | 1.24 (0.10 to 26.1) |
+| extracted (C) | 12.7 % | 36.6 % | 10.0 % | 1.17 (0.08 to 25.9) |
 
-* The cell's own energy needs the layout's capacitance as the delays do: per cycle 35.1 % plain,
-  10.1 % extracted (clkinv_8 34.2 -> 10.8 %, buf_1 35.1 -> 8.7 %, maj3_1 36.5 -> 3.5 %). Input pin
+* The cell's own energy needs the layout's capacitance as the delays do: per cycle 34.5 % plain,
+  10.0 % extracted (clkinv_8 34.2 -> 10.8 %, buf_1 35.1 -> 8.8 %, maj3_1 36.5 -> 3.6 %). Input pin
   energies are below the kit's: ours / shipped median 0.57 plain (0.0 to 1.94; a21oi_1 B1 under A1&A2
   draws next to nothing where the kit has 0.0017 pJ), 0.68 extracted (0.04 to 1.66).
 * At the heaviest shipped load every single-output cell's tables are within 5.8 % of the kit's on
@@ -194,7 +202,9 @@ energy a cycle, where the +-1/2 C VDD^2 no longer dominate. Pooled medians:
   5x5 log/log library: 59 of 62 groups within 10 %; a21oi_1 A2->Y 11.0 %, xnor2_4 B->Y 10.7 %,
   nand2_1 B->Y 14.2 % (fall_power at a slow input and the lightest load, -0.00011 pJ in the table
   against -0.00022 pJ, below the floor): missed, and the CI test that holds the sample to 10 % fails
-  on nand2_1 B->Y.
+  on nand2_1 B->Y. It is interpolation, not noise: fresh runs at nine slews trace a smooth convex
+  curve (at 0.0006 pF: -0.00043 pJ at 0.43 ns, -0.00022 at 0.68, +0.00094 at 1.5) that the 5x5 grid
+  spans with one segment from 0.43 to 1.5 ns.
 
 CI (`tests/test_power.py`, on the sample's own runs): one internal_power group per pair equal to the
 mean of its side vectors' tables, input pin tables exactly on the pins with a quiet vector, a
@@ -206,7 +216,9 @@ the heaviest-load convention check on the single-vector, single-output pairs; th
 fresh off-grid runs (10 %, missed on nand2_1 B->Y as above); and two planted faults caught by value
 on the group that carries them (rise_power/fall_power swapped: 496 %; every value x1000: 101384 %)
 while the unplanted group passes. 446 transient points beyond the sample's tables (314 at shipped
-index points, 132 off-grid), and 14 input pin and 16 leakage points in the sample itself.
+index points, 132 off-grid), and 14 input pin and 16 leakage points in the sample itself: from an
+empty cache on two cores, 44 s and 25 s beyond the sample's 193 s (`pytest --durations=0
+tests/test_power.py`, 263.8 s in all).
 
 ## Sequential cells
 
