@@ -198,13 +198,9 @@ class Measurer:
             trans = abs(r) / self.h.slew_derate_from_library
             charge = abs(raw["q" + e]) / self.vdd / self.cf if p.charge else None
             # i(VPWR) is the current into the source's + node: the energy it delivers is -vdd x its integral
-            energy = -raw["e" + e] * self.vdd / self.cf
-            if e == "2" and out_rise and raw["tl"] < tm["tstop"] * (1 - PRINTED):
-                # stopped early with the rising output short of VDD by (vdd - s2): the load's remaining
-                # charge, load x (vdd - s2), still comes from VPWR (measured: without this term the early
-                # stop loses up to 1 % of C x VDD^2, half the internal energy of a heavily loaded edge)
-                energy += p.load * self.vdd * (self.vdd - raw["s2"])
-            edges.append(Edge(out_rise, raw["d" + e] / self.ts, trans / self.ts, charge, energy))
+            # (a rising output's short swing, where the window ends below VDD, is power/internal.py's to add)
+            edges.append(Edge(out_rise, raw["d" + e] / self.ts, trans / self.ts, charge,
+                              -raw["e" + e] * self.vdd / self.cf))
         # 2) enough steps inside the measured transition? otherwise a finer step
         shortest = min(e.transition for e in edges)
         if shortest * self.ts / tm["tmax"] < MIN_STEPS_PER_TRANSITION:

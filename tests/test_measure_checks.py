@@ -48,9 +48,7 @@ def test_a_good_point_reads_as_library_values(measurer):
     assert rise.delay == pytest.approx(0.070) and rise.transition == pytest.approx(0.110)
     assert got.rise_in.charge_cap is None                       # an early-stopped run measures no charge
     assert got.rise_in.energy == pytest.approx(-0.0018)        # 1 fC back into VPWR at 1.8 V: -1.8 fJ, in pJ
-    # 20 fC from VPWR at 1.8 V = 36 fJ = 0.036 pJ, and the stopped run's rising Y still lacks 1.5 mV on its
-    # 0.01 pF load: 0.01 pF x 1.8 V x 1.5 mV more from VPWR
-    assert got.fall_in.energy == pytest.approx(0.036 + 0.01 * 1.8 * 0.0015)
+    assert got.fall_in.energy == pytest.approx(0.036)          # 20 fC from VPWR at 1.8 V = 36 fJ = 0.036 pJ
 
 
 def test_a_charge_point_reads_its_charge_and_runs_to_tstop(measurer):

@@ -460,10 +460,10 @@ points): 56 min wall.
   for the point it belongs to (`tests/cases/aborted_tran.log`). The energy from VPWR (power) needs the
   stop closer than the delays do: stopped at 1 % of the rail, a rising output still lacks 1 % of its
   load's charge, measured as up to 1 % of C x VDD^2, half the internal energy of a heavily loaded
-  nand2_1 edge. So the stop is at 0.1 %, and the load's remaining charge, load x (VDD - v(out)), is
-  added to the energy of an early-stopped rising edge: nand2_1 at the four table corners then agrees
-  with whole-hold runs within 0.09 % (0.0005 pF, where the cell's own output capacitance is the
-  rest) and 0.002 % (0.1 pF); the CI test above also holds the energy within 0.2 %.
+  nand2_1 edge. So the stop is at 0.1 % (nand2_1 at the four table corners: the energy from VPWR
+  within 0.09 % of whole-hold runs), and `power/internal.py` adds the rest of a rising output's swing,
+  load x VDD x (VDD - v(out)), to its internal energy; the CI test above holds the energy from VPWR
+  within 0.2 %.
 * The time step is set per point: max step = expected output transition / 35, reltol 1e-5,
   trapezoidal integration (`method=trap` in `cell.sp`). Measured against a Gear /400 reference on
   400 points (the ten cells, first arc each, the 4 table corners and 36 interior points of the 9x9
