@@ -33,6 +33,7 @@ from .sta import Path_
 HERE = Path(__file__).parent
 SETTLE_NS = 0.5            # after the last expected crossing, before the run stops
 STEPS_PER_SLEW = 50        # max time step = the fastest slew on the path / 50
+MIN_RAMP_NS = 0.001        # the launch ramp where OpenSTA's slew is 0
 
 
 @dataclass
@@ -248,6 +249,10 @@ def build(path: Path_, spef: Spef, cells: dict, header, liberty_cells: dict | No
     vdd = header.nom_voltage
     rising = launch.edge == "rise"
     ramp = header.ramp_time(launch.slew, rising)
+    if ramp < MIN_RAMP_NS:        # an ideal edge (an input port with no input transition): a fast ramp
+        notes.append(f"OpenSTA's slew at {launch.pin} is {launch.slew:g} ns (an ideal edge): the deck ramps in "
+                     f"{1000 * MIN_RAMP_NS:g} ps")
+        ramp = MIN_RAMP_NS
     span = path.stages[-1].arrival - launch.arrival
     t1 = 0.05
     tstop = t1 + ramp + 3 * span + SETTLE_NS

@@ -164,9 +164,10 @@ ngspice stand-in first on `PATH` and asserts it was never started.
   the same name (for `study`, a `measured.json` of other cells) is refused; `--force` overwrites it. A
   rerun of the same cells rewrites the file.
 * **Cells and kit, before any simulation:** unknown cell, missing kit (`PDK_ROOT`), netlist with an
-  undefined subckt, sequential cells (a clock pin), fill/decap/tap/diode cells (`fill/decap/tap cell:
-  no timing`), tie cells (no input), tri-state outputs (`tri-state output Z: not supported yet`, from the
-  kit's Liberty `three_state`).
+  undefined subckt, sequential cells (a clock pin, or an ff/latch/statetable group in the kit's Liberty),
+  fill/decap/tap/diode cells (`fill/decap/tap cell: no timing`), tri-state outputs (`tri-state output Z:
+  not supported yet`, from the kit's Liberty `three_state`), a supply pin other than VPWR/VGND/VPB/VNB
+  (KAPWR, LOWLVPWR). A tie cell (conb_1) is characterised: its function from a DC run, no arcs.
 * **The header (`--header-liberty`), before any simulation:** malformed, a value missing, thresholds
   out of order, `default_max_transition` not above 0.01 ns, and units other than the kit's:
   `time_unit "1ns"`, `capacitive_load_unit (1, pf)`, `voltage_unit "1V"` (the same scale in other words,
@@ -266,6 +267,11 @@ piecegrid/
                     corners as OpenSTA scenes (scenes.tcl)
   faults.py         planted faults and the library check that must catch them
   study.py          the default job; report.py and plots.py write its report
+  verilog.py        gate-level Verilog: modules, ports, nets, instances (strict, errors with file:line)
+  coverage.py       which of the kit's cells piecegrid characterises, and why not the others
+  design/           a routed design: timing.tcl and sta.py (OpenSTA), spef.py, standin.py (kit cells
+                    piecegrid lacks), compare.py, referee.py + referee.sp (a path in ngspice), job.py
+                    (`piecegrid design`), release_cost.py (the certified release, measured and projected)
 ```
 
 Tests: `tests/` (inputs written for the project in `tests/cases/`, files taken from elsewhere in
