@@ -98,7 +98,8 @@ def run(d: Design, out: Path, runner, paths: int = 5, log=print) -> tuple[str, d
     lib_cells = read_library(d.liberty)[1]
     for kind, p, p_shipped in (("setup", worst[0], pairs[0][0]), ("hold", hold, hold_shipped)):
         deck = referee.build(p, spef, ch.cells, ch.header, lib_cells, corner=d.corner, ports=referee.port_loads(d.sdc),
-                             title=f"{d.top} worst {kind} path: {p.startpoint} -> {p.endpoint}")
+                             title=f"{d.top} worst {kind} path: {p.startpoint} -> {p.endpoint}",
+                             delay="max" if kind == "setup" else "min")
         (out / f"referee_{kind}.sp").write_text(deck.text)
         log(f"referee ({kind}): {len(deck.pins)} pins, {len(deck.loads)} load instances, ngspice ...")
         verdicts.append((kind, referee.simulate(deck, p, {OURS: p, SHIPPED: p_shipped}, ch.header)))
@@ -124,10 +125,29 @@ def referee_section(verdicts) -> str:
                      f"nets simulated as their cells (inputs low, outputs open), input slew {v.deck.launch_slew:g} ns")
     head = ["path", "from -> to", "cells", "ngspice (ns)", "OpenSTA piecegrid (ns)", "OpenSTA shipped (ns)",
             "closer", "edge mismatches"]
+    stages = []
+    for kind, v in verdicts:
+        srows = []
+        prev = {OURS: 0.0, SHIPPED: 0.0, "spice": 0.0}
+        for p in v.deck.pins[1:]:
+            st = next(s for s in v.path.stages if s.pin == p)
+            if not (st.cell and st.load is not None) and p != v.endpoint:
+                continue                    # cell output pins (and the endpoint): each row a stage and its wire
+            step = {k: (v.spice[p] if k == "spice" else v.sta[k][p]) - prev[k] for k in prev}
+            srows.append([f"`{p}`", kit.short_name(st.cell) if st.cell else "port", st.edge,
+                          f"{1000 * step['spice']:.1f}", f"{1000 * step[OURS]:.1f}", f"{1000 * step[SHIPPED]:.1f}",
+                          f"{1000 * v.spice[p]:.1f}", f"{1000 * v.sta[OURS][p]:.1f}", f"{1000 * v.sta[SHIPPED][p]:.1f}"])
+            prev = {"spice": v.spice[p], OURS: v.sta[OURS][p], SHIPPED: v.sta[SHIPPED][p]}
+        stages.append(f"\n{kind} path, stage by stage (ps; a stage: the wire into a cell and the cell, to its "
+                      f"output pin):\n\n" + md_table(
+                          ["pin", "cell", "edge", "ngspice", "piecegrid", "shipped", "arrival ngspice",
+                           "arrival piecegrid", "arrival shipped"], srows))
     return ("## SPICE as referee\n\nArrival at the endpoint after the launch pin's 50 % crossing: ngspice on the "
-            "transistor-level path (the kit's plain cell netlists, the path's SPEF R and C), and OpenSTA under each "
+            "transistor-level path (the kit's plain cell netlists, the path's SPEF R and C; side inputs at the vector "
+            "of the timing group OpenSTA takes with piecegrid's library: slowest for setup, fastest for hold), "
+            "and OpenSTA under each "
             "library on the same pins and edges. Error = (OpenSTA - ngspice) / ngspice.\n\n"
-            + md_table(head, rows) + "\n" + "\n".join(notes) + "\n")
+            + md_table(head, rows) + "\n" + "\n".join(notes) + "\n" + "".join(stages))
 
 
 def report(d: Design, timing: dict, diffs: dict, pairs: list, verdicts: list, png: Path, seconds: float) -> str:

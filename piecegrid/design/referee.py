@@ -2,8 +2,8 @@
 
 The deck (referee.sp) holds, for the path OpenSTA reports:
   * every cell of the path as the kit's subckt, its side inputs tied to the vector that sensitises the
-    path's edge (from piecegrid's DC runs; where several do, the one of piecegrid's default timing
-    group, the worst);
+    path's edge (from piecegrid's DC runs; where several do, the one whose timing group OpenSTA takes:
+    the slowest at the stage's slew and load for a setup path, the fastest for a hold path);
   * every net of the path as SPEF gives it: resistors, capacitors to ground, coupling capacitors
     grounded at this net's end (no aggressor switches);
   * every other pin on those nets (side fanout, the endpoint) as the kit's subckt of its cell, its
@@ -20,8 +20,6 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import numpy as np
 
 from .. import kit, templates
 from ..errors import MeasurementError, PiecegridError
@@ -129,22 +127,29 @@ def _stages(path: Path_) -> list[tuple]:
     return out
 
 
-def side_vector(cd, liberty_cell, pin: str, out: str, sense: str) -> dict:
-    """Side inputs that sensitise pin->out with this sense: piecegrid's default (worst) group's vector."""
+def side_vector(cd, liberty_cell, pin: str, out: str, sense: str, rising: bool, slew: float, load: float,
+                delay: str = "max") -> dict:
+    """Side inputs that sensitise pin->out with this sense, as OpenSTA picks among the `when` groups of
+    piecegrid's library: the group whose cell_rise/cell_fall at this stage's input slew and load is the
+    largest for a setup (max) path, the smallest for a hold (min) path."""
+    from ..models.bilinear import lookup
     arcs = [a for a in cd.arcs if a.pin == pin and a.out == out and a.sense == sense]
     if not arcs:
         raise PiecegridError(f"{cd.name}: no {sense} arc {pin}->{out} in the DC runs, but OpenSTA timed one")
     if len(arcs) == 1 or liberty_cell is None:
         return dict(arcs[0].side)
-    groups = liberty_cell.arcs(out, pin, sense)
-    default = next((g for g in groups if not g.when), None)
-    for g in groups:
-        if default is not None and g.when and all(np.array_equal(g.tables[t].values, default.tables[t].values)
-                                                  for t in default.tables):
-            match = [a for a in arcs if a.when == g.when.replace(" ", "")]
-            if match:
-                return dict(match[0].side)
-    raise PiecegridError(f"{cd.name}: the default group {pin}->{out} {sense} matches none of its `when` groups")
+    table = "cell_rise" if rising else "cell_fall"
+    by_when = {a.when: a for a in arcs}
+    scored = []
+    for g in liberty_cell.arcs(out, pin, sense):
+        w = g.when.replace(" ", "")
+        if w in by_when:
+            t = g.tables[table]
+            scored.append((float(lookup(t.index_1, t.index_2, t.values, slew, load)), w))
+    if not scored:
+        raise PiecegridError(f"{cd.name}: no `when` group {pin}->{out} {sense} in the library matches its DC arcs")
+    pick = max(scored) if delay == "max" else min(scored)
+    return dict(by_when[pick[1]].side)
 
 
 def _subckt(cell: str, netlist: Path | None):
@@ -153,7 +158,8 @@ def _subckt(cell: str, netlist: Path | None):
 
 
 def build(path: Path_, spef: Spef, cells: dict, header, liberty_cells: dict | None = None,
-          netlist: Path | None = None, title: str = "", corner: str = "tt", ports: dict | None = None) -> Deck:
+          netlist: Path | None = None, title: str = "", corner: str = "tt", ports: dict | None = None,
+          delay: str = "max") -> Deck:
     """cells: full name -> CellData (arcs from DC runs) of every cell on the path; ports: output port ->
     external load (pF, from the SDC: port_loads)."""
     nodes = Nodes()
@@ -211,7 +217,10 @@ def build(path: Path_, spef: Spef, cells: dict, header, liberty_cells: dict | No
         includes[sub.name] = f
         cd = cells[sub.name]
         sense = POSITIVE if e_in == e_out else NEGATIVE
-        side = side_vector(cd, (liberty_cells or {}).get(sub.name), pin, out, sense)
+        st_in = next(x for x in path.stages if x.pin == f"{inst}/{pin}")
+        st_out = next(x for x in path.stages if x.pin == f"{inst}/{out}")
+        side = side_vector(cd, (liberty_cells or {}).get(sub.name), pin, out, sense, e_out == "rise",
+                           st_in.slew, st_out.load, delay)
         conn = {}
         for p in sub.ports:
             if p in kit.POWER_PINS:

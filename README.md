@@ -114,6 +114,53 @@ Any combinational sky130_fd_sc_hd cell works the same way; pins and area come fr
 (default: the core count); `--netlist` takes another SPICE file holding the subckts (for example a
 Magic extraction); `--header-liberty` another header.
 
+## A routed design: gcd (`make gcd`), and coverage
+
+```sh
+make gcd                 # needs FLOW_HOME (OpenROAD-flow-scripts' flow/); GCD_GRID="--size 5" for a cheaper grid
+.venv/bin/piecegrid coverage --out reports/coverage.md
+```
+
+`make gcd` runs the ORFS flow for sky130hd/gcd once into `build/gcd/flow` (skipped when `6_final.spef`
+is there; about 4 min on 2 cores), then `piecegrid characterize --cells-from-netlist 6_final.v
+--skip-unsupported` (`piecegrid/verilog.py` reads the netlist: 67 cell kinds, 471 instances; cells
+without timing would be skipped and named; cells piecegrid refuses are named, and without
+`--skip-unsupported` refuse the netlist), then `piecegrid design`: OpenSTA on `6_final.v` + `.spef` +
+`.sdc` with the kit's shipped tt Liberty and with piecegrid's (`piecegrid/design/timing.tcl`), the
+comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `build/gcd/plots/`).
+
+* **Flip-flops are not characterised yet** (dfxtp_1, dfxtp_4, edfxtp_1: 35 instances). Both runs read
+  them from a stand-in library cut from the kit's shipped Liberty (`build/gcd/kit_standin.lib`, named
+  in the report), so clock-to-Q, setup and hold are the kit's in both columns. The stand-ins are
+  whatever the design uses and piecegrid's library lacks: once piecegrid characterises flip-flops,
+  they leave the list by themselves.
+* **Grid: 7x7 log/log for every cell**, not the certified release grid per cell. The release costs
+  too much for 64 cells: `python -m piecegrid.design.release_cost` certifies a sample of the netlist's
+  cells and projects over all 352 arcs (figures below). The 7x7 characterisation of gcd's 64 cells
+  (63 combinational and the tie cell conb_1, whose HI = 1 and LO = 0 come from a DC run of its
+  netlist) took 23988 ngspice points, 11472 s of ngspice process time, 95 min wall on 2 shared cores.
+  OpenSTA read the library with no warning (64 of 64 cells) and Yosys imported 64.
+* Seen (2026-12-16, tt, plain netlists): worst setup slack shipped -1.670 ns, piecegrid -1.218 ns; TNS
+  -75.18 / -53.08 ns; worst hold slack 0.582 / 0.512 ns. Per setup endpoint the arrival under
+  piecegrid's library is a median 414 ps (17.6 %) earlier. **Referee** (the worst setup path of 9
+  cells from edfxtp_1's Q, the kit's plain cell netlists with the path's SPEF R and C, side inputs at
+  piecegrid's worst sensitising vector, the flop replaced by a ramp of OpenSTA's Q slew): ngspice
+  1.430 ns; OpenSTA with piecegrid's library +4.9 %, with the shipped library +27.8 %. The worst hold
+  path through a cell (input port `reset`, an ideal edge, 2 cells): piecegrid -12.3 %, shipped +33.7 %.
+  The referee simulates the same plain netlists piecegrid characterises; the kit's tables were made
+  with layout parasitics (see the extraction study), so most of the shipped library's distance here is
+  that difference, not its interpolation.
+* **Coverage** (`piecegrid coverage`, `reports/coverage.md`; nothing simulated, the checks
+  `characterize` makes before its first run): of the 428 cells of the kit's tt Liberty, 12 have no
+  timing (decap, diode); piecegrid characterises 315 of the other 416 (75.7 %, conb_1 the one tie
+  cell) and refuses 69 sequential (flip-flops, latches, clock gates), 13 tri-state, 11 with a second
+  supply pin (KAPWR, LOWLVPWR) and 8 whose kit netlist does not match its LEF (named in the report).
+* CI (`tests/test_gcd.py`, about 2 min on 2 cores): a slice of gcd's cell kinds written for the tests
+  (`tests/cases/gcd_slice/`: netlist, SPEF, SDC; clkinv_1, o21ai_0, nand2_1, buf_2, conb_1, and two
+  dfxtp_1 as stand-ins), characterised afresh on 5x5 log/log, timed both ways, its worst setup and
+  hold paths refereed within 5 % (seen: -3.6 % and +0.0 %; shipped +1.3 % and +4.2 %); the Verilog
+  and SPEF readers on malformed input; the coverage counts and the committed report.
+
 ## What CI checks (`make test`)
 
 Fresh ngspice runs (an empty cache) on a fixed sample: clkinv_8, nand2_1, fa_1 and buf_1 on a 5x5

@@ -125,4 +125,27 @@ Arrival at the endpoint after the launch pin's 50 % crossing: ngspice on the tra
 - hold: OpenSTA's slew at reset is 0 ns (an ideal edge): the deck ramps in 1 ps
 - hold: 4 side inputs tied, 2 other pins on the path's nets simulated as their cells (inputs low, outputs open), input slew 0 ns
 
-OpenSTA runs, comparison and referee: 164 s wall.
+setup path, stage by stage (ps; a stage: the wire into a cell and the cell, to its output pin):
+
+| pin | cell | edge | ngspice | piecegrid | shipped | arrival ngspice | arrival piecegrid | arrival shipped |
+|---|---|---|---|---|---|---|---|---|
+| `_119_/_164_/Y` | clkinv_1 | fall | 172.3 | 199.2 | 237.5 | 172.3 | 199.2 | 237.5 |
+| `_119_/_160_/X` | maj3_2 | fall | 365.5 | 364.2 | 452.6 | 537.8 | 563.4 | 690.1 |
+| `_119_/_211_/Y` | o211ai_1 | rise | 288.0 | 301.0 | 341.7 | 825.8 | 864.4 | 1031.8 |
+| `_119_/_228_/Y` | a221oi_2 | fall | 102.6 | 104.9 | 116.1 | 928.4 | 969.4 | 1147.9 |
+| `_119_/rebuffer234/X` | buf_4 | fall | 152.1 | 149.5 | 167.7 | 1080.5 | 1118.9 | 1315.6 |
+| `_119_/rebuffer243/X` | buf_6 | fall | 97.7 | 97.8 | 112.3 | 1178.2 | 1216.7 | 1427.9 |
+| `_119_/_252_/Y` | o21ai_4 | rise | 82.1 | 85.3 | 129.9 | 1260.4 | 1302.0 | 1557.8 |
+| `_119_/_253_/Y` | xnor2_2 | rise | 95.3 | 101.4 | 141.8 | 1355.6 | 1403.4 | 1699.6 |
+| `output41/X` | buf_2 | rise | 74.0 | 96.2 | 127.7 | 1429.6 | 1499.7 | 1827.3 |
+| `resp_msg[11]` | port | rise | 0.0 | 0.0 | 0.0 | 1429.6 | 1499.7 | 1827.3 |
+
+hold path, stage by stage (ps; a stage: the wire into a cell and the cell, to its output pin):
+
+| pin | cell | edge | ngspice | piecegrid | shipped | arrival ngspice | arrival piecegrid | arrival shipped |
+|---|---|---|---|---|---|---|---|---|
+| `input36/X` | clkdlybuf4s50_1 | fall | 328.4 | 349.4 | 441.8 | 328.4 | 349.4 | 441.8 |
+| `_188_/X` | a221o_1 | fall | 208.9 | 121.7 | 276.8 | 537.3 | 471.0 | 718.6 |
+| `ctrl.state.out[0]$_DFF_P_/D` | dfxtp_4 | fall | 0.1 | 0.1 | 0.1 | 537.4 | 471.2 | 718.7 |
+
+OpenSTA runs, comparison and referee: 183 s wall.
