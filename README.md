@@ -144,12 +144,22 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   -75.18 / -53.08 ns; worst hold slack 0.582 / 0.512 ns. Per setup endpoint the arrival under
   piecegrid's library is a median 414 ps (17.6 %) earlier. **Referee** (the worst setup path of 9
   cells from edfxtp_1's Q, the kit's plain cell netlists with the path's SPEF R and C, side inputs at
-  piecegrid's worst sensitising vector, the flop replaced by a ramp of OpenSTA's Q slew): ngspice
-  1.430 ns; OpenSTA with piecegrid's library +4.9 %, with the shipped library +27.8 %. The worst hold
-  path through a cell (input port `reset`, an ideal edge, 2 cells): piecegrid -12.3 %, shipped +33.7 %.
-  The referee simulates the same plain netlists piecegrid characterises; the kit's tables were made
-  with layout parasitics (see the extraction study), so most of the shipped library's distance here is
-  that difference, not its interpolation.
+  the `when` group OpenSTA takes, the flop replaced by a ramp of OpenSTA's Q slew): ngspice 1.430 ns;
+  OpenSTA with piecegrid's library +4.9 % (goal 5 %, just held), with the shipped library +27.8 %.
+  Stage by stage the largest misses are the first stage (clkinv_1 after the ramp, +27 ps) and the
+  output buffer into the port (buf_2, +22 ps); they are in the report, not explained yet. The worst
+  hold path through a cell (input port `reset`, an ideal edge, clkdlybuf4s50_1 and a221o_1 into a
+  dfxtp_4): piecegrid +5.9 % (misses the 5 % goal), shipped +61.5 %. Tying the hold path's side
+  inputs to the slowest vector instead of the fastest had made it -12.3 %: the vector matters as much
+  as the tables. The referee simulates the same plain netlists piecegrid characterises; the kit's
+  tables were made with layout parasitics (see the extraction study), so most of the shipped
+  library's distance here is that difference, not its interpolation.
+* **What the certified release would cost** (`python -m piecegrid.design.release_cost --netlist
+  6_final.v --sample buf_4,nor2_1 -j 2`): buf_4 certified at 5x5 (optimised per table, worst 2.67 %,
+  580 release runs), nor2_1 only at 11x11 (worst 2.97 %, 2429 runs); 3733 ngspice points, 554 s of
+  ngspice process time for the 3 arcs (185 s an arc), 327 s wall on 2 cores. Over gcd's 352 arcs:
+  18.0 h of ngspice process time, 9.0 h wall on 2 cores, 2.3 h on 8. The sample's points cost
+  0.15 s each, the 7x7 run's 0.48 s (larger cells, larger loads), so that projection is a floor.
 * **Coverage** (`piecegrid coverage`, `reports/coverage.md`; nothing simulated, the checks
   `characterize` makes before its first run): of the 428 cells of the kit's tt Liberty, 12 have no
   timing (decap, diode); piecegrid characterises 315 of the other 416 (75.7 %, conb_1 the one tie

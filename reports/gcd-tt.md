@@ -113,12 +113,12 @@ Cell stages only (each row: the cell's delay to that output pin and the output s
 
 ## SPICE as referee
 
-Arrival at the endpoint after the launch pin's 50 % crossing: ngspice on the transistor-level path (the kit's plain cell netlists, the path's SPEF R and C), and OpenSTA under each library on the same pins and edges. Error = (OpenSTA - ngspice) / ngspice.
+Arrival at the endpoint after the launch pin's 50 % crossing: ngspice on the transistor-level path (the kit's plain cell netlists, the path's SPEF R and C; side inputs at the vector of the timing group OpenSTA takes with piecegrid's library: slowest for setup, fastest for hold), and OpenSTA under each library on the same pins and edges. Error = (OpenSTA - ngspice) / ngspice.
 
 | path | from -> to | cells | ngspice (ns) | OpenSTA piecegrid (ns) | OpenSTA shipped (ns) | closer | edge mismatches |
 |---|---|---|---|---|---|---|---|
 | setup | `dpath.a_reg.out[0]$_DFFE_PP_` -> `resp_msg[11]` | 9 | 1.4296 | 1.4997 (+4.9 %) | 1.8273 (+27.8 %) | piecegrid | none |
-| hold | `reset` -> `ctrl.state.out[0]$_DFF_P_` | 2 | 0.5374 | 0.4712 (-12.3 %) | 0.7187 (+33.7 %) | piecegrid | none |
+| hold | `reset` -> `ctrl.state.out[0]$_DFF_P_` | 2 | 0.4451 | 0.4712 (+5.9 %) | 0.7187 (+61.5 %) | piecegrid | none |
 
 - setup: starts at dpath.a_reg.out[0]$_DFFE_PP_/Q (edfxtp_1): a ramp of OpenSTA's slew 0.133212 ns there; the flip-flop itself and its clock are not simulated
 - setup: 12 side inputs tied, 9 other pins on the path's nets simulated as their cells (inputs low, outputs open), input slew 0.133212 ns
@@ -145,7 +145,7 @@ hold path, stage by stage (ps; a stage: the wire into a cell and the cell, to it
 | pin | cell | edge | ngspice | piecegrid | shipped | arrival ngspice | arrival piecegrid | arrival shipped |
 |---|---|---|---|---|---|---|---|---|
 | `input36/X` | clkdlybuf4s50_1 | fall | 328.4 | 349.4 | 441.8 | 328.4 | 349.4 | 441.8 |
-| `_188_/X` | a221o_1 | fall | 208.9 | 121.7 | 276.8 | 537.3 | 471.0 | 718.6 |
-| `ctrl.state.out[0]$_DFF_P_/D` | dfxtp_4 | fall | 0.1 | 0.1 | 0.1 | 537.4 | 471.2 | 718.7 |
+| `_188_/X` | a221o_1 | fall | 116.6 | 121.7 | 276.8 | 445.0 | 471.0 | 718.6 |
+| `ctrl.state.out[0]$_DFF_P_/D` | dfxtp_4 | fall | 0.1 | 0.1 | 0.1 | 445.1 | 471.2 | 718.7 |
 
-OpenSTA runs, comparison and referee: 183 s wall.
+OpenSTA runs, comparison and referee: 140 s wall.
