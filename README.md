@@ -162,9 +162,10 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   0.15 s each, the 7x7 run's 0.48 s (larger cells, larger loads), so that projection is a floor.
 * **Coverage** (`piecegrid coverage`, `reports/coverage.md`; nothing simulated, the checks
   `characterize` makes before its first run): of the 428 cells of the kit's tt Liberty, 12 have no
-  timing (decap, diode); piecegrid characterises 315 of the other 416 (75.7 %, conb_1 the one tie
-  cell) and refuses 69 sequential (flip-flops, latches, clock gates), 13 tri-state, 11 with a second
-  supply pin (KAPWR, LOWLVPWR) and 8 whose kit netlist does not match its LEF (named in the report).
+  timing (decap, diode, bleeder: no output); piecegrid characterises 315 of the other 416 (75.7 %,
+  conb_1 the one tie cell) and refuses 69 sequential (flip-flops, latches, clock gates), 13 tri-state, 11 with a second
+  supply pin (KAPWR, LOWLVPWR) and 8 whose kit netlist lacks a pin, a supply port or a subckt
+  (named in the report).
 * CI (`tests/test_gcd.py`, about 2 min on 2 cores): a slice of gcd's cell kinds written for the tests
   (`tests/cases/gcd_slice/`: netlist, SPEF, SDC; clkinv_1, o21ai_0, nand2_1, buf_2, conb_1, and two
   dfxtp_1 as stand-ins), characterised afresh on 5x5 log/log, timed both ways, its worst setup and
