@@ -123,7 +123,8 @@ make gcd                 # needs FLOW_HOME (OpenROAD-flow-scripts' flow/); GCD_G
 
 `make gcd` runs the ORFS flow for sky130hd/gcd once into `build/gcd/flow` (skipped when `6_final.spef`
 is there; about 4 min on 2 cores), then `piecegrid characterize --cells-from-netlist 6_final.v
---skip-unsupported` (`piecegrid/verilog.py` reads the netlist: 67 cell kinds, 471 instances; cells
+--skip-unsupported` (`piecegrid/verilog.py` reads the netlist, refusing anything but structural Verilog
+with `file:line:` and what it found: 67 cell kinds, 471 instances; cells
 without timing would be skipped and named; cells piecegrid refuses are named, and without
 `--skip-unsupported` refuse the netlist), then `piecegrid design`: OpenSTA on `6_final.v` + `.spef` +
 `.sdc` with the kit's shipped tt Liberty and with piecegrid's (`piecegrid/design/timing.tcl`), the
