@@ -147,8 +147,11 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   cells from edfxtp_1's Q, the kit's plain cell netlists with the path's SPEF R and C, side inputs at
   the `when` group OpenSTA takes, the flop replaced by a ramp of OpenSTA's Q slew): ngspice 1.430 ns;
   OpenSTA with piecegrid's library +4.9 % (goal 5 %, just held), with the shipped library +27.8 %.
-  Stage by stage the largest misses are the first stage (clkinv_1 after the ramp, +27 ps) and the
-  output buffer into the port (buf_2, +22 ps); they are in the report, not explained yet. The worst
+  Stage by stage the largest misses are the first stage (clkinv_1 after the ramp: OpenSTA 199 ps,
+  ngspice 172 ps) and the output buffer into the port (buf_2, +22 ps). For clkinv_1 a direct ngspice
+  run at OpenSTA's slew and lumped load (0.133 ns, 28.65 fF) gives 208.1 ps and piecegrid's table
+  208.1 ps: the miss is the path's context (RC shielding; the load gates' input capacitance with their
+  other inputs low, against the library's worst-vector pin capacitance), not the table. The worst
   hold path through a cell (input port `reset`, an ideal edge, clkdlybuf4s50_1 and a221o_1 into a
   dfxtp_4): piecegrid +5.9 % (misses the 5 % goal), shipped +61.5 %. Tying the hold path's side
   inputs to the slowest vector instead of the fastest had made it -12.3 %: the vector matters as much
