@@ -148,4 +148,4 @@ hold path, stage by stage (ps; a stage: the wire into a cell and the cell, to it
 | `_188_/X` | a221o_1 | fall | 116.6 | 121.7 | 276.8 | 445.0 | 471.0 | 718.6 |
 | `ctrl.state.out[0]$_DFF_P_/D` | dfxtp_4 | fall | 0.1 | 0.1 | 0.1 | 445.1 | 471.2 | 718.7 |
 
-OpenSTA runs, comparison and referee: 140 s wall.
+OpenSTA runs, comparison and referee: 131 s wall.
