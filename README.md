@@ -310,6 +310,68 @@ release rule's 5 % holds), setup median 7.7 ps / worst 51.2 ps, hold 5.3 / 17.7 
 table's interpolation, plus the 1 ps resolution); plain, delay 1.0 %, transition 0.5 %, setup
 11.9 ps, hold 7.6 ps worst. This part is not in CI.
 
+## A routed design: gcd (`make gcd`), and coverage
+
+```sh
+make gcd                 # needs FLOW_HOME (OpenROAD-flow-scripts' flow/); GCD_GRID="--size 5" for a cheaper grid
+.venv/bin/piecegrid coverage --out reports/coverage.md
+```
+
+`make gcd` runs the ORFS flow for sky130hd/gcd once into `build/gcd/flow` (skipped when `6_final.spef`
+is there; about 4 min on 2 cores), then `piecegrid characterize --cells-from-netlist 6_final.v
+--skip-unsupported` (`piecegrid/verilog.py` reads the netlist, refusing anything but structural Verilog
+with `file:line:` and what it found: 67 cell kinds, 471 instances; cells
+without timing would be skipped and named; cells piecegrid refuses are named, and without
+`--skip-unsupported` refuse the netlist), then `piecegrid design`: OpenSTA on `6_final.v` + `.spef` +
+`.sdc` with the kit's shipped tt Liberty and with piecegrid's (`piecegrid/design/timing.tcl`), the
+comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `build/gcd/plots/`).
+
+* **Flip-flops are not characterised yet** (dfxtp_1, dfxtp_4, edfxtp_1: 35 instances). Both runs read
+  them from a stand-in library cut from the kit's shipped Liberty (`build/gcd/kit_standin.lib`, named
+  in the report), so clock-to-Q, setup and hold are the kit's in both columns. The stand-ins are
+  whatever the design uses and piecegrid's library lacks: once piecegrid characterises flip-flops,
+  they leave the list by themselves.
+* **Grid: 7x7 log/log for every cell**, not the certified release grid per cell. The release costs
+  too much for 64 cells: `python -m piecegrid.design.release_cost` certifies a sample of the netlist's
+  cells and projects over all 352 arcs (figures below). The 7x7 characterisation of gcd's 64 cells
+  (63 combinational and the tie cell conb_1, whose HI = 1 and LO = 0 come from a DC run of its
+  netlist) took 23988 ngspice points, 11472 s of ngspice process time, 95 min wall on 2 shared cores.
+  OpenSTA read the library with no warning (64 of 64 cells) and Yosys imported 64.
+* Seen (2026-12-16, tt, plain netlists): worst setup slack shipped -1.670 ns, piecegrid -1.218 ns; TNS
+  -75.18 / -53.08 ns; worst hold slack 0.582 / 0.512 ns. Per setup endpoint the arrival under
+  piecegrid's library is a median 414 ps (17.6 %) earlier. **Referee** (the worst setup path of 9
+  cells from edfxtp_1's Q, the kit's plain cell netlists with the path's SPEF R and C, side inputs at
+  the `when` group OpenSTA takes, the flop replaced by a ramp of OpenSTA's Q slew): ngspice 1.430 ns;
+  OpenSTA with piecegrid's library +4.9 % (goal 5 %, just held), with the shipped library +27.8 %.
+  Stage by stage the largest misses are the first stage (clkinv_1 after the ramp: OpenSTA 199 ps,
+  ngspice 172 ps) and the output buffer into the port (buf_2, +22 ps). For clkinv_1 a direct ngspice
+  run at OpenSTA's slew and lumped load (0.133 ns, 28.65 fF) gives 208.1 ps and piecegrid's table
+  208.1 ps: the miss is the path's context (RC shielding; the load gates' input capacitance with their
+  other inputs low, against the library's worst-vector pin capacitance), not the table. The worst
+  hold path through a cell (input port `reset`, an ideal edge, clkdlybuf4s50_1 and a221o_1 into a
+  dfxtp_4): piecegrid +5.9 % (misses the 5 % goal), shipped +61.5 %. Tying the hold path's side
+  inputs to the slowest vector instead of the fastest had made it -12.3 %: the vector matters as much
+  as the tables. The referee simulates the same plain netlists piecegrid characterises; the kit's
+  tables were made with layout parasitics (see the extraction study), so most of the shipped
+  library's distance here is that difference, not its interpolation.
+* **What the certified release would cost** (`python -m piecegrid.design.release_cost --netlist
+  6_final.v --sample buf_4,nor2_1 -j 2`): buf_4 certified at 5x5 (optimised per table, worst 2.67 %,
+  580 release runs), nor2_1 only at 11x11 (worst 2.97 %, 2429 runs); 3733 ngspice points, 554 s of
+  ngspice process time for the 3 arcs (185 s an arc), 327 s wall on 2 cores. Over gcd's 352 arcs:
+  18.0 h of ngspice process time, 9.0 h wall on 2 cores, 2.3 h on 8. The sample's points cost
+  0.15 s each, the 7x7 run's 0.48 s (larger cells, larger loads), so that projection is a floor.
+* **Coverage** (`piecegrid coverage`, `reports/coverage.md`; nothing simulated, the checks
+  `characterize` makes before its first run): of the 428 cells of the kit's tt Liberty, 12 have no
+  timing (decap, diode, bleeder: no output); piecegrid characterises 315 of the other 416 (75.7 %,
+  conb_1 the one tie cell) and refuses 69 sequential (flip-flops, latches, clock gates), 13 tri-state, 11 with a second
+  supply pin (KAPWR, LOWLVPWR) and 8 whose kit netlist lacks a pin, a supply port or a subckt
+  (named in the report).
+* CI (`tests/test_gcd.py`, about 2 min on 2 cores): a slice of gcd's cell kinds written for the tests
+  (`tests/cases/gcd_slice/`: netlist, SPEF, SDC; clkinv_1, o21ai_0, nand2_1, buf_2, conb_1, and two
+  dfxtp_1 as stand-ins), characterised afresh on 5x5 log/log, timed both ways, its worst setup and
+  hold paths refereed within 5 % (seen: -3.6 % and +0.0 %; shipped +1.3 % and +4.2 %); the Verilog
+  and SPEF readers on malformed input; the coverage counts and the committed report.
+
 ## What CI checks (`make test`)
 
 Fresh ngspice runs (an empty cache) on a fixed sample: clkinv_8, nand2_1, fa_1 and buf_1 on a 5x5
@@ -375,11 +437,13 @@ ngspice stand-in first on `PATH` and asserts it was never started.
   the same name (for `study`, a `measured.json` of other cells) is refused; `--force` overwrites it. A
   rerun of the same cells rewrites the file.
 * **Cells and kit, before any simulation:** unknown cell, missing kit (`PDK_ROOT`), netlist with an
-  undefined subckt, sequential cells other than flip-flops with one clock, one data input, at most one
-  active-low clear or preset and one output (latches, scan, both set and reset, two outputs: `is
-  sequential ... not supported yet`), fill/decap/tap/diode cells (`fill/decap/tap cell:
-  no timing`), tie cells (no input), tri-state outputs (`tri-state output Z: not supported yet`, from the
-  kit's Liberty `three_state`).
+  undefined subckt, sequential cells other than flip-flops with one rising clock, one data input, at
+  most one active-low clear or preset and one output, as the kit's Liberty gives its ff group (latches,
+  clock gates, scan, both set and reset, two outputs, a falling clock: `is sequential ... not supported
+  yet`), fill/decap/tap/diode cells (`fill/decap/tap cell: no timing`), tri-state outputs (`tri-state
+  output Z: not supported yet`, from the kit's Liberty `three_state`), a supply pin other than
+  VPWR/VGND/VPB/VNB (KAPWR, LOWLVPWR). A tie cell (conb_1) is characterised: its function from a DC run,
+  no arcs.
 * **The header (`--header-liberty`), before any simulation:** malformed, a value missing, thresholds
   out of order, `default_max_transition` not above 0.01 ns, and units other than the kit's:
   `time_unit "1ns"`, `capacitive_load_unit (1, pf)`, `voltage_unit "1V"` (the same scale in other words,
@@ -525,6 +589,11 @@ piecegrid/
                     with the shipped tables; semantics.py, faults.py (setup/hold swap), sta.py with
                     counter.v/.ys/.tcl (dfflibmap, abc, report_checks)
   study.py          the default job; report.py and plots.py write its report
+  verilog.py        gate-level Verilog: modules, ports, nets, instances (strict, errors with file:line)
+  coverage.py       which of the kit's cells piecegrid characterises, and why not the others
+  design/           a routed design: timing.tcl and sta.py (OpenSTA), spef.py, standin.py (kit cells
+                    piecegrid lacks), compare.py, referee.py + referee.sp (a path in ngspice), job.py
+                    (`piecegrid design`), release_cost.py (the certified release, measured and projected)
 ```
 
 Tests: `tests/` (inputs written for the project in `tests/cases/`, files taken from elsewhere in
