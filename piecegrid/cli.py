@@ -301,8 +301,8 @@ def parser() -> argparse.ArgumentParser:
 
     g = sub.add_parser("design", help="time a routed design with the kit's Liberty and with piecegrid's; SPICE referee",
                        description="OpenSTA on VERILOG + SPEF + SDC twice (the kit's shipped Liberty; piecegrid's "
-                                   "--liberty, with the kit's tables standing in only for cells piecegrid does not "
-                                   "characterise yet), the differences per endpoint and along the worst paths, and the "
+                                   "--liberty, which must hold every timed cell the netlist uses: no table is borrowed from the kit), "
+                                   "the differences per endpoint and along the worst paths, and the "
                                    "worst setup and hold paths simulated at transistor level in ngspice.")
     g.add_argument("--verilog", type=Path, required=True, help="gate-level netlist (e.g. ORFS 6_final.v)")
     g.add_argument("--spef", type=Path, required=True, help="its parasitics (6_final.spef)")
@@ -310,7 +310,7 @@ def parser() -> argparse.ArgumentParser:
     g.add_argument("--liberty", type=Path, required=True,
                    help="piecegrid's library of the netlist's cells (characterize --cells-from-netlist)")
     g.add_argument("--out", type=Path, default=Path("build/design"),
-                   help="folder for the stand-in library, decks, plots and report.md (default: %(default)s)")
+                   help="folder for the decks, plots and report.md (default: %(default)s)")
     g.add_argument("--report", type=Path, default=None, help="also write the report here (e.g. reports/gcd-tt.md)")
     g.add_argument("--paths", type=int, default=5, help="worst setup paths compared stage by stage (default: 5)")
     g.add_argument("--corner", default=None, help="corner of both libraries and of the referee (default: tt)")

@@ -143,7 +143,8 @@ def test_coverage_counts(survey, figures):
     assert c["supported"] + sum(c["refused"].values()) == c["with_timing"]
     by = {kit.short_name(v.cell): v for v in survey}
     assert by["conb_1"].supported and by["conb_1"].tie
-    assert not by["dfxtp_1"].supported and "sequential" in by["dfxtp_1"].reason
+    assert by["dfxtp_1"].supported and by["dfrtp_1"].supported                          # piecegrid/sequential
+    assert not by["sdfxtp_1"].supported and "sequential" in by["sdfxtp_1"].reason       # a scan flop
     assert not by["sdlclkp_1"].supported and "sequential" in by["sdlclkp_1"].reason   # a clock gate
     assert not by["ebufn_1"].supported and by["ebufn_1"].reason == "tri-state output"
     assert not by["lpflow_clkbufkapwr_1"].supported and "KAPWR" in by["lpflow_clkbufkapwr_1"].message
@@ -165,7 +166,7 @@ def test_committed_coverage_report_is_current(survey):
 def test_netlist_with_a_flop_is_refused_naming_it_and_the_skipped_cells(tmp_path):
     v = tmp_path / "mixed.v"
     v.write_text("module m (a, y, clk);\n input a, clk; output y; wire q;\n"
-                 " sky130_fd_sc_hd__dfxtp_1 f (.CLK(clk), .D(a), .Q(q));\n"
+                 " sky130_fd_sc_hd__sdfxtp_1 f (.CLK(clk), .D(a), .SCD(a), .SCE(a), .Q(q));\n"
                  " sky130_fd_sc_hd__nand2_1 g (.A(q), .B(a), .Y(y));\n"
                  " sky130_fd_sc_hd__tapvpwrvgnd_1 t ();\nendmodule\n")
     out = tmp_path / "out"
@@ -175,7 +176,7 @@ def test_netlist_with_a_flop_is_refused_naming_it_and_the_skipped_cells(tmp_path
     assert "skipped, no timing: tapvpwrvgnd_1" in proc.stdout
     err = proc.stderr.strip().splitlines()
     assert len(err) == 1 and err[0].startswith("piecegrid: error:")
-    assert "sky130_fd_sc_hd__dfxtp_1 is sequential" in err[0] and "--skip-unsupported" in err[0]
+    assert "sky130_fd_sc_hd__sdfxtp_1 is sequential" in err[0] and "--skip-unsupported" in err[0]
     assert not out.exists()
 
 
@@ -215,6 +216,8 @@ def slice_library(sample_cache, tmp_path_factory):
     ch.characterize()
     grid = Grid(5, "log", "log")
     tables = ch.tables([grid])[grid]
+    from piecegrid.sequential.flop import characterize as characterize_flops
+    characterize_flops(ch.flops, runner, grid)
     path = write_grid(ch, grid, tables, tmp_path_factory.mktemp("slice"), "piecegrid_slice", cost_note(runner))
     return {"ch": ch, "path": path, "lines": lines, "cells": cells}
 
@@ -222,8 +225,9 @@ def slice_library(sample_cache, tmp_path_factory):
 def test_slice_cells_and_the_tie_cell(slice_library):
     from piecegrid.checks import sta as sta_check
     from piecegrid.liberty.reader import read_library
-    assert sorted(slice_library["cells"]) == ["buf_2", "clkinv_1", "conb_1", "nand2_1", "o21ai_0"]
-    assert any("not characterised: sky130_fd_sc_hd__dfxtp_1 is sequential" in x for x in slice_library["lines"])
+    assert sorted(slice_library["cells"]) == ["buf_2", "clkinv_1", "conb_1", "dfxtp_1", "nand2_1", "o21ai_0"]
+    assert not any("not characterised" in x for x in slice_library["lines"])
+    assert set(slice_library["ch"].flops) == {"sky130_fd_sc_hd__dfxtp_1"}
     tie = slice_library["ch"].cells["sky130_fd_sc_hd__conb_1"]
     assert tie.functions == {"HI": "1", "LO": "0"}                     # from the DC run of its netlist
     assert tie.arcs == [] and tie.max_capacitance == {}
@@ -231,7 +235,7 @@ def test_slice_cells_and_the_tie_cell(slice_library):
     conb = cells["sky130_fd_sc_hd__conb_1"]
     assert conb.timing == [] and conb.pins["HI"]["function"] == "1" and conb.pins["LO"]["function"] == "0"
     counts = sta_check.cell_counts(sta_check.read_liberties([slice_library["path"]]))   # no warning
-    assert counts == {"piecegrid_slice": 5}
+    assert counts == {"piecegrid_slice": 6}
 
 
 @pytest.fixture(scope="module")
@@ -239,18 +243,30 @@ def slice_timed(slice_library, sample_cache, tmp_path_factory):
     from piecegrid.design import job
     from piecegrid.runner import Runner, cores
     out = tmp_path_factory.mktemp("slice_design")
+    log = []
     d = job.prepare(job.Design(SLICE / "gcd_slice.v", SLICE / "gcd_slice.spef", SLICE / "gcd_slice.sdc",
-                               slice_library["path"], "tt"), out)
+                               slice_library["path"], "tt"), out, log=log.append)
     text, figs = job.run(d, out, Runner(sample_cache, jobs=cores(), progress=True), paths=3)
-    return {"design": d, "text": text, "figures": figs, "out": out}
+    return {"design": d, "text": text, "figures": figs, "out": out, "log": "\n".join(log)}
+
+
+def test_a_library_lacking_a_used_cell_is_refused(slice_library, tmp_path):
+    """No design is timed with tables piecegrid did not measure: a library without the slice's flip-flop is
+    refused, naming it, before OpenSTA runs."""
+    from piecegrid.design import job
+    from piecegrid.errors import PiecegridError
+    from piecegrid.liberty.reader import cut_cell
+    text = slice_library["path"].read_text()
+    lib = tmp_path / "no_flop.lib"
+    lib.write_text(text.replace(cut_cell(text, "sky130_fd_sc_hd__dfxtp_1"), ""))
+    with pytest.raises(PiecegridError, match="no_flop.lib lacks 1 cell kinds gcd_slice.v uses: dfxtp_1"):
+        job.prepare(job.Design(SLICE / "gcd_slice.v", SLICE / "gcd_slice.spef", SLICE / "gcd_slice.sdc", lib, "tt"),
+                    tmp_path / "out")
 
 
 def test_slice_timed_with_both_libraries(slice_timed, figures):
     d, text = slice_timed["design"], slice_timed["text"]
-    assert d.standins == ["sky130_fd_sc_hd__dfxtp_1"]
-    from piecegrid.checks import sta as sta_check
-    assert sta_check.cell_counts(sta_check.read_liberties([slice_timed["out"] / "kit_standin.lib"])) == {
-        "kit_standin": 1}
+    assert "every one in piecegrid_slice.lib" in slice_timed["log"]       # no cell timed with the kit's tables
     assert (slice_timed["out"] / "plots" / "endpoints_setup.png").stat().st_size > 0
     for heading in ("worst setup slack", "setup TNS", "Per endpoint", "**Path 1**", "SPICE as referee"):
         assert heading in text

@@ -13,7 +13,7 @@ from piecegrid.power import check, internal, sta
 from piecegrid.power.leakage import cell_leakage
 
 OFFGRID_PER_PAIR = 6          # fresh runs per (related_pin, output), every side vector of the pair
-TOLERANCE = 0.10              # |error| vs max(|ngspice|, 1/2 x 0.0005 pF x VDD^2) at off-grid points, 5x5 log/log
+TOLERANCE = 0.10              # |error| vs max(|ngspice|, 1/2 x 0.0005 pF x VDD^2) at off-grid points (release grid)
 HEAVY_LOAD_MATCH = 0.05       # shipped vs ours at the heaviest shipped load, where 1/2 C VDD^2 rules both
 
 
@@ -101,12 +101,25 @@ def failing(found):
     return [f for f in found if f.failed]
 
 
-def test_tables_against_fresh_offgrid_runs(sample, offgrid_runs, figures):
+def test_release_tables_against_fresh_offgrid_runs(sample, study_sample, offgrid_runs, figures):
+    """The released library's internal_power (the certified release grid of the study sample: nand2_1,
+    buf_1, clkinv_8, power on the delay tables' indices) against fresh runs at off-grid points: within
+    10 % of max(|ngspice|, 1/2 x 0.0005 pF x VDD^2). The 5x5 log/log sample library is read against the
+    same runs and printed beside it: a coarse grid's interpolation loss, as the study measures for delay
+    (seen: nand2_1 B->Y fall_power 14.2 %, one 5x5 segment over a convex curve from 0.43 to 1.5 ns)."""
     ch, _, path = sample
-    found = check.check_library(path, offgrid_runs, ch.header.nom_voltage, TOLERANCE)
+    release = study_sample["out"] / "liberty" / "piecegrid_tt.lib"
+    _, cells = read_library(release)
+    runs = {k: v for k, v in offgrid_runs.items() if k[0] in cells}
+    assert {k[0] for k in runs} == set(study_sample["ch"].cells), "a released cell has no off-grid runs"
+    found = check.check_library(release, runs, ch.header.nom_voltage, TOLERANCE)
+    coarse = check.check_library(path, offgrid_runs, ch.header.nom_voltage, TOLERANCE)
     for name in ch.cells:
-        worst = max((f for f in found if f.cell == name), key=lambda f: f.worst)
+        worst = max((f for f in coarse if f.cell == name), key=lambda f: f.worst)
         figures.append(f"internal power 5x5 log/log vs fresh off-grid runs, {kit.short_name(name)}: worst {worst.line()}")
+    for name in study_sample["ch"].cells:
+        worst = max((f for f in found if f.cell == name), key=lambda f: f.worst)
+        figures.append(f"internal power, release grid vs fresh off-grid runs, {kit.short_name(name)}: worst {worst.line()}")
     assert not failing(found), [f.line() for f in failing(found)]
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import kit, verilog
 from ..errors import PiecegridError
 from ..report import md_table
-from . import compare, referee, spef as spefmod, sta, standin
+from . import compare, referee, spef as spefmod, sta
 
 SHIPPED, OURS = "shipped", "piecegrid"
 
@@ -26,7 +26,6 @@ class Design:
     corner: str = "tt"
     top: str = ""
     used: dict = field(default_factory=dict)        # cell -> instances
-    standins: list = field(default_factory=list)
 
 
 def library_comment(liberty: Path) -> list[str]:
@@ -39,19 +38,24 @@ def library_comment(liberty: Path) -> list[str]:
     return lines
 
 
+def missing_cells(used: set[str], liberty: Path) -> list[str]:
+    """Cells of `used` that `liberty` (piecegrid's) does not hold, except cells without timing."""
+    have = set(re.findall(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', Path(liberty).read_text(), re.M))
+    return sorted(c for c in used if c not in have and not kit.is_untimed(kit.lef_macro(c)))
+
+
 def prepare(d: Design, out: Path, log=print) -> Design:
     nl = verilog.read(d.verilog)
     d.top = nl.top.name
     d.used = dict(nl.cell_kinds())
     from .. import coverage
-    missing = standin.missing_cells(set(d.used), d.liberty)
-    wrong = [c for c in missing if coverage.verdict(c, d.corner).supported]
-    if wrong:
-        raise PiecegridError(f"{d.liberty.name} lacks {', '.join(kit.short_name(c) for c in wrong)}, which "
-                             f"{d.verilog.name} uses and piecegrid characterises: characterise the netlist's cells into it")
-    d.standins = missing
-    log(f"{d.verilog.name}: top {d.top}, {len(d.used)} cell kinds, {sum(d.used.values())} instances; "
-        f"stand-ins from the kit's Liberty: {', '.join(kit.short_name(c) for c in missing) or 'none'}")
+    missing = missing_cells(set(d.used), d.liberty)
+    if missing:       # never time a design with tables piecegrid did not measure: name what is missing and why
+        why = [f"{kit.short_name(c)} ({'characterise it into the library' if v.supported else v.message})"
+               for c in missing for v in [coverage.verdict(c, d.corner)]]
+        raise PiecegridError(f"{d.liberty.name} lacks {len(missing)} cell kinds {d.verilog.name} uses: {'; '.join(why)}")
+    log(f"{d.verilog.name}: top {d.top}, {len(d.used)} cell kinds, {sum(d.used.values())} instances, "
+        f"every one in {d.liberty.name}")
     return d
 
 
@@ -72,8 +76,6 @@ def run(d: Design, out: Path, runner, paths: int = 5, log=print) -> tuple[str, d
     out = Path(out)
     lib_shipped = [kit.shipped_liberty(d.corner)]
     lib_ours = [d.liberty]
-    if d.standins:
-        lib_ours.append(standin.write(d.standins, d.corner, out / "kit_standin.lib"))
     timing = {SHIPPED: sta.run(lib_shipped, d.verilog, d.spef, d.sdc, d.top, paths),
               OURS: sta.run(lib_ours, d.verilog, d.spef, d.sdc, d.top, paths)}
     libs = {SHIPPED: lib_shipped, OURS: lib_ours}
@@ -156,12 +158,6 @@ def report(d: Design, timing: dict, diffs: dict, pairs: list, verdicts: list, pn
              f"{sum(d.used.values())} instances of {len(d.used)} cell kinds. OpenSTA read both library sets with no "
              f"warning and linked every instance ({timing[OURS].instances} with the hierarchy).\n",
              f"piecegrid's library `{d.liberty.name}`: " + " ".join(library_comment(d.liberty)[1:]) + "\n"]
-    if d.standins:
-        lines.append(f"Not characterised by piecegrid yet, timed in both runs with the kit's own shipped tables "
-                     f"(a stand-in library cut from the kit's Liberty): {', '.join(kit.short_name(c) for c in d.standins)} "
-                     f"({sum(d.used[c] for c in d.standins)} instances). Clock-to-Q, setup and hold of every "
-                     f"flip-flop are therefore the kit's in both columns; the differences come from the "
-                     f"combinational and clock-tree cells.\n")
     lines.append(md_table(["", "shipped", "piecegrid", "piecegrid - shipped"],
                           compare.summary_rows(timing[SHIPPED], timing[OURS])))
     lines.append("Per endpoint (piecegrid - shipped):\n")
