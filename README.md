@@ -411,12 +411,19 @@ numbers (`tests/test_kit.py`). The figures are printed at the end of the run.
   prints each cell's medians (nand2_1 cell_rise 16.1 %, xnor2_4 fall_transition 29.1 %).
 * **ss and ff: the 25 % (plain) and 10 % (extracted) medians are read after corner tracking.** The
   shipped ss library is slower than the kit's ss models make the same netlists, by more than the tt
-  library is at tt, on every cell (and ff mostly faster): the raw ss plain medians are TRACKING_RAW.
+  library is at tt, on every cell (and ff mostly faster): the raw ss plain medians are 31.1 / 51.9 / 18.3 / 41.5 % (cell_rise, cell_fall,
+  rise_transition, fall_transition), against 17.8 / 24.2 / 9.6 / 18.6 % at tt.
   That factor, k = median(shipped/ngspice at the corner) / median(shipped/ngspice at tt) over the ten
   cells' default arcs per table and netlist kind, is measured by
   `python -m piecegrid.extract.shipped --corners tt,ss,ff --tracking reports/shipped-tracking.json`
   (plain; again with `--netlist build/extracted/extracted_c.spice` for extracted), committed with each
-  cell's own factor, and the bound is read on (shipped / k - ngspice). TRACKING_FIGURES
+  cell's own factor, and the bound is read on (shipped / k - ngspice). Seen (reports/shipped-tracking.md):
+  k plain ss 1.113 / 1.224 / 1.097 / 1.193, ff 0.838 / 0.852 / 0.835 / 0.928; extracted ss 1.128 / 1.268 /
+  1.139 / 1.260, ff 0.850 / 0.887 / 0.853 / 0.970; every cell's own ss factor is above 1 on every table.
+  After k, plain ss 18.4 / 24.4 / 9.5 / 18.7 % and ff 19.2 / 24.8 / 11.8 / 19.0 % hold 25 %; extracted ss
+  6.9 / 6.0 / 7.9 / 5.8 % holds 10 %, and extracted ff holds on three tables but **misses on
+  rise_transition: 10.4 %** (raw 21.1 %). That miss is reported, not hidden; CI samples extracted
+  netlists at tt only, so no CI test covers it.
   `reports/release.md` gives raw and tracked medians side by side for every set the study runs; a set
   whose median after k is over its bound is marked MISSED there.
 
