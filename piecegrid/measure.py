@@ -116,7 +116,10 @@ class Measurer:
                     tmax=tmax, t_after=t2 + trf + STOP_AFTER * est)
 
     def stops_early(self, p: Point) -> bool:
-        return EARLY_STOP and not p.charge
+        # one output only: the stop watches the measured output, and another output of the cell may still be
+        # switching then (fa_1 A->COUT: SUM rises after COUT has settled; stopping there lost 5.4 % of the
+        # edge's energy from VPWR, measured), so a cell with several outputs runs its whole hold
+        return EARLY_STOP and not p.charge and len(self.circ.outputs) == 1
 
     def hold(self, p: Point) -> float:
         """Time (library units) the output gets to settle after each ramp: from the estimate unless set."""

@@ -141,8 +141,9 @@ def test_the_time_step_rule_is_accurate(sample, monkeypatch):
 
 
 def test_the_early_stop_changes_no_measured_value(sample, figures):
-    """Fresh runs with and without the early stop (measure.EARLY_STOP): nand2_1 and fa_1 (several stages),
-    first arc, the four table corners and two interior points, and their pin capacitance (charge) points."""
+    """Fresh runs with and without the early stop (measure.EARLY_STOP): nand2_1 and fa_1, first arc, the four
+    table corners and two interior points, and their pin capacitance (charge) points. fa_1 has two outputs
+    and runs its whole hold either way (one output's settling does not say the other's)."""
     import piecegrid.measure as measure
     from piecegrid.cache import Cache
     ch, tables, _ = sample
@@ -168,6 +169,8 @@ def test_the_early_stop_changes_no_measured_value(sample, figures):
             trans = max(trans, abs(eb.transition - ea.transition) / ea.transition)
             if a.point.charge:
                 cap = max(cap, abs(eb.charge_cap - ea.charge_cap) / ea.charge_cap)
+        if a.point.arc.cell == "sky130_fd_sc_hd__fa_1" or a.point.charge:
+            assert b.raw["tl"] == a.raw["tl"], a.point.label              # never stopped early
         # the energy from VPWR: edge 2's window ends at the stop; judged against the larger edge's energy
         scale = max(abs(a.rise_in.energy), abs(a.fall_in.energy))
         energy = max(energy, abs(b.fall_in.energy - a.fall_in.energy) / scale,

@@ -518,7 +518,9 @@ points): 56 min wall.
   The hold after the first edge is kept whole: the second edge starts from the state the first leaves,
   and cutting that hold at 1 % moved a heavy-load nand2_1 delay by 1.8 % (the output starts 18 mV from
   its rail). Pin-capacitance points integrate the input's charge over both whole holds and never stop
-  early (`Point.charge`). Two ngspice details: a time condition is also a breakpoint, and one right
+  early (`Point.charge`), nor do cells with more than one output: the stop watches the measured
+  output while another may still be switching (fa_1 A->COUT: SUM rises after COUT has settled, and
+  stopping there lost 5.4 % of the edge's energy from VPWR, measured). Two ngspice details: a time condition is also a breakpoint, and one right
   after the ramp (inside the output's edge) changed buf_1 delays by 1.9e-4, so the stop waits two
   estimated transitions; and a stop met on a run's very last step is not taken but pauses the next
   point's run at its start, so the stop must come before the hold's end. Measured with and without it
