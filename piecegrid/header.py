@@ -80,6 +80,14 @@ class Header:
                   else (self.slew_lower_threshold_pct_fall, self.slew_upper_threshold_pct_fall))
         return slew * self.slew_derate_from_library / ((hi - lo) / 100.0)
 
+    def output_levels(self, rising: bool, vdd: float) -> tuple[float, float, float]:
+        """(delay threshold, lower and upper slew thresholds) of an output edge, in volts at supply vdd."""
+        if rising:
+            pct = (self.output_threshold_pct_rise, self.slew_lower_threshold_pct_rise, self.slew_upper_threshold_pct_rise)
+        else:
+            pct = (self.output_threshold_pct_fall, self.slew_lower_threshold_pct_fall, self.slew_upper_threshold_pct_fall)
+        return tuple(vdd * x / 100.0 for x in pct)
+
     def as_dict(self) -> dict:
         return asdict(self)
 

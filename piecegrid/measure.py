@@ -126,12 +126,7 @@ class Measurer:
         return p.hold or (10 * p.est + 100e-12 / self.ts)
 
     def _thresholds(self, out_rise: bool) -> tuple[float, float, float]:
-        h = self.h
-        if out_rise:
-            pct = (h.output_threshold_pct_rise, h.slew_lower_threshold_pct_rise, h.slew_upper_threshold_pct_rise)
-        else:
-            pct = (h.output_threshold_pct_fall, h.slew_lower_threshold_pct_fall, h.slew_upper_threshold_pct_fall)
-        return tuple(self.vdd * x / 100.0 for x in pct)
+        return self.h.output_levels(out_rise, self.vdd)
 
     def tran_task(self, p: Point) -> Task:
         arc = p.arc

@@ -134,12 +134,7 @@ class Bench:
 
     def out_levels(self, rising: bool) -> tuple[float, float, float]:
         """(delay threshold, lower and upper slew thresholds) of the output, volts."""
-        h = self.header
-        if rising:
-            pct = (h.output_threshold_pct_rise, h.slew_lower_threshold_pct_rise, h.slew_upper_threshold_pct_rise)
-        else:
-            pct = (h.output_threshold_pct_fall, h.slew_lower_threshold_pct_fall, h.slew_upper_threshold_pct_fall)
-        return tuple(self.vdd * x / 100.0 for x in pct)
+        return self.header.output_levels(rising, self.vdd)
 
     def edge(self, wave: Wave, cross: float, slew: float, rising: bool) -> float:
         """A ramp of `wave` with input slew `slew` crossing the input threshold at `cross`; returns its start."""
