@@ -50,9 +50,14 @@ COST_RECORD = Path("reports") / "cost-tt.json"
 
 
 def timed(runner: Runner, measurers, points) -> float:
+    return timed_points(runner, measurers, points)[0]
+
+
+def timed_points(runner: Runner, measurers, points) -> tuple[float, int]:
+    """(wall seconds, ngspice time points of the final runs)."""
     t0 = time.monotonic()
-    run_points(runner, measurers, points, "bench")
-    return time.monotonic() - t0
+    results = run_points(runner, measurers, points, "bench")
+    return time.monotonic() - t0, int(sum(r.raw.get("tp") or 0 for r in results))
 
 
 def whole_section(ch: Characterizer) -> dict[str, Measurer]:
@@ -159,17 +164,18 @@ def main(argv=None) -> int:
     print(f"points: {n} ({', '.join(BENCH_CELLS)}, {BENCH_GRID.name}, both edges per point)")
 
     batched = Runner(Cache(None), jobs=j, progress=False)
-    t_batch = timed(batched, ch.measurers(), points)
+    t_batch, tp_batch = timed_points(batched, ch.measurers(), points)
     measure.EARLY_STOP = False
     try:
         whole_holds = Runner(Cache(None), jobs=j, progress=False)
-        t_whole = timed(whole_holds, ch.measurers(), points)
+        t_whole, tp_whole = timed_points(whole_holds, ch.measurers(), points)
     finally:
         measure.EARLY_STOP = True
     print(f"{'batched, no early stop':36s} {whole_holds.processes:4d} processes, {t_whole:7.1f} s, "
-          f"{n / t_whole / j:.3f} points/s/core ({whole_holds.simulated_seconds:.1f} ngspice process s)")
-    print(f"early stop: {t_whole / t_batch:.2f}x wall, {whole_holds.simulated_seconds / batched.simulated_seconds:.2f}x "
-          f"ngspice process seconds ({batched.simulated_seconds:.1f} s with it)")
+          f"{n / t_whole / j:.3f} points/s/core")
+    print(f"early stop: {tp_whole / tp_batch:.2f}x time points ({tp_batch} against {tp_whole}), "
+          f"{whole_holds.simulated_seconds / batched.simulated_seconds:.2f}x ngspice process seconds "
+          f"({batched.simulated_seconds:.1f} s against {whole_holds.simulated_seconds:.1f} s), {t_whole / t_batch:.2f}x wall")
     rows = [("batched, trimmed models", batched.processes, t_batch)]
     for label, measurers in (("one per point, trimmed models", ch.measurers()),
                              ("one per point, kit's whole section", whole_section(ch))):

@@ -14,7 +14,8 @@ The run stops early: once the second ramp has ended and the output is within
 STOP_FRACTION of its rail, every delay and transition is measured, so the rest of
 the second hold is not simulated (the first hold is kept whole: the second edge
 starts from where it leaves the cell). A charge point (input pin capacitance)
-integrates over both whole holds and never stops early.
+integrates over both whole holds and never stops early. A run with the stop that
+ngspice aborts is run again without it; aborted without it, it raises.
 """
 
 from __future__ import annotations
@@ -49,6 +50,7 @@ class Point:
     est: float                   # estimated output transition: sets the time step
     hold: float = 0.0            # extra time after each ramp for the output to settle (0: from est)
     charge: bool = False         # integrates the input's charge over each whole hold: no early stop
+    early_stop: bool = True      # False after ngspice aborted this point's run with the stop in it
 
     @property
     def label(self) -> str:
@@ -114,7 +116,7 @@ class Measurer:
                     tmax=tmax, t_after=t2 + trf + STOP_AFTER * est)
 
     def stops_early(self, p: Point) -> bool:
-        return EARLY_STOP and not p.charge
+        return EARLY_STOP and p.early_stop and not p.charge
 
     def hold(self, p: Point) -> float:
         """Time (library units) the output gets to settle after each ramp: from the estimate unless set."""
@@ -175,6 +177,10 @@ class Measurer:
         """A checked result, or a Point with a corrected estimate to rerun; raises if unmeasurable."""
         tm = self._timing(p)
         out_rise_1 = p.arc.sense == POSITIVE
+        if raw.get(ABORTED) and self.stops_early(p):
+            # the stop's time conditions are breakpoints for ngspice, and one can leave it a step it cannot
+            # take (seen where a stop time fell mid-hold): the same point again without the stop
+            return replace(p, early_stop=False)
         refuse_aborted(raw, p.label)
         self._check_end(p, raw, tm, out_rise_1)
         # 1) settled before the next edge and at the end? otherwise hold longer
@@ -228,20 +234,23 @@ def run_points(runner: Runner, measurers: dict[str, Measurer], points: list[Poin
             break
         tasks = [measurers[p.arc.cell].tran_task(p) for _, p in pending]
         raws = runner.run(tasks, title if attempt == 0 else f"{title} (rerun {attempt}: {why})")
-        again, step, settle = [], 0, 0
+        again, step, settle, aborted = [], 0, 0, 0
         for (i, p), raw in zip(pending, raws):
             got = measurers[p.arc.cell].read_tran(p, raw)
             if isinstance(got, PointResult):
                 done[i] = PointResult(points[i], got.rise_in, got.fall_in, got.raw)
             else:
                 again.append((i, got))
-                if got.est != p.est:
+                if got.early_stop != p.early_stop:
+                    aborted += 1
+                elif got.est != p.est:
                     step += 1
                 else:
                     settle += 1
         pending = again
         why = ", ".join(x for x in (f"{step} with too coarse a time step" if step else "",
-                                    f"{settle} whose output had not settled" if settle else "") if x)
+                                    f"{settle} whose output had not settled" if settle else "",
+                                    f"{aborted} aborted with the early stop" if aborted else "") if x)
     if pending:
         p = pending[0][1]
         raise MeasurementError(f"no converged measurement after {MAX_TRIES} step/hold corrections: {p.label}")

@@ -80,8 +80,10 @@ def test_an_aborted_transient_names_cell_arc_and_point(measurer):
     small", "tran simulation(s) aborted") and goes on to the second, the charge point, which runs normally."""
     raws = ngspice.parse((CASES / "aborted_tran.log").read_text())
     assert "Timestep too small" in raws["0"][ngspice.ABORTED]
+    again = measurer.read_tran(POINT, raws["0"])        # aborted with the early stop: once more without it
+    assert isinstance(again, Point) and not again.early_stop and "stop when" not in measurer.tran_task(again).body("0")
     with pytest.raises(MeasurementError) as err:
-        measurer.read_tran(POINT, raws["0"])
+        measurer.read_tran(again, raws["0"])
     msg = str(err.value)
     for part in ("aborted", "Timestep too small", "nand2_1", "A->Y", "negative_unate", "[B]",
                  "input_net_transition=0.1", "total_output_net_capacitance=0.01"):
