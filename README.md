@@ -192,15 +192,19 @@ netlist kind times the points each cell needed in the last tt study (`reports/co
 2026-12-16, `taskset -c 0,1 make bench JOBS=2` (8-core machine, 2 cores available to the run,
 shared with other ngspice jobs):
 
-* batched 4.389 points/s/core; one process per point loading the kit's whole model section 0.135
-  (**32.47x**); one process per point with the trimmed model files 2.626 (1.67x).
-* early stop: the batched run without it 3.796 points/s/core, **1.16x** wall and 1.20x ngspice
-  process seconds (34.6 s against 28.8 s).
-* floor 0.153 s a point (6.551 points/s/core, model load 0.18 s a process); achieved 0.67 of it.
-* projection on 2 cores: tt plain 224.9 min, ss plain 256.6, ff plain 294.9, tt extracted 283.1,
-  ss extracted 405.4, ff extracted 265.3; **all six sets 1730.2 min** on 2 cores, of which Python
+* batched 5.605 points/s/core; one process per point loading the kit's whole model section 0.197
+  (**28.52x**); one process per point with the trimmed model files 2.658 (2.11x).
+* early stop: the batched run without it 5.033 points/s/core; with it **1.29x fewer time points**
+  (187372 against 242343), 1.11x fewer ngspice process seconds (23.1 s against 25.7 s), 1.11x wall.
+* floor 0.094 s a point (10.631 points/s/core, model load 0.14 s a process); achieved 0.53 of it.
+* projection on 2 cores: tt plain 181.5 min, ss plain 200.5, ff plain 216.3, tt extracted 215.9,
+  ss extracted 289.3, ff extracted 204.2; **all six sets 1307.9 min** on 2 cores, of which Python
   10.4 min a set (the goal of 60 min on 8 cores is still missed by far: ngspice per point is what it
   costs; fa_1 and xnor2_4 alone are about half of it).
+
+The same command earlier that day, with Gear integration at /50 and the early stop (the rule before
+the one below): batched 4.389 points/s/core, floor 0.153 s a point, projection 1730.2 min on 2 cores;
+the early stop there 1.20x fewer ngspice process seconds (28.8 s against 34.6 s), 1.16x wall.
 
 Each study report states the wall time and the ngspice points of every phase. The fresh tt plain
 study (`make study CORNERS=tt NETLISTS=plain`, empty cache, 8 cores shared with 3 other ngspice jobs):
@@ -232,19 +236,27 @@ points): 56 min wall.
   ramp plus two estimated transitions, before the hold's end, the output level), so the hold after
   the second edge is not simulated to its end; every delay and transition has been measured by then.
   The hold after the first edge is kept whole: the second edge starts from the state the first leaves,
-  and cutting that hold at 1 % moved a heavy-load nand2_1 delay by 1.8 % (the output starts 18 mV from
-  its rail). Pin-capacitance points integrate the input's charge over both whole holds and never stop
-  early (`Point.charge`). Two ngspice details: a time condition is also a breakpoint, and one right
-  after the ramp (inside the output's edge) changed buf_1 delays by 1.9e-4, so the stop waits two
-  estimated transitions; and a stop met on a run's very last step is not taken but pauses the next
-  point's run at its start, so the stop must come before the hold's end. Measured with and without it
-  (2026-12-16) on 250 points, 10 cells (first arc, 5x5 of the 9x9 log/log range): delays within
-  9.3e-6 and transitions within 4.7e-5 relative, ngspice CPU time 1.25x and 1.29x less (two runs each);
-  `tests/test_characterize.py::test_the_early_stop_changes_no_measured_value` checks it on nand2_1
-  and fa_1 (tables within 1e-4, pin capacitance within 0.1 %). Each run echoes where it ended (`tl`):
-  a run that is neither at tstop nor at its early stop is refused, and ngspice writes its log with
-  `-o`, stdout and stderr in order, so an aborted analysis ("Timestep too small") is refused by name
-  for the point it belongs to (`tests/cases/aborted_tran.log`).
+  and cutting that hold at 1 % (the source's PWL altered at the pause) moved a heavy-load nand2_1
+  delay by 1.8 % (the output starts 18 mV from its rail). Pin-capacitance points integrate the input's
+  charge over both whole holds and never stop early (`Point.charge`). ngspice details: a time
+  condition is also a breakpoint, and one right after the ramp (inside the output's edge) changed
+  buf_1 delays by 1.9e-4, so the stop waits two estimated transitions; a stop met on a run's very last
+  step is not taken but pauses the next point's run at its start, so the stop must come before the
+  hold's end; and a stop time put mid-way through the first hold made ngspice abort a nand3b_1 run
+  ("Timestep too small" at that time), so a run with the stop that ngspice aborts is run again
+  without it (aborted again, it is refused). Measured with and without it on 250 points, the ten
+  cells (first arc, 5x5 of the 9x9 log/log range), 2026-12-16: with trapezoidal integration at /35
+  (below) delays within 8.6e-6 and transitions within 1.1e-4 relative (buf_1, 0.01 ns, 0.0075 pF),
+  1.18x fewer time points (404504 against 478674), but no ngspice CPU time saved that this shared
+  machine showed on that run (60.5 s against 59.8 s); one process alone on a core, 4 points each:
+  clkinv_8 1.09 s against 1.26 s user time (30 % fewer Newton iterations), nand2_1 0.28 s against
+  0.32 s. With the former Gear /50: delays within 9.3e-6 and transitions within 4.7e-5, and 1.25x
+  and 1.29x less CPU time (two runs). `tests/test_characterize.py::
+  test_the_early_stop_changes_no_measured_value` checks nand2_1 and fa_1 (tables within 1e-4 relative,
+  pin capacitance within 0.1 %). Each run echoes where it ended (`tl`) and its time points (`tp`): a
+  run that is neither at tstop nor at its early stop is refused, and ngspice writes its log with `-o`,
+  stdout and stderr in order, so an aborted analysis ("Timestep too small") is refused by name for the
+  point it belongs to (`tests/cases/aborted_tran.log`).
 * The time step is set per point: max step = expected output transition / 35, reltol 1e-5,
   trapezoidal integration (`method=trap` in `cell.sp`). Measured against a Gear /400 reference on
   400 points (the ten cells, first arc each, the 4 table corners and 36 interior points of the 9x9
