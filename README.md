@@ -6,13 +6,16 @@ make study   # creates .venv from the registry, then runs the default job: the c
 make test    # the checks CI runs (fresh ngspice runs on a fixed sample, OpenSTA, Yosys, unit tests)
 ```
 
-Nothing else needs installing by hand: the machine needs `python3`, `ngspice`, `sta` (OpenSTA) and
-`yosys` on `PATH`, and `PDK_ROOT` pointing at the folder that holds `sky130A`.
+Nothing else needs installing by hand: the machine needs `python3`, `ngspice`, `sta` (OpenSTA),
+`yosys`, `magic` and `netgen` on `PATH`, and `PDK_ROOT` pointing at the folder that holds `sky130A`
+(`make gcd` also needs OpenROAD-flow-scripts in `FLOW_HOME`).
 
 piecegrid characterises sky130_fd_sc_hd standard cells with ngspice and asks how much accuracy a
 timer loses between and beyond the points of an NLDM table. Every number in a Liberty file it writes
-comes from its own ngspice runs of the kit's plain (unextracted) netlists; the kit's shipped tables
-are only a reference to compare against.
+(delay and transition tables, pin and max capacitance, flip-flop clock-to-Q, setup, hold, recovery,
+removal and pulse width, internal and leakage power) comes from its own ngspice runs of the kit's plain
+netlists or of Magic extractions of the kit's layouts; the kit's shipped tables are only a reference to
+compare against, and a design is timed only with cells piecegrid characterised.
 
 ## What `make study` does
 
