@@ -477,7 +477,8 @@ same batched run without the early stop, the floor (one arc's points in one proc
 taken out), and a projection of the full release study from a 9-point sample per cell, corner and
 netlist kind times the points each cell needed in the last tt study (`reports/cost-tt.json`). Seen on
 2026-12-16, `taskset -c 0,1 make bench JOBS=2` (8-core machine, 2 cores available to the run,
-shared with other ngspice jobs):
+shared with other ngspice jobs), with the early stop at 1 % of the rail (now 0.1 %, and none for
+cells with two outputs, for the energy from VPWR: see "How it runs ngspice"; not rerun since):
 
 * batched 5.605 points/s/core; one process per point loading the kit's whole model section 0.197
   (**28.52x**); one process per point with the trimmed model files 2.658 (2.11x).
