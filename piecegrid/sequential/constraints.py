@@ -107,7 +107,7 @@ def _async_timeline(b: Bench, p: Probe) -> dict:
                     start=forced, cross_to=other, trig=b.clock, trig_rise=True)
     a = Wave(b.vdd)                                          # apulse: released, the clock stores `other`
     clk.ramp(50e-12, fr, b.vdd)
-    tf = clk.end + max(PRE_HIGH_S, wait) + b.ramp(p.clk_slew, False) * b.in_pct(False)
+    tf = clk.end + CAPTURE_S + wait + b.ramp(p.clk_slew, False) * b.in_pct(False)
     b.edge(a, tf, p.clk_slew, False)                         # the pulse's own slew is the related pin's
     b.edge(a, tf + off, p.clk_slew, True)
     t_trig = tf - b.ramp(p.clk_slew, False) * b.in_pct(False)
@@ -137,7 +137,7 @@ def _timeline(b: Bench, p: Probe) -> dict:
     off = b.seconds(p.offset)
     if p.kind in ("setup", "hold"):
         clk.ramp(t_fall, ff, 0.0)
-        ready = clk.end + 50e-12
+        ready = clk.end + CAPTURE_S          # Q settles at the first pulse's value before anything moves
         rising = bool(new)                # D's measured move is always to the new value
         rd, pd = b.ramp(p.data_slew, rising), b.in_pct(rising)
         if p.kind == "setup":
