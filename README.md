@@ -175,13 +175,18 @@ with no warning and Yosys imports it; a 4-bit counter (`counter.v`) mapped by Yo
 and `abc -liberty` (`counter.ys`) with dfxtp_1 and nand2_1, clkinv_8, buf_1 (extracted, 3x3) is timed by
 OpenSTA `report_checks` (`counter.tcl`): every "library setup time" and "library hold time" it
 prints equals the bilinear lookup of piecegrid's table at the printed clock and data slews (seen:
-8 setup and 8 hold checks, within 7.0e-07 ns); at transistor level, D moved at the library's value
+8 setup and 8 hold checks, within 5.7e-07 ns); at transistor level, D moved at the library's value
 + 5 ps is captured within the criterion and at - 5 ps it is not, for setup and hold, rise and fall,
 at the three diagonal index points (`semantics.py`; all 12 held); the setup and hold tables swapped (`faults.py`) are caught by value against this
 run's bisections on both arcs (e.g. setup rise_constraint -0.1648 ns in the library against 0.2514 ns
 from ngspice at (0.01, 1.5)) while the unplanted library passes the same check; `characterize --cells
-dfxtp_1,...` writes the same tables. The whole file took 4 min 20 s from an empty cache on 2 cores of
-a loaded 8-core machine (load average 13-15), 3 min of it the fixture's characterisation.
+dfxtp_1,...` writes the same tables. `tests/test_sequential_async.py`: the clear and preset found by
+the runs of dfrtp_1 and dfstp_2 equal the kit's Liberty (`clear : "!RESET_B"`, `preset : "!SET_B"`) and
+Verilog (`udp_dff$PR` / `$PS` behind a `not` of the pin); the extracted dfrtp_1 on a 2x2 grid
+(constraints at 0.01 and 1.5 ns) is written and read by OpenSTA with no warning, and its clear arc is
+held to the extracted 10 % median at the shipped 7x7 points (seen: delay 1.1 %, transition 4.1 %;
+recovery 54.2 / 94.3 ps, removal 25.3 / 56.4 ps median / worst). The two files took 7 min 10 s from an
+empty cache on 2 cores of a loaded 8-core machine (the fixtures' characterisation 3.6 and 1.6 min).
 
 Against the kit's shipped tt tables at the shipped index points (`reports/sequential-tt.md`, the
 command above, 2026-12-16; median and worst of |shipped - ours| / max(|ours|, 0.01 ns), constraints
