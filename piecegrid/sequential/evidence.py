@@ -260,8 +260,11 @@ def main(argv=None) -> int:
     try:
         runner = Runner(Cache(args.cache / "results.sqlite"), jobs=args.jobs, progress=False)
         ch = Characterizer(args.cells.split(","), "tt", runner, args.netlist)
-        # the shipped index points are compared (their own runs); the grid's tables are checked off-grid
-        characterize(ch.flops, runner, Grid(args.size, "log", "log"), constraint_index=[0.01, 0.5, 1.5])
+        # constraints on the shipped index values (one set of bisections for the tables and the comparison);
+        # the CLK->Q grid's tables are checked off-grid
+        first = shipped_cell(kit.shipped_liberty("tt"), next(iter(ch.flops)))
+        index = _shipped_timing(first, "D", "setup_rising").tables["rise_constraint"].index_1
+        characterize(ch.flops, runner, Grid(args.size, "log", "log"), constraint_index=[float(x) for x in index])
         rows = compare(ch.flops, runner)
         off = offgrid(ch.flops, runner)
     except PiecegridError as exc:

@@ -150,7 +150,10 @@ interpolation loss). What is measured, each by its own module in
   to 1 ps, the passing end written. Every search first runs its far end (it must capture: the reference
   delay) and its near end (it must fail, else the bracket widens, at most 3 times, then an error names
   the point). All searches step in lockstep, one pool per round. Max step: Q's expected transition / 10
-  (on dfxtp_1, /5 and /20 found offsets at most 0.8 ps apart).
+  (on dfxtp_1, /5 and /20 found offsets at most 0.8 ps apart, measured before the quiet time below).
+  Every capture waits 1 ns after the state-setting pulse before D or the clock moves, and 1 ns plus
+  the settle time after the last edge before Q is judged: with 50 ps instead, dfxtp_1's setup at
+  (0.01, 0.01) ns came out 88 ps larger and dfstp_2's near-end runs started with Q still moving.
 * **min_pulse_width** (`pulse_width.py`): CLK high (rise_constraint) and low (fall_constraint) over
   clock slew, by the same capture test and bisection; a pulse narrower than its own two ramps does not
   reach the rail, so the search starts at that full-swing floor (slew / 0.6 here), and where even that
