@@ -85,17 +85,19 @@ def test_clear_flop_liberty(clear_flop, figures):
 
 
 def test_clear_flop_against_the_shipped_tables(clear_flop, figures):
-    """The clear arc at the shipped 7x7 points, held to the extracted bound (median within 10 %);
-    recovery, removal and the RESET_B pulse width at the shipped points, reported in ps."""
-    from piecegrid.sequential.evidence import compare_async, summary
+    """The clear arc and CLK->Q at the shipped 7x7 points, held to the extracted bound (median within
+    10 % per arc type); recovery, removal and the RESET_B pulse width at the shipped points, in ps."""
+    from piecegrid.sequential.evidence import compare_async, compare_clock_to_q, summary
     from piecegrid.liberty.reader import shipped_cell
     ch, f, _, runner = clear_flop
     ref = {CELL: shipped_cell(kit.shipped_liberty("tt"), CELL)}
     rows = compare_async(ch.flops, ref, runner, {CELL: f.constraint_load}, {CELL: f.est(f.constraint_load)})
+    rows += compare_clock_to_q(ch.flops, ref, runner)
     stats = {arc: (n, med, worst, unit) for _, arc, n, med, worst, unit in summary(rows)}
     for arc, (n, med, worst, unit) in stats.items():
         figures.append(f"dfrtp_1 extracted vs shipped tt, {arc}: median {med:.1f} {unit}, worst {worst:.1f} {unit} "
                        f"over {n} points" + (" (bisection resolution 1 ps)" if unit == "ps" else ""))
     assert stats["async delay"][0] == 49 and stats["recovery"][0] == 9 and stats["removal"][0] == 9
-    for arc in ("async delay", "async transition"):
-        assert stats[arc][1] <= 10.0, (arc, stats[arc])
+    missed = [(arc, round(stats[arc][1], 1)) for arc in ("delay", "transition", "async delay", "async transition")
+              if stats[arc][1] > 10.0]
+    assert not missed, f"median above the 10 % bound for extracted netlists: {missed}"

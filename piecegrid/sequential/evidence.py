@@ -65,30 +65,40 @@ def _shipped_timing(cell, pin: str, ttype: str):
     return found[0]
 
 
-def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
+def compare_clock_to_q(flops: dict, ref: dict, runner: Runner) -> list[Compared]:
+    """CLK->Q delay and transition at the shipped index points."""
+    benches = {c: f.bench for c, f in flops.items()}
+    axes = {}
+    for c, f in flops.items():
+        cq = _shipped_timing(ref[c], f.bench.out, "rising_edge").tables["cell_rise"]
+        axes[c] = (cq.index_1, cq.index_2)
+    ours_cq = clock_to_q.tables(runner, benches, {c: f.model for c, f in flops.items()}, axes)
     out = []
+    for c, f in flops.items():
+        cq = _shipped_timing(ref[c], f.bench.out, "rising_edge")
+        for arc_type in ("delay", "transition"):
+            for t in ARC_TYPES[arc_type]:
+                out.append(Compared(c, arc_type, t, ours_cq[c][t].size, ours_cq[c][t].ravel(),
+                                    cq.tables[t].values.ravel()))
+    return out
+
+
+def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
     benches = {c: f.bench for c, f in flops.items()}
     ref = {c: shipped_cell(kit.shipped_liberty(corner), c) for c in flops}
-    axes, cst, mpw = {}, {}, {}
+    out = compare_clock_to_q(flops, ref, runner)
+    cst, mpw = {}, {}
     for c, f in flops.items():
         b = f.bench
-        cq = _shipped_timing(ref[c], b.out, "rising_edge").tables["cell_rise"]
-        axes[c] = (cq.index_1, cq.index_2)
         st = _shipped_timing(ref[c], b.data, "setup_rising").tables["rise_constraint"]
         cst[c] = (st.index_1, st.index_2)
         mpw[c] = _shipped_timing(ref[c], b.clock, "min_pulse_width").tables["rise_constraint"].index_1
-    ours_cq = clock_to_q.tables(runner, benches, {c: f.model for c, f in flops.items()}, axes)
     load = {c: f.constraint_load for c, f in flops.items()}
     est = {c: f.est(f.constraint_load) for c, f in flops.items()}
     ours_cst, _ = constraints.tables(runner, benches, cst, load, est)
     ours_mpw, _ = pulse_width.tables(runner, benches, mpw, load, est)
     for c, f in flops.items():
         b = f.bench
-        cq = _shipped_timing(ref[c], b.out, "rising_edge")
-        for arc_type in ("delay", "transition"):
-            for t in ARC_TYPES[arc_type]:
-                out.append(Compared(c, arc_type, t, ours_cq[c][t].size, ours_cq[c][t].ravel(),
-                                    cq.tables[t].values.ravel()))
         for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
             tg = _shipped_timing(ref[c], b.data, ttype)
             for t in constraints.CONSTRAINT_TABLES:
