@@ -367,9 +367,10 @@ piecegrid/
   faults.py         planted faults and the library check that must catch them
   sequential/       flip-flops: bench.py (deck cell.sp, waveforms), one module per measurement with its
                     .sp body: state, clock_to_q, constraints (setup/hold by bisection; pulse_width uses
-                    it), pin_caps, asynchronous (clear/preset, recovery, removal); flop.py calls them; liberty.py writes the cell; evidence.py compares
-                    with the shipped tables; semantics.py, faults.py (setup/hold swap), sta.py with
-                    counter.v/.ys/.tcl (dfflibmap, abc, report_checks)
+                    it), pin_caps, asynchronous (clear/preset, recovery, removal); flop.py calls them;
+                    liberty.py writes the cell; evidence.py compares with the shipped tables;
+                    semantics.py, faults.py (setup/hold swap), sta.py with counter.v/.ys/.tcl
+                    (dfflibmap, abc, report_checks)
   study.py          the default job; report.py and plots.py write its report
 ```
 
