@@ -192,25 +192,40 @@ recovery 54.2 / 94.3 ps, removal 25.3 / 56.4 ps median / worst). The two files t
 empty cache on 2 cores of a loaded 8-core machine (the fixtures' characterisation 3.6 and 1.6 min).
 
 Against the kit's shipped tt tables at the shipped index points (`reports/sequential-tt.md`, the
-command above, 2026-12-16; median and worst of |shipped - ours| / max(|ours|, 0.01 ns), constraints
-in ps against the 1 ps resolution):
+evidence command above with `--cells dfxtp_1,dfrtp_1,dfstp_2`, 2026-12-17; median / worst of
+|shipped - ours| / max(|ours|, 0.01 ns), constraints in ps against the 1 ps resolution):
 
-| dfxtp_1 | delay | transition | setup | hold | min_pulse_width |
+| cell | CLK->Q delay | transition | setup | hold | CLK min_pulse_width |
 |---|---|---|---|---|---|
-| Magic-extracted (C) | 3.2 % / 10.7 % | 7.5 % / 13.4 % | 28.7 / 107.0 ps | 11.9 / 48.4 ps | 0.0 / 12.5 ps |
-| plain netlist | 50.6 % / 98.2 % | 12.1 % / 60.1 % | 39.9 / 101.4 ps | 41.3 / 108.2 ps | 0.0 / 115.4 ps |
+| dfxtp_1 extracted | 3.2 / 10.7 % | 7.5 / 13.4 % | 20.8 / 70.9 ps | 10.5 / 33.1 ps | 0.0 / 16.8 ps |
+| dfrtp_1 extracted | 5.9 / 16.9 % | **11.2** / 19.4 % | 20.3 / 66.8 ps | 11.6 / 35.0 ps | 0.0 / 15.1 ps |
+| dfstp_2 extracted | 2.9 / 7.2 % | 5.8 / 10.4 % | 26.8 / 109.1 ps | 20.6 / 86.7 ps | 0.0 / 12.5 ps |
+| dfxtp_1 plain | 50.6 / 98.2 % | 12.1 / 60.1 % | 39.9 / 101.4 ps | 41.7 / 108.2 ps | 0.0 / 115.4 ps |
+| dfrtp_1 plain | 56.8 / 96.9 % | 18.5 / 49.6 % | 39.4 / 97.4 ps | 42.7 / 113.9 ps | 0.0 / 113.7 ps |
+| dfstp_2 plain | 48.8 / 84.9 % | 11.3 / 54.2 % | 35.6 / 138.6 ps | 55.3 / 142.7 ps | 0.0 / 126.0 ps |
 
-Plain per table: cell_rise 39.7 %, cell_fall 61.0 %, rise_transition 11.9 %, fall_transition 18.1 %
-(the plain flop lacks the wiring capacitance of its internal nodes: CLK and D pin capacitance 26 % and
-35 % below the shipped values, 13.5 % and 9.0 % above them extracted). The extracted flop is held to the
-mission's 10 % median per arc type in CI; rise_transition alone has a 12.7 % median (fall 4.3 %).
+| cell | clear/preset delay | transition | recovery | removal | pin min_pulse_width |
+|---|---|---|---|---|---|
+| dfrtp_1 extracted | 1.1 / 3.8 % | 4.1 / 9.0 % | 54.2 / 94.3 ps | 25.3 / 56.4 ps | 0.0 / 118.1 ps |
+| dfstp_2 extracted | 5.1 / 8.5 % | 8.7 / 9.4 % | 11.4 / 13.2 ps | 12.9 / 15.1 ps | 0.0 / 19.4 ps |
+| dfrtp_1 plain | 22.3 / 51.6 % | 26.1 / 61.6 % | 240.3 / 353.4 ps | 178.3 / 262.9 ps | 0.0 / 6.8 ps |
+| dfstp_2 plain | 23.8 / 42.4 % | 8.4 / 41.9 % | 109.4 / 214.7 ps | 115.9 / 219.9 ps | 0.0 / 61.7 ps |
+
+Plain dfxtp_1 per table: cell_rise 39.7 %, cell_fall 61.0 %, rise_transition 11.9 %, fall_transition
+18.1 % (the plain netlists lack the wiring capacitance of their internal nodes: dfxtp_1's CLK and D pin
+capacitance 26 % and 35 % below the shipped values, 13.5 % and 9.0 % above them extracted). The
+extracted dfxtp_1 and dfrtp_1 are held to the mission's 10 % median per arc type in CI (their CLK->Q
+and dfrtp_1's clear arc). **Missed:** extracted dfrtp_1's CLK->Q transition median is 11.2 % (its
+rise_transition 17.7 %; dfxtp_1's 12.7 %, within the bound only because fall_transition is 4.3 %), so
+`tests/test_sequential_async.py::test_clear_flop_against_the_shipped_tables` fails; dfstp_2 is within
+the bound on every arc type but is not in CI.
 
 The same command reads the written tables (CLK->Q on 7x7 log/log, constraints on the 3x3 shipped
 index points) at off-grid points, > 1 % from every index, against fresh runs there (16 CLK->Q points,
-4 bisected (clock slew, data slew) points): extracted, delay worst 0.8 %, transition 0.3 % (the
-release rule's 5 % holds), setup median 7.7 ps / worst 51.2 ps, hold 5.3 / 17.7 ps (a 3x3 constraint
-table's interpolation, plus the 1 ps resolution); plain, delay 1.0 %, transition 0.5 %, setup
-11.9 ps, hold 7.6 ps worst. This part is not in CI.
+4 bisected (clock slew, data slew) points per cell): extracted, CLK->Q delay worst 0.8 %, transition
+1.2 % over the three cells (the release rule's 5 % holds), setup worst 9.1 ps, hold 7.7 ps (a 3x3
+constraint table's interpolation, plus the 1 ps resolution); plain, delay 1.0 %, transition 1.1 %,
+setup 11.9 ps, hold 7.9 ps. This part is not in CI.
 
 ## What CI checks (`make test`)
 

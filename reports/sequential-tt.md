@@ -1,5 +1,5 @@
-<!-- written by: .venv/bin/python -m piecegrid.sequential.evidence [--netlist build/extracted_seq/extracted_c.spice] -j 2
-     (the extracted netlist from: piecegrid extract --cells dfxtp_1 --method c --out build/extracted_seq); 2026-12-16.
+<!-- written by: .venv/bin/python -m piecegrid.sequential.evidence --cells dfxtp_1,dfrtp_1,dfstp_2 [--netlist build/extracted_seq3/extracted_c.spice] -j 2
+     (the extracted netlist from: piecegrid extract --cells dfxtp_1,dfrtp_1,dfstp_2 --method c --out build/extracted_seq3); 2026-12-17.
      'ngspice points simulated in this run' counts only points the cache did not already hold. -->
 # Magic-extracted (C only, the library method): flip-flops against the kit's shipped tt tables at the shipped index points
 
@@ -11,9 +11,29 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 |---|---|---|---|---|
 | dfxtp_1 | delay | 98 | 3.2 % | 10.7 % |
 | dfxtp_1 | transition | 98 | 7.5 % | 13.4 % |
-| dfxtp_1 | setup | 18 | 28.7 ps | 107.0 ps |
-| dfxtp_1 | hold | 18 | 11.9 ps | 48.4 ps |
-| dfxtp_1 | min_pulse_width | 6 | 0.0 ps | 12.5 ps |
+| dfxtp_1 | setup | 18 | 20.8 ps | 70.9 ps |
+| dfxtp_1 | hold | 18 | 10.5 ps | 33.1 ps |
+| dfxtp_1 | min_pulse_width | 6 | 0.0 ps | 16.8 ps |
+| dfrtp_1 | delay | 98 | 5.9 % | 16.9 % |
+| dfrtp_1 | transition | 98 | 11.2 % | 19.4 % |
+| dfrtp_1 | setup | 18 | 20.3 ps | 66.8 ps |
+| dfrtp_1 | hold | 18 | 11.6 ps | 35.0 ps |
+| dfrtp_1 | min_pulse_width | 6 | 0.0 ps | 15.1 ps |
+| dfrtp_1 | async delay | 49 | 1.1 % | 3.8 % |
+| dfrtp_1 | async transition | 49 | 4.1 % | 9.0 % |
+| dfrtp_1 | recovery | 9 | 54.2 ps | 94.3 ps |
+| dfrtp_1 | removal | 9 | 25.3 ps | 56.4 ps |
+| dfrtp_1 | async min_pulse_width | 3 | 0.0 ps | 118.1 ps |
+| dfstp_2 | delay | 98 | 2.9 % | 7.2 % |
+| dfstp_2 | transition | 98 | 5.8 % | 10.4 % |
+| dfstp_2 | setup | 18 | 26.8 ps | 109.1 ps |
+| dfstp_2 | hold | 18 | 20.6 ps | 86.7 ps |
+| dfstp_2 | min_pulse_width | 6 | 0.0 ps | 12.5 ps |
+| dfstp_2 | async delay | 49 | 5.1 % | 8.5 % |
+| dfstp_2 | async transition | 49 | 8.7 % | 9.4 % |
+| dfstp_2 | recovery | 9 | 11.4 ps | 13.2 ps |
+| dfstp_2 | removal | 9 | 12.9 ps | 15.1 ps |
+| dfstp_2 | async min_pulse_width | 3 | 0.0 ps | 19.4 ps |
 
 | cell | table | median | worst |
 |---|---|---|---|
@@ -21,18 +41,56 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dfxtp_1 | delay cell_fall | 3.6 % | 7.6 % |
 | dfxtp_1 | transition rise_transition | 12.7 % | 13.4 % |
 | dfxtp_1 | transition fall_transition | 4.3 % | 6.9 % |
-| dfxtp_1 | setup rise_constraint | 22.3 ps | 107.0 ps |
-| dfxtp_1 | setup fall_constraint | 43.0 ps | 70.9 ps |
+| dfxtp_1 | setup rise_constraint | 17.4 ps | 37.7 ps |
+| dfxtp_1 | setup fall_constraint | 33.1 ps | 70.9 ps |
 | dfxtp_1 | hold rise_constraint | 10.5 ps | 32.4 ps |
-| dfxtp_1 | hold fall_constraint | 13.4 ps | 48.4 ps |
+| dfxtp_1 | hold fall_constraint | 10.5 ps | 33.1 ps |
 | dfxtp_1 | min_pulse_width rise_constraint | 0.0 ps | 2.6 ps |
-| dfxtp_1 | min_pulse_width fall_constraint | 0.0 ps | 12.5 ps |
+| dfxtp_1 | min_pulse_width fall_constraint | 0.0 ps | 16.8 ps |
+| dfrtp_1 | delay cell_rise | 6.9 % | 16.9 % |
+| dfrtp_1 | delay cell_fall | 3.7 % | 7.7 % |
+| dfrtp_1 | transition rise_transition | 17.7 % | 19.4 % |
+| dfrtp_1 | transition fall_transition | 5.7 % | 9.0 % |
+| dfrtp_1 | setup rise_constraint | 19.8 ps | 46.4 ps |
+| dfrtp_1 | setup fall_constraint | 32.7 ps | 66.8 ps |
+| dfrtp_1 | hold rise_constraint | 11.9 ps | 35.0 ps |
+| dfrtp_1 | hold fall_constraint | 11.2 ps | 29.7 ps |
+| dfrtp_1 | min_pulse_width rise_constraint | 0.0 ps | 7.8 ps |
+| dfrtp_1 | min_pulse_width fall_constraint | 0.0 ps | 15.1 ps |
+| dfstp_2 | delay cell_rise | 2.3 % | 7.2 % |
+| dfstp_2 | delay cell_fall | 4.5 % | 6.8 % |
+| dfstp_2 | transition rise_transition | 8.1 % | 9.4 % |
+| dfstp_2 | transition fall_transition | 2.7 % | 10.4 % |
+| dfstp_2 | setup rise_constraint | 16.5 ps | 48.7 ps |
+| dfstp_2 | setup fall_constraint | 34.9 ps | 109.1 ps |
+| dfstp_2 | hold rise_constraint | 13.3 ps | 39.2 ps |
+| dfstp_2 | hold fall_constraint | 24.2 ps | 86.7 ps |
+| dfstp_2 | min_pulse_width rise_constraint | 0.0 ps | 2.9 ps |
+| dfstp_2 | min_pulse_width fall_constraint | 0.0 ps | 12.5 ps |
+| dfrtp_1 | async delay cell_fall | 1.1 % | 3.8 % |
+| dfrtp_1 | async transition fall_transition | 4.1 % | 9.0 % |
+| dfrtp_1 | recovery rise_constraint | 54.2 ps | 94.3 ps |
+| dfrtp_1 | removal rise_constraint | 25.3 ps | 56.4 ps |
+| dfrtp_1 | async min_pulse_width fall_constraint | 0.0 ps | 118.1 ps |
+| dfstp_2 | async delay cell_rise | 5.1 % | 8.5 % |
+| dfstp_2 | async transition rise_transition | 8.7 % | 9.4 % |
+| dfstp_2 | recovery rise_constraint | 11.4 ps | 13.2 ps |
+| dfstp_2 | removal rise_constraint | 12.9 ps | 15.1 ps |
+| dfstp_2 | async min_pulse_width fall_constraint | 0.0 ps | 19.4 ps |
 
 | cell | pin | ours (pF) | shipped (pF) | diff |
 |---|---|---|---|---|
 | dfxtp_1 | CLK | 0.00204 | 0.00179 | +13.5 % |
 | dfxtp_1 | D | 0.00183 | 0.00168 | +9.0 % |
 | dfxtp_1 | Q max_capacitance | 0.14153 | 0.16206 | -12.7 % |
+| dfrtp_1 | CLK | 0.00207 | 0.00179 | +15.8 % |
+| dfrtp_1 | D | 0.00215 | 0.00198 | +8.9 % |
+| dfrtp_1 | RESET_B | 0.00379 | 0.00360 | +5.3 % |
+| dfrtp_1 | Q max_capacitance | 0.14144 | 0.17488 | -19.1 % |
+| dfstp_2 | CLK | 0.00206 | 0.00179 | +15.0 % |
+| dfstp_2 | D | 0.00248 | 0.00236 | +4.9 % |
+| dfstp_2 | SET_B | 0.00387 | 0.00336 | +15.1 % |
+| dfstp_2 | Q max_capacitance | 0.28375 | 0.31129 | -8.8 % |
 
 
 ## Off-grid: the written tables (CLK->Q 7x7, constraints 3x3) against fresh runs at points > 1 % from every index
@@ -43,10 +101,18 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 |---|---|---|---|---|
 | dfxtp_1 | delay | 32 | 0.3 % | 0.8 % |
 | dfxtp_1 | transition | 32 | 0.0 % | 0.3 % |
-| dfxtp_1 | setup | 8 | 7.7 ps | 51.2 ps |
-| dfxtp_1 | hold | 8 | 5.3 ps | 17.7 ps |
+| dfxtp_1 | setup | 8 | 4.4 ps | 8.5 ps |
+| dfxtp_1 | hold | 8 | 4.1 ps | 7.3 ps |
+| dfrtp_1 | delay | 32 | 0.3 % | 0.8 % |
+| dfrtp_1 | transition | 32 | 0.1 % | 0.6 % |
+| dfrtp_1 | setup | 8 | 4.4 ps | 7.7 ps |
+| dfrtp_1 | hold | 8 | 4.3 ps | 7.4 ps |
+| dfstp_2 | delay | 32 | 0.3 % | 0.8 % |
+| dfstp_2 | transition | 32 | 0.1 % | 1.2 % |
+| dfstp_2 | setup | 8 | 3.4 ps | 9.1 ps |
+| dfstp_2 | hold | 8 | 3.6 ps | 7.7 ps |
 
-ngspice points simulated in this run: 279, 111 s wall
+ngspice points simulated in this run: 2260, 850 s wall
 
 # kit plain netlist: flip-flops against the kit's shipped tt tables at the shipped index points
 
@@ -59,8 +125,28 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dfxtp_1 | delay | 98 | 50.6 % | 98.2 % |
 | dfxtp_1 | transition | 98 | 12.1 % | 60.1 % |
 | dfxtp_1 | setup | 18 | 39.9 ps | 101.4 ps |
-| dfxtp_1 | hold | 18 | 41.3 ps | 108.2 ps |
+| dfxtp_1 | hold | 18 | 41.7 ps | 108.2 ps |
 | dfxtp_1 | min_pulse_width | 6 | 0.0 ps | 115.4 ps |
+| dfrtp_1 | delay | 98 | 56.8 % | 96.9 % |
+| dfrtp_1 | transition | 98 | 18.5 % | 49.6 % |
+| dfrtp_1 | setup | 18 | 39.4 ps | 97.4 ps |
+| dfrtp_1 | hold | 18 | 42.7 ps | 113.9 ps |
+| dfrtp_1 | min_pulse_width | 6 | 0.0 ps | 113.7 ps |
+| dfrtp_1 | async delay | 49 | 22.3 % | 51.6 % |
+| dfrtp_1 | async transition | 49 | 26.1 % | 61.6 % |
+| dfrtp_1 | recovery | 9 | 240.3 ps | 353.4 ps |
+| dfrtp_1 | removal | 9 | 178.3 ps | 262.9 ps |
+| dfrtp_1 | async min_pulse_width | 3 | 0.0 ps | 6.8 ps |
+| dfstp_2 | delay | 98 | 48.8 % | 84.9 % |
+| dfstp_2 | transition | 98 | 11.3 % | 54.2 % |
+| dfstp_2 | setup | 18 | 35.6 ps | 138.6 ps |
+| dfstp_2 | hold | 18 | 55.3 ps | 142.7 ps |
+| dfstp_2 | min_pulse_width | 6 | 0.0 ps | 126.0 ps |
+| dfstp_2 | async delay | 49 | 23.8 % | 42.4 % |
+| dfstp_2 | async transition | 49 | 8.4 % | 41.9 % |
+| dfstp_2 | recovery | 9 | 109.4 ps | 214.7 ps |
+| dfstp_2 | removal | 9 | 115.9 ps | 219.9 ps |
+| dfstp_2 | async min_pulse_width | 3 | 0.0 ps | 61.7 ps |
 
 | cell | table | median | worst |
 |---|---|---|---|
@@ -71,15 +157,53 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dfxtp_1 | setup rise_constraint | 47.2 ps | 101.4 ps |
 | dfxtp_1 | setup fall_constraint | 32.7 ps | 101.1 ps |
 | dfxtp_1 | hold rise_constraint | 43.1 ps | 100.5 ps |
-| dfxtp_1 | hold fall_constraint | 39.4 ps | 108.2 ps |
+| dfxtp_1 | hold fall_constraint | 40.2 ps | 108.2 ps |
 | dfxtp_1 | min_pulse_width rise_constraint | 0.0 ps | 69.0 ps |
 | dfxtp_1 | min_pulse_width fall_constraint | 0.0 ps | 115.4 ps |
+| dfrtp_1 | delay cell_rise | 45.7 % | 90.6 % |
+| dfrtp_1 | delay cell_fall | 61.0 % | 96.9 % |
+| dfrtp_1 | transition rise_transition | 18.2 % | 47.6 % |
+| dfrtp_1 | transition fall_transition | 24.9 % | 49.6 % |
+| dfrtp_1 | setup rise_constraint | 46.1 ps | 92.0 ps |
+| dfrtp_1 | setup fall_constraint | 32.7 ps | 97.4 ps |
+| dfrtp_1 | hold rise_constraint | 42.6 ps | 104.5 ps |
+| dfrtp_1 | hold fall_constraint | 45.5 ps | 113.9 ps |
+| dfrtp_1 | min_pulse_width rise_constraint | 0.0 ps | 74.3 ps |
+| dfrtp_1 | min_pulse_width fall_constraint | 0.0 ps | 113.7 ps |
+| dfstp_2 | delay cell_rise | 44.9 % | 70.1 % |
+| dfstp_2 | delay cell_fall | 53.7 % | 84.9 % |
+| dfstp_2 | transition rise_transition | 8.8 % | 54.2 % |
+| dfstp_2 | transition fall_transition | 14.6 % | 34.0 % |
+| dfstp_2 | setup rise_constraint | 38.7 ps | 138.6 ps |
+| dfstp_2 | setup fall_constraint | 32.6 ps | 121.9 ps |
+| dfstp_2 | hold rise_constraint | 52.3 ps | 133.2 ps |
+| dfstp_2 | hold fall_constraint | 56.7 ps | 142.7 ps |
+| dfstp_2 | min_pulse_width rise_constraint | 0.0 ps | 126.0 ps |
+| dfstp_2 | min_pulse_width fall_constraint | 0.0 ps | 104.3 ps |
+| dfrtp_1 | async delay cell_fall | 22.3 % | 51.6 % |
+| dfrtp_1 | async transition fall_transition | 26.1 % | 61.6 % |
+| dfrtp_1 | recovery rise_constraint | 240.3 ps | 353.4 ps |
+| dfrtp_1 | removal rise_constraint | 178.3 ps | 262.9 ps |
+| dfrtp_1 | async min_pulse_width fall_constraint | 0.0 ps | 6.8 ps |
+| dfstp_2 | async delay cell_rise | 23.8 % | 42.4 % |
+| dfstp_2 | async transition rise_transition | 8.4 % | 41.9 % |
+| dfstp_2 | recovery rise_constraint | 109.4 ps | 214.7 ps |
+| dfstp_2 | removal rise_constraint | 115.9 ps | 219.9 ps |
+| dfstp_2 | async min_pulse_width fall_constraint | 0.0 ps | 61.7 ps |
 
 | cell | pin | ours (pF) | shipped (pF) | diff |
 |---|---|---|---|---|
 | dfxtp_1 | CLK | 0.00133 | 0.00179 | -25.8 % |
 | dfxtp_1 | D | 0.00109 | 0.00168 | -35.0 % |
 | dfxtp_1 | Q max_capacitance | 0.14238 | 0.16206 | -12.1 % |
+| dfrtp_1 | CLK | 0.00133 | 0.00179 | -25.5 % |
+| dfrtp_1 | D | 0.00109 | 0.00198 | -44.8 % |
+| dfrtp_1 | RESET_B | 0.00191 | 0.00360 | -46.9 % |
+| dfrtp_1 | Q max_capacitance | 0.14227 | 0.17488 | -18.6 % |
+| dfstp_2 | CLK | 0.00133 | 0.00179 | -25.7 % |
+| dfstp_2 | D | 0.00187 | 0.00236 | -20.6 % |
+| dfstp_2 | SET_B | 0.00202 | 0.00336 | -40.0 % |
+| dfstp_2 | Q max_capacitance | 0.28470 | 0.31129 | -8.5 % |
 
 
 ## Off-grid: the written tables (CLK->Q 7x7, constraints 3x3) against fresh runs at points > 1 % from every index
@@ -91,6 +215,14 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dfxtp_1 | delay | 32 | 0.4 % | 1.0 % |
 | dfxtp_1 | transition | 32 | 0.0 % | 0.5 % |
 | dfxtp_1 | setup | 8 | 5.1 ps | 11.9 ps |
-| dfxtp_1 | hold | 8 | 3.8 ps | 7.6 ps |
+| dfxtp_1 | hold | 8 | 4.2 ps | 7.6 ps |
+| dfrtp_1 | delay | 32 | 0.4 % | 0.9 % |
+| dfrtp_1 | transition | 32 | 0.1 % | 0.8 % |
+| dfrtp_1 | setup | 8 | 5.5 ps | 11.8 ps |
+| dfrtp_1 | hold | 8 | 4.5 ps | 7.9 ps |
+| dfstp_2 | delay | 32 | 0.3 % | 0.8 % |
+| dfstp_2 | transition | 32 | 0.0 % | 1.1 % |
+| dfstp_2 | setup | 8 | 3.3 ps | 10.9 ps |
+| dfstp_2 | hold | 8 | 3.1 ps | 6.5 ps |
 
-ngspice points simulated in this run: 233, 70 s wall
+ngspice points simulated in this run: 3378, 1216 s wall
