@@ -169,7 +169,9 @@ interpolation loss). What is measured, each by its own module in
   setup) and `removal_rising` (the release after the edge: the smallest offset at which the edge is
   still ignored, Q never crossing 50 % and staying forced), both rise_constraint over CLK slew x the
   pin's slew, and `min_pulse_width` fall_constraint (the narrowest low pulse that forces Q within the
-  criterion). The pin is held released in every other measurement.
+  criterion). The pin is held released in every other measurement. `characterize --cells
+  dfstp_2,dfrtp_1 --size 2 --constraint-index 0.01,1.5 --check` (plain): OpenSTA reads both with no
+  warning (dfstp_2 only outside CI).
 
 Checks (`tests/test_sequential.py`, CI, fresh runs of the Magic-extracted dfxtp_1: CLK->Q on a 3x3
 log/log grid, constraints and pulse widths at the shipped index points 0.01, 0.5, 1.5 ns, 532 ngspice
