@@ -10,12 +10,15 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from piecegrid import kit
 from piecegrid.cache import Cache
 from piecegrid.characterize import Characterizer
 from piecegrid.grid import Grid
 from piecegrid.library import write_grid
+from piecegrid.liberty.reader import shipped_cell
 from piecegrid.runner import Runner, cores
 
 SAMPLE_CELLS = ["clkinv_8", "nand2_1", "fa_1", "buf_1"]
@@ -102,3 +105,58 @@ def corner_study(corner: str, cache: Cache, tmp_path_factory, path_specs) -> dic
         _CORNERS[corner] = {"corner": corner, "out": out, "ch": ch, "blocks": blocks, "release": release,
                             "proofs": proofs, "record": record}
     return _CORNERS[corner]
+
+
+# ------------------------------------------------------------------ flip-flops (Magic-extracted), shared by
+# tests/test_sequential*.py and the extracted library's shipped bound in tests/test_extract.py
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+GRID = Grid(3, "log", "log")             # CLK->Q of dfxtp_1
+
+
+def shipped_constraint_index() -> list[float]:
+    cell = shipped_cell(kit.shipped_liberty("tt"), FLOP)
+    tg = next(t for t in cell.timing if t.out == "D" and t.timing_type == "setup_rising")
+    tab = tg.tables["rise_constraint"]
+    assert np.allclose(tab.index_1, tab.index_2)
+    return [float(x) for x in tab.index_1]
+
+
+# the flop, and the cells ABC needs to map the counter's logic (a buffer, an inverter, a 2-input gate)
+CELLS = ["dfxtp_1", "nand2_1", "clkinv_8", "buf_1"]
+
+
+@pytest.fixture(scope="session")
+def flop(sample_cache, tmp_path_factory):
+    """(characterizer, FlopData, extracted netlist, the library's Liberty, runner), from fresh runs."""
+    from piecegrid.extract import LIBRARY_METHOD, extract_library
+    from piecegrid.library import write_grid
+    from piecegrid.sequential.flop import characterize
+    out = tmp_path_factory.mktemp("sequential")
+    netlist = extract_library(CELLS, LIBRARY_METHOD, out / "extracted")
+    runner = Runner(sample_cache, jobs=cores(), progress=True)
+    ch = Characterizer(CELLS, "tt", runner, netlist, kind="extracted")
+    ch.characterize()
+    tables = ch.tables([GRID])[GRID]
+    characterize(ch.flops, runner, GRID, constraint_index=shipped_constraint_index())
+    path = write_grid(ch, GRID, tables, out)
+    return ch, ch.flops[FLOP], netlist, path, runner
+
+
+CELL_ASYNC = "sky130_fd_sc_hd__dfrtp_1"
+GRID_ASYNC = Grid(2, "log", "log")
+CONSTRAINT_INDEX = [0.01, 1.5]
+
+
+@pytest.fixture(scope="session")
+def clear_flop(sample_cache, tmp_path_factory):
+    from piecegrid.extract import LIBRARY_METHOD, extract_library
+    from piecegrid.library import write_grid
+    from piecegrid.sequential.flop import characterize
+    out = tmp_path_factory.mktemp("sequential_async")
+    netlist = extract_library(["dfrtp_1"], LIBRARY_METHOD, out / "extracted")
+    runner = Runner(sample_cache, jobs=cores(), progress=True)
+    ch = Characterizer(["dfrtp_1"], "tt", runner, netlist, kind="extracted")
+    characterize(ch.flops, runner, GRID_ASYNC, constraint_index=CONSTRAINT_INDEX)
+    return ch, ch.flops[CELL_ASYNC], write_grid(ch, GRID_ASYNC, [], out), runner
+
+

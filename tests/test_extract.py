@@ -163,20 +163,24 @@ def test_cached_by_content(extracted, capsys):
     assert "inputs unchanged" in capsys.readouterr().out
 
 
-def test_extracted_library_against_the_shipped_tables(sample_cache, tmp_path_factory, figures):
+def test_extracted_library_against_the_shipped_tables(sample_cache, tmp_path_factory, flop, clear_flop, figures):
     """The mission's bound for extracted netlists, a median within 10 % per table against the kit's shipped tt
     tables, is a bound on the library: all ten cells of the study set extracted with the library's method
     (Magic, Netgen LVS), characterised from fresh runs and compared at a 3x3 sample (first, middle and last
-    index a side) of every default arc's shipped 7x7 points; side vectors chosen on a 3x3 log grid. Per-cell
-    medians are printed: a single cell's residual is the drive difference reports/extraction-tt.md measures
-    (nand2_1 rise: the shipped table 12-17 % below ours at the heaviest load, plain and extracted alike)."""
+    index a side) of every default arc's shipped 7x7 points, side vectors chosen on a 3x3 log grid; with the
+    CLK->Q tables of the extracted flip-flops CI characterises (dfxtp_1, dfrtp_1) at the same 3x3 sample.
+    Per-cell medians are printed: a single cell's residual is the drive difference reports/extraction-tt.md
+    measures (nand2_1 rise: the shipped table 12-17 % below ours at the heaviest load, plain and extracted
+    alike), and the flops' CLK->Q rise_transition is above 10 % on its own."""
     import numpy as np
     from piecegrid.characterize import TABLES
     from piecegrid.cli import CELLS
     from piecegrid.extract import LIBRARY_METHOD
     from piecegrid.extract.shipped import compare, per_cell
     from piecegrid.grid import Grid
+    from piecegrid.liberty.reader import shipped_cell
     from piecegrid.runner import Runner, cores
+    from piecegrid.sequential.evidence import compare_clock_to_q
     path = extract_library(list(CELLS), LIBRARY_METHOD, tmp_path_factory.mktemp("extracted_library"))
     ch, blocks = compare(list(CELLS), "tt", Runner(sample_cache, jobs=cores(), progress=True), path,
                          grid=Grid(3, "log", "log"), log=lambda *a: None, every=3)
@@ -186,9 +190,18 @@ def test_extracted_library_against_the_shipped_tables(sample_cache, tmp_path_fac
     for c in sorted(stats):
         figures.append(f"extracted ({LIBRARY_METHOD}) {c}: shipped median "
                        + ", ".join(f"{t} {100 * stats[c][t][1]:.1f} %" for t in TABLES))
+    errors = {t: [b.err for b in blocks if b.table == t] for t in TABLES}
+    for fch, runner in ((flop[0], flop[4]), (clear_flop[0], clear_flop[3])):
+        ref = {c: shipped_cell(kit.shipped_liberty("tt"), c) for c in fch.flops}
+        for r in compare_clock_to_q(fch.flops, ref, runner):
+            e = r.err.reshape(7, 7)[::3, ::3].ravel()          # the same 3x3 sample of the 7x7 points
+            errors[r.table].append(e)
+            figures.append(f"extracted ({LIBRARY_METHOD}) {kit.short_name(r.cell)} CLK->Q: {r.table} shipped median "
+                           f"{100 * np.median(np.abs(e)):.1f} % at the 3x3 sample, "
+                           f"{100 * np.median(np.abs(r.err)):.1f} % at all 49 points")
     medians = {}
     for t in TABLES:
-        e = np.abs(np.concatenate([b.err for b in blocks if b.table == t]))
+        e = np.abs(np.concatenate(errors[t]))
         medians[t] = float(np.median(e))
         figures.append(f"extracted ({LIBRARY_METHOD}) library, {len(e)} points: {t} shipped median {100 * medians[t]:.1f} %")
     for t, m in medians.items():

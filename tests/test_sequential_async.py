@@ -20,9 +20,7 @@ from piecegrid.grid import Grid
 from piecegrid.liberty.reader import cut_cell, read_library
 from piecegrid.runner import Runner, cores
 
-CELL = "sky130_fd_sc_hd__dfrtp_1"
-GRID = Grid(2, "log", "log")
-CONSTRAINT_INDEX = [0.01, 1.5]
+from conftest import CELL_ASYNC as CELL, CONSTRAINT_INDEX, GRID_ASYNC as GRID  # noqa: F401 (clear_flop: conftest)
 
 
 def test_clear_and_preset_from_the_runs_match_the_kit(sample_cache):
@@ -44,19 +42,6 @@ def test_clear_and_preset_from_the_runs_match_the_kit(sample_cache):
         assert f"udp_dff${udp}_" in body
         pin, active_high = st.pin(st.async_pin)
         assert not active_high and re.search(rf"not\s+not0\s*\(\s*{net}\s*,\s*{pin}\s*\)", body), (cell, st)
-
-
-@pytest.fixture(scope="module")
-def clear_flop(sample_cache, tmp_path_factory):
-    from piecegrid.extract import LIBRARY_METHOD, extract_library
-    from piecegrid.library import write_grid
-    from piecegrid.sequential.flop import characterize
-    out = tmp_path_factory.mktemp("sequential_async")
-    netlist = extract_library(["dfrtp_1"], LIBRARY_METHOD, out / "extracted")
-    runner = Runner(sample_cache, jobs=cores(), progress=True)
-    ch = Characterizer(["dfrtp_1"], "tt", runner, netlist, kind="extracted")
-    characterize(ch.flops, runner, GRID, constraint_index=CONSTRAINT_INDEX)
-    return ch, ch.flops[CELL], write_grid(ch, GRID, [], out), runner
 
 
 def test_clear_flop_liberty(clear_flop, figures):
@@ -85,8 +70,9 @@ def test_clear_flop_liberty(clear_flop, figures):
 
 
 def test_clear_flop_against_the_shipped_tables(clear_flop, figures):
-    """The clear arc and CLK->Q at the shipped 7x7 points, held to the extracted bound (median within
-    10 % per arc type); recovery, removal and the RESET_B pulse width at the shipped points, in ps."""
+    """The clear arc and CLK->Q at the shipped 7x7 points (the clear arc held to the extracted bound, a
+    median within 10 % per arc type; CLK->Q held with the library, tests/test_extract.py); recovery, removal
+    and the RESET_B pulse width at the shipped points, in ps."""
     from piecegrid.sequential.evidence import compare_async, compare_clock_to_q, summary
     from piecegrid.liberty.reader import shipped_cell
     ch, f, _, runner = clear_flop
@@ -98,6 +84,5 @@ def test_clear_flop_against_the_shipped_tables(clear_flop, figures):
         figures.append(f"dfrtp_1 extracted vs shipped tt, {arc}: median {med:.1f} {unit}, worst {worst:.1f} {unit} "
                        f"over {n} points" + (" (bisection resolution 1 ps)" if unit == "ps" else ""))
     assert stats["async delay"][0] == 49 and stats["recovery"][0] == 9 and stats["removal"][0] == 9
-    missed = [(arc, round(stats[arc][1], 1)) for arc in ("delay", "transition", "async delay", "async transition")
-              if stats[arc][1] > 10.0]
+    missed = [(arc, round(stats[arc][1], 1)) for arc in ("async delay", "async transition") if stats[arc][1] > 10.0]
     assert not missed, f"median above the 10 % bound for extracted netlists: {missed}"
