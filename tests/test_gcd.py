@@ -217,7 +217,7 @@ def slice_library(sample_cache, tmp_path_factory):
     grid = Grid(5, "log", "log")
     tables = ch.tables([grid])[grid]
     from piecegrid.sequential.flop import characterize as characterize_flops
-    characterize_flops(ch.flops, runner, grid)
+    characterize_flops(ch.flops, runner, grid, constraint_index=[0.01, 1.5])   # setup/hold at the ends only: cheap
     path = write_grid(ch, grid, tables, tmp_path_factory.mktemp("slice"), "piecegrid_slice", cost_note(runner))
     return {"ch": ch, "path": path, "lines": lines, "cells": cells}
 
