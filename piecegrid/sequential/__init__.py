@@ -24,10 +24,12 @@ def supported(name: str, lef, corner_name: str) -> None:
     """Refuse, before anything runs, a sequential cell piecegrid does not characterise yet (one line).
 
     Done: flip-flops with one clock, one data input, at most one asynchronous clear or preset and one
-    output (dfxtp_*, dfrtp_*, dfstp_*). A latch (its clock pin is an enable: the kit's Liberty has a
-    `latch` group), both clear and preset, scan or enable inputs and a second output are refused. The
-    kit's Liberty only decides the refusal; the state element itself, and which pin is which, are
-    found by simulation (state.py).
+    output (dfxtp_*, dfrtp_*, dfstp_*), or instead of the clear or preset a loopback enable (edfxtp_1:
+    next_state "(D&DE) | (IQ&!DE)"). A latch (its clock pin is an enable: the kit's Liberty has a
+    `latch` group), a clock gate (no ff group), both clear and preset, scan inputs (sdf*, sedf*: three
+    or more inputs besides the clock) and a second output (edfxbp_1, dfxbp_*) are refused. The kit's
+    Liberty only decides the refusal; the state element itself, and which pin is which, are found by
+    simulation (state.py).
     """
     others = [p for p in lef.inputs if p not in lef.clocks]
     why = None
@@ -40,12 +42,17 @@ def supported(name: str, lef, corner_name: str) -> None:
         except PiecegridError:
             text = ""
     asynchronous = [k for k in ("clear", "preset") if re.search(rf"^\s*{k}\s*:", text, re.M)]
-    if len(lef.clocks) != 1 or len(others) not in (1, 2) or (len(others) == 2 and len(asynchronous) != 1):
+    # a loopback enable: the ff's next_state reads its own state, "(D&DE) | (IQ&!DE)"
+    loopback = re.search(r'^\s*next_state\s*:\s*"[^"]*\bIQ\b', text, re.M) is not None
+    second = len(asynchronous) == 1 and not loopback or loopback and not asynchronous
+    if len(lef.clocks) != 1 or len(others) not in (1, 2) or (len(others) == 2 and not second):
         why = f"inputs {', '.join(others)} besides the clock"
-        if len(others) == 2 and len(asynchronous) == 2:
+        if len(others) >= 2 and len(asynchronous) == 2:
             why += " (both clear and preset)"
-        elif len(others) >= 2 and not asynchronous:
-            why += " (no clear or preset: scan or enable)"
+        elif len(others) > 2:
+            why += " (scan inputs)"
+        elif len(others) == 2:
+            why += " (neither one clear or preset nor a loopback enable)"
     elif len(lef.outputs) != 1:
         why = f"outputs {', '.join(lef.outputs)}"
     elif re.search(r"^\s*latch\s*\(", text, re.M):
@@ -57,4 +64,5 @@ def supported(name: str, lef, corner_name: str) -> None:
     if why:
         raise PiecegridError(f"{name} is sequential (clock pin {', '.join(lef.clocks)}) with {why}: not supported "
                              f"yet (piecegrid characterises combinational cells and flip-flops with one clock, one data "
-                             f"input, at most one asynchronous clear or preset and one output: dfxtp, dfrtp, dfstp)")
+                             f"input, at most one asynchronous clear or preset or one loopback enable, and one output: dfxtp, dfrtp, "
+                             f"dfstp, edfxtp)")

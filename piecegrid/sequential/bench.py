@@ -102,6 +102,7 @@ class Bench:
     static: dict = field(default_factory=dict)     # input -> level (V) held where a measurement does not drive it
     asynchronous: str = ""                         # the clear or preset pin, active low (state.py finds it)
     forced: int = 0                                # the value it forces: 0 (clear) or 1 (preset)
+    enable: str = ""                               # a loopback enable (edfxtp's DE), held active elsewhere
 
     def __post_init__(self):
         self.vdd = self.circ.vdd

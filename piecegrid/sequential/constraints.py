@@ -15,7 +15,16 @@ Offsets are between the 50 % (input threshold) crossings of D and CLK:
          old value, and D then moves to the new one.
 rise_constraint is D rising, fall_constraint D falling (Liberty's constrained pin transition).
 Every run starts by capturing the opposite of what the measured edge must capture (a fast clock
-pulse), so a pass is always an output transition. The same capture test and bisection serve the
+pulse), so a pass is always an output transition.
+
+A loopback enable (edfxtp's DE; D is measured with DE held at 1) is measured the same way with D
+against the stored value, so that the enable decides what the edge captures: the first pulse stores
+0, D goes to 1 (SETUP_FAR before the enable's edge may start), and the enable's edge at the offset
+decides. DE rising before the edge (setup rise_constraint) and DE falling after it (hold
+fall_constraint) must let the 1 in: a transition, judged as above. DE falling before the edge (setup
+fall_constraint) and rising after it (hold rise_constraint) must keep the 0: there the right outcome
+is no transition, and a capture passes when Q never crosses 50 % and ends at its rail (as
+removal_rising's). The same capture test and bisection serve the
 clock's min_pulse_width (pulse_width.py), where the offset is the pulse width.
 """
 
@@ -46,7 +55,9 @@ CAPTURE_S = 1.0e-9             # after the last edge, the capture's own CLK->Q (
 STEPS_PER_CAPTURE = 10
 CRITERION = (f"a capture passes when Q reaches the captured value with CLK->Q at most {100 * PUSHOUT:g} % above "
              f"its value with D far from the edge, and stays; the constraint is the smallest D-to-CLK offset "
-             f"(50 % crossings) that passes, by bisection to {RESOLUTION_PS:g} ps (the passing end written)")
+             f"(50 % crossings) that passes, by bisection to {RESOLUTION_PS:g} ps (the passing end written); "
+             f"where the right outcome is the stored value kept (an enable falling before the edge or rising "
+             f"after it, with D != Q), Q must never cross 50 % and end at its rail")
 
 
 @dataclass(frozen=True)
@@ -60,10 +71,18 @@ class Probe:
     offset: float               # setup/hold offset or pulse width
     load: float
     est: float                  # expected Q transition: sets the time step
+    pin: str = ""               # the constrained pin when it is an enable (DE), not the data pin
+
+    @property
+    def keeps(self) -> bool:
+        """The right outcome is no transition: removal, or an enable that closes before the edge
+        (setup, falling) or opens after it (hold, rising)."""
+        return self.kind == "removal" or (bool(self.pin) and (self.kind == "setup") != self.data_rise)
 
     @property
     def label(self) -> str:
-        what = {"setup": "D setup_rising", "hold": "D hold_rising", "high": "CLK min_pulse_width high",
+        d = self.pin or "D"
+        what = {"setup": f"{d} setup_rising", "hold": f"{d} hold_rising", "high": "CLK min_pulse_width high",
                 "low": "CLK min_pulse_width low", "recovery": "async recovery_rising",
                 "removal": "async removal_rising", "apulse": "async min_pulse_width"}[self.kind]
         edge = ("rise" if self.data_rise else "fall") + "_constraint" if self.kind in ("setup", "hold") else ""
@@ -115,10 +134,44 @@ def _async_timeline(b: Bench, p: Probe) -> dict:
                 target=forced, start=other, cross_to=forced, trig=b.asynchronous, trig_rise=False)
 
 
+def _enable_timeline(b: Bench, p: Probe) -> dict:
+    """setup / hold of the enable (active high): the first pulse stores 0 (enable 1, D 0), the enable
+    moves to the level its measured edge leaves and D to 1, both fast and SETUP_FAR before that edge
+    may start; the enable's edge crosses at `offset` before (setup) or after (hold) the clock's."""
+    fr, ff = b.ramp(SLEW_MIN, True), b.ramp(SLEW_MIN, False)
+    wait = settle(b, p.est)
+    clk, d, e = Wave(0.0), Wave(0.0), Wave(b.vdd)
+    clk.ramp(50e-12, fr, b.vdd)
+    clk.ramp(clk.end + max(PRE_HIGH_S, wait), ff, 0.0)
+    ready = clk.end + 50e-12
+    if p.data_rise:                                       # the enable rises: first low (D then unseen)
+        e.ramp(ready, ff, 0.0)
+        ready = e.end + 50e-12
+    d.ramp(ready, fr, b.vdd)
+    ready = d.end + SETUP_FAR_S
+    rc, pc = b.ramp(p.clk_slew, True), b.in_pct(True)
+    re_, pe = b.ramp(p.data_slew, p.data_rise), b.in_pct(p.data_rise)
+    off = b.seconds(p.offset)
+    if p.kind == "setup":
+        tc = max(ready + off + re_ * pe, ready + rc * pc) + 1e-12
+        e_cross = tc - off
+    else:
+        tc = max(ready + rc * pc, ready - off + re_ * pe) + 1e-12
+        e_cross = tc + off
+    t_clk = tc - rc * pc
+    b.edge(e, e_cross, p.data_slew, p.data_rise)
+    clk.ramp(t_clk, rc, b.vdd)
+    tend = max(clk.end, e.end) + CAPTURE_S + wait
+    return dict(waves={b.clock: clk, b.data: d, p.pin: e}, t_clk=t_clk, tend=tend, target=0 if p.keeps else 1,
+                start=0, cross_to=1, trig=b.clock, trig_rise=True)
+
+
 def _timeline(b: Bench, p: Probe) -> dict:
     """Waveforms of one capture and the times the body measures at (seconds)."""
     if p.kind in ("recovery", "removal", "apulse"):
         return _async_timeline(b, p)
+    if p.pin:
+        return _enable_timeline(b, p)
     fr, ff = b.ramp(SLEW_MIN, True), b.ramp(SLEW_MIN, False)
     wait = settle(b, p.est)
     new = 1 if p.data_rise else 0
@@ -210,7 +263,7 @@ def run_probes(runner: Runner, benches: dict[str, Bench], probes: list[Probe], t
 
 
 def passes(c: Capture, reference: float | None) -> bool:
-    if c.probe.kind == "removal":          # the clock edge must be ignored: Q never crosses, stays forced
+    if c.probe.keeps:                      # the clock edge must leave Q: it never crosses, stays
         return c.delay is None and c.settled
     return c.delay is not None and c.settled and c.delay <= (1 + PUSHOUT) * reference
 
@@ -302,29 +355,38 @@ KINDS = ("setup", "hold")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
-def constraint_searches(b: Bench, clk_slews, data_slews, load: float, est: float, kinds=KINDS) -> list[Search]:
+def constraint_searches(b: Bench, clk_slews, data_slews, load: float, est: float, kinds=KINDS,
+                        pin: str = "") -> list[Search]:
+    """Searches of the data pin, or of the enable `pin`."""
     out = []
     for kind in kinds:
         for rise in (True, False):
             for cs in clk_slews:
                 for ds in data_slews:
                     lo, hi = bracket(b, kind, float(cs), float(ds), rise)
-                    out.append(Search(Probe(b.cell, kind, rise, float(cs), float(ds), 0.0, load, est), lo, hi))
+                    out.append(Search(Probe(b.cell, kind, rise, float(cs), float(ds), 0.0, load, est, pin), lo, hi))
     return out
 
 
 def tables(runner: Runner, benches: dict[str, Bench], axes: dict[str, tuple], load: dict[str, float],
            est: dict[str, float]) -> tuple[dict, list[Search]]:
-    """Per cell: {setup|hold: {rise_constraint|fall_constraint: array (clock slews, data slews)}}."""
+    """Per cell and constrained pin (D, and an enable where there is one):
+    {pin: {setup|hold: {rise_constraint|fall_constraint: array (clock slews, data slews)}}}."""
     searches = []
     for c, (i1, i2) in axes.items():
-        searches += constraint_searches(benches[c], i1, i2, load[c], est[c])
+        b = benches[c]
+        searches += constraint_searches(b, i1, i2, load[c], est[c])
+        if b.enable:
+            searches += constraint_searches(b, i1, i2, load[c], est[c], pin=b.enable)
     bisect(runner, benches, searches, "setup/hold")
     out: dict = {}
     for c, (i1, i2) in axes.items():
-        for kind in KINDS:
-            for rise, table in ((True, "rise_constraint"), (False, "fall_constraint")):
-                vals = [s.value for s in searches if s.probe.cell == c and s.probe.kind == kind
-                        and s.probe.data_rise == rise]
-                out.setdefault(c, {}).setdefault(kind, {})[table] = np.array(vals).reshape(len(i1), len(i2))
+        b = benches[c]
+        for pin in (p for p in (b.data, b.enable) if p):
+            for kind in KINDS:
+                for rise, table in ((True, "rise_constraint"), (False, "fall_constraint")):
+                    vals = [s.value for s in searches if s.probe.cell == c and s.probe.kind == kind
+                            and s.probe.data_rise == rise and (s.probe.pin or b.data) == pin]
+                    out.setdefault(c, {}).setdefault(pin, {}).setdefault(kind, {})[table] = \
+                        np.array(vals).reshape(len(i1), len(i2))
     return out, searches

@@ -32,6 +32,7 @@ from .constraints import CRITERION, RESOLUTION_PS
 FLOOR_NS = 0.01
 ARC_TYPES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
              "setup": ("setup",), "hold": ("hold",), "min_pulse_width": ("min_pulse_width",),
+             "enable setup": ("setup",), "enable hold": ("hold",),
              "async delay": ("cell_rise", "cell_fall"), "async transition": ("rise_transition", "fall_transition"),
              "recovery": ("recovery",), "removal": ("removal",), "async min_pulse_width": ("min_pulse_width",)}
 RELATIVE = ("delay", "transition", "async delay", "async transition")
@@ -89,11 +90,12 @@ def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
             for t in ARC_TYPES[arc_type]:
                 out.append(Compared(c, arc_type, t, ours_cq[c][t].size, ours_cq[c][t].ravel(),
                                     cq.tables[t].values.ravel()))
-        for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
-            tg = _shipped_timing(ref[c], b.data, ttype)
-            for t in constraints.CONSTRAINT_TABLES:
-                out.append(Compared(c, kind, t, ours_cst[c][kind][t].size, ours_cst[c][kind][t].ravel(),
-                                    tg.tables[t].values.ravel()))
+        for pin, prefix in ((b.data, ""), (b.enable, "enable ")):
+            for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")) if pin else ():
+                tg = _shipped_timing(ref[c], pin, ttype)
+                for t in constraints.CONSTRAINT_TABLES:
+                    ours = ours_cst[c][pin][kind][t]
+                    out.append(Compared(c, prefix + kind, t, ours.size, ours.ravel(), tg.tables[t].values.ravel()))
         tg = _shipped_timing(ref[c], b.clock, "min_pulse_width")
         for t in constraints.CONSTRAINT_TABLES:
             out.append(Compared(c, "min_pulse_width", t, ours_mpw[c][t].size, ours_mpw[c][t].ravel(),
@@ -207,7 +209,7 @@ def pin_rows(flops: dict, corner: str = "tt") -> list[tuple]:
     rows = []
     for c, f in flops.items():
         ref = shipped_cell(kit.shipped_liberty(corner), c)
-        for pin in (p for p in (f.bench.clock, f.bench.data, f.bench.asynchronous) if p):
+        for pin in (p for p in (f.bench.clock, f.bench.data, f.bench.enable, f.bench.asynchronous) if p):
             rows.append((c, pin, f.pin_caps[pin]["capacitance"], ref.pins[pin]["capacitance"]))
         rows.append((c, f"{f.bench.out} max_capacitance", f.max_capacitance, ref.pins[f.bench.out]["max_capacitance"]))
     return rows

@@ -7,6 +7,8 @@
   5. setup_rising / hold_rising (constraints.py) and min_pulse_width (pulse_width.py), by bisection
   6. with a clear or preset (asynchronous.py): its arc to Q, recovery_rising, removal_rising and its
      min_pulse_width
+With a loopback enable (edfxtp's DE), every measurement holds it active (DE=1) but its own: its pin
+capacitance and its setup_rising / hold_rising (constraints.py, with D != Q so that it matters).
 
 Each phase runs the points of every flop together, so the pool stays full.
 """
@@ -45,6 +47,7 @@ class FlopData:
     cq: dict = field(default_factory=dict)                 # table -> array
     constraint_index: tuple = ()                           # (clock slews, data slews)
     constraint: dict = field(default_factory=dict)         # setup|hold -> table -> array
+    enable_constraint: dict = field(default_factory=dict)  # the enable's: setup|hold -> table -> array
     mpw_index: np.ndarray | None = None                    # clock slews
     mpw: dict = field(default_factory=dict)                # rise_constraint (high) | fall_constraint (low)
     async_arc: dict = field(default_factory=dict)          # clear/preset: its delay and transition tables
@@ -93,6 +96,13 @@ def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constra
                                        f"piecegrid characterises active-low ones")
             b.asynchronous, b.forced = pin, 0 if st.asynchronous == "clear" else 1
             b.static = {pin: b.vdd}              # released wherever a measurement does not drive it
+        if st.enable:
+            pin, active_high = State.pin(st.enable)
+            if not active_high:
+                raise MeasurementError(f"{c}: the runs show an active-low enable ({pin}): piecegrid "
+                                       f"characterises active-high ones")
+            b.enable = pin
+            b.static = {pin: b.vdd}              # enabled wherever a measurement does not drive it
         flops[c].state = st
     caps, models = clock_to_q.max_capacitance(runner, benches)
     for c, f in flops.items():
@@ -119,7 +129,8 @@ def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constra
     est = {c: f.est(f.constraint_load) for c, f in flops.items()}
     tabs, found = constraints.tables(runner, benches, {c: f.constraint_index for c, f in flops.items()}, load, est)
     for c, t in tabs.items():
-        flops[c].constraint = t
+        flops[c].constraint = t[flops[c].bench.data]
+        flops[c].enable_constraint = t.get(flops[c].bench.enable, {})
     mpw, found_mpw = pulse_width.tables(runner, benches, {c: f.mpw_index for c, f in flops.items()}, load, est)
     for c, t in mpw.items():
         flops[c].mpw = t

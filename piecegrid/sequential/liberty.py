@@ -3,6 +3,7 @@
   ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }      (from state.py's runs)
   pin CLK: clock : true, capacitances, min_pulse_width (rise_constraint: high, fall_constraint: low)
   pin D:   capacitances, setup_rising and hold_rising (rise_constraint / fall_constraint, D's edge)
+  pin DE:  (an enable, edfxtp) the same as D, the enable's edge; next_state "(D&DE) | (IQ&!DE)"
   pin Q:   function "IQ", CLK -> Q rising_edge (non_unate): cell_rise, cell_fall, *_transition;
            with a clear (preset): RESET_B -> Q `clear` (SET_B -> Q `preset`), and on that pin
            recovery_rising, removal_rising, min_pulse_width (its active-low pulse)
@@ -70,17 +71,9 @@ def flop_group(t: Text, f) -> None:
         t.table(table, pulse_template(len(f.mpw_index)), f.mpw_index, None, f.mpw[table])
     t.close()
     t.close()
-    _pin_head(t, b.data, "input")
-    _caps(t, f.pin_caps[b.data])
-    i1, i2 = f.constraint_index
-    for kind, ttype in TIMING_TYPES.items():
-        t.open("timing ()")
-        t.attr("related_pin", f'"{b.clock}"')
-        t.attr("timing_type", ttype)
-        for table in ("rise_constraint", "fall_constraint"):
-            t.table(table, constraint_template(len(i1), len(i2)), i1, i2, f.constraint[kind][table])
-        t.close()
-    t.close()
+    _constrained_pin(t, f, b.data, f.constraint)
+    if b.enable:
+        _constrained_pin(t, f, b.enable, f.enable_constraint)
     if b.asynchronous:
         _async_pin(t, f)
     _pin_head(t, b.out, "output")
@@ -104,6 +97,21 @@ def flop_group(t: Text, f) -> None:
             t.table(table, template_name(len(c1), len(c2)), c1, c2, f.async_arc[table])
         t.close()
     t.close()
+    t.close()
+
+
+def _constrained_pin(t: Text, f, pin: str, tables: dict) -> None:
+    """D (or an enable): its capacitances, setup_rising and hold_rising against the clock."""
+    i1, i2 = f.constraint_index
+    _pin_head(t, pin, "input")
+    _caps(t, f.pin_caps[pin])
+    for kind, ttype in TIMING_TYPES.items():
+        t.open("timing ()")
+        t.attr("related_pin", f'"{f.bench.clock}"')
+        t.attr("timing_type", ttype)
+        for table in ("rise_constraint", "fall_constraint"):
+            t.table(table, constraint_template(len(i1), len(i2)), i1, i2, tables[kind][table])
+        t.close()
     t.close()
 
 

@@ -6,6 +6,8 @@ the other pin's two levels, capacitance the larger of the two.
 Clock pin: a fast first clock pulse stores the data value, then the clock rises and falls at the
 measured slew (the output does not change). Data pin (and a clear or preset pin): with the clock low
 (the master latch open, its input switching) and with it high (closed), the pin rises and falls.
+An enable pin (edfxtp's DE) likewise, at both clock levels and both data levels (with D against the
+stored value it moves the master's input, with D equal to it not); the data pin with the enable active.
 """
 
 from __future__ import annotations
@@ -21,11 +23,11 @@ from .clock_to_q import PRE_HIGH_S
 WINDOW_S = 0.5e-9        # after the ramp ends, internal nodes settle; their pull on the input is counted
 
 
-def _task(b: Bench, pin: str, other_level: int):
+def _task(b: Bench, pin: str, other_level: int, data_level: int | None = None):
     fr = b.ramp(SLEW_MIN, True)
     r, f = b.ramp(PIN_CAP_SLEW_NS * 1e-9 / b.ts, True), b.ramp(PIN_CAP_SLEW_NS * 1e-9 / b.ts, False)
     other = b.data if pin == b.clock else b.clock
-    waves = {b.clock: Wave(0.0), b.data: Wave(0.0)}
+    waves = {b.clock: Wave(0.0), b.data: Wave(b.vdd * (data_level or 0))}
     if pin == b.clock:
         waves[b.data] = Wave(b.vdd * other_level)
         waves[b.clock].ramp(50e-12, fr, b.vdd).ramp(50e-12 + fr + PRE_HIGH_S, b.ramp(SLEW_MIN, False), 0.0)
@@ -40,18 +42,20 @@ def _task(b: Bench, pin: str, other_level: int):
     a2 = b1 + 1e-12
     w.ramp(a2, f, 0.0)
     b2 = w.end + WINDOW_S
-    label = f"{b.cell} pin capacitance of {pin} ({other}={other_level})"
+    label = f"{b.cell} pin capacitance of {pin} ({other}={other_level}" + \
+        ("" if data_level is None else f", {b.data}={data_level}") + ")"
     return b.task("pin_caps.sp", "pin_caps", waves, PIN_CAP_LOAD_PF * 1e-12 / b.cf, b2 + 10e-12,
                   min(r, f) / 50, label, pin=pin, a1=num(a1), b1=num(b1), a2=num(a2), b2=num(b2))
 
 
 def measure(runner: Runner, benches: dict[str, Bench]) -> dict[str, dict]:
     """Cell -> pin -> {capacitance, rise_capacitance, fall_capacitance} (library units)."""
-    plan = [(c, pin, lv) for c, b in benches.items() for pin in (b.clock, b.data, b.asynchronous) if pin
+    plan = [(c, pin, lv, None) for c, b in benches.items() for pin in (b.clock, b.data, b.asynchronous) if pin
             for lv in (0, 1)]
-    raws = runner.run([_task(benches[c], pin, lv) for c, pin, lv in plan], "pin capacitance (sequential)")
+    plan += [(c, b.enable, lv, dl) for c, b in benches.items() if b.enable for lv in (0, 1) for dl in (0, 1)]
+    raws = runner.run([_task(benches[c], *rest) for c, *rest in plan], "pin capacitance (sequential)")
     out: dict = {}
-    for (c, pin, lv), raw in zip(plan, raws):
+    for (c, pin, lv, _), raw in zip(plan, raws):
         b = benches[c]
         if raw.get("q1") is None or raw.get("q2") is None:
             raise MeasurementError(f"unmeasurable point: {c} pin capacitance of {pin}: no charge measured")

@@ -6,8 +6,12 @@ from an unknown state, and the measured samples must match exactly one of them:
   one other input:  Liberty's one-bit groups, an `ff` (clocked_on CLK or !CLK, next_state D or !D)
                     or a `latch` (enable CLK or !CLK, data_in D or !D);
   two other inputs: an `ff` whose next_state is one of them (either polarity) and whose `clear` or
-                    `preset` is the other, active low or high (32 candidates; the two sequences
-                    below, found by search, tell every pair apart).
+                    `preset` is the other, active low or high (32 candidates), or an `ff` whose
+                    next_state is one of them when the other (an enable, either polarity) is active
+                    and its own state otherwise, "(D&DE) | (IQ&!DE)" (16 candidates); the five
+                    sequences below, found by search, tell all 48 apart (the first two the 32
+                    without an enable: tests/test_sequential_edf.py checks that no two candidates
+                    agree wherever both are known).
 A sample between the rails, or no or several matching candidates, is an error naming the cell.
 """
 
@@ -26,7 +30,13 @@ from .bench import Bench, Wave
 SEQUENCES = {
     1: [({"C": 0, 0: 0}, (("C", 1), (0, 1), ("C", 0), (0, 0), (0, 1), ("C", 1), ("C", 0), (0, 0), ("C", 1)))],
     2: [({"C": 0, 0: 0, 1: 0}, ((1, 1), ("C", 1), ("C", 0), (1, 0), ("C", 1), ("C", 0), ("C", 1), (0, 1))),
-        ({"C": 1, 0: 1, 1: 0}, ((1, 1), ("C", 0), ("C", 1), (1, 0), ("C", 0), ("C", 1), (1, 1), ("C", 0)))],
+        ({"C": 1, 0: 1, 1: 0}, ((1, 1), ("C", 0), ("C", 1), (1, 0), ("C", 0), ("C", 1), (1, 1), ("C", 0))),
+        # an enable keeps an unknown state while inactive: each of these captures with input 0 at one level,
+        # toggles it with the state known, captures again, then moves input 1 (at most 5 changes a pin: the
+        # deck's 12 PWL breakpoints)
+        ({"C": 0, 0: 0, 1: 0}, (("C", 1), ("C", 0), (0, 1), ("C", 1), ("C", 0), (0, 0), (1, 1), ("C", 1), (0, 1))),
+        ({"C": 1, 0: 1, 1: 0}, (("C", 0), ("C", 1), (0, 0), ("C", 0), ("C", 1), (0, 1), (1, 1), ("C", 0), (0, 0))),
+        ({"C": 1, 0: 0, 1: 1}, (("C", 0), ("C", 1), (0, 1), ("C", 0), ("C", 1), (0, 0), (1, 0), ("C", 0), (0, 1)))],
 }
 SPACING_S = 1.0e-9        # between changes: the output settles well within it at the small load
 SAMPLE_S = 0.9e-9         # when, after a change, the output is sampled
@@ -40,15 +50,22 @@ class State:
     data: str                  # next_state (ff) or data_in (latch), e.g. "D"
     asynchronous: str = ""     # "clear" or "preset", or "" for none
     async_pin: str = ""        # e.g. "!RESET_B" (active low) or "RESET_B"
+    enable: str = ""           # the loopback enable, e.g. "DE" (active high), or "" for none
 
     def group(self, pin_q: str = "IQ", pin_qn: str = "IQ_N") -> tuple[str, dict[str, str]]:
         """The Liberty group head and its attributes."""
         if self.kind == "ff":
             attrs = {"clocked_on": self.clock, "next_state": self.data}
+            if self.enable:          # the kit's form: "(D&DE) | (IQ&!DE)"
+                attrs["next_state"] = f"({self.data}&{self.enable}) | ({pin_q}&{self.negated(self.enable)})"
             if self.asynchronous:
                 attrs[self.asynchronous] = self.async_pin
             return f'ff ("{pin_q}","{pin_qn}")', attrs
         return f'latch ("{pin_q}","{pin_qn}")', {"enable": self.clock, "data_in": self.data}
+
+    @staticmethod
+    def negated(expr: str) -> str:
+        return expr[1:] if expr.startswith("!") else "!" + expr
 
     @staticmethod
     def pin(expr: str) -> tuple[str, bool]:
@@ -57,7 +74,7 @@ class State:
 
 
 def _predict(seq, kind: str, cpos: bool, data: int, dpos: bool, asy: int | None = None,
-             atype: str = "", alevel: int = 0) -> list:
+             atype: str = "", alevel: int = 0, enable: int | None = None, epos: bool = True) -> list:
     """Output samples a candidate gives (None: unknown, the state before anything set it)."""
     start, events = seq
     lv, q, out = dict(start), None, []
@@ -75,7 +92,8 @@ def _predict(seq, kind: str, cpos: bool, data: int, dpos: bool, asy: int | None 
         if not forced():
             active = lv["C"] if cpos else 1 - lv["C"]
             value = lv[data] if dpos else 1 - lv[data]
-            if kind == "ff" and pin == "C" and before != lv["C"] and active == 1:
+            held = enable is not None and lv[enable] != int(epos)       # the enable inactive: IQ again
+            if kind == "ff" and pin == "C" and before != lv["C"] and active == 1 and not held:
                 q = value
             elif kind == "latch" and active == 1:
                 q = value
@@ -99,6 +117,10 @@ def candidates(clock: str, others: tuple[str, ...]) -> dict[State, list]:
             a = 1 - d
             st = State("ff", name(clock, cpos), name(others[d], dpos), atype, name(others[a], alevel == 1))
             found[st] = sum((_predict(s, "ff", cpos, d, dpos, a, atype, alevel) for s in seqs), [])
+        for cpos, d, dpos, epos in product((True, False), (0, 1), (True, False), (True, False)):
+            e = 1 - d
+            st = State("ff", name(clock, cpos), name(others[d], dpos), enable=name(others[e], epos))
+            found[st] = sum((_predict(s, "ff", cpos, d, dpos, enable=e, epos=epos) for s in seqs), [])
     return found
 
 
