@@ -143,7 +143,9 @@ def test_coverage_counts(survey, figures):
     assert c["supported"] + sum(c["refused"].values()) == c["with_timing"]
     by = {kit.short_name(v.cell): v for v in survey}
     assert by["conb_1"].supported and by["conb_1"].tie
-    assert not by["dfxtp_1"].supported and "sequential" in by["dfxtp_1"].reason
+    assert by["dfxtp_1"].supported and by["edfxtp_1"].supported and not by["dfxtp_1"].tie   # piecegrid.sequential
+    for name in ("sdfxtp_1", "sedfxtp_1", "edfxbp_1", "dfbbp_1", "dlxtp_1"):     # scan, two outputs, both async, latch
+        assert not by[name].supported and "sequential" in by[name].reason, name
     assert not by["sdlclkp_1"].supported and "sequential" in by["sdlclkp_1"].reason   # a clock gate
     assert not by["ebufn_1"].supported and by["ebufn_1"].reason == "tri-state output"
     assert not by["lpflow_clkbufkapwr_1"].supported and "KAPWR" in by["lpflow_clkbufkapwr_1"].message

@@ -1,6 +1,8 @@
-"""A small sequential design with the project's tables: the 4-bit counter (counter.v) mapped by Yosys
-(dfflibmap -liberty for the flip-flops, abc -liberty for the logic, counter.ys) and timed by OpenSTA
-(counter.tcl: report_checks for setup and hold at every flip-flop's D).
+"""Small sequential designs with the project's tables: the 4-bit counter (counter.v) mapped by Yosys
+(dfflibmap -liberty for the flip-flops, abc -liberty for the logic, counter.ys) and the 4-bit enable
+register (enable_register.v, dfflibmap alone: the enable must land on edfxtp's DE,
+enable_register.ys), each timed by OpenSTA (counter.tcl: report_checks for setup and hold at every
+flip-flop's data pins, D and DE).
 
 Each check OpenSTA reports is tied back to the library: its "library setup time" / "library hold
 time" must be the bilinear lookup (OpenSTA's own, models/bilinear.py) of the flop's setup_rising /
@@ -28,26 +30,40 @@ INPUT_DELAY_NS = 0.2
 LOAD_PF = 0.005
 
 
-def map_counter(liberty: Path, folder: Path) -> tuple[Path, dict[str, int]]:
+@dataclass(frozen=True)
+class Design:
+    top: str
+    verilog: str          # beside this file
+    script: str           # the Yosys script beside this file
+    inputs: str           # data inputs OpenSTA drives (Tcl list)
+    paths: int            # report_checks -group_path_count
+
+
+COUNTER = Design("counter4", "counter.v", "counter.ys", "en", 8)
+ENABLE_REGISTER = Design("enable_register4", "enable_register.v", "enable_register.ys", "en d*", 16)
+
+
+def map_counter(liberty: Path, folder: Path, design: Design = COUNTER) -> tuple[Path, dict[str, int]]:
     """The mapped netlist (written in `folder`) and the cells it uses."""
     liberty = Path(liberty).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = (folder / "counter4_mapped.v").resolve()
-    script = templates.fill(HERE / "counter.ys", design=HERE / "counter.v", liberty=liberty, stat="report.txt",
+    netlist = (folder / f"{design.top}_mapped.v").resolve()
+    script = templates.fill(HERE / design.script, design=HERE / design.verilog, liberty=liberty, stat="report.txt",
                             netlist=netlist)
-    code, out, work = run_script("yosys", ["-q", "-s"], "counter.ys", script)
+    code, out, work = run_script("yosys", ["-q", "-s"], design.script, script)
     try:
         stat = (work / "report.txt").read_text() if (work / "report.txt").exists() else ""
     finally:
         shutil.rmtree(work, ignore_errors=True)
     err = [ln for ln in out.splitlines() if "ERROR" in ln]
     if code != 0 or err or not netlist.is_file():
-        raise PiecegridError(f"Yosys mapping counter4 with {liberty.name}: {(err or out.strip().splitlines() or ['failed'])[0]}")
+        raise PiecegridError(f"Yosys mapping {design.top} with {liberty.name}: "
+                             f"{(err or out.strip().splitlines() or ['failed'])[0]}")
     cells = {m.group(2): int(m.group(1)) for m in re.finditer(r"^\s+(\d+)\s+[\d.]*\s*(\S+)\s*$", stat, re.M)}
     cells.pop("cells", None)
     generic = [c for c in cells if c.startswith("$")]
     if generic:
-        raise PiecegridError(f"Yosys mapping counter4 with {liberty.name}: unmapped cells {generic}")
+        raise PiecegridError(f"Yosys mapping {design.top} with {liberty.name}: unmapped cells {generic}")
     return netlist, cells
 
 
@@ -61,6 +77,10 @@ class Check:
     clock_slew: float
     value: float         # the library setup / hold time OpenSTA used
     slack: float
+
+    @property
+    def pin(self) -> str:
+        return self.endpoint.rsplit("/", 1)[-1]
 
 
 def _paths(text: str) -> list[str]:
@@ -91,25 +111,28 @@ def parse_checks(report: str, kind: str) -> list[Check]:
     return checks
 
 
-def time_counter(liberty: Path, netlist: Path) -> tuple[list[Check], str]:
+def time_counter(liberty: Path, netlist: Path, design: Design = COUNTER) -> tuple[list[Check], str]:
     script = templates.fill(HERE / "counter.tcl", liberty=Path(liberty).resolve(), netlist=Path(netlist).resolve(),
                             period=PERIOD_NS, clock_slew=CLOCK_SLEW_NS, input_delay=INPUT_DELAY_NS,
-                            input_slew=INPUT_SLEW_NS, load=LOAD_PF)
+                            input_slew=INPUT_SLEW_NS, load=LOAD_PF, top=design.top, inputs=design.inputs,
+                            paths=design.paths)
     code, out, work = run_script("sta", ["-no_init", "-no_splash", "-exit"], "counter.tcl", script)
     shutil.rmtree(work, ignore_errors=True)
     bad = complaints(out)
     if code != 0 or bad or "PIECEGRID_STA_DONE" not in out:
-        raise PiecegridError(f"OpenSTA timing counter4: {(bad or out.strip().splitlines() or ['no output'])[0]}")
+        raise PiecegridError(f"OpenSTA timing {design.top}: {(bad or out.strip().splitlines() or ['no output'])[0]}")
     setup = out.split("PIECEGRID_SETUP", 1)[1].split("PIECEGRID_HOLD", 1)[0]
     hold = out.split("PIECEGRID_HOLD", 1)[1].split("PIECEGRID_STA_DONE", 1)[0]
     checks = parse_checks(setup, "setup") + parse_checks(hold, "hold")
     if not any(c.kind == "setup" for c in checks) or not any(c.kind == "hold" for c in checks):
-        raise PiecegridError("OpenSTA timing counter4: no setup or no hold check reported")
+        raise PiecegridError(f"OpenSTA timing {design.top}: no setup or no hold check reported")
     return checks, out
 
 
 def expected(check: Check, flop) -> float:
-    """The flop's own table at the slews OpenSTA printed (index_1 clock slew, index_2 data slew)."""
+    """The flop's own table at the slews OpenSTA printed (index_1 clock slew, index_2 data slew), the
+    data pin's or the enable's as the endpoint says."""
     table = "rise_constraint" if check.data_rise else "fall_constraint"
     i1, i2 = flop.constraint_index
-    return float(lookup(i1, i2, flop.constraint[check.kind][table], check.clock_slew, check.data_slew))
+    tables = flop.enable_constraint if check.pin == flop.bench.enable else flop.constraint
+    return float(lookup(i1, i2, tables[check.kind][table], check.clock_slew, check.data_slew))
