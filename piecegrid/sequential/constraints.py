@@ -15,17 +15,17 @@ Offsets are between the 50 % (input threshold) crossings of D and CLK:
          old value, and D then moves to the new one.
 rise_constraint is D rising, fall_constraint D falling (Liberty's constrained pin transition).
 Every run starts by capturing the opposite of what the measured edge must capture (a fast clock
-pulse), so a pass is always an output transition.
+pulse), so a pass is always an output transition. The same capture test and bisection serve the
+clock's min_pulse_width (pulse_width.py), where the offset is the pulse width.
 
 A loopback enable (edfxtp's DE; D is measured with DE held at 1) is measured the same way with D
 against the stored value, so that the enable decides what the edge captures: the first pulse stores
-0, D goes to 1 (SETUP_FAR before the enable's edge may start), and the enable's edge at the offset
-decides. DE rising before the edge (setup rise_constraint) and DE falling after it (hold
-fall_constraint) must let the 1 in: a transition, judged as above. DE falling before the edge (setup
-fall_constraint) and rising after it (hold rise_constraint) must keep the 0: there the right outcome
-is no transition, and a capture passes when Q never crosses 50 % and ends at its rail (as
-removal_rising's). The same capture test and bisection serve the
-clock's min_pulse_width (pulse_width.py), where the offset is the pulse width.
+ENABLE_STORED (0), D moves to the other value (1) SETUP_FAR before the enable's edge may start, and
+the enable's edge at the offset decides. DE rising before the edge (setup rise_constraint) and DE
+falling after it (hold fall_constraint) must let D in: a transition, judged as above. DE falling
+before the edge (setup fall_constraint) and rising after it (hold rise_constraint) must keep the
+stored value: there the right outcome is no transition, and a capture passes when Q never crosses
+50 % and ends at its rail (as removal_rising's).
 """
 
 from __future__ import annotations
@@ -53,6 +53,7 @@ CAPTURE_S = 1.0e-9             # after the last edge, the capture's own CLK->Q (
 # step moves the offset found far less than the delay. Measured on dfxtp_1 (plain, tt), 8 searches at
 # clock slews 0.01 and 1.5 ns, data slew 0.5 ns: /5 and /20 found offsets at most 0.8 ps apart.
 STEPS_PER_CAPTURE = 10
+ENABLE_STORED = 0              # an enable's runs: the value the first pulse stores; D then moves to the other
 CRITERION = (f"a capture passes when Q reaches the captured value with CLK->Q at most {100 * PUSHOUT:g} % above "
              f"its value with D far from the edge, and stays; the constraint is the smallest D-to-CLK offset "
              f"(50 % crossings) that passes, by bisection to {RESOLUTION_PS:g} ps (the passing end written); "
@@ -105,21 +106,11 @@ def _async_timeline(b: Bench, p: Probe) -> dict:
     wait = settle(b, p.est)
     forced, other = b.forced, 1 - b.forced
     off = b.seconds(p.offset)
-    rc, pc = b.ramp(p.clk_slew, True), b.in_pct(True)
-    ra, pa = b.ramp(p.data_slew, True), b.in_pct(True)       # the release rises (active low)
     d, clk = Wave(b.vdd * other), Wave(0.0)
-    ready = 100e-12
     if p.kind in ("recovery", "removal"):
         a = Wave(0.0)                                        # asserted from the start: Q = forced
-        if p.kind == "recovery":
-            tc = max(ready + off + ra * pa, ready + rc * pc) + 1e-12
-            a_cross = tc - off
-        else:
-            tc = max(ready + rc * pc, ready - off + ra * pa) + 1e-12
-            a_cross = tc + off
-        b.edge(a, a_cross, p.data_slew, True)
-        t_clk = tc - rc * pc
-        clk.ramp(t_clk, rc, b.vdd)
+        # the release rises (active low)
+        t_clk = _around_the_edge(b, clk, a, 100e-12, p.kind == "recovery", off, p.clk_slew, p.data_slew, True)
         tend = max(clk.end, a.end) + CAPTURE_S + wait
         target = other if p.kind == "recovery" else forced
         return dict(waves={b.clock: clk, b.data: d, b.asynchronous: a}, t_clk=t_clk, tend=tend, target=target,
@@ -134,36 +125,46 @@ def _async_timeline(b: Bench, p: Probe) -> dict:
                 target=forced, start=other, cross_to=forced, trig=b.asynchronous, trig_rise=False)
 
 
+def _around_the_edge(b: Bench, clk: Wave, pin: Wave, ready: float, before: bool, off: float, clk_slew: float,
+                     pin_slew: float, pin_rise: bool) -> float:
+    """The clock's rising edge and `pin`'s edge crossing `off` seconds before (after) it, neither ramp
+    starting before `ready`; returns when the clock ramp starts."""
+    rc, pc = b.ramp(clk_slew, True), b.in_pct(True)
+    rp, pp = b.ramp(pin_slew, pin_rise), b.in_pct(pin_rise)
+    if before:
+        tc = max(ready + off + rp * pp, ready + rc * pc) + 1e-12
+        cross = tc - off
+    else:
+        tc = max(ready + rc * pc, ready - off + rp * pp) + 1e-12
+        cross = tc + off
+    b.edge(pin, cross, pin_slew, pin_rise)
+    t_clk = tc - rc * pc
+    clk.ramp(t_clk, rc, b.vdd)
+    return t_clk
+
+
 def _enable_timeline(b: Bench, p: Probe) -> dict:
-    """setup / hold of the enable (active high): the first pulse stores 0 (enable 1, D 0), the enable
-    moves to the level its measured edge leaves and D to 1, both fast and SETUP_FAR before that edge
-    may start; the enable's edge crosses at `offset` before (setup) or after (hold) the clock's."""
+    """setup / hold of the enable (active high): the first pulse stores ENABLE_STORED (enable 1), the
+    enable moves to the level its measured edge leaves and D to the other value, both fast and
+    SETUP_FAR before that edge may start; the enable's edge crosses at `offset` before (setup) or
+    after (hold) the clock's."""
     fr, ff = b.ramp(SLEW_MIN, True), b.ramp(SLEW_MIN, False)
     wait = settle(b, p.est)
-    clk, d, e = Wave(0.0), Wave(0.0), Wave(b.vdd)
+    stored = ENABLE_STORED
+    clk, d, e = Wave(0.0), Wave(b.vdd * stored), Wave(b.vdd)
     clk.ramp(50e-12, fr, b.vdd)
     clk.ramp(clk.end + max(PRE_HIGH_S, wait), ff, 0.0)
     ready = clk.end + 50e-12
     if p.data_rise:                                       # the enable rises: first low (D then unseen)
         e.ramp(ready, ff, 0.0)
         ready = e.end + 50e-12
-    d.ramp(ready, fr, b.vdd)
-    ready = d.end + SETUP_FAR_S
-    rc, pc = b.ramp(p.clk_slew, True), b.in_pct(True)
-    re_, pe = b.ramp(p.data_slew, p.data_rise), b.in_pct(p.data_rise)
-    off = b.seconds(p.offset)
-    if p.kind == "setup":
-        tc = max(ready + off + re_ * pe, ready + rc * pc) + 1e-12
-        e_cross = tc - off
-    else:
-        tc = max(ready + rc * pc, ready - off + re_ * pe) + 1e-12
-        e_cross = tc + off
-    t_clk = tc - rc * pc
-    b.edge(e, e_cross, p.data_slew, p.data_rise)
-    clk.ramp(t_clk, rc, b.vdd)
+    d.ramp(ready, ff if stored else fr, b.vdd * (1 - stored))
+    t_clk = _around_the_edge(b, clk, e, d.end + SETUP_FAR_S, p.kind == "setup", b.seconds(p.offset), p.clk_slew,
+                             p.data_slew, p.data_rise)
     tend = max(clk.end, e.end) + CAPTURE_S + wait
-    return dict(waves={b.clock: clk, b.data: d, p.pin: e}, t_clk=t_clk, tend=tend, target=0 if p.keeps else 1,
-                start=0, cross_to=1, trig=b.clock, trig_rise=True)
+    return dict(waves={b.clock: clk, b.data: d, p.pin: e}, t_clk=t_clk, tend=tend,
+                target=stored if p.keeps else 1 - stored, start=stored, cross_to=1 - stored, trig=b.clock,
+                trig_rise=True)
 
 
 def _timeline(b: Bench, p: Probe) -> dict:

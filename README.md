@@ -216,14 +216,16 @@ index points, 132 off-grid), and 14 input pin and 16 leakage points in the sampl
 .venv/bin/piecegrid characterize --cells dfxtp_1 --size 7 --netlist build/extracted/extracted_c.spice \
     --constraint-index 0.01,0.5,1.5 --out build/mine_extracted --check
 .venv/bin/python -m piecegrid.sequential.evidence --netlist build/extracted/extracted_c.spice  # against shipped
+.venv/bin/python -m piecegrid.sequential.evidence --cells edfxtp_1                             # the enable flop
 ```
 
-Flip-flops with one clock, one data input, at most one active-low asynchronous clear or preset and
-one output (dfxtp_1, dfrtp_1, dfstp_2 and their sizes) are characterised with `characterize` (the
-first command above: 1251 ngspice points, 266 s on 2 cores, CLK->Q 7x7, constraints 5x5: they default
-to `--size` points a side, at most 5, spaced as index_1, or take `--constraint-index`); latches
-(dlxtp_1), scan and enable flops, both set and reset, and a second output are refused before any run,
-in one line naming the cell (not done yet). `study` refuses flip-flops (it measures combinational
+Flip-flops with one clock, one data input, at most one active-low asynchronous clear or preset (or
+instead an active-high loopback enable) and one output (dfxtp_1, dfrtp_1, dfstp_2, edfxtp_1 and their
+sizes) are characterised with `characterize` (the first command above: 1251 ngspice points, 266 s on
+2 cores, CLK->Q 7x7, constraints 5x5: they default to `--size` points a side, at most 5, spaced as
+index_1, or take `--constraint-index`); latches (dlxtp_1), clock gates, scan flops (sdf*, sedf*), both
+set and reset, and a second output (edfxbp_1) are refused before any run, in one line naming the cell
+(not done yet). `study` refuses flip-flops (it measures combinational
 interpolation loss). What is measured, each by its own module in
 `piecegrid/sequential/` with its point body (`.sp`) beside it, every number from ngspice runs:
 
@@ -231,6 +233,10 @@ interpolation loss). What is measured, each by its own module in
   eight one-bit candidates (`ff` or `latch`, clock and data of either polarity) exactly one must
   match. dfxtp_1 gives `ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }` (checked in CI
   against the kit's Liberty and its Verilog's `udp_dff$P`); Q's function is `"IQ"`, CLK has `clock : true`.
+  With two inputs besides the clock, five runs (the last three added for the enable) tell apart 48
+  candidates: next_state one input and a clear or preset the other (32), or next_state one input when
+  the other, an enable, is active and IQ otherwise (16); `tests/test_sequential_edf.py` checks that no two
+  agree wherever both are known (the first two runs alone leave 120 ordered pairs agreeing).
 * **CLK->Q** (`clock_to_q.py`): `rising_edge`, `timing_sense : non_unate`, cell_rise, cell_fall,
   rise_transition, fall_transition over clock slew x load (the grid of `--size`/`--spacing`). A fast
   clock pulse first stores the opposite value (the state at t = 0 is unknown); D settles 1 ns before
@@ -251,6 +257,20 @@ interpolation loss). What is measured, each by its own module in
   pulse captures, the floor is the value (as in the shipped tables at 0.5 and 1.5 ns).
 * **Pin capacitance** (`pin_caps.py`): CLK, D (and RESET_B or SET_B), charge over an edge / VDD at
   0.1 ns and 0.005 pF, worst over the other pin's two levels.
+* **Enable** (edfxtp_1; `constraints.py`, `pin_caps.py`): the runs give `next_state : "(D&DE) | (IQ&!DE)"`,
+  the kit's own string (checked in CI against the kit's Liberty, and at all eight (D, DE, IQ) against
+  its Verilog's `udp_mux_2to1` feeding `udp_dff$P`, the mux's table read from the kit's `primitives.v`).
+  DE is held at 1 in every other measurement: CLK->Q has D toggling with DE = 1 (Q rises and falls,
+  as dfxtp_1), D's setup and hold are D's with DE = 1, min_pulse_width is the clock's with DE = 1. DE
+  gets its own `setup_rising` and `hold_rising` over CLK slew x DE slew with D != Q, so that the
+  enable decides what the edge captures: the first pulse stores 0, D goes to 1 1 ns before DE's edge
+  may start (the library's side; the other, Q = 1 and D = 0, is measured below). DE rising before the
+  edge and falling after it must let the 1 in, judged by the criterion above; DE falling before the
+  edge and rising after it must keep the 0, and there (no transition is the right outcome) a capture
+  passes when Q never crosses 50 % and ends at its rail, as removal's. DE's pin capacitance is the
+  worst over CLK's two levels and D's two levels. Yosys's `dfflibmap` maps a 4-bit enable register
+  (`enable_register.v`) onto four edfxtp_1 with the enable on DE (no mux), and OpenSTA times it
+  (`counter.tcl`): its setup and hold checks at D and DE equal piecegrid's table lookups.
 * **Clear or preset** (`asynchronous.py`; the state runs find which pin it is and its polarity: two
   sequences tell apart all 32 candidates of next_state and clear/preset over the two non-clock pins):
   `ff` gets `clear : "!RESET_B"` (dfrtp_1) or `preset : "!SET_B"` (dfstp_2); Q gets the `clear`
