@@ -4,9 +4,9 @@ One module per kind of measurement, each with its point body (.sp) beside it, ap
 characteriser that calls them (flop.py), as CharLib keeps procedures/ apart from its characteriser:
   state.py        the state element (ff / latch, clock and data polarity) from the netlist
   clock_to_q.py   CLK->Q rising_edge tables; Q's max_capacitance
-  constraints.py  setup_rising / hold_rising by bisection of the data-to-clock offset
+  constraints.py  setup_rising / hold_rising by bisection of the data-to-clock offset (D, and an enable)
   pulse_width.py  min_pulse_width of the clock, high and low, by bisection
-  pin_caps.py     input pin capacitance of the clock and data pins
+  pin_caps.py     input pin capacitance of the clock, data (and enable, clear, preset) pins
   evidence.py     the kit's shipped tables at their index points, against the project's runs
 bench.py holds the deck (cell.sp: every input a parameterised PWL) and the waveform helper;
 liberty.py writes a flop's cell group.

@@ -297,6 +297,17 @@ from ngspice at (0.01, 1.5)) while the unplanted library passes the same check; 
 dfxtp_1,...` writes the same tables. The whole file took 4 min 20 s from an empty cache on 2 cores of
 a loaded 8-core machine (load average 13-15), 3 min of it the fixture's characterisation.
 
+`tests/test_sequential_edf.py` (CI, fresh runs of the kit's plain edfxtp_1: CLK->Q on the 3x3 log/log
+grid, constraints and pulse widths at the shipped 0.01 and 0.5 ns, two of the three: the DE searches
+double the bisections, and the 1.5 ns points cost most; 36 bisections, 444 runs; the file took 83 s
+from an empty cache on 2 cores): the 48 two-input state candidates told apart, the enable against
+the kit's Liberty and Verilog, the tables (setup + hold > 0 on D and DE, every bisection at 1 ps, the
+8 DE searches where the stored value must stay judged so), OpenSTA reads the Liberty with no warning
+and Yosys imports it; the enable register mapped by `dfflibmap` onto four edfxtp_1 with `en` on DE,
+whose 32 OpenSTA setup and hold checks at D and DE equal the table lookups (seen: within 4.8e-07 ns);
+sedfxtp_1 and edfxbp_1 still refused. Its figures: D setup and hold against the shipped at the four
+(0.01, 0.5) points, median 49.4 and 47.3 ps; DE's 98.7 and 31.0 ps (plain netlist).
+
 Against the kit's shipped tt tables at the shipped index points (`reports/sequential-tt.md`, the
 command above, 2026-12-16; median and worst of |shipped - ours| / max(|ours|, 0.01 ns), constraints
 in ps against the 1 ps resolution):
@@ -317,6 +328,22 @@ index points) at off-grid points, > 1 % from every index, against fresh runs the
 release rule's 5 % holds), setup median 7.7 ps / worst 51.2 ps, hold 5.3 / 17.7 ps (a 3x3 constraint
 table's interpolation, plus the 1 ps resolution); plain, delay 1.0 %, transition 0.5 %, setup
 11.9 ps, hold 7.6 ps worst. This part is not in CI.
+
+edfxtp_1, the same command with `--cells edfxtp_1` (2026-12-17; plain 1374 ngspice points in 512 s,
+extracted 1381 in 528 s, 2 cores of the loaded machine); "DE" are the enable's own setup and hold:
+
+| edfxtp_1 | delay | transition | setup | hold | DE setup | DE hold | min_pulse_width |
+|---|---|---|---|---|---|---|---|
+| Magic-extracted (C) | 4.5 % / 15.1 % | 7.4 % / 17.6 % | 59.8 / 162.6 ps | 34.0 / 123.4 ps | 19.8 / 162.0 ps | 22.9 / 188.3 ps | 0.0 / 216.2 ps |
+| plain netlist | 39.6 % / 115.9 % | 18.2 % / 62.3 % | 66.0 / 167.8 ps | 61.1 / 173.4 ps | 81.9 / 208.4 ps | 36.0 / 156.4 ps | 0.0 / 303.1 ps |
+
+Extracted per table: cell_rise 7.9 %, cell_fall 3.4 %, rise_transition 12.2 %, fall_transition 5.6 %;
+D's setup fall_constraint is the furthest (median 106.1 ps, rise 20.3 ps), DE's setup rise_constraint
+58.2 ps and hold fall_constraint 56.2 ps (the transitions the enable lets in), its setup fall and hold
+rise (the stored value kept) 7.6 and 10.4 ps. Pin capacitance against the shipped: CLK, D, DE -24.2,
+-26.2, -20.5 % plain, +15.9, +10.2, +9.4 % extracted; Q's max_capacitance -16.9 % and -17.4 %.
+Off-grid (CLK->Q 7x7 and D's 3x3 tables against fresh runs): delay worst 1.0 %, transition 1.5 %
+(plain) and 1.0 % (extracted); D setup worst 15.6 and 40.1 ps, hold 7.6 and 10.0 ps.
 
 ## What CI checks (`make test`)
 
