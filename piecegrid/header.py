@@ -66,14 +66,9 @@ class Header:
 
     @property
     def power_w(self) -> float:
-        """One leakage_power_unit in watts."""
+        """One leakage_power_unit in watts. (internal_power tables have no unit of their own: they are in
+        capacitive_load_unit x voltage_unit^2, pJ here, which is how OpenSTA's report_power reads them.)"""
         return _unit_scale(self.leakage_power_unit, "W")
-
-    @property
-    def energy_j(self) -> float:
-        """The unit of internal_power tables: capacitive_load_unit x voltage_unit^2 (pJ in the kit),
-        which is how OpenSTA reads them (report_power: the table value x 1e-12 J x toggles per second)."""
-        return self.cap_f * _unit_scale(self.voltage_unit, "V") ** 2
 
     @property
     def max_transition(self) -> float:
@@ -84,6 +79,14 @@ class Header:
         lo, hi = ((self.slew_lower_threshold_pct_rise, self.slew_upper_threshold_pct_rise) if rising
                   else (self.slew_lower_threshold_pct_fall, self.slew_upper_threshold_pct_fall))
         return slew * self.slew_derate_from_library / ((hi - lo) / 100.0)
+
+    def output_levels(self, rising: bool, vdd: float) -> tuple[float, float, float]:
+        """(delay threshold, lower and upper slew thresholds) of an output edge, in volts at supply vdd."""
+        if rising:
+            pct = (self.output_threshold_pct_rise, self.slew_lower_threshold_pct_rise, self.slew_upper_threshold_pct_rise)
+        else:
+            pct = (self.output_threshold_pct_fall, self.slew_lower_threshold_pct_fall, self.slew_upper_threshold_pct_fall)
+        return tuple(vdd * x / 100.0 for x in pct)
 
     def as_dict(self) -> dict:
         return asdict(self)

@@ -66,30 +66,40 @@ def _shipped_timing(cell, pin: str, ttype: str):
     return found[0]
 
 
-def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
+def compare_clock_to_q(flops: dict, ref: dict, runner: Runner) -> list[Compared]:
+    """CLK->Q delay and transition at the shipped index points."""
+    benches = {c: f.bench for c, f in flops.items()}
+    axes = {}
+    for c, f in flops.items():
+        cq = _shipped_timing(ref[c], f.bench.out, "rising_edge").tables["cell_rise"]
+        axes[c] = (cq.index_1, cq.index_2)
+    ours_cq = clock_to_q.tables(runner, benches, {c: f.model for c, f in flops.items()}, axes)
     out = []
+    for c, f in flops.items():
+        cq = _shipped_timing(ref[c], f.bench.out, "rising_edge")
+        for arc_type in ("delay", "transition"):
+            for t in ARC_TYPES[arc_type]:
+                out.append(Compared(c, arc_type, t, ours_cq[c][t].size, ours_cq[c][t].ravel(),
+                                    cq.tables[t].values.ravel()))
+    return out
+
+
+def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
     benches = {c: f.bench for c, f in flops.items()}
     ref = {c: shipped_cell(kit.shipped_liberty(corner), c) for c in flops}
-    axes, cst, mpw = {}, {}, {}
+    out = compare_clock_to_q(flops, ref, runner)
+    cst, mpw = {}, {}
     for c, f in flops.items():
         b = f.bench
-        cq = _shipped_timing(ref[c], b.out, "rising_edge").tables["cell_rise"]
-        axes[c] = (cq.index_1, cq.index_2)
         st = _shipped_timing(ref[c], b.data, "setup_rising").tables["rise_constraint"]
         cst[c] = (st.index_1, st.index_2)
         mpw[c] = _shipped_timing(ref[c], b.clock, "min_pulse_width").tables["rise_constraint"].index_1
-    ours_cq = clock_to_q.tables(runner, benches, {c: f.model for c, f in flops.items()}, axes)
     load = {c: f.constraint_load for c, f in flops.items()}
     est = {c: f.est(f.constraint_load) for c, f in flops.items()}
     ours_cst, _ = constraints.tables(runner, benches, cst, load, est)
     ours_mpw, _ = pulse_width.tables(runner, benches, mpw, load, est)
     for c, f in flops.items():
         b = f.bench
-        cq = _shipped_timing(ref[c], b.out, "rising_edge")
-        for arc_type in ("delay", "transition"):
-            for t in ARC_TYPES[arc_type]:
-                out.append(Compared(c, arc_type, t, ours_cq[c][t].size, ours_cq[c][t].ravel(),
-                                    cq.tables[t].values.ravel()))
         for pin, prefix in ((b.data, ""), (b.enable, "enable ")):
             for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")) if pin else ():
                 tg = _shipped_timing(ref[c], pin, ttype)
@@ -262,8 +272,11 @@ def main(argv=None) -> int:
     try:
         runner = Runner(Cache(args.cache / "results.sqlite"), jobs=args.jobs, progress=False)
         ch = Characterizer(args.cells.split(","), "tt", runner, args.netlist)
-        # the shipped index points are compared (their own runs); the grid's tables are checked off-grid
-        characterize(ch.flops, runner, Grid(args.size, "log", "log"), constraint_index=[0.01, 0.5, 1.5])
+        # constraints on the shipped index values (one set of bisections for the tables and the comparison);
+        # the CLK->Q grid's tables are checked off-grid
+        first = shipped_cell(kit.shipped_liberty("tt"), next(iter(ch.flops)))
+        index = _shipped_timing(first, "D", "setup_rising").tables["rise_constraint"].index_1
+        characterize(ch.flops, runner, Grid(args.size, "log", "log"), constraint_index=[float(x) for x in index])
         rows = compare(ch.flops, runner)
         off = offgrid(ch.flops, runner)
     except PiecegridError as exc:
