@@ -373,6 +373,22 @@ index points) at off-grid points, > 1 % from every index, against fresh runs the
 constraint table's interpolation, plus the 1 ps resolution); plain, delay 1.0 %, transition 1.1 %,
 setup 11.9 ps, hold 7.9 ps. This part is not in CI.
 
+edfxtp_1, the same command with `--cells edfxtp_1` (2026-12-17; plain 1374 ngspice points in 512 s,
+extracted 1381 in 528 s, 2 cores of the loaded machine); "DE" are the enable's own setup and hold:
+
+| edfxtp_1 | delay | transition | setup | hold | DE setup | DE hold | min_pulse_width |
+|---|---|---|---|---|---|---|---|
+| Magic-extracted (C) | 4.5 % / 15.1 % | 7.4 % / 17.6 % | 59.8 / 162.6 ps | 34.0 / 123.4 ps | 19.8 / 162.0 ps | 22.9 / 188.3 ps | 0.0 / 216.2 ps |
+| plain netlist | 39.6 % / 115.9 % | 18.2 % / 62.3 % | 66.0 / 167.8 ps | 61.1 / 173.4 ps | 81.9 / 208.4 ps | 36.0 / 156.4 ps | 0.0 / 303.1 ps |
+
+Extracted per table: cell_rise 7.9 %, cell_fall 3.4 %, rise_transition 12.2 %, fall_transition 5.6 %;
+D's setup fall_constraint is the furthest (median 106.1 ps, rise 20.3 ps), DE's setup rise_constraint
+58.2 ps and hold fall_constraint 56.2 ps (the transitions the enable lets in), its setup fall and hold
+rise (the stored value kept) 7.6 and 10.4 ps. Pin capacitance against the shipped: CLK, D, DE -24.2,
+-26.2, -20.5 % plain, +15.9, +10.2, +9.4 % extracted; Q's max_capacitance -16.9 % and -17.4 %.
+Off-grid (CLK->Q 7x7 and D's 3x3 tables against fresh runs): delay worst 1.0 %, transition 1.5 %
+(plain) and 1.0 % (extracted); D setup worst 15.6 and 40.1 ps, hold 7.6 and 10.0 ps.
+
 ## A routed design: gcd (`make gcd`), and coverage
 
 ```sh
@@ -393,7 +409,8 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   them from a stand-in library cut from the kit's shipped Liberty (`build/gcd/kit_standin.lib`, named
   in the report), so clock-to-Q, setup and hold are the kit's in both columns. The stand-ins are
   whatever the design uses and piecegrid's library lacks: once piecegrid characterises flip-flops,
-  they leave the list by themselves.
+  they leave the list by themselves. (That run came before the flip-flop work: dfxtp_1, dfxtp_4 and
+  edfxtp_1 are all characterised now, `--skip-unsupported` no longer skips them; not rerun yet.)
 * **Grid: 7x7 log/log for every cell**, not the certified release grid per cell. The release costs
   too much for 64 cells: `python -m piecegrid.design.release_cost` certifies a sample of the netlist's
   cells and projects over all 352 arcs (figures below). The 7x7 characterisation of gcd's 64 cells
@@ -425,8 +442,9 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   0.15 s each, the 7x7 run's 0.48 s (larger cells, larger loads), so that projection is a floor.
 * **Coverage** (`piecegrid coverage`, `reports/coverage.md`; nothing simulated, the checks
   `characterize` makes before its first run): of the 428 cells of the kit's tt Liberty, 12 have no
-  timing (decap, diode, bleeder: no output); piecegrid characterises 315 of the other 416 (75.7 %,
-  conb_1 the one tie cell) and refuses 69 sequential (flip-flops, latches, clock gates), 13 tri-state, 11 with a second
+  timing (decap, diode, bleeder: no output); piecegrid characterises 325 of the other 416 (78.1 %,
+  conb_1 the one tie cell; dfxtp, dfrtp, dfstp and edfxtp_1 among them) and refuses 59 sequential (scan and
+  two-output flip-flops, latches, clock gates), 13 tri-state, 11 with a second
   supply pin (KAPWR, LOWLVPWR) and 8 whose kit netlist lacks a pin, a supply port or a subckt
   (named in the report).
 * CI (`tests/test_gcd.py`, about 2 min on 2 cores): a slice of gcd's cell kinds written for the tests
@@ -434,22 +452,6 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   dfxtp_1 as stand-ins), characterised afresh on 5x5 log/log, timed both ways, its worst setup and
   hold paths refereed within 5 % (seen: -3.6 % and +0.0 %; shipped +1.3 % and +4.2 %); the Verilog
   and SPEF readers on malformed input; the coverage counts and the committed report.
-
-edfxtp_1, the same command with `--cells edfxtp_1` (2026-12-17; plain 1374 ngspice points in 512 s,
-extracted 1381 in 528 s, 2 cores of the loaded machine); "DE" are the enable's own setup and hold:
-
-| edfxtp_1 | delay | transition | setup | hold | DE setup | DE hold | min_pulse_width |
-|---|---|---|---|---|---|---|---|
-| Magic-extracted (C) | 4.5 % / 15.1 % | 7.4 % / 17.6 % | 59.8 / 162.6 ps | 34.0 / 123.4 ps | 19.8 / 162.0 ps | 22.9 / 188.3 ps | 0.0 / 216.2 ps |
-| plain netlist | 39.6 % / 115.9 % | 18.2 % / 62.3 % | 66.0 / 167.8 ps | 61.1 / 173.4 ps | 81.9 / 208.4 ps | 36.0 / 156.4 ps | 0.0 / 303.1 ps |
-
-Extracted per table: cell_rise 7.9 %, cell_fall 3.4 %, rise_transition 12.2 %, fall_transition 5.6 %;
-D's setup fall_constraint is the furthest (median 106.1 ps, rise 20.3 ps), DE's setup rise_constraint
-58.2 ps and hold fall_constraint 56.2 ps (the transitions the enable lets in), its setup fall and hold
-rise (the stored value kept) 7.6 and 10.4 ps. Pin capacitance against the shipped: CLK, D, DE -24.2,
--26.2, -20.5 % plain, +15.9, +10.2, +9.4 % extracted; Q's max_capacitance -16.9 % and -17.4 %.
-Off-grid (CLK->Q 7x7 and D's 3x3 tables against fresh runs): delay worst 1.0 %, transition 1.5 %
-(plain) and 1.0 % (extracted); D setup worst 15.6 and 40.1 ps, hold 7.6 and 10.0 ps.
 
 ## What CI checks (`make test`)
 
