@@ -113,7 +113,19 @@ def test_enable_flop_tables(edf_flop, figures):
     for s in f.searches:
         assert s.hi - s.lo <= res * 1.0000001 or s.at_floor, s.probe.label
     de = [s for s in f.searches if s.probe.pin == "DE"]
-    assert len(de) == 16 and sum(s.probe.keeps for s in de) == 8   # DE falling before / rising after: Q kept
+    assert len(de) == 32 and sum(s.probe.keeps for s in de) == 16  # DE falling before / rising after: Q kept
+    assert {s.probe.stored for s in de} == {0, 1}                   # both sides, the table the larger
+    sides = []
+    for kind in ("setup", "hold"):
+        for rise, t in ((True, "rise_constraint"), (False, "fall_constraint")):
+            by = {}
+            for s in de:
+                if s.probe.kind == kind and s.probe.data_rise == rise:
+                    by.setdefault((s.probe.clk_slew, s.probe.data_slew), {})[s.probe.stored] = s.value
+            assert np.allclose(f.enable_constraint[kind][t].ravel(), [max(v.values()) for v in by.values()])
+            sides += [1e3 * (v[1] - v[0]) for v in by.values()]
+    figures.append(f"edfxtp_1 (plain) DE: Q=1, D=0 minus Q=0, D=1 over {len(sides)} points: median "
+                   f"{np.median(np.abs(sides)):.1f} ps, from {min(sides):+.1f} to {max(sides):+.1f} ps")
     assert np.all(f.mpw["rise_constraint"] > 0) and np.all(f.mpw["fall_constraint"] > 0)
     caps = {p: f.pin_caps[p]["capacitance"] for p in ("CLK", "D", "DE")}
     assert all(c > 0 for c in caps.values())

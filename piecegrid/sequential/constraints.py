@@ -20,8 +20,10 @@ clock's min_pulse_width (pulse_width.py), where the offset is the pulse width.
 
 A loopback enable (edfxtp's DE; D is measured with DE held at 1) is measured the same way with D
 against the stored value, so that the enable decides what the edge captures: the first pulse stores
-ENABLE_STORED (0), D moves to the other value (1) SETUP_FAR before the enable's edge may start, and
-the enable's edge at the offset decides. DE rising before the edge (setup rise_constraint) and DE
+a value, D moves to the other SETUP_FAR before the enable's edge may start, and the enable's edge at
+the offset decides. Both sides are run (0 stored and D = 1, 1 stored and D = 0: on edfxtp_1 they
+differ by up to 225 ps) and each table point is the larger of the two, the one that holds for
+either (Liberty's DE tables cannot say which value D has). DE rising before the edge (setup rise_constraint) and DE
 falling after it (hold fall_constraint) must let D in: a transition, judged as above. DE falling
 before the edge (setup fall_constraint) and rising after it (hold rise_constraint) must keep the
 stored value: there the right outcome is no transition, and a capture passes when Q never crosses
@@ -53,7 +55,7 @@ CAPTURE_S = 1.0e-9             # after the last edge, the capture's own CLK->Q (
 # step moves the offset found far less than the delay. Measured on dfxtp_1 (plain, tt), 8 searches at
 # clock slews 0.01 and 1.5 ns, data slew 0.5 ns: /5 and /20 found offsets at most 0.8 ps apart.
 STEPS_PER_CAPTURE = 10
-ENABLE_STORED = 0              # an enable's runs: the value the first pulse stores; D then moves to the other
+ENABLE_SIDES = (0, 1)          # an enable's runs: the value the first pulse stores; D then moves to the other
 CRITERION = (f"a capture passes when Q reaches the captured value with CLK->Q at most {100 * PUSHOUT:g} % above "
              f"its value with D far from the edge, and stays; the constraint is the smallest D-to-CLK offset "
              f"(50 % crossings) that passes, by bisection to {RESOLUTION_PS:g} ps (the passing end written); "
@@ -73,6 +75,7 @@ class Probe:
     load: float
     est: float                  # expected Q transition: sets the time step
     pin: str = ""               # the constrained pin when it is an enable (DE), not the data pin
+    stored: int = 0             # an enable's runs: the value the first pulse stores (D the other)
 
     @property
     def keeps(self) -> bool:
@@ -87,7 +90,8 @@ class Probe:
                 "low": "CLK min_pulse_width low", "recovery": "async recovery_rising",
                 "removal": "async removal_rising", "apulse": "async min_pulse_width"}[self.kind]
         edge = ("rise" if self.data_rise else "fall") + "_constraint" if self.kind in ("setup", "hold") else ""
-        return (f"{self.cell} {what} {edge} at related_pin_transition={self.clk_slew:g}, "
+        side = f" with Q={self.stored}, D={1 - self.stored}" if self.stored else ""
+        return (f"{self.cell} {what} {edge}{side} at related_pin_transition={self.clk_slew:g}, "
                 f"constrained_pin_transition={self.data_slew:g}, offset={self.offset:g}").replace("  ", " ")
 
 
@@ -144,13 +148,13 @@ def _around_the_edge(b: Bench, clk: Wave, pin: Wave, ready: float, before: bool,
 
 
 def _enable_timeline(b: Bench, p: Probe) -> dict:
-    """setup / hold of the enable (active high): the first pulse stores ENABLE_STORED (enable 1), the
+    """setup / hold of the enable (active high): the first pulse stores p.stored (enable 1), the
     enable moves to the level its measured edge leaves and D to the other value, both fast and
     SETUP_FAR before that edge may start; the enable's edge crosses at `offset` before (setup) or
     after (hold) the clock's."""
     fr, ff = b.ramp(SLEW_MIN, True), b.ramp(SLEW_MIN, False)
     wait = settle(b, p.est)
-    stored = ENABLE_STORED
+    stored = p.stored
     clk, d, e = Wave(0.0), Wave(b.vdd * stored), Wave(b.vdd)
     clk.ramp(50e-12, fr, b.vdd)
     clk.ramp(clk.end + max(PRE_HIGH_S, wait), ff, 0.0)
@@ -358,15 +362,27 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 def constraint_searches(b: Bench, clk_slews, data_slews, load: float, est: float, kinds=KINDS,
                         pin: str = "") -> list[Search]:
-    """Searches of the data pin, or of the enable `pin`."""
+    """Searches of the data pin, or of the enable `pin` (both stored values)."""
     out = []
     for kind in kinds:
         for rise in (True, False):
             for cs in clk_slews:
                 for ds in data_slews:
                     lo, hi = bracket(b, kind, float(cs), float(ds), rise)
-                    out.append(Search(Probe(b.cell, kind, rise, float(cs), float(ds), 0.0, load, est, pin), lo, hi))
+                    for stored in ENABLE_SIDES if pin else (0,):
+                        out.append(Search(Probe(b.cell, kind, rise, float(cs), float(ds), 0.0, load, est, pin,
+                                                stored), lo, hi))
     return out
+
+
+def worst_sides(searches: list[Search], shape: tuple) -> np.ndarray:
+    """A table from searches in index order: a point searched on both sides of an enable takes the larger
+    value (the offset that holds whichever value D has)."""
+    vals: dict = {}
+    for s in searches:
+        k = (s.probe.clk_slew, s.probe.data_slew)
+        vals[k] = max(vals.get(k, -np.inf), s.value)
+    return np.array(list(vals.values())).reshape(shape)
 
 
 def tables(runner: Runner, benches: dict[str, Bench], axes: dict[str, tuple], load: dict[str, float],
@@ -386,8 +402,8 @@ def tables(runner: Runner, benches: dict[str, Bench], axes: dict[str, tuple], lo
         for pin in (p for p in (b.data, b.enable) if p):
             for kind in KINDS:
                 for rise, table in ((True, "rise_constraint"), (False, "fall_constraint")):
-                    vals = [s.value for s in searches if s.probe.cell == c and s.probe.kind == kind
+                    mine = [s for s in searches if s.probe.cell == c and s.probe.kind == kind
                             and s.probe.data_rise == rise and (s.probe.pin or b.data) == pin]
                     out.setdefault(c, {}).setdefault(pin, {}).setdefault(kind, {})[table] = \
-                        np.array(vals).reshape(len(i1), len(i2))
+                        worst_sides(mine, (len(i1), len(i2)))
     return out, searches

@@ -283,11 +283,14 @@ interpolation loss). What is measured, each by its own module in
   DE is held at 1 in every other measurement: CLK->Q has D toggling with DE = 1 (Q rises and falls,
   as dfxtp_1), D's setup and hold are D's with DE = 1, min_pulse_width is the clock's with DE = 1. DE
   gets its own `setup_rising` and `hold_rising` over CLK slew x DE slew with D != Q, so that the
-  enable decides what the edge captures: the first pulse stores 0, D goes to 1 1 ns before DE's edge
-  may start (the library's side; the other, Q = 1 and D = 0, is measured below). DE rising before the
-  edge and falling after it must let the 1 in, judged by the criterion above; DE falling before the
-  edge and rising after it must keep the 0, and there (no transition is the right outcome) a capture
-  passes when Q never crosses 50 % and ends at its rail, as removal's. DE's pin capacitance is the
+  enable decides what the edge captures: the first pulse stores a value, D goes to the other 1 ns
+  before DE's edge may start. DE rising before the edge and falling after it must let D in, judged by
+  the criterion above; DE falling before the edge and rising after it must keep the stored value, and
+  there (no transition is the right outcome) a capture passes when Q never crosses 50 % and ends at
+  its rail, as removal's. Both sides are searched (Q = 0, D = 1 and Q = 1, D = 0) and each point is
+  the larger value, the one that holds whichever D is: on the extracted flop at the shipped 3x3
+  points the sides differ by 64.8 ps median, 224.6 ps worst (DE setup rise_constraint at (0.01,
+  0.01): Q = 1 needs that much more), so one side alone would understate half the cases. DE's pin capacitance is the
   worst over CLK's two levels and D's two levels. Yosys's `dfflibmap` maps a 4-bit enable register
   (`enable_register.v`) onto four edfxtp_1 with the enable on DE (no mux), and OpenSTA times it
   (`counter.tcl`): its setup and hold checks at D and DE equal piecegrid's table lookups.
