@@ -328,15 +328,17 @@ recovery 54.2 / 94.3 ps, removal 25.3 / 56.4 ps median / worst). The two files t
 empty cache on 2 cores of a loaded 8-core machine (the fixtures' characterisation 3.6 and 1.6 min).
 
 `tests/test_sequential_edf.py` (CI, fresh runs of the kit's plain edfxtp_1: CLK->Q on the 3x3 log/log
-grid, constraints and pulse widths at the shipped 0.01 and 0.5 ns, two of the three: the DE searches
-double the bisections, and the 1.5 ns points cost most; 36 bisections, 444 runs; the file took 83 s
-from an empty cache on 2 cores): the 48 two-input state candidates told apart, the enable against
-the kit's Liberty and Verilog, the tables (setup + hold > 0 on D and DE, every bisection at 1 ps, the
-8 DE searches where the stored value must stay judged so), OpenSTA reads the Liberty with no warning
-and Yosys imports it; the enable register mapped by `dfflibmap` onto four edfxtp_1 with `en` on DE,
-whose 32 OpenSTA setup and hold checks at D and DE equal the table lookups (seen: within 4.8e-07 ns);
-sedfxtp_1 and edfxbp_1 still refused. Its figures: D setup and hold against the shipped at the four
-(0.01, 0.5) points, median 49.4 and 47.3 ps; DE's 98.7 and 31.0 ps (plain netlist).
+grid, constraints and pulse widths at the shipped 0.01 and 0.5 ns, two of the three: DE's two sides
+triple D's bisections, and the 1.5 ns points cost most; 52 bisections, 652 runs; the file took 123 s
+from an empty cache on 2 cores of the loaded machine): the 48 two-input state candidates told apart,
+the enable against the kit's Liberty and Verilog, the tables (setup + hold > 0 on D and DE, every
+bisection at 1 ps, DE's tables the larger side at every point, the 16 DE searches where the stored
+value must stay judged so), OpenSTA reads the Liberty with no warning and Yosys imports it; the
+enable register mapped by `dfflibmap` onto four edfxtp_1 with `en` on DE, whose 32 OpenSTA setup and
+hold checks at D and DE equal the table lookups (seen: within 4.8e-07 ns); sedfxtp_1 and edfxbp_1
+still refused. Its figures (plain netlist): D setup and hold against the shipped at the four (0.01,
+0.5) points, median 49.0 and 47.3 ps, DE's 82.5 and 44.0 ps; DE's sides differ by 39.7 ps median
+(-92.0 to +115.6 ps).
 
 Against the kit's shipped tt tables at the shipped index points (`reports/sequential-tt.md`, the
 evidence command above with `--cells dfxtp_1,dfrtp_1,dfstp_2`, 2026-12-17; median / worst of
