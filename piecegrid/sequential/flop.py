@@ -8,7 +8,7 @@
   6. with a clear or preset (asynchronous.py): its arc to Q, recovery_rising, removal_rising and its
      min_pulse_width
 With a loopback enable (edfxtp's DE), every measurement holds it active (DE=1) but its own: its pin
-capacitance and its setup_rising / hold_rising (constraints.py, with D != Q so that it matters).
+capacitance and its setup_rising / hold_rising (constraints.py: D != Q, both ways, the larger kept).
 
 Each phase runs the points of every flop together, so the pool stays full.
 """
