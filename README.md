@@ -289,8 +289,9 @@ interpolation loss). What is measured, each by its own module in
   there (no transition is the right outcome) a capture passes when Q never crosses 50 % and ends at
   its rail, as removal's. Both sides are searched (Q = 0, D = 1 and Q = 1, D = 0) and each point is
   the larger value, the one that holds whichever D is: on the extracted flop at the shipped 3x3
-  points the sides differ by 64.8 ps median, 224.6 ps worst (DE setup rise_constraint at (0.01,
-  0.01): Q = 1 needs that much more), so one side alone would understate half the cases. DE's pin capacitance is the
+  points (a one-off run of both sides' 36 searches, 500 ngspice runs) the sides differ by 64.8 ps
+  median, 224.6 ps worst (DE setup rise_constraint at (0.01, 0.01): Q = 1 needs that much more), so
+  one side alone would understate about half the points; CI prints the plain flop's difference. DE's pin capacitance is the
   worst over CLK's two levels and D's two levels. Yosys's `dfflibmap` maps a 4-bit enable register
   (`enable_register.v`) onto four edfxtp_1 with the enable on DE (no mux), and OpenSTA times it
   (`counter.tcl`): its setup and hold checks at D and DE equal piecegrid's table lookups.
@@ -378,21 +379,23 @@ index points) at off-grid points, > 1 % from every index, against fresh runs the
 constraint table's interpolation, plus the 1 ps resolution); plain, delay 1.0 %, transition 1.1 %,
 setup 11.9 ps, hold 7.9 ps. This part is not in CI.
 
-edfxtp_1, the same command with `--cells edfxtp_1` (2026-12-17; plain 1374 ngspice points in 512 s,
-extracted 1381 in 528 s, 2 cores of the loaded machine); "DE" are the enable's own setup and hold:
+edfxtp_1, the same command with `--cells edfxtp_1` (`reports/sequential-edfxtp-tt.md`, 2026-12-17, 2
+cores); "DE" are the enable's own setup and hold, each point the larger of its two sides:
 
 | edfxtp_1 | delay | transition | setup | hold | DE setup | DE hold | min_pulse_width |
 |---|---|---|---|---|---|---|---|
-| Magic-extracted (C) | 4.5 % / 15.1 % | 7.4 % / 17.6 % | 59.8 / 162.6 ps | 34.0 / 123.4 ps | 19.8 / 162.0 ps | 22.9 / 188.3 ps | 0.0 / 216.2 ps |
-| plain netlist | 39.6 % / 115.9 % | 18.2 % / 62.3 % | 66.0 / 167.8 ps | 61.1 / 173.4 ps | 81.9 / 208.4 ps | 36.0 / 156.4 ps | 0.0 / 303.1 ps |
+| Magic-extracted (C) | 4.5 % / 15.1 % | 7.4 % / 17.6 % | 47.5 / 162.6 ps | 34.4 / 123.4 ps | 50.5 / 113.8 ps | 23.3 / 97.7 ps | 0.0 / 216.2 ps |
+| plain netlist | 39.6 % / 115.9 % | 18.2 % / 62.3 % | 66.0 / 167.8 ps | 61.1 / 173.4 ps | 74.4 / 171.4 ps | 50.3 / 188.0 ps | 0.0 / 303.1 ps |
 
-Extracted per table: cell_rise 7.9 %, cell_fall 3.4 %, rise_transition 12.2 %, fall_transition 5.6 %;
-D's setup fall_constraint is the furthest (median 106.1 ps, rise 20.3 ps), DE's setup rise_constraint
-58.2 ps and hold fall_constraint 56.2 ps (the transitions the enable lets in), its setup fall and hold
-rise (the stored value kept) 7.6 and 10.4 ps. Pin capacitance against the shipped: CLK, D, DE -24.2,
--26.2, -20.5 % plain, +15.9, +10.2, +9.4 % extracted; Q's max_capacitance -16.9 % and -17.4 %.
-Off-grid (CLK->Q 7x7 and D's 3x3 tables against fresh runs): delay worst 1.0 %, transition 1.5 %
-(plain) and 1.0 % (extracted); D setup worst 15.6 and 40.1 ps, hold 7.6 and 10.0 ps.
+Extracted per table: cell_rise 7.9 %, cell_fall 3.4 %, rise_transition 12.2 % (as dfxtp_1's 12.7 %),
+fall_transition 5.6 %; D's setup fall_constraint is the furthest (median 100.1 ps, rise 6.6 ps), then
+DE's setup rise_constraint (63.5 ps) and D's hold fall_constraint (63.4 ps). With one side only (Q = 0,
+D = 1) the extracted DE medians were 19.8 (setup) and 22.9 ps (hold), worst 162.0 and 188.3 ps: the
+larger side moves the medians away from the shipped tables and the worst toward them. Pin capacitance
+against the shipped: CLK, D, DE -24.2, -26.2, -20.5 % plain, +15.9, +10.2, +9.4 % extracted; Q's
+max_capacitance -16.9 % and -17.4 %. Off-grid (CLK->Q 7x7 and D's 3x3 tables against fresh runs):
+delay worst 1.0 %, transition 1.5 % (plain) and 1.0 % (extracted); D setup worst 16.2 and 13.7 ps,
+hold 7.6 and 10.5 ps.
 
 ## A routed design: gcd (`make gcd`), and coverage
 
