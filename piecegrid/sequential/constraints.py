@@ -17,6 +17,17 @@ rise_constraint is D rising, fall_constraint D falling (Liberty's constrained pi
 Every run starts by capturing the opposite of what the measured edge must capture (a fast clock
 pulse), so a pass is always an output transition. The same capture test and bisection serve the
 clock's min_pulse_width (pulse_width.py), where the offset is the pulse width.
+
+A loopback enable (edfxtp's DE; D is measured with DE held at 1) is measured the same way with D
+against the stored value, so that the enable decides what the edge captures: the first pulse stores
+a value, D moves to the other SETUP_FAR before the enable's edge may start, and the enable's edge at
+the offset decides. Both sides are run (0 stored and D = 1, 1 stored and D = 0: on edfxtp_1 they
+differ by up to 225 ps) and each table point is the larger of the two, the one that holds for
+either (Liberty's DE tables cannot say which value D has). DE rising before the edge (setup rise_constraint) and DE
+falling after it (hold fall_constraint) must let D in: a transition, judged as above. DE falling
+before the edge (setup fall_constraint) and rising after it (hold rise_constraint) must keep the
+stored value: there the right outcome is no transition, and a capture passes when Q never crosses
+50 % and ends at its rail (as removal_rising's).
 """
 
 from __future__ import annotations
@@ -44,9 +55,12 @@ CAPTURE_S = 1.0e-9             # after the last edge, the capture's own CLK->Q (
 # step moves the offset found far less than the delay. Measured on dfxtp_1 (plain, tt), 8 searches at
 # clock slews 0.01 and 1.5 ns, data slew 0.5 ns: /5 and /20 found offsets at most 0.8 ps apart.
 STEPS_PER_CAPTURE = 10
+ENABLE_SIDES = (0, 1)          # an enable's runs: the value the first pulse stores; D then moves to the other
 CRITERION = (f"a capture passes when Q reaches the captured value with CLK->Q at most {100 * PUSHOUT:g} % above "
              f"its value with D far from the edge, and stays; the constraint is the smallest D-to-CLK offset "
-             f"(50 % crossings) that passes, by bisection to {RESOLUTION_PS:g} ps (the passing end written)")
+             f"(50 % crossings) that passes, by bisection to {RESOLUTION_PS:g} ps (the passing end written); "
+             f"where the right outcome is the stored value kept (an enable falling before the edge or rising "
+             f"after it, with D != Q), Q must never cross 50 % and end at its rail")
 
 
 @dataclass(frozen=True)
@@ -60,14 +74,24 @@ class Probe:
     offset: float               # setup/hold offset or pulse width
     load: float
     est: float                  # expected Q transition: sets the time step
+    pin: str = ""               # the constrained pin when it is an enable (DE), not the data pin
+    stored: int = 0             # an enable's runs: the value the first pulse stores (D the other)
+
+    @property
+    def keeps(self) -> bool:
+        """The right outcome is no transition: removal, or an enable that closes before the edge
+        (setup, falling) or opens after it (hold, rising)."""
+        return self.kind == "removal" or (bool(self.pin) and (self.kind == "setup") != self.data_rise)
 
     @property
     def label(self) -> str:
-        what = {"setup": "D setup_rising", "hold": "D hold_rising", "high": "CLK min_pulse_width high",
+        d = self.pin or "D"
+        what = {"setup": f"{d} setup_rising", "hold": f"{d} hold_rising", "high": "CLK min_pulse_width high",
                 "low": "CLK min_pulse_width low", "recovery": "async recovery_rising",
                 "removal": "async removal_rising", "apulse": "async min_pulse_width"}[self.kind]
         edge = ("rise" if self.data_rise else "fall") + "_constraint" if self.kind in ("setup", "hold") else ""
-        return (f"{self.cell} {what} {edge} at related_pin_transition={self.clk_slew:g}, "
+        side = f" with Q={self.stored}, D={1 - self.stored}" if self.stored else ""
+        return (f"{self.cell} {what} {edge}{side} at related_pin_transition={self.clk_slew:g}, "
                 f"constrained_pin_transition={self.data_slew:g}, offset={self.offset:g}").replace("  ", " ")
 
 
@@ -86,21 +110,11 @@ def _async_timeline(b: Bench, p: Probe) -> dict:
     wait = settle(b, p.est)
     forced, other = b.forced, 1 - b.forced
     off = b.seconds(p.offset)
-    rc, pc = b.ramp(p.clk_slew, True), b.in_pct(True)
-    ra, pa = b.ramp(p.data_slew, True), b.in_pct(True)       # the release rises (active low)
     d, clk = Wave(b.vdd * other), Wave(0.0)
-    ready = 100e-12
     if p.kind in ("recovery", "removal"):
         a = Wave(0.0)                                        # asserted from the start: Q = forced
-        if p.kind == "recovery":
-            tc = max(ready + off + ra * pa, ready + rc * pc) + 1e-12
-            a_cross = tc - off
-        else:
-            tc = max(ready + rc * pc, ready - off + ra * pa) + 1e-12
-            a_cross = tc + off
-        b.edge(a, a_cross, p.data_slew, True)
-        t_clk = tc - rc * pc
-        clk.ramp(t_clk, rc, b.vdd)
+        # the release rises (active low)
+        t_clk = _around_the_edge(b, clk, a, 100e-12, p.kind == "recovery", off, p.clk_slew, p.data_slew, True)
         tend = max(clk.end, a.end) + CAPTURE_S + wait
         target = other if p.kind == "recovery" else forced
         return dict(waves={b.clock: clk, b.data: d, b.asynchronous: a}, t_clk=t_clk, tend=tend, target=target,
@@ -115,10 +129,54 @@ def _async_timeline(b: Bench, p: Probe) -> dict:
                 target=forced, start=other, cross_to=forced, trig=b.asynchronous, trig_rise=False)
 
 
+def _around_the_edge(b: Bench, clk: Wave, pin: Wave, ready: float, before: bool, off: float, clk_slew: float,
+                     pin_slew: float, pin_rise: bool) -> float:
+    """The clock's rising edge and `pin`'s edge crossing `off` seconds before (after) it, neither ramp
+    starting before `ready`; returns when the clock ramp starts."""
+    rc, pc = b.ramp(clk_slew, True), b.in_pct(True)
+    rp, pp = b.ramp(pin_slew, pin_rise), b.in_pct(pin_rise)
+    if before:
+        tc = max(ready + off + rp * pp, ready + rc * pc) + 1e-12
+        cross = tc - off
+    else:
+        tc = max(ready + rc * pc, ready - off + rp * pp) + 1e-12
+        cross = tc + off
+    b.edge(pin, cross, pin_slew, pin_rise)
+    t_clk = tc - rc * pc
+    clk.ramp(t_clk, rc, b.vdd)
+    return t_clk
+
+
+def _enable_timeline(b: Bench, p: Probe) -> dict:
+    """setup / hold of the enable (active high): the first pulse stores p.stored (enable 1), the
+    enable moves to the level its measured edge leaves and D to the other value, both fast and
+    SETUP_FAR before that edge may start; the enable's edge crosses at `offset` before (setup) or
+    after (hold) the clock's."""
+    fr, ff = b.ramp(SLEW_MIN, True), b.ramp(SLEW_MIN, False)
+    wait = settle(b, p.est)
+    stored = p.stored
+    clk, d, e = Wave(0.0), Wave(b.vdd * stored), Wave(b.vdd)
+    clk.ramp(50e-12, fr, b.vdd)
+    clk.ramp(clk.end + max(PRE_HIGH_S, wait), ff, 0.0)
+    ready = clk.end + 50e-12
+    if p.data_rise:                                       # the enable rises: first low (D then unseen)
+        e.ramp(ready, ff, 0.0)
+        ready = e.end + 50e-12
+    d.ramp(ready, ff if stored else fr, b.vdd * (1 - stored))
+    t_clk = _around_the_edge(b, clk, e, d.end + SETUP_FAR_S, p.kind == "setup", b.seconds(p.offset), p.clk_slew,
+                             p.data_slew, p.data_rise)
+    tend = max(clk.end, e.end) + CAPTURE_S + wait
+    return dict(waves={b.clock: clk, b.data: d, p.pin: e}, t_clk=t_clk, tend=tend,
+                target=stored if p.keeps else 1 - stored, start=stored, cross_to=1 - stored, trig=b.clock,
+                trig_rise=True)
+
+
 def _timeline(b: Bench, p: Probe) -> dict:
     """Waveforms of one capture and the times the body measures at (seconds)."""
     if p.kind in ("recovery", "removal", "apulse"):
         return _async_timeline(b, p)
+    if p.pin:
+        return _enable_timeline(b, p)
     fr, ff = b.ramp(SLEW_MIN, True), b.ramp(SLEW_MIN, False)
     wait = settle(b, p.est)
     new = 1 if p.data_rise else 0
@@ -210,7 +268,7 @@ def run_probes(runner: Runner, benches: dict[str, Bench], probes: list[Probe], t
 
 
 def passes(c: Capture, reference: float | None) -> bool:
-    if c.probe.kind == "removal":          # the clock edge must be ignored: Q never crosses, stays forced
+    if c.probe.keeps:                      # the clock edge must leave Q: it never crosses, stays
         return c.delay is None and c.settled
     return c.delay is not None and c.settled and c.delay <= (1 + PUSHOUT) * reference
 
@@ -302,29 +360,50 @@ KINDS = ("setup", "hold")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
-def constraint_searches(b: Bench, clk_slews, data_slews, load: float, est: float, kinds=KINDS) -> list[Search]:
+def constraint_searches(b: Bench, clk_slews, data_slews, load: float, est: float, kinds=KINDS,
+                        pin: str = "") -> list[Search]:
+    """Searches of the data pin, or of the enable `pin` (both stored values)."""
     out = []
     for kind in kinds:
         for rise in (True, False):
             for cs in clk_slews:
                 for ds in data_slews:
                     lo, hi = bracket(b, kind, float(cs), float(ds), rise)
-                    out.append(Search(Probe(b.cell, kind, rise, float(cs), float(ds), 0.0, load, est), lo, hi))
+                    for stored in ENABLE_SIDES if pin else (0,):
+                        out.append(Search(Probe(b.cell, kind, rise, float(cs), float(ds), 0.0, load, est, pin,
+                                                stored), lo, hi))
     return out
+
+
+def worst_sides(searches: list[Search], shape: tuple) -> np.ndarray:
+    """A table from searches in index order: a point searched on both sides of an enable takes the larger
+    value (the offset that holds whichever value D has)."""
+    vals: dict = {}
+    for s in searches:
+        k = (s.probe.clk_slew, s.probe.data_slew)
+        vals[k] = max(vals.get(k, -np.inf), s.value)
+    return np.array(list(vals.values())).reshape(shape)
 
 
 def tables(runner: Runner, benches: dict[str, Bench], axes: dict[str, tuple], load: dict[str, float],
            est: dict[str, float]) -> tuple[dict, list[Search]]:
-    """Per cell: {setup|hold: {rise_constraint|fall_constraint: array (clock slews, data slews)}}."""
+    """Per cell and constrained pin (D, and an enable where there is one):
+    {pin: {setup|hold: {rise_constraint|fall_constraint: array (clock slews, data slews)}}}."""
     searches = []
     for c, (i1, i2) in axes.items():
-        searches += constraint_searches(benches[c], i1, i2, load[c], est[c])
+        b = benches[c]
+        searches += constraint_searches(b, i1, i2, load[c], est[c])
+        if b.enable:
+            searches += constraint_searches(b, i1, i2, load[c], est[c], pin=b.enable)
     bisect(runner, benches, searches, "setup/hold")
     out: dict = {}
     for c, (i1, i2) in axes.items():
-        for kind in KINDS:
-            for rise, table in ((True, "rise_constraint"), (False, "fall_constraint")):
-                vals = [s.value for s in searches if s.probe.cell == c and s.probe.kind == kind
-                        and s.probe.data_rise == rise]
-                out.setdefault(c, {}).setdefault(kind, {})[table] = np.array(vals).reshape(len(i1), len(i2))
+        b = benches[c]
+        for pin in (p for p in (b.data, b.enable) if p):
+            for kind in KINDS:
+                for rise, table in ((True, "rise_constraint"), (False, "fall_constraint")):
+                    mine = [s for s in searches if s.probe.cell == c and s.probe.kind == kind
+                            and s.probe.data_rise == rise and (s.probe.pin or b.data) == pin]
+                    out.setdefault(c, {}).setdefault(pin, {}).setdefault(kind, {})[table] = \
+                        worst_sides(mine, (len(i1), len(i2)))
     return out, searches

@@ -233,14 +233,16 @@ tests/test_power.py`, 263.8 s in all).
 .venv/bin/piecegrid characterize --cells dfxtp_1 --size 7 --netlist build/extracted/extracted_c.spice \
     --constraint-index 0.01,0.5,1.5 --out build/mine_extracted --check
 .venv/bin/python -m piecegrid.sequential.evidence --netlist build/extracted/extracted_c.spice  # against shipped
+.venv/bin/python -m piecegrid.sequential.evidence --cells edfxtp_1                             # the enable flop
 ```
 
-Flip-flops with one clock, one data input, at most one active-low asynchronous clear or preset and
-one output (dfxtp_1, dfrtp_1, dfstp_2 and their sizes) are characterised with `characterize` (the
-first command above: 1251 ngspice points, 266 s on 2 cores, CLK->Q 7x7, constraints 5x5: they default
-to `--size` points a side, at most 5, spaced as index_1, or take `--constraint-index`); latches
-(dlxtp_1), scan and enable flops, both set and reset, and a second output are refused before any run,
-in one line naming the cell (not done yet). `study` refuses flip-flops (it measures combinational
+Flip-flops with one clock, one data input, at most one active-low asynchronous clear or preset (or
+instead an active-high loopback enable) and one output (dfxtp_1, dfrtp_1, dfstp_2, edfxtp_1 and their
+sizes) are characterised with `characterize` (the first command above: 1251 ngspice points, 266 s on
+2 cores, CLK->Q 7x7, constraints 5x5: they default to `--size` points a side, at most 5, spaced as
+index_1, or take `--constraint-index`); latches (dlxtp_1), clock gates, scan flops (sdf*, sedf*), both
+set and reset, and a second output (edfxbp_1) are refused before any run, in one line naming the cell
+(not done yet). `study` refuses flip-flops (it measures combinational
 interpolation loss). What is measured, each by its own module in
 `piecegrid/sequential/` with its point body (`.sp`) beside it, every number from ngspice runs:
 
@@ -248,6 +250,10 @@ interpolation loss). What is measured, each by its own module in
   eight one-bit candidates (`ff` or `latch`, clock and data of either polarity) exactly one must
   match. dfxtp_1 gives `ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }` (checked in CI
   against the kit's Liberty and its Verilog's `udp_dff$P`); Q's function is `"IQ"`, CLK has `clock : true`.
+  With two inputs besides the clock, five runs (the last three added for the enable) tell apart 48
+  candidates: next_state one input and a clear or preset the other (32), or next_state one input when
+  the other, an enable, is active and IQ otherwise (16); `tests/test_sequential_edf.py` checks that no two
+  agree wherever both are known (the first two runs alone leave 120 ordered pairs agreeing).
 * **CLK->Q** (`clock_to_q.py`): `rising_edge`, `timing_sense : non_unate`, cell_rise, cell_fall,
   rise_transition, fall_transition over clock slew x load (the grid of `--size`/`--spacing`). A fast
   clock pulse first stores the opposite value (the state at t = 0 is unknown); D settles 1 ns before
@@ -271,6 +277,24 @@ interpolation loss). What is measured, each by its own module in
   pulse captures, the floor is the value (as in the shipped tables at 0.5 and 1.5 ns).
 * **Pin capacitance** (`pin_caps.py`): CLK, D (and RESET_B or SET_B), charge over an edge / VDD at
   0.1 ns and 0.005 pF, worst over the other pin's two levels.
+* **Enable** (edfxtp_1; `constraints.py`, `pin_caps.py`): the runs give `next_state : "(D&DE) | (IQ&!DE)"`,
+  the kit's own string (checked in CI against the kit's Liberty, and at all eight (D, DE, IQ) against
+  its Verilog's `udp_mux_2to1` feeding `udp_dff$P`, the mux's table read from the kit's `primitives.v`).
+  DE is held at 1 in every other measurement: CLK->Q has D toggling with DE = 1 (Q rises and falls,
+  as dfxtp_1), D's setup and hold are D's with DE = 1, min_pulse_width is the clock's with DE = 1. DE
+  gets its own `setup_rising` and `hold_rising` over CLK slew x DE slew with D != Q, so that the
+  enable decides what the edge captures: the first pulse stores a value, D goes to the other 1 ns
+  before DE's edge may start. DE rising before the edge and falling after it must let D in, judged by
+  the criterion above; DE falling before the edge and rising after it must keep the stored value, and
+  there (no transition is the right outcome) a capture passes when Q never crosses 50 % and ends at
+  its rail, as removal's. Both sides are searched (Q = 0, D = 1 and Q = 1, D = 0) and each point is
+  the larger value, the one that holds whichever D is: on the extracted flop at the shipped 3x3
+  points (a one-off run of both sides' 36 searches, 500 ngspice runs) the sides differ by 64.8 ps
+  median, 224.6 ps worst (DE setup rise_constraint at (0.01, 0.01): Q = 1 needs that much more), so
+  one side alone would understate about half the points; CI prints the plain flop's difference. DE's pin capacitance is the
+  worst over CLK's two levels and D's two levels. Yosys's `dfflibmap` maps a 4-bit enable register
+  (`enable_register.v`) onto four edfxtp_1 with the enable on DE (no mux), and OpenSTA times it
+  (`counter.tcl`): its setup and hold checks at D and DE equal piecegrid's table lookups.
 * **Clear or preset** (`asynchronous.py`; the state runs find which pin it is and its polarity: two
   sequences tell apart all 32 candidates of next_state and clear/preset over the two non-clock pins):
   `ff` gets `clear : "!RESET_B"` (dfrtp_1) or `preset : "!SET_B"` (dfstp_2); Q gets the `clear`
@@ -303,6 +327,19 @@ Verilog (`udp_dff$PR` / `$PS` behind a `not` of the pin); the extracted dfrtp_1 
 held to the extracted 10 % median at the shipped 7x7 points (seen: delay 1.1 %, transition 4.1 %;
 recovery 54.2 / 94.3 ps, removal 25.3 / 56.4 ps median / worst). The two files took 7 min 10 s from an
 empty cache on 2 cores of a loaded 8-core machine (the fixtures' characterisation 3.6 and 1.6 min).
+
+`tests/test_sequential_edf.py` (CI, fresh runs of the kit's plain edfxtp_1: CLK->Q on the 3x3 log/log
+grid, constraints and pulse widths at the shipped 0.01 and 0.5 ns, two of the three: DE's two sides
+triple D's bisections, and the 1.5 ns points cost most; 52 bisections, 652 runs; the file took 123 s
+from an empty cache on 2 cores of the loaded machine): the 48 two-input state candidates told apart,
+the enable against the kit's Liberty and Verilog, the tables (setup + hold > 0 on D and DE, every
+bisection at 1 ps, DE's tables the larger side at every point, the 16 DE searches where the stored
+value must stay judged so), OpenSTA reads the Liberty with no warning and Yosys imports it; the
+enable register mapped by `dfflibmap` onto four edfxtp_1 with `en` on DE, whose 32 OpenSTA setup and
+hold checks at D and DE equal the table lookups (seen: within 4.8e-07 ns); sedfxtp_1 and edfxbp_1
+still refused. Its figures (plain netlist): D setup and hold against the shipped at the four (0.01,
+0.5) points, median 49.0 and 47.3 ps, DE's 82.5 and 44.0 ps; DE's sides differ by 39.7 ps median
+(-92.0 to +115.6 ps).
 
 Against the kit's shipped tt tables at the shipped index points (`reports/sequential-tt.md`, the
 evidence command above with `--cells dfxtp_1,dfrtp_1,dfstp_2`, 2026-12-17; median / worst of
@@ -342,6 +379,24 @@ index points) at off-grid points, > 1 % from every index, against fresh runs the
 constraint table's interpolation, plus the 1 ps resolution); plain, delay 1.0 %, transition 1.1 %,
 setup 11.9 ps, hold 7.9 ps. This part is not in CI.
 
+edfxtp_1, the same command with `--cells edfxtp_1` (`reports/sequential-edfxtp-tt.md`, 2026-12-17, 2
+cores); "DE" are the enable's own setup and hold, each point the larger of its two sides:
+
+| edfxtp_1 | delay | transition | setup | hold | DE setup | DE hold | min_pulse_width |
+|---|---|---|---|---|---|---|---|
+| Magic-extracted (C) | 4.5 % / 15.1 % | 7.4 % / 17.6 % | 47.5 / 162.6 ps | 34.4 / 123.4 ps | 50.5 / 113.8 ps | 23.3 / 97.7 ps | 0.0 / 216.2 ps |
+| plain netlist | 39.6 % / 115.9 % | 18.2 % / 62.3 % | 66.0 / 167.8 ps | 61.1 / 173.4 ps | 74.4 / 171.4 ps | 50.3 / 188.0 ps | 0.0 / 303.1 ps |
+
+Extracted per table: cell_rise 7.9 %, cell_fall 3.4 %, rise_transition 12.2 % (as dfxtp_1's 12.7 %),
+fall_transition 5.6 %; D's setup fall_constraint is the furthest (median 100.1 ps, rise 6.6 ps), then
+DE's setup rise_constraint (63.5 ps) and D's hold fall_constraint (63.4 ps). With one side only (Q = 0,
+D = 1) the extracted DE medians were 19.8 (setup) and 22.9 ps (hold), worst 162.0 and 188.3 ps: the
+larger side moves the medians away from the shipped tables and the worst toward them. Pin capacitance
+against the shipped: CLK, D, DE -24.2, -26.2, -20.5 % plain, +15.9, +10.2, +9.4 % extracted; Q's
+max_capacitance -16.9 % and -17.4 %. Off-grid (CLK->Q 7x7 and D's 3x3 tables against fresh runs):
+delay worst 1.0 %, transition 1.5 % (plain) and 1.0 % (extracted); D setup worst 16.2 and 13.7 ps,
+hold 7.6 and 10.5 ps.
+
 ## A routed design: gcd (`make gcd`), and coverage
 
 ```sh
@@ -362,7 +417,8 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   them from a stand-in library cut from the kit's shipped Liberty (`build/gcd/kit_standin.lib`, named
   in the report), so clock-to-Q, setup and hold are the kit's in both columns. The stand-ins are
   whatever the design uses and piecegrid's library lacks: once piecegrid characterises flip-flops,
-  they leave the list by themselves.
+  they leave the list by themselves. (That run came before the flip-flop work: dfxtp_1, dfxtp_4 and
+  edfxtp_1 are all characterised now, `--skip-unsupported` no longer skips them; not rerun yet.)
 * **Grid: 7x7 log/log for every cell**, not the certified release grid per cell. The release costs
   too much for 64 cells: `python -m piecegrid.design.release_cost` certifies a sample of the netlist's
   cells and projects over all 352 arcs (figures below). The 7x7 characterisation of gcd's 64 cells
@@ -394,8 +450,9 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   0.15 s each, the 7x7 run's 0.48 s (larger cells, larger loads), so that projection is a floor.
 * **Coverage** (`piecegrid coverage`, `reports/coverage.md`; nothing simulated, the checks
   `characterize` makes before its first run): of the 428 cells of the kit's tt Liberty, 12 have no
-  timing (decap, diode, bleeder: no output); piecegrid characterises 315 of the other 416 (75.7 %,
-  conb_1 the one tie cell) and refuses 69 sequential (flip-flops, latches, clock gates), 13 tri-state, 11 with a second
+  timing (decap, diode, bleeder: no output); piecegrid characterises 325 of the other 416 (78.1 %,
+  conb_1 the one tie cell; dfxtp, dfrtp, dfstp and edfxtp_1 among them) and refuses 59 sequential (scan and
+  two-output flip-flops, latches, clock gates), 13 tri-state, 11 with a second
   supply pin (KAPWR, LOWLVPWR) and 8 whose kit netlist lacks a pin, a supply port or a subckt
   (named in the report).
 * CI (`tests/test_gcd.py`, about 2 min on 2 cores): a slice of gcd's cell kinds written for the tests
