@@ -219,9 +219,11 @@ class Measurer:
             raise MeasurementError(f"unmeasurable point: {p.label}: ngspice gave no end time for the transient")
         if tl >= tm["tstop"] * (1 - PRINTED):
             return
-        rail = 0.0 if out_rise_1 else self.vdd
-        if (self.stops_early(p) and tl >= tm["t_after"] * (1 - PRINTED) and sl is not None
-                and abs(sl - rail) <= (STOP_FRACTION + PRINTED) * self.vdd):
+        # the stop's own condition: edge 2's output past the level STOP_FRACTION short of its rail, an
+        # undershoot beyond the rail included (clkdlybuf4s50_1 stopped at -2.9 mV, rail 0 V)
+        past = (sl is not None and (sl <= (STOP_FRACTION + PRINTED) * self.vdd if out_rise_1
+                                    else sl >= (1 - STOP_FRACTION - PRINTED) * self.vdd))
+        if self.stops_early(p) and tl >= tm["t_after"] * (1 - PRINTED) and past:
             return
         raise MeasurementError(f"transient ended early: {p.label}: at {tl:.4g} s of {tm['tstop']:.4g} s, "
                                f"output {sl} V (ngspice gave up on it)")

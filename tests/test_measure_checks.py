@@ -77,6 +77,16 @@ def test_a_run_that_ended_before_its_stop_raises(measurer):
         measurer.read_tran(POINT, raw)
 
 
+def test_a_stop_past_the_rail_is_an_early_stop(measurer):
+    """The stop's condition is the output past its level, so an undershoot beyond the rail (seen on
+    clkdlybuf4s50_1: Y at -2.9 mV when the run stopped) is a stop, not a run ngspice gave up on; short of
+    the level it is not."""
+    raw = dict(good_raw(), s2=1.8029)                 # Y rises at edge 2: 2.9 mV above VDD
+    assert measurer.read_tran(POINT, raw).fall_in.delay == pytest.approx(0.070)
+    with pytest.raises(MeasurementError, match="transient ended early"):
+        measurer.read_tran(POINT, dict(good_raw(), s2=1.79))
+
+
 def test_an_aborted_transient_names_cell_arc_and_point(measurer):
     """A recorded ngspice log (tests/cases/aborted_tran.log, ngspice-45 -b -o): POINT's deck, run twice in one
     process, the first with tolerances no time step meets, so ngspice aborts that transient ("Timestep too
