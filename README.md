@@ -413,35 +413,31 @@ without timing would be skipped and named; cells piecegrid refuses are named, an
 `.sdc` with the kit's shipped tt Liberty and with piecegrid's (`piecegrid/design/timing.tcl`), the
 comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `build/gcd/plots/`).
 
-* **Flip-flops are not characterised yet** (dfxtp_1, dfxtp_4, edfxtp_1: 35 instances). Both runs read
-  them from a stand-in library cut from the kit's shipped Liberty (`build/gcd/kit_standin.lib`, named
-  in the report), so clock-to-Q, setup and hold are the kit's in both columns. The stand-ins are
-  whatever the design uses and piecegrid's library lacks: once piecegrid characterises flip-flops,
-  they leave the list by themselves. (That run came before the flip-flop work: dfxtp_1, dfxtp_4 and
-  edfxtp_1 are all characterised now, `--skip-unsupported` no longer skips them; not rerun yet.)
+* **Every cell from piecegrid's own runs.** gcd's 67 cell kinds are all in piecegrid's library: 63
+  combinational, the tie cell conb_1 (HI = 1 and LO = 0 from a DC run of its netlist) and the
+  flip-flops dfxtp_1, dfxtp_4 and edfxtp_1 (35 instances; `piecegrid/sequential`). A library that lacks
+  a timed cell the netlist uses is refused before OpenSTA runs, naming the cell: no design is timed
+  with tables piecegrid did not measure.
 * **Grid: 7x7 log/log for every cell**, not the certified release grid per cell. The release costs
-  too much for 64 cells: `python -m piecegrid.design.release_cost` certifies a sample of the netlist's
-  cells and projects over all 352 arcs (figures below). The 7x7 characterisation of gcd's 64 cells
-  (63 combinational and the tie cell conb_1, whose HI = 1 and LO = 0 come from a DC run of its
-  netlist) took 23988 ngspice points, 11472 s of ngspice process time, 95 min wall on 2 shared cores.
-  OpenSTA read the library with no warning (64 of 64 cells) and Yosys imported 64.
-* Seen (2026-12-16, tt, plain netlists): worst setup slack shipped -1.670 ns, piecegrid -1.218 ns; TNS
-  -75.18 / -53.08 ns; worst hold slack 0.582 / 0.512 ns. Per setup endpoint the arrival under
-  piecegrid's library is a median 414 ps (17.6 %) earlier. **Referee** (the worst setup path of 9
-  cells from edfxtp_1's Q, the kit's plain cell netlists with the path's SPEF R and C, side inputs at
-  the `when` group OpenSTA takes, the flop replaced by a ramp of OpenSTA's Q slew): ngspice 1.430 ns;
-  OpenSTA with piecegrid's library +4.9 % (goal 5 %, just held), with the shipped library +27.8 %.
-  Stage by stage the largest misses are the first stage (clkinv_1 after the ramp: OpenSTA 199 ps,
-  ngspice 172 ps) and the output buffer into the port (buf_2, +22 ps). For clkinv_1 a direct ngspice
-  run at OpenSTA's slew and lumped load (0.133 ns, 28.65 fF) gives 208.1 ps and piecegrid's table
-  208.1 ps: the miss is the path's context (RC shielding; the load gates' input capacitance with their
-  other inputs low, against the library's worst-vector pin capacitance), not the table. The worst
-  hold path through a cell (input port `reset`, an ideal edge, clkdlybuf4s50_1 and a221o_1 into a
-  dfxtp_4): piecegrid +5.9 % (misses the 5 % goal), shipped +61.5 %. Tying the hold path's side
-  inputs to the slowest vector instead of the fastest had made it -12.3 %: the vector matters as much
-  as the tables. The referee simulates the same plain netlists piecegrid characterises; the kit's
-  tables were made with layout parasitics (see the extraction study), so most of the shipped
-  library's distance here is that difference, not its interpolation.
+  too much for 67 cells: `python -m piecegrid.design.release_cost` certifies a sample of the netlist's
+  cells and projects over all 352 arcs (figures below). The library (`build/gcd/liberty/
+  piecegrid_gcd_tt.lib`) rests on 36334 ngspice points, 9330 s of ngspice process time; OpenSTA read it
+  with no warning (67 of 67 cells) and Yosys imported 67.
+* Seen (2026-12-17, tt, plain netlists, `reports/gcd-tt.md`): worst setup slack shipped -1.670 ns,
+  piecegrid -1.087 ns; TNS -75.18 / -43.39 ns; worst hold slack 0.582 / 0.427 ns. Per setup endpoint
+  the arrival under piecegrid's library is a median 539 ps (24.4 %) earlier; the first stage of the
+  worst path, edfxtp_1's CLK->Q, is 402.5 ps shipped against 256.9 ps ours (the plain netlist lacks the
+  flop's internal wiring capacitance: plain dfxtp_1 CLK->Q is 39.7 / 61.0 % off the shipped tables,
+  extracted 3.0 / 3.6 %, see "Sequential cells"). **Referee** (the kit's plain cell netlists with the
+  path's SPEF R and C, side inputs at the `when` group OpenSTA takes, the launch flop replaced by a ramp
+  of OpenSTA's Q slew: the flop and its clock are not simulated yet): worst setup path, 9 cells from
+  edfxtp_1's Q to port resp_msg[11], ngspice 1.4335 ns, OpenSTA with piecegrid's library +4.9 % (goal
+  5 %: held), with the shipped library +27.5 %; worst hold path (edfxtp_1 to edfxtp_1 through one
+  cell) ngspice 0.1365 ns, piecegrid +0.7 %, shipped +17.8 %. The referee simulates the same plain
+  netlists piecegrid characterises; the kit's tables were made with layout parasitics (see the
+  extraction study), so most of the shipped library's distance here is that difference, not its
+  interpolation. An earlier run (before the flip-flops, with the kit's flop tables standing in, a
+  practice since removed) had the hold path from port `reset` at +5.9 %.
 * **What the certified release would cost** (`python -m piecegrid.design.release_cost --netlist
   6_final.v --sample buf_4,nor2_1 -j 2`): buf_4 certified at 5x5 (optimised per table, worst 2.67 %,
   580 release runs), nor2_1 only at 11x11 (worst 2.97 %, 2429 runs); 3733 ngspice points, 554 s of
@@ -456,10 +452,11 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   supply pin (KAPWR, LOWLVPWR) and 8 whose kit netlist lacks a pin, a supply port or a subckt
   (named in the report).
 * CI (`tests/test_gcd.py`, about 2 min on 2 cores): a slice of gcd's cell kinds written for the tests
-  (`tests/cases/gcd_slice/`: netlist, SPEF, SDC; clkinv_1, o21ai_0, nand2_1, buf_2, conb_1, and two
-  dfxtp_1 as stand-ins), characterised afresh on 5x5 log/log, timed both ways, its worst setup and
-  hold paths refereed within 5 % (seen: -3.6 % and +0.0 %; shipped +1.3 % and +4.2 %); the Verilog
-  and SPEF readers on malformed input; the coverage counts and the committed report.
+  (`tests/cases/gcd_slice/`: netlist, SPEF, SDC; clkinv_1, o21ai_0, nand2_1, buf_2, conb_1 and two
+  dfxtp_1, the flop's constraints at two slews), characterised afresh on 5x5 log/log, timed both ways,
+  its worst setup and hold paths refereed within 5 % (seen: -3.72 % and +0.01 %; shipped +0.96 % and
+  +4.24 %); a library lacking the flop refused by name; the Verilog and SPEF readers on malformed
+  input; the coverage counts and the committed report.
 
 ## What CI checks (`make test`)
 
