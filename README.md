@@ -667,7 +667,9 @@ points): 56 min wall.
 piecegrid/
   kit.py            PDK_ROOT, corners, the cell's subckt, LEF pins and area, the model files a cell needs
   extract/          Magic extraction (extract.tcl), Netgen LVS (lvs_setup.tcl), the R flow's capacitance
-                    correction, the shipped comparison of an extracted netlist
+                    correction, the shipped comparison of a netlist at several corners (shipped.py)
+  tracking.py       corner tracking: the shipped corner's move from tt beyond the kit models' (the k
+                    the ss and ff bounds are read after)
   header.py         the shipped Liberty header: units, thresholds, derate
   logic.py          truth tables -> functions, arcs, side vectors
   spice/            deck templates (*.sp), deck.py fills them, ngspice.py runs one process
@@ -701,9 +703,9 @@ piecegrid/
   study.py          the default job; report.py and plots.py write its report
   verilog.py        gate-level Verilog: modules, ports, nets, instances (strict, errors with file:line)
   coverage.py       which of the kit's cells piecegrid characterises, and why not the others
-  design/           a routed design: timing.tcl and sta.py (OpenSTA), spef.py, standin.py (kit cells
-                    piecegrid lacks), compare.py, referee.py + referee.sp (a path in ngspice), job.py
-                    (`piecegrid design`), release_cost.py (the certified release, measured and projected)
+  design/           a routed design: timing.tcl and sta.py (OpenSTA), spef.py, compare.py, referee.py +
+                    referee.sp (a path in ngspice), job.py (`piecegrid design`; refuses a library
+                    lacking a used cell), release_cost.py (the certified release, measured and projected)
 ```
 
 Tests: `tests/` (inputs written for the project in `tests/cases/`, files taken from elsewhere in
