@@ -560,19 +560,23 @@ ngspice process per point on the same 147 fresh points (clkinv_8 and nand2_1 on 
 same batched run without the early stop, the floor (one arc's points in one process, model load
 taken out), and a projection of the full release study from a 9-point sample per cell, corner and
 netlist kind times the points each cell needed in the last tt study (`reports/cost-tt.json`). Seen on
-2026-12-16, `taskset -c 0,1 make bench JOBS=2` (8-core machine, 2 cores available to the run,
-shared with other ngspice jobs), with the early stop at 1 % of the rail (now 0.1 %, and none for
-cells with two outputs, for the energy from VPWR: see "How it runs ngspice"; not rerun since):
+2026-12-17, `taskset -c 2,3 python -m piecegrid.bench -j 2` (what `make bench JOBS=2` runs; 8-core
+machine, 2 cores available to the run, `make test` running on two others), with today's rules
+(trapezoidal /35, early stop at 0.1 % of the rail):
 
-* batched 5.605 points/s/core; one process per point loading the kit's whole model section 0.197
-  (**28.52x**); one process per point with the trimmed model files 2.658 (2.11x).
-* early stop: the batched run without it 5.033 points/s/core; with it **1.29x fewer time points**
-  (187372 against 242343), 1.11x fewer ngspice process seconds (23.1 s against 25.7 s), 1.11x wall.
-* floor 0.094 s a point (10.631 points/s/core, model load 0.14 s a process); achieved 0.53 of it.
-* projection on 2 cores: tt plain 181.5 min, ss plain 200.5, ff plain 216.3, tt extracted 215.9,
-  ss extracted 289.3, ff extracted 204.2; **all six sets 1307.9 min** on 2 cores, of which Python
-  10.4 min a set (the goal of 60 min on 8 cores is still missed by far: ngspice per point is what it
-  costs; fa_1 and xnor2_4 alone are about half of it).
+* batched 8.939 points/s/core; one process per point loading the kit's whole model section 0.281
+  (**31.84x**); one process per point with the trimmed model files 3.995 (2.24x).
+* early stop: the batched run without it 7.552 points/s/core; with it 1.25x fewer time points
+  (194462 against 242343), 1.17x fewer ngspice process seconds (14.4 s against 16.9 s), 1.18x wall.
+* floor 0.110 s a point (9.071 points/s/core, model load 0.15 s a process); achieved **0.99 of it**:
+  job control costs nothing measurable, ngspice per point is the whole cost.
+* projection on 2 cores: tt plain 125.4 min, ss plain 132.6, ff plain 138.8, tt extracted 127.6,
+  ss extracted 226.2, ff extracted 129.0; **all six sets 879.5 min** on 2 cores, of which Python
+  10.4 min a set. On 8 cores that is about 220 min: the goal of 60 min is missed by about 3.7x.
+
+Earlier the same day, with the early stop at 1 % (before the energy from VPWR needed 0.1 %), the same
+command on loaded cores gave batched 5.605 points/s/core, 28.52x, floor 0.094 s a point (0.53 of it),
+and 1307.9 min on 2 cores; the spread between the two runs is mostly the machine's load.
 
 The same command earlier that day, with Gear integration at /50 and the early stop (the rule before
 the one below): batched 4.389 points/s/core, floor 0.153 s a point, projection 1730.2 min on 2 cores;
