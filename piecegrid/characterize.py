@@ -97,8 +97,8 @@ def refuse(cell: str, corner: str) -> kit.LefMacro:
     if lef.clocks:
         from .sequential import supported
         supported(kit.full_name(cell), lef, corner)      # refuses, naming the cell, the kinds not done yet
-    elif kit.state_group(cell, corner):
-        raise PiecegridError(f"{lef.name} is sequential (a {kit.state_group(cell, corner)} group in the kit's "
+    elif state := kit.state_group(cell, corner):
+        raise PiecegridError(f"{lef.name} is sequential (a {state} group in the kit's "
                              f"Liberty, no clock pin in its LEF): not supported yet")
     return lef
 

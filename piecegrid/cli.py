@@ -168,7 +168,8 @@ def _cells_in(liberty: Path) -> set[str]:
         text = liberty.read_text(errors="replace")
     except OSError as exc:
         raise PiecegridError(f"cannot read {liberty}: {exc.strerror}") from None
-    return set(re.findall(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', text, re.M))
+    from .liberty.text import cell_names
+    return set(cell_names(text))
 
 
 def _no_other_cell_set(target: Path, cells: list[str], force: bool, what: str) -> None:

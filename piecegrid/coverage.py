@@ -8,13 +8,13 @@ the first matching reason below, by its own message.
 
 from __future__ import annotations
 
-import re
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
 from .errors import PiecegridError
+from .liberty.text import cell_names
 
 NO_TIMING = "no timing (fill, decap, tap, diode)"
 REASONS = (                    # (reason, a phrase of the refusal message)
@@ -42,7 +42,7 @@ class Verdict:
 def kit_cells(corner: str) -> list[str]:
     """Cell names of the kit's shipped Liberty at `corner`, in file order."""
     text = kit.shipped_liberty(corner).read_text()
-    return list(dict.fromkeys(re.findall(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', text, re.M)))
+    return list(dict.fromkeys(cell_names(text)))
 
 
 def verdict(cell: str, corner: str) -> Verdict:

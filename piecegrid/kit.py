@@ -16,6 +16,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .errors import PiecegridError
+from .liberty.text import cell_heads, owner
 
 LIB = "sky130_fd_sc_hd"
 PREFIX = LIB + "__"
@@ -315,12 +316,11 @@ def _three_state_pins(path: Path) -> dict[str, tuple[str, ...]]:
     opened before it are its own.
     """
     text = path.read_text()
-    cells = [(m.start(), m.group(1)) for m in re.finditer(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', text, re.M)]
+    cells = cell_heads(text)
     pins = [(m.start(), m.group(1)) for m in re.finditer(r'^\s*pin\s*\(\s*"?([^"\s)]+)"?\s*\)', text, re.M)]
     found: dict[str, list[str]] = {}
     for m in re.finditer(r"^\s*three_state\s*:", text, re.M):
-        cell = next((n for at, n in reversed(cells) if at < m.start()), None)
-        pin = next((n for at, n in reversed(pins) if at < m.start()), None)
+        cell, pin = owner(cells, m.start()), owner(pins, m.start())
         if cell and pin and pin not in found.setdefault(cell, []):
             found[cell].append(pin)
     return {c: tuple(p) for c, p in found.items()}
@@ -330,10 +330,10 @@ def _three_state_pins(path: Path) -> dict[str, tuple[str, ...]]:
 def _state_cells(path: Path) -> dict[str, str]:
     """Cell -> the first state group (ff, latch, statetable) a shipped Liberty gives it."""
     text = path.read_text()
-    cells = [(m.start(), m.group(1)) for m in re.finditer(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', text, re.M)]
+    cells = cell_heads(text)
     found: dict[str, str] = {}
     for m in re.finditer(r"^\s*(ff|latch|statetable|ff_bank|latch_bank)\s*\(", text, re.M):
-        cell = next((n for at, n in reversed(cells) if at < m.start()), None)
+        cell = owner(cells, m.start())
         if cell:
             found.setdefault(cell, m.group(1))
     return found

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from .. import kit, verilog
 from ..errors import PiecegridError
+from ..liberty.text import cell_names
 from ..report import md_table
 from . import compare, referee, spef as spefmod, sta
 
@@ -40,7 +41,7 @@ def library_comment(liberty: Path) -> list[str]:
 
 def missing_cells(used: set[str], liberty: Path) -> list[str]:
     """Cells of `used` that `liberty` (piecegrid's) does not hold, except cells without timing."""
-    have = set(re.findall(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', Path(liberty).read_text(), re.M))
+    have = set(cell_names(Path(liberty).read_text()))
     return sorted(c for c in used if c not in have and not kit.is_untimed(kit.lef_macro(c)))
 
 

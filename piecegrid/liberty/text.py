@@ -26,3 +26,21 @@ def find_group(text: str, head: str, start: int = 0, end: int | None = None) -> 
     if not m:
         raise PiecegridError(f"no group matching {head}")
     return m.start(), group_end(text, text.index("{", m.start()))
+
+
+CELL_HEAD = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.M)
+
+
+def cell_heads(text: str) -> list[tuple[int, str]]:
+    """(position, name) of every cell group head, in file order."""
+    return [(m.start(), m.group(1)) for m in CELL_HEAD.finditer(text)]
+
+
+def cell_names(text: str) -> list[str]:
+    """Names of the cell groups, in file order."""
+    return [n for _, n in cell_heads(text)]
+
+
+def owner(heads: list[tuple[int, str]], at: int) -> str | None:
+    """The name of the last head before position `at` (the group a flat attribute belongs to)."""
+    return next((n for pos, n in reversed(heads) if pos < at), None)

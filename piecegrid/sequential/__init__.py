@@ -55,9 +55,9 @@ def supported(name: str, lef, corner_name: str) -> None:
             why += " (neither one clear or preset nor a loopback enable)"
     elif len(lef.outputs) != 1:
         why = f"outputs {', '.join(lef.outputs)}"
-    elif re.search(r"^\s*latch\s*\(", text, re.M):
+    elif kit.state_group(name, corner_name) == "latch":
         why = f"a latch (enable {lef.clocks[0]}, in the kit's Liberty)"
-    elif not re.search(r"^\s*ff\s*\(", text, re.M):
+    elif kit.state_group(name, corner_name) != "ff":
         why = "no ff group in the kit's Liberty (a clock gate or other state element)"
     elif re.search(r'clocked_on\s*:\s*"\s*!', text):
         why = f"a falling-edge clock ({lef.clocks[0]})"
