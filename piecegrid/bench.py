@@ -8,8 +8,8 @@ Printed with the machine's core count (figures depend on the machine; nothing he
    files its netlist's devices need (`kit.models_for`, about 0.2 s) and runs a batch of points per
    process. Both baselines are timed: per point with the whole section, and per point with the
    trimmed one (which isolates what batching alone buys).
-   The batched run is timed again without the early stop (`measure.EARLY_STOP`): what stopping each
-   transient once its last edge has settled saves, on the same points.
+   Then the batched run again with the kit's netlists as written, each finger its own instance: what
+   merging parallel identical devices (`spice/parallel.py`) saves, in ngspice time points and seconds.
 2. **The floor**: one arc's points in one process, the model load (a process with no point)
    subtracted: ngspice's own time per point. Achieved points/s/core is printed beside it as a ratio.
 3. **A projection of the full release study** (10 cells x tt/ss/ff x plain/extracted): per cell,
@@ -36,10 +36,10 @@ from . import kit
 from .cache import Cache
 from .characterize import Characterizer
 from .grid import Grid
-from . import measure
 from .measure import Measurer, run_points
 from .runner import Runner, cores
 from .spice import deck as decks
+from .spice import parallel
 from .spice import ngspice
 from .cli import CELLS
 
@@ -65,7 +65,18 @@ def whole_section(ch: Characterizer) -> dict[str, Measurer]:
     out = {}
     for name, cd in ch.cells.items():
         circ = replace(cd.circ, models=kit.models_file())
-        out[name] = Measurer(circ, ch.header, kit.subckt(name).text)
+        out[name] = Measurer(circ, ch.header, circ.netlist.read_text())
+        out[name].table = cd.table
+    return out
+
+
+def as_written(ch: Characterizer) -> dict[str, Measurer]:
+    """The same cells with the kit's netlists as written: no parallel devices merged."""
+    out = {}
+    for name, cd in ch.cells.items():
+        text = kit.subckt(name).text
+        circ = replace(cd.circ, netlist=kit.content_file("piecegrid-netlists", name + "_as_written", ".sp", text))
+        out[name] = Measurer(circ, ch.header, text)
     return out
 
 
@@ -165,17 +176,14 @@ def main(argv=None) -> int:
 
     batched = Runner(Cache(None), jobs=j, progress=False)
     t_batch, tp_batch = timed_points(batched, ch.measurers(), points)
-    measure.EARLY_STOP = False
-    try:
-        whole_holds = Runner(Cache(None), jobs=j, progress=False)
-        t_whole, tp_whole = timed_points(whole_holds, ch.measurers(), points)
-    finally:
-        measure.EARLY_STOP = True
-    print(f"{'batched, no early stop':36s} {whole_holds.processes:4d} processes, {t_whole:7.1f} s, "
-          f"{n / t_whole / j:.3f} points/s/core")
-    print(f"early stop: {tp_whole / tp_batch:.2f}x time points ({tp_batch} against {tp_whole}), "
-          f"{whole_holds.simulated_seconds / batched.simulated_seconds:.2f}x ngspice process seconds "
-          f"({batched.simulated_seconds:.1f} s against {whole_holds.simulated_seconds:.1f} s), {t_whole / t_batch:.2f}x wall")
+    unmerged = Runner(Cache(None), jobs=j, progress=False)
+    t_unmerged, tp_unmerged = timed_points(unmerged, as_written(ch), points)
+    devices = ", ".join(f"{kit.short_name(c)} {parallel.merge(kit.subckt(c).text)[1]} -> "
+                        f"{parallel.merge(kit.subckt(c).text)[2]}" for c in ch.cells)
+    print(f"parallel devices merged ({devices} devices): {batched.simulated_seconds:.1f} s of ngspice process time "
+          f"against {unmerged.simulated_seconds:.1f} s with the netlists as written "
+          f"({unmerged.simulated_seconds / batched.simulated_seconds:.2f}x; time points {tp_batch} and {tp_unmerged}), "
+          f"{t_unmerged / t_batch:.2f}x wall")
     rows = [("batched, trimmed models", batched.processes, t_batch)]
     for label, measurers in (("one per point, trimmed models", ch.measurers()),
                              ("one per point, kit's whole section", whole_section(ch))):

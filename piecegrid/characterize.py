@@ -24,6 +24,7 @@ from .logic import Arc, TruthTable, arcs as find_arcs, function
 from .measure import Measurer, Point, PointResult, read_levels, run_points, truth_table_tasks
 from .power import internal, leakage
 from .runner import Runner
+from .spice import parallel
 from .spice.deck import Circuit
 from .sequential.bench import FlopCircuit
 
@@ -136,8 +137,9 @@ class Characterizer:
                 raise PiecegridError(f"{sub.name}: supply pin {', '.join(extra)} besides VPWR/VGND/VPB/VNB: "
                                      f"not supported yet")
             kind = FlopCircuit if lef.clocks else Circuit
+            text = parallel.deck_text(sub.text)      # one small file per cell, not the kit's 1 MB netlist
             circ = kind(cell=sub.name, ports=sub.ports, inputs=lef.inputs, outputs=lef.outputs,
-                        netlist=self._netlist_copy(sub), corner=self.corner.name,
+                        netlist=kit.content_file("piecegrid-netlists", sub.name, ".sp", text), corner=self.corner.name,
                         models=kit.models_for(self.corner.models, kit.devices(sub.text)),
                         models_section=self.corner.models, vdd=self.header.nom_voltage,
                         temperature=self.header.nom_temperature)
@@ -145,12 +147,7 @@ class Characterizer:
                 from .sequential.flop import FlopData
                 self.flops[sub.name] = FlopData.of(sub, lef, circ, self.header)
             else:
-                self.cells[sub.name] = CellData(sub.name, circ, Measurer(circ, self.header, sub.text), lef.area)
-
-    @staticmethod
-    def _netlist_copy(sub) -> Path:
-        # ngspice includes one small file per cell rather than the kit's 1 MB netlist.
-        return kit.content_file("piecegrid-netlists", sub.name, ".sp", sub.text)
+                self.cells[sub.name] = CellData(sub.name, circ, Measurer(circ, self.header, text), lef.area)
 
     @property
     def tag(self) -> str:
@@ -183,6 +180,7 @@ class Characterizer:
         for cd in self.cells.values():
             outs = {o: tuple(bits) for o, bits in cols[cd.name].items()}
             cd.table = TruthTable(cd.circ.inputs, outs)
+            cd.measurer.table = cd.table
             cd.functions = {o: function(cd.circ.inputs, bits) for o, bits in outs.items()}
             cd.arcs = find_arcs(cd.name, cd.table)
             for o in cd.circ.outputs:
@@ -272,7 +270,7 @@ class Characterizer:
 
     # -------------------------------------------------------------- phase 3
     def pin_cap_points(self, arcs: list[Arc]) -> list[Point]:
-        """One charge point per arc: the input source's charge over each whole edge (no early stop)."""
+        """One charge point per arc: the input source's charge over each whole edge."""
         load, slew = self.pf(PIN_CAP_LOAD_PF), self.ns(PIN_CAP_SLEW_NS)
         return [Point(arc, slew, load, self.pf(LOAD_MIN), self.estimate(self.cells[arc.cell], arc.out, load, slew),
                       charge=True) for arc in arcs]

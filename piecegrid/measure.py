@@ -11,12 +11,10 @@ The time step is set per point from an estimate of the output transition
 against what was measured: a too coarse step or an output that had not settled
 is rerun with a corrected estimate; anything else that cannot be measured raises.
 
-The run stops early: once the second ramp has ended and the output is within
-STOP_FRACTION of its rail, every delay and transition is measured, so the rest of
-the second hold is not simulated (the first hold is kept whole: the second edge
-starts from where it leaves the cell). A charge point (input pin capacitance)
-integrates over both whole holds and never stops early. A run with the stop that
-ngspice aborts is run again without it; aborted without it, it raises.
+Every run goes to its end (tstop): the energy from VPWR is integrated over each edge's whole
+hold, and internal nodes of a multi-stage cell charge on after its output has settled (an early
+stop once the output was within 0.1 % of its rail cut up to 6.5 % of an edge's charge on maj3_1;
+see the README). A run that ends before tstop, or that ngspice aborted, raises.
 """
 
 from __future__ import annotations
@@ -34,9 +32,6 @@ from .spice.ngspice import ABORTED
 STEPS_PER_TRANSITION = 35       # max step = transition estimate / 35 (cell.sp: method=trap)
 MIN_STEPS_PER_TRANSITION = 17   # after the run: fewer steps than this in the measured transition -> rerun
 SETTLE_FRACTION = 0.02          # output within 2 % of its rail before the next edge
-EARLY_STOP = True               # stop a run once its last edge has settled (not a charge point's)
-STOP_FRACTION = 0.001           # ... to within 0.1 % of its rail (the energy from VPWR, not the delays, needs it so close)
-STOP_AFTER = 2                  # ... and no sooner than this many estimated transitions after its ramp
 PRINTED = 1e-4                  # relative slack for values ngspice echoes with 6 digits
 MAX_TRIES = 4
 
@@ -50,8 +45,7 @@ class Point:
     other_load: float            # on every other output
     est: float                   # estimated output transition: sets the time step
     hold: float = 0.0            # extra time after each ramp for the output to settle (0: from est)
-    charge: bool = False         # integrates the input's charge over each whole hold: no early stop
-    early_stop: bool = True      # False after ngspice aborted this point's run with the stop in it
+    charge: bool = False         # also integrates the input's charge over each whole hold (pin capacitance)
 
     @property
     def label(self) -> str:
@@ -115,13 +109,7 @@ class Measurer:
         # the run goes a little past the last measurement, which ngspice refuses at tstop itself
         tmax = est / STEPS_PER_TRANSITION
         return dict(trr=trr, trf=trf, tw=t2 - self.circ.t1 - trr, t2=t2, tend=tend, tstop=tend * 1.01,
-                    tmax=tmax, t_after=t2 + trf + STOP_AFTER * est)
-
-    def stops_early(self, p: Point) -> bool:
-        # one output only: the stop watches the measured output, and another output of the cell may still be
-        # switching then (fa_1 A->COUT: SUM rises after COUT has settled; stopping there lost 5.4 % of the
-        # edge's energy from VPWR, measured), so a cell with several outputs runs its whole hold
-        return EARLY_STOP and p.early_stop and not p.charge and len(self.circ.outputs) == 1
+                    tmax=tmax)
 
     def hold(self, p: Point) -> float:
         """Time (library units) the output gets to settle after each ramp: from the estimate unless set."""
@@ -149,17 +137,11 @@ class Measurer:
             in_mid_2=n(self.vdd * self.h.input_threshold_pct_fall / 100),
             out_mid_1=n(mid1), out_lo_1=n(lo1), out_hi_1=n(hi1),
             out_mid_2=n(mid2), out_lo_2=n(lo2), out_hi_2=n(hi2))
-        stop = ""
-        if self.stops_early(p):
-            rises = not out_rise_1          # the output's last edge
-            stop = decks.fill("early_stop.sp", pct=n(100 * STOP_FRACTION), t_after=n(tm["t_after"]),
-                              tend=n(tm["tend"]), out=arc.out,
-                              cmp=">" if rises else "<", level=n(self.vdd * (1 - STOP_FRACTION if rises else STOP_FRACTION)))
         charge = dict(t1=fixed["t1"], t2=fixed["t2"], tend=n(tm["tend"]), **{"in": arc.pin}) if p.charge else None
-        key = cachemod.key(self.base_key, "tran", fixed, stop, charge)
+        key = cachemod.key(self.base_key, "tran", fixed, charge)
 
         def body(i: str) -> str:
-            return decks.fill("point_tran.sp", id=i, stop=stop,
+            return decks.fill("point_tran.sp", id=i,
                               charge=decks.fill("charge.sp", id=i, **charge) if charge else "", **fixed)
         return Task(self.circ, key, body, p.label)
 
@@ -177,12 +159,8 @@ class Measurer:
         """A checked result, or a Point with a corrected estimate to rerun; raises if unmeasurable."""
         tm = self._timing(p)
         out_rise_1 = p.arc.sense == POSITIVE
-        if raw.get(ABORTED) and self.stops_early(p):
-            # the stop's time conditions are breakpoints for ngspice, and one can leave it a step it cannot
-            # take (seen where a stop time fell mid-hold): the same point again without the stop
-            return replace(p, early_stop=False)
         refuse_aborted(raw, p.label)
-        self._check_end(p, raw, tm, out_rise_1)
+        self._check_end(p, raw, tm)
         # 1) settled before the next edge and at the end? otherwise hold longer
         for s, rail in (("s1", out_rise_1), ("s2", not out_rise_1)):
             v = raw.get(s)
@@ -211,22 +189,14 @@ class Measurer:
             return replace(p, est=shortest * 0.8, hold=self.hold(p))
         return PointResult(p, edges[0], edges[1], raw)
 
-    def _check_end(self, p: Point, raw: dict, tm: dict, out_rise_1: bool) -> None:
-        """The run reached tstop, or its early stop (past the last ramp, output within STOP_FRACTION of
-        its rail); anything else is a transient ngspice gave up on, whatever it printed."""
-        tl, sl = raw.get("tl"), raw.get("s2")
+    def _check_end(self, p: Point, raw: dict, tm: dict) -> None:
+        """The run reached tstop; anything else is a transient ngspice gave up on, whatever it printed."""
+        tl = raw.get("tl")
         if tl is None:
             raise MeasurementError(f"unmeasurable point: {p.label}: ngspice gave no end time for the transient")
-        if tl >= tm["tstop"] * (1 - PRINTED):
-            return
-        # the stop's own condition: edge 2's output past the level STOP_FRACTION short of its rail, an
-        # undershoot beyond the rail included (clkdlybuf4s50_1 stopped at -2.9 mV, rail 0 V)
-        past = (sl is not None and (sl <= (STOP_FRACTION + PRINTED) * self.vdd if out_rise_1
-                                    else sl >= (1 - STOP_FRACTION - PRINTED) * self.vdd))
-        if self.stops_early(p) and tl >= tm["t_after"] * (1 - PRINTED) and past:
-            return
-        raise MeasurementError(f"transient ended early: {p.label}: at {tl:.4g} s of {tm['tstop']:.4g} s, "
-                               f"output {sl} V (ngspice gave up on it)")
+        if tl < tm["tstop"] * (1 - PRINTED):
+            raise MeasurementError(f"transient ended early: {p.label}: at {tl:.4g} s of {tm['tstop']:.4g} s, "
+                                   f"output {raw.get('s2')} V (ngspice gave up on it)")
 
 
 def run_points(runner: Runner, measurers: dict[str, Measurer], points: list[Point],
@@ -240,23 +210,20 @@ def run_points(runner: Runner, measurers: dict[str, Measurer], points: list[Poin
             break
         tasks = [measurers[p.arc.cell].tran_task(p) for _, p in pending]
         raws = runner.run(tasks, title if attempt == 0 else f"{title} (rerun {attempt}: {why})")
-        again, step, settle, aborted = [], 0, 0, 0
+        again, step, settle = [], 0, 0
         for (i, p), raw in zip(pending, raws):
             got = measurers[p.arc.cell].read_tran(p, raw)
             if isinstance(got, PointResult):
                 done[i] = PointResult(points[i], got.rise_in, got.fall_in, got.raw)
             else:
                 again.append((i, got))
-                if got.early_stop != p.early_stop:
-                    aborted += 1
-                elif got.est != p.est:
+                if got.est != p.est:
                     step += 1
                 else:
                     settle += 1
         pending = again
         why = ", ".join(x for x in (f"{step} with too coarse a time step" if step else "",
-                                    f"{settle} whose output had not settled" if settle else "",
-                                    f"{aborted} aborted with the early stop" if aborted else "") if x)
+                                    f"{settle} whose output had not settled" if settle else "") if x)
     if pending:
         p = pending[0][1]
         raise MeasurementError(f"no converged measurement after {MAX_TRIES} step/hold corrections: {p.label}")

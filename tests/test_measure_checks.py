@@ -34,10 +34,10 @@ TSTOP = 2.58333333e-9 * 1.01       # POINT's run: t1 + (ramp + hold) x 2, and 1 
 
 def good_raw():
     # input rises -> Y falls (r < 0), input falls -> Y rises (r > 0); times in seconds, charge in coulombs;
-    # tl: where the run ended, here stopped early with Y (s2) within 0.1 % of VDD;
-    # e: the integral of i(VPWR), the current into the source's + node (negative while VPWR delivers)
+    # tl: where the run ended (tstop); e: the integral of i(VPWR), the current into the source's + node
+    # (negative while VPWR delivers)
     return {"d1": 60e-12, "r1": -80e-12, "s1": 1e-6, "q1": -3.6e-15, "e1": 1e-15,
-            "d2": 70e-12, "r2": 110e-12, "s2": 1.7985, "q2": 3.6e-15, "tl": 1.9e-9, "e2": -20e-15}
+            "d2": 70e-12, "r2": 110e-12, "s2": 1.7985, "q2": 3.6e-15, "tl": TSTOP, "e2": -20e-15}
 
 
 def test_a_good_point_reads_as_library_values(measurer):
@@ -46,45 +46,33 @@ def test_a_good_point_reads_as_library_values(measurer):
     fall, rise = got.edge_out(False), got.edge_out(True)
     assert fall.delay == pytest.approx(0.060) and fall.transition == pytest.approx(0.080)
     assert rise.delay == pytest.approx(0.070) and rise.transition == pytest.approx(0.110)
-    assert got.rise_in.charge_cap is None                       # an early-stopped run measures no charge
+    assert got.rise_in.charge_cap is None                       # a table point measures no charge
     assert got.rise_in.energy == pytest.approx(-0.0018)        # 1 fC back into VPWR at 1.8 V: -1.8 fJ, in pJ
     assert got.fall_in.energy == pytest.approx(0.036)          # 20 fC from VPWR at 1.8 V = 36 fJ = 0.036 pJ
 
 
-def test_a_charge_point_reads_its_charge_and_runs_to_tstop(measurer):
-    raw = dict(good_raw(), tl=TSTOP, s2=1.8)
+def test_a_charge_point_reads_its_charge(measurer):
+    raw = dict(good_raw(), s2=1.8)
     got = measurer.read_tran(CHARGE_POINT, raw)
     assert got.rise_in.charge_cap == pytest.approx(0.002)      # 3.6 fC / 1.8 V = 2 fF = 0.002 pF
-    with pytest.raises(MeasurementError, match="transient ended early"):
-        measurer.read_tran(CHARGE_POINT, good_raw())           # stopped before the hold's end: not a charge run
     del raw["q2"]
     with pytest.raises(MeasurementError, match="q2"):
         measurer.read_tran(CHARGE_POINT, raw)
 
 
-def test_the_early_stop_is_in_every_deck_but_a_charge_point_s(measurer):
+def test_every_run_goes_to_its_end_and_only_a_charge_point_integrates_the_input(measurer):
+    """No early stop: the energy from VPWR is integrated over each edge's whole hold (see measure.py)."""
     deck = measurer.tran_task(POINT).body("0")
-    assert "stop when time >" in deck and "v(Y) > 1.7982" in deck and "INTEG i(VA)" not in deck
+    assert "stop when" not in deck and "INTEG i(VA)" not in deck and "tran " in deck
     deck = measurer.tran_task(CHARGE_POINT).body("0")
     assert "stop when" not in deck and "INTEG i(VA)" in deck
     assert measurer.tran_task(POINT).key != measurer.tran_task(CHARGE_POINT).key
 
 
-def test_a_run_that_ended_before_its_stop_raises(measurer):
-    raw = good_raw()
-    raw["s2"] = 1.2          # output far from its rail: not the early stop, and tl is short of tstop
+def test_a_run_that_ended_before_tstop_raises(measurer):
+    raw = dict(good_raw(), tl=1.9e-9)          # short of tstop: a transient ngspice gave up on
     with pytest.raises(MeasurementError, match="transient ended early.*nand2_1 A->Y.*input_net_transition=0.1"):
         measurer.read_tran(POINT, raw)
-
-
-def test_a_stop_past_the_rail_is_an_early_stop(measurer):
-    """The stop's condition is the output past its level, so an undershoot beyond the rail (seen on
-    clkdlybuf4s50_1: Y at -2.9 mV when the run stopped) is a stop, not a run ngspice gave up on; short of
-    the level it is not."""
-    raw = dict(good_raw(), s2=1.8029)                 # Y rises at edge 2: 2.9 mV above VDD
-    assert measurer.read_tran(POINT, raw).fall_in.delay == pytest.approx(0.070)
-    with pytest.raises(MeasurementError, match="transient ended early"):
-        measurer.read_tran(POINT, dict(good_raw(), s2=1.79))
 
 
 def test_an_aborted_transient_names_cell_arc_and_point(measurer):
@@ -93,10 +81,8 @@ def test_an_aborted_transient_names_cell_arc_and_point(measurer):
     small", "tran simulation(s) aborted") and goes on to the second, the charge point, which runs normally."""
     raws = ngspice.parse((CASES / "aborted_tran.log").read_text())
     assert "Timestep too small" in raws["0"][ngspice.ABORTED]
-    again = measurer.read_tran(POINT, raws["0"])        # aborted with the early stop: once more without it
-    assert isinstance(again, Point) and not again.early_stop and "stop when" not in measurer.tran_task(again).body("0")
     with pytest.raises(MeasurementError) as err:
-        measurer.read_tran(again, raws["0"])
+        measurer.read_tran(POINT, raws["0"])
     msg = str(err.value)
     for part in ("aborted", "Timestep too small", "nand2_1", "A->Y", "negative_unate", "[B]",
                  "input_net_transition=0.1", "total_output_net_capacitance=0.01"):
@@ -150,11 +136,11 @@ def test_too_coarse_a_step_is_rerun_finer(measurer):
 
 
 def test_the_cache_key_covers_every_deck_template(measurer, monkeypatch):
-    """A changed template (the early stop's, say) must not reuse results simulated with the old one."""
+    """A changed template (the transient's, say) must not reuse results simulated with the old one."""
     from piecegrid.spice import deck as decks
     assert sorted(decks.DECKS) == sorted(p.name for p in decks.HERE.glob("*.sp"))
     key = measurer.tran_task(POINT).key
     text = decks.templates_digest_text()
-    monkeypatch.setattr(decks, "templates_digest_text", lambda: text.replace("stop when", "stop  when"))
+    monkeypatch.setattr(decks, "templates_digest_text", lambda: text.replace("meas tran d1", "meas  tran d1"))
     m = Measurer(measurer.circ, measurer.h, kit.subckt("nand2_1").text)
     assert m.tran_task(POINT).key != key

@@ -24,7 +24,7 @@ from pathlib import Path
 from .. import kit, templates
 from ..errors import MeasurementError, PiecegridError
 from ..logic import NEGATIVE, POSITIVE
-from ..spice import ngspice
+from ..spice import ngspice, parallel
 from .spef import Spef
 from .sta import Path_
 
@@ -154,7 +154,7 @@ def side_vector(cd, liberty_cell, pin: str, out: str, sense: str, rising: bool, 
 
 def _subckt(cell: str, netlist: Path | None):
     sub = kit.subckt(cell, netlist)
-    return sub, kit.lef_macro(cell), kit.content_file("piecegrid-netlists", sub.name, ".sp", sub.text)
+    return sub, kit.lef_macro(cell), kit.content_file("piecegrid-netlists", sub.name, ".sp", parallel.deck_text(sub.text))
 
 
 def build(path: Path_, spef: Spef, cells: dict, header, liberty_cells: dict | None = None,

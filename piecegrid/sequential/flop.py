@@ -24,6 +24,7 @@ from ..errors import MeasurementError
 from ..grid import LOAD_MIN, SLEW_MIN, Grid
 from ..header import Header
 from ..runner import Runner
+from ..spice import parallel
 from . import asynchronous, clock_to_q, constraints, pin_caps, pulse_width
 from .bench import Bench
 from .state import State, find_states
@@ -58,7 +59,7 @@ class FlopData:
     @classmethod
     def of(cls, sub, lef, circ, header: Header) -> "FlopData":
         data = [p for p in lef.inputs if p not in lef.clocks]
-        bench = Bench(circ, header, clock=lef.clocks[0], data=data[0], out=lef.outputs[0], netlist_text=sub.text)
+        bench = Bench(circ, header, clock=lef.clocks[0], data=data[0], out=lef.outputs[0], netlist_text=parallel.deck_text(sub.text))
         return cls(sub.name, bench, lef.area)
 
     @property

@@ -15,7 +15,7 @@ from pathlib import Path
 from .. import templates
 
 HERE = Path(__file__).parent
-DECKS = ("cell.sp", "source.sp", "load.sp", "point_op.sp", "point_tran.sp", "early_stop.sp", "charge.sp")
+DECKS = ("cell.sp", "source.sp", "load.sp", "point_op.sp", "point_tran.sp", "charge.sp")
 
 
 def template(name: str) -> str:
