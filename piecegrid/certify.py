@@ -24,7 +24,6 @@ total_output_net_capacitance).
 
 from __future__ import annotations
 
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -36,6 +35,7 @@ from .grid import LOAD_MIN, SLEW_MIN, Grid, index, round_sig
 from .models.bilinear import lookup
 from .models.placement import Dense, Placer, place
 from .points import validation
+from .runner import process_pool
 from .power import internal
 
 LADDER = (5, 7, 9, 11, 13, 15, 17)
@@ -308,7 +308,7 @@ class Certifier:
             if not jobs:
                 continue
             if self.jobs > 1 and len(jobs) > 1:
-                with ProcessPoolExecutor(max_workers=min(self.jobs, len(jobs))) as pool:
+                with process_pool(min(self.jobs, len(jobs))) as pool:
                     placements = list(pool.map(_place_job, jobs))
             else:
                 placements = [_place_job(j) for j in jobs]

@@ -333,11 +333,11 @@ def parser() -> argparse.ArgumentParser:
     return p
 
 
-def _runner(args):
+def _runner(args, gate=None, tag: str = ""):
     from .cache import Cache
     from .runner import Runner
     cache = Cache(None if args.no_cache else args.cache / "results.sqlite")
-    return Runner(cache, jobs=args.jobs, progress=not args.quiet)
+    return Runner(cache, jobs=args.jobs, progress=not args.quiet, gate=gate, tag=tag)
 
 
 def check_libraries(paths: list[Path], log=print) -> None:
@@ -450,6 +450,39 @@ def _scenes(plain: dict, liberty_dir: Path) -> str:
     return scenes_section(rows, spec.name)
 
 
+def run_sets(args, sets, grids, netlists, run_study) -> list:
+    """Every set of the study at once, each in a thread of its own, sharing one limit of args.jobs ngspice
+    processes: while one set fits models, places indices or waits for its slowest batch, the others' points
+    keep the cores busy. A runner a set (one cache): each set's record counts the points its own results
+    rest on. Returns (corner, kind, run_study's result) in the order of `sets`."""
+    import threading
+    from concurrent.futures import ThreadPoolExecutor
+    from .characterize import set_tag
+    gate = threading.BoundedSemaphore(args.jobs)
+
+    def one(corner, kind):
+        tag = set_tag(corner, kind)
+        print(f"== study: {tag} ({sets.index((corner, kind)) + 1} of {len(sets)})", flush=True)
+        try:
+            return run_study(args.cells, corner, grids, _runner(args, gate, tag if len(sets) > 1 else ""),
+                             args.out / tag, netlists[kind], args.header_liberty, reference_dir=args.reference,
+                             kind=kind, liberty_dir=args.out / "liberty",
+                             log=(lambda m: print(f"[{tag}] {m}", flush=True)) if len(sets) > 1 else print)
+        except PiecegridError as exc:
+            raise type(exc)(f"study {tag}: {exc}") from None
+    if len(sets) == 1:
+        return [(*sets[0], one(*sets[0]))]
+    with ThreadPoolExecutor(max_workers=len(sets)) as pool:
+        futures = [pool.submit(one, c, k) for c, k in sets]
+        try:
+            return [(c, k, f.result()) for (c, k), f in zip(sets, futures)]
+        except BaseException:
+            for f in futures:
+                f.cancel()
+            interrupt.stop_children()          # the other sets' ngspice runs: nothing more to wait for
+            raise
+
+
 def cmd_study(args) -> int:
     from argparse import Namespace
     from .liberty.writer import write_atomic
@@ -478,13 +511,9 @@ def cmd_study(args) -> int:
         from .extract import LIBRARY_METHOD, extract_library
         netlists["extracted"] = extract_library(args.cells, LIBRARY_METHOD, args.out / "extracted")
     done, plain = [], {}
-    for corner, kind in sets:
+    for corner, kind, result in run_sets(args, sets, grids, netlists, run_study):
         tag = set_tag(corner, kind)
-        print(f"== study: {tag} ({sets.index((corner, kind)) + 1} of {len(sets)})")
-        # a runner a set (one cache): each set's record counts the points its own results rest on
-        ch, _, blocks, release, _, _, _, summary, characterization, record = run_study(
-            args.cells, corner, grids, _runner(args), args.out / tag, netlists[kind], args.header_liberty,
-            reference_dir=args.reference, kind=kind, liberty_dir=args.out / "liberty")
+        ch, _, blocks, release, _, _, _, summary, characterization, record = result
         done.append((tag, blocks, release, record))
         if kind == "plain":
             plain[corner] = ch

@@ -89,15 +89,19 @@ class Measurer:
                                      circ.vdd, circ.temperature, circ.reltol, circ.t1, header.as_dict())
 
     # ------------------------------------------------------------ deck values
-    def _levels(self, side: dict[str, int], pin: str | None) -> dict[str, float]:
-        vals = {}
+    def waves(self, side: dict[str, int], pin: str | None, trr: float = 0.0, tw: float = 0.0,
+              trf: float = 0.0) -> dict[str, list[tuple[float, float]]]:
+        """PWL breakpoints (s, V) of every input: `pin` rises at t1 in trr, holds tw, falls in trf; the side
+        inputs (and every input where pin is None: a DC vector) hold their levels."""
+        t1 = self.circ.t1
+        out = {}
         for p in self.circ.inputs:
             if p == pin:
-                vals[f"v0_{p}"], vals[f"v1_{p}"] = 0.0, self.vdd
+                out[p] = [(0.0, 0.0), (t1, 0.0), (t1 + trr, self.vdd), (t1 + trr + tw, self.vdd),
+                          (t1 + trr + tw + trf, 0.0)]
             else:
-                v = self.vdd * side[p]
-                vals[f"v0_{p}"], vals[f"v1_{p}"] = v, v
-        return vals
+                out[p] = [(0.0, self.vdd * side[p]), (t1, self.vdd * side[p])]
+        return out
 
     def _timing(self, p: Point) -> dict[str, float]:
         trr = self.h.ramp_time(p.slew, True) * self.ts
@@ -124,11 +128,9 @@ class Measurer:
         out_rise_1 = arc.sense == POSITIVE
         mid1, lo1, hi1 = self._thresholds(out_rise_1)
         mid2, lo2, hi2 = self._thresholds(not out_rise_1)
-        values = {"trr": tm["trr"], "trf": tm["trf"], "tw": tm["tw"]}
-        values.update(self._levels(dict(arc.side), arc.pin))
-        for o in self.circ.outputs:
-            values[f"cl_{o}"] = (p.load if o == arc.out else p.other_load) * self.cf
-        alters = decks.alters(values)
+        waves = self.waves(dict(arc.side), arc.pin, tm["trr"], tm["tw"], tm["trf"])
+        alters = decks.alters(waves, {o: (p.load if o == arc.out else p.other_load) * self.cf
+                                      for o in self.circ.outputs})
         n = decks.num
         fixed = dict(
             what=p.label, alters=alters, t1=n(self.circ.t1), t2=n(tm["t2"]), tstop=n(tm["tstop"]),
@@ -146,10 +148,10 @@ class Measurer:
         return Task(self.circ, key, body, p.label)
 
     def op_task(self, assign: dict[str, int]) -> Task:
-        values = self._levels(assign, None)
+        alters = decks.alters(self.waves(assign, None), {})
         lets = "\n".join(f"let o_{o} = v({o})" for o in self.circ.outputs)
         echoes = " ".join(f"{o}=$&o_{o}" for o in self.circ.outputs)
-        fixed = dict(alters=decks.alters(values), lets=lets, echoes=echoes)
+        fixed = dict(alters=alters, lets=lets, echoes=echoes)
         label = f"{self.circ.cell} DC vector " + " ".join(f"{k}={v}" for k, v in assign.items())
         key = cachemod.key(self.base_key, "op", fixed)
         return Task(self.circ, key, lambda i: decks.fill("point_op.sp", id=i, **fixed), label)

@@ -7,9 +7,11 @@ run resumes where it stopped and a repeated run starts no simulator at all.
 
 from __future__ import annotations
 
+import contextlib
 import math
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -30,6 +32,17 @@ def cores() -> int:
 
 
 COST = "_seconds"
+
+
+def process_pool(workers: int):
+    """A pool of worker processes for Python work (model fits, index placement). Started from a fork server
+    that has imported numpy, scipy and the fitting code once, not forked from this process, whose other
+    threads (the study runs its sets at once) may hold locks a forked child would inherit held."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+    ctx = multiprocessing.get_context("forkserver")
+    ctx.set_forkserver_preload(["piecegrid.study", "piecegrid.certify"])
+    return ProcessPoolExecutor(max_workers=workers, mp_context=ctx)
 
 
 @dataclass(frozen=True)
@@ -68,11 +81,17 @@ class Progress:
 
 
 class Runner:
+    """gate: a semaphore shared by runners that run at once (the study's sets), so that together they start
+    no more than its count of ngspice processes; tag: what their progress lines are prefixed with."""
+
     def __init__(self, cache: Cache, jobs: int | None = None, progress: bool = True,
-                 max_batch: int = 24, min_batch: int = 4):
+                 max_batch: int = 24, min_batch: int = 4, gate: threading.Semaphore | None = None,
+                 tag: str = ""):
         self.cache = cache
         self.jobs = jobs or cores()
         self.progress = progress
+        self.gate = gate
+        self.tag = tag
         self.max_batch = max_batch
         self.min_batch = min_batch
         self.simulated = 0           # points run by ngspice (not from the cache)
@@ -97,14 +116,14 @@ class Runner:
             batches += [group[i:i + step] for i in range(0, len(group), step)]
         return sorted(batches, key=len, reverse=True)
 
-    @staticmethod
-    def _run_batch(batch: list[Task]) -> dict:
+    def _run_batch(self, batch: list[Task]) -> dict:
         circ = batch[0].circ
         text = circ.deck_text([t.body(str(i)) for i, t in enumerate(batch)])
         label = f"{circ.cell} ({len(batch)} points, first: {batch[0].label})"
-        t0 = time.monotonic()
-        out = ngspice.run(text, label, timeout=120 + 30 * len(batch))
-        share = (time.monotonic() - t0) / len(batch)
+        with self.gate if self.gate is not None else contextlib.nullcontext():
+            t0 = time.monotonic()
+            out = ngspice.run(text, label, timeout=120 + 30 * len(batch))
+            share = (time.monotonic() - t0) / len(batch)
         for fields in out.values():
             fields[COST] = share       # ngspice process seconds, model loading included, kept with the result
         return out
@@ -126,7 +145,7 @@ class Runner:
                 seen.add(t.key)
                 todo.append(t)
         if todo:
-            prog = Progress(title, len(todo), self.progress)
+            prog = Progress(f"{self.tag}: {title}" if self.tag else title, len(todo), self.progress)
             batches = self._batches(todo)
             with ThreadPoolExecutor(max_workers=self.jobs) as pool:
                 futures = {pool.submit(self._run_batch, b): b for b in batches}

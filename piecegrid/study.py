@@ -130,7 +130,7 @@ def _surrogate_job(job):
 
 def compare_models(tables: dict, grids: list[Grid], plan: dict, jobs: int = 1) -> list[Block]:
     """Every model against ngspice; the surrogates (Gaussian-process fits) in a process pool."""
-    from concurrent.futures import ProcessPoolExecutor
+    from .runner import process_pool
     blocks: list[Block] = []
     for g in grids:
         for at in tables[g]:
@@ -142,7 +142,7 @@ def compare_models(tables: dict, grids: list[Grid], plan: dict, jobs: int = 1) -
     work = [(plan[a].samples, plan[a].slew_range, plan[a].load_range,
              [(ev.kind, ev.slew, ev.load) for ev in plan[a].evals.values()]) for a in arcs]
     if jobs > 1 and len(work) > 1:
-        with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
+        with process_pool(min(jobs, len(work))) as pool:
             fits = list(pool.map(_surrogate_job, work))
     else:
         fits = [_surrogate_job(w) for w in work]

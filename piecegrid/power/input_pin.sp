@@ -1,7 +1,6 @@
 * point {{id}}: {{what}}
 * input {{in}} rises at t1 and falls at t2={{t2}}, no output switching (piecegrid/power/internal.py)
 {{alters}}
-reset
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 * charge from VPWR over each edge's window, [t1, t2] and [t2, tend]
 meas tran e1 INTEG i(VPWR) FROM={{t1}} TO={{t2}}

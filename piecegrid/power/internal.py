@@ -111,15 +111,13 @@ def _pin_task(m: Measurer, pin: str, side: dict[str, int], slew: float, other_lo
     t1 = m.circ.t1
     t2 = t1 + trr + hold
     tend = t2 + trf + hold
-    values = {"trr": trr, "trf": trf, "tw": t2 - t1 - trr}
-    values.update(m._levels(side, pin))
-    values.update({f"cl_{o}": other_load * m.cf for o in m.circ.outputs})
+    alters = decks.alters(m.waves(side, pin, trr, t2 - t1 - trr, trf), {o: other_load * m.cf for o in m.circ.outputs})
     vec = "&".join(p if v else "!" + p for p, v in side.items()) or "-"
     what = f"{m.circ.cell} input pin {pin} energy [{vec}] at input_transition_time={slew:g}"
     finds = "\n".join(f"meas tran {o}_1 FIND v({o}) AT={n(t2)}\nmeas tran {o}_2 FIND v({o}) AT={n(tend)}"
                       for o in m.circ.outputs)
     echoes = " ".join(f"{o}_{k}=$&{o}_{k}" for o in m.circ.outputs for k in (1, 2))
-    fixed = dict(what=what, alters=decks.alters(values), t1=n(t1), t2=n(t2), tend=n(tend), tstop=n(tend * 1.01),
+    fixed = dict(what=what, alters=alters, t1=n(t1), t2=n(t2), tend=n(tend), tstop=n(tend * 1.01),
                  tmax=n(min(trr, trf) / PIN_STEPS_PER_RAMP), finds=finds, echoes=echoes, **{"in": pin})
     key = cachemod.key(m.base_key, "input_pin_energy", templates.read(HERE / "input_pin.sp"), fixed)
     return Task(m.circ, key, lambda i: templates.fill(HERE / "input_pin.sp", id=i, **fixed), what)

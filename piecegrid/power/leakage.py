@@ -38,7 +38,7 @@ def when(assign: dict[str, int]) -> str:
 
 def task(m: Measurer, assign: dict[str, int], gmin: float = GMIN) -> Task:
     outs = m.circ.outputs
-    fixed = dict(alters=decks.alters(m._levels(assign, None)), gmin=decks.num(gmin),
+    fixed = dict(alters=decks.alters(m.waves(assign, None), {}), gmin=decks.num(gmin),
                  lets="\n".join(f"let o_{o} = v({o})" for o in outs),
                  echoes=" ".join(f"{o}=$&o_{o}" for o in outs))
     key = cachemod.key(m.base_key, "leakage", templates.read(HERE / "leakage.sp"), fixed)

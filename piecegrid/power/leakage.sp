@@ -1,6 +1,5 @@
 * point {{id}}: leakage of one input vector, DC (piecegrid/power/leakage.py)
 {{alters}}
-reset
 * ngspice shunts every pn junction with gmin (default 1e-12 S): 1.8 pA at 1.8 V, more than a cell
 * leaks in some states, so the operating point is solved with a gmin far below any leakage
 option gmin={{gmin}}

@@ -1,7 +1,6 @@
 * point {{id}}: {{what}}
 * the asynchronous pin {{pin}} asserts (its ramp starts at {{t1}}); the output goes to the value it forces
 {{alters}}
-reset
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 * delay: pin to output; slew: the output's time between its slew thresholds (names that are no node)
 meas tran qstart FIND v({{out}}) AT={{t1}}

@@ -20,7 +20,6 @@ from ..runner import Runner, Task
 from ..spice.deck import Circuit, alters, num
 
 HERE = Path(__file__).parent
-BREAKPOINTS = 12                 # PWL breakpoints per input: enough for three clock pulses after the start
 TEMPLATES = ("cell.sp", "source.sp", "load.sp", "state.sp", "clock_to_q.sp", "constraints.sp", "pin_caps.sp",
              "asynchronous.sp")
 STEPS_PER_TRANSITION = 50       # max step = output transition estimate / 50 (as the combinational runs)
@@ -32,7 +31,8 @@ def fill(name: str, **values) -> str:
 
 
 def templates_digest_text() -> str:
-    return "".join(templates.read(HERE / n) for n in TEMPLATES)
+    from ..spice.deck import template        # the alter commands every point body starts with
+    return "".join(templates.read(HERE / n) for n in TEMPLATES) + template("alter_source.sp") + template("alter_load.sp")
 
 
 @dataclass(frozen=True)
@@ -40,19 +40,10 @@ class FlopCircuit(Circuit):
     """A sequential cell's circuit: every input a PWL source whose breakpoints are parameters."""
 
     def deck_text(self, bodies: list[str]) -> str:
-        params = []
-        for p in self.inputs:
-            params += [f"t_{p}_{k}={num(k * 1e-9)} v_{p}_{k}=0" for k in range(1, BREAKPOINTS)] + [f"v_{p}_0=0"]
-        params += [f"cl_{p}=1e-15" for p in self.outputs]
-        sources = []
-        for p in self.inputs:
-            pts = [f"0 {{v_{p}_0}}"] + [f"{{t_{p}_{k}}} {{v_{p}_{k}}}" for k in range(1, BREAKPOINTS)]
-            sources.append(fill("source.sp", pin=p, breakpoints=" ".join(pts)))
-        return fill("cell.sp", cell=self.cell, corner=self.corner, npoints=len(bodies), nbreak=BREAKPOINTS,
+        return fill("cell.sp", cell=self.cell, corner=self.corner, npoints=len(bodies),
                     models=self.models, models_section=self.models_section, netlist=self.netlist,
-                    temperature=num(self.temperature), reltol=num(self.reltol),
-                    vdd=num(self.vdd), params="\n".join(".param " + x for x in params),
-                    sources="".join(sources).rstrip("\n"),
+                    temperature=num(self.temperature), reltol=num(self.reltol), vdd=num(self.vdd),
+                    sources="".join(fill("source.sp", pin=p) for p in self.inputs).rstrip("\n"),
                     loads="".join(fill("load.sp", pin=p) for p in self.outputs).rstrip("\n"),
                     ports=" ".join(self.ports), subckt=self.cell, points="\n".join(bodies))
 
@@ -77,17 +68,9 @@ class Wave:
         self.points += [(start, self.level), (start + duration, level)]
         return self
 
-    def params(self, pin: str, after: float) -> dict[str, float]:
-        """alterparam values; unused breakpoints held at the last level, past `after` (the run's end)."""
-        if len(self.points) > BREAKPOINTS:
-            raise ValueError(f"{pin}: {len(self.points)} breakpoints, the deck has {BREAKPOINTS}")
-        pts = list(self.points)
-        while len(pts) < BREAKPOINTS:
-            pts.append((max(after, pts[-1][0]) + 1e-9 * len(pts), pts[-1][1]))
-        vals = {f"v_{pin}_0": pts[0][1]}
-        for k in range(1, BREAKPOINTS):
-            vals[f"t_{pin}_{k}"], vals[f"v_{pin}_{k}"] = pts[k]
-        return vals
+    def pwl(self) -> list[tuple[float, float]]:
+        """The breakpoints, for the source's alter (a level alone is held from t = 0 to 1 ns, then on)."""
+        return list(self.points) if len(self.points) > 1 else self.points + [(1e-9, self.level)]
 
 
 @dataclass
@@ -148,13 +131,9 @@ class Bench:
     def task(self, template: str, kind: str, waves: dict[str, Wave], load: float, tstop: float, tmax: float,
              label: str, **fixed) -> Task:
         """A point: `template` (a body beside this file) run with these waveforms and `load` (library units)."""
-        values = {}
-        for pin in self.circ.inputs:
-            wave = waves[pin] if pin in waves else Wave(self.static[pin])
-            values.update(wave.params(pin, tstop))
-        for o in self.circ.outputs:
-            values[f"cl_{o}"] = load * self.cf
-        fixed = dict(fixed, alters=alters(values), tstop=num(tstop), tmax=num(tmax), what=label)
+        pwl = {pin: (waves[pin] if pin in waves else Wave(self.static[pin])).pwl() for pin in self.circ.inputs}
+        fixed = dict(fixed, alters=alters(pwl, {o: load * self.cf for o in self.circ.outputs}), tstop=num(tstop),
+                     tmax=num(tmax), what=label)
         key = cachemod.key(self.base_key, kind, fixed)
         return Task(self.circ, key, lambda i: fill(template, id=i, **fixed), label)
 

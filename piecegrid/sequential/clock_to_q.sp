@@ -1,7 +1,6 @@
 * point {{id}}: {{what}}
 * clock edge 1 (starts at {{t1}}) captures 1: the output rises; edge 2 (at {{t2}}) captures 0: it falls
 {{alters}}
-reset
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 * d: clock-to-output delay; r: the output's time between its slew thresholds
 meas tran s0 FIND v({{out}}) AT={{t1}}

@@ -2,7 +2,6 @@
 * one capture: the edge measured ({{trig}}, usually the clock) starts at {{tclk}}; did the output go
 * to the value it should hold (or, for removal, stay)?
 {{alters}}
-reset
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 * cq: clock-to-output delay of the capture; qend: the output at the end, after it had time to settle
 * (names that are not nodes: $&d would print the node D's vector)

@@ -1,1 +1,1 @@
-V{{pin}} {{pin}} 0 PWL({{breakpoints}})
+V{{pin}} {{pin}} 0 PWL(0 0 1e-9 0)

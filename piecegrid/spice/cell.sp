@@ -9,9 +9,8 @@
 * /50 (measured on 400 points of the ten cells), with 30 % fewer time points (piecegrid/measure.py)
 .option reltol={{reltol}} method=trap
 
-* ramp timing, altered per point: t1 first edge start, trr/trf full 0-100 % ramps, tw hold
-.param vdd={{vdd}} t1={{t1}} trr=1e-10 trf=1e-10 tw=1e-9
-{{params}}
+* each point sets every input's PWL and every load with alter (spice/alter_*.sp): no re-parse of the deck
+.param vdd={{vdd}}
 
 VPWR VPWR 0 {vdd}
 VPB VPB 0 {vdd}

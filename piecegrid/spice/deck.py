@@ -2,9 +2,12 @@
 
 cell.sp is the circuit (kit models, the cell's subckt, one PWL source per input,
 one load per output) and a .control block; point_tran.sp / point_op.sp are the
-bodies repeated in that block, one per point, each changing .param values with
-alterparam + reset so that the models load once per process (~5 s) and a point
-costs a fraction of a second.
+bodies repeated in that block, one per point, each setting the sources' waveforms
+and the loads with `alter` (alter_source.sp, alter_load.sp), so that the models
+load once per process and a point costs a fraction of a second. `alter` changes
+the elements in place; `alterparam` would need a `reset`, which re-reads the whole
+deck, models included (0.011 s a point on nand2_1, 0.061 s on fa_1: about a fifth
+of what a point costs).
 """
 
 from __future__ import annotations
@@ -15,7 +18,8 @@ from pathlib import Path
 from .. import templates
 
 HERE = Path(__file__).parent
-DECKS = ("cell.sp", "source.sp", "load.sp", "point_op.sp", "point_tran.sp", "charge.sp")
+DECKS = ("cell.sp", "source.sp", "load.sp", "alter_source.sp", "alter_load.sp", "point_op.sp", "point_tran.sp",
+         "charge.sp")
 
 
 def template(name: str) -> str:
@@ -56,18 +60,19 @@ class Circuit:
         return deck(self, bodies)
 
 
-def alters(values: dict[str, float]) -> str:
-    return "\n".join(f"alterparam {k}={num(v)}" for k, v in values.items())
+def alters(waves: dict[str, list[tuple[float, float]]], loads: dict[str, float]) -> str:
+    """alter commands: each input source's PWL (time, volts) breakpoints, each output's load (farads)."""
+    return "".join([fill("alter_source.sp", pin=p, pwl=" ".join(f"{num(t)} {num(v)}" for t, v in pts))
+                    for p, pts in waves.items()]
+                   + [fill("alter_load.sp", pin=p, farads=num(c)) for p, c in loads.items()]).rstrip("\n")
 
 
 def deck(circ: Circuit, bodies: list[str]) -> str:
-    params = " ".join([f"v0_{p}=0 v1_{p}=0" for p in circ.inputs] + [f"cl_{p}=1e-15" for p in circ.outputs])
     return fill(
         "cell.sp",
         cell=circ.cell, corner=circ.corner, npoints=len(bodies),
         models=circ.models, models_section=circ.models_section, netlist=circ.netlist,
-        temperature=num(circ.temperature), reltol=num(circ.reltol), vdd=num(circ.vdd), t1=num(circ.t1),
-        params=".param " + params,
+        temperature=num(circ.temperature), reltol=num(circ.reltol), vdd=num(circ.vdd),
         sources="".join(fill("source.sp", pin=p) for p in circ.inputs).rstrip("\n"),
         loads="".join(fill("load.sp", pin=p) for p in circ.outputs).rstrip("\n"),
         ports=" ".join(circ.ports), subckt=circ.cell,

@@ -1,1 +1,1 @@
-CL{{pin}} {{pin}} 0 {cl_{{pin}}}
+CL{{pin}} {{pin}} 0 1e-15

@@ -1,7 +1,6 @@
 * point {{id}}: {{what}}
 * edge 1: input {{in}} rises at t1; edge 2: it falls at t2={{t2}}; output {{out}}
 {{alters}}
-reset
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 delete all
 * tl, sl: time and output where the run ended (tstop, or where ngspice gave up);

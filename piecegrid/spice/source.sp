@@ -1,1 +1,1 @@
-V{{pin}} {{pin}} 0 PWL(0 {v0_{{pin}}} {t1} {v0_{{pin}}} {t1+trr} {v1_{{pin}}} {t1+trr+tw} {v1_{{pin}}} {t1+trr+tw+trf} {v0_{{pin}}})
+V{{pin}} {{pin}} 0 PWL(0 0 1e-9 0)
