@@ -34,7 +34,7 @@ from pathlib import Path
 
 from . import kit
 from .cache import Cache
-from .characterize import Characterizer
+from .characterize import Characterizer, set_tag
 from .grid import Grid
 from .measure import Measurer, run_points
 from .runner import Runner, cores
@@ -118,42 +118,55 @@ def seconds_per_point(measurers, points, jobs: int) -> float:
     return r.simulated_seconds / len(points)
 
 
+def _cost(tag: str) -> dict | None:
+    """The committed cost record of one set (reports/cost-<tag>.json), if the study has written it."""
+    path = COST_RECORD.with_name(f"cost-{tag}.json")
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
 def projection(args, setup: Runner) -> None:
     if not COST_RECORD.is_file():
         print(f"projection: {COST_RECORD} missing (written by `make study`); no projection")
         return
-    cost = json.loads(COST_RECORD.read_text())
-    per_cell = cost["ngspice_points_per_cell"]
+    tt = json.loads(COST_RECORD.read_text())
     ch = Characterizer(CELLS, "tt", setup)
     ch.characterize()
     sample = sample_points(ch)
     from .extract import LIBRARY_METHOD, extract_library
     extracted = extract_library(CELLS, LIBRARY_METHOD, Path("build/study/extracted"), log=lambda *a: None)
-    kinds = {}
+    kinds, costs = {}, {}
     for kind, netlist in (("plain", None), ("extracted", extracted)):
         for corner in ("tt", "ss", "ff"):
             other = Characterizer(CELLS, corner, setup, netlist, kind=kind)
             kinds[f"{corner} {kind}"] = other.measurers()
+            # each set's own points where its record is committed, else the tt study's
+            costs[f"{corner} {kind}"] = _cost(set_tag(corner, kind)) or tt
     spp: dict[str, dict[str, float]] = {}
     for kind, measurers in kinds.items():
         spp[kind] = {name: seconds_per_point(measurers, pts, args.jobs) for name, pts in sample.items()}
     print(f"\nprojection sample: {sum(map(len, sample.values()))} points per corner "
           f"(9 per cell, first arc, 3x3 of its {SAMPLE_GRID.name} grid)")
+    per_cell = tt["ngspice_points_per_cell"]
     print(f"{'cell':12s} {'study points':>12s} {'study s/pt':>10s} " + " ".join(f"{k + ' s/pt':>14s}" for k in kinds))
     for name in ch.cells:
         pts = per_cell.get(name, 0)
-        study = cost.get("ngspice_seconds_per_cell", {}).get(name, 0) / pts if pts else float("nan")
+        study = tt.get("ngspice_seconds_per_cell", {}).get(name, 0) / pts if pts else float("nan")
         print(f"{kit.short_name(name):12s} {pts:12d} {study:10.3f} " + " ".join(f"{spp[k][name]:14.3f}" for k in kinds))
-    python_s = cost["wall_time_s"] - cost.get("ngspice_seconds_simulated", 0) / max(cost.get("jobs", 1), 1)
-    total = 0.0
-    print(f"Python phases of the recorded study: {python_s:.0f} s (its wall time less its ngspice seconds / "
-          f"{cost.get('jobs')} jobs); assumed the same per corner and netlist kind")
+    alone, ngspice, pythons = 0.0, 0.0, []
     for kind in kinds:
-        ng = sum(per_cell.get(n, 0) * spp[kind][n] for n in ch.cells) / args.jobs
-        total += ng + python_s
-        print(f"  {kind:10s}: ngspice {ng / 60:6.1f} min on {args.jobs} cores + Python {python_s / 60:.1f} min "
-              f"= {(ng + python_s) / 60:.1f} min")
-    print(f"projected study, {', '.join(kinds)}: {total / 60:.1f} min wall on {args.jobs} cores")
+        cost = costs[kind]
+        # python_s: the set's wall time outside ngspice batches; older records: wall less ngspice / jobs
+        py = cost.get("python_s", cost["wall_time_s"] - cost.get("ngspice_seconds_simulated", 0) / max(cost["jobs"], 1))
+        ng = sum(cost["ngspice_points_per_cell"].get(n, 0) * spp[kind][n] for n in ch.cells) / args.jobs
+        alone += ng + py
+        ngspice += ng
+        pythons.append(py)
+        print(f"  {kind:13s}: {sum(cost['ngspice_points_per_cell'].values()):6d} points "
+              f"({'its own record' if cost is not tt else 'the tt record'}), ngspice {ng / 60:6.1f} min on "
+              f"{args.jobs} cores, Python {py / 60:.1f} min")
+    print(f"projected study, {', '.join(kinds)} on {args.jobs} cores: {alone / 60:.1f} min one set after another; "
+          f"{(ngspice + max(pythons)) / 60:.1f} min with the sets at once as `make study` runs them (every set's "
+          f"ngspice / {args.jobs} cores + the longest set's Python, which the others' runs do not cover at the end)")
 
 
 def main(argv=None) -> int:

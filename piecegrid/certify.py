@@ -35,7 +35,7 @@ from .grid import LOAD_MIN, SLEW_MIN, Grid, index, round_sig
 from .models.bilinear import lookup
 from .models.placement import Dense, Placer, place
 from .points import validation
-from .runner import process_pool
+from .runner import pool_map
 from .power import internal
 
 LADDER = (5, 7, 9, 11, 13, 15, 17)
@@ -307,11 +307,10 @@ class Certifier:
                     owners.append((cell, arcs, tables))
             if not jobs:
                 continue
-            if self.jobs > 1 and len(jobs) > 1:
-                with process_pool(min(self.jobs, len(jobs))) as pool:
-                    placements = list(pool.map(_place_job, jobs))
-            else:
-                placements = [_place_job(j) for j in jobs]
+            tag = self.ch.runner.tag
+            placements = pool_map(_place_job, jobs, self.jobs,
+                                  f"{tag + ': ' if tag else ''}index placement ({n}x{n}, {mode})",
+                                  self.ch.runner.progress, unit="index sets")
             cands: dict = {}
             for (cell, arcs, tables), p in zip(owners, placements):
                 x = cands.setdefault(cell, Candidate(cell, n, mode, f"{n}x{n} optimised {mode}", {}, predicted=0.0))

@@ -34,6 +34,26 @@ def cores() -> int:
 COST = "_seconds"
 
 
+def pool_map(fn, jobs: list, workers: int, title: str, progress: bool = True, unit: str = "jobs") -> list:
+    """fn over jobs in a process_pool (in this process when one worker or one job will do), results in
+    order, with a progress line: model fits and index placements take minutes on a full study."""
+    prog = Progress(title, len(jobs), progress, unit)
+    if workers <= 1 or len(jobs) <= 1:
+        out = []
+        for j in jobs:
+            out.append(fn(j))
+            prog.advance(1)
+        return out
+    from concurrent.futures import as_completed
+    with process_pool(min(workers, len(jobs))) as pool:
+        futures = {pool.submit(fn, j): k for k, j in enumerate(jobs)}
+        out = [None] * len(jobs)
+        for f in as_completed(futures):
+            out[futures[f]] = f.result()
+            prog.advance(1)
+    return out
+
+
 def process_pool(workers: int):
     """A pool of worker processes for Python work (model fits, index placement). Started from a fork server
     that has imported numpy, scipy and the fitting code once, not forked from this process, whose other
@@ -56,8 +76,8 @@ class Task:
 class Progress:
     """One status line on stderr: rewritten in place on a terminal, every 10 % otherwise."""
 
-    def __init__(self, title: str, total: int, enabled: bool = True):
-        self.title, self.total, self.done = title, total, 0
+    def __init__(self, title: str, total: int, enabled: bool = True, unit: str = "points"):
+        self.title, self.total, self.done, self.unit = title, total, 0, unit
         self.enabled = enabled and total > 0
         self.tty = sys.stderr.isatty()
         self.start = time.monotonic()
@@ -71,7 +91,7 @@ class Progress:
         elapsed = time.monotonic() - self.start
         eta = elapsed / frac * (1 - frac) if frac > 0 else 0
         bar = "#" * int(frac * 30)
-        line = f"{self.title}: [{bar:<30}] {self.done}/{self.total} points, {elapsed:.0f} s, ~{eta:.0f} s left"
+        line = f"{self.title}: [{bar:<30}] {self.done}/{self.total} {self.unit}, {elapsed:.0f} s, ~{eta:.0f} s left"
         if self.tty:
             sys.stderr.write("\r" + line + ("\n" if self.done >= self.total else ""))
             sys.stderr.flush()
@@ -100,6 +120,7 @@ class Runner:
         self.used: set[str] = set()  # every point this run's results rest on, cached or not
         self.owner: dict[str, str] = {}    # used point -> the cell (subckt) it simulates
         self.cost: dict[str, float] = {}   # ngspice seconds behind each used point, when it was simulated
+        self.waited = 0.0            # wall seconds spent in run(): the caller's work is the rest of its time
 
     def _batches(self, tasks: list[Task]) -> list[list[Task]]:
         by_circ: dict[decks.Circuit, list[Task]] = {}
@@ -130,6 +151,13 @@ class Runner:
 
     def run(self, tasks: list[Task], title: str = "ngspice") -> list[dict]:
         """Results in task order; each a dict of the PT line's fields (None = not measurable)."""
+        t0 = time.monotonic()
+        try:
+            return self._run(tasks, title)
+        finally:
+            self.waited += time.monotonic() - t0
+
+    def _run(self, tasks: list[Task], title: str) -> list[dict]:
         results: dict[str, dict] = {}
         todo: list[Task] = []
         seen = set()

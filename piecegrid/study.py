@@ -128,9 +128,10 @@ def _surrogate_job(job):
     return out, resampled
 
 
-def compare_models(tables: dict, grids: list[Grid], plan: dict, jobs: int = 1) -> list[Block]:
+def compare_models(tables: dict, grids: list[Grid], plan: dict, jobs: int = 1, tag: str = "",
+                   progress: bool = True) -> list[Block]:
     """Every model against ngspice; the surrogates (Gaussian-process fits) in a process pool."""
-    from .runner import process_pool
+    from .runner import pool_map
     blocks: list[Block] = []
     for g in grids:
         for at in tables[g]:
@@ -141,11 +142,8 @@ def compare_models(tables: dict, grids: list[Grid], plan: dict, jobs: int = 1) -
     arcs = list(plan)
     work = [(plan[a].samples, plan[a].slew_range, plan[a].load_range,
              [(ev.kind, ev.slew, ev.load) for ev in plan[a].evals.values()]) for a in arcs]
-    if jobs > 1 and len(work) > 1:
-        with process_pool(min(jobs, len(work))) as pool:
-            fits = list(pool.map(_surrogate_job, work))
-    else:
-        fits = [_surrogate_job(w) for w in work]
+    fits = pool_map(_surrogate_job, work, jobs, f"{tag}: surrogate fits" if tag else "surrogate fits",
+                    progress, unit="arcs")
     for arc, (preds, resampled) in zip(arcs, fits):
         ae = plan[arc]
         ae.surrogate_resampled = resampled
@@ -331,7 +329,7 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     plan, points, owners = plan_evaluation(ch, tables, grids, keep, log=log)
     simulate_evaluation(ch, plan, points, owners)
     phase("evaluation runs")
-    blocks = compare_models(tables, grids, plan, runner.jobs)
+    blocks = compare_models(tables, grids, plan, runner.jobs, runner.tag, runner.progress)
     phase("model fits and errors")
     certifier = Certifier(ch, [a for cd in ch.cells.values() for a in cd.arcs if keep is None or keep(a)], grids,
                           log)
@@ -355,6 +353,9 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     phase("errors.csv and plots")
     record = measured_record(ch, tables)
     record["wall_time_s"] = round(time.monotonic() - t0, 1)
+    # the set's own work outside ngspice batches (fits, placement, checks, reports): what running the sets at
+    # once overlaps with the others' ngspice runs
+    record["python_s"] = round(record["wall_time_s"] - runner.waited, 1)
     record["phases_s"] = phases
     record["phase_points"] = phase_points
     # the 5-point axes are every other value of the 9-point ones (same ends, same rounding): shared runs
