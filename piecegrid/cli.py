@@ -455,10 +455,10 @@ def run_sets(args, sets, grids, netlists, run_study) -> list:
     processes: while one set fits models, places indices or waits for its slowest batch, the others' points
     keep the cores busy. A runner a set (one cache): each set's record counts the points its own results
     rest on. Returns (corner, kind, run_study's result) in the order of `sets`."""
-    import threading
     from concurrent.futures import ThreadPoolExecutor
     from .characterize import set_tag
-    gate = threading.BoundedSemaphore(args.jobs)
+    from .runner import Gate
+    gate = Gate(args.jobs)
 
     def one(corner, kind):
         tag = set_tag(corner, kind)

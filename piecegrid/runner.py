@@ -7,7 +7,6 @@ run resumes where it stopped and a repeated run starts no simulator at all.
 
 from __future__ import annotations
 
-import contextlib
 import math
 import os
 import sys
@@ -73,6 +72,37 @@ class Task:
     label: str                         # names cell, arc, vector and point in errors
 
 
+class Gate:
+    """At most `slots` ngspice processes at once across the runners that share it (the study's sets run at
+    once). A slot that frees goes to the waiting batch whose run() call has the fewest batches still to
+    start: the small rounds a set cannot go on without (a max_capacitance search round, a certification
+    round, a bisection step) pass ahead of the thousands of table points another set has queued, which
+    keep every slot busy meanwhile."""
+
+    def __init__(self, slots: int):
+        self._lock = threading.Lock()
+        self._free = slots
+        self._waiting: list = []          # [(the run's batches left to start: a one-item list, event)]
+
+    def acquire(self, left: list) -> None:
+        with self._lock:
+            if self._free > 0 and not self._waiting:
+                self._free -= 1
+                return
+            ev = threading.Event()
+            self._waiting.append((left, ev))
+        ev.wait()                         # the slot is handed over by release()
+
+    def release(self) -> None:
+        with self._lock:
+            if not self._waiting:
+                self._free += 1
+                return
+            k = min(range(len(self._waiting)), key=lambda i: self._waiting[i][0][0])
+            _, ev = self._waiting.pop(k)
+        ev.set()
+
+
 class Progress:
     """One status line on stderr: rewritten in place on a terminal, every 10 % otherwise."""
 
@@ -101,11 +131,11 @@ class Progress:
 
 
 class Runner:
-    """gate: a semaphore shared by runners that run at once (the study's sets), so that together they start
-    no more than its count of ngspice processes; tag: what their progress lines are prefixed with."""
+    """gate: shared by runners that run at once (the study's sets), so that together they start no more than
+    its count of ngspice processes; tag: what their progress lines are prefixed with."""
 
     def __init__(self, cache: Cache, jobs: int | None = None, progress: bool = True,
-                 max_batch: int = 24, min_batch: int = 4, gate: threading.Semaphore | None = None,
+                 max_batch: int = 24, min_batch: int = 4, gate: Gate | None = None,
                  tag: str = ""):
         self.cache = cache
         self.jobs = jobs or cores()
@@ -137,14 +167,20 @@ class Runner:
             batches += [group[i:i + step] for i in range(0, len(group), step)]
         return sorted(batches, key=len, reverse=True)
 
-    def _run_batch(self, batch: list[Task]) -> dict:
+    def _run_batch(self, batch: list[Task], left: list | None = None) -> dict:
         circ = batch[0].circ
         text = circ.deck_text([t.body(str(i)) for i, t in enumerate(batch)])
         label = f"{circ.cell} ({len(batch)} points, first: {batch[0].label})"
-        with self.gate if self.gate is not None else contextlib.nullcontext():
+        if self.gate is not None:
+            self.gate.acquire(left)
+            left[0] -= 1
+        try:
             t0 = time.monotonic()
             out = ngspice.run(text, label, timeout=120 + 30 * len(batch))
             share = (time.monotonic() - t0) / len(batch)
+        finally:
+            if self.gate is not None:
+                self.gate.release()
         for fields in out.values():
             fields[COST] = share       # ngspice process seconds, model loading included, kept with the result
         return out
@@ -176,7 +212,8 @@ class Runner:
             prog = Progress(f"{self.tag}: {title}" if self.tag else title, len(todo), self.progress)
             batches = self._batches(todo)
             with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-                futures = {pool.submit(self._run_batch, b): b for b in batches}
+                left = [len(batches)]          # batches of this call not yet started (the gate's priority)
+                futures = {pool.submit(self._run_batch, b, left): b for b in batches}
                 self.processes += len(batches)
                 try:
                     for fut in as_completed(futures):

@@ -144,7 +144,9 @@ def test_coverage_counts(survey, figures):
     by = {kit.short_name(v.cell): v for v in survey}
     assert by["conb_1"].supported and by["conb_1"].tie
     assert by["dfxtp_1"].supported and by["dfrtp_1"].supported and by["edfxtp_1"].supported   # piecegrid/sequential
-    for name in ("sdfxtp_1", "sedfxtp_1", "edfxbp_1", "dfbbp_1", "dlxtp_1"):     # scan, two outputs, both async, latch
+    assert by["dlxtp_1"].supported                                                            # a latch
+    # scan, two outputs, both async, an active-low latch enable, a latch with a reset
+    for name in ("sdfxtp_1", "sedfxtp_1", "edfxbp_1", "dfbbp_1", "dlxtn_1", "dlrtp_1"):
         assert not by[name].supported and "sequential" in by[name].reason, name
     assert not by["sdlclkp_1"].supported and "sequential" in by["sdlclkp_1"].reason   # a clock gate
     assert not by["ebufn_1"].supported and by["ebufn_1"].reason == "tri-state output"

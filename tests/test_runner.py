@@ -27,7 +27,7 @@ def test_an_interrupted_run_keeps_finished_batches_and_resumes(tmp_path, monkeyp
     cache = Cache(tmp_path / "c.sqlite")
     calls = []
 
-    def run_batch(batch):
+    def run_batch(batch, *_):
         calls.append(len(batch))
         if len(calls) == 3:
             raise Boom("killed mid-run")
@@ -48,7 +48,7 @@ def test_an_interrupted_run_keeps_finished_batches_and_resumes(tmp_path, monkeyp
 
 
 def test_a_missing_result_names_the_point(tmp_path, monkeypatch):
-    monkeypatch.setattr(Runner, "_run_batch", staticmethod(lambda batch: {"0": {"v": 1.0}}))
+    monkeypatch.setattr(Runner, "_run_batch", staticmethod(lambda batch, *_: {"0": {"v": 1.0}}))
     r = Runner(Cache(None), jobs=1, progress=False, max_batch=4)
     with pytest.raises(Exception, match="no result for point 1"):
         r.run(tasks(2))
@@ -70,3 +70,32 @@ def test_atomic_write_leaves_the_old_file_on_failure(tmp_path, monkeypatch):
     assert [p.name for p in tmp_path.iterdir()] == ["lib.lib"]      # no temp file left behind
     write_atomic(target, "new\n")
     assert target.read_text() == "new\n"
+
+
+def test_the_shared_gate_hands_a_free_slot_to_the_run_closest_to_done():
+    """Two sets at once, one slot: a set whose round has 1 batch left goes before one with 500 queued, in
+    whatever order they asked; and never more than the slots run at once."""
+    import threading
+    from piecegrid.runner import Gate
+    gate = Gate(1)
+    gate.acquire([1])                                  # the slot is busy
+    order, started = [], []
+
+    def wait(name, left):
+        started.append(name)
+        gate.acquire(left)
+        order.append(name)
+        gate.release()
+    big = threading.Thread(target=wait, args=("tables", [500]))
+    big.start()
+    while len(started) < 1:
+        pass
+    small = threading.Thread(target=wait, args=("certification round", [1]))
+    small.start()
+    while len(gate._waiting) < 2:                      # both queued behind the busy slot
+        threading.Event().wait(0.001)
+    gate.release()
+    big.join(5)
+    small.join(5)
+    assert order == ["certification round", "tables"]
+    assert gate._free == 1 and not gate._waiting

@@ -189,3 +189,38 @@ def test_sequential_cells_not_done_are_refused(cell, words, tmp_path):
     lines = proc.stderr.strip().splitlines()
     assert len(lines) == 1 and kit.full_name(cell) in lines[0] and "is sequential" in lines[0], proc.stderr
     assert words in lines[0] and "not supported yet" in lines[0]
+
+
+def _literals(when: str) -> frozenset:
+    return frozenset(when.split("&"))
+
+
+def test_flop_power_states_tables_and_opensta(flop, figures):
+    """dfxtp_1's power from its own runs: leakage in the kit's eight (CLK, D, Q) states and their mean,
+    internal_power on CLK and D (their own energy per toggle) and on Q related to CLK; OpenSTA's
+    report_power with only CLK toggling equals CLK's table x density, and its leakage the states' mean."""
+    from piecegrid.liberty.reader import shipped_cell
+    from piecegrid.sequential.power import report_power_clock
+    _, f, _, path, _ = flop
+    cell = read_library(path)[1][FLOP]
+    ref = shipped_cell(kit.shipped_liberty("tt"), FLOP)
+    assert {_literals(w) for w in cell.leakage} == {_literals(w) for w in ref.leakage}
+    assert cell.cell_leakage == pytest.approx(np.mean(list(cell.leakage.values())), rel=1e-5)
+    own = {g.pin: g for g in cell.power if not g.related_pin}
+    assert set(own) == {"CLK", "D"}
+    for t in own["CLK"].tables.values():
+        assert np.all(t.values > 0)                   # the clock's own buffers draw from VPWR on both edges
+    arc = [g for g in cell.power if g.pin == "Q" and g.related_pin == "CLK"]
+    assert len(arc) == 1 and set(arc[0].tables) == {"rise_power", "fall_power"}
+    assert all(np.all(np.isfinite(t.values)) for t in arc[0].tables.values())
+    got, want = report_power_clock(path, f.bench, 0.1, 0.005, 0.1)
+    assert got["internal"] == pytest.approx(want["internal"], rel=1e-4)
+    assert got["leakage"] == pytest.approx(want["leakage"], rel=1e-4)
+    kit_clk = next(g for g in ref.power if g.pin == "CLK" and not g.related_pin)
+    ratio = {k: np.interp(kit_clk.tables[k].index_1, own["CLK"].tables[k].index_1, own["CLK"].tables[k].values.ravel())
+             / kit_clk.tables[k].values.ravel() for k in ("rise_power", "fall_power")}
+    figures.append(f"dfxtp_1 (extracted) power: report_power with CLK toggling {got['internal']:.4e} W against "
+                   f"{want['internal']:.4e} from the CLK table; leakage {got['leakage']:.4e} W (8 states); CLK pin "
+                   f"energy / shipped: rise median {np.median(ratio['rise_power']):.2f}, fall "
+                   f"{np.median(ratio['fall_power']):.2f}; cell_leakage_power {cell.cell_leakage:.4g} nW, shipped "
+                   f"{ref.cell_leakage:.4g} nW")

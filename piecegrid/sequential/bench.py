@@ -21,7 +21,7 @@ from ..spice.deck import Circuit, alters, num
 
 HERE = Path(__file__).parent
 TEMPLATES = ("cell.sp", "source.sp", "load.sp", "state.sp", "clock_to_q.sp", "constraints.sp", "pin_caps.sp",
-             "asynchronous.sp")
+             "asynchronous.sp", "pin_power.sp", "leakage_cell.sp", "leakage_source.sp")
 STEPS_PER_TRANSITION = 50       # max step = output transition estimate / 50 (as the combinational runs)
 MAX_TRIES = 4
 
@@ -86,6 +86,7 @@ class Bench:
     asynchronous: str = ""                         # the clear or preset pin, active low (state.py finds it)
     forced: int = 0                                # the value it forces: 0 (clear) or 1 (preset)
     enable: str = ""                               # a loopback enable (edfxtp's DE), held active elsewhere
+    latch: bool = False                            # a latch: `clock` is its enable (GATE), open while high
 
     def __post_init__(self):
         self.vdd = self.circ.vdd

@@ -27,6 +27,7 @@ from ..spice.deck import num
 from .bench import STEPS_PER_TRANSITION, Bench, Wave, run_checked
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGIES = ("energy_rise", "energy_fall", "end_rise", "end_fall")   # E(VPWR) of the Q-rising and -falling edges
 SETUP_FAR_S = 1.0e-9          # data settled this long before the clock edge starts: far from the setup time
 PRE_HIGH_S = 0.3e-9           # the first (state-setting) clock pulse stays high at least this long
 SETTLE_FRACTION = 0.02
@@ -106,6 +107,11 @@ def read(bench: Bench, p: CqPoint, raw: dict):
     values = {"cell_rise": bench.lib_time(raw["d1"]), "cell_fall": bench.lib_time(raw["d2"]),
               "rise_transition": bench.lib_time(raw["r1"] / derate),
               "fall_transition": bench.lib_time(raw["r2"] / derate)}
+    if raw.get("e1") is None or raw.get("e2") is None:
+        raise MeasurementError(f"unmeasurable point: {p.label}: ngspice could not integrate i(VPWR)")
+    # the energy from VPWR over each edge's window (capacitance x voltage^2 units), and Q at each window's end
+    values.update(energy_rise=-raw["e1"] * bench.vdd / bench.cf, energy_fall=-raw["e2"] * bench.vdd / bench.cf,
+                  end_rise=raw["s1"], end_fall=raw["s2"])
     if min(raw["r1"], raw["r2"]) < 0:
         raise MeasurementError(f"wrong output direction: {p.label}")
     shortest = min(values["rise_transition"], values["fall_transition"])
@@ -196,5 +202,6 @@ def tables(runner: Runner, benches: dict[str, Bench], models: dict[str, OutputMo
     out = {}
     for c, (i1, i2) in axes.items():
         mine = [r for r in results if r.point.cell == c]
-        out[c] = {t: np.array([r.values[t] for r in mine]).reshape(len(i1), len(i2)) for t in TABLES}
+        out[c] = {t: np.array([r.values[t] for r in mine]).reshape(len(i1), len(i2))
+                  for t in TABLES + ENERGIES}
     return out

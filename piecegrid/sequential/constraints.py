@@ -18,6 +18,14 @@ Every run starts by capturing the opposite of what the measured edge must captur
 pulse), so a pass is always an output transition. The same capture test and bisection serve the
 clock's min_pulse_width (pulse_width.py), where the offset is the pulse width.
 
+A latch (dlxtp_1) has setup_falling / hold_falling against its enable's closing (falling) edge
+(`latch_setup`, `latch_hold`): it starts open (GATE high, Q following D), and the closing edge must
+keep the value D had before it. Setup: D moves to the new value `offset` before GATE's 50 % crossing;
+a capture passes when Q follows with a D->Q delay at most 10 % above its value with D far from the
+closing edge, and still holds the new value after it had time to settle (the kit's own criterion,
+violation_delay_degrade_pct 10). Hold: D moves `offset` after the crossing; the right outcome is the
+old value kept, so a capture passes when Q never crosses 50 % and ends at its rail.
+
 A loopback enable (edfxtp's DE; D is measured with DE held at 1) is measured the same way with D
 against the stored value, so that the enable decides what the edge captures: the first pulse stores
 a value, D moves to the other SETUP_FAR before the enable's edge may start, and the enable's edge at
@@ -60,7 +68,9 @@ CRITERION = (f"a capture passes when Q reaches the captured value with CLK->Q at
              f"its value with D far from the edge, and stays; the constraint is the smallest D-to-CLK offset "
              f"(50 % crossings) that passes, by bisection to {RESOLUTION_PS:g} ps (the passing end written); "
              f"where the right outcome is the stored value kept (an enable falling before the edge or rising "
-             f"after it, with D != Q), Q must never cross 50 % and end at its rail")
+             f"after it, with D != Q), Q must never cross 50 % and end at its rail; a latch's setup_falling: Q "
+             f"follows D with D->Q at most {100 * PUSHOUT:g} % above its value with D far from the enable's "
+             f"closing edge, and holds it after; its hold_falling: Q keeps the old value (never crosses 50 %)")
 
 
 @dataclass(frozen=True)
@@ -81,15 +91,16 @@ class Probe:
     def keeps(self) -> bool:
         """The right outcome is no transition: removal, or an enable that closes before the edge
         (setup, falling) or opens after it (hold, rising)."""
-        return self.kind == "removal" or (bool(self.pin) and (self.kind == "setup") != self.data_rise)
+        return self.kind in ("removal", "latch_hold") or (bool(self.pin) and (self.kind == "setup") != self.data_rise)
 
     @property
     def label(self) -> str:
         d = self.pin or "D"
-        what = {"setup": f"{d} setup_rising", "hold": f"{d} hold_rising", "high": "CLK min_pulse_width high",
+        what = {"setup": f"{d} setup_rising", "hold": f"{d} hold_rising", "latch_setup": f"{d} setup_falling",
+                "latch_hold": f"{d} hold_falling", "high": "CLK min_pulse_width high",
                 "low": "CLK min_pulse_width low", "recovery": "async recovery_rising",
                 "removal": "async removal_rising", "apulse": "async min_pulse_width"}[self.kind]
-        edge = ("rise" if self.data_rise else "fall") + "_constraint" if self.kind in ("setup", "hold") else ""
+        edge = ("rise" if self.data_rise else "fall") + "_constraint" if self.kind in KINDS + LATCH_KINDS else ""
         side = f" with Q={self.stored}, D={1 - self.stored}" if self.stored else ""
         return (f"{self.cell} {what} {edge}{side} at related_pin_transition={self.clk_slew:g}, "
                 f"constrained_pin_transition={self.data_slew:g}, offset={self.offset:g}").replace("  ", " ")
@@ -171,10 +182,40 @@ def _enable_timeline(b: Bench, p: Probe) -> dict:
                 trig_rise=True)
 
 
+def _latch_timeline(b: Bench, p: Probe) -> dict:
+    """setup_falling / hold_falling of a latch: open from the start (GATE high, Q = the old value of D at
+    the operating point); D moves to the new value `offset` before (setup) or after (hold) GATE's falling
+    50 % crossing. Setup is judged on D->Q (the trigger is D's edge), hold on Q staying put after GATE."""
+    wait = settle(b, p.est)
+    new = 1 if p.data_rise else 0
+    gate, d = Wave(b.vdd), Wave(b.vdd * (1 - new))
+    ready = 100e-12
+    rf, pf = b.ramp(p.clk_slew, False), b.in_pct(False)
+    rd, pd = b.ramp(p.data_slew, bool(new)), b.in_pct(bool(new))
+    off = b.seconds(p.offset)
+    if p.kind == "latch_setup":
+        tc = max(ready + off + rd * pd, ready + rf * pf) + 1e-12
+        d_cross = tc - off
+    else:
+        tc = max(ready + rf * pf, ready - off + rd * pd) + 1e-12
+        d_cross = tc + off
+    d_start = b.edge(d, d_cross, p.data_slew, bool(new))
+    g_start = b.edge(gate, tc, p.clk_slew, False)
+    tend = max(gate.end, d.end) + CAPTURE_S + wait
+    if p.kind == "latch_setup":
+        return dict(waves={b.clock: gate, b.data: d}, t_clk=d_start, tend=tend, target=new, start=1 - new,
+                    cross_to=new, trig=b.data, trig_rise=bool(new))
+    # Q is sampled at the old value before either edge starts (D may move before GATE at the near end)
+    return dict(waves={b.clock: gate, b.data: d}, t_clk=min(g_start, d_start), tend=tend, target=1 - new,
+                start=1 - new, cross_to=new, trig=b.clock, trig_rise=False)
+
+
 def _timeline(b: Bench, p: Probe) -> dict:
     """Waveforms of one capture and the times the body measures at (seconds)."""
     if p.kind in ("recovery", "removal", "apulse"):
         return _async_timeline(b, p)
+    if p.kind in LATCH_KINDS:
+        return _latch_timeline(b, p)
     if p.pin:
         return _enable_timeline(b, p)
     fr, ff = b.ramp(SLEW_MIN, True), b.ramp(SLEW_MIN, False)
@@ -344,10 +385,12 @@ def bisect(runner: Runner, benches: dict[str, Bench], searches: list[Search], ti
 
 
 def bracket(b: Bench, kind: str, clk_slew: float, data_slew: float, data_rise: bool) -> tuple[float, float]:
-    """(near end that should fail, far end that should pass), library units."""
-    rc, rd = b.ramp(clk_slew, True), b.ramp(data_slew, data_rise)
-    pc, pd = b.in_pct(True), b.in_pct(data_rise)
-    if kind == "setup":      # far: D done before the clock ramp starts; near: D starts after it ends
+    """(near end that should fail, far end that should pass), library units. The related edge rises (a
+    flop's clock) or, for a latch, falls (its enable closing)."""
+    clk_rise = kind not in LATCH_KINDS
+    rc, rd = b.ramp(clk_slew, clk_rise), b.ramp(data_slew, data_rise)
+    pc, pd = b.in_pct(clk_rise), b.in_pct(data_rise)
+    if kind in ("setup", "latch_setup"):      # far: D done before the clock ramp starts; near: D starts after it ends
         hi = rd * (1 - pd) + rc * pc + FAR_MARGIN_S
         lo = -(rc * (1 - pc) + rd * pd + NEAR_MARGIN_S)
     else:                    # hold: far: D starts after the clock ramp ends; near: D done before it starts
@@ -357,6 +400,7 @@ def bracket(b: Bench, kind: str, clk_slew: float, data_slew: float, data_rise: b
 
 
 KINDS = ("setup", "hold")
+LATCH_KINDS = ("latch_setup", "latch_hold")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
@@ -392,7 +436,7 @@ def tables(runner: Runner, benches: dict[str, Bench], axes: dict[str, tuple], lo
     searches = []
     for c, (i1, i2) in axes.items():
         b = benches[c]
-        searches += constraint_searches(b, i1, i2, load[c], est[c])
+        searches += constraint_searches(b, i1, i2, load[c], est[c], LATCH_KINDS if b.latch else KINDS)
         if b.enable:
             searches += constraint_searches(b, i1, i2, load[c], est[c], pin=b.enable)
     bisect(runner, benches, searches, "setup/hold")
@@ -400,7 +444,7 @@ def tables(runner: Runner, benches: dict[str, Bench], axes: dict[str, tuple], lo
     for c, (i1, i2) in axes.items():
         b = benches[c]
         for pin in (p for p in (b.data, b.enable) if p):
-            for kind in KINDS:
+            for kind in LATCH_KINDS if b.latch else KINDS:
                 for rise, table in ((True, "rise_constraint"), (False, "fall_constraint")):
                     mine = [s for s in searches if s.probe.cell == c and s.probe.kind == kind
                             and s.probe.data_rise == rise and (s.probe.pin or b.data) == pin]

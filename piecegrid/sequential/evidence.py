@@ -1,9 +1,9 @@
-"""Flip-flops against the kit's shipped tables, at the shipped index points, from fresh runs.
+"""Flip-flops and latches against the kit's shipped tables, at the shipped index points, from fresh runs.
 
     python -m piecegrid.sequential.evidence [--netlist build/extracted/extracted_c.spice] -j 2
 
 Per arc type: CLK->Q delay (cell_rise, cell_fall) and transition (rise_, fall_transition) at the
-shipped 7x7 (clock slew x load) points, error (shipped - ours) / max(|ours|, 0.01 ns) as the study's;
+shipped 7x7 (clock slew x load) points, error (shipped - ours) / max(|ours|, 0.01 ns) as the study's (a latch: GATE->Q, and D->Q while open);
 setup and hold (rise_ and fall_constraint) at the shipped 3x3 (clock slew x data slew) points and
 min_pulse_width at the shipped clock slews, as differences in ps (constraints cross zero, so a
 relative error means nothing there), beside the bisection resolution; pin capacitance and
@@ -31,11 +31,12 @@ from .constraints import CRITERION, RESOLUTION_PS
 
 FLOOR_NS = 0.01
 ARC_TYPES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
+             "D->Q delay": ("cell_rise", "cell_fall"), "D->Q transition": ("rise_transition", "fall_transition"),
              "setup": ("setup",), "hold": ("hold",), "min_pulse_width": ("min_pulse_width",),
              "enable setup": ("setup",), "enable hold": ("hold",),
              "async delay": ("cell_rise", "cell_fall"), "async transition": ("rise_transition", "fall_transition"),
              "recovery": ("recovery",), "removal": ("removal",), "async min_pulse_width": ("min_pulse_width",)}
-RELATIVE = ("delay", "transition", "async delay", "async transition")
+RELATIVE = ("delay", "transition", "D->Q delay", "D->Q transition", "async delay", "async transition")
 
 
 @dataclass
@@ -84,14 +85,39 @@ def compare_clock_to_q(flops: dict, ref: dict, runner: Runner) -> list[Compared]
     return out
 
 
+def compare_transparent(latches: dict, ref: dict, runner: Runner) -> list[Compared]:
+    """A latch's D -> Q (combinational, while open) at the shipped index points."""
+    from . import transparent
+    axes = {}
+    for c, f in latches.items():
+        t = _shipped_timing(ref[c], f.bench.out, "combinational").tables["cell_rise"]
+        axes[c] = (t.index_1, t.index_2)
+    ours = transparent.tables(runner, latches, axes)
+    out = []
+    for c, f in latches.items():
+        tg = _shipped_timing(ref[c], f.bench.out, "combinational")
+        for arc_type in ("D->Q delay", "D->Q transition"):
+            for t in ARC_TYPES[arc_type]:
+                out.append(Compared(c, arc_type, t, ours[c][t].size, ours[c][t].ravel(), tg.tables[t].values.ravel()))
+    return out
+
+
+def _setup_type(b) -> str:
+    return "setup_falling" if b.latch else "setup_rising"
+
+
 def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
+    from .liberty import timing_types
     benches = {c: f.bench for c, f in flops.items()}
     ref = {c: shipped_cell(kit.shipped_liberty(corner), c) for c in flops}
     out = compare_clock_to_q(flops, ref, runner)
+    latches = {c: f for c, f in flops.items() if f.bench.latch}
+    if latches:
+        out += compare_transparent(latches, ref, runner)
     cst, mpw = {}, {}
     for c, f in flops.items():
         b = f.bench
-        st = _shipped_timing(ref[c], b.data, "setup_rising").tables["rise_constraint"]
+        st = _shipped_timing(ref[c], b.data, _setup_type(b)).tables["rise_constraint"]
         cst[c] = (st.index_1, st.index_2)
         mpw[c] = _shipped_timing(ref[c], b.clock, "min_pulse_width").tables["rise_constraint"].index_1
     load = {c: f.constraint_load for c, f in flops.items()}
@@ -101,13 +127,14 @@ def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
     for c, f in flops.items():
         b = f.bench
         for pin, prefix in ((b.data, ""), (b.enable, "enable ")):
-            for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")) if pin else ():
+            for kind, ttype in timing_types(b).items() if pin else ():
                 tg = _shipped_timing(ref[c], pin, ttype)
                 for t in constraints.CONSTRAINT_TABLES:
                     ours = ours_cst[c][pin][kind][t]
-                    out.append(Compared(c, prefix + kind, t, ours.size, ours.ravel(), tg.tables[t].values.ravel()))
+                    out.append(Compared(c, prefix + kind.removeprefix("latch_"), t, ours.size, ours.ravel(),
+                                        tg.tables[t].values.ravel()))
         tg = _shipped_timing(ref[c], b.clock, "min_pulse_width")
-        for t in constraints.CONSTRAINT_TABLES:
+        for t in (t for t in constraints.CONSTRAINT_TABLES if t in ours_mpw[c]):      # a latch: rise only
             out.append(Compared(c, "min_pulse_width", t, ours_mpw[c][t].size, ours_mpw[c][t].ravel(),
                                 tg.tables[t].values.ravel()))
     asyn = {c: f for c, f in flops.items() if f.bench.asynchronous}
@@ -179,7 +206,8 @@ def offgrid(flops: dict, runner: Runner) -> list[Compared]:
     for c, f in flops.items():
         b = f.bench
         for s, d in cst_pts[c]:
-            searches += constraints.constraint_searches(b, [s], [d], f.constraint_load, f.est(f.constraint_load))
+            searches += constraints.constraint_searches(b, [s], [d], f.constraint_load, f.est(f.constraint_load),
+                                                        constraints.LATCH_KINDS if b.latch else constraints.KINDS)
     constraints.bisect(runner, benches, searches, "setup/hold off-grid")
     for c, f in flops.items():
         (i1, i2), (k1, k2) = f.cq_index, f.constraint_index
@@ -189,13 +217,14 @@ def offgrid(flops: dict, runner: Runner) -> list[Compared]:
             for t in ARC_TYPES[arc_type]:
                 model = lookup(i1, i2, f.cq[t], x1, x2).astype(float)
                 out.append(Compared(c, arc_type, t, len(mine), np.array([r.values[t] for r in mine]), model))
-        for kind in ("setup", "hold"):
+        for kind in constraints.LATCH_KINDS if f.bench.latch else constraints.KINDS:
             for rise, t in ((True, "rise_constraint"), (False, "fall_constraint")):
                 got = [s for s in searches if s.probe.cell == c and s.probe.kind == kind and s.probe.data_rise == rise]
                 x1 = np.array([s.probe.clk_slew for s in got])
                 x2 = np.array([s.probe.data_slew for s in got])
                 model = lookup(k1, k2, f.constraint[kind][t], x1, x2).astype(float)
-                out.append(Compared(c, kind, t, len(got), np.array([s.value for s in got]), model))
+                out.append(Compared(c, kind.removeprefix("latch_"), t, len(got), np.array([s.value for s in got]),
+                                    model))
     return out
 
 
@@ -274,8 +303,10 @@ def main(argv=None) -> int:
         ch = Characterizer(args.cells.split(","), "tt", runner, args.netlist)
         # constraints on the shipped index values (one set of bisections for the tables and the comparison);
         # the CLK->Q grid's tables are checked off-grid
-        first = shipped_cell(kit.shipped_liberty("tt"), next(iter(ch.flops)))
-        index = _shipped_timing(first, "D", "setup_rising").tables["rise_constraint"].index_1
+        name = next(iter(ch.flops))
+        first = shipped_cell(kit.shipped_liberty("tt"), name)
+        setup = "setup_falling" if kit.state_group(name, "tt") == "latch" else "setup_rising"
+        index = _shipped_timing(first, "D", setup).tables["rise_constraint"].index_1
         characterize(ch.flops, runner, Grid(args.size, "log", "log"), constraint_index=[float(x) for x in index])
         rows = compare(ch.flops, runner)
         off = offgrid(ch.flops, runner)

@@ -1,6 +1,6 @@
 """A planted fault on a flip-flop's constraint arcs, and the check by value that must catch it.
 
-The fault: the setup_rising and hold_rising tables swapped (their timing_type exchanged), a file
+The fault: the setup_rising and hold_rising tables (a latch's setup_falling and hold_falling) swapped (their timing_type exchanged), a file
 OpenSTA still reads without complaint. The check reads a library back and compares every value of
 the flop's setup and hold tables at its index points with the fresh ngspice bisection results of
 this run (FlopData.constraint): a value further than the bisection resolution from its own run is
@@ -17,16 +17,17 @@ import numpy as np
 from ..liberty.reader import read_library
 from ..liberty.text import find_group
 from .constraints import CONSTRAINT_TABLES, RESOLUTION_PS
-from .liberty import TIMING_TYPES
+from .liberty import timing_types
 
 
-def swap_setup_hold(text: str, cell: str) -> str:
-    """The library text with the cell's setup_rising and hold_rising timing types exchanged."""
+def swap_setup_hold(text: str, cell: str, edge: str = "rising") -> str:
+    """The library text with the cell's setup_<edge> and hold_<edge> timing types exchanged (a latch's are
+    falling: against its enable's closing edge)."""
     a, b = find_group(text, r'cell\s*\(\s*"' + re.escape(cell) + r'"\s*\)\s*\{')
-    body = text[a:b].replace("timing_type : setup_rising;", "timing_type : @HOLD@;")
-    body = body.replace("timing_type : hold_rising;", "timing_type : setup_rising;").replace("@HOLD@", "hold_rising")
+    body = text[a:b].replace(f"timing_type : setup_{edge};", "timing_type : @HOLD@;")
+    body = body.replace(f"timing_type : hold_{edge};", f"timing_type : setup_{edge};").replace("@HOLD@", f"hold_{edge}")
     if body == text[a:b]:
-        raise ValueError(f"{cell}: no setup_rising/hold_rising to swap")
+        raise ValueError(f"{cell}: no setup_{edge}/hold_{edge} to swap")
     return text[:a] + body + text[b:]
 
 
@@ -36,7 +37,7 @@ def check(liberty: Path, flop) -> list[str]:
     tol = RESOLUTION_PS * 1e-12 / flop.bench.ts
     bad = []
     i1, i2 = flop.constraint_index
-    for kind, ttype in TIMING_TYPES.items():
+    for kind, ttype in timing_types(flop.bench).items():
         groups = [t for t in cell.timing if t.out == flop.bench.data and t.timing_type == ttype]
         if len(groups) != 1:
             bad.append(f"{flop.name} D {ttype}: {len(groups)} timing groups")

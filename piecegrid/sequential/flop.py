@@ -1,4 +1,5 @@
-"""The characteriser of flip-flops: calls the measurement modules in order and keeps what they found.
+"""The characteriser of flip-flops and latches: calls the measurement modules in order and keeps what
+they found.
 
   1. state element (state.py)                  -> ff group: clocked_on, next_state
   2. Q's max_capacitance (clock_to_q.py)        -> the load axis, and Q's transition model (time steps)
@@ -7,6 +8,11 @@
   5. setup_rising / hold_rising (constraints.py) and min_pulse_width (pulse_width.py), by bisection
   6. with a clear or preset (asynchronous.py): its arc to Q, recovery_rising, removal_rising and its
      min_pulse_width
+  7. power (power.py): the clock's and D's own energy, Q's internal_power related to the clock (from the
+     CLK->Q runs; a latch's also related to D), leakage_power per reachable state
+A latch (dlxtp_1: `latch` group, enable GATE) goes the same way with GATE as its clock: GATE -> Q
+rising_edge (4), its D -> Q while open (transparent.py), setup_falling / hold_falling against GATE's
+closing edge (5) and the enable's high min_pulse_width.
 With a loopback enable (edfxtp's DE), every measurement holds it active (DE=1) but its own: its pin
 capacitance and its setup_rising / hold_rising (constraints.py: D != Q, both ways, the larger kept).
 
@@ -25,7 +31,7 @@ from ..grid import LOAD_MIN, SLEW_MIN, Grid
 from ..header import Header
 from ..runner import Runner
 from ..spice import parallel
-from . import asynchronous, clock_to_q, constraints, pin_caps, pulse_width
+from . import asynchronous, clock_to_q, constraints, pin_caps, power, pulse_width, transparent
 from .bench import Bench
 from .state import State, find_states
 
@@ -52,6 +58,9 @@ class FlopData:
     mpw_index: np.ndarray | None = None                    # clock slews
     mpw: dict = field(default_factory=dict)                # rise_constraint (high) | fall_constraint (low)
     async_arc: dict = field(default_factory=dict)          # clear/preset: its delay and transition tables
+    transparent: dict = field(default_factory=dict)        # a latch's D -> Q while open: table -> array
+    cq_energy: dict = field(default_factory=dict)          # the CLK->Q runs' E(VPWR) per edge (power.py)
+    power: object = None                                   # power.FlopPower: pin and arc energies, leakage
     async_constraint: dict = field(default_factory=dict)   # recovery|removal|min_pulse_width -> table -> array
     searches: list = field(default_factory=list)           # every bisection, for the report
     note: str = ""
@@ -85,11 +94,13 @@ def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constra
     benches = {c: f.bench for c, f in flops.items()}
     for c, st in find_states(runner, list(benches.values())).items():
         data, data_positive = State.pin(st.data)
-        if st.kind != "ff" or st.clock.startswith("!") or not data_positive:
+        if st.clock.startswith("!") or not data_positive or (st.kind == "latch" and (st.asynchronous or st.enable)):
             raise MeasurementError(f"{c}: the runs show {st}: piecegrid characterises flip-flops that capture "
-                                   f"D (not !D) on the rising clock edge")
+                                   f"D (not !D) on the rising clock edge, and latches open while their enable "
+                                   f"is high that pass D")
         b = benches[c]
         b.data = data
+        b.latch = st.kind == "latch"
         if st.asynchronous:
             pin, active_high = State.pin(st.async_pin)
             if active_high:
@@ -117,7 +128,24 @@ def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constra
                       grid.index_2(LOAD_MIN * 1e-12 / f.bench.cf, f.max_capacitance))
         axes[c] = f.cq_index
     for c, tabs in clock_to_q.tables(runner, benches, {c: f.model for c, f in flops.items()}, axes).items():
-        flops[c].cq = tabs
+        flops[c].cq = {t: tabs[t] for t in clock_to_q.TABLES}
+        flops[c].cq_energy = {t: tabs[t] for t in clock_to_q.ENERGIES}
+    latches = {c: f for c, f in flops.items() if f.bench.latch}
+    dq = transparent.tables(runner, latches, {c: f.cq_index for c, f in latches.items()}) if latches else {}
+    for c, tabs in dq.items():
+        flops[c].transparent = {t: tabs[t] for t in clock_to_q.TABLES}
+    pins, leak = power.pin_energies(runner, benches), power.leakage(runner, benches)
+    for c, f in flops.items():
+        b, (i1, i2) = f.bench, f.cq_index
+        f.power = power.FlopPower(pins[c], leakage=leak[c])
+        e = f.cq_energy
+        f.power.arcs[b.clock] = power.arc_power(b, e["energy_rise"], e["energy_fall"], e["end_rise"], i1, i2,
+                                                pins[c][b.clock])
+        f.power.arc_index[b.clock] = f.cq_index
+        if c in dq:
+            f.power.arcs[b.data] = power.arc_power(b, dq[c]["energy_rise"], dq[c]["energy_fall"], dq[c]["end_rise"],
+                                                   i1, i2, pins[c][b.data])
+            f.power.arc_index[b.data] = f.cq_index
     for c, f in flops.items():
         if constraint_index is not None:
             idx = np.asarray(constraint_index, float)

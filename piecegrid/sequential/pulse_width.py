@@ -1,5 +1,6 @@
 """min_pulse_width of the clock: the narrowest high pulse (rise_constraint) and low pulse
-(fall_constraint) over clock slew, by the same capture test and bisection as setup/hold.
+(fall_constraint) over clock slew, by the same capture test and bisection as setup/hold; a latch's
+enable: the narrowest high pulse that lets D through (the kit writes only that one).
 
 High pulse: D is 1 well before, the clock rises and falls after `width` (50 % to 50 %); the flop
 must capture 1 as constraints.py's criterion says (CLK->Q within 10 % of a wide pulse's, Q still 1
@@ -23,8 +24,9 @@ TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
 
 
 def searches(b: Bench, clk_slews, load: float, est: float) -> list[Search]:
+    """A flop's clock high and low; a latch's enable high only (the pulse that lets D through)."""
     out = []
-    for kind in TABLES:
+    for kind in ("high",) if b.latch else TABLES:
         for cs in clk_slews:
             lo = floor(b, float(cs), kind)
             out.append(Search(Probe(b.cell, kind, True, float(cs), SLEW_MIN * 1e-9 / b.ts, 0.0, load, est),
@@ -41,5 +43,7 @@ def tables(runner: Runner, benches: dict[str, Bench], axes: dict, load: dict, es
     out = {}
     for c, i1 in axes.items():
         for kind, table in TABLES.items():
-            out.setdefault(c, {})[table] = np.array([s.value for s in found if s.probe.cell == c and s.probe.kind == kind])
+            mine = [s.value for s in found if s.probe.cell == c and s.probe.kind == kind]
+            if mine:
+                out.setdefault(c, {})[table] = np.array(mine)
     return out, found

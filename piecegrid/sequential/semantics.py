@@ -16,7 +16,7 @@ from ..liberty.reader import read_library
 from ..models.bilinear import lookup
 from ..runner import Runner
 from .constraints import CONSTRAINT_TABLES, Probe, bracket, passes, run_probes
-from .liberty import TIMING_TYPES
+from .liberty import timing_types
 
 MARGIN_PS = 5.0
 
@@ -41,7 +41,7 @@ def check(runner: Runner, flop, liberty: Path, points: list[tuple[float, float]]
     b = flop.bench
     cell = read_library(liberty)[1][flop.name]
     plan = []
-    for kind, ttype in TIMING_TYPES.items():
+    for kind, ttype in timing_types(b).items():
         tg = next(t for t in cell.timing if t.out == b.data and t.timing_type == ttype)
         for table in CONSTRAINT_TABLES:
             tab = tg.tables[table]

@@ -1,7 +1,7 @@
 """Small sequential designs with the project's tables: the 4-bit counter (counter.v) mapped by Yosys
 (dfflibmap -liberty for the flip-flops, abc -liberty for the logic, counter.ys) and the 4-bit enable
 register (enable_register.v, dfflibmap alone: the enable must land on edfxtp's DE,
-enable_register.ys), each timed by OpenSTA (counter.tcl: report_checks for setup and hold at every
+enable_register.ys) and the 4-bit latch register (latch_register.v/.ys: dlxtp_1), each timed by OpenSTA (counter.tcl: report_checks for setup and hold at every
 flip-flop's data pins, D and DE).
 
 Each check OpenSTA reports is tied back to the library: its "library setup time" / "library hold
@@ -41,6 +41,7 @@ class Design:
 
 COUNTER = Design("counter4", "counter.v", "counter.ys", "en", 8)
 ENABLE_REGISTER = Design("enable_register4", "enable_register.v", "enable_register.ys", "en d*", 16)
+LATCH_REGISTER = Design("latch_register4", "latch_register.v", "latch_register.ys", "d*", 8)
 
 
 def map_counter(liberty: Path, folder: Path, design: Design = COUNTER) -> tuple[Path, dict[str, int]]:
@@ -89,8 +90,20 @@ def _paths(text: str) -> list[str]:
 
 _PIN = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
 _LIB = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+library (setup|hold) time\s*$")
+# a latch's setup check: OpenSTA prints it in the path's "Time Borrowing Information", one number
+_BORROW_LIB = re.compile(r"^\s*library (setup) time\s+([-\d.]+)\s*$")
 _SLACK = re.compile(r"^\s*([-\d.]+)\s+slack")
 _CLOCK = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+clock \S+ \((rise|fall) edge\)\s*$")
+
+
+class _Borrowed:
+    """A latch's library setup time read from the borrowing section, shaped as a _LIB match (group 1)."""
+
+    def __init__(self, value: str):
+        self.value = value
+
+    def group(self, k: int) -> str:
+        return self.value
 
 
 def parse_checks(report: str, kind: str) -> list[Check]:
@@ -101,6 +114,8 @@ def parse_checks(report: str, kind: str) -> list[Check]:
         data = [m for m in map(_PIN.match, lines[:arrival]) if m]
         clock = [m for m in map(_CLOCK.match, lines[arrival:]) if m]    # the capturing edge, with its slew
         lib = [m for m in map(_LIB.match, lines) if m]
+        if not lib:                 # (setup, value) -> the same groups as _LIB's (delay, time, kind)
+            lib = [_Borrowed(m.group(2)) for m in map(_BORROW_LIB.match, lines) if m]
         slack = [m for m in map(_SLACK.match, lines) if m]
         if not (data and clock and lib and slack):
             raise PiecegridError(f"OpenSTA {kind} report: cannot read the path to {lines[1] if len(lines) > 1 else '?'}")
@@ -135,4 +150,5 @@ def expected(check: Check, flop) -> float:
     table = "rise_constraint" if check.data_rise else "fall_constraint"
     i1, i2 = flop.constraint_index
     tables = flop.enable_constraint if check.pin == flop.bench.enable else flop.constraint
-    return float(lookup(i1, i2, tables[check.kind][table], check.clock_slew, check.data_slew))
+    kind = ("latch_" + check.kind) if flop.bench.latch else check.kind      # a latch's: against the enable's fall
+    return float(lookup(i1, i2, tables[kind][table], check.clock_slew, check.data_slew))

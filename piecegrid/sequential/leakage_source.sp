@@ -1,0 +1,1 @@
+B{{pin}} {{pin}} 0 V=pwl(V(s), {{pwl}})

@@ -238,11 +238,12 @@ tests/test_power.py`, 263.8 s in all).
 
 Flip-flops with one clock, one data input, at most one active-low asynchronous clear or preset (or
 instead an active-high loopback enable) and one output (dfxtp_1, dfrtp_1, dfstp_2, edfxtp_1 and their
-sizes) are characterised with `characterize` (the first command above: 1251 ngspice points, 266 s on
-2 cores, CLK->Q 7x7, constraints 5x5: they default to `--size` points a side, at most 5, spaced as
-index_1, or take `--constraint-index`); latches (dlxtp_1), clock gates, scan flops (sdf*, sedf*), both
-set and reset, and a second output (edfxbp_1) are refused before any run, in one line naming the cell
-(not done yet). `study` refuses flip-flops (it measures combinational
+sizes), and latches with one active-high enable, one data input and one output (dlxtp_1; see
+"Latches" below), are characterised with `characterize` (the first command above: 1251 ngspice
+points, 266 s on 2 cores, CLK->Q 7x7, constraints 5x5: they default to `--size` points a side, at most
+5, spaced as index_1, or take `--constraint-index`); latches with an active-low enable (dlxtn) or a
+reset (dlrtp), clock gates, scan flops (sdf*, sedf*), both set and reset, and a second output
+(edfxbp_1, dlxbp_1) are refused before any run, in one line naming the cell (not done yet). `study` refuses flip-flops (it measures combinational
 interpolation loss). What is measured, each by its own module in
 `piecegrid/sequential/` with its point body (`.sp`) beside it, every number from ngspice runs:
 
@@ -397,6 +398,65 @@ max_capacitance -16.9 % and -17.4 %. Off-grid (CLK->Q 7x7 and D's 3x3 tables aga
 delay worst 1.0 %, transition 1.5 % (plain) and 1.0 % (extracted); D setup worst 16.2 and 13.7 ps,
 hold 7.6 and 10.5 ps.
 
+### Latches
+
+`characterize --cells dlxtp_1 ...` (every piece from the project's runs, the same modules as the flops):
+the state runs give `latch ("IQ","IQ_N") { enable : "GATE"; data_in : "D"; }` (checked in CI against the
+kit's Liberty and its Verilog's `udp_dlatch$P`); GATE -> Q `rising_edge` (non_unate) on the CLK->Q
+grid, with the flop's waveforms (the first pulse stores the opposite value with the latch open, D
+moves while it is closed, GATE opens); D -> Q while open (`transparent.py`: `combinational`,
+positive_unate, measured exactly as a combinational arc with GATE held at 1, on the same grid);
+`setup_falling` and `hold_falling` on D against GATE's closing edge (`constraints.py`, bisection to
+1 ps: the latch starts open, D moves `offset` before / after GATE's falling 50 % crossing; setup passes
+when Q follows D with D->Q at most 10 % above its value with D far from the closing edge and holds it
+after, the kit's own criterion, `violation_delay_degrade_pct : 10`; hold passes when Q keeps the old
+value, never crossing 50 %); GATE's `min_pulse_width` high (rise_constraint, the only one the kit
+writes); pin capacitance as the flops'. Yosys's `dfflibmap` maps a 4-bit latch register
+(`latch_register.v`) onto four dlxtp_1, and OpenSTA times it with the tables: its latch setup check
+appears in the path's time-borrowing section ("library setup time"), the hold check as a flop's.
+
+`tests/test_sequential_latch.py` (CI, fresh runs of the Magic-extracted dlxtp_1: GATE->Q and D->Q on
+a 3x3 log/log grid, constraints and pulse width at the shipped 0.01, 0.5, 1.5 ns, 39 bisections and
+516 runs; 168 s on one core of a loaded machine): the state element against the kit's Liberty and
+Verilog; dlxtn_1, dlrtp_1 and dlxbp_1 refused by name; the tables (setup + hold > 0 on both of D's
+edges, every bisection at 1 ps); OpenSTA and Yosys read the Liberty with no warning; the latch
+register's 16 OpenSTA checks equal the table lookups (seen: within 4.0e-07 ns); at transistor level
+D moved at the library's value + 5 ps passes and - 5 ps fails, for setup and hold, rise and fall, at
+the three diagonal points (12 of 12 held); the setup_falling and hold_falling tables swapped (a planted
+fault) caught by value on both arcs, the unplanted library passing the same check.
+
+### Power of flip-flops and latches
+
+`sequential/power.py`, in the combinational cells' convention (see "Power"), every number from the
+project's runs:
+
+* **Pin energy**: the clock (a latch's GATE) rising and falling with D at the stored value, so Q stays
+  put (mean over the two stored values), and D rising and falling with the clock low and high (a
+  latch: low only) at 7 log-spaced input_transition_time points, each window 2 ns after its ramp, Q
+  sampled at each window's end and refused if it moved (`pin_power.sp`). Written as the pin's
+  internal_power; OpenSTA adds it on every toggle of the pin. An enable (DE) or a clear/preset pin gets
+  no table yet.
+* **Q's internal_power related to the clock**, on the CLK->Q grid, from the CLK->Q table runs
+  themselves (`clock_to_q.sp` integrates i(VPWR) over each edge's window): E(VPWR) - 1/2 C VDD^2 - the
+  clock pin's own energy on its rising edge at that slew, plus the rest of a rising Q's swing; a
+  latch's Q also related to D, from the D->Q runs, less D's own energy.
+* **Leakage per state**: every reachable state of the inputs and Q (the kit's own `when` lists: 8 for
+  dfxtp_1, 6 for dlxtp_1, whose open states have Q = D), VDD x (I(VPWR) + I(VPB)) at gmin 1e-18 S, and
+  `cell_leakage_power` their mean. A storage loop has two operating points wherever it holds a value,
+  and an operating point solved from scratch lands in either (dlxtp_1 at !D&!GATE&!Q came out with
+  Q = 1.8 V after a transient had stored 0): so each state is reached by a DC sweep that moves the
+  inputs one after another from a level where Q is stored, every point solved from the last
+  (`leakage_cell.sp`, B-sources following one swept variable; one ngspice process a state). Holding
+  the transient instead and reading the current later does not do: after 10 ns it was 711 pA, after
+  1 us 24.5 pA, after 10 us 20.7 pA (a quasi-DC settling over microseconds).
+
+CI (`tests/test_sequential.py`, `tests/test_sequential_latch.py`, the extracted dfxtp_1 and dlxtp_1): the
+leakage states are the kit's (as sets of literals) and cell_leakage_power their mean; the pins'
+internal_power groups and Q's; OpenSTA's `report_power` on one instance with only the clock toggling
+(`power_clock.tcl`: every other input still) equals the clock pin's mean(rise_power, fall_power) at the
+slew x the density, and its leakage the states' mean (within 1e-4; seen on dlxtp_1: 1.3769e-06 W
+both; cell_leakage_power 0.0090 nW, the kit's 0.0079 nW).
+
 ## A routed design: gcd (`make gcd`), and coverage
 
 ```sh
@@ -446,9 +506,10 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   0.15 s each, the 7x7 run's 0.48 s (larger cells, larger loads), so that projection is a floor.
 * **Coverage** (`piecegrid coverage`, `reports/coverage.md`; nothing simulated, the checks
   `characterize` makes before its first run): of the 428 cells of the kit's tt Liberty, 12 have no
-  timing (decap, diode, bleeder: no output); piecegrid characterises 325 of the other 416 (78.1 %,
-  conb_1 the one tie cell; dfxtp, dfrtp, dfstp and edfxtp_1 among them) and refuses 59 sequential (scan and
-  two-output flip-flops, latches, clock gates), 13 tri-state, 11 with a second
+  timing (decap, diode, bleeder: no output); piecegrid characterises 327 of the other 416 (78.6 %,
+  conb_1 the one tie cell; dfxtp, dfrtp, dfstp, edfxtp_1 and the latches dlxtp_1 and lpflow_inputisolatch_1
+  among them) and refuses 57 sequential (scan and two-output flip-flops, latches with an active-low enable,
+  a reset or two outputs, clock gates), 13 tri-state, 11 with a second
   supply pin (KAPWR, LOWLVPWR) and 8 whose kit netlist lacks a pin, a supply port or a subckt
   (named in the report).
 * CI (`tests/test_gcd.py`, about 2 min on 2 cores): a slice of gcd's cell kinds written for the tests
@@ -592,12 +653,32 @@ points): 56 min wall.
 ## How it runs ngspice
 
 * Deck templates are `.sp` files in `piecegrid/spice/` (`cell.sp`, `source.sp`, `load.sp`,
-  `point_tran.sp`, `early_stop.sp`, `charge.sp`, `point_op.sp`), filled by `piecegrid/spice/deck.py`.
-  Placeholders are `{{name}}`.
-* Many points run in one ngspice process: each point body changes `.param` values with
-  `alterparam` and `reset`s, so the models load once per process; `num_threads=1` per process and a
-  thread pool keeps one process per core busy, about four batches a core so the slowest batch does
-  not leave cores idle at the end.
+  `alter_source.sp`, `alter_load.sp`, `point_tran.sp`, `charge.sp`, `point_op.sp`), filled by
+  `piecegrid/spice/deck.py`. Placeholders are `{{name}}`.
+* Many points run in one ngspice process: each point body sets every input source's PWL and every
+  load with `alter` and runs its analysis, so the models load once per process; `num_threads=1` per
+  process and a thread pool keeps one process per core busy, about four batches a core so the slowest
+  batch does not leave cores idle at the end. Until 2026-12-17 a point changed `.param` values with
+  `alterparam`, which needs a `reset`, and `reset` re-reads the whole deck, the model files included:
+  0.011 s a point on nand2_1 (of 0.049), 0.029 s on maj3_1, 0.061 s on fa_1 (of 0.31), about a fifth
+  of every point's cost (measured on 18 to 36 points each with the analyses shortened to nothing).
+  `alter` gives the same numbers: 162 points of the ten cells (two arcs each, 3x3 of the 9x9 log
+  range) with both, every delay, transition and time-point count identical, the energy from VPWR
+  within 2.5e-3 relative (clkinv_8 at its heaviest load, whose first-edge charge is mostly leakage
+  over a 15 ns hold; 4e-5 pJ, 1.5e-5 of that point's table value), the next worst 4e-4.
+* **Parallel fingers merged** (`spice/parallel.py`): the kit draws a strong cell as fingers in
+  parallel (clkinv_8: 12 pfets and 8 nfets between the same nodes; xnor2_4: 40 devices of 10 kinds),
+  and ngspice evaluates every instance at every time step. The decks include each cell's subckt with
+  identical devices (same gate, bulk, model and {drain, source} nodes in either orientation, the
+  drain-side parameters swapped with the source-side ones when the orientation is, every other
+  parameter the same text) merged into one instance with `m=<count>`. Magic's end fingers (their own
+  junction areas) stay apart. Devices: clkinv_8 20 -> 2, xnor2_4 40 -> 10, o2bb2a_2 14 -> 12, the
+  others unchanged; extracted, clkinv_8 20 -> 5, xnor2_4 40 -> 21. Checked against the netlists as
+  written on every arc's 5x5 log/log table, 2026-12-17 (`tests/test_parallel.py` does clkinv_8 in
+  CI): delay and transition within 0.027 % (xnor2_4; clkinv_8 and o2bb2a_2 identical), the energy
+  within 0.09 % of max(|E|, the floor), against 0.06 to 0.09 % and 0.16 to 0.27 % between max steps
+  /35 and /70 on the same netlists: the solver's tolerance, not the merge. ngspice process time
+  3.3x less for clkinv_8, 3.5x for xnor2_4 (plain), 1.65x for extracted xnor2_4.
 * ngspice loads only the kit's model files that the netlist's devices need (`kit.models_for`): the
   kit's section (e.g. `.lib tt` of `libs.tech/combined/sky130.lib.spice`) with its `.param` lines,
   its `parameters_*` and `models_global` files, and each other file that defines a device the cell
@@ -606,45 +687,25 @@ points): 56 min wall.
   only names the kit's files by path, and a device no kept file defines is refused. Results are
   identical to the digit ngspice prints: `tests/test_kit.py` simulates the same points with the
   whole section and the trimmed one and compares them (also checked by hand at ss and ff).
-* Each transient drives the related pin up, holds, and drives it down: one run gives both edges.
-* **Early stop** (`spice/early_stop.sp`, `measure.EARLY_STOP`): the run stops once the output is within
-  0.1 % of its rail after the second edge (an ngspice `stop when` with three conditions: past the second
-  ramp plus two estimated transitions, before the hold's end, the output level), so the hold after
-  the second edge is not simulated to its end; every delay and transition has been measured by then.
-  The hold after the first edge is kept whole: the second edge starts from the state the first leaves,
-  and cutting that hold at 1 % (the source's PWL altered at the pause) moved a heavy-load nand2_1
-  delay by 1.8 % (the output starts 18 mV from its rail). Pin-capacitance points integrate the input's
-  charge over both whole holds and never stop early (`Point.charge`), nor do cells with more than one
-  output: the stop watches the measured output while another may still be switching (fa_1 A->COUT: SUM
-  rises after COUT has settled, and stopping there lost 5.4 % of the edge's energy from VPWR, measured). ngspice details: a time
-  condition is also a breakpoint, and one right after the ramp (inside the output's edge) changed
-  buf_1 delays by 1.9e-4, so the stop waits two estimated transitions; a stop met on a run's very last
-  step is not taken but pauses the next point's run at its start, so the stop must come before the
-  hold's end; and a stop time put mid-way through the first hold made ngspice abort a nand3b_1 run
-  ("Timestep too small" at that time), so a run with the stop that ngspice aborts is run again
-  without it (aborted again, it is refused). Measured with and without it on 250 points, the ten
-  cells (first arc, 5x5 of the 9x9 log/log range), 2026-12-16: with trapezoidal integration at /35
-  (below) delays within 8.6e-6 and transitions within 1.1e-4 relative (buf_1, 0.01 ns, 0.0075 pF),
-  1.18x fewer time points (404504 against 478674), but no ngspice CPU time saved that this shared
-  machine showed on that run (60.5 s against 59.8 s); one process alone on a core, 4 points each:
-  clkinv_8 1.09 s against 1.26 s user time (30 % fewer Newton iterations), nand2_1 0.28 s against
-  0.32 s. With the former Gear /50: delays within 9.3e-6 and transitions within 4.7e-5, and 1.25x
-  and 1.29x less CPU time (two runs). `tests/test_characterize.py::
-  test_the_early_stop_changes_no_measured_value` checks nand2_1 and fa_1 (tables within 1e-4 relative,
-  pin capacitance within 0.1 %, energy from VPWR within 0.2 %; fa_1 must run whole). Each run echoes where it ended (`tl`) and its time points (`tp`): a
-  run that is neither at tstop nor at its early stop is refused, and ngspice writes its log with `-o`,
-  stdout and stderr in order, so an aborted analysis ("Timestep too small") is refused by name for the
-  point it belongs to (`tests/cases/aborted_tran.log`).
-  The energy from VPWR (power) needs the stop closer than the delays do: stopped at 1 % of the rail,
-  a rising output still lacks 1 % of its load's charge, measured as up to 1 % of C x VDD^2, half the
-  internal energy of a heavily loaded nand2_1 edge. So the stop is at 0.1 % (nand2_1 at the four table
-  corners: the energy from VPWR within 0.09 % of whole-hold runs), and `power/internal.py` adds the
-  rest of a rising output's swing, load x VDD x (VDD - v(out)), to its internal energy. The figures
-  above were measured with the stop at 1 %.
+* Each transient drives the related pin up, holds, and drives it down: one run gives both edges, and
+  runs to its end (tstop). Each run echoes where it ended (`tl`) and its time points (`tp`): a run
+  that ends before tstop is refused, and ngspice writes its log with `-o`, stdout and stderr in order,
+  so an aborted analysis ("Timestep too small") is refused by name for the point it belongs to
+  (`tests/cases/aborted_tran.log`).
+* **No early stop.** Until 2026-12-17 a run stopped once its output was within 0.1 % of its rail after
+  the second edge. That cut the energy from VPWR short: the internal nodes of a multi-stage cell
+  charge on after its output has settled (maj3_1 A->X [!B&C] at 0.01 ns, 0.0084 pF: 6.5 % of the
+  edge's charge from VPWR came after the stop). Measured on every arc's 5x5 log/log table of the ten
+  cells against whole runs: worst table energy error 60.5 % of max(|E|, the floor) on maj3_1,
+  18.7 % on o2bb2a_2 (the landed CI check looked at nand2_1 only, where it is 1.4 %). Adding "the
+  current from VPWR below 0.3 uA" to the stop's conditions bounded it (fa_1 10.7 %, maj3_1 7.0 %) but
+  then saved only 7.3 % of the time points (2531148 against 2731837), and a stop time of its own
+  changed the step sequence (transitions up to 4.6e-4): not kept. `power/internal.py` still adds the
+  rest of a rising output's swing, load x VDD x (VDD - v(out)), where a window ends short of VDD.
 * The time step is set per point: max step = expected output transition / 35, reltol 1e-5,
   trapezoidal integration (`method=trap` in `cell.sp`). Measured against a Gear /400 reference on
   400 points (the ten cells, first arc each, the 4 table corners and 36 interior points of the 9x9
-  log range, with the early stop, 2026-12-16): trap /35 is within 0.074 % on delay and 0.124 % on
+  log range, with the early stop then used, 2026-12-16): trap /35 is within 0.074 % on delay and 0.124 % on
   transition, with 0.70x the time points of the former rule, Gear /50 (534865 against 759983;
   Gear /50 itself: 0.124 % and 0.138 %); ngspice CPU time 63.1 -> 50.1 s and 34.4 -> 25.0 s on the
   two halves of the set (a shared machine: time points are the steadier measure). Pin capacitance
@@ -657,7 +718,13 @@ points): 56 min wall.
   (0.043 %, 0.055 %) at Gear /50's cost. Measured earlier, also not kept: /25 with Gear (0.25 % delay, 0.53 %
   transition), /10 (3.3 %), reltol 1e-4 (0.28 %, 9 % less time), reltol 1e-3 (0.29 %), a shorter
   hold after each edge (5x the estimate + 50 ps: 5.2 % on delay, because internal nodes of
-  multi-stage cells had not settled though the output had; 3x: 0.70 % and more reruns). After each run the
+  multi-stage cells had not settled though the output had; 3x: 0.70 % and more reruns). Measured again
+  2026-12-17 with today's decks (no early stop, merged fingers, `alter`) on 250 points (the ten cells'
+  first arcs, 5x5 of the 9x9 log range): trap /35 within 0.101 % on delay and 0.155 % on transition
+  of Gear /400; `bypass=1` the same time points and 0.122 %, and no ngspice time saved that two runs
+  could tell apart (33 and 35 s against 31 and 34 s); trap with `trtol=1` and the max step at /10
+  (0.188 % on delay but 1.33 % on transition, 3.2x fewer time points) and /5 (0.81 %, 1.45 %): not
+  kept. After each run the
   result is checked: fewer than 17 steps in the measured transition, or an output that had not
   settled within 2 % of its rail before the next edge, reruns the point with a corrected step or hold.
   Anything else that cannot be measured, and any ngspice failure, raises an error naming cell, arc,
