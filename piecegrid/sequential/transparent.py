@@ -17,7 +17,6 @@ from ..logic import POSITIVE, Arc
 from ..measure import Measurer, Point, run_points
 from ..runner import Runner
 from ..spice.deck import Circuit
-from .clock_to_q import TABLES
 
 
 def arc(b) -> Arc:
