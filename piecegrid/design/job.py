@@ -90,7 +90,8 @@ def run(d: Design, out: Path, runner, paths: int = 5, log=print) -> tuple[str, d
     pairs = [(_same_path(d, lib_shipped, p, "max"), p) for p in worst]
     # referee: the worst setup path and the worst hold path under piecegrid's library
     spef = spefmod.read(d.spef)
-    hold = next((p for p in timing[OURS].paths["min"] if referee._stages(p)), None)
+    # a hold path through at least one cell, and not from a flop back to itself (its D is the path's)
+    hold = next((p for p in timing[OURS].paths["min"] if referee._stages(p) and not referee.feeds_itself(p)), None)
     if hold is None:
         raise PiecegridError(f"none of the {sta.HOLD_PATHS} worst hold paths goes through a cell")
     hold_shipped = _same_path(d, lib_shipped, hold, "min")
@@ -145,7 +146,8 @@ def referee_section(verdicts) -> str:
                       f"output pin):\n\n" + md_table(
                           ["pin", "cell", "edge", "ngspice", "piecegrid", "shipped", "arrival ngspice",
                            "arrival piecegrid", "arrival shipped"], srows))
-    return ("## SPICE as referee\n\nArrival at the endpoint after the launch pin's 50 % crossing: ngspice on the "
+    return ("## SPICE as referee\n\nArrival at the endpoint after the launch pin's 50 % crossing (a launching "
+            "flip-flop's clock pin: the flop is simulated, its clock-to-Q included): ngspice on the "
             "transistor-level path (the kit's plain cell netlists, the path's SPEF R and C; side inputs at the vector "
             "of the timing group OpenSTA takes with piecegrid's library: slowest for setup, fastest for hold), "
             "and OpenSTA under each "

@@ -9,10 +9,12 @@ The deck (referee.sp) holds, for the path OpenSTA reports:
   * every other pin on those nets (side fanout, the endpoint) as the kit's subckt of its cell, its
     other inputs tied low, its outputs open;
   * the launch pin driven by a ramp with the slew OpenSTA reports there. A path that starts at a
-    flip-flop starts at its Q pin: the flop itself is not simulated (piecegrid does not characterise
-    flip-flops yet, and both libraries time its clock-to-Q with the kit's own numbers).
-The 50 % crossing at every pin of the path is measured after the launch pin's; the arrival at the
-endpoint is compared with OpenSTA's (arrival at the endpoint minus arrival at the launch pin).
+    flip-flop starts at its clock pin: the flop is simulated (the kit's subckt), its clock driven by a
+    ramp of the slew OpenSTA reports at that pin, after a first fast pulse that stores the value the
+    measured edge replaces (D moves to the new value between the two); its other inputs are held where
+    they let D in (an enable high, an active-low clear or preset released).
+The 50 % crossing at every pin of the path is measured after the launch pin's (the clock pin's); the
+arrival at the endpoint is compared with OpenSTA's (arrival at the endpoint minus arrival there).
 """
 
 from __future__ import annotations
@@ -256,24 +258,42 @@ def build(path: Path_, spef: Spef, cells: dict, header, liberty_cells: dict | No
         loads.append((inst, sub.name))
     # stimulus and measurements
     vdd = header.nom_voltage
-    rising = launch.edge == "rise"
-    ramp = header.ramp_time(launch.slew, rising)
+    first = path.clock or launch          # the edge the deck drives: the launching flop's clock, or the pin
+    span = path.stages[-1].arrival - first.arrival
+    rising = first.edge == "rise"
+    ramp = header.ramp_time(first.slew, rising)
     if ramp < MIN_RAMP_NS:        # an ideal edge (an input port with no input transition): a fast ramp
-        notes.append(f"OpenSTA's slew at {launch.pin} is {launch.slew:g} ns (an ideal edge): the deck ramps in "
+        notes.append(f"OpenSTA's slew at {first.pin} is {first.slew:g} ns (an ideal edge): the deck ramps in "
                      f"{1000 * MIN_RAMP_NS:g} ps")
         ramp = MIN_RAMP_NS
-    span = path.stages[-1].arrival - launch.arrival
-    t1 = 0.05
+    sources, t1 = [], 0.05
+    if path.clock is not None:
+        if _split(path.clock.pin)[0] in loaded:
+            raise PiecegridError(f"path {path.startpoint} -> {path.endpoint}: the launching flip-flop is also a load "
+                                 f"on the path (its own D through the path): not simulated yet")
+        t1, flop_lines, flop_sources = _launch_flop(path, nodes, on_path_net, netlist, includes, header, span, notes,
+                                                    corner)
+        lines += flop_lines
+        sources += flop_sources
+        pins = [path.clock.pin] + pins
+        stages_seen = [path.clock] + list(path.stages)
+    else:
+        stages_seen = list(path.stages)
+    sources.append(templates.fill(HERE / "referee_source.sp", name="launch", node=nodes(first.pin) if path.clock
+                                  else on_path_net.get(first.pin, nodes(first.pin)),
+                                  pwl=_pwl([(0.0, 0.0 if rising else vdd), (t1, 0.0 if rising else vdd),
+                                            (t1 + ramp, vdd if rising else 0.0)] if path.clock is None else
+                                           _clock_wave(t1, ramp, vdd, header))))
     tstop = t1 + ramp + 3 * span + SETTLE_NS
-    fastest = min(s.slew for s in path.stages if s.slew > 0)
+    fastest = min(s.slew for s in stages_seen if s.slew > 0)
     tmax = fastest / STEPS_PER_SLEW
     measures, echoes = [], []
     pin_nodes = {p: on_path_net[p] if p in on_path_net else nodes(p) for p in pins}
     for i, p in enumerate(pins):
         nd = pin_nodes[p]
-        edge = path.stages[i].edge
+        edge = stages_seen[i].edge
         pct = header.output_threshold_pct_rise if edge == "rise" else header.output_threshold_pct_fall
-        measures.append(f"meas tran x{i} WHEN v({nd})={vdd * pct / 100:.6g} CROSS=1")
+        measures.append(f"meas tran x{i} WHEN v({nd})={vdd * pct / 100:.6g} CROSS=1 TD={t1 * 1e-9:.6g}")
         measures.append(f"meas tran l{i} FIND v({nd}) AT={0.999 * tstop * 1e-9:.6g}")
         echoes += [f"x{i}=$&x{i}", f"l{i}=$&l{i}"]
     devices = frozenset().union(*(kit.devices(Path(f).read_text()) for f in includes.values()))
@@ -282,15 +302,77 @@ def build(path: Path_, spef: Spef, cells: dict, header, liberty_cells: dict | No
         HERE / "referee.sp", title=title or f"{path.startpoint} -> {path.endpoint}",
         models=kit.models_for(models_section, devices), models_section=models_section,
         includes="\n".join(f'.include "{f}"' for f in includes.values()),
-        temperature=f"{header.nom_temperature:g}", vdd=f"{vdd:g}", launch=pin_nodes[launch.pin],
-        v0="0" if rising else f"{vdd:g}", v1=f"{vdd:g}" if rising else "0",
-        t1=f"{t1 * 1e-9:.6g}", t1r=f"{(t1 + ramp) * 1e-9:.6g}", instances="\n".join(lines),
+        temperature=f"{header.nom_temperature:g}", vdd=f"{vdd:g}", sources="".join(sources).rstrip("\n"),
+        instances="\n".join(lines),
         parasitics="\n".join(par), tmax=f"{tmax * 1e-9:.6g}", tstop=f"{tstop * 1e-9:.6g}",
         measures="\n".join(measures), echoes=" ".join(echoes))
-    if launch.cell:
-        notes.append(f"starts at {launch.pin} ({kit.short_name(launch.cell)}): a ramp of OpenSTA's slew "
-                     f"{launch.slew:g} ns there; the flip-flop itself and its clock are not simulated")
-    return Deck(text, pins, pin_nodes, ties, loads, notes, launch.slew)
+    return Deck(text, pins, pin_nodes, ties, loads, notes, first.slew)
+
+
+PRE_PULSE_NS = 0.5            # the launching flop's first clock pulse: high this long (fast edges)
+FAST_NS = 0.01                # its first pulse's and D's edges
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{t * 1e-9:.9g} {v:.6g}" for t, v in points)
+
+
+def _clock_wave(t1: float, ramp: float, vdd: float, header) -> list[tuple[float, float]]:
+    """The launching flop's clock (ns, V): a fast first pulse, then the measured rising edge at t1."""
+    fast = header.ramp_time(FAST_NS, True)
+    return [(0.0, 0.0), (0.05, 0.0), (0.05 + fast, vdd), (0.05 + fast + PRE_PULSE_NS, vdd),
+            (0.05 + 2 * fast + PRE_PULSE_NS, 0.0), (t1, 0.0), (t1 + ramp, vdd)]
+
+
+def _launch_flop(path: Path_, nodes, on_path_net: dict, netlist, includes: dict, header, span: float,
+                 notes: list, corner: str) -> tuple[float, list, list]:
+    """The launching flip-flop's instance and its D and hold sources; returns (when its measured clock edge
+    starts (ns), instance lines, source lines). The first pulse stores the value Q leaves on the measured
+    edge (the state at t = 0 is unknown); the path it drives settles before D moves to the new value, and
+    D settles before the edge."""
+    inst, clock = _split(path.clock.pin)
+    q_inst, q = _split(path.stages[0].pin)
+    if q_inst != inst or not path.clock.cell:
+        raise PiecegridError(f"path from {path.startpoint}: the clock pin {path.clock.pin} and the launch pin "
+                             f"{path.stages[0].pin} are not one flip-flop's")
+    sub, lef, f = _subckt(path.clock.cell, netlist)
+    includes[sub.name] = f
+    from ..sequential import supported
+    supported(sub.name, lef, corner)        # the flops piecegrid characterises: D, an enable, a clear or preset
+    if "D" not in lef.inputs or clock not in lef.clocks:
+        raise PiecegridError(f"{sub.name}: the referee drives a flop's D and {clock}; its inputs are {lef.inputs}")
+    vdd = header.nom_voltage
+    new = 1 if path.stages[0].edge == "rise" else 0
+    fast = header.ramp_time(FAST_NS, True)
+    settle = max(1.0, 2 * span)             # the path has the first pulse's Q edge behind it before D moves
+    t_d = 0.05 + 2 * fast + PRE_PULSE_NS + settle
+    t1 = t_d + fast + 1.0                   # D settled 1 ns before the measured edge starts
+    conn, held = [], []
+    for p in sub.ports:
+        if p in kit.POWER_PINS:
+            conn.append(p)
+        elif p == clock:
+            conn.append(nodes(path.clock.pin))
+        elif p == q:
+            conn.append(on_path_net[path.stages[0].pin])
+        elif p == "D":
+            conn.append(nodes(f"{inst}/D"))
+        elif p in lef.inputs:
+            conn.append("VPWR")             # DE enabled, RESET_B / SET_B released
+            held.append(p)
+        else:
+            conn.append(nodes(f"{inst}/{p}"))
+    d = templates.fill(HERE / "referee_source.sp", name="d_launch", node=nodes(f"{inst}/D"),
+                       pwl=_pwl([(0.0, vdd * (1 - new)), (t_d, vdd * (1 - new)), (t_d + fast, vdd * new)]))
+    notes.append(f"starts at {path.clock.pin} ({kit.short_name(sub.name)} simulated): its clock ramps with "
+                 f"OpenSTA's slew {path.clock.slew:g} ns there after a first pulse that stores {1 - new}; D moves "
+                 f"to {new} 1 ns before" + (f"; {', '.join(held)} held high" if held else ""))
+    return t1, [f"X{nodes(inst)[2:]} {' '.join(conn)} {sub.name}"], [d]
+
+
+def feeds_itself(path: Path_) -> bool:
+    """A path from a flip-flop back to the same flip-flop: the referee drives a launching flop's D itself."""
+    return path.clock is not None and _split(path.clock.pin)[0] == _split(path.endpoint)[0]
 
 
 def simulate(deck: Deck, path: Path_, sta_paths: dict, header) -> Verdict:
@@ -306,7 +388,7 @@ def simulate(deck: Deck, path: Path_, sta_paths: dict, header) -> Verdict:
         seen[p] = "rise" if level > header.nom_voltage / 2 else "fall"
     sta = {}
     for label, sp in sta_paths.items():
-        at = {s.pin: s.arrival for s in sp.stages}
+        at = {s.pin: s.arrival for s in sp.stages + ([sp.clock] if sp.clock is not None else [])}
         missing = [p for p in deck.pins if p not in at]
         if missing:
             raise PiecegridError(f"OpenSTA ({label}) path lacks {missing[0]}")

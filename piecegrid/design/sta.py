@@ -48,6 +48,7 @@ class Path_:
     arrival: float
     required: float | None
     slack: float | None
+    clock: Stage | None = None  # the launching flip-flop's clock pin, where the path starts at one
 
     @property
     def pins(self) -> list[str]:
@@ -112,12 +113,14 @@ def parse_paths(text: str) -> list[Path_]:
             raise PiecegridError(f"OpenSTA path from {start}: no data path read back")
         # the clock path to a launching flop's clock pin is printed before its output: keep from the launch on
         launch = next((k for k, st in enumerate(stages) if st.pin.startswith(start + "/") or st.pin == start), 0)
+        clock = None
         if stages[launch].pin.endswith(("/CLK", "/CLK_N", "/GATE", "/GATE_N")) and launch + 1 < len(stages):
+            clock = stages[launch]
             launch += 1
         req = re.search(rf"^\s*({_FLOAT})\s+data required time", block, re.M)
         slack = re.search(rf"^\s*({_FLOAT})\s+slack", block, re.M)
         paths.append(Path_(start, end, stages[launch:], arrival, float(req.group(1)) if req else None,
-                           float(slack.group(1)) if slack else None))
+                           float(slack.group(1)) if slack else None, clock))
     return paths
 
 
