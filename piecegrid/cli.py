@@ -268,6 +268,10 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--constraint-index", type=_index, default=None,
                    help="flip-flops: index values (ns) of both axes of the setup, hold and pulse-width tables, "
                         "comma separated, increasing (default: --size points, at most 5, spaced as index_1)")
+    c.add_argument("--release", action="store_true",
+                   help="combinational cells on their certified release grid (the smallest table, regular or "
+                        "optimised, within 5 %% of fresh ngspice runs: certify.py), not on --size/--spacing, "
+                        "which then set the flip-flops' grid only")
     c.add_argument("--check", action="store_true",
                    help="also have OpenSTA read the result and Yosys map small designs with it")
     _common(c)
@@ -403,7 +407,8 @@ def cmd_characterize(args) -> int:
     t0 = time.monotonic()
     grid = Grid(args.size, *args.spacing)
     ch = _preflight(args)
-    target = args.out / f"{args.name or library_name(args.corner, grid)}.lib"
+    default = f"piecegrid_{args.corner}_release" if args.release else library_name(args.corner, grid)
+    target = args.out / f"{args.name or default}.lib"
     _no_other_cell_set(target, args.cells, args.force, "library")
     if args.size > SIZE_WARN:
         print(f"piecegrid: warning: --size {args.size}: {args.size ** 2} ngspice points per arc and side vector "
@@ -411,13 +416,29 @@ def cmd_characterize(args) -> int:
               file=sys.stderr)
     ch.runner = runner = _runner(args)
     ch.characterize()
-    tables = ch.tables([grid])[grid]
+    release = None
+    if args.release:
+        # every combinational cell on its certified release grid (certify.py, as the study chooses it)
+        from .certify import Certifier
+        release = Certifier(ch, [a for cd in ch.cells.values() for a in cd.arcs], all_grids()).run()
+        tables = [at for r in release.values() for at in r.tables]
+    else:
+        tables = ch.tables([grid])[grid]
     if ch.flops:
         from .sequential.flop import characterize as characterize_flops
         characterize_flops(ch.flops, runner, grid, constraint_index=args.constraint_index)
     from .library import cost_note
-    path = write_grid(ch, grid, tables, args.out, args.name, cost_note(runner))
+    if release is not None:
+        from .study import write_release
+        path = write_release(ch, release, target, target.stem, cost_note(runner), list(ch.flops.values()))
+        missed = [kit.short_name(c) for c, r in release.items() if not r.chosen]
+        if missed:
+            print(f"piecegrid: warning: no size up to 17 certifies {', '.join(missed)}: written on its best "
+                  f"measured grid, marked NOT CERTIFIED", file=sys.stderr)
+    else:
+        path = write_grid(ch, grid, tables, args.out, args.name, cost_note(runner))
     print(f"wrote {path} ({len(ch.cells) + len(ch.flops)} cells, {len(tables)} combinational arcs"
+          f"{' on certified release grids' if release is not None else ''}"
           f"{f', {len(ch.flops)} flip-flops' if ch.flops else ''}; {runner.simulated} ngspice points in "
           f"{runner.processes} processes, {time.monotonic() - t0:.0f} s)")
     if args.check:

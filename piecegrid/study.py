@@ -213,6 +213,20 @@ def release_comment(release: dict) -> str:
     return "\n".join(lines)
 
 
+def write_release(ch: Characterizer, release: dict, path: Path, name: str, note: str = "", flops: list = ()) -> Path:
+    """The certified release: each cell on its own certified tables, each group carrying its certificate;
+    input max_transition and output max_capacitance at the certified reach. Flip-flops (not certified:
+    flops, their own grid) after the combinational cells."""
+    rel_tables = []
+    for c, r in release.items():
+        for at in r.tables:
+            at.note = release_note(r, at)
+            rel_tables.append(at)
+    text = comment(ch, None) + "\n" + release_comment(release) + (f"\n{note}" if note else "")
+    return write_library(path, name, ch.header, list(ch.cells.values()), group_arcs(rel_tables), text,
+                         limits={c: r.limits() for c, r in release.items()}, flops=list(flops))
+
+
 def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: dict, out: Path,
                     release: dict) -> list[Path]:
     """The release library, the linear (generic_cmos) model, and spline/surrogate tables resampled."""
@@ -220,17 +234,7 @@ def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: di
     from .models.spline import Spline
     corner = ch.tag
     cells = list(ch.cells.values())
-    paths = []
-    # the certified release: each cell on its own certified tables, each group carrying its certificate
-    rel_tables = []
-    for c, r in release.items():
-        for at in r.tables:
-            at.note = release_note(r, at)
-            rel_tables.append(at)
-    note = release_comment(release)
-    paths.append(write_library(out / f"piecegrid_{corner}.lib", f"piecegrid_{corner}", ch.header, cells,
-                               group_arcs(rel_tables), comment(ch, None) + "\n" + note,
-                               limits={c: r.limits() for c, r in release.items()}))
+    paths = [write_release(ch, release, out / f"piecegrid_{corner}.lib", f"piecegrid_{corner}")]
     ref = reference_grid(grids)
     groups = group_arcs(tables[ref])
     lin, lin_tables = {}, []
