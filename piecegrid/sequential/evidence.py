@@ -35,8 +35,11 @@ ARC_TYPES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transitio
              "setup": ("setup",), "hold": ("hold",), "min_pulse_width": ("min_pulse_width",),
              "enable setup": ("setup",), "enable hold": ("hold",),
              "async delay": ("cell_rise", "cell_fall"), "async transition": ("rise_transition", "fall_transition"),
-             "recovery": ("recovery",), "removal": ("removal",), "async min_pulse_width": ("min_pulse_width",)}
-RELATIVE = ("delay", "transition", "D->Q delay", "D->Q transition", "async delay", "async transition")
+             "recovery": ("recovery",), "removal": ("removal",), "async min_pulse_width": ("min_pulse_width",),
+             "clock pin power": ("rise_power", "fall_power"), "D pin power": ("rise_power", "fall_power"),
+             "Q internal power": ("rise_power", "fall_power"), "leakage": ("state",)}
+RELATIVE = ("delay", "transition", "D->Q delay", "D->Q transition", "async delay", "async transition",
+            "clock pin power", "D pin power", "Q internal power", "leakage")
 
 
 @dataclass
@@ -47,6 +50,7 @@ class Compared:
     points: int
     ours: np.ndarray
     other: np.ndarray            # the shipped table (compare) or the library's lookup (offgrid)
+    floor: float = FLOOR_NS      # of a relative error's denominator: 0.01 ns, or an energy (power/check.floor)
 
     @property
     def relative(self) -> bool:
@@ -54,9 +58,9 @@ class Compared:
 
     @property
     def err(self) -> np.ndarray:
-        """Relative error (delay, transition) or the other value minus ours in ps (constraints)."""
+        """Relative error (delay, transition, power) or the other value minus ours in ps (constraints)."""
         if self.relative:
-            return (self.other - self.ours) / np.maximum(np.abs(self.ours), FLOOR_NS)
+            return (self.other - self.ours) / np.maximum(np.abs(self.ours), self.floor)
         return (self.other - self.ours) * 1e3
 
 
@@ -82,6 +86,43 @@ def compare_clock_to_q(flops: dict, ref: dict, runner: Runner) -> list[Compared]
             for t in ARC_TYPES[arc_type]:
                 out.append(Compared(c, arc_type, t, ours_cq[c][t].size, ours_cq[c][t].ravel(),
                                     cq.tables[t].values.ravel()))
+        if f.power is not None:
+            out += _compare_power(f, ref[c], ours_cq[c], axes[c])
+    return out
+
+
+def _compare_power(f, ref, cq: dict, axes: tuple) -> list[Compared]:
+    """The flop's (latch's) power against the kit's: its clock and D pins' own energy at the shipped
+    slews, Q's internal_power related to the clock at the shipped CLK->Q points (the same runs), and
+    the leakage per state (the kit's `when` states, the same literals), relative to max(|ours|, the
+    energy the lightest load stores) and to ours."""
+    from ..power.check import floor
+    from . import power
+    b = f.bench
+    fl = floor(b.vdd)
+    out = []
+    for pin, arc_type in ((b.clock, "clock pin power"), (b.data, "D pin power")):
+        group = next((g for g in ref.power if g.pin == pin and not g.related_pin), None)
+        if group is None or pin not in f.power.pins:
+            continue
+        for t, rising in (("rise_power", True), ("fall_power", False)):
+            slews = group.tables[t].index_1
+            ours = np.array([f.power.pins[pin].at(float(x), rising) for x in slews])
+            out.append(Compared(f.name, arc_type, t, len(ours), ours, group.tables[t].values.ravel(), fl))
+    group = next((g for g in ref.power if g.pin == b.out and g.related_pin == b.clock), None)
+    if group is not None and np.allclose(group.tables["rise_power"].index_1, axes[0]) and \
+            np.allclose(group.tables["rise_power"].index_2, axes[1]):
+        arc = power.arc_power(b, cq["energy_rise"], cq["energy_fall"], cq["end_rise"], axes[0], axes[1],
+                              f.power.pins[b.clock])
+        for t in ("rise_power", "fall_power"):
+            out.append(Compared(f.name, "Q internal power", t, arc[t].size, arc[t].ravel(),
+                                group.tables[t].values.ravel(), fl))
+    mine = {frozenset(st.when.split("&")): st.value for st in f.power.leakage}
+    theirs = {frozenset(w.split("&")): v for w, v in ref.leakage.items()}
+    common = [k for k in theirs if k in mine]
+    if common:
+        out.append(Compared(f.name, "leakage", "state", len(common), np.array([mine[k] for k in common]),
+                            np.array([theirs[k] for k in common]), 0.0))
     return out
 
 
@@ -267,9 +308,11 @@ def offgrid_report(rows: list[Compared], flops: dict) -> str:
 
 
 def report(rows: list[Compared], flops: dict, label: str) -> str:
-    lines = [f"# {label}: flip-flops against the kit's shipped tt tables at the shipped index points", "",
+    lines = [f"# {label}: flip-flops and latches against the kit's shipped tt tables at the shipped index points", "",
              f"delay/transition: |shipped - ours| / max(|ours|, {FLOOR_NS} ns); setup, hold, min_pulse_width: "
-             f"|shipped - ours| in ps, ours found by bisection to {RESOLUTION_PS:g} ps.", "",
+             f"|shipped - ours| in ps, ours found by bisection to {RESOLUTION_PS:g} ps; pin and internal power: "
+             f"|shipped - ours| / max(|ours|, 1/2 x 0.0005 pF x VDD^2); leakage per state: |shipped - ours| / ours.",
+             "",
              f"Constraint criterion: {CRITERION}.", "",
              "| cell | arc type | points | median | worst |", "|---|---|---|---|---|"]
     for cell, arc_type, n, med, worst, unit in summary(rows):
