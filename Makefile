@@ -8,12 +8,14 @@ JOBS   ?= $(shell nproc)
 CORNERS  ?= tt,ss,ff
 NETLISTS ?= plain,extracted
 
-# gcd (OpenROAD-flow-scripts, sky130hd) timed with piecegrid's library: the flow runs once into build/
+# gcd (OpenROAD-flow-scripts, sky130hd) timed with piecegrid's library: the flow runs once into build/;
+# combinational cells on their certified release grids, flip-flops on GCD_GRID
 GCD_FLOW    := $(abspath build/gcd/flow)
 GCD_RESULTS := $(GCD_FLOW)/results/sky130hd/gcd/base
-GCD_GRID    ?= --size 7 --spacing log,log
+GCD_GRID    ?= --release --size 7 --spacing log,log
+GCD_EXTRACTED := build/gcd/extracted/extracted_c.spice
 
-.PHONY: study test bench clean fixtures gcd
+.PHONY: study test bench clean fixtures gcd gcd-extracted
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -34,14 +36,24 @@ $(GCD_RESULTS)/6_final.spef:
 	@test -n "$(FLOW_HOME)" || { echo "make gcd: FLOW_HOME (OpenROAD-flow-scripts' flow folder) is not set"; exit 1; }
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(FLOW_HOME)/designs/sky130hd/gcd/config.mk WORK_HOME=$(GCD_FLOW)
 
-# gcd's cells on one grid for all (GCD_GRID; the certified release per cell costs too much for 60 cells,
-# see README), then OpenSTA with the shipped and piecegrid's library, the comparison and the SPICE referee
+# gcd's cells (GCD_GRID), then OpenSTA with the shipped and piecegrid's library, the comparison and the SPICE
+# referee
 gcd: $(STAMP) $(GCD_RESULTS)/6_final.spef
 	$(PY) -m piecegrid characterize --cells-from-netlist $(GCD_RESULTS)/6_final.v --skip-unsupported $(GCD_GRID) \
 		--out build/gcd/liberty --name piecegrid_gcd_tt -j $(JOBS) --check
 	$(PY) -m piecegrid design --verilog $(GCD_RESULTS)/6_final.v --spef $(GCD_RESULTS)/6_final.spef \
 		--sdc $(GCD_RESULTS)/6_final.sdc --liberty build/gcd/liberty/piecegrid_gcd_tt.lib --out build/gcd \
 		--report reports/gcd-tt.md -j $(JOBS)
+
+# the same on Magic extractions of gcd's cells (LVS-checked): the library characterised on them, the referee
+# simulating them
+gcd-extracted: $(STAMP) $(GCD_RESULTS)/6_final.spef
+	$(PY) -m piecegrid extract --cells-from-netlist $(GCD_RESULTS)/6_final.v --method c --out build/gcd/extracted
+	$(PY) -m piecegrid characterize --cells-from-netlist $(GCD_RESULTS)/6_final.v --skip-unsupported $(GCD_GRID) \
+		--netlist $(GCD_EXTRACTED) --out build/gcd/liberty --name piecegrid_gcd_tt_extracted -j $(JOBS) --check
+	$(PY) -m piecegrid design --verilog $(GCD_RESULTS)/6_final.v --spef $(GCD_RESULTS)/6_final.spef \
+		--sdc $(GCD_RESULTS)/6_final.sdc --liberty build/gcd/liberty/piecegrid_gcd_tt_extracted.lib \
+		--netlist $(GCD_EXTRACTED) --out build/gcd/extracted --report reports/gcd-tt-extracted.md -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -114,6 +114,7 @@ class Characterizer:
                  netlist: Path | None = None, header_liberty: Path | None = None, kind: str = "plain"):
         self.corner = kit.corner(corner)
         self.kind = kind          # netlist kind: "plain" (the kit's netlists) or "extracted" (Magic)
+        self.netlist = Path(netlist) if netlist is not None else None    # the subckts' file (None: the kit's)
         for c in cells:      # fill/decap/tap/diode, tri-state and sequential cells: refused before anything runs
             refuse(c, corner)
         self.header = read_header(header_liberty or kit.shipped_liberty(corner))

@@ -319,6 +319,9 @@ def parser() -> argparse.ArgumentParser:
     g.add_argument("--report", type=Path, default=None, help="also write the report here (e.g. reports/gcd-tt.md)")
     g.add_argument("--paths", type=int, default=5, help="worst setup paths compared stage by stage (default: 5)")
     g.add_argument("--corner", default=None, help="corner of both libraries and of the referee (default: tt)")
+    g.add_argument("--netlist", type=Path, default=None,
+                   help="SPICE file of the cells' subckts the referee simulates (default: the kit's plain netlists; "
+                        "e.g. the Magic extraction piecegrid's library was characterised on)")
     g.add_argument("-j", "--jobs", type=_jobs, default=cores(), help="ngspice processes at once (default: %(default)s)")
     g.add_argument("--cache", type=Path, default=Path("build/cache"), help="result cache folder (default: %(default)s)")
     g.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
@@ -330,7 +333,11 @@ def parser() -> argparse.ArgumentParser:
     x = sub.add_parser("extract", help="Magic-extract cells into one SPICE file for --netlist, LVS-checked",
                        description="Extract CELLS from the kit's layouts with Magic (C only, or R and C), check each "
                                    "against the kit's plain netlist with Netgen LVS, and write OUT/extracted_<method>.spice.")
-    x.add_argument("--cells", type=_cells, default=list(CELLS), help="default: " + ",".join(CELLS))
+    xw = x.add_mutually_exclusive_group()
+    xw.add_argument("--cells", type=_cells, default=list(CELLS), help="default: " + ",".join(CELLS))
+    xw.add_argument("--cells-from-netlist", type=Path, metavar="VERILOG",
+                    help="every cell kind a gate-level Verilog netlist instantiates that piecegrid characterises "
+                         "(cells without timing, and those it does not characterise yet, are named and left out)")
     x.add_argument("--method", choices=("c", "rc"), default="c",
                    help="c: capacitance only; rc: resistance and capacitance (default: %(default)s)")
     x.add_argument("--out", type=Path, default=Path("build/extracted"), help="output folder (default: %(default)s)")
@@ -581,8 +588,10 @@ def cmd_design(args) -> int:
     _writable_dir(args.out, "--out")
     if args.report is not None:
         _writable_dir(args.report.parent, "--report")
-    d = job.prepare(job.Design(args.verilog, args.spef, args.sdc, args.liberty, kit.corner(args.corner).name),
-                    args.out)
+    if args.netlist is not None and not args.netlist.is_file():
+        raise PiecegridError(f"--netlist {args.netlist}: no such file")
+    d = job.prepare(job.Design(args.verilog, args.spef, args.sdc, args.liberty, kit.corner(args.corner).name,
+                               netlist=args.netlist), args.out)
     text, _ = job.run(d, args.out, _runner(args), args.paths)
     for target in [args.out / "report.md"] + ([args.report] if args.report is not None else []):
         write_atomic(target, text)
@@ -597,6 +606,8 @@ def cmd_check(args) -> int:
 
 def cmd_extract(args) -> int:
     from .extract import extract_library
+    if args.cells_from_netlist is not None:
+        args.cells = netlist_cells(args.cells_from_netlist, "tt", skip_unsupported=True)
     _writable_dir(args.out, "--out")
     extract_library(args.cells, args.method, args.out)
     return 0

@@ -18,8 +18,10 @@ def library_name(tag: str, grid: Grid) -> str:
 
 def comment(ch: Characterizer, grid: Grid | None) -> str:
     h = ch.header
+    source = (f"the kit's {ch.kind} netlists" if getattr(ch, "netlist", None) is None else
+              f"the {ch.kind} netlists of {ch.netlist.name}" if ch.kind != "plain" else f"the netlists of {ch.netlist.name}")
     text = (f"Written by piecegrid. Every value in a cell group comes from piecegrid's own ngspice runs\n"
-            f"of the kit's {ch.kind} netlists ({ch.corner.name}, {h.nom_voltage:g} V, {h.nom_temperature:g} C).\n"
+            f"of {source} ({ch.corner.name}, {h.nom_voltage:g} V, {h.nom_temperature:g} C).\n"
             f"Units, thresholds and slew derate are read from {h.source} and matched.")
     if grid is not None:
         text += f"\nGrid {grid.size}x{grid.size}: index_1 {grid.spacing_1}, index_2 {grid.spacing_2}."

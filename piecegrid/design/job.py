@@ -27,6 +27,7 @@ class Design:
     corner: str = "tt"
     top: str = ""
     used: dict = field(default_factory=dict)        # cell -> instances
+    netlist: Path | None = None        # the cells' subckts the referee simulates (None: the kit's plain netlists)
 
 
 def library_comment(liberty: Path) -> list[str]:
@@ -97,11 +98,12 @@ def run(d: Design, out: Path, runner, paths: int = 5, log=print) -> tuple[str, d
     hold_shipped = _same_path(d, lib_shipped, hold, "min")
     verdicts = []
     cellsets = {c for p in (worst[0], hold) for (_, c, *_) in referee._stages(p)}
-    ch = Characterizer([kit.short_name(c) for c in sorted(cellsets)], d.corner, runner)
+    ch = Characterizer([kit.short_name(c) for c in sorted(cellsets)], d.corner, runner, d.netlist)
     ch.derive_logic()
     lib_cells = read_library(d.liberty)[1]
     for kind, p, p_shipped in (("setup", worst[0], pairs[0][0]), ("hold", hold, hold_shipped)):
-        deck = referee.build(p, spef, ch.cells, ch.header, lib_cells, corner=d.corner, ports=referee.port_loads(d.sdc),
+        deck = referee.build(p, spef, ch.cells, ch.header, lib_cells, netlist=d.netlist, corner=d.corner,
+                             ports=referee.port_loads(d.sdc),
                              title=f"{d.top} worst {kind} path: {p.startpoint} -> {p.endpoint}",
                              delay="max" if kind == "setup" else "min")
         (out / f"referee_{kind}.sp").write_text(deck.text)
@@ -113,7 +115,7 @@ def run(d: Design, out: Path, runner, paths: int = 5, log=print) -> tuple[str, d
     return text, figures
 
 
-def referee_section(verdicts) -> str:
+def referee_section(verdicts, netlists: str = "the kit's plain cell netlists") -> str:
     rows, notes = [], []
     for kind, v in verdicts:
         end = v.endpoint
@@ -148,7 +150,7 @@ def referee_section(verdicts) -> str:
                            "arrival piecegrid", "arrival shipped"], srows))
     return ("## SPICE as referee\n\nArrival at the endpoint after the launch pin's 50 % crossing (a launching "
             "flip-flop's clock pin: the flop is simulated, its clock-to-Q included): ngspice on the "
-            "transistor-level path (the kit's plain cell netlists, the path's SPEF R and C; side inputs at the vector "
+            f"transistor-level path ({netlists}, the path's SPEF R and C; side inputs at the vector "
             "of the timing group OpenSTA takes with piecegrid's library: slowest for setup, fastest for hold), "
             "and OpenSTA under each "
             "library on the same pins and edges. Error = (OpenSTA - ngspice) / ngspice.\n\n"
@@ -170,6 +172,7 @@ def report(d: Design, timing: dict, diffs: dict, pairs: list, verdicts: list, pn
     lines.append("Cell stages only (each row: the cell's delay to that output pin and the output slew); "
                  "the same pins and edges under the shipped library.\n")
     lines.append(compare.paths_section(pairs))
-    lines.append("\n" + referee_section(verdicts))
+    lines.append("\n" + referee_section(verdicts, f"the cells of {d.netlist.name}" if d.netlist else
+                                        "the kit's plain cell netlists"))
     lines.append(f"OpenSTA runs, comparison and referee: {seconds:.0f} s wall.\n")
     return "\n".join(lines)
