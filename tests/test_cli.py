@@ -129,3 +129,17 @@ def test_the_same_cell_set_may_be_rewritten(out, tmp_path):
                      "-j", "1", env=env, cwd=tmp_path)
     assert_refused(proc, "ngspice failed")
     assert calls.is_file()
+
+
+def test_characterize_release_writes_each_cell_on_its_certified_grid(tmp_path, sample_cache):
+    """--release: buf_1 on the grid certify.py releases (its certificate in the timing group), the tie cell
+    beside it; OpenSTA and Yosys read the file (--check)."""
+    cache = Path(sample_cache.path).parent
+    proc = piecegrid("characterize", "--cells", "buf_1,conb_1", "--release", "--out", str(tmp_path), "--cache",
+                     str(cache), "--check", "--quiet")
+    assert proc.returncode == 0, proc.stderr
+    lib = tmp_path / "piecegrid_tt_release.lib"
+    text = lib.read_text()
+    assert "certified: worst bilinear error against ngspice" in text and "NOT CERTIFIED" not in text
+    assert 'cell ("sky130_fd_sc_hd__conb_1")' in text and "on certified release grids" in proc.stdout
+    assert "OpenSTA read piecegrid_tt_release.lib: 2 of 2 cells, no error, no warning" in proc.stdout

@@ -104,6 +104,33 @@ must equal the arrival with that library alone (`piecegrid/proofs/scenes.py`, `s
 shared by two scenes does not do that: OpenSTA reduces a parasitic network once, with the first
 scene's drivers (measured: the second scene's arrival moved 1.6 %).
 
+The six sets run at once (`cli.run_sets`: one thread a set, their ngspice runs sharing one limit of
+`-j` processes, `runner.Gate`): while one set fits, places indices or waits on its slowest batch, the
+others' points keep the cores busy. A slot that frees goes to the waiting batch whose round has the
+fewest batches still to start, so a set's small rounds (a max_capacitance round, a certification
+round) are not queued behind another set's thousands of table points.
+
+**The full release study, seen** (`make study`, empty cache, 8 cores, 2026-12-17, `reports/release.md`;
+one core lent to other work for about ten minutes of it; the run used the first shared limit, a plain
+semaphore, before the gate above): **2 h 03 min wall**, 353569 ngspice points, 15.8 h of ngspice
+process time (56884 s: 118.5 min on 8 cores, so the cores were busy 96 % of the wall time).
+
+| set | points | ngspice | certified worst | largest release table | shipped median after k |
+|---|---|---|---|---|---|
+| tt plain | 56185 | 8084 s | 4.64 % | a21oi_1 11x11 | 17.8 / 24.2 / 9.6 / 18.6 % (≤ 25) |
+| ss plain | 50299 | 8160 s | 4.99 % | a21oi_1, mux2i_1, nand2_1 7x7 | 18.4 / 24.4 / 9.5 / 18.7 % (≤ 25) |
+| ff plain | 77218 | 12745 s | 4.80 % | clkinv_8 17x17, a21oi_1 15x15 | 19.2 / 24.8 / 11.8 / 19.0 % (≤ 25) |
+| tt extracted | 49307 | 7851 s | 4.48 % | a21oi_1 9x9 | 6.7 / 5.5 / 8.5 / 5.4 % (≤ 10) |
+| ss extracted | 48536 | 7473 s | 4.96 % | a21oi_1, clkinv_8, nand2_1 7x7 | 6.9 / 6.0 / 7.9 / 5.8 % (≤ 10) |
+| ff extracted | 72024 | 12571 s | 4.74 % | clkinv_8 15x15 | 8.4 / 8.9 / **10.4** / 7.0 % (≤ 10) |
+
+(shipped median: cell_rise / cell_fall / rise_transition / fall_transition, after the corner tracking
+factor k below.) Every cell of every set is certified within 5 % at its validation runs. The ff
+corner costs most: its tables need 11 to 17 points a side for a21oi_1, clkinv_8, nand2_1, xnor2_4 and
+mux2i_1 (why ff needs them was not looked into), 44239 and 38976 certification points against 15736
+to 23858 at tt and ss. **Extracted ff rise_transition misses its 10 % bound: 10.4 % after k** (21.1 %
+raw), as before this session; no CI test covers it (CI samples extracted netlists at tt).
+
 ## Characterising another cell
 
 Any combinational sky130_fd_sc_hd cell works the same way; pins and area come from the kit's LEF:
@@ -450,6 +477,23 @@ project's runs:
   the transient instead and reading the current later does not do: after 10 ns it was 711 pA, after
   1 us 24.5 pA, after 10 us 20.7 pA (a quasi-DC settling over microseconds).
 
+Against the kit's shipped tt tables at its own index points (`reports/sequential-tt.md`, the evidence
+command with `--cells dfxtp_1,dfrtp_1,dfstp_2,dlxtp_1`, 2026-12-17; error (shipped - ours) / max(|ours|,
+1/2 x 0.0005 pF x VDD^2), median / worst), Magic-extracted: the clock pin's energy 2.7 to 5.6 % / 7.8 to
+9.9 % for the four cells (plain netlists: 110 to 137 %, the internal clock wiring's capacitance
+missing); Q's rise_power 1.6 to 5.1 % / 8.1 to 12.5 %; Q's fall_power 14.3 to 71.1 % / 62 to 409 % (it
+crosses zero near -1/2 C VDD^2, so most of that is the floor's share); D's own energy about half the
+kit's on its rise (the kit's 2.05x to 2.14x ours on the flops, 1.8x on dlxtp_1) and two thirds on its
+fall; leakage per state 22.7 to 45.2 % / 32 to 75 % (both directions). Not looked into further: the D pin
+tables (which clock levels and stored values the kit averaged over is not written in its Liberty), and
+the leakage spread, which the combinational cells show too (see "Power").
+
+dlxtp_1 against the kit's (same report): Magic-extracted GATE->Q delay 4.1 % / 10.6 %, transition
+7.5 % / 12.3 %, D->Q delay 6.2 % / 11.1 %, transition 6.9 % / 12.5 %, setup_falling 16.7 / 61.8 ps,
+hold_falling 18.5 / 80.5 ps, GATE's min_pulse_width 0.0 / 6.2 ps, pin capacitance GATE +13.2 %, D +15.2 %;
+plain: GATE->Q delay 41.7 % / 95.0 %, D->Q 25.5 % / 67.5 %. Off-grid (7x7 and 3x3 tables against fresh
+runs): delay worst 0.8 %, transition 0.4 %, setup 8.6 ps, hold 9.1 ps (extracted).
+
 CI (`tests/test_sequential.py`, `tests/test_sequential_latch.py`, the extracted dfxtp_1 and dlxtp_1): the
 leakage states are the kit's (as sets of literals) and cell_leakage_power their mean; the pins'
 internal_power groups and Q's; OpenSTA's `report_power` on one instance with only the clock toggling
@@ -515,8 +559,8 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
 * CI (`tests/test_gcd.py`, about 2 min on 2 cores): a slice of gcd's cell kinds written for the tests
   (`tests/cases/gcd_slice/`: netlist, SPEF, SDC; clkinv_1, o21ai_0, nand2_1, buf_2, conb_1 and two
   dfxtp_1, the flop's constraints at two slews), characterised afresh on 5x5 log/log, timed both ways,
-  its worst setup and hold paths refereed within 5 % (seen: -3.72 % and +0.01 %; shipped +0.96 % and
-  +4.24 %); a library lacking the flop refused by name; the Verilog and SPEF readers on malformed
+  its worst setup and hold paths refereed within 5 % (seen: -3.95 % and +0.01 %; shipped +8.46 % and
+  +4.24 %; the setup path starts at the launching dfxtp_1's CLK, the flop simulated); a library lacking the flop refused by name; the Verilog and SPEF readers on malformed
   input; the coverage counts and the committed report.
 
 ## What CI checks (`make test`)
@@ -616,39 +660,29 @@ unset.
 
 ## What it costs (`make bench`, and each study's report)
 
-`make bench` prints, with the machine's core count: points/s/core of the batched runner against one
-ngspice process per point on the same 147 fresh points (clkinv_8 and nand2_1 on 7x7 log/log), the
-same batched run without the early stop, the floor (one arc's points in one process, model load
-taken out), and a projection of the full release study from a 9-point sample per cell, corner and
-netlist kind times the points each cell needed in the last tt study (`reports/cost-tt.json`). Seen on
-2026-12-17, `taskset -c 2,3 python -m piecegrid.bench -j 2` (what `make bench JOBS=2` runs; 8-core
-machine, 2 cores available to the run, `make test` running on two others), with today's rules
-(trapezoidal /35, early stop at 0.1 % of the rail):
+The full release study (six sets at once, 8 cores, empty cache; "Corners and netlist kinds" above):
+**2 h 03 min**, 15.8 h of ngspice process time for 353569 points. The goal of issue 10, 60 min on 8
+cores, is **missed by about 2x**. What moved it this session (2026-12-17), each kept only with its
+accuracy shown unchanged (see "How it runs ngspice"):
 
-* batched 8.939 points/s/core; one process per point loading the kit's whole model section 0.281
-  (**31.84x**); one process per point with the trimmed model files 3.995 (2.24x).
-* early stop: the batched run without it 7.552 points/s/core; with it 1.25x fewer time points
-  (194462 against 242343), 1.17x fewer ngspice process seconds (14.4 s against 16.9 s), 1.18x wall.
-* floor 0.110 s a point (9.071 points/s/core, model load 0.15 s a process); achieved **0.99 of it**:
-  job control costs nothing measurable, ngspice per point is the whole cost.
-* projection on 2 cores: tt plain 125.4 min, ss plain 132.6, ff plain 138.8, tt extracted 127.6,
-  ss extracted 226.2, ff extracted 129.0; **all six sets 879.5 min** on 2 cores, of which Python
-  10.4 min a set. On 8 cores that is about 220 min: the goal of 60 min is missed by about 3.7x.
+* parallel fingers merged into one instance with `m` (`spice/parallel.py`): clkinv_8 3.3x, xnor2_4 3.5x
+  (plain) less ngspice time, the others as they were;
+* `alter` instead of `alterparam` + `reset` (which re-read the deck and its model files for every
+  point): about a fifth of every point's cost;
+* the six sets at once, sharing the cores (`cli.run_sets`, `runner.Gate`): the Python of one set (fits,
+  index placement, checks, reports: 348 to 625 s a set, `python_s` in `reports/cost-*.json`) and the
+  waits at its round barriers no longer idle the machine; ngspice was busy 96 % of the wall time;
+* the early stop removed (a correctness fix, not a saving: it cut internal nodes' energy).
 
-Earlier the same day, with the early stop at 1 % (before the energy from VPWR needed 0.1 %), the same
-command on loaded cores gave batched 5.605 points/s/core, 28.52x, floor 0.094 s a point (0.53 of it),
-and 1307.9 min on 2 cores; the spread between the two runs is mostly the machine's load.
+Per point, tt plain: 8084 s of ngspice for 56185 points (0.144 s a point), where the last study
+before this session recorded 34319 s for 55561 (0.618 s a point, `reports/cost-tt.json` at 198df74;
+on a machine shared with 3 other ngspice jobs, so part of that is load); alone on the idle machine,
+`make study CORNERS=tt NETLISTS=plain` with merged fingers but still `reset`: 9838 s, 25 min 56 s wall.
+Where the rest goes: points, not their cost. Tables of the 12 grids 22272 to 22793 points a set (fixed
+by the study), evaluation 9040 to 9384, and certification 15736 to 44239: the ff sets need 11 to 17
+points a side for five cells, and their certification alone is 44239 and 38976 points.
 
-The same command earlier that day, with Gear integration at /50 and the early stop (the rule before
-the one below): batched 4.389 points/s/core, floor 0.153 s a point, projection 1730.2 min on 2 cores;
-the early stop there 1.20x fewer ngspice process seconds (28.8 s against 34.6 s), 1.16x wall.
-
-Each study report states the wall time and the ngspice points of every phase. The fresh tt plain
-study (`make study CORNERS=tt NETLISTS=plain`, empty cache, 8 cores shared with 3 other ngspice jobs):
-55561 points, 9.53 h of ngspice process time (the same points cost 11.28 h with the kit's whole
-model section), 82 min wall: tables 1599 s (22272 points), evaluation 872 s (9042), certification
-2206 s (23650), Python phases 624 s in all. The tt extracted study (6 jobs, cache holding 595 set-up
-points): 56 min wall.
+BENCH_PLACEHOLDER
 
 ## How it runs ngspice
 
