@@ -483,8 +483,8 @@ command with `--cells dfxtp_1,dfrtp_1,dfstp_2,dlxtp_1`, 2026-12-17; error (shipp
 9.9 % for the four cells (plain netlists: 110 to 137 %, the internal clock wiring's capacitance
 missing); Q's rise_power 1.6 to 5.1 % / 8.1 to 12.5 %; Q's fall_power 14.3 to 71.1 % / 62 to 409 % (it
 crosses zero near -1/2 C VDD^2, so most of that is the floor's share); D's own energy about half the
-kit's on its rise (the kit's 2.05x to 2.14x ours on the flops, 1.8x on dlxtp_1) and two thirds on its
-fall; leakage per state 22.7 to 45.2 % / 32 to 75 % (both directions). Not looked into further: the D pin
+kit's on its rise (the kit's 2.05x to 2.14x ours on the flops, 1.8x on dlxtp_1), and on its fall two
+thirds of the kit's on the flops (1.15x on dlxtp_1); leakage per state 22.7 to 45.2 % / 32 to 75 % (both directions). Not looked into further: the D pin
 tables (which clock levels and stored values the kit averaged over is not written in its Liberty), and
 the leakage spread, which the combinational cells show too (see "Power").
 
