@@ -777,8 +777,10 @@ piecegrid/
                     the ss and ff bounds are read after)
   header.py         the shipped Liberty header: units, thresholds, derate
   logic.py          truth tables -> functions, arcs, side vectors
-  spice/            deck templates (*.sp), deck.py fills them, ngspice.py runs one process
-  runner.py         batches, thread pool, cache, progress
+  spice/            deck templates (*.sp), deck.py fills them, ngspice.py runs one process, parallel.py
+                    merges parallel identical fingers into one instance with m
+  runner.py         batches, thread pool, cache, progress; Gate: the ngspice slots sets running at
+                    once share; process_pool/pool_map: worker processes for fits and placement
   interrupt.py      child processes stopped on SIGINT/SIGTERM
   cache.py          the resumable result cache
   measure.py        what a point measures and how its numbers are checked
@@ -799,17 +801,19 @@ piecegrid/
   power/            internal.py (arc and input pin energy, input_pin.sp), leakage.py (leakage.sp),
                     check.py (shipped comparison, off-grid check, planted faults), sta.py
                     (report_power.tcl), report.py (reports/power-tt.md)
-  sequential/       flip-flops: bench.py (deck cell.sp, waveforms), one module per measurement with its
-                    .sp body: state, clock_to_q, constraints (setup/hold by bisection; pulse_width uses
-                    it), pin_caps, asynchronous (clear/preset, recovery, removal); flop.py calls them;
-                    liberty.py writes the cell; evidence.py compares with the shipped tables;
-                    semantics.py, faults.py (setup/hold swap), sta.py with counter.v/.ys/.tcl
-                    (dfflibmap, abc, report_checks)
+  sequential/       flip-flops and latches: bench.py (deck cell.sp, waveforms), one module per
+                    measurement with its .sp body: state, clock_to_q, constraints (setup/hold by
+                    bisection, a latch's against its closing edge; pulse_width uses it), transparent
+                    (a latch's D->Q), pin_caps, asynchronous (clear/preset, recovery, removal), power
+                    (pin_power.sp, leakage_cell.sp, power_clock.tcl); flop.py calls them; liberty.py
+                    writes the cell; evidence.py compares with the shipped tables; semantics.py,
+                    faults.py (setup/hold swap), sta.py with counter.v/.ys, enable_register.v/.ys,
+                    latch_register.v/.ys and counter.tcl (dfflibmap, abc, report_checks)
   study.py          the default job; report.py and plots.py write its report
   verilog.py        gate-level Verilog: modules, ports, nets, instances (strict, errors with file:line)
   coverage.py       which of the kit's cells piecegrid characterises, and why not the others
   design/           a routed design: timing.tcl and sta.py (OpenSTA), spef.py, compare.py, referee.py +
-                    referee.sp (a path in ngspice), job.py (`piecegrid design`; refuses a library
+                    referee.sp, referee_source.sp (a path in ngspice, a launching flop included), job.py (`piecegrid design`; refuses a library
                     lacking a used cell), release_cost.py (the certified release, measured and projected)
 ```
 
