@@ -169,6 +169,8 @@ def _async_pin(t: Text, f) -> None:
     i1, i2 = f.constraint_index
     _pin_head(t, b.asynchronous, "input")
     _caps(t, f.pin_caps[b.asynchronous])
+    if f.power is not None and b.asynchronous in f.power.pins:
+        pin_power_group(t, f.power.pins[b.asynchronous])
     for kind in ("recovery", "removal"):
         t.open("timing ()")
         t.attr("related_pin", f'"{b.clock}"')

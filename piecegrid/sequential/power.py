@@ -6,8 +6,9 @@ cells (power/internal.py) and the kit's Liberty:
                latch: low only, where it is closed), mean over those and the two stored values. Over
                PIN_SLEWS log-spaced input_transition_time points from 0.01 ns to max_transition, each
                window ending PIN_HOLD_NS after its ramp; Q, sampled at each window's end, must not have
-               moved. Written as the pin's internal_power (OpenSTA adds it on every toggle of the pin).
-               An enable (edfxtp's DE) or a clear/preset pin gets no pin table yet.
+               moved; an enable (edfxtp's DE) toggles with D at the stored value, a clear or preset with
+               Q at the value it forces. Written as the pin's internal_power (OpenSTA adds it on every
+               toggle of the pin).
   arc energy   Q related to the clock: the CLK->Q table runs' energy from VPWR over each edge's window,
                E - 1/2 C VDD^2 - the clock pin's own energy on its rising edge at that slew (+ the rest of
                a rising Q's swing, C VDD (VDD - v(Q)), where its window ends short of VDD); a latch's Q
@@ -49,7 +50,7 @@ LOAD_MIN_PF = 0.0005          # Q's load meanwhile: the tables' first index_2 va
 
 @dataclass
 class FlopPower:
-    pins: dict = field(default_factory=dict)        # pin -> PinPower (the clock, D)
+    pins: dict = field(default_factory=dict)        # pin -> PinPower (every input)
     arcs: dict = field(default_factory=dict)        # related pin -> {rise_power, fall_power: array}
     arc_index: dict = field(default_factory=dict)   # related pin -> (index_1, index_2)
     leakage: list = field(default_factory=list)     # [Leakage] per reachable state
@@ -60,9 +61,15 @@ def pin_slews(b: Bench) -> np.ndarray:
 
 
 def _pin_cases(b: Bench) -> list[tuple[str, int, int]]:
-    """(pin, clock level, stored value): the clock toggles with D = Q; D toggles with the clock steady."""
+    """(pin, clock level, stored value): the clock toggles with D = Q; D toggles with the clock steady (a
+    latch's: closed); an enable toggles with D = Q, so either way Q keeps its value; an active-low clear
+    or preset toggles with Q already at the value it forces."""
     cases = [(b.clock, 0, q) for q in (0, 1)]
     cases += [(b.data, c, q) for c in ((0,) if b.latch else (0, 1)) for q in (0, 1)]
+    if b.enable:
+        cases += [(b.enable, c, q) for c in (0, 1) for q in (0, 1)]
+    if b.asynchronous:
+        cases += [(b.asynchronous, c, b.forced) for c in (0, 1)]
     return cases
 
 
@@ -72,14 +79,17 @@ def _pin_task(b: Bench, pin: str, clock_level: int, stored: int, slew: float):
     clk, d = Wave(0.0), Wave(b.vdd * stored)
     clk.ramp(50e-12, fr, b.vdd).ramp(50e-12 + fr + PRE_HIGH_S, ff, 0.0)      # stores `stored`
     ready = clk.end + PRE_HIGH_S
-    moving = clk if pin == b.clock else d
-    if pin == b.data:
+    waves = {b.clock: clk, b.data: d}
+    if pin not in waves:                                                          # an enable, a clear or preset
+        waves[pin] = Wave(b.static[pin])
+    moving = waves[pin]
+    if pin != b.clock:
         if clock_level:
             clk.ramp(ready, fr, b.vdd)                                           # captures `stored` again
             ready = clk.end + PRE_HIGH_S
-        if stored:
-            d.ramp(ready, ff, 0.0)                                               # D starts its rise from 0
-            ready = d.end + PRE_HIGH_S
+        if moving.level > 0:
+            moving.ramp(ready, ff, 0.0)                                          # the pin starts its rise from 0
+            ready = moving.end + PRE_HIGH_S
     hold = PIN_HOLD_NS * 1e-9
     a1 = ready
     moving.ramp(a1, r, b.vdd)
@@ -89,7 +99,7 @@ def _pin_task(b: Bench, pin: str, clock_level: int, stored: int, slew: float):
     b2 = moving.end + hold
     label = (f"{b.cell} input pin {pin} energy ({b.clock}={clock_level if pin == b.data else 'toggling'}, "
              f"{b.out} stored {stored}) at input_transition_time={slew:g}")
-    return b.task("pin_power.sp", "pin_power", {b.clock: clk, b.data: d}, LOAD_MIN_PF * 1e-12 / b.cf,
+    return b.task("pin_power.sp", "pin_power", waves, LOAD_MIN_PF * 1e-12 / b.cf,
                   b2 + 10e-12, min(r, f) / PIN_STEPS_PER_RAMP, label, pin=pin, out=b.out, a1=num(a1), b1=num(b1),
                   a2=num(a2), b2=num(b2))
 

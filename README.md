@@ -460,9 +460,9 @@ project's runs:
 * **Pin energy**: the clock (a latch's GATE) rising and falling with D at the stored value, so Q stays
   put (mean over the two stored values), and D rising and falling with the clock low and high (a
   latch: low only) at 7 log-spaced input_transition_time points, each window 2 ns after its ramp, Q
-  sampled at each window's end and refused if it moved (`pin_power.sp`). Written as the pin's
-  internal_power; OpenSTA adds it on every toggle of the pin. An enable (DE) or a clear/preset pin gets
-  no table yet.
+  sampled at each window's end and refused if it moved (`pin_power.sp`); an enable (DE) toggling with
+  D at the stored value, a clear or preset with Q already at the value it forces. Written as the pin's
+  internal_power; OpenSTA adds it on every toggle of the pin.
 * **Q's internal_power related to the clock**, on the CLK->Q grid, from the CLK->Q table runs
   themselves (`clock_to_q.sp` integrates i(VPWR) over each edge's window): E(VPWR) - 1/2 C VDD^2 - the
   clock pin's own energy on its rising edge at that slew, plus the rest of a rising Q's swing; a
