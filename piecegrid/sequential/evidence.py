@@ -71,8 +71,9 @@ def _shipped_timing(cell, pin: str, ttype: str):
     return found[0]
 
 
-def compare_clock_to_q(flops: dict, ref: dict, runner: Runner) -> list[Compared]:
-    """CLK->Q delay and transition at the shipped index points."""
+def compare_clock_to_q(flops: dict, ref: dict, runner: Runner, power: bool = False) -> list[Compared]:
+    """CLK->Q delay and transition at the shipped index points (with power: the flops' power as well, from
+    the same runs)."""
     benches = {c: f.bench for c, f in flops.items()}
     axes = {}
     for c, f in flops.items():
@@ -86,7 +87,7 @@ def compare_clock_to_q(flops: dict, ref: dict, runner: Runner) -> list[Compared]
             for t in ARC_TYPES[arc_type]:
                 out.append(Compared(c, arc_type, t, ours_cq[c][t].size, ours_cq[c][t].ravel(),
                                     cq.tables[t].values.ravel()))
-        if f.power is not None:
+        if power and f.power is not None:
             out += _compare_power(f, ref[c], ours_cq[c], axes[c])
     return out
 
@@ -151,7 +152,7 @@ def compare(flops: dict, runner: Runner, corner: str = "tt") -> list[Compared]:
     from .liberty import timing_types
     benches = {c: f.bench for c, f in flops.items()}
     ref = {c: shipped_cell(kit.shipped_liberty(corner), c) for c in flops}
-    out = compare_clock_to_q(flops, ref, runner)
+    out = compare_clock_to_q(flops, ref, runner, power=True)
     latches = {c: f for c, f in flops.items() if f.bench.latch}
     if latches:
         out += compare_transparent(latches, ref, runner)
