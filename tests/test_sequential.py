@@ -179,7 +179,7 @@ def test_characterize_command_writes_the_flop(flop, sample_cache, tmp_path):
     assert np.allclose(setup.tables["rise_constraint"].values, f.constraint["setup"]["rise_constraint"], atol=1e-5)
 
 
-@pytest.mark.parametrize("cell,words", [("sdfxtp_1", "SCE"), ("dlxtp_1", "latch"), ("dfbbp_1", "SET_B"),
+@pytest.mark.parametrize("cell,words", [("sdfxtp_1", "SCE"), ("dlxtn_1", "active-low enable"), ("dfbbp_1", "SET_B"),
                                         ("dfxbp_1", "Q_N")])
 def test_sequential_cells_not_done_are_refused(cell, words, tmp_path):
     proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", cell, "--out",
