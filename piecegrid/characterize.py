@@ -229,7 +229,9 @@ class Characterizer:
                     for s in slews:
                         points.append(Point(arc, s, load, self.pf(LOAD_MIN), guess(cname, o, load)))
                         owner.append((cname, o))
-            which = ", ".join(f"{kit.short_name(c)}.{o}" for c, o in loads)
+            names = [f"{kit.short_name(c)}.{o}" for c, o in loads]
+            # a progress line, not a list: a netlist's 60 outputs would wrap every redraw
+            which = ", ".join(names[:4]) + (f", ... {len(names) - 4} more" if len(names) > 4 else "")
             results = run_points(self.runner, self.measurers(), points,
                                  f"max_capacitance search, round {rnd + 1} ({len(loads)} outputs: {which})")
             worst: dict[tuple, float] = {}

@@ -8,6 +8,8 @@ shipped  the index points of the kit's shipped table for the same arc
 
 from __future__ import annotations
 
+import math
+
 import numpy as np
 from scipy.stats import qmc
 
@@ -22,10 +24,16 @@ def _far(x: float, indices: np.ndarray) -> bool:
     return bool(np.all(np.abs(x - indices) > MIN_GAP * np.maximum(np.abs(indices), 1e-30)))
 
 
+def _sobol(seed: int, n: int) -> np.ndarray:
+    """The first 2^m >= n points of a scrambled Sobol sequence: a whole power of two keeps its balance
+    (and scipy's warning away); its first n are the points `random(n)` gives, so nothing placed moves."""
+    return qmc.Sobol(d=2, scramble=True, seed=seed).random_base2(max(1, math.ceil(math.log2(n))))
+
+
 def offgrid(slew_range, load_range, slew_indices, load_indices, n: int = OFFGRID_PER_ARC):
     """n in-range points whose slew and load each differ by > 1 % from every grid index value."""
     (s0, s1), (l0, l1) = slew_range, load_range
-    sob = qmc.Sobol(d=2, scramble=True, seed=OFFGRID_SEED).random(4 * n)
+    sob = _sobol(OFFGRID_SEED, 4 * n)
     out = []
     for k, (u, v) in enumerate(sob):
         if k % 2 == 0:   # log-distributed: where log grids are dense
@@ -68,7 +76,7 @@ def validation(slew_range, load_range, index_1, index_2, n: int = VALIDATION_PER
     input, heavy load); none within 1 % of any index value of the grid, so none is a table point.
     """
     (s0, s1), (l0, l1) = slew_range, load_range
-    sob = qmc.Sobol(d=2, scramble=True, seed=VALIDATION_SEED).random(8 * n)
+    sob = _sobol(VALIDATION_SEED, 8 * n)
     out, seen = [], set()
     for k, (u, v) in enumerate(sob):
         if k % 2 == 0:

@@ -42,3 +42,23 @@ def test_bad_spacing_and_range():
     assert parse_spacing("log") == ("log", "log")
     assert parse_spacing("uniform,log") == ("uniform", "log")
     assert Grid(5, "uniform", "log").name == "5x5_uniform_log"
+
+
+def test_evaluation_points_keep_off_every_index_without_a_warning():
+    """Off-grid and validation points: n of them, in range, each coordinate > 1 % from every index
+    value, drawn from a whole power of two of Sobol points (scipy warns on any other count)."""
+    import warnings
+
+    from piecegrid.points import MIN_GAP, offgrid, validation
+    i1, i2 = index(0.01, 1.5, 9, "log"), index(0.0005, 0.2, 9, "uniform")
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        pts = {"offgrid": offgrid((0.01, 1.5), (0.0005, 0.2), i1, i2, 50),
+               "validation": validation((0.01, 1.5), (0.0005, 0.2), i1, i2, 48)}
+    for name, p in pts.items():
+        a = np.array(p)
+        assert len(a) == (50 if name == "offgrid" else 48) and len(set(p)) == len(p), name
+        assert np.all((a[:, 0] >= 0.01) & (a[:, 0] <= 1.5) & (a[:, 1] >= 0.0005) & (a[:, 1] <= 0.2)), name
+        for col, idx in ((0, i1), (1, i2)):
+            gap = np.abs(a[:, col][:, None] - idx[None, :]) / idx[None, :]
+            assert gap.min() > MIN_GAP, name

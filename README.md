@@ -682,7 +682,26 @@ Where the rest goes: points, not their cost. Tables of the 12 grids 22272 to 227
 by the study), evaluation 9040 to 9384, and certification 15736 to 44239: the ff sets need 11 to 17
 points a side for five cells, and their certification alone is 44239 and 38976 points.
 
-BENCH_PLACEHOLDER
+`make bench` (`piecegrid/bench.py`; 2026-12-17, idle machine, 8 cores, `make bench` and
+`taskset -c 0,1 .venv/bin/python -m piecegrid.bench -j 2`), 147 points (clkinv_8 and nand2_1, 7x7 log/log,
+both edges a point):
+
+| | 8 cores (`-j 8`) | 2 cores (`-j 2`) |
+|---|---|---|
+| batched, trimmed models | 11.960 points/s/core (30 processes, 1.5 s) | 27.935 points/s/core (9 processes, 2.6 s) |
+| one process per point, trimmed models | 4.822 | 7.776 |
+| one process per point, the kit's whole model section | 0.223 | 0.326 |
+| batched / one per point, kit's section (goal ≥ 15x) | **53.63x** | **85.76x** |
+| batched / one per point, trimmed models | 2.48x | 3.59x |
+| floor (model load taken out, one arc's points in one process) | 38.345 points/s/core; achieved 0.31 of it | 38.922; achieved 0.72 |
+| merged fingers against as written (ngspice process time) | 2.06x | 2.42x |
+
+At 8 cores the 147 points make too few batches to fill the pool (30 processes, 1.5 s wall), so the
+per-core rate there is start-up bound; the 2-core figure is the one a batch of a study sees. Peak
+ngspice resident memory 106 MB a process. The projection (the cost records of the last study, scaled by
+a timed 90-point sample per set): 162.2 min on 8 cores with the six sets at once (199.9 one after
+another), 625.4 min on 2 cores; the measured run took 123 min, so the projection overstates by about a
+third (the sample's 3x3 corners of a 9x9 grid include its heaviest loads).
 
 ## How it runs ngspice
 
