@@ -158,3 +158,22 @@ def test_latch_power_states_tables_and_opensta(latch, figures):
     assert got["leakage"] == pytest.approx(want["leakage"], rel=1e-4)
     figures.append(f"dlxtp_1 (extracted) power: report_power with GATE toggling {got['internal']:.4e} W against "
                    f"{want['internal']:.4e}; cell_leakage_power {cell.cell_leakage:.4g} nW, shipped {ref.cell_leakage:.4g} nW")
+
+
+def test_latch_offgrid_covers_every_arc_type(latch, figures):
+    """The written tables against fresh runs at off-grid points, for every arc type the latch's library
+    carries: GATE->Q, D->Q, setup/hold, the enable's pulse width and Q's internal power. The 3x3 grid
+    is not a release grid, so the bound here (25 % on the relative arc types) is a check on the lookup
+    (a wrong table, transposed axes or a wrong unit lands far past it), not the release rule."""
+    from piecegrid.sequential.evidence import offgrid, summary
+    ch, _, _, runner = latch
+    rows = offgrid(ch.flops, runner)
+    stats = {arc: (n, med, worst, unit) for _, arc, n, med, worst, unit in summary(rows)}
+    assert set(stats) == {"delay", "transition", "D->Q delay", "D->Q transition", "setup", "hold",
+                          "min_pulse_width", "Q internal power"}, stats
+    for r in rows:
+        assert np.all(np.isfinite(r.err)) and r.points == len(r.ours) == len(r.other), (r.arc_type, r.table)
+    loose = {a: round(s[2], 1) for a, s in stats.items() if s[3] == "%" and s[2] > 25.0}
+    assert not loose, loose
+    figures.append("dlxtp_1 (extracted, 3x3) off-grid: " + "; ".join(
+        f"{a} median {m:.1f} worst {w:.1f} {u} ({n})" for a, (n, m, w, u) in stats.items()))

@@ -227,21 +227,44 @@ def compare_async(flops: dict, ref: dict, runner: Runner, load: dict, est: dict)
 
 OFFGRID_CQ = 16           # CLK->Q points per flop, in range, > 1 % from every index value (points.offgrid)
 OFFGRID_CONSTRAINT = 4    # (clock slew, data slew) points per flop, each bisected for setup and hold, rise and fall
+OFFGRID_AXIS = (4, 2)     # off-grid values a side of the tensors for the other 2-D arcs (D->Q, clear/preset
+                          # arc) and the other constraints (recovery, removal; pulse widths over the first)
+
+
+def _axis_values(pairs: list, k: int) -> tuple[np.ndarray, np.ndarray]:
+    """k values a side from off-grid (x, y) pairs: every value > 1 % from every index on its own axis, so
+    the k x k tensor of them is off-grid too, and the existing table procedures run it unchanged."""
+    xs = np.array(sorted(dict.fromkeys(x for x, _ in pairs))[:k])
+    ys = np.array(sorted(dict.fromkeys(y for _, y in pairs))[:k])
+    if len(xs) < k or len(ys) < k:
+        raise PiecegridError(f"could not place {k} off-grid values a side")
+    return xs, ys
+
+
+def _lookup_1d(index, values, x) -> np.ndarray:
+    """A 1-D table (min_pulse_width over slew) as OpenSTA reads it: linear between its points."""
+    return np.interp(np.asarray(x, float), np.asarray(index, float), np.asarray(values, float))
 
 
 def offgrid(flops: dict, runner: Runner) -> list[Compared]:
-    """The flop's own tables (bilinear, as OpenSTA reads them) at off-grid points against fresh runs there:
-    CLK->Q as relative errors, setup and hold in ps (the table's interpolation error plus the
-    bisection's resolution)."""
+    """The flop's own tables (bilinear, as OpenSTA reads them; 1-D tables linear) at off-grid points against
+    fresh runs there: CLK->Q and Q's internal power (from the same runs), a latch's D->Q, a clear or preset
+    arc as relative errors; setup, hold, recovery, removal and the pulse widths in ps (the table's
+    interpolation error plus the bisection's resolution)."""
     from ..models.bilinear import lookup
     from ..points import offgrid as place
+    from ..power.check import floor as energy_floor
+    from . import asynchronous, power, transparent
     out = []
     benches = {c: f.bench for c, f in flops.items()}
-    cq_pts, cst_pts = {}, {}
+    cq_pts, cst_pts, axes, cst_axes = {}, {}, {}, {}
+    k_arc, k_cst = OFFGRID_AXIS
     for c, f in flops.items():
         (i1, i2), (k1, k2) = f.cq_index, f.constraint_index
         cq_pts[c] = place((i1[0], i1[-1]), (i2[0], i2[-1]), i1, i2, OFFGRID_CQ)
         cst_pts[c] = place((k1[0], k1[-1]), (k2[0], k2[-1]), k1, k2, OFFGRID_CONSTRAINT)
+        axes[c] = _axis_values(cq_pts[c], k_arc)
+        cst_axes[c] = _axis_values(place((k1[0], k1[-1]), (k2[0], k2[-1]), k1, k2, 4 * k_cst), k_cst)
     points = [clock_to_q.CqPoint(c, s, ld, f.est(ld)) for c, f in flops.items() for s, ld in cq_pts[c]]
     ran = clock_to_q.run(runner, benches, points, "CLK->Q off-grid")
     searches = []
@@ -251,7 +274,19 @@ def offgrid(flops: dict, runner: Runner) -> list[Compared]:
             searches += constraints.constraint_searches(b, [s], [d], f.constraint_load, f.est(f.constraint_load),
                                                         constraints.LATCH_KINDS if b.latch else constraints.KINDS)
     constraints.bisect(runner, benches, searches, "setup/hold off-grid")
+    load = {c: f.constraint_load for c, f in flops.items()}
+    est = {c: f.est(f.constraint_load) for c, f in flops.items()}
+    mpw, _ = pulse_width.tables(runner, benches, {c: cst_axes[c][0] for c in flops}, load, est)
+    latches = {c: f for c, f in flops.items() if f.bench.latch}
+    dq = transparent.tables(runner, latches, {c: axes[c] for c in latches}) if latches else {}
+    asyn = {c: f for c, f in flops.items() if f.bench.asynchronous}
+    if asyn:
+        ab = {c: f.bench for c, f in asyn.items()}
+        async_arc = asynchronous.arc_tables(runner, ab, {c: f.est for c, f in asyn.items()},
+                                            {c: axes[c] for c in asyn})
+        async_cst, _ = asynchronous.constraint_tables(runner, ab, {c: cst_axes[c] for c in asyn}, load, est)
     for c, f in flops.items():
+        b = f.bench
         (i1, i2), (k1, k2) = f.cq_index, f.constraint_index
         mine = [r for r in ran if r.point.cell == c]
         x1, x2 = np.array([r.point.slew for r in mine]), np.array([r.point.load for r in mine])
@@ -259,14 +294,47 @@ def offgrid(flops: dict, runner: Runner) -> list[Compared]:
             for t in ARC_TYPES[arc_type]:
                 model = lookup(i1, i2, f.cq[t], x1, x2).astype(float)
                 out.append(Compared(c, arc_type, t, len(mine), np.array([r.values[t] for r in mine]), model))
-        for kind in constraints.LATCH_KINDS if f.bench.latch else constraints.KINDS:
+        if f.power is not None and b.clock in f.power.arcs:
+            # Q's internal_power related to the clock, from the same runs' E(VPWR), as power.arc_power makes it
+            own = f.power.pins[b.clock]
+            got = [power.arc_power(b, r.values["energy_rise"], r.values["energy_fall"], r.values["end_rise"],
+                                   [r.point.slew], [r.point.load], own) for r in mine]
+            (p1, p2), tabs = f.power.arc_index[b.clock], f.power.arcs[b.clock]
+            for t in ("rise_power", "fall_power"):
+                out.append(Compared(c, "Q internal power", t, len(mine), np.array([float(g[t][0, 0]) for g in got]),
+                                    lookup(p1, p2, tabs[t], x1, x2).astype(float), energy_floor(b.vdd)))
+        for kind in constraints.LATCH_KINDS if b.latch else constraints.KINDS:
             for rise, t in ((True, "rise_constraint"), (False, "fall_constraint")):
                 got = [s for s in searches if s.probe.cell == c and s.probe.kind == kind and s.probe.data_rise == rise]
-                x1 = np.array([s.probe.clk_slew for s in got])
-                x2 = np.array([s.probe.data_slew for s in got])
-                model = lookup(k1, k2, f.constraint[kind][t], x1, x2).astype(float)
+                y1 = np.array([s.probe.clk_slew for s in got])
+                y2 = np.array([s.probe.data_slew for s in got])
+                model = lookup(k1, k2, f.constraint[kind][t], y1, y2).astype(float)
                 out.append(Compared(c, kind.removeprefix("latch_"), t, len(got), np.array([s.value for s in got]),
                                     model))
+        for t, ours in mpw.get(c, {}).items():
+            out.append(Compared(c, "min_pulse_width", t, len(ours), ours,
+                                _lookup_1d(f.mpw_index, f.mpw[t], cst_axes[c][0])))
+        a1, a2 = axes[c]
+        g1, g2 = np.meshgrid(a1, a2, indexing="ij")
+        if c in dq:
+            for arc_type in ("D->Q delay", "D->Q transition"):
+                for t in ARC_TYPES[arc_type]:
+                    out.append(Compared(c, arc_type, t, dq[c][t].size, dq[c][t].ravel(),
+                                        lookup(i1, i2, f.transparent[t], g1.ravel(), g2.ravel()).astype(float)))
+        if c in asyn:
+            delay, slew = asynchronous.tables_of(b)
+            for arc_type, t in (("async delay", delay), ("async transition", slew)):
+                out.append(Compared(c, arc_type, t, async_arc[c][t].size, async_arc[c][t].ravel(),
+                                    lookup(i1, i2, f.async_arc[t], g1.ravel(), g2.ravel()).astype(float)))
+            c1, c2 = cst_axes[c]
+            h1, h2 = np.meshgrid(c1, c2, indexing="ij")
+            for kind in ("recovery", "removal"):
+                ours = async_cst[c][kind]["rise_constraint"]
+                model = lookup(k1, k2, f.async_constraint[kind]["rise_constraint"], h1.ravel(), h2.ravel())
+                out.append(Compared(c, kind, "rise_constraint", ours.size, ours.ravel(), model.astype(float)))
+            ours = async_cst[c]["min_pulse_width"]["fall_constraint"]
+            out.append(Compared(c, "async min_pulse_width", "fall_constraint", ours.size, ours,
+                                _lookup_1d(k2, f.async_constraint["min_pulse_width"]["fall_constraint"], c2)))
     return out
 
 
@@ -301,6 +369,10 @@ def offgrid_report(rows: list[Compared], flops: dict) -> str:
     (i1, i2), (k1, k2) = f.cq_index, f.constraint_index
     lines = ["", f"## Off-grid: the written tables (CLK->Q {len(i1)}x{len(i2)}, constraints {len(k1)}x{len(k2)}) "
                  f"against fresh runs at points > 1 % from every index", "",
+             f"CLK->Q and Q's internal power at {OFFGRID_CQ} scattered points a cell, setup and hold at "
+             f"{OFFGRID_CONSTRAINT}; a latch's D->Q and a clear/preset arc on a {OFFGRID_AXIS[0]}x{OFFGRID_AXIS[0]} "
+             f"tensor of off-grid values, recovery and removal on {OFFGRID_AXIS[1]}x{OFFGRID_AXIS[1]}, the pulse "
+             f"widths at {OFFGRID_AXIS[1]} slews (1-D tables read linearly).", "",
              "(library - ngspice; the same measures as above)", "",
              "| cell | arc type | points | median | worst |", "|---|---|---|---|---|"]
     for cell, arc_type, n, med, worst, unit in summary(rows):

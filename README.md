@@ -400,12 +400,20 @@ the same 3x3 sample of the shipped points (`tests/test_extract.py`), each cell's
 dfrtp_1's clear arc is held to 10 % per arc type on its own; dfstp_2 is within 10 % on every arc type
 but is not in CI.
 
-The same command reads the written tables (CLK->Q on 7x7 log/log, constraints on the 3x3 shipped
-index points) at off-grid points, > 1 % from every index, against fresh runs there (16 CLK->Q points,
-4 bisected (clock slew, data slew) points per cell): extracted, CLK->Q delay worst 0.8 %, transition
-1.2 % over the three cells (the release rule's 5 % holds), setup worst 9.1 ps, hold 7.7 ps (a 3x3
-constraint table's interpolation, plus the 1 ps resolution); plain, delay 1.0 %, transition 1.1 %,
-setup 11.9 ps, hold 7.9 ps. This part is not in CI.
+The same command reads every written table (CLK->Q on 7x7 log/log, the constraints and pulse widths on
+the 3x3 shipped index points) at off-grid points, > 1 % from every index, against fresh runs there:
+CLK->Q and Q's internal power at 16 points a cell, setup and hold at 4 bisected (clock slew, data slew)
+points, the clear/preset arc and a latch's D->Q on a 4x4 tensor of off-grid values, recovery and removal
+on 2x2, the pulse widths at 2 slews (`reports/sequential-tt.md`, 2026-12-17). Extracted, worst over
+the four cells: CLK->Q delay 0.8 %, transition 1.2 %, clear/preset delay 0.2 %, transition 0.5 %
+(the release rule's 5 % holds on every delay and transition arc), Q internal power 10.1 % (dfrtp_1;
+median 0.0 %), setup 9.1 ps, hold 9.1 ps, recovery 5.7 ps, removal 4.7 ps, RESET_B/SET_B pulse width
+9.6 ps. The clock pin's min_pulse_width is the loosest: 33.6 to 46.8 ps median, worst 65.4 ps
+(plain 74.5 ps), because the narrowest full-swing pulse grows steeply with slew (dlxtp_1's GATE:
+0.18, 0.83, 2.50 ns at 0.01, 0.5, 1.5 ns) and three points read linearly cut the curve; a finer
+constraint index would close it. Plain: delay 1.0 %, transition 1.1 %, recovery 10.4 ps, removal
+8.9 ps. CI runs this check on the extracted dlxtp_1's 3x3 tables (`test_latch_offgrid_covers_every_arc_type`:
+every arc type the latch carries is checked, none left out).
 
 edfxtp_1, the same command with `--cells edfxtp_1` (`reports/sequential-edfxtp-tt.md`, 2026-12-17, 2
 cores); "DE" are the enable's own setup and hold, each point the larger of its two sides:
@@ -492,7 +500,8 @@ dlxtp_1 against the kit's (same report): Magic-extracted GATE->Q delay 4.1 % / 1
 7.5 % / 12.3 %, D->Q delay 6.2 % / 11.1 %, transition 6.9 % / 12.5 %, setup_falling 16.7 / 61.8 ps,
 hold_falling 18.5 / 80.5 ps, GATE's min_pulse_width 0.0 / 6.2 ps, pin capacitance GATE +13.2 %, D +15.2 %;
 plain: GATE->Q delay 41.7 % / 95.0 %, D->Q 25.5 % / 67.5 %. Off-grid (7x7 and 3x3 tables against fresh
-runs): delay worst 0.8 %, transition 0.4 %, setup 8.6 ps, hold 9.1 ps (extracted).
+runs, extracted): GATE->Q delay worst 0.8 %, transition 0.4 %, D->Q delay 0.4 %, transition 0.3 %, setup
+8.6 ps, hold 9.1 ps, GATE's min_pulse_width 65.4 ps, Q internal power 3.5 %.
 
 CI (`tests/test_sequential.py`, `tests/test_sequential_latch.py`, the extracted dfxtp_1 and dlxtp_1): the
 leakage states are the kit's (as sets of literals) and cell_leakage_power their mean; the pins'

@@ -1,4 +1,4 @@
-<!-- written by: .venv/bin/python -m piecegrid.sequential.evidence --cells dfxtp_1,dfrtp_1,dfstp_2,dlxtp_1 [--netlist build/extracted_seq/extracted_c.spice] -j 6
+<!-- written by: .venv/bin/python -m piecegrid.sequential.evidence --cells dfxtp_1,dfrtp_1,dfstp_2,dlxtp_1 [--netlist build/extracted_seq/extracted_c.spice] -j 2
      (the extracted netlist from: piecegrid extract --cells dfxtp_1,dfrtp_1,dfstp_2,dlxtp_1 --method c --out build/extracted_seq); 2026-12-17.
      'ngspice points simulated in this run' counts only points the cache did not already hold. -->
 # Magic-extracted (C only, the library method): flip-flops and latches against the kit's shipped tt tables at the shipped index points
@@ -162,6 +162,8 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 
 ## Off-grid: the written tables (CLK->Q 7x7, constraints 3x3) against fresh runs at points > 1 % from every index
 
+CLK->Q and Q's internal power at 16 scattered points a cell, setup and hold at 4; a latch's D->Q and a clear/preset arc on a 4x4 tensor of off-grid values, recovery and removal on 2x2, the pulse widths at 2 slews (1-D tables read linearly).
+
 (library - ngspice; the same measures as above)
 
 | cell | arc type | points | median | worst |
@@ -170,20 +172,40 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dfxtp_1 | transition | 32 | 0.0 % | 0.3 % |
 | dfxtp_1 | setup | 8 | 4.4 ps | 8.5 ps |
 | dfxtp_1 | hold | 8 | 4.1 ps | 7.3 ps |
+| dfxtp_1 | min_pulse_width | 4 | 38.9 ps | 61.3 ps |
+| dfxtp_1 | Q internal power | 32 | 0.0 % | 3.7 % |
 | dfrtp_1 | delay | 32 | 0.3 % | 0.8 % |
 | dfrtp_1 | transition | 32 | 0.1 % | 0.6 % |
 | dfrtp_1 | setup | 8 | 4.4 ps | 7.7 ps |
 | dfrtp_1 | hold | 8 | 4.3 ps | 8.0 ps |
+| dfrtp_1 | min_pulse_width | 4 | 39.3 ps | 62.7 ps |
+| dfrtp_1 | async delay | 16 | 0.1 % | 0.2 % |
+| dfrtp_1 | async transition | 16 | 0.2 % | 0.5 % |
+| dfrtp_1 | recovery | 4 | 3.9 ps | 5.7 ps |
+| dfrtp_1 | removal | 4 | 1.7 ps | 4.7 ps |
+| dfrtp_1 | async min_pulse_width | 2 | 5.7 ps | 9.6 ps |
+| dfrtp_1 | Q internal power | 32 | 0.0 % | 10.1 % |
 | dfstp_2 | delay | 32 | 0.3 % | 0.8 % |
 | dfstp_2 | transition | 32 | 0.1 % | 1.2 % |
 | dfstp_2 | setup | 8 | 3.4 ps | 9.1 ps |
 | dfstp_2 | hold | 8 | 3.6 ps | 7.7 ps |
+| dfstp_2 | min_pulse_width | 4 | 33.6 ps | 50.4 ps |
+| dfstp_2 | async delay | 16 | 0.0 % | 0.1 % |
+| dfstp_2 | async transition | 16 | 0.0 % | 0.2 % |
+| dfstp_2 | recovery | 4 | 2.4 ps | 5.1 ps |
+| dfstp_2 | removal | 4 | 2.0 ps | 4.4 ps |
+| dfstp_2 | async min_pulse_width | 2 | 2.6 ps | 4.1 ps |
+| dfstp_2 | Q internal power | 32 | 0.0 % | 0.9 % |
 | dlxtp_1 | delay | 32 | 0.3 % | 0.8 % |
 | dlxtp_1 | transition | 32 | 0.0 % | 0.4 % |
+| dlxtp_1 | D->Q delay | 32 | 0.0 % | 0.4 % |
+| dlxtp_1 | D->Q transition | 32 | 0.1 % | 0.3 % |
 | dlxtp_1 | setup | 8 | 4.6 ps | 8.6 ps |
 | dlxtp_1 | hold | 8 | 4.8 ps | 9.1 ps |
+| dlxtp_1 | min_pulse_width | 2 | 46.8 ps | 65.4 ps |
+| dlxtp_1 | Q internal power | 32 | 0.0 % | 3.5 % |
 
-ngspice points simulated in this run: 4645, 716 s wall
+ngspice points simulated in this run: 5161, 1034 s wall
 
 # kit plain netlist: flip-flops and latches against the kit's shipped tt tables at the shipped index points
 
@@ -346,6 +368,8 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 
 ## Off-grid: the written tables (CLK->Q 7x7, constraints 3x3) against fresh runs at points > 1 % from every index
 
+CLK->Q and Q's internal power at 16 scattered points a cell, setup and hold at 4; a latch's D->Q and a clear/preset arc on a 4x4 tensor of off-grid values, recovery and removal on 2x2, the pulse widths at 2 slews (1-D tables read linearly).
+
 (library - ngspice; the same measures as above)
 
 | cell | arc type | points | median | worst |
@@ -354,17 +378,37 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dfxtp_1 | transition | 32 | 0.0 % | 0.5 % |
 | dfxtp_1 | setup | 8 | 5.1 ps | 11.9 ps |
 | dfxtp_1 | hold | 8 | 4.2 ps | 7.6 ps |
+| dfxtp_1 | min_pulse_width | 4 | 39.9 ps | 71.8 ps |
+| dfxtp_1 | Q internal power | 32 | 0.0 % | 5.0 % |
 | dfrtp_1 | delay | 32 | 0.4 % | 0.9 % |
 | dfrtp_1 | transition | 32 | 0.1 % | 0.8 % |
 | dfrtp_1 | setup | 8 | 5.5 ps | 11.8 ps |
 | dfrtp_1 | hold | 8 | 4.2 ps | 7.9 ps |
+| dfrtp_1 | min_pulse_width | 4 | 41.6 ps | 57.2 ps |
+| dfrtp_1 | async delay | 16 | 0.1 % | 0.5 % |
+| dfrtp_1 | async transition | 16 | 0.6 % | 0.7 % |
+| dfrtp_1 | recovery | 4 | 7.5 ps | 10.4 ps |
+| dfrtp_1 | removal | 4 | 4.1 ps | 7.3 ps |
+| dfrtp_1 | async min_pulse_width | 2 | 6.8 ps | 11.4 ps |
+| dfrtp_1 | Q internal power | 32 | 0.0 % | 6.5 % |
 | dfstp_2 | delay | 32 | 0.3 % | 0.8 % |
 | dfstp_2 | transition | 32 | 0.0 % | 1.1 % |
 | dfstp_2 | setup | 8 | 3.3 ps | 10.9 ps |
 | dfstp_2 | hold | 8 | 3.1 ps | 6.5 ps |
+| dfstp_2 | min_pulse_width | 4 | 37.7 ps | 63.7 ps |
+| dfstp_2 | async delay | 16 | 0.0 % | 0.1 % |
+| dfstp_2 | async transition | 16 | 0.0 % | 0.3 % |
+| dfstp_2 | recovery | 4 | 5.0 ps | 9.4 ps |
+| dfstp_2 | removal | 4 | 4.9 ps | 8.9 ps |
+| dfstp_2 | async min_pulse_width | 2 | 3.8 ps | 6.1 ps |
+| dfstp_2 | Q internal power | 32 | 0.0 % | 7.4 % |
 | dlxtp_1 | delay | 32 | 0.4 % | 0.9 % |
 | dlxtp_1 | transition | 32 | 0.0 % | 0.4 % |
+| dlxtp_1 | D->Q delay | 32 | 0.2 % | 0.6 % |
+| dlxtp_1 | D->Q transition | 32 | 0.2 % | 0.5 % |
 | dlxtp_1 | setup | 8 | 4.0 ps | 10.7 ps |
 | dlxtp_1 | hold | 8 | 4.5 ps | 9.8 ps |
+| dlxtp_1 | min_pulse_width | 2 | 53.1 ps | 74.5 ps |
+| dlxtp_1 | Q internal power | 32 | 0.0 % | 3.4 % |
 
-ngspice points simulated in this run: 4554, 494 s wall
+ngspice points simulated in this run: 2526, 751 s wall
