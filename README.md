@@ -410,8 +410,8 @@ the four cells: CLK->Q delay 0.8 %, transition 1.2 %, clear/preset delay 0.2 %, 
 median 0.0 %), setup 9.1 ps, hold 9.1 ps, recovery 5.7 ps, removal 4.7 ps, RESET_B/SET_B pulse width
 9.6 ps. The clock pin's min_pulse_width is the loosest: 33.6 to 46.8 ps median, worst 65.4 ps
 (plain 74.5 ps), because the narrowest full-swing pulse grows steeply with slew (dlxtp_1's GATE:
-0.18, 0.83, 2.50 ns at 0.01, 0.5, 1.5 ns) and three points read linearly cut the curve; a finer
-constraint index would close it. Plain: delay 1.0 %, transition 1.1 %, recovery 10.4 ps, removal
+0.18, 0.83, 2.50 ns at 0.01, 0.5, 1.5 ns) and three points read linearly cut the curve (a finer
+constraint index is the expected cure, not measured here). Plain: delay 1.0 %, transition 1.1 %, recovery 10.4 ps, removal
 8.9 ps. CI runs this check on the extracted dlxtp_1's 3x3 tables (`test_latch_offgrid_covers_every_arc_type`:
 every arc type the latch carries is checked, none left out).
 
