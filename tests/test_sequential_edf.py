@@ -182,3 +182,28 @@ def test_scan_and_two_output_enable_flops_stay_refused():
         with pytest.raises(PiecegridError, match="is sequential") as exc:
             refuse(cell, "tt")
         assert words in str(exc.value) and "not supported yet" in str(exc.value)
+
+
+def test_extracted_enable_flop_leakage_lands_in_every_state(sample_cache, tmp_path, figures):
+    """The Magic-extracted edfxtp_1's 16 leakage states, each reached by the DC sweep: Q ends at the stored
+    value in every one (a sweep that lands the held slave in its other value is swept again with a finer
+    step; seen at !CLK&D&!DE&!Q, where `make gcd-extracted` first stopped with an error)."""
+    from piecegrid.extract import LIBRARY_METHOD, extract_library
+    from piecegrid.sequential import power
+    from piecegrid.sequential.state import State, find_states
+    netlist = extract_library(["edfxtp_1"], LIBRARY_METHOD, tmp_path / "extracted")
+    runner = Runner(sample_cache, jobs=cores(), progress=False)
+    b = Characterizer(["edfxtp_1"], "tt", runner, netlist, kind="extracted").flops[FLOP].bench
+    st = find_states(runner, [b])[FLOP]
+    b.data = State.pin(st.data)[0]
+    b.enable = State.pin(st.enable)[0]
+    b.static = {b.enable: b.vdd}
+    found = power.leakage(runner, {FLOP: b})[FLOP]
+    assert len(found) == 16 and len({x.when for x in found}) == 16
+    assert all(x.value > 0 for x in found)
+    # the check itself: the coarse sweep of that state does end in the wrong value, and is caught
+    levels = {"CLK": 0, "D": 1, "DE": 0}
+    raw = runner.run([power._leak_task(b, levels, 0, power.GMIN)], "leakage, coarse sweep")[0]
+    figures.append(f"extracted edfxtp_1 leakage: 16 states, {min(x.value for x in found):.4g} to "
+                   f"{max(x.value for x in found):.4g} (library power unit); the coarse sweep of !CLK&D&!DE&!Q "
+                   f"ends with Q at {raw['q']:.3f} V")

@@ -194,6 +194,7 @@ class LeakageCircuit(FlopCircuit):
     state: str = ""
     sweep: tuple = ()             # (pin, ((s, volts), ...)) per input
     gmin: float = GMIN
+    step: float = 0.01            # of the sweep variable
 
     def deck_text(self, bodies: list[str]) -> str:
         end = max(pts[-1][0] for _, pts in self.sweep)
@@ -203,35 +204,55 @@ class LeakageCircuit(FlopCircuit):
                     models_section=self.models_section, netlist=self.netlist, temperature=num(self.temperature),
                     reltol=num(self.reltol), gmin=num(self.gmin), vdd=num(self.vdd), sources=sources,
                     out=self.outputs[0], ports=" ".join(self.ports), subckt=self.cell, send=num(end),
-                    step=num(SWEEP_STEP))
+                    step=num(self.step))
 
 
 SWEEP_STEP = 0.01             # of the sweep variable: a hundred points an input's move
+# Where the sweep ends in the other stored value (Newton, following a steep jump of the transparent master,
+# can land the held slave in its other state: seen on the extracted edfxtp_1 at !CLK&D&!DE&!Q, where a
+# 5x finer step holds it), the state is swept again with the step divided by REFINE, at most REFINE_TRIES
+# times; then it is an error.
+REFINE, REFINE_TRIES = 5, 2
 
 
-def _leak_task(b: Bench, levels: dict[str, int], q: int, gmin: float) -> Task:
+def _leak_task(b: Bench, levels: dict[str, int], q: int, gmin: float, step: float = SWEEP_STEP) -> Task:
     st = when(b, levels, q)
     sweep = tuple((p, tuple(pts)) for p, pts in path(b, levels, q).items())
     circ = LeakageCircuit(**{f.name: getattr(b.circ, f.name) for f in fields(FlopCircuit)}, state=st, sweep=sweep,
-                          gmin=gmin)
+                          gmin=gmin, step=step)
     key = cachemod.key(b.base_key, "leakage", templates.read(HERE / "leakage_cell.sp"),
-                       templates.read(HERE / "leakage_source.sp"), st, sweep, gmin, SWEEP_STEP)
-    return Task(circ, key, lambda i: "", f"{b.cell} leakage at {st}")
+                       templates.read(HERE / "leakage_source.sp"), st, sweep, gmin, step)
+    return Task(circ, key, lambda i: "", f"{b.cell} leakage at {st} (sweep step {step:g})")
 
 
 def leakage(runner: Runner, benches: dict[str, Bench], gmin: float = GMIN) -> dict[str, list[Leakage]]:
     """Cell -> [Leakage] per reachable state; one ngspice process a state (its own deck)."""
     plan = [(c, lv, q) for c, b in benches.items() for lv, q in leakage_states(b)]
-    tasks = [_leak_task(benches[c], lv, q, gmin) for c, lv, q in plan]
-    raws = runner.run(tasks, "leakage (sequential)")
+    steps = [SWEEP_STEP] * len(plan)
+    raws: list = [None] * len(plan)
+    todo = list(range(len(plan)))
+    for attempt in range(REFINE_TRIES + 1):
+        tasks = {i: _leak_task(benches[plan[i][0]], plan[i][1], plan[i][2], gmin, steps[i]) for i in todo}
+        title = "leakage (sequential)" + (f" (sweep step / {REFINE ** attempt})" if attempt else "")
+        for i, raw in zip(todo, runner.run(list(tasks.values()), title)):
+            if raw.get("vpwr") is None or raw.get("vpb") is None or raw.get("q") is None:
+                raise MeasurementError(f"{tasks[i].label}: ngspice gave no supply current or output level")
+            raws[i] = raw
+        wrong = [i for i in todo if abs(raws[i]["q"] - benches[plan[i][0]].vdd * plan[i][2])
+                 > 0.1 * benches[plan[i][0]].vdd]
+        if not wrong:
+            break
+        if attempt == REFINE_TRIES:
+            i = wrong[0]
+            b = benches[plan[i][0]]
+            raise MeasurementError(f"{tasks[i].label}: {b.out} at {raws[i]['q']:.3f} V at the state's operating "
+                                   f"point, not the stored {plan[i][2]}")
+        for i in wrong:
+            steps[i] /= REFINE
+        todo = wrong
     out: dict = {}
-    for (c, lv, q), raw, task in zip(plan, raws, tasks):
+    for (c, lv, q), raw in zip(plan, raws):
         b = benches[c]
-        if raw.get("vpwr") is None or raw.get("vpb") is None or raw.get("q") is None:
-            raise MeasurementError(f"{task.label}: ngspice gave no supply current or output level")
-        if abs(raw["q"] - b.vdd * q) > 0.1 * b.vdd:
-            raise MeasurementError(f"{task.label}: {b.out} at {raw['q']:.3f} V at the state's operating point, "
-                                   f"not the stored {q}")
         unit = b.header.power_w
         vpwr, vpb = raw["vpwr"] * b.vdd / unit, raw["vpb"] * b.vdd / unit
         out.setdefault(c, []).append(Leakage(when(b, lv, q), vpwr + vpb, vpwr, vpb))
