@@ -437,7 +437,15 @@ def cmd_characterize(args) -> int:
     from .library import cost_note
     if release is not None:
         from .study import write_release
-        path = write_release(ch, release, target, target.stem, cost_note(runner), list(ch.flops.values()))
+        note = cost_note(runner)
+        if ch.flops:
+            # the flops are not certified: say which grid they are on
+            f = next(iter(ch.flops.values()))
+            (i1, i2), (k1, _) = f.cq_index, f.constraint_index
+            note = (f"Flip-flops and latches (not certified): CLK->Q on {len(i1)}x{len(i2)} "
+                    f"({grid.spacing_1}/{grid.spacing_2}), "
+                    f"constraints and pulse widths on {len(k1)} clock x {len(k1)} data slews.\n" + note)
+        path = write_release(ch, release, target, target.stem, note, list(ch.flops.values()))
         missed = [kit.short_name(c) for c, r in release.items() if not r.chosen]
         if missed:
             print(f"piecegrid: warning: no size up to 17 certifies {', '.join(missed)}: written on its best "

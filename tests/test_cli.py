@@ -143,3 +143,9 @@ def test_characterize_release_writes_each_cell_on_its_certified_grid(tmp_path, s
     assert "certified: worst bilinear error against ngspice" in text and "NOT CERTIFIED" not in text
     assert 'cell ("sky130_fd_sc_hd__conb_1")' in text and "on certified release grids" in proc.stdout
     assert "OpenSTA read piecegrid_tt_release.lib: 2 of 2 cells, no error, no warning" in proc.stdout
+    # the header comment as the design report reads it: every line, the release list grouped by size
+    from piecegrid.design.job import comment_paragraph, library_comment
+    lines = library_comment(lib)
+    assert lines[-1].startswith("ngspice:") and any(ln.startswith("buf_1: ") for ln in lines), lines
+    size = next(ln for ln in lines if ln.startswith("buf_1: ")).split()[1].split("x")[0]
+    assert f"{size}x{size}: buf_1 (" in comment_paragraph(lines)

@@ -31,13 +31,32 @@ class Design:
 
 
 def library_comment(liberty: Path) -> list[str]:
-    """The /* ... */ lines at the head of a library piecegrid wrote (what it is, what it cost)."""
+    """The /* ... */ lines at the head of a library piecegrid wrote (what it is, what it cost): every one
+    before the library's first attribute, however many cells the release list names."""
     lines = []
-    for line in Path(liberty).read_text().splitlines()[:40]:
+    for line in Path(liberty).read_text().splitlines():
         m = re.match(r"\s*/\*\s*(.*?)\s*\*/\s*$", line)
         if m:
             lines.append(m.group(1))
+        elif lines and line.strip():
+            break
     return lines
+
+
+def comment_paragraph(lines: list[str]) -> str:
+    """The header comment as one paragraph, a release grid list ("cell: grid, worst ...") as its own
+    sentence: cells grouped by table size."""
+    text, grids = [], {}
+    for ln in lines:
+        m = re.match(r"(\w+): (\d+)x\d+(.*?), worst ([\d.]+ %)(.*)$", ln)
+        if m:
+            grids.setdefault(int(m.group(2)), []).append(f"{m.group(1)} ({m.group(4)}{m.group(5)})")
+        else:
+            text.append(ln)
+    if grids:
+        at = next((i for i, t in enumerate(text) if t.startswith("Release grid per cell")), len(text))
+        text.insert(at + 1, "; ".join(f"{n}x{n}: " + ", ".join(cells) for n, cells in sorted(grids.items())) + ".")
+    return " ".join(text)
 
 
 def missing_cells(used: set[str], liberty: Path) -> list[str]:
@@ -162,7 +181,7 @@ def report(d: Design, timing: dict, diffs: dict, pairs: list, verdicts: list, pn
              f"Design: `{d.verilog.name}` + `{d.spef.name}` + `{d.sdc.name}`; "
              f"{sum(d.used.values())} instances of {len(d.used)} cell kinds. OpenSTA read both library sets with no "
              f"warning and linked every instance ({timing[OURS].instances} with the hierarchy).\n",
-             f"piecegrid's library `{d.liberty.name}`: " + " ".join(library_comment(d.liberty)[1:]) + "\n"]
+             f"piecegrid's library `{d.liberty.name}`: " + comment_paragraph(library_comment(d.liberty)[1:]) + "\n"]
     lines.append(md_table(["", "shipped", "piecegrid", "piecegrid - shipped"],
                           compare.summary_rows(timing[SHIPPED], timing[OURS])))
     lines.append("Per endpoint (piecegrid - shipped):\n")

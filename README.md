@@ -513,7 +513,8 @@ both; cell_leakage_power 0.0090 nW, the kit's 0.0079 nW).
 ## A routed design: gcd (`make gcd`), and coverage
 
 ```sh
-make gcd                 # needs FLOW_HOME (OpenROAD-flow-scripts' flow/); GCD_GRID="--size 5" for a cheaper grid
+make gcd                 # needs FLOW_HOME (OpenROAD-flow-scripts' flow/); GCD_GRID="--size 7 --spacing log,log" for one grid
+make gcd-extracted       # the same on Magic extractions of gcd's cells (reports/gcd-tt-extracted.md)
 .venv/bin/piecegrid coverage --out reports/coverage.md
 ```
 
@@ -531,32 +532,40 @@ comparison and the SPICE referee, written to `reports/gcd-tt.md` (plots in `buil
   flip-flops dfxtp_1, dfxtp_4 and edfxtp_1 (35 instances; `piecegrid/sequential`). A library that lacks
   a timed cell the netlist uses is refused before OpenSTA runs, naming the cell: no design is timed
   with tables piecegrid did not measure.
-* **Grid: 7x7 log/log for every cell**, not the certified release grid per cell. The release costs
-  too much for 67 cells: `python -m piecegrid.design.release_cost` certifies a sample of the netlist's
-  cells and projects over all 352 arcs (figures below). The library (`build/gcd/liberty/
-  piecegrid_gcd_tt.lib`) rests on 36334 ngspice points, 9330 s of ngspice process time; OpenSTA read it
-  with no warning (67 of 67 cells) and Yosys imported 67.
-* Seen (2026-12-17, tt, plain netlists, `reports/gcd-tt.md`): worst setup slack shipped -1.670 ns,
-  piecegrid -1.087 ns; TNS -75.18 / -43.39 ns; worst hold slack 0.582 / 0.427 ns. Per setup endpoint
-  the arrival under piecegrid's library is a median 539 ps (24.4 %) earlier; the first stage of the
-  worst path, edfxtp_1's CLK->Q, is 402.5 ps shipped against 256.9 ps ours (the plain netlist lacks the
-  flop's internal wiring capacitance: plain dfxtp_1 CLK->Q is 39.7 / 61.0 % off the shipped tables,
-  extracted 3.0 / 3.6 %, see "Sequential cells"). **Referee** (the kit's plain cell netlists with the
-  path's SPEF R and C, side inputs at the `when` group OpenSTA takes, the launch flop replaced by a ramp
-  of OpenSTA's Q slew: the flop and its clock are not simulated yet): worst setup path, 9 cells from
-  edfxtp_1's Q to port resp_msg[11], ngspice 1.4335 ns, OpenSTA with piecegrid's library +4.9 % (goal
-  5 %: held), with the shipped library +27.5 %; worst hold path (edfxtp_1 to edfxtp_1 through one
-  cell) ngspice 0.1365 ns, piecegrid +0.7 %, shipped +17.8 %. The referee simulates the same plain
-  netlists piecegrid characterises; the kit's tables were made with layout parasitics (see the
-  extraction study), so most of the shipped library's distance here is that difference, not its
-  interpolation. An earlier run (before the flip-flops, with the kit's flop tables standing in, a
-  practice since removed) had the hold path from port `reset` at +5.9 %.
-* **What the certified release would cost** (`python -m piecegrid.design.release_cost --netlist
-  6_final.v --sample buf_4,nor2_1 -j 2`): buf_4 certified at 5x5 (optimised per table, worst 2.67 %,
-  580 release runs), nor2_1 only at 11x11 (worst 2.97 %, 2429 runs); 3733 ngspice points, 554 s of
-  ngspice process time for the 3 arcs (185 s an arc), 327 s wall on 2 cores. Over gcd's 352 arcs:
-  18.0 h of ngspice process time, 9.0 h wall on 2 cores, 2.3 h on 8. The sample's points cost
-  0.15 s each, the 7x7 run's 0.48 s (larger cells, larger loads), so that projection is a floor.
+* **Grid: each combinational cell on its certified release grid** (`GCD_GRID ?= --release --size 7
+  --spacing log,log`: `characterize --release` runs the study's certification, `certify.py`, per cell;
+  the flip-flops, not certified, on 7x7 log/log with constraints on 5 slews). Seen (2026-12-17, tt,
+  plain netlists, `make gcd JOBS=6` beside other work, 111 min 54 s wall): all 63 certified, 19 cells at
+  5x5, 12 at 7x7, 17 at 9x9, 13 at 11x11 and nor2_2 at 13x13, worst 4.98 % (o21ai_4); 334779 ngspice
+  points, 32585 s of ngspice process time. OpenSTA read the library with no warning (67 of 67 cells)
+  and Yosys imported 67. The earlier projection from a two-cell sample (`python -m
+  piecegrid.design.release_cost`: 18.0 h of ngspice, 2.3 h wall on 8 cores) overstated it twice: the
+  whole took 9.1 h of ngspice.
+* Seen (same run, `reports/gcd-tt.md`): worst setup slack shipped -1.670 ns, piecegrid -1.083 ns; TNS
+  -75.18 / -43.28 ns; worst hold slack 0.582 / 0.426 ns. Per setup endpoint the arrival under
+  piecegrid's library is a median 538.7 ps (23.5 %) earlier; the first stage of the worst path,
+  edfxtp_1's CLK->Q, is 402.5 ps shipped against 256.9 ps ours (the plain netlist lacks the flop's
+  internal wiring capacitance: see "Sequential cells"). **Referee** (the kit's plain cell netlists with the
+  path's SPEF R and C, side inputs at the `when` group OpenSTA takes, the launching flop simulated from
+  its clock pin): worst setup path, edfxtp_1's CLK through 9 cells to port resp_msg[11], ngspice
+  1.7076 ns, OpenSTA with piecegrid's library +2.9 % (goal 5 %: held), with the shipped library
+  +30.6 %; worst hold path (edfxtp_1 to edfxtp_1 through a mux2_4) ngspice 0.3916 ns, piecegrid
+  -4.8 % (held), shipped +40.6 %. The referee simulates the same plain netlists piecegrid characterises;
+  the kit's tables were made with layout parasitics, so most of the shipped library's distance here is
+  that difference, not its interpolation: the extracted run below shows it.
+* **On Magic-extracted netlists** (`make gcd-extracted GCD_GRID="--size 7 --spacing log,log" JOBS=3`,
+  `reports/gcd-tt-extracted.md`, 2026-12-17): every one of the 67 cells extracted (C only, the library
+  method) and LVS-clean against the kit's netlist, characterised on 7x7 log/log (not the certified
+  release: that is `make gcd-extracted` as it stands, not run), the referee simulating the same
+  extractions. Worst setup slack shipped -1.670 ns, piecegrid -1.713 ns; TNS -75.18 / -79.36 ns; worst
+  hold slack 0.582 / 0.650 ns; per setup endpoint the arrival a median 28.3 ps (1.70 %) earlier than
+  shipped, worst 122.4 ps. Referee: setup path (edfxtp_1's CLK through 10 cells to another edfxtp_1),
+  ngspice 2.4889 ns, piecegrid +0.8 %, shipped -3.9 %; hold path (port `reset` through 2 cells to a
+  dfxtp_4) ngspice 0.6334 ns, piecegrid +3.8 %, shipped +13.5 %. With layout parasitics in, the two
+  libraries time gcd alike and piecegrid's is the closer to ngspice on both paths. The first attempt
+  stopped on an error, not a default: the extracted edfxtp_1's leakage sweep ended in the wrong stored
+  value at one state; such a state is now swept again with a finer step (`sequential/power.py`,
+  tested on the extracted edfxtp_1).
 * **Coverage** (`piecegrid coverage`, `reports/coverage.md`; nothing simulated, the checks
   `characterize` makes before its first run): of the 428 cells of the kit's tt Liberty, 12 have no
   timing (decap, diode, bleeder: no output); piecegrid characterises 327 of the other 416 (78.6 %,
