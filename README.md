@@ -758,6 +758,24 @@ third (the sample's 3x3 corners of a 9x9 grid include its heaviest loads).
   only names the kit's files by path, and a device no kept file defines is refused. Results are
   identical to the digit ngspice prints: `tests/test_kit.py` simulates the same points with the
   whole section and the trimmed one and compares them (also checked by hand at ss and ff).
+* **The history effect: a known bias of the second edge (found 2026-12-17, not yet fixed).** The
+  second edge of a point starts from what the first left after a hold of 10 x the estimated output
+  transition + 100 ps, not from steady state; in a series stack the node between the transistors
+  drifts on for nanoseconds after the output has settled, so the second edge depends on the hold. Run
+  alone from steady state (`python -m piecegrid.spice.history --cells ...`, `spice/history_edge.sp`:
+  the input starts high), at the four corners (first and middle slew, first and middle load, last of
+  both) of every arc of the ten cells, the second edge's delay is off by up to -6.40 % (fa_1 CIN->SUM
+  [A&B] at 0.01 ns, 0.0005 pF: 0.15000 against 0.16025 ns), -5.73 % on a21oi_1 (0.04718 against
+  0.05005 ns), -4.64 % maj3_1, -3.73 % xnor2_4, -2.47 % mux2i_1, -1.19 % o2bb2a_2; its transition by
+  up to -8.59 % (mux2i_1) and +5.00 % (a21oi_1); per-cell medians 0 to 1.18 %; clkinv_8, buf_1,
+  nand2_1 and nand3b_1 within 0.01 %. The bias sits at the fast, light corner and shrinks slowly with
+  a longer hold (a21oi_1's edge: 47.18 ps after 0.2 ns, 48.11 after 1 ns, 48.73 after 5 ns, 49.11 after
+  20 ns, 50.05 ps from steady state), so a longer hold is not the cure; running each edge from its own
+  operating point (two transients a point, each starting from DC) is, and costs about what one
+  two-edge run does. Every table, evaluation and validation run so far carries this bias the same way,
+  so the interpolation errors and certificates compare like with like; the shipped comparison and the
+  referee do not. `tests/test_history.py` checks the probe (clkinv_8 and buf_1 agree within 0.05 %) and
+  prints a21oi_1's figure.
 * Each transient drives the related pin up, holds, and drives it down: one run gives both edges, and
   runs to its end (tstop). Each run echoes where it ended (`tl`) and its time points (`tp`): a run
   that ends before tstop is refused, and ngspice writes its log with `-o`, stdout and stderr in order,
@@ -815,7 +833,8 @@ piecegrid/
   header.py         the shipped Liberty header: units, thresholds, derate
   logic.py          truth tables -> functions, arcs, side vectors
   spice/            deck templates (*.sp), deck.py fills them, ngspice.py runs one process, parallel.py
-                    merges parallel identical fingers into one instance with m
+                    merges parallel identical fingers into one instance with m, history.py probes the
+                    second edge against the same edge from steady state (history_edge.sp)
   runner.py         batches, thread pool, cache, progress; Gate: the ngspice slots sets running at
                     once share; process_pool/pool_map: worker processes for fits and placement
   interrupt.py      child processes stopped on SIGINT/SIGTERM
