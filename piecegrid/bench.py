@@ -57,7 +57,7 @@ def timed_points(runner: Runner, measurers, points) -> tuple[float, int]:
     """(wall seconds, ngspice time points of the final runs)."""
     t0 = time.monotonic()
     results = run_points(runner, measurers, points, "bench")
-    return time.monotonic() - t0, int(sum(r.raw.get("tp") or 0 for r in results))
+    return time.monotonic() - t0, int(sum((r.raw.get("tp1") or 0) + (r.raw.get("tp2") or 0) for r in results))
 
 
 def whole_section(ch: Characterizer) -> dict[str, Measurer]:

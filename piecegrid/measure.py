@@ -1,8 +1,8 @@
 """Measurements: what one point simulates and how its numbers are read and checked.
 
-A transient point drives the arc's related_pin up (edge 1) then down (edge 2)
-with the side inputs held, at one (input_net_transition, total_output_net_capacitance),
-and yields per edge: the 50 % delay, the 20-80 % transition (both as the header
+A transient point drives the arc's related_pin up (edge 1) and down (edge 2), each edge in its own
+transient from the DC state before it (spice/point_tran.sp), with the side inputs held, at one
+(input_net_transition, total_output_net_capacitance), and yields per edge: the 50 % delay, the 20-80 % transition (both as the header
 defines them), the output direction, the charge drawn from the input source and
 the energy drawn from VPWR (piecegrid/power/internal.py turns it into internal power).
 
@@ -12,7 +12,7 @@ against what was measured: a too coarse step or an output that had not settled
 is rerun with a corrected estimate; anything else that cannot be measured raises.
 
 Every run goes to its end (tstop): the energy from VPWR is integrated over each edge's whole
-hold, and internal nodes of a multi-stage cell charge on after its output has settled (an early
+window, and internal nodes of a multi-stage cell charge on after its output has settled (an early
 stop once the output was within 0.1 % of its rail cut up to 6.5 % of an edge's charge on maj3_1;
 see the README). A run that ends before tstop, or that ngspice aborted, raises.
 """
@@ -45,7 +45,7 @@ class Point:
     other_load: float            # on every other output
     est: float                   # estimated output transition: sets the time step
     hold: float = 0.0            # extra time after each ramp for the output to settle (0: from est)
-    charge: bool = False         # also integrates the input's charge over each whole hold (pin capacitance)
+    charge: bool = False         # also integrates the input's charge over each edge's whole window (pin capacitance)
 
     @property
     def label(self) -> str:
@@ -104,16 +104,16 @@ class Measurer:
         return out
 
     def _timing(self, p: Point) -> dict[str, float]:
+        """Each edge's own transient: its ramp at t1, then `settle` for the output (and the energy) to
+        settle; the run goes a little past the window's end, which ngspice refuses to measure at tstop."""
         trr = self.h.ramp_time(p.slew, True) * self.ts
         trf = self.h.ramp_time(p.slew, False) * self.ts
         est = p.est * self.ts
         settle = (p.hold * self.ts) if p.hold else (10 * est + 100e-12)
-        t2 = self.circ.t1 + trr + settle
-        tend = t2 + trf + settle
-        # the run goes a little past the last measurement, which ngspice refuses at tstop itself
-        tmax = est / STEPS_PER_TRANSITION
-        return dict(trr=trr, trf=trf, tw=t2 - self.circ.t1 - trr, t2=t2, tend=tend, tstop=tend * 1.01,
-                    tmax=tmax)
+        t1 = self.circ.t1
+        tend_1, tend_2 = t1 + trr + settle, t1 + trf + settle
+        return dict(trr=trr, trf=trf, tend_1=tend_1, tend_2=tend_2, tstop_1=tend_1 * 1.01, tstop_2=tend_2 * 1.01,
+                    tmax=est / STEPS_PER_TRANSITION)
 
     def hold(self, p: Point) -> float:
         """Time (library units) the output gets to settle after each ramp: from the estimate unless set."""
@@ -125,26 +125,33 @@ class Measurer:
     def tran_task(self, p: Point) -> Task:
         arc = p.arc
         tm = self._timing(p)
+        t1 = self.circ.t1
         out_rise_1 = arc.sense == POSITIVE
         mid1, lo1, hi1 = self._thresholds(out_rise_1)
         mid2, lo2, hi2 = self._thresholds(not out_rise_1)
-        waves = self.waves(dict(arc.side), arc.pin, tm["trr"], tm["tw"], tm["trf"])
-        alters = decks.alters(waves, {o: (p.load if o == arc.out else p.other_load) * self.cf
-                                      for o in self.circ.outputs})
+        loads = {o: (p.load if o == arc.out else p.other_load) * self.cf for o in self.circ.outputs}
+        # the related pin's PWL per edge; the side inputs hold their levels (waves with no pin: a DC vector)
+        rise = self.waves({**dict(arc.side), arc.pin: 0}, None)
+        rise[arc.pin] = [(0.0, 0.0), (t1, 0.0), (t1 + tm["trr"], self.vdd)]
+        fall = self.waves({**dict(arc.side), arc.pin: 1}, None)
+        fall[arc.pin] = [(0.0, self.vdd), (t1, self.vdd), (t1 + tm["trf"], 0.0)]
         n = decks.num
         fixed = dict(
-            what=p.label, alters=alters, t1=n(self.circ.t1), t2=n(tm["t2"]), tstop=n(tm["tstop"]),
+            what=p.label, alters_1=decks.alters(rise, loads), alters_2=decks.alters(fall, {}), t1=n(t1),
+            tend_1=n(tm["tend_1"]), tend_2=n(tm["tend_2"]), tstop_1=n(tm["tstop_1"]), tstop_2=n(tm["tstop_2"]),
             tmax=n(tm["tmax"]), **{"in": arc.pin}, out=arc.out,
             in_mid_1=n(self.vdd * self.h.input_threshold_pct_rise / 100),
             in_mid_2=n(self.vdd * self.h.input_threshold_pct_fall / 100),
             out_mid_1=n(mid1), out_lo_1=n(lo1), out_hi_1=n(hi1),
             out_mid_2=n(mid2), out_lo_2=n(lo2), out_hi_2=n(hi2))
-        charge = dict(t1=fixed["t1"], t2=fixed["t2"], tend=n(tm["tend"]), **{"in": arc.pin}) if p.charge else None
+        charge = dict(t1=fixed["t1"], tend_1=fixed["tend_1"], tend_2=fixed["tend_2"], **{"in": arc.pin}) \
+            if p.charge else None
         key = cachemod.key(self.base_key, "tran", fixed, charge)
 
         def body(i: str) -> str:
-            return decks.fill("point_tran.sp", id=i,
-                              charge=decks.fill("charge.sp", id=i, **charge) if charge else "", **fixed)
+            q = {f"charge_{k}": decks.fill("charge.sp", id=i, n=k, t1=charge["t1"], tend=charge[f"tend_{k}"],
+                                            **{"in": arc.pin}) if charge else "" for k in (1, 2)}
+            return decks.fill("point_tran.sp", id=i, **q, **fixed)
         return Task(self.circ, key, body, p.label)
 
     def op_task(self, assign: dict[str, int]) -> Task:
@@ -163,7 +170,7 @@ class Measurer:
         out_rise_1 = p.arc.sense == POSITIVE
         refuse_aborted(raw, p.label)
         self._check_end(p, raw, tm)
-        # 1) settled before the next edge and at the end? otherwise hold longer
+        # 1) settled at each window's end? otherwise hold longer
         for s, rail in (("s1", out_rise_1), ("s2", not out_rise_1)):
             v = raw.get(s)
             target = self.vdd if rail else 0.0
@@ -192,13 +199,15 @@ class Measurer:
         return PointResult(p, edges[0], edges[1], raw)
 
     def _check_end(self, p: Point, raw: dict, tm: dict) -> None:
-        """The run reached tstop; anything else is a transient ngspice gave up on, whatever it printed."""
-        tl = raw.get("tl")
-        if tl is None:
-            raise MeasurementError(f"unmeasurable point: {p.label}: ngspice gave no end time for the transient")
-        if tl < tm["tstop"] * (1 - PRINTED):
-            raise MeasurementError(f"transient ended early: {p.label}: at {tl:.4g} s of {tm['tstop']:.4g} s, "
-                                   f"output {raw.get('s2')} V (ngspice gave up on it)")
+        """Both transients reached tstop; anything else is a transient ngspice gave up on, whatever it printed."""
+        for k in ("1", "2"):
+            tl = raw.get("tl" + k)
+            if tl is None:
+                raise MeasurementError(f"unmeasurable point: {p.label}: ngspice gave no end time for edge {k}'s "
+                                       f"transient")
+            if tl < tm["tstop_" + k] * (1 - PRINTED):
+                raise MeasurementError(f"transient ended early: {p.label}: edge {k} at {tl:.4g} s of "
+                                       f"{tm['tstop_' + k]:.4g} s, output {raw.get('s' + k)} V (ngspice gave up on it)")
 
 
 def run_points(runner: Runner, measurers: dict[str, Measurer], points: list[Point],

@@ -1,9 +1,10 @@
-"""The history probe (piecegrid/spice/history.py): the second edge of a point run alone from steady state.
+"""Each edge of a point from steady state (piecegrid/spice/history.py): a point's input-falling edge against
+the same edge run alone from the DC state with the input high.
 
-Where a cell has no internal stack node (clkinv_8, buf_1) the edge from steady state is the edge the
-two-edge run measures, which checks the probe's deck (direction, thresholds, window); a21oi_1's
-figure (the series pull-down's node still drifting after the hold) is printed, the size of the
-history effect the library's second edges carry today (README, "How it runs ngspice")."""
+Until 2026-12-17 both edges ran in one transient and the second began after a finite hold, with the
+stack node of a21oi_1's pull-down still drifting: its A1->Y rising-output delay at (0.01 ns, 0.0005 pF)
+was 0.04718 ns against 0.05005 ns from steady state (-5.73 %). Each edge now has its own transient, and
+the two must agree on every cell, a21oi_1 (a series stack) as well as clkinv_8 and buf_1 (none)."""
 
 from __future__ import annotations
 
@@ -18,12 +19,12 @@ def test_second_edge_from_steady_state(sample_cache, figures):
     ch.find_max_capacitance()
     rows = probe(ch, [(0, 0), (1, 1)])
     assert len(rows) == 2 * sum(len(cd.arcs) for cd in ch.cells.values())
+    worst = 0.0
     for cell, arc, s, ld, d_now, d_steady, t_now, t_steady in rows:
         assert d_steady > 0 and t_steady > 0, (arc, s, ld)
-        if "a21oi_1" not in cell:
-            assert abs(d_now - d_steady) / max(d_steady, FLOOR_NS) < 5e-4, (arc, s, ld, d_now, d_steady)
-            assert abs(t_now - t_steady) / max(t_steady, FLOOR_NS) < 5e-4, (arc, s, ld, t_now, t_steady)
-    worst = max((r for r in rows if "a21oi_1" in r[0]), key=lambda r: abs(r[4] - r[5]) / max(r[5], FLOOR_NS))
-    figures.append(f"history effect, a21oi_1 second edge after the hold against steady state: {worst[1]} at "
-                   f"({worst[2]:g} ns, {worst[3]:g} pF): {worst[4]:.5f} against {worst[5]:.5f} ns "
-                   f"({100 * (worst[4] - worst[5]) / max(worst[5], FLOOR_NS):+.2f} %)")
+        ed = abs(d_now - d_steady) / max(d_steady, FLOOR_NS)
+        et = abs(t_now - t_steady) / max(t_steady, FLOOR_NS)
+        assert ed < 5e-4 and et < 5e-4, (arc, s, ld, d_now, d_steady, t_now, t_steady)
+        worst = max(worst, ed, et)
+    figures.append(f"second edge against the same edge from steady state, {len(rows)} points of clkinv_8, buf_1, "
+                   f"a21oi_1: worst {100 * worst:.4f} %")

@@ -29,15 +29,17 @@ POINT = Point(ARC, 0.1, 0.01, 0.0005, est=0.1)
 
 
 CHARGE_POINT = replace(POINT, charge=True)
-TSTOP = 2.58333333e-9 * 1.01       # POINT's run: t1 + (ramp + hold) x 2, and 1 % past it
+TSTOP = 1.31666667e-9 * 1.01       # each of POINT's two transients: t1 + ramp + hold, and 1 % past it
 
 
 def good_raw():
     # input rises -> Y falls (r < 0), input falls -> Y rises (r > 0); times in seconds, charge in coulombs;
-    # tl: where the run ended (tstop); e: the integral of i(VPWR), the current into the source's + node
+    # tl1, tl2: where each edge's transient ended (tstop); e: the integral of i(VPWR), the current into the
+    # source's + node
     # (negative while VPWR delivers)
     return {"d1": 60e-12, "r1": -80e-12, "s1": 1e-6, "q1": -3.6e-15, "e1": 1e-15,
-            "d2": 70e-12, "r2": 110e-12, "s2": 1.7985, "q2": 3.6e-15, "tl": TSTOP, "e2": -20e-15}
+            "d2": 70e-12, "r2": 110e-12, "s2": 1.7985, "q2": 3.6e-15, "tl1": TSTOP, "tl2": TSTOP,
+            "e2": -20e-15}
 
 
 def test_a_good_point_reads_as_library_values(measurer):
@@ -69,16 +71,20 @@ def test_every_run_goes_to_its_end_and_only_a_charge_point_integrates_the_input(
     assert measurer.tran_task(POINT).key != measurer.tran_task(CHARGE_POINT).key
 
 
-def test_a_run_that_ended_before_tstop_raises(measurer):
-    raw = dict(good_raw(), tl=1.9e-9)          # short of tstop: a transient ngspice gave up on
-    with pytest.raises(MeasurementError, match="transient ended early.*nand2_1 A->Y.*input_net_transition=0.1"):
+@pytest.mark.parametrize("edge", ["1", "2"])
+def test_a_run_that_ended_before_tstop_raises(measurer, edge):
+    raw = dict(good_raw(), **{"tl" + edge: 0.9e-9})     # short of tstop: a transient ngspice gave up on
+    with pytest.raises(MeasurementError,
+                       match=f"transient ended early.*nand2_1 A->Y.*input_net_transition=0.1.*edge {edge}"):
         measurer.read_tran(POINT, raw)
 
 
 def test_an_aborted_transient_names_cell_arc_and_point(measurer):
-    """A recorded ngspice log (tests/cases/aborted_tran.log, ngspice-45 -b -o): POINT's deck, run twice in one
-    process, the first with tolerances no time step meets, so ngspice aborts that transient ("Timestep too
-    small", "tran simulation(s) aborted") and goes on to the second, the charge point, which runs normally."""
+    """A recorded ngspice log (tests/cases/aborted_tran.log, ngspice-45 -b -o): POINT's deck and the charge
+    point's in one process, the first preceded by `option reltol=1e-14 abstol=1e-30 vntol=1e-30 chgtol=1e-30`
+    (no time step meets it) and followed by the deck's own tolerances again, so ngspice aborts both of its
+    transients ("Timestep too small", "tran simulation(s) aborted") and goes on to the charge point, which
+    runs normally."""
     raws = ngspice.parse((CASES / "aborted_tran.log").read_text())
     assert "Timestep too small" in raws["0"][ngspice.ABORTED]
     with pytest.raises(MeasurementError) as err:

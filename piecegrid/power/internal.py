@@ -1,7 +1,7 @@
 """Internal power: the energy drawn from VPWR per transition less what the load stores.
 
 Arc tables come from the transient points that give the delay tables (point_tran.sp integrates
-i(VPWR) over each edge's window, [t1, t2] and [t2, tend], the windows whose end measure.py checks
+i(VPWR) over each edge's window, [t1, tend] of that edge's own transient, whose end measure.py checks
 for a settled output), so they cost no ngspice run of their own. Per edge,
 
   rise_power / fall_power = +-1/2 C VDD^2 + (E(VPWR) - sum over rising outputs of C VDD^2 - E_pin) / n
@@ -94,14 +94,11 @@ def arc_energy(cd, r: PointResult, out_rise: bool) -> float:
 
 def _short_swing(r: PointResult, edge, vdd: float) -> float:
     """What VPWR would still give the load for a full swing: a rising output that ends its window short of
-    VDD (measure.py accepts 2 %) or starts it above 0 V (the previous edge's end) took C VDD x that much
-    less charge. Zero for a falling output: its load discharges to VGND."""
+    VDD (measure.py accepts 2 %) took C VDD x that much less charge. Zero for a falling output: its load discharges to VGND."""
     if not edge.out_rise:
         return 0.0
-    first = edge is r.rise_in
-    end = r.raw["s1" if first else "s2"]
-    start = 0.0 if first else r.raw["s1"]          # edge 1 starts from the DC operating point, on the rail
-    return r.point.load * vdd * ((vdd - end) + start)
+    end = r.raw["s1" if edge is r.rise_in else "s2"]
+    return r.point.load * vdd * (vdd - end)         # each edge starts from its DC operating point, on the rail
 
 
 def _pin_task(m: Measurer, pin: str, side: dict[str, int], slew: float, other_load: float) -> Task:

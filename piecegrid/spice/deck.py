@@ -19,7 +19,7 @@ from .. import templates
 
 HERE = Path(__file__).parent
 DECKS = ("cell.sp", "source.sp", "load.sp", "alter_source.sp", "alter_load.sp", "point_op.sp", "point_tran.sp",
-         "charge.sp")
+         "charge.sp", "history_edge.sp")
 
 
 def template(name: str) -> str:

@@ -1,16 +1,14 @@
-"""The history effect: how much a point's second edge owes to the hold before it.
+"""The history effect: does a point's second edge owe anything to the edge before it?
 
-point_tran.sp runs both edges of a point in one transient: the input rises from the DC state at t1,
-holds for 10 x the estimated output transition + 100 ps (measure.py), then falls. The first edge
-starts from steady state; the second starts from whatever the first left: in a series stack the
-node between the transistors drifts on for nanoseconds after the output has settled (subthreshold
-and junction currents), so the second edge's delay depends on how long the hold was. This probe runs
-the second edge alone from steady state (history_edge.sp: the input starts high) at the same point
-and prints the difference, per cell, at the table corners it is asked for.
+Until 2026-12-17 point_tran.sp ran both edges of a point in one transient: the input rose from the DC
+state, held for 10 x the estimated output transition + 100 ps (measure.py), then fell. In a series stack
+the node between the transistors drifts on for nanoseconds after the output has settled, so the second
+edge's delay depended on the hold: up to -6.40 % (fa_1), -5.73 % (a21oi_1) and transitions up to
+-8.59 % (mux2i_1) at the fast, light corner, against the same edge from steady state. Each edge now runs
+in its own transient from its DC state. This probe runs a point's input-falling edge alone from the DC
+state with the input high (history_edge.sp) and prints the difference per cell: zero is the check.
 
     python -m piecegrid.spice.history --cells a21oi_1,fa_1 [-j 8]
-
-A measurement probe: the library's tables are not made with it.
 """
 
 from __future__ import annotations
@@ -46,7 +44,7 @@ def steady_task(m, p: Point) -> Task:
     waves = m.waves({**dict(arc.side), arc.pin: 1}, None)
     waves[arc.pin] = [(0.0, m.vdd), (t1, m.vdd), (t1 + tm["trf"], 0.0)]
     alters = decks.alters(waves, {o: (p.load if o == arc.out else p.other_load) * m.cf for o in m.circ.outputs})
-    tstop = (t1 + tm["trf"] + (tm["t2"] - t1 - tm["trr"])) * 1.01
+    tstop = tm["tstop_2"]
     fixed = dict(what=p.label, alters=alters, t1=n(t1), tstop=n(tstop), tmax=n(tm["tmax"]), **{"in": arc.pin},
                  out=arc.out, in_mid=n(m.vdd * m.h.input_threshold_pct_fall / 100), out_mid=n(mid), out_lo=n(lo),
                  out_hi=n(hi))

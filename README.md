@@ -152,8 +152,8 @@ ngspice runs (`piecegrid/power/`):
 * **internal_power per related_pin** on each output: `rise_power` / `fall_power` over
   input_transition_time x total_output_net_capacitance (a `power_lut_template`, on the same index
   values as the delay tables). Measured inside the transients that give the delay tables, at no
-  extra ngspice point: `point_tran.sp` integrates i(VPWR) over each edge's window, [t1, t2] and
-  [t2, tend], the same windows as the input charge, whose ends measure.py already checks for a
+  extra ngspice point: `point_tran.sp` integrates i(VPWR) over each edge's window, [t1, tend] of
+  that edge's own transient, the same windows as the input charge, whose ends measure.py already checks for a
   settled output (so a shorter run ends in a measurement error, never a truncated integral). That
   window is 10x the expected output transition + 100 ps after each ramp, longer where the output had
   not come within 2 % of its rail; a rising output's remaining swing is added back (C VDD x the
@@ -758,26 +758,30 @@ third (the sample's 3x3 corners of a 9x9 grid include its heaviest loads).
   only names the kit's files by path, and a device no kept file defines is refused. Results are
   identical to the digit ngspice prints: `tests/test_kit.py` simulates the same points with the
   whole section and the trimmed one and compares them (also checked by hand at ss and ff).
-* **The history effect: a known bias of the second edge (found 2026-12-17, not yet fixed).** The
-  second edge of a point starts from what the first left after a hold of 10 x the estimated output
-  transition + 100 ps, not from steady state; in a series stack the node between the transistors
-  drifts on for nanoseconds after the output has settled, so the second edge depends on the hold. Run
-  alone from steady state (`python -m piecegrid.spice.history --cells ...`, `spice/history_edge.sp`:
-  the input starts high), at the four corners (first and middle slew, first and middle load, last of
-  both) of every arc of the ten cells, the second edge's delay is off by up to -6.40 % (fa_1 CIN->SUM
-  [A&B] at 0.01 ns, 0.0005 pF: 0.15000 against 0.16025 ns), -5.73 % on a21oi_1 (0.04718 against
-  0.05005 ns), -4.64 % maj3_1, -3.73 % xnor2_4, -2.47 % mux2i_1, -1.19 % o2bb2a_2; its transition by
-  up to -8.59 % (mux2i_1) and +5.00 % (a21oi_1); per-cell medians 0 to 1.18 %; clkinv_8, buf_1,
-  nand2_1 and nand3b_1 within 0.01 %. The bias sits at the fast, light corner and shrinks slowly with
-  a longer hold (a21oi_1's edge: 47.18 ps after 0.2 ns, 48.11 after 1 ns, 48.73 after 5 ns, 49.11 after
-  20 ns, 50.05 ps from steady state), so a longer hold is not the cure; running each edge from its own
-  operating point (two transients a point, each starting from DC) is, and costs about what one
-  two-edge run does. Every table, evaluation and validation run so far carries this bias the same way,
-  so the interpolation errors and certificates compare like with like; the shipped comparison and the
-  referee do not. `tests/test_history.py` checks the probe (clkinv_8 and buf_1 agree within 0.05 %) and
-  prints a21oi_1's figure.
-* Each transient drives the related pin up, holds, and drives it down: one run gives both edges, and
-  runs to its end (tstop). Each run echoes where it ended (`tl`) and its time points (`tp`): a run
+* **Each edge from steady state (since 2026-12-17; the history effect).** A point runs two transients
+  in its process, `alter` between them: the related pin rises at t1 from the DC state with it low,
+  then falls at t1 from the DC state with it high (`spice/point_tran.sp`). Until then one transient
+  ran both edges, the second after a hold of 10 x the estimated output transition + 100 ps; in a
+  series stack the node between the transistors drifts on for nanoseconds after the output has
+  settled, so the second edge depended on the hold. Against the same edge run alone from steady state
+  (`python -m piecegrid.spice.history --cells ...`, its own deck `spice/history_edge.sp`; at 0623969,
+  the four corners first/middle slew x first/middle load and last x last of every arc of the ten
+  cells), the second edge's delay was off by up to -6.40 % (fa_1 CIN->SUM [A&B] at 0.01 ns,
+  0.0005 pF: 0.15000 against 0.16025 ns), -5.73 % on a21oi_1 (0.04718 against 0.05005 ns), -4.64 %
+  maj3_1, -3.73 % xnor2_4, -2.47 % mux2i_1, -1.19 % o2bb2a_2, its transition by up to -8.59 % (mux2i_1)
+  and +5.00 % (a21oi_1); per-cell medians 0 to 1.18 %; clkinv_8, buf_1, nand2_1 and nand3b_1 within
+  0.01 %. A longer hold was no cure: a21oi_1's edge was 47.18 ps after 0.2 ns, 48.11 after 1 ns, 48.73
+  after 5 ns, 49.11 after 20 ns, 50.05 ps from steady state. Now the same probe prints 0.00 % on every
+  cell, and over 522 points of the ten cells (3x3 corners of 7x7 log/log, every arc) the delays and
+  transitions are the same to 0.000 % whatever the hold (10 x est + 100 ps against max(that, k x
+  (delay + transition)) for k = 2, 3, 5, 20). Cost: 1126332 time points and 97.5 s of ngspice against
+  1100463 and 93.9 s with one transient (the same 522 points, 4 cores): +2.4 % and +3.8 %. The energy
+  from VPWR still depends on the window's length (21 % of max(|E|, the floor) between 10 x est and
+  20 x (delay + transition) at light loads): a longer window integrates more leakage; left as it was.
+  **The committed study, corner, gcd and sequential reports predate this change** (their second edges
+  carry the bias above); CI (`tests/test_history.py`) holds the point's falling edge to the
+  steady-state run within 0.05 % on clkinv_8, buf_1 and a21oi_1.
+* Each transient runs to its end (tstop). Each run echoes where it ended (`tl`) and its time points (`tp`): a run
   that ends before tstop is refused, and ngspice writes its log with `-o`, stdout and stderr in order,
   so an aborted analysis ("Timestep too small") is refused by name for the point it belongs to
   (`tests/cases/aborted_tran.log`).
