@@ -101,8 +101,8 @@ def _facts(ch, grids, record) -> list[str]:
     import os
     return [f"Corner {ch.corner.name}, {getattr(ch, 'kind', 'plain')} netlists; cells: {', '.join(kit.short_name(c) for c in ch.cells)}; "
             f"grids: {', '.join(g.name for g in grids)}.",
-            f"ngspice points behind these results: {record['ngspice_points_used']} (one transient each, both "
-            f"edges), {_hours(record)} of ngspice process time; simulated by this run: {record['ngspice_points']} "
+            f"ngspice points behind these results: {record['ngspice_points_used']} (two transients each, one "
+            f"per edge, each from its DC state), {_hours(record)} of ngspice process time; simulated by this run: {record['ngspice_points']} "
             f"in {record['ngspice_processes']} ngspice processes, {record.get('jobs', '-')} at a time on "
             f"{len(os.sched_getaffinity(0))} cores, the rest from the cache; wall time of this run "
             f"{record.get('wall_time_s', '-')} s.",

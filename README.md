@@ -125,7 +125,13 @@ process time (56884 s: 118.5 min on 8 cores, so the cores were busy 96 % of the 
 | ff extracted | 72024 | 12571 s | 4.74 % | clkinv_8 15x15 | 8.4 / 8.9 / **10.4** / 7.0 % (≤ 10) |
 
 (shipped median: cell_rise / cell_fall / rise_transition / fall_transition, after the corner tracking
-factor k below.) Every cell of every set is certified within 5 % at its validation runs. The ff
+factor k below.) These six sets ran with both edges of a point in one transient (see "Each edge from
+steady state" below); tt plain was run again afterwards, each edge from its own DC state
+(`make study CORNERS=tt NETLISTS=plain JOBS=4` on 4 cores beside other work, empty cache, 2026-12-17:
+41 min 51 s wall; `reports/study-tt.md`, `characterization-tt.md`, `cost-tt.json` are that run):
+55940 points, 8471.8 s of ngspice, certified worst 4.66 % (clkinv_8), a21oi_1 11x11, shipped median
+17.6 / 23.6 / 9.7 / 18.6 % (≤ 25); the other five sets' reports and `reports/release.md` are the
+earlier run's. Every cell of every set is certified within 5 % at its validation runs. The ff
 corner costs most: its tables need 11 to 17 points a side for a21oi_1, clkinv_8, nand2_1, xnor2_4 and
 mux2i_1 (why ff needs them was not looked into), 44239 and 38976 certification points against 15736
 to 23858 at tt and ss. **Extracted ff rise_transition misses its 10 % bound: 10.4 % after k** (21.1 %
@@ -497,7 +503,7 @@ tables (which clock levels and stored values the kit averaged over is not writte
 the leakage spread, which the combinational cells show too (see "Power").
 
 dlxtp_1 against the kit's (same report): Magic-extracted GATE->Q delay 4.1 % / 10.6 %, transition
-7.5 % / 12.3 %, D->Q delay 6.2 % / 11.1 %, transition 6.9 % / 12.5 %, setup_falling 16.7 / 61.8 ps,
+7.5 % / 12.3 %, D->Q delay 6.6 % / 11.1 %, transition 7.1 % / 12.5 %, setup_falling 16.7 / 61.8 ps,
 hold_falling 18.5 / 80.5 ps, GATE's min_pulse_width 0.0 / 6.2 ps, pin capacitance GATE +13.2 %, D +15.2 %;
 plain: GATE->Q delay 41.7 % / 95.0 %, D->Q 25.5 % / 67.5 %. Off-grid (7x7 and 3x3 tables against fresh
 runs, extracted): GATE->Q delay worst 0.8 %, transition 0.4 %, D->Q delay 0.4 %, transition 0.3 %, setup
@@ -690,7 +696,10 @@ accuracy shown unchanged (see "How it runs ngspice"):
 * the six sets at once, sharing the cores (`cli.run_sets`, `runner.Gate`): the Python of one set (fits,
   index placement, checks, reports: 348 to 625 s a set, `python_s` in `reports/cost-*.json`) and the
   waits at its round barriers no longer idle the machine; ngspice was busy 96 % of the wall time;
-* the early stop removed (a correctness fix, not a saving: it cut internal nodes' energy).
+* the early stop removed (a correctness fix, not a saving: it cut internal nodes' energy);
+* each edge in its own transient (a correctness fix: the history effect): +2.4 % time points, +3.8 %
+  ngspice seconds on 522 points of the ten cells; tt plain afterwards 8471.8 s of ngspice for 55940
+  points (0.151 s a point), 41 min 51 s wall on 4 cores shared with other work, Python 369.5 s.
 
 Per point, tt plain: 8084 s of ngspice for 56185 points (0.144 s a point), where the last study
 before this session recorded 34319 s for 55561 (0.618 s a point, `reports/cost-tt.json` at 198df74;
@@ -778,8 +787,12 @@ third (the sample's 3x3 corners of a 9x9 grid include its heaviest loads).
   1100463 and 93.9 s with one transient (the same 522 points, 4 cores): +2.4 % and +3.8 %. The energy
   from VPWR still depends on the window's length (21 % of max(|E|, the floor) between 10 x est and
   20 x (delay + transition) at light loads): a longer window integrates more leakage; left as it was.
-  **The committed study, corner, gcd and sequential reports predate this change** (their second edges
-  carry the bias above); CI (`tests/test_history.py`) holds the point's falling edge to the
+  **Reports from before this change** (their second edges carry the bias above): the ss, ff and
+  extracted study sets, `reports/release.md`, `shipped-tracking.json`, `power-tt.md`, `extraction-tt.md`
+  and both gcd reports. Run again with it: tt plain (`study-tt.md`: shipped medians moved by at most
+  0.57 points, cell_fall 24.17 -> 23.60 %; release worst 4.64 -> 4.66 %; path proofs within 0.3 points)
+  and `sequential-tt.md` (only the latch's D->Q, which uses these decks, moved: extracted median 6.2 ->
+  6.6 %). CI (`tests/test_history.py`) holds the point's falling edge to the
   steady-state run within 0.05 % on clkinv_8, buf_1 and a21oi_1.
 * Each transient runs to its end (tstop). Each run echoes where it ended (`tl`) and its time points (`tp`): a run
   that ends before tstop is refused, and ngspice writes its log with `-o`, stdout and stderr in order,

@@ -48,8 +48,8 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dfstp_2 | leakage | 12 | 42.0 % | 61.7 % |
 | dlxtp_1 | delay | 98 | 4.1 % | 10.6 % |
 | dlxtp_1 | transition | 98 | 7.5 % | 12.3 % |
-| dlxtp_1 | D->Q delay | 98 | 6.2 % | 11.1 % |
-| dlxtp_1 | D->Q transition | 98 | 6.9 % | 12.5 % |
+| dlxtp_1 | D->Q delay | 98 | 6.6 % | 11.1 % |
+| dlxtp_1 | D->Q transition | 98 | 7.1 % | 12.5 % |
 | dlxtp_1 | setup | 18 | 16.7 ps | 61.8 ps |
 | dlxtp_1 | hold | 18 | 18.5 ps | 80.5 ps |
 | dlxtp_1 | min_pulse_width | 3 | 0.0 ps | 6.2 ps |
@@ -105,9 +105,9 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dlxtp_1 | Q internal power fall_power | 63.6 % | 409.2 % |
 | dlxtp_1 | leakage state | 26.3 % | 32.1 % |
 | dlxtp_1 | D->Q delay cell_rise | 6.6 % | 11.1 % |
-| dlxtp_1 | D->Q delay cell_fall | 6.1 % | 10.3 % |
+| dlxtp_1 | D->Q delay cell_fall | 6.5 % | 10.6 % |
 | dlxtp_1 | D->Q transition rise_transition | 11.8 % | 12.5 % |
-| dlxtp_1 | D->Q transition fall_transition | 3.6 % | 6.5 % |
+| dlxtp_1 | D->Q transition fall_transition | 3.7 % | 6.8 % |
 | dfxtp_1 | setup rise_constraint | 17.4 ps | 37.7 ps |
 | dfxtp_1 | setup fall_constraint | 33.1 ps | 70.9 ps |
 | dfxtp_1 | hold rise_constraint | 10.5 ps | 32.4 ps |
@@ -205,7 +205,7 @@ CLK->Q and Q's internal power at 16 scattered points a cell, setup and hold at 4
 | dlxtp_1 | min_pulse_width | 2 | 46.8 ps | 65.4 ps |
 | dlxtp_1 | Q internal power | 32 | 0.0 % | 3.5 % |
 
-ngspice points simulated in this run: 5161, 1034 s wall
+ngspice points simulated in this run: 149, 31 s wall
 
 # kit plain netlist: flip-flops and latches against the kit's shipped tt tables at the shipped index points
 
@@ -311,9 +311,9 @@ Constraint criterion: a capture passes when Q reaches the captured value with CL
 | dlxtp_1 | Q internal power fall_power | 153.8 % | 417.6 % |
 | dlxtp_1 | leakage state | 27.4 % | 30.9 % |
 | dlxtp_1 | D->Q delay cell_rise | 30.2 % | 67.5 % |
-| dlxtp_1 | D->Q delay cell_fall | 23.1 % | 41.7 % |
+| dlxtp_1 | D->Q delay cell_fall | 22.6 % | 40.4 % |
 | dlxtp_1 | D->Q transition rise_transition | 11.0 % | 59.7 % |
-| dlxtp_1 | D->Q transition fall_transition | 17.6 % | 58.4 % |
+| dlxtp_1 | D->Q transition fall_transition | 17.6 % | 57.1 % |
 | dfxtp_1 | setup rise_constraint | 47.2 ps | 101.4 ps |
 | dfxtp_1 | setup fall_constraint | 32.7 ps | 101.1 ps |
 | dfxtp_1 | hold rise_constraint | 43.1 ps | 100.5 ps |
@@ -404,11 +404,11 @@ CLK->Q and Q's internal power at 16 scattered points a cell, setup and hold at 4
 | dfstp_2 | Q internal power | 32 | 0.0 % | 7.4 % |
 | dlxtp_1 | delay | 32 | 0.4 % | 0.9 % |
 | dlxtp_1 | transition | 32 | 0.0 % | 0.4 % |
-| dlxtp_1 | D->Q delay | 32 | 0.2 % | 0.6 % |
-| dlxtp_1 | D->Q transition | 32 | 0.2 % | 0.5 % |
+| dlxtp_1 | D->Q delay | 32 | 0.2 % | 0.5 % |
+| dlxtp_1 | D->Q transition | 32 | 0.2 % | 0.4 % |
 | dlxtp_1 | setup | 8 | 4.0 ps | 10.7 ps |
 | dlxtp_1 | hold | 8 | 4.5 ps | 9.8 ps |
 | dlxtp_1 | min_pulse_width | 2 | 53.1 ps | 74.5 ps |
 | dlxtp_1 | Q internal power | 32 | 0.0 % | 3.4 % |
 
-ngspice points simulated in this run: 2526, 751 s wall
+ngspice points simulated in this run: 139, 34 s wall
