@@ -205,8 +205,9 @@ ngspice runs (`piecegrid/power/`):
   cells, at 1e-12 S a median 4.5x and up to 71.6x. Junction areas are not the cause: plain and
   extracted netlists give nearly the same leakage (below).
 
-`python -m piecegrid.power.report --netlists plain,extracted -j 2 > reports/power-tt.md` (ten cells,
-run 2026-12-16, 5539 ngspice points on the plain netlists, 3884 on the extracted ones) compares every
+`python -m piecegrid.power.report --netlists plain,extracted -j 6 > reports/power-tt.md` (ten cells,
+run 2026-12-17 with each edge from its DC state, 5539 ngspice points on the plain netlists in 151 s
+wall, 3881 on the extracted ones in 124 s, 6 cores) compares every
 table with the kit's shipped tt one at every shipped 7x7 index point (fresh runs, every side vector of
 the pair, their mean as written). Error = (ours - shipped) / max(|shipped|, 1/2 x 0.0005 pF x VDD^2):
 energies cross zero (a falling output's fall_power is about -1/2 C VDD^2 plus the short-circuit
@@ -215,11 +216,11 @@ energy a cycle, where the +-1/2 C VDD^2 no longer dominate. Pooled medians:
 
 | netlists | rise_power | fall_power | cycle | leakage per state, ours / shipped (median, range) |
 |---|---|---|---|---|
-| plain | 8.8 % | 39.9 % | 34.5 % | 1.24 (0.10 to 26.1) |
-| extracted (C) | 12.7 % | 36.6 % | 10.0 % | 1.17 (0.08 to 25.9) |
+| plain | 9.2 % | 38.5 % | 33.9 % | 1.24 (0.10 to 26.1) |
+| extracted (C) | 12.7 % | 38.5 % | 11.7 % | 1.17 (0.08 to 25.9) |
 
-* The cell's own energy needs the layout's capacitance as the delays do: per cycle 34.5 % plain,
-  10.0 % extracted (clkinv_8 34.2 -> 10.8 %, buf_1 35.1 -> 8.8 %, maj3_1 36.5 -> 3.6 %). Input pin
+* The cell's own energy needs the layout's capacitance as the delays do: per cycle 33.9 % plain,
+  11.7 % extracted (clkinv_8 34.4 -> 10.8 %, buf_1 35.1 -> 8.8 %, maj3_1 35.5 -> 3.5 %). Input pin
   energies are below the kit's: ours / shipped median 0.57 plain (0.0 to 1.94; a21oi_1 B1 under A1&A2
   draws next to nothing where the kit has 0.0017 pJ), 0.68 extracted (0.04 to 1.66).
 * At the heaviest shipped load every single-output cell's tables are within 5.8 % of the kit's on
@@ -235,8 +236,9 @@ energy a cycle, where the +-1/2 C VDD^2 no longer dominate. Pooled medians:
   areas lower it a little); cell_leakage_power is within 3x of the kit's for every cell (maj3_1 2.98x,
   mux2i_1 0.63x).
 * Against fresh ngspice runs at off-grid points (6 per related_pin/output pair, every side vector), a
-  5x5 log/log library: 59 of 62 groups within 10 %; a21oi_1 A2->Y 11.0 %, xnor2_4 B->Y 10.7 %,
-  nand2_1 B->Y 14.2 % (fall_power at a slow input and the lightest load, -0.00011 pJ in the table
+  5x5 log/log library: 59 of 62 groups within 10 %; a21oi_1 A2->Y 10.9 %, xnor2_4 B->Y 17.2 %
+  (fall_power at 0.059 ns, 0.011 pF: 0.00156 pJ in the table against 0.00133 pJ),
+  nand2_1 B->Y 14.0 % (fall_power at a slow input and the lightest load, -0.00011 pJ in the table
   against -0.00022 pJ, below the floor): a coarse
   grid's loss, as the study measures it for delay, so CI holds the 10 % on the released library (the
   certified grid of the study sample, power on the delay tables' indices) and prints the 5x5 figure
@@ -788,8 +790,9 @@ third (the sample's 3x3 corners of a 9x9 grid include its heaviest loads).
   from VPWR still depends on the window's length (21 % of max(|E|, the floor) between 10 x est and
   20 x (delay + transition) at light loads): a longer window integrates more leakage; left as it was.
   **Reports from before this change** (their second edges carry the bias above): the ss, ff and
-  extracted study sets, `reports/release.md`, `shipped-tracking.json`, `power-tt.md`, `extraction-tt.md`
-  and both gcd reports. Run again with it: tt plain (`study-tt.md`: shipped medians moved by at most
+  extracted study sets, `reports/release.md`, `shipped-tracking.json`, `extraction-tt.md`
+  and both gcd reports. Run again with it: `power-tt.md` (pooled medians moved by at most 1.9
+  points), tt plain (`study-tt.md`: shipped medians moved by at most
   0.57 points, cell_fall 24.17 -> 23.60 %; release worst 4.64 -> 4.66 %; path proofs within 0.3 points)
   and `sequential-tt.md` (only the latch's D->Q, which uses these decks, moved: extracted median 6.2 ->
   6.6 %). CI (`tests/test_history.py`) holds the point's falling edge to the
