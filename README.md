@@ -615,7 +615,12 @@ wiring change caught by LVS, the R flow's capacitance corrected, the same DC dri
 and the whole cell set extracted with the library's method, characterised from fresh runs and compared
 with the shipped tt tables at a 3x3 sample of every default arc's 7x7 index points (median within 10 %
 per table, over the library). The kit's whole model section and the trimmed one give the same ngspice
-numbers (`tests/test_kit.py`). The figures are printed at the end of the run.
+numbers (`tests/test_kit.py`). Each edge of a point equals the same edge run alone from steady state
+(`tests/test_history.py`, clkinv_8, buf_1 and a21oi_1, within 0.05 %). Sequential cells
+(`tests/test_sequential*.py`): see "Sequential cells", including every arc type of the extracted latch
+against fresh off-grid runs and the extracted edfxtp_1's 16 leakage states. The figures are printed at
+the end of the run. Seen on a clean clone, 2 cores (`taskset -c 4,5 .ci/run` with other work on the
+other cores, 2026-12-17, at 6dd6276): 284 passed in 1474 s.
 
 ### Two bounds, and what they are bounds on (measured reasons)
 
