@@ -130,8 +130,10 @@ steady state" below); tt plain was run again afterwards, each edge from its own 
 (`make study CORNERS=tt NETLISTS=plain JOBS=4` on 4 cores beside other work, empty cache, 2026-12-17:
 41 min 51 s wall; `reports/study-tt.md`, `characterization-tt.md`, `cost-tt.json` are that run):
 55940 points, 8471.8 s of ngspice, certified worst 4.66 % (clkinv_8), a21oi_1 11x11, shipped median
-17.6 / 23.6 / 9.7 / 18.6 % (≤ 25); the other five sets' reports and `reports/release.md` are the
-earlier run's. Every cell of every set is certified within 5 % at its validation runs. The ff
+17.6 / 23.6 / 9.7 / 18.6 % (≤ 25); and tt extracted (`make study CORNERS=tt NETLISTS=extracted
+JOBS=4`, 30 min 5 s wall on 4 cores beside other work): 49314 points, 6464.7 s of ngspice, certified
+worst 4.47 % (clkinv_8), a21oi_1 9x9, shipped median 7.0 / 5.8 / 8.5 / 5.4 % (≤ 10). The ss and ff
+sets' reports and `reports/release.md` are the earlier run's. Every cell of every set is certified within 5 % at its validation runs. The ff
 corner costs most: its tables need 11 to 17 points a side for a21oi_1, clkinv_8, nand2_1, xnor2_4 and
 mux2i_1 (why ff needs them was not looked into), 44239 and 38976 certification points against 15736
 to 23858 at tt and ss. **Extracted ff rise_transition misses its 10 % bound: 10.4 % after k** (21.1 %
@@ -794,9 +796,10 @@ third (the sample's 3x3 corners of a 9x9 grid include its heaviest loads).
   1100463 and 93.9 s with one transient (the same 522 points, 4 cores): +2.4 % and +3.8 %. The energy
   from VPWR still depends on the window's length (21 % of max(|E|, the floor) between 10 x est and
   20 x (delay + transition) at light loads): a longer window integrates more leakage; left as it was.
-  **Reports from before this change** (their second edges carry the bias above): the ss, ff and
-  extracted study sets, `reports/release.md`, `shipped-tracking.json`, `extraction-tt.md`
-  and both gcd reports. Run again with it: `power-tt.md` (pooled medians moved by at most 1.9
+  **Reports from before this change** (their second edges carry the bias above): the ss and ff study
+  sets (plain and extracted), `reports/release.md`, `shipped-tracking.json`, `extraction-tt.md`
+  and both gcd reports. Run again with it: tt extracted (`study-tt_extracted.md`: shipped
+  medians within 0.34 points, certified worst 4.48 -> 4.47 %), `power-tt.md` (pooled medians moved by at most 1.9
   points), tt plain (`study-tt.md`: shipped medians moved by at most
   0.57 points, cell_fall 24.17 -> 23.60 %; release worst 4.64 -> 4.66 %; path proofs within 0.3 points)
   and `sequential-tt.md` (only the latch's D->Q, which uses these decks, moved: extracted median 6.2 ->
