@@ -719,25 +719,28 @@ by the study), evaluation 9040 to 9384, and certification 15736 to 44239: the ff
 points a side for five cells, and their certification alone is 44239 and 38976 points.
 
 `make bench` (`piecegrid/bench.py`; 2026-12-17, idle machine, 8 cores, `make bench` and
-`taskset -c 0,1 .venv/bin/python -m piecegrid.bench -j 2`), 147 points (clkinv_8 and nand2_1, 7x7 log/log,
-both edges a point):
+`taskset -c 0,1 .venv/bin/python -m piecegrid.bench -j 2`, after the change to one transient per edge),
+147 points (clkinv_8 and nand2_1, 7x7 log/log, both edges a point):
 
 | | 8 cores (`-j 8`) | 2 cores (`-j 2`) |
 |---|---|---|
-| batched, trimmed models | 11.960 points/s/core (30 processes, 1.5 s) | 27.935 points/s/core (9 processes, 2.6 s) |
-| one process per point, trimmed models | 4.822 | 7.776 |
-| one process per point, the kit's whole model section | 0.223 | 0.326 |
-| batched / one per point, kit's section (goal ≥ 15x) | **53.63x** | **85.76x** |
-| batched / one per point, trimmed models | 2.48x | 3.59x |
-| floor (model load taken out, one arc's points in one process) | 38.345 points/s/core; achieved 0.31 of it | 38.922; achieved 0.72 |
-| merged fingers against as written (ngspice process time) | 2.06x | 2.42x |
+| batched, trimmed models | 15.845 points/s/core (30 processes, 1.2 s) | 25.136 points/s/core (9 processes, 2.9 s) |
+| one process per point, trimmed models | 6.561 | 7.369 |
+| one process per point, the kit's whole model section | 0.257 | 0.267 |
+| batched / one per point, kit's section (goal ≥ 15x) | **61.64x** | **94.14x** |
+| batched / one per point, trimmed models | 2.42x | 3.41x |
+| floor (model load taken out, one arc's points in one process) | 36.176 points/s/core; achieved 0.44 of it | 35.886; achieved 0.70 |
+| merged fingers against as written (ngspice process time) | 1.97x | 2.37x |
 
-At 8 cores the 147 points make too few batches to fill the pool (30 processes, 1.5 s wall), so the
-per-core rate there is start-up bound; the 2-core figure is the one a batch of a study sees. Peak
-ngspice resident memory 106 MB a process. The projection (the cost records of the last study, scaled by
-a timed 90-point sample per set): 162.2 min on 8 cores with the six sets at once (199.9 one after
-another), 625.4 min on 2 cores; the measured run took 123 min, so the projection overstates by about a
-third (the sample's 3x3 corners of a 9x9 grid include its heaviest loads).
+(Before the change, the same day: 11.960 and 27.935 points/s/core batched, 53.63x and 85.76x, floor
+ratio 0.31 and 0.72: the two runs differ by about what a shared machine's noise does, a 147-point
+sample being seconds long.) At 8 cores the 147 points make too few batches to fill the pool
+(30 processes, about a second of wall), so the per-core rate there is start-up bound; the 2-core
+figure is the one a batch of a study sees. Peak ngspice resident memory 101 MB a process. The
+projection (the cost records of the last study, scaled by a timed 90-point sample per set): 176.0 min
+on 8 cores with the six sets at once (207.6 one after another), 636.6 min on 2 cores; the measured
+six-set run took 123 min, so the projection overstates by about a third (the sample's 3x3 corners of a
+9x9 grid include its heaviest loads).
 
 ## How it runs ngspice
 
