@@ -799,6 +799,9 @@ six-set run took 123 min, so the projection overstates by about a third (the sam
   1100463 and 93.9 s with one transient (the same 522 points, 4 cores): +2.4 % and +3.8 %. The energy
   from VPWR still depends on the window's length (21 % of max(|E|, the floor) between 10 x est and
   20 x (delay + transition) at light loads): a longer window integrates more leakage; left as it was.
+  The flip-flops' CLK->Q runs (their own timeline: a storing pulse, then each capturing edge with D
+  set 1 ns before it) were checked the same way: a hold of 20 x est + 1 ns against the usual moves
+  dfxtp_1's and dfrtp_1's four tables by at most 0.018 % at the four corners of their range.
   **Reports from before this change** (their second edges carry the bias above): the ss and ff study
   sets (plain and extracted), `reports/release.md`, `shipped-tracking.json`, `extraction-tt.md`
   and both gcd reports. Run again with it: tt extracted (`study-tt_extracted.md`: shipped
