@@ -122,6 +122,19 @@ class Measurer:
     def _thresholds(self, out_rise: bool) -> tuple[float, float, float]:
         return self.h.output_levels(out_rise, self.vdd)
 
+    def edge_waves(self, arc: Arc, rising: bool, tm: dict) -> dict[str, list[tuple[float, float]]]:
+        """One edge's PWLs from steady state: the related pin at its starting level from t = 0, ramping at
+        t1 (in trr or trf); the side inputs hold their levels (waves with no pin: a DC vector)."""
+        t1 = self.circ.t1
+        start, end = (0.0, self.vdd) if rising else (self.vdd, 0.0)
+        out = self.waves({**dict(arc.side), arc.pin: 0 if rising else 1}, None)
+        out[arc.pin] = [(0.0, start), (t1, start), (t1 + tm["trr" if rising else "trf"], end)]
+        return out
+
+    def loads(self, p: Point) -> dict[str, float]:
+        """Farads on every output: the point's load on the arc's, other_load on the rest."""
+        return {o: (p.load if o == p.arc.out else p.other_load) * self.cf for o in self.circ.outputs}
+
     def tran_task(self, p: Point) -> Task:
         arc = p.arc
         tm = self._timing(p)
@@ -129,15 +142,10 @@ class Measurer:
         out_rise_1 = arc.sense == POSITIVE
         mid1, lo1, hi1 = self._thresholds(out_rise_1)
         mid2, lo2, hi2 = self._thresholds(not out_rise_1)
-        loads = {o: (p.load if o == arc.out else p.other_load) * self.cf for o in self.circ.outputs}
-        # the related pin's PWL per edge; the side inputs hold their levels (waves with no pin: a DC vector)
-        rise = self.waves({**dict(arc.side), arc.pin: 0}, None)
-        rise[arc.pin] = [(0.0, 0.0), (t1, 0.0), (t1 + tm["trr"], self.vdd)]
-        fall = self.waves({**dict(arc.side), arc.pin: 1}, None)
-        fall[arc.pin] = [(0.0, self.vdd), (t1, self.vdd), (t1 + tm["trf"], 0.0)]
         n = decks.num
         fixed = dict(
-            what=p.label, alters_1=decks.alters(rise, loads), alters_2=decks.alters(fall, {}), t1=n(t1),
+            what=p.label, alters_1=decks.alters(self.edge_waves(arc, True, tm), self.loads(p)),
+            alters_2=decks.alters(self.edge_waves(arc, False, tm), {}), t1=n(t1),
             tend_1=n(tm["tend_1"]), tend_2=n(tm["tend_2"]), tstop_1=n(tm["tstop_1"]), tstop_2=n(tm["tstop_2"]),
             tmax=n(tm["tmax"]), **{"in": arc.pin}, out=arc.out,
             in_mid_1=n(self.vdd * self.h.input_threshold_pct_rise / 100),
@@ -150,7 +158,7 @@ class Measurer:
 
         def body(i: str) -> str:
             q = {f"charge_{k}": decks.fill("charge.sp", id=i, n=k, t1=charge["t1"], tend=charge[f"tend_{k}"],
-                                            **{"in": arc.pin}) if charge else "" for k in (1, 2)}
+                                            **{"in": charge["in"]}) if charge else "" for k in (1, 2)}
             return decks.fill("point_tran.sp", id=i, **q, **fixed)
         return Task(self.circ, key, body, p.label)
 

@@ -41,11 +41,8 @@ def steady_task(m, p: Point) -> Task:
     t1 = m.circ.t1
     out_rise = arc.sense != POSITIVE              # the output's direction when the input falls
     mid, lo, hi = m._thresholds(out_rise)
-    waves = m.waves({**dict(arc.side), arc.pin: 1}, None)
-    waves[arc.pin] = [(0.0, m.vdd), (t1, m.vdd), (t1 + tm["trf"], 0.0)]
-    alters = decks.alters(waves, {o: (p.load if o == arc.out else p.other_load) * m.cf for o in m.circ.outputs})
-    tstop = tm["tstop_2"]
-    fixed = dict(what=p.label, alters=alters, t1=n(t1), tstop=n(tstop), tmax=n(tm["tmax"]), **{"in": arc.pin},
+    alters = decks.alters(m.edge_waves(arc, False, tm), m.loads(p))
+    fixed = dict(what=p.label, alters=alters, t1=n(t1), tstop=n(tm["tstop_2"]), tmax=n(tm["tmax"]), **{"in": arc.pin},
                  out=arc.out, in_mid=n(m.vdd * m.h.input_threshold_pct_fall / 100), out_mid=n(mid), out_lo=n(lo),
                  out_hi=n(hi))
     key = cachemod.key(m.base_key, "history", templates.read(HERE / "history_edge.sp"), fixed)
@@ -64,7 +61,7 @@ def probe(ch: Characterizer, corners: list[tuple[float, float]]) -> list[tuple]:
             for fs, fl in corners:
                 s, ld = float(s0 * (s1 / s0) ** fs), float(l0 * (l1 / l0) ** fl)
                 points.append(Point(arc, s, ld, ch.pf(LOAD_MIN), ch.estimate(cd, arc.out, ld, s)))
-    both = run_points(ch.runner, ch.measurers(), points, "both edges, one transient")
+    both = run_points(ch.runner, ch.measurers(), points, "the points as measure.py runs them")
     # a rerun may have corrected the estimate or the hold: the steady run takes the final point's
     tasks = [steady_task(ch.cells[r.point.arc.cell].measurer, r.point) for r in both]
     raws = ch.runner.run(tasks, "the second edge from steady state")
@@ -95,7 +92,7 @@ def main(argv=None) -> int:
     except PiecegridError as exc:
         print(f"piecegrid: error: {exc}", file=sys.stderr)
         return 1
-    print("second edge (input falling) after the hold, against the same edge from steady state: "
+    print("a point's second edge (input falling), against the same edge run alone from steady state: "
           f"(now - steady) / max(|steady|, {FLOOR_NS} ns), worst per cell")
     for cell in dict.fromkeys(r[0] for r in rows):
         mine = [r for r in rows if r[0] == cell]
