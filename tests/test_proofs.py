@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from piecegrid.liberty.reader import read_library
+from piecegrid.errors import PiecegridError
 from piecegrid.proofs import dcalc, reference
 from piecegrid.models.bilinear import outside
 from piecegrid.proofs.paths import TOLERANCE
@@ -129,6 +130,24 @@ def test_lookup_past_the_table_warns():
 def test_reference_fixture_is_extracted_not_retyped():
     src = reference.find_text(SHARED / "reference")
     assert FIXTURE.read_text() == reference.fixture_liberty(src)
+
+
+def test_reference_fixture_cites_title_and_section_not_file_name():
+    src = reference.find_text(SHARED / "reference")
+    head = FIXTURE.read_text().split("*/")[0]
+    assert src.read_text().splitlines()[0] in head            # the title, the text's first line
+    assert 'section "A Complete Timing Arc Example"' in head  # the section that holds cell (INV_X2)
+    assert src.name not in head and src.stem not in head and ".txt" not in head
+
+
+def test_reference_citation_without_its_index_fails(tmp_path):
+    src = reference.find_text(SHARED / "reference")
+    (tmp_path / "text.txt").write_bytes(src.read_bytes())
+    with pytest.raises(PiecegridError, match="INDEX.md: missing"):
+        reference.fixture_liberty(tmp_path / "text.txt")
+    (tmp_path / "INDEX.md").write_text("# Reference documents\n\n## Another title\n\n- 1:Another\n")
+    with pytest.raises(PiecegridError, match="no entry titled"):
+        reference.fixture_liberty(tmp_path / "text.txt")
 
 
 def test_opensta_reads_the_reference_fixture():

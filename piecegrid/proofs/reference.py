@@ -40,9 +40,33 @@ def cut_group(text: str, head: str) -> str:
     return text[a:b]
 
 
+def citation(path: Path, head: str = "cell (INV_X2)") -> str:
+    """The text's title and the section that holds `head`, as the folder's INDEX.md lists them: a document
+    is cited by title and section, never by file name (its name may change; its title does not)."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    title = lines[0].strip() if lines else ""
+    at = next((k + 1 for k, ln in enumerate(lines) if ln.startswith(head)), None)
+    if not title or at is None:
+        raise PiecegridError(f"{path}: no title line or no '{head}'")
+    index = path.parent / "INDEX.md"
+    if not index.is_file():
+        raise PiecegridError(f"{index}: missing (the reference folder's index of titles and sections)")
+    block = re.search(rf"^## {re.escape(title)}\n(.*?)(?=^## |\Z)", index.read_text(), re.S | re.M)
+    if block is None:
+        raise PiecegridError(f"{index}: no entry titled '{title}'")
+    # the index lists sections, tables and worked examples by line; a section is an entry that opens no group
+    sections = [(int(n), t.strip()) for n, t in re.findall(r"^\s*- (\d+):(.*)$", block.group(1), re.M)
+                if "{" not in t]
+    before = [t for n, t in sections if n < at]
+    if not before:
+        raise PiecegridError(f"{index}: no section of '{title}' before line {at} ('{head}')")
+    return f'"{title}", section "{before[-1]}"'
+
+
 def fixture_liberty(path: Path) -> str:
     text = Path(path).read_text()
-    return templates.fill(HERE / "reference_library.lib", source=Path(path).name, cell=cut_group(text, "cell (INV_X2)"))
+    return templates.fill(HERE / "reference_library.lib", source=citation(path), cell=cut_group(text, "cell (INV_X2)"))
 
 
 @dataclass

@@ -1,6 +1,7 @@
-/* piecegrid: the reference text's INV_X2, cut out of {{source}} by piecegrid/proofs/reference.py
-   (its tables are not retyped). The library header is piecegrid's: the text gives units ns and pF
-   in its comments, and no thresholds, so those of a 50 % / 20-80 % library are assumed. */
+/* piecegrid: INV_X2 of the reference text {{source}},
+   cut out of it by piecegrid/proofs/reference.py (its tables are not retyped). The library header is
+   piecegrid's: the text gives units ns and pF in its comments, and no thresholds, so those of a
+   50 % / 20-80 % library are assumed. */
 library ("reference_text_inv_x2") {
   technology ("cmos");
   delay_model : table_lookup;
