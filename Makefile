@@ -24,7 +24,8 @@ $(STAMP): pyproject.toml
 	touch $(STAMP)
 
 study: $(STAMP)
-	$(PY) -m piecegrid study -j $(JOBS) --corners $(CORNERS) --netlists $(NETLISTS)
+	PIECEGRID_COMMAND="make study CORNERS=$(CORNERS) NETLISTS=$(NETLISTS) JOBS=$(JOBS)" \
+		$(PY) -m piecegrid study -j $(JOBS) --corners $(CORNERS) --netlists $(NETLISTS)
 
 test: $(STAMP)
 	$(PY) -m pytest -ra

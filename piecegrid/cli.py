@@ -1,4 +1,4 @@
-"""Command line: `piecegrid characterize`, `study`, `check`, `extract`, `coverage`, `design`.
+"""Command line: `piecegrid characterize`, `study`, `check`, `extract`, `coverage`, `design`, `unmet`.
 
 Any failure the user can act on (unknown cell, missing kit or tool, malformed
 Liberty, a failed or unmeasurable ngspice run) is printed as one line naming the
@@ -327,7 +327,20 @@ def parser() -> argparse.ArgumentParser:
     g.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
     g.add_argument("--quiet", action="store_true", help="no progress bars")
 
-    k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files")
+    u = sub.add_parser("unmet", help="the one list of what is not met or not built yet",
+                       description="Print every figure not yet met and every part of the mission not built yet, one "
+                                   "row each (what, target, measured, where, the run that measured it, reason), read "
+                                   "from the committed run records under reports/ and the register of targets "
+                                   "(piecegrid/targets.toml). A missing or garbled record is an error.")
+    u.add_argument("--release", action="store_true",
+                   help="exit 1 while the list holds a row (no release is cut then)")
+    u.add_argument("--reports", type=Path, default=None, help="folder of the run records (default: the repository's reports/)")
+    u.add_argument("--register", type=Path, default=None,
+                   help="register of targets (default: piecegrid/targets.toml)")
+
+    k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files",
+                       description="Have OpenSTA read each Liberty file (no error, no warning, every cell) and Yosys "
+                                   "import it and map small designs with it.")
     k.add_argument("liberty", nargs="+", type=Path)
 
     x = sub.add_parser("extract", help="Magic-extract cells into one SPICE file for --netlist, LVS-checked",
@@ -445,14 +458,19 @@ def cmd_characterize(args) -> int:
             note = (f"Flip-flops and latches (not certified): CLK->Q on {len(i1)}x{len(i2)} "
                     f"({grid.spacing_1}/{grid.spacing_2}), "
                     f"constraints and pulse widths on {len(k1)} clock x {len(k1)} data slews.\n" + note)
-        path = write_release(ch, release, target, target.stem, note, list(ch.flops.values()))
-        missed = [kit.short_name(c) for c, r in release.items() if not r.chosen]
-        if missed:
-            print(f"piecegrid: warning: no size up to 17 certifies {', '.join(missed)}: written on its best "
-                  f"measured grid, marked NOT CERTIFIED", file=sys.stderr)
+        from .gates import cell_verdicts, decide
+        decision = decide(list(release), cell_verdicts(release))
+        for line in decision.lines():
+            print(f"piecegrid: warning: {line}; not written", file=sys.stderr)
+        if not decision.kept and not ch.flops:
+            raise PiecegridError(f"no cell certified: nothing to write to {target}")
+        path = write_release(ch, release, target, target.stem, note, list(ch.flops.values()), cells=decision.kept)
+        tables = [at for c in decision.kept for at in release[c].tables]
     else:
         path = write_grid(ch, grid, tables, args.out, args.name, cost_note(runner))
-    print(f"wrote {path} ({len(ch.cells) + len(ch.flops)} cells, {len(tables)} combinational arcs"
+    n_cells = (len([c for c in ch.cells if c in decision.kept or c not in release]) if release is not None
+               else len(ch.cells))
+    print(f"wrote {path} ({n_cells + len(ch.flops)} cells, {len(tables)} combinational arcs"
           f"{' on certified release grids' if release is not None else ''}"
           f"{f', {len(ch.flops)} flip-flops' if ch.flops else ''}; {runner.simulated} ngspice points in "
           f"{runner.processes} processes, {time.monotonic() - t0:.0f} s)")
@@ -469,28 +487,27 @@ def study_sets(args) -> list[tuple[str, str]]:
     return [(c, k) for k in args.netlists for c in corners]
 
 
-def _scenes(plain: dict, liberty_dir: Path) -> str:
-    """The plain release libraries of the corners run, read together as OpenSTA scenes."""
+def _scenes(plain: dict, liberty_dir: Path) -> tuple[str, list]:
+    """The plain candidate libraries of the corners run (every cell on its certified grid: a corner's release may
+    hold fewer cells or none), read together as OpenSTA scenes. Returns the report section and the rows."""
     from .proofs.paths import CI_PATHS
     from .proofs.scenes import scenes_proof, scenes_section
     spec = next(p for p in CI_PATHS if p.wire is not None)
     ch = next(iter(plain.values()))
     missing = {kit.full_name(s.cell) for s in spec.stages} - set(ch.cells)
     if missing:
-        return f"## Corners as OpenSTA scenes\n\nNot run: path {spec.name} needs {', '.join(sorted(missing))}.\n"
-    rows = scenes_proof({c: liberty_dir / f"piecegrid_{c}.lib" for c in plain}, spec, ch.cells)
-    bad = [r for r in rows if not r.agrees]
-    if bad:
-        raise PiecegridError(f"OpenSTA scenes: scene {bad[0].scene} {bad[0].edge} arrival {bad[0].together:g} ns, "
-                             f"alone {bad[0].alone:g} ns")
-    return scenes_section(rows, spec.name)
+        raise PiecegridError(f"OpenSTA scenes: path {spec.name} needs {', '.join(sorted(missing))}, "
+                             f"not in the study's cells")
+    rows = scenes_proof({c: liberty_dir / f"piecegrid_{c}_candidate.lib" for c in plain}, spec, ch.cells)
+    return scenes_section(rows, spec.name), rows
 
 
-def run_sets(args, sets, grids, netlists, run_study) -> list:
+def run_sets(args, sets, grids, netlists, run_study) -> tuple[list, list]:
     """Every set of the study at once, each in a thread of its own, sharing one limit of args.jobs ngspice
     processes: while one set fits models, places indices or waits for its slowest batch, the others' points
-    keep the cores busy. A runner a set (one cache): each set's record counts the points its own results
-    rest on. Returns (corner, kind, run_study's result) in the order of `sets`."""
+    keep the cores busy. A runner a set; one cache file, one connection (cache.py). Returns
+    ([(corner, kind, StudyResult)], [one line per set that failed, naming the set and the step]), in the
+    order of `sets`: a set that fails does not stop the others, whose results are written."""
     from concurrent.futures import ThreadPoolExecutor
     from .characterize import set_tag
     from .runner import Gate
@@ -505,18 +522,23 @@ def run_sets(args, sets, grids, netlists, run_study) -> list:
                              kind=kind, liberty_dir=args.out / "liberty",
                              log=(lambda m: print(f"[{tag}] {m}", flush=True)) if len(sets) > 1 else print)
         except PiecegridError as exc:
-            raise type(exc)(f"study {tag}: {exc}") from None
-    if len(sets) == 1:
-        return [(*sets[0], one(*sets[0]))]
+            raise type(exc)(f"study set {tag}: {one_line(exc)}") from None
+    done, failed = [], []
     with ThreadPoolExecutor(max_workers=len(sets)) as pool:
         futures = [pool.submit(one, c, k) for c, k in sets]
         try:
-            return [(c, k, f.result()) for (c, k), f in zip(sets, futures)]
+            for (c, k), f in zip(sets, futures):
+                try:
+                    done.append((c, k, f.result()))
+                except PiecegridError as exc:
+                    failed.append(one_line(exc))
+                    print(f"piecegrid: error: {one_line(exc)}", file=sys.stderr, flush=True)
         except BaseException:
             for f in futures:
                 f.cancel()
             interrupt.stop_children()          # the other sets' ngspice runs: nothing more to wait for
             raise
+    return done, failed
 
 
 def cmd_study(args) -> int:
@@ -524,7 +546,10 @@ def cmd_study(args) -> int:
     from .liberty.writer import write_atomic
     from .characterize import set_tag
     from .library import cost_record
+    from .provenance import this_run, with_header
     from .study import run_study, release_overview
+    t0 = time.monotonic()
+    run = this_run()
     sizes = args.sizes
     sets = study_sets(args)
     for corner, _ in sets:           # every corner's header, cells and kit checked before anything runs
@@ -546,32 +571,49 @@ def cmd_study(args) -> int:
     if any(k == "extracted" for _, k in sets):
         from .extract import LIBRARY_METHOD, extract_library
         netlists["extracted"] = extract_library(args.cells, LIBRARY_METHOD, args.out / "extracted")
-    done, plain = [], {}
-    for corner, kind, result in run_sets(args, sets, grids, netlists, run_study):
+    results, failed = run_sets(args, sets, grids, netlists, run_study)
+    plain = {}
+    for corner, kind, result in results:
         tag = set_tag(corner, kind)
-        ch, _, blocks, release, _, _, _, summary, characterization, record = result
-        done.append((tag, blocks, release, record))
         if kind == "plain":
-            plain[corner] = ch
+            plain[corner] = result.ch
         target = args.summary if args.summary is not None else (
             Path("reports") / f"study-{tag}.md" if default_job else None)
         if target is None:
             continue
-        write_atomic(target, summary)
+        write_atomic(target, with_header(result.summary, run))
         print(f"wrote {target}")
-        if default_job:       # what was measured and what it cost, beside the summary (short, committed)
-            write_atomic(target.with_name(f"characterization-{tag}.md"), characterization)
+        if default_job:       # what was measured, what it cost, what passed (short, committed)
+            write_atomic(target.with_name(f"characterization-{tag}.md"), with_header(result.characterization, run))
             cost = target.with_name(f"cost-{tag}.json")
-            write_atomic(cost, json.dumps(cost_record(record), indent=1, sort_keys=True) + "\n")
-            print(f"wrote {target.with_name(f'characterization-{tag}.md')}, {cost}")
-    overview = release_overview(done)
+            write_atomic(cost, json.dumps({"run": run.record(), **cost_record(result.record)}, indent=1,
+                                          sort_keys=True) + "\n")
+            gates = target.with_name(f"gates-{tag}.json")
+            write_atomic(gates, json.dumps(result.gates_record(run), indent=1, sort_keys=True) + "\n")
+            print(f"wrote {target.with_name(f'characterization-{tag}.md')}, {cost}, {gates}")
+    scenes_text, scenes = "", []
     if len(plain) > 1:
-        overview += "\n" + _scenes(plain, args.out / "liberty")
-    write_atomic(args.out / "release.md", overview)
+        try:
+            scenes_text, scenes = _scenes(plain, args.out / "liberty")
+        except PiecegridError as exc:
+            failed.append(f"OpenSTA scenes: {one_line(exc)}")
+    wall = time.monotonic() - t0
+    overview = release_overview([r for *_, r in results], wall, args.jobs, failed)
+    if scenes_text:
+        overview += "\n" + scenes_text
+    write_atomic(args.out / "release.md", with_header(overview, run))
     print(f"wrote {args.out / 'release.md'}")
     if default_job and len(sets) > 1:
-        write_atomic(Path("reports") / "release.md", overview)
-        print("wrote reports/release.md")
+        from .study import release_record
+        write_atomic(Path("reports") / "release.md", with_header(overview, run))
+        record = release_record([r for *_, r in results], wall, args.jobs, sets, failed, scenes, run)
+        write_atomic(Path("reports") / "release.json", json.dumps(record, indent=1, sort_keys=True) + "\n")
+        print("wrote reports/release.md, reports/release.json")
+    for _, _, result in results:
+        for line in result.decision.lines():
+            print(f"[{set_tag(result.ch.corner.name, result.ch.kind)}] {line}")
+    if failed:
+        raise PiecegridError(f"{len(failed)} of {len(sets)} study sets did not run to their end: " + "; ".join(failed))
     return 0
 
 
@@ -607,6 +649,16 @@ def cmd_design(args) -> int:
     return 0
 
 
+def cmd_unmet(args) -> int:
+    from . import unmet
+    rows = unmet.collect(*([args.reports] if args.reports else []), register_path=args.register)
+    print(unmet.render(rows), end="")
+    if args.release and rows:
+        print(f"piecegrid: error: no release while the list holds {len(rows)} rows", file=sys.stderr)
+        return 1
+    return 0
+
+
 def cmd_check(args) -> int:
     check_libraries(args.liberty)
     return 0
@@ -626,7 +678,8 @@ def main(argv=None) -> int:
     try:
         with interrupt.handling():
             return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check,
-                    "extract": cmd_extract, "coverage": cmd_coverage, "design": cmd_design}[args.command](args)
+                    "extract": cmd_extract, "coverage": cmd_coverage, "design": cmd_design,
+                    "unmet": cmd_unmet}[args.command](args)
     except PiecegridError as exc:
         print(f"piecegrid: error: {one_line(exc)}", file=sys.stderr)
         return 1

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import targets
 from .characterize import TABLES, ArcTables
 from .logic import Arc
 from .models.bilinear import Bilinear
@@ -24,7 +25,7 @@ from .models.piecewise import Piecewise
 from .models.spline import Spline
 
 FLOOR = 0.01                 # ns (library time units), see module doc
-RELEASE_TOLERANCE = 0.05     # worst bilinear error at unseen in-range points
+RELEASE_TOLERANCE = targets.limit("release_worst")     # worst bilinear error at unseen in-range points
 TABLE_MODELS = ("linear", "piecewise", "bilinear", "spline_log", "spline_linear")
 CSV_HEAD = ["cell", "output", "related_pin", "timing_sense", "when", "table", "model", "size", "spacing_1",
             "spacing_2", "point_kind", "slew", "load", "ngspice", "model_value", "relative_error"]

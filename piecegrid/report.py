@@ -280,3 +280,21 @@ def summary_report(ch, grids, blocks, release, record) -> str:
         out.append(shipped_section(blocks, False))
     out.append("\n" + release_section(release))
     return "\n".join(out) + "\n"
+
+
+def gates_section(verdicts, decision, release_path) -> str:
+    """Every gate measured on this set, met or not, and what the release library holds."""
+    from .gates import _fmt, _fmt_limit
+    rows = [[v.gate, v.where, _fmt(v), _fmt_limit(v), "met" if v.met else "**MISSED**", v.detail] for v in verdicts]
+    if decision.released:
+        head = (f"Release library `{release_path.name}`: {len(decision.kept)} of {len(decision.cells)} cells "
+                f"({', '.join(kit.short_name(c) for c in decision.kept)}).")
+    else:
+        head = "**No release library written**: " + "; ".join(decision.lines()) + "."
+    left = [f"- {line}" for line in decision.lines()] if decision.released else []
+    return "\n".join(["## Gates and the release\n",
+                      "Each gate with its limit from the register (piecegrid/targets.toml), measured on the tables "
+                      "that would be written (piecegrid/gates.py). A cell that misses release_worst is left out; a "
+                      "set that misses shipped_median (raw tables), timed_path or dcalc is not released. What is "
+                      "left out stands on `piecegrid unmet`.\n", head + "\n", *left,
+                      md_table(["gate", "on", "measured", "limit", "verdict", "detail"], rows)]) + "\n"

@@ -21,12 +21,14 @@ from .characterize import TABLES, ArcTables, Characterizer, group_arcs
 from .certify import Certifier, held_out
 from .compare import Block, Evals, blocks_for_table, write_csv
 from .grid import Grid, LOAD_MIN, SLEW_MIN, round_sig
+from .errors import PiecegridError
 from .library import comment, measured_record, write_grid, write_record
 from .liberty.reader import shipped_cell
 from .liberty.writer import write_atomic, write_library
 from .models.surrogate import RUNS, Surrogate, sample_points
 from .points import beyond, offgrid
 from .report import characterization_report
+from .runner import cores
 
 RESAMPLE = 17          # points a side of the spline and surrogate tables written for OpenSTA
 
@@ -213,18 +215,30 @@ def release_comment(release: dict) -> str:
     return "\n".join(lines)
 
 
-def write_release(ch: Characterizer, release: dict, path: Path, name: str, note: str = "", flops: list = ()) -> Path:
-    """The certified release: each cell on its own certified tables, each group carrying its certificate;
-    input max_transition and output max_capacitance at the certified reach. Flip-flops (not certified:
-    flops, their own grid) after the combinational cells."""
+def write_release(ch: Characterizer, release: dict, path: Path, name: str, note: str = "", flops: list = (),
+                  cells: list | None = None) -> Path:
+    """Each cell on its own certified tables, each group carrying its certificate; input max_transition and
+    output max_capacitance at the certified reach. Flip-flops (not certified: flops, their own grid) after the
+    combinational cells. cells: the cells to write (the release: those gates.decide kept); default all (the
+    study's candidate library, which holds every cell, certified or not, and says it is no release)."""
+    keep = list(release) if cells is None else [c for c in release if c in set(cells)]
     rel_tables = []
-    for c, r in release.items():
+    for c in keep:
+        r = release[c]
         for at in r.tables:
             at.note = release_note(r, at)
             rel_tables.append(at)
-    text = comment(ch, None) + "\n" + release_comment(release) + (f"\n{note}" if note else "")
-    return write_library(path, name, ch.header, list(ch.cells.values()), group_arcs(rel_tables), text,
-                         limits={c: r.limits() for c, r in release.items()}, flops=list(flops))
+    text = comment(ch, None) + "\n" + release_comment({c: release[c] for c in keep}) + (f"\n{note}" if note else "")
+    # a cell without arcs (a tie cell) has nothing to certify: written as it is
+    return write_library(path, name, ch.header, [cd for cd in ch.cells.values() if cd.name in keep or cd.name not in release],
+                         group_arcs(rel_tables), text, limits={c: release[c].limits() for c in keep},
+                         flops=list(flops))
+
+
+CANDIDATE_NOTE = ("STUDY OUTPUT, NOT A RELEASE: every cell of the set on its certified grid, or on the best grid "
+                  "tried where none certified (marked NOT CERTIFIED). The proofs run on this file; the release "
+                  "library holds only what passed every gate (see the set's gates.json).")
+GRID_NOTE = "STUDY OUTPUT, NOT A RELEASE: one of the study's grids, written to measure interpolation loss."
 
 
 def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: dict, out: Path,
@@ -234,7 +248,8 @@ def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: di
     from .models.spline import Spline
     corner = ch.tag
     cells = list(ch.cells.values())
-    paths = [write_release(ch, release, out / f"piecegrid_{corner}.lib", f"piecegrid_{corner}")]
+    paths = [write_release(ch, release, out / f"piecegrid_{corner}_candidate.lib", f"piecegrid_{corner}_candidate",
+                           CANDIDATE_NOTE)]
     ref = reference_grid(grids)
     groups = group_arcs(tables[ref])
     lin, lin_tables = {}, []
@@ -248,11 +263,11 @@ def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: di
         i2 = np.array([m.index_2[0], m.index_2[-1]])
         lin_tables.append(ArcTables(m.arc, i1, i2, {t: np.tile(f(i1[:1], i2), (2, 1)) for t, f in fits.items()}))
     paths.append(write_library(out / f"piecegrid_{corner}_linear.lib", f"piecegrid_{corner}_linear", ch.header,
-                               cells, lin, f"Linear model K1 + K2 x load fitted on the {ref.name} tables "
+                               cells, lin, f"STUDY OUTPUT, NOT A RELEASE. Linear model K1 + K2 x load fitted on the {ref.name} tables "
                                            f"(default groups); generic_cmos.", delay_model="generic_cmos"))
     paths.append(write_library(out / f"piecegrid_{corner}_linear_table.lib", f"piecegrid_{corner}_linear_table",
                                ch.header, cells, group_arcs(lin_tables),
-                               f"The linear model of piecegrid_{corner}_linear.lib as 2x2 tables (slew "
+                               f"STUDY OUTPUT, NOT A RELEASE. The linear model of piecegrid_{corner}_linear.lib as 2x2 tables (slew "
                                f"ignored), which bilinear lookup reproduces exactly."))
     spl, sur = [], []
     for k, members in groups.items():
@@ -266,13 +281,13 @@ def model_libraries(ch: Characterizer, tables: dict, grids: list[Grid], plan: di
             sur.append(ArcTables(m.arc, i1, i2, dict(ae.surrogate_resampled)))
     paths.append(write_library(out / f"piecegrid_{corner}_spline{RESAMPLE}.lib", f"piecegrid_{corner}_spline{RESAMPLE}",
                                ch.header, cells, group_arcs(spl),
-                               f"Cubic spline (log axes) of the {ref.name} tables resampled on "
+                               f"STUDY OUTPUT, NOT A RELEASE. Cubic spline (log axes) of the {ref.name} tables resampled on "
                                f"{RESAMPLE}x{RESAMPLE} log indices."))
     if sur:
         sur_cells = [cd for cd in cells if any(t.arc.cell == cd.name for t in sur)]
         paths.append(write_library(out / f"piecegrid_{corner}_surrogate{max(RUNS)}.lib",
                                    f"piecegrid_{corner}_surrogate{max(RUNS)}", ch.header, sur_cells, group_arcs(sur),
-                                   f"Gaussian-process surrogate fitted to {max(RUNS)} ngspice runs per arc, "
+                                   f"STUDY OUTPUT, NOT A RELEASE. Gaussian-process surrogate fitted to {max(RUNS)} ngspice runs per arc, "
                                    f"resampled on {RESAMPLE}x{RESAMPLE} log indices."))
     return paths
 
@@ -295,17 +310,63 @@ def run_proofs(ch, tables, grids, release_lib: Path, reference_dir: Path | None,
     return p
 
 
+@dataclass
+class StudyResult:
+    """What one set of the study (a corner and netlist kind) produced and decided."""
+    ch: Characterizer
+    tables: dict
+    blocks: list
+    release: dict
+    paths: list                 # every Liberty written
+    proofs: object
+    certifier: Certifier
+    summary: str
+    characterization: str
+    record: dict
+    verdicts: list              # gates.Verdict, every gate measured
+    decision: object            # gates.Decision: what the release holds, what was left out
+    release_path: Path | None   # the release library, None when nothing passed
+
+    def gates_record(self, run=None) -> dict:
+        """The set's gates as data (reports/gates-<tag>.json): read by `piecegrid unmet`."""
+        from .gates import gates_record
+        return gates_record(self, run)
+
+
+class StudyError(PiecegridError):
+    pass
+
+
 def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_liberty=None, log=print,
               keep=None, checks=True, reference_dir: Path | None = None, path_specs=None, kind: str = "plain",
-              liberty_dir: Path | None = None):
+              liberty_dir: Path | None = None) -> StudyResult:
     """keep(arc) -> bool narrows the arcs tabulated and evaluated (the CI sample); default: all.
 
-    out holds the report, errors.csv, plots and measured.json of this corner and netlist kind;
-    the Liberty files go to liberty_dir (default out/liberty), named by Characterizer.tag, so that
-    the sets of several corners and netlist kinds sit side by side there."""
+    out holds the report, errors.csv, plots, measured.json and gates.json of this corner and netlist kind;
+    the Liberty files go to liberty_dir (default out/liberty), named by Characterizer.tag, so that the sets of
+    several corners and netlist kinds sit side by side there. Any failure is a StudyError naming the step
+    (the traceback of an unexpected one goes to out/error.log)."""
+    step = ["start"]
+    try:
+        return _run_study(step, cells, corner, grids, runner, out, netlist, header_liberty, log, keep, checks,
+                          reference_dir, path_specs, kind, liberty_dir)
+    except PiecegridError as exc:
+        raise StudyError(f"step '{step[0]}': {exc}") from None
+    except Exception as exc:        # a bug or a tool's surprise: one line here, the traceback kept on file
+        import traceback
+        Path(out).mkdir(parents=True, exist_ok=True)
+        trace = Path(out) / "error.log"
+        trace.write_text(traceback.format_exc())
+        raise StudyError(f"step '{step[0]}': {type(exc).__name__}: {' '.join(str(exc).split())} "
+                         f"(traceback in {trace})") from None
+
+
+def _run_study(step, cells, corner, grids, runner, out, netlist, header_liberty, log, keep, checks,
+               reference_dir, path_specs, kind, liberty_dir) -> StudyResult:
     from .cli import check_libraries
+    from .gates import cell_verdicts, decide, proof_verdicts, shipped_verdicts
     from .plots import error_maps, plot_all
-    from .report import study_report, summary_report
+    from .report import gates_section, study_report, summary_report
     t0 = time.monotonic()
     phases: dict = {}
     clock = [t0]
@@ -313,7 +374,7 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     phase_points: dict = {}
     counted = [0]
 
-    def phase(name: str) -> None:
+    def phase(name: str, following: str = "") -> None:
         """Close a phase: its wall time and the ngspice points it added go into the record and the report."""
         now = time.monotonic()
         phases[name] = round(now - clock[0], 1)
@@ -321,40 +382,59 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
         counted[0] = len(runner.used)
         clock[0] = now
         log(f"{name}: {phases[name]:.0f} s, {phase_points[name]} ngspice points")
+        step[0] = following
 
     out = Path(out)
+    step[0] = "logic, max_capacitance, pin capacitance"
     ch = Characterizer(cells, corner, runner, netlist, header_liberty, kind)
     lib_dir = Path(liberty_dir) if liberty_dir is not None else out / "liberty"
     ch.characterize()
-    phase("logic, max_capacitance, pin capacitance")
+    phase("logic, max_capacitance, pin capacitance", "tables of the grids")
     tables = ch.tables(grids, keep)
-    paths = [write_grid(ch, g, tables[g], lib_dir) for g in grids]
-    phase("tables of the grids")
+    paths = [write_grid(ch, g, tables[g], lib_dir, note=GRID_NOTE) for g in grids]
+    phase("tables of the grids", "evaluation runs")
     plan, points, owners = plan_evaluation(ch, tables, grids, keep, log=log)
     simulate_evaluation(ch, plan, points, owners)
-    phase("evaluation runs")
+    phase("evaluation runs", "model fits and errors")
     blocks = compare_models(tables, grids, plan, runner.jobs, runner.tag, runner.progress)
-    phase("model fits and errors")
+    phase("model fits and errors", "certified release grids")
     certifier = Certifier(ch, [a for cd in ch.cells.values() for a in cd.arcs if keep is None or keep(a)], grids,
                           log)
     release = certifier.run()
     for cell, got in held_out(ch, release).items():
         release[cell].held_out = got
     blocks += release_blocks(release)
-    phase("certified release grids")
+    phase("certified release grids", "model libraries, OpenSTA and Yosys checks")
     paths += model_libraries(ch, tables, grids, plan, lib_dir, release)
     for p in paths:
         log(f"wrote {p}")
     if checks:
         check_libraries(paths, log)
-    phase("model libraries, OpenSTA and Yosys checks")
+    phase("model libraries, OpenSTA and Yosys checks", "proofs against OpenSTA")
     from .proofs.paths import STUDY_PATHS
-    proofs = run_proofs(ch, tables, grids, lib_dir / f"piecegrid_{ch.tag}.lib", reference_dir, lib_dir,
+    candidate = lib_dir / f"piecegrid_{ch.tag}_candidate.lib"
+    proofs = run_proofs(ch, tables, grids, candidate, reference_dir, lib_dir,
                         STUDY_PATHS if path_specs is None else path_specs)
-    phase("proofs against OpenSTA")
+    phase("proofs against OpenSTA", "gates and the release library")
+    verdicts = cell_verdicts(release) + shipped_verdicts(blocks, kind) + proof_verdicts(proofs)
+    decision = decide(list(release), verdicts)
+    release_path = lib_dir / f"piecegrid_{ch.tag}.lib"
+    if decision.released:
+        write_release(ch, release, release_path, f"piecegrid_{ch.tag}", cells=decision.kept)
+        if checks:
+            check_libraries([release_path], log)
+        log(f"wrote {release_path}: {len(decision.kept)} of {len(release)} cells")
+    else:
+        if release_path.exists():            # a release of an earlier run must not stand for this one
+            release_path.unlink()
+            log(f"removed {release_path}: this run releases nothing")
+        release_path = None
+    for line in decision.lines():
+        log(line)
+    phase("gates and the release library", "errors.csv and plots")
     write_csv(out / "errors.csv", blocks)
     plots = plot_all(blocks, tables, grids, plan, out / "plots") + error_maps(certifier, release, out / "plots")
-    phase("errors.csv and plots")
+    phase("errors.csv and plots", "reports")
     record = measured_record(ch, tables)
     record["wall_time_s"] = round(time.monotonic() - t0, 1)
     # the set's own work outside ngspice batches (fits, placement, checks, reports): what running the sets at
@@ -369,28 +449,30 @@ def run_study(cells, corner, grids, runner, out: Path, netlist=None, header_libe
     write_record(out / "measured.json", record)
     characterization = characterization_report(record, ch)
     write_atomic(out / "characterization.md", characterization)
-    from .proofs.run import report_section
-    report = study_report(ch, grids, blocks, release, record, plots) + "\n" + report_section(proofs)
+    from .proofs.run import report_section, summary_section
+    gates_text = gates_section(verdicts, decision, release_path)
+    report = study_report(ch, grids, blocks, release, record, plots) + "\n" + gates_text + "\n" + report_section(proofs)
     write_atomic(out / "report.md", report)
-    from .proofs.run import summary_section
-    summary = summary_report(ch, grids, blocks, release, record) + "\n" + summary_section(proofs)
-    log(f"wrote {out / 'errors.csv'}, {out / 'report.md'}, {len(plots)} plots")
-    return ch, tables, blocks, release, paths, proofs, certifier, summary, characterization, record
+    summary = (summary_report(ch, grids, blocks, release, record) + "\n" + gates_text + "\n"
+               + summary_section(proofs))
+    result = StudyResult(ch, tables, blocks, release, paths, proofs, certifier, summary, characterization, record,
+                         verdicts, decision, release_path)
+    import json
+    from .provenance import this_run
+    write_atomic(out / "gates.json", json.dumps(result.gates_record(this_run()), indent=1, sort_keys=True) + "\n")
+    log(f"wrote {out / 'errors.csv'}, {out / 'report.md'}, {out / 'gates.json'}, {len(plots)} plots")
+    return result
 
 
 # ------------------------------------------------------------------ across corners and netlist kinds
 
-SHIPPED_MEDIAN_BOUND = {"plain": 0.25, "extracted": 0.10}    # the mission's bounds against the shipped tables
-RELEASE_BOUND = 0.05
-
-
-def set_factors(done: list) -> dict:
-    """(kind, corner) -> ({table: k}, where from): fresh when this run holds tt and the corner of that netlist
-    kind for every cell (the study's own shipped blocks), else the committed reports/shipped-tracking.json."""
+def set_factors(results: list) -> dict:
+    """(kind, corner) -> ({table: k}, where from), a diagnosis only (never applied to a gate): fresh when this
+    run holds tt and the corner of that netlist kind, else the committed reports/shipped-tracking.json."""
     from . import tracking
     by_kind: dict = {}
-    for _, blocks, _, record in done:
-        by_kind.setdefault(record.get("netlist_kind", "plain"), {})[record["corner"]] = blocks
+    for r in results:
+        by_kind.setdefault(r.ch.kind, {})[r.ch.corner.name] = r.blocks
     out = {}
     for kind, corners in by_kind.items():
         fresh = tracking.factors(corners) if "tt" in corners and len(corners) > 1 else {}
@@ -404,54 +486,74 @@ def set_factors(done: list) -> dict:
     return out
 
 
-def release_overview(done: list) -> str:
-    """One table over the sets run: corner x netlist kind x table, the shipped tables' median and worst
-    |error| against our ngspice (raw, and after the corner tracking factor k, piecegrid/tracking.py), the
-    release grid's certified worst, and the ngspice cost of each set.
-
-    done: (tag, blocks, release, record) per set, in run order."""
+def release_overview(results: list, wall_s: float, jobs: int, failed: list = ()) -> str:
+    """One table over the sets run: corner x netlist kind x table, the shipped tables' median and worst |error|
+    against our ngspice on raw tables (the gate), what each set's release holds, and the ngspice cost; the
+    corner tracking factor k beside it as a diagnosis (piecegrid/tracking.py), never applied to the gate."""
     from . import tracking
     from .report import md_table
-    ks = set_factors(done)
-    rows, cells_rows = [], []
-    for tag, blocks, release, record in done:
-        kind = record.get("netlist_kind", "plain")
-        bound = SHIPPED_MEDIAN_BOUND[kind]
-        k, source = ks[(kind, record["corner"])]
-        certified = [r for r in release.values() if r.chosen]
-        worst = max((r.worst for r in release.values()), default=float("nan"))
-        rel = (f"{100 * worst:.2f} % ({len(certified)}/{len(release)} cells certified)" if release else "-")
+    ks = set_factors(results)
+    rows, cells_rows, release_rows = [], [], []
+    for r in results:
+        corner, kind, record = r.ch.corner.name, r.ch.kind, r.record
+        k, source = ks[(kind, corner)]
         cost = (f"{record['ngspice_points_used']} points, "
                 f"{record.get('ngspice_seconds_used', 0) / 3600:.2f} h ngspice, {record.get('wall_time_s', 0) / 60:.0f} min wall")
-        for t in TABLES:
-            raw = tracking.tracked_errors(blocks, t, 1.0)
-            if not raw.size:
-                rows.append([record["corner"], kind, t, "-", "-", "-", "-", "-", rel, cost])
-                continue
-            med = float(np.median(tracking.tracked_errors(blocks, t, k[t])))
-            rows.append([record["corner"], kind, t, f"{100 * np.median(raw):.1f} %", f"{100 * raw.max():.1f} %",
-                         f"{k[t]:.3f} ({source})", f"{100 * med:.1f} %",
-                         f"{'holds' if med <= bound else 'MISSED'} (≤ {100 * bound:.0f} %)", rel, cost])
-        if record["corner"] != "tt":
-            sh = [b for b in blocks if b.model == "shipped"]
+        for v in (v for v in r.verdicts if v.gate == "shipped_median"):
+            t = v.where
+            raw = tracking.tracked_errors(r.blocks, t, 1.0)
+            after = tracking.tracked_errors(r.blocks, t, k[t])
+            rows.append([corner, kind, t, f"{100 * v.measured:.1f} %" if raw.size else "-",
+                         f"{100 * raw.max():.1f} %" if raw.size else "-", f"≤ {100 * v.limit:g} %",
+                         "holds" if v.met else "**MISSED**",
+                         f"{k[t]:.3f} ({source})", f"{100 * np.median(after):.1f} %" if after.size else "-"])
+        worst = [v for v in r.verdicts if v.gate == "release_worst"]
+        d = r.decision
+        release_rows.append([corner, kind, f"{sum(v.met for v in worst)}/{len(worst)}",
+                             f"{100 * max(v.measured for v in worst):.2f} %" if worst else "-",
+                             r.release_path.name if r.release_path is not None else "**none**",
+                             f"{len(d.kept)}/{len(d.cells)}" if d.released else "0",
+                             "; ".join(d.lines()) or "-", cost])
+        if corner != "tt":
+            sh = [b for b in r.blocks if b.model == "shipped"]
             for c in sorted({kit.short_name(b.arc.cell) for b in sh}):
                 mine = [b for b in sh if kit.short_name(b.arc.cell) == c]
-                cells_rows.append([record["corner"], kind, c] + [
+                cells_rows.append([corner, kind, c] + [
                     f"{100 * np.median(tracking.tracked_errors(mine, t, 1.0)):.1f} / "
                     f"{100 * np.median(tracking.tracked_errors(mine, t, k[t])):.1f}" for t in TABLES])
-    head = ["corner", "netlists", "table", "shipped median", "shipped worst", "tracking k", "median after k",
-            "median bound", "release worst", "ngspice cost"]
     text = ("# piecegrid release: every corner and netlist kind run\n\n"
-            "Shipped: the kit's shipped tables at their own index points against this project's ngspice, "
-            "(shipped - ngspice) / max(|ngspice|, 0.01 ns), default timing groups. Release worst: the largest "
-            "certified worst error of the release grid over the cells (validation runs no fit saw; 5 % rule).\n\n"
-            "Tracking k: the shipped corner's shipped/ngspice ratio over the same at tt (pooled median over the "
-            "cell set, per netlist kind and table; piecegrid/tracking.py). The shipped ss tables are slower, "
-            "and the ff tables mostly faster, than the kit's ss and ff models make the same netlists, by more "
-            "than at tt and with the same sign on every cell: not a grid or netlist loss, so the median bound "
-            "at ss and ff is read after k; the raw median is the column before it.\n\n"
-            + md_table(head, rows) + "\n")
+            f"Whole run: {wall_s / 60:.1f} min wall, {len(results)} sets at once sharing {jobs} ngspice processes "
+            f"on {cores()} cores" + (f"; **{len(failed)} set(s) did not run to their end**: "
+                                             + "; ".join(failed) if failed else "") + ".\n\n"
+            "## The shipped tables, raw (the gate)\n\n"
+            "The kit's shipped tables at their own index points against this project's ngspice, "
+            "(shipped - ngspice) / max(|ngspice|, 0.01 ns), default timing groups: the median per table over the "
+            "set's cells, on raw tables, against the mission's bound (25 % plain, 10 % Magic-extracted). A set "
+            "that misses it is not released. Tracking k (a diagnosis, not applied to any gate): the corner's "
+            "shipped/ngspice ratio over the same at tt (pooled median over the cells, per netlist kind and table, "
+            "piecegrid/tracking.py), and the median after dividing the shipped tables by it; reports/corner-gap.md "
+            "measures what model section, supply, temperature or netlist kind moves the ratio.\n\n"
+            + md_table(["corner", "netlists", "table", "shipped median", "shipped worst", "bound", "verdict",
+                        "tracking k (diagnosis)", "median after k (diagnosis)"], rows) + "\n\n"
+            "## What each release holds\n\n"
+            "Certified: cells whose bilinear tables hold 5 % at validation runs no fit saw (release_worst, "
+            "recomputed from the tables written). Release: the file written, and its cells; what was left out "
+            "and why.\n\n"
+            + md_table(["corner", "netlists", "certified", "worst certified", "release file", "cells released",
+                        "left out", "ngspice cost"], release_rows) + "\n")
     if cells_rows:
-        text += ("\n## Per cell at ss and ff: shipped median raw / after k (%)\n\n"
+        text += ("\n## Per cell at ss and ff: shipped median raw / after k (%, k a diagnosis)\n\n"
                  + md_table(["corner", "netlists", "cell"] + list(TABLES), cells_rows) + "\n")
     return text
+
+
+def release_record(results: list, wall_s: float, jobs: int, sets: list, failed: list, scenes: list, run) -> dict:
+    """The whole run as data (reports/release.json): wall time, cores, the sets, the scenes proof."""
+    return {"run": run.record(), "wall_time_s": round(wall_s, 1), "jobs": jobs, "cores": cores(),
+            "sets": [f"{c}{'' if k == 'plain' else '_' + k}" for c, k in sets],
+            "sets_finished": [r.ch.tag for r in results], "failed": list(failed),
+            "ngspice_points_used": sum(r.record["ngspice_points_used"] for r in results),
+            "ngspice_points_simulated": sum(r.record["ngspice_points"] for r in results),
+            "ngspice_seconds_used": round(sum(r.record.get("ngspice_seconds_used", 0) for r in results), 1),
+            "scenes": [{"scene": x.scene, "edge": x.edge, "together": x.together, "alone": x.alone,
+                        "agrees": bool(x.agrees)} for x in scenes]}

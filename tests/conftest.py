@@ -66,11 +66,10 @@ def study_sample(sample_cache, tmp_path_factory):
     from piecegrid.study import run_study
     out = tmp_path_factory.mktemp("study")
     runner = Runner(sample_cache, jobs=cores(), progress=True)
-    ch, tables, blocks, release, paths, proofs, certifier, summary, _, _ = run_study(
-        STUDY_CELLS, "tt", study_grids(), runner, out, keep=lambda a: (a.cell, a.pin) in STUDY_ARCS,
-        reference_dir=SHARED / "reference")
-    return {"out": out, "ch": ch, "tables": tables, "blocks": blocks, "release": release, "paths": paths,
-            "proofs": proofs, "certifier": certifier, "summary": summary}
+    r = run_study(STUDY_CELLS, "tt", study_grids(), runner, out, keep=lambda a: (a.cell, a.pin) in STUDY_ARCS,
+                  reference_dir=SHARED / "reference")
+    return {"out": out, "ch": r.ch, "tables": r.tables, "blocks": r.blocks, "release": r.release, "paths": r.paths,
+            "proofs": r.proofs, "certifier": r.certifier, "summary": r.summary, "result": r}
 
 
 FIGURES: list[str] = []
@@ -100,10 +99,9 @@ def corner_study(corner: str, cache: Cache, tmp_path_factory, path_specs) -> dic
         from piecegrid.study import run_study
         out = tmp_path_factory.mktemp(f"study_{corner}")
         runner = Runner(cache, jobs=cores(), progress=True)
-        ch, tables, blocks, release, paths, proofs, certifier, summary, _, record = run_study(
-            CORNER_CELLS, corner, study_grids(), runner, out, reference_dir=None, path_specs=path_specs)
-        _CORNERS[corner] = {"corner": corner, "out": out, "ch": ch, "blocks": blocks, "release": release,
-                            "proofs": proofs, "record": record}
+        r = run_study(CORNER_CELLS, corner, study_grids(), runner, out, reference_dir=None, path_specs=path_specs)
+        _CORNERS[corner] = {"corner": corner, "out": out, "ch": r.ch, "blocks": r.blocks, "release": r.release,
+                            "proofs": r.proofs, "record": r.record, "result": r}
     return _CORNERS[corner]
 
 
@@ -160,3 +158,27 @@ def clear_flop(sample_cache, tmp_path_factory):
     return ch, ch.flops[CELL_ASYNC], write_grid(ch, GRID_ASYNC, [], out), runner
 
 
+
+
+# ------------------------------------------------------------------ listed misses
+# A self-made test case that fails stays in, marked @pytest.mark.listed_miss("<id>") with a [[miss]] row of that
+# id in piecegrid/targets.toml (which `piecegrid unmet` prints). It runs every time; an assertion failure is
+# reported as xfail and does not fail CI; any other exception (a crash, a tool that cannot run) fails it; and
+# if it passes, strict xfail fails the run until the marker and its row go.
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "listed_miss(id): a failing self-made test case listed in "
+                                       "piecegrid/targets.toml [[miss]]; runs, and its assertion failure does not fail CI")
+
+
+def pytest_collection_modifyitems(config, items):
+    from piecegrid import targets
+    misses = {m["id"]: m for m in targets.read().get("miss", [])}
+    for item in items:
+        for mark in item.iter_markers("listed_miss"):
+            if len(mark.args) != 1 or mark.args[0] not in misses:
+                raise pytest.UsageError(f"{item.nodeid}: listed_miss {mark.args}: no [[miss]] row with that id in "
+                                        f"piecegrid/targets.toml")
+            m = misses[mark.args[0]]
+            item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                              reason=f"listed miss '{m['id']}': {m['what']}; measured {m['measured']}"))

@@ -1,6 +1,7 @@
 """The ss and ff corners on the CI sample (buf_1), from fresh ngspice runs: each corner's own supply,
-temperature and thresholds, the shipped comparison, the certified release, a whole path against
-ngspice at that corner, and the three corners' release libraries read together as OpenSTA scenes."""
+temperature and thresholds, the shipped comparison on raw tables (the gate: a corner that misses it is not
+released and stands on the list), the certified tables, a whole path against ngspice at that corner, and the
+three corners' candidate libraries read together as OpenSTA scenes."""
 
 import numpy as np
 import pytest
@@ -24,7 +25,7 @@ def corner(request, sample_cache, tmp_path_factory):
 
 
 def test_the_corner_s_own_supply_temperature_and_thresholds(corner):
-    lib = corner["out"] / "liberty" / f"piecegrid_{corner['corner']}.lib"
+    lib = corner["out"] / "liberty" / f"piecegrid_{corner['corner']}_candidate.lib"
     header = read_header(kit.shipped_liberty(corner["corner"]))
     text = lib.read_text()
     assert f"nom_voltage : {header.nom_voltage:g};" in text
@@ -39,20 +40,43 @@ def test_the_corner_s_own_supply_temperature_and_thresholds(corner):
     assert (header.nom_voltage, header.nom_temperature) != (tt.nom_voltage, tt.nom_temperature)
 
 
-def test_shipped_tables_of_the_corner_within_25_percent_median_after_tracking(corner, figures):
-    """The plain bound (25 % median per table) at ss and ff, read after the corner's tracking factor k
-    (piecegrid/tracking.py: the shipped corner's move from tt beyond the kit's models' move, measured over
-    the ten cells and committed in reports/shipped-tracking.json); the raw median is printed beside it."""
-    from piecegrid import tracking
+def test_shipped_tables_of_the_corner_raw_gate_decides_its_release(corner, figures):
+    """The plain bound (25 % median per table) on the raw shipped tables at ss and ff. Where it holds, the
+    corner's release library is written and holds buf_1; where it misses, no release library of the corner
+    exists and the set's record (gates.json, what `piecegrid unmet` reads) lists the missed tables with their
+    measured medians. The corner tracking factor k is printed beside it as a diagnosis, applied to nothing."""
+    import json
+    from piecegrid import targets, tracking, unmet
     sh = [b for b in corner["blocks"] if b.model == "shipped"]
     assert sh, "no shipped comparison ran"
+    bound = targets.shipped_median("plain")
+    medians = {}
     for table in TABLES:
+        raw = float(np.median(tracking.tracked_errors(sh, table, 1.0)))
         k = tracking.factor(corner["corner"], "plain", table)
-        raw = np.median(tracking.tracked_errors(sh, table, 1.0))
-        med = np.median(tracking.tracked_errors(sh, table, k))
-        figures.append(f"{corner['corner']} buf_1 {table}: shipped median {100 * raw:.1f} % raw, "
-                       f"{100 * med:.1f} % after k = {k:.3f}")
-        assert med <= 0.25, (corner["corner"], table, med)
+        medians[table] = raw
+        figures.append(f"{corner['corner']} buf_1 {table}: shipped median {100 * raw:.1f} % raw (bound "
+                       f"{100 * bound:g} %); {100 * np.median(tracking.tracked_errors(sh, table, k)):.1f} % after "
+                       f"k = {k:.3f} (diagnosis)")
+    missed = {t: m for t, m in medians.items() if m > bound}
+    lib = corner["out"] / "liberty" / f"piecegrid_{corner['corner']}.lib"
+    record = json.loads((corner["out"] / "gates.json").read_text())
+    got = {v["where"]: v for v in record["verdicts"] if v["gate"] == "shipped_median"}
+    assert set(got) == set(TABLES)
+    for t in TABLES:
+        assert got[t]["measured"] == pytest.approx(medians[t], rel=1e-9) and got[t]["met"] == (t not in missed)
+    rows = unmet.gate_rows(corner["out"] / "gates.json", targets.read())
+    if missed:
+        assert not lib.exists() and not record["release"]["written"]
+        for t, m in missed.items():
+            row = next(r for r in rows if r.where.endswith(f"/ {t}") and r.what.startswith("shipped_median"))
+            assert row.measured == f"{100 * m:.2f} %" and "not released" in row.reason
+        figures.append(f"{corner['corner']}: not released, listed: " + ", ".join(
+            f"{t} {100 * m:.1f} %" for t, m in missed.items()))
+    else:
+        _, cells = read_library(lib)
+        assert set(cells) == {kit.full_name("buf_1")} and record["release"]["written"]
+        assert not [r for r in rows if r.what.startswith("shipped_median")]
 
 
 def test_committed_tracking_factor_reproduced_by_fresh_runs(corner, study_sample, figures):
@@ -70,25 +94,33 @@ def test_committed_tracking_factor_reproduced_by_fresh_runs(corner, study_sample
         assert got == pytest.approx(committed[table], rel=5e-3), (corner["corner"], table)
 
 
-def test_release_of_the_corner_within_5_percent_at_unseen_points(corner, figures):
+def test_certified_tables_of_the_corner_within_5_percent_at_unseen_points(corner, figures):
+    """Every cell certified at the corner, read back from the candidate library and, where the corner is
+    released, from the release library: within 5 % at its validation runs."""
     from piecegrid.compare import RELEASE_TOLERANCE, rel_error
     from piecegrid.models.bilinear import lookup
     release = corner["release"]
-    assert release, "no release"
-    _, cells = read_library(corner["out"] / "liberty" / f"piecegrid_{corner['corner']}.lib")
+    assert release, "no certified tables"
+    libs = [corner["out"] / "liberty" / f"piecegrid_{corner['corner']}_candidate.lib"]
+    if corner["result"].release_path is not None:
+        libs.append(corner["result"].release_path)
+    for lib in libs:
+        _, cells = read_library(lib)
+        for cell, r in release.items():
+            assert r.chosen is not None, f"{corner['corner']} {cell}: no certified grid (worst {100 * r.worst:.2f} %)"
+            for at in r.tables:
+                cert = r.chosen.certificates[at.arc]
+                groups = cells[at.arc.cell].arcs(at.arc.out, at.arc.pin, at.arc.sense)
+                g = next(g for g in groups if g.when == at.arc.when) if at.arc.when else groups[0]
+                for t in TABLES:
+                    tab = g.tables[t]
+                    e = np.abs(rel_error(lookup(tab.index_1, tab.index_2, tab.values, cert.slew, cert.load),
+                                         cert.ref[t])).max()
+                    assert e <= RELEASE_TOLERANCE, (lib.name, at.arc.name, t, e)
     for cell, r in release.items():
-        assert r.chosen is not None, f"{corner['corner']} {cell}: no certified grid (worst {100 * r.worst:.2f} %)"
-        for at in r.tables:
-            cert = r.chosen.certificates[at.arc]
-            groups = cells[at.arc.cell].arcs(at.arc.out, at.arc.pin, at.arc.sense)
-            g = next(g for g in groups if g.when == at.arc.when) if at.arc.when else groups[0]
-            for t in TABLES:
-                tab = g.tables[t]
-                e = np.abs(rel_error(lookup(tab.index_1, tab.index_2, tab.values, cert.slew, cert.load),
-                                     cert.ref[t])).max()
-                assert e <= RELEASE_TOLERANCE, (corner["corner"], at.arc.name, t, e)
-        figures.append(f"certified release at {corner['corner']}: {kit.short_name(cell)} {r.chosen.label} "
-                       f"worst {100 * r.worst:.2f} % at {r.validation_points} validation points")
+        figures.append(f"certified tables at {corner['corner']}: {kit.short_name(cell)} {r.chosen.label} "
+                       f"worst {100 * r.worst:.2f} % at {r.validation_points} validation points "
+                       f"({', '.join(p.name for p in libs)})")
 
 
 def test_whole_path_against_ngspice_at_the_corner(corner, figures):
@@ -103,9 +135,10 @@ def test_whole_path_against_ngspice_at_the_corner(corner, figures):
 
 def test_three_corners_read_together_as_scenes(study_sample, sample_cache, tmp_path_factory, figures):
     from piecegrid.proofs.scenes import scenes_proof
-    libs = {"tt": study_sample["out"] / "liberty" / "piecegrid_tt.lib"}
+    libs = {"tt": study_sample["out"] / "liberty" / "piecegrid_tt_candidate.lib"}
     for c in ("ss", "ff"):
-        libs[c] = corner_study(c, sample_cache, tmp_path_factory, (BUF_PATH,))["out"] / "liberty" / f"piecegrid_{c}.lib"
+        libs[c] = (corner_study(c, sample_cache, tmp_path_factory, (BUF_PATH,))["out"] / "liberty"
+                   / f"piecegrid_{c}_candidate.lib")
     rows = scenes_proof(libs, BUF_PATH, study_sample["ch"].cells)
     for r in rows:
         figures.append(f"scene {r.scene} {BUF_PATH.name} {r.edge}: {r.together:.6f} ns together, {r.alone:.6f} alone")

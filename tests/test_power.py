@@ -5,7 +5,7 @@ shipped tt tables and against fresh runs at off-grid points, with planted faults
 import numpy as np
 import pytest
 
-from piecegrid import kit
+from piecegrid import kit, targets
 from piecegrid.checks.sta import read_liberties
 from piecegrid.characterize import group_arcs
 from piecegrid.liberty.reader import read_library
@@ -13,7 +13,7 @@ from piecegrid.power import check, internal, sta
 from piecegrid.power.leakage import cell_leakage
 
 OFFGRID_PER_PAIR = 6          # fresh runs per (related_pin, output), every side vector of the pair
-TOLERANCE = 0.10              # |error| vs max(|ngspice|, 1/2 x 0.0005 pF x VDD^2) at off-grid points (release grid)
+TOLERANCE = targets.limit("internal_power")              # |error| vs max(|ngspice|, 1/2 x 0.0005 pF x VDD^2) at off-grid points (release grid)
 HEAVY_LOAD_MATCH = 0.05       # shipped vs ours at the heaviest shipped load, where 1/2 C VDD^2 rules both
 
 

@@ -130,6 +130,22 @@ def test_extracted_flop_against_the_shipped_tables(flop, figures):
     assert all(np.all(np.isfinite(r.err)) for r in rows)
 
 
+def test_extracted_flop_clock_to_q_per_flop(flop, figures):
+    """The mission's 10 % median for Magic-extracted netlists, per flop and arc type: dfxtp_1's CLK->Q delay
+    and transition against the shipped tt tables at the shipped 7x7 points."""
+    from piecegrid import targets
+    from piecegrid.sequential.evidence import compare
+    ch, f, _, _, runner = flop
+    rows = compare(ch.flops, runner)
+    lim = targets.shipped_median("extracted")
+    for kind in ("delay", "transition"):
+        e = np.abs(np.concatenate([r.err for r in rows if r.arc_type == kind]))
+        assert e.size == 98, (kind, e.size)
+        figures.append(f"dfxtp_1 extracted CLK->Q {kind}: shipped median {100 * np.median(e):.1f} % "
+                       f"(per-flop limit {100 * lim:g} %)")
+        assert np.median(e) <= lim, (kind, np.median(e))
+
+
 def test_constraint_semantics_at_transistor_level(flop, figures):
     """D moved at the library's setup (hold) value + 5 ps is captured within the criterion; at the value
     - 5 ps it is not (wrong value, or CLK->Q pushed out by more than 10 %): rise and fall data, at the

@@ -86,3 +86,30 @@ def test_clear_flop_against_the_shipped_tables(clear_flop, figures):
     assert stats["async delay"][0] == 49 and stats["recovery"][0] == 9 and stats["removal"][0] == 9
     missed = [(arc, round(stats[arc][1], 1)) for arc in ("async delay", "async transition") if stats[arc][1] > 10.0]
     assert not missed, f"median above the 10 % bound for extracted netlists: {missed}"
+
+
+def _clock_to_q_medians(rows) -> dict:
+    """arc type (delay, transition) -> median |error| (fraction) over the CLK->Q tables of that type."""
+    out = {}
+    for kind in ("delay", "transition"):
+        e = np.abs(np.concatenate([r.err for r in rows if r.arc_type == kind]))
+        out[kind] = float(np.median(e))
+    return out
+
+
+@pytest.mark.listed_miss("dfrtp_1-clk-q-transition")
+def test_clear_flop_clock_to_q_per_flop(clear_flop, figures):
+    """The mission's 10 % median for Magic-extracted netlists, per flop and arc type: dfrtp_1's CLK->Q
+    against the shipped tt tables at the shipped 7x7 points. Removed once after it failed (55354ba); it stays
+    in as a listed miss (piecegrid/targets.toml) until it passes."""
+    from piecegrid import targets
+    from piecegrid.liberty.reader import shipped_cell
+    from piecegrid.sequential.evidence import compare_clock_to_q
+    ch, f, _, runner = clear_flop
+    rows = compare_clock_to_q(ch.flops, {CELL: shipped_cell(kit.shipped_liberty("tt"), CELL)}, runner)
+    med = _clock_to_q_medians(rows)
+    lim = targets.shipped_median("extracted")
+    for kind, m in med.items():
+        figures.append(f"dfrtp_1 extracted CLK->Q {kind}: shipped median {100 * m:.1f} % (per-flop limit {100 * lim:g} %)")
+    assert all(m <= lim for m in med.values()), {k: round(100 * m, 1) for k, m in med.items()}
+

@@ -16,11 +16,61 @@ from piecegrid.models.linear import Linear
 
 
 def test_shipped_tables_within_25_percent_median(study_sample):
+    """The plain bound on raw shipped tables at tt, as the set's gates measured it and as recomputed here."""
+    from piecegrid import targets
     sh = [b for b in study_sample["blocks"] if b.model == "shipped"]
     assert sh, "no shipped comparison ran"
+    got = {v.where: v for v in study_sample["result"].verdicts if v.gate == "shipped_median"}
     for table in TABLES:
         err = np.abs(np.concatenate([b.err for b in sh if b.table == table]))
-        assert np.median(err) <= 0.25, (table, np.median(err))
+        assert got[table].measured == pytest.approx(float(np.median(err)), rel=1e-12)
+        assert np.median(err) <= targets.shipped_median("plain"), (table, np.median(err))
+
+
+def test_the_release_holds_what_passed_and_the_candidate_says_it_is_no_release(study_sample):
+    r = study_sample["result"]
+    assert r.decision.released and r.release_path is not None and not r.decision.lines()
+    _, cells = read_library(r.release_path)
+    assert set(cells) == set(r.decision.kept) == set(r.release)
+    cand = study_sample["out"] / "liberty" / "piecegrid_tt_candidate.lib"
+    assert "STUDY OUTPUT, NOT A RELEASE" in cand.read_text()[:3000]
+    assert "STUDY OUTPUT, NOT A RELEASE" not in r.release_path.read_text()[:3000]
+    for p in r.paths:
+        if p.name != cand.name:
+            assert "STUDY OUTPUT, NOT A RELEASE" in p.read_text()[:3000], p.name
+
+
+@pytest.mark.parametrize("factor", [1.08, 0.92])
+def test_a_planted_miss_is_left_out_and_listed_and_its_neighbours_kept(study_sample, tmp_path, factor):
+    """One cell's tables scaled past the 5 % bound (up, and down) in a copy of the study's results: the cell
+    is left out of the release library and listed with its measured error; the cells next to it are kept."""
+    import copy
+    import dataclasses
+    import json
+    from piecegrid import targets, unmet
+    from piecegrid.gates import cell_verdicts, decide
+    from piecegrid.provenance import Run
+    from piecegrid.study import write_release
+    r = study_sample["result"]
+    release = copy.deepcopy(r.release)
+    victim = kit.full_name("buf_1")
+    for at in release[victim].tables:
+        for t in TABLES:
+            at.values[t] = at.values[t] * factor
+    verdicts = cell_verdicts(release) + [v for v in r.verdicts if v.gate != "release_worst"]
+    d = decide(list(release), verdicts)
+    assert list(d.left_out) == [victim] and set(d.kept) == set(release) - {victim} and d.released
+    lib = write_release(r.ch, release, tmp_path / "planted.lib", "planted", cells=d.kept)
+    _, cells = read_library(lib)
+    assert victim not in cells and set(cells) == set(d.kept)
+    planted = dataclasses.replace(r, release=release, verdicts=verdicts, decision=d, release_path=lib)
+    record = tmp_path / "gates-tt.json"
+    record.write_text(json.dumps(planted.gates_record(Run("test", "0000000", True, "2026-12-17T00:00Z"))))
+    rows = unmet.gate_rows(record, targets.read())
+    mine = [x for x in rows if x.what.startswith("release_worst")]
+    assert len(mine) == 1 and mine[0].where.endswith("/ buf_1") and "left out" in mine[0].reason
+    worst = next(v for v in verdicts if v.cell == victim)
+    assert mine[0].measured == f"{100 * worst.measured:.2f} %" and worst.measured > targets.limit("release_worst")
 
 
 def _release_group(cells, at):

@@ -138,23 +138,27 @@ def write_tracking(path: Path, kind: str, by_corner: dict, command: str) -> dict
 
 def tracking_report(record: dict) -> str:
     """The committed JSON as a short table: corner x netlist kind x table, raw median, k, median after k."""
-    from ..study import SHIPPED_MEDIAN_BOUND as BOUNDS
-    lines = ["# The shipped tables at every corner, raw and after corner tracking", "",
+    from ..targets import shipped_median
+    lines = ["# The shipped tables at every corner, raw (the gate) and after corner tracking (a diagnosis)", "",
              "Written with reports/shipped-tracking.json by (" + "; ".join(
                  f"{k}: `{c}`" for k, c in sorted(record["commands"].items())) + "). Median |error| of the "
              "kit's shipped tables against this project's ngspice at the shipped 7x7 index points of every "
-             "default arc of the ten cells; k and the tracked median as piecegrid/tracking.py defines them.", "",
-             "| netlists | corner | table | raw median | k | median after k | bound |", "|---|---|---|---|---|---|---|"]
+             "default arc of the ten cells. The bound is read on the raw median; k and the median after k "
+             "(piecegrid/tracking.py) say how much of it a corner-wide factor would explain, and are applied "
+             "to no gate.", "",
+             "| netlists | corner | table | raw median | bound | k (diagnosis) | median after k (diagnosis) |",
+             "|---|---|---|---|---|---|---|"]
     for kind in ("plain", "extracted"):
+        bound = shipped_median(kind)
         for corner in ("tt", "ss", "ff"):
             med = record.get("medians", {}).get(kind, {}).get(corner)
             if not med:
                 continue
             for t in TABLES:
-                m = med[t]["tracked"]
-                lines.append(f"| {kind} | {corner} | {t} | {100 * med[t]['raw']:.1f} % | "
-                             f"{record['factors'][kind][corner][t]:.3f} | {100 * m:.1f} % | "
-                             f"{'holds' if m <= BOUNDS[kind] else 'MISSED'} (≤ {100 * BOUNDS[kind]:.0f} %) |")
+                raw = med[t]["raw"]
+                lines.append(f"| {kind} | {corner} | {t} | {100 * raw:.1f} % | "
+                             f"{'holds' if raw <= bound else 'MISSED'} (≤ {100 * bound:.0f} %) | "
+                             f"{record['factors'][kind][corner][t]:.3f} | {100 * med[t]['tracked']:.1f} % |")
     lines += ["", "Per cell k (its own shipped/ngspice ratio at the corner over the same at tt):", "",
               "| netlists | corner | cell | " + " | ".join(TABLES) + " |", "|---|---|---|---|---|---|---|"]
     for kind in ("plain", "extracted"):

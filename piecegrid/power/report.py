@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import kit, targets
 from ..cache import Cache
 from ..characterize import Characterizer
 from ..checks.sta import read_liberties
@@ -33,7 +33,7 @@ from .leakage import cell_leakage
 
 GRID = Grid(5, "log", "log")
 OFFGRID_PER_PAIR = 6
-TOLERANCE = 0.10
+TOLERANCE = targets.limit("internal_power")
 
 
 def _pct(x) -> str:

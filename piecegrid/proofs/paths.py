@@ -15,7 +15,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import __version__, kit, templates
+from .. import __version__, kit, targets, templates
 from ..checks.sta import complaints
 from ..checks.tools import run_script
 from ..errors import MeasurementError, PiecegridError
@@ -23,7 +23,7 @@ from ..measure import refuse_aborted
 from ..spice import ngspice
 
 HERE = Path(__file__).parent
-TOLERANCE = 0.10          # arrival at the path end, relative to ngspice
+TOLERANCE = targets.limit("timed_path")          # arrival at the path end, relative to ngspice
 
 
 @dataclass(frozen=True)

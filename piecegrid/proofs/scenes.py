@@ -91,6 +91,7 @@ def scenes_section(rows: list[SceneRow], spec_name: str) -> str:
     body = md_table(["scene", "input edge", "arrival, scenes together (ns)", "alone (ns)", "agree"],
                     [[r.scene, r.edge, f"{r.together:.6f}", f"{r.alone:.6f}", "yes" if r.agrees else "NO"]
                      for r in rows])
-    return (f"## Corners as OpenSTA scenes\n\nThe release libraries read together in one OpenSTA run "
+    return (f"## Corners as OpenSTA scenes\n\nThe candidate libraries (every cell on its certified grid; a corner's "
+            f"release may hold fewer cells or none) read together in one OpenSTA run "
             f"(`define_scene`, with SPEF), path {spec_name} timed in each scene and alone with each library; "
             f"no warning.\n\n" + body + "\n")

@@ -1,0 +1,175 @@
+"""What goes into a release library (piecegrid/gates.py), on made-up tables and runs: each gate just past its
+limit on each side, one item failing among several, worst values in both orders, and garbled inputs."""
+
+from __future__ import annotations
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from piecegrid import targets
+from piecegrid.certify import Candidate, Certificate, CellRelease
+from piecegrid.characterize import TABLES, ArcTables
+from piecegrid.compare import Block
+from piecegrid.gates import Verdict, cell_verdicts, decide, proof_verdicts, shipped_verdicts
+from piecegrid.logic import Arc
+
+LIM = targets.limit("release_worst")
+I1 = np.array([0.01, 0.1, 1.0])
+I2 = np.array([0.001, 0.01, 0.1])
+# a table whose corners all differ (and no plane): bilinear is exact only at the index points
+BASE = np.array([[0.020, 0.031, 0.150], [0.045, 0.058, 0.190], [0.210, 0.236, 0.420]])
+
+
+def _arc(cell="sky130_fd_sc_hd__nand2_1", pin="A"):
+    return Arc(cell, pin, "Y", "negative_unate", (("B", 1),))
+
+
+def _release(cell, errors, pin="A"):
+    """A CellRelease of one arc whose validation runs differ from the table's lookup by the given relative
+    errors (one per table, at the last point): the worst must come out as the largest of them."""
+    arc = _arc(cell, pin)
+    values = {t: BASE * (1 + 0.1 * k) for k, t in enumerate(TABLES)}
+    at = ArcTables(arc, I1, I2, values)
+    slew = np.array([0.03, 0.3, 0.6])            # off the grid on both axes, the last in the last interval
+    load = np.array([0.004, 0.04, 0.07])
+    from piecegrid.models.bilinear import lookup
+    ref = {}
+    for t, e in zip(TABLES, errors):
+        pred = lookup(I1, I2, values[t], slew, load)
+        r = pred.copy()
+        r[-1] = pred[-1] / (1 + e)               # (pred - ref) / ref = e at the last point
+        ref[t] = r
+    cert = Certificate({t: 0.0 for t in TABLES}, {t: (0, 0) for t in TABLES}, 3, slew, load, ref)
+    cand = Candidate(cell, 3, "regular", "3x3_log_log", {arc: {t: (I1, I2) for t in TABLES}})
+    cand.certificates[arc] = cert
+    return CellRelease(cell, cand, [at], [cand])
+
+
+@pytest.mark.parametrize("order", [(0.01, 0.02, 0.03, 0.04), (0.04, 0.03, 0.02, 0.01), (0.02, 0.04, 0.01, 0.03)])
+def test_a_cell_s_worst_is_the_largest_table_error_in_any_order(order):
+    v = cell_verdicts({"c": _release("c", order)})[0]
+    assert v.measured == pytest.approx(0.04, rel=1e-5)
+    assert TABLES[order.index(0.04)] in v.detail            # where: the table that holds it
+    assert v.met
+
+
+@pytest.mark.parametrize("excess, met", [(-1e-4, True), (+1e-4, False)])
+def test_release_worst_just_inside_and_just_past_the_limit(excess, met):
+    v = cell_verdicts({"c": _release("c", (0.0, 0.0, LIM + excess, 0.0))})[0]
+    assert v.met is met and v.measured == pytest.approx(LIM + excess, rel=1e-5)
+
+
+def test_negative_errors_count_by_magnitude():
+    v = cell_verdicts({"c": _release("c", (0.0, -(LIM + 1e-3), 0.0, 0.0))})[0]
+    assert not v.met
+
+
+def test_one_cell_missing_among_several_is_left_out_and_the_others_kept():
+    rel = {"a": _release("a", (0.01,) * 4), "b": _release("b", (0.01, 0.01, LIM + 0.01, 0.01)),
+           "c": _release("c", (0.02,) * 4)}
+    d = decide(list(rel), cell_verdicts(rel))
+    assert d.kept == ["a", "c"] and list(d.left_out) == ["b"] and d.released
+    assert any("left out" in line and "release_worst" in line for line in d.lines())
+
+
+def test_a_cell_without_a_certified_grid_is_left_out():
+    r = _release("a", (0.01,) * 4)
+    r.chosen = None
+    r.tried[0].selection_worst = 0.09
+    r.tried[0].certificates = {}
+    d = decide(["a"], cell_verdicts({"a": r}))
+    assert not d.kept and not d.released
+
+
+def test_a_missing_validation_run_is_a_miss_not_a_pass():
+    r = _release("a", (0.01,) * 4)
+    r.chosen.certificates = {}
+    v = cell_verdicts({"a": r})[0]
+    assert not v.met and "no validation runs" in v.detail
+
+
+def _shipped(table, errs, cell="sky130_fd_sc_hd__nand2_1"):
+    ref = np.ones(len(errs))
+    return Block(_arc(cell), table, "shipped", 7, "shipped", "shipped", "shipped", ref, ref, ref,
+                 ref * (1 + np.asarray(errs)))
+
+
+@pytest.mark.parametrize("kind", ["plain", "extracted"])
+@pytest.mark.parametrize("excess, met", [(-1e-3, True), (+1e-3, False)])
+def test_shipped_median_just_inside_and_past_each_bound(kind, excess, met):
+    b = targets.shipped_median(kind)
+    blocks = [_shipped(t, [b + excess, -(b + excess), b + excess]) for t in TABLES]
+    vs = shipped_verdicts(blocks, kind)
+    assert [v.met for v in vs] == [met] * 4
+
+
+def test_one_table_missing_the_shipped_median_keeps_the_set_out():
+    b = targets.shipped_median("plain")
+    blocks = [_shipped(t, [0.01, 0.02, 0.03]) for t in TABLES]
+    blocks[2] = _shipped(TABLES[2], [b + 0.1, b + 0.2, 0.0])        # median b + 0.1 on rise_transition
+    vs = shipped_verdicts(blocks, "plain")
+    assert [v.where for v in vs if not v.met] == [TABLES[2]]
+    d = decide(["x"], vs)
+    assert not d.released and [v.where for v in d.set_misses] == [TABLES[2]]
+
+
+def test_the_shipped_median_is_read_raw_whatever_the_order_of_cells():
+    b = targets.shipped_median("plain")
+    one = [_shipped(t, [0.9 * b], "c1") for t in TABLES] + [_shipped(t, [1.2 * b, 1.3 * b], "c2") for t in TABLES]
+    for blocks in (one, one[::-1]):
+        assert all(v.measured == pytest.approx(1.2 * b) and not v.met for v in shipped_verdicts(blocks, "plain"))
+
+
+def test_no_shipped_comparison_is_a_miss():
+    vs = shipped_verdicts([], "plain")
+    assert len(vs) == 4 and not any(v.met for v in vs) and all("no shipped comparison" in v.detail for v in vs)
+
+
+def _path(name, edge, sta, spice, mismatch=()):
+    from piecegrid.proofs.paths import PathResult
+    return PathResult(name, edge, sta, spice, [("u1/Y", sta, spice, s, n) for s, n in (mismatch or [("^", "^")])])
+
+
+def _agree(ok=True):
+    return SimpleNamespace(agrees=ok, table="cell_rise")
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("excess, met", [(-1e-4, True), (+1e-4, False)])
+def test_timed_path_just_inside_and_past_the_limit_on_both_sides(sign, excess, met):
+    lim = targets.limit("timed_path")
+    spice = 1.0
+    proofs = SimpleNamespace(paths=[_path("p", "rise", spice * (1 + sign * (lim + excess)), spice)],
+                             dcalc=[("c", "A", "Y", "neg", "", _agree())])
+    v = [x for x in proof_verdicts(proofs) if x.gate == "timed_path"][0]
+    assert v.met is met
+
+
+def test_one_path_edge_failing_among_several_and_a_swapped_edge():
+    proofs = SimpleNamespace(paths=[_path("p", "rise", 1.0, 1.0), _path("p", "fall", 1.3, 1.0),
+                                    _path("q", "rise", 1.0, 1.0, [("^", "v")])],
+                             dcalc=[("c", "A", "Y", "neg", "", _agree())])
+    vs = [x for x in proof_verdicts(proofs) if x.gate == "timed_path"]
+    assert [x.met for x in vs] == [True, False, False]
+    assert "opposite edge" in vs[2].detail
+
+
+def test_no_path_and_no_dcalc_are_misses():
+    vs = proof_verdicts(SimpleNamespace(paths=[], dcalc=[]))
+    assert {(v.gate, v.met) for v in vs} == {("timed_path", False), ("dcalc", False)}
+
+
+def test_one_dcalc_table_disagreeing_keeps_the_set_out():
+    proofs = SimpleNamespace(paths=[_path("p", "rise", 1.0, 1.0)],
+                             dcalc=[("c", "A", "Y", "neg", "", _agree()), ("c", "B", "Y", "neg", "", _agree(False))])
+    d = decide(["c"], proof_verdicts(proofs))
+    assert not d.released and d.set_misses[0].gate == "dcalc" and d.set_misses[0].measured == 1
+
+
+def test_decide_keeps_the_set_s_order_and_releases_nothing_without_cells():
+    assert not decide([], []).released
+    d = decide(["b", "a"], [Verdict("release_worst", "a", 0.01, LIM, True, cell="a"),
+                            Verdict("release_worst", "b", 0.01, LIM, True, cell="b")])
+    assert d.kept == ["b", "a"]
