@@ -644,7 +644,8 @@ def cmd_design(args) -> int:
                                netlist=args.netlist), args.out)
     text, _ = job.run(d, args.out, _runner(args), args.paths)
     for target in [args.out / "report.md"] + ([args.report] if args.report is not None else []):
-        write_atomic(target, text)
+        from .provenance import this_run, with_header
+        write_atomic(target, with_header(text, this_run()))
         print(f"wrote {target}")
     return 0
 

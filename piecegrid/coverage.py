@@ -105,4 +105,5 @@ def report(verdicts: list[Verdict], corner: str) -> str:
 
 def write(path: Path, verdicts: list[Verdict], corner: str) -> Path:
     from .liberty.writer import write_atomic
-    return write_atomic(Path(path), report(verdicts, corner))
+    from .provenance import this_run, with_header
+    return write_atomic(Path(path), with_header(report(verdicts, corner), this_run()))

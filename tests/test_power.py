@@ -116,7 +116,9 @@ def test_release_tables_against_fresh_offgrid_runs(sample, study_sample, offgrid
     coarse = check.check_library(path, offgrid_runs, ch.header.nom_voltage, TOLERANCE)
     for name in ch.cells:
         worst = max((f for f in coarse if f.cell == name), key=lambda f: f.worst)
-        figures.append(f"internal power 5x5 log/log vs fresh off-grid runs, {kit.short_name(name)}: worst {worst.line()}")
+        figures.append(f"internal power 5x5 log/log vs fresh off-grid runs, {kit.short_name(name)}: worst {worst.line()} "
+                       f"(a figure, not a gate: the 5x5 grid is a study output; the {100 * TOLERANCE:g} % goal, "
+                       f"piecegrid/targets.toml internal_power, is held on the release library below)")
     for name in study_sample["ch"].cells:
         worst = max((f for f in found if f.cell == name), key=lambda f: f.worst)
         figures.append(f"internal power, release grid vs fresh off-grid runs, {kit.short_name(name)}: worst {worst.line()}")

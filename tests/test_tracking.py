@@ -8,6 +8,7 @@ import pytest
 from piecegrid import tracking
 from piecegrid.characterize import TABLES
 from piecegrid.compare import Block
+from piecegrid.logic import Arc
 
 
 def blocks(cell_scale: dict, seed: int) -> list:
@@ -15,7 +16,7 @@ def blocks(cell_scale: dict, seed: int) -> list:
     rng = np.random.default_rng(seed)
     out = []
     for cell, scale in cell_scale.items():
-        arc = SimpleNamespace(cell=f"sky130_fd_sc_hd__{cell}")
+        arc = Arc(f"sky130_fd_sc_hd__{cell}", "A", "Y", "negative_unate", ())
         for t in TABLES:
             ref = rng.uniform(0.02, 1.0, 49)
             ref[0] = 0.001                                    # a near-zero delay: no ratio from it
@@ -64,17 +65,26 @@ def test_committed_factors_cover_every_corner_kind_and_table():
     assert tracking.factor("tt", "plain", "cell_rise") == 1.0
 
 
-def test_release_overview_reads_the_bound_after_k_and_says_missed():
+def test_release_overview_gates_on_raw_tables_and_prints_k_as_a_diagnosis():
+    """ss: 30 % slower shipped tables, which k explains; the raw median misses the 25 % bound and the set is
+    not released: k is printed beside it and applied to nothing."""
+    from piecegrid.gates import decide, shipped_verdicts
     from piecegrid.study import release_overview
     tt = blocks({"inv": 1.10, "nand": 1.15}, seed=4)          # 10-15 % at tt: holds the 25 % plain bound
     ss = blocks({"inv": 1.10 * 1.3, "nand": 1.15 * 1.3}, seed=4)
     ff = blocks({"inv": 1.6, "nand": 0.6}, seed=4)            # no common factor: stays far off after k
-    rec = lambda c: {"corner": c, "netlist_kind": "plain", "ngspice_points_used": 1}
-    text = release_overview([("tt", tt, {}, rec("tt")), ("ss", ss, {}, rec("ss")), ("ff", ff, {}, rec("ff"))])
+
+    def result(c, bl):
+        vs = shipped_verdicts(bl, "plain")
+        return SimpleNamespace(ch=SimpleNamespace(corner=SimpleNamespace(name=c), kind="plain"), blocks=bl,
+                               record={"ngspice_points_used": 1}, verdicts=vs, decision=decide(["x"], vs),
+                               release_path=None)
+    text = release_overview([result("tt", tt), result("ss", ss), result("ff", ff)], 60.0, 8)
     rows = {tuple(c.strip() for c in line.split("|")[1:4]): [c.strip() for c in line.split("|")[4:-1]]
-            for line in text.splitlines() if line.startswith("| ") and line.count("|") > 8}
-    assert rows[("ss", "plain", "cell_rise")][2].startswith("1.300 (this run)")
-    assert rows[("ss", "plain", "cell_rise")][4].startswith("holds")
-    assert float(rows[("ss", "plain", "cell_rise")][0].rstrip(" %")) > 25       # raw misses
-    assert rows[("ff", "plain", "cell_rise")][4].startswith("MISSED")
-    assert "Per cell at ss and ff" in text
+            for line in text.splitlines() if line.startswith("| ") and line.count("|") == 10}
+    ss_row = rows[("ss", "plain", "cell_rise")]
+    assert float(ss_row[0].rstrip(" %")) > 25 and ss_row[3] == "**MISSED**"        # raw misses: the gate
+    assert ss_row[4].startswith("1.300 (this run)") and float(ss_row[5].rstrip(" %")) < 25   # k: a diagnosis
+    assert rows[("tt", "plain", "cell_rise")][3] == "holds"
+    assert rows[("ff", "plain", "cell_rise")][3] == "**MISSED**"
+    assert "Per cell at ss and ff" in text and "applied to any gate" in text

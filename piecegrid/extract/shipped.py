@@ -131,8 +131,13 @@ def write_tracking(path: Path, kind: str, by_corner: dict, command: str) -> dict
         med[corner] = {t: {"raw": float(np.median(tracking.tracked_errors(blocks, t, 1.0))),
                            "tracked": float(np.median(tracking.tracked_errors(blocks, t, f[corner][t])))}
                        for t in TABLES}
+    from ..provenance import from_record, this_run, with_header
+    record.setdefault("runs", {})[kind] = this_run(command).record()
+    # the record holds each netlist kind's own run; as a whole it is as old as its oldest
+    oldest = min(record["runs"].values(), key=lambda r: r["date"])
+    record["run"] = oldest
     write_atomic(path, json.dumps(record, indent=1, sort_keys=True) + "\n")
-    write_atomic(path.with_suffix(".md"), tracking_report(record))
+    write_atomic(path.with_suffix(".md"), with_header(tracking_report(record), from_record(oldest, str(path))))
     return f
 
 

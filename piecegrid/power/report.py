@@ -155,6 +155,8 @@ def main(argv=None) -> int:
     except PiecegridError as exc:
         print(f"piecegrid: error: {exc}", file=sys.stderr)
         return 1
+    from ..provenance import this_run
+    print(this_run().header())
     print("\n".join(text))
     return 0
 

@@ -429,6 +429,8 @@ def main(argv=None) -> int:
     except PiecegridError as exc:
         print(f"piecegrid: error: {exc}", file=sys.stderr)
         return 1
+    from ..provenance import this_run
+    print(this_run().header())
     print(report(rows, ch.flops, str(args.netlist) if args.netlist else "kit plain netlist"))
     print(offgrid_report(off, ch.flops))
     print(f"ngspice points simulated in this run: {runner.simulated}, {time.monotonic() - t0:.0f} s wall")

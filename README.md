@@ -6,6 +6,13 @@ make study   # creates .venv from the registry, then runs the default job: the c
 make test    # the checks CI runs (fresh ngspice runs on a fixed sample, OpenSTA, Yosys, unit tests)
 ```
 
+**What is not done** is one list: `.venv/bin/piecegrid unmet` prints every figure not yet met, every
+part of the mission not built yet and every self-made test case that fails, one row each (what,
+target, measured, where, the run that measured it, reason). It reads the committed run records under
+`reports/` and the register of targets, `piecegrid/targets.toml`, where every limit is stated once (the
+code reads its limits from there). CI prints the list at the end of `.ci/run`; `piecegrid unmet
+--release` exits 1 while it holds a row, and no release is cut then.
+
 Nothing else needs installing by hand: the machine needs `python3`, `ngspice`, `sta` (OpenSTA),
 `yosys`, `magic` and `netgen` on `PATH`, and `PDK_ROOT` pointing at the folder that holds `sky130A`
 (`make gcd` also needs OpenROAD-flow-scripts in `FLOW_HOME`).
@@ -36,9 +43,10 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    side, index_1 (input_net_transition, 0.01 ns to max_transition) and index_2
    (total_output_net_capacitance, 0.0005 pF to the output's max_capacitance) each uniform or log-like.
 5. One Liberty per grid in `build/study/liberty/`, each read by OpenSTA (no error, no warning) and
-   used by Yosys/ABC to map a 4-bit adder and a mux tree. `build/study/characterization.md` reports
-   what was measured (functions, max_capacitance and pin capacitance beside the shipped values, worst
-   side vectors); `build/study/measured.json` holds the same as data.
+   used by Yosys/ABC to map a 4-bit adder and a mux tree; each says in its header that it is a study
+   output, not a release. `build/study/<set>/characterization.md` reports what was measured (functions,
+   max_capacitance and pin capacitance beside the shipped values, worst side vectors);
+   `build/study/<set>/measured.json` holds the same as data.
 6. **The interpolation-loss study.** Five models per arc and table: linear K1 + K2 x load (also
    written as `delay_model : generic_cmos`, and as 2x2 tables that ABC can map with), piecewise
    linear (`piecewise_cmos`, 3 load pieces, played back: OpenSTA does not read it), the NLDM table
@@ -50,9 +58,10 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    beyond-range points (0.5x the first index, 1.5x and 2x the last, on each axis and both), and the
    index points of the kit's shipped tt table. Error = (model - ngspice) / max(|ngspice|, 0.01 ns):
    the floor is the first index_1 value, because delays near zero (they can be negative) make
-   relative error unbounded. Outputs: `build/study/errors.csv` (one row per evaluated value),
-   `build/study/plots/` (error histograms per model and point kind, a panel per grid; a delay
-   surface per cell), `build/study/report.md`, and the short committed summary `reports/study-tt.md`.
+   relative error unbounded. Outputs, per set (`<set>` is `tt`, `ss_extracted`, ...):
+   `build/study/<set>/errors.csv` (one row per evaluated value), `build/study/<set>/plots/` (error
+   histograms per model and point kind, a panel per grid; a delay surface per cell),
+   `build/study/<set>/report.md`, and the short committed summary `reports/study-<set>.md`.
 7. **Certified release grid** (`piecegrid/certify.py`). Per cell, the smallest table size N (5, 7,
    9; then 11, 13, ... with the measured reason in the report) whose bilinear tables stay within 5 %
    of ngspice at fresh points no fit saw, in every table of every timing group (`when` groups
@@ -68,7 +77,9 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    index) give the certificate; after the release, 24 more fresh runs per timing group at random
    points (held out from both) are read with the released tables and reported beside it. Every table
    value is an ngspice run at that exact point. Each timing
-   group in `build/study/liberty/piecegrid_tt.lib` carries its certificate as a comment (worst error per
+   group in `build/study/liberty/piecegrid_<set>_candidate.lib` (every cell on its certified grid, or on
+   the best grid tried where none certified, marked NOT CERTIFIED; a study output, not a release)
+   carries its certificate as a comment (worst error per
    table, where, how many validation points) and its **extrapolation reach**: how far past the last
    index_1 and index_2 (1.1x, 1.25x, 1.5x, 2x, both at once) every table stays within 5 %; the input
    pins' `max_transition` and the outputs' `max_capacitance` stop there, so OpenSTA's
@@ -84,7 +95,21 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    `../shared/reference` and its worked numbers recomputed by piecegrid and by OpenSTA; and whole
    paths (5 to 10 stages, side fanout, one with RC wires written as SPEF) timed by OpenSTA with the
    release library and simulated at transistor level in ngspice with the same ramp and load
-   (arrival at the end within 10 %); OpenSTA writes SDF for each and reads it back silently.
+   (arrival at the end within 10 %); OpenSTA writes SDF for each and reads it back silently. The
+   proofs run on the candidate library.
+9. **Gates, and what the release holds** (`piecegrid/gates.py`). Each gate is measured on what would
+   be written, with its limit from the register: **release_worst** per cell (every table of every
+   timing group read bilinearly from the tables to be written, against the validation runs: ≤ 5 %),
+   **shipped_median** per table over the set's cells on raw shipped tables (≤ 25 % plain, ≤ 10 %
+   Magic-extracted; no correction factor), **timed_path** per path and input edge (≤ 10 %, and the
+   edge OpenSTA times equal to the one ngspice sees), and **dcalc** (report_dcalc equals the lookup on
+   every group). A cell that misses release_worst is left out of the release library
+   `build/study/liberty/piecegrid_<set>.lib`; a set that misses any other gate gets no release library
+   (a stale one from an earlier run is removed). Every verdict goes to `build/study/<set>/gates.json`
+   and, for the default job, `reports/gates-<set>.json`, which `piecegrid unmet` reads. `make study`
+   writes what passes, lists the rest, and exits non-zero only when a step cannot run; a set that
+   fails is one line naming the set and the step (its traceback in `build/study/<set>/error.log`), and
+   the other sets still run to their end.
 
 ## Corners and netlist kinds
 
@@ -597,8 +622,10 @@ Fresh ngspice runs (an empty cache) on a fixed sample: clkinv_8, nand2_1, fa_1 a
 log/log grid (functions against the kit's, Liberty round trip through liberty-parser, OpenSTA reads
 with no warning, Yosys maps, max_capacitance, the time-step rule against a /400 run, the cache), and
 the study on four arcs (nand2_1 A and B, buf_1 A, clkinv_8 A; 5x5 and 7x7 log/log and the four 9x9
-grids): shipped tables within a 25 % median; every cell of the sample certified (none skipped: a cell
-without a certified grid fails), its release Liberty read back and within 5 % at the validation runs,
+grids): shipped tables within a 25 % median (raw); every cell of the sample certified (none skipped: a
+cell without a certified grid fails), its release Liberty written with every cell and read back within
+5 % at the validation runs; one cell's tables scaled by 1.08 and by 0.92 in a copy of the results left
+out of the release and listed with its measured error while its neighbours are kept;
 and within 5 % at an independent random sample of fresh runs; validation disjoint from selection and
 table points; optimised indices better than the log grid on the dense run; OpenSTA flagging a load or
 an input slew just past the certified reach and nothing just inside; a transposed table flagged; the
@@ -607,11 +634,18 @@ that group alone); and planted faults (rise/fall swapped, a unit off by 1000, a 
 wrong timing_sense, a transistor's length doubled), each caught by value against the validation runs on
 the arc that carries it while the unplanted release library passes the same 5 % check.
 At ss and ff (`tests/test_corners.py`): buf_1's study at each corner, with that corner's supply,
-temperature and thresholds in its Liberty, the shipped tables within a 25 % median per table after the
-corner's tracking factor (below), buf_1's own factor from this session's fresh runs equal to the
-committed one, the release certified within 5 % at validation runs, a 3-stage RC path within 10 % of
-ngspice at the corner, and the tt, ss and ff release libraries read together as OpenSTA scenes (each
-scene's arrival equal to the library's alone; ss slowest, ff fastest). Extraction
+temperature and thresholds in its Liberty, the raw shipped median per table against 25 %: where it
+holds the corner's release is written and holds buf_1, where it misses (buf_1 at ss: cell_rise 34.5 %)
+no release of the corner exists and the set's record lists the missed tables with their medians (the
+tracking factor k printed beside as a diagnosis); buf_1's own k from this session's fresh runs equal to
+the committed one, the certified tables within 5 % at validation runs (candidate library, and the
+release where written), a 3-stage RC path within 10 % of ngspice at the corner, and the tt, ss and ff
+candidate libraries read together as OpenSTA scenes (each scene's arrival equal to the library's alone;
+ss slowest, ff fastest). The gates themselves (`tests/test_gates.py`) on made-up tables and runs: each
+just inside and just past its limit on both sides, one cell, table, path edge or dcalc group failing
+among several, worst values in every order; `piecegrid unmet` (`tests/test_unmet.py`) on made-up
+records, each record removed or garbled, the register garbled, and the register's limits against the
+mission's words and the code's names. Extraction
 (`tests/test_extract.py`): nand2_1 extracted by Magic both ways, Netgen LVS clean, a planted W/L or
 wiring change caught by LVS, the R flow's capacitance corrected, the same DC drive as the plain netlist;
 and the whole cell set extracted with the library's method, characterised from fresh runs and compared
@@ -624,33 +658,31 @@ against fresh off-grid runs and the extracted edfxtp_1's 16 leakage states. The 
 the end of the run. Seen on a clean clone, 2 cores (`taskset -c 4,5 .ci/run` with other work on the
 other cores, 2026-12-17, at 6dd6276): 284 passed in 1474 s.
 
-### Two bounds, and what they are bounds on (measured reasons)
+### The shipped-table bounds, and what they are bounds on
 
-* **Extracted: the 10 % median is the library's.** The extracted bound is a median per table over the
-  cell set, as the mission states it, not per cell: one cell's residual is the drive difference that
-  reports/extraction-tt.md measures and that no netlist changes (nand2_1's rise tables: the shipped table
-  12-17 % below ours at the heaviest load on plain and extracted netlists alike). CI therefore extracts
-  and compares all ten cells, with the CLK->Q tables of the two extracted flip-flops it characterises
-  (dfxtp_1, dfrtp_1) at the same sample (the ten cells alone: 306 points a table at the 3x3 sample; seen: cell_rise 7.0, cell_fall 5.4,
-  rise_transition 8.6, fall_transition 5.4 %, against 6.7 / 5.5 / 8.5 / 5.4 % at all 49 points) and
-  prints each cell's medians (nand2_1 cell_rise 16.1 %, xnor2_4 fall_transition 29.1 %).
-* **ss and ff: the 25 % (plain) and 10 % (extracted) medians are read after corner tracking.** The
-  shipped ss library is slower than the kit's ss models make the same netlists, by more than the tt
-  library is at tt, on every cell (and ff mostly faster): the raw ss plain medians are 31.1 / 51.9 / 18.3 / 41.5 % (cell_rise, cell_fall,
-  rise_transition, fall_transition), against 17.8 / 24.2 / 9.6 / 18.6 % at tt.
-  That factor, k = median(shipped/ngspice at the corner) / median(shipped/ngspice at tt) over the ten
-  cells' default arcs per table and netlist kind, is measured by
-  `python -m piecegrid.extract.shipped --corners tt,ss,ff --tracking reports/shipped-tracking.json`
-  (plain; again with `--netlist build/extracted/extracted_c.spice` for extracted), committed with each
-  cell's own factor, and the bound is read on (shipped / k - ngspice). Seen (reports/shipped-tracking.md):
-  k plain ss 1.113 / 1.224 / 1.097 / 1.193, ff 0.838 / 0.852 / 0.835 / 0.928; extracted ss 1.128 / 1.268 /
-  1.139 / 1.260, ff 0.850 / 0.887 / 0.853 / 0.970; every cell's own ss factor is above 1 on every table.
-  After k, plain ss 18.4 / 24.4 / 9.5 / 18.7 % and ff 19.2 / 24.8 / 11.8 / 19.0 % hold 25 %; extracted ss
-  6.9 / 6.0 / 7.9 / 5.8 % holds 10 %, and extracted ff holds on three tables but **misses on
-  rise_transition: 10.4 %** (raw 21.1 %). That miss is reported, not hidden; CI samples extracted
-  netlists at tt only, so no CI test covers it.
-  `reports/release.md` gives raw and tracked medians side by side for every set the study runs; a set
-  whose median after k is over its bound is marked MISSED there.
+* **A median per table over the set's cells, on raw tables.** The mission's bound against the kit's
+  shipped tables (25 % median for plain netlists, 10 % for Magic-extracted) is read per table over the
+  default arcs of the set's cells, on the raw shipped tables, at every corner and netlist kind. No factor
+  is applied to it. A set that misses it is not released and stands on `piecegrid unmet` with its
+  medians. One cell's residual inside a set that holds is printed, not gated: it is the drive
+  difference reports/extraction-tt.md measures (nand2_1's rise tables: the shipped table 12-17 % below
+  ours at the heaviest load on plain and extracted netlists alike).
+* **Per flop, the extracted flip-flops' CLK->Q** are held to the same 10 % median per arc type (delay,
+  transition) in CI: dfxtp_1 (`tests/test_sequential.py`) and dfrtp_1, whose transition misses and
+  stays in as a listed miss (`tests/test_sequential_async.py::test_clear_flop_clock_to_q_per_flop`,
+  on the list). They are also pooled with the ten extracted cells in `tests/test_extract.py`.
+* **Corner tracking k is a diagnosis.** k = median(shipped/ngspice at the corner) / median(shipped/
+  ngspice at tt), per table and netlist kind (`piecegrid/tracking.py`), says how much of an ss or ff
+  miss a corner-wide factor would explain; `reports/release.md` prints it beside the raw median and
+  applies it to nothing. What separates the shipped ss and ff tables from the kit's models was probed
+  (`python -m piecegrid.corner_gap -j 2 --out reports/corner-gap.md`, 2026-12-17, nand2_1, clkinv_8,
+  a21oi_1, 3x3 of the shipped points): no model section (tt, ss, ff, sf, fs, ll), supply or temperature
+  tried, nor the extracted netlists, brings all four median shipped/ngspice ratios within 0.95-1.05.
+  At ss the header's setting gives 1.067 / 1.363 / 1.152 / 1.271 (cell_rise, cell_fall,
+  rise_transition, fall_transition); the fall tables come within the band only at 1.40 V, where the rise
+  tables drop to 0.77 / 0.91; the extracted netlists bring cell_rise and rise_transition to 1.01 / 1.04
+  and leave cell_fall at 1.26. At ff the header's setting gives 0.916 / 0.974 / 0.855 / 1.001, and the
+  nearest is 25 °C. The `*_mm` and `mc` sections draw at random and were not run.
 
 Bad input gives one line, `piecegrid: error: ...` naming the
 thing, a non-zero exit (2 for a bad option, 1 otherwise), no traceback and nothing written in `--out`;

@@ -1,3 +1,4 @@
+<!-- piecegrid run: command `python -m piecegrid coverage --out reports/coverage.md`; commit fb71d44 (with uncommitted changes); date 2026-12-17T17:34Z -->
 # Coverage of sky130_fd_sc_hd
 
 `piecegrid coverage` puts every cell of the kit's shipped Liberty through the checks `piecegrid characterize` makes before its first ngspice run (nothing is simulated).
