@@ -48,7 +48,6 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import math
-import os
 import re
 import signal
 import sys
@@ -62,6 +61,7 @@ from . import interrupt, kit
 from .characterize import TABLES, ArcTables, Characterizer, group_arcs, refuse
 from .compare import Block, rel_error
 from .errors import PiecegridError
+from .liberty.writer import write_atomic
 from .header import read_header
 from .measure import Measurer
 from .spice import parallel
@@ -549,19 +549,6 @@ def render(run_label: str, cells, every: int, reference: list, corners: dict, se
           f"{total['cache']}); wall {total['wall']:.0f} s. The points used took {total['ngspice_seconds']:.0f} "
           f"ngspice process seconds when they were simulated (the cache keeps each point's share)."]
     return "\n".join(L) + "\n"
-
-
-def write_atomic(path: Path, text: str) -> None:
-    """text into path: a temp file in the same folder, then os.replace."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        tmp.write_text(text)
-        os.replace(tmp, path)
-    finally:
-        if tmp.exists():
-            tmp.unlink()
 
 
 # ------------------------------------------------------------------ command line

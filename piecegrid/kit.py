@@ -147,9 +147,10 @@ def content_file(folder_name: str, stem: str, suffix: str, text: str) -> Path:
     folder.mkdir(exist_ok=True)
     path = folder / f"{stem}.{digest}{suffix}"
     if not path.exists():
-        tmp = path.with_name(f"{path.name}.tmp{os.getpid()}")
-        tmp.write_text(text)
-        tmp.replace(path)
+        # a temporary name of its own (mkstemp), not one per process: the study's sets run in threads of
+        # one process and write the same file at once (a pid-named temp file was renamed away under one)
+        from .liberty.writer import write_atomic
+        write_atomic(path, text)
     return path
 
 

@@ -87,3 +87,29 @@ def test_trimmed_models_give_the_whole_section_s_numbers():
         return {k: v for k, v in r.raw.items() if not k.startswith("_")}
     for x, y in zip(a, b):
         assert measured(x) == measured(y), x.point.label
+
+
+def test_content_file_written_by_many_threads_at_once(tmp_path, monkeypatch):
+    """The study's sets run in threads of one process and ask for the same netlist file at once: each gets
+    the file, whole (a temp name per process once made one thread's rename fail: FileNotFoundError)."""
+    import threading
+    import tempfile
+    from piecegrid import kit
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
+    text = "* the same text\n" + "x" * 200000 + "\n"
+    start, got, errors = threading.Barrier(12), [], []
+
+    def one():
+        try:
+            start.wait()
+            got.append(kit.content_file("piecegrid-test-content", "cell", ".sp", text))
+        except BaseException as exc:
+            errors.append(exc)
+    threads = [threading.Thread(target=one) for _ in range(12)]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    assert not errors, errors
+    assert len(set(got)) == 1 and got[0].read_text() == text
+    assert [p.name for p in got[0].parent.iterdir()] == [got[0].name]      # no temp file left behind

@@ -240,6 +240,5 @@ def _recorded_key(path: Path) -> str | None:
 
 
 def _write_atomic(path: Path, text: str) -> None:
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
+    from ..liberty.writer import write_atomic
+    write_atomic(path, text)
