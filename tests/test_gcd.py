@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from piecegrid import coverage, kit, verilog
+from piecegrid import coverage, kit, provenance, verilog
 from piecegrid.errors import PiecegridError
 
 CASES = Path(__file__).parent / "cases"
@@ -161,7 +161,9 @@ def test_coverage_counts(survey, figures):
 
 
 def test_committed_coverage_report_is_current(survey):
-    assert (REPO / "reports" / "coverage.md").read_text() == coverage.report(survey, "tt")
+    path = REPO / "reports" / "coverage.md"
+    provenance.read_header(path)                       # its first line names the run that wrote it
+    assert path.read_text().split("\n", 1)[1] == coverage.report(survey, "tt")
 
 
 # ------------------------------------------------------------------ characterize --cells-from-netlist, refusals

@@ -135,34 +135,31 @@ others' points keep the cores busy. A slot that frees goes to the waiting batch 
 fewest batches still to start, so a set's small rounds (a max_capacitance round, a certification
 round) are not queued behind another set's thousands of table points.
 
-**The full release study, seen** (`make study`, empty cache, 8 cores, 2026-12-17, `reports/release.md`;
-one core lent to other work for about ten minutes of it; the run used the first shared limit, a plain
-semaphore, before the gate above): **2 h 03 min wall**, 353569 ngspice points, 15.8 h of ngspice
-process time (56884 s: 118.5 min on 8 cores, so the cores were busy 96 % of the wall time).
+**The six sets, last run** (`make study JOBS=6`, i.e. `python -m piecegrid study -j 6 --corners tt,ss,ff
+--netlists plain,extracted`, commit 09a8209, 2026-12-17T22:54Z; `reports/release.md`, `release.json`,
+`study-*.md`, `gates-*.json`): every set ran to its end, **99.1 min wall** on 8 cores with 6 ngspice
+processes (two helpers' test runs shared the machine), 351033 ngspice points used, 82662 of them simulated
+in this run and the rest from the cache of the run before (the tt, ss, ff, ff extracted sets at fb71d44,
+whose tt and ss extracted sets had stopped at their pin-capacitance step), 35.6 h of ngspice process time
+counted over the points used. So the wall time is no empty-cache figure: the study-time goal stays on the
+list.
 
-| set | points | ngspice | certified worst | largest release table | shipped median after k |
+| set | points | ngspice | certified worst | released | shipped median, raw (cell_rise / cell_fall / rise_tr / fall_tr) |
 |---|---|---|---|---|---|
-| tt plain | 56185 | 8084 s | 4.64 % | a21oi_1 11x11 | 17.8 / 24.2 / 9.6 / 18.6 % (≤ 25) |
-| ss plain | 50299 | 8160 s | 4.99 % | a21oi_1, mux2i_1, nand2_1 7x7 | 18.4 / 24.4 / 9.5 / 18.7 % (≤ 25) |
-| ff plain | 77218 | 12745 s | 4.80 % | clkinv_8 17x17, a21oi_1 15x15 | 19.2 / 24.8 / 11.8 / 19.0 % (≤ 25) |
-| tt extracted | 49307 | 7851 s | 4.48 % | a21oi_1 9x9 | 6.7 / 5.5 / 8.5 / 5.4 % (≤ 10) |
-| ss extracted | 48536 | 7473 s | 4.96 % | a21oi_1, clkinv_8, nand2_1 7x7 | 6.9 / 6.0 / 7.9 / 5.8 % (≤ 10) |
-| ff extracted | 72024 | 12571 s | 4.74 % | clkinv_8 15x15 | 8.4 / 8.9 / **10.4** / 7.0 % (≤ 10) |
+| tt plain | 55940 | 5.02 h | 4.66 % | 10 of 10 | 17.6 / 23.6 / 9.7 / 18.6 % (≤ 25): holds |
+| ss plain | 50610 | 4.00 h | 4.99 % | **none** | **30.8 / 51.4** / 18.5 / **41.5** % (≤ 25): missed |
+| ff plain | 73284 | 7.09 h | 4.81 % | 10 of 10 | 16.3 / 10.9 / 18.1 / 12.9 % (≤ 25): holds |
+| tt extracted | 49314 | 7.11 h | 4.47 % | 10 of 10 | 7.0 / 5.8 / 8.5 / 5.4 % (≤ 10): holds |
+| ss extracted | 48713 | 4.51 h | 4.99 % | **none** | 8.5 / **22.3** / 5.5 / **24.1** % (≤ 10): missed |
+| ff extracted | 73172 | 7.86 h | 4.74 % | **none** | **18.5 / 16.5 / 21.1** / 8.2 % (≤ 10): missed |
 
-(shipped median: cell_rise / cell_fall / rise_transition / fall_transition, after the corner tracking
-factor k below.) These six sets ran with both edges of a point in one transient (see "Each edge from
-steady state" below); tt plain was run again afterwards, each edge from its own DC state
-(`make study CORNERS=tt NETLISTS=plain JOBS=4` on 4 cores beside other work, empty cache, 2026-12-17:
-41 min 51 s wall; `reports/study-tt.md`, `characterization-tt.md`, `cost-tt.json` are that run):
-55940 points, 8471.8 s of ngspice, certified worst 4.66 % (clkinv_8), a21oi_1 11x11, shipped median
-17.6 / 23.6 / 9.7 / 18.6 % (≤ 25); and tt extracted (`make study CORNERS=tt NETLISTS=extracted
-JOBS=4`, 30 min 5 s wall on 4 cores beside other work): 49314 points, 6464.7 s of ngspice, certified
-worst 4.47 % (clkinv_8), a21oi_1 9x9, shipped median 7.0 / 5.8 / 8.5 / 5.4 % (≤ 10). The ss and ff
-sets' reports and `reports/release.md` are the earlier run's. Every cell of every set is certified within 5 % at its validation runs. The ff
+Every cell of every set is certified within 5 % at its validation runs; the three sets that miss the
+shipped median get no release library and stand on `piecegrid unmet` with their medians (the corner
+tracking factor k, printed beside them in `reports/release.md`, is a diagnosis and moves no verdict:
+after k the ss and ff sets would read 17.9 / 24.2 / 9.7 / 18.7 % and 8.7 / 9.1 / 10.3 / 7.0 %). The ff
 corner costs most: its tables need 11 to 17 points a side for a21oi_1, clkinv_8, nand2_1, xnor2_4 and
-mux2i_1 (why ff needs them was not looked into), 44239 and 38976 certification points against 15736
-to 23858 at tt and ss. **Extracted ff rise_transition misses its 10 % bound: 10.4 % after k** (21.1 %
-raw), as before this session; no CI test covers it (CI samples extracted netlists at tt).
+mux2i_1 (why ff needs them was not looked into). The corners read together as OpenSTA scenes agree with
+each library alone on chain8_rc, both edges, at every corner.
 
 ## Characterising another cell
 
@@ -725,10 +722,12 @@ unset.
 
 ## What it costs (`make bench`, and each study's report)
 
-The full release study (six sets at once, 8 cores, empty cache; "Corners and netlist kinds" above):
-**2 h 03 min**, 15.8 h of ngspice process time for 353569 points. The goal of issue 10, 60 min on 8
-cores, is **missed by about 2x**. What moved it this session (2026-12-17), each kept only with its
-accuracy shown unchanged (see "How it runs ngspice"):
+The full release study from an empty cache (six sets at once, 8 cores; its records committed in
+0cb796a, 2026-12-17 05:57Z; both edges of a point in one transient then): **2 h 03 min**, 15.8 h of ngspice process time
+for 353569 points. The goal of issue 10, 60 min on 8 cores from an empty cache, is **missed by about 2x**
+and stands on the list. The last six-set run (99.1 min, "Corners and netlist kinds" above) took part of its
+points from the cache, so it says nothing about that goal. What moved it this session (2026-12-17), each
+kept only with its accuracy shown unchanged (see "How it runs ngspice"):
 
 * parallel fingers merged into one instance with `m` (`spice/parallel.py`): clkinv_8 3.3x, xnor2_4 3.5x
   (plain) less ngspice time, the others as they were;

@@ -1,6 +1,7 @@
+<!-- piecegrid run: command `make study JOBS=6 (run as: python -m piecegrid study -j 6 --corners tt,ss,ff --netlists plain,extracted)`; commit 09a8209; date 2026-12-17T22:54Z -->
 # What piecegrid measured at tt
 
-ngspice points behind these results: 55940, 2.35 h of ngspice process time; simulated in this run: 55940 in 2518 processes, the rest from the cache; wall time 2507.0 s.
+ngspice points behind these results: 55940, 5.02 h of ngspice process time; simulated in this run: 0 in 0 processes, the rest from the cache; wall time 2131.5 s.
 
 Header from sky130_fd_sc_hd__tt_025C_1v80.lib: time 1ns, capacitance 1 pf, delay at 50/50 %, transition 20-80 %, slew_derate_from_library 1, max_transition 1.5.
 
