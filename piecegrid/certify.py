@@ -29,7 +29,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import kit
-from .characterize import POWER_TABLES, TABLES, ArcTables, Characterizer
+from .characterize import POWER_TABLES, TABLES, ArcTables, Characterizer, group_arcs
 from .compare import FLOOR, RELEASE_TOLERANCE, Evals, rel_error
 from .grid import LOAD_MIN, SLEW_MIN, Grid, index, round_sig
 from .models.bilinear import lookup
@@ -116,6 +116,8 @@ class CellRelease:
     reach_where: dict = field(default_factory=dict)
     runs: dict = field(default_factory=dict)      # purpose -> points named
     held_out: tuple | None = None                 # (worst, where, points) at random runs after release
+    defaults: dict = field(default_factory=dict)  # (cell, out, pin, sense) -> the default group's ArcTables
+    default_certs: dict = field(default_factory=dict)   # the same keys -> Certificate of that envelope
 
     @property
     def best(self) -> Candidate:
@@ -490,11 +492,48 @@ class Certifier:
             r = CellRelease(c, chosen.get(c), [], tried[c])
             r.tables = [self.arc_tables(a, per) for a, per in r.best.indices.items()]
             releases[c] = r
+        self._defaults(releases)
         self._power_tables(releases)
         self._reach(releases)
         for c, r in releases.items():
             r.runs = {p: n for (cell, p), n in self.runs.items() if cell == c}
         return releases
+
+    def _defaults(self, releases: dict) -> None:
+        """The default group of every pin pair with several side vectors: per table and point the largest of
+        its vectors' ngspice values (liberty.writer.envelope: the kit header's default_arc_mode
+        "worst_edges"), on the worst vector's indices, every vector run there; certified at that vector's
+        validation points against the largest of every vector's runs there (each vector run at them)."""
+        plan, wanted = [], []
+        for r in releases.values():
+            for key, members in group_arcs(r.tables).items():
+                if len(members) < 2:
+                    continue
+                head = members[0]
+                cert = r.best.certificates.get(head.arc)
+                vpts = list(zip(cert.slew.tolist(), cert.load.tolist())) if cert is not None else []
+                for m in members:
+                    for t in TABLES:
+                        i1, i2 = head.indices(t)
+                        wanted += [(m.arc, s, ld) for s in i1 for ld in i2]
+                    wanted += [(m.arc, s, ld) for s, ld in vpts]
+                plan.append((r, key, members, vpts))
+        self.measure(wanted, "default", "default groups: every side vector at the worst one's points")
+        for r, key, members, vpts in plan:
+            head = members[0]
+            vals = {t: np.max([self.values(m.arc, *head.indices(t))[t] for m in members], axis=0) for t in TABLES}
+            per = {t: head.indices(t) for t in TABLES} if head.per_table else None
+            env = ArcTables(head.arc, head.index_1, head.index_2, vals, per)
+            r.defaults[key] = env
+            if not vpts:
+                continue
+            s = np.array([p[0] for p in vpts])
+            ld = np.array([p[1] for p in vpts])
+            ref = {t: np.max([self.at_points(m.arc, vpts)[t] for m in members], axis=0) for t in TABLES}
+            errs = {t: _rel(lookup(*env.indices(t), env.values[t], s, ld), ref[t]) for t in TABLES}
+            r.default_certs[key] = Certificate({t: float(e.max()) for t, e in errs.items()},
+                                               {t: (float(s[int(e.argmax())]), float(ld[int(e.argmax())]))
+                                                for t, e in errs.items()}, len(s), s, ld, ref)
 
     def _power_tables(self, releases: dict) -> None:
         """rise_power / fall_power of every arc of a (related_pin, output) pair on one pair of indices

@@ -3,7 +3,8 @@
 Each phase runs the points of every cell together so the pool stays full:
   1. truth tables (DC runs)            -> functions, arcs, side vectors
   2. max_capacitance search            -> per output, where the transition reaches max_transition
-  3. input pin capacitance             -> charge drawn by each input (all side vectors, worst kept)
+  3. input pin capacitance             -> charge drawn by each input up to its delay threshold, each edge
+                                          on its own (all side vectors, worst kept)
   4. input pin energy and leakage      -> input pins' internal_power, leakage_power per state
   5. table points of the grids asked   -> cell_rise, cell_fall, rise_transition, fall_transition,
                                           and from the same runs rise_power / fall_power
@@ -30,7 +31,12 @@ from .sequential.bench import FlopCircuit
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")     # internal_power, from the same points as TABLES
-PIN_CAP_SLEW_NS = 0.1          # input_net_transition for pin capacitance runs
+PIN_CAP_SLEW_NS = 0.1          # input ramp (slew thresholds) of pin capacitance runs. A pin's equivalent
+                               # capacitance grows with its input slew (dfxtp_1 D rise 1.488 fF at 0.02 ns,
+                               # 1.570 at 0.1 ns: the Miller charge of a slower edge); pins in a routed design
+                               # see 50-273 ps (tests/cases/gcd_slice's setup path, median about 105 ps), so the
+                               # value is taken at 0.1 ns. At 0.03 ns (tried 2026-12-17) that path's OpenSTA
+                               # arrival went from -4.76 to -5.04 % of ngspice's
 PIN_CAP_LOAD_PF = 0.005        # load on the output meanwhile (about a fanout of 2)
 SEARCH_LOADS_PF = (0.05, 0.2)  # first two loads of the max_capacitance secant search
 SEARCH_TOL = 0.002             # relative: stop when the transition is this close to max_transition
@@ -279,6 +285,22 @@ class Characterizer:
                       charge=True) for arc in arcs]
 
     def measure_pin_caps(self) -> None:
+        """rise_capacitance: the charge the input's source delivers while the input RISES from the start of its
+        ramp to its delay threshold (the header's input_threshold_pct_rise, 50 % in the kit), over the volts it
+        swings there; fall_capacitance the same on the FALLING edge; each edge in its own transient from the DC
+        state (point_tran.sp), at PIN_CAP_SLEW_NS and PIN_CAP_LOAD_PF, the worst side vector kept.
+        What the number is for defines it: a delay calculator (OpenSTA) loads the net's driver with the
+        receivers' pin capacitance, rise_capacitance on the net's rising edge and fall_capacitance on its
+        falling one (Liberty pin group; `capacitance` then moves nothing there), and times the driver to its
+        delay threshold. The charge that brings the pin to that threshold, over the volts, is the linear
+        capacitor that costs the driver the same delay: measured against buf_1 and buf_2 driving the real
+        pins at transistor level (tests/reference/pincap.py, an independent bench), within -2.4 to +0.9 % on
+        nand2_1, fa_1, dfxtp_1 and dlxtp_1 pins, both edges, four drives (README, "What `make study` does",
+        3). The other windows tried were further off: between the slew thresholds -7.6 to +13.1 %, the
+        whole ramp -10.8 to +14.4 %, the whole edge (DC state to DC state, the same charge either way, so
+        rise and fall were equal but for unsettled nodes) +4.4 to +37.3 %.
+        capacitance: (rise + fall) / 2, what the kit writes on every one of its 1311 input pins that carry
+        all three (to the printed digit)."""
         points = self.pin_cap_points([arc for cd in self.cells.values() for arc in cd.arcs])
         results = run_points(self.runner, self.measurers(), points, "pin capacitance")
         for r in results:
@@ -295,7 +317,7 @@ class Characterizer:
                 if pin not in cd.pin_caps:
                     raise MeasurementError(f"{cd.name}: input {pin} has no arc, so no capacitance was measured")
                 caps = cd.pin_caps[pin]
-                caps["capacitance"] = max(caps["rise_capacitance"], caps["fall_capacitance"])
+                caps["capacitance"] = 0.5 * (caps["rise_capacitance"] + caps["fall_capacitance"])
 
     def measure_power(self) -> None:
         """Input pins' own energy (where a toggle can leave every output still) and leakage per state."""

@@ -77,7 +77,9 @@ def _fmt_limit(v: Verdict) -> str:
 
 def worst_of_cell(r) -> tuple[float, str, int]:
     """(worst |error|, where, validation points) of the tables a CellRelease would write, recomputed from those
-    tables and the chosen candidate's validation runs. An arc without validation runs is a miss (inf)."""
+    tables and the chosen candidate's validation runs: every side vector's `when` group, and every default
+    group (the envelope of a pin pair's vectors, against the largest of their runs at the worst vector's
+    validation points). An arc or default group without validation runs is a miss (inf)."""
     cand = r.chosen
     worst, where, n = -1.0, "", 0
     for at in r.tables:
@@ -91,6 +93,18 @@ def worst_of_cell(r) -> tuple[float, str, int]:
             if e[k] > worst:
                 worst = float(e[k])
                 where = (f"{at.arc.pin}->{at.arc.out} {at.arc.sense} [{at.arc.when or '-'}] {t} at "
+                         f"({cert.slew[k]:g} ns, {cert.load[k]:g} pF)")
+    for key, env in getattr(r, "defaults", {}).items():
+        cert = r.default_certs.get(key)
+        if cert is None:
+            return float("inf"), f"default group {key[2]}->{key[1]} {key[3]}: no validation runs", n
+        n += cert.n
+        for t in TABLES:
+            e = np.abs(rel_error(lookup(*env.indices(t), env.values[t], cert.slew, cert.load), cert.ref[t]))
+            k = int(np.argmax(e))
+            if e[k] > worst:
+                worst = float(e[k])
+                where = (f"{key[2]}->{key[1]} {key[3]} default group (largest of its side vectors) {t} at "
                          f"({cert.slew[k]:g} ns, {cert.load[k]:g} pF)")
     return worst, where, n
 

@@ -80,6 +80,15 @@ class Header:
                   else (self.slew_lower_threshold_pct_fall, self.slew_upper_threshold_pct_fall))
         return slew * self.slew_derate_from_library / ((hi - lo) / 100.0)
 
+    def delay_window(self, rising: bool) -> tuple[float, float, float]:
+        """From the start of a linear 0-100 % input ramp of this direction to where it crosses its delay
+        threshold (input_threshold_pct_rise / _fall), as fractions of the ramp's length (start, end), and the
+        fraction of the supply it swings there: the window an input pin's rise_capacitance /
+        fall_capacitance is measured over (characterize.py), the charge that brings the pin to the point
+        its driver's delay is measured at."""
+        f = (self.input_threshold_pct_rise if rising else 100.0 - self.input_threshold_pct_fall) / 100.0
+        return 0.0, f, f
+
     def output_levels(self, rising: bool, vdd: float) -> tuple[float, float, float]:
         """(delay threshold, lower and upper slew thresholds) of an output edge, in volts at supply vdd."""
         if rising:

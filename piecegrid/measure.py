@@ -3,8 +3,9 @@
 A transient point drives the arc's related_pin up (edge 1) and down (edge 2), each edge in its own
 transient from the DC state before it (spice/point_tran.sp), with the side inputs held, at one
 (input_net_transition, total_output_net_capacitance), and yields per edge: the 50 % delay, the 20-80 % transition (both as the header
-defines them), the output direction, the charge drawn from the input source and
-the energy drawn from VPWR (piecegrid/power/internal.py turns it into internal power).
+defines them), the output direction, on a charge point the charge drawn from the input source while the input
+ramps from its start to its delay threshold (pin capacitance, characterize.py), and the energy drawn from VPWR
+over the edge's whole window (piecegrid/power/internal.py turns it into internal power).
 
 The time step is set per point from an estimate of the output transition
 (max step = estimate/35, reltol 1e-5, trapezoidal integration). After the run the estimate is checked
@@ -45,7 +46,7 @@ class Point:
     other_load: float            # on every other output
     est: float                   # estimated output transition: sets the time step
     hold: float = 0.0            # extra time after each ramp for the output to settle (0: from est)
-    charge: bool = False         # also integrates the input's charge over each edge's whole window (pin capacitance)
+    charge: bool = False         # also integrates the input's charge up to its delay threshold (pin capacitance)
 
     @property
     def label(self) -> str:
@@ -58,7 +59,8 @@ class Edge:
     out_rise: bool
     delay: float
     transition: float
-    charge_cap: float | None     # |charge from the input source| / vdd, in capacitance units (charge points)
+    charge_cap: float | None     # |charge from the input source up to its delay threshold| / the volts it swung
+                                 # there, in capacitance units (charge points)
     energy: float = 0.0          # drawn from VPWR over the edge's window, in capacitance x voltage^2 units (pJ)
 
 
@@ -152,12 +154,15 @@ class Measurer:
             in_mid_2=n(self.vdd * self.h.input_threshold_pct_fall / 100),
             out_mid_1=n(mid1), out_lo_1=n(lo1), out_hi_1=n(hi1),
             out_mid_2=n(mid2), out_lo_2=n(lo2), out_hi_2=n(hi2))
-        charge = dict(t1=fixed["t1"], tend_1=fixed["tend_1"], tend_2=fixed["tend_2"], **{"in": arc.pin}) \
-            if p.charge else None
+        charge = None
+        if p.charge:                # each edge's window: its input ramp from its start to the delay threshold
+            (a1, b1, _), (a2, b2, _) = self.h.delay_window(True), self.h.delay_window(False)
+            charge = {"in": arc.pin, "ta_1": n(t1 + a1 * tm["trr"]), "tb_1": n(t1 + b1 * tm["trr"]),
+                      "ta_2": n(t1 + a2 * tm["trf"]), "tb_2": n(t1 + b2 * tm["trf"])}
         key = cachemod.key(self.base_key, "tran", fixed, charge)
 
         def body(i: str) -> str:
-            q = {f"charge_{k}": decks.fill("charge.sp", id=i, n=k, t1=charge["t1"], tend=charge[f"tend_{k}"],
+            q = {f"charge_{k}": decks.fill("charge.sp", id=i, n=k, ta=charge[f"ta_{k}"], tb=charge[f"tb_{k}"],
                                             **{"in": charge["in"]}) if charge else "" for k in (1, 2)}
             return decks.fill("point_tran.sp", id=i, **q, **fixed)
         return Task(self.circ, key, body, p.label)
@@ -195,7 +200,8 @@ class Measurer:
                 raise MeasurementError(
                     f"wrong output direction: {p.label}: edge {e} expected output {'rise' if out_rise else 'fall'}")
             trans = abs(r) / self.h.slew_derate_from_library
-            charge = abs(raw["q" + e]) / self.vdd / self.cf if p.charge else None
+            swing = self.h.delay_window(e == "1")[2] * self.vdd    # volts to the input's delay threshold
+            charge = abs(raw["q" + e]) / swing / self.cf if p.charge else None
             # i(VPWR) is the current into the source's + node: the energy it delivers is -vdd x its integral
             # (a rising output's short swing, where the window ends below VDD, is power/internal.py's to add)
             edges.append(Edge(out_rise, raw["d" + e] / self.ts, trans / self.ts, charge,

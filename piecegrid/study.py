@@ -40,7 +40,7 @@ class ArcEvals:
     load_range: tuple
     evals: dict = field(default_factory=dict)      # kind -> Evals
     samples: object = None                         # Evals of the surrogate's runs
-    shipped: dict = field(default_factory=dict)    # table -> shipped Table (default arcs only)
+    shipped: dict = field(default_factory=dict)    # table -> the shipped default group's Table of this pin pair
     surrogate_resampled: dict = field(default_factory=dict)   # table -> the largest surrogate on the RESAMPLE grid
 
 
@@ -57,9 +57,9 @@ def default_arcs(tables: dict, grids: list[Grid]) -> dict:
 
 
 def plan_evaluation(ch: Characterizer, tables: dict, grids: list[Grid], keep=None, shipped=True, log=print):
-    """Every evaluation point of every arc, as Points, and where each belongs."""
-    defaults = default_arcs(tables, grids)
-    default_set = set(defaults.values())
+    """Every evaluation point of every arc, as Points, and where each belongs. The shipped table's index points
+    go to every side vector of a pin pair: the shipped default group is compared with the largest of them at
+    each point (shipped_blocks), as piecegrid's own default group is written (liberty.writer.envelope)."""
     shipped_path = kit.shipped_liberty(ch.corner.name)
     plan: dict = {}
     points, owners = [], []
@@ -76,7 +76,7 @@ def plan_evaluation(ch: Characterizer, tables: dict, grids: list[Grid], keep=Non
             sets = {"offgrid": offgrid(slew_range, load_range, s_idx, l_idx)}
             sets["beyond"] = beyond(slew_range, load_range, sets["offgrid"])
             sets["samples"] = sample_points(slew_range, load_range, max(RUNS))
-            if shipped and arc in default_set:
+            if shipped:
                 try:
                     t = ref_cell.default(arc.out, arc.pin, arc.sense)
                 except Exception as exc:          # say so; never compare against nothing
@@ -154,12 +154,31 @@ def compare_models(tables: dict, grids: list[Grid], plan: dict, jobs: int = 1, t
                 for ev in ae.evals.values():
                     blocks.append(Block(arc, t, "surrogate", n, "sobol", "sobol", ev.kind,
                                         ev.slew, ev.load, ev.values[t], preds[(n, t, ev.kind)]))
+    return blocks + shipped_blocks(plan, default_arcs(tables, grids))
+
+
+def shipped_blocks(plan: dict, defaults: dict, every: int = 1) -> list[Block]:
+    """The kit's shipped default group of each pin pair against the largest of its side vectors' ngspice
+    values at each shipped index point (the default group's meaning in the kit's header, `default_arc_mode :
+    "worst_edges"`, and in piecegrid's own: liberty.writer.envelope); the block carries the default arc.
+    every: the shipped points were run every n-th index a side (extract/shipped.py's cheaper sample)."""
+    groups: dict = {}
+    for arc, ae in plan.items():
         if "shipped" in ae.evals:
+            groups.setdefault((arc.cell, arc.out, arc.pin, arc.sense), []).append(ae)
+    blocks = []
+    for key, members in groups.items():
+        first = members[0].evals["shipped"]
+        for ae in members[1:]:
             ev = ae.evals["shipped"]
-            for t in TABLES:
-                st = ae.shipped[t]
-                blocks.append(Block(arc, t, "shipped", len(st.index_1), "shipped", "shipped", "shipped",
-                                    ev.slew, ev.load, ev.values[t], st.values.ravel()))
+            if not (np.array_equal(ev.slew, first.slew) and np.array_equal(ev.load, first.load)):
+                raise PiecegridError(f"{key}: side vectors run at different shipped points")
+        arc = defaults.get(key, members[0].arc)
+        for t in TABLES:
+            st = members[0].shipped[t]
+            ref = np.max([ae.evals["shipped"].values[t] for ae in members], axis=0)
+            blocks.append(Block(arc, t, "shipped", len(st.index_1), "shipped", "shipped", "shipped",
+                                first.slew, first.load, ref, st.values[::every, ::every].ravel()))
     return blocks
 
 
@@ -222,17 +241,21 @@ def write_release(ch: Characterizer, release: dict, path: Path, name: str, note:
     combinational cells. cells: the cells to write (the release: those gates.decide kept); default all (the
     study's candidate library, which holds every cell, certified or not, and says it is no release)."""
     keep = list(release) if cells is None else [c for c in release if c in set(cells)]
-    rel_tables = []
+    rel_tables, defaults = [], {}
     for c in keep:
         r = release[c]
         for at in r.tables:
             at.note = release_note(r, at)
             rel_tables.append(at)
+        for key, env in r.defaults.items():
+            cert = r.default_certs.get(key)
+            env.note = cert.comment() if cert is not None else "not validated: no validation runs of its worst vector"
+            defaults[key] = env
     text = comment(ch, None) + "\n" + release_comment({c: release[c] for c in keep}) + (f"\n{note}" if note else "")
     # a cell without arcs (a tie cell) has nothing to certify: written as it is
     return write_library(path, name, ch.header, [cd for cd in ch.cells.values() if cd.name in keep or cd.name not in release],
                          group_arcs(rel_tables), text, limits={c: release[c].limits() for c in keep},
-                         flops=list(flops))
+                         flops=list(flops), defaults=defaults)
 
 
 CANDIDATE_NOTE = ("STUDY OUTPUT, NOT A RELEASE: every cell of the set on its certified grid, or on the best grid "

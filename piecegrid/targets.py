@@ -75,6 +75,11 @@ def read(path: Path = REGISTER) -> dict:
             for key in keys:
                 if not isinstance(row.get(key), str) or not row[key].strip():
                     raise PiecegridError(f"{path}:{line}: [[{kind}]] wants '{key}' (text)")
+    for k, row in enumerate(data.get("change", [])):
+        globs = row.get("reports", ["*"])
+        if not isinstance(globs, list) or not globs or not all(isinstance(g, str) and g for g in globs):
+            raise PiecegridError(f"{path}:{_nth_line(text, '[[change]]', k)}: [[change]] 'reports' wants a list of "
+                                 f"report names or patterns (default: every report)")
     for row in data.get("miss", []):
         if row["limit"] not in limits:
             raise PiecegridError(f"{path}:{_line_of(text, row['id'])}: miss {row['id']} names limit "

@@ -68,11 +68,15 @@ def test_non_unate_and_when_groups(sample):
             groups = fa.arcs("SUM", pin, sense)
             assert len([g for g in groups if not g.when]) == 1
             assert len([g for g in groups if g.when]) == 2
-    # the default group holds the worst side vector's tables
-    a = fa.default("COUT", "A", "positive_unate")
-    conds = [g for g in fa.arcs("COUT", "A", "positive_unate") if g.when]
-    worst = max(conds, key=lambda g: g.tables["cell_rise"].values.mean() + g.tables["cell_fall"].values.mean())
-    np.testing.assert_array_equal(a.tables["cell_rise"].values, worst.tables["cell_rise"].values)
+    # the default group holds, per table and point, the largest of its side vectors (the kit header's
+    # default_arc_mode "worst_edges"), on the written tables of fa_1 in both orders of its `when` groups
+    for out, pin, sense in (("COUT", "A", "positive_unate"), ("SUM", "B", "negative_unate")):
+        a = fa.default(out, pin, sense)
+        conds = [g for g in fa.arcs(out, pin, sense) if g.when]
+        for order in (conds, conds[::-1]):
+            for t in TABLES:
+                np.testing.assert_allclose(a.tables[t].values, np.max([g.tables[t].values for g in order], axis=0),
+                                           rtol=1e-5)
 
 
 def test_tables_are_physical(sample):
@@ -138,3 +142,58 @@ def test_the_time_step_rule_is_accurate(sample, monkeypatch):
             worst = max(worst, abs(ea.delay - eb.delay) / max(abs(eb.delay), 0.01),
                         abs(ea.transition - eb.transition) / eb.transition)
     assert worst < 0.002, worst
+
+
+# ------------------------------------------------------------------ issue 19: rise and fall capacitance, each on its
+# own edge, the charge up to the input's delay threshold
+
+def _charge_alone(m, p, rising: bool):
+    """A task of its own (not point_tran.sp + charge.sp): the point's one input edge from its DC state; the
+    charge from the input's source from the start of the linear ramp to where it crosses the header's delay
+    threshold (input_threshold_pct_rise / _fall), and the volts it swung there."""
+    from piecegrid import cache as cachemod
+    from piecegrid.runner import Task
+    from piecegrid.spice import deck as decks
+    n, h = decks.num, m.h
+    tm = m._timing(p)
+    ramp, t1 = tm["trr" if rising else "trf"], m.circ.t1
+    thr = (h.input_threshold_pct_rise if rising else 100 - h.input_threshold_pct_fall) / 100
+    ta, tb = t1, t1 + thr * ramp
+    text = ("* point {id}: " + f"{p.label}, input {'rising' if rising else 'falling'} alone from its DC state\n"
+            f"{decks.alters(m.edge_waves(p.arc, rising, tm), m.loads(p))}\n"
+            f"tran {n(tm['tmax'])} {n(tb * 1.01)} 0 {n(tm['tmax'])}\n"
+            f"meas tran q INTEG i(V{p.arc.pin}) FROM={n(ta)} TO={n(tb)}\n" + 'echo "PT {id} q=$&q"\n')
+    return Task(m.circ, cachemod.key(m.base_key, "test_charge_alone", text), lambda i: text.replace("{id}", i),
+                p.label), thr * m.vdd
+
+
+def test_rise_and_fall_capacitance_each_on_its_own_edge(sample, figures):
+    """Every input pin of the sample (every arc's side vector, the worst kept, as written): rise_capacitance
+    equals the charge a deck of the test's own measures while the input rises alone from the start of its
+    ramp to its delay threshold, over the volts it swings there; fall_capacitance the same on the falling
+    edge; capacitance their mean (the kit's: (rise + fall) / 2 on all of its 1311 pins that carry the three).
+    nand2_1 B's two differ by more than 5 %, so a swap is caught there. Until 2026-12-17 both came from the
+    whole edge, DC state to DC state, where the charge is the same either way (0.0 to 1.3 % apart)."""
+    from piecegrid.measure import run_points
+    ch, _, path = sample
+    cells = read_library(path)[1]
+    points = run_points(ch.runner, ch.measurers(), ch.pin_cap_points([a for cd in ch.cells.values() for a in cd.arcs]),
+                        "pin capacitance")
+    ms = ch.measurers()
+    plan = [(r.point, rising) for r in points for rising in (True, False)]
+    built = [_charge_alone(ms[p.arc.cell], p, rising) for p, rising in plan]
+    raws = ch.runner.run([t for t, _ in built], "pin capacitance, each edge alone")
+    alone: dict = {}
+    for (p, rising), (_, volts), raw in zip(plan, built, raws):
+        key = (p.arc.cell, p.arc.pin, "rise_capacitance" if rising else "fall_capacitance")
+        alone[key] = max(alone.get(key, 0.0), abs(raw["q"]) / volts / ch.cf)
+    for (cell, pin, attr), want in alone.items():
+        written = cells[cell].pins[pin]
+        assert float(written[attr]) == pytest.approx(want, rel=1e-3), (cell, pin, attr, written[attr], want)
+        mean = 0.5 * (float(written["rise_capacitance"]) + float(written["fall_capacitance"]))
+        assert float(written["capacitance"]) == pytest.approx(mean, rel=1e-5), (cell, pin)
+    b = cells[kit.full_name("nand2_1")].pins["B"]
+    rise, fall = float(b["rise_capacitance"]), float(b["fall_capacitance"])
+    figures.append(f"nand2_1 B (sample): rise_capacitance {rise:.6f} pF, fall_capacitance {fall:.6f} pF, "
+                   f"{100 * (rise - fall) / fall:+.1f} %")
+    assert abs(rise - fall) > 0.05 * fall and abs(rise - alone[kit.full_name("nand2_1"), "B", "fall_capacitance"]) > 0.05 * fall

@@ -20,7 +20,8 @@ def at_validation_points(release) -> dict:
     ref = {}
     for r in release.values():
         for key, members in group_arcs(r.tables).items():
-            cert = r.chosen.certificates[members[0].arc]
+            # the default group is the largest of the side vectors: its own validation runs (certify._defaults)
+            cert = r.default_certs.get(key) or r.chosen.certificates[members[0].arc]
             ref[key] = Evals("validation", cert.slew, cert.load, cert.ref)
     return ref
 

@@ -56,7 +56,9 @@ def test_a_good_point_reads_as_library_values(measurer):
 def test_a_charge_point_reads_its_charge(measurer):
     raw = dict(good_raw(), s2=1.8)
     got = measurer.read_tran(CHARGE_POINT, raw)
-    assert got.rise_in.charge_cap == pytest.approx(0.002)      # 3.6 fC / 1.8 V = 2 fF = 0.002 pF
+    # the charge from the ramp's start to the input's 50 % crossing, over the 0.5 x 1.8 V it swings there:
+    # 3.6 fC / 0.9 V = 4 fF
+    assert got.rise_in.charge_cap == pytest.approx(3.6e-15 / (0.5 * 1.8) / 1e-12)
     del raw["q2"]
     with pytest.raises(MeasurementError, match="q2"):
         measurer.read_tran(CHARGE_POINT, raw)
@@ -95,7 +97,7 @@ def test_an_aborted_transient_names_cell_arc_and_point(measurer):
         assert part in msg
     assert ngspice.ABORTED not in raws["1"]                    # the message belongs to the point before it
     got = measurer.read_tran(CHARGE_POINT, raws["1"])
-    assert got.rise_in.charge_cap == pytest.approx(3.70035e-15 / 1.8 / 1e-12)
+    assert got.rise_in.charge_cap == pytest.approx(3.70035e-15 / (0.5 * 1.8) / 1e-12)
     # an abort message refuses a point even where its values look whole
     with pytest.raises(MeasurementError, match="aborted"):
         measurer.read_tran(CHARGE_POINT, dict(raws["1"], **{ngspice.ABORTED: raws["0"][ngspice.ABORTED]}))

@@ -164,3 +164,64 @@ def test_why_one_group_per_related_pin(sample, tmp_path, figures):
     assert abs(got["twice"] / got["plain"] - 1) > 0.01
     figures.append(f"report_power nand2_1 internal: one group a pin {got['plain']:.5g} W, with when \"B\" "
                    f"{got['when']:.5g} W, A's group written twice {got['twice']:.5g} W")
+
+
+def _one_edge(cd, pin: str, side: dict, slew: float, rising: bool, hold_ns: float, load: float):
+    """A task of its own (not input_pin.sp): `pin` held at its starting level from t = 0, so the transient's
+    operating point is the DC state of that level, then one ramp at t1; E(VPWR) from t1 to hold_ns past the
+    ramp, and every output at that time."""
+    from piecegrid import cache as cachemod
+    from piecegrid.runner import Task
+    from piecegrid.spice import deck as decks
+    m, n = cd.measurer, decks.num
+    ramp = m.h.ramp_time(slew, rising) * m.ts
+    t1, start, end = m.circ.t1, (0.0 if rising else m.vdd), (m.vdd if rising else 0.0)
+    tend = t1 + ramp + hold_ns * 1e-9
+    waves = m.waves({**side, pin: 0 if rising else 1}, None)
+    waves[pin] = [(0.0, start), (t1, start), (t1 + ramp, end)]
+    alters = decks.alters(waves, {o: load * m.cf for o in m.circ.outputs})
+    outs = " ".join(f"{o}=$&{o}_end" for o in m.circ.outputs)
+    text = ("* point {id}: " + f"{cd.name} {pin} {'rises' if rising else 'falls'} alone from its DC state\n"
+            f"{alters}\ntran {n(ramp / 50)} {n(tend * 1.01)} 0 {n(ramp / 50)}\n"
+            f"meas tran e INTEG i(VPWR) FROM={n(t1)} TO={n(tend)}\n"
+            + "".join(f"meas tran {o}_end FIND v({o}) AT={n(tend)}\n" for o in m.circ.outputs)
+            + 'echo "PT {id} e=$&e ' + outs + '"\n')
+    key = cachemod.key(m.base_key, "test_power_one_edge", text)
+    return Task(m.circ, key, lambda i: text.replace("{id}", i), f"{cd.name} {pin} one edge at {slew:g}")
+
+
+def test_input_pin_energy_each_edge_from_its_dc_state(sample_cache, figures):
+    """a21oi_1's A1 and A2 (a series stack: the node between its transistors drifts for nanoseconds): the
+    input pin tables against each edge run alone, in a deck of the test's own, from the DC state of its
+    starting level (every quiet side vector, their mean, at the fastest and slowest slew). Until 2026-12-17
+    input_pin.sp ran the fall 2 ns after the rise in one transient, and A1's fall_power came out 7.4 % low at
+    0.01 ns (0.00270 against 0.00291 pJ, plain)."""
+    from piecegrid.characterize import Characterizer
+    from piecegrid.grid import LOAD_MIN
+    from piecegrid.power.check import floor
+    from piecegrid.runner import Runner, cores
+    runner = Runner(sample_cache, jobs=cores(), progress=False)
+    ch = Characterizer(["a21oi_1"], "tt", runner)
+    ch.derive_logic()
+    cd = ch.cells[kit.full_name("a21oi_1")]
+    slews = np.array([ch.ns(0.01), ch.header.max_transition])
+    internal.measure_pins(runner, [cd], slews, ch.pf(LOAD_MIN))
+    fl = floor(ch.header.nom_voltage)
+    plan = [(pin, side, float(s), rising) for pin in ("A1", "A2") for side in internal.quiet_vectors(cd.table, pin)
+            for s in slews for rising in (True, False)]
+    raws = runner.run([_one_edge(cd, pin, side, s, rising, internal.PIN_HOLD_NS, ch.pf(LOAD_MIN))
+                       for pin, side, s, rising in plan], "input pin edges alone")
+    alone: dict = {}
+    for (pin, side, s, rising), raw in zip(plan, raws):
+        for o in cd.circ.outputs:
+            assert abs(raw[o] - cd.measurer.vdd * cd.table.value(o, {**side, pin: 0})) < 0.02 * cd.measurer.vdd
+        alone.setdefault((pin, s, rising), []).append(-raw["e"] * cd.measurer.vdd / cd.measurer.cf)
+    for pin in ("A1", "A2"):
+        pp = cd.pin_power[pin]
+        for k, s in enumerate(slews):
+            for rising, table in ((True, pp.rise), (False, pp.fall)):
+                want = float(np.mean(alone[pin, float(s), rising]))
+                assert abs(table[k] - want) <= 1e-3 * max(abs(want), fl), (pin, s, rising, table[k], want)
+        figures.append(f"a21oi_1 {pin} input pin energy at {slews[0]:g} / {slews[1]:g} ns: fall_power "
+                       f"{pp.fall[0]:.5f} / {pp.fall[1]:.5f} pJ, each edge alone from its DC state "
+                       f"{np.mean(alone[pin, float(slews[0]), False]):.5f} / {np.mean(alone[pin, float(slews[1]), False]):.5f}")

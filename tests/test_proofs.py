@@ -48,7 +48,7 @@ def test_the_proof_tells_when_groups_apart(sample, tmp_path):
     text = lib.read_text()
     cell = "sky130_fd_sc_hd__fa_1"
     _, cells = read_library(lib)
-    # a `when` group other than the worst one (whose tables the default group repeats)
+    # a `when` group other than the first of its pin pair (the default group is their envelope)
     seen: dict = {}
     target = None
     for t in cells[cell].timing:

@@ -240,3 +240,112 @@ def test_flop_power_states_tables_and_opensta(flop, figures):
                    f"energy / shipped: rise median {np.median(ratio['rise_power']):.2f}, fall "
                    f"{np.median(ratio['fall_power']):.2f}; cell_leakage_power {cell.cell_leakage:.4g} nW, shipped "
                    f"{ref.cell_leakage:.4g} nW")
+
+
+# ------------------------------------------------------------------ issue 19: the clock edge in Q's power, both
+# captured values in the pulse widths
+
+def test_q_power_takes_out_the_related_pins_own_edge():
+    """arc_power on made-up energies with the related pin's rise and fall energies unequal, in both orders:
+    Q related to the clock takes out the clock's RISING energy on both of Q's edges (Q rises and falls on the
+    clock's rising edge); Q related to a latch's D takes out D's rising energy from rise_power and its falling
+    energy from fall_power. Until 2026-12-17 fall_power took out the clock's falling energy."""
+    from types import SimpleNamespace
+    from piecegrid.power.internal import PinPower
+    from piecegrid.sequential.power import CLOCK_EDGES, DATA_EDGES, arc_power
+    b = SimpleNamespace(vdd=1.0)
+    slews, loads = [0.1, 1.0], [0.0, 0.002]
+    e_rise, e_fall, end = np.full((2, 2), 10.0), np.full((2, 2), 20.0), np.full((2, 2), 1.0)
+    half = 0.5 * np.array(loads)[None, :]
+    for up, down in ((1.0, 5.0), (5.0, 1.0)):
+        own = PinPower(np.array(slews), np.full(2, up), np.full(2, down))
+        clock = arc_power(b, e_rise, e_fall, end, slews, loads, own, CLOCK_EDGES)
+        np.testing.assert_allclose(clock["rise_power"], np.broadcast_to(10.0 - half - up, (2, 2)))
+        np.testing.assert_allclose(clock["fall_power"], np.broadcast_to(20.0 - half - up, (2, 2)))
+        data = arc_power(b, e_rise, e_fall, end, slews, loads, own, DATA_EDGES)
+        np.testing.assert_allclose(data["rise_power"], np.broadcast_to(10.0 - half - up, (2, 2)))
+        np.testing.assert_allclose(data["fall_power"], np.broadcast_to(20.0 - half - down, (2, 2)))
+
+
+def test_q_power_against_the_same_clock_edges_with_q_still(flop, figures):
+    """Q's internal_power related to CLK in the written library, at the middle point of its grid, against a
+    measurement that does not go through the clock pin's table: the CLK->Q run's energy from VPWR over each
+    of Q's windows, less the energy of the very same clock waveform, load and windows with D held at the
+    stored value (so Q does not move; mean over 0 and 1 stored), less 1/2 C VDD^2 (a rising Q: plus the rest
+    of its swing). Two runs. The clock's energy with Q still is its table's RISING value, not its falling
+    one: within a quarter of the gap between the two (seen: 0.01796 pJ against 0.01797 rising and 0.02330
+    falling), the written tables as close to the direct figures, and the falling energy in fall_power (the
+    code until 2026-12-17) more than three quarters of the gap away. (With the clock table's rise measured
+    0.3 ns after the storing pulse, as until the same day, it was 0.01862 pJ: README "Power of flip-flops
+    and latches".)"""
+    from piecegrid.sequential import clock_to_q as cq
+    from piecegrid.sequential.bench import Wave
+    from piecegrid.spice.deck import num
+    _, f, _, path, runner = flop
+    b = f.bench
+    (i1, i2), i, j = f.cq_index, 1, 1
+    s, ld = float(i1[i]), float(i2[j])
+    res = cq.run(runner, {FLOP: b}, [cq.CqPoint(FLOP, s, ld, f.est(ld))], "CLK->Q (the table's point)")[0]
+    p = res.point
+    tl = cq._timeline(b, p)
+    tasks = [b.task("pin_power.sp", "issue19_q_still", {b.clock: tl["waves"][b.clock], b.data: Wave(b.vdd * q)},
+                    p.load, tl["tstop"], tl["tmax"], f"{p.label}, D held at {q}: Q still", pin=b.clock, out=b.out,
+                    a1=num(tl["t1"]), b1=num(tl["t1end"]), a2=num(tl["t2"]), b2=num(tl["tend"])) for q in (0, 1)]
+    raws = runner.run(tasks, "the CLK->Q point's clock edges with Q still")
+    for q, raw in zip((0, 1), raws):
+        assert abs(raw["q1"] - b.vdd * q) < 0.02 * b.vdd and abs(raw["q2"] - b.vdd * q) < 0.02 * b.vdd, (q, raw)
+    still = {k: np.mean([-raw[k] * b.vdd / b.cf for raw in raws]) for k in ("e1", "e2")}
+    half = 0.5 * ld * b.vdd ** 2
+    v = res.values
+    direct = {"rise_power": v["energy_rise"] + ld * b.vdd * (b.vdd - v["end_rise"]) - still["e1"] - half,
+              "fall_power": v["energy_fall"] - still["e2"] - half}
+    group = next(g for g in read_library(path)[1][FLOP].power if g.pin == "Q" and g.related_pin == "CLK")
+    clock = f.power.pins[b.clock]
+    up, down = clock.at(s, True), clock.at(s, False)
+    gap = abs(down - up)
+    for t, k in (("rise_power", "e1"), ("fall_power", "e2")):
+        written = float(group.tables[t].values[i, j])
+        figures.append(f"dfxtp_1 (extracted) Q {t} at CLK {s:g} ns, {ld:g} pF: written {written:.5f} pJ, direct "
+                       f"{direct[t]:.5f} pJ; CLK energy with Q still in this window {still[k]:.5f}, CLK table rise "
+                       f"{up:.5f}, fall {down:.5f}")
+        assert abs(still[k] - up) < 0.25 * gap < 0.75 * gap < abs(still[k] - down), (t, still[k], up, down)
+        assert abs(written - direct[t]) < 0.25 * gap, (t, written, direct[t])
+    wrong = v["energy_fall"] - half - down
+    figures.append(f"dfxtp_1 (extracted) Q fall_power with the clock's falling energy taken out: {wrong:.5f} pJ")
+    assert abs(wrong - direct["fall_power"]) > 0.75 * gap
+
+
+def test_pulse_width_keeps_the_wider_of_the_two_values():
+    """pulse_width.widest on made-up searches, the larger value first and last: per clock slew, the max."""
+    from piecegrid.sequential.constraints import Probe, Search
+    from piecegrid.sequential.pulse_width import widest
+
+    def search(kind, value, slew, width):
+        s = Search(Probe("c", kind, bool(value), slew, 0.01, 0.0, 0.005, 0.05), 0.0, width)
+        return s
+    for order in ((1, 0), (0, 1)):
+        found = [search("low", v, sl, {(1, 0.01): 0.09, (0, 0.01): 0.13, (1, 0.5): 0.7, (0, 0.5): 0.6}[(v, sl)])
+                 for sl in (0.01, 0.5) for v in order]
+        np.testing.assert_allclose(widest(found, "c", "low"), [0.13, 0.7])
+        assert widest(found, "c", "high") is None
+
+
+def test_clock_pulse_width_searched_capturing_0_and_1(flop, figures):
+    """Every clock slew's high and low pulse was searched capturing a 1 and capturing a 0, and the table holds
+    the wider: the narrowest pulse that captures either. On dfxtp_1 the low pulse that captures a 0 is the
+    wider at the fastest clock (plain netlist, 0.01 ns: 0.128 against 0.093 ns; README "Sequential cells")."""
+    from piecegrid.sequential.pulse_width import TABLES
+    _, f, _, _, _ = flop
+    got = {}
+    for kind, table in TABLES.items():
+        for k, cs in enumerate(f.mpw_index):
+            both = {int(s.probe.data_rise): s for s in f.searches if s.probe.kind == kind and s.probe.clk_slew == cs}
+            assert set(both) == {0, 1}, (kind, cs)
+            for s in both.values():
+                assert s.reference is not None and (s.at_floor or s.hi - s.lo <= 1e-12 / f.bench.ts * 1.0000001)
+            assert f.mpw[table][k] == max(s.value for s in both.values()), (kind, cs)
+            got[kind, float(cs)] = (both[1].value, both[0].value)
+    figures.append("dfxtp_1 (extracted) min_pulse_width capturing (1, 0), ns: " + "; ".join(
+        f"{k} {cs:g}: {a:.4f}, {b:.4f}" for (k, cs), (a, b) in got.items()))
+    one, zero = got["low", float(f.mpw_index[0])]
+    assert zero > one, (one, zero)

@@ -177,3 +177,17 @@ def test_latch_offgrid_covers_every_arc_type(latch, figures):
     assert not loose, loose
     figures.append("dlxtp_1 (extracted, 3x3) off-grid: " + "; ".join(
         f"{a} median {m:.1f} worst {w:.1f} {u} ({n})" for a, (n, m, w, u) in stats.items()))
+
+
+def test_latch_enable_pulse_searched_letting_0_and_1_through(latch, figures):
+    """GATE's min_pulse_width: at every slew the high pulse was searched letting a 1 through and letting a 0
+    through (each from the other value stored), and the table holds the wider of the two (issue 19: until
+    2026-12-17 only a 1 was searched)."""
+    _, f, _, _ = latch
+    got = []
+    for k, cs in enumerate(f.mpw_index):
+        both = {int(s.probe.data_rise): s for s in f.searches if s.probe.kind == "high" and s.probe.clk_slew == cs}
+        assert set(both) == {0, 1}, cs
+        assert f.mpw["rise_constraint"][k] == max(s.value for s in both.values())
+        got.append(f"{cs:g}: {both[1].value:.4f}, {both[0].value:.4f}")
+    figures.append("dlxtp_1 (extracted) GATE min_pulse_width letting (1, 0) through, ns: " + "; ".join(got))

@@ -129,6 +129,21 @@ def test_a_report_older_than_a_change_is_stale(tmp_path):
     assert all("abcdef0" in r.reason for r in rows)
 
 
+def test_a_change_names_the_reports_it_moves(tmp_path):
+    reports, reg = _folder(tmp_path, QUIET_REGISTER + '\n[[change]]\ncommit = "abcdef0"\ndate = "2026-12-17T21:00Z"\n'
+                                                      'what = "a study-only fix"\nreports = ["study-*"]\n')
+    rows = unmet.collect(reports, reg)
+    assert {r.where for r in rows} == {"reports/study-tt.md"}
+
+
+@pytest.mark.parametrize("value", ['[]', '"study-*"', '[""]', '[3]'])
+def test_a_garbled_change_report_list_is_refused(tmp_path, value):
+    reports, reg = _folder(tmp_path, QUIET_REGISTER + '\n[[change]]\ncommit = "abcdef0"\ndate = "2026-12-17T21:00Z"\n'
+                                                      f'what = "a fix"\nreports = {value}\n')
+    with pytest.raises(PiecegridError, match=r"\[\[change\]\] 'reports' wants a list"):
+        unmet.collect(reports, reg)
+
+
 def test_a_removed_record_fails(tmp_path):
     reports, reg = _folder(tmp_path)
     (reports / "gates-ff_extracted.json").unlink()

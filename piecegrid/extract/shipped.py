@@ -26,19 +26,19 @@ import numpy as np
 from .. import kit
 from ..cache import Cache
 from ..characterize import TABLES, Characterizer
-from ..compare import Block, Evals
+from ..compare import Evals
 from ..errors import PiecegridError
 from ..grid import Grid
 from ..liberty.reader import shipped_cell
 from ..runner import Runner
-from ..study import plan_evaluation
+from ..study import default_arcs, plan_evaluation, shipped_blocks
 
 REFERENCE_GRID = Grid(9, "log", "log")
 
 
 def compare(cells, corner: str, runner: Runner, netlist: Path | None, grid: Grid = REFERENCE_GRID, log=print,
             every: int = 1):
-    """(characterizer, blocks of model 'shipped' at the shipped points of every default arc).
+    """(characterizer, blocks of model "shipped": each default group against the largest of its side vectors).
 
     every: keep every n-th shipped index on each axis (first and last of a 7-point axis with 3), for a
     cheaper sample of the same comparison."""
@@ -58,13 +58,11 @@ def compare(cells, corner: str, runner: Runner, netlist: Path | None, grid: Grid
     grouped: dict = {}
     for i, r in zip(keep, results):
         grouped.setdefault(owners[i][0], []).append(r)
-    blocks = []
     for arc, rs in grouped.items():
-        ev = Evals.from_results("shipped", rs)
-        for t in TABLES:
-            st = plan[arc].shipped[t]
-            blocks.append(Block(arc, t, "shipped", len(st.index_1), "shipped", "shipped", "shipped",
-                                ev.slew, ev.load, ev.values[t], st.values[::every, ::every].ravel()))
+        plan[arc].evals["shipped"] = Evals.from_results("shipped", rs)
+    # the shipped default group against the largest of its side vectors at each point (study.shipped_blocks)
+    blocks = shipped_blocks({a: ae for a, ae in plan.items() if "shipped" in ae.evals}, default_arcs(tables, [grid]),
+                            every)
     return ch, blocks
 
 

@@ -235,24 +235,54 @@ def _note(m) -> str:
     return getattr(m, "note", "") or ""
 
 
-def nldm_timing(t: Text, members: list, conditional: bool = False) -> None:
-    """The worst side vector as the default group, then every vector as a `when` group.
+def envelope(members: list, default=None):
+    """The default timing group of a pin pair with several side vectors: per table and per point the largest
+    of the vectors' values, delay and transition alike (the kit header's `default_arc_mode : "worst_edges"`:
+    a default arc bounds every condition it stands for, so a tool that knows no condition is never
+    optimistic). The vectors must share the table's indices; where they do not (a release placed per
+    vector), `default` is that envelope measured on the worst vector's indices (certify.py) and is used as
+    it is. A single vector is its own default."""
+    from ..characterize import ArcTables
+    from ..errors import PiecegridError
+    if default is not None:
+        return default
+    head = members[0]
+    if len(members) == 1:
+        return head
+    for m in members[1:]:
+        for name in TABLES:
+            a, b = head.indices(name), m.indices(name)
+            if not (np.array_equal(a[0], b[0]) and np.array_equal(a[1], b[1])):
+                raise PiecegridError(f"{head.arc.cell} {head.arc.pin}->{head.arc.out} {head.arc.sense}: side vectors "
+                                     f"on different indices of {name} and no default group measured on one of them")
+    values = {name: np.max([np.asarray(m.values[name], dtype=float) for m in members], axis=0) for name in TABLES}
+    per = {name: head.indices(name) for name in TABLES} if head.per_table else None
+    return ArcTables(head.arc, head.index_1, head.index_2, values, per)
+
+
+def nldm_timing(t: Text, members: list, conditional: bool = False, default=None) -> None:
+    """The default group (the envelope of the side vectors, see envelope()), then every vector as a `when`
+    group.
 
     conditional: write the `when` groups even for a single vector (a non-unate pin pair, whose
     senses each hold under their own side inputs), so every group can be selected by its condition.
     """
     tmpl = template_name(len(members[0].index_1), len(members[0].index_2))
     worst = members[0]
-    note = f"worst of {len(members)} side vectors: {worst.arc.when}" if len(members) > 1 else ""
-    note = "\n".join(x for x in (note, _note(worst)) if x)
-    timing_group(t, worst.arc, worst, tmpl, when=False, note=note)
+    dflt = envelope(members, default)
+    note = (f"default group: per table and point the largest of {len(members)} side vectors' values "
+            f"({', '.join(m.arc.when for m in members)})") if len(members) > 1 else ""
+    note = "\n".join(x for x in (note, _note(dflt) if dflt is not worst else _note(worst)) if x)
+    timing_group(t, worst.arc, dflt, tmpl, when=False, note=note)
     if len(members) > 1 or (conditional and worst.arc.side):
         for m in members:
             timing_group(t, m.arc, m, tmpl, when=True, note=_note(m))
 
 
-def cell_group(t: Text, cd, groups: dict, timing=nldm_timing, limits: dict | None = None) -> None:
-    """groups: (cell, out, pin, sense) -> [ArcTables], worst first (see characterize.group_arcs).
+def cell_group(t: Text, cd, groups: dict, timing=nldm_timing, limits: dict | None = None,
+               defaults: dict | None = None) -> None:
+    """groups: (cell, out, pin, sense) -> [ArcTables], worst first (see characterize.group_arcs);
+    defaults: the same keys -> the default group's tables where measured apart (see envelope()).
 
     limits: pin -> {max_transition | max_capacitance: value}, where they differ from the
     characterisation's (the release library stops them at the tables' certified reach).
@@ -296,7 +326,8 @@ def cell_group(t: Text, cd, groups: dict, timing=nldm_timing, limits: dict | Non
         for (cell, o, pin, sense), members in groups.items():
             if cell == cd.name and o == out:
                 if timing is nldm_timing:
-                    timing(t, members, conditional=len(senses[pin]) > 1)
+                    timing(t, members, conditional=len(senses[pin]) > 1,
+                           default=(defaults or {}).get((cell, o, pin, sense)))
                 else:
                     timing(t, members)
         if timing is nldm_timing:
@@ -320,9 +351,11 @@ def linear_timing(t: Text, members: list) -> None:
 
 
 def write_library(path: Path, name: str, header: Header, cells: list, groups: dict, comment: str,
-                  delay_model: str = "table_lookup", limits: dict | None = None, flops: list = ()) -> Path:
+                  delay_model: str = "table_lookup", limits: dict | None = None, flops: list = (),
+                  defaults: dict | None = None) -> Path:
     """limits: cell name -> pin -> {max_transition | max_capacitance} (see cell_group);
-    flops: sequential cells (piecegrid.sequential.flop.FlopData), written after the combinational ones."""
+    flops: sequential cells (piecegrid.sequential.flop.FlopData), written after the combinational ones;
+    defaults: (cell, out, pin, sense) -> the default group's tables where measured apart (envelope())."""
     t = Text()
     if delay_model == "table_lookup":
         sizes = sorted({(len(m[0].index_1), len(m[0].index_2)) for m in groups.values()})
@@ -337,7 +370,7 @@ def write_library(path: Path, name: str, header: Header, cells: list, groups: di
             templates.update(flop_templates(f))
     library_header(t, name, header, comment, templates, delay_model)
     for cd in cells:
-        cell_group(t, cd, groups, timing, (limits or {}).get(cd.name))
+        cell_group(t, cd, groups, timing, (limits or {}).get(cd.name), defaults)
     for f in flops:
         flop_group(t, f)
     t.close()

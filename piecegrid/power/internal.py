@@ -16,7 +16,10 @@ E(VPWR) of a rising output is taken to a full swing (_short_swing): the settle c
 end 2 % short of the rail, which at a heavy load is C VDD x 36 mV, a few % of 1/2 C VDD^2.
 
 Input pin tables: E(VPWR) when the pin rises and falls under a side vector where no output
-switches (mean over those vectors), at PIN_SLEWS; written for every pin that has such a vector.
+switches (mean over those vectors), at PIN_SLEWS; written for every pin that has such a vector. Each edge
+from steady state, in its own transient (input_pin.sp), as the arc tables: until 2026-12-17 the fall ran
+PIN_HOLD_NS after the rise in the same transient, and on a21oi_1's A1 and A2 (a series stack whose middle
+node still drifts) that left fall_power low by up to 7.9 % (A2 at 0.01 ns; README "Power").
 """
 
 from __future__ import annotations
@@ -31,7 +34,7 @@ from .. import templates
 from ..errors import MeasurementError
 from ..grid import SLEW_MIN, index
 from ..logic import vectors
-from ..measure import Measurer, PointResult
+from ..measure import PRINTED, Measurer, PointResult, refuse_aborted
 from ..models.bilinear import axis_index
 from ..runner import Runner, Task
 from ..spice import deck as decks
@@ -101,27 +104,50 @@ def _short_swing(r: PointResult, edge, vdd: float) -> float:
     return r.point.load * vdd * (vdd - end)         # each edge starts from its DC operating point, on the rail
 
 
-def _pin_task(m: Measurer, pin: str, side: dict[str, int], slew: float, other_load: float) -> Task:
-    h, n = m.h, decks.num
-    trr, trf = h.ramp_time(slew, True) * m.ts, h.ramp_time(slew, False) * m.ts
+def _pin_times(m: Measurer, slew: float) -> tuple[float, float, float, float]:
+    """(rise ramp, fall ramp, end of window 1, end of window 2), s: each window PIN_HOLD_NS past its ramp."""
+    trr, trf = m.h.ramp_time(slew, True) * m.ts, m.h.ramp_time(slew, False) * m.ts
     hold = PIN_HOLD_NS * 1e-9
+    return trr, trf, m.circ.t1 + trr + hold, m.circ.t1 + trf + hold
+
+
+def _pin_task(m: Measurer, pin: str, side: dict[str, int], slew: float, other_load: float) -> Task:
+    """The pin rising from the DC state with it low, then (a second transient) falling from the DC state with
+    it high."""
+    n = decks.num
+    trr, trf, tend_1, tend_2 = _pin_times(m, slew)
     t1 = m.circ.t1
-    t2 = t1 + trr + hold
-    tend = t2 + trf + hold
-    alters = decks.alters(m.waves(side, pin, trr, t2 - t1 - trr, trf), {o: other_load * m.cf for o in m.circ.outputs})
+    loads = {o: other_load * m.cf for o in m.circ.outputs}
+    waves = {}
+    for k, rising, ramp in (("1", True, trr), ("2", False, trf)):
+        w = m.waves({**side, pin: 0 if rising else 1}, None)
+        start, end = (0.0, m.vdd) if rising else (m.vdd, 0.0)
+        w[pin] = [(0.0, start), (t1, start), (t1 + ramp, end)]
+        waves[k] = w
     vec = "&".join(p if v else "!" + p for p, v in side.items()) or "-"
     what = f"{m.circ.cell} input pin {pin} energy [{vec}] at input_transition_time={slew:g}"
-    finds = "\n".join(f"meas tran {o}_1 FIND v({o}) AT={n(t2)}\nmeas tran {o}_2 FIND v({o}) AT={n(tend)}"
-                      for o in m.circ.outputs)
-    echoes = " ".join(f"{o}_{k}=$&{o}_{k}" for o in m.circ.outputs for k in (1, 2))
-    fixed = dict(what=what, alters=alters, t1=n(t1), t2=n(t2), tend=n(tend), tstop=n(tend * 1.01),
-                 tmax=n(min(trr, trf) / PIN_STEPS_PER_RAMP), finds=finds, echoes=echoes, **{"in": pin})
+    finds = {k: "\n".join(f"meas tran {o}_{k} FIND v({o}) AT={n(tend)}" for o in m.circ.outputs)
+             for k, tend in (("1", tend_1), ("2", tend_2))}
+    echoes = {k: " ".join(f"{o}_{k}=$&{o}_{k}" for o in m.circ.outputs) for k in ("1", "2")}
+    fixed = dict(what=what, alters_1=decks.alters(waves["1"], loads), alters_2=decks.alters(waves["2"], loads),
+                 t1=n(t1), tend_1=n(tend_1), tend_2=n(tend_2), tstop_1=n(tend_1 * 1.01), tstop_2=n(tend_2 * 1.01),
+                 tmax=n(min(trr, trf) / PIN_STEPS_PER_RAMP), finds_1=finds["1"], finds_2=finds["2"],
+                 echoes_1=echoes["1"], echoes_2=echoes["2"], **{"in": pin})
     key = cachemod.key(m.base_key, "input_pin_energy", templates.read(HERE / "input_pin.sp"), fixed)
     return Task(m.circ, key, lambda i: templates.fill(HERE / "input_pin.sp", id=i, **fixed), what)
 
 
-def _read_pin(cd, pin, side, raw, label) -> tuple[float, float]:
+def _read_pin(cd, pin, side, slew, raw, label) -> tuple[float, float]:
+    """(rise, fall) energy of one point; a transient that ended early or was aborted, a missing value or an
+    output that moved raises, naming the point."""
     m = cd.measurer
+    refuse_aborted(raw, label)
+    _, _, tend_1, tend_2 = _pin_times(m, slew)
+    for k, stop in (("1", tend_1 * 1.01), ("2", tend_2 * 1.01)):
+        tl = raw.get("tl" + k)
+        if tl is None or tl < stop * (1 - PRINTED):
+            raise MeasurementError(f"transient ended early: {label}: edge {k} at {tl} s of {stop:.4g} s "
+                                   f"(ngspice gave up on it)")
     for k in ("e1", "e2"):
         if raw.get(k) is None:
             raise MeasurementError(f"unmeasurable point: {label}: ngspice could not measure {k}")
@@ -148,12 +174,12 @@ def measure_pins(runner: Runner, cells: list, slews: np.ndarray, other_load: flo
             for side in quiet_vectors(cd.table, pin):
                 for s in slews:
                     jobs.append(_pin_task(cd.measurer, pin, side, float(s), other_load))
-                    owners.append((cd, pin, side))
+                    owners.append((cd, pin, side, float(s)))
     raws = runner.run(jobs, "input pin energy")
     got: dict = {}
-    for (cd, pin, side), raw, job in zip(owners, raws, jobs):
+    for (cd, pin, side, s), raw, job in zip(owners, raws, jobs):
         got.setdefault((cd.name, pin), {}).setdefault(tuple(side.items()), []).append(
-            _read_pin(cd, pin, side, raw, job.label))
+            _read_pin(cd, pin, side, s, raw, job.label))
     for cd in cells:
         for pin in cd.circ.inputs:
             per = got.get((cd.name, pin))

@@ -78,7 +78,7 @@ class Probe:
     """One capture run (library units)."""
     cell: str
     kind: str                   # setup, hold (constraints) or high, low (clock pulse width)
-    data_rise: bool             # D's measured transition rises (rise_constraint); pulses capture 1
+    data_rise: bool             # D's measured transition rises (rise_constraint); a pulse: it captures 1 (else 0)
     clk_slew: float
     data_slew: float
     offset: float               # setup/hold offset or pulse width
@@ -101,6 +101,8 @@ class Probe:
                 "low": "CLK min_pulse_width low", "recovery": "async recovery_rising",
                 "removal": "async removal_rising", "apulse": "async min_pulse_width"}[self.kind]
         edge = ("rise" if self.data_rise else "fall") + "_constraint" if self.kind in KINDS + LATCH_KINDS else ""
+        if self.kind in PULSE_KINDS:
+            edge = f"capturing {int(self.data_rise)}"
         side = f" with Q={self.stored}, D={1 - self.stored}" if self.stored else ""
         return (f"{self.cell} {what} {edge}{side} at related_pin_transition={self.clk_slew:g}, "
                 f"constrained_pin_transition={self.data_slew:g}, offset={self.offset:g}").replace("  ", " ")
@@ -226,8 +228,8 @@ def _timeline(b: Bench, p: Probe) -> dict:
         target, first = new, 1 - new
     elif p.kind == "hold":
         target, first = 1 - new, new
-    else:
-        target, first = 1, 0
+    else:                                  # a pulse: captures 1 (data_rise) or 0, the first pulse stores the other
+        target, first = int(p.data_rise), 1 - int(p.data_rise)
     clk, d = Wave(0.0), Wave(b.vdd * first)
     clk.ramp(50e-12, fr, b.vdd)
     t_fall = clk.end + max(PRE_HIGH_S, wait)
@@ -252,14 +254,14 @@ def _timeline(b: Bench, p: Probe) -> dict:
         tend = max(clk.end, d.end) + CAPTURE_S + wait
     elif p.kind == "high":
         clk.ramp(t_fall, ff, 0.0)
-        d.ramp(clk.end + 50e-12, fr, b.vdd)
+        d.ramp(clk.end + 50e-12, fr if target else ff, b.vdd * target)
         tc = d.end + SETUP_FAR_S + rc * pc
         t_clk = tc - rc * pc
         clk.ramp(t_clk, rc, b.vdd)
         b.edge(clk, tc + off, p.clk_slew, False)          # the high pulse ends: off = its width
         tend = clk.end + CAPTURE_S + wait
     else:                                                  # low pulse: the clock stays high after the first
-        d.ramp(t_fall, fr, b.vdd)
+        d.ramp(t_fall, fr if target else ff, b.vdd * target)
         tf = d.end + SETUP_FAR_S + rcf * pcf
         b.edge(clk, tf, p.clk_slew, False)
         t_clk = tf + off - rc * pc
@@ -401,6 +403,7 @@ def bracket(b: Bench, kind: str, clk_slew: float, data_slew: float, data_rise: b
 
 KINDS = ("setup", "hold")
 LATCH_KINDS = ("latch_setup", "latch_hold")
+PULSE_KINDS = ("high", "low")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 

@@ -114,7 +114,7 @@ def _compare_power(f, ref, cq: dict, axes: tuple) -> list[Compared]:
     if group is not None and np.allclose(group.tables["rise_power"].index_1, axes[0]) and \
             np.allclose(group.tables["rise_power"].index_2, axes[1]):
         arc = power.arc_power(b, cq["energy_rise"], cq["energy_fall"], cq["end_rise"], axes[0], axes[1],
-                              f.power.pins[b.clock])
+                              f.power.pins[b.clock], power.CLOCK_EDGES)
         for t in ("rise_power", "fall_power"):
             out.append(Compared(f.name, "Q internal power", t, arc[t].size, arc[t].ravel(),
                                 group.tables[t].values.ravel(), fl))
@@ -298,7 +298,7 @@ def offgrid(flops: dict, runner: Runner) -> list[Compared]:
             # Q's internal_power related to the clock, from the same runs' E(VPWR), as power.arc_power makes it
             own = f.power.pins[b.clock]
             got = [power.arc_power(b, r.values["energy_rise"], r.values["energy_fall"], r.values["end_rise"],
-                                   [r.point.slew], [r.point.load], own) for r in mine]
+                                   [r.point.slew], [r.point.load], own, power.CLOCK_EDGES) for r in mine]
             (p1, p2), tabs = f.power.arc_index[b.clock], f.power.arcs[b.clock]
             for t in ("rise_power", "fall_power"):
                 out.append(Compared(c, "Q internal power", t, len(mine), np.array([float(g[t][0, 0]) for g in got]),

@@ -140,11 +140,11 @@ def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constra
         f.power = power.FlopPower(pins[c], leakage=leak[c])
         e = f.cq_energy
         f.power.arcs[b.clock] = power.arc_power(b, e["energy_rise"], e["energy_fall"], e["end_rise"], i1, i2,
-                                                pins[c][b.clock])
+                                                pins[c][b.clock], power.CLOCK_EDGES)
         f.power.arc_index[b.clock] = f.cq_index
         if c in dq:
             f.power.arcs[b.data] = power.arc_power(b, dq[c]["energy_rise"], dq[c]["energy_fall"], dq[c]["end_rise"],
-                                                   i1, i2, pins[c][b.data])
+                                                   i1, i2, pins[c][b.data], power.DATA_EDGES)
             f.power.arc_index[b.data] = f.cq_index
     for c, f in flops.items():
         if constraint_index is not None:

@@ -4,15 +4,24 @@ cells (power/internal.py) and the kit's Liberty:
   pin energy   the clock (a latch's enable) rising and falling with D at the stored value, so Q stays put,
                mean over the two stored values; D rising and falling with the clock low and high (a
                latch: low only, where it is closed), mean over those and the two stored values. Over
-               PIN_SLEWS log-spaced input_transition_time points from 0.01 ns to max_transition, each
-               window ending PIN_HOLD_NS after its ramp; Q, sampled at each window's end, must not have
-               moved; an enable (edfxtp's DE) toggles with D at the stored value, a clear or preset with
-               Q at the value it forces. Written as the pin's internal_power (OpenSTA adds it on every
-               toggle of the pin).
+               PIN_SLEWS log-spaced input_transition_time points from 0.01 ns to max_transition, the rise
+               PIN_QUIET_S after anything else moved, each window ending PIN_HOLD_NS after its ramp (a flop
+               has no DC state to start an edge from: a quiet time that no longer changes the energy stands
+               in for it); Q, sampled at each window's end, must not have moved; an enable (edfxtp's DE)
+               toggles with D at the stored value, a clear or preset with Q at the value it forces. Written
+               as the pin's internal_power (OpenSTA adds it on every toggle of the pin).
   arc energy   Q related to the clock: the CLK->Q table runs' energy from VPWR over each edge's window,
-               E - 1/2 C VDD^2 - the clock pin's own energy on its rising edge at that slew (+ the rest of
-               a rising Q's swing, C VDD (VDD - v(Q)), where its window ends short of VDD); a latch's Q
-               related to D: the D->Q runs' likewise, less D's own energy. rise_power is Q rising.
+               E - 1/2 C VDD^2 - the clock pin's own energy on its RISING edge at that slew, on both of Q's
+               edges: Q rises and falls on the clock's rising edge, and each window holds that ramp and no
+               other (clock_to_q.sp) (+ the rest of a rising Q's swing, C VDD (VDD - v(Q)), where its window
+               ends short of VDD); a latch's Q related to D: the D->Q runs' likewise, less D's own energy on
+               the edge that moves Q (D rising for Q rising, falling for falling: positive_unate). rise_power
+               is Q rising. Why that edge: OpenSTA adds a pin's own internal_power on every toggle of the pin
+               and 1/2 C VDD^2 a toggle as switching power (README "Power"), so the energy of one clock edge
+               that moves Q is the clock's table for ITS edge (rising) plus Q's table for Q's edge plus the
+               load's part. Until 2026-12-17 Q's fall_power subtracted the clock's falling-edge energy
+               (dfxtp_1 plain, 0.104 ns: 0.01045 pJ where the rising edge's 0.0062 pJ belongs; the table
+               0.0043 pJ low).
   leakage      every reachable state of the inputs and Q (an asserted clear or preset forces Q; an open
                latch has Q = D), reached by a DC sweep that moves the inputs one after another from a
                level where Q is stored (leakage_cell.sp: an operating point solved from scratch may land
@@ -42,6 +51,12 @@ from .bench import Bench, FlopCircuit, Wave, fill
 from .clock_to_q import PRE_HIGH_S
 
 PIN_HOLD_NS = 2.0             # after each ramp, before its window ends (internal nodes settle)
+# Quiet time before the measured rise, after the pulse that stores the value (and any other move). Until
+# 2026-12-17 it was 0.3 ns, and the nodes that pulse had moved were still settling: the rise energy of the
+# extracted dfxtp_1's CLK came out 0.00065 pJ (3.6 %) high at 0.12 ns, D's 0.00054 pJ (8 %) at 1.5 ns;
+# 2 and 5 ns agree within 1.2e-5 pJ. The fall follows PIN_HOLD_NS after the rise: 20 ns instead moved no
+# value by more than 3e-5 pJ.
+PIN_QUIET_S = 2.0e-9
 PIN_STEPS_PER_RAMP = 50
 SETTLE_FRACTION = 0.02        # Q at each window's end within 2 % of VDD of the stored value
 HERE = Path(__file__).parent
@@ -78,7 +93,7 @@ def _pin_task(b: Bench, pin: str, clock_level: int, stored: int, slew: float):
     r, f = b.ramp(slew, True), b.ramp(slew, False)
     clk, d = Wave(0.0), Wave(b.vdd * stored)
     clk.ramp(50e-12, fr, b.vdd).ramp(50e-12 + fr + PRE_HIGH_S, ff, 0.0)      # stores `stored`
-    ready = clk.end + PRE_HIGH_S
+    ready = clk.end + PIN_QUIET_S
     waves = {b.clock: clk, b.data: d}
     if pin not in waves:                                                          # an enable, a clear or preset
         waves[pin] = Wave(b.static[pin])
@@ -86,10 +101,10 @@ def _pin_task(b: Bench, pin: str, clock_level: int, stored: int, slew: float):
     if pin != b.clock:
         if clock_level:
             clk.ramp(ready, fr, b.vdd)                                           # captures `stored` again
-            ready = clk.end + PRE_HIGH_S
+            ready = clk.end + PIN_QUIET_S
         if moving.level > 0:
             moving.ramp(ready, ff, 0.0)                                          # the pin starts its rise from 0
-            ready = moving.end + PRE_HIGH_S
+            ready = moving.end + PIN_QUIET_S
     hold = PIN_HOLD_NS * 1e-9
     a1 = ready
     moving.ramp(a1, r, b.vdd)
@@ -134,16 +149,24 @@ def pin_energies(runner: Runner, benches: dict[str, Bench]) -> dict[str, dict[st
     return out
 
 
-def arc_power(b: Bench, energy_rise, energy_fall, end_rise, index_1, index_2, own: PinPower) -> dict:
+# The related pin's edge that moves Q, for Q rising and for Q falling: the clock (a latch's enable) rises for
+# both (rising_edge); a latch's D rises for Q rising and falls for Q falling (positive_unate).
+CLOCK_EDGES = (True, True)
+DATA_EDGES = (True, False)
+
+
+def arc_power(b: Bench, energy_rise, energy_fall, end_rise, index_1, index_2, own: PinPower,
+              related_rise: tuple[bool, bool]) -> dict:
     """rise_power / fall_power of Q over (index_1 related pin slews, index_2 loads) from the runs' E(VPWR) per
-    edge (Q rising on one, falling on the other) and Q's level at the rising edge's window end."""
+    edge (Q rising on one, falling on the other) and Q's level at the rising edge's window end. `own` is the
+    related pin's own energy; related_rise says which of its edges moves Q up and which moves it down
+    (CLOCK_EDGES, DATA_EDGES): that edge's own energy is what each window holds and what is taken out."""
     vdd = b.vdd
     load = np.asarray(index_2, float)[None, :]
-    own_r = np.array([own.at(float(s), True) for s in index_1])[:, None]
-    own_f = np.array([own.at(float(s), False) for s in index_1])[:, None]
+    up, down = (np.array([own.at(float(s), edge) for s in index_1])[:, None] for edge in related_rise)
     short = load * vdd * (vdd - np.asarray(end_rise, float))       # a rising Q's window ending short of VDD
-    return {"rise_power": np.asarray(energy_rise) + short - 0.5 * load * vdd * vdd - own_r,
-            "fall_power": np.asarray(energy_fall) - 0.5 * load * vdd * vdd - own_f}
+    return {"rise_power": np.asarray(energy_rise) + short - 0.5 * load * vdd * vdd - up,
+            "fall_power": np.asarray(energy_fall) - 0.5 * load * vdd * vdd - down}
 
 
 def _reachable(b: Bench, levels: dict[str, int], q: int) -> bool:

@@ -36,9 +36,24 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    group, and each one is also written as a `when` group with `sdf_cond`.
 2. **max_capacitance** per output: the load at which the worst output transition (input slew 0.01 ns
    or max_transition) reaches the header's max_transition, found by a secant search of ngspice runs.
-3. **Input pin capacitance** (`capacitance`, `rise_capacitance`, `fall_capacitance`): the charge the
-   input source delivers over an edge divided by VDD, at 0.1 ns input slew and 0.005 pF output load,
-   worst side vector kept.
+3. **Input pin capacitance** (`capacitance`, `rise_capacitance`, `fall_capacitance`): rise_capacitance is
+   the charge the input source delivers while the input rises from the start of its ramp to its delay
+   threshold (the header's input_threshold_pct_rise, 50 %), over the 0.5 VDD it swings there;
+   fall_capacitance the same on the falling edge; each edge in its own transient from its DC state, at
+   0.1 ns input slew (a pin's equivalent capacitance grows with its slew, dfxtp_1 D rise 1.488 fF at
+   0.02 ns and 1.570 fF at 0.1 ns; pins on the routed gcd slice's setup path see 50-273 ps) and 0.005 pF
+   output load, worst side vector kept; `capacitance` is their mean, as the
+   kit writes it (all 1311 of its tt input pins that carry the three: (rise + fall) / 2 to the printed
+   digit). OpenSTA times a net's rising edge with the receivers' rise_capacitance and its falling edge
+   with fall_capacitance, and then reads nothing from `capacitance` (report_dcalc on a nand2_1 driving a
+   nand2_1: `capacitance` x10 moved no load, rise_capacitance x10 moved the rising edge's). The window is
+   the one that costs a driver the same delay as the real pin ("Every entry type against an independent
+   reference" below). Until 2026-12-17 both were the charge over the whole edge, DC state to DC state,
+   which is the same on either edge (the charge difference of the same two states): the written values
+   were 0.0 to 1.3 % apart, a swap could not be told, and they stood 4.4 to 37.3 % above the
+   delay-equivalent capacitor. CI (`tests/test_characterize.py`): each written value against the same
+   edge run alone in a deck of the test's own, nand2_1 B's two edges more than 5 % apart; and
+   `tests/test_reference.py` against the reference's driver benches.
 4. **Tables** cell_rise, cell_fall, rise_transition, fall_transition on 12 grids: 5, 7 and 9 points a
    side, index_1 (input_net_transition, 0.01 ns to max_transition) and index_2
    (total_output_net_capacitance, 0.0005 pF to the output's max_capacitance) each uniform or log-like.
@@ -215,9 +230,17 @@ ngspice runs (`piecegrid/power/`):
 * **internal_power on input pins** that can toggle with no output switching (a side vector that
   masks them: nand2_1 A with B low; none for buf_1, clkinv_8, fa_1): E(VPWR) over the rise and the
   fall of the pin, mean over those vectors, 7 log-spaced input_transition_time points from 0.01 ns to
-  max_transition (`power/input_pin.sp`, 2 ns after each ramp: 6 ns changes no value by more than
-  5.7e-5 pJ, 0.4 % of the largest). Not negligible: nand2_1 A -0.0027 / +0.0033 pJ on a rise / fall,
-  the size of the arc tables at the lightest load. OpenSTA adds it on every toggle of the pin, which
+  max_transition (`power/input_pin.sp`: each edge in its own transient from its DC state, as the arc
+  tables, its window 2 ns past the ramp; on the former one-transient deck 6 ns changed no value by more
+  than 5.7e-5 pJ, 0.4 % of the largest). Until 2026-12-17 the fall ran 2 ns after the rise in the same
+  transient, and on a21oi_1's A1 and A2 (a series stack, its middle node still drifting) fall_power
+  came out low: A1 0.00270 against 0.00291 pJ from the DC state at 0.01 ns (-7.4 %), -2.6 % at 1.5 ns;
+  A2 0.00255 against 0.00277 pJ (-7.9 %), -2.9 % at 1.5 ns (a 20 ns gap still left -5.5 % and -5.1 %);
+  rise_power and nand2_1's pins moved by at most 0.31 % (`piecegrid characterize --cells
+  nand2_1,a21oi_1,dfxtp_1 --size 5 --spacing log`, plain, before and after; the arc tables that take
+  these energies out moved with them). CI (`tests/test_power.py`) holds A1 and A2 to each edge run
+  alone in a deck of the test's own, within 0.1 %. Not negligible: nand2_1 A -0.0027 / +0.0033 pJ on a
+  rise / fall, the size of the arc tables at the lightest load. OpenSTA adds it on every toggle of the pin, which
   is why the arc tables subtract it. The mean hides a spread between quiet vectors (largest seen:
   o2bb2a_2 A1_N, 0.0045 pJ); the group's comment names the vectors averaged.
 * **leakage_power per input vector** (`when`, every state) and **cell_leakage_power**, their mean (the
@@ -332,11 +355,26 @@ interpolation loss). What is measured, each by its own module in
   the settle time after the last edge before Q is judged: with 50 ps instead, dfxtp_1's setup at
   (0.01, 0.01) ns came out 88 ps larger and dfstp_2's near-end runs started with Q still moving.
 * **min_pulse_width** (`pulse_width.py`): CLK high (rise_constraint) and low (fall_constraint) over
-  clock slew, by the same capture test and bisection; a pulse narrower than its own two ramps does not
-  reach the rail, so the search starts at that full-swing floor (slew / 0.6 here), and where even that
-  pulse captures, the floor is the value (as in the shipped tables at 0.5 and 1.5 ns).
-* **Pin capacitance** (`pin_caps.py`): CLK, D (and RESET_B or SET_B), charge over an edge / VDD at
-  0.1 ns and 0.005 pF, worst over the other pin's two levels.
+  clock slew, by the same capture test and bisection, each searched capturing a 1 and capturing a 0 (the
+  first pulse stores the other value), the wider written: Liberty's min_pulse_width is one value a pin
+  and slew whatever the data, so it is the pulse that captures either (the kit's header declares
+  `min_pulse_width_mode : "max"`). Until 2026-12-17 only a 1 was searched. On dfxtp_1 (plain, tt) the
+  low pulse that captures a 0 is the wider: 0.1280 against 0.0928 ns at 0.01 ns clock slew, 0.1286
+  against 0.1013 at 0.035 ns, 0.1401 against 0.1255 at 0.070 ns, both at the full-swing floor from
+  0.122 ns on; the high pulse needs more for a 1 (0.0997 against 0.0528 ns at 0.01 ns), so its table
+  did not move (`piecegrid characterize --cells nand2_1,a21oi_1,dfxtp_1 --size 5 --spacing log`: the
+  fall_constraint 0.0928, 0.1013 -> 0.1280, 0.1286 ns at 0.01, 0.035 ns). On the Magic-extracted
+  dfxtp_1 (CI's flop) the low pulse at 0.01 ns is 0.2344 ns capturing a 0 and 0.1915 capturing a 1, the
+  kit's 0.2082 between them (so against the shipped table it went from 16.7 ps under to 26.2 ps over);
+  dlxtp_1's GATE needs more for a 1 (0.1837 against 0.0987 ns) and did not move. A pulse narrower
+  than its own two ramps does not reach the rail, so the search starts at that full-swing floor (slew /
+  0.6 here), and where even that pulse captures, the floor is the value (as in the shipped tables at
+  0.5 and 1.5 ns). CI: both values searched at every slew, the wider written (dfxtp_1 and dlxtp_1's GATE).
+* **Pin capacitance** (`pin_caps.py`): CLK, D (and RESET_B or SET_B), as the combinational pins' (see
+  "What `make study` does", 3): the charge from the start of each edge's ramp to the input's delay
+  threshold over the volts it swings there, at 0.1 ns and 0.005 pF, worst over the other pin's two levels, `capacitance`
+  their mean. The pin falls 0.5 ns after it rises in one transient; 5 ns instead changed no value of
+  dfxtp_1's to the sixth digit.
 * **Enable** (edfxtp_1; `constraints.py`, `pin_caps.py`): the runs give `next_state : "(D&DE) | (IQ&!DE)"`,
   the kit's own string (checked in CI against the kit's Liberty, and at all eight (D, DE, IQ) against
   its Verilog's `udp_mux_2to1` feeding `udp_dff$P`, the mux's table read from the kit's `primitives.v`).
@@ -369,10 +407,11 @@ interpolation loss). What is measured, each by its own module in
   warning (dfstp_2 only outside CI).
 
 Checks (`tests/test_sequential.py`, CI, fresh runs of the Magic-extracted dfxtp_1: CLK->Q on a 3x3
-log/log grid, constraints and pulse widths at the shipped index points 0.01, 0.5, 1.5 ns, 532 ngspice
-runs in 42 bisections plus 49 CLK->Q runs at the shipped 7x7 points): OpenSTA reads the Liberty
-with no warning and Yosys imports it; a 4-bit counter (`counter.v`) mapped by Yosys `dfflibmap -liberty`
-and `abc -liberty` (`counter.ys`) with dfxtp_1 and nand2_1, clkinv_8, buf_1 (extracted, 3x3) is timed by
+log/log grid, constraints and pulse widths at the shipped index points 0.01, 0.5, 1.5 ns, 564 ngspice
+runs in 48 bisections (532 in 42 before each pulse was also searched capturing a 0) plus 49 CLK->Q runs
+at the shipped 7x7 points): OpenSTA reads the Liberty with no warning and Yosys imports it; a 4-bit
+counter (`counter.v`) mapped by Yosys
+`dfflibmap -liberty` and `abc -liberty` (`counter.ys`) with dfxtp_1 and nand2_1, clkinv_8, buf_1 (extracted, 3x3) is timed by
 OpenSTA `report_checks` (`counter.tcl`): every "library setup time" and "library hold time" it
 prints equals the bilinear lookup of piecegrid's table at the printed clock and data slews (seen:
 8 setup and 8 hold checks, within 5.7e-07 ns); at transistor level, D moved at the library's value
@@ -402,7 +441,9 @@ still refused. Its figures (plain netlist): D setup and hold against the shipped
 (-92.0 to +115.6 ps).
 
 Against the kit's shipped tt tables at the shipped index points (`reports/sequential-tt.md`, the
-evidence command above with `--cells dfxtp_1,dfrtp_1,dfstp_2`, 2026-12-17; median / worst of
+evidence command above with `--cells dfxtp_1,dfrtp_1,dfstp_2`, 2026-12-17; not rerun since the issue 19
+changes of the same day, so its min_pulse_width figures searched a 1 only, its pin capacitances are the
+whole-edge charge, and Q's fall_power took out the clock's falling energy; median / worst of
 |shipped - ours| / max(|ours|, 0.01 ns), constraints in ps against the 1 ps resolution):
 
 | cell | CLK->Q delay | transition | setup | hold | CLK min_pulse_width |
@@ -448,7 +489,8 @@ constraint index is the expected cure, not measured here). Plain: delay 1.0 %, t
 every arc type the latch carries is checked, none left out).
 
 edfxtp_1, the same command with `--cells edfxtp_1` (`reports/sequential-edfxtp-tt.md`, 2026-12-17, 2
-cores); "DE" are the enable's own setup and hold, each point the larger of its two sides:
+cores; before the issue 19 changes, as above: pulse widths capturing a 1 only, whole-edge pin
+capacitance); "DE" are the enable's own setup and hold, each point the larger of its two sides:
 
 | edfxtp_1 | delay | transition | setup | hold | DE setup | DE hold | min_pulse_width |
 |---|---|---|---|---|---|---|---|
@@ -483,8 +525,9 @@ writes); pin capacitance as the flops'. Yosys's `dfflibmap` maps a 4-bit latch r
 appears in the path's time-borrowing section ("library setup time"), the hold check as a flop's.
 
 `tests/test_sequential_latch.py` (CI, fresh runs of the Magic-extracted dlxtp_1: GATE->Q and D->Q on
-a 3x3 log/log grid, constraints and pulse width at the shipped 0.01, 0.5, 1.5 ns, 39 bisections and
-516 runs; 168 s on one core of a loaded machine): the state element against the kit's Liberty and
+a 3x3 log/log grid, constraints and pulse width at the shipped 0.01, 0.5, 1.5 ns, 42 bisections and
+532 runs, 39 and 516 before GATE's pulse was also searched letting a 0 through; 168 s on one core of a
+loaded machine, before that): the state element against the kit's Liberty and
 Verilog; dlxtn_1, dlrtp_1 and dlxbp_1 refused by name; the tables (setup + hold > 0 on both of D's
 edges, every bisection at 1 ps); OpenSTA and Yosys read the Liberty with no warning; the latch
 register's 16 OpenSTA checks equal the table lookups (seen: within 4.0e-07 ns); at transistor level
@@ -502,11 +545,28 @@ project's runs:
   latch: low only) at 7 log-spaced input_transition_time points, each window 2 ns after its ramp, Q
   sampled at each window's end and refused if it moved (`pin_power.sp`); an enable (DE) toggling with
   D at the stored value, a clear or preset with Q already at the value it forces. Written as the pin's
-  internal_power; OpenSTA adds it on every toggle of the pin.
+  internal_power; OpenSTA adds it on every toggle of the pin. Each rise comes 2 ns after anything else
+  moved (a flop has no DC state to start from; a quiet time that no longer changes the energy stands in
+  for it): until 2026-12-17 it came 0.3 ns after the pulse that stored the value, and the rise energies
+  were high, on the extracted dfxtp_1 CLK by 0.00065 pJ (3.6 %) at 0.12 ns, D by 0.00054 pJ (8 %) at
+  1.5 ns (2 and 5 ns agree within 1.2e-5 pJ; the fall, 2 ns after the rise: 20 ns moves it by at most
+  3e-5 pJ; one-off probe runs). The clock's energy with Q still, in the CLK->Q run's own windows, is
+  then its table's rising value to 1e-5 pJ (CI, below).
 * **Q's internal_power related to the clock**, on the CLK->Q grid, from the CLK->Q table runs
   themselves (`clock_to_q.sp` integrates i(VPWR) over each edge's window): E(VPWR) - 1/2 C VDD^2 - the
-  clock pin's own energy on its rising edge at that slew, plus the rest of a rising Q's swing; a
-  latch's Q also related to D, from the D->Q runs, less D's own energy.
+  clock pin's own energy on its rising edge at that slew, on both of Q's edges (Q rises and falls on
+  the clock's rising edge, and each window holds that ramp alone), plus the rest of a rising Q's swing;
+  a latch's Q also related to D, from the D->Q runs, less D's own energy on the edge that moves Q.
+  Until 2026-12-17 the code took the clock's FALLING energy out of fall_power (0.01045 against
+  0.00619 pJ at 0.104 ns on plain dfxtp_1), so the table was 0.0043 pJ low. Measured at (0.104 ns,
+  0.0045 pF) without the clock pin's table (a one-off probe: the same clock waveform, load and windows
+  with D held at the stored value, so Q stays): Q's fall_power 0.00659 pJ; the table read there was
+  0.00216 pJ, now 0.00646 (a 5x5 grid's interpolation; 0.00655 run at that point); at 0.024 pF
+  -0.02471 pJ, read -0.02908, now -0.02478 (`piecegrid characterize --cells nand2_1,a21oi_1,dfxtp_1
+  --size 5 --spacing log`, plain). CI (`tests/test_sequential.py`): the same check at the middle of the
+  extracted flop's grid (the clock's energy with Q still must be its table's rising value, within a
+  quarter of the gap to the falling one; seen: 0.01796 pJ against 0.01797 rising, 0.02330 falling), the
+  falling energy caught, and `arc_power` on made-up unequal energies in both orders.
 * **Leakage per state**: every reachable state of the inputs and Q (the kit's own `when` lists: 8 for
   dfxtp_1, 6 for dlxtp_1, whose open states have Q = D), VDD x (I(VPWR) + I(VPB)) at gmin 1e-18 S, and
   `cell_leakage_power` their mean. A storage loop has two operating points wherever it holds a value,
@@ -518,7 +578,9 @@ project's runs:
   1 us 24.5 pA, after 10 us 20.7 pA (a quasi-DC settling over microseconds).
 
 Against the kit's shipped tt tables at its own index points (`reports/sequential-tt.md`, the evidence
-command with `--cells dfxtp_1,dfrtp_1,dfstp_2,dlxtp_1`, 2026-12-17; error (shipped - ours) / max(|ours|,
+command with `--cells dfxtp_1,dfrtp_1,dfstp_2,dlxtp_1`, 2026-12-17, before Q's fall_power took out the
+clock's rising energy: the fall_power figures below are the old code's; error (shipped - ours) /
+max(|ours|,
 1/2 x 0.0005 pF x VDD^2), median / worst), Magic-extracted: the clock pin's energy 2.7 to 5.6 % / 7.8 to
 9.9 % for the four cells (plain netlists: 110 to 137 %, the internal clock wiring's capacitance
 missing); Q's rise_power 1.6 to 5.1 % / 8.1 to 12.5 %; Q's fall_power 14.3 to 71.1 % / 62 to 409 % (it
@@ -526,10 +588,14 @@ crosses zero near -1/2 C VDD^2, so most of that is the floor's share); D's own e
 kit's on its rise (the kit's 2.05x to 2.14x ours on the flops, 1.8x on dlxtp_1), and on its fall two
 thirds of the kit's on the flops (1.15x on dlxtp_1); leakage per state 22.7 to 45.2 % / 32 to 75 % (both directions). Not looked into further: the D pin
 tables (which clock levels and stored values the kit averaged over is not written in its Liberty), and
-the leakage spread, which the combinational cells show too (see "Power").
+the leakage spread, which the combinational cells show too (see "Power"). With the 2026-12-17 fixes
+(the clock's rising energy in Q's fall_power, the quiet time before a pin's rise), CI's extracted dfxtp_1
+at the shipped 7x7 points (`tests/test_sequential.py` figures): Q's rise_power median 5.2 %, fall_power
+8.5 %, worst 25.5 % over both; the clock pin's energy 3.4 % / 5.2 %.
 
-dlxtp_1 against the kit's (same report): Magic-extracted GATE->Q delay 4.1 % / 10.6 %, transition
-7.5 % / 12.3 %, D->Q delay 6.6 % / 11.1 %, transition 7.1 % / 12.5 %, setup_falling 16.7 / 61.8 ps,
+dlxtp_1 against the kit's (same report, before the issue 19 changes): Magic-extracted GATE->Q delay
+4.1 % / 10.6 %, transition 7.5 % / 12.3 %,
+D->Q delay 6.6 % / 11.1 %, transition 7.1 % / 12.5 %, setup_falling 16.7 / 61.8 ps,
 hold_falling 18.5 / 80.5 ps, GATE's min_pulse_width 0.0 / 6.2 ps, pin capacitance GATE +13.2 %, D +15.2 %;
 plain: GATE->Q delay 41.7 % / 95.0 %, D->Q 25.5 % / 67.5 %. Off-grid (7x7 and 3x3 tables against fresh
 runs, extracted): GATE->Q delay worst 0.8 %, transition 0.4 %, D->Q delay 0.4 %, transition 0.3 %, setup
@@ -654,6 +720,45 @@ numbers (`tests/test_kit.py`). Each edge of a point equals the same edge run alo
 against fresh off-grid runs and the extracted edfxtp_1's 16 leakage states. The figures are printed at
 the end of the run. Seen on a clean clone, 2 cores (`taskset -c 4,5 .ci/run` with other work on the
 other cores, 2026-12-17, at 6dd6276): 284 passed in 1474 s.
+
+### Every entry type against an independent reference
+
+`tests/test_reference.py` holds every Liberty entry type piecegrid writes for the CI sample (nand2_1 and
+fa_1 from the `sample` fixture, the Magic-extracted dfxtp_1 and dlxtp_1 from `flop` and `latch`) against
+`tests/reference/`: ngspice benches and a reading of each Liberty convention written apart from the
+product (it imports none of piecegrid's measurement code or decks), measured off the index points, each
+entry type with its tolerance and its reason, and each of four planted errors (a factor of 2, rise and
+fall swapped, the timing sense swapped, a min written for a max) planted by text edits in a copy of the
+written library and flagged on every entry type where it has a meaning (where a swap cannot show
+because the two entries agree within the tolerance, the test prints the two values). The table of
+measured errors per entry type is `reports/entry-types.md` (written by that test; its first line names
+the run). Where the two share a convention, it is defined in one of:
+
+| convention | defined in |
+|---|---|
+| delay 50 % in to 50 % out; transition 20-80 %, derate 1; units ns, pF, V, pJ, nW | the kit's header (`input_/output_threshold_pct_*`, `slew_*_threshold_pct_*`, `slew_derate_from_library`, `time_unit`, `capacitive_load_unit`, `leakage_power_unit`) |
+| the default timing group of a pin pair with several side vectors: per table and point the largest of the vectors | the kit's header `default_arc_mode : "worst_edges"` (a default group bounds every condition it stands for) |
+| `min_pulse_width`: the pulse that captures either value (the wider of D = 0 and D = 1) | the kit's header `min_pulse_width_mode : "max"` |
+| `rise_capacitance` / `fall_capacitance`: the load a delay calculator puts on the net's driver on that edge, the largest over the pin's side vectors (a flop's or latch's clock levels), so a driver is never timed against less than the pin can be; `capacitance` their mean | Liberty's pin group (one value per input edge) and OpenSTA's use of it (measured: `capacitance` moves no load when the other two are there); the mean is the kit's practice on all 1311 of its pins |
+| `internal_power`: VPWR energy less 1/2 C_load VDD^2 and the related pin's own energy on the edge that moves the output | not defined by the Liberty manual; the kit's practice, read off its tables (README "Power"); the reference reads it the same way from its own runs |
+| setup/hold, pulse width: a capture within 10 % CLK->Q pushout | the kit's header `violation_delay_degrade_pct : 10` |
+
+The reference measures pin capacitance by what it is for: the linear capacitor that gives a kit driver
+(buf_1 and buf_2, 0.05 and 0.5 ns input ramps, behind 7 and 20 fF of wire so the pin sees 55-125 ps)
+the same delay into the net as the real pin (`tests/reference/pincap.py`); piecegrid measures the charge that brings the pin from the start of its
+ramp to its delay threshold, over the volts swung there, under an ideal 0.1 ns ramp (`characterize.py`).
+Both keep the largest over side vectors: fa_1 B's rise runs from 3.17 to 3.53 fF over its four vectors
+(reference, bare drives, 2026-12-17), so a mean or a least would be 5 to 11 % below. The slew the pin
+sees is part of the convention: through the bare drives (pin slews 15-60 ps) dfxtp_1 D rise is 1.49 fF,
+through the wired ones 1.59 fF; piecegrid's 0.1 ns ramp gives 1.57 fF (-1.1 %). Every pin and edge of the CI sample, against the wired
+reference: `reports/entry-types.md`. That window was chosen by
+measurement: in the reference's own benches (`tests/reference/pincap_study.py`, 2026-12-17) the charge to
+the 50 % crossing over VDD/2 matched the delay-equivalent capacitor within -2.4 to +0.9 % on nand2_1 A/B,
+fa_1 A/CIN, dfxtp_1 CLK/D and dlxtp_1 GATE/D, both edges and four drives, where the charge between the
+slew thresholds was -7.6 to +13.1 % off, the whole ramp -10.8 to +14.4 % and the whole edge +4.4 to
++37.3 %. The capacitor that matches the driver's transition instead moves by up to 14 %
+between drives, so no single value serves both; delay is where the pin capacitance enters an arrival
+time.
 
 ### The shipped-table bounds, and what they are bounds on
 
