@@ -168,6 +168,12 @@ class CellRelease:
         return out
 
 
+def largest(per_vector: list) -> dict:
+    """The default group's values from its side vectors' (each a dict table -> array): per table and point the
+    largest (liberty.writer.envelope, the kit header's default_arc_mode "worst_edges")."""
+    return {t: np.max([np.asarray(v[t], dtype=float) for v in per_vector], axis=0) for t in TABLES}
+
+
 def _rel(pred, ref) -> np.ndarray:
     return np.abs(rel_error(pred, ref))
 
@@ -521,7 +527,7 @@ class Certifier:
         self.measure(wanted, "default", "default groups: every side vector at the worst one's points")
         for r, key, members, vpts in plan:
             head = members[0]
-            vals = {t: np.max([self.values(m.arc, *head.indices(t))[t] for m in members], axis=0) for t in TABLES}
+            vals = largest([{t: self.values(m.arc, *head.indices(t))[t] for t in TABLES} for m in members])
             per = {t: head.indices(t) for t in TABLES} if head.per_table else None
             env = ArcTables(head.arc, head.index_1, head.index_2, vals, per)
             r.defaults[key] = env
@@ -529,7 +535,7 @@ class Certifier:
                 continue
             s = np.array([p[0] for p in vpts])
             ld = np.array([p[1] for p in vpts])
-            ref = {t: np.max([self.at_points(m.arc, vpts)[t] for m in members], axis=0) for t in TABLES}
+            ref = largest([self.at_points(m.arc, vpts) for m in members])
             errs = {t: _rel(lookup(*env.indices(t), env.values[t], s, ld), ref[t]) for t in TABLES}
             r.default_certs[key] = Certificate({t: float(e.max()) for t, e in errs.items()},
                                                {t: (float(s[int(e.argmax())]), float(ld[int(e.argmax())]))

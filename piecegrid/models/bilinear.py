@@ -48,6 +48,20 @@ def lookup(index_1, index_2, values, x1, x2) -> np.ndarray:
             + (one - d1) * d2 * v[i, j + 1])
 
 
+def lookup_1d(index, values, x) -> np.ndarray:
+    """A table of one variable (min_pulse_width, an input pin's internal_power over input_transition_time) as
+    OpenSTA's Table1::findValue reads it (liberty/TableModel.cc): linear between the two indices around x, the
+    end segment extended past either end (never clamped), single precision; one index: its value."""
+    a = np.asarray(index, dtype=np.float32)
+    v = np.asarray(values, dtype=np.float32).ravel()
+    x = np.asarray(x, dtype=np.float32)
+    if len(a) == 1:
+        return np.full(x.shape, v[0], dtype=np.float32)
+    i = axis_index(a, x)
+    d = (x - a[i]) / (a[i + 1] - a[i])
+    return (np.float32(1) - d) * v[i] + d * v[i + 1]
+
+
 def outside(index_1, index_2, x1, x2) -> np.ndarray:
     """True where the lookup extrapolates (beyond either axis)."""
     x1, x2 = np.broadcast_arrays(np.asarray(x1, float), np.asarray(x2, float))

@@ -229,6 +229,8 @@ def equidistributed(surfaces: list[Dense], range_1, range_2, n1: int, n2: int, f
                 dens = np.maximum(dens, np.max(np.sqrt(f2 / np.maximum(np.abs(v), floor)), axis=1))
         dens = np.maximum(dens, 1e-3 * dens.max() + 1e-12)
         cum = np.concatenate([[0], np.cumsum(0.5 * (dens[1:] + dens[:-1]) * np.diff(x))])
+        # the inverse of the cumulative density: np.interp clamps past its ends, and that is right here, since
+        # every value asked for lies in [0, cum[-1]] (the whole density), so none is past either end
         pos = np.interp(np.linspace(0, cum[-1], n), cum, x)
         pos[0], pos[-1] = rng
         out.append(pos)

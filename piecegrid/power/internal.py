@@ -65,6 +65,15 @@ class PinPower:
         return float(y[i] + (y[i + 1] - y[i]) * (slew - x0) / (x1 - x0))
 
 
+def mean_over(slews, cases: list, names: list) -> PinPower:
+    """An input pin's table from its cases (side vectors, or a flop's stored values and clock levels), each an
+    array slews x (rise, fall) of energies: the mean of them written, and the spread the largest
+    |case - mean| over slews and edges (how far one case lies from what is written)."""
+    arr = np.array(cases, dtype=float)          # cases x slews x (rise, fall)
+    mean = arr.mean(axis=0)
+    return PinPower(np.asarray(slews, float), mean[:, 0], mean[:, 1], list(names), float(np.max(np.abs(arr - mean))))
+
+
 def switching(table, arc) -> list[str]:
     """Outputs that change when arc.pin toggles under arc.side (arc.out among them)."""
     lo = {**dict(arc.side), arc.pin: 0}
@@ -185,8 +194,5 @@ def measure_pins(runner: Runner, cells: list, slews: np.ndarray, other_load: flo
             per = got.get((cd.name, pin))
             if not per:
                 continue
-            arr = np.array(list(per.values()))          # vectors x slews x (rise, fall)
-            mean = arr.mean(axis=0)
             whens = ["&".join(p if v else "!" + p for p, v in side) or "-" for side in per]
-            cd.pin_power[pin] = PinPower(np.asarray(slews, float), mean[:, 0], mean[:, 1], whens,
-                                         float(np.max(np.abs(arr - mean))))
+            cd.pin_power[pin] = mean_over(slews, list(per.values()), whens)

@@ -19,7 +19,7 @@ import numpy as np
 from ..errors import PiecegridError
 from ..liberty.reader import read_library
 from ..logic import evaluate
-from ..models.bilinear import lookup
+from ..models.bilinear import lookup, lookup_1d
 from ..proofs.one_cell import run_sta
 
 HERE = Path(__file__).parent
@@ -57,7 +57,7 @@ def expected(liberty: Path, cell: str, slew: float, load: float, density: float)
         if g.related_pin:
             continue
         e = np.mean([float(lookup(t.index_1, t.index_2, t.values, slew, 0.0)) if len(t.index_2) else
-                     float(np.interp(slew, t.index_1, t.values.ravel())) for t in g.tables.values()])
+                     float(lookup_1d(t.index_1, t.values, slew)) for t in g.tables.values()])
         internal += e * 1e-12 * d_s
     for out, a in c.pins.items():
         if a["direction"] != "output":

@@ -242,8 +242,10 @@ def _axis_values(pairs: list, k: int) -> tuple[np.ndarray, np.ndarray]:
 
 
 def _lookup_1d(index, values, x) -> np.ndarray:
-    """A 1-D table (min_pulse_width over slew) as OpenSTA reads it: linear between its points."""
-    return np.interp(np.asarray(x, float), np.asarray(index, float), np.asarray(values, float))
+    """A 1-D table (min_pulse_width over slew) as OpenSTA reads it: linear between its points, the end segment
+    extended past either end (models.bilinear.lookup_1d; np.interp would clamp there)."""
+    from ..models.bilinear import lookup_1d
+    return lookup_1d(index, values, x).astype(float)
 
 
 def offgrid(flops: dict, runner: Runner) -> list[Compared]:

@@ -43,7 +43,7 @@ from .. import cache as cachemod
 from .. import templates
 from ..errors import MeasurementError
 from ..grid import SLEW_MIN, index
-from ..power.internal import PIN_SLEWS, PinPower
+from ..power.internal import PIN_SLEWS, PinPower, mean_over
 from ..power.leakage import GMIN, Leakage
 from ..runner import Runner, Task
 from ..spice.deck import num
@@ -141,11 +141,8 @@ def pin_energies(runner: Runner, benches: dict[str, Bench]) -> dict[str, dict[st
     for c, pins in got.items():
         b = benches[c]
         for pin, cases in pins.items():
-            arr = np.array(list(cases.values()))          # cases x slews x (rise, fall)
-            mean = arr.mean(axis=0)
             names = [f"{b.out}={q}" if pin == b.clock else f"{b.clock}={lv}, {b.out}={q}" for lv, q in cases]
-            out.setdefault(c, {})[pin] = PinPower(pin_slews(b), mean[:, 0], mean[:, 1], names,
-                                                  float(np.max(np.abs(arr - mean))))
+            out.setdefault(c, {})[pin] = mean_over(pin_slews(b), list(cases.values()), names)
     return out
 
 
@@ -290,6 +287,7 @@ def report_power_clock(liberty: Path, b: Bench, slew: float, load: float, densit
     import re
     from ..errors import PiecegridError
     from ..liberty.reader import read_library
+    from ..models.bilinear import lookup_1d
     from ..proofs.one_cell import run_sta
     text = run_sta(HERE / "power_clock.tcl", liberty, b.cell, list(b.circ.inputs), list(b.circ.outputs),
                    "report_power", slew=slew, load=load, density=density, clock=b.clock)
@@ -299,7 +297,7 @@ def report_power_clock(liberty: Path, b: Bench, slew: float, load: float, densit
     got = dict(zip(("internal", "switching", "leakage", "total"), map(float, m.groups())))
     cell = read_library(liberty)[1][b.cell]
     group = next(g for g in cell.power if g.pin == b.clock and not g.related_pin)
-    energy = np.mean([float(np.interp(slew, t.index_1, t.values.ravel())) for t in group.tables.values()])
+    energy = np.mean([float(lookup_1d(t.index_1, t.values, slew)) for t in group.tables.values()])
     joules, per_ns = b.cf * 1.0, 1e9           # the tables' energy unit: capacitive_load_unit x 1 V^2
     want = {"internal": energy * joules * density * per_ns,
             "leakage": float(np.mean(list(cell.leakage.values()))) * b.header.power_w}
