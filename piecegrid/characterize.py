@@ -299,8 +299,9 @@ class Characterizer:
         3). The other windows tried were further off: between the slew thresholds -7.6 to +13.1 %, the
         whole ramp -10.8 to +14.4 %, the whole edge (DC state to DC state, the same charge either way, so
         rise and fall were equal but for unsettled nodes) +4.4 to +37.3 %.
-        capacitance: (rise + fall) / 2, what the kit writes on every one of its 1311 input pins that carry
-        all three (to the printed digit)."""
+        capacitance: (rise + fall) / 2, what the kit writes on every one of its 1311 tt input pins that carry
+        all three (within one unit of the printed sixth decimal in pF, 1307 to rounding; counted by
+        tests/test_minmax.py::test_kit_capacitance_is_the_mean_of_rise_and_fall)."""
         points = self.pin_cap_points([arc for cd in self.cells.values() for arc in cd.arcs])
         results = run_points(self.runner, self.measurers(), points, "pin capacitance")
         for r in results:

@@ -52,8 +52,10 @@ def characterization_report(record: dict, ch) -> str:
                "max_transition) reaches max_transition.\n")
     out.append(md_table(["cell", "output", "function (from DC runs)", "max_capacitance", "shipped", "diff", "arcs"], rows))
     out.append("\n## Input pins\n")
-    out.append("Charge drawn from the input source over each edge / VDD, at input_net_transition 0.1 ns and "
-               "0.005 pF on the output; worst side vector kept; capacitance = max(rise, fall).\n")
+    from .characterize import PIN_CAP_LOAD_PF, PIN_CAP_SLEW_NS
+    out.append("Charge drawn from the input source from the start of its ramp to its delay threshold, over the "
+               f"volts it swings there, at input_net_transition {PIN_CAP_SLEW_NS:g} ns and {PIN_CAP_LOAD_PF:g} pF on "
+               "the output; per edge the largest over the side vectors kept; capacitance = (rise + fall) / 2.\n")
     out.append(md_table(["cell", "pin", "rise_capacitance", "fall_capacitance", "capacitance", "shipped", "diff",
                          "worst vector (rise)"], pins))
     out.append("\n## Worst side vectors (default timing group)\n")

@@ -171,7 +171,8 @@ def test_rise_and_fall_capacitance_each_on_its_own_edge(sample, figures):
     """Every input pin of the sample (every arc's side vector, the worst kept, as written): rise_capacitance
     equals the charge a deck of the test's own measures while the input rises alone from the start of its
     ramp to its delay threshold, over the volts it swings there; fall_capacitance the same on the falling
-    edge; capacitance their mean (the kit's: (rise + fall) / 2 on all of its 1311 pins that carry the three).
+    edge; capacitance their mean (the kit's: (rise + fall) / 2 on all of its 1311 tt pins that carry the three, within one unit of the printed
+    sixth decimal).
     nand2_1 B's two differ by more than 5 %, so a swap is caught there. Until 2026-12-17 both came from the
     whole edge, DC state to DC state, where the charge is the same either way (0.0 to 1.3 % apart)."""
     from piecegrid.measure import run_points

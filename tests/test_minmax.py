@@ -492,3 +492,39 @@ def test_a_swapped_min_max_is_caught(check, name, tmp_path, monkeypatch):
 def test_every_patch_is_used():
     used = {n for _, n in BUGS}
     assert {p.stem for p in PATCHES.glob("*.patch")} == used
+
+
+# ------------------------------------------------------------------ what the kit writes as `capacitance`
+
+def _pin_attributes(text: str):
+    """Each pin group's own simple attributes (its nested groups left out), in file order."""
+    import re
+    from piecegrid.liberty.text import find_group
+    for m in re.finditer(r'\n\s*pin\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{', text):
+        a, b = find_group(text, r'\n\s*pin\s*\(\s*"?' + m.group(1) + r'"?\s*\)\s*\{', m.start(), len(text))
+        inner, flat, depth = text[a:b], [], 0
+        for ch in inner[inner.index("{") + 1:]:
+            depth += (ch == "{") - (ch == "}")
+            if depth == 0 and ch not in "{}":
+                flat.append(ch)
+        yield dict(re.findall(r'\b(capacitance|rise_capacitance|fall_capacitance|direction)\s*:\s*"?([^;"\s]+)"?\s*;',
+                              "".join(flat)))
+
+
+def test_kit_capacitance_is_the_mean_of_rise_and_fall(figures):
+    """Why piecegrid writes capacitance = (rise_capacitance + fall_capacitance) / 2: the kit's tt Liberty does so on
+    every input pin that carries all three (1311), within one unit of its printed sixth decimal (pF); the larger
+    of the two differs from it by more than that on most of them."""
+    from piecegrid import kit
+    text = kit.shipped_liberty("tt").read_text()
+    pins = [{k: float(v) for k, v in d.items() if k != "direction"} for d in _pin_attributes(text)
+            if d.get("direction") == "input" and all(k in d for k in ("capacitance", "rise_capacitance", "fall_capacitance"))]
+    unit = 1e-6 * (1 + 1e-6)
+    off = [abs(p["capacitance"] - (p["rise_capacitance"] + p["fall_capacitance"]) / 2) for p in pins]
+    not_max = sum(abs(p["capacitance"] - max(p["rise_capacitance"], p["fall_capacitance"])) > unit for p in pins)
+    assert len(pins) == 1311
+    assert max(off) <= unit
+    assert not_max > len(pins) / 2
+    figures.append(f"kit tt Liberty: capacitance = mean(rise, fall) on {len(pins)} input pins carrying all three "
+                   f"({sum(o <= 0.5 * unit for o in off)} to rounding, the rest one unit of 1e-6 pF off); "
+                   f"the larger of the two more than 1e-6 pF away on {not_max}")

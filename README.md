@@ -43,8 +43,9 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    0.1 ns input slew (a pin's equivalent capacitance grows with its slew, dfxtp_1 D rise 1.488 fF at
    0.02 ns and 1.570 fF at 0.1 ns; pins on the routed gcd slice's setup path see 50-273 ps) and 0.005 pF
    output load, worst side vector kept; `capacitance` is their mean, as the
-   kit writes it (all 1311 of its tt input pins that carry the three: (rise + fall) / 2 to the printed
-   digit). OpenSTA times a net's rising edge with the receivers' rise_capacitance and its falling edge
+   kit writes it (all 1311 of its tt input pins that carry the three: (rise + fall) / 2 within one unit of
+   the printed sixth decimal in pF, 1307 of them to rounding; counted by
+   `tests/test_minmax.py::test_kit_capacitance_is_the_mean_of_rise_and_fall`). OpenSTA times a net's rising edge with the receivers' rise_capacitance and its falling edge
    with fall_capacitance, and then reads nothing from `capacitance` (report_dcalc on a nand2_1 driving a
    nand2_1: `capacitance` x10 moved no load, rise_capacitance x10 moved the rising edge's). The window is
    the one that costs a driver the same delay as the real pin ("Every entry type against an independent
