@@ -121,7 +121,8 @@ def _facts(ch, grids, record) -> list[str]:
             "ignored; bilinear as OpenSTA's Table2::findValue (edge segments extended past the range); cubic "
             "spline (scipy RectBivariateSpline, kx = ky = 3, s = 0) on linear or log axes, continued linearly "
             "with its edge slope past the range; surrogate: Gaussian process on (ln slew, ln load) fitted to "
-            "12, 25 or 49 ngspice runs (4 corners + scrambled Sobol), never to the table.",
+            "12, 25 or 49 ngspice runs (4 corners + scrambled Sobol), never to the table, continued linearly with "
+            "its edge slope past the range of its samples.",
             "Point kinds: offgrid (64 per arc, in range, every coordinate > 1 % from every index of every grid), "
             "beyond (past either axis: 0.5x the first index, 1.5x and 2x the last), shipped (the index points of "
             "the kit's shipped table, for the default arc of each group)."]

@@ -3,7 +3,8 @@
 Inputs are ln(input_net_transition) and ln(total_output_net_capacitance) scaled
 to [0, 1] over the table's range; kernel: constant x anisotropic RBF + white
 noise, normalised targets, fixed seeds. Samples: the four range corners plus a
-scrambled Sobol sequence (seeded), so the 12-, 25- and 49-run sets are nested.
+scrambled Sobol sequence (seeded), so the 12-, 25- and 49-run sets are nested. Past the range of
+its samples it is continued linearly from its edge (see __call__).
 """
 
 from __future__ import annotations
@@ -18,6 +19,7 @@ from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
 
 RUNS = (12, 25, 49)
 SEED = 7
+EDGE_STEP = 1e-3         # scaled log axes: the step inward over which the edge slope is taken
 
 
 def sample_points(slew_range, load_range, n: int) -> list[tuple[float, float]]:
@@ -46,5 +48,21 @@ class Surrogate:
         return (x - self.lo) / self.span
 
     def __call__(self, slew, load):
+        """The GP's mean inside the range of its samples; past either end of either axis (in the same scaled
+        log axes) the value at the nearest edge continued linearly with the GP's slope there, as the spline
+        (models/spline.py) and a timer's table lookup continue: an RBF process left to itself returns to the
+        mean of its samples a length scale past them, which would make a cell look load-independent there."""
         slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))
-        return self.gp.predict(self._x(slew, load)).reshape(slew.shape)
+        x = self._x(slew, load)
+        xc = np.clip(x, 0.0, 1.0)
+        edge = self.gp.predict(xc)
+        val = edge.copy()
+        for axis in (0, 1):
+            d = x[:, axis] - xc[:, axis]
+            past = d != 0
+            if np.any(past):
+                step = EDGE_STEP * np.sign(d[past])
+                inward = xc[past].copy()
+                inward[:, axis] -= step
+                val[past] += (edge[past] - self.gp.predict(inward)) / step * d[past]
+        return val.reshape(slew.shape)

@@ -69,7 +69,9 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    read bilinearly exactly as OpenSTA's `Table2::findValue` (edge segments extended past the range),
    cubic spline (scipy `RectBivariateSpline`, kx = ky = 3, s = 0, on linear and on log axes, continued
    linearly past the range), and a Gaussian-process surrogate fitted to 12, 25 or 49 sparse ngspice
-   runs (4 corners + scrambled Sobol), never to the table. They are compared with fresh ngspice runs
+   runs (4 corners + scrambled Sobol), never to the table, continued linearly with its edge slope past the
+   range of its samples (since issue 22; before, the process fell back to its mean there, and the committed
+   study reports' beyond-range surrogate rows are from then). They are compared with fresh ngspice runs
    no fit saw: 64 off-grid points per arc (every coordinate > 1 % from every index of every grid),
    beyond-range points (0.5x the first index, 1.5x and 2x the last, on each axis and both), and the
    index points of the kit's shipped tt table. Error = (model - ngspice) / max(|ngspice|, 0.01 ns):
