@@ -362,3 +362,12 @@ def test_one_variable_lookups(name, x):
         assert float(lookup_1d(S1, Y1, x)) != pytest.approx(float(np.interp(x, S1, Y1)))     # np.interp clamps
     if name == "on an index":
         assert float(lookup_1d(S1, Y1, x)) == np.float32(Y1[2])
+
+
+@pytest.mark.parametrize("name, x", POINTS_1D, ids=[p[0] for p in POINTS_1D])
+def test_bilinear_lookup_of_a_single_row_or_column(name, x):
+    """models/bilinear.lookup on a table with one index on an axis (a 1 x n or n x 1 table): the 1-D rule on the
+    other axis, past its ends too."""
+    want = reference_1d(S1, Y1, x)
+    assert float(lookup(S1, [0.01], Y1[:, None], x, 0.5)) == pytest.approx(want, rel=2e-6)
+    assert float(lookup([0.01], S1, Y1[None, :], 0.5, x)) == pytest.approx(want, rel=2e-6)
