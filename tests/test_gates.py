@@ -173,3 +173,113 @@ def test_decide_keeps_the_set_s_order_and_releases_nothing_without_cells():
     d = decide(["b", "a"], [Verdict("release_worst", "a", 0.01, LIM, True, cell="a"),
                             Verdict("release_worst", "b", 0.01, LIM, True, cell="b")])
     assert d.kept == ["b", "a"]
+
+
+# ------------------------------------------------------------------ one item failing among many (issue 22)
+# Each check over several items: exactly one planted just past the limit (on each side of it, and for each term
+# of the verdict), every other just inside; the verdict names that item alone.
+
+TEN = [f"sky130_fd_sc_hd__x{k}" for k in range(10)]
+TERMS = list(TABLES) + ["default group", "no certified grid", "no validation runs"]
+
+
+def _with_default(cell, err):
+    """A release whose `when` group is clean (1 % everywhere) and whose default group is off by err at one point."""
+    r = _release(cell, (0.01,) * 4)
+    at = r.tables[0]
+    key = (at.arc.cell, at.arc.out, at.arc.pin, at.arc.sense)
+    cert = r.chosen.certificates[at.arc]
+    from piecegrid.models.bilinear import lookup
+    ref = {}
+    for t in TABLES:
+        pred = lookup(I1, I2, at.values[t], cert.slew, cert.load)
+        r_ = pred / 1.01
+        if t == "cell_fall":
+            r_[1] = pred[1] / (1 + err)
+        ref[t] = r_
+    r.defaults = {key: at}
+    r.default_certs = {key: Certificate({t: 0.0 for t in TABLES}, {t: (0, 0) for t in TABLES}, 3, cert.slew,
+                                        cert.load, ref)}
+    return r
+
+
+def _planted(cell, term, err):
+    if term in TABLES:
+        return _release(cell, tuple(err if t == term else 0.049 for t in TABLES))
+    if term == "default group":
+        return _with_default(cell, err)
+    r = _release(cell, (0.01,) * 4)
+    if term == "no certified grid":
+        r.chosen = None
+        r.tried[0].selection_worst = abs(err)
+        r.tried[0].certificates = {}
+    else:
+        r.chosen.certificates = {}
+    return r
+
+
+@pytest.mark.parametrize("sign", [+1, -1], ids=["table above ngspice", "table below ngspice"])
+@pytest.mark.parametrize("term", TERMS)
+def test_one_cell_of_ten_at_5_05_percent_is_left_out_alone(term, sign):
+    """The certificate over ten cells, one cell's validation error at 5.05 % (the table above ngspice, then below
+    it), the nine others at 4.9 % (their own side): that cell alone is left out, named, with its term."""
+    bad = TEN[6]
+    rel = {c: (_planted(c, term, sign * 0.0505) if c == bad else _release(c, (sign * 0.049,) * 4)) for c in TEN}
+    vs = cell_verdicts(rel)
+    assert [v.cell for v in vs if not v.met] == [bad]
+    d = decide(TEN, vs)
+    assert d.kept == [c for c in TEN if c != bad] and list(d.left_out) == [bad] and d.released
+    lines = d.lines()
+    assert len(lines) == 1 and lines[0].startswith("left out x6: release_worst")
+    v = next(v for v in vs if v.cell == bad)
+    if term in TABLES:
+        assert v.measured == pytest.approx(0.0505, rel=1e-4) and term in v.detail
+    elif term == "default group":
+        assert v.measured == pytest.approx(0.0505, rel=1e-4) and "default group" in v.detail and "cell_fall" in v.detail
+    elif term == "no certified grid":
+        assert "no size up to" in v.detail
+    else:
+        assert "no validation runs" in v.detail
+    assert all(v.measured == pytest.approx(0.049, rel=1e-4) for v in vs if v.cell != bad)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("table", TABLES)
+@pytest.mark.parametrize("kind", ["plain", "extracted"])
+def test_one_table_just_past_the_shipped_median_among_four(kind, table, sign):
+    """The shipped median per table: one table's median just past the bound (errors of one sign, then the other),
+    the other three just inside; that table alone misses and keeps the set out, named."""
+    b = targets.shipped_median(kind)
+    blocks = [_shipped(t, [sign * (b + 1e-3 if t == table else b - 1e-3)] * 3) for t in TABLES]
+    vs = shipped_verdicts(blocks, kind)
+    assert [v.where for v in vs if not v.met] == [table]
+    d = decide(["x"], vs)
+    assert [v.where for v in d.set_misses] == [table] and len(d.lines()) == 1 and table in d.lines()[0]
+
+
+@pytest.mark.parametrize("term", ["late", "early", "opposite edge"])
+def test_one_path_edge_of_six_failing_is_named_alone(term):
+    """Three paths, two input edges each: one edge's OpenSTA arrival just past the limit late, then early, or timed
+    on the opposite edge at one pin; the five others just inside (late and early): that edge alone misses."""
+    lim = targets.limit("timed_path")
+    paths = []
+    for k, name in enumerate(("p", "q", "r")):
+        for j, edge in enumerate(("rise", "fall")):
+            inside = 1 + (lim - 1e-4) * (1 if (k + j) % 2 else -1)
+            paths.append(_path(name, edge, inside, 1.0))
+    bad = {"late": _path("q", "fall", 1 + lim + 1e-4, 1.0), "early": _path("q", "fall", 1 - lim - 1e-4, 1.0),
+           "opposite edge": _path("q", "fall", 1.0, 1.0, [("^", "^"), ("v", "^")])}[term]
+    paths[3] = bad
+    vs = proof_verdicts(SimpleNamespace(paths=paths, dcalc=[("c", "A", "Y", "neg", "", _agree())]))
+    assert [v.where for v in vs if not v.met] == ["q fall"]
+    d = decide(["c"], vs)
+    assert len(d.lines()) == 1 and "timed_path q fall" in d.lines()[0]
+
+
+def test_one_dcalc_group_of_several_disagreeing_is_named():
+    groups = [("sky130_fd_sc_hd__x1", "A", "Y", "neg", "", _agree()), ("sky130_fd_sc_hd__x1", "B", "Y", "neg", "B", _agree()),
+              ("sky130_fd_sc_hd__x2", "A", "X", "pos", "", SimpleNamespace(agrees=False, table="fall_transition")),
+              ("sky130_fd_sc_hd__x3", "A", "Y", "neg", "", _agree())]
+    v = next(v for v in proof_verdicts(SimpleNamespace(paths=[_path("p", "rise", 1.0, 1.0)], dcalc=groups))
+             if v.gate == "dcalc")
+    assert not v.met and v.measured == 1 and "first: x2 A->X fall_transition" in v.detail

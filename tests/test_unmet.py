@@ -279,3 +279,51 @@ def test_a_copy_of_the_committed_reports_with_one_record_removed_fails(tmp_path)
     (copy / "gates-tt.json").unlink()
     with pytest.raises(PiecegridError, match="gates-tt.json: missing"):
         unmet.collect(copy)
+
+
+# ------------------------------------------------------------------ one item failing among many (issue 22)
+
+@pytest.mark.parametrize("sign", [+1, -1], ids=["later together", "earlier together"])
+def test_one_scene_edge_off_by_just_past_the_limit_is_the_one_row(tmp_path, sign):
+    """The scenes proof over three corners x two edges: one scene's arrival together off its arrival alone by just
+    past AGREE (later, then earlier), the five others by just inside it: that scene and edge alone disagree, and
+    `piecegrid unmet` lists it alone."""
+    from piecegrid.proofs.scenes import AGREE, SceneRow
+    rows = []
+    for k, scene in enumerate(("tt", "ss", "ff")):
+        for j, edge in enumerate(("rise", "fall")):
+            off = AGREE * (1.001 if (scene, edge) == ("ss", "fall") else 0.999) * (sign if k + j else -sign)
+            rows.append(SceneRow(scene, edge, 0.5 + 0.1 * k + off, 0.5 + 0.1 * k))
+    assert [(r.scene, r.edge) for r in rows if not r.agrees] == [("ss", "fall")]
+    reports, reg = _folder(tmp_path)
+    rec = json.loads((reports / "release.json").read_text())
+    rec["scenes"] = [{"scene": r.scene, "edge": r.edge, "together": r.together, "alone": r.alone, "agrees": r.agrees}
+                     for r in rows]
+    (reports / "release.json").write_text(json.dumps(rec))
+    got = unmet.collect(reports, reg)
+    assert [r.where for r in got] == ["scene ss fall"] and got[0].what == "OpenSTA scenes"
+
+
+def test_one_corner_s_record_missing_a_cell_is_the_one_row(tmp_path):
+    """Three corners x two netlist kinds of three cells; the ss extracted set's record lacks buf_1: one row, naming
+    that cell and set alone."""
+    register = QUIET_REGISTER.replace('cells = ["nand2_1"]', 'cells = ["nand2_1", "buf_1", "clkinv_8"]')
+    reports, reg = _folder(tmp_path, register)
+    for tag in SETS:
+        corner, _, kind = tag.partition("_")
+        rec = _gates(corner, kind or "plain")
+        rec["cells"] = ["nand2_1", "clkinv_8"] if tag == "ss_extracted" else ["nand2_1", "buf_1", "clkinv_8"]
+        (reports / f"gates-{tag}.json").write_text(json.dumps(rec))
+    got = unmet.collect(reports, reg)
+    assert [(r.what, r.where) for r in got] == [("cell buf_1 at ss extracted", "ss / extracted")]
+
+
+@pytest.mark.parametrize("gate", ["release_worst", "shipped_median", "timed_path", "dcalc"])
+def test_one_gate_missed_in_one_of_six_sets_names_that_set_and_item_alone(tmp_path, gate):
+    reports, reg = _folder(tmp_path)
+    miss = {"gate": gate, "where": "x", "measured": 0.0505 if gate != "dcalc" else 1.0,
+            "limit": 0.05 if gate != "dcalc" else 0.0, "met": False, "detail": "planted",
+            "cell": "sky130_fd_sc_hd__nand2_1" if gate == "release_worst" else None}
+    (reports / "gates-ff_extracted.json").write_text(json.dumps(_gates("ff", "extracted", [miss])))
+    got = unmet.collect(reports, reg)
+    assert [(r.what, r.where) for r in got] == [(f"{gate} (ff extracted)", "ff / extracted / x")]
