@@ -205,3 +205,88 @@ def test_opensta_cond_text_matches_when():
     assert dcalc.same_when("", "")
     assert not dcalc.same_when("(A2_N*B1)*B2", "A2_N&B1&!B2")
     assert not dcalc.same_when("B", "")
+
+
+# ------------------------------------------------------------------ one port past its limit among several (issue 22)
+
+LIMITS_TCL = """# piecegrid test (tests/test_proofs.py): every input port its own slew, one load
+read_liberty {{liberty}}
+read_verilog {{verilog}}
+link_design {{top}}
+set_input_transition {{slew_a}} [get_ports A]
+set_input_transition {{slew_b}} [get_ports B]
+set_load {{load}} [get_ports Y]
+report_check_types -max_slew -max_capacitance -violators
+puts "PIECEGRID_LIMITS_PORTS_DONE"
+"""
+
+
+def _limits_library(path, max_cap):
+    arc = """
+      timing () {{ related_pin : "{p}"; timing_sense : negative_unate;
+        cell_rise (t2x2) {{ index_1 ("0.01, 1"); index_2 ("0.001, 0.1"); values ("0.02, 0.3", "0.1, 0.4"); }}
+        cell_fall (t2x2) {{ index_1 ("0.01, 1"); index_2 ("0.001, 0.1"); values ("0.03, 0.2", "0.09, 0.35"); }}
+        rise_transition (t2x2) {{ index_1 ("0.01, 1"); index_2 ("0.001, 0.1"); values ("0.02, 0.9", "0.1, 1.0"); }}
+        fall_transition (t2x2) {{ index_1 ("0.01, 1"); index_2 ("0.001, 0.1"); values ("0.03, 0.7", "0.08, 0.8"); }}
+      }}"""
+    head = FIXTURE.read_text().split("cell (INV_X2)")[0].split("*/", 1)[1]
+    head = head.replace('library ("reference_text_inv_x2")', 'library ("piecegrid_test_limits")')
+    path.write_text(f"""/* piecegrid test: a made-up cell (tests/test_proofs.py), no cell of any kit */{head}
+  lu_table_template (t2x2) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2");
+    index_2 ("1, 2");
+  }}
+cell (piecegrid_test_nand) {{
+  area : 1;
+  pin (A) {{ direction : input; capacitance : 0.002; max_transition : 0.5; }}
+  pin (B) {{ direction : input; capacitance : 0.002; max_transition : 0.8; }}
+  pin (Y) {{ direction : output; function : "!(A&B)"; max_capacitance : {max_cap:g}; max_transition : 1.5;
+{arc.format(p="A")}{arc.format(p="B")}
+  }}
+}}
+}}
+""")
+    return path
+
+
+@pytest.mark.parametrize("case, slew_a, slew_b, load, flagged", [
+    ("all just inside", 0.4995, 0.7995, 0.0999, {}),
+    ("A just past", 0.5005, 0.7995, 0.0999, {"u1/A": {"max_slew"}}),
+    ("B just past", 0.4995, 0.8008, 0.0999, {"u1/B": {"max_slew"}}),
+    ("Y 1 fF past", 0.4995, 0.7995, 0.101, {"u1/Y": {"max_capacitance"}}),
+])
+def test_one_port_past_its_limit_among_three_is_flagged_alone(tmp_path, case, slew_a, slew_b, load, flagged):
+    """proofs/limits.parse on OpenSTA's report_check_types of a made-up two-input cell (max_transition 0.5 ns on A,
+    0.8 ns on B, max_capacitance 0.1 pF on Y): one port just past its own limit, the other two inside; that
+    pin alone is flagged, with its check."""
+    from piecegrid.proofs.limits import parse
+    from piecegrid.proofs.one_cell import run_sta
+    lib = _limits_library(tmp_path / "limits.lib", 0.1)
+    tcl = tmp_path / "limits_ports.tcl"
+    tcl.write_text(LIMITS_TCL)
+    text = run_sta(str(tcl), lib, "piecegrid_test_nand", ["A", "B"], ["Y"], "report_check_types",
+                   slew_a=slew_a, slew_b=slew_b, load=load)
+    assert parse(text) == flagged
+
+
+def test_opensta_leaves_a_load_under_1_ff_past_max_capacitance_unflagged(tmp_path, figures):
+    """Measured, not a property piecegrid chose: OpenSTA's report_check_types flags a load past max_capacitance only
+    from about 0.001 pF past it (0.02 pF limit: 0.0209 not flagged, 0.021 flagged; 0.1 pF: 0.1008 not, 0.101
+    flagged), while a slew 0.0005 ns past max_transition is flagged. So a release's max_capacitance stops a load
+    1 % past it only where max_capacitance is 0.1 pF or more. This test keeps the measurement current."""
+    from piecegrid.proofs.limits import parse
+    from piecegrid.proofs.one_cell import run_sta
+    tcl = tmp_path / "limits_ports.tcl"
+    tcl.write_text(LIMITS_TCL)
+    seen = {}
+    for cap, loads in ((0.02, (0.0209, 0.021)), (0.1, (0.1008, 0.101))):
+        lib = _limits_library(tmp_path / f"limits_{cap:g}.lib", cap)
+        for load in loads:
+            text = run_sta(str(tcl), lib, "piecegrid_test_nand", ["A", "B"], ["Y"], "report_check_types",
+                           slew_a=0.1, slew_b=0.1, load=load)
+            seen[(cap, load)] = "u1/Y" in parse(text)
+    assert seen == {(0.02, 0.0209): False, (0.02, 0.021): True, (0.1, 0.1008): False, (0.1, 0.101): True}
+    figures.append("OpenSTA report_check_types: a load 0.0009 pF past max_capacitance is not flagged "
+                   "(limits 0.02 and 0.1 pF), 0.001 pF past is")
