@@ -206,3 +206,33 @@ def test_extracted_library_against_the_shipped_tables(sample_cache, tmp_path_fac
         figures.append(f"extracted ({LIBRARY_METHOD}) library, {len(e)} points: {t} shipped median {100 * medians[t]:.1f} %")
     for t, m in medians.items():
         assert m <= 0.10, (t, m)
+
+
+# ------------------------------------------------------------------ one cell failing LVS among three (issue 22)
+
+LVS_CELLS = ["nand2_1", "buf_1", "clkinv_8"]
+
+
+@pytest.mark.parametrize("factor, fails", [(1.011, True), (0.989, True), (1.009, False), (0.991, False)],
+                         ids=["W 1.1 % wider", "W 1.1 % narrower", "W 0.9 % wider", "W 0.9 % narrower"])
+def test_one_cell_of_three_with_a_w_changed_fails_lvs_alone(tmp_path, factor, fails):
+    """LVS over three cells (the kit's plain netlists as layout, so Magic is not needed), one device's W of buf_1
+    changed by just past the setup's 1 % on each side (and just inside it): buf_1 alone fails, named, with the
+    property named; the two others pass."""
+    layout, reference = tmp_path / "layout.spice", tmp_path / "reference.spice"
+    texts = {c: kit.subckt(c).text for c in LVS_CELLS}
+    reference.write_text("\n".join(texts.values()))
+    changed = texts["buf_1"].splitlines()
+    i = next(k for k, ln in enumerate(changed) if ln.startswith("X") and "nfet" in ln)
+    changed[i] = re.sub(r"\bw=(\S+?)u\b", lambda m: f"w={float(m.group(1)) * factor:.10g}u", changed[i])
+    assert changed != texts["buf_1"].splitlines()
+    layout.write_text("\n".join([texts["nand2_1"], "\n".join(changed), texts["clkinv_8"]]))
+    failed = {}
+    for c in LVS_CELLS:
+        try:
+            lvs(kit.full_name(c), layout, reference, tmp_path / c)
+        except PiecegridError as exc:
+            failed[c] = str(exc)
+    assert list(failed) == (["buf_1"] if fails else [])
+    if fails:
+        assert "sky130_fd_sc_hd__buf_1" in failed["buf_1"] and "W/L" in failed["buf_1"]
