@@ -19,6 +19,8 @@ import pytest
 
 import piecegrid.certify
 import piecegrid.characterize
+import piecegrid.compare
+import piecegrid.design.compare
 import piecegrid.design.referee
 import piecegrid.gates
 import piecegrid.liberty.writer
@@ -429,13 +431,61 @@ def check_pin_power_spread(internal, swap):
     assert pp.spread == pytest.approx(0.5)
 
 
+# ------------------------------------------------------------------ reported worsts: endpoints of a design, study blocks
+
+def check_endpoint_worst(compare, swap):
+    """design/compare.EndpointDiff.stats: the worst difference by magnitude over the endpoints, and which; one
+    endpoint 30 ps later, another 50 ps earlier (the larger magnitude, negative), the rest within 5 ps."""
+    pins = ["out[0]", "out[1]", "out[2]", "out[3]"]
+    arr = np.array([0.004, 0.030, -0.002, -0.050])
+    if swap:
+        arr = np.array([0.004, -0.050, -0.002, 0.030])
+    d = compare.EndpointDiff(pins, arr, arr * 0.5, arr / 2.0)
+    med, worst, at = d.stats("arrival")
+    assert worst == pytest.approx(-0.050) and at == (pins[1] if swap else pins[3])
+
+
+def check_worst_point(compare, swap):
+    """compare.worst_point (the study report's worst point of a model): the block and the point of the largest
+    |error|; two blocks, 3 % and 6 % at their worst (one of them negative)."""
+    from piecegrid.compare import Block
+    def block(table, errs):
+        ref = np.ones(len(errs))
+        return Block(_arc(), table, "bilinear", 5, "log", "log", "offgrid", ref, ref, ref, ref * (1 + np.asarray(errs)))
+    a, b = block("cell_rise", [0.01, 0.03, -0.02]), block("cell_fall", [0.002, -0.06, 0.04])
+    wb, k = compare.worst_point(_pair(swap, a, b))
+    assert wb is b and k == 1
+    st = compare.stats(np.concatenate([a.err, b.err]))
+    assert st["worst"] == pytest.approx(0.06)
+
+
+def test_output_max_transition_is_the_header_s_and_inputs_take_the_least_reach():
+    """liberty/writer.cell_group: an output's max_transition is the header's (the value the max_capacitance search
+    holds the slower edge to: check_max_capacitance), whatever the release limits; an input's max_transition and
+    an output's max_capacitance are the release limits (CellRelease.limits, the least reach: check_limits)."""
+    from piecegrid.liberty.writer import Text, cell_group
+    arc = _arc("A", ())
+    cd = SimpleNamespace(name=CELL, area=1.0, leakage=[], pin_caps={"A": {"capacitance": 0.002, "rise_capacitance": 0.0021,
+                                                                         "fall_capacitance": 0.0019}},
+                         circ=SimpleNamespace(inputs=["A"], outputs=["Y"]), functions={"Y": "!A"},
+                         max_capacitance={"Y": 0.1}, measurer=SimpleNamespace(h=SimpleNamespace(max_transition=TARGET)))
+    t = Text()
+    cell_group(t, cd, {(CELL, "Y", "A", "negative_unate"): [_tables(arc)]}, limits={"A": {"max_transition": 1.65},
+                                                                                      "Y": {"max_capacitance": 0.11}})
+    text = t.text()
+    y = text[text.index('pin ("Y")'):]
+    a = text[text.index('pin ("A")'):text.index('pin ("Y")')]
+    assert "max_transition : 1.5;" in y and "max_capacitance : 0.11;" in y
+    assert "max_transition : 1.65;" in a
+
+
 # ------------------------------------------------------------------ the register of checks and their bugs
 
 M = {"writer": piecegrid.liberty.writer, "certify": piecegrid.certify, "characterize": piecegrid.characterize,
      "study": piecegrid.study, "clock_to_q": piecegrid.sequential.clock_to_q, "pin_caps": piecegrid.sequential.pin_caps,
      "gates": piecegrid.gates, "constraints": piecegrid.sequential.constraints,
      "pulse_width": piecegrid.sequential.pulse_width, "referee": piecegrid.design.referee,
-     "internal": piecegrid.power.internal}
+     "internal": piecegrid.power.internal, "design_compare": piecegrid.design.compare, "compare": piecegrid.compare}
 
 # check -> (module key, patches that plant a swapped min/max in a copy of that module)
 CHECKS = {
@@ -458,6 +508,8 @@ CHECKS = {
     check_widest: ("pulse_width", ["widest_min"]),
     check_side_vector: ("referee", ["side_vector_swapped"]),
     check_pin_power_spread: ("internal", ["spread_least"]),
+    check_endpoint_worst: ("design_compare", ["endpoint_least"]),
+    check_worst_point: ("compare", ["worst_point_least", "stats_least"]),
 }
 
 
