@@ -296,6 +296,60 @@ def check_release_where(certify, swap):
     assert r.where.startswith("A->Y") and "rise_transition at (0.3 ns" in r.where
 
 
+def check_selection_worst(certify, swap):
+    """Certifier._score_selection: the worst |error| over the selection points of every arc and table, and where
+    (it stands for a cell that no candidate certified: CellRelease.best and .where); two arcs, one 3 % at its
+    worst point, the other 7 % at its second point (fall_transition)."""
+    from piecegrid.models.bilinear import lookup
+    a, b = _arc("A", ()), _arc("B", ())
+    pts = [(0.05, 0.005), (0.5, 0.05)]
+    err = {a: {(0.05, 0.005): 0.03, (0.5, 0.05): 0.01}, b: {(0.05, 0.005): 0.02, (0.5, 0.05): 0.07}}
+    store = {}
+    for arc in (a, b):
+        def table_value(t, s, ld):
+            return float(BASE[list(I1).index(s), list(I2).index(ld)]) * (1 + 0.1 * t)
+
+        def ref_value(t, s, ld, arc=arc):
+            e = err[arc][(s, ld)] * (1.0 if t == 3 else 0.5)
+            return float(lookup(I1, I2, BASE * (1 + 0.1 * t), s, ld)) / (1 + e)
+        store.update(_store_for(arc, I1, I2, table_value, pts, ref_value))
+    c = _fake_certifier(certify, store)
+    cand = certify.Candidate(CELL, 3, "regular", "3x3", {x: {t: (I1, I2) for t in TABLES} for x in _pair(swap, a, b)})
+    cand.selection_points = {a: pts, b: pts}
+    c._score_selection(cand)
+    assert cand.selection_worst == pytest.approx(0.07, rel=1e-4)
+    assert cand.selection_where.startswith("B->Y") and "fall_transition at (0.5 ns, 0.05 pF)" in cand.selection_where
+
+
+def check_reach(certify, swap):
+    """Certifier._reach: per arc the largest factor past the last index up to which every reach point of every
+    table stays within the tolerance; here 1.1x and 1.25x hold (4 %), and at 1.5x one point of one table is 5.5 %
+    off (rise_transition at the corner of both axes), the others 1 %: the reach is 1.25 and its where names that
+    point. Two arcs: the other one holds every factor (reach 2.0)."""
+    from piecegrid.models.bilinear import lookup
+    short, far = _arc("A", ()), _arc("B", ())
+    ts, tf = _tables(short), _tables(far)
+    store = {}
+    for arc, at in ((short, ts), (far, tf)):
+        st = {}
+        for f, ps in certify.Certifier._reach_points(at).items():
+            for k, (s, ld) in enumerate(ps):
+                vals = []
+                for t in range(4):
+                    pred = float(lookup(I1, I2, BASE * (1 + 0.1 * t), s, ld))
+                    e = 0.04 if f < 1.5 else 0.01
+                    if arc == short and f == 1.5 and t == 2 and k == len(ps) - 1:
+                        e = 0.055
+                    vals.append(pred / (1 + e))
+                st[(float(s), float(ld))] = np.array(vals + [0.0, 0.0])
+        store[arc] = st
+    c = _fake_certifier(certify, store)
+    r = certify.CellRelease(CELL, None, _pair(swap, ts, tf), [])
+    c._reach({CELL: r})
+    assert r.reach[short] == 1.25 and r.reach[far] == 2.0
+    assert r.reach_where[short].startswith("5.5 % at 1.5x (1.5 ns, 0.15 pF)")
+
+
 def check_best(certify, swap):
     """CellRelease.best when no candidate certified: the one with the least validation worst (then the least
     selection worst); an unvalidated one only after every validated one."""
@@ -501,6 +555,8 @@ CHECKS = {
     check_certificate: ("certify", ["certificate_least", "certificate_where_least"]),
     check_release_where: ("certify", ["release_where_least_arc", "release_where_least_table", "overall_least"]),
     check_best: ("certify", ["best_worst_candidate"]),
+    check_selection_worst: ("certify", ["selection_where_least"]),
+    check_reach: ("certify", ["reach_least_table"]),
     check_held_out: ("certify", ["held_out_least"]),
     check_release_overview: ("study", ["overview_least"]),
     check_cell_verdict: ("gates", ["cell_verdict_least"]),
