@@ -283,3 +283,28 @@ def test_one_dcalc_group_of_several_disagreeing_is_named():
     v = next(v for v in proof_verdicts(SimpleNamespace(paths=[_path("p", "rise", 1.0, 1.0)], dcalc=groups))
              if v.gate == "dcalc")
     assert not v.met and v.measured == 1 and "first: x2 A->X fall_transition" in v.detail
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("bad", range(3))
+def test_one_arc_of_three_past_the_limit_is_named_in_its_cell_s_verdict(bad, sign):
+    """One cell, three timing groups (A with B high, A with B low, B): one group's validation error at 5.05 % (each
+    side), the others at 4.9 %: the cell misses, and its verdict's where names that group alone."""
+    arcs = [Arc("sky130_fd_sc_hd__x0", "A", "Y", "negative_unate", (("B", 1),)),
+            Arc("sky130_fd_sc_hd__x0", "A", "Y", "negative_unate", (("B", 0),)),
+            Arc("sky130_fd_sc_hd__x0", "B", "Y", "negative_unate", (("A", 1),))]
+    parts = [_release("sky130_fd_sc_hd__x0", (sign * (0.0505 if k == bad else 0.049),) * 4) for k in range(3)]
+    cand = Candidate("sky130_fd_sc_hd__x0", 3, "regular", "3x3_log_log", {a: {t: (I1, I2) for t in TABLES} for a in arcs})
+    tables = []
+    for arc, r in zip(arcs, parts):
+        at = r.tables[0]
+        cand.certificates[arc] = r.chosen.certificates[at.arc]
+        tables.append(ArcTables(arc, at.index_1, at.index_2, at.values))
+    rel = CellRelease("sky130_fd_sc_hd__x0", cand, tables, [cand])
+    (v,) = cell_verdicts({"sky130_fd_sc_hd__x0": rel})
+    assert not v.met and v.measured == pytest.approx(0.0505, rel=1e-4)
+    a = arcs[bad]
+    assert f"{a.pin}->{a.out} {a.sense} [{a.when}]" in v.detail
+    for k, other in enumerate(arcs):
+        if k != bad:
+            assert f"{other.pin}->{other.out} {other.sense} [{other.when}]" not in v.detail
