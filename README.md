@@ -711,7 +711,26 @@ ss slowest, ff fastest). The gates themselves (`tests/test_gates.py`) on made-up
 just inside and just past its limit on both sides, one cell, table, path edge or dcalc group failing
 among several, worst values in every order; `piecegrid unmet` (`tests/test_unmet.py`) on made-up
 records, each record removed or garbled, the register garbled, and the register's limits against the
-mission's words and the code's names. Extraction
+mission's words and the code's names. Min and max in both orders (`tests/test_minmax.py`, made-up
+inputs, A above B and then B above A; each also run on a copy of its module with a swapped min/max,
+`tests/minmax/*.patch`, and failing there): the default timing group (writer envelope, the release's
+`certify.largest`, the worst vector first, the shipped comparison's reference), `max_capacitance` over
+edges, slews and arcs (combinational and flip-flop) and the output's `max_transition` it is held to, pin
+rise/fall capacitance over side vectors and other-pin levels with `capacitance` their mean (the kit's: its
+1311 tt input pins counted), the release limits' least reach, the reach itself, the certificate's worst
+and where, `CellRelease.best`, `.worst` and `.where`, the selection worst, the held-out worst,
+`release_overview`'s worst, `release_worst` recomputed, the enable constraint's larger side,
+`min_pulse_width`'s wider capture, the referee's side vector (max for setup, min for hold), the input-pin
+power spread, a design's worst endpoint and the study's worst point. Every lookup off the grid
+(`tests/test_interpolation.py`, a made-up 4x5 table with four different corners, not a plane: off the grid
+in both axes, in the last interval of each, past each end, on an index): bilinear (single and double
+precision) against the reference text's rule and OpenSTA's `report_dcalc`, spline on log and linear axes,
+K1 + K2 x Load, piecewise linear, the surrogate, the placement's dense surface, every 1-D table (read as
+OpenSTA's `Table1::findValue`, no longer clamped by `np.interp`). One item failing among many, on each
+side of its limit: ten cells with one at 5.05 % for each term of `release_worst`, one timing group of
+three, one table per shipped median, one path edge of six, one dcalc group, one scene edge just past
+2e-6 ns, one set's record missing a cell or missing a gate, one port past its limit in OpenSTA, one
+library of three in `piecegrid check`, one cell of three under LVS with W 1.1 % off. Extraction
 (`tests/test_extract.py`): nand2_1 extracted by Magic both ways, Netgen LVS clean, a planted W/L or
 wiring change caught by LVS, the R flow's capacitance corrected, the same DC drive as the plain netlist;
 and the whole cell set extracted with the library's method, characterised from fresh runs and compared
