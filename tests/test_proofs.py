@@ -290,3 +290,32 @@ def test_opensta_leaves_a_load_under_1_ff_past_max_capacitance_unflagged(tmp_pat
     assert seen == {(0.02, 0.0209): False, (0.02, 0.021): True, (0.1, 0.1008): False, (0.1, 0.101): True}
     figures.append("OpenSTA report_check_types: a load 0.0009 pF past max_capacitance is not flagged "
                    "(limits 0.02 and 0.1 pF), 0.001 pF past is")
+
+
+@pytest.mark.parametrize("missing_in", ["tt", "ss", "ff"])
+def test_three_corner_read_with_one_library_missing_a_cell_names_that_corner_alone(tmp_path, missing_in):
+    """The scenes proof over three corners' libraries (cuts of the kit's shipped tt, ss and ff Liberty holding
+    buf_1 and clkinv_1), one corner's without buf_1, which the path uses: refused before OpenSTA runs, naming
+    that corner's library alone."""
+    from types import SimpleNamespace
+    from piecegrid import kit
+    from piecegrid.liberty.reader import cut_cell, header_text
+    from piecegrid.logic import Arc
+    from piecegrid.proofs.paths import PathSpec, Stage
+    from piecegrid.proofs.scenes import scenes_proof
+    libs = {}
+    for corner in ("tt", "ss", "ff"):
+        path = kit.shipped_liberty(corner)
+        keep = ["sky130_fd_sc_hd__clkinv_1"] + ([] if corner == missing_in else ["sky130_fd_sc_hd__buf_1"])
+        text = path.read_text()
+        out = tmp_path / f"{corner}.lib"
+        out.write_text(header_text(path).rstrip()[:-1] + "".join(cut_cell(text, c) for c in keep) + "\n}\n")
+        libs[corner] = out
+    cd = SimpleNamespace(name="sky130_fd_sc_hd__buf_1", circ=SimpleNamespace(outputs=["X"], inputs=["A"]),
+                         arcs=[Arc("sky130_fd_sc_hd__buf_1", "A", "X", "positive_unate", ())])
+    spec = PathSpec("two_buffers", (Stage("buf_1", "A"), Stage("buf_1", "A")), slew=0.1, load=0.01)
+    with pytest.raises(PiecegridError) as exc:
+        scenes_proof(libs, spec, {cd.name: cd})
+    message = str(exc.value)
+    assert f"the {missing_in} library ({missing_in}.lib) lacks sky130_fd_sc_hd__buf_1" in message
+    assert all(f"the {c} library" not in message for c in libs if c != missing_in)

@@ -8,6 +8,7 @@ The path's agreement with ngspice at each corner is the path proof of that corne
 
 from __future__ import annotations
 
+import re
 import shutil
 import tempfile
 from dataclasses import dataclass
@@ -43,9 +44,22 @@ def _library_name(path: Path) -> str:
     raise PiecegridError(f"{path}: no library group")
 
 
+def _cell_names(path: Path) -> set:
+    return set(re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', Path(path).read_text(), re.M))
+
+
 def scenes_proof(libraries: dict[str, Path], spec: PathSpec, cells: dict, sides=None) -> list[SceneRow]:
-    """libraries: scene name (corner) -> release Liberty; cells: CellData of the path's cells (pins, sides)."""
+    """libraries: scene name (corner) -> release Liberty; cells: CellData of the path's cells (pins, sides).
+    A library that lacks a cell of the path is refused first, naming its scene: read together with libraries
+    that hold it, OpenSTA gave no warning (measured: a cut of the kit's ss Liberty without buf_1, read with the
+    tt and ff cuts that hold it; which tables it then timed the ss scene with was not looked into), and read
+    alone it names the missing module but not the scene (tests/test_proofs.py)."""
     c = build(spec, cells, sides)
+    needed = sorted({i.cell for i in c.insts})
+    lacking = [f"the {name} library ({Path(p).name}) lacks {', '.join(x for x in needed if x not in held)}"
+               for name, p in libraries.items() for held in [_cell_names(p)] if any(x not in held for x in needed)]
+    if lacking:
+        raise PiecegridError(f"OpenSTA scenes {', '.join(libraries)} on path {spec.name}: " + "; ".join(lacking))
     with tempfile.TemporaryDirectory(prefix="piecegrid-scenes-") as tmp:
         folder = Path(tmp)
         vpath = folder / f"{spec.name}.v"
