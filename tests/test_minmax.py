@@ -25,11 +25,15 @@ import piecegrid.design.referee
 import piecegrid.gates
 import piecegrid.liberty.writer
 import piecegrid.power.internal
+import piecegrid.power.report
+import piecegrid.proofs.dcalc
+import piecegrid.report
 import piecegrid.sequential.clock_to_q
 import piecegrid.sequential.constraints
 import piecegrid.sequential.pin_caps
 import piecegrid.sequential.pulse_width
 import piecegrid.study
+import piecegrid.unmet
 from piecegrid.characterize import TABLES, ArcTables
 from piecegrid.logic import Arc
 
@@ -533,13 +537,118 @@ def test_output_max_transition_is_the_header_s_and_inputs_take_the_least_reach()
     assert "max_transition : 1.65;" in a
 
 
+# ------------------------------------------------------------------ reported in the study's and the proofs' reports
+
+def check_release_section(report, swap):
+    """report.release_section: a cell's 'reach' the least over its arcs (1.1x of 1.1 and 1.5), and for a cell no
+    size certified, the best 9x9 named as the reason: the least selection worst (6 % of 6 and 8 %)."""
+    import piecegrid.certify as certify
+    far, near = _arc("A", ()), _arc("B", ())
+    def cand(label, sel):
+        return certify.Candidate(CELL, 9, "regular", label, {}, selection_worst=sel, selection_where=f"at {label}")
+    good, bad = cand("9x9_log_log", 0.06), cand("9x9_uniform_log", 0.08)
+    r = certify.CellRelease(CELL, None, [], _pair(swap, good, bad))
+    r.reach = dict(_pair(swap, (far, 1.5), (near, 1.1)))
+    text = report.release_section({CELL: r})
+    row = next(line for line in text.splitlines() if line.startswith("| nand2_1 |"))
+    assert "| 1.1x |" in row
+    assert "the best 9x9 (9x9_log_log): selection runs 6.00 % at at 9x9_log_log" in text
+
+
+def check_shipped_section(report, swap):
+    """report.shipped_section: per table (and per cell and table) the worst |error| over the blocks, 9 % of
+    blocks at 4 % and -9 %."""
+    from piecegrid.compare import Block
+    def block(errs):
+        ref = np.ones(len(errs))
+        return Block(_arc(), "cell_rise", "shipped", 7, "shipped", "shipped", "shipped", ref, ref, ref, ref * (1 + np.asarray(errs)))
+    text = report.shipped_section(_pair(swap, block([0.01, 0.04]), block([-0.09, 0.02])), False)
+    row = next(line for line in text.splitlines() if line.startswith("| cell_rise |"))
+    assert row.split("|")[5].strip() == report._f(0.09)
+
+
+def check_power_shipped_worst(power_report, swap):
+    """power/report.shipped_section: per cell and table the worst |error| and at the heaviest load the worst edge,
+    and the pooled worst; two cells, one 12 % at one point of rise_power (heaviest load), the other 7 %."""
+    def row(cell, table, worst, where):
+        e = np.full((7, 7), 0.01)
+        e[where] = worst
+        return SimpleNamespace(cell=cell, table=table, errors=e.ravel())
+    cells = {"sky130_fd_sc_hd__a": None, "sky130_fd_sc_hd__b": None}
+    rows = [row("sky130_fd_sc_hd__a", "rise_power", -0.12, (3, 6)), row("sky130_fd_sc_hd__a", "fall_power", 0.02, (0, 0)),
+            row("sky130_fd_sc_hd__a", "cycle", 0.03, (1, 1)), row("sky130_fd_sc_hd__b", "rise_power", 0.07, (2, 2)),
+            row("sky130_fd_sc_hd__b", "fall_power", 0.05, (6, 6)), row("sky130_fd_sc_hd__b", "cycle", 0.04, (1, 1))]
+    if swap:
+        rows = rows[::-1]
+    out = power_report.shipped_section(SimpleNamespace(cells=cells), rows)
+    a = next(x for x in out if x.startswith("| a |"))
+    b = next(x for x in out if x.startswith("| b |"))
+    pooled = next(x for x in out if x.startswith("| pooled |"))
+    assert a.split("|")[3].strip() == "1.0 / 12.0" and a.split("|")[6].strip() == "12.0"
+    assert b.split("|")[3].strip() == "1.0 / 7.0" and b.split("|")[6].strip() == "5.0"
+    assert pooled.split("|")[3].strip() == "1.0 / 12.0" and pooled.split("|")[6].strip() == "12.0"
+
+
+def check_stale_reason(unmet, swap):
+    """unmet._stale_reason: a report older than two changes is named stale by the newer of them."""
+    changes = [{"commit": "aaaaaaa", "date": "2026-12-17T10:00Z", "what": "older change"},
+               {"commit": "bbbbbbb", "date": "2026-12-17T12:00Z", "what": "newer change"}]
+    why = unmet._stale_reason("study-tt.md", "2026-12-17T09:00Z", {"change": _pair(swap, *changes)})
+    assert why.startswith("older than bbbbbbb (2026-12-17T12:00Z): newer change")
+
+
+def check_overview_shipped_worst(study, swap):
+    """study.release_overview: 'shipped worst' of a table the largest |error| over its shipped points (30 % of
+    points at 10 %, -30 % and 20 %)."""
+    from piecegrid.compare import Block
+    from piecegrid.gates import Decision, Verdict
+    ref = np.ones(3)
+    errs = np.array(_pair(swap, 0.10, -0.30) + [0.20])
+    blocks = [Block(_arc(), "cell_rise", "shipped", 7, "shipped", "shipped", "shipped", ref, ref, ref, ref * (1 + errs))]
+    vs = [Verdict("shipped_median", "cell_rise", 0.2, 0.25, True, "3 points")]
+    r = SimpleNamespace(ch=SimpleNamespace(corner=SimpleNamespace(name="tt"), kind="plain"),
+                        record={"ngspice_points_used": 1}, verdicts=vs, blocks=blocks,
+                        decision=Decision(["a"], ["a"]), release_path=Path("x.lib"))
+    text = study.release_overview([r], 60.0, 2)
+    row = next(line for line in text.splitlines() if line.startswith("| tt | plain | cell_rise"))
+    assert row.split("|")[5].strip() == "30.0 %"
+
+
+def check_dcalc_worst(dcalc, swap):
+    """proofs/dcalc.compare: a timing group's worst |piecegrid - OpenSTA| over the queries (3e-7 ns of 1e-7 and
+    3e-7), and proofs/run.summary_section's worst over the groups."""
+    from piecegrid.liberty.reader import Table, Timing
+    import piecegrid.proofs.run as run
+    tab = Table(I1, I2, BASE)
+    timing = Timing("Y", "A", "negative_unate", "", {"cell_rise": tab, "rise_transition": tab})
+    pts = _pair(swap, (0.05, 0.005), (0.5, 0.05))
+    off = {(0.05, 0.005): 1e-7, (0.5, 0.05): 3e-7}
+    dc = []
+    for s, ld in pts:
+        v = float(lookup_f(s, ld)) + off[(s, ld)]
+        dc.append(dcalc.Dcalc(s, ld, "v", "^", v, v, f"{v:.6f}", f"{v:.6f}", "negative_unate", ""))
+    a, slew = dcalc.compare(dc, timing)
+    assert a.table == "cell_rise" and a.worst_diff == pytest.approx(3e-7, rel=1e-2)
+    assert slew.worst_diff == pytest.approx(3e-7, rel=1e-2)
+    other = SimpleNamespace(worst_diff=1e-7, n=1, equal=1, within=1, agrees=True, table="cell_rise", beyond=0)
+    p = run.Proofs(dcalc=[("c", "A", "Y", "negative_unate", "", x) for x in _pair(swap, a, other)])
+    assert "worst |diff| 3e-07 ns" in run.summary_section(p)
+
+
+def lookup_f(s, ld):
+    from piecegrid.models.bilinear import lookup
+    return lookup(I1, I2, BASE, s, ld)
+
+
 # ------------------------------------------------------------------ the register of checks and their bugs
 
 M = {"writer": piecegrid.liberty.writer, "certify": piecegrid.certify, "characterize": piecegrid.characterize,
      "study": piecegrid.study, "clock_to_q": piecegrid.sequential.clock_to_q, "pin_caps": piecegrid.sequential.pin_caps,
      "gates": piecegrid.gates, "constraints": piecegrid.sequential.constraints,
      "pulse_width": piecegrid.sequential.pulse_width, "referee": piecegrid.design.referee,
-     "internal": piecegrid.power.internal, "design_compare": piecegrid.design.compare, "compare": piecegrid.compare}
+     "internal": piecegrid.power.internal, "design_compare": piecegrid.design.compare, "compare": piecegrid.compare,
+     "report": piecegrid.report, "power_report": piecegrid.power.report, "unmet": piecegrid.unmet,
+     "dcalc": piecegrid.proofs.dcalc}
 
 # check -> (module key, patches that plant a swapped min/max in a copy of that module)
 CHECKS = {
@@ -566,6 +675,12 @@ CHECKS = {
     check_pin_power_spread: ("internal", ["spread_least"]),
     check_endpoint_worst: ("design_compare", ["endpoint_least"]),
     check_worst_point: ("compare", ["worst_point_least", "stats_least"]),
+    check_release_section: ("report", ["report_reach_greatest", "report_best9_worst"]),
+    check_shipped_section: ("report", ["report_shipped_least"]),
+    check_power_shipped_worst: ("power_report", ["power_worst_least", "power_heavy_least"]),
+    check_stale_reason: ("unmet", ["stale_oldest_change"]),
+    check_overview_shipped_worst: ("study", ["overview_shipped_least"]),
+    check_dcalc_worst: ("dcalc", ["dcalc_worst_least"]),
 }
 
 
