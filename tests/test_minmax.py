@@ -354,6 +354,19 @@ def check_reach(certify, swap):
     assert r.reach_where[short].startswith("5.5 % at 1.5x (1.5 ns, 0.15 pF)")
 
 
+def check_worth_running(certify, swap):
+    """Certifier._worth_running: of a cell's optimised candidates none predicted within PROMISE x the tolerance,
+    the one predicted best (least) gets the runs (at the last size even past the tolerance)."""
+    tol = certify.RELEASE_TOLERANCE
+    def cand(mode, predicted):
+        return certify.Candidate(CELL, 9, mode, f"9x9 optimised {mode}", {}, predicted=predicted)
+    better, worse = cand("per arc", 0.97 * tol), cand("per output", 0.99 * tol)
+    picked = certify.Certifier._worth_running(_pair(swap, better, worse), last=False)
+    assert picked == [better]
+    far_better, far_worse = cand("per arc", 1.3 * tol), cand("per table", 1.6 * tol)
+    assert certify.Certifier._worth_running(_pair(swap, far_better, far_worse), last=True) == [far_better]
+
+
 def check_best(certify, swap):
     """CellRelease.best when no candidate certified: the one with the least validation worst (then the least
     selection worst); an unvalidated one only after every validated one."""
@@ -662,8 +675,10 @@ CHECKS = {
     check_flop_pin_caps: ("pin_caps", ["flop_pin_cap_min"]),
     check_limits: ("certify", ["limits_greatest_reach"]),
     check_certificate: ("certify", ["certificate_least", "certificate_where_least"]),
-    check_release_where: ("certify", ["release_where_least_arc", "release_where_least_table", "overall_least"]),
+    check_release_where: ("certify", ["release_where_least_arc", "release_where_least_table", "overall_least",
+                                      "validation_worst_least"]),
     check_best: ("certify", ["best_worst_candidate"]),
+    check_worth_running: ("certify", ["worth_running_worst_predicted"]),
     check_selection_worst: ("certify", ["selection_where_least"]),
     check_reach: ("certify", ["reach_least_table"]),
     check_held_out: ("certify", ["held_out_least"]),
