@@ -718,10 +718,11 @@ inputs, A above B and then B above A; each also run on a copy of its module with
 edges, slews and arcs (combinational and flip-flop) and the output's `max_transition` it is held to, pin
 rise/fall capacitance over side vectors and other-pin levels with `capacitance` their mean (the kit's: its
 1311 tt input pins counted), the release limits' least reach, the reach itself, the certificate's worst
-and where, `CellRelease.best`, `.worst` and `.where`, the selection worst, the held-out worst,
-`release_overview`'s worst, `release_worst` recomputed, the enable constraint's larger side,
-`min_pulse_width`'s wider capture, the referee's side vector (max for setup, min for hold), the input-pin
-power spread, a design's worst endpoint and the study's worst point. Every lookup off the grid
+and where, `CellRelease.best`, `.worst` and `.where`, the selection worst, the candidate that gets runs,
+the held-out worst, `release_overview`'s worst and shipped worst, `release_worst` recomputed, the enable
+constraint's larger side, `min_pulse_width`'s wider capture, the referee's side vector (max for setup, min
+for hold), the input-pin power spread, a design's worst endpoint, the study's worst point, the reports'
+reach, best 9x9, shipped and power worsts, dcalc's worst |diff| and a stale report's newest change. Every lookup off the grid
 (`tests/test_interpolation.py`, a made-up 4x5 table with four different corners, not a plane: off the grid
 in both axes, in the last interval of each, past each end, on an index): bilinear (single and double
 precision) against the reference text's rule and OpenSTA's `report_dcalc`, spline on log and linear axes,
@@ -729,8 +730,10 @@ K1 + K2 x Load, piecewise linear, the surrogate, the placement's dense surface, 
 OpenSTA's `Table1::findValue`, no longer clamped by `np.interp`). One item failing among many, on each
 side of its limit: ten cells with one at 5.05 % for each term of `release_worst`, one timing group of
 three, one table per shipped median, one path edge of six, one dcalc group, one scene edge just past
-2e-6 ns, one set's record missing a cell or missing a gate, one port past its limit in OpenSTA, one
-library of three in `piecegrid check`, one cell of three under LVS with W 1.1 % off. Extraction
+2e-6 ns, one corner's library missing a path's cell in the scenes proof, one set's record missing a cell
+or missing a gate, one port past its limit in OpenSTA (which leaves a load under 0.001 pF past
+max_capacitance unflagged, measured), one library of three in `piecegrid check`, one cell of three under
+LVS with W 1.1 % off. Extraction
 (`tests/test_extract.py`): nand2_1 extracted by Magic both ways, Netgen LVS clean, a planted W/L or
 wiring change caught by LVS, the R flow's capacitance corrected, the same DC drive as the plain netlist;
 and the whole cell set extracted with the library's method, characterised from fresh runs and compared
