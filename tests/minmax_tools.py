@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import importlib
 import importlib.util
+import os
 import shutil
 import subprocess
 import sys
@@ -37,7 +38,9 @@ def mutant(module: str, name: str, tmp: Path):
     shutil.copyfile(src, copy)
     if shutil.which("git") is None:
         raise AssertionError("git is not on PATH: the deliberate test bug cannot be applied")
-    r = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=tmp, capture_output=True, text=True)
+    # outside any repository: git apply patches the files under cwd (a ceiling keeps it from finding one above)
+    env = {**os.environ, "GIT_CEILING_DIRECTORIES": str(Path(tmp).resolve().parent)}
+    r = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=tmp, capture_output=True, text=True, env=env)
     if r.returncode != 0:
         raise AssertionError(f"{patch.name} no longer applies to {rel}: {r.stderr.strip()}")
     if copy.read_text() == src.read_text():
