@@ -19,18 +19,18 @@ PATCHES = HERE / "minmax"
 HEAD = "deliberate test bug"
 
 
-def patch_file(name: str) -> Path:
-    p = PATCHES / f"{name}.patch"
+def patch_file(name: str, folder: Path = PATCHES) -> Path:
+    p = folder / f"{name}.patch"
     text = p.read_text()
     if not text.lower().startswith(HEAD):
         raise AssertionError(f"{p}: its first line must say it is a {HEAD}")
     return p
 
 
-def mutant(module: str, name: str, tmp: Path):
+def mutant(module: str, name: str, tmp: Path, folder: Path = PATCHES):
     """The module `module` (e.g. piecegrid.certify) with tests/minmax/<name>.patch applied to a copy in `tmp`,
     imported as <module>__minmax_<name>_<random> (so relative imports still resolve inside piecegrid)."""
-    patch = patch_file(name)
+    patch = patch_file(name, folder)
     src = Path(importlib.import_module(module).__file__).resolve()
     rel = src.relative_to(REPO)
     copy = tmp / rel

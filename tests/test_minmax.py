@@ -727,6 +727,18 @@ def test_a_swapped_min_max_is_caught(check, name, tmp_path, monkeypatch):
                 _run(check, bad, swap, mp)
 
 
+def test_a_patch_that_no_longer_applies_or_says_nothing_fails(tmp_path):
+    folder = tmp_path / "patches"
+    folder.mkdir()
+    good = (PATCHES / "envelope_min.patch").read_text()
+    (folder / "stale.patch").write_text(good.replace("-    values = {name: np.max(", "-    values = {name: np.amax("))
+    with pytest.raises(AssertionError, match="no longer applies"):
+        mutant("piecegrid.liberty.writer", "stale", tmp_path / "a", folder)
+    (folder / "silent.patch").write_text(good.split("\n", 1)[1])
+    with pytest.raises(AssertionError, match="deliberate test bug"):
+        mutant("piecegrid.liberty.writer", "silent", tmp_path / "b", folder)
+
+
 def test_every_patch_is_used():
     used = {n for _, n in BUGS}
     assert {p.stem for p in PATCHES.glob("*.patch")} == used
