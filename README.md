@@ -733,7 +733,9 @@ three, one table per shipped median, one path edge of six, one dcalc group, one 
 2e-6 ns, one corner's library missing a path's cell in the scenes proof, one set's record missing a cell
 or missing a gate, one port past its limit in OpenSTA (which leaves a load under 0.001 pF past
 max_capacitance unflagged, measured), one library of three in `piecegrid check`, one cell of three under
-LVS with W 1.1 % off. Extraction
+LVS with W 1.1 % off. No check runs over several clocks (a design's SDC has one, and a sequential cell
+with more than one clock is refused: `grep` of piecegrid/design, proofs and checks finds no loop over
+clocks), so there is no such case to plant. Extraction
 (`tests/test_extract.py`): nand2_1 extracted by Magic both ways, Netgen LVS clean, a planted W/L or
 wiring change caught by LVS, the R flow's capacitance corrected, the same DC drive as the plain netlist;
 and the whole cell set extracted with the library's method, characterised from fresh runs and compared
