@@ -1,4 +1,4 @@
-"""Command line: `piecegrid characterize`, `study`, `check`, `extract`, `coverage`, `design`, `unmet`.
+"""Command line: `piecegrid characterize`, `study`, `check`, `verify`, `extract`, `coverage`, `design`, `unmet`.
 
 Any failure the user can act on (unknown cell, missing kit or tool, malformed
 Liberty, a failed or unmeasurable ngspice run) is printed as one line naming the
@@ -338,6 +338,30 @@ def parser() -> argparse.ArgumentParser:
     u.add_argument("--register", type=Path, default=None,
                    help="register of targets (default: piecegrid/targets.toml)")
 
+    f = sub.add_parser("verify", help="a Liberty (any: piecegrid's, the kit's shipped one) against fresh ngspice runs",
+                       description="Compare the timing tables (both edges, timing_sense), output internal_power "
+                                   "tables and flip-flop clock->Q, setup and hold tables of CELLS in LIB with fresh "
+                                   "ngspice runs of piecegrid's own decks, at the tables' index points and at the "
+                                   "centre of every index cell; print the worst error per cell, arc and table, where "
+                                   "it is, and exit 1 when one is over its limit (piecegrid/targets.toml: "
+                                   "release_worst for times, internal_power for energies).")
+    f.add_argument("liberty", type=Path, metavar="LIB", help="the Liberty file to check")
+    f.add_argument("--cells", type=_cells, required=True,
+                   help="comma-separated cells of LIB to check (the sky130_fd_sc_hd__ prefix is optional)")
+    f.add_argument("--points", choices=("both", "index", "off"), default="both",
+                   help="index: the tables' index points; off: the centre of every index cell; both (default)")
+    f.add_argument("--report", type=Path, default=None,
+                   help="also write the table (markdown, its first line naming this run) to this file")
+    f.add_argument("--corner", default=None, help="corner whose models, supply, temperature and thresholds the runs "
+                                                  "use: tt (default), ss or ff")
+    f.add_argument("--netlist", type=Path, default=None,
+                   help="SPICE file of the cells' subckts the runs simulate (default: the kit's plain netlists; e.g. "
+                        "the Magic extraction LIB was characterised on)")
+    f.add_argument("-j", "--jobs", type=_jobs, default=cores(), help="ngspice processes at once (default: %(default)s)")
+    f.add_argument("--cache", type=Path, default=Path("build/cache"), help="result cache folder (default: %(default)s)")
+    f.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
+    f.add_argument("--quiet", action="store_true", help="no progress bars")
+
     k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files",
                        description="Have OpenSTA read each Liberty file (no error, no warning, every cell) and Yosys "
                                    "import it and map small designs with it.")
@@ -660,6 +684,37 @@ def cmd_unmet(args) -> int:
     return 0
 
 
+def cmd_verify(args) -> int:
+    from .liberty.writer import write_atomic
+    from .provenance import this_run, with_header
+    from .verify import Verifier
+    args.corner = args.corner or "tt"
+    if not args.liberty.is_file():
+        raise PiecegridError(f"Liberty not found: {args.liberty}")
+    if args.netlist is not None and not args.netlist.is_file():
+        raise PiecegridError(f"--netlist {args.netlist}: no such file")
+    if args.report is not None:
+        _writable_dir(args.report.parent, "--report")
+    run = this_run()
+    v = Verifier(args.cells, args.corner, None, args.netlist)
+    from .verify import read_cells
+    read_cells(args.liberty, v.names)                 # every cell asked is in LIB, before any simulation
+    if not args.no_cache:
+        _writable_dir(args.cache, "--cache")
+    v.runner = v.ch.runner = _runner(args)
+    report = v.check(args.liberty, args.points)
+    text = report.text()
+    print(text, end="")
+    if args.report is not None:
+        write_atomic(args.report, with_header(text, run))
+        print(f"wrote {args.report}")
+    if report.failed:
+        print(f"piecegrid verify: {len(report.failed)} of {len(report.findings)} tables over their limit",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def cmd_check(args) -> int:
     check_libraries(args.liberty)
     return 0
@@ -680,7 +735,7 @@ def main(argv=None) -> int:
         with interrupt.handling():
             return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check,
                     "extract": cmd_extract, "coverage": cmd_coverage, "design": cmd_design,
-                    "unmet": cmd_unmet}[args.command](args)
+                    "unmet": cmd_unmet, "verify": cmd_verify}[args.command](args)
     except PiecegridError as exc:
         print(f"piecegrid: error: {one_line(exc)}", file=sys.stderr)
         return 1

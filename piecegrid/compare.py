@@ -147,11 +147,6 @@ def worst_point(blocks: list[Block]) -> tuple[Block, int]:
     return best, where
 
 
-def transposed(at: ArcTables) -> ArcTables:
-    """The fault of a writer that swaps index_1 and index_2: values transposed, indices kept."""
-    return ArcTables(at.arc, at.index_1, at.index_2, {t: np.asarray(v).T.copy() for t, v in at.values.items()})
-
-
 def worst_bilinear(at: ArcTables, ev: Evals) -> dict:
     """Per table: the worst |relative error| of the table's bilinear lookup against ngspice at ev's points."""
     out = {}

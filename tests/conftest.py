@@ -8,6 +8,7 @@ checks ngspice results of this very commit.
 from __future__ import annotations
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,8 @@ from piecegrid.runner import Runner, cores
 SAMPLE_CELLS = ["clkinv_8", "nand2_1", "fa_1", "buf_1"]
 SAMPLE_GRID = Grid(5, "log", "log")
 REPO = Path(__file__).resolve().parent.parent
+if str(REPO) not in sys.path:          # tests.faults and tests.reference: the tests' own modules
+    sys.path.insert(0, str(REPO))
 SHARED = REPO.parent / "shared"
 
 
@@ -182,3 +185,30 @@ def pytest_collection_modifyitems(config, items):
             m = misses[mark.args[0]]
             item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
                                               reason=f"listed miss '{m['id']}': {m['what']}; measured {m['measured']}"))
+
+
+# ------------------------------------------------------------------ piecegrid verify on the CI sample and flop
+# One Verifier a session for each: its runs are those of the fixtures above (the same decks, so the cache serves
+# them), and each distinct point is run once however many libraries (planted copies) it checks.
+
+@pytest.fixture(scope="session")
+def sample_verifier(sample, sample_cache):
+    from piecegrid.verify import Verifier
+    return Verifier(SAMPLE_CELLS, "tt", Runner(sample_cache, jobs=cores(), progress=False))
+
+
+@pytest.fixture(scope="session")
+def sample_verified(sample, sample_verifier):
+    """`piecegrid verify` of the sample's own library at its index points (the unplanted, unpatched library)."""
+    return sample_verifier.check(sample[2], "index")
+
+
+@pytest.fixture(scope="session")
+def flop_verifier(flop, sample_cache):
+    from piecegrid.verify import Verifier
+    return Verifier([FLOP], "tt", Runner(sample_cache, jobs=cores(), progress=False), flop[2], kind="extracted")
+
+
+@pytest.fixture(scope="session")
+def flop_verified(flop, flop_verifier):
+    return flop_verifier.check(flop[3], "index")

@@ -133,14 +133,20 @@ def plant(tmp_path, path, text):
 
 
 def test_planted_rise_fall_swap_and_energy_unit(sample, offgrid_runs, tmp_path, figures):
+    """Deliberate test faults (tests/faults/data.py) in one internal_power group of a copy of the library."""
+    from tests.faults import data
     ch, _, path = sample
     vdd = ch.header.nom_voltage
     cell, out, pin = kit.full_name("nand2_1"), "Y", "A"
     before = {(f.cell, f.arc) for f in failing(check.check_library(path, offgrid_runs, vdd, TOLERANCE))}
     assert (cell, f"{pin}->{out}") not in before          # the group the fault goes into passes unplanted
-    for what, text in (("rise_power/fall_power swapped", check.swap_power(path.read_text(), cell, out, pin)),
-                       ("energies x1000 (fJ written as pJ)", check.energy_off(path.read_text(), cell, out, pin))):
-        caught = failing(check.check_library(plant(tmp_path, path, text), offgrid_runs, vdd, TOLERANCE))
+    text = path.read_text()
+    span = data.group_span(text, cell, out, "internal_power", lambda body: f'related_pin : "{pin}";' in body,
+                           f"internal_power group {pin}->{out}")
+    for what, fn in (("rise_power/fall_power swapped", data.swap_power),
+                     ("energies x1000 (fJ written as pJ)", data.scale_power)):
+        caught = failing(check.check_library(plant(tmp_path, path, data.in_spans(text, [span], fn)), offgrid_runs,
+                                             vdd, TOLERANCE))
         assert {(f.cell, f.arc) for f in caught} == before | {(cell, f"{pin}->{out}")}, [f.line() for f in caught]
         on = max((f for f in caught if f.arc == f"{pin}->{out}" and f.cell == cell), key=lambda f: f.worst)
         figures.append(f"planted {what} on nand2_1 A->Y: caught: {on.line()}")
@@ -152,7 +158,9 @@ def test_why_one_group_per_related_pin(sample, tmp_path, figures):
     ch, _, path = sample
     cell = kit.full_name("nand2_1")
     text = path.read_text()
-    a, b = check._power_span(text, cell, "Y", "A")
+    from tests.faults import data
+    a, b = data.group_span(text, cell, "Y", "internal_power", lambda body: 'related_pin : "A";' in body,
+                           "internal_power group A->Y")
     when = text[a:b].replace('related_pin : "A";', 'related_pin : "A";\n        when : "B";')
     got = {}
     for name, t in (("plain", text), ("when", text[:a] + when + text[b:]),

@@ -167,7 +167,8 @@ def test_constraint_semantics_at_transistor_level(flop, figures):
 
 def test_swapped_setup_and_hold_caught_by_value(flop, tmp_path, figures):
     from piecegrid.checks.sta import read_liberties
-    from piecegrid.sequential.faults import check, swap_setup_hold
+    from piecegrid.sequential.check import check
+    from tests.faults.data import swap_setup_hold
     _, f, _, path, _ = flop
     assert check(path, f) == []                             # the unplanted library passes
     planted = tmp_path / "swapped.lib"

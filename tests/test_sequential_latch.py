@@ -132,7 +132,8 @@ def test_latch_constraint_semantics_at_transistor_level(latch, figures):
 
 
 def test_latch_setup_hold_swap_is_caught_by_value(latch, tmp_path):
-    from piecegrid.sequential.faults import check, swap_setup_hold
+    from piecegrid.sequential.check import check
+    from tests.faults.data import swap_setup_hold
     _, f, path, _ = latch
     assert check(path, f) == []
     planted = tmp_path / "swapped.lib"

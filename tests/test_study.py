@@ -8,7 +8,7 @@ import pytest
 from piecegrid import kit
 
 from piecegrid.characterize import TABLES
-from piecegrid.compare import (CSV_HEAD, RELEASE_TOLERANCE, Evals, rel_error, transposed, worst_bilinear)
+from piecegrid.compare import CSV_HEAD, RELEASE_TOLERANCE, Evals, rel_error, worst_bilinear
 from piecegrid.grid import round_sig
 from piecegrid.liberty.reader import read_library
 from piecegrid.models.bilinear import lookup
@@ -169,6 +169,7 @@ def test_optimised_indices_beat_the_log_grid_on_the_dense_run(study_sample):
 
 
 def test_a_transposed_table_is_flagged(study_sample):
+    from tests.faults.data import transposed       # a deliberate test fault (tests/faults/data.py)
     r = next(iter(study_sample["release"].values()))
     at = r.tables[0]
     cert = r.chosen.certificates[at.arc]

@@ -30,6 +30,7 @@ class Table:
     index_1: np.ndarray
     index_2: np.ndarray
     values: np.ndarray          # shape (max(1, len(index_1)), max(1, len(index_2)))
+    template: str = ""          # the lu_table_template / power_lut_template it names ("scalar" for none)
 
 
 @dataclass
@@ -98,7 +99,7 @@ def _table(group, templates: dict) -> Table:
     if name == "scalar" or (i1 is None and i2 is None):
         if vals.size != 1:
             raise PiecegridError(f"table {group.group_name} ('{name}'): {vals.size} values and no index")
-        return Table(np.empty(0), np.empty(0), vals.reshape(1, 1))
+        return Table(np.empty(0), np.empty(0), vals.reshape(1, 1), name)
     if i2 is None:                       # one variable: values is one row
         vals = vals.reshape(-1, 1) if vals.ndim <= 1 or 1 in vals.shape else vals
         i2 = np.empty(0)
@@ -110,7 +111,7 @@ def _table(group, templates: dict) -> Table:
     if vals.shape != want:
         raise PiecegridError(f"table {group.group_name}: values {vals.shape} do not match indices "
                              f"({len(i1)}, {len(i2)})")
-    return Table(np.asarray(i1, float), np.asarray(i2, float), vals)
+    return Table(np.asarray(i1, float), np.asarray(i2, float), vals, name)
 
 
 def _cells(lib, source: str) -> dict[str, Cell]:

@@ -1,4 +1,4 @@
-"""Groups in Liberty text found by brace matching (for cutting cells out and planting faults)."""
+"""Groups in Liberty text found by brace matching (for cutting cells out of a library)."""
 
 from __future__ import annotations
 

@@ -18,12 +18,12 @@ import numpy as np
 
 from .. import kit
 from ..errors import PiecegridError
-from ..faults import Finding, _scales, group_span
 from ..grid import LOAD_MIN
 from ..liberty.reader import read_library, shipped_cell
 from ..models.bilinear import lookup
 from ..points import offgrid
 from . import internal
+from ..verify import Finding, scales
 
 POWER = ("rise_power", "fall_power")
 
@@ -164,7 +164,7 @@ def reference_runs(ch, pts_of: dict) -> dict:
 def check_library(path: Path, reference: dict, vdd: float, tolerance: float) -> list[Finding]:
     """The library's internal_power lookups (units honoured) against the reference runs, per group and table."""
     lib, cells = read_library(path)
-    ts, cs = _scales(lib)
+    ts, cs = scales(lib)
     e_lib = cs * 1.0 / 1e-12                    # library energy unit in pJ (voltage_unit is 1V)
     fl = floor(vdd)
     found = []
@@ -181,29 +181,5 @@ def check_library(path: Path, reference: dict, vdd: float, tolerance: float) -> 
             e = np.abs(rel(pred, vals[t], fl))
             k = int(np.argmax(e))
             found.append(Finding(cell, f"{pin}->{out}", t, float(e[k]), float(slews[k]), float(loads[k]),
-                                 float(pred[k]), float(vals[t][k]), tolerance, "pJ"))
+                                 float(pred[k]), float(vals[t][k]), tolerance, "pJ", "off-grid"))
     return found
-
-
-# ------------------------------------------------------------------ planted faults
-
-def _power_span(text: str, cell: str, out: str, pin: str) -> tuple[int, int]:
-    return group_span(text, cell, out, "internal_power", lambda body: f'related_pin : "{pin}";' in body,
-                      f"internal_power group {pin}->{out}")
-
-
-def swap_power(text: str, cell: str, out: str, pin: str) -> str:
-    """rise_power <-> fall_power in one internal_power group."""
-    a, b = _power_span(text, cell, out, pin)
-    body = text[a:b].replace("rise_power (", "@RP@").replace("fall_power (", "rise_power (").replace("@RP@", "fall_power (")
-    return text[:a] + body + text[b:]
-
-
-def energy_off(text: str, cell: str, out: str, pin: str, factor: float = 1000.0) -> str:
-    """Every value of one internal_power group x factor (energies written in fJ where pJ are meant)."""
-    a, b = _power_span(text, cell, out, pin)
-
-    def scale(m):
-        return '"' + ", ".join(f"{float(x) * factor:.6g}" for x in m.group(1).split(",")) + '"'
-    body = re.sub(r'values \((.*?)\);', lambda m: re.sub(r'"([^"]*)"', scale, m.group(0)), text[a:b], flags=re.S)
-    return text[:a] + body + text[b:]

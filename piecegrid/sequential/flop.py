@@ -83,12 +83,10 @@ class FlopData:
         return self.model.est(load, 0.003e-9 / self.bench.ts)
 
 
-def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constraint_grid: Grid | None = None,
-                 constraint_index: np.ndarray | None = None) -> None:
-    """Everything about each flop, on `grid` (clock slew x load) for CLK->Q and, for the constraints and
-    pulse widths, on `constraint_grid` (clock slew x data slew; default: `grid`'s size, at most
-    CONSTRAINT_SIZE_MAX, and its index_1 spacing)
-    or explicit index values `constraint_index` (both axes)."""
+def prepare(flops: dict[str, FlopData], runner: Runner) -> None:
+    """What every measurement of a flop needs first: its state element from the runs (which pin is data,
+    clear, preset or enable) and Q's max_capacitance and transition model (time steps). `piecegrid verify`
+    runs this and then only the tables it checks."""
     if not flops:
         return
     benches = {c: f.bench for c, f in flops.items()}
@@ -119,6 +117,18 @@ def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constra
     caps, models = clock_to_q.max_capacitance(runner, benches)
     for c, f in flops.items():
         f.max_capacitance, f.model = caps[c], models[c]
+
+
+def characterize(flops: dict[str, FlopData], runner: Runner, grid: Grid, constraint_grid: Grid | None = None,
+                 constraint_index: np.ndarray | None = None) -> None:
+    """Everything about each flop, on `grid` (clock slew x load) for CLK->Q and, for the constraints and
+    pulse widths, on `constraint_grid` (clock slew x data slew; default: `grid`'s size, at most
+    CONSTRAINT_SIZE_MAX, and its index_1 spacing)
+    or explicit index values `constraint_index` (both axes)."""
+    if not flops:
+        return
+    prepare(flops, runner)
+    benches = {c: f.bench for c, f in flops.items()}
     for c, pins in pin_caps.measure(runner, benches).items():
         flops[c].pin_caps = pins
     axes = {}

@@ -1,34 +1,21 @@
-"""A planted fault on a flip-flop's constraint arcs, and the check by value that must catch it.
+"""A flip-flop's or latch's setup and hold tables, as written, against the bisection results of this run.
 
-The fault: the setup_rising and hold_rising tables (a latch's setup_falling and hold_falling) swapped (their timing_type exchanged), a file
-OpenSTA still reads without complaint. The check reads a library back and compares every value of
-the flop's setup and hold tables at its index points with the fresh ngspice bisection results of
-this run (FlopData.constraint): a value further than the bisection resolution from its own run is
-caught, naming the arc, table and point. The unplanted library passes the same check.
+The check reads a library back and compares every value of the cell's setup and hold tables
+(setup_rising/hold_rising; a latch's setup_falling/hold_falling) at its index points with the fresh
+ngspice bisection results the library was written from (FlopData.constraint): a value further than the
+bisection resolution from its own run is reported, naming the arc, table and point. `piecegrid verify`
+makes the same comparison from runs of its own, for any library.
 """
 
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 import numpy as np
 
 from ..liberty.reader import read_library
-from ..liberty.text import find_group
 from .constraints import CONSTRAINT_TABLES, RESOLUTION_PS
 from .liberty import timing_types
-
-
-def swap_setup_hold(text: str, cell: str, edge: str = "rising") -> str:
-    """The library text with the cell's setup_<edge> and hold_<edge> timing types exchanged (a latch's are
-    falling: against its enable's closing edge)."""
-    a, b = find_group(text, r'cell\s*\(\s*"' + re.escape(cell) + r'"\s*\)\s*\{')
-    body = text[a:b].replace(f"timing_type : setup_{edge};", "timing_type : @HOLD@;")
-    body = body.replace(f"timing_type : hold_{edge};", f"timing_type : setup_{edge};").replace("@HOLD@", f"hold_{edge}")
-    if body == text[a:b]:
-        raise ValueError(f"{cell}: no setup_{edge}/hold_{edge} to swap")
-    return text[:a] + body + text[b:]
 
 
 def check(liberty: Path, flop) -> list[str]:

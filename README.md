@@ -303,7 +303,8 @@ buf_1 and one nand2_1 equal to the figure the written tables give by Power.cc's 
 leakage, to 1e-4); `when` ignored and a doubled group counted by report_power (the reason above);
 the shipped comparison (full 7x7 for nand2_1, buf_1, clkinv_8; fa_1 at rows and columns 0, 3, 6) with
 the heaviest-load convention check on the single-vector, single-output pairs; the 5x5 tables against
-fresh off-grid runs (10 %, missed on nand2_1 B->Y as above); and two planted faults caught by value
+fresh off-grid runs (10 %, missed on nand2_1 B->Y as above); and two deliberate test faults (planted by
+`tests/faults/data.py` in a copy of the library) caught by value
 on the group that carries them (rise_power/fall_power swapped: 496 %; every value x1000: 101384 %)
 while the unplanted group passes. 446 transient points beyond the sample's tables (314 at shipped
 index points, 132 off-grid), and 14 input pin and 16 leakage points in the sample itself: from an
@@ -419,7 +420,8 @@ OpenSTA `report_checks` (`counter.tcl`): every "library setup time" and "library
 prints equals the bilinear lookup of piecegrid's table at the printed clock and data slews (seen:
 8 setup and 8 hold checks, within 5.7e-07 ns); at transistor level, D moved at the library's value
 + 5 ps is captured within the criterion and at - 5 ps it is not, for setup and hold, rise and fall,
-at the three diagonal index points (`semantics.py`; all 12 held); the setup and hold tables swapped (`faults.py`) are caught by value against this
+at the three diagonal index points (`semantics.py`; all 12 held); the setup and hold tables swapped (a deliberate test fault,
+`tests/faults/data.py`, in a copy of the library) are caught by value (`sequential/check.py`) against this
 run's bisections on both arcs (e.g. setup rise_constraint -0.1648 ns in the library against 0.2514 ns
 from ngspice at (0.01, 1.5)) while the unplanted library passes the same check; `characterize --cells
 dfxtp_1,...` writes the same tables. `tests/test_sequential_async.py`: the clear and preset found by
@@ -535,8 +537,8 @@ Verilog; dlxtn_1, dlrtp_1 and dlxbp_1 refused by name; the tables (setup + hold 
 edges, every bisection at 1 ps); OpenSTA and Yosys read the Liberty with no warning; the latch
 register's 16 OpenSTA checks equal the table lookups (seen: within 4.0e-07 ns); at transistor level
 D moved at the library's value + 5 ps passes and - 5 ps fails, for setup and hold, rise and fall, at
-the three diagonal points (12 of 12 held); the setup_falling and hold_falling tables swapped (a planted
-fault) caught by value on both arcs, the unplanted library passing the same check.
+the three diagonal points (12 of 12 held); the setup_falling and hold_falling tables swapped (a deliberate
+test fault, `tests/faults/data.py`) caught by value on both arcs, the unplanted library passing the same check.
 
 ### Power of flip-flops and latches
 
@@ -1050,9 +1052,9 @@ piecegrid/
   proofs/           report_dcalc equality (every group, by its edge's cond), limits past the reach
                     (limits.tcl), the reference text, whole paths (path.v/.sp/.spef, *.tcl),
                     corners as OpenSTA scenes (scenes.tcl)
-  faults.py         planted faults and the library check that must catch them
+  verify.py         `piecegrid verify`: a Liberty (any) against fresh ngspice runs of piecegrid's decks
   power/            internal.py (arc and input pin energy, input_pin.sp), leakage.py (leakage.sp),
-                    check.py (shipped comparison, off-grid check, planted faults), sta.py
+                    check.py (shipped comparison, off-grid check), sta.py
                     (report_power.tcl), report.py (reports/power-tt.md)
   sequential/       flip-flops and latches: bench.py (deck cell.sp, waveforms), one module per
                     measurement with its .sp body: state, clock_to_q, constraints (setup/hold by
@@ -1060,7 +1062,7 @@ piecegrid/
                     (a latch's D->Q), pin_caps, asynchronous (clear/preset, recovery, removal), power
                     (pin_power.sp, leakage_cell.sp, power_clock.tcl); flop.py calls them; liberty.py
                     writes the cell; evidence.py compares with the shipped tables; semantics.py,
-                    faults.py (setup/hold swap), sta.py with counter.v/.ys, enable_register.v/.ys,
+                    check.py (setup/hold against the runs), sta.py with counter.v/.ys, enable_register.v/.ys,
                     latch_register.v/.ys and counter.tcl (dfflibmap, abc, report_checks)
   study.py          the default job; report.py and plots.py write its report
   verilog.py        gate-level Verilog: modules, ports, nets, instances (strict, errors with file:line)
