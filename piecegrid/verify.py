@@ -32,6 +32,7 @@ limits (piecegrid/targets.toml): release_worst (5 %) for times, internal_power (
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -42,7 +43,7 @@ from .characterize import Characterizer
 from .compare import FLOOR, RELEASE_TOLERANCE, rel_error
 from .errors import PiecegridError
 from .grid import LOAD_MIN, SLEW_MIN, round_sig
-from .header import _unit_scale, header_text
+from .header import _unit_scale
 from .liberty.reader import TABLES, Cell, _cells, _parse, cut_cell
 from .logic import POSITIVE, evaluate
 from .models.bilinear import lookup
@@ -134,16 +135,17 @@ def read_cells(path: Path, cells: list[str]):
     if not path.is_file():
         raise PiecegridError(f"Liberty not found: {path}")
     text = path.read_text(errors="replace")
-    head = header_text(path).rstrip()
-    if not head.endswith("}"):
-        raise PiecegridError(f"{path}: no library group before the first cell")
+    first = re.search(r"\n\s*cell\s*\(", text)
+    if first is None:
+        raise PiecegridError(f"{path}: no cell group")
+    head = text[:first.start()]           # the library group's opening and everything before its first cell
     body = []
     for c in cells:
         try:
             body.append(cut_cell(text, c))
         except PiecegridError:
             raise PiecegridError(f"{path}: no cell {c}") from None
-    lib = _parse(head[:-1] + "\n".join(body) + "\n}\n", str(path))
+    lib = _parse(head + "\n".join(body) + "\n}\n", str(path))
     return lib, _cells(lib, str(path))
 
 
@@ -327,7 +329,7 @@ class Verifier:
     def _compare(self, report: Report, cd, groups: list[_Group], ts: float, cs: float, vs: float,
                  points: str) -> None:
         ch = self.ch
-        lo_s, hi_s = SLEW_MIN, ch.header.max_transition * ts / 1e-9
+        lo_s, hi_s = SLEW_MIN, ch.header.max_transition * ch.ts / 1e-9     # the corner's, in ns
         # where each table is read: (slew ns, load pF) and whether on the index
         plan = []
         for g in groups:
@@ -399,7 +401,7 @@ class Verifier:
         f = self.ch.flops[cell.name]
         b = f.bench
         short = kit.short_name(cell.name)
-        lo_s, hi_s = SLEW_MIN, self.ch.header.max_transition * ts / 1e-9
+        lo_s, hi_s = SLEW_MIN, self.ch.header.max_transition * self.ch.ts / 1e-9
         hi_l = f.max_capacitance * b.cf / 1e-12
 
         def clip(x, lo, hi):

@@ -212,14 +212,16 @@ def test_setup_and_hold_swapped_on_the_flop(flop, flop_verifier, flop_verified, 
 def test_a_wrong_timing_sense_is_also_caught_by_the_path_check(study_sample, tmp_path, figures):
     """OpenSTA reads a wrong timing_sense silently; the timed edges against ngspice show it too."""
     from piecegrid.proofs import paths
-    lib = study_sample["out"] / "liberty" / "piecegrid_tt.lib"
+    lib = study_sample["out"] / "liberty" / "piecegrid_tt_candidate.lib"     # the library the proofs time
     cell = "sky130_fd_sc_hd__clkinv_8"
     text = lib.read_text()
     bad = tmp_path / "planted.lib"
     bad.write_text(data.in_spans(text, data.timing_spans(text, cell), data.wrong_sense))
     ch = study_sample["ch"]
     good = paths.time_path(paths.CI_PATHS[0], ch.cells, lib, ch.header)
-    assert all(r.passed for r in good)
+    # the edges OpenSTA times agree with ngspice's on the unplanted library (the arrival's own 10 % is the
+    # timed_path gate's, tested in test_proofs.py)
+    assert good and not any(r.edge_mismatches for r in good)
     wrong = paths.time_path(paths.CI_PATHS[0], ch.cells, bad, ch.header)       # no parser error: read silently
     mism = [(r.edge, s) for r in wrong for s in r.edge_mismatches]
     assert mism and not all(r.passed for r in wrong)
