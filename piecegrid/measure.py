@@ -183,6 +183,14 @@ class Measurer:
         out_rise_1 = p.arc.sense == POSITIVE
         refuse_aborted(raw, p.label)
         self._check_end(p, raw, tm)
+        # 0) the output went the other way: it crossed the slew thresholds in the reverse order and ended at the
+        #    rail the arc's sense does not lead to; no longer hold mends that (the arc's sense is wrong)
+        for e, out_rise in (("1", out_rise_1), ("2", not out_rise_1)):
+            r, v = raw.get("r" + e), raw.get("s" + e)
+            if r is not None and v is not None and (r > 0) != out_rise and \
+                    abs(v - (0.0 if out_rise else self.vdd)) <= SETTLE_FRACTION * self.vdd:
+                raise MeasurementError(f"wrong output direction: {p.label}: edge {e} expected output "
+                                       f"{'rise' if out_rise else 'fall'}, the output went to {v:.3g} V")
         # 1) settled at each window's end? otherwise hold longer
         for s, rail in (("s1", out_rise_1), ("s2", not out_rise_1)):
             v = raw.get(s)

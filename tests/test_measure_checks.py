@@ -129,6 +129,16 @@ def test_wrong_output_direction_raises(measurer):
         measurer.read_tran(POINT, raw)
 
 
+def test_an_output_gone_the_other_way_is_refused_at_once_not_rerun(measurer):
+    """The output crossed the slew thresholds in the reverse order and sits on the other rail (the arc's sense is
+    wrong): refused by name at once, where a longer hold could mend nothing."""
+    raw = good_raw()
+    raw["r1"], raw["s1"] = 80e-12, measurer.vdd          # edge 1 of a negative_unate arc: the output rose
+    with pytest.raises(MeasurementError, match="wrong output direction: .*nand2_1 A->Y negative_unate.*edge 1 "
+                                               "expected output fall"):
+        measurer.read_tran(POINT, raw)
+
+
 def test_unsettled_output_is_rerun_with_a_longer_hold(measurer):
     raw = good_raw()
     raw["s1"] = 0.5

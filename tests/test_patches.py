@@ -160,9 +160,11 @@ def test_a_bug_in_the_code_is_caught_by_value_on_its_arcs(name, sample, sample_c
         # X1 of nand2_1: the pfet whose gate is B, between VPWR and Y: it pulls Y up when B falls
         assert all(f.cell == "nand2_1" for f in report.failed), [f.line() for f in report.failed]
         arcs = {f.arc for f in report.failed}
-        assert arcs == {"B->Y negative_unate"}, arcs
+        assert "B->Y negative_unate" in arcs and arcs <= {"B->Y negative_unate", "B->Y"}, arcs   # timing, power
         want = got
-        assert {f.table for f in report.failed} >= {"cell_rise", "rise_transition"}
+        assert {(f.arc, f.table) for f in report.failed} >= {("B->Y negative_unate", "cell_rise"),
+                                                             ("B->Y negative_unate", "rise_transition")}
+        figures.append("patch double_length: failing tables: " + "; ".join(f.line() for f in report.failed))
     assert want and got == want, (sorted(got - want)[:10], sorted(want - got)[:10])
     if name != "wrong_timing_sense":
         assert all(f.worst is not None for f in report.failed if f.table in TABLES)
@@ -195,7 +197,7 @@ def test_setup_and_hold_swapped_in_the_writer(flop, sample_cache, flop_verifier,
                    f"{max(report.failed, key=lambda x: x.worst).line()}")
 
 
-def test_the_wrong_sense_from_the_logic_step_is_refused_by_the_runs(sample, sample_cache, tmp_path, figures):
+def test_the_wrong_sense_from_the_logic_step_is_refused_by_the_runs(sample_cache, tmp_path, figures):
     """The logic step's sense decides which way the runs expect the output to move: flipped, the first point of
     each arc is refused by the measured direction (measure.py read_tran), naming the arc; nothing is written."""
     copy = patched_copy("wrong_timing_sense_logic", tmp_path)
