@@ -78,6 +78,7 @@ class Finding:
     unit: str = "ns"
     kind: str = "index"     # where the worst is: "index" or "off index"
     points: int = 0
+    median: float | None = None   # median |relative error| over the points
     axes: str = "slew ns, load pF"
 
     @property
@@ -112,18 +113,20 @@ class Report:
         rows = []
         for f in self.findings:
             if f.worst is None:
-                rows.append([f.cell, f.arc, f.table, "", "", str(f.value), str(f.reference), "", "FAIL"])
+                rows.append([f.cell, f.arc, f.table, "", "", "", str(f.value), str(f.reference), "", "FAIL"])
             else:
-                rows.append([f.cell, f.arc, f.table, f"{100 * f.worst:.2f} %", f.where(),
+                rows.append([f.cell, f.arc, f.table, f"{100 * f.median:.2f} %" if f.median is not None else "",
+                             f"{100 * f.worst:.2f} %", f.where(),
                              f"{f.value:.5g} {f.unit}", f"{f.reference:.5g} {f.unit}", f"{100 * f.tolerance:g} %",
                              "FAIL" if f.failed else "ok"])
         head = (f"piecegrid verify {self.library.name}: {len(self.findings)} tables, {len(self.failed)} over "
                 f"their limit; {self.points} points against fresh ngspice runs"
-                + (f", {self.clipped} moved onto the edge of the characterised range" if self.clipped else ""))
-        table = md_table(["cell", "arc", "table", "worst", "where (slew ns, load pF)", "library", "ngspice", "limit",
-                          ""], rows)
+                + (f"; {self.clipped} table points read on the edge of the range piecegrid characterises"
+                   if self.clipped else ""))
+        table = md_table(["cell", "arc", "table", "median", "worst", "where (slew ns, load pF)", "library", "ngspice",
+                          "limit", ""], rows)
         tail = [f"Not checked: {NOT_CHECKED}."] + self.notes
-        return head + "\n\n" + table + "\n\n" + "\n".join(tail) + "\n"
+        return head + "\n\n" + table + "\n" + "\n".join(tail) + "\n"
 
 
 # ------------------------------------------------------------------ reading the library
@@ -392,7 +395,8 @@ class Verifier:
                 tol, unit = RELEASE_TOLERANCE, "ns"
             k = int(np.argmax(err))
             report.findings.append(Finding(g.cell, g.label, name, float(err[k]), float(s[k]), float(ld[k]),
-                                           float(pred[k]), float(ref[k]), tol, unit, moved[k][2], len(moved)))
+                                           float(pred[k]), float(ref[k]), tol, unit, moved[k][2], len(moved),
+                                           median=float(np.median(err))))
 
     # -------------------------------------------------------------- sequential
     def _sequential(self, report: Report, cell: Cell, ts: float, cs: float, templates: dict) -> None:
@@ -466,7 +470,7 @@ class Verifier:
         k = int(np.argmax(err))
         report.findings.append(Finding(short, label, name, float(err[k]), float(x.ravel()[k]), float(y.ravel()[k]),
                                        float(pred.ravel()[k]), float(ref.ravel()[k]), RELEASE_TOLERANCE, "ns",
-                                       "index", err.size, axes))
+                                       "index", err.size, axes, float(np.median(err))))
 
 
 def _holds(when: str, arc, pin: str) -> bool:

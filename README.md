@@ -192,6 +192,33 @@ Any combinational sky130_fd_sc_hd cell works the same way; pins and area come fr
 (default: the core count); `--netlist` takes another SPICE file holding the subckts (for example a
 Magic extraction); `--header-liberty` another header.
 
+## Checking a library against fresh runs: `piecegrid verify`
+
+```sh
+.venv/bin/piecegrid verify build/mine/piecegrid_tt_7x7_log_uniform.lib --cells o21ai_2,nor3_1 -j 4
+.venv/bin/piecegrid verify $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+    --cells nand2_1,a21oi_1,clkinv_8 --report reports/verify-shipped-tt.md
+```
+
+Any Liberty (piecegrid's, the kit's shipped one, another tool's) is read in the units it states and
+compared with fresh ngspice runs of piecegrid's own decks (`piecegrid/verify.py`), at every index point
+of each table and at the centre of every index cell (`--points index|off|both`, default both): every
+combinational timing group (default and `when` groups; the default against the largest of the side
+vectors that sensitise the arc, the kit header's `default_arc_mode : "worst_edges"`), its
+`timing_sense` against the way the runs move the output, both edges (cell_rise, cell_fall,
+rise_transition, fall_transition), every output's internal_power group (against the mean over its side
+vectors), and a flip-flop's or latch's clock->Q, setup and hold tables at their index points. It prints
+one table, the worst error per cell, arc and table with where it is (slew, load), and exits 1 when one
+is over its limit from the register (`piecegrid/targets.toml`: release_worst 5 % for times,
+internal_power 10 % for energies; error = (library - ngspice) / max(|ngspice|, 0.01 ns), the power
+floor for energies). A point outside the range piecegrid characterises (0.01 ns to max_transition,
+0.0005 pF to the output's max_capacitance found by the runs) is moved onto its edge and counted, the
+library's table read there as OpenSTA reads it. Not checked, and said so in every report: pin
+capacitance, max_capacitance, max_transition, leakage, an input pin's own energy, and of sequential
+cells their pulse widths, clear/preset arcs, power and points off the index. A library whose thresholds
+differ from the corner's, a cell it lacks or an unknown cell is one line `piecegrid: error: ...`, exit 1
+(2 for a bad option), before any simulation; `--report FILE` is written only when the comparison ran.
+
 ## Power
 
 Every Liberty piecegrid writes (the grid libraries and the certified release) carries, from its own
