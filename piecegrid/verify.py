@@ -40,7 +40,7 @@ import numpy as np
 
 from . import kit
 from .characterize import Characterizer
-from .compare import FLOOR, RELEASE_TOLERANCE, rel_error
+from .compare import RELEASE_TOLERANCE, rel_error
 from .errors import PiecegridError
 from .grid import LOAD_MIN, SLEW_MIN, round_sig
 from .header import _unit_scale
@@ -178,8 +178,7 @@ class _Group:
     label: str
     arcs: list              # circuit arcs whose runs it is compared with
     tables: dict            # name -> (index_1, index_2, values) in the library's units, axes in Liberty order
-    combine: str            # "max" (default timing group), "one" (a `when` group), "mean" (internal_power)
-    power: bool = False
+    power: bool = False     # an internal_power group: against the mean over its arcs (timing: the largest)
 
 
 class Verifier:
@@ -290,7 +289,7 @@ class Verifier:
                                                    reference="a table the runs measure"))
                     continue
                 tabs[name] = self._table(t.tables[name], DELAY_AXES, templates, f"{short} {label} {name}")
-            groups.append(_Group(short, label, mine, tabs, "one" if t.when else "max"))
+            groups.append(_Group(short, label, mine, tabs))
         for a in cd.arcs:
             if (a.pin, a.out, a.sense) not in seen and not any(
                     x.related_pin == a.pin and x.out == a.out and x.sense == "non_unate" for x in cell.timing):
@@ -310,7 +309,7 @@ class Verifier:
                 continue
             tabs = {n: self._table(p.tables[n], POWER_AXES, templates, f"{short} {label} {n}")
                     for n in POWER if n in p.tables}
-            groups.append(_Group(short, label, arcs, tabs, "mean", power=True))
+            groups.append(_Group(short, label, arcs, tabs, power=True))
         if any(g.power for g in groups):
             self._pin_power()
         self._compare(report, cd, groups, ts, cs, vs, points)

@@ -10,7 +10,6 @@ internal energy of a whole cycle, what OpenSTA's mean of the two multiplies) is 
 
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 

@@ -725,9 +725,7 @@ and within 5 % at an independent random sample of fresh runs; validation disjoin
 table points; optimised indices better than the log grid on the dense run; OpenSTA flagging a load or
 an input slew just past the certified reach and nothing just inside; a transposed table flagged; the
 proofs above (every `when` group of fa_1 by itself, and a planted change to one `when` group caught on
-that group alone); and planted faults (rise/fall swapped, a unit off by 1000, a transposed table, a
-wrong timing_sense, a transistor's length doubled), each caught by value against the validation runs on
-the arc that carries it while the unplanted release library passes the same 5 % check.
+that group alone); and the fixed list of faults below ("Faults CI plants").
 At ss and ff (`tests/test_corners.py`): buf_1's study at each corner, with that corner's supply,
 temperature and thresholds in its Liberty, the raw shipped median per table against 25 %: where it
 holds the corner's release is written and holds buf_1, where it misses (buf_1 at ss: cell_rise 34.5 %)
@@ -776,6 +774,57 @@ numbers (`tests/test_kit.py`). Each edge of a point equals the same edge run alo
 against fresh off-grid runs and the extracted edfxtp_1's 16 leakage states. The figures are printed at
 the end of the run. Seen on a clean clone, 2 cores (`taskset -c 4,5 .ci/run` with other work on the
 other cores, 2026-12-17, at 6dd6276): 284 passed in 1474 s.
+
+### Faults CI plants: the fixed list, on every cell of the sample
+
+Nothing in `piecegrid/` plants a fault. The faults are the tests' own, written once and the same on every
+run (never chosen by commit, count or draw): faults in the data, planted by test code
+(`tests/faults/data.py`) in copies of the library the CI sample's characterisation wrote
+(`tests/test_faults.py`), and bugs in the code, one `.patch` file each under `tests/faults/` whose first
+lines say it is a deliberate test bug and what it does (`tests/test_patches.py`). What catches them is the
+product's own check, `piecegrid verify` (above), run in the test session on the planted copy at the
+library's index points against this session's ngspice runs: each fault must fail by value on exactly the
+groups and tables that carry it (the set the unplanted library's own numbers say it moves past its limit
+is computed and compared), and the unplanted library passes the same check (at its index points the
+library is the runs: worst 0.00 % over the sample's 144 tables and 550 points). Where a fault cannot show
+on a group (a swap where the two tables differ by less than the limit everywhere) the test prints the
+group with the measured difference and expects no catch there; on the sample every group could show
+every fault. A data fault is planted in every group of one cell at a time (verify compares each group
+with its own runs, so a planted group cannot move another's verdict) and the copy's other cells pass.
+
+| fault | where it is planted | runs on | caught by (seen: `pytest tests/test_faults.py tests/test_patches.py`, 2 cores, 2026-12-17) |
+|---|---|---|---|
+| rise and fall swapped (cell_rise<->cell_fall, rise_transition<->fall_transition) | data, every timing group | clkinv_8, nand2_1, fa_1, buf_1: 31 timing groups (default and `when`), both edges | verify: all 124 tables over 5 % |
+| a table transposed (values, indices kept) | data, each of the four tables of every timing group | the same | verify: all 124 tables |
+| timing_sense swapped | data, every timing group | the same | verify: 49 tables: the sense of 25 groups against the runs' output direction; fa_1 SUM's six default groups (a non-unate pair: each label then claims the other sense, which the pair has) by value on all four tables |
+| time_unit "1ps" (numbers in ns) | data, the library header | the whole sample | verify: all 124 timing tables (least: 99.4 %), all 20 output internal_power tables |
+| capacitive_load_unit fF (numbers in pF) | data, the library header | the whole sample | verify: all 124 timing tables (least: 593 %), all 20 internal_power tables |
+| rise_power and fall_power swapped | data, every output internal_power group | the sample: 20 tables | verify: all 20 over 10 % |
+| internal power x1000 | data, every output internal_power group | the same | verify: all 20 |
+| setup and hold swapped (timing_type exchanged) | data, the flop | the CI flop, Magic-extracted dfxtp_1 | verify: all 4 constraint tables (e.g. setup fall_constraint 0.0654 ns written against 0.0073 ns run: 580 %) |
+| the writer swapping rise and fall tables | `swap_rise_fall.patch` (liberty/writer.py) | the sample, characterised in the patched copy | verify: all 124 timing tables |
+| the writer's time unit off by 1000 | `unit_off_by_1000.patch` (writer.py writes "1ps") | the same | verify: all 124 timing tables |
+| the writer writing the opposite timing_sense | `wrong_timing_sense.patch` (writer.py) | the same | verify: 49 tables, as the data fault |
+| the logic step giving the opposite timing sense | `wrong_timing_sense_logic.patch` (logic.py) | the same | the characterisation in the copy itself: its runs' output direction refuses the first point (`piecegrid: error: wrong output direction: sky130_fd_sc_hd__clkinv_8 A->Y positive_unate [-] ... edge 1 expected output rise, the output went to 1.14e-08 V`), exit 1, no library written |
+| a writer transposing two-variable tables | `transposed_table.patch` (writer.py) | the same | verify: 144 tables (every timing and power table) |
+| the netlist preparation doubling one transistor's L | `double_length.patch` (spice/parallel.py: nand2_1's X1, the pfet whose gate is B) | the same; nand2_1's decks change, so they run afresh | verify: only nand2_1 B->Y, 6 tables: cell_rise 0.0577 ns written against 0.0283 ns run (104 %), rise_transition 91 %, cell_fall, fall_transition, rise_power, fall_power; every other group of the sample passes |
+| setup and hold swapped in the sequential writer | `swap_setup_hold.patch` (sequential/liberty.py) | the CI flop, characterised in the copy | verify: all 4 constraint tables |
+
+How a patch runs: the test copies the repository's files (tracked and new ones, as in the working tree)
+into a temporary folder, `git init` there, `git apply --check` (a patch that no longer applies fails the
+test) and `git apply`; runs `python -m piecegrid characterize` for the sample (4 cells, 5x5 log/log) or
+the flop with the copy's own code; and checks the library it wrote with the unpatched verify. **The copy
+shares the test session's ngspice cache** (`PIECEGRID_TEST_CACHE`, or the session's own when unset): the
+cache is keyed by each deck's content, so a deck the patch changes (double_length's nand2_1, the logic
+patch's transients) runs afresh in ngspice, and a deck it leaves alone returns the result it returned the
+first time; a writer's bug therefore costs no new simulation. The check is the unpatched code's: a bug in
+code verify shares with the characterisation (the netlist preparation) would not be seen by a verify
+built from the same patched code; against that stand the independent reference (`tests/test_reference.py`,
+which imports none of piecegrid's decks) and the shipped-table bounds, which these patches were not run
+against. Also planted by tests, as before: a transposed table in the study's tables (`tests/test_study.py`),
+power swapped and x1000 in one group against off-grid runs (`tests/test_power.py`), setup/hold swapped
+on the latch (`tests/test_sequential_latch.py`), and a wrong timing_sense on clkinv_8 caught by the path
+check too (OpenSTA times one edge, ngspice sees the other).
 
 ### Every entry type against an independent reference
 
@@ -1100,5 +1149,6 @@ piecegrid/
 ```
 
 Tests: `tests/` (inputs written for the project in `tests/cases/`, files taken from elsewhere in
-`tests/fixtures/`, written by `make fixtures` from `../shared/reference`). Generated output goes to
+`tests/fixtures/`, written by `make fixtures` from `../shared/reference`; the deliberate test faults in
+`tests/faults/`: `data.py` and one `.patch` a code bug). Generated output goes to
 `build/`, which git ignores.
