@@ -695,12 +695,11 @@ def cmd_verify(args) -> int:
         raise PiecegridError(f"--netlist {args.netlist}: no such file")
     if args.report is not None:
         _writable_dir(args.report.parent, "--report")
-    run = this_run()
-    v = Verifier(args.cells, args.corner, None, args.netlist)
-    from .verify import read_cells
-    read_cells(args.liberty, v.names)                 # every cell asked is in LIB, before any simulation
     if not args.no_cache:
         _writable_dir(args.cache, "--cache")
+    run = this_run()
+    v = Verifier(args.cells, args.corner, None, args.netlist)
+    v.read(args.liberty)          # the cells asked are in LIB, its thresholds the corner's: before any simulation
     v.runner = v.ch.runner = _runner(args)
     report = v.check(args.liberty, args.points)
     text = report.text()

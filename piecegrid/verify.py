@@ -215,15 +215,24 @@ class Verifier:
                                   self.ch.pf(LOAD_MIN))
 
     # -------------------------------------------------------------- one library
+    def read(self, path: Path):
+        """Everything checkable in LIB before a simulation: the cells asked are in it, its thresholds are the
+        corner's, its units can be read. (library group, cells, seconds, farads, volts per unit, templates)."""
+        path = Path(path)
+        lib, cells = read_cells(path, self.names)
+        self._thresholds(lib, path)
+        try:
+            ts, cs = scales(lib)
+            vs = _unit_scale(str(lib.get("voltage_unit", "1V")), "V")
+        except PiecegridError as exc:
+            raise PiecegridError(f"{path}: {exc}") from None
+        return lib, cells, ts, cs, vs, _templates(lib)
+
     def check(self, path: Path, points: str = "both") -> Report:
         if points not in POINTS:
             raise PiecegridError(f"points '{points}': one of {', '.join(POINTS)}")
         path = Path(path)
-        lib, cells = read_cells(path, self.names)
-        self._thresholds(lib, path)
-        ts, cs = scales(lib)
-        vs = _unit_scale(str(lib.get("voltage_unit", "1V")), "V")
-        templates = _templates(lib)
+        lib, cells, ts, cs, vs, templates = self.read(path)
         self._prepare()
         report = Report(path, [])
         for name in self.names:
