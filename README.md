@@ -219,6 +219,16 @@ cells their pulse widths, clear/preset arcs, power and points off the index. A l
 differ from the corner's, a cell it lacks or an unknown cell is one line `piecegrid: error: ...`, exit 1
 (2 for a bad option), before any simulation; `--report FILE` is written only when the comparison ran.
 
+The kit's own shipped tt tables of nand2_1, a21oi_1 and clkinv_8, verified this way
+(`reports/verify-shipped-tt.md`, its first line the run: `python -m piecegrid verify ... --cells
+nand2_1,a21oi_1,clkinv_8 -j 2`, at 57383d0, 2026-12-17, 816 points; and `reports/verify-shipped-tt-extracted.md`,
+the same on Magic extractions of the three cells): 35 of the 36 tables are over their limit on the plain
+netlists and 34 of 36 on the extracted ones. The medians per table are far below the worsts (delay and
+transition 4.5 to 23.2 % plain, 1.9 to 17.1 % extracted); the worsts lie at the tables' edges, the fastest
+input at the lightest load and the slowest input at light loads, where a falling output's delay is near zero
+or negative and the relative error with its 0.01 ns floor runs to 100-616 %. The note in the report says
+more; it says where the shipped tables and piecegrid's runs disagree, not which is right.
+
 ## Power
 
 Every Liberty piecegrid writes (the grid libraries and the certified release) carries, from its own
