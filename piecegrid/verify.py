@@ -420,12 +420,18 @@ class Verifier:
             moved = np.array([float(round_sig(min(max(v, lo), hi))) for v in x])
             report.clipped += int(np.sum(moved != round_sig(np.asarray(x, float))))
             return np.unique(moved)
-        cq = [t for t in cell.timing if t.out == b.out and t.related_pin == b.clock and t.timing_type == "rising_edge"]
+        edges = ("rising_edge", "falling_edge")
+        cq = [t for t in cell.timing if t.out == b.out and t.related_pin == b.clock and t.timing_type in edges]
         if len(cq) != 1:
-            report.findings.append(Finding(short, f"{b.clock}->{b.out} rising_edge", "timing group", None,
-                                           value=f"{len(cq)} groups", reference="one"))
+            report.findings.append(Finding(short, f"{b.clock}->{b.out}", "timing group", None,
+                                           value=f"{len(cq)} clock->{b.out} groups", reference="one"))
         for t in cq:
-            label = f"{b.clock}->{b.out} rising_edge"
+            label = f"{b.clock}->{b.out} {t.timing_type}"
+            if t.timing_type != "rising_edge":
+                # the state runs (state.py, prepare) found the cell capturing on the clock's rising edge
+                report.findings.append(Finding(short, label, "timing_type", None, value=t.timing_type,
+                                               reference=f"rising_edge ({b.out} follows {b.data} when {b.clock} "
+                                                         f"rises, in the runs)"))
             for name in TABLES:
                 if name not in t.tables:
                     report.findings.append(Finding(short, label, name, None, value="missing", reference="a table"))
@@ -478,7 +484,7 @@ class Verifier:
         k = int(np.argmax(err))
         report.findings.append(Finding(short, label, name, float(err[k]), float(x.ravel()[k]), float(y.ravel()[k]),
                                        float(pred.ravel()[k]), float(ref.ravel()[k]), RELEASE_TOLERANCE, "ns",
-                                       "index", err.size, axes, float(np.median(err))))
+                                       "index", err.size, axes=axes, median=float(np.median(err))))
 
 
 def _holds(when: str, arc, pin: str) -> bool:

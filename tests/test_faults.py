@@ -209,6 +209,19 @@ def test_setup_and_hold_swapped_on_the_flop(flop, flop_verifier, flop_verified, 
                    f"{max(report.failed, key=lambda x: x.worst).line()}")
 
 
+def test_the_clock_edge_swapped_on_the_flop(flop, flop_verifier, flop_verified, tmp_path, figures):
+    """A swapped timing type on the flop's clock -> Q arc: rising_edge written as falling_edge. The state runs say
+    the flop captures on the rising edge: caught on that arc, its tables still compared (and passing)."""
+    _, _, _, path, _ = flop
+    assert not flop_verified.failed
+    bad = tmp_path / "falling.lib"
+    bad.write_text(data.swap_clock_edge(path.read_text(), FLOP))
+    report = flop_verifier.check(bad, "index")
+    assert failing(report) == {("dfxtp_1", "CLK->Q falling_edge", "timing_type")}, [x.line() for x in report.failed]
+    assert {f.table for f in report.findings if f.arc == "CLK->Q falling_edge"} >= set(TABLES) | {"timing_type"}
+    figures.append(f"clock edge swapped on dfxtp_1: caught: {report.failed[0].line()}")
+
+
 def test_a_wrong_timing_sense_is_also_caught_by_the_path_check(study_sample, tmp_path, figures):
     """OpenSTA reads a wrong timing_sense silently; the timed edges against ngspice show it too."""
     from piecegrid.proofs import paths

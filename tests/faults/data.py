@@ -138,6 +138,15 @@ def swap_setup_hold(text: str, cell: str, edge: str = "rising") -> str:
     return text[:a] + body + text[b:]
 
 
+def swap_clock_edge(text: str, cell: str) -> str:
+    """The cell's clock -> Q timing_type rising_edge written as falling_edge (every number as it was)."""
+    a, b = find_group(text, r'cell\s*\(\s*"' + re.escape(cell) + r'"\s*\)\s*\{')
+    body, n = re.subn(r"timing_type : rising_edge;", "timing_type : falling_edge;", text[a:b])
+    if n != 1:
+        raise PiecegridError(f"{cell}: {n} rising_edge groups, want one")
+    return text[:a] + body + text[b:]
+
+
 def transposed(at):
     """Measured tables (characterize.ArcTables) with every table's values transposed, indices kept."""
     from piecegrid.characterize import ArcTables

@@ -812,6 +812,7 @@ with its own runs, so a planted group cannot move another's verdict) and the cop
 | rise_power and fall_power swapped | data, every output internal_power group | the sample: 20 tables | verify: all 20 over 10 % |
 | internal power x1000 | data, every output internal_power group | the same | verify: all 20 |
 | setup and hold swapped (timing_type exchanged) | data, the flop | the CI flop, Magic-extracted dfxtp_1 | verify: all 4 constraint tables (e.g. setup fall_constraint 0.0654 ns written against 0.0073 ns run: 580 %) |
+| the clock->Q timing_type rising_edge written as falling_edge | data, the flop | the same | verify: that arc's timing_type, against the state runs (Q follows D when CLK rises); its four tables, compared with the runs all the same, pass |
 | the writer swapping rise and fall tables | `swap_rise_fall.patch` (liberty/writer.py) | the sample, characterised in the patched copy | verify: all 124 timing tables |
 | the writer's time unit off by 1000 | `unit_off_by_1000.patch` (writer.py writes "1ps") | the same | verify: all 124 timing tables |
 | the writer writing the opposite timing_sense | `wrong_timing_sense.patch` (writer.py) | the same | verify: 49 tables, as the data fault |
