@@ -4,6 +4,7 @@
 make study   # creates .venv from the registry, then runs the default job: the cell set at tt, ss and ff,
              # on the kit's plain netlists and on Magic-extracted ones (make study CORNERS=tt NETLISTS=plain: a subset)
 make test    # the checks CI runs (fresh ngspice runs on a fixed sample, OpenSTA, Yosys, unit tests)
+.venv/bin/piecegrid verify LIB --cells nand2_1,a21oi_1   # any Liberty against fresh ngspice runs (below)
 ```
 
 **What is not done** is one list: `.venv/bin/piecegrid unmet` prints every figure not yet met, every

@@ -47,7 +47,7 @@ Not checked: pin capacitance, max_capacitance, max_transition, leakage and an in
 `verify-shipped-tt-extracted.md` is the same command with `--netlist build/extracted-verify/extracted_c.spice`:
 Magic extractions (capacitance only, LVS clean) of the same three cells, made by
 `python -m piecegrid extract --cells nand2_1,a21oi_1,clkinv_8 --method c --out build/extracted-verify`
-(2026-12-17, 23:5xZ, at 57383d0; 91 s wall on 2 cores, 816 points).
+(2026-12-17, before the verify run it feeds, at 57383d0; that verify run: 91 s wall on 2 cores, 816 points).
 
 What it says about the kit's shipped tt tables of nand2_1, a21oi_1 and clkinv_8:
 
