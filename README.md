@@ -838,6 +838,13 @@ power swapped and x1000 in one group against off-grid runs (`tests/test_power.py
 on the latch (`tests/test_sequential_latch.py`), and a wrong timing_sense on clkinv_8 caught by the path
 check too (OpenSTA times one edge, ngspice sees the other).
 
+What they cost, measured on 2 cores (`taskset -c 6,7`, `PIECEGRID_TEST_CACHE` holding the session fixtures'
+runs, 2026-12-17, at 1fb40e7 and its parent): `tests/test_faults.py` about 43 s and `tests/test_patches.py` about
+27 s beyond the fixtures they share with the rest of the suite (`sample`, `flop`, `study_sample`), most of it
+the copies' Python (a patch's characterisation served by the cache takes 3 to 5 s); the runs a patch changes
+add, from an empty cache, about 9 s (double_length: nand2_1 afresh) and 31 s (the logic patch's test as a
+whole, its truth tables included); the seven `verify` cases of the bad-input corpus about 15 s.
+
 ### Every entry type against an independent reference
 
 `tests/test_reference.py` holds every Liberty entry type piecegrid writes for the CI sample (nand2_1 and
