@@ -18,6 +18,12 @@ Three sets of ngspice runs, kept apart:
   validation  fresh, space-filling runs (VALIDATION_PER_ARC per arc, both edges each), drawn after
               the indices are fixed, never used to choose them, none within 1 % of an index:
               the certificate is the worst error over them
+Choose on one set, certify on another: the candidates that hold the tolerance at their selection runs are
+ranked on the selection runs alone (Certifier.rank: size, then coarser sharing, then the least selection
+worst), and only the first is certified, on a draw of its own (points.validation_seed(k) for the cell's k-th
+certification, none of its points run before). If it misses, the next one in that ranking is certified on a
+new draw; validation decides whether a candidate is certified, never which one is tried next. A cell gets at
+most MAX_CERTIFICATIONS draws; one whose last certification misses is not certified (gates.py leaves it out).
 Every value written in a table is an ngspice run at that exact (input_net_transition,
 total_output_net_capacitance).
 """
@@ -34,7 +40,7 @@ from .compare import FLOOR, RELEASE_TOLERANCE, Evals, rel_error
 from .grid import LOAD_MIN, SLEW_MIN, Grid, index, round_sig
 from .models.bilinear import lookup
 from .models.placement import Dense, Placer, place
-from .points import validation
+from .points import MAX_CERTIFICATIONS, check_apart, log_uniform_apart, validation, validation_seed
 from .runner import pool_map
 from .power import internal
 
@@ -66,7 +72,8 @@ class Certificate:
         parts = "; ".join(f"{t} {100 * self.worst[t]:.2f} % at ({self.where[t][0]:g}, {self.where[t][1]:g})"
                           for t in TABLES)
         return (f"certified: worst bilinear error against ngspice at {self.n} validation points "
-                f"(input_net_transition, total_output_net_capacitance), none used to choose the indices: {parts}")
+                f"(input_net_transition, total_output_net_capacitance), drawn after the choice, none used to "
+                f"choose the indices or the candidate: {parts}")
 
 
 @dataclass
@@ -81,6 +88,8 @@ class Candidate:
     selection_where: str = ""
     certificates: dict = field(default_factory=dict)      # arc -> Certificate
     selection_points: dict = field(default_factory=dict)  # arc -> list of (slew, load)
+    draw: int | None = None    # k: the cell's k-th certification (None: never certified)
+    seed: int | None = None    # the validation draw's seed, points.validation_seed(k)
 
     @property
     def validation_worst(self) -> float:
@@ -116,14 +125,27 @@ class CellRelease:
     reach_where: dict = field(default_factory=dict)
     runs: dict = field(default_factory=dict)      # purpose -> points named
     held_out: tuple | None = None                 # (worst, where, points) at random runs after release
+    held_out_points: dict = field(default_factory=dict)   # arc -> [(slew, load)] of those runs
+    certifications: list = field(default_factory=list)    # the Candidates certified, in the order certified
     defaults: dict = field(default_factory=dict)  # (cell, out, pin, sense) -> the default group's ArcTables
     default_certs: dict = field(default_factory=dict)   # the same keys -> Certificate of that envelope
 
     @property
     def best(self) -> Candidate:
+        """The chosen candidate; else the last one certified (its certificate missed: what stands for the cell is
+        that last certification, not the luckiest of several draws); else, none validated, the least selection
+        worst of those run."""
+        if self.chosen is not None:
+            return self.chosen
+        if self.certifications:
+            return self.certifications[-1]
         measured = [x for x in self.tried if np.isfinite(x.selection_worst)]
-        return self.chosen or min(measured, key=lambda x: (x.validation_worst if x.validated else np.inf,
-                                                           x.selection_worst))
+        return min(measured, key=lambda x: x.selection_worst)
+
+    @property
+    def certification_points(self) -> list:
+        """Validation points of each certification made, in order."""
+        return [sum(c.n for c in x.certificates.values()) for x in self.certifications]
 
     @property
     def size(self) -> int | None:
@@ -200,6 +222,8 @@ class Certifier:
         self.store: dict = {a: {} for a in self.arcs}     # arc -> {(slew, load): 4 values}
         self.axes: dict = {}                      # arc -> [dense index_1 values, dense index_2 values]
         self.runs: dict = {}                      # (cell, purpose) -> points named
+        self.certifications: dict = {}            # cell -> [Candidate] certified, in order
+        self.added: dict = {}                     # purpose -> points first run for it (what each purpose cost)
         for (cell, out) in self.outputs:
             r1, r2 = self.ranges(cell, out)
             for a in self.outputs[(cell, out)]:
@@ -223,6 +247,7 @@ class Certifier:
             if key not in self.store[arc] and (arc, key) not in seen:
                 seen.add((arc, key))
                 todo.append((arc, key))
+                self.added[why] = self.added.get(why, 0) + 1
         if not todo:
             return
         points = [p for arc, (s, ld) in todo for p in self.ch.points_at([arc], [s], [ld])]
@@ -399,18 +424,59 @@ class Certifier:
         cand.selection_worst, cand.selection_where = worst, where
         return misses
 
-    def _validation_points(self, cand: Candidate) -> dict:
+    def _validation_points(self, cand: Candidate, k: int) -> dict:
+        """The k-th certification's draw for the candidate: seed points.validation_seed(k), none within 1 % of an
+        index, none run before by this certifier (dense, table, selection, earlier draws)."""
         out = {}
         for a, per in cand.indices.items():
             r1, r2 = self.ranges(a.cell, a.out)
             i1 = np.unique(np.concatenate([ij[0] for ij in per.values()]))
             i2 = np.unique(np.concatenate([ij[1] for ij in per.values()]))
-            pts = validation(r1, r2, i1, i2)
-            used = set(cand.selection_points.get(a, [])) | {(float(s), float(ld)) for s in i1 for ld in i2}
-            if used & set(pts):        # cannot happen (1 % gap from every index); a bug if it does
-                raise AssertionError(f"{a.name}: a validation point is also a selection or table point")
+            before = set(self.store.get(a, {}))
+            pts = validation(r1, r2, i1, i2, seed=validation_seed(k), avoid=before)
+            used = set(cand.selection_points.get(a, [])) | {(float(s), float(ld)) for s in i1 for ld in i2} | before
+            check_apart(pts, i1, i2, used, f"{a.name}: validation draw {k}")
             out[a] = pts
         return out
+
+    @staticmethod
+    def rank(cands: list) -> list:
+        """The order in which a cell's candidates are certified, from their selection runs alone: those within the
+        tolerance there, smallest size first, then coarser sharing (PREFERENCE), then the least selection worst.
+        Nothing of a validation run is read here."""
+        ok = [x for x in cands if np.isfinite(x.selection_worst) and x.selection_worst <= RELEASE_TOLERANCE]
+        return sorted(ok, key=lambda x: (x.size, PREFERENCE.index(x.mode), x.selection_worst))
+
+    def certify_in_turn(self, cands: list, chosen: dict, title: str = "validation runs") -> None:
+        """Per cell, certify the first candidate of rank(cands) on a fresh draw; if it misses, the next one on a
+        new draw, until one is certified, the ranking is spent or the cell has used MAX_CERTIFICATIONS draws. The
+        cells take their turns together (one batch of runs a turn)."""
+        queue: dict = {}
+        for x in self.rank(cands):
+            if x.cell not in chosen:
+                queue.setdefault(x.cell, []).append(x)
+        while True:
+            turn = []
+            for cell, xs in queue.items():
+                made = self.certifications.setdefault(cell, [])
+                if cell in chosen or not xs or len(made) >= MAX_CERTIFICATIONS:
+                    continue
+                x = xs.pop(0)
+                x.draw, x.seed = len(made), validation_seed(len(made))
+                turn.append((x, self._validation_points(x, x.draw)))
+                made.append(x)
+            if not turn:
+                return
+            self.measure([(a, s, ld) for x, vp in turn for a, pts in vp.items() for s, ld in pts], "validation",
+                         f"{title}, draw {', '.join(sorted({str(x.draw) for x, _ in turn}))}")
+            for x, vp in turn:
+                self._certify(x, vp)
+                n = sum(c.n for c in x.certificates.values())
+                if x.certified:
+                    chosen[x.cell] = x
+                self.log(f"{'certified' if x.certified else 'not certified'} {kit.short_name(x.cell)}: {x.label}, "
+                         f"worst {100 * x.validation_worst:.2f} % at {n} validation points (draw {x.draw}, "
+                         f"seed {x.seed})")
 
     def _certify(self, cand: Candidate, vpoints: dict) -> None:
         errs, refs = self._score(cand, vpoints)
@@ -444,13 +510,17 @@ class Certifier:
         return out
 
     # ------------------------------------------------------------------ the rule
+    def _open(self, cell: str, chosen: dict) -> bool:
+        """Still to be certified: not chosen, and draws left (MAX_CERTIFICATIONS)."""
+        return cell not in chosen and len(self.certifications.get(cell, [])) < MAX_CERTIFICATIONS
+
     def run(self) -> dict:
         cells = list(dict.fromkeys(a.cell for a in self.arcs))
         self.measure(self._dense_wanted(self.arcs), "dense", "dense runs (index placement)")
         tried: dict = {c: [] for c in cells}
         chosen: dict = {}
         for n in LADDER:
-            pending = [c for c in cells if c not in chosen]
+            pending = [c for c in cells if self._open(c, chosen)]
             if not pending:
                 break
             redo = set(pending)              # cells whose placement is (re)done this round
@@ -473,20 +543,8 @@ class Certifier:
                         for a, pts in misses:
                             if pts:
                                 refine.setdefault(a, set()).update(pts)
-                ok = [x for x in cands if x.selection_worst <= RELEASE_TOLERANCE]
-                vpoints = {id(x): self._validation_points(x) for x in ok}
-                self.measure([(a, s, ld) for x in ok for a, pts in vpoints[id(x)].items() for s, ld in pts],
-                             "validation", f"validation runs ({n}x{n}, round {rnd + 1})")
-                for x in ok:
-                    self._certify(x, vpoints[id(x)])
-                for c in pending:
-                    good = sorted([x for x in ok if x.cell == c and x.certified], key=Candidate.key)
-                    if c not in chosen and good:
-                        chosen[c] = good[0]
-                        self.log(f"certified {kit.short_name(c)}: {good[0].label}, worst "
-                                 f"{100 * good[0].validation_worst:.2f} % at "
-                                 f"{sum(v.n for v in good[0].certificates.values())} validation points")
-                refine = {k: v for k, v in refine.items() if k.cell not in chosen}
+                self.certify_in_turn(cands, chosen, f"validation runs ({n}x{n}, round {rnd + 1})")
+                refine = {k: v for k, v in refine.items() if self._open(k.cell, chosen)}
                 if not refine:
                     break
                 for key, pts in refine.items():
@@ -495,7 +553,7 @@ class Certifier:
                 redo = {k.cell for k in refine}
         releases = {}
         for c in cells:
-            r = CellRelease(c, chosen.get(c), [], tried[c])
+            r = CellRelease(c, chosen.get(c), [], tried[c], certifications=list(self.certifications.get(c, [])))
             r.tables = [self.arc_tables(a, per) for a, per in r.best.indices.items()]
             releases[c] = r
         self._defaults(releases)
@@ -603,20 +661,41 @@ class Certifier:
 
 
 HELD_OUT_PER_ARC = 24
-HELD_OUT_SEED = 20261216
+HELD_OUT_SEED = 20261216       # its own: not a validation seed (points.validation_seed), nor CI's sample's
 
 
-def held_out(ch: Characterizer, releases: dict, n: int = HELD_OUT_PER_ARC, seed: int = HELD_OUT_SEED) -> dict:
-    """An independent look at the released tables: fresh ngspice runs at random (log-uniform) points
-    that neither the selection nor the validation drew. cell -> (worst |error|, where, points)."""
+def ran_for(r: CellRelease, arc) -> set:
+    """Every point of the arc that took part in choosing or certifying the cell's release: the selection runs of
+    every candidate tried, the validation runs of every certification made."""
+    out = set()
+    for x in r.tried:
+        out |= {(float(s), float(ld)) for s, ld in x.selection_points.get(arc, [])}
+    for x in r.certifications:
+        c = x.certificates.get(arc)
+        if c is not None and c.slew is not None:
+            out |= set(zip(c.slew.tolist(), c.load.tolist()))
+    return out
+
+
+def held_out(ch: Characterizer, releases: dict, n: int = HELD_OUT_PER_ARC, seed: int = HELD_OUT_SEED,
+             seen: dict | None = None, drawn: dict | None = None) -> dict:
+    """An independent look at the released tables: fresh ngspice runs at random (log-uniform) points of its own
+    seed, each > 1 % from every index value of the arc's tables and none a selection or validation point of the
+    cell (ran_for) nor a point in seen[arc] (the certifier's other runs: dense, table, reach); checked
+    (points.check_apart) before any is run. cell -> (worst |error|, where, points); drawn[arc] gets the points."""
     rng = np.random.default_rng(seed)
     plan, points = [], []
     for r in releases.values():
         for at in r.tables:
             i1 = np.unique(np.concatenate([at.indices(t)[0] for t in TABLES]))
             i2 = np.unique(np.concatenate([at.indices(t)[1] for t in TABLES]))
-            s = round_sig(np.exp(rng.uniform(np.log(i1[0]), np.log(i1[-1]), n)))
-            ld = round_sig(np.exp(rng.uniform(np.log(i2[0]), np.log(i2[-1]), n)))
+            before = ran_for(r, at.arc) | set((seen or {}).get(at.arc, ()))
+            pts = log_uniform_apart(rng, (i1[0], i1[-1]), (i2[0], i2[-1]), i1, i2, n, avoid=before)
+            check_apart(pts, i1, i2, before, f"{at.arc.name}: held-out sample")
+            if drawn is not None:
+                drawn[at.arc] = pts
+            s = np.array([p[0] for p in pts])
+            ld = np.array([p[1] for p in pts])
             plan.append((r.cell, at, s, ld))
             points += [p for k in range(n) for p in ch.points_at([at.arc], [s[k]], [ld[k]])]
     results = iter(ch.measure_points(points, "held-out random runs"))

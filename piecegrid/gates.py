@@ -114,14 +114,22 @@ def cell_verdicts(release: dict) -> list[Verdict]:
     out = []
     for cell, r in release.items():
         name = kit.short_name(cell)
+        made = list(getattr(r, "certifications", []))
         if r.chosen is None:
-            out.append(Verdict("release_worst", name, float(r.worst), lim, False,
-                               f"no size up to {r.best.size}x{r.best.size} certifies; best {r.best.label} at {r.where}",
-                               cell))
+            from .points import MAX_CERTIFICATIONS
+            if len(made) >= MAX_CERTIFICATIONS:
+                why = f"the last of {len(made)} certifications (the limit) missed: {r.best.label} at {r.where}"
+            elif made:
+                why = (f"no size up to {max(x.size for x in r.tried)}x{max(x.size for x in r.tried)} certifies; "
+                       f"the last of {len(made)} certifications: {r.best.label} at {r.where}")
+            else:
+                why = f"no size up to {r.best.size}x{r.best.size} certifies; best {r.best.label} at {r.where}"
+            out.append(Verdict("release_worst", name, float(r.worst), lim, False, why, cell))
             continue
         worst, where, n = worst_of_cell(r)
         out.append(Verdict("release_worst", name, worst, lim, bool(worst <= lim),
-                           f"{r.chosen.label}, {where}, {n} validation points", cell))
+                           f"{r.chosen.label}, {where}, {n} validation points"
+                           + (f", {len(made)} certification(s) made" if made else ""), cell))
     return out
 
 
@@ -204,6 +212,11 @@ def gates_record(result, run=None) -> dict:
                     "kept": [kit.short_name(c) for c in d.kept],
                     "left_out": {kit.short_name(c): [v.gate for v in vs] for c, vs in d.left_out.items()},
                     "set_misses": [f"{v.gate} {v.where}" for v in d.set_misses]},
+        # per cell: the validation points of each certification made, in order, and whether the last certified
+        "certifications": {kit.short_name(c): {"points": [sum(x.n for x in cand.certificates.values())
+                                                          for cand in getattr(r, "certifications", [])],
+                                               "certified": r.chosen is not None}
+                           for c, r in result.release.items()},
         "cost": {k: rec.get(k) for k in ("wall_time_s", "python_s", "ngspice_points_used", "ngspice_seconds_used",
                                           "jobs")},
     })

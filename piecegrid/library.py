@@ -88,7 +88,8 @@ def _seconds_per_cell(runner) -> dict[str, float]:
 def cost_record(record: dict) -> dict:
     """What the study cost, per cell and phase: committed beside the summary, read by `make bench`."""
     keys = ("corner", "jobs", "wall_time_s", "python_s", "phases_s", "phase_points", "ngspice_points_used", "ngspice_seconds_used",
-            "ngspice_points_timed", "ngspice_points", "ngspice_seconds_simulated", "ngspice_points_per_cell", "ngspice_seconds_per_cell")
+            "ngspice_points_timed", "ngspice_points", "ngspice_seconds_simulated", "ngspice_points_per_cell", "ngspice_seconds_per_cell",
+            "certification_points", "certification")
     return {k: record[k] for k in keys if k in record}
 
 

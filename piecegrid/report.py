@@ -209,6 +209,7 @@ def _indices_text(c) -> str:
 def release_section(release) -> str:
     """The certified release grid per cell: size, indices, points, certificate, reach, cost."""
     from .compare import RELEASE_TOLERANCE
+    from .points import MAX_CERTIFICATIONS
     tol = 100 * RELEASE_TOLERANCE
     rows, reasons = [], []
     for cell, r in release.items():
@@ -216,8 +217,11 @@ def release_section(release) -> str:
         reach = min(r.reach.values()) if r.reach else float("nan")
         cost = sum(r.runs.values())
         status = "yes" if r.chosen else "**NO**"
+        made = getattr(r, "certifications", [])
+        each = [sum(c.n for c in x.certificates.values()) for x in made]
         rows.append([kit.short_name(cell), status, f"{b.size}x{b.size}", _indices_text(b), r.table_points,
                      f"{100 * r.table_points / 81:.0f} %", _f(r.worst), r.where, r.validation_points,
+                     f"{len(made)} ({', '.join(str(k) for k in each)})" if made else "0",
                      _f(b.selection_worst), f"{reach:g}x", cost,
                      f"{_f(r.held_out[0])} ({r.held_out[2]})" if r.held_out else "-"])
         if b.size > 9 or not r.chosen:
@@ -237,19 +241,27 @@ def release_section(release) -> str:
            f"tables, read as OpenSTA reads them, stay within {tol:g} % of ngspice at fresh validation points "
            f"(128 per timing group, both edges each, every `when` group included, none used to choose the "
            f"indices, none within 1 % of an index). At each N the candidates are the regular grids, then indices "
-           f"optimised per output (one template per cell), per timing group, and per table; the first "
-           f"that certifies is released. Before validation a candidate must also hold the tolerance at its "
-           f"selection runs: one ngspice run in every cell of every table, where the dense run says the error "
-           f"is largest. 'reach': how far past the last index_1 and index_2 (both at once) every table stays "
+           f"optimised per output (one template per cell), per timing group, and per table. A candidate "
+           f"must first hold the tolerance at its selection runs: one ngspice run in every cell of every table, "
+           f"where the dense run says the error is largest. Those that do are ranked on the selection runs "
+           f"alone (size, then coarser sharing, then the least selection worst) and only the first is certified, "
+           f"on a validation draw of its own (seed 29 + k for the cell's k-th certification, drawn after the "
+           f"choice, none of its points run before); if it misses, the next in that ranking is certified on a "
+           f"new draw, at most {MAX_CERTIFICATIONS} draws a cell. Validation decides whether a candidate is "
+           f"certified, never which one is tried. 'certifications': how many were made and the validation points "
+           f"of each; 'worst %' and 'where' are the last one's (the certified one's, where one certified). "
+           f"'reach': how far past the last index_1 and index_2 (both at once) every table stays "
            f"within {tol:g} % (the release library's max_transition on inputs and max_capacitance on outputs "
            f"stop there). 'runs': ngspice points this cell's release named (dense, table, selection, "
            f"validation, reach; shared with the study's grids where they coincide). 'held-out': after the "
-           f"release, fresh runs at random log-uniform points per timing group that neither selection nor "
-           f"validation drew, read with the released tables.\n",
+           f"release, fresh runs at random log-uniform points per timing group (a seed of their own), checked "
+           f"before they run to be none of the selection, validation, dense or table points and > 1 % from "
+           f"every index, read with the released tables; a score reported beside the certificate.\n",
            f"Certified: {len(certified)} of {len(release)} cells; at 7x7 or fewer: {len(small)} "
            f"({', '.join(kit.short_name(r.cell) for r in small) or 'none'}).\n",
            md_table(["cell", "certified", "N", "indices", "points per table", "of 9x9", "worst %", "where",
-                     "validation points", "selection worst %", "reach", "runs", "held-out worst % (runs)"], rows)]
+                     "validation points", "certifications (points each)", "selection worst %", "reach", "runs",
+                     "held-out worst % (runs)"], rows)]
     if reasons:
         out.append("\nWhy more than 9 points a side (measured):\n\n" + "\n".join(reasons) + "\n\n"
                    "Wherever |ngspice| is below the 0.01 ns floor (a delay crossing zero at slow input and light "

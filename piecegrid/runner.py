@@ -145,6 +145,7 @@ class Runner:
         self.max_batch = max_batch
         self.min_batch = min_batch
         self.simulated = 0           # points run by ngspice (not from the cache)
+        self.fresh: set[str] = set()  # keys of those points: the cache misses ngspice ran in this run
         self.simulated_seconds = 0.0  # ngspice process seconds of those
         self.processes = 0           # ngspice processes started
         self.used: set[str] = set()  # every point this run's results rest on, cached or not
@@ -228,6 +229,7 @@ class Runner:
                                 self.cost[t.key] = fresh[t.key][COST]
                         self.cache.put_many(fresh)
                         results.update(fresh)
+                        self.fresh.update(fresh)
                         self.simulated += len(batch)
                         self.simulated_seconds += sum(f.get(COST, 0.0) for f in fresh.values())
                         prog.advance(len(batch))

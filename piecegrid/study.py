@@ -199,6 +199,22 @@ def release_blocks(release: dict) -> list[Block]:
     return out
 
 
+def certification_record(release: dict) -> dict:
+    """Per cell: each certification made (candidate, draw, seed, validation points, worst, certified), in order,
+    and the held-out sample read after the release."""
+    out = {}
+    for c, r in release.items():
+        out[kit.short_name(c)] = {
+            "certified": r.chosen is not None,
+            "certifications": [{"candidate": x.label, "draw": x.draw, "seed": x.seed,
+                                "validation_points": sum(v.n for v in x.certificates.values()),
+                                "worst": float(x.validation_worst), "certified": bool(x.certified)}
+                               for x in r.certifications],
+            "held_out": ({"worst": float(r.held_out[0]), "where": r.held_out[1], "points": int(r.held_out[2])}
+                         if r.held_out else None)}
+    return out
+
+
 # ------------------------------------------------------------------ libraries of the models
 
 @dataclass
@@ -213,8 +229,12 @@ def release_note(r, at) -> str:
     from .compare import RELEASE_TOLERANCE
     c = r.best
     cert = c.certificates.get(at.arc)
-    head = (f"{c.label}" + ("" if r.chosen else f" (NOT CERTIFIED: no size up to {c.size} keeps "
-                                                  f"{100 * RELEASE_TOLERANCE:g} %)"))
+    made = len(r.certifications)
+    head = (f"{c.label}" + (f" (certification {made} of {made} made for the cell)" if r.chosen and made > 1 else "")
+            + ("" if r.chosen else
+               f" (NOT CERTIFIED: {made} certification(s) made, the last, this one, missed {100 * RELEASE_TOLERANCE:g} %)"
+               if made else f" (NOT CERTIFIED: no size up to {c.size} kept {100 * RELEASE_TOLERANCE:g} % at its "
+                            f"selection runs)"))
     text = head + ("\n" + cert.comment() if cert else "\nnot validated: its selection runs already missed")
     reach = r.reach.get(at.arc)
     if reach is not None:
@@ -424,8 +444,10 @@ def _run_study(step, cells, corner, grids, runner, out, netlist, header_liberty,
     certifier = Certifier(ch, [a for cd in ch.cells.values() for a in cd.arcs if keep is None or keep(a)], grids,
                           log)
     release = certifier.run()
-    for cell, got in held_out(ch, release).items():
+    drawn: dict = {}
+    for cell, got in held_out(ch, release, seen=certifier.store, drawn=drawn).items():
         release[cell].held_out = got
+        release[cell].held_out_points = {at.arc: drawn[at.arc] for at in release[cell].tables}
     blocks += release_blocks(release)
     phase("certified release grids", "model libraries, OpenSTA and Yosys checks")
     paths += model_libraries(ch, tables, grids, plan, lib_dir, release)
@@ -469,6 +491,9 @@ def _run_study(step, cells, corner, grids, runner, out, netlist, header_liberty,
     named = [(at.arc, float(s), float(ld)) for g in grids for at in tables[g]
              for s in at.index_1 for ld in at.index_2]
     record["grid_points_named"], record["grid_points_distinct"] = len(named), len(set(named))
+    record["certification"] = certification_record(release)
+    # distinct ngspice points the release rule added, per purpose (dense, table, selection, validation, ...)
+    record["certification_points"] = dict(certifier.added)
     write_record(out / "measured.json", record)
     characterization = characterization_report(record, ch)
     write_atomic(out / "characterization.md", characterization)

@@ -368,21 +368,21 @@ def check_worth_running(certify, swap):
 
 
 def check_best(certify, swap):
-    """CellRelease.best when no candidate certified: the one with the least validation worst (then the least
-    selection worst); an unvalidated one only after every validated one."""
+    """CellRelease.best when no candidate certified. None validated: the least selection worst of those run. Some
+    certified and missed: the last certification made stands (whatever its worst: choosing the luckiest of several
+    draws would let validation pick), never an unvalidated one."""
     def cand(label, validation, selection):
         x = certify.Candidate(CELL, 5, "regular", label, {}, selection_worst=selection)
         if validation is not None:
             x.certificates[_arc()] = certify.Certificate({t: validation for t in TABLES}, {t: (0, 0) for t in TABLES}, 1)
         return x
-    good, bad = cand("good", 0.06, 0.07), cand("bad", 0.09, 0.02)
+    low, high = cand("low", None, 0.02), cand("high", None, 0.08)
+    assert certify.CellRelease(CELL, None, [], _pair(swap, low, high)).best is low
+    first, last = _pair(swap, cand("good", 0.06, 0.03), cand("bad", 0.09, 0.02))
     unvalidated = cand("unvalidated", None, 0.01)
-    r = certify.CellRelease(CELL, None, [], _pair(swap, good, bad) + [unvalidated])
-    assert r.best is good
-    tied_a, tied_b = cand("a", 0.06, 0.03), cand("b", 0.06, 0.05)
-    r = certify.CellRelease(CELL, None, [], _pair(swap, tied_a, tied_b))
-    assert r.best is tied_a
-    assert certify.CellRelease(CELL, None, [], _pair(swap, cand("s1", None, 0.02), cand("s2", None, 0.08))).best.label == "s1"
+    r = certify.CellRelease(CELL, None, [], [first, last, unvalidated], certifications=[first, last])
+    assert r.best is last
+    assert r.worst == pytest.approx(last.validation_worst)
 
 
 def check_held_out(certify, swap):

@@ -107,30 +107,103 @@ def test_release_grid_within_5_percent_at_unseen_points(study_sample, figures):
         f"validation points" for c, w in worst_seen.items()))
 
 
+# CI's own independent sample: a seed, a count and an order of its own, not certify.held_out's (HELD_OUT_SEED,
+# HELD_OUT_PER_ARC, slew drawn before load, cells first to last), whose points the study already ran
+CI_SAMPLE_SEED = 20261221
+CI_SAMPLE_PER_GROUP = 12
+
+
+def fresh_results(runner, keys, call):
+    """call()'s result, after asserting that ngspice ran every one of `keys` in this call: each a cache miss
+    counted by the runner (Runner.fresh), none served from the cache or run earlier in the session."""
+    before = set(runner.fresh)
+    out = call()
+    ran = (runner.fresh - before) & set(keys)
+    assert keys and len(ran) == len(set(keys)), (f"{len(set(keys)) - len(ran)} of {len(set(keys))} points were "
+                                                 f"served from the cache, not simulated in this run")
+    return out, len(ran)
+
+
+def ci_sample(study_sample) -> list:
+    """(arc tables, points) per timing group of the release: log-uniform in its index range, load drawn before
+    slew, cells and groups last to first; each point checked to be none the study ran (selection, validation,
+    dense, table, held-out) and > 1 % from every index."""
+    from piecegrid.certify import ran_for
+    from piecegrid.points import check_apart, log_uniform_apart
+    rng = np.random.default_rng(CI_SAMPLE_SEED)
+    store = study_sample["certifier"].store
+    plan = []
+    for cell, r in reversed(list(study_sample["release"].items())):
+        for at in reversed(r.tables):
+            i1 = np.unique(np.concatenate([at.indices(t)[0] for t in TABLES]))
+            i2 = np.unique(np.concatenate([at.indices(t)[1] for t in TABLES]))
+            before = ran_for(r, at.arc) | set(store[at.arc]) | set(r.held_out_points[at.arc])
+            pts = log_uniform_apart(rng, (i1[0], i1[-1]), (i2[0], i2[-1]), i1, i2, CI_SAMPLE_PER_GROUP,
+                                    avoid=before, load_first=True)
+            check_apart(pts, i1, i2, before, f"{at.arc.name}: CI's independent sample")
+            plan.append((at, pts))
+    return plan
+
+
 def test_certified_grids_hold_at_an_independent_random_sample(study_sample, figures):
-    """Fresh ngspice runs at random points that neither the selection nor the validation drew."""
+    """Fresh ngspice runs at random points of CI's own draw, none of which the study ran: each simulated in this
+    call (cache misses counted, > 0 and equal to its points; served from the cache fails), read with the written
+    release Liberty; its worst over release_worst (5 %) fails CI."""
+    from piecegrid import targets
+    from piecegrid.certify import HELD_OUT_PER_ARC, HELD_OUT_SEED
+    assert (CI_SAMPLE_SEED, CI_SAMPLE_PER_GROUP) != (HELD_OUT_SEED, HELD_OUT_PER_ARC) and CI_SAMPLE_SEED != HELD_OUT_SEED
     ch = study_sample["ch"]
-    rng = np.random.default_rng(20261216)
     lib = study_sample["out"] / "liberty" / "piecegrid_tt.lib"
     _, cells = read_library(lib)
+    plan = ci_sample(study_sample)
+    points = [p for at, pts in plan for s, ld in pts for p in ch.points_at([at.arc], [s], [ld])]
+    measurers = ch.measurers()
+    keys = [measurers[p.arc.cell].tran_task(p).key for p in points]
+    results, ran = fresh_results(ch.runner, keys, lambda: ch.measure_points(points, "CI's independent sample"))
+    assert ran == len(points) > 0
+    results = iter(results)
     worst = (0.0, "")
-    for cell, r in study_sample["release"].items():
-        for at in r.tables:
-            i1, i2 = at.indices("cell_rise")
-            s = round_sig(np.exp(rng.uniform(np.log(i1[0]), np.log(i1[-1]), 24)))
-            ld = round_sig(np.exp(rng.uniform(np.log(i2[0]), np.log(i2[-1]), 24)))
-            results = ch.measure_points([p for k in range(24) for p in ch.points_at([at.arc], [s[k]], [ld[k]])],
-                                        "independent sample")
-            ev = Evals.from_results("random", results)
-            g = _release_group(cells, at)
-            for t in TABLES:
-                tab = g.tables[t]
-                e = np.abs(rel_error(lookup(tab.index_1, tab.index_2, tab.values, ev.slew, ev.load), ev.values[t]))
-                k = int(e.argmax())
-                if e[k] > worst[0]:
-                    worst = (float(e[k]), f"{at.arc.name} {t} at ({ev.slew[k]:g} ns, {ev.load[k]:g} pF)")
-    assert worst[0] <= RELEASE_TOLERANCE, worst
-    figures.append(f"independent random sample (24 per timing group): worst {100 * worst[0]:.2f} % at {worst[1]}")
+    for at, pts in plan:
+        ev = Evals.from_results("random", [next(results) for _ in pts])
+        g = _release_group(cells, at)
+        for t in TABLES:
+            tab = g.tables[t]
+            e = np.abs(rel_error(lookup(tab.index_1, tab.index_2, tab.values, ev.slew, ev.load), ev.values[t]))
+            k = int(e.argmax())
+            if e[k] > worst[0]:
+                worst = (float(e[k]), f"{at.arc.name} {t} at ({ev.slew[k]:g} ns, {ev.load[k]:g} pF)")
+    figures.append(f"CI's independent random sample ({CI_SAMPLE_PER_GROUP} per timing group, seed {CI_SAMPLE_SEED}, "
+                   f"{ran} fresh ngspice points, none from the cache): worst {100 * worst[0]:.2f} % at {worst[1]}")
+    assert worst[0] <= targets.limit("release_worst"), worst
+
+
+def _made_up_tasks(n):
+    from collections import namedtuple
+    from piecegrid.runner import Task
+    circ = namedtuple("Circuit", "cell")("made_up_cell")           # hashable, as the runner groups by it
+    return [Task(circ, f"made-up key {k}", lambda i: "", f"made-up point {k}") for k in range(n)]
+
+
+def test_the_fresh_count_fails_when_points_are_served_from_the_cache(tmp_path, monkeypatch):
+    """fresh_results on a runner (no ngspice: its batches made up): points run in the call pass and are counted;
+    the same points again, now in the cache, fail; so does a call where one point of several came from it."""
+    from piecegrid.cache import Cache
+    from piecegrid.runner import Runner
+    runner = Runner(Cache(tmp_path / "c.sqlite"), jobs=1, progress=False)
+    monkeypatch.setattr(runner, "_run_batch", lambda batch, left=None: {str(i): {"v": 1.0} for i in range(len(batch))})
+    tasks = _made_up_tasks(3)
+    keys = [t.key for t in tasks]
+    _, ran = fresh_results(runner, keys, lambda: runner.run(tasks))
+    assert ran == 3 and runner.simulated == 3
+    with pytest.raises(AssertionError, match="3 of 3 points were served from the cache"):
+        fresh_results(runner, keys, lambda: runner.run(tasks))
+    other = Runner(Cache(tmp_path / "c.sqlite"), jobs=1, progress=False)     # a later session on the same cache
+    monkeypatch.setattr(other, "_run_batch", lambda batch, left=None: {str(i): {"v": 2.0} for i in range(len(batch))})
+    more = tasks[:1] + _made_up_tasks(5)[3:]
+    with pytest.raises(AssertionError, match="1 of 3 points were served from the cache"):
+        fresh_results(other, [t.key for t in more], lambda: other.run(more))
+    with pytest.raises(AssertionError):
+        fresh_results(other, [], lambda: None)                            # nothing run is no pass
 
 
 def test_validation_is_disjoint_from_selection(study_sample):
@@ -150,6 +223,36 @@ def test_validation_is_disjoint_from_selection(study_sample):
             all_2 = np.unique(np.concatenate([i[1] for i in idx]))
             assert np.all(np.min(np.abs(cert.slew[:, None] - all_1[None, :]), axis=1) > 0.0099 * cert.slew)
             assert np.all(np.min(np.abs(cert.load[:, None] - all_2[None, :]), axis=1) > 0.0099 * cert.load)
+
+
+def test_each_certification_has_a_draw_of_its_own_and_the_held_out_sample_is_apart(study_sample, figures):
+    """Per cell: the k-th certification drew with seed 29 + k, its points none of an earlier draw's, none of the
+    candidate's selection or table points, each > 1 % from its indices; the last one is the chosen candidate; the
+    held-out sample none of any of those, nor within 1 % of a released index."""
+    from piecegrid.certify import ran_for
+    from piecegrid.points import VALIDATION_SEED, check_apart
+    lines = []
+    for cell, r in study_sample["release"].items():
+        assert r.certifications and r.certifications[-1] is r.chosen, cell
+        earlier: dict = {}
+        for k, x in enumerate(r.certifications):
+            assert (x.draw, x.seed) == (k, VALIDATION_SEED + k)
+            for a, cert in x.certificates.items():
+                per = x.indices[a]
+                i1 = np.unique(np.concatenate([ij[0] for ij in per.values()]))
+                i2 = np.unique(np.concatenate([ij[1] for ij in per.values()]))
+                table = {(float(s), float(ld)) for s in i1 for ld in i2}
+                pts = list(zip(cert.slew.tolist(), cert.load.tolist()))
+                check_apart(pts, i1, i2, earlier.get(a, set()) | set(x.selection_points[a]) | table,
+                            f"{cell} draw {k}")
+            for a, c in x.certificates.items():
+                earlier.setdefault(a, set()).update(zip(c.slew.tolist(), c.load.tolist()))
+        for at in r.tables:
+            i1 = np.unique(np.concatenate([at.indices(t)[0] for t in TABLES]))
+            i2 = np.unique(np.concatenate([at.indices(t)[1] for t in TABLES]))
+            check_apart(r.held_out_points[at.arc], i1, i2, ran_for(r, at.arc), f"{cell} held-out")
+        lines.append(f"{kit.short_name(cell)} {len(r.certifications)} ({', '.join(map(str, r.certification_points))})")
+    figures.append("certifications made (validation points each): " + "; ".join(lines))
 
 
 def test_optimised_indices_beat_the_log_grid_on_the_dense_run(study_sample):
