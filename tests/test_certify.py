@@ -221,3 +221,52 @@ def test_held_out_draws_apart_from_selection_validation_seen_and_indices(monkeyp
     before = certify.ran_for(r, ARC)
     assert set(r.chosen.selection_points[ARC]) <= before and (0.623, 0.0623) in before
     check_apart(pts, I1, I2, before | seen[ARC], "held-out")
+
+
+# ------------------------------------------------------------------ reach and limits through OpenSTA
+
+@pytest.mark.parametrize("swap", [False, True], ids=["A-first", "B-first"])
+def test_opensta_flags_just_past_each_limit_on_a_cell_whose_two_arcs_reach_differently(tmp_path, swap):
+    """A made-up nand2_1 release whose arc A->Y stays within the tolerance to 1.5x its last index and B->Y to 1.1x
+    (tables in either order): A's max_transition 1.5 ns, B's 1.1 ns, Y's max_capacitance the least, 0.11 pF, written
+    by the library writer from CellRelease.limits; OpenSTA's report_check_types flags a slew and a load just past
+    each written limit (1 %) and not one just inside, and flags at B a slew that A's limit allows, and a load that
+    only A's reach would allow."""
+    from piecegrid import kit
+    from piecegrid.characterize import group_arcs
+    from piecegrid.header import read_header
+    from piecegrid.liberty.reader import read_library
+    from piecegrid.liberty.writer import write_library
+    from piecegrid.proofs.limits import violations
+    i1, i2 = np.array([0.01, 0.1, 1.0]), np.array([0.001, 0.01, 0.1])
+    base = np.array([[0.020, 0.031, 0.150], [0.045, 0.058, 0.190], [0.210, 0.236, 0.420]])
+    arc_a = Arc(CELL, "A", "Y", "negative_unate", (("B", 1),))
+    arc_b = Arc(CELL, "B", "Y", "negative_unate", (("A", 1),))
+    tabs = {a: ArcTables(a, i1, i2, {t: base * (1 + 0.1 * k) for k, t in enumerate(TABLES)}) for a in (arc_a, arc_b)}
+    order = [tabs[arc_b], tabs[arc_a]] if swap else [tabs[arc_a], tabs[arc_b]]
+    r = certify.CellRelease(CELL, None, order, [])
+    r.reach = {arc_a: 1.5, arc_b: 1.1}
+    lim = r.limits()
+    assert lim == {"A": {"max_transition": 1.5}, "B": {"max_transition": 1.1}, "Y": {"max_capacitance": 0.11}}
+    header = read_header(kit.shipped_liberty("tt"))
+    cd = SimpleNamespace(name=CELL, area=3.75, leakage=[],
+                         pin_caps={p: {"capacitance": 0.0023, "rise_capacitance": 0.0024, "fall_capacitance": 0.0022}
+                                   for p in ("A", "B")},
+                         circ=SimpleNamespace(inputs=["A", "B"], outputs=["Y"]), functions={"Y": "(!A) | (!B)"},
+                         max_capacitance={"Y": 0.1}, measurer=SimpleNamespace(h=header))
+    lib = write_library(tmp_path / "two_reaches.lib", "two_reaches", header, [cd], group_arcs(order),
+                        "made-up tables: a test of the written limits", limits={CELL: lim})
+    _, cells = read_library(lib)
+    cell = cells[CELL]
+    assert cell.pins["A"]["max_transition"] == pytest.approx(1.5) and cell.pins["B"]["max_transition"] == pytest.approx(1.1)
+    assert cell.pins["Y"]["max_capacitance"] == pytest.approx(0.11)
+
+    def flagged(pin, slew, load):
+        v = violations(lib, cell, pin, "Y", slew, load)
+        return "max_slew" in v.get(f"u1/{pin}", set()), "max_capacitance" in v.get("u1/Y", set())
+    for pin, s_lim in (("A", 1.5), ("B", 1.1)):
+        assert flagged(pin, 0.99 * s_lim, 0.99 * 0.11) == (False, False), pin
+        assert flagged(pin, 1.01 * s_lim, 0.05) == (True, False), pin
+        assert flagged(pin, 0.5, 1.01 * 0.11) == (False, True), pin
+    assert flagged("B", 1.3, 0.05) == (True, False)          # within A's limit, past B's
+    assert flagged("A", 0.5, 0.13) == (False, True)          # within A's reach (0.15 pF), past the least
