@@ -92,12 +92,24 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    and log axes together, refined with a row and a column wherever the next set disagrees with it)
    steers the placement; **selection** runs, one in every cell of every table where the dense run puts
    its error highest, must hold 5 % before a candidate goes on; **validation** runs (128 per timing
-   group, both edges each, space-filling, drawn after the indices are fixed, none within 1 % of an
-   index) give the certificate; after the release, 24 more fresh runs per timing group at random
-   points (held out from both) are read with the released tables and reported beside it. Every table
+   group, both edges each, space-filling, drawn after the candidate is chosen, none within 1 % of an
+   index and none run before) give the certificate. **Choose on one set, certify on another** (issue
+   21): the candidates that hold 5 % at their selection runs are ranked on those runs alone (size,
+   then coarser sharing, then the least selection worst, `Certifier.rank`), and only the first is
+   certified, once, on a draw of its own: seed 29 + k for the cell's k-th certification
+   (`points.validation_seed`). If it misses, the next one in the same ranking (or, the ranking spent,
+   the next round or size) is certified on a new draw; at most 5 draws a cell (a limit by count), and a
+   cell whose last certification misses is not certified: left out of the release and listed
+   (`gates.py`). The validation runs decide whether a candidate is certified, never which one is tried.
+   The report's release table gives per cell how many certifications were made and the validation
+   points of each. After the release, 24 more fresh runs per timing group at random log-uniform points
+   of their own seed (`certify.held_out`), each checked before it runs (`points.check_apart`) to be none
+   of the cell's selection, validation, dense or table points and more than 1 % from every index, are
+   read with the released tables and reported beside the certificate. Every table
    value is an ngspice run at that exact point. Each timing
-   group in `build/study/liberty/piecegrid_<set>_candidate.lib` (every cell on its certified grid, or on
-   the best grid tried where none certified, marked NOT CERTIFIED; a study output, not a release)
+   group in `build/study/liberty/piecegrid_<set>_candidate.lib` (every cell on its certified grid, or,
+   where none certified, on its last certification's grid (or, none validated, the least selection
+   worst), marked NOT CERTIFIED; a study output, not a release)
    carries its certificate as a comment (worst error per
    table, where, how many validation points) and its **extrapolation reach**: how far past the last
    index_1 and index_2 (1.1x, 1.25x, 1.5x, 2x, both at once) every table stays within 5 %; the input
@@ -105,6 +117,22 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    `report_check_types -max_slew -max_capacitance` flags a point past it. `plots/errormap_<cell>.png`
    shows where the loss lives: the error over (slew, load) with the index lines, the log/log grid of
    the same size beside the release tables, the validation runs as dots.
+
+   **What changed with issue 21 (branch i21, 2026-12-17).** Until then every candidate that held its
+   selection runs, of every size and round, was scored on the same validation draw (seed 29) and the
+   most preferred one that passed was released: the validation set took part in the choice, so with
+   several candidates one could pass by the luck of that one draw, and the certified worst was
+   optimistic. CI's "independent random sample" drew with `held_out`'s own seed, count and order, so
+   its runs came back from the cache. Now the choice reads only selection and dense runs, each
+   certification has a draw no choice saw, the held-out sample is checked apart before it runs, and
+   CI's sample (`tests/test_study.py`) has its own seed (20261221), count (12 a timing group) and
+   order (cells and groups last to first, load drawn before slew), asserts that ngspice simulated
+   every one of its points in that call (the runner's cache misses, `Runner.fresh`) and fails when
+   any comes from the cache. **Cost**, old rule against new on a small case: COST_PLACEHOLDER
+   **The six sets have not been rerun with the new rule yet**: the figures under "The full release
+   study, seen" below, every `reports/study-*`, `characterization-*`, `cost-*`, `gates-*` and
+   `release.*`, are the old rule's (`piecegrid unmet` lists them as stale); which cells' N grew, and
+   the six sets' certifications and held-out worsts: **not rerun yet**.
 8. **Proofs against OpenSTA.** `report_dcalc -digits 6` (lumped_cap) against piecegrid's lookup at
    more than 100 points per table, inside, on grid lines and past both edges (OpenSTA extrapolates
    silently; piecegrid does the same and warns), for every timing group, `when` groups included: report_dcalc prints one block per group of a pin
@@ -154,7 +182,8 @@ others' points keep the cores busy. A slot that frees goes to the waiting batch 
 fewest batches still to start, so a set's small rounds (a max_capacitance round, a certification
 round) are not queued behind another set's thousands of table points.
 
-**The six sets, last run** (`make study JOBS=6`, i.e. `python -m piecegrid study -j 6 --corners tt,ss,ff
+**The six sets, last run** (old release rule, before issue 21: **not rerun yet** with the rule that
+chooses on selection runs and certifies on a fresh draw) (`make study JOBS=6`, i.e. `python -m piecegrid study -j 6 --corners tt,ss,ff
 --netlists plain,extracted`, commit 09a8209, 2026-12-17T22:54Z; `reports/release.md`, `release.json`,
 `study-*.md`, `gates-*.json`): every set ran to its end, **99.1 min wall** on 8 cores with 6 ngspice
 processes (two helpers' test runs shared the machine), 351033 ngspice points used, 82662 of them simulated
@@ -732,8 +761,11 @@ grids): shipped tables within a 25 % median (raw); every cell of the sample cert
 cell without a certified grid fails), its release Liberty written with every cell and read back within
 5 % at the validation runs; one cell's tables scaled by 1.08 and by 0.92 in a copy of the results left
 out of the release and listed with its measured error while its neighbours are kept;
-and within 5 % at an independent random sample of fresh runs; validation disjoint from selection and
-table points; optimised indices better than the log grid on the dense run; OpenSTA flagging a load or
+and within 5 % (release_worst) at CI's own independent random sample (12 runs a timing group, a seed,
+count and order not `held_out`'s, none a point the study ran nor within 1 % of an index, every one
+simulated by ngspice in that call: its cache misses counted, a point served from the cache fails);
+validation disjoint from selection and table points, each certification on its own draw (seed 29 + k)
+and the held-out sample apart from all of them; optimised indices better than the log grid on the dense run; OpenSTA flagging a load or
 an input slew just past the certified reach and nothing just inside; a transposed table flagged; the
 proofs above (every `when` group of fa_1 by itself, and a planted change to one `when` group caught on
 that group alone); and the fixed list of faults below ("Faults CI plants").
@@ -745,7 +777,16 @@ tracking factor k printed beside as a diagnosis); buf_1's own k from this sessio
 the committed one, the certified tables within 5 % at validation runs (candidate library, and the
 release where written), a 3-stage RC path within 10 % of ngspice at the corner, and the tt, ss and ff
 candidate libraries read together as OpenSTA scenes (each scene's arrival equal to the library's alone;
-ss slowest, ff fastest). The gates themselves (`tests/test_gates.py`) on made-up tables and runs: each
+ss slowest, ff fastest). The release rule itself (`tests/test_certify.py`, made-up candidates and runs, no
+ngspice): three candidates whose selection and validation errors disagree (the best on selection misses on
+validation, the worst on selection is best on validation): the first is certified and misses, the next on
+selection is certified on a new draw (seed 30, none of the first draw's points) and released, the third never
+gets a draw; over every permutation of the three validation errors the candidates certified are the selection
+ranking's first ones in its order; the ranking unchanged by certificates attached; the limit of 5 draws a cell
+(the cell then left out, the limit named); the held-out sample refused before any run when a planted point is a
+selection, validation or dense point or lies 0.5 % from an index; and OpenSTA flagging a slew and a load just
+past each written limit, not just inside, on a made-up nand2_1 whose two arcs reach 1.5x and 1.1x (both orders).
+The gates themselves (`tests/test_gates.py`) on made-up tables and runs: each
 just inside and just past its limit on both sides, one cell, table, path edge or dcalc group failing
 among several, worst values in every order; `piecegrid unmet` (`tests/test_unmet.py`) on made-up
 records, each record removed or garbled, the register garbled, and the register's limits against the
