@@ -26,8 +26,8 @@ I2 = np.array([0.0005, 0.01, 0.1])
 RANGES = ((0.01, 1.5), (0.0005, 0.1))
 
 
-def _cand(label, selection, size=5, mode="regular", i1=I1, i2=I2):
-    x = certify.Candidate(CELL, size, mode, label, {ARC: {t: (i1, i2) for t in TABLES}}, selection_worst=selection)
+def _cand(label, selection, size=5, mode="regular", i1=I1, i2=I2, cm=certify):
+    x = cm.Candidate(CELL, size, mode, label, {ARC: {t: (i1, i2) for t in TABLES}}, selection_worst=selection)
     x.selection_points = {ARC: [(0.0316, 0.0022), (0.387, 0.0316)]}
     return x
 
@@ -35,10 +35,10 @@ def _cand(label, selection, size=5, mode="regular", i1=I1, i2=I2):
 class Rig:
     """A Certifier with its runs made up: measure() stores placeholder values and records what it was asked to
     run; _certify() gives each candidate the validation worst the test planted for it (the real scoring is
-    checked in tests/test_minmax.py::check_certificate)."""
+    checked in tests/test_minmax.py::check_certificate). cm: the certify module (a copy with a deliberate test bug)."""
 
-    def __init__(self, planted: dict):
-        c = object.__new__(certify.Certifier)
+    def __init__(self, planted: dict, cm=certify):
+        c = object.__new__(cm.Certifier)
         c.store = {ARC: {}}
         c.runs, c.certifications, c.added = {}, {}, {}
         c.log = lambda *a: None
@@ -49,15 +49,14 @@ class Rig:
         def measure(wanted, purpose, title):
             c.batches.append((purpose, [(float(s), float(ld)) for _, s, ld in wanted]))
             for arc, s, ld in wanted:
-                assert (float(s), float(ld)) not in c.store[arc], "a validation point run twice"
-                c.store[arc][(float(s), float(ld))] = np.zeros(6)
+                c.store[arc].setdefault((float(s), float(ld)), np.zeros(6))
 
         def _certify(x, vpoints):
             w = planted[x.label]
             for arc, pts in vpoints.items():
                 s = np.array([p[0] for p in pts])
                 ld = np.array([p[1] for p in pts])
-                x.certificates[arc] = certify.Certificate({t: w for t in TABLES}, {t: pts[0] for t in TABLES},
+                x.certificates[arc] = cm.Certificate({t: w for t in TABLES}, {t: pts[0] for t in TABLES},
                                                           len(pts), s, ld, None)
         c.measure, c._certify = measure, _certify
 
@@ -72,13 +71,13 @@ def _draw(x):
     return set(zip(cert.slew.tolist(), cert.load.tolist()))
 
 
-def test_validation_never_changes_which_candidate_is_chosen_only_whether_it_is_certified():
+def check_choice(cm):
     """Three candidates whose selection and validation errors disagree: A looks best on selection (2.0 %) and misses
     on validation (6.2 %); C looks worst on selection (4.5 %) and is best on validation (1.0 %). A is certified
     first and misses; B, next on selection, is certified on a new draw and passes; C never gets a draw. D missed
     its selection runs and is never certified, though its validation would be the best of all."""
-    a, b, c, d = _cand("A", 0.020), _cand("B", 0.030), _cand("C", 0.045), _cand("D", 0.070)
-    rig = Rig({"A": 0.062, "B": 0.041, "C": 0.010, "D": 0.001})
+    a, b, c, d = (_cand(k, v, cm=cm) for k, v in (("A", 0.020), ("B", 0.030), ("C", 0.045), ("D", 0.070)))
+    rig = Rig({"A": 0.062, "B": 0.041, "C": 0.010, "D": 0.001}, cm)
     chosen, made = rig.run([c, d, a, b])           # the order they are offered in does not matter
     assert chosen is b and made == [a, b]
     assert not a.certified and b.certified and not c.validated and not d.validated
@@ -95,6 +94,26 @@ def test_validation_never_changes_which_candidate_is_chosen_only_whether_it_is_c
     # the release stands on B's certificate; the cell records both certifications and their points
     r = certify.CellRelease(CELL, chosen, [], [a, b, c, d], certifications=made)
     assert r.best is b and r.certification_points == [128, 128]
+
+
+def test_validation_never_changes_which_candidate_is_chosen_only_whether_it_is_certified():
+    check_choice(certify)
+
+
+@pytest.mark.parametrize("name", ["same_seed", "validation_picks"])
+def test_a_planted_choice_by_validation_or_a_reused_draw_is_caught(name, tmp_path):
+    """tests/certify_bugs/<name>.patch, a deliberate test bug applied to a copy of piecegrid/certify.py: every
+    certification on the first seed, or every ranked candidate validated on one draw and the least validation
+    worst chosen; check_choice fails on the copy."""
+    from minmax_tools import HERE, mutant
+    bad = mutant("piecegrid.certify", name, tmp_path, HERE / "certify_bugs")
+    with pytest.raises(AssertionError):
+        check_choice(bad)
+
+
+def test_every_certify_bug_is_used():
+    from minmax_tools import HERE
+    assert {p.stem for p in (HERE / "certify_bugs").glob("*.patch")} == {"same_seed", "validation_picks"}
 
 
 @pytest.mark.parametrize("validation_errors", list(itertools.permutations([0.062, 0.041, 0.010])))

@@ -151,7 +151,9 @@ def test_certified_grids_hold_at_an_independent_random_sample(study_sample, figu
     release Liberty; its worst over release_worst (5 %) fails CI."""
     from piecegrid import targets
     from piecegrid.certify import HELD_OUT_PER_ARC, HELD_OUT_SEED
-    assert (CI_SAMPLE_SEED, CI_SAMPLE_PER_GROUP) != (HELD_OUT_SEED, HELD_OUT_PER_ARC) and CI_SAMPLE_SEED != HELD_OUT_SEED
+    from piecegrid.points import MAX_CERTIFICATIONS, validation_seed
+    assert CI_SAMPLE_SEED != HELD_OUT_SEED and CI_SAMPLE_PER_GROUP != HELD_OUT_PER_ARC
+    assert CI_SAMPLE_SEED not in {validation_seed(k) for k in range(MAX_CERTIFICATIONS)}
     ch = study_sample["ch"]
     lib = study_sample["out"] / "liberty" / "piecegrid_tt.lib"
     _, cells = read_library(lib)
