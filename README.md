@@ -1185,6 +1185,7 @@ piecegrid/
   points.py         off-grid, beyond-range and validation points
   compare.py        errors against ngspice and their statistics
   certify.py        the release rule: dense, selection and validation runs, certificates, reach
+  rule_cost.py      what a release rule costs: a few cells' certification counted in ngspice points per purpose
   proofs/           report_dcalc equality (every group, by its edge's cond), limits past the reach
                     (limits.tcl), the reference text, whole paths (path.v/.sp/.spef, *.tcl),
                     corners as OpenSTA scenes (scenes.tcl)
