@@ -128,7 +128,34 @@ nand2_1 (Yosys/ABC maps only with a buffer, an inverter and a 2-input gate; clki
    CI's sample (`tests/test_study.py`) has its own seed (20261221), count (12 a timing group) and
    order (cells and groups last to first, load drawn before slew), asserts that ngspice simulated
    every one of its points in that call (the runner's cache misses, `Runner.fresh`) and fails when
-   any comes from the cache. **Cost**, old rule against new on a small case: COST_PLACEHOLDER
+   any comes from the cache. **Cost**, old rule against new, counted in distinct ngspice points the rule
+   names per purpose (`taskset -c 0,1 .venv/bin/python -m piecegrid.rule_cost --cells buf_1,nand2_1,clkinv_8
+   -j 2 --cache /tmp/pgcost-i21/cache.sqlite`, at 01ff8e6; the old rule by the same file run with the tree of
+   bbcf2d8 first on `PYTHONPATH`; tt, plain netlists, the 12 study grids, 2026-12-18): buf_1, nand2_1,
+   clkinv_8 (4 arcs): 1120 dense, 945 table, 647 selection, 512 validation, 176 reach, 96 held-out, 3496 in
+   all, **the same under both rules**; maj3_1 and nand3b_1 (9 arcs, `--cells maj3_1,nand3b_1`): 2304 dense,
+   261 table, 204 selection, 1152 validation, 396 reach, 216 held-out, 4533 in all, **the same under both
+   rules**. In these five cells one candidate a round held its selection runs and its first certification
+   passed, so both rules chose and certified the same grid (same size, indices and certified worst) on
+   the same draw (seed 29 is the first certification's); only the held-out draw moved (its points now kept
+   apart: held-out worst buf_1 4.23 -> 4.18 %, nand2_1 3.37 -> 3.76 %, clkinv_8 4.14 -> 4.07 %, maj3_1 3.68
+   -> 3.90 %, nand3b_1 3.47 -> 3.58 %). The rules part where several candidates hold their selection runs
+   in one round (the old rule ran 128 validation points a timing group for each, the new one for the first,
+   and for the next only after a miss) or where a certification misses (the new rule then runs a new draw of
+   128 a group). a21oi_1 alone (`--cells a21oi_1`, 5 arcs, certified 11x11 under both): 1312 dense, 2710
+   table, 2041 selection, 640 validation, 220 reach, 120 held-out, 7043 in all, again **the same under both
+   rules** (held-out worst 3.17 -> 3.48 %). Wall time of the new rule's runs on 2 cores (`taskset -c 0,1`,
+   other work on the machine's other cores), each from a cache without its cells: 283 s, 606 s and 734 s
+   (the old rule's runs came after them, from the same cache). Where the six sets' cells part, and by how
+   many points: **not rerun yet**. In CI the rule adds CI's own 48 fresh points (2.9 s on 2 cores) and
+   `tests/test_certify.py` (about 4 s, two OpenSTA runs): `PIECEGRID_TEST_CACHE=/tmp/pgcache-i21 taskset -c
+   0,1 .venv/bin/python -m pytest tests/test_certify.py tests/test_study.py` at 01ff8e6, 2026-12-18 (study
+   fixture 400 s from an empty cache). In that run the CI sample's set was not released (timed_path chain6
+   rise 10.74 % > 10 %: OpenSTA 0.8585 ns, ngspice 0.9619 ns; the same at bbcf2d8, before this change), so
+   the tests that read the release library failed there; CI's independent sample was then run once against
+   the candidate library (the same tables; a local edit, not committed): 48 fresh points, worst 4.34 %
+   (clkinv_8 rise_transition at 0.0140 ns, 0.00109 pF), and again on the same cache, where it failed: "48 of
+   48 points were served from the cache".
    **The six sets have not been rerun with the new rule yet**: the figures under "The full release
    study, seen" below, every `reports/study-*`, `characterization-*`, `cost-*`, `gates-*` and
    `release.*`, are the old rule's (`piecegrid unmet` lists them as stale); which cells' N grew, and
