@@ -81,31 +81,23 @@ def worst_of_cell(r) -> tuple[float, str, int]:
     group (the envelope of a pin pair's vectors, against the largest of their runs at the worst vector's
     validation points). An arc or default group without validation runs is a miss (inf)."""
     cand = r.chosen
+    groups = [(at, cand.certificates.get(at.arc) if cand is not None else None,
+               f"{at.arc.pin}->{at.arc.out} {at.arc.sense} [{at.arc.when or '-'}]",
+               f"{at.arc.pin}->{at.arc.out} [{at.arc.when or '-'}]") for at in r.tables]
+    groups += [(env, r.default_certs.get(key), f"{key[2]}->{key[1]} {key[3]} default group (largest of its side "
+                f"vectors)", f"default group {key[2]}->{key[1]} {key[3]}")
+               for key, env in getattr(r, "defaults", {}).items()]
     worst, where, n = -1.0, "", 0
-    for at in r.tables:
-        cert = cand.certificates.get(at.arc) if cand is not None else None
+    for tabs, cert, name, short in groups:
         if cert is None:
-            return float("inf"), f"{at.arc.pin}->{at.arc.out} [{at.arc.when or '-'}]: no validation runs", n
+            return float("inf"), f"{short}: no validation runs", n
         n += cert.n
         for t in TABLES:
-            e = np.abs(rel_error(lookup(*at.indices(t), at.values[t], cert.slew, cert.load), cert.ref[t]))
+            e = np.abs(rel_error(lookup(*tabs.indices(t), tabs.values[t], cert.slew, cert.load), cert.ref[t]))
             k = int(np.argmax(e))
             if e[k] > worst:
                 worst = float(e[k])
-                where = (f"{at.arc.pin}->{at.arc.out} {at.arc.sense} [{at.arc.when or '-'}] {t} at "
-                         f"({cert.slew[k]:g} ns, {cert.load[k]:g} pF)")
-    for key, env in getattr(r, "defaults", {}).items():
-        cert = r.default_certs.get(key)
-        if cert is None:
-            return float("inf"), f"default group {key[2]}->{key[1]} {key[3]}: no validation runs", n
-        n += cert.n
-        for t in TABLES:
-            e = np.abs(rel_error(lookup(*env.indices(t), env.values[t], cert.slew, cert.load), cert.ref[t]))
-            k = int(np.argmax(e))
-            if e[k] > worst:
-                worst = float(e[k])
-                where = (f"{key[2]}->{key[1]} {key[3]} default group (largest of its side vectors) {t} at "
-                         f"({cert.slew[k]:g} ns, {cert.load[k]:g} pF)")
+                where = f"{name} {t} at ({cert.slew[k]:g} ns, {cert.load[k]:g} pF)"
     return worst, where, n
 
 

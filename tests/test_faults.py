@@ -46,6 +46,32 @@ def failing(report) -> set:
     return {(f.cell, f.arc, f.table) for f in report.failed}
 
 
+def sense_swap_expected(cell, short: str) -> tuple[set, list[str]]:
+    """What verify must flag when every timing group of `cell` claims the other sense: (cell, group, table or
+    "timing_sense") for each, and the groups where it cannot show, with their measured difference."""
+    want, cannot = set(), []
+    defaults = {(t.related_pin, t.out, t.sense): t for t in cell.timing if not t.when}
+    for t in cell.timing:
+        other = "negative_unate" if t.sense == "positive_unate" else "positive_unate"
+        planted = f"{t.related_pin}->{t.out} {other}" + (f" [{t.when}]" if t.when else "")
+        o = defaults.get((t.related_pin, t.out, other))
+        if t.when or o is None:
+            # the runs under this group move the output the other way: the sense is caught as it is
+            want.add((short, planted, "timing_sense"))
+            continue
+        # a non-unate pin pair's default groups, their labels exchanged: each now claims the other sense,
+        # which the pair has; verify compares its tables with that sense's runs (the other default's values)
+        for name in TABLES:
+            d = relative(t.tables[name].values, o.tables[name].values, FLOOR)
+            if d > RELEASE_TOLERANCE:
+                want.add((short, planted, name))
+            else:
+                cannot.append(f"{short} {planted} {name} (the {t.sense} default group's tables): cannot show "
+                              f"by value: the {other} default differs by at most {100 * d:.2f} % (limit "
+                              f"{100 * RELEASE_TOLERANCE:g} %)")
+    return want, cannot
+
+
 def relative(a, ref, floor) -> float:
     a, ref = np.asarray(a, float), np.asarray(ref, float)
     return float(np.max(np.abs(a - ref) / np.maximum(np.abs(ref), floor)))
@@ -75,25 +101,9 @@ def expected(fault: str, cell, ch) -> tuple[set, list]:
                                   f"{'its other edge' if fault == 'rise_fall_swapped' else 'its transpose'} differs by "
                                   f"at most {100 * d:.2f} % (limit {100 * RELEASE_TOLERANCE:g} %)")
     elif fault == "timing_sense_swapped":
-        defaults = {(t.related_pin, t.out, t.sense): t for t in cell.timing if not t.when}
-        for t in cell.timing:
-            other = "negative_unate" if t.sense == "positive_unate" else "positive_unate"
-            planted = f"{t.related_pin}->{t.out} {other}" + (f" [{t.when}]" if t.when else "")
-            o = defaults.get((t.related_pin, t.out, other))
-            if t.when or o is None:
-                # the runs under this group move the output the other way: the sense is caught as it is
-                want.add((short, planted, "timing_sense"))
-                continue
-            # a non-unate pin pair's default groups, their labels exchanged: each now claims the other sense,
-            # which the pair has; verify compares its tables with that sense's runs (the other default's values)
-            for name in TABLES:
-                d = relative(t.tables[name].values, o.tables[name].values, FLOOR)
-                if d > RELEASE_TOLERANCE:
-                    want.add((short, planted, name))
-                else:
-                    cannot.append(f"{short} {planted} {name} (the {t.sense} default group's tables): cannot show "
-                                  f"by value: the {other} default differs by at most {100 * d:.2f} % (limit "
-                                  f"{100 * RELEASE_TOLERANCE:g} %)")
+        w, c = sense_swap_expected(cell, short)
+        want |= w
+        cannot += c
     else:
         fl = power_floor(ch)
         for p in cell.power:

@@ -31,7 +31,8 @@ from piecegrid.liberty.reader import TABLES
 from piecegrid.runner import cores
 from piecegrid.verify import read_cells
 from conftest import FLOP, REPO, SAMPLE_CELLS, SAMPLE_GRID
-from test_faults import PAIRS, POWER, POWER_LIMIT, failing, label, power_floor, power_label, relative
+from test_faults import (PAIRS, POWER, POWER_LIMIT, failing, label, power_floor, power_label, relative,
+                         sense_swap_expected)
 
 FAULTS = REPO / "tests" / "faults"
 # The fixed list, written once: patch -> what the copy characterises
@@ -145,17 +146,7 @@ def test_a_bug_in_the_code_is_caught_by_value_on_its_arcs(name, sample, sample_c
     elif name == "wrong_timing_sense":
         want = set()
         for c in cells.values():
-            short = kit.short_name(c.name)
-            defaults = {(t.related_pin, t.out, t.sense): t for t in c.timing if not t.when}
-            for t in c.timing:
-                other = "negative_unate" if t.sense == "positive_unate" else "positive_unate"
-                planted = f"{t.related_pin}->{t.out} {other}" + (f" [{t.when}]" if t.when else "")
-                o = defaults.get((t.related_pin, t.out, other))
-                if t.when or o is None:
-                    want.add((short, planted, "timing_sense"))
-                else:
-                    want |= {(short, planted, n) for n in TABLES
-                             if relative(t.tables[n].values, o.tables[n].values, FLOOR) > RELEASE_TOLERANCE}
+            want |= sense_swap_expected(c, kit.short_name(c.name))[0]
     elif name == "double_length":
         # X1 of nand2_1: the pfet whose gate is B, between VPWR and Y: it pulls Y up when B falls
         assert all(f.cell == "nand2_1" for f in report.failed), [f.line() for f in report.failed]

@@ -131,13 +131,17 @@ def clock_to_q(tag: str, s: Seq, d: int, slew: float, load: float, h: Header, cr
               clk0, clk + [(T, slew)], 1 - d, [(MOVE, AUX)], load, h)
     t0 = T - slew / 1.2
     end = t0 + settle(slew, load, crossings_only)
-    names = {"t_in": cross(b, "tin", s.clock, h.mid_in, True, h, after=PRE),
-             "t_out": cross(b, "tout", s.out, h.mid_out, bool(d), h, after=PRE),
-             "t_lo": cross(b, "tlo", s.out, h.lo, bool(d), h, after=PRE),
-             "t_hi": cross(b, "thi", s.out, h.hi, bool(d), h, after=PRE),
-             "q_pwr": charge(b, "qpwr", "VPWR", t0, end), "q_pb": charge(b, "qpb", "VPB", t0, end),
-             "q_end": final(b, "qend", s.out, end)}
-    return Shot(b, names, end, {"d": d, "slew": slew, "load": load})
+    return Shot(b, _edge_names(b, s, s.clock, True, d, t0, end, h), end, {"d": d, "slew": slew, "load": load})
+
+
+def _edge_names(b, s: Seq, pin: str, pin_rising: bool, d: int, t0: float, end: float, h: Header) -> dict:
+    """The measurements of one edge of `pin` that moves Q to d: the crossings, VPWR's and VPB's charge, Q's end."""
+    return {"t_in": cross(b, "tin", pin, h.mid_in, pin_rising, h, after=PRE),
+            "t_out": cross(b, "tout", s.out, h.mid_out, bool(d), h, after=PRE),
+            "t_lo": cross(b, "tlo", s.out, h.lo, bool(d), h, after=PRE),
+            "t_hi": cross(b, "thi", s.out, h.hi, bool(d), h, after=PRE),
+            "q_pwr": charge(b, "qpwr", "VPWR", t0, end), "q_pb": charge(b, "qpb", "VPB", t0, end),
+            "q_end": final(b, "qend", s.out, end)}
 
 
 def data_to_q(tag: str, s: Seq, d: int, slew: float, load: float, h: Header) -> Shot:
@@ -146,13 +150,7 @@ def data_to_q(tag: str, s: Seq, d: int, slew: float, load: float, h: Header) -> 
               {s.clock: f"{h.vdd:g}", s.data: wave(1 - d, [(T, slew)], h)}, {s.out: load}, netlist=s.netlist)
     t0 = T - slew / 1.2
     end = t0 + settle(slew, load)
-    names = {"t_in": cross(b, "tin", s.data, h.mid_in, bool(d), h, after=PRE),
-             "t_out": cross(b, "tout", s.out, h.mid_out, bool(d), h, after=PRE),
-             "t_lo": cross(b, "tlo", s.out, h.lo, bool(d), h, after=PRE),
-             "t_hi": cross(b, "thi", s.out, h.hi, bool(d), h, after=PRE),
-             "q_pwr": charge(b, "qpwr", "VPWR", t0, end), "q_pb": charge(b, "qpb", "VPB", t0, end),
-             "q_end": final(b, "qend", s.out, end)}
-    return Shot(b, names, end, {"d": d, "slew": slew, "load": load})
+    return Shot(b, _edge_names(b, s, s.data, bool(d), d, t0, end, h), end, {"d": d, "slew": slew, "load": load})
 
 
 def clock_edge_quiet(tag: str, s: Seq, q: int, rising: bool, slew: float, h: Header) -> Shot:
