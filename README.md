@@ -209,8 +209,8 @@ others' points keep the cores busy. A slot that frees goes to the waiting batch 
 fewest batches still to start, so a set's small rounds (a max_capacitance round, a certification
 round) are not queued behind another set's thousands of table points.
 
-**The six sets, last run** (old release rule, before issue 21: **not rerun yet** with the rule that
-chooses on selection runs and certifies on a fresh draw) (`make study JOBS=6`, i.e. `python -m piecegrid study -j 6 --corners tt,ss,ff
+**The six sets, last run** (before issue 19's measurement changes, 9cf6aa9, and issue 21's release
+rule, 8c45351: **not rerun yet** with either, so `piecegrid unmet` lists these reports as stale) (`make study JOBS=6`, i.e. `python -m piecegrid study -j 6 --corners tt,ss,ff
 --netlists plain,extracted`, commit 09a8209, 2026-12-17T22:54Z; `reports/release.md`, `release.json`,
 `study-*.md`, `gates-*.json`): every set ran to its end, **99.1 min wall** on 8 cores with 6 ngspice
 processes (two helpers' test runs shared the machine), 351033 ngspice points used, 82662 of them simulated
