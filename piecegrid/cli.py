@@ -24,7 +24,7 @@ from pathlib import Path
 
 from . import __version__, interrupt, kit
 from .errors import PiecegridError
-from .grid import SIZE_WARN, SIZES, Grid, all_grids, check_size, parse_spacing
+from .grid import SIZE_MAX, SIZES, Grid, all_grids, check_size, parse_spacing
 from .runner import cores
 
 CORNERS = ("tt", "ss", "ff")
@@ -114,6 +114,22 @@ def _choices(option: str, known: tuple[str, ...]):
 
 
 @_typed
+def _corner(text: str) -> str:
+    return kit.corner(text).name           # an unknown corner is a bad option: exit 2, like the others
+
+
+class _NotHere(argparse.Action):
+    """An option another command takes, refused in one line that names the one to use."""
+
+    def __init__(self, option_strings, dest, instead: str, **kw):
+        self.instead = instead
+        super().__init__(option_strings, dest, nargs=1, **kw)
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        parser.error(f"{option_string}: {self.instead}")
+
+
+@_typed
 def _jobs(text: str) -> int:
     n = _int(text, "-j")
     if n < 1:
@@ -141,7 +157,15 @@ def _name(text: str) -> str:
     if not _NAME.fullmatch(text) or len(text) > 200:
         raise PiecegridError(f"--name '{text}': a library name is letters, digits and _ . + - "
                              f"(not first: . + -), at most 200 characters")
+    if text.endswith(".lib") and not _NAME.fullmatch(text[:-len(".lib")]):
+        raise PiecegridError(f"--name '{text}': a file name ending .lib needs a library name before it")
     return text
+
+
+def library_file(out: Path, name: str) -> Path:
+    """Where `--name NAME` writes: OUT/NAME.lib, or OUT/NAME when NAME already ends in .lib (the library group
+    is then named without it)."""
+    return Path(out) / (name if name.endswith(".lib") else f"{name}.lib")
 
 
 def _writable_dir(path: Path, what: str) -> None:
@@ -220,12 +244,14 @@ def _preflight(args):
     return ch
 
 
-def _common(p: argparse.ArgumentParser) -> None:
-    p.add_argument("--corner", default=None,
-                   help="process corner: tt (default), ss or ff, each with its own shipped header "
-                        "(supply, temperature, thresholds)")
+def _common(p: argparse.ArgumentParser, corner: bool = True) -> None:
+    if corner:
+        p.add_argument("--corner", default=None, type=_corner,
+                       help="process corner: tt (default), ss or ff, each with its own shipped header "
+                            "(supply, temperature, thresholds)")
     p.add_argument("-j", "--jobs", type=_jobs, default=cores(),
-                   help="ngspice processes at once, 1 or more (default: the core count, %(default)s here)")
+                   help="ngspice processes at once, 1 or more (default: the cores this process may run on, "
+                        "%(default)s here; `taskset -c 2,3 piecegrid ...` shares a machine)")
     p.add_argument("--cache", type=Path, default=Path("build/cache"),
                    help="result cache folder; an interrupted run resumes from it (default: %(default)s)")
     p.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
@@ -235,7 +261,8 @@ def _common(p: argparse.ArgumentParser) -> None:
                    help="Liberty whose header gives units and thresholds (default: the kit's for --corner)")
     p.add_argument("--quiet", action="store_true", help="no progress bars")
     p.add_argument("--force", action="store_true",
-                   help="overwrite results of another cell set already in --out (refused otherwise)")
+                   help="overwrite results of another cell set already in --out (refused otherwise); with "
+                        f"characterize, also allow --size above {SIZE_MAX}")
 
 
 def parser() -> argparse.ArgumentParser:
@@ -257,14 +284,16 @@ def parser() -> argparse.ArgumentParser:
                    help="with --cells-from-netlist: characterise the cells piecegrid supports and name the others "
                         "(sequential, tri-state) instead of refusing the netlist")
     c.add_argument("--size", type=_size, default=7,
-                   help=f"points a side of every table, 2 or more; above {SIZE_WARN} it warns (default: %(default)s)")
+                   help=f"points a side of every table, 2 to {SIZE_MAX}; more only with --force "
+                        f"(default: %(default)s)")
     c.add_argument("--spacing", default="log", type=_spacing,
                    help="SPACING_1[,SPACING_2]: index_1 (input_net_transition) and index_2 "
                         "(total_output_net_capacitance) spacing, each 'uniform' or 'log' (default: log)")
     c.add_argument("--out", type=Path, required=True, help="folder to write the Liberty into")
     c.add_argument("--name", default=None, type=_name,
-                   help="library name, also the file name (default: piecegrid_<corner>_<size>x<size>_<s1>_<s2>); "
-                        "a file of that name holding another cell set is not overwritten without --force")
+                   help="library name, also the file name: NAME.lib, or NAME itself when it ends in .lib (default: "
+                        "piecegrid_<corner>_<size>x<size>_<s1>_<s2>); a file of that name holding another cell set "
+                        "is not overwritten without --force")
     c.add_argument("--constraint-index", type=_index, default=None,
                    help="flip-flops: index values (ns) of both axes of the setup, hold and pulse-width tables, "
                         "comma separated, increasing (default: --size points, at most 5, spaced as index_1)")
@@ -276,7 +305,8 @@ def parser() -> argparse.ArgumentParser:
                    help="also have OpenSTA read the result and Yosys map small designs with it")
     _common(c)
 
-    s = sub.add_parser("study", help="the default job: the cell set at tt on all 12 grids, checks, report",
+    s = sub.add_parser("study", help="the default job: the cell set at every corner (tt, ss, ff), plain and "
+                                     "extracted netlists, all 12 grids, checks, report",
                        description="Characterise the cell set on every grid (sizes 5, 7, 9; uniform and log "
                                    "spacing of index_1 and index_2), write a Liberty per grid under OUT/liberty, "
                                    "check each with OpenSTA and Yosys, and write the report.")
@@ -284,7 +314,10 @@ def parser() -> argparse.ArgumentParser:
     s.add_argument("--sizes", type=_sizes, default=list(SIZES),
                    help="table sizes to run, from " + ",".join(map(str, SIZES)) + " (default: all)")
     s.add_argument("--corners", type=_choices("--corners", CORNERS), default=list(CORNERS),
-                   help="corners to run, from " + ",".join(CORNERS) + " (default: all; --corner X runs X only)")
+                   help="corners to run, from " + ",".join(CORNERS) + " (default: all; --corners tt runs tt only)")
+    s.add_argument("--corner", action=_NotHere, instead="study takes --corners (a list: --corners tt), not --corner",
+                   help=argparse.SUPPRESS)
+    s.set_defaults(corner=None)
     s.add_argument("--netlists", type=_choices("--netlists", NETLISTS), default=list(NETLISTS),
                    help="netlist kinds: plain (the kit's netlists) and extracted (Magic, LVS-checked) "
                         "(default: both)")
@@ -296,12 +329,12 @@ def parser() -> argparse.ArgumentParser:
     s.add_argument("--summary", type=Path, default=None,
                    help="where to write the short summary (default: reports/study-<corner>.md, with "
                         "reports/characterization-<corner>.md beside it, for the full default job; none otherwise)")
-    _common(s)
+    _common(s, corner=False)
 
     v = sub.add_parser("coverage", help="how many of the kit's cells piecegrid characterises, and why not the others",
                        description="Put every cell of the kit's shipped Liberty through the checks `characterize` "
                                    "makes before simulating; print the counts and the reasons for refusal.")
-    v.add_argument("--corner", default="tt", help="whose shipped Liberty lists the cells (default: %(default)s)")
+    v.add_argument("--corner", default="tt", type=_corner, help="whose shipped Liberty lists the cells (default: %(default)s)")
     v.add_argument("--out", type=Path, default=None, help="also write the report (markdown) to this file")
 
     g = sub.add_parser("design", help="time a routed design with the kit's Liberty and with piecegrid's; SPICE referee",
@@ -318,7 +351,7 @@ def parser() -> argparse.ArgumentParser:
                    help="folder for the decks, plots and report.md (default: %(default)s)")
     g.add_argument("--report", type=Path, default=None, help="also write the report here (e.g. reports/gcd-tt.md)")
     g.add_argument("--paths", type=int, default=5, help="worst setup paths compared stage by stage (default: 5)")
-    g.add_argument("--corner", default=None, help="corner of both libraries and of the referee (default: tt)")
+    g.add_argument("--corner", default=None, type=_corner, help="corner of both libraries and of the referee (default: tt)")
     g.add_argument("--netlist", type=Path, default=None,
                    help="SPICE file of the cells' subckts the referee simulates (default: the kit's plain netlists; "
                         "e.g. the Magic extraction piecegrid's library was characterised on)")
@@ -352,7 +385,7 @@ def parser() -> argparse.ArgumentParser:
                    help="index: the tables' index points; off: the centre of every index cell; both (default)")
     f.add_argument("--report", type=Path, default=None,
                    help="also write the table (markdown, its first line naming this run) to this file")
-    f.add_argument("--corner", default=None, help="corner whose models, supply, temperature and thresholds the runs "
+    f.add_argument("--corner", default=None, type=_corner, help="corner whose models, supply, temperature and thresholds the runs "
                                                   "use: tt (default), ss or ff")
     f.add_argument("--netlist", type=Path, default=None,
                    help="SPICE file of the cells' subckts the runs simulate (default: the kit's plain netlists; e.g. "
@@ -365,7 +398,7 @@ def parser() -> argparse.ArgumentParser:
     k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files",
                        description="Have OpenSTA read each Liberty file (no error, no warning, every cell) and Yosys "
                                    "import it and map small designs with it.")
-    k.add_argument("liberty", nargs="+", type=Path)
+    k.add_argument("liberty", nargs="+", type=Path, help="Liberty files to check")
 
     x = sub.add_parser("extract", help="Magic-extract cells into one SPICE file for --netlist, LVS-checked",
                        description="Extract CELLS from the kit's layouts with Magic (C only, or R and C), check each "
@@ -452,11 +485,11 @@ def cmd_characterize(args) -> int:
     grid = Grid(args.size, *args.spacing)
     ch = _preflight(args)
     default = f"piecegrid_{args.corner}_release" if args.release else library_name(args.corner, grid)
-    target = args.out / f"{args.name or default}.lib"
+    target = library_file(args.out, args.name or default)
     _no_other_cell_set(target, args.cells, args.force, "library")
-    if args.size > SIZE_WARN:
+    if args.size > SIZE_MAX:         # only with --force (main() refuses it otherwise)
         print(f"piecegrid: warning: --size {args.size}: {args.size ** 2} ngspice points per arc and side vector "
-              f"(more than {SIZE_WARN} a side is rarely worth it)",
+              f"(more than {SIZE_MAX} a side is rarely worth it)",
               file=sys.stderr)
     ch.runner = runner = _runner(args)
     ch.characterize()
@@ -491,7 +524,7 @@ def cmd_characterize(args) -> int:
         path = write_release(ch, release, target, target.stem, note, list(ch.flops.values()), cells=decision.kept)
         tables = [at for c in decision.kept for at in release[c].tables]
     else:
-        path = write_grid(ch, grid, tables, args.out, args.name, cost_note(runner))
+        path = write_grid(ch, grid, tables, args.out, target.stem, cost_note(runner))
     n_cells = (len([c for c in ch.cells if c in decision.kept or c not in release]) if release is not None
                else len(ch.cells))
     print(f"wrote {path} ({n_cells + len(ch.flops)} cells, {len(tables)} combinational arcs"
@@ -505,7 +538,7 @@ def cmd_characterize(args) -> int:
 
 def study_sets(args) -> list[tuple[str, str]]:
     """(corner, netlist kind) pairs the study runs, in order: every corner plain, then extracted."""
-    corners = [args.corner] if args.corner else args.corners
+    corners = args.corners
     if args.netlist is not None and "extracted" in args.netlists:
         raise PiecegridError("--netlist replaces the kit's plain netlists: use it with --netlists plain")
     return [(c, k) for k in args.netlists for c in corners]
@@ -728,8 +761,17 @@ def cmd_extract(args) -> int:
     return 0
 
 
+def _after_parse(p: argparse.ArgumentParser, args) -> None:
+    """Checks between options, as bad options (exit 2): --size above SIZE_MAX wants --force."""
+    if args.command == "characterize" and args.size > SIZE_MAX and not args.force:
+        p.error(f"--size {args.size}: {args.size ** 2} ngspice points per arc and side vector; above "
+                f"{SIZE_MAX} a side only with --force")
+
+
 def main(argv=None) -> int:
-    args = parser().parse_args(argv)
+    p = parser()
+    args = p.parse_args(argv)
+    _after_parse(p, args)
     try:
         with interrupt.handling():
             return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check,

@@ -61,7 +61,7 @@ def all_grids() -> list[Grid]:
     return [Grid(n, s1, s2) for n in SIZES for s1 in SPACINGS for s2 in SPACINGS]
 
 
-SIZE_WARN = 15          # above this a table side is allowed, with a word on the number of points
+SIZE_MAX = 15           # above this a table side only with --force (and a word on the number of points)
 
 
 def parse_spacing(text: str) -> tuple[str, str]:

@@ -196,6 +196,7 @@ class Subckt:
 
 
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s*(.*)$", re.IGNORECASE)
+_ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
 
 
 @lru_cache(maxsize=8)
@@ -209,16 +210,25 @@ def _read_subckts(path: Path) -> dict[str, Subckt]:
     while i < len(lines):
         m = _SUBCKT.match(lines[i].strip())
         if not m:
+            if _ENDS.match(lines[i].strip()):
+                raise PiecegridError(f"netlist {path}, line {i + 1}: .ends with no .subckt open")
             i += 1
             continue
         name, ports = m.group(1), tuple(p for p in m.group(2).split() if "=" not in p)
+        start = i
         body = [lines[i]]
         i += 1
-        while i < len(lines) and not lines[i].strip().lower().startswith(".ends"):
+        # a subckt closes at its own .ends: another .subckt first, or the end of the file, means it does not
+        # (read on, the next cell's .ends would close it and that cell would seem missing)
+        while i < len(lines) and not _ENDS.match(lines[i].strip()):
+            if _SUBCKT.match(lines[i].strip()):
+                raise PiecegridError(f"netlist {path}, line {start + 1}: .subckt {name} has no .ends before the "
+                                     f".subckt on line {i + 1}")
             body.append(lines[i])
             i += 1
         if i == len(lines):
-            raise PiecegridError(f"netlist {path}: .subckt {name} has no .ends")
+            raise PiecegridError(f"netlist {path}, line {start + 1}: .subckt {name} has no .ends "
+                                 f"(the file ends at line {len(lines)})")
         body.append(lines[i])
         found[name] = Subckt(name, ports, "\n".join(body) + "\n", path)
         i += 1

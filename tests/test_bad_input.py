@@ -69,6 +69,8 @@ def test_bad_input_is_refused_in_one_line(case, places, tmp_path):
                           cwd=tmp_path, timeout=300)
 
     assert proc.returncode != 0, proc.stdout
+    if "exit" in case:
+        assert proc.returncode == case["exit"], proc.stderr
     assert "Traceback" not in proc.stderr, proc.stderr
     lines = proc.stderr.strip().splitlines()
     assert len(lines) == 1, proc.stderr
@@ -82,13 +84,13 @@ def test_bad_input_is_refused_in_one_line(case, places, tmp_path):
     assert not (tmp_path / "build").exists()
 
 
-def _with_stand_in(tmp_path, size: str):
+def _with_stand_in(tmp_path, size: str, *more: str):
     """characterize nand2_1 at --size with the counting ngspice stand-in first on PATH."""
     calls = tmp_path / "ngspice_calls"
     env = {**os.environ, "PATH": f"{CASES / 'counting_ngspice'}{os.pathsep}{os.environ['PATH']}",
            "PIECEGRID_NGSPICE_CALLS": str(calls), "TMPDIR": str(tmp_path)}
     proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", "nand2_1", "--size", size,
-                           "--out", str(tmp_path / "out"), "--no-cache", "--quiet", "-j", "1"],
+                           "--out", str(tmp_path / "out"), "--no-cache", "--quiet", "-j", "1", *more],
                           capture_output=True, text=True, env=env, cwd=tmp_path, timeout=300)
     return calls, proc
 
@@ -103,13 +105,15 @@ def test_the_counting_stand_in_would_have_seen_a_simulation(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-def test_a_big_size_is_taken_with_a_warning(tmp_path):
-    """--size above 15 is allowed but says what it costs, before any simulation."""
-    calls, proc = _with_stand_in(tmp_path, "101")
+def test_a_big_size_is_taken_only_with_force(tmp_path):
+    """--size above 15 is refused (the corpus: size 16, size 101); with --force it is taken and says what it
+    costs, before any simulation."""
+    calls, proc = _with_stand_in(tmp_path, "16", "--force")
     lines = proc.stderr.strip().splitlines()
-    assert lines[0].startswith("piecegrid: warning: --size 101: 10201 ngspice points"), proc.stderr
+    assert lines[0].startswith("piecegrid: warning: --size 16: 256 ngspice points"), proc.stderr
     assert lines[1].startswith("piecegrid: error: ngspice failed")   # the stand-in: no real simulation
     assert len(lines) == 2
+    assert calls.is_file()
 
 
 def test_check_counts_what_the_tools_read(tmp_path):

@@ -149,3 +149,29 @@ def test_characterize_release_writes_each_cell_on_its_certified_grid(tmp_path, s
     assert lines[-1].startswith("ngspice:") and any(ln.startswith("buf_1: ") for ln in lines), lines
     size = next(ln for ln in lines if ln.startswith("buf_1: ")).split()[1].split("x")[0]
     assert f"{size}x{size}: buf_1 (" in comment_paragraph(lines)
+
+
+def test_name_ending_in_lib_is_the_file_name(tmp_path):
+    """`--name my.lib` writes my.lib (not my.lib.lib); `--name my` writes my.lib. (The corpus refuses
+    `--name mine.lib` over another cell set's mine.lib, naming that file.)"""
+    from piecegrid.cli import library_file, parser
+    assert library_file(tmp_path, "my.lib") == tmp_path / "my.lib"
+    assert library_file(tmp_path, "my") == tmp_path / "my.lib"
+    assert library_file(tmp_path, "my.lib").stem == "my"
+    args = parser().parse_args(["characterize", "--cells", "nand2_1", "--out", str(tmp_path), "--name", "my.lib"])
+    assert args.name == "my.lib"
+
+
+def test_help_says_what_the_commands_do():
+    """The top-level help gives study's default job (every corner, both netlist kinds); every command's
+    --help has a description; --corner of characterize names the corners; study has one corner option."""
+    top = piecegrid("--help").stdout
+    import re
+    study_line = " ".join(re.search(r"^ +study +(.*?)^ +coverage ", top, re.S | re.M).group(1).split())
+    assert "every corner" in study_line and "plain and extracted" in study_line, study_line
+    from piecegrid.cli import parser
+    sub = next(a for a in parser()._actions if a.dest == "command")
+    for name, p in sub.choices.items():
+        assert p.description, f"`piecegrid {name} --help` has no description"
+    study = piecegrid("study", "--help").stdout
+    assert "--corners" in study and "--corner " not in study and "--corner\n" not in study

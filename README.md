@@ -988,7 +988,7 @@ ngspice stand-in first on `PATH` and asserts it was never started.
 
 * **Options, as they are parsed:** `--spacing` other than `uniform` or `log` (or two of them, comma
   separated; `LOG`, `log,` and `log,log,log` too), `--cells` empty or with an empty or repeated name,
-  `--size` below 2 (above 15 it warns and goes on), `--sizes` outside 5, 7, 9, `-j` below 1, `--name`
+  `--size` below 2 or above 15 (above 15 taken with `--force`, with a warning of its points), `--sizes` outside 5, 7, 9, `-j` below 1, `--name`
   that is not a plain file name (letters, digits, `_ . + -`).
 * **Where results go, before any simulation:** `--out` or `--cache` that is a file, lies under a file or
   in a folder that cannot be written. `--out` already holding the library of **another cell set** under
@@ -1000,7 +1000,7 @@ ngspice stand-in first on `PATH` and asserts it was never started.
   clock gates, scan, both set and reset, two outputs, a falling clock: `is sequential ... not supported
   yet`), fill/decap/tap/diode cells (`fill/decap/tap cell: no timing`), tri-state outputs (`tri-state
   output Z: not supported yet`, from the kit's Liberty `three_state`), a supply pin other than
-  VPWR/VGND/VPB/VNB (KAPWR, LOWLVPWR). A tie cell (conb_1) is characterised: its function from a DC run,
+  VPWR/VGND/VPB/VNB (KAPWR, LOWLVPWR), a netlist whose `.subckt` has no `.ends` (file and line named). A tie cell (conb_1) is characterised: its function from a DC run,
   no arcs.
 * **The header (`--header-liberty`), before any simulation:** malformed, a value missing, thresholds
   out of order, `default_max_transition` not above 0.01 ns, and units other than the kit's:
