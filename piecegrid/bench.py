@@ -33,7 +33,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import kit
-from .cache import Cache
+from .cache import Cache, default_folder
 from .characterize import Characterizer, set_tag
 from .grid import Grid
 from .measure import Measurer, run_points
@@ -172,7 +172,7 @@ def projection(args, setup: Runner) -> None:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="piecegrid.bench", description=__doc__.splitlines()[0])
     ap.add_argument("-j", "--jobs", type=int, default=cores())
-    ap.add_argument("--cache", type=Path, default=Path("build/cache"))
+    ap.add_argument("--cache", type=Path, default=default_folder())
     ap.add_argument("--no-projection", action="store_true", help="skip the full-study projection")
     args = ap.parse_args(argv)
     setup = Runner(Cache(args.cache / "results.sqlite"), jobs=args.jobs, progress=False)

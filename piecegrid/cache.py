@@ -25,6 +25,17 @@ BUSY_TRIES = 600          # tries of an operation the file's lock holds up, befo
 BUSY_PAUSE = 0.1          # s between two tries (a pause, not a limit: the limit is the count)
 
 
+def default_folder() -> Path:
+    """The result cache of this checkout, wherever a command is run from: <checkout>/build/cache, the checkout
+    found from the package's own location (pyproject.toml beside the package). A package installed outside a
+    checkout uses the user's cache folder ($XDG_CACHE_HOME/piecegrid, else ~/.cache/piecegrid)."""
+    import os
+    checkout = Path(__file__).resolve().parent.parent
+    if (checkout / "pyproject.toml").is_file():
+        return checkout / "build" / "cache"
+    return Path(os.environ.get("XDG_CACHE_HOME") or Path.home() / ".cache") / "piecegrid"
+
+
 def key(*parts) -> str:
     h = hashlib.sha256()
     for p in parts:

@@ -22,6 +22,7 @@ import tempfile
 import time
 from pathlib import Path
 
+from .cache import default_folder
 from . import __version__, interrupt, kit
 from .errors import PiecegridError
 from .grid import SIZE_MAX, SIZES, Grid, all_grids, check_size, parse_spacing
@@ -252,7 +253,7 @@ def _common(p: argparse.ArgumentParser, corner: bool = True) -> None:
     p.add_argument("-j", "--jobs", type=_jobs, default=cores(),
                    help="ngspice processes at once, 1 or more (default: the cores this process may run on, "
                         "%(default)s here; `taskset -c 2,3 piecegrid ...` shares a machine)")
-    p.add_argument("--cache", type=Path, default=Path("build/cache"),
+    p.add_argument("--cache", type=Path, default=default_folder(),
                    help="result cache folder; an interrupted run resumes from it (default: %(default)s)")
     p.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
     p.add_argument("--netlist", type=Path, default=None,
@@ -356,7 +357,7 @@ def parser() -> argparse.ArgumentParser:
                    help="SPICE file of the cells' subckts the referee simulates (default: the kit's plain netlists; "
                         "e.g. the Magic extraction piecegrid's library was characterised on)")
     g.add_argument("-j", "--jobs", type=_jobs, default=cores(), help="ngspice processes at once (default: %(default)s)")
-    g.add_argument("--cache", type=Path, default=Path("build/cache"), help="result cache folder (default: %(default)s)")
+    g.add_argument("--cache", type=Path, default=default_folder(), help="result cache folder (default: %(default)s)")
     g.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
     g.add_argument("--quiet", action="store_true", help="no progress bars")
 
@@ -391,7 +392,7 @@ def parser() -> argparse.ArgumentParser:
                    help="SPICE file of the cells' subckts the runs simulate (default: the kit's plain netlists; e.g. "
                         "the Magic extraction LIB was characterised on)")
     f.add_argument("-j", "--jobs", type=_jobs, default=cores(), help="ngspice processes at once (default: %(default)s)")
-    f.add_argument("--cache", type=Path, default=Path("build/cache"), help="result cache folder (default: %(default)s)")
+    f.add_argument("--cache", type=Path, default=default_folder(), help="result cache folder (default: %(default)s)")
     f.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
     f.add_argument("--quiet", action="store_true", help="no progress bars")
 
@@ -773,7 +774,7 @@ def main(argv=None) -> int:
     args = p.parse_args(argv)
     _after_parse(p, args)
     try:
-        with interrupt.handling():
+        with kit.run_scope(), interrupt.handling():
             return {"characterize": cmd_characterize, "study": cmd_study, "check": cmd_check,
                     "extract": cmd_extract, "coverage": cmd_coverage, "design": cmd_design,
                     "unmet": cmd_unmet, "verify": cmd_verify}[args.command](args)

@@ -11,6 +11,8 @@ from __future__ import annotations
 import os
 import re
 import shutil
+import threading
+from contextlib import contextmanager
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -114,7 +116,7 @@ def models_for(section: str, used: frozenset[str]) -> Path:
     .param lines, every parameters_* and models_global file (they define what the models read),
     and each other include that defines a device in `used`; the rest is left out. Nothing is
     copied: the file only names the kit's files by absolute path. Written once per content, in
-    the system's temporary folder, and checked: a device that no kept file defines raises.
+    the run's temporary folder (run_folder()), and checked: a device that no kept file defines raises.
     """
     lib = models_file()
     kept, covered = [], set()
@@ -137,13 +139,54 @@ def models_for(section: str, used: frozenset[str]) -> Path:
     return content_file("piecegrid-models", f"sky130_{section}", ".lib", text)
 
 
-def content_file(folder_name: str, stem: str, suffix: str, text: str) -> Path:
-    """`text` in the system's temporary folder, named by its digest: written once (atomically), shared
-    by every run and process that needs the same text."""
-    import hashlib
+_run: dict = {"path": None, "owner": None}
+_run_lock = threading.Lock()
+
+
+def run_folder() -> Path:
+    """This run's own temporary folder, made on first use in the system's temporary folder
+    (piecegrid-run-XXXXXXXX): the netlist copies and trimmed model lists of content_file() go there, so two
+    runs never share or race on them. Removed by end_run(): the command line calls it as it ends (a signal
+    too), and it is registered at exit for any other use. Only the process that made it removes it."""
+    import atexit
     import tempfile
+    with _run_lock:
+        if _run["path"] is None:
+            _run["path"], _run["owner"] = Path(tempfile.mkdtemp(prefix="piecegrid-run-")), os.getpid()
+            atexit.register(end_run)
+        return _run["path"]
+
+
+def end_run() -> None:
+    """Remove this run's temporary folder (nothing if none was made, or if another process made it)."""
+    import shutil
+    with _run_lock:
+        path, owner = _run["path"], _run["owner"]
+        if path is None or owner != os.getpid():
+            return
+        _run["path"] = _run["owner"] = None
+    shutil.rmtree(path, ignore_errors=True)
+
+
+@contextmanager
+def run_scope():
+    """Within: a run whose temporary folder (if it makes one) is removed as the block ends, however it ends.
+    A folder already made before the block (a caller's, in the same process) is left to its maker."""
+    with _run_lock:
+        before = _run["path"]
+    try:
+        yield
+    finally:
+        if before is None:
+            end_run()
+
+
+def content_file(folder_name: str, stem: str, suffix: str, text: str) -> Path:
+    """`text` in this run's temporary folder (run_folder()/folder_name), named by its digest: written once
+    (atomically), shared by the run's threads that need the same text, removed with the run's folder."""
+    import hashlib
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
-    folder = Path(tempfile.gettempdir()) / folder_name
+    folder = run_folder() / folder_name
     folder.mkdir(exist_ok=True)
     path = folder / f"{stem}.{digest}{suffix}"
     if not path.exists():

@@ -180,7 +180,54 @@ def test_a_signal_leaves_no_folder_and_no_ngspice(signum, tmp_path):
                                         f"finished batches are cached, rerun to resume"], err
     time.sleep(0.2)
     assert _ngspice_of(tmp) == []
-    kept = ("piecegrid-netlists", "piecegrid-models")     # the netlist copies and trimmed model lists are kept
-    left = sorted(p.name for p in tmp.iterdir() if p.name not in kept)
+    left = sorted(p.name for p in tmp.iterdir())    # the run's folder (netlist copies, model lists) went too
     assert left == []
     assert not out.exists()
+
+
+def test_netlists_and_models_live_in_the_runs_folder_and_go_with_it(tmp_path):
+    """The netlist copies and trimmed model lists a deck loads are in the run's own folder under the system's
+    temporary folder (not a shared piecegrid-netlists / piecegrid-models), and the folder is gone when the
+    run ends, here on the stand-in's failure; two runs use two folders."""
+    tmp = tmp_path / "tmp"
+    tmp.mkdir()
+    loaded = []
+    for k in range(2):
+        calls = tmp_path / f"loaded{k}"
+        env = {**os.environ, "PATH": f"{CASES / 'including_ngspice'}{os.pathsep}{os.environ['PATH']}",
+               "PIECEGRID_NGSPICE_CALLS": str(calls), "TMPDIR": str(tmp)}
+        proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", "nand2_1", "--size", "5",
+                               "--out", str(tmp_path / "out"), "--no-cache", "--quiet", "-j", "1"],
+                              capture_output=True, text=True, env=env, cwd=tmp_path, timeout=300)
+        assert proc.returncode == 1 and "including ngspice stand-in" in proc.stderr, proc.stderr
+        paths = [Path(ln.split('"')[1]) for ln in calls.read_text().splitlines()]
+        assert len(paths) >= 2, paths
+        for p in paths:
+            rel = p.relative_to(tmp)                    # under the run's TMPDIR ...
+            assert rel.parts[0].startswith("piecegrid-run-") and rel.parts[1] in ("piecegrid-netlists",
+                                                                                   "piecegrid-models"), p
+            assert not p.exists()                       # ... and removed with the run
+        loaded.append({p.relative_to(tmp).parts[0] for p in paths})
+        assert sorted(x.name for x in tmp.iterdir()) == []
+    assert len(loaded[0]) == len(loaded[1]) == 1 and loaded[0] != loaded[1]
+
+
+def test_run_folder_is_removed_by_its_maker_only(tmp_path, monkeypatch):
+    """kit.run_scope(): a folder made inside is removed as the block ends, even on an error; one made before the
+    block is left to its maker."""
+    import tempfile
+    from piecegrid import kit
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
+    monkeypatch.setattr(kit, "_run", {"path": None, "owner": None})
+    with pytest.raises(RuntimeError):
+        with kit.run_scope():
+            f = kit.content_file("piecegrid-netlists", "x", ".sp", "* x\n")
+            assert f.read_text() == "* x\n" and f.parent.parent == kit.run_folder()
+            raise RuntimeError("stop")
+    assert not f.exists() and list(tmp_path.iterdir()) == []
+    outer = kit.run_folder()
+    with kit.run_scope():
+        kit.content_file("piecegrid-models", "m", ".lib", "* m\n")
+    assert outer.is_dir()
+    kit.end_run()
+    assert not outer.exists()

@@ -175,3 +175,29 @@ def test_help_says_what_the_commands_do():
         assert p.description, f"`piecegrid {name} --help` has no description"
     study = piecegrid("study", "--help").stdout
     assert "--corners" in study and "--corner " not in study and "--corner\n" not in study
+
+
+def test_jobs_default_to_the_cores_this_process_may_use():
+    """-j defaults to len(os.sched_getaffinity(0)): pinned to one core, the help says 1."""
+    from piecegrid.cli import parser
+    n = len(os.sched_getaffinity(0))
+    for argv in (["characterize", "--cells", "nand2_1", "--out", "o"], ["study"], ["verify", "x.lib", "--cells", "a"],
+                 ["design", "--verilog", "v", "--spef", "s", "--sdc", "c", "--liberty", "l"]):
+        assert parser().parse_args(argv).jobs == n, argv
+    one = sorted(os.sched_getaffinity(0))[0]
+    proc = subprocess.run(["taskset", "-c", str(one), sys.executable, "-m", "piecegrid", "characterize", "--help"],
+                          capture_output=True, text=True, cwd=REPO, timeout=120)
+    assert proc.returncode == 0, proc.stderr
+    assert "1 here" in " ".join(proc.stdout.split()), proc.stdout
+
+
+def test_cache_defaults_to_the_checkouts_wherever_run_from(tmp_path):
+    """The default --cache is <checkout>/build/cache, found from the package, not from the current folder."""
+    from piecegrid.cache import default_folder
+    from piecegrid.cli import parser
+    assert default_folder() == REPO / "build" / "cache"
+    for argv in (["characterize", "--cells", "nand2_1", "--out", "o"], ["study"], ["verify", "x.lib", "--cells", "a"],
+                 ["design", "--verilog", "v", "--spef", "s", "--sdc", "c", "--liberty", "l"]):
+        assert parser().parse_args(argv).cache == REPO / "build" / "cache", argv
+    proc = piecegrid("characterize", "--help", cwd=tmp_path, env={"PYTHONPATH": str(REPO)})
+    assert proc.returncode == 0 and str(REPO / "build" / "cache") in proc.stdout, proc.stdout

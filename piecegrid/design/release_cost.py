@@ -15,6 +15,8 @@ import argparse
 import time
 from pathlib import Path
 
+from ..cache import default_folder
+
 
 def main(argv=None) -> int:
     from .. import kit
@@ -28,7 +30,7 @@ def main(argv=None) -> int:
     p.add_argument("--netlist", type=Path, required=True)
     p.add_argument("--sample", required=True, help="comma-separated cells of the netlist to certify")
     p.add_argument("-j", "--jobs", type=int, default=cores())
-    p.add_argument("--cache", type=Path, default=Path("build/cache"))
+    p.add_argument("--cache", type=Path, default=default_folder())
     a = p.parse_args(argv)
     cells = netlist_cells(a.netlist, "tt", True, lambda _: None)
     sample = [c.strip() for c in a.sample.split(",")]

@@ -23,6 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..cache import default_folder
 from .. import kit
 from ..cache import Cache
 from ..characterize import TABLES, Characterizer
@@ -182,7 +183,7 @@ def main(argv=None) -> int:
                     help="write the corner tracking factors (needs tt among --corners) into this JSON")
     ap.add_argument("--every", type=int, default=1, help="every n-th shipped index a side (default: all)")
     ap.add_argument("-j", "--jobs", type=int, default=3)
-    ap.add_argument("--cache", type=Path, default=Path("build/cache"))
+    ap.add_argument("--cache", type=Path, default=default_folder())
     args = ap.parse_args(argv)
     t0 = time.monotonic()
     corners = args.corners.split(",")

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, targets
-from ..cache import Cache
+from ..cache import Cache, default_folder
 from ..characterize import Characterizer
 from ..checks.sta import read_liberties
 from ..errors import PiecegridError
@@ -136,7 +136,7 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--netlists", default="plain,extracted")
     ap.add_argument("-j", "--jobs", type=int, default=2)
-    ap.add_argument("--cache", type=Path, default=Path("build/cache"))
+    ap.add_argument("--cache", type=Path, default=default_folder())
     ap.add_argument("--out", type=Path, default=Path("build/power"))
     args = ap.parse_args(argv)
     cells = args.cells.split(",")

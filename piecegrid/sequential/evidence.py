@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from ..cache import Cache
+from ..cache import Cache, default_folder
 from ..errors import PiecegridError
 from ..liberty.reader import shipped_cell
 from ..runner import Runner
@@ -412,7 +412,7 @@ def main(argv=None) -> int:
     ap.add_argument("--netlist", type=Path, default=None, help="SPICE file of subckts (default: the kit's plain)")
     ap.add_argument("--cells", default="dfxtp_1")
     ap.add_argument("-j", "--jobs", type=int, default=2)
-    ap.add_argument("--cache", type=Path, default=Path("build/cache"))
+    ap.add_argument("--cache", type=Path, default=default_folder())
     ap.add_argument("--size", type=int, default=7, help="CLK->Q grid (log/log) whose off-grid error is reported")
     args = ap.parse_args(argv)
     t0 = time.monotonic()

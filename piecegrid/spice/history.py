@@ -21,7 +21,7 @@ import numpy as np
 
 from .. import cache as cachemod
 from .. import templates
-from ..cache import Cache
+from ..cache import Cache, default_folder
 from ..characterize import Characterizer
 from ..errors import PiecegridError
 from ..grid import LOAD_MIN, SLEW_MIN, Grid
@@ -81,7 +81,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m piecegrid.spice.history", description=__doc__.splitlines()[0])
     ap.add_argument("--cells", required=True)
     ap.add_argument("-j", "--jobs", type=int, default=cores())
-    ap.add_argument("--cache", type=Path, default=Path("build/cache"))
+    ap.add_argument("--cache", type=Path, default=default_folder())
     args = ap.parse_args(argv)
     try:
         runner = Runner(Cache(args.cache / "results.sqlite"), jobs=args.jobs, progress=False)

@@ -246,7 +246,8 @@ Any combinational sky130_fd_sc_hd cell works the same way; pins and area come fr
 ```
 
 `--help` on each command explains every option; `-j` sets how many ngspice processes run at once
-(default: the core count); `--netlist` takes another SPICE file holding the subckts (for example a
+(default: the cores the process may run on, `os.sched_getaffinity`; on a shared machine pin the run,
+`taskset -c 2,3 .venv/bin/piecegrid ...`, or give `-j 2`); `--netlist` takes another SPICE file holding the subckts (for example a
 Magic extraction); `--header-liberty` another header.
 
 ## Checking a library against fresh runs: `piecegrid verify`
@@ -1180,8 +1181,11 @@ six-set run took 123 min, so the projection overstates by about a third (the sam
   settled within 2 % of its rail before the next edge, reruns the point with a corrected step or hold.
   Anything else that cannot be measured, and any ngspice failure, raises an error naming cell, arc,
   side vector and point. Nothing is defaulted or dropped.
-* Results are cached (SQLite, `build/cache/`) by netlist, deck templates and point: an interrupted
-  run resumes, a rerun costs nothing. Liberty files are written atomically.
+* Results are cached (SQLite, `<checkout>/build/cache/`, found from the package's location, so the same
+  from any current folder; `--cache` another) by netlist, deck templates and point: an interrupted
+  run resumes, a rerun costs nothing. Liberty files are written atomically. The netlist copies and trimmed
+  model lists a run's decks load go in the run's own temporary folder (`piecegrid-run-*`), removed as the run
+  ends.
 
 ## Layout
 
