@@ -39,7 +39,7 @@ from .characterize import POWER_TABLES, TABLES, ArcTables, Characterizer, group_
 from .compare import FLOOR, RELEASE_TOLERANCE, Evals, rel_error
 from .grid import LOAD_MIN, SLEW_MIN, Grid, index, round_sig
 from .models.bilinear import lookup
-from .models.placement import Dense, Placer, place
+from .models.placement import Dense, Placer, place, spaced
 from .points import MAX_CERTIFICATIONS, check_apart, log_uniform_apart, validation, validation_seed
 from .runner import pool_map
 from .power import internal
@@ -305,7 +305,8 @@ class Certifier:
                 r1, r2 = self.ranges(a.cell, a.out)
                 ij = (index(*r1, n, s1), index(*r2, n, s2))
                 idx[a] = {t: ij for t in TABLES}
-            out.append(Candidate(cell, n, "regular", Grid(n, s1, s2).name, idx))
+            if all(spaced(i) for d in idx.values() for ij in d.values() for i in ij):   # the minimum spacing
+                out.append(Candidate(cell, n, "regular", Grid(n, s1, s2).name, idx))
         return out
 
     def _placement_groups(self, cell: str, mode: str) -> list:

@@ -57,6 +57,7 @@ class CellData:
     pin_cap_vectors: dict = field(default_factory=dict)       # input -> worst vectors (rise, fall)
     pin_power: dict = field(default_factory=dict)             # input -> internal.PinPower (pins with a quiet vector)
     leakage: list = field(default_factory=list)               # leakage.Leakage per input vector
+    footprint: tuple = ()                                     # (cell_footprint, its source): kit.cell_footprint
 
     def arcs_of(self, out: str) -> list[Arc]:
         return [a for a in self.arcs if a.out == out]
@@ -153,8 +154,10 @@ class Characterizer:
             if lef.clocks:
                 from .sequential.flop import FlopData
                 self.flops[sub.name] = FlopData.of(sub, lef, circ, self.header)
+                self.flops[sub.name].footprint = kit.cell_footprint(sub.name, self.corner.name)
             else:
-                self.cells[sub.name] = CellData(sub.name, circ, Measurer(circ, self.header, text), lef.area)
+                self.cells[sub.name] = CellData(sub.name, circ, Measurer(circ, self.header, text), lef.area,
+                                                footprint=kit.cell_footprint(sub.name, self.corner.name))
 
     @property
     def tag(self) -> str:

@@ -393,6 +393,31 @@ def _state_cells(path: Path) -> dict[str, str]:
     return found
 
 
+@lru_cache(maxsize=4)
+def _footprints(path: Path) -> dict[str, str]:
+    """Cell -> the `cell_footprint` string a shipped Liberty gives it (a simple attribute of the cell group)."""
+    text = path.read_text()
+    cells = cell_heads(text)
+    found: dict[str, str] = {}
+    for m in re.finditer(r'^\s*cell_footprint\s*:\s*"?([^";\s]+)"?\s*;', text, re.M):
+        cell = owner(cells, m.start())
+        if cell:
+            found.setdefault(cell, m.group(1))
+    return found
+
+
+def cell_footprint(cell: str, corner_name: str) -> tuple[str, str]:
+    """(footprint, where it came from) of a cell: the `cell_footprint` the kit's shipped Liberty of the corner
+    gives it (read from that file, e.g. sky130_fd_sc_hd__nand2 for nand2_1, sky130_fd_sc_hd__buf for bufbuf_8);
+    where that Liberty gives none, the cell's name family, its name without the drive-strength suffix."""
+    name = full_name(cell)
+    shipped = shipped_liberty(corner_name)
+    fp = _footprints(shipped).get(name)
+    if fp:
+        return fp, shipped.name
+    return re.sub(r"_\d+$", "", name), "the name without its drive strength"
+
+
 def state_group(cell: str, corner_name: str) -> str | None:
     """The state element (ff, latch, statetable) the kit's shipped Liberty declares for a cell, if any."""
     shipped = pdk_root() / "libs.ref" / LIB / "lib" / corner(corner_name).liberty

@@ -20,9 +20,14 @@ def comment(ch: Characterizer, grid: Grid | None) -> str:
     h = ch.header
     source = (f"the kit's {ch.kind} netlists" if getattr(ch, "netlist", None) is None else
               f"the {ch.kind} netlists of {ch.netlist.name}" if ch.kind != "plain" else f"the netlists of {ch.netlist.name}")
-    text = (f"Written by piecegrid. Every value in a cell group comes from piecegrid's own ngspice runs\n"
-            f"of {source} ({ch.corner.name}, {h.nom_voltage:g} V, {h.nom_temperature:g} C).\n"
-            f"Units, thresholds and slew derate are read from {h.source} and matched.")
+    from . import kit
+    text = (f"Written by piecegrid. From piecegrid's own ngspice runs of {source} ({ch.corner.name}, "
+            f"{h.nom_voltage:g} V, {h.nom_temperature:g} C):\n"
+            f"every table (delay, transition, power, constraint), capacitance, max_capacitance, leakage and function.\n"
+            f"From the kit's LEF ({kit.LIB}.lef): area. From the kit's shipped Liberty "
+            f"({kit.corner(ch.corner.name).liberty}): cell_footprint.\n"
+            f"From {h.source}: units, thresholds, slew derate, operating conditions and max_transition "
+            f"(its default_max_transition), matched.")
     if grid is not None:
         text += f"\nGrid {grid.size}x{grid.size}: index_1 {grid.spacing_1}, index_2 {grid.spacing_2}."
     if getattr(ch, "flops", None):

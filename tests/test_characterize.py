@@ -198,3 +198,20 @@ def test_rise_and_fall_capacitance_each_on_its_own_edge(sample, figures):
     figures.append(f"nand2_1 B (sample): rise_capacitance {rise:.6f} pF, fall_capacitance {fall:.6f} pF, "
                    f"{100 * (rise - fall) / fall:+.1f} %")
     assert abs(rise - fall) > 0.05 * fall and abs(rise - alone[kit.full_name("nand2_1"), "B", "fall_capacitance"]) > 0.05 * fall
+
+
+def test_cell_footprint_and_what_comes_from_where(sample):
+    """Every cell group carries the kit's cell_footprint; the header comment says what comes from the ngspice runs,
+    what from the LEF (area) and what from the kit's Liberty (cell_footprint) and header."""
+    ch, _, path = sample
+    text = path.read_text()
+    lib, cells = read_library(path)
+    groups = {str(g.args[0]).strip('"'): g for g in lib.get_groups("cell")}
+    assert set(groups) == set(ch.cells)
+    for name in ch.cells:
+        assert str(groups[name].get("cell_footprint")).strip('"') == kit.cell_footprint(name, "tt")[0], name
+        assert cells[name].area == pytest.approx(kit.lef_macro(name).area)
+    head = text[:text.index("cell (")]
+    assert "From piecegrid's own ngspice runs of" in head and "capacitance, max_capacitance, leakage" in head
+    assert "From the kit's LEF (sky130_fd_sc_hd.lef): area." in head
+    assert "cell_footprint" in head and "Every value in a cell group" not in head

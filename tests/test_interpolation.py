@@ -371,3 +371,42 @@ def test_bilinear_lookup_of_a_single_row_or_column(name, x):
     want = reference_1d(S1, Y1, x)
     assert float(lookup(S1, [0.01], Y1[:, None], x, 0.5)) == pytest.approx(want, rel=2e-6)
     assert float(lookup([0.01], S1, Y1[None, :], 0.5, x)) == pytest.approx(want, rel=2e-6)
+
+
+# ------------------------------------------------------------------ the minimum spacing of optimised indices
+
+def test_minimum_spacing_rule():
+    """placement.spaced: neighbours apart by 5 % of the range or by a factor 1.25; the regular grids of 5 to 17
+    points pass; 0.01 beside 0.0110987 ns (issue 23's inv_1 11x11) fails; spread() pushes a start apart."""
+    from piecegrid.grid import index
+    from piecegrid.models.placement import MIN_GAP_FRACTION, MIN_GAP_RATIO, spaced, spread
+    assert (MIN_GAP_FRACTION, MIN_GAP_RATIO) == (0.05, 1.25)
+    for n in (5, 7, 9, 11, 13, 15, 17):
+        for sp in ("uniform", "log"):
+            assert spaced(index(0.01, 1.5, n, sp)) and spaced(index(0.0005, 0.2, n, sp)), (n, sp)
+    assert not spaced([0.01, 0.0110987, 0.1, 1.5])
+    assert spaced([0.01, 0.0125, 0.1, 1.5]) and not spaced([0.01, 0.0124, 0.1, 1.5])        # the ratio
+    assert spaced([0.01, 0.9, 0.9 + 0.0745, 1.5]) and not spaced([0.01, 0.9, 0.9 + 0.07, 1.5])   # 5 % of 1.49
+    x = spread([0.01, 0.0100001, 0.0100002, 1.5])
+    assert x[0] == 0.01 and x[-1] == 1.5 and spaced(x)
+    with pytest.raises(ValueError, match="cannot keep the minimum spacing"):
+        spread(np.linspace(1.0, 1.2, 25))      # 24 gaps of 4.2 % of the range, each a factor 1.008
+
+
+def test_optimised_indices_keep_the_minimum_spacing(monkeypatch):
+    """A surface bent sharply at its low-slew end draws the optimiser's indices together there; with the
+    constraint every neighbour pair keeps the spacing, and without it (both limits off) the same search puts
+    two closer: the constraint is what holds them apart. Its cost here is the worst error it gives up."""
+    from piecegrid.models import placement
+    s, ld = np.geomspace(0.01, 1.5, 40), np.geomspace(0.0005, 0.2, 40)
+    S, L = np.meshgrid(s, ld, indexing="ij")
+    v = 0.02 + 0.5 * L + 0.3 * S + 0.05 * np.exp(-S / 0.004) + 0.2 * np.sqrt(L * 0.01)
+    d = Dense(s, ld, {"cell_rise": v})
+    kept = placement.place([d], (0.01, 1.5), (0.0005, 0.2), 7, 0.01)
+    assert placement.spaced(kept.index_1) and placement.spaced(kept.index_2)
+    monkeypatch.setattr(placement, "MIN_GAP_FRACTION", 0.0)
+    monkeypatch.setattr(placement, "MIN_GAP_RATIO", 1.0)
+    free = placement.place([d], (0.01, 1.5), (0.0005, 0.2), 7, 0.01)
+    monkeypatch.undo()
+    assert not (placement.spaced(free.index_1) and placement.spaced(free.index_2)), (free.index_1, free.index_2)
+    assert free.worst <= kept.worst

@@ -113,3 +113,17 @@ def test_content_file_written_by_many_threads_at_once(tmp_path, monkeypatch):
     assert not errors, errors
     assert len(set(got)) == 1 and got[0].read_text() == text
     assert [p.name for p in got[0].parent.iterdir()] == [got[0].name]      # no temp file left behind
+
+
+def test_cell_footprint_is_the_kits_read_from_its_liberty():
+    """kit.cell_footprint: the string the kit's shipped Liberty gives the cell (read here on its own from the
+    cell's group), not a name worked out: bufbuf_8's is sky130_fd_sc_hd__buf, not ..._bufbuf."""
+    import re
+    from piecegrid.liberty.text import find_group
+    for corner in ("tt", "ss"):
+        text = kit.shipped_liberty(corner).read_text()
+        for cell, family in (("nand2_1", "nand2"), ("bufbuf_8", "buf"), ("dfxtp_1", "dfxtp"), ("clkinv_8", "clkinv")):
+            a, b = find_group(text, rf'cell\s*\(\s*"sky130_fd_sc_hd__{cell}"\s*\)')
+            shipped = re.search(r'^\s*cell_footprint\s*:\s*"([^"]+)"', text[a:b], re.M).group(1)
+            assert shipped == f"sky130_fd_sc_hd__{family}"
+            assert kit.cell_footprint(cell, corner) == (shipped, kit.shipped_liberty(corner).name)

@@ -536,7 +536,7 @@ def test_output_max_transition_is_the_header_s_and_inputs_take_the_least_reach()
     an output's max_capacitance are the release limits (CellRelease.limits, the least reach: check_limits)."""
     from piecegrid.liberty.writer import Text, cell_group
     arc = _arc("A", ())
-    cd = SimpleNamespace(name=CELL, area=1.0, leakage=[], pin_caps={"A": {"capacitance": 0.002, "rise_capacitance": 0.0021,
+    cd = SimpleNamespace(name=CELL, area=1.0, leakage=[], footprint=("fp", "t.lib"), pin_caps={"A": {"capacitance": 0.002, "rise_capacitance": 0.0021,
                                                                          "fall_capacitance": 0.0019}},
                          circ=SimpleNamespace(inputs=["A"], outputs=["Y"]), functions={"Y": "!A"},
                          max_capacitance={"Y": 0.1}, measurer=SimpleNamespace(h=SimpleNamespace(max_transition=TARGET)))

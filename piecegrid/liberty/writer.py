@@ -2,7 +2,8 @@
 
 The header values (units, thresholds, slew derate, nominal PVT, max_transition)
 are those read from the shipped Liberty; every number in a cell group comes from
-piecegrid's own ngspice runs. Files are written atomically (temp file + rename).
+piecegrid's own ngspice runs but area (the kit's LEF) and cell_footprint (the kit's
+shipped Liberty: kit.cell_footprint). Files are written atomically (temp file + rename).
 """
 
 from __future__ import annotations
@@ -279,6 +280,18 @@ def nldm_timing(t: Text, members: list, conditional: bool = False, default=None)
             timing_group(t, m.arc, m, tmpl, when=True, note=_note(m))
 
 
+def footprint_attr(t: Text, cd) -> None:
+    """cell_footprint, from the kit (kit.cell_footprint: the shipped Liberty's string, else the name family);
+    a cell without one is an error, not a cell written without it."""
+    from ..errors import PiecegridError
+    if not getattr(cd, "footprint", ()):
+        raise PiecegridError(f"{cd.name}: no cell_footprint (kit.cell_footprint was not read for it)")
+    footprint, source = cd.footprint
+    t.attr("cell_footprint", f'"{footprint}"')
+    if not source.endswith(".lib"):
+        t.line(f"/* cell_footprint: {source} */")
+
+
 def cell_group(t: Text, cd, groups: dict, timing=nldm_timing, limits: dict | None = None,
                defaults: dict | None = None) -> None:
     """groups: (cell, out, pin, sense) -> [ArcTables], worst first (see characterize.group_arcs);
@@ -289,6 +302,7 @@ def cell_group(t: Text, cd, groups: dict, timing=nldm_timing, limits: dict | Non
     """
     limits = limits or {}
     t.open(f'cell ("{cd.name}")')
+    footprint_attr(t, cd)
     t.attr("area", fmt(cd.area))
     if getattr(cd, "leakage", None):
         leakage_groups(t, cd.leakage)

@@ -11,6 +11,12 @@ The search: interior index values move one at a time, each to the position in th
 interval between its neighbours that minimises the worst error over the band of the surface
 that index touches (the two intervals either side of it), sweeping both axes until nothing
 moves; started from the log grid and from a curvature-equidistributed grid, the better kept.
+
+Minimum spacing: two neighbouring index values a < b of an axis whose first and last values are lo and hi
+differ by at least MIN_GAP_FRACTION x (hi - lo), or by a factor of at least MIN_GAP_RATIO (b / a). The search
+moves an index only within what its neighbours allow, and a start is first pushed apart to meet it
+(spaced()); the regular grids of 5 to 17 points meet it too, log spacing by its ratio, uniform by its share
+of the range. Without it the search put 0.01 and 0.0110987 ns side by side (inv_1, 11x11, issue 23).
 """
 
 from __future__ import annotations
@@ -25,6 +31,41 @@ from ..grid import round_sig
 LATTICE = 96           # evaluation points a side (log-spaced) on which the dense surface is judged
 SWEEPS = 8
 TRIALS = 12            # positions tried per move before the local refinement
+MIN_GAP_FRACTION = 0.05     # neighbouring index values at least this share of the axis's range apart ...
+MIN_GAP_RATIO = 1.25        # ... or at least this factor apart
+
+
+def _lower(prev: float, span: float) -> float:
+    """The least value the index after `prev` may take."""
+    return min(prev + MIN_GAP_FRACTION * span, prev * MIN_GAP_RATIO)
+
+
+def _upper(nxt: float, span: float) -> float:
+    """The greatest value the index before `nxt` may take."""
+    return max(nxt - MIN_GAP_FRACTION * span, nxt / MIN_GAP_RATIO)
+
+
+def spaced(axis) -> bool:
+    """True when no two neighbouring values of the axis are closer than the minimum spacing (see the module's
+    text); 6-significant-digit rounding of the values is allowed for (a relative 1e-5)."""
+    x = np.asarray(axis, float)
+    span = x[-1] - x[0]
+    gap, ratio = np.diff(x), x[1:] / x[:-1]
+    return bool(np.all((gap >= MIN_GAP_FRACTION * span * (1 - 1e-5)) | (ratio >= MIN_GAP_RATIO * (1 - 1e-5))))
+
+
+def spread(axis) -> np.ndarray:
+    """The axis with its interior values pushed apart to the minimum spacing, ends kept; ValueError where the
+    range is too short for that many values."""
+    x = np.array(axis, float)
+    span = x[-1] - x[0]
+    for k in range(1, len(x) - 1):
+        x[k] = max(x[k], _lower(x[k - 1], span))
+    for k in range(len(x) - 2, 0, -1):
+        x[k] = min(x[k], _upper(x[k + 1], span))
+    if not spaced(x):
+        raise ValueError(f"{len(x)} index values between {x[0]:g} and {x[-1]:g} cannot keep the minimum spacing")
+    return x
 
 
 class Dense:
@@ -145,7 +186,11 @@ class Placer:
         """Move index k of `axis` to where the worst error of its band is least; True if it moved."""
         idx = axes[axis]
         rows, cols = self._band(axis, idx, k)
-        lo, hi = np.log(idx[k - 1]), np.log(idx[k + 1])
+        span = idx[-1] - idx[0]
+        low, high = _lower(idx[k - 1], span), _upper(idx[k + 1], span)   # the minimum spacing
+        if not low < high:
+            return False
+        lo, hi = np.log(low), np.log(high)
 
         def band_error(x):
             trial = idx.copy()
@@ -182,7 +227,10 @@ class Placer:
         """Best placement reached from each start (index_1, index_2), ends fixed; values rounded as simulated."""
         best = None
         for i1, i2 in starts:
-            axes = [np.array(i1, float), np.array(i2, float)]
+            try:
+                axes = [spread(i1), spread(i2)]
+            except ValueError:
+                continue
             for _ in range(SWEEPS):
                 moved = False
                 for axis in (0, 1):
@@ -194,11 +242,13 @@ class Placer:
                 a1, a2 = _rounded(axes[0]), _rounded(axes[1])
             except ValueError:
                 continue
+            if not (spaced(a1) and spaced(a2)):
+                continue
             worst, where = self.error(a1, a2)
             if best is None or worst < best.worst:
                 best = Placement(a1, a2, worst, where)
         if best is None:
-            raise ValueError("no start gave distinct index values")
+            raise ValueError("no start gave distinct index values at the minimum spacing")
         return best
 
 

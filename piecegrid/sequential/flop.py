@@ -64,6 +64,7 @@ class FlopData:
     async_constraint: dict = field(default_factory=dict)   # recovery|removal|min_pulse_width -> table -> array
     searches: list = field(default_factory=list)           # every bisection, for the report
     note: str = ""
+    footprint: tuple = ()                                  # (cell_footprint, its source): kit.cell_footprint
 
     @classmethod
     def of(cls, sub, lef, circ, header: Header) -> "FlopData":

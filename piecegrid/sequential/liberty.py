@@ -20,7 +20,7 @@ index_2 constrained_pin_transition (D's), the variable names OpenSTA's LibertyRe
 
 from __future__ import annotations
 
-from ..liberty.writer import (SUPPLIES, TABLES, Text, fmt, leakage_groups, pin_power_group, power_template_name,
+from ..liberty.writer import (SUPPLIES, TABLES, Text, fmt, footprint_attr, leakage_groups, pin_power_group, power_template_name,
                               template_name)
 
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
@@ -80,6 +80,7 @@ def _caps(t: Text, caps: dict) -> None:
 def flop_group(t: Text, f) -> None:
     b = f.bench
     t.open(f'cell ("{f.name}")')
+    footprint_attr(t, f)
     t.attr("area", fmt(f.area))
     for pin, kind, _ in SUPPLIES:
         t.open(f'pg_pin ("{pin}")')
