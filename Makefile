@@ -1,5 +1,5 @@
 # piecegrid: `make study` runs the default job (every corner, plain and extracted netlists;
-# `make study CORNERS=tt NETLISTS=plain` a subset), `make test` the checks CI runs.
+# `make study CORNERS=tt NETLISTS=plain` a subset), `make test` the checks CI runs, `make env` the environment alone.
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -15,13 +15,16 @@ GCD_RESULTS := $(GCD_FLOW)/results/sky130hd/gcd/base
 GCD_GRID    ?= --release --size 7 --spacing log,log
 GCD_EXTRACTED := build/gcd/extracted/extracted_c.spice
 
-.PHONY: study test bench clean fixtures gcd gcd-extracted
+.PHONY: env study test bench clean fixtures gcd gcd-extracted
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $(STAMP)
+
+# the Python environment alone (.venv, from the registry): what the quick start needs besides the tools
+env: $(STAMP)
 
 study: $(STAMP)
 	PIECEGRID_COMMAND="make study CORNERS=$(CORNERS) NETLISTS=$(NETLISTS) JOBS=$(JOBS)" \
@@ -41,7 +44,7 @@ $(GCD_RESULTS)/6_final.spef:
 # referee
 gcd: $(STAMP) $(GCD_RESULTS)/6_final.spef
 	$(PY) -m piecegrid characterize --cells-from-netlist $(GCD_RESULTS)/6_final.v --skip-unsupported $(GCD_GRID) \
-		--out build/gcd/liberty --name piecegrid_gcd_tt -j $(JOBS) --check
+		--netlist-kind plain --out build/gcd/liberty --name piecegrid_gcd_tt -j $(JOBS) --check
 	$(PY) -m piecegrid design --verilog $(GCD_RESULTS)/6_final.v --spef $(GCD_RESULTS)/6_final.spef \
 		--sdc $(GCD_RESULTS)/6_final.sdc --liberty build/gcd/liberty/piecegrid_gcd_tt.lib --out build/gcd \
 		--report reports/gcd-tt.md -j $(JOBS)
@@ -51,7 +54,7 @@ gcd: $(STAMP) $(GCD_RESULTS)/6_final.spef
 gcd-extracted: $(STAMP) $(GCD_RESULTS)/6_final.spef
 	$(PY) -m piecegrid extract --cells-from-netlist $(GCD_RESULTS)/6_final.v --method c --out build/gcd/extracted
 	$(PY) -m piecegrid characterize --cells-from-netlist $(GCD_RESULTS)/6_final.v --skip-unsupported $(GCD_GRID) \
-		--netlist $(GCD_EXTRACTED) --out build/gcd/liberty --name piecegrid_gcd_tt_extracted -j $(JOBS) --check
+		--netlist $(GCD_EXTRACTED) --netlist-kind extracted --out build/gcd/liberty --name piecegrid_gcd_tt_extracted -j $(JOBS) --check
 	$(PY) -m piecegrid design --verilog $(GCD_RESULTS)/6_final.v --spef $(GCD_RESULTS)/6_final.spef \
 		--sdc $(GCD_RESULTS)/6_final.sdc --liberty build/gcd/liberty/piecegrid_gcd_tt_extracted.lib \
 		--netlist $(GCD_EXTRACTED) --out build/gcd/extracted --report reports/gcd-tt-extracted.md -j $(JOBS)

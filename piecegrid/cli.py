@@ -234,6 +234,12 @@ def _preflight(args):
     # corner, cells (known, with timing, combinational, no tri-state output), netlist, header, kit, ngspice;
     # the Characterizer does all of it before its first simulation, and nothing here runs one
     ch = Characterizer(args.cells, args.corner, None, args.netlist, args.header_liberty)
+    if getattr(args, "netlist_kind", "plain") == "extracted" and args.netlist is None:
+        from .extract.flow import mag_file      # what the extraction needs, before anything runs
+        kit.require_tool("magic")
+        kit.require_tool("netgen")
+        for c in args.cells:
+            mag_file(c)
     _writable_dir(args.out, "--out")
     if not args.no_cache:
         if args.cache.exists() and not args.cache.is_dir():
@@ -257,7 +263,8 @@ def _common(p: argparse.ArgumentParser, corner: bool = True) -> None:
                    help="result cache folder; an interrupted run resumes from it (default: %(default)s)")
     p.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
     p.add_argument("--netlist", type=Path, default=None,
-                   help="SPICE file holding the cells' subckts (default: the kit's sky130_fd_sc_hd.spice)")
+                   help="SPICE file holding the cells' subckts (default: the kit's sky130_fd_sc_hd.spice; characterize: "
+                        "see --netlist-kind)")
     p.add_argument("--header-liberty", type=Path, default=None,
                    help="Liberty whose header gives units and thresholds (default: the kit's for --corner)")
     p.add_argument("--quiet", action="store_true", help="no progress bars")
@@ -304,6 +311,12 @@ def parser() -> argparse.ArgumentParser:
                         "which then set the flip-flops' grid only")
     c.add_argument("--check", action="store_true",
                    help="also have OpenSTA read the result and Yosys map small designs with it")
+    c.add_argument("--netlist-kind", choices=NETLISTS[::-1], default="extracted",
+                   help="extracted (default): the cells' layouts Magic-extracted (C only) and LVS-checked against "
+                        "the kit's netlists by `piecegrid extract` (kept in CACHE/extracted, or the run's temporary "
+                        "folder with --no-cache), as a library engineer characterises post-layout; plain: the kit's "
+                        "schematic netlists, no parasitics. With --netlist, the kind that file holds (nothing is "
+                        "extracted). The library's name (piecegrid_<corner>_extracted_...) and header comment say which")
     _common(c)
 
     s = sub.add_parser("study", help="the default job: the cell set at every corner (tt, ss, ff), plain and "
@@ -485,9 +498,23 @@ def cmd_characterize(args) -> int:
     t0 = time.monotonic()
     grid = Grid(args.size, *args.spacing)
     ch = _preflight(args)
-    default = f"piecegrid_{args.corner}_release" if args.release else library_name(args.corner, grid)
+    from .characterize import set_tag
+    tag = set_tag(args.corner, args.netlist_kind)
+    default = f"piecegrid_{tag}_release" if args.release else library_name(tag, grid)
     target = library_file(args.out, args.name or default)
     _no_other_cell_set(target, args.cells, args.force, "library")
+    netlist_note = ""
+    if args.netlist_kind == "extracted" and args.netlist is None:
+        # post-layout by default: the cells Magic-extracted and LVS-checked (piecegrid extract), then characterised
+        from .characterize import Characterizer
+        from .extract import LIBRARY_METHOD, extract_library
+        where = kit.run_folder() / "extracted" if args.no_cache else args.cache / "extracted"
+        netlist = extract_library(args.cells, LIBRARY_METHOD, where)
+        ch = Characterizer(args.cells, args.corner, None, netlist, args.header_liberty, kind="extracted")
+        netlist_note = (f"Netlists: the cells' layouts Magic-extracted (C only) and LVS-checked against the kit's "
+                        f"netlists by piecegrid extract ({netlist.name}).\n")
+    elif args.netlist_kind != "plain":
+        ch.kind = args.netlist_kind
     if args.size > SIZE_MAX:         # only with --force (main() refuses it otherwise)
         print(f"piecegrid: warning: --size {args.size}: {args.size ** 2} ngspice points per arc and side vector "
               f"(more than {SIZE_MAX} a side is rarely worth it)",
@@ -508,7 +535,7 @@ def cmd_characterize(args) -> int:
     from .library import cost_note
     if release is not None:
         from .study import write_release
-        note = cost_note(runner)
+        note = netlist_note + cost_note(runner)
         if ch.flops:
             # the flops are not certified: say which grid they are on
             f = next(iter(ch.flops.values()))
@@ -525,7 +552,7 @@ def cmd_characterize(args) -> int:
         path = write_release(ch, release, target, target.stem, note, list(ch.flops.values()), cells=decision.kept)
         tables = [at for c in decision.kept for at in release[c].tables]
     else:
-        path = write_grid(ch, grid, tables, args.out, target.stem, cost_note(runner))
+        path = write_grid(ch, grid, tables, args.out, target.stem, netlist_note + cost_note(runner))
     n_cells = (len([c for c in ch.cells if c in decision.kept or c not in release]) if release is not None
                else len(ch.cells))
     print(f"wrote {path} ({n_cells + len(ch.flops)} cells, {len(tables)} combinational arcs"

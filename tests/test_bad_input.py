@@ -89,7 +89,7 @@ def _with_stand_in(tmp_path, size: str, *more: str):
     calls = tmp_path / "ngspice_calls"
     env = {**os.environ, "PATH": f"{CASES / 'counting_ngspice'}{os.pathsep}{os.environ['PATH']}",
            "PIECEGRID_NGSPICE_CALLS": str(calls), "TMPDIR": str(tmp_path)}
-    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", "nand2_1", "--size", size,
+    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--netlist-kind", "plain", "--cells", "nand2_1", "--size", size,
                            "--out", str(tmp_path / "out"), "--no-cache", "--quiet", "-j", "1", *more],
                           capture_output=True, text=True, env=env, cwd=tmp_path, timeout=300)
     return calls, proc
@@ -161,7 +161,7 @@ def test_a_signal_leaves_no_folder_and_no_ngspice(signum, tmp_path):
     tmp.mkdir()
     out = tmp_path / "out"
     env = {**os.environ, "TMPDIR": str(tmp)}
-    proc = subprocess.Popen([sys.executable, "-m", "piecegrid", "characterize", "--cells", "nand2_1", "--size", "5",
+    proc = subprocess.Popen([sys.executable, "-m", "piecegrid", "characterize", "--netlist-kind", "plain", "--cells", "nand2_1", "--size", "5",
                              "--out", str(out), "--no-cache", "--quiet", "-j", "2"],
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=env, cwd=tmp_path)
     try:
@@ -196,7 +196,7 @@ def test_netlists_and_models_live_in_the_runs_folder_and_go_with_it(tmp_path):
         calls = tmp_path / f"loaded{k}"
         env = {**os.environ, "PATH": f"{CASES / 'including_ngspice'}{os.pathsep}{os.environ['PATH']}",
                "PIECEGRID_NGSPICE_CALLS": str(calls), "TMPDIR": str(tmp)}
-        proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", "nand2_1", "--size", "5",
+        proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--netlist-kind", "plain", "--cells", "nand2_1", "--size", "5",
                                "--out", str(tmp_path / "out"), "--no-cache", "--quiet", "-j", "1"],
                               capture_output=True, text=True, env=env, cwd=tmp_path, timeout=300)
         assert proc.returncode == 1 and "including ngspice stand-in" in proc.stderr, proc.stderr

@@ -73,7 +73,7 @@ def test_malformed_header_liberty(out, tmp_path):
 
 def test_ngspice_crash(out, tmp_path):
     path = f"{CASES / 'crashing_ngspice'}{os.pathsep}{os.environ['PATH']}"
-    proc = piecegrid("characterize", "--cells", "nand2_1", "--out", str(out), "--no-cache",
+    proc = piecegrid("characterize", "--netlist-kind", "plain", "--cells", "nand2_1", "--out", str(out), "--no-cache",
                      env={"PATH": path})
     assert_refused(proc, "ngspice failed", "sky130_fd_sc_hd__nand2_1", out=out)
 
@@ -81,7 +81,7 @@ def test_ngspice_crash(out, tmp_path):
 def test_characterize_writes_the_named_library(sample, sample_cache, tmp_path):
     """The command line on the CI sample's cache: writes DIR/<library name>.lib, simulating nothing new."""
     out = tmp_path / "lib"
-    proc = piecegrid("characterize", "--cells", "clkinv_8,nand2_1,fa_1,buf_1", "--size", "5",
+    proc = piecegrid("characterize", "--netlist-kind", "plain", "--cells", "clkinv_8,nand2_1,fa_1,buf_1", "--size", "5",
                      "--spacing", "log,log", "--out", str(out), "--cache", str(sample_cache.path.parent),
                      "--quiet")
     assert proc.returncode == 0, proc.stderr
@@ -108,7 +108,7 @@ def test_another_cell_set_is_not_overwritten_without_force(force, out, tmp_path)
     target = out / "piecegrid_tt_5x5_log_log.lib"
     target.write_text((CASES / "two_cells.lib").read_text())
     calls, env = _stub_env(tmp_path)
-    proc = piecegrid("characterize", "--cells", "clkinv_1", "--size", "5", "--spacing", "log", "--out", str(out),
+    proc = piecegrid("characterize", "--netlist-kind", "plain", "--cells", "clkinv_1", "--size", "5", "--spacing", "log", "--out", str(out),
                      "--no-cache", "-j", "1", *(["--force"] if force else []), env=env, cwd=tmp_path)
     if force:
         assert_refused(proc, "ngspice failed")
@@ -125,7 +125,7 @@ def test_the_same_cell_set_may_be_rewritten(out, tmp_path):
     (out / "piecegrid_tt_5x5_log_log.lib").write_text(
         'library ("x") {\n  cell ("sky130_fd_sc_hd__nand2_1") {\n  }\n}\n')
     calls, env = _stub_env(tmp_path)
-    proc = piecegrid("characterize", "--cells", "nand2_1", "--size", "5", "--out", str(out), "--no-cache",
+    proc = piecegrid("characterize", "--netlist-kind", "plain", "--cells", "nand2_1", "--size", "5", "--out", str(out), "--no-cache",
                      "-j", "1", env=env, cwd=tmp_path)
     assert_refused(proc, "ngspice failed")
     assert calls.is_file()
@@ -135,7 +135,7 @@ def test_characterize_release_writes_each_cell_on_its_certified_grid(tmp_path, s
     """--release: buf_1 on the grid certify.py releases (its certificate in the timing group), the tie cell
     beside it; OpenSTA and Yosys read the file (--check)."""
     cache = Path(sample_cache.path).parent
-    proc = piecegrid("characterize", "--cells", "buf_1,conb_1", "--release", "--out", str(tmp_path), "--cache",
+    proc = piecegrid("characterize", "--netlist-kind", "plain", "--cells", "buf_1,conb_1", "--release", "--out", str(tmp_path), "--cache",
                      str(cache), "--check", "--quiet")
     assert proc.returncode == 0, proc.stderr
     lib = tmp_path / "piecegrid_tt_release.lib"
@@ -201,3 +201,24 @@ def test_cache_defaults_to_the_checkouts_wherever_run_from(tmp_path):
         assert parser().parse_args(argv).cache == REPO / "build" / "cache", argv
     proc = piecegrid("characterize", "--help", cwd=tmp_path, env={"PYTHONPATH": str(REPO)})
     assert proc.returncode == 0 and str(REPO / "build" / "cache") in proc.stdout, proc.stdout
+
+
+def test_characterize_defaults_to_extracted_netlists(sample_cache, tmp_path):
+    """Post-layout by default: with no --netlist-kind, `characterize` Magic-extracts the cell, LVS-checks it and
+    characterises the extraction; the file name and the header comment say so, and OpenSTA reads it. One small
+    cell (inv_1, 5x5): the only test in CI that starts an extraction for `characterize`."""
+    cache = Path(sample_cache.path).parent
+    proc = piecegrid("characterize", "--cells", "inv_1", "--size", "5", "--out", str(tmp_path), "--cache", str(cache),
+                     "--quiet", "--check")
+    assert proc.returncode == 0, proc.stderr
+    lib = tmp_path / "piecegrid_tt_extracted_5x5_log_log.lib"
+    assert "inv_1: " in proc.stdout and "LVS clean" in proc.stdout or "inputs unchanged, kept" in proc.stdout
+    head = lib.read_text().split("cell (")[0]
+    assert "the extracted netlists of extracted_c.spice" in head
+    assert "Magic-extracted (C only) and LVS-checked" in head
+    assert "OpenSTA read piecegrid_tt_extracted_5x5_log_log.lib: 1 of 1 cells, no error, no warning" in proc.stdout
+    plain = piecegrid("characterize", "--netlist-kind", "plain", "--cells", "inv_1", "--size", "5", "--out",
+                      str(tmp_path), "--cache", str(cache), "--quiet")
+    assert plain.returncode == 0, plain.stderr
+    text = (tmp_path / "piecegrid_tt_5x5_log_log.lib").read_text().split("cell (")[0]
+    assert "the kit's plain netlists" in text and "Magic" not in text

@@ -95,7 +95,7 @@ def run_in(copy: Path, args: list[str]) -> subprocess.CompletedProcess:
 
 
 def characterize_sample(copy: Path, out: Path, cache: Path) -> subprocess.CompletedProcess:
-    return run_in(copy, ["characterize", "--cells", ",".join(kit.short_name(c) for c in SAMPLE_CELLS), "--size",
+    return run_in(copy, ["characterize", "--netlist-kind", "plain", "--cells", ",".join(kit.short_name(c) for c in SAMPLE_CELLS), "--size",
                          str(SAMPLE_GRID.size), "--spacing", f"{SAMPLE_GRID.spacing_1},{SAMPLE_GRID.spacing_2}",
                          "--out", str(out), "--name", "patched", "--cache", str(cache), "--quiet", "-j", str(cores())])
 
@@ -171,7 +171,7 @@ def test_setup_and_hold_swapped_in_the_writer(flop, sample_cache, flop_verifier,
     assert flop_verified.findings and not flop_verified.failed
     copy = patched_copy("swap_setup_hold", tmp_path)
     idx = ",".join(f"{x:g}" for x in f.constraint_index[0])
-    proc = run_in(copy, ["characterize", "--cells", "dfxtp_1", "--size", "3", "--netlist", str(netlist),
+    proc = run_in(copy, ["characterize", "--netlist-kind", "plain", "--cells", "dfxtp_1", "--size", "3", "--netlist", str(netlist),
                          "--constraint-index", idx, "--out", str(tmp_path / "out"), "--name", "patched",
                          "--cache", str(cache_dir(sample_cache)), "--quiet", "-j", str(cores())])
     assert proc.returncode == 0, proc.stderr[-2000:]

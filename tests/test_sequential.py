@@ -185,7 +185,7 @@ def test_characterize_command_writes_the_flop(flop, sample_cache, tmp_path):
     _, f, netlist, _, _ = flop
     out = tmp_path / "out"
     idx = ",".join(f"{x:g}" for x in f.constraint_index[0])
-    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--cells", ",".join(CELLS), "--size", "3",
+    proc = subprocess.run([sys.executable, "-m", "piecegrid", "characterize", "--netlist-kind", "plain", "--cells", ",".join(CELLS), "--size", "3",
                            "--netlist", str(netlist), "--constraint-index", idx, "--out", str(out),
                            "--cache", str(Path(sample_cache.path).parent), "--quiet", "--check"],
                           capture_output=True, text=True, cwd=REPO, timeout=900)
