@@ -280,8 +280,10 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--version", action="version", version=__version__)
     sub = p.add_subparsers(dest="command", required=True)
 
-    c = sub.add_parser("characterize", help="write one Liberty file for one grid",
-                       description="Characterise CELLS on one grid and write DIR/<library name>.lib.")
+    c = sub.add_parser("characterize", help="characterise cells (Magic-extracted by default) into one Liberty file",
+                       description="Characterise CELLS on one grid (or each on its certified release grid) and write "
+                                   "OUT/<library name>.lib; by default on Magic-extracted, LVS-checked netlists "
+                                   "(--netlist-kind plain: the kit's schematic netlists).")
     which = c.add_mutually_exclusive_group(required=True)
     which.add_argument("--cells", type=_cells,
                        help="comma-separated cells, e.g. nand2_1,fa_1 (the sky130_fd_sc_hd__ prefix is optional)")
