@@ -17,6 +17,11 @@ differ by at least MIN_GAP_FRACTION x (hi - lo), or by a factor of at least MIN_
 moves an index only within what its neighbours allow, and a start is first pushed apart to meet it
 (spaced()); the regular grids of 5 to 17 points meet it too, log spacing by its ratio, uniform by its share
 of the range. Without it the search put 0.01 and 0.0110987 ns side by side (inv_1, 11x11, issue 23).
+Its cost, measured (`python -m piecegrid.models.spacing_cost nand2_1,buf_1,clkinv_8 /tmp/pgcache 2` at de7cab0,
+2026-12-18, tt, plain netlists): the same released sizes with and without it (nand2_1 9x9, buf_1 5x5, clkinv_8
+9x9), 268 table points either way, 3481 ngspice points used against 3473 (+8); certified worst 4.52 / 4.50 /
+4.61 % against 4.30 / 4.51 / 4.66 %. There the unconstrained release kept the spacing too; the constraint
+changed the placements (its starts are pushed apart), not the sizes.
 """
 
 from __future__ import annotations
