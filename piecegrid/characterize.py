@@ -298,7 +298,7 @@ class Characterizer:
         delay threshold. The charge that brings the pin to that threshold, over the volts, is the linear
         capacitor that costs the driver the same delay: measured against buf_1 and buf_2 driving the real
         pins at transistor level (tests/reference/pincap.py, an independent bench), within -2.4 to +0.9 % on
-        nand2_1, fa_1, dfxtp_1 and dlxtp_1 pins, both edges, four drives (README, "What `make study` does",
+        nand2_1, fa_1, dfxtp_1 and dlxtp_1 pins, both edges, four drives (docs/method.md, "What `make study` does",
         3). The other windows tried were further off: between the slew thresholds -7.6 to +13.1 %, the
         whole ramp -10.8 to +14.4 %, the whole edge (DC state to DC state, the same charge either way, so
         rise and fall were equal but for unsettled nodes) +4.4 to +37.3 %.

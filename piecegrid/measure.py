@@ -15,7 +15,7 @@ is rerun with a corrected estimate; anything else that cannot be measured raises
 Every run goes to its end (tstop): the energy from VPWR is integrated over each edge's whole
 window, and internal nodes of a multi-stage cell charge on after its output has settled (an early
 stop once the output was within 0.1 % of its rail cut up to 6.5 % of an edge's charge on maj3_1;
-see the README). A run that ends before tstop, or that ngspice aborted, raises.
+see docs/ngspice.md). A run that ends before tstop, or that ngspice aborted, raises.
 """
 
 from __future__ import annotations

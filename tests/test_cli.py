@@ -222,3 +222,20 @@ def test_characterize_defaults_to_extracted_netlists(sample_cache, tmp_path):
     assert plain.returncode == 0, plain.stderr
     text = (tmp_path / "piecegrid_tt_5x5_log_log.lib").read_text().split("cell (")[0]
     assert "the kit's plain netlists" in text and "Magic" not in text
+
+
+def test_readme_table_of_commands_is_the_help():
+    """The README's table of commands holds every command `piecegrid --help` lists, each with its help text, and no
+    other."""
+    import re
+    from piecegrid.cli import parser
+    text = (REPO / "README.md").read_text()
+    section = re.search(r"^## Commands\n(.*?)^## ", text, re.S | re.M).group(1)
+    rows = dict(re.findall(r"^\| `([a-z]+)` \| (.*?) \|$", section, re.M))
+    sub = next(a for a in parser()._actions if a.dest == "command")
+    helps = {ca.dest: ca.help for ca in sub._choices_actions}
+    assert set(helps) == set(sub.choices)
+    assert rows == helps
+    top = piecegrid("--help").stdout
+    for name, help_text in helps.items():
+        assert " ".join(help_text.split()) in " ".join(top.split()), name

@@ -83,7 +83,7 @@ def test_committed_tracking_factor_reproduced_by_fresh_runs(corner, study_sample
     """buf_1's own k (its shipped/ngspice ratio at the corner over the same at tt) from this session's fresh
     runs equals the committed per-cell figure the pooled factor was built from, at the same points. The committed
     runs used the earlier time-step rule (Gear, transition/50); today's (trapezoidal, /35) and that one are each
-    within 0.14 % of a /400 reference (README, "How it runs ngspice"), so a median ratio may move by up to
+    within 0.14 % of a /400 reference (docs/ngspice.md, "How it runs ngspice"), so a median ratio may move by up to
     about twice that: 0.5 % is allowed, far below the factors' own spread over cells (ss 1.02-1.32)."""
     from piecegrid import tracking
     fresh = tracking.factors({"tt": study_sample["blocks"], corner["corner"]: corner["blocks"]})

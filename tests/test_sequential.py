@@ -277,7 +277,7 @@ def test_q_power_against_the_same_clock_edges_with_q_still(flop, figures):
     one: within a quarter of the gap between the two (seen: 0.01796 pJ against 0.01797 rising and 0.02330
     falling), the written tables as close to the direct figures, and the falling energy in fall_power (the
     code until 2026-12-17) more than three quarters of the gap away. (With the clock table's rise measured
-    0.3 ns after the storing pulse, as until the same day, it was 0.01862 pJ: README "Power of flip-flops
+    0.3 ns after the storing pulse, as until the same day, it was 0.01862 pJ: docs/sequential-and-power.md, "Power of flip-flops
     and latches".)"""
     from piecegrid.sequential import clock_to_q as cq
     from piecegrid.sequential.bench import Wave
@@ -334,7 +334,7 @@ def test_pulse_width_keeps_the_wider_of_the_two_values():
 def test_clock_pulse_width_searched_capturing_0_and_1(flop, figures):
     """Every clock slew's high and low pulse was searched capturing a 1 and capturing a 0, and the table holds
     the wider: the narrowest pulse that captures either. On dfxtp_1 the low pulse that captures a 0 is the
-    wider at the fastest clock (plain netlist, 0.01 ns: 0.128 against 0.093 ns; README "Sequential cells")."""
+    wider at the fastest clock (plain netlist, 0.01 ns: 0.128 against 0.093 ns; docs/sequential-and-power.md, "Sequential cells")."""
     from piecegrid.sequential.pulse_width import TABLES
     _, f, _, _, _ = flop
     got = {}

@@ -19,7 +19,7 @@ Input pin tables: E(VPWR) when the pin rises and falls under a side vector where
 switches (mean over those vectors), at PIN_SLEWS; written for every pin that has such a vector. Each edge
 from steady state, in its own transient (input_pin.sp), as the arc tables: until 2026-12-17 the fall ran
 PIN_HOLD_NS after the rise in the same transient, and on a21oi_1's A1 and A2 (a series stack whose middle
-node still drifts) that left fall_power low by up to 7.9 % (A2 at 0.01 ns; README "Power").
+node still drifts) that left fall_power low by up to 7.9 % (A2 at 0.01 ns; docs/sequential-and-power.md, "Power").
 """
 
 from __future__ import annotations

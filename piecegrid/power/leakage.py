@@ -21,7 +21,7 @@ from ..runner import Runner, Task
 from ..spice import deck as decks
 
 HERE = Path(__file__).parent
-GMIN = 1e-18          # S; the states' leakage moves < 0.1 % between 1e-18 and 1e-20 (README, Power)
+GMIN = 1e-18          # S; the states' leakage moves < 0.1 % between 1e-18 and 1e-20 (docs/sequential-and-power.md, "Power")
 
 
 @dataclass

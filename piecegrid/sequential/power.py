@@ -17,7 +17,7 @@ cells (power/internal.py) and the kit's Liberty:
                ends short of VDD); a latch's Q related to D: the D->Q runs' likewise, less D's own energy on
                the edge that moves Q (D rising for Q rising, falling for falling: positive_unate). rise_power
                is Q rising. Why that edge: OpenSTA adds a pin's own internal_power on every toggle of the pin
-               and 1/2 C VDD^2 a toggle as switching power (README "Power"), so the energy of one clock edge
+               and 1/2 C VDD^2 a toggle as switching power (docs/sequential-and-power.md, "Power"), so the energy of one clock edge
                that moves Q is the clock's table for ITS edge (rising) plus Q's table for Q's edge plus the
                load's part. Until 2026-12-17 Q's fall_power subtracted the clock's falling-edge energy
                (dfxtp_1 plain, 0.104 ns: 0.01045 pJ where the rising edge's 0.0062 pJ belongs; the table

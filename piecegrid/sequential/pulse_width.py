@@ -10,7 +10,7 @@ capturing a 1 and capturing a 0 (the first pulse stores the other value, so a pa
 and the table holds the larger of the two widths: Liberty's min_pulse_width (timing_type min_pulse_width,
 rise_constraint / fall_constraint) is one value a pin and slew whatever the data, so it must be the width
 that captures either (the kit's header declares min_pulse_width_mode : "max"). Measured on dfxtp_1 (plain,
-tt; README "Sequential cells"): capturing a 0 needs the wider low pulse, 35 ps wider at a 0.01 ns clock
+tt; docs/sequential-and-power.md, "Sequential cells"): capturing a 0 needs the wider low pulse, 35 ps wider at a 0.01 ns clock
 slew; until 2026-12-17 only a 1 was searched and the low pulse was written that much too narrow.
 A pulse narrower than its own two ramps does not reach the rail at that slew, so the search starts there
 (the full-swing floor); where even that pulse captures, the value is the floor and the report says so.
