@@ -63,7 +63,8 @@ here (the output and cache folders moved into the test's own) and fails if OpenS
 Error = (value - ngspice) / max(|ngspice|, floor). Two runs give every figure here:
 **R1** `make study JOBS=6` (`python -m piecegrid study -j 6 --corners tt,ss,ff --netlists plain,extracted`),
 commit 09a8209, 2026-12-17T22:54Z, report [reports/release.md](reports/release.md); older than issue 19's
-change of pin capacitance and default groups (9cf6aa9), so stale until rerun, as `piecegrid unmet` lists.
+change of pin capacitance and default groups (9cf6aa9) and issue 21's release rule (8c45351), so stale
+until rerun, as `piecegrid unmet` lists.
 **R2** `PIECEGRID_TEST_CACHE=/tmp/pgcache pytest tests/test_reference.py`, commit 0be6a68 with uncommitted changes (as the report's first line says),
 2026-12-18T00:59Z, report [reports/entry-types.md](reports/entry-types.md): each entry
 type written for the CI sample against the project's own independent benches (median / worst).
