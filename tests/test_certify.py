@@ -272,7 +272,8 @@ def test_opensta_flags_just_past_each_limit_on_a_cell_whose_two_arcs_reach_diffe
                          pin_caps={p: {"capacitance": 0.0023, "rise_capacitance": 0.0024, "fall_capacitance": 0.0022}
                                    for p in ("A", "B")},
                          circ=SimpleNamespace(inputs=["A", "B"], outputs=["Y"]), functions={"Y": "(!A) | (!B)"},
-                         max_capacitance={"Y": 0.1}, measurer=SimpleNamespace(h=header))
+                         max_capacitance={"Y": 0.1}, measurer=SimpleNamespace(h=header),
+                         footprint=kit.cell_footprint(CELL, "tt"))
     lib = write_library(tmp_path / "two_reaches.lib", "two_reaches", header, [cd], group_arcs(order),
                         "made-up tables: a test of the written limits", limits={CELL: lim})
     _, cells = read_library(lib)

@@ -145,10 +145,14 @@ def ci_sample(study_sample) -> list:
     return plan
 
 
-def test_certified_grids_hold_at_an_independent_random_sample(study_sample, figures):
+def test_certified_grids_hold_at_an_independent_random_sample(study_sample, figures, tmp_path):
     """Fresh ngspice runs at random points of CI's own draw, none of which the study ran: each simulated in this
     call (cache misses counted, > 0 and equal to its points; served from the cache fails), read with the written
-    release Liberty; its worst over release_worst (5 %) fails CI."""
+    release Liberty; its worst over release_worst (5 %) fails CI. The sample runs on a cache of its own, empty at
+    the start, so a local PIECEGRID_TEST_CACHE kept from an earlier run cannot serve it (CI's cache is empty
+    anyway)."""
+    from piecegrid.cache import Cache
+    from piecegrid.runner import Runner
     from piecegrid import targets
     from piecegrid.certify import HELD_OUT_PER_ARC, HELD_OUT_SEED
     from piecegrid.points import MAX_CERTIFICATIONS, validation_seed
@@ -161,7 +165,12 @@ def test_certified_grids_hold_at_an_independent_random_sample(study_sample, figu
     points = [p for at, pts in plan for s, ld in pts for p in ch.points_at([at.arc], [s], [ld])]
     measurers = ch.measurers()
     keys = [measurers[p.arc.cell].tran_task(p).key for p in points]
-    results, ran = fresh_results(ch.runner, keys, lambda: ch.measure_points(points, "CI's independent sample"))
+    own = Runner(Cache(tmp_path / "ci_sample.sqlite"), jobs=ch.runner.jobs, progress=False)
+    study_runner, ch.runner = ch.runner, own
+    try:
+        results, ran = fresh_results(own, keys, lambda: ch.measure_points(points, "CI's independent sample"))
+    finally:
+        ch.runner = study_runner
     assert ran == len(points) > 0
     results = iter(results)
     worst = (0.0, "")
