@@ -380,30 +380,28 @@ def _three_state_pins(path: Path) -> dict[str, tuple[str, ...]]:
     return {c: tuple(p) for c, p in found.items()}
 
 
-@lru_cache(maxsize=4)
-def _state_cells(path: Path) -> dict[str, str]:
-    """Cell -> the first state group (ff, latch, statetable) a shipped Liberty gives it."""
+def _first_per_cell(path: Path, pattern: str) -> dict[str, str]:
+    """Cell -> group 1 of the first match of `pattern` (a multiline regex) inside each cell group of a Liberty."""
     text = path.read_text()
     cells = cell_heads(text)
     found: dict[str, str] = {}
-    for m in re.finditer(r"^\s*(ff|latch|statetable|ff_bank|latch_bank)\s*\(", text, re.M):
+    for m in re.finditer(pattern, text, re.M):
         cell = owner(cells, m.start())
         if cell:
             found.setdefault(cell, m.group(1))
     return found
+
+
+@lru_cache(maxsize=4)
+def _state_cells(path: Path) -> dict[str, str]:
+    """Cell -> the first state group (ff, latch, statetable) a shipped Liberty gives it."""
+    return _first_per_cell(path, r"^\s*(ff|latch|statetable|ff_bank|latch_bank)\s*\(")
 
 
 @lru_cache(maxsize=4)
 def _footprints(path: Path) -> dict[str, str]:
     """Cell -> the `cell_footprint` string a shipped Liberty gives it (a simple attribute of the cell group)."""
-    text = path.read_text()
-    cells = cell_heads(text)
-    found: dict[str, str] = {}
-    for m in re.finditer(r'^\s*cell_footprint\s*:\s*"?([^";\s]+)"?\s*;', text, re.M):
-        cell = owner(cells, m.start())
-        if cell:
-            found.setdefault(cell, m.group(1))
-    return found
+    return _first_per_cell(path, r'^\s*cell_footprint\s*:\s*"?([^";\s]+)"?\s*;')
 
 
 def cell_footprint(cell: str, corner_name: str) -> tuple[str, str]:
