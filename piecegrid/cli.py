@@ -273,6 +273,14 @@ def _common(p: argparse.ArgumentParser, corner: bool = True) -> None:
                         f"characterize, also allow --size above {SIZE_MAX}")
 
 
+def _run_options(p) -> None:
+    """-j, --cache, --no-cache, --quiet of a command that runs ngspice through the cache (design, verify)."""
+    p.add_argument("-j", "--jobs", type=_jobs, default=cores(), help="ngspice processes at once (default: %(default)s)")
+    p.add_argument("--cache", type=Path, default=default_folder(), help="result cache folder (default: %(default)s)")
+    p.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
+    p.add_argument("--quiet", action="store_true", help="no progress bars")
+
+
 def parser() -> argparse.ArgumentParser:
     p = Parser(prog="piecegrid", description=(
         "Characterise sky130_fd_sc_hd cells with ngspice into NLDM Liberty tables, and measure what a "
@@ -371,10 +379,7 @@ def parser() -> argparse.ArgumentParser:
     g.add_argument("--netlist", type=Path, default=None,
                    help="SPICE file of the cells' subckts the referee simulates (default: the kit's plain netlists; "
                         "e.g. the Magic extraction piecegrid's library was characterised on)")
-    g.add_argument("-j", "--jobs", type=_jobs, default=cores(), help="ngspice processes at once (default: %(default)s)")
-    g.add_argument("--cache", type=Path, default=default_folder(), help="result cache folder (default: %(default)s)")
-    g.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
-    g.add_argument("--quiet", action="store_true", help="no progress bars")
+    _run_options(g)
 
     u = sub.add_parser("unmet", help="the one list of what is not met or not built yet",
                        description="Print every figure not yet met and every part of the mission not built yet, one "
@@ -406,10 +411,7 @@ def parser() -> argparse.ArgumentParser:
     f.add_argument("--netlist", type=Path, default=None,
                    help="SPICE file of the cells' subckts the runs simulate (default: the kit's plain netlists; e.g. "
                         "the Magic extraction LIB was characterised on)")
-    f.add_argument("-j", "--jobs", type=_jobs, default=cores(), help="ngspice processes at once (default: %(default)s)")
-    f.add_argument("--cache", type=Path, default=default_folder(), help="result cache folder (default: %(default)s)")
-    f.add_argument("--no-cache", action="store_true", help="simulate every point afresh, keep nothing")
-    f.add_argument("--quiet", action="store_true", help="no progress bars")
+    _run_options(f)
 
     k = sub.add_parser("check", help="OpenSTA reads, Yosys maps: the tool acceptance of Liberty files",
                        description="Have OpenSTA read each Liberty file (no error, no warning, every cell) and Yosys "

@@ -24,7 +24,7 @@ At ss and ff (`tests/test_corners.py`): buf_1's study at each corner, with that 
 temperature and thresholds in its Liberty, the raw shipped median per table against 25 %: where it
 holds the corner's release is written and holds buf_1, where it misses (buf_1 at ss: cell_rise 34.5 %)
 no release of the corner exists and the set's record lists the missed tables with their medians (the
-tracking factor k printed beside as a diagnosis); buf_1's own k from this session's fresh runs equal to
+tracking factor k printed beside as a diagnosis); buf_1's own k from the test run's fresh ngspice runs equal to
 the committed one, the certified tables within 5 % at validation runs (candidate library, and the
 release where written), a 3-stage RC path within 10 % of ngspice at the corner, and the tt, ss and ff
 candidate libraries read together as OpenSTA scenes (each scene's arrival equal to the library's alone;
@@ -86,7 +86,7 @@ run (never chosen by commit, count or draw): faults in the data, planted by test
 (`tests/test_faults.py`), and bugs in the code, one `.patch` file each under `tests/faults/` whose first
 lines say it is a deliberate test bug and what it does (`tests/test_patches.py`). What catches them is the
 product's own check, `piecegrid verify` (docs/method.md), run in the test session on the planted copy at the
-library's index points against this session's ngspice runs: each fault must fail by value on exactly the
+library's index points against the test run's own ngspice runs: each fault must fail by value on exactly the
 groups and tables that carry it (the set the unplanted library's own numbers say it moves past its limit
 is computed and compared), and the unplanted library passes the same check (at its index points the
 library is the runs: worst 0.00 % over the sample's 144 tables and 550 points). Where a fault cannot show

@@ -8,7 +8,7 @@ The full release study from an empty cache (six sets at once, 8 cores; its recor
 0cb796a, 2026-12-17 05:57Z; both edges of a point in one transient then): **2 h 03 min**, 15.8 h of ngspice process time
 for 353569 points. The goal of issue 10, 60 min on 8 cores from an empty cache, is **missed by about 2x**
 and stands on the list. The last six-set run (99.1 min, docs/method.md, "Corners and netlist kinds") took part of its
-points from the cache, so it says nothing about that goal. What moved it this session (2026-12-17), each
+points from the cache, so it says nothing about that goal. What moved it on 2026-12-17, each
 kept only with its accuracy shown unchanged (see docs/ngspice.md):
 
 * parallel fingers merged into one instance with `m` (`spice/parallel.py`): clkinv_8 3.3x, xnor2_4 3.5x
@@ -24,7 +24,7 @@ kept only with its accuracy shown unchanged (see docs/ngspice.md):
   points (0.151 s a point), 41 min 51 s wall on 4 cores shared with other work, Python 369.5 s.
 
 Per point, tt plain: 8084 s of ngspice for 56185 points (0.144 s a point), where the last study
-before this session recorded 34319 s for 55561 (0.618 s a point, `reports/cost-tt.json` at 198df74;
+before 2026-12-17 recorded 34319 s for 55561 (0.618 s a point, `reports/cost-tt.json` at 198df74;
 on a machine shared with 3 other ngspice jobs, so part of that is load); alone on the idle machine,
 `make study CORNERS=tt NETLISTS=plain` with merged fingers but still `reset`: 9838 s, 25 min 56 s wall.
 Where the rest goes: points, not their cost. Tables of the 12 grids 22272 to 22793 points a set (fixed
